@@ -1,0 +1,3 @@
+//! (being written)
+use crate::error::Result; use crate::kit::Kit; use std::path::Path;
+pub fn run(_kit: &Kit, _cells: &Path, _work: &Path) -> Result<()> { Err(crate::error::not_built("D1", "devices")) }

@@ -1,0 +1,15 @@
+//! savt: what the transistors inside sky130 hd and hdll cells do when hot, and what that does
+//! to cell delay. The modules follow the data flow one way:
+//! kit -> netlist -> devices -> deck -> runs (+ wrdata) -> sweep -> extract -> cells -> liberty.
+pub mod error;
+pub mod hash;
+pub mod kit;
+pub mod netlist;
+pub mod devices;
+pub mod deck;
+pub mod wrdata;
+pub mod runs;
+pub mod sweep;
+pub mod extract;
+pub mod cells;
+pub mod liberty;
