@@ -141,8 +141,19 @@ pub fn distinct(kit: &Kit, list: &Path) -> Result<Vec<DeviceKind>> {
     let lines = read_list(list)?;
     let hd = netlist::read_spice(&kit.hd_netlist)?;
     let hdll = netlist::read_cdl(&kit.hdll_netlist)?;
+    let mut cells: Vec<(&Subckt, bool)> = Vec::new();
+    for l in &lines {
+        cells.push((find(&hd, &l.hd, &kit.hd_netlist, list, l.line)?, true));
+        cells.push((find(&hdll, &l.hdll, &kit.hdll_netlist, list, l.line)?, false));
+    }
+    Ok(merge(&cells))
+}
+
+/// Merges the devices of the given cells (each marked hd or not) into distinct kinds,
+/// sorted by model, W, L, m; the cell names keep the order of `cells`.
+pub fn merge(cells: &[(&Subckt, bool)]) -> Vec<DeviceKind> {
     let mut kinds: Vec<DeviceKind> = Vec::new();
-    fn add(kinds: &mut Vec<DeviceKind>, s: &Subckt, hd_side: bool) {
+    for (s, hd_side) in cells {
         for d in &s.devices {
             let k = key(&d.model, d.w, d.l, d.m);
             let i = match kinds.iter().position(|x| key(&x.model, x.w, x.l, x.m) == k) {
@@ -159,17 +170,11 @@ pub fn distinct(kit: &Kit, list: &Path) -> Result<Vec<DeviceKind>> {
                     kinds.len() - 1
                 }
             };
-            let cells = if hd_side { &mut kinds[i].hd_cells } else { &mut kinds[i].hdll_cells };
-            if !cells.contains(&s.name) {
-                cells.push(s.name.clone());
+            let names = if *hd_side { &mut kinds[i].hd_cells } else { &mut kinds[i].hdll_cells };
+            if !names.contains(&s.name) {
+                names.push(s.name.clone());
             }
         }
-    }
-    for l in &lines {
-        let s = find(&hd, &l.hd, &kit.hd_netlist, list, l.line)?;
-        add(&mut kinds, s, true);
-        let t = find(&hdll, &l.hdll, &kit.hdll_netlist, list, l.line)?;
-        add(&mut kinds, t, false);
     }
     kinds.sort_by(|a, b| {
         a.model
@@ -178,7 +183,7 @@ pub fn distinct(kit: &Kit, list: &Path) -> Result<Vec<DeviceKind>> {
             .then(a.l.total_cmp(&b.l))
             .then(a.m.cmp(&b.m))
     });
-    Ok(kinds)
+    kinds
 }
 
 /// Cell names without the library prefix, joined by commas ("-" when none).
@@ -333,5 +338,60 @@ mod tests {
         let p = DeviceKind { model: "sky130_fd_pr__pfet_01v8_hvt".into(), w: 1.0, l: 0.18, m: 2, ..k };
         assert_eq!(p.label(), "pfet_01v8_hvt 1/0.18 m=2");
         assert!(p.is_pfet());
+    }
+
+    fn cell(name: &str, devs: &[(&str, f64, f64, u32)]) -> Subckt {
+        Subckt {
+            name: name.to_string(),
+            ports: vec![],
+            devices: devs
+                .iter()
+                .enumerate()
+                .map(|(i, (m, w, l, mm))| crate::netlist::Device {
+                    name: format!("X{i}"),
+                    drain: "d".into(),
+                    gate: "g".into(),
+                    source: "s".into(),
+                    bulk: "b".into(),
+                    model: format!("sky130_fd_pr__{m}"),
+                    w: *w,
+                    l: *l,
+                    m: *mm,
+                    params: vec![],
+                    line: i + 1,
+                })
+                .collect(),
+            others: vec![],
+            file: "case".into(),
+            line: 1,
+        }
+    }
+
+    #[test]
+    fn merge_sorts_and_names_cells_in_either_input_order() {
+        // Unequal sizes given in both orders: the rows come out smallest first either way,
+        // and the cells of each row follow the order of the input.
+        let a = cell("sky130_fd_sc_hd__a", &[("nfet_01v8", 0.65, 0.15, 1), ("pfet_01v8_hvt", 1.0, 0.15, 1)]);
+        let b = cell("sky130_fd_sc_hd__b", &[("nfet_01v8", 0.42, 0.15, 1), ("nfet_01v8", 0.65, 0.15, 1)]);
+        let t = cell("sky130_fd_sc_hdll__a", &[("pfet_01v8_hvt", 1.0, 0.18, 2), ("pfet_01v8_hvt", 1.0, 0.18, 1)]);
+        let one = merge(&[(&a, true), (&b, true), (&t, false)]);
+        let two = merge(&[(&t, false), (&b, true), (&a, true)]);
+        let labels = |k: &[DeviceKind]| k.iter().map(DeviceKind::label).collect::<Vec<_>>();
+        let want = [
+            "nfet_01v8 0.42/0.15",
+            "nfet_01v8 0.65/0.15",
+            "pfet_01v8_hvt 1/0.15",
+            "pfet_01v8_hvt 1/0.18",
+            "pfet_01v8_hvt 1/0.18 m=2",
+        ];
+        assert_eq!(labels(&one), want);
+        assert_eq!(labels(&two), want);
+        assert_eq!(one[1].hd_cells, ["sky130_fd_sc_hd__a", "sky130_fd_sc_hd__b"]);
+        assert_eq!(two[1].hd_cells, ["sky130_fd_sc_hd__b", "sky130_fd_sc_hd__a"]);
+        assert_eq!(one[4].hdll_cells, ["sky130_fd_sc_hdll__a"]);
+        assert!(one[4].hd_cells.is_empty());
+        // Sizes that differ only by float noise below 1e-6 um merge.
+        let c = cell("sky130_fd_sc_hd__c", &[("nfet_01v8", 0.65 + 1e-12, 0.15, 1)]);
+        assert_eq!(merge(&[(&a, true), (&c, true)]).len(), 2);
     }
 }
