@@ -6,7 +6,7 @@
 //! table names the hd cells and the hdll twins that hold at least one such device. Only the
 //! netlists are read (no simulation).
 use crate::bail;
-use crate::error::{read_text, write_atomic, Result};
+use crate::error::{Result, read_text, write_atomic};
 use crate::kit::Kit;
 use crate::netlist::{self, Netlist, Subckt};
 use crate::runs::Runner;
@@ -35,7 +35,10 @@ impl DeviceKind {
 
     /// `nfet_01v8 0.65/0.15` (and ` m=2` when m is not 1).
     pub fn label(&self) -> String {
-        let short = self.model.strip_prefix("sky130_fd_pr__").unwrap_or(&self.model);
+        let short = self
+            .model
+            .strip_prefix("sky130_fd_pr__")
+            .unwrap_or(&self.model);
         let mut s = format!("{} {}/{}", short, self.w, self.l);
         if self.m != 1 {
             s.push_str(&format!(" m={}", self.m));
@@ -70,7 +73,12 @@ fn read_list(path: &Path) -> Result<Vec<ListLine>> {
             );
         }
         if !words[0].starts_with("sky130_fd_sc_hd__") {
-            bail!("{}:{}: '{}' is not an hd cell name (sky130_fd_sc_hd__...)", path.display(), n, words[0]);
+            bail!(
+                "{}:{}: '{}' is not an hd cell name (sky130_fd_sc_hd__...)",
+                path.display(),
+                n,
+                words[0]
+            );
         }
         if !words[1].starts_with("sky130_fd_sc_hdll__") {
             bail!(
@@ -81,9 +89,19 @@ fn read_list(path: &Path) -> Result<Vec<ListLine>> {
             );
         }
         if let Some(prev) = out.iter().find(|l: &&ListLine| l.hd == words[0]) {
-            bail!("{}:{}: {} is listed twice (line {} too)", path.display(), n, words[0], prev.line);
+            bail!(
+                "{}:{}: {} is listed twice (line {} too)",
+                path.display(),
+                n,
+                words[0],
+                prev.line
+            );
         }
-        out.push(ListLine { hd: words[0].to_string(), hdll: words[1].to_string(), line: n });
+        out.push(ListLine {
+            hd: words[0].to_string(),
+            hdll: words[1].to_string(),
+            line: n,
+        });
     }
     if out.is_empty() {
         bail!("{}: lists no cells", path.display());
@@ -94,11 +112,20 @@ fn read_list(path: &Path) -> Result<Vec<ListLine>> {
 /// Reads a cell list: lines `hd_cell hdll_cell`, `#` starts a comment. A line that is not
 /// two such names is an error naming the file and line.
 pub fn read_cell_list(path: &Path) -> Result<Vec<(String, String)>> {
-    Ok(read_list(path)?.into_iter().map(|l| (l.hd, l.hdll)).collect())
+    Ok(read_list(path)?
+        .into_iter()
+        .map(|l| (l.hd, l.hdll))
+        .collect())
 }
 
 /// The listed cell in a netlist, or an error naming the cell, the netlist and the list line.
-fn find<'a>(net: &'a Netlist, cell: &str, netfile: &Path, list: &Path, line: usize) -> Result<&'a Subckt> {
+fn find<'a>(
+    net: &'a Netlist,
+    cell: &str,
+    netfile: &Path,
+    list: &Path,
+    line: usize,
+) -> Result<&'a Subckt> {
     match net.get(cell) {
         Some(s) => {
             // A cell built of other subcircuits would hide its devices from this listing.
@@ -116,7 +143,13 @@ fn find<'a>(net: &'a Netlist, cell: &str, netfile: &Path, list: &Path, line: usi
                 }
             }
             if s.devices.is_empty() {
-                bail!("{}:{}: cell {} has no transistors in {}", list.display(), line, cell, netfile.display());
+                bail!(
+                    "{}:{}: cell {} has no transistors in {}",
+                    list.display(),
+                    line,
+                    cell,
+                    netfile.display()
+                );
             }
             Ok(s)
         }
@@ -132,7 +165,12 @@ fn find<'a>(net: &'a Netlist, cell: &str, netfile: &Path, list: &Path, line: usi
 
 /// The key by which devices merge: sizes rounded to 1e-6 um.
 fn key(model: &str, w: f64, l: f64, m: u32) -> (String, i64, i64, u32) {
-    (model.to_string(), (w * 1e6).round() as i64, (l * 1e6).round() as i64, m)
+    (
+        model.to_string(),
+        (w * 1e6).round() as i64,
+        (l * 1e6).round() as i64,
+        m,
+    )
 }
 
 /// Every distinct (model, W, L, m) in the hd netlists of the listed cells and their hdll
@@ -144,7 +182,10 @@ pub fn distinct(kit: &Kit, list: &Path) -> Result<Vec<DeviceKind>> {
     let mut cells: Vec<(&Subckt, bool)> = Vec::new();
     for l in &lines {
         cells.push((find(&hd, &l.hd, &kit.hd_netlist, list, l.line)?, true));
-        cells.push((find(&hdll, &l.hdll, &kit.hdll_netlist, list, l.line)?, false));
+        cells.push((
+            find(&hdll, &l.hdll, &kit.hdll_netlist, list, l.line)?,
+            false,
+        ));
     }
     Ok(merge(&cells))
 }
@@ -170,7 +211,11 @@ pub fn merge(cells: &[(&Subckt, bool)]) -> Vec<DeviceKind> {
                     kinds.len() - 1
                 }
             };
-            let names = if *hd_side { &mut kinds[i].hd_cells } else { &mut kinds[i].hdll_cells };
+            let names = if *hd_side {
+                &mut kinds[i].hd_cells
+            } else {
+                &mut kinds[i].hdll_cells
+            };
             if !names.contains(&s.name) {
                 names.push(s.name.clone());
             }
@@ -227,7 +272,10 @@ pub fn to_table(kinds: &[DeviceKind]) -> String {
         .iter()
         .map(|k| {
             [
-                k.model.strip_prefix("sky130_fd_pr__").unwrap_or(&k.model).to_string(),
+                k.model
+                    .strip_prefix("sky130_fd_pr__")
+                    .unwrap_or(&k.model)
+                    .to_string(),
                 format!("{}", k.w),
                 format!("{}", k.l),
                 format!("{}", k.m),
@@ -272,8 +320,13 @@ pub fn run(kit: &Kit, cells: &Path, work: &Path) -> Result<()> {
     write_atomic(&in_run, &tsv)?;
     write_atomic(&work.join("devices.tsv"), &tsv)?;
     let (pairs, models_wl) = {
-        let mut wl: Vec<(String, i64, i64)> =
-            kinds.iter().map(|k| { let (m, w, l, _) = key(&k.model, k.w, k.l, k.m); (m, w, l) }).collect();
+        let mut wl: Vec<(String, i64, i64)> = kinds
+            .iter()
+            .map(|k| {
+                let (m, w, l, _) = key(&k.model, k.w, k.l, k.m);
+                (m, w, l)
+            })
+            .collect();
         wl.dedup();
         (read_cell_list(cells)?.len(), wl.len())
     };
@@ -309,18 +362,42 @@ mod tests {
 
     #[test]
     fn cell_list_lines_and_errors() {
-        let p = tmp("ok.txt", "# c\n\nsky130_fd_sc_hd__nand3_1  sky130_fd_sc_hdll__nand3_1 # twin\n");
+        let p = tmp(
+            "ok.txt",
+            "# c\n\nsky130_fd_sc_hd__nand3_1  sky130_fd_sc_hdll__nand3_1 # twin\n",
+        );
         assert_eq!(
             read_cell_list(&p).unwrap(),
-            vec![("sky130_fd_sc_hd__nand3_1".to_string(), "sky130_fd_sc_hdll__nand3_1".to_string())]
+            vec![(
+                "sky130_fd_sc_hd__nand3_1".to_string(),
+                "sky130_fd_sc_hdll__nand3_1".to_string()
+            )]
         );
         let p = tmp("bad.txt", "# c\nsky130_fd_sc_hd__nand3_1\n");
         let e = read_cell_list(&p).unwrap_err().0;
-        assert!(e.ends_with("bad.txt:2: expected two cell names (hd cell, then its hdll twin), found 1"), "{e}");
-        let p = tmp("swap.txt", "sky130_fd_sc_hdll__nand3_1 sky130_fd_sc_hd__nand3_1\n");
-        assert!(read_cell_list(&p).unwrap_err().0.contains("swap.txt:1: 'sky130_fd_sc_hdll__nand3_1' is not an hd cell"));
+        assert!(
+            e.ends_with(
+                "bad.txt:2: expected two cell names (hd cell, then its hdll twin), found 1"
+            ),
+            "{e}"
+        );
+        let p = tmp(
+            "swap.txt",
+            "sky130_fd_sc_hdll__nand3_1 sky130_fd_sc_hd__nand3_1\n",
+        );
+        assert!(
+            read_cell_list(&p)
+                .unwrap_err()
+                .0
+                .contains("swap.txt:1: 'sky130_fd_sc_hdll__nand3_1' is not an hd cell")
+        );
         let p = tmp("empty.txt", "# nothing\n");
-        assert!(read_cell_list(&p).unwrap_err().0.ends_with("empty.txt: lists no cells"));
+        assert!(
+            read_cell_list(&p)
+                .unwrap_err()
+                .0
+                .ends_with("empty.txt: lists no cells")
+        );
     }
 
     #[test]
@@ -335,7 +412,13 @@ mod tests {
         };
         assert_eq!(k.label(), "nfet_01v8 0.65/0.15");
         assert!(!k.is_pfet());
-        let p = DeviceKind { model: "sky130_fd_pr__pfet_01v8_hvt".into(), w: 1.0, l: 0.18, m: 2, ..k };
+        let p = DeviceKind {
+            model: "sky130_fd_pr__pfet_01v8_hvt".into(),
+            w: 1.0,
+            l: 0.18,
+            m: 2,
+            ..k
+        };
         assert_eq!(p.label(), "pfet_01v8_hvt 1/0.18 m=2");
         assert!(p.is_pfet());
     }
@@ -371,9 +454,24 @@ mod tests {
     fn merge_sorts_and_names_cells_in_either_input_order() {
         // Unequal sizes given in both orders: the rows come out smallest first either way,
         // and the cells of each row follow the order of the input.
-        let a = cell("sky130_fd_sc_hd__a", &[("nfet_01v8", 0.65, 0.15, 1), ("pfet_01v8_hvt", 1.0, 0.15, 1)]);
-        let b = cell("sky130_fd_sc_hd__b", &[("nfet_01v8", 0.42, 0.15, 1), ("nfet_01v8", 0.65, 0.15, 1)]);
-        let t = cell("sky130_fd_sc_hdll__a", &[("pfet_01v8_hvt", 1.0, 0.18, 2), ("pfet_01v8_hvt", 1.0, 0.18, 1)]);
+        let a = cell(
+            "sky130_fd_sc_hd__a",
+            &[
+                ("nfet_01v8", 0.65, 0.15, 1),
+                ("pfet_01v8_hvt", 1.0, 0.15, 1),
+            ],
+        );
+        let b = cell(
+            "sky130_fd_sc_hd__b",
+            &[("nfet_01v8", 0.42, 0.15, 1), ("nfet_01v8", 0.65, 0.15, 1)],
+        );
+        let t = cell(
+            "sky130_fd_sc_hdll__a",
+            &[
+                ("pfet_01v8_hvt", 1.0, 0.18, 2),
+                ("pfet_01v8_hvt", 1.0, 0.18, 1),
+            ],
+        );
         let one = merge(&[(&a, true), (&b, true), (&t, false)]);
         let two = merge(&[(&t, false), (&b, true), (&a, true)]);
         let labels = |k: &[DeviceKind]| k.iter().map(DeviceKind::label).collect::<Vec<_>>();
@@ -386,12 +484,21 @@ mod tests {
         ];
         assert_eq!(labels(&one), want);
         assert_eq!(labels(&two), want);
-        assert_eq!(one[1].hd_cells, ["sky130_fd_sc_hd__a", "sky130_fd_sc_hd__b"]);
-        assert_eq!(two[1].hd_cells, ["sky130_fd_sc_hd__b", "sky130_fd_sc_hd__a"]);
+        assert_eq!(
+            one[1].hd_cells,
+            ["sky130_fd_sc_hd__a", "sky130_fd_sc_hd__b"]
+        );
+        assert_eq!(
+            two[1].hd_cells,
+            ["sky130_fd_sc_hd__b", "sky130_fd_sc_hd__a"]
+        );
         assert_eq!(one[4].hdll_cells, ["sky130_fd_sc_hdll__a"]);
         assert!(one[4].hd_cells.is_empty());
         // Sizes that differ only by float noise below 1e-6 um merge.
-        let c = cell("sky130_fd_sc_hd__c", &[("nfet_01v8", 0.65 + 1e-12, 0.15, 1)]);
+        let c = cell(
+            "sky130_fd_sc_hd__c",
+            &[("nfet_01v8", 0.65 + 1e-12, 0.15, 1)],
+        );
         assert_eq!(merge(&[(&a, true), (&c, true)]).len(), 2);
     }
 }

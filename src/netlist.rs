@@ -44,7 +44,7 @@
 //!
 //! Every line that cannot be read stops with an error `<file>:<line>: <what>`, naming the
 //! physical line that holds the offending word.
-use crate::error::{read_text, Error, Result};
+use crate::error::{Error, Result, read_text};
 use std::path::{Path, PathBuf};
 
 /// One transistor.
@@ -181,7 +181,11 @@ struct Stmt {
 
 impl Stmt {
     fn text(&self) -> String {
-        self.toks.iter().map(|t| t.text.as_str()).collect::<Vec<_>>().join(" ")
+        self.toks
+            .iter()
+            .map(|t| t.text.as_str())
+            .collect::<Vec<_>>()
+            .join(" ")
     }
 }
 
@@ -205,7 +209,10 @@ fn statements(text: &str, path: &Path) -> Result<Vec<Stmt>> {
         };
         let mut toks: Vec<Tok> = Vec::new();
         for w in body.split_whitespace() {
-            toks.push(Tok { text: w.to_string(), line: n });
+            toks.push(Tok {
+                text: w.to_string(),
+                line: n,
+            });
         }
         if cont {
             match out.last_mut() {
@@ -230,10 +237,18 @@ fn join_equals(toks: Vec<Tok>, path: &Path) -> Result<Vec<Tok>> {
         let t = &toks[i];
         if t.text.starts_with('=') {
             let Some(prev) = out.last_mut() else {
-                return Err(err(path, t.line, format!("'{}' has no name before '='", t.text)));
+                return Err(err(
+                    path,
+                    t.line,
+                    format!("'{}' has no name before '='", t.text),
+                ));
             };
             if prev.text.contains('=') {
-                return Err(err(path, t.line, format!("unexpected '=' after '{}'", prev.text)));
+                return Err(err(
+                    path,
+                    t.line,
+                    format!("unexpected '=' after '{}'", prev.text),
+                ));
             }
             prev.text.push_str(&t.text);
             if t.text == "=" {
@@ -296,7 +311,9 @@ pub fn parse_number(s: &str) -> std::result::Result<f64, String> {
             j += 1;
         }
         if j > ds {
-            exp = s[i + 1..j].parse::<i32>().map_err(|_| format!("'{s}': bad exponent"))?;
+            exp = s[i + 1..j]
+                .parse::<i32>()
+                .map_err(|_| format!("'{s}': bad exponent"))?;
             i = j;
         } else {
             return Err(format!("'{s}': bad exponent"));
@@ -367,7 +384,9 @@ fn file_scale(stmts: &[Stmt], path: &Path) -> Result<f64> {
                             return Err(err(
                                 path,
                                 t.line,
-                                format!("a second .option scale differs from the one on line {line}"),
+                                format!(
+                                    "a second .option scale differs from the one on line {line}"
+                                ),
                             ));
                         }
                     }
@@ -401,7 +420,11 @@ fn parse(text: &str, path: &Path) -> Result<Netlist> {
     for s in &stmts {
         let first = &s.toks[0];
         if ended {
-            return Err(err(path, first.line, format!("'{}' after .end", first.text)));
+            return Err(err(
+                path,
+                first.line,
+                format!("'{}' after .end", first.text),
+            ));
         }
         let head = first.text.to_ascii_lowercase();
         if head.starts_with('.') {
@@ -447,7 +470,11 @@ fn parse(text: &str, path: &Path) -> Result<Netlist> {
                         }
                     }
                     if let Some(t) = s.toks.get(2) {
-                        return Err(err(path, t.line, format!("unexpected '{}' after .ends", t.text)));
+                        return Err(err(
+                            path,
+                            t.line,
+                            format!("unexpected '{}' after .ends", t.text),
+                        ));
                     }
                     if done.iter().any(|d| d.name == sub.name) {
                         return Err(err(
@@ -483,7 +510,11 @@ fn parse(text: &str, path: &Path) -> Result<Netlist> {
         element(s, path, k, target)?;
     }
     if let Some(sub) = open.last() {
-        return Err(err(path, sub.line, format!(".subckt {} has no .ends", sub.name)));
+        return Err(err(
+            path,
+            sub.line,
+            format!(".subckt {} has no .ends", sub.name),
+        ));
     }
     if !top.devices.is_empty() || !top.others.is_empty() {
         if done.iter().any(|d| d.name == top.name) {
@@ -504,11 +535,20 @@ fn parse(text: &str, path: &Path) -> Result<Netlist> {
 /// Reads one element line into the subcircuit.
 fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
     let first = &s.toks[0];
-    let kind = first.text.chars().next().unwrap_or(' ').to_ascii_lowercase();
+    let kind = first
+        .text
+        .chars()
+        .next()
+        .unwrap_or(' ')
+        .to_ascii_lowercase();
     match kind {
         'x' | 'm' => {
             // Positional words up to the first name=value.
-            let npos = s.toks.iter().position(|t| t.text.contains('=')).unwrap_or(s.toks.len());
+            let npos = s
+                .toks
+                .iter()
+                .position(|t| t.text.contains('='))
+                .unwrap_or(s.toks.len());
             for t in &s.toks[npos..] {
                 if !t.text.contains('=') {
                     return Err(err(
@@ -519,7 +559,11 @@ fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
                 }
             }
             if npos < 2 {
-                return Err(err(path, first.line, format!("instance {} has no model", first.text)));
+                return Err(err(
+                    path,
+                    first.line,
+                    format!("instance {} has no model", first.text),
+                ));
             }
             let model_tok = &s.toks[npos - 1];
             let model = model_tok.text.clone();
@@ -551,7 +595,10 @@ fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
                 return Err(err(
                     path,
                     model_tok.line,
-                    format!("M instance {} has model '{}', not a transistor", first.text, model_tok.text),
+                    format!(
+                        "M instance {} has model '{}', not a transistor",
+                        first.text, model_tok.text
+                    ),
                 ));
             }
             let nodes = &s.toks[1..npos - 1];
@@ -578,7 +625,11 @@ fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
                     return Err(err(path, t.line, format!("'{}' is not name=value", t.text)));
                 }
                 if seen.contains(&key) {
-                    return Err(err(path, t.line, format!("parameter {key} given twice on {}", first.text)));
+                    return Err(err(
+                        path,
+                        t.line,
+                        format!("parameter {key} given twice on {}", first.text),
+                    ));
                 }
                 seen.push(key.clone());
                 if IGNORED.contains(&key.as_str()) {
@@ -588,14 +639,18 @@ fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
                             return Err(err(
                                 path,
                                 t.line,
-                                format!("mult={val} on {}: savt reads only mult=1 (use m=)", first.text),
+                                format!(
+                                    "mult={val} on {}: savt reads only mult=1 (use m=)",
+                                    first.text
+                                ),
                             ));
                         }
                     }
                     continue;
                 }
                 let num = |what: &str| -> Result<f64> {
-                    let v = parse_number(val).map_err(|e| err(path, t.line, format!("{what}: {e}")))?;
+                    let v =
+                        parse_number(val).map_err(|e| err(path, t.line, format!("{what}: {e}")))?;
                     Ok(v)
                 };
                 match key.as_str() {
@@ -609,7 +664,11 @@ fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
                     "m" => {
                         let v = num("m")?;
                         if v < 1.0 || v.fract() != 0.0 || v > u32::MAX as f64 {
-                            return Err(err(path, t.line, format!("m={val} is not a whole number of at least 1")));
+                            return Err(err(
+                                path,
+                                t.line,
+                                format!("m={val} is not a whole number of at least 1"),
+                            ));
                         }
                         m = Some(v as u32);
                     }
@@ -626,16 +685,27 @@ fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
                         return Err(err(
                             path,
                             t.line,
-                            format!("unknown transistor parameter '{}' on {}", t.text, first.text),
+                            format!(
+                                "unknown transistor parameter '{}' on {}",
+                                t.text, first.text
+                            ),
                         ));
                     }
                 }
             }
             let Some(w) = w else {
-                return Err(err(path, s.line, format!("transistor {} has no w=", first.text)));
+                return Err(err(
+                    path,
+                    s.line,
+                    format!("transistor {} has no w=", first.text),
+                ));
             };
             let Some(l) = l else {
-                return Err(err(path, s.line, format!("transistor {} has no l=", first.text)));
+                return Err(err(
+                    path,
+                    s.line,
+                    format!("transistor {} has no l=", first.text),
+                ));
             };
             if sub.devices.iter().any(|d| d.name == first.text) {
                 return Err(err(
@@ -670,17 +740,26 @@ fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
             if kind == 'c' {
                 // Magic's parasitic capacitors: C<n> a b value.
                 if s.toks.len() < 4 {
-                    return Err(err(path, s.line, format!("capacitor {} has no value", first.text)));
+                    return Err(err(
+                        path,
+                        s.line,
+                        format!("capacitor {} has no value", first.text),
+                    ));
                 }
                 let v = &s.toks[3];
                 if !v.text.contains('=') && !v.text.starts_with('{') {
-                    parse_number(&v.text).map_err(|e| err(path, v.line, format!("capacitor {}: {e}", first.text)))?;
+                    parse_number(&v.text)
+                        .map_err(|e| err(path, v.line, format!("capacitor {}: {e}", first.text)))?;
                 }
             }
             sub.others.push(s.text());
             Ok(())
         }
-        _ => Err(err(path, first.line, format!("'{}' is not an element savt reads", first.text))),
+        _ => Err(err(
+            path,
+            first.line,
+            format!("'{}' is not an element savt reads", first.text),
+        )),
     }
 }
 
@@ -705,7 +784,11 @@ mod tests {
         assert_eq!(parse_number("1.5k").unwrap(), 1500.0);
         assert_eq!(parse_number("-3m").unwrap(), -0.003);
         assert_eq!(parse_number(".5").unwrap(), 0.5);
-        assert!(parse_number("650000x").unwrap_err().contains("unknown size suffix 'x'"));
+        assert!(
+            parse_number("650000x")
+                .unwrap_err()
+                .contains("unknown size suffix 'x'")
+        );
         assert!(parse_number("0.65um").is_err());
         assert!(parse_number("u").is_err());
         assert!(parse_number("1e").is_err());
@@ -780,7 +863,10 @@ MMN0 Y A sndA VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265\n\
         let back = parse_str(&sp).unwrap();
         let b = &back.subckts[0];
         assert_eq!(b.devices.len(), 2);
-        assert_eq!((b.devices[0].w, b.devices[0].l, b.devices[0].m), (1.0, 0.18, 2));
+        assert_eq!(
+            (b.devices[0].w, b.devices[0].l, b.devices[0].m),
+            (1.0, 0.18, 2)
+        );
         assert_eq!(b.devices[0].params, p.params);
     }
 
@@ -815,7 +901,10 @@ X0 a b a b sky130_fd_pr__nfet_01v8 w=130 l=30 ad=4000 pd=300\n.ends\n.end\n";
         let n = parse_str(t).unwrap();
         let d = &n.subckts[0].devices[0];
         assert_eq!((d.w, d.l), (0.65, 0.15));
-        assert_eq!(d.params, vec![("ad".into(), "0.1".into()), ("pd".into(), "1.5".into())]);
+        assert_eq!(
+            d.params,
+            vec![("ad".into(), "0.1".into()), ("pd".into(), "1.5".into())]
+        );
         let t = ".option scale=1e-6\n.subckt c a b\nX0 a b a b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n";
         assert_eq!(parse_str(t).unwrap().subckts[0].devices[0].w, 0.65);
     }
@@ -851,7 +940,11 @@ Xi a b VGND sub\nXD0 a b sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.34
             "case.spice:7: w: '650000x': unknown size suffix 'x'"
         );
         let no_w = HD.replace("w=1e+06u ", "");
-        assert!(error_of(&no_w).starts_with("case.spice:4: transistor X0 has no w="), "{}", error_of(&no_w));
+        assert!(
+            error_of(&no_w).starts_with("case.spice:4: transistor X0 has no w="),
+            "{}",
+            error_of(&no_w)
+        );
         let no_l = HD.replace("l=150000u\n.ends", "\n.ends");
         assert!(error_of(&no_l).starts_with("case.spice:5: transistor X1 has no l="));
         let few = HD.replace("X0 VPWR A Y VPB", "X0 VPWR A Y");
@@ -860,21 +953,43 @@ Xi a b VGND sub\nXD0 a b sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.34
             "case.spice:4: transistor X0 has 3 nodes; it needs 4 (drain gate source bulk)"
         );
         let no_ends = HD.replace(".ends\n", "");
-        assert_eq!(error_of(&no_ends), "case.spice:2: .subckt sky130_fd_sc_hd__nand3_1 has no .ends");
+        assert_eq!(
+            error_of(&no_ends),
+            "case.spice:2: .subckt sky130_fd_sc_hd__nand3_1 has no .ends"
+        );
         let stray = format!("{HD}.ends\n");
-        assert_eq!(error_of(&stray), "case.spice:9: .ends with no .subckt before it");
+        assert_eq!(
+            error_of(&stray),
+            "case.spice:9: .ends with no .subckt before it"
+        );
         let first_plus = format!("+ w=1\n{HD}");
         assert!(error_of(&first_plus).starts_with("case.spice:1: continuation"));
         let unknown_param = HD.replace("l=150000u\n.ends", "l=150000u foo=1\n.ends");
-        assert!(error_of(&unknown_param).starts_with("case.spice:7: unknown transistor parameter 'foo=1'"));
+        assert!(
+            error_of(&unknown_param)
+                .starts_with("case.spice:7: unknown transistor parameter 'foo=1'")
+        );
         let bad_m = HD.replace("l=150000u\n.ends", "l=150000u m=1.5\n.ends");
         assert!(error_of(&bad_m).starts_with("case.spice:7: m=1.5"));
         let mult = CDL.replace("mult=1 sa=0.265\n", "mult=2 sa=0.265\n");
-        assert!(parse(&mult, Path::new("h.cdl")).unwrap_err().0.starts_with("h.cdl:3: mult=2"));
+        assert!(
+            parse(&mult, Path::new("h.cdl"))
+                .unwrap_err()
+                .0
+                .starts_with("h.cdl:3: mult=2")
+        );
         let ends_name = CDL.replace(".ENDS sky130_fd_sc_hdll__nand3_1", ".ENDS other");
-        assert!(parse(&ends_name, Path::new("h.cdl")).unwrap_err().0.starts_with("h.cdl:7: .ENDS other closes"));
+        assert!(
+            parse(&ends_name, Path::new("h.cdl"))
+                .unwrap_err()
+                .0
+                .starts_with("h.cdl:7: .ENDS other closes")
+        );
         let garbled = HD.replace("X0 VPWR", "%0 VPWR");
-        assert_eq!(error_of(&garbled), "case.spice:4: '%0' is not an element savt reads");
+        assert_eq!(
+            error_of(&garbled),
+            "case.spice:4: '%0' is not an element savt reads"
+        );
         let dot = HD.replace("* comment", ".include foo");
         assert!(error_of(&dot).starts_with("case.spice:1: '.include'"));
         let cap = MAGIC.replace("0.18068f", "0.18068q");
@@ -884,7 +999,10 @@ Xi a b VGND sub\nXD0 a b sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.34
         let trailing = HD.replace("l=150000u\n.ends", "l=150000u junk\n.ends");
         assert!(error_of(&trailing).starts_with("case.spice:7: 'junk' after the parameters"));
         let unknown_model_params = HD.replace("sky130_fd_pr__nfet_01v8", "nfet_garbled");
-        assert!(error_of(&unknown_model_params).starts_with("case.spice:7: instance X1 of 'nfet_garbled' has parameters"));
+        assert!(
+            error_of(&unknown_model_params)
+                .starts_with("case.spice:7: instance X1 of 'nfet_garbled' has parameters")
+        );
     }
 
     #[test]

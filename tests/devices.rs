@@ -32,7 +32,10 @@ fn savt(args: &[&str]) -> Output {
         .expect("cannot start savt")
 }
 fn text(o: &Output) -> (String, String) {
-    (String::from_utf8_lossy(&o.stdout).into_owned(), String::from_utf8_lossy(&o.stderr).into_owned())
+    (
+        String::from_utf8_lossy(&o.stdout).into_owned(),
+        String::from_utf8_lossy(&o.stderr).into_owned(),
+    )
 }
 
 // ---- the independent count -------------------------------------------------------------
@@ -71,7 +74,8 @@ fn cell_body(file_text: &str, cell: &str) -> Vec<String> {
 }
 
 fn value_of<'a>(line: &'a str, key: &str) -> Option<&'a str> {
-    line.split_whitespace().find_map(|w| w.strip_prefix(key).and_then(|r| r.strip_prefix('=')))
+    line.split_whitespace()
+        .find_map(|w| w.strip_prefix(key).and_then(|r| r.strip_prefix('=')))
 }
 
 /// (short model, W nm, L nm, m) of each transistor of an hd cell: `X` lines with a
@@ -83,16 +87,28 @@ fn hd_devices(file_text: &str, cell: &str) -> Vec<(String, i64, i64, u32)> {
         if !l.starts_with('X') {
             continue;
         }
-        let Some(model) = l.split_whitespace().find(|w| w.starts_with("sky130_fd_pr__") && w.contains("fet")) else {
+        let Some(model) = l
+            .split_whitespace()
+            .find(|w| w.starts_with("sky130_fd_pr__") && w.contains("fet"))
+        else {
             continue;
         };
         let nm = |key: &str| -> i64 {
             let s = value_of(&l, key).unwrap_or_else(|| panic!("no {key}= in {l}"));
-            let n: f64 = s.strip_suffix('u').unwrap_or_else(|| panic!("{s} has no u")).parse().unwrap();
+            let n: f64 = s
+                .strip_suffix('u')
+                .unwrap_or_else(|| panic!("{s} has no u"))
+                .parse()
+                .unwrap();
             (n * 1e-3).round() as i64
         };
         let m = value_of(&l, "m").map(|s| s.parse().unwrap()).unwrap_or(1);
-        v.push((model.trim_start_matches("sky130_fd_pr__").to_string(), nm("w"), nm("l"), m));
+        v.push((
+            model.trim_start_matches("sky130_fd_pr__").to_string(),
+            nm("w"),
+            nm("l"),
+            m,
+        ));
     }
     v
 }
@@ -106,7 +122,10 @@ fn hdll_devices(file_text: &str, cell: &str) -> Vec<(String, i64, i64, u32)> {
         }
         let model = l.split_whitespace().nth(5).unwrap().to_string();
         let nm = |key: &str| -> i64 {
-            let n: f64 = value_of(&l, key).unwrap_or_else(|| panic!("no {key}= in {l}")).parse().unwrap();
+            let n: f64 = value_of(&l, key)
+                .unwrap_or_else(|| panic!("no {key}= in {l}"))
+                .parse()
+                .unwrap();
             (n * 1e3).round() as i64
         };
         let m = value_of(&l, "m").map(|s| s.parse().unwrap()).unwrap_or(1);
@@ -149,7 +168,10 @@ fn independent_listing(list: &Path) -> Listing {
 
 fn tsv_listing(tsv: &str) -> Listing {
     let mut lines = tsv.lines();
-    assert_eq!(lines.next().unwrap(), "model\tw_um\tl_um\tm\tpolarity\thd_cells\thdll_cells");
+    assert_eq!(
+        lines.next().unwrap(),
+        "model\tw_um\tl_um\tm\tpolarity\thd_cells\thdll_cells"
+    );
     let mut out = Listing::new();
     for l in lines {
         let c: Vec<&str> = l.split('\t').collect();
@@ -158,10 +180,17 @@ fn tsv_listing(tsv: &str) -> Listing {
         assert_eq!(c[4], if model.contains("pfet") { "p" } else { "n" }, "{l}");
         let nm = |s: &str| (s.parse::<f64>().unwrap() * 1e3).round() as i64;
         let cells = |s: &str| -> Vec<String> {
-            if s == "-" { vec![] } else { s.split(',').map(str::to_string).collect() }
+            if s == "-" {
+                vec![]
+            } else {
+                s.split(',').map(str::to_string).collect()
+            }
         };
         let key = (model, nm(c[1]), nm(c[2]), c[3].parse().unwrap());
-        assert!(out.insert(key, (cells(c[5]), cells(c[6]))).is_none(), "row twice: {l}");
+        assert!(
+            out.insert(key, (cells(c[5]), cells(c[6]))).is_none(),
+            "row twice: {l}"
+        );
     }
     out
 }
@@ -170,15 +199,30 @@ fn tsv_listing(tsv: &str) -> Listing {
 fn twins_listing_matches_an_independent_count() {
     let work = scratch("devices-twins");
     let list = repo().join("lists/twins.txt");
-    let o = savt(&["--work", work.to_str().unwrap(), "devices", "--cells", list.to_str().unwrap()]);
+    let o = savt(&[
+        "--work",
+        work.to_str().unwrap(),
+        "devices",
+        "--cells",
+        list.to_str().unwrap(),
+    ]);
     let (out, err) = text(&o);
     assert!(o.status.success(), "savt failed: {err}");
     let tsv = std::fs::read_to_string(work.join("devices.tsv")).unwrap();
     // The run folder named on stdout holds the same table.
-    let runs: Vec<PathBuf> = std::fs::read_dir(work.join("runs")).unwrap().map(|e| e.unwrap().path()).collect();
+    let runs: Vec<PathBuf> = std::fs::read_dir(work.join("runs"))
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .collect();
     assert_eq!(runs.len(), 1);
-    assert!(out.contains(&runs[0].display().to_string()), "stdout does not name the run folder:\n{out}");
-    assert_eq!(std::fs::read_to_string(runs[0].join("devices.tsv")).unwrap(), tsv);
+    assert!(
+        out.contains(&runs[0].display().to_string()),
+        "stdout does not name the run folder:\n{out}"
+    );
+    assert_eq!(
+        std::fs::read_to_string(runs[0].join("devices.tsv")).unwrap(),
+        tsv
+    );
 
     let got = tsv_listing(&tsv);
     let want = independent_listing(&list);
@@ -196,7 +240,10 @@ fn twins_listing_matches_an_independent_count() {
     let mut wl: Vec<_> = got.keys().map(|(m, w, l, _)| (m.clone(), *w, *l)).collect();
     wl.dedup();
     assert_eq!(wl.len(), 8);
-    assert!(out.contains("nfet_01v8") && out.contains("hdll twins"), "{out}");
+    assert!(
+        out.contains("nfet_01v8") && out.contains("hdll twins"),
+        "{out}"
+    );
 }
 
 // ---- bad input ---------------------------------------------------------------------------
@@ -207,9 +254,15 @@ fn line_in_cell(text: &str, cell: &str, start: &str) -> usize {
     let lines: Vec<&str> = text.lines().collect();
     let head = lines
         .iter()
-        .position(|l| l.to_lowercase().starts_with(".subckt ") && l.split_whitespace().nth(1) == Some(cell))
+        .position(|l| {
+            l.to_lowercase().starts_with(".subckt ") && l.split_whitespace().nth(1) == Some(cell)
+        })
         .unwrap();
-    head + 1 + lines[head..].iter().position(|l| l.starts_with(start)).unwrap()
+    head + 1
+        + lines[head..]
+            .iter()
+            .position(|l| l.starts_with(start))
+            .unwrap()
 }
 
 /// A copy of `text` with line `n` (1-based) passed through `f`.
@@ -232,13 +285,34 @@ fn expect_netlist_error(tag: &str, hd: bool, changed: &str, line: usize, what: &
     let copy = dir.join(if hd { "hd.spice" } else { "hdll.cdl" });
     std::fs::write(&copy, changed).unwrap();
     let flag = if hd { "--hd-netlist" } else { "--hdll-netlist" };
-    let o = savt(&["--work", work.to_str().unwrap(), flag, copy.to_str().unwrap(), "devices", "--cells", "lists/twins.txt"]);
+    let o = savt(&[
+        "--work",
+        work.to_str().unwrap(),
+        flag,
+        copy.to_str().unwrap(),
+        "devices",
+        "--cells",
+        "lists/twins.txt",
+    ]);
     let (_, err) = text(&o);
-    assert!(!o.status.success(), "{tag}: savt accepted the changed netlist");
+    assert!(
+        !o.status.success(),
+        "{tag}: savt accepted the changed netlist"
+    );
     let want = format!("{}:{}: ", copy.display(), line);
-    assert!(err.contains(&want), "{tag}: error does not name {want}:\n{err}");
-    assert!(err.contains(what), "{tag}: error does not say '{what}':\n{err}");
-    assert_eq!(std::fs::read_to_string(work.join("devices.tsv")).unwrap(), "earlier table\n", "{tag}");
+    assert!(
+        err.contains(&want),
+        "{tag}: error does not name {want}:\n{err}"
+    );
+    assert!(
+        err.contains(what),
+        "{tag}: error does not say '{what}':\n{err}"
+    );
+    assert_eq!(
+        std::fs::read_to_string(work.join("devices.tsv")).unwrap(),
+        "earlier table\n",
+        "{tag}"
+    );
 }
 
 #[test]
@@ -281,7 +355,13 @@ fn garbled_hdll_lines_name_file_and_line() {
 fn removed_netlist_is_named() {
     let dir = scratch("devices-removed");
     let gone = dir.join("gone.spice");
-    let o = savt(&["--work", dir.to_str().unwrap(), "--hd-netlist", gone.to_str().unwrap(), "devices"]);
+    let o = savt(&[
+        "--work",
+        dir.to_str().unwrap(),
+        "--hd-netlist",
+        gone.to_str().unwrap(),
+        "devices",
+    ]);
     let (_, err) = text(&o);
     assert!(!o.status.success());
     assert!(err.contains(&gone.display().to_string()), "{err}");
@@ -297,24 +377,62 @@ fn unknown_cell_names_it_and_the_list_line() {
          sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_7\n",
     )
     .unwrap();
-    let o = savt(&["--work", dir.join("work").to_str().unwrap(), "devices", "--cells", list.to_str().unwrap()]);
+    let o = savt(&[
+        "--work",
+        dir.join("work").to_str().unwrap(),
+        "devices",
+        "--cells",
+        list.to_str().unwrap(),
+    ]);
     let (_, err) = text(&o);
     assert!(!o.status.success());
     // The first error met is the repeated hd cell on line 3.
-    assert!(err.contains(&format!("{}:3: sky130_fd_sc_hd__nand3_1 is listed twice", list.display())), "{err}");
-    std::fs::write(&list, "sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_7\n").unwrap();
-    let o = savt(&["--work", dir.join("work").to_str().unwrap(), "devices", "--cells", list.to_str().unwrap()]);
+    assert!(
+        err.contains(&format!(
+            "{}:3: sky130_fd_sc_hd__nand3_1 is listed twice",
+            list.display()
+        )),
+        "{err}"
+    );
+    std::fs::write(
+        &list,
+        "sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_7\n",
+    )
+    .unwrap();
+    let o = savt(&[
+        "--work",
+        dir.join("work").to_str().unwrap(),
+        "devices",
+        "--cells",
+        list.to_str().unwrap(),
+    ]);
     let (_, err) = text(&o);
     assert!(!o.status.success());
     assert!(
-        err.contains(&format!("{}:1: cell sky130_fd_sc_hdll__nand3_7 is not in", list.display())),
+        err.contains(&format!(
+            "{}:1: cell sky130_fd_sc_hdll__nand3_7 is not in",
+            list.display()
+        )),
         "{err}"
     );
-    std::fs::write(&list, "sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_1 extra\n").unwrap();
-    let o = savt(&["--work", dir.join("work").to_str().unwrap(), "devices", "--cells", list.to_str().unwrap()]);
+    std::fs::write(
+        &list,
+        "sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_1 extra\n",
+    )
+    .unwrap();
+    let o = savt(&[
+        "--work",
+        dir.join("work").to_str().unwrap(),
+        "devices",
+        "--cells",
+        list.to_str().unwrap(),
+    ]);
     let (_, err) = text(&o);
     assert!(!o.status.success());
-    assert!(err.contains(&format!("{}:1: expected two cell names", list.display())), "{err}");
+    assert!(
+        err.contains(&format!("{}:1: expected two cell names", list.display())),
+        "{err}"
+    );
 }
 
 #[test]
@@ -324,5 +442,8 @@ fn wrong_kit_name_is_a_clear_error() {
     let (_, err) = text(&o);
     assert!(!o.status.success());
     assert!(err.contains("kit 'nokit' not found"), "{err}");
-    assert!(!dir.join("runs").exists(), "a run folder was made for a kit that is not there");
+    assert!(
+        !dir.join("runs").exists(),
+        "a run folder was made for a kit that is not there"
+    );
 }

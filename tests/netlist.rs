@@ -1,6 +1,6 @@
 //! The netlist readers on the kit's whole files, on Magic's output of the kit's nand3_1 layout,
 //! and what `to_spice` writes run in ngspice with the kit's models.
-use savt::netlist::{read_cdl, read_spice, Netlist, Subckt};
+use savt::netlist::{Netlist, Subckt, read_cdl, read_spice};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -49,7 +49,8 @@ fn whole_kit_files_read() {
     let text = std::fs::read_to_string(hd_file()).unwrap();
     let (subckts, fets) = raw_counts(&text, |l| {
         l.starts_with('X')
-            && l.split_whitespace().any(|w| w.starts_with("sky130_fd_pr__") && w.contains("fet"))
+            && l.split_whitespace()
+                .any(|w| w.starts_with("sky130_fd_pr__") && w.contains("fet"))
     });
     assert_eq!(hd.subckts.len(), subckts);
     assert_eq!(total_devices(&hd), fets);
@@ -58,7 +59,12 @@ fn whole_kit_files_read() {
     let (subckts, fets) = raw_counts(&text, |l| l.starts_with('M'));
     assert_eq!(hdll.subckts.len(), subckts);
     assert_eq!(total_devices(&hdll), fets);
-    assert!(hdll.subckts.iter().flat_map(|s| &s.devices).all(|d| d.model.starts_with("sky130_fd_pr__")));
+    assert!(
+        hdll.subckts
+            .iter()
+            .flat_map(|s| &s.devices)
+            .all(|d| d.model.starts_with("sky130_fd_pr__"))
+    );
 }
 
 /// Runs Magic on a scratch copy of the kit's nand3_1 view with one of the scripts in
@@ -76,7 +82,11 @@ fn magic_extract(script: &str, dir: &Path) -> PathBuf {
         .current_dir(dir)
         .output()
         .expect("cannot start magic");
-    assert!(out.status.success(), "magic failed: {}", String::from_utf8_lossy(&out.stderr));
+    assert!(
+        out.status.success(),
+        "magic failed: {}",
+        String::from_utf8_lossy(&out.stderr)
+    );
     let p = dir.join(format!("{cell}.spice"));
     assert!(p.is_file(), "magic wrote no {}", p.display());
     p
@@ -87,7 +97,13 @@ fn sizes(s: &Subckt) -> Vec<(String, i64, i64)> {
     let mut v: Vec<_> = s
         .devices
         .iter()
-        .map(|d| (d.model.clone(), (d.w * 1000.0).round() as i64, (d.l * 1000.0).round() as i64))
+        .map(|d| {
+            (
+                d.model.clone(),
+                (d.w * 1000.0).round() as i64,
+                (d.l * 1000.0).round() as i64,
+            )
+        })
         .collect();
     v.sort();
     v
@@ -107,7 +123,10 @@ fn magic_output_reads_with_the_kit_sizes() {
             let keys: Vec<&str> = d.params.iter().map(|(k, _)| k.as_str()).collect();
             assert_eq!(keys, ["ad", "pd", "as", "ps"], "{script}");
         }
-        assert!(!s.others.is_empty() && s.others.iter().all(|o| o.starts_with('C')), "{script}");
+        assert!(
+            !s.others.is_empty() && s.others.iter().all(|o| o.starts_with('C')),
+            "{script}"
+        );
         if script.contains("subckt") {
             let mut a = s.ports.clone();
             let mut b = kit.ports.clone();
@@ -121,11 +140,22 @@ fn magic_output_reads_with_the_kit_sizes() {
         let back_path = dir.join("back.spice");
         std::fs::write(&back_path, s.to_spice()).unwrap();
         let back = read_spice(&back_path).unwrap();
-        assert_eq!(back.subckts[0].devices, s.devices.iter().map(|d| {
-            let mut d = d.clone();
-            d.line = back.subckts[0].devices.iter().find(|b| b.name == d.name).unwrap().line;
-            d
-        }).collect::<Vec<_>>());
+        assert_eq!(
+            back.subckts[0].devices,
+            s.devices
+                .iter()
+                .map(|d| {
+                    let mut d = d.clone();
+                    d.line = back.subckts[0]
+                        .devices
+                        .iter()
+                        .find(|b| b.name == d.name)
+                        .unwrap()
+                        .line;
+                    d
+                })
+                .collect::<Vec<_>>()
+        );
         assert_eq!(back.subckts[0].others, s.others);
     }
 }
@@ -191,10 +221,21 @@ fn written_subckts_run_in_ngspice() {
         .replace("{{instances}}", &insts)
         .replace("{{prints}}", &prints.join(" "));
     std::fs::write(dir.join("deck.sp"), &deck).unwrap();
-    let out = Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&dir).output().expect("cannot start ngspice");
-    let log = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    let out = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(&dir)
+        .output()
+        .expect("cannot start ngspice");
+    let log = format!(
+        "{}{}",
+        String::from_utf8_lossy(&out.stdout),
+        String::from_utf8_lossy(&out.stderr)
+    );
     assert!(out.status.success(), "ngspice failed:\n{log}");
-    assert!(!log.to_lowercase().contains("error"), "ngspice log has an error:\n{log}");
+    assert!(
+        !log.to_lowercase().contains("error"),
+        "ngspice log has an error:\n{log}"
+    );
     for p in &prints {
         let line = log
             .lines()
