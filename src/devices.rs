@@ -398,6 +398,7 @@ mod tests {
                 .0
                 .ends_with("empty.txt: lists no cells")
         );
+        let _ = std::fs::remove_dir_all(p.parent().unwrap());
     }
 
     #[test]
