@@ -28,7 +28,7 @@
 //! width) needs the length series, which is not swept in this issue: it stands on MISSES.md
 //! under row D11. The other methods (ELR, TC, SDL, CC, gm/ID, CTR, H1) are rows D4-D10.
 use crate::bail;
-use crate::error::{write_atomic, Error, Result};
+use crate::error::{Error, Result, write_atomic};
 use crate::kit::Kit;
 use crate::runs::Runner;
 use crate::sweep::{Curve, Swept};
@@ -66,7 +66,10 @@ pub fn check_methods(methods: &[String]) -> Result<()> {
         match METHODS.iter().find(|(n, _)| *n == key) {
             Some(("yfunc", _)) => {}
             Some((name, row)) => {
-                return Err(crate::error::not_built(row, &format!("extraction method '{name}'")));
+                return Err(crate::error::not_built(
+                    row,
+                    &format!("extraction method '{name}'"),
+                ));
             }
             None => bail!("extract: unknown method '{m}' (known: {})", known()),
         }
@@ -75,7 +78,11 @@ pub fn check_methods(methods: &[String]) -> Result<()> {
 }
 
 fn known() -> String {
-    METHODS.iter().map(|(n, _)| *n).collect::<Vec<_>>().join(", ")
+    METHODS
+        .iter()
+        .map(|(n, _)| *n)
+        .collect::<Vec<_>>()
+        .join(", ")
 }
 
 /// Derivative dy/dx by the three-point (Lagrange) formula on an increasing, possibly uneven
@@ -83,7 +90,11 @@ fn known() -> String {
 pub fn derivative(x: &[f64], y: &[f64]) -> Result<Vec<f64>> {
     let n = x.len();
     if n != y.len() || n < 3 {
-        bail!("derivative: need at least 3 points with as many y as x ({} x, {} y)", n, y.len());
+        bail!(
+            "derivative: need at least 3 points with as many y as x ({} x, {} y)",
+            n,
+            y.len()
+        );
     }
     if x.windows(2).any(|w| !(w[1] > w[0])) {
         bail!("derivative: x does not increase");
@@ -97,7 +108,15 @@ pub fn derivative(x: &[f64], y: &[f64]) -> Result<Vec<f64>> {
     let mut d = Vec::with_capacity(n);
     for i in 0..n {
         let j = i.clamp(1, n - 2);
-        d.push(three(x[j - 1], x[j], x[j + 1], y[j - 1], y[j], y[j + 1], x[i]));
+        d.push(three(
+            x[j - 1],
+            x[j],
+            x[j + 1],
+            y[j - 1],
+            y[j],
+            y[j + 1],
+            x[i],
+        ));
     }
     Ok(d)
 }
@@ -167,7 +186,10 @@ fn y_line(vg: &[f64], id: &[f64], gm: &[f64], vd: f64, lo: usize) -> Result<(f64
         }
     }
     if xs.len() < MIN_POINTS {
-        bail!("Y function: {} points with gm > 0 above the gm peak (need {MIN_POINTS})", xs.len());
+        bail!(
+            "Y function: {} points with gm > 0 above the gm peak (need {MIN_POINTS})",
+            xs.len()
+        );
     }
     let (a, b) = line_fit(&xs, &ys)?;
     if a <= 0.0 {
@@ -177,7 +199,14 @@ fn y_line(vg: &[f64], id: &[f64], gm: &[f64], vd: f64, lo: usize) -> Result<(f64
 }
 
 /// Step 2: theta1 and theta2 from Y1 = beta VD/ID - 1/x = theta1 + theta2 x.
-fn y1_regression(vg: &[f64], id: &[f64], vd: f64, lo: usize, vth: f64, beta: f64) -> Result<(f64, f64)> {
+fn y1_regression(
+    vg: &[f64],
+    id: &[f64],
+    vd: f64,
+    lo: usize,
+    vth: f64,
+    beta: f64,
+) -> Result<(f64, f64)> {
     let (mut xs, mut ys) = (Vec::new(), Vec::new());
     for i in lo..vg.len() {
         let x = vg[i] - vth;
@@ -187,7 +216,10 @@ fn y1_regression(vg: &[f64], id: &[f64], vd: f64, lo: usize, vth: f64, beta: f64
         }
     }
     if xs.len() < MIN_POINTS {
-        bail!("Y1 regression: {} points above Vth (need {MIN_POINTS})", xs.len());
+        bail!(
+            "Y1 regression: {} points above Vth (need {MIN_POINTS})",
+            xs.len()
+        );
     }
     let (slope, intercept) = line_fit(&xs, &ys)?;
     Ok((intercept, slope))
@@ -214,7 +246,9 @@ fn cost(vg: &[f64], id: &[f64], vd: f64, p: &Vector4<f64>) -> Option<f64> {
 fn fit_id(vg: &[f64], id: &[f64], vd: f64, start: Vector4<f64>) -> Result<(Vector4<f64>, f64)> {
     let mut p = start;
     let Some(mut c) = cost(vg, id, vd, &p) else {
-        bail!("ID fit: the starting point leaves the model's domain (VG <= Vth or 1 + theta1 x + theta2 x^2 <= 0)");
+        bail!(
+            "ID fit: the starting point leaves the model's domain (VG <= Vth or 1 + theta1 x + theta2 x^2 <= 0)"
+        );
     };
     let mut lambda = 1e-3;
     for _ in 0..500 {
@@ -273,7 +307,11 @@ fn fit_id(vg: &[f64], id: &[f64], vd: f64, start: Vector4<f64>) -> Result<(Vecto
 pub fn yfunc(vg: &[f64], id: &[f64], vd: f64) -> Result<YFit> {
     let n = vg.len();
     if n != id.len() || n < MIN_POINTS {
-        bail!("Y function: {} VG and {} ID values (need {MIN_POINTS} or more of each)", n, id.len());
+        bail!(
+            "Y function: {} VG and {} ID values (need {MIN_POINTS} or more of each)",
+            n,
+            id.len()
+        );
     }
     if !(vd > 0.0) {
         bail!("Y function: VD {vd} V is not a magnitude");
@@ -281,14 +319,20 @@ pub fn yfunc(vg: &[f64], id: &[f64], vd: f64) -> Result<YFit> {
     let gm = derivative(vg, id)?;
     let ip = argmax(&gm).ok_or_else(|| Error("Y function: gm has no finite value".into()))?;
     if ip + MIN_POINTS > n {
-        bail!("Y function: gm peaks at VG = {} V, too near the end of the sweep for a strong-inversion window", vg[ip]);
+        bail!(
+            "Y function: gm peaks at VG = {} V, too near the end of the sweep for a strong-inversion window",
+            vg[ip]
+        );
     }
     let (line_vth, line_beta) = y_line(vg, id, &gm, vd, ip)?;
     let (mut vth, mut beta) = (line_vth, line_beta);
     let mut lo_prev = usize::MAX;
     let mut theta = y1_regression(vg, id, vd, ip, vth, beta)?;
     for _ in 0..20 {
-        let lo = vg.iter().position(|v| *v >= vth + WINDOW_ABOVE_VTH).unwrap_or(n);
+        let lo = vg
+            .iter()
+            .position(|v| *v >= vth + WINDOW_ABOVE_VTH)
+            .unwrap_or(n);
         if n - lo < MIN_POINTS {
             bail!(
                 "Y function: window VG >= Vth + {WINDOW_ABOVE_VTH} V = {:.3} V holds {} points (need {MIN_POINTS})",
@@ -297,7 +341,12 @@ pub fn yfunc(vg: &[f64], id: &[f64], vd: f64) -> Result<YFit> {
             );
         }
         if lo == lo_prev {
-            let (p, c) = fit_id(&vg[lo..], &id[lo..], vd, Vector4::new(vth, beta.ln(), theta.0, theta.1))?;
+            let (p, c) = fit_id(
+                &vg[lo..],
+                &id[lo..],
+                vd,
+                Vector4::new(vth, beta.ln(), theta.0, theta.1),
+            )?;
             return Ok(YFit {
                 vth: p[0],
                 beta: p[1].exp(),
@@ -311,7 +360,12 @@ pub fn yfunc(vg: &[f64], id: &[f64], vd: f64) -> Result<YFit> {
             });
         }
         theta = y1_regression(vg, id, vd, lo, vth, beta)?;
-        let (p, _) = fit_id(&vg[lo..], &id[lo..], vd, Vector4::new(vth, beta.ln(), theta.0, theta.1))?;
+        let (p, _) = fit_id(
+            &vg[lo..],
+            &id[lo..],
+            vd,
+            Vector4::new(vth, beta.ln(), theta.0, theta.1),
+        )?;
         vth = p[0];
         beta = p[1].exp();
         theta = (p[2], p[3]);
@@ -367,21 +421,37 @@ pub struct S1Truth {
 /// Gate S1 on one point: |Vth error| <= 2 mV and |theta1 error| <= 5 % of the true theta1.
 pub fn judge_s1(truth: &S1Truth, got: &YFit) -> std::result::Result<(), String> {
     if !(truth.theta1.is_finite() && truth.theta1 != 0.0 && truth.vth.is_finite()) {
-        return Err(format!("{} at {} C: the truth has no usable Vth and theta1", truth.label, truth.temp));
+        return Err(format!(
+            "{} at {} C: the truth has no usable Vth and theta1",
+            truth.label, truth.temp
+        ));
     }
     let dv = got.vth - truth.vth;
     let rel = (got.theta1 - truth.theta1) / truth.theta1;
     let mut bad = Vec::new();
     if !(dv.abs() <= S1_VTH_TOL_V) {
-        bad.push(format!("Vth off by {:+.3} mV (limit {} mV)", dv * 1e3, S1_VTH_TOL_V * 1e3));
+        bad.push(format!(
+            "Vth off by {:+.3} mV (limit {} mV)",
+            dv * 1e3,
+            S1_VTH_TOL_V * 1e3
+        ));
     }
     if !(rel.abs() <= S1_THETA1_TOL) {
-        bad.push(format!("theta1 off by {:+.2} % (limit {} %)", rel * 100.0, S1_THETA1_TOL * 100.0));
+        bad.push(format!(
+            "theta1 off by {:+.2} % (limit {} %)",
+            rel * 100.0,
+            S1_THETA1_TOL * 100.0
+        ));
     }
     if bad.is_empty() {
         Ok(())
     } else {
-        Err(format!("{} at {} C: {}", truth.label, truth.temp, bad.join("; ")))
+        Err(format!(
+            "{} at {} C: {}",
+            truth.label,
+            truth.temp,
+            bad.join("; ")
+        ))
     }
 }
 
@@ -390,16 +460,22 @@ pub fn judge_s1_all(points: &[(S1Truth, YFit)]) -> std::result::Result<(), Strin
     if points.is_empty() {
         return Err("S1: no points to judge".into());
     }
-    let bad: Vec<String> = points.iter().filter_map(|(t, g)| judge_s1(t, g).err()).collect();
-    if bad.is_empty() { Ok(()) } else { Err(bad.join("\n")) }
+    let bad: Vec<String> = points
+        .iter()
+        .filter_map(|(t, g)| judge_s1(t, g).err())
+        .collect();
+    if bad.is_empty() {
+        Ok(())
+    } else {
+        Err(bad.join("\n"))
+    }
 }
 
 // ---------------------------------------------------------------------------------------
 // The command
 
 /// Column header of `yfunc.tsv` (the brief's data-flow contract).
-pub const TSV_HEADER: &str =
-    "device\tmodel\tw_um\tl_um\tpolarity\ttemp_C\tvth_V\tbeta_A_per_V2\ttheta1_per_V\ttheta2_per_V2\trun";
+pub const TSV_HEADER: &str = "device\tmodel\tw_um\tl_um\tpolarity\ttemp_C\tvth_V\tbeta_A_per_V2\ttheta1_per_V\ttheta2_per_V2\trun";
 
 /// The lowest and highest temperatures the kit's models are made for (the specification,
 /// section 1.3); a figure outside extrapolates them.
@@ -413,7 +489,14 @@ fn outside_models(t: f64) -> bool {
 /// `savt extract`: checks the methods, sweeps (from the cache where it can), runs the chain,
 /// writes `work/yfunc.tsv` (and a copy in the run folder) and `reports/device-report.txt`
 /// (the `reports` folder beside the work folder).
-pub fn run(kit: &Kit, cells: &Path, methods: &[String], temps: &[f64], vds: f64, work: &Path) -> Result<()> {
+pub fn run(
+    kit: &Kit,
+    cells: &Path,
+    methods: &[String],
+    temps: &[f64],
+    vds: f64,
+    work: &Path,
+) -> Result<()> {
     check_methods(methods)?;
     let runner = Runner::new(work, "extract")?;
     let run = runner.run_name();
@@ -435,7 +518,17 @@ pub fn run(kit: &Kit, cells: &Path, methods: &[String], temps: &[f64], vds: f64,
         for (c, f) in fits {
             tsv.push_str(&format!(
                 "{}\t{}\t{}\t{}\t{}\t{}\t{:.6}\t{:.6e}\t{:.5}\t{:.5}\t{}\n",
-                d.label, d.model, d.w, d.l, d.polarity.letter(), c.temp, f.vth, f.beta, f.theta1, f.theta2, run
+                d.label,
+                d.model,
+                d.w,
+                d.l,
+                d.polarity.letter(),
+                c.temp,
+                f.vth,
+                f.beta,
+                f.theta1,
+                f.theta2,
+                run
             ));
         }
     }
@@ -459,7 +552,10 @@ pub fn run(kit: &Kit, cells: &Path, methods: &[String], temps: &[f64], vds: f64,
 fn window_spread(c: &Curve, f: &YFit) -> Result<f64> {
     let mut worst: f64 = 0.0;
     for shift in [-0.05, 0.05] {
-        let lo = c.vg.iter().position(|v| *v >= f.window.0 + shift).unwrap_or(c.vg.len());
+        let lo =
+            c.vg.iter()
+                .position(|v| *v >= f.window.0 + shift)
+                .unwrap_or(c.vg.len());
         if c.vg.len() - lo < MIN_POINTS {
             continue;
         }
@@ -491,45 +587,47 @@ fn report_text(run: &str, run_dir: &Path, vds: f64, rows: &[Row]) -> String {
         crate::sweep::VG_MAX,
         crate::sweep::VG_STEP * 1e3
     ));
-    let hot: Vec<f64> = {
-        let mut v: Vec<f64> = rows
-            .iter()
-            .flat_map(|(_, f, _)| f.iter().map(|(c, _)| c.temp))
-            .filter(|t| outside_models(*t))
-            .collect();
-        v.sort_by(f64::total_cmp);
-        v.dedup();
-        v
-    };
-    if !hot.is_empty() {
-        r.push_str(&format!(
-            "Temperature: {} C lies outside {} to {} C, the range the models are made for, and\n\
-             extrapolates the models; rows marked * are such extrapolations.\n",
-            hot.iter().map(|t| t.to_string()).collect::<Vec<_>>().join(", "),
-            MODEL_T_MIN,
-            MODEL_T_MAX
-        ));
-    }
+    let temps: Vec<f64> = rows
+        .iter()
+        .flat_map(|(_, f, _)| f.iter().map(|(c, _)| c.temp))
+        .collect();
+    r.push_str(&extrapolation_note(&temps));
     r.push_str(&format!(
-        "Chain: straight line through Y = ID/sqrt(gm) from the gm peak up (Vth, beta), Y1\n\
-         regression (theta1, theta2), then a least-squares fit of ID = beta VD x/(1 + theta1 x +\n\
-         theta2 x^2), x = VG - Vth, over VG >= Vth + {WINDOW_ABOVE_VTH} V. 'line Vth' is the straight-line\n\
-         value; 'dVth(win)' is how far Vth moves when the window start moves by 50 mV.\n\n"
+        "Chain: straight line through Y = ID/sqrt(gm) from the gm peak up ('line Vth'), Y1\n\
+         regression (theta1, theta2), then a least-squares fit of ID = beta VD x / (1 + theta1 x\n\
+         + theta2 x^2), x = VG - Vth, over VG >= Vth + {WINDOW_ABOVE_VTH} V up to {} V. 'dVth(win)': how far\n\
+         Vth moves when that window's start moves by 50 mV either way. 'rms': relative rms\n\
+         error of the fitted ID in the window.\n\n",
+        crate::sweep::VG_MAX
     ));
     for (s, fits, spread) in rows {
         let d = &s.device;
+        let entry = s
+            .entry
+            .file_name()
+            .map(|n| n.to_string_lossy().into_owned())
+            .unwrap_or_default();
         r.push_str(&format!(
-            "{} ({}fet{}), curves from run {} (cache entry {})\n",
+            "{} ({}fet{}), in {}\n  curves from run {} (cache entry {})\n",
             d.label,
             d.polarity.letter(),
-            if d.polarity == crate::sweep::Polarity::P { ", magnitudes" } else { "" },
+            if d.polarity == crate::sweep::Polarity::P {
+                ", magnitudes"
+            } else {
+                ""
+            },
+            if d.cells.is_empty() {
+                "no listed cell".to_string()
+            } else {
+                d.cells.join(", ")
+            },
             s.made_by,
-            s.entry.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default()
+            &entry[..entry.len().min(12)]
         ));
-        r.push_str("   T/C     Vth/V   beta/(uA/V2)  theta1/(1/V)  theta2/(1/V2)  line Vth/V  dVth(win)/mV  rms err\n");
+        r.push_str("   T/C    Vth/V  beta/(uA/V2)  theta1/(1/V)  theta2/(1/V2)  line Vth/V  dVth(win)/mV  rms/%\n");
         for ((c, f), w) in fits.iter().zip(spread) {
             r.push_str(&format!(
-                "{:>5}{} {:>8.4} {:>13.2} {:>13.4} {:>14.4} {:>11.4} {:>13.2} {:>7.2}%\n",
+                "{:>5}{} {:>7.4} {:>13.2} {:>13.4} {:>14.4} {:>11.4} {:>13.2} {:>6.3}\n",
                 c.temp,
                 if outside_models(c.temp) { "*" } else { " " },
                 f.vth,
@@ -541,14 +639,46 @@ fn report_text(run: &str, run_dir: &Path, vds: f64, rows: &[Row]) -> String {
                 f.rms_rel * 100.0
             ));
         }
+        if fits.iter().any(|(_, f)| f.theta1 < 0.0) {
+            r.push_str(
+                "  theta1 < 0: just above Vth this current rises faster than linearly in VG - Vth,\n  \
+                 which equation 1 can follow only with theta1 < 0 and theta2 > 0 (compare\n  \
+                 'line Vth').\n",
+            );
+        }
         r.push('\n');
     }
     r.push_str(
         "Not built in this issue (rows on MISSES.md): split C-V sweep (D3); series resistance,\n\
          which needs a length series (part of D11); methods ELR, TC, SDL, CC, gm/ID, CTR, H1\n\
-         (D4-D10); Leff (D12); D13-D15.\n",
+         (D4-D10); Leff (D12); D13-D15. The hdll devices are swept without the CDL's sa/sb/sd.\n",
     );
     r
+}
+
+/// The sentence of the specification, section 1.3, for the temperatures outside the models'
+/// range (empty when there is none).
+pub fn extrapolation_note(temps: &[f64]) -> String {
+    let mut hot: Vec<f64> = temps
+        .iter()
+        .copied()
+        .filter(|t| outside_models(*t))
+        .collect();
+    hot.sort_by(f64::total_cmp);
+    hot.dedup();
+    if hot.is_empty() {
+        return String::new();
+    }
+    format!(
+        "Temperature: {} C lies outside {} to {} C, the range the models are made for, and\n\
+         extrapolates the models; rows marked * are such extrapolations.\n",
+        hot.iter()
+            .map(|t| t.to_string())
+            .collect::<Vec<_>>()
+            .join(" and "),
+        MODEL_T_MIN,
+        MODEL_T_MAX
+    )
 }
 
 #[cfg(test)]
@@ -610,7 +740,11 @@ mod tests {
             .iter()
             .map(|v| {
                 let z = (v - vth) / s;
-                let xe = s * if z > 30.0 { z + (-z).exp().ln_1p() } else { z.exp().ln_1p() };
+                let xe = s * if z > 30.0 {
+                    z + (-z).exp().ln_1p()
+                } else {
+                    z.exp().ln_1p()
+                };
                 beta * vd * xe / (1.0 + t1 * xe + t2 * xe * xe)
             })
             .collect();
@@ -620,10 +754,22 @@ mod tests {
     #[test]
     fn chain_recovers_equation_1_exactly() {
         // Equation 1 alone above Vth, a floor below: the fit window holds the equation only.
-        for (vth, beta, t1, t2) in [(0.45, 3e-4, 0.9, 0.0), (0.55, 2e-4, 0.6, 0.25), (0.9, 5e-5, 0.3, 0.1)] {
+        for (vth, beta, t1, t2) in [
+            (0.45, 3e-4, 0.9, 0.0),
+            (0.55, 2e-4, 0.6, 0.25),
+            (0.9, 5e-5, 0.3, 0.1),
+        ] {
             let vg = grid();
-            let id: Vec<f64> =
-                vg.iter().map(|v| if *v > vth { model_id(*v, 0.013, vth, beta, t1, t2) } else { 1e-15 }).collect();
+            let id: Vec<f64> = vg
+                .iter()
+                .map(|v| {
+                    if *v > vth {
+                        model_id(*v, 0.013, vth, beta, t1, t2)
+                    } else {
+                        1e-15
+                    }
+                })
+                .collect();
             let f = yfunc(&vg, &id, 0.013).unwrap();
             assert!((f.vth - vth).abs() < 1e-7, "{vth}: {f:?}");
             assert!(((f.beta - beta) / beta).abs() < 1e-6, "{beta}: {f:?}");
@@ -637,7 +783,11 @@ mod tests {
     fn chain_recovers_analytic_curves_with_a_weak_inversion_part() {
         // The weak-inversion join adds s ln(1 + exp(-x/s)) to x: under 0.1 mV at the window's
         // start (x = 0.3 V), so Vth is recovered to a fraction of a mV, not exactly.
-        for (vth, beta, t1, t2) in [(0.45, 3e-4, 0.9, 0.0), (0.55, 2e-4, 0.6, 0.25), (0.9, 5e-5, 0.3, 0.1)] {
+        for (vth, beta, t1, t2) in [
+            (0.45, 3e-4, 0.9, 0.0),
+            (0.55, 2e-4, 0.6, 0.25),
+            (0.9, 5e-5, 0.3, 0.1),
+        ] {
             let (vg, id) = curve(vth, beta, t1, t2, 0.013);
             let f = yfunc(&vg, &id, 0.013).unwrap();
             assert!((f.vth - vth).abs() < 5e-4, "{vth}: {f:?}");
@@ -657,11 +807,26 @@ mod tests {
     }
 
     #[test]
+    fn extrapolation_is_stated_outside_the_models_range_only() {
+        let n = extrapolation_note(&[-40.0, 25.0, 150.0, 125.0, 150.0]);
+        assert!(
+            n.contains("150 C lies outside -40 to 125 C") && n.contains("extrapolates the models"),
+            "{n}"
+        );
+        assert!(extrapolation_note(&[-40.0, 25.0, 125.0]).is_empty());
+        assert!(extrapolation_note(&[-55.0]).contains("-55 C"));
+        assert!(extrapolation_note(&[150.0, -41.0]).contains("-41 and 150 C"));
+    }
+
+    #[test]
     fn methods_are_checked() {
         assert!(check_methods(&["yfunc".into()]).is_ok());
         for (m, row) in METHODS.iter().filter(|(m, _)| *m != "yfunc") {
             let e = check_methods(&["yfunc".into(), m.to_string()]).unwrap_err();
-            assert!(e.0.contains(row) && e.0.contains(m) && e.0.contains("not built"), "{e}");
+            assert!(
+                e.0.contains(row) && e.0.contains(m) && e.0.contains("not built"),
+                "{e}"
+            );
         }
         let e = check_methods(&["vt99".into()]).unwrap_err();
         assert!(e.0.contains("unknown method 'vt99'"), "{e}");
@@ -683,7 +848,14 @@ mod tests {
     }
 
     fn truth() -> S1Truth {
-        S1Truth { label: "t".into(), temp: 25.0, vth: 0.45, beta: 1e-4, theta1: 0.8, theta2: 0.0 }
+        S1Truth {
+            label: "t".into(),
+            temp: 25.0,
+            vth: 0.45,
+            beta: 1e-4,
+            theta1: 0.8,
+            theta2: 0.0,
+        }
     }
 
     #[test]
@@ -720,7 +892,12 @@ mod tests {
     #[test]
     fn judge_s1_all_fails_on_one_bad_point_among_good_ones() {
         let good = (truth(), fit(0.45, 0.8));
-        for bad in [fit(0.4521, 0.8), fit(0.4479, 0.8), fit(0.45, 0.8 * 1.051), fit(0.45, 0.8 * 0.949)] {
+        for bad in [
+            fit(0.4521, 0.8),
+            fit(0.4479, 0.8),
+            fit(0.45, 0.8 * 1.051),
+            fit(0.45, 0.8 * 0.949),
+        ] {
             for pos in 0..3 {
                 let mut pts = vec![good.clone(), good.clone()];
                 pts.insert(pos, (truth(), bad.clone()));

@@ -17,7 +17,7 @@
 //! section 2.2 is not built in this issue (row D3 on MISSES.md).
 use crate::bail;
 use crate::devices::DeviceKind;
-use crate::error::{read_text, write_atomic, Error, Result};
+use crate::error::{Error, Result, read_text, write_atomic};
 use crate::kit::Kit;
 use crate::runs::{Deck, Runner};
 use std::path::{Path, PathBuf};
@@ -84,10 +84,24 @@ const PREFIX: &str = "sky130_fd_pr__";
 impl SweepDevice {
     /// A kit device, with the kit's tt models.
     pub fn kit(kit: &Kit, kind: &DeviceKind) -> Result<SweepDevice> {
-        let short = kind.model.strip_prefix(PREFIX).unwrap_or(&kind.model).to_string();
-        let polarity = if kind.is_pfet() { Polarity::P } else { Polarity::N };
+        let short = kind
+            .model
+            .strip_prefix(PREFIX)
+            .unwrap_or(&kind.model)
+            .to_string();
+        let polarity = if kind.is_pfet() {
+            Polarity::P
+        } else {
+            Polarity::N
+        };
         if !(kind.w > 0.0 && kind.l > 0.0 && kind.m >= 1) {
-            bail!("device {}: size w={} l={} m={} is not a device size", kind.label(), kind.w, kind.l, kind.m);
+            bail!(
+                "device {}: size w={} l={} m={} is not a device size",
+                kind.label(),
+                kind.w,
+                kind.l,
+                kind.m
+            );
         }
         let lib = kit.model_lib();
         let inputs = crate::runs::model_files(&lib, "tt")?;
@@ -116,7 +130,12 @@ impl SweepDevice {
                 .iter()
                 .find(|(n, _)| n == k)
                 .map(|(_, v)| *v)
-                .ok_or_else(|| Error(format!("{}: .subckt {name} has no parameter '{k}'", case.display())))
+                .ok_or_else(|| {
+                    Error(format!(
+                        "{}: .subckt {name} has no parameter '{k}'",
+                        case.display()
+                    ))
+                })
         };
         let pol = get("pol")?;
         let polarity = if pol == 1.0 {
@@ -124,7 +143,10 @@ impl SweepDevice {
         } else if pol == -1.0 {
             Polarity::P
         } else {
-            bail!("{}: .subckt {name}: pol={pol}, expected 1 (n) or -1 (p)", case.display());
+            bail!(
+                "{}: .subckt {name}: pol={pol}, expected 1 (n) or -1 (p)",
+                case.display()
+            );
         };
         let abs = std::path::absolute(case)
             .map_err(|e| Error(format!("{}: cannot make absolute: {e}", case.display())))?;
@@ -163,7 +185,10 @@ impl SweepDevice {
 pub fn subckt_params(path: &Path) -> Result<(String, Vec<(String, f64)>)> {
     let text = read_text(path)?;
     let lines: Vec<&str> = text.lines().collect();
-    let Some(start) = lines.iter().position(|l| l.trim_start().to_ascii_lowercase().starts_with(".subckt")) else {
+    let Some(start) = lines
+        .iter()
+        .position(|l| l.trim_start().to_ascii_lowercase().starts_with(".subckt"))
+    else {
         bail!("{}: no .subckt line", path.display());
     };
     let mut joined = lines[start].to_string();
@@ -185,7 +210,10 @@ pub fn subckt_params(path: &Path) -> Result<(String, Vec<(String, f64)>)> {
     for w in words {
         if let Some((k, v)) = w.split_once('=') {
             let Ok(x) = v.parse::<f64>() else {
-                bail!("{}:{lineno}: parameter '{w}' is not a plain number", path.display());
+                bail!(
+                    "{}:{lineno}: parameter '{w}' is not a plain number",
+                    path.display()
+                );
             };
             params.push((k.to_ascii_lowercase(), x));
         }
@@ -217,7 +245,10 @@ impl Plan {
                 bail!("sweep: VDS {v} V must be a magnitude between 0 and {VG_MAX} V");
             }
         }
-        Ok(Plan { temps: temps.to_vec(), vds: vds.to_vec() })
+        Ok(Plan {
+            temps: temps.to_vec(),
+            vds: vds.to_vec(),
+        })
     }
 }
 
@@ -231,7 +262,10 @@ pub fn deck(dev: &SweepDevice, plan: &Plan) -> Result<Deck> {
     let text = crate::deck::fill_template(
         TEMPLATE,
         &[
-            ("label", format!("{} ({}), {}", dev.label, dev.polarity.letter(), dev.subckt)),
+            (
+                "label",
+                format!("{} ({}), {}", dev.label, dev.polarity.letter(), dev.subckt),
+            ),
             ("load", dev.load.clone()),
             ("subckt", dev.subckt.clone()),
             ("params", dev.instance_params()),
@@ -282,7 +316,10 @@ pub fn read_curves(dir: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Vec<Cur
     let want = plan.temps.len() * plan.vds.len();
     let origin = path.display();
     if blocks.len() != want {
-        bail!("{origin}: {} blocks where the plan asks for {want} (temperatures x VDS)", blocks.len());
+        bail!(
+            "{origin}: {} blocks where the plan asks for {want} (temperatures x VDS)",
+            blocks.len()
+        );
     }
     let s = dev.polarity.sign();
     let n = (VG_MAX / VG_STEP).round() as usize + 1;
@@ -298,22 +335,36 @@ pub fn read_curves(dir: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Vec<Cur
             };
             let (vg, id, temp, vd) = (col("v(g)")?, col("i(vd)")?, col("v(tsense)")?, col("v(d)")?);
             if b.rows() != n {
-                bail!("{origin}: block {k} ({t} C, {vds} V) has {} rows, the VG grid has {n}", b.rows());
+                bail!(
+                    "{origin}: block {k} ({t} C, {vds} V) has {} rows, the VG grid has {n}",
+                    b.rows()
+                );
             }
             if let Some(x) = temp.iter().find(|x| (*x - t).abs() > 1e-6) {
                 bail!("{origin}: block {k}: the circuit ran at {x} C where {t} C was asked");
             }
             if let Some(x) = vd.iter().find(|x| (*x - s * vds).abs() > 1e-9) {
-                bail!("{origin}: block {k}: drain at {x} V where {} V was asked", s * vds);
+                bail!(
+                    "{origin}: block {k}: drain at {x} V where {} V was asked",
+                    s * vds
+                );
             }
             let vg: Vec<f64> = vg.iter().map(|v| s * v).collect();
             for (i, w) in vg.windows(2).enumerate() {
                 if ((w[1] - w[0]) - VG_STEP).abs() > 1e-6 {
-                    bail!("{origin}: block {k}: VG step {} V at row {} is not the grid's {VG_STEP} V", w[1] - w[0], i + 2);
+                    bail!(
+                        "{origin}: block {k}: VG step {} V at row {} is not the grid's {VG_STEP} V",
+                        w[1] - w[0],
+                        i + 2
+                    );
                 }
             }
             if vg[0].abs() > 1e-9 || (vg[n - 1] - VG_MAX).abs() > 1e-6 {
-                bail!("{origin}: block {k}: VG runs {}..{} V, not 0..{VG_MAX} V", vg[0], vg[n - 1]);
+                bail!(
+                    "{origin}: block {k}: VG runs {}..{} V, not 0..{VG_MAX} V",
+                    vg[0],
+                    vg[n - 1]
+                );
             }
             // i(vd) is the current into the source's + node: an nfet's drain current makes it
             // negative, a pfet's positive.
@@ -325,7 +376,12 @@ pub fn read_curves(dir: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Vec<Cur
                     dev.polarity.letter()
                 );
             }
-            out.push(Curve { temp: t, vds, vg, id });
+            out.push(Curve {
+                temp: t,
+                vds,
+                vg,
+                id,
+            });
         }
     }
     Ok(out)
@@ -336,20 +392,41 @@ pub fn load(entry: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Swept> {
     let curves = read_curves(entry, dev, plan)?;
     let made_by = std::fs::read_to_string(entry.join("ok"))
         .map(|s| s.trim().to_string())
-        .map_err(|e| Error(format!("{}: no 'ok' mark of a finished run: {e}", entry.display())))?;
-    Ok(Swept { device: dev.clone(), entry: entry.to_path_buf(), made_by, curves })
+        .map_err(|e| {
+            Error(format!(
+                "{}: no 'ok' mark of a finished run: {e}",
+                entry.display()
+            ))
+        })?;
+    Ok(Swept {
+        device: dev.clone(),
+        entry: entry.to_path_buf(),
+        made_by,
+        curves,
+    })
 }
 
 /// Sweeps every device (cached runs are taken from the cache), `jobs` ngspice processes at
 /// a time.
-pub fn sweep(runner: &Runner, devs: &[SweepDevice], plan: &Plan, jobs: usize) -> Result<Vec<Swept>> {
-    let decks = devs.iter().map(|d| deck(d, plan)).collect::<Result<Vec<_>>>()?;
+pub fn sweep(
+    runner: &Runner,
+    devs: &[SweepDevice],
+    plan: &Plan,
+    jobs: usize,
+) -> Result<Vec<Swept>> {
+    let decks = devs
+        .iter()
+        .map(|d| deck(d, plan))
+        .collect::<Result<Vec<_>>>()?;
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(jobs.max(1))
         .build()
         .map_err(|e| Error(format!("sweep: cannot start {jobs} workers: {e}")))?;
     let entries = pool.install(|| runner.run_all(&decks))?;
-    devs.iter().zip(entries).map(|(d, e)| load(&e, d, plan)).collect()
+    devs.iter()
+        .zip(entries)
+        .map(|(d, e)| load(&e, d, plan))
+        .collect()
 }
 
 /// Worker count: `$SAVT_JOBS`, else the machine's parallelism.
@@ -359,7 +436,9 @@ pub fn jobs() -> Result<usize> {
             Ok(n) if n >= 1 => Ok(n),
             _ => bail!("SAVT_JOBS='{s}' is not a worker count"),
         },
-        Err(_) => Ok(std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)),
+        Err(_) => Ok(std::thread::available_parallelism()
+            .map(|n| n.get())
+            .unwrap_or(1)),
     }
 }
 
@@ -373,7 +452,13 @@ pub fn kit_devices(kit: &Kit, cells: &Path) -> Result<Vec<SweepDevice>> {
 }
 
 /// Sweeps the kit devices of the listed cells; used by `savt sweep` and `savt extract`.
-pub fn sweep_cells(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, runner: &Runner) -> Result<(Plan, Vec<Swept>)> {
+pub fn sweep_cells(
+    kit: &Kit,
+    cells: &Path,
+    temps: &[f64],
+    vds: f64,
+    runner: &Runner,
+) -> Result<(Plan, Vec<Swept>)> {
     let plan = Plan::new(temps, &[vds])?;
     let devs = kit_devices(kit, cells)?;
     let swept = sweep(runner, &devs, &plan, jobs()?)?;
@@ -385,7 +470,9 @@ pub fn sweep_cells(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, runner: &Ru
 pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Result<()> {
     let runner = Runner::new(work, "sweep")?;
     let (plan, swept) = sweep_cells(kit, cells, temps, vds, &runner)?;
-    let mut tsv = String::from("device\tmodel\tw_um\tl_um\tpolarity\ttemps_C\tvds_V\tpoints\tentry\tmade_by\n");
+    let mut tsv = String::from(
+        "device\tmodel\tw_um\tl_um\tpolarity\ttemps_C\tvds_V\tpoints\tentry\tmade_by\n",
+    );
     for s in &swept {
         let d = &s.device;
         tsv.push_str(&format!(
@@ -395,8 +482,16 @@ pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Res
             d.w,
             d.l,
             d.polarity.letter(),
-            plan.temps.iter().map(|t| t.to_string()).collect::<Vec<_>>().join(","),
-            plan.vds.iter().map(|t| t.to_string()).collect::<Vec<_>>().join(","),
+            plan.temps
+                .iter()
+                .map(|t| t.to_string())
+                .collect::<Vec<_>>()
+                .join(","),
+            plan.vds
+                .iter()
+                .map(|t| t.to_string())
+                .collect::<Vec<_>>()
+                .join(","),
             s.curves.iter().map(|c| c.vg.len()).sum::<usize>(),
             s.entry.display(),
             s.made_by
@@ -411,7 +506,10 @@ pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Res
         );
     }
     write_atomic(&runner.run_dir.join("sweep.tsv"), &tsv)?;
-    println!("savt sweep: run folder {} (split C-V, row D3, is not built)", runner.run_dir.display());
+    println!(
+        "savt sweep: run folder {} (split C-V, row D3, is not built)",
+        runner.run_dir.display()
+    );
     Ok(())
 }
 
@@ -441,7 +539,11 @@ mod tests {
             t.push_str(" v-sweep v(g) i(vd) v(tsense) v(d)\n");
             for i in 0..=360 {
                 let vg = s * i as f64 * 0.005;
-                t.push_str(&format!("{vg:e} {vg:e} {:e} {temp:e} {:e}\n", -s * 1e-6 * i as f64, s * vds));
+                t.push_str(&format!(
+                    "{vg:e} {vg:e} {:e} {temp:e} {:e}\n",
+                    -s * 1e-6 * i as f64,
+                    s * vds
+                ));
             }
         }
         t
@@ -477,16 +579,31 @@ mod tests {
         let plan = Plan::new(&[-40.0, 150.0], &[0.013]).unwrap();
         // Temperature not applied: both blocks at -40 C.
         let d = folder(&file(Polarity::N, &[-40.0, -40.0], 0.013));
-        assert!(read_curves(&d, &dev(Polarity::N), &plan).unwrap_err().0.contains("150"));
+        assert!(
+            read_curves(&d, &dev(Polarity::N), &plan)
+                .unwrap_err()
+                .0
+                .contains("150")
+        );
         // An nfet file read as a pfet: wrong drain sign and VG sign.
         let d = folder(&file(Polarity::N, &plan.temps, 0.013));
         assert!(read_curves(&d, &dev(Polarity::P), &plan).is_err());
         // One block missing.
         let d = folder(&file(Polarity::N, &[-40.0], 0.013));
-        assert!(read_curves(&d, &dev(Polarity::N), &plan).unwrap_err().0.contains("blocks"));
+        assert!(
+            read_curves(&d, &dev(Polarity::N), &plan)
+                .unwrap_err()
+                .0
+                .contains("blocks")
+        );
         // Drain voltage not the one asked.
         let d = folder(&file(Polarity::N, &plan.temps, 0.05));
-        assert!(read_curves(&d, &dev(Polarity::N), &plan).unwrap_err().0.contains("drain"));
+        assert!(
+            read_curves(&d, &dev(Polarity::N), &plan)
+                .unwrap_err()
+                .0
+                .contains("drain")
+        );
         // Removed file.
         let d = folder("");
         std::fs::remove_file(d.join(OUTPUT)).unwrap();

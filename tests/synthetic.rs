@@ -32,7 +32,11 @@ fn cases() -> Vec<PathBuf> {
         })
         .collect();
     v.sort();
-    assert!(v.len() >= 2, "S1 needs its case files in tests/cases (found {})", v.len());
+    assert!(
+        v.len() >= 2,
+        "S1 needs its case files in tests/cases (found {})",
+        v.len()
+    );
     v
 }
 
@@ -54,13 +58,24 @@ fn case_params(case: &Path) -> Vec<(String, f64)> {
     }
     line.split_whitespace()
         .filter_map(|w| w.split_once('='))
-        .map(|(k, v)| (k.to_string(), v.parse::<f64>().unwrap_or_else(|_| panic!("{}: {k}={v}", case.display()))))
+        .map(|(k, v)| {
+            (
+                k.to_string(),
+                v.parse::<f64>()
+                    .unwrap_or_else(|_| panic!("{}: {k}={v}", case.display())),
+            )
+        })
         .collect()
 }
 
 fn truth(case: &Path, temp: f64) -> S1Truth {
     let p = case_params(case);
-    let g = |k: &str| p.iter().find(|(n, _)| n == k).unwrap_or_else(|| panic!("{}: no {k}", case.display())).1;
+    let g = |k: &str| {
+        p.iter()
+            .find(|(n, _)| n == k)
+            .unwrap_or_else(|| panic!("{}: no {k}", case.display()))
+            .1
+    };
     S1Truth {
         label: case.file_stem().unwrap().to_string_lossy().into_owned(),
         temp,
@@ -81,13 +96,22 @@ struct Sweeps {
 fn sweeps() -> &'static Sweeps {
     static S: OnceLock<Sweeps> = OnceLock::new();
     S.get_or_init(|| {
-        let work = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("s1-{}", std::process::id()));
+        let work =
+            Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("s1-{}", std::process::id()));
         let runner = Runner::new(&work, "s1").unwrap();
         let plan = Plan::new(&TEMPS, &[VDS]).unwrap();
         let cases = cases();
-        let devs: Vec<SweepDevice> = cases.iter().map(|c| SweepDevice::synthetic(c).unwrap()).collect();
-        let swept = sweep::sweep(&runner, &devs, &plan, 2).unwrap_or_else(|e| panic!("S1 sweep failed: {e}"));
-        Sweeps { run_dir: runner.run_dir.clone(), plan, swept: cases.into_iter().zip(swept).collect() }
+        let devs: Vec<SweepDevice> = cases
+            .iter()
+            .map(|c| SweepDevice::synthetic(c).unwrap())
+            .collect();
+        let swept = sweep::sweep(&runner, &devs, &plan, 2)
+            .unwrap_or_else(|e| panic!("S1 sweep failed: {e}"));
+        Sweeps {
+            run_dir: runner.run_dir.clone(),
+            plan,
+            swept: cases.into_iter().zip(swept).collect(),
+        }
     })
 }
 
@@ -95,9 +119,16 @@ fn sweeps() -> &'static Sweeps {
 fn s1_check(case: &Path, s: &Swept) -> Result<Vec<(S1Truth, YFit)>, String> {
     let fits = extract::yfunc_swept(s).map_err(|e| e.0)?;
     if fits.len() != TEMPS.len() {
-        return Err(format!("{} curves where {} temperatures were swept", fits.len(), TEMPS.len()));
+        return Err(format!(
+            "{} curves where {} temperatures were swept",
+            fits.len(),
+            TEMPS.len()
+        ));
     }
-    let pts: Vec<(S1Truth, YFit)> = fits.into_iter().map(|(c, f)| (truth(case, c.temp), f)).collect();
+    let pts: Vec<(S1Truth, YFit)> = fits
+        .into_iter()
+        .map(|(c, f)| (truth(case, c.temp), f))
+        .collect();
     extract::judge_s1_all(&pts)?;
     Ok(pts)
 }
@@ -115,9 +146,12 @@ fn s1_cases_cover_theta2_zero_and_positive_and_both_polarities() {
 #[test]
 fn s1_gate_passes_on_the_synthetic_devices() {
     let s = sweeps();
-    let mut table = String::from("case\ttemp_C\tvth_true_V\tvth_err_mV\ttheta1_true\ttheta1_err_pct\tbeta_err_pct\ttheta2_true\ttheta2_got\trun\n");
+    let mut table = String::from(
+        "case\ttemp_C\tvth_true_V\tvth_err_mV\ttheta1_true\ttheta1_err_pct\tbeta_err_pct\ttheta2_true\ttheta2_got\trun\n",
+    );
     for (case, sw) in &s.swept {
-        let pts = s1_check(case, sw).unwrap_or_else(|e| panic!("S1 fails (run {}):\n{e}", sw.made_by));
+        let pts =
+            s1_check(case, sw).unwrap_or_else(|e| panic!("S1 fails (run {}):\n{e}", sw.made_by));
         for (t, f) in &pts {
             table.push_str(&format!(
                 "{}\t{}\t{:.4}\t{:+.4}\t{}\t{:+.3}\t{:+.3}\t{}\t{:.4}\t{}\n",
@@ -140,7 +174,8 @@ fn s1_gate_passes_on_the_synthetic_devices() {
 
 /// A copy of a swept case's entry folder, for a test to damage.
 fn copy_entry(sw: &Swept, tag: &str) -> PathBuf {
-    let d = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("s1-damaged-{}-{tag}", std::process::id()));
+    let d = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join(format!("s1-damaged-{}-{tag}", std::process::id()));
     if d.exists() {
         std::fs::remove_dir_all(&d).unwrap();
     }
@@ -179,31 +214,51 @@ fn s1_fails_when_the_sweep_output_is_garbled() {
     // (name, the reason the reader must give, the damage)
     let garbles: Vec<(&str, &str, Garble)> = vec![
         // A number with a stray letter in the middle of the file.
-        ("letter", "cannot parse data line", Box::new(|l: &[&str]| {
-            let mut v: Vec<String> = l.iter().map(|s| s.to_string()).collect();
-            v[500] = v[500].replacen('e', "x", 1);
-            v.join("\n")
-        })),
+        (
+            "letter",
+            "cannot parse data line",
+            Box::new(|l: &[&str]| {
+                let mut v: Vec<String> = l.iter().map(|s| s.to_string()).collect();
+                v[500] = v[500].replacen('e', "x", 1);
+                v.join("\n")
+            }),
+        ),
         // One column lost on one line.
-        ("short line", "numbers where the header names", Box::new(|l: &[&str]| {
-            let mut v: Vec<String> = l.iter().map(|s| s.to_string()).collect();
-            let w: Vec<&str> = l[700].split_whitespace().collect();
-            v[700] = w[..w.len() - 1].join(" ");
-            v.join("\n")
-        })),
+        (
+            "short line",
+            "numbers where the header names",
+            Box::new(|l: &[&str]| {
+                let mut v: Vec<String> = l.iter().map(|s| s.to_string()).collect();
+                let w: Vec<&str> = l[700].split_whitespace().collect();
+                v[700] = w[..w.len() - 1].join(" ");
+                v.join("\n")
+            }),
+        ),
         // The file cut in the middle of the last block.
-        ("cut", "rows, the VG grid has", Box::new(|l: &[&str]| l[..l.len() - 100].join("\n"))),
+        (
+            "cut",
+            "rows, the VG grid has",
+            Box::new(|l: &[&str]| l[..l.len() - 100].join("\n")),
+        ),
         // A block's temperature column not the one asked (25 C where 150 C was).
-        ("temperature", "the circuit ran at 25 C where 150 C", Box::new(|l: &[&str]| {
-            let n = l.len();
-            let mut v: Vec<String> = l.iter().map(|s| s.to_string()).collect();
-            for x in v.iter_mut().skip(n - 361) {
-                *x = x.replace("1.50000000e+02", "2.50000000e+01");
-            }
-            v.join("\n")
-        })),
+        (
+            "temperature",
+            "the circuit ran at 25 C where 150 C",
+            Box::new(|l: &[&str]| {
+                let n = l.len();
+                let mut v: Vec<String> = l.iter().map(|s| s.to_string()).collect();
+                for x in v.iter_mut().skip(n - 361) {
+                    *x = x.replace("1.50000000e+02", "2.50000000e+01");
+                }
+                v.join("\n")
+            }),
+        ),
         // Binary noise.
-        ("noise", "no rows", Box::new(|_: &[&str]| "\u{0}\u{1}garbage\u{7f}".to_string())),
+        (
+            "noise",
+            "no rows",
+            Box::new(|_: &[&str]| "\u{0}\u{1}garbage\u{7f}".to_string()),
+        ),
     ];
     for (name, why, g) in garbles {
         let d = copy_entry(sw, name);
@@ -211,7 +266,10 @@ fn s1_fails_when_the_sweep_output_is_garbled() {
         let r = s1_check_folder(case, sw, &d, &s.plan);
         match r {
             Ok(()) => panic!("garbled '{name}' output passed S1"),
-            Err(e) => assert!(e.contains(why), "garbled '{name}': failed, but not for its reason: {e}"),
+            Err(e) => assert!(
+                e.contains(why),
+                "garbled '{name}': failed, but not for its reason: {e}"
+            ),
         }
     }
 }
@@ -228,7 +286,16 @@ fn s1_judge_fails_just_past_each_limit_on_the_run_s_fits() {
     // Fits set exactly on the truth but for the planted term, so only the plant decides.
     let exact: Vec<(S1Truth, YFit)> = all
         .iter()
-        .map(|(t, f)| (t.clone(), YFit { vth: t.vth, theta1: t.theta1, ..f.clone() }))
+        .map(|(t, f)| {
+            (
+                t.clone(),
+                YFit {
+                    vth: t.vth,
+                    theta1: t.theta1,
+                    ..f.clone()
+                },
+            )
+        })
         .collect();
     extract::judge_s1_all(&exact).unwrap();
     for k in [0, exact.len() / 2, exact.len() - 1] {
@@ -247,7 +314,11 @@ fn s1_judge_fails_just_past_each_limit_on_the_run_s_fits() {
             pts[k].1.vth = t.vth + dv;
             pts[k].1.theta1 = t.theta1 * (1.0 + rel);
             let r = extract::judge_s1_all(&pts);
-            assert_eq!(r.is_ok(), pass, "point {k}, dVth {dv}, dtheta1 {rel}: {r:?}");
+            assert_eq!(
+                r.is_ok(),
+                pass,
+                "point {k}, dVth {dv}, dtheta1 {rel}: {r:?}"
+            );
         }
     }
 }
