@@ -550,14 +550,16 @@ pub fn run(
 
 /// Largest move of the threshold (V) when the window start moves by +-50 mV.
 fn window_spread(c: &Curve, f: &YFit) -> Result<f64> {
-    let mut worst: f64 = 0.0;
+    let mut moves = Vec::new();
     for shift in [-0.05, 0.05] {
-        let lo =
-            c.vg.iter()
-                .position(|v| *v >= f.window.0 + shift)
-                .unwrap_or(c.vg.len());
+        let from = f.window.0 + shift;
+        let lo = c.vg.iter().position(|v| *v >= from).unwrap_or(c.vg.len());
         if c.vg.len() - lo < MIN_POINTS {
-            continue;
+            bail!(
+                "Y function at {} C: a window from {from:.3} V holds {} points (need {MIN_POINTS})",
+                c.temp,
+                c.vg.len() - lo
+            );
         }
         let (p, _) = fit_id(
             &c.vg[lo..],
@@ -565,9 +567,14 @@ fn window_spread(c: &Curve, f: &YFit) -> Result<f64> {
             c.vds,
             Vector4::new(f.vth, f.beta.ln(), f.theta1, f.theta2),
         )?;
-        worst = worst.max((p[0] - f.vth).abs());
+        moves.push(p[0] - f.vth);
     }
-    Ok(worst)
+    Ok(greatest_magnitude(&moves))
+}
+
+/// The greatest |value| (0 for none).
+pub fn greatest_magnitude(v: &[f64]) -> f64 {
+    v.iter().fold(0.0, |m: f64, x| m.max(x.abs()))
 }
 
 type Row<'a> = (&'a Swept, Vec<(Curve, YFit)>, Vec<f64>);
@@ -722,6 +729,15 @@ mod tests {
     }
 
     #[test]
+    fn greatest_magnitude_in_both_orders() {
+        assert_eq!(greatest_magnitude(&[-0.003, 0.001]), 0.003);
+        assert_eq!(greatest_magnitude(&[0.001, -0.003]), 0.003);
+        assert_eq!(greatest_magnitude(&[0.004, -0.002]), 0.004);
+        assert_eq!(greatest_magnitude(&[-0.002, 0.004]), 0.004);
+        assert_eq!(greatest_magnitude(&[]), 0.0);
+    }
+
+    #[test]
     fn argmax_takes_the_greatest_in_both_orders() {
         assert_eq!(argmax(&[1.0, 5.0, 3.0]), Some(1));
         assert_eq!(argmax(&[3.0, 5.0, 1.0]), Some(1));
@@ -776,6 +792,10 @@ mod tests {
             assert!((f.theta1 - t1).abs() < 1e-6, "{t1}: {f:?}");
             assert!((f.theta2 - t2).abs() < 1e-6, "{t2}: {f:?}");
             assert!(f.rms_rel < 1e-9, "{f:?}");
+            if t2 > 0.2 {
+                // The straight line through Y alone is off by tens of mV when theta2 > 0.
+                assert!((f.line_vth - vth).abs() > 0.02, "{f:?}");
+            }
         }
     }
 
