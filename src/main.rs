@@ -35,7 +35,7 @@ enum Cmd {
     },
     /// Sweep the devices' low-VDS transfer curves (section 2.2).
     Sweep {
-        #[arg(long, default_value = "lists/spine.txt")]
+        #[arg(long, default_value = "lists/twins.txt")]
         cells: PathBuf,
         #[arg(long, value_delimiter = ',', allow_hyphen_values = true, default_value = "-40,25,125,150")]
         temps: Vec<f64>,
@@ -46,7 +46,7 @@ enum Cmd {
     Extract {
         #[arg(long, value_delimiter = ',', default_value = "yfunc")]
         methods: Vec<String>,
-        #[arg(long, default_value = "lists/spine.txt")]
+        #[arg(long, default_value = "lists/twins.txt")]
         cells: PathBuf,
         #[arg(long, value_delimiter = ',', allow_hyphen_values = true, default_value = "-40,25,125,150")]
         temps: Vec<f64>,

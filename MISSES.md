@@ -5,7 +5,6 @@ It is empty only when every row is built and every figure met; no release while 
 
 | what | measured value | limit | reason |
 |---|---|---|---|
-| D2 sweep I-V, devices outside nand3_1 | not run | every distinct device of the seven cells (spec 2.2) | the sweep code takes any cell list, but only nand3_1's three devices (lists/spine.txt) are swept and extracted in CI; the other five devices of lists/twins.txt are not |
 | D3 split C-V sweep | not built | spec 2.2, 3.8 | issue 2 leaves the gate-channel capacitance sweep out |
 | D4 method ELR | not built | spec 3.1-3.6, 3.12 | `savt extract --methods` answers with the not-built error |
 | D5 method TC | not built | spec 3.1-3.6, 3.12 | `savt extract --methods` answers with the not-built error |
