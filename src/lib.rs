@@ -13,3 +13,4 @@ pub mod sweep;
 pub mod extract;
 pub mod cells;
 pub mod liberty;
+pub mod measure;

@@ -1,1 +1,917 @@
-//! (being written)
+//! Liberty: a reader for the kit's shipped files (of which savt takes only the header and the
+//! index axes of a cell's timing tables, never a table value: the specification, sections 4.2
+//! and 4.3) and the writer of savt's own libraries.
+//!
+//! **Reader.** A whole-file parser of Liberty syntax: groups `name (args) { ... }`, simple
+//! attributes `name : value ;`, complex attributes `name (args) ;`, `/* */` comments, `\`
+//! line continuations and double-quoted strings. Anything else stops with `<file>:<line>:`.
+//!
+//! **Header.** `Header::from_library` takes, from the library group, the units, the
+//! thresholds, the slew derate, the `default_*` limits, the nominal values, the operating
+//! conditions' process and tree type, and the voltage map; `write_library` writes them back
+//! with the corner's temperature and supply in `nom_*`, `operating_conditions` and the
+//! library name.
+//!
+//! **Writer.** One library: the header, one `lu_table_template` per table size with a
+//! placeholder axis `1, 2, ..., n` that differs from every real axis (OpenSTA uses the
+//! template's axis, silently, for a table that lacks `index_1`; a placeholder makes that fault
+//! show), and the cells with full pin groups (section 4.5). Each table carries its own
+//! `index_1` (input_net_transition) and `index_2` (total_output_net_capacitance).
+use crate::bail;
+use crate::error::{read_text, Error, Result};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+// ---------------------------------------------------------------------------------------------
+// Reader
+
+/// One Liberty statement.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Stmt {
+    /// `name : value ;` (value unquoted; `quoted` tells whether it was a string).
+    Simple { name: String, value: String, quoted: bool, line: usize },
+    /// `name (a, b) ;`
+    Complex { name: String, args: Vec<String>, line: usize },
+    /// `name (args) { body }`
+    Group { name: String, args: Vec<String>, body: Vec<Stmt>, line: usize },
+}
+
+impl Stmt {
+    pub fn name(&self) -> &str {
+        match self {
+            Stmt::Simple { name, .. } | Stmt::Complex { name, .. } | Stmt::Group { name, .. } => name,
+        }
+    }
+    pub fn line(&self) -> usize {
+        match self {
+            Stmt::Simple { line, .. } | Stmt::Complex { line, .. } | Stmt::Group { line, .. } => *line,
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Tok {
+    Word(String),
+    Str(String),
+    Punct(char),
+}
+
+fn lex(text: &str, origin: &str) -> Result<Vec<(Tok, usize)>> {
+    let b = text.as_bytes();
+    let mut out = Vec::with_capacity(text.len() / 6);
+    let mut i = 0;
+    let mut line = 1usize;
+    while i < b.len() {
+        let c = b[i];
+        match c {
+            b'\n' => {
+                line += 1;
+                i += 1;
+            }
+            b' ' | b'\t' | b'\r' => i += 1,
+            b'\\' => {
+                // Line continuation: a backslash, optional blanks, then the end of the line.
+                let mut j = i + 1;
+                while j < b.len() && (b[j] == b' ' || b[j] == b'\t' || b[j] == b'\r') {
+                    j += 1;
+                }
+                if j < b.len() && b[j] != b'\n' {
+                    bail!("{origin}:{line}: '\\' not at the end of a line");
+                }
+                i = j;
+            }
+            b'/' if b.get(i + 1) == Some(&b'*') => {
+                let start = line;
+                let mut j = i + 2;
+                loop {
+                    if j + 1 >= b.len() {
+                        bail!("{origin}:{start}: comment '/*' is never closed");
+                    }
+                    if b[j] == b'\n' {
+                        line += 1;
+                    }
+                    if b[j] == b'*' && b[j + 1] == b'/' {
+                        break;
+                    }
+                    j += 1;
+                }
+                i = j + 2;
+            }
+            b'"' => {
+                let start = line;
+                let mut j = i + 1;
+                let mut s = String::new();
+                loop {
+                    if j >= b.len() {
+                        bail!("{origin}:{start}: string is never closed");
+                    }
+                    match b[j] {
+                        b'"' => break,
+                        b'\\' => {
+                            // A continuation inside a string: skip it and the newline.
+                            let mut k = j + 1;
+                            while k < b.len() && (b[k] == b' ' || b[k] == b'\t' || b[k] == b'\r') {
+                                k += 1;
+                            }
+                            if k < b.len() && b[k] == b'\n' {
+                                line += 1;
+                                j = k + 1;
+                            } else {
+                                s.push('\\');
+                                j += 1;
+                            }
+                        }
+                        b'\n' => {
+                            line += 1;
+                            s.push('\n');
+                            j += 1;
+                        }
+                        _ => {
+                            // Take a whole UTF-8 character.
+                            let ch = text[j..].chars().next().unwrap();
+                            s.push(ch);
+                            j += ch.len_utf8();
+                        }
+                    }
+                }
+                out.push((Tok::Str(s), start));
+                i = j + 1;
+            }
+            b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' => {
+                out.push((Tok::Punct(c as char), line));
+                i += 1;
+            }
+            _ => {
+                let mut j = i;
+                while j < b.len() {
+                    let d = b[j];
+                    if d.is_ascii_alphanumeric() || b"_.-+!&|^'*[]<>=$%#@~?".contains(&d) {
+                        // '*' and '/' only start a comment as '/*'.
+                        j += 1;
+                    } else if d == b'/' && b.get(j + 1) != Some(&b'*') {
+                        j += 1;
+                    } else {
+                        break;
+                    }
+                }
+                if j == i {
+                    bail!("{origin}:{line}: unexpected character '{}'", text[i..].chars().next().unwrap());
+                }
+                out.push((Tok::Word(text[i..j].to_string()), line));
+                i = j;
+            }
+        }
+    }
+    Ok(out)
+}
+
+struct Parser<'a> {
+    toks: Vec<(Tok, usize)>,
+    pos: usize,
+    origin: &'a str,
+}
+
+impl Parser<'_> {
+    fn peek(&self) -> Option<&Tok> {
+        self.toks.get(self.pos).map(|t| &t.0)
+    }
+    fn line(&self) -> usize {
+        self.toks.get(self.pos).or(self.toks.last()).map_or(1, |t| t.1)
+    }
+    fn err(&self, what: &str) -> Error {
+        Error(format!("{}:{}: {}", self.origin, self.line(), what))
+    }
+    fn punct(&mut self, c: char) -> bool {
+        if self.peek() == Some(&Tok::Punct(c)) {
+            self.pos += 1;
+            true
+        } else {
+            false
+        }
+    }
+    fn value(&mut self) -> Result<(String, bool)> {
+        match self.toks.get(self.pos) {
+            Some((Tok::Word(w), _)) => {
+                let w = w.clone();
+                self.pos += 1;
+                Ok((w, false))
+            }
+            Some((Tok::Str(s), _)) => {
+                let s = s.clone();
+                self.pos += 1;
+                Ok((s, true))
+            }
+            _ => Err(self.err("expected a value")),
+        }
+    }
+    fn stmts(&mut self, top: bool) -> Result<Vec<Stmt>> {
+        let mut out = Vec::new();
+        loop {
+            match self.peek() {
+                None if top => return Ok(out),
+                None => return Err(self.err("file ends inside a group ('}' missing)")),
+                Some(Tok::Punct('}')) if !top => return Ok(out),
+                Some(Tok::Punct(';')) => {
+                    self.pos += 1;
+                }
+                Some(Tok::Word(_)) => out.push(self.stmt()?),
+                Some(t) => return Err(self.err(&format!("unexpected {t:?}"))),
+            }
+        }
+    }
+    fn stmt(&mut self) -> Result<Stmt> {
+        let line = self.line();
+        let (name, _) = self.value()?;
+        if self.punct(':') {
+            let (value, quoted) = self.value()?;
+            if !self.punct(';') && !matches!(self.peek(), Some(Tok::Punct('}')) | None) {
+                // A value of several words is not Liberty: stop rather than guess.
+                return Err(self.err(&format!("expected ';' after attribute '{name}'")));
+            }
+            return Ok(Stmt::Simple { name, value, quoted, line });
+        }
+        if self.punct('(') {
+            let mut args = Vec::new();
+            if !self.punct(')') {
+                loop {
+                    args.push(self.value()?.0);
+                    if self.punct(',') {
+                        continue;
+                    }
+                    if self.punct(')') {
+                        break;
+                    }
+                    return Err(self.err(&format!("expected ',' or ')' in '{name}(...)'")));
+                }
+            }
+            if self.punct('{') {
+                let body = self.stmts(false)?;
+                if !self.punct('}') {
+                    return Err(self.err("expected '}'"));
+                }
+                return Ok(Stmt::Group { name, args, body, line });
+            }
+            self.punct(';');
+            return Ok(Stmt::Complex { name, args, line });
+        }
+        Err(Error(format!("{}:{}: '{}' is neither an attribute nor a group", self.origin, line, name)))
+    }
+}
+
+/// Parses Liberty text; `origin` names the file in errors.
+pub fn parse(text: &str, origin: &str) -> Result<Vec<Stmt>> {
+    let toks = lex(text, origin)?;
+    let mut p = Parser { toks, pos: 0, origin };
+    let s = p.stmts(true)?;
+    if s.is_empty() {
+        bail!("{origin}: no Liberty statement");
+    }
+    Ok(s)
+}
+
+/// Reads a Liberty file and returns its `library` group.
+pub fn read_library(path: &Path) -> Result<Stmt> {
+    let text = read_text(path)?;
+    let origin = path.display().to_string();
+    let mut stmts = parse(&text, &origin)?;
+    match stmts.iter().position(|s| matches!(s, Stmt::Group { name, .. } if name == "library")) {
+        Some(i) => Ok(stmts.swap_remove(i)),
+        None => bail!("{origin}: no library group"),
+    }
+}
+
+fn body(s: &Stmt) -> &[Stmt] {
+    match s {
+        Stmt::Group { body, .. } => body,
+        _ => &[],
+    }
+}
+
+/// The first simple attribute `name` in a group's body.
+pub fn simple<'a>(group: &'a Stmt, name: &str) -> Option<&'a str> {
+    body(group).iter().find_map(|s| match s {
+        Stmt::Simple { name: n, value, .. } if n == name => Some(value.as_str()),
+        _ => None,
+    })
+}
+
+/// The sub-groups `name` of a group.
+pub fn groups<'a>(group: &'a Stmt, name: &'a str) -> impl Iterator<Item = &'a Stmt> + 'a {
+    body(group).iter().filter(move |s| matches!(s, Stmt::Group { name: n, .. } if n == name))
+}
+
+fn group_args(s: &Stmt) -> &[String] {
+    match s {
+        Stmt::Group { args, .. } | Stmt::Complex { args, .. } => args,
+        _ => &[],
+    }
+}
+
+fn complex<'a>(group: &'a Stmt, name: &str) -> Option<&'a Stmt> {
+    body(group).iter().find(|s| matches!(s, Stmt::Complex { name: n, .. } if n == name))
+}
+
+/// Parses a number written in a Liberty value.
+pub fn number(s: &str, origin: &str, line: usize, what: &str) -> Result<f64> {
+    s.trim()
+        .parse::<f64>()
+        .map_err(|_| Error(format!("{origin}:{line}: {what}: '{s}' is not a number")))
+}
+
+/// A list of numbers as in `index_1("0.01, 0.02")`.
+pub fn number_list(args: &[String], origin: &str, line: usize, what: &str) -> Result<Vec<f64>> {
+    let mut out = Vec::new();
+    for a in args {
+        for w in a.split(',') {
+            if w.trim().is_empty() {
+                continue;
+            }
+            out.push(number(w, origin, line, what)?);
+        }
+    }
+    if out.is_empty() {
+        bail!("{origin}:{line}: {what}: empty list");
+    }
+    Ok(out)
+}
+
+// ---------------------------------------------------------------------------------------------
+// Header
+
+/// Delay and slew thresholds as fractions of the supply (the header's `*_pct_*` / 100) and
+/// the slew derate.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    /// `slew_derate_from_library`: a transition value times this is the time between the slew
+    /// thresholds.
+    pub slew_derate: f64,
+}
+
+/// The header values savt takes from the kit's Liberty file.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Header {
+    /// The file it was read from (written in the output by its file name only).
+    pub source: PathBuf,
+    pub delay_model: String,
+    /// `time_unit`, `voltage_unit`, `current_unit`, `pulling_resistance_unit`,
+    /// `leakage_power_unit`, in file order, as written (`"1ns"`).
+    pub units: Vec<(String, String)>,
+    /// `capacitive_load_unit (1.0, "pf")`.
+    pub cap_unit: (f64, String),
+    /// Every `default_*` simple attribute but `default_operating_conditions`, in file order.
+    pub defaults: Vec<(String, String, bool)>,
+    pub thresholds: Thresholds,
+    pub nom_process: f64,
+    pub nom_temperature: f64,
+    pub nom_voltage: f64,
+    /// The operating conditions' process and tree type.
+    pub process: f64,
+    pub tree_type: String,
+    /// `voltage_map (name, value)`, in file order.
+    pub voltage_map: Vec<(String, f64)>,
+}
+
+const UNITS: [&str; 5] =
+    ["time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"];
+
+impl Header {
+    /// Reads the header of a kit Liberty file.
+    pub fn read(path: &Path) -> Result<Header> {
+        let lib = read_library(path)?;
+        Header::from_library(&lib, path)
+    }
+
+    pub fn from_library(lib: &Stmt, path: &Path) -> Result<Header> {
+        let origin = path.display().to_string();
+        let at = |name: &str| -> Result<(&str, usize)> {
+            body(lib)
+                .iter()
+                .find_map(|s| match s {
+                    Stmt::Simple { name: n, value, line, .. } if n == name => Some((value.as_str(), *line)),
+                    _ => None,
+                })
+                .ok_or_else(|| Error(format!("{origin}: header has no '{name}'")))
+        };
+        let num = |name: &str| -> Result<f64> {
+            let (v, line) = at(name)?;
+            number(v, &origin, line, name)
+        };
+        let delay_model = at("delay_model")?.0.to_string();
+        if delay_model != "table_lookup" {
+            bail!("{origin}: delay_model is '{delay_model}', savt writes only table_lookup");
+        }
+        let mut units = Vec::new();
+        for u in UNITS {
+            units.push((u.to_string(), at(u)?.0.to_string()));
+        }
+        let cap = complex(lib, "capacitive_load_unit")
+            .ok_or_else(|| Error(format!("{origin}: header has no 'capacitive_load_unit'")))?;
+        let cargs = group_args(cap);
+        if cargs.len() != 2 {
+            bail!("{origin}:{}: capacitive_load_unit needs two arguments", cap.line());
+        }
+        let cap_unit = (number(&cargs[0], &origin, cap.line(), "capacitive_load_unit")?, cargs[1].clone());
+        let defaults = body(lib)
+            .iter()
+            .filter_map(|s| match s {
+                Stmt::Simple { name, value, quoted, .. }
+                    if name.starts_with("default_")
+                        && name != "default_operating_conditions"
+                        && name != "default_wire_load"
+                        && name != "default_wire_load_mode" =>
+                {
+                    Some((name.clone(), value.clone(), *quoted))
+                }
+                _ => None,
+            })
+            .collect::<Vec<_>>();
+        let pct = |name: &str| -> Result<f64> {
+            let v = num(name)?;
+            if !(0.0..=100.0).contains(&v) {
+                bail!("{origin}: {name} = {v} is not a percentage");
+            }
+            Ok(v / 100.0)
+        };
+        let thresholds = Thresholds {
+            input_rise: pct("input_threshold_pct_rise")?,
+            input_fall: pct("input_threshold_pct_fall")?,
+            output_rise: pct("output_threshold_pct_rise")?,
+            output_fall: pct("output_threshold_pct_fall")?,
+            slew_lower_rise: pct("slew_lower_threshold_pct_rise")?,
+            slew_upper_rise: pct("slew_upper_threshold_pct_rise")?,
+            slew_lower_fall: pct("slew_lower_threshold_pct_fall")?,
+            slew_upper_fall: pct("slew_upper_threshold_pct_fall")?,
+            slew_derate: num("slew_derate_from_library")?,
+        };
+        if thresholds.slew_upper_rise <= thresholds.slew_lower_rise
+            || thresholds.slew_upper_fall <= thresholds.slew_lower_fall
+            || thresholds.slew_derate <= 0.0
+        {
+            bail!("{origin}: slew thresholds or derate make no sense");
+        }
+        let (oc_name, _) = at("default_operating_conditions")?;
+        let oc = groups(lib, "operating_conditions")
+            .find(|g| group_args(g).first().map(String::as_str) == Some(oc_name))
+            .ok_or_else(|| Error(format!("{origin}: no operating_conditions (\"{oc_name}\")")))?;
+        let oc_num = |name: &str| -> Result<f64> {
+            let v = simple(oc, name)
+                .ok_or_else(|| Error(format!("{origin}:{}: operating_conditions has no '{name}'", oc.line())))?;
+            number(v, &origin, oc.line(), name)
+        };
+        let process = oc_num("process")?;
+        let tree_type = simple(oc, "tree_type").unwrap_or("balanced_tree").to_string();
+        let mut voltage_map = Vec::new();
+        for s in body(lib) {
+            if let Stmt::Complex { name, args, line } = s {
+                if name == "voltage_map" {
+                    if args.len() != 2 {
+                        bail!("{origin}:{line}: voltage_map needs two arguments");
+                    }
+                    voltage_map.push((args[0].clone(), number(&args[1], &origin, *line, "voltage_map")?));
+                }
+            }
+        }
+        Ok(Header {
+            source: path.to_path_buf(),
+            delay_model,
+            units,
+            cap_unit,
+            defaults,
+            thresholds,
+            nom_process: num("nom_process")?,
+            nom_temperature: num("nom_temperature")?,
+            nom_voltage: num("nom_voltage")?,
+            process,
+            tree_type,
+            voltage_map,
+        })
+    }
+
+    fn unit(&self, name: &str) -> &str {
+        self.units.iter().find(|(n, _)| n == name).map_or("", |(_, v)| v.as_str())
+    }
+
+    /// Seconds per time unit (`"1ns"` -> 1e-9).
+    pub fn time_scale(&self) -> Result<f64> {
+        unit_scale(self.unit("time_unit"), "s")
+    }
+
+    /// Farads per capacitance unit (`(1.0, "pf")` -> 1e-12).
+    pub fn cap_scale(&self) -> Result<f64> {
+        Ok(self.cap_unit.0 * unit_scale(&format!("1{}", self.cap_unit.1), "f")?)
+    }
+
+    /// Volts per voltage unit.
+    pub fn voltage_scale(&self) -> Result<f64> {
+        unit_scale(self.unit("voltage_unit"), "v")
+    }
+
+    /// The voltage map's value for a name.
+    pub fn voltage(&self, name: &str) -> Option<f64> {
+        self.voltage_map.iter().find(|(n, _)| n == name).map(|(_, v)| *v)
+    }
+}
+
+/// Reads a unit such as `1ns`, `10ps`, `1pf`, `1V`: number, SI prefix, base letter.
+pub fn unit_scale(u: &str, base: &str) -> Result<f64> {
+    let l = u.trim().to_ascii_lowercase();
+    let Some(stem) = l.strip_suffix(base) else { bail!("unit '{u}' does not end in '{base}'") };
+    let split = stem.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(stem.len());
+    let (n, p) = stem.split_at(split);
+    let n: f64 = if n.is_empty() { 1.0 } else { n.parse().map_err(|_| Error(format!("unit '{u}': bad number")))? };
+    let f = match p {
+        "" => 1.0,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        "k" => 1e3,
+        _ => bail!("unit '{u}': unknown prefix '{p}'"),
+    };
+    Ok(n * f)
+}
+
+// ---------------------------------------------------------------------------------------------
+// Index axes of a shipped cell
+
+/// The index axes (index_1: input_net_transition, index_2: total_output_net_capacitance) of
+/// every timing table of `pin` of `cell`, merged (sorted, each value once). Only axes are read.
+pub fn timing_axes(lib: &Stmt, path: &Path, cell: &str, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let origin = path.display().to_string();
+    let c = groups(lib, "cell")
+        .find(|g| group_args(g).first().map(String::as_str) == Some(cell))
+        .ok_or_else(|| Error(format!("{origin}: no cell \"{cell}\"")))?;
+    let p = groups(c, "pin")
+        .find(|g| group_args(g).first().map(String::as_str) == Some(pin))
+        .ok_or_else(|| Error(format!("{origin}:{}: cell {cell} has no pin \"{pin}\"", c.line())))?;
+    let (mut i1, mut i2) = (Vec::new(), Vec::new());
+    let mut tables = 0;
+    for t in groups(p, "timing") {
+        for tab in body(t) {
+            let Stmt::Group { name, .. } = tab else { continue };
+            if !matches!(name.as_str(), "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition") {
+                continue;
+            }
+            tables += 1;
+            for (key, dst) in [("index_1", &mut i1), ("index_2", &mut i2)] {
+                let ix = complex(tab, key).ok_or_else(|| {
+                    Error(format!("{origin}:{}: {name} of {cell}/{pin} has no {key}", tab.line()))
+                })?;
+                let v = number_list(group_args(ix), &origin, ix.line(), key)?;
+                dst.extend(v);
+            }
+        }
+    }
+    if tables == 0 {
+        bail!("{origin}:{}: {cell}/{pin} has no timing table", p.line());
+    }
+    Ok((merge_axis(&i1), merge_axis(&i2)))
+}
+
+/// Sorted, each value once (values within 1e-12 relative are one).
+pub fn merge_axis(v: &[f64]) -> Vec<f64> {
+    let mut s = v.to_vec();
+    s.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    let mut out: Vec<f64> = Vec::new();
+    for x in s {
+        match out.last() {
+            Some(&y) if (x - y).abs() <= 1e-12 * x.abs().max(y.abs()) => {}
+            _ => out.push(x),
+        }
+    }
+    out
+}
+
+/// The greatest value (max_capacitance is the greatest load index, max_transition the
+/// greatest slew index).
+pub fn greatest(v: &[f64]) -> f64 {
+    v.iter().copied().fold(f64::NEG_INFINITY, f64::max)
+}
+
+// ---------------------------------------------------------------------------------------------
+// Writer
+
+/// A corner as written: the name its operating conditions carry (`tt_150C_1v80`).
+#[derive(Debug, Clone, PartialEq)]
+pub struct CornerOut {
+    pub name: String,
+    pub temperature: f64,
+    pub voltage: f64,
+}
+
+/// One table, values in Liberty units, `values[i][j]` at `index_1[i]`, `index_2[j]`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub kind: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timing {
+    pub related_pin: String,
+    pub timing_sense: String,
+    pub timing_type: String,
+    pub tables: Vec<Table>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputPin {
+    pub name: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    pub max_transition: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,
+    pub max_transition: f64,
+    pub max_capacitance: f64,
+    pub timings: Vec<Timing>,
+}
+
+/// A supply pin: name and Liberty `pg_type`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PgPin {
+    pub name: String,
+    pub pg_type: String,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    /// Said in a comment at the top of the cell group (run, corner, netlist).
+    pub note: String,
+    pub pg_pins: Vec<PgPin>,
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+}
+
+/// A number as the kit writes them: ten decimals.
+pub fn fmt(x: f64) -> String {
+    let s = format!("{x:.10}");
+    if s == "-0.0000000000" { "0.0000000000".into() } else { s }
+}
+
+fn list(v: &[f64]) -> String {
+    v.iter().map(|x| fmt(*x)).collect::<Vec<_>>().join(", ")
+}
+
+/// Table template name for a size.
+pub fn template_name(n1: usize, n2: usize) -> String {
+    format!("savt_del_{n1}x{n2}")
+}
+
+/// The library's name for a corner (`savt_hd__tt_150C_1v80`).
+pub fn library_name(prefix: &str, corner: &str) -> String {
+    format!("{prefix}__{corner}")
+}
+
+/// Writes a whole library holding `cells`.
+pub fn write_library(lib_name: &str, h: &Header, corner: &CornerOut, cells: &[Cell]) -> Result<String> {
+    let mut o = String::new();
+    let source = h.source.file_name().map(|s| s.to_string_lossy().into_owned()).unwrap_or_default();
+    let w = &mut o;
+    let _ = writeln!(w, "library (\"{lib_name}\") {{");
+    let _ = writeln!(w, "    /* Written by savt. Units, thresholds, slew derate, default limits and nominal");
+    let _ = writeln!(w, "       process are those of the header of {source}; temperature and supply are the");
+    let _ = writeln!(w, "       corner's. */");
+    let _ = writeln!(w, "    technology (\"cmos\");");
+    let _ = writeln!(w, "    delay_model : \"{}\";", h.delay_model);
+    for (n, v) in &h.units {
+        let _ = writeln!(w, "    {n} : \"{v}\";");
+    }
+    let _ = writeln!(w, "    capacitive_load_unit ({}, \"{}\");", fmt(h.cap_unit.0), h.cap_unit.1);
+    for (n, v, q) in &h.defaults {
+        if *q {
+            let _ = writeln!(w, "    {n} : \"{v}\";");
+        } else {
+            let _ = writeln!(w, "    {n} : {v};");
+        }
+    }
+    let t = &h.thresholds;
+    for (n, v) in [
+        ("input_threshold_pct_rise", t.input_rise),
+        ("input_threshold_pct_fall", t.input_fall),
+        ("output_threshold_pct_rise", t.output_rise),
+        ("output_threshold_pct_fall", t.output_fall),
+        ("slew_lower_threshold_pct_rise", t.slew_lower_rise),
+        ("slew_upper_threshold_pct_rise", t.slew_upper_rise),
+        ("slew_lower_threshold_pct_fall", t.slew_lower_fall),
+        ("slew_upper_threshold_pct_fall", t.slew_upper_fall),
+    ] {
+        let _ = writeln!(w, "    {n} : {};", fmt(v * 100.0));
+    }
+    let _ = writeln!(w, "    slew_derate_from_library : {};", fmt(t.slew_derate));
+    let _ = writeln!(w, "    nom_process : {};", fmt(h.nom_process));
+    let _ = writeln!(w, "    nom_temperature : {};", fmt(corner.temperature));
+    let _ = writeln!(w, "    nom_voltage : {};", fmt(corner.voltage));
+    let _ = writeln!(w, "    operating_conditions (\"{}\") {{", corner.name);
+    let _ = writeln!(w, "        process : {};", fmt(h.process));
+    let _ = writeln!(w, "        temperature : {};", fmt(corner.temperature));
+    let _ = writeln!(w, "        voltage : {};", fmt(corner.voltage));
+    let _ = writeln!(w, "        tree_type : \"{}\";", h.tree_type);
+    let _ = writeln!(w, "    }}");
+    let _ = writeln!(w, "    default_operating_conditions : \"{}\";", corner.name);
+    for (n, v) in &h.voltage_map {
+        // Supply names at the kit's nominal supply take the corner's supply.
+        let v = if (*v - h.nom_voltage).abs() < 1e-9 { corner.voltage } else { *v };
+        let _ = writeln!(w, "    voltage_map (\"{n}\", {});", fmt(v));
+    }
+    // One template per table size used, with a placeholder axis.
+    let mut sizes: Vec<(usize, usize)> = Vec::new();
+    for c in cells {
+        for p in &c.outputs {
+            for tm in &p.timings {
+                for tb in &tm.tables {
+                    let s = (tb.index_1.len(), tb.index_2.len());
+                    if !sizes.contains(&s) {
+                        sizes.push(s);
+                    }
+                }
+            }
+        }
+    }
+    sizes.sort();
+    for (n1, n2) in sizes {
+        let ph = |n: usize| (1..=n).map(|i| i.to_string()).collect::<Vec<_>>().join(", ");
+        let _ = writeln!(w, "    lu_table_template (\"{}\") {{", template_name(n1, n2));
+        let _ = writeln!(w, "        variable_1 : \"input_net_transition\";");
+        let _ = writeln!(w, "        variable_2 : \"total_output_net_capacitance\";");
+        let _ = writeln!(w, "        index_1 (\"{}\");", ph(n1));
+        let _ = writeln!(w, "        index_2 (\"{}\");", ph(n2));
+        let _ = writeln!(w, "    }}");
+    }
+    for c in cells {
+        write_cell(w, c, h)?;
+    }
+    let _ = writeln!(w, "}}");
+    Ok(o)
+}
+
+fn write_cell(w: &mut String, c: &Cell, h: &Header) -> Result<()> {
+    let power = c.pg_pins.iter().find(|p| p.pg_type == "primary_power").map(|p| p.name.clone());
+    let ground = c.pg_pins.iter().find(|p| p.pg_type == "primary_ground").map(|p| p.name.clone());
+    let (Some(power), Some(ground)) = (power, ground) else {
+        bail!("cell {}: needs a primary_power and a primary_ground pg_pin", c.name);
+    };
+    let nwell = c.pg_pins.iter().find(|p| p.pg_type == "nwell").map(|p| p.name.clone());
+    let pwell = c.pg_pins.iter().find(|p| p.pg_type == "pwell").map(|p| p.name.clone());
+    let _ = writeln!(w, "    cell (\"{}\") {{", c.name);
+    for line in c.note.lines() {
+        let _ = writeln!(w, "        /* {} */", line.replace("*/", "* /"));
+    }
+    for p in &c.pg_pins {
+        if h.voltage(&p.name).is_none() {
+            bail!("cell {}: pg_pin {} has no voltage_map in the header", c.name, p.name);
+        }
+        let _ = writeln!(w, "        pg_pin (\"{}\") {{", p.name);
+        let _ = writeln!(w, "            pg_type : \"{}\";", p.pg_type);
+        let _ = writeln!(w, "            voltage_name : \"{}\";", p.name);
+        match p.pg_type.as_str() {
+            "primary_power" => {
+                if let Some(n) = &nwell {
+                    let _ = writeln!(w, "            related_bias_pin : \"{n}\";");
+                }
+            }
+            "primary_ground" => {
+                if let Some(n) = &pwell {
+                    let _ = writeln!(w, "            related_bias_pin : \"{n}\";");
+                }
+            }
+            _ => {
+                let _ = writeln!(w, "            physical_connection : \"device_layer\";");
+            }
+        }
+        let _ = writeln!(w, "        }}");
+    }
+    for p in &c.inputs {
+        let _ = writeln!(w, "        pin (\"{}\") {{", p.name);
+        let _ = writeln!(w, "            direction : \"input\";");
+        let cap = 0.5 * (p.rise_capacitance + p.fall_capacitance);
+        let _ = writeln!(w, "            capacitance : {};", fmt(cap));
+        let _ = writeln!(w, "            rise_capacitance : {};", fmt(p.rise_capacitance));
+        let _ = writeln!(w, "            fall_capacitance : {};", fmt(p.fall_capacitance));
+        let _ = writeln!(w, "            max_transition : {};", fmt(p.max_transition));
+        let _ = writeln!(w, "            related_power_pin : \"{power}\";");
+        let _ = writeln!(w, "            related_ground_pin : \"{ground}\";");
+        let _ = writeln!(w, "        }}");
+    }
+    for p in &c.outputs {
+        let _ = writeln!(w, "        pin (\"{}\") {{", p.name);
+        let _ = writeln!(w, "            direction : \"output\";");
+        let _ = writeln!(w, "            function : \"{}\";", p.function);
+        let _ = writeln!(w, "            max_capacitance : {};", fmt(p.max_capacitance));
+        let _ = writeln!(w, "            max_transition : {};", fmt(p.max_transition));
+        let _ = writeln!(w, "            related_power_pin : \"{power}\";");
+        let _ = writeln!(w, "            related_ground_pin : \"{ground}\";");
+        for t in &p.timings {
+            let _ = writeln!(w, "            timing () {{");
+            let _ = writeln!(w, "                related_pin : \"{}\";", t.related_pin);
+            let _ = writeln!(w, "                timing_sense : \"{}\";", t.timing_sense);
+            let _ = writeln!(w, "                timing_type : \"{}\";", t.timing_type);
+            for tb in &t.tables {
+                if tb.values.len() != tb.index_1.len()
+                    || tb.values.iter().any(|r| r.len() != tb.index_2.len())
+                {
+                    bail!("cell {} {}->{} {}: table shape does not match its axes", c.name, t.related_pin, p.name, tb.kind);
+                }
+                if tb.values.iter().flatten().any(|v| !v.is_finite()) {
+                    bail!("cell {} {}->{} {}: a value is not finite", c.name, t.related_pin, p.name, tb.kind);
+                }
+                let _ = writeln!(
+                    w,
+                    "                {} (\"{}\") {{",
+                    tb.kind,
+                    template_name(tb.index_1.len(), tb.index_2.len())
+                );
+                let _ = writeln!(w, "                    index_1 (\"{}\");", list(&tb.index_1));
+                let _ = writeln!(w, "                    index_2 (\"{}\");", list(&tb.index_2));
+                let rows: Vec<String> = tb.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
+                let _ = writeln!(
+                    w,
+                    "                    values ({});",
+                    rows.join(", \\\n                        ")
+                );
+                let _ = writeln!(w, "                }}");
+            }
+            let _ = writeln!(w, "            }}");
+        }
+        let _ = writeln!(w, "        }}");
+    }
+    let _ = writeln!(w, "    }}");
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn parses_groups_attributes_and_continuations() {
+        let t = "library (x) {\n  /* c\n */ a : 1.5 ;\n  b : \"s t\";\n  c (1, \"p\");\n  g (\"n\") {\n    values(\"1, 2\", \\\n  \"3, 4\");\n  }\n}\n";
+        let s = parse(t, "f.lib").unwrap();
+        let lib = &s[0];
+        assert_eq!(simple(lib, "a"), Some("1.5"));
+        assert_eq!(simple(lib, "b"), Some("s t"));
+        let g = groups(lib, "g").next().unwrap();
+        assert_eq!(g.line(), 6);
+        let v = complex(g, "values").unwrap();
+        assert_eq!(group_args(v), &["1, 2".to_string(), "3, 4".to_string()]);
+        assert_eq!(v.line(), 7);
+    }
+
+    #[test]
+    fn bad_syntax_names_file_and_line() {
+        let e = parse("library (x) {\n a : 1\n b : 2;\n}\n", "f.lib").unwrap_err();
+        assert!(e.0.starts_with("f.lib:3:"), "{}", e.0);
+        let e = parse("library (x) {\n a : 1;\n", "f.lib").unwrap_err();
+        assert!(e.0.contains("f.lib:"), "{}", e.0);
+        let e = parse("library (x) {\n a : \"1;\n}\n", "f.lib").unwrap_err();
+        assert!(e.0.starts_with("f.lib:2:"), "{}", e.0);
+        let e = parse("library (x) {\n /* open\n}\n", "f.lib").unwrap_err();
+        assert!(e.0.starts_with("f.lib:2:"), "{}", e.0);
+    }
+
+    #[test]
+    fn units_scale() {
+        assert_eq!(unit_scale("1ns", "s").unwrap(), 1e-9);
+        assert_eq!(unit_scale("10ps", "s").unwrap(), 1e-11);
+        assert_eq!(unit_scale("1pf", "f").unwrap(), 1e-12);
+        assert_eq!(unit_scale("1V", "v").unwrap(), 1.0);
+        assert!(unit_scale("1nx", "s").is_err());
+        assert!(unit_scale("1qs", "s").is_err());
+    }
+
+    #[test]
+    fn greatest_takes_the_largest_in_either_order() {
+        assert_eq!(greatest(&[0.0005, 0.128184]), 0.128184);
+        assert_eq!(greatest(&[0.128184, 0.0005]), 0.128184);
+        assert_eq!(greatest(&[0.02, 0.128184, 0.0005]), 0.128184);
+    }
+
+    #[test]
+    fn merge_axis_sorts_and_keeps_each_value_once() {
+        assert_eq!(merge_axis(&[0.5, 0.01, 0.5, 0.1]), vec![0.01, 0.1, 0.5]);
+        assert_eq!(merge_axis(&[0.1, 0.01]), vec![0.01, 0.1]);
+    }
+
+    #[test]
+    fn numbers_are_written_with_ten_decimals() {
+        assert_eq!(fmt(0.0298195), "0.0298195000");
+        assert_eq!(fmt(-0.0), "0.0000000000");
+        assert_eq!(fmt(1.5), "1.5000000000");
+    }
+}

@@ -1,0 +1,4 @@
+* arc {{arc}}: input {{pin}} to output {{out}}, {{ties}}
+V{{arc}} in_{{arc}} 0 PULSE({{v1}} {{v2}} 1e-10 1e-10 1e-10 1e-9 1)
+X{{arc}} {{nodes}} {{cell}}
+C{{arc}} out_{{arc}} 0 1e-15
