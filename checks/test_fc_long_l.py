@@ -503,8 +503,10 @@ REF_LIB = ROOT / "lib" / "hot150" / "plain" / f"{CELL}.lib"
 
 def run_savt(args, log):
     assert SAVT.is_file(), f"{SAVT}: missing (run `make all`)"
+    env = dict(os.environ)
+    env.setdefault("RAYON_NUM_THREADS", "2")   # at most 2 ngspice processes at once
     p = subprocess.run([str(SAVT)] + [str(a) for a in args], cwd=ROOT, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
+                       text=True, stdin=subprocess.DEVNULL, env=env)
     log.write_text(f"$ savt {' '.join(map(str, args))}\n{p.stdout}\n{p.stderr}")
     assert p.returncode == 0, f"savt {args[4] if len(args) > 4 else args} failed ({log}):\n{p.stderr[-2000:]}"
     return p.stdout + p.stderr
