@@ -1,0 +1,726 @@
+"""Judges of the tool gates G4 (OpenSTA) and G5 (Yosys), the specification, section 5.5.
+
+G4: OpenSTA reads every written Liberty with no error or warning, and its report_dcalc value
+at every grid point of every table of every arc equals the written value.
+G5: Yosys maps a small combinational design onto the written library (generic NAND/NOT gates,
+then a techmap onto sky130_fd_sc_hd__nand3_1 with tied inputs) and a SAT miter proves the
+mapped netlist equal to the design, using the cell's function as the written library states it.
+
+This module shares no code with savt's product code. It reads Liberty with its own small
+parser (below), runs the tools on scripts in tcl/ and yosys/, and parses their output strictly:
+a line it does not recognise is a problem, never ignored. Every judge returns a list of
+problems (strings); an empty list is a pass.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+TCL = REPO / "tcl"
+YOSYS = REPO / "yosys"
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# Guard against a hung tool: a run that exceeds it is a failed check, never a pass.
+TOOL_GUARD_S = 900
+
+
+# --------------------------------------------------------------------------- Liberty reader
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    line: int
+    attrs: dict = field(default_factory=dict)        # simple attributes: name -> (value, line)
+    complex: list = field(default_factory=list)      # (name, [args], line)
+    groups: list = field(default_factory=list)
+
+    def attr(self, name):
+        v = self.attrs.get(name)
+        return None if v is None else v[0]
+
+    def sub(self, kind):
+        return [g for g in self.groups if g.kind == kind]
+
+    def cplx(self, name):
+        return [c for c in self.complex if c[0] == name]
+
+
+_TOKEN = re.compile(r"""
+    (?P<ws>[ \t\r\n]+|\\\r?\n)
+  | (?P<comment>/\*.*?\*/)
+  | (?P<string>"(?:[^"\\\n]|\\.)*")
+  | (?P<punct>[(){}:;,])
+  | (?P<word>[^\s(){}:;,"]+)
+""", re.X | re.S)
+
+
+def _tokens(text, path):
+    pos, line = 0, 1
+    out = []
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m:
+            raise LibertyError(f"{path}:{line}: cannot read {text[pos:pos + 20]!r}")
+        kind = m.lastgroup
+        tok = m.group()
+        if kind == "string":
+            out.append(("str", tok[1:-1], line))
+        elif kind in ("punct", "word"):
+            out.append((kind, tok, line))
+        line += tok.count("\n")
+        pos = m.end()
+    return out
+
+
+def parse_liberty(path) -> Group:
+    """Reads a Liberty file into groups; any construct it does not know is an error naming
+    the file and line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise LibertyError(f"{path}: cannot read: {e}") from None
+    toks = _tokens(text, path)
+    i = 0
+
+    def peek(k=0):
+        return toks[i + k] if i + k < len(toks) else ("eof", "", toks[-1][2] if toks else 1)
+
+    def expect(kind, val=None):
+        nonlocal i
+        t = peek()
+        if t[0] != kind or (val is not None and t[1] != val):
+            raise LibertyError(f"{path}:{t[2]}: expected {val or kind}, read {t[1]!r}")
+        i += 1
+        return t
+
+    def args_list():
+        nonlocal i
+        expect("punct", "(")
+        args = []
+        while not (peek()[0] == "punct" and peek()[1] == ")"):
+            t = peek()
+            if t[0] in ("str", "word"):
+                args.append(t[1])
+                i += 1
+                if peek()[1] == ",":
+                    i += 1
+                elif not (peek()[0] == "punct" and peek()[1] == ")"):
+                    raise LibertyError(f"{path}:{peek()[2]}: expected , or ) read {peek()[1]!r}")
+            else:
+                raise LibertyError(f"{path}:{t[2]}: unexpected {t[1]!r} in arguments")
+        expect("punct", ")")
+        return args
+
+    def body(group):
+        nonlocal i
+        while True:
+            t = peek()
+            if t[0] == "punct" and t[1] == "}":
+                i += 1
+                return
+            if t[0] == "eof":
+                raise LibertyError(f"{path}:{t[2]}: end of file inside group "
+                                   f"{group.kind} opened on line {group.line}")
+            if t[0] != "word":
+                raise LibertyError(f"{path}:{t[2]}: unexpected {t[1]!r}")
+            name, line = t[1], t[2]
+            i += 1
+            nxt = peek()
+            if nxt[0] == "punct" and nxt[1] == ":":
+                i += 1
+                v = peek()
+                if v[0] not in ("str", "word"):
+                    raise LibertyError(f"{path}:{v[2]}: no value for {name}")
+                i += 1
+                expect("punct", ";")
+                if name in group.attrs:
+                    raise LibertyError(f"{path}:{line}: {name} given twice in {group.kind} "
+                                       f"(first on line {group.attrs[name][1]})")
+                group.attrs[name] = (v[1], line)
+            elif nxt[0] == "punct" and nxt[1] == "(":
+                a = args_list()
+                if peek()[0] == "punct" and peek()[1] == "{":
+                    i += 1
+                    g = Group(name, a, line)
+                    body(g)
+                    group.groups.append(g)
+                else:
+                    expect("punct", ";")
+                    group.complex.append((name, a, line))
+            else:
+                raise LibertyError(f"{path}:{nxt[2]}: expected : or ( after {name}")
+
+    if not toks:
+        raise LibertyError(f"{path}:1: empty file")
+    t = expect("word", "library")
+    top = Group("library", args_list(), t[2])
+    expect("punct", "{")
+    body(top)
+    if peek()[0] != "eof":
+        raise LibertyError(f"{path}:{peek()[2]}: text after the library group")
+    return top
+
+
+def numbers(s, path, line):
+    out = []
+    for x in s.split(","):
+        x = x.strip()
+        try:
+            out.append(float(x))
+        except ValueError:
+            raise LibertyError(f"{path}:{line}: not a number: {x!r}") from None
+    return out
+
+
+@dataclass
+class Table:
+    cell: str
+    pin: str
+    related: str
+    kind: str
+    slews: list
+    loads: list
+    values: list          # values[i_slew][i_load]
+    line: int
+
+
+def tables(lib: Group, path) -> tuple[list[Table], list[str]]:
+    """Every timing table of every cell, with its axes mapped to (slew, load). Returns the
+    tables and the problems found reading them (a table without its own index_1/index_2, an
+    unknown template, counts that do not match, tables of one cell output on different grids).
+    A table without its own index is still returned, on the grid of the other tables of its
+    cell output (the specification, section 4.3: one grid per cell and output), so that
+    OpenSTA's reading of it is compared at that grid too."""
+    problems = []
+    templates = {g.args[0]: g for g in lib.sub("lu_table_template") if g.args}
+    out = []
+    for cell in lib.sub("cell"):
+        cname = cell.args[0] if cell.args else "?"
+        for pin in cell.sub("pin"):
+            pending = []          # tables with no index of their own: (table group, where, var)
+            grids = {}
+            for tg in pin.sub("timing"):
+                rel = tg.attr("related_pin")
+                for kind in TABLE_KINDS:
+                    for t in tg.sub(kind):
+                        where = f"{path}:{t.line}: {cname} {rel}->{pin.args[0]} {kind}"
+                        tmpl = templates.get(t.args[0]) if t.args else None
+                        if tmpl is None:
+                            problems.append(f"{where}: template {t.args} not defined")
+                            continue
+                        var = [tmpl.attr("variable_1"), tmpl.attr("variable_2")]
+                        if var not in (["input_net_transition", "total_output_net_capacitance"],
+                                       ["total_output_net_capacitance", "input_net_transition"]):
+                            problems.append(f"{where}: template variables {var} not known")
+                            continue
+                        vals = t.cplx("values")
+                        if len(vals) != 1:
+                            problems.append(f"{where}: values missing or repeated")
+                            continue
+                        rows = [numbers(r, path, vals[0][2]) for r in vals[0][1]]
+                        idx = {}
+                        for k in ("index_1", "index_2"):
+                            c = t.cplx(k)
+                            if len(c) != 1 or len(c[0][1]) != 1:
+                                problems.append(f"{where}: the table has no {k} of its own")
+                            else:
+                                idx[k] = numbers(c[0][1][0], path, c[0][2])
+                        flip = var[0] == "total_output_net_capacitance"
+                        if flip:
+                            rows = [list(r) for r in zip(*rows)] if rows else rows
+                            idx = {{"index_1": "index_2", "index_2": "index_1"}[k]: v
+                                   for k, v in idx.items()}
+                        tab = Table(cname, pin.args[0], rel, kind, idx.get("index_1"),
+                                    idx.get("index_2"), rows, t.line)
+                        if len(idx) == 2:
+                            grids.setdefault((tuple(tab.slews), tuple(tab.loads)), []).append(
+                                where)
+                        pending.append((tab, where))
+            if len(grids) > 1:
+                problems.append(f"{path}: {cname} pin {pin.args[0]}: tables on "
+                                f"{len(grids)} different grids")
+            gs, gl = next(iter(grids)) if len(grids) == 1 else (None, None)
+            for tab, where in pending:
+                if tab.slews is None:
+                    tab.slews = list(gs) if gs else None
+                if tab.loads is None:
+                    tab.loads = list(gl) if gl else None
+                if tab.slews is None or tab.loads is None:
+                    continue
+                n1, n2 = len(tab.slews), len(tab.loads)
+                if len(tab.values) != n1 or any(len(r) != n2 for r in tab.values):
+                    problems.append(f"{where}: values are not {n1} x {n2}")
+                    continue
+                out.append(tab)
+    return out, problems
+
+
+def static_problems(lib: Group, path) -> list[str]:
+    """What the Liberty text must say for OpenSTA to time it as written."""
+    p = []
+    if lib.attr("delay_model") != "table_lookup":
+        p.append(f"{path}: delay_model is {lib.attr('delay_model')!r}, not 'table_lookup'")
+    return p
+
+
+# --------------------------------------------------------------------------- tool runs
+def run_folder(name: str) -> Path:
+    """A fresh run folder for one check run, under work/checks/ (never committed)."""
+    base = REPO / "work" / "checks"
+    base.mkdir(parents=True, exist_ok=True)
+    stamp = time.strftime("%Y%m%d-%H%M%S")
+    for n in range(1000):
+        d = base / f"{name}-{stamp}-{os.getpid()}-{n}"
+        try:
+            d.mkdir()
+            return d
+        except FileExistsError:
+            continue
+    raise RuntimeError(f"no free run folder for {name} in {base}")
+
+
+def need_tool(name: str) -> str:
+    path = shutil.which(name)
+    if path is None:
+        raise FileNotFoundError(f"'{name}' is not on PATH")
+    return path
+
+
+def run_tool(argv, cwd, env=None):
+    """Runs a tool; returns (returncode, stdout, stderr). A hang past the guard is a
+    returncode of None."""
+    e = dict(os.environ)
+    e.setdefault("TERM", "xterm")
+    if env:
+        e.update(env)
+    try:
+        r = subprocess.run(argv, cwd=cwd, env=e, capture_output=True, text=True,
+                           timeout=TOOL_GUARD_S)
+    except subprocess.TimeoutExpired as x:
+        return None, x.stdout or "", f"time-out after {TOOL_GUARD_S} s"
+    return r.returncode, r.stdout, r.stderr
+
+
+def tcl_quote(s: str) -> str:
+    return "{" + str(s) + "}"
+
+
+def sta(script_lines, run: Path, name: str):
+    """Writes run/<name>.tcl and runs OpenSTA on it; the output is kept in run/<name>.out."""
+    need_tool("sta")
+    script = run / f"{name}.tcl"
+    script.write_text("\n".join(script_lines) + "\n")
+    rc, out, err = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], run)
+    (run / f"{name}.out").write_text(out + ("\n--- stderr\n" + err if err else ""))
+    return rc, out, err
+
+
+# --------------------------------------------------------------------------- G4: reading
+def g4_read(lib_path, run: Path) -> list[str]:
+    """OpenSTA reads the library: every line it prints must be one of the script's own
+    markers; a warning, an error or any other line is a problem."""
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        return [f"{lib_path}: no such library"]
+    rc, out, err = sta([f"set lib_file {tcl_quote(lib_path)}",
+                        f"source {tcl_quote(TCL / 'g4_read.tcl')}"], run, "g4_read")
+    p = []
+    lines = out.splitlines()
+    if rc != 0:
+        p.append(f"{lib_path}: sta ended with status {rc}")
+    for ln in err.splitlines():
+        if ln.strip():
+            p.append(f"{lib_path}: sta stderr: {ln}")
+    seen = []
+    for ln in lines:
+        if ln.startswith("G4READ "):
+            seen.append(ln)
+        else:
+            p.append(f"{lib_path}: sta printed: {ln}")
+    try:
+        lib = parse_liberty(lib_path)
+        want = ["G4READ begin", f"G4READ library {lib.args[0]}"] + \
+            [f"G4READ cell {lib.args[0]}/{c.args[0]}" for c in lib.sub("cell")] + ["G4READ end"]
+    except LibertyError as e:
+        p.append(str(e))
+        want = None
+    if want is not None and sorted(seen) != sorted(want):
+        p.append(f"{lib_path}: sta read {seen}, the file holds {want}")
+    if not seen or seen[-1] != "G4READ end":
+        p.append(f"{lib_path}: sta did not finish reading")
+    return p
+
+
+# --------------------------------------------------------------------------- G4: dcalc
+F32_HALF_ULP = 2.0 ** -24      # relative rounding of a float (OpenSTA stores tables as float)
+DCALC_DIGITS = 10              # digits report_dcalc prints
+# Tolerance of "equals the written value" (the specification, section 5.5): OpenSTA holds the
+# written decimal as a 32-bit float (relative rounding at most 2^-24 for each of its two
+# roundings: reading the number and scaling it by the library's time unit) and prints it
+# with DCALC_DIGITS decimals (half a unit of the last printed digit).
+def dcalc_tolerance(written: float) -> float:
+    return 2 * F32_HALF_ULP * abs(written) + 0.5 * 10.0 ** -DCALC_DIGITS
+
+
+def equal_within(sta_value: float, written: float) -> bool:
+    return abs(sta_value - written) <= dcalc_tolerance(written)
+
+
+def worst(diffs):
+    """The largest |difference| of (key, sta, written) triples, as (key, |d|); None if empty."""
+    best = None
+    for key, s, w in diffs:
+        d = abs(s - w)
+        if best is None or d > best[1]:
+            best = (key, d)
+    return best
+
+
+def cell_pins(lib: Group, cell: str):
+    for c in lib.sub("cell"):
+        if c.args and c.args[0] == cell:
+            ins = [p.args[0] for p in c.sub("pin") if p.attr("direction") == "input"]
+            outs = [p.args[0] for p in c.sub("pin") if p.attr("direction") == "output"]
+            return ins, outs
+    return [], []
+
+
+def one_instance_verilog(cell: str, ins, outs) -> str:
+    ports = [f"i_{p}" for p in ins] + [f"o_{p}" for p in outs]
+    conn = ", ".join([f".{p}(i_{p})" for p in ins] + [f".{p}(o_{p})" for p in outs])
+    return (f"module g4_top ({', '.join(ports)});\n"
+            + "".join(f"  input i_{p};\n" for p in ins)
+            + "".join(f"  output o_{p};\n" for p in outs)
+            + f"  {cell} u1 ({conn});\nendmodule\n")
+
+
+_NUM = r"(-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)"
+_DC_LINES = [
+    ("library", re.compile(r"^Library: (\S+)$")),
+    ("cell", re.compile(r"^Cell: (\S+)$")),
+    ("sense", re.compile(r"^Arc sense: (\S+)$")),
+    ("type", re.compile(r"^Arc type: (\S+)$")),
+    ("edge", re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")),
+    ("pvt", re.compile(rf"^P = {_NUM} V = {_NUM} T = {_NUM}$")),
+    ("slew_in", re.compile(rf"^------- input_net_transition = {_NUM}$")),
+    ("load_in", re.compile(rf"^\|\s+total_output_net_capacitance = {_NUM}$")),
+    ("axis2", re.compile(rf"^\|\s+{_NUM}(?:\s+{_NUM})?$")),
+    ("rule", re.compile(r"^v\s+-+$")),
+    ("row", re.compile(rf"^{_NUM} \|\s+{_NUM}(?:\s+{_NUM})?$")),
+    ("table", re.compile(rf"^Table value = {_NUM}$")),
+    ("pvtscale", re.compile(rf"^PVT scale factor = {_NUM}$")),
+    ("delay", re.compile(rf"^Delay = {_NUM}$")),
+    ("slew", re.compile(rf"^Slew = {_NUM}$")),
+    ("drvslew", re.compile(rf"^Driver waveform slew = {_NUM}$")),
+    ("sep", re.compile(r"^\.{10,}$")),
+    ("blank", re.compile(r"^$")),
+    ("point", re.compile(rf"^G4POINT (\S+) (\S+) (\S+) {_NUM} {_NUM}$")),
+    ("end", re.compile(r"^G4END$")),
+]
+
+
+def parse_dcalc(out: str):
+    """Parses the output of tcl/g4_dcalc.tcl. Returns (records, problems); a record is
+    {point: (cell, related, pin, slew, load), edges: {(in_edge, out_edge): {...}}}."""
+    problems, records = [], []
+    cur = edge = None
+    stage = None          # "delay" or "slew": which table block follows in the edge
+    ended = False
+    for n, ln in enumerate(out.splitlines(), 1):
+        for kind, rx in _DC_LINES:
+            m = rx.match(ln)
+            if m:
+                break
+        else:
+            problems.append(f"sta output line {n} not understood: {ln!r}")
+            continue
+        g = m.groups()
+        if kind == "point":
+            cur = {"point": (g[0], g[1], g[2], float(g[3]), float(g[4])), "edges": {},
+                   "lines": n}
+            records.append(cur)
+            edge = None
+        elif kind == "end":
+            ended = True
+        elif cur is None:
+            if kind != "blank":
+                problems.append(f"sta output line {n} before any point: {ln!r}")
+        elif kind == "edge":
+            key = (g[1], g[3])
+            if key in cur["edges"]:
+                problems.append(f"sta output line {n}: edge {ln} given twice")
+            edge = cur["edges"].setdefault(key, {"from": g[0], "to": g[2]})
+            stage = "delay"
+        elif kind in ("library", "cell", "sense", "type"):
+            cur[kind] = g[0]
+        elif edge is None:
+            if kind not in ("blank",):
+                problems.append(f"sta output line {n} outside an edge: {ln!r}")
+        elif kind == "pvt":
+            edge["pvt"] = tuple(float(x) for x in g)
+        elif kind in ("slew_in", "load_in"):
+            edge.setdefault(f"{stage}_{kind}", float(g[0]))
+        elif kind == "axis2":
+            edge.setdefault(f"{stage}_axis2", [float(x) for x in g if x is not None])
+        elif kind == "row":
+            edge.setdefault(f"{stage}_axis1", []).append(float(g[0]))
+        elif kind == "delay":
+            edge["delay"] = float(g[0])
+            stage = "slew"
+        elif kind == "slew":
+            edge["slew"] = float(g[0])
+        elif kind == "table":
+            edge.setdefault(f"{stage}_table", float(g[0]))
+        elif kind == "pvtscale":
+            v = float(g[0])
+            if v != 1.0:
+                problems.append(f"sta output line {n}: PVT scale factor {v}, not 1")
+    if not ended:
+        problems.append("sta output has no G4END: the script did not finish")
+    return records, problems
+
+
+# (input edge, output edge) of a negative_unate / positive_unate arc -> tables
+EDGE_TABLES = {
+    "negative_unate": {("v", "^"): ("cell_rise", "rise_transition"),
+                       ("^", "v"): ("cell_fall", "fall_transition")},
+    "positive_unate": {("^", "^"): ("cell_rise", "rise_transition"),
+                       ("v", "v"): ("cell_fall", "fall_transition")},
+}
+
+
+def near_f32(a: float, b: float) -> bool:
+    return abs(a - b) <= 2 * F32_HALF_ULP * max(abs(a), abs(b)) + 0.5 * 10.0 ** -DCALC_DIGITS
+
+
+def _read_tables(lib_path):
+    lib = parse_liberty(lib_path)
+    tabs, problems = tables(lib, lib_path)
+    return lib, tabs, static_problems(lib, lib_path) + problems
+
+
+def grid_points(tabs, cell):
+    """Every grid point of every table of the cell, each (arc, point) once."""
+    points = []
+    for t in tabs:
+        if t.cell != cell:
+            continue
+        for s in t.slews:
+            for c in t.loads:
+                p = (t.related, t.pin, s, c)
+                if p not in points:
+                    points.append(p)
+    return points
+
+
+def g4_dcalc_run(lib_path, run: Path):
+    """Runs tcl/g4_dcalc.tcl on a one-instance netlist of each cell of the library, at every
+    grid point of its tables. Returns (problems, outputs) with outputs {cell: (rc, out, err)}."""
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        return [f"{lib_path}: no such library"], {}
+    try:
+        lib, tabs, _ = _read_tables(lib_path)
+    except LibertyError as e:
+        return [str(e)], {}
+    outputs = {}
+    for cell in sorted({t.cell for t in tabs}):
+        ins, outs = cell_pins(lib, cell)
+        vfile = run / f"g4_{cell}.v"
+        vfile.write_text(one_instance_verilog(cell, ins, outs))
+        lines = [f"set lib_file {tcl_quote(lib_path)}",
+                 f"set verilog_file {tcl_quote(vfile)}",
+                 "set top g4_top", "set points {"]
+        for rel, pin, s, c in grid_points(tabs, cell):
+            lines.append(f"  {{u1 {rel} {pin} i_{rel} o_{pin} {s!r} {c!r}}}")
+        lines += ["}", f"source {tcl_quote(TCL / 'g4_dcalc.tcl')}"]
+        outputs[cell] = sta(lines, run, f"g4_dcalc_{cell}")
+    return [], outputs
+
+
+def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
+    """Compares OpenSTA's report_dcalc (outputs of g4_dcalc_run) with the tables written in
+    lib_path, at every grid point of every table. Returns (problems, compared), compared a list
+    of ((cell, related, pin, table, slew, load), sta, written)."""
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        return [f"{lib_path}: no such library"], []
+    try:
+        lib, tabs, problems = _read_tables(lib_path)
+    except LibertyError as e:
+        return [str(e)], []
+    if not tabs:
+        problems.append(f"{lib_path}: no timing table to compare")
+        return problems, []
+    senses = {}
+    for cell in lib.sub("cell"):
+        for pin in cell.sub("pin"):
+            for tg in pin.sub("timing"):
+                senses[(cell.args[0], tg.attr("related_pin"), pin.args[0])] = \
+                    tg.attr("timing_sense")
+    compared = []
+    for cell in sorted({t.cell for t in tabs}):
+        if cell not in outputs:
+            problems.append(f"{lib_path}: no sta output for {cell}")
+            continue
+        rc, out, err = outputs[cell]
+        if rc != 0:
+            problems.append(f"{lib_path}: sta ended with status {rc} on {cell}")
+        for ln in err.splitlines():
+            if ln.strip():
+                problems.append(f"{lib_path}: sta stderr: {ln}")
+        recs, pp = parse_dcalc(out)
+        problems += [f"{lib_path}: {x}" for x in pp]
+        byp = {}
+        for r in recs:
+            inst_rel, inst_pin, _, s, c = r["point"]
+            key = (inst_rel.split("/")[-1], inst_pin.split("/")[-1], s, c)
+            if key in byp:
+                problems.append(f"{lib_path}: sta reported point {key} twice")
+            byp[key] = r
+        for t in (t for t in tabs if t.cell == cell):
+            sense = senses.get((cell, t.related, t.pin))
+            emap = EDGE_TABLES.get(sense)
+            if emap is None:
+                problems.append(f"{lib_path}: {cell} {t.related}->{t.pin}: timing_sense "
+                                f"{sense!r} not judged by G4")
+                continue
+            (edge_key, which), = [(k, v.index(t.kind)) for k, v in emap.items() if t.kind in v]
+            stage = ("delay", "slew")[which]
+            for i, s in enumerate(t.slews):
+                for j, c in enumerate(t.loads):
+                    where = f"{lib_path}:{t.line}: {cell} {t.related}->{t.pin} {t.kind} " \
+                            f"at slew {s} load {c}"
+                    r = byp.get((t.related, t.pin, s, c))
+                    if r is None:
+                        problems.append(f"{where}: no report from sta")
+                        continue
+                    if r.get("library") != lib.args[0] or r.get("cell") != cell:
+                        problems.append(f"{where}: sta reported library {r.get('library')} "
+                                        f"cell {r.get('cell')}")
+                    e = r["edges"].get(edge_key)
+                    if e is None:
+                        problems.append(f"{where}: sta reported no {edge_key[0]}->{edge_key[1]}"
+                                        f" edge (edges {sorted(r['edges'])})")
+                        continue
+                    val = e.get(stage)
+                    if val is None:
+                        problems.append(f"{where}: sta reported no {stage}")
+                        continue
+                    # the point OpenSTA looked up must be the grid point asked for
+                    si, li = e.get(f"{stage}_slew_in"), e.get(f"{stage}_load_in")
+                    if si is None or li is None or not near_f32(si, s) or not near_f32(li, c):
+                        problems.append(f"{where}: sta looked up slew {si} load {li}")
+                    # the axes OpenSTA holds around the point must be the written ones
+                    ax1, ax2 = e.get(f"{stage}_axis1", []), e.get(f"{stage}_axis2", [])
+                    if not ax1 or not ax2 \
+                            or not any(near_f32(a, s) for a in ax1) \
+                            or not any(near_f32(a, c) for a in ax2) \
+                            or not all(any(near_f32(a, x) for x in t.slews) for a in ax1) \
+                            or not all(any(near_f32(a, x) for x in t.loads) for a in ax2):
+                        problems.append(f"{where}: sta's axes {ax1} x {ax2} are not the "
+                                        f"written index values")
+                    if corner_temp is not None and (not e.get("pvt") or
+                                                    abs(e["pvt"][2] - corner_temp) > 1e-6):
+                        problems.append(f"{where}: sta used P V T = {e.get('pvt')}")
+                    w = t.values[i][j]
+                    compared.append(((cell, t.related, t.pin, t.kind, s, c), val, w))
+                    if not equal_within(val, w):
+                        problems.append(f"{where}: sta {val!r} against written {w!r} "
+                                        f"(|d| {abs(val - w):.3g} > tolerance "
+                                        f"{dcalc_tolerance(w):.3g})")
+    return problems, compared
+
+
+def g4_dcalc(lib_path, run: Path, corner_temp=None):
+    """G4's delay check on one library: run, then judge against the same file."""
+    p, outputs = g4_dcalc_run(lib_path, run)
+    if p:
+        return p, []
+    return g4_dcalc_judge(lib_path, outputs, corner_temp)
+
+
+# --------------------------------------------------------------------------- G5: Yosys
+G5_CELL = "sky130_fd_sc_hd__nand3_1"
+G5_SUCCESS = "SAT proof finished - no model found: SUCCESS!"
+
+
+def g5_map_and_prove(lib_path, run: Path, design=None, techmap=None, script=None,
+                     top="g5_adder4"):
+    """Maps the design onto the library and proves the mapped netlist equal to it. Returns
+    (problems, facts) where facts holds the cell count and the proof line."""
+    lib_path = Path(lib_path)
+    design = Path(design or YOSYS / "g5_adder4.v")
+    techmap = Path(techmap or YOSYS / "g5_nand3_map.v")
+    script = Path(script or YOSYS / "g5_map_prove.tcl")
+    facts = {}
+    for f, what in ((lib_path, "library"), (design, "design"), (techmap, "techmap"),
+                    (script, "Yosys script")):
+        if not f.is_file():
+            return [f"{f}: no such {what}"], facts
+    try:
+        lib = parse_liberty(lib_path)
+    except LibertyError as e:
+        return [str(e)], facts
+    if not [c for c in lib.sub("cell") if c.args == [G5_CELL]]:
+        return [f"{lib_path}: no cell {G5_CELL} to map onto"], facts
+    need_tool("yosys")
+    tmp = run / "tmp"
+    tmp.mkdir(exist_ok=True)
+    env = {"TMPDIR": str(tmp), "TERM": os.environ.get("TERM") or "xterm",
+           "G5_LIB": str(lib_path), "G5_DESIGN": str(design), "G5_TECHMAP": str(techmap),
+           "G5_TOP": top, "G5_CELL": G5_CELL, "G5_RUN": str(run)}
+    rc, out, err = run_tool(["yosys", "-q", "-l", str(run / "g5_yosys.out"), "-c", str(script)],
+                            run, env)
+    (run / "g5_stdout.txt").write_text(out + ("\n--- stderr\n" + err if err else ""))
+    log = (run / "g5_yosys.out").read_text() if (run / "g5_yosys.out").exists() else ""
+    return judge_g5_log(log, rc, err, lib_path), facts_from_log(log, facts)
+
+
+def facts_from_log(log, facts):
+    for ln in log.splitlines():
+        m = re.match(r"^G5 (\w+) (.*)$", ln.strip())
+        if m:
+            facts[m.group(1)] = m.group(2)
+    return facts
+
+
+def judge_g5_log(log: str, rc, err: str, lib_path) -> list[str]:
+    """The verdict on one G5 run, from Yosys's log: the mapping must hold only the target
+    cell, and the proof must end in SUCCESS with its QED; anything else (a failed, undecided
+    or missing proof, a Yosys error) is a problem."""
+    p = []
+    if rc != 0:
+        p.append(f"{lib_path}: yosys ended with status {rc}")
+    for ln in (err or "").splitlines():
+        if ln.strip():
+            p.append(f"{lib_path}: yosys stderr: {ln}")
+    lines = [ln.strip() for ln in log.splitlines()]
+    for ln in lines:
+        if ln.startswith("ERROR") or ln.startswith("Warning") or "FAIL" in ln \
+                or "TIMEOUT" in ln.upper():
+            p.append(f"{lib_path}: yosys: {ln}")
+    mapped = [ln for ln in lines if ln.startswith("G5 mapped_cells ")]
+    other = [ln for ln in lines if ln.startswith("G5 other_cells ")]
+    if len(mapped) != 1 or not re.fullmatch(r"G5 mapped_cells [1-9][0-9]*", mapped[0]):
+        p.append(f"{lib_path}: no count of mapped {G5_CELL} cells ({mapped})")
+    if other != ["G5 other_cells 0"]:
+        p.append(f"{lib_path}: the mapped netlist holds other cells ({other})")
+    succ = [i for i, ln in enumerate(lines) if ln == G5_SUCCESS]
+    qed = [i for i, ln in enumerate(lines) if ln == "QED"]
+    done = [i for i, ln in enumerate(lines) if ln == "G5 proof_done"]
+    if len(succ) != 1 or len(qed) != 1 or len(done) != 1 or not succ[0] < qed[0] < done[0]:
+        p.append(f"{lib_path}: no decided proof (success lines {len(succ)}, QED {len(qed)}, "
+                 f"end marker {len(done)})")
+    return p

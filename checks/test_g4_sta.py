@@ -1,0 +1,350 @@
+"""G4 (the specification, section 5.5, row G4): OpenSTA reads every written Liberty with no
+error or warning, and its report_dcalc value at every grid point of every table (cell_rise,
+cell_fall, rise_transition, fall_transition) of every arc equals the written value.
+
+Equality tolerance (checks/judge_sta.py, dcalc_tolerance): |sta - written| <=
+2 * 2^-24 * |written| + 0.5e-10 ns. OpenSTA holds a table value as a 32-bit float, rounded
+once when it reads the decimal and once when it scales it by the time unit (each at most half
+a unit in the last place, 2^-24 relative), and report_dcalc prints 10 decimals (half a unit in
+the last printed digit).
+
+Planted cases run on copies of a base library: the committed real sample
+lib/hd_hot150_plain.lib and the made-up test library tests/cases/madeup_nand3_1.lib (made-up
+input, invented values, whose table corners all differ).
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+import judge_sta as J
+from conftest import (LIB, MADEUP_LIB, all_libraries, corner_of, lib_id, require_file)
+
+CORNER_TEMP = {"hot150": 150.0, "tt100": 100.0}   # the specification, section 4.1
+
+
+# ------------------------------------------------------------------ the real libraries
+@pytest.mark.parametrize("lib", all_libraries(), ids=lib_id)
+def test_g4_sta_reads_written_library(lib, sta_tool, run_dir):
+    require_file(lib)
+    problems = J.g4_read(lib, run_dir)
+    assert problems == [], "\n".join(problems)
+
+
+@pytest.mark.parametrize("lib", all_libraries(), ids=lib_id)
+def test_g4_dcalc_equals_written(lib, sta_tool, run_dir):
+    require_file(lib)
+    problems, compared = J.g4_dcalc(lib, run_dir, corner_temp=CORNER_TEMP[corner_of(lib)])
+    assert problems == [], "\n".join(problems[:40])
+    # every arc has all four tables compared
+    arcs = {}
+    for (cell, rel, pin, kind, _s, _c), _v, _w in compared:
+        arcs.setdefault((cell, rel, pin), set()).add(kind)
+    assert arcs, f"{lib}: nothing compared"
+    for arc, kinds in arcs.items():
+        assert kinds == set(J.TABLE_KINDS), f"{lib}: arc {arc} compared only {sorted(kinds)}"
+    worst = J.worst((k, s, w) for k, s, w in compared)
+    print(f"G4 {lib_id(lib)}: {len(compared)} grid values compared in {run_dir}, "
+          f"worst |sta - written| {worst[1]:.3g} ns at {worst[0]}")
+
+
+# ------------------------------------------------------------------ base libraries
+BASES = ["real", "madeup"]
+
+
+@pytest.fixture(params=BASES)
+def base_path(request):
+    """The base library's path; each test requires it itself, so a missing one FAILS it."""
+    return LIB / "hd_hot150_plain.lib" if request.param == "real" else MADEUP_LIB
+
+
+def first_table_span(text, kind="cell_rise"):
+    """(start, end) of the first `kind (...) { ... }` group in the text."""
+    m = re.search(rf"\b{kind}\s*\(", text)
+    assert m, f"no {kind} table in the base library"
+    i = text.index("{", m.end())
+    depth, j = 0, i
+    while True:
+        if text[j] == "{":
+            depth += 1
+        elif text[j] == "}":
+            depth -= 1
+            if depth == 0:
+                return m.start(), j + 1
+        j += 1
+
+
+def value_problems(problems):
+    return [p for p in problems if " against written " in p]
+
+
+# ------------------------------------------------------------------ facts: silent misreads
+def test_g4_no_delay_model_fails(base_path, sta_tool, run_dir):
+    base = require_file(base_path)
+    text = base.read_text()
+    changed, n = re.subn(r"^\s*delay_model\s*:[^;]*;\s*\n", "", text, flags=re.M)
+    assert n == 1
+    copy = run_dir / "no_delay_model.lib"
+    copy.write_text(changed)
+    problems = J.g4_read(copy, run_dir) + J.g4_dcalc(copy, run_dir)[0]
+    assert problems
+    # caught by what OpenSTA times, not only by the text: it reports no arc edges
+    assert any("sta reported no" in p for p in problems), problems[:5]
+
+
+def test_g4_table_missing_index_1_fails(base_path, sta_tool, run_dir):
+    base = require_file(base_path)
+    text = base.read_text()
+    a, b = first_table_span(text, "cell_rise")
+    table = text[a:b]
+    changed_table, n = re.subn(r"^\s*index_1\s*\([^;]*;\s*\n", "", table, count=1, flags=re.M)
+    assert n == 1
+    copy = run_dir / "no_index_1.lib"
+    copy.write_text(text[:a] + changed_table + text[b:])
+    problems, compared = J.g4_dcalc(copy, run_dir)
+    assert problems
+    assert any("has no index_1 of its own" in p for p in problems)
+    # caught by value too: OpenSTA looks up the template's placeholder axis
+    vp = value_problems(problems)
+    assert vp, problems[:5]
+    line = text[:a].count("\n") + 1
+    assert all(f":{line}: " in p and " cell_rise " in p for p in vp), vp[:5]
+
+
+# ------------------------------------------------------------------ removed, garbled, warned
+def test_g4_removed_library_fails(sta_tool, run_dir):
+    gone = run_dir / "hd_hot150_plain.lib"
+    assert J.g4_read(gone, run_dir)
+    assert J.g4_dcalc(gone, run_dir)[0]
+
+
+@pytest.mark.parametrize("how", ["truncated", "garbage_line"])
+def test_g4_garbled_library_fails(base_path, how, sta_tool, run_dir):
+    base = require_file(base_path)
+    text = base.read_text()
+    if how == "truncated":
+        changed = text[: len(text) // 2]
+    else:
+        a, _ = first_table_span(text, "cell_fall")
+        changed = text[:a] + "values(0.1, ]]; {\n" + text[a:]
+    copy = run_dir / f"{how}.lib"
+    copy.write_text(changed)
+    read = J.g4_read(copy, run_dir)
+    assert any("sta printed: Error" in p for p in read), read
+    dc = J.g4_dcalc(copy, run_dir)[0]
+    assert dc and str(copy) in dc[0]
+
+
+def test_g4_warning_fails_the_read(base_path, sta_tool, run_dir):
+    """A table whose row count does not match its axis makes OpenSTA warn: a fail."""
+    base = require_file(base_path)
+    text = base.read_text()
+    a, b = first_table_span(text, "fall_transition")
+    table = text[a:b]
+    m = re.search(r'values\s*\(\s*("[^"]*"\s*,\s*\\?\s*)', table)
+    assert m
+    changed = text[:a] + table[: m.start(1)] + table[m.end(1):] + text[b:]
+    copy = run_dir / "short_rows.lib"
+    copy.write_text(changed)
+    read = J.g4_read(copy, run_dir)
+    assert any("sta printed: Warning" in p for p in read), read
+
+
+# ------------------------------------------------------------------ planted single-table faults
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_g4_single_table_mismatch_through_sta(base_path, sign, sta_tool, run_dir):
+    """OpenSTA reads a copy in which one value of one table differs (by 100 times the
+    tolerance); judged against the written library, only that value fails."""
+    base = require_file(base_path)
+    lib = J.parse_liberty(base)
+    tabs, _ = J.tables(lib, base)
+    t = [x for x in tabs if x.kind == "rise_transition"][-1]
+    i, j = len(t.slews) // 2, len(t.loads) - 1
+    w = t.values[i][j]
+    new = w + sign * 100 * J.dcalc_tolerance(w)
+    text = base.read_text()
+    lines = text.splitlines(keepends=True)
+    # the values rows of that table follow its line; rewrite row i, column j
+    k = t.line - 1
+    while "values" not in lines[k]:
+        k += 1
+    row_line = k + i
+    row = lines[row_line]
+    q = re.findall(r'"([^"]*)"', row)
+    assert len(q) == 1
+    nums = [x.strip() for x in q[0].split(",")]
+    assert float(nums[j]) == w
+    nums[j] = f"{new:.10f}"
+    lines[row_line] = row.replace(q[0], ", ".join(nums))
+    copy = run_dir / "planted.lib"
+    copy.write_text("".join(lines))
+    p, outputs = J.g4_dcalc_run(copy, run_dir)
+    assert p == []
+    problems, compared = J.g4_dcalc_judge(base, outputs)
+    assert len(compared) > 1
+    assert len(problems) == 1, problems[:5]
+    assert f"{t.related}->{t.pin} rise_transition at slew {t.slews[i]} load {t.loads[j]}" \
+        in problems[0]
+
+
+# ------------------------------------------------------------------ the tolerance, both sides
+@pytest.fixture(scope="module")
+def base_outputs(request):
+    """One OpenSTA run per base library, shared by the output-patch cases below."""
+    out = {}
+    for name in BASES:
+        lib = LIB / "hd_hot150_plain.lib" if name == "real" else MADEUP_LIB
+        if not lib.is_file():
+            out[name] = (lib, None)
+            continue
+        run = J.run_folder(f"g4_base_{name}")
+        p, outputs = J.g4_dcalc_run(lib, run)
+        out[name] = (lib, outputs if not p else None)
+    return out
+
+
+def outputs_for(base_outputs, name):
+    lib, outputs = base_outputs[name]
+    require_file(lib)
+    assert outputs is not None, f"sta did not run on {lib}"
+    return lib, outputs
+
+
+def patch_output(out, rel, pin, s, c, kind, new_value):
+    """The sta output with the value of one table at one point replaced."""
+    edge = {"cell_rise": "v -> {} ^", "rise_transition": "v -> {} ^",
+            "cell_fall": "^ -> {} v", "fall_transition": "^ -> {} v"}[kind].format(pin)
+    word = "Delay = " if kind.startswith("cell_") else "Slew = "
+    lines = out.splitlines()
+    start = None
+    for n, ln in enumerate(lines):
+        m = re.match(r"^G4POINT \S+/(\S+) \S+/(\S+) \S+ (\S+) (\S+)$", ln)
+        if m and m.group(1) == rel and m.group(2) == pin and float(m.group(3)) == s \
+                and float(m.group(4)) == c:
+            start = n
+            break
+    assert start is not None
+    n = start
+    while lines[n] != f"{rel} {edge}":
+        n += 1
+    while not lines[n].startswith(word):
+        n += 1
+    lines[n] = f"{word}{new_value!r}"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name", BASES)
+@pytest.mark.parametrize("kind", J.TABLE_KINDS)
+@pytest.mark.parametrize("factor,fails", [(1.001, True), (-1.001, True),
+                                          (0.999, False), (-0.999, False)])
+def test_g4_tolerance_limit_each_side(base_outputs, name, kind, factor, fails):
+    """One table value at one point moved just past (or just inside) the tolerance, above and
+    below the written value, while every other value is as OpenSTA printed it."""
+    lib, outputs = outputs_for(base_outputs, name)
+    tabs, _ = J.tables(J.parse_liberty(lib), lib)
+    t = [x for x in tabs if x.kind == kind][0]
+    i, j = len(t.slews) - 1, 1          # last slew, second load
+    w = t.values[i][j]
+    new = w + factor * J.dcalc_tolerance(w)
+    cell_out = dict(outputs)
+    rc, out, err = cell_out[t.cell]
+    cell_out[t.cell] = (rc, patch_output(out, t.related, t.pin, t.slews[i], t.loads[j], kind,
+                                         new), err)
+    problems, _ = J.g4_dcalc_judge(lib, cell_out)
+    if fails:
+        assert len(problems) == 1, problems[:5]
+        assert f" {kind} at slew {t.slews[i]} load {t.loads[j]}" in problems[0]
+    else:
+        assert problems == []
+
+
+@pytest.mark.parametrize("w", [1.2, 1e-4, 0.0, -0.3])
+def test_g4_tolerance_terms(w):
+    """Both terms of the tolerance: relative (w = 1.2 ns, the float term decides) and absolute
+    (w near 0, the printed-digit term decides); just past fails on each side, just inside
+    passes."""
+    tol = J.dcalc_tolerance(w)
+    expect = 2 * 2 ** -24 * abs(w) + 0.5e-10
+    assert tol == pytest.approx(expect, rel=1e-12)
+    if w == 1.2:
+        assert 2 * 2 ** -24 * abs(w) > 100 * 0.5e-10
+    if w in (0.0, 1e-4):
+        assert 0.5e-10 > 2 * 2 ** -24 * abs(w)
+    for f in (1.0001, -1.0001):
+        assert not J.equal_within(w + f * tol, w)
+    for f in (0.9999, -0.9999):
+        assert J.equal_within(w + f * tol, w)
+
+
+# ------------------------------------------------------------------ strict parsing of sta
+@pytest.mark.parametrize("name", BASES)
+@pytest.mark.parametrize("how", ["junk_line", "no_end", "edge_removed", "other_point"])
+def test_g4_output_not_understood_fails(base_outputs, name, how):
+    lib, outputs = outputs_for(base_outputs, name)
+    cell = sorted(outputs)[0]
+    rc, out, err = outputs[cell]
+    lines = out.splitlines()
+    if how == "junk_line":
+        lines.insert(len(lines) // 2, "Warning: something OpenSTA might say")
+    elif how == "no_end":
+        assert lines[-1] == "G4END"
+        lines = lines[:-1]
+    elif how == "edge_removed":
+        k = next(n for n, ln in enumerate(lines) if re.match(r"^\S+ v -> \S+ \^$", ln))
+        e = next(n for n in range(k, len(lines)) if lines[n].startswith("....."))
+        del lines[k:e + 1]
+    else:  # the lookup point printed by sta is not the grid point asked for
+        k = next(n for n, ln in enumerate(lines) if ln.startswith("------- input_net_transition"))
+        lines[k] = "------- input_net_transition = 0.7777777777"
+    problems, _ = J.g4_dcalc_judge(lib, {**outputs, cell: (rc, "\n".join(lines) + "\n", err)})
+    assert problems, how
+    if how == "edge_removed":
+        assert all("reported no v->^ edge" in p for p in problems), problems[:3]
+    if how == "other_point":
+        assert len(problems) == 1 and "sta looked up slew 0.7777777777" in problems[0]
+
+
+def test_g4_sta_error_status_fails(base_outputs):
+    lib, outputs = outputs_for(base_outputs, "madeup")
+    cell = sorted(outputs)[0]
+    rc, out, err = outputs[cell]
+    problems, _ = J.g4_dcalc_judge(lib, {cell: (1, out, err)})
+    assert any("status 1" in p for p in problems)
+    problems, _ = J.g4_dcalc_judge(lib, {cell: (0, out, "Error: x")})
+    assert any("stderr" in p for p in problems)
+    problems, _ = J.g4_dcalc_judge(lib, {})
+    assert any("no sta output" in p for p in problems)
+
+
+# ------------------------------------------------------------------ judged worst value
+def test_g4_worst_both_orders():
+    a = (("a",), 1.0, 1.0 + 3e-9)
+    b = (("b",), 2.0, 2.0 - 7e-9)
+    for order in ([a, b], [b, a]):
+        key, d = J.worst(order)
+        assert key == ("b",) and d == pytest.approx(7e-9, rel=1e-6)
+    assert J.worst([]) is None
+
+
+# ------------------------------------------------------------------ the Liberty reader
+def test_liberty_reader_names_file_and_line(tmp_path):
+    text = MADEUP_LIB.read_text().splitlines()
+    text.insert(40, "    this is not liberty ;")
+    bad = tmp_path / "bad.lib"
+    bad.write_text("\n".join(text) + "\n")
+    with pytest.raises(J.LibertyError, match=rf"{re.escape(str(bad))}:41:"):
+        J.parse_liberty(bad)
+
+
+def test_liberty_reader_reads_made_up_tables():
+    lib = J.parse_liberty(MADEUP_LIB)
+    tabs, problems = J.tables(lib, MADEUP_LIB)
+    assert problems == []
+    assert len(tabs) == 12
+    t = [x for x in tabs if x.related == "B" and x.kind == "cell_fall"][0]
+    # made-up formula of tests/cases/madeup_lib.py at the last slew and last load
+    s, c = t.slews[-1], t.loads[-1]
+    want = 1.20 * (0.017 + 0.23 * s + 6.3 * c + 0.9 * s * c) + 0.003 + 0.013 * s * s
+    assert t.values[-1][-1] == pytest.approx(want, abs=1e-10)
