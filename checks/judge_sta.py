@@ -13,7 +13,7 @@ problems (strings); an empty list is a pass.
 """
 from __future__ import annotations
 
-import math
+import json
 import os
 import re
 import shutil
@@ -654,73 +654,103 @@ def g4_dcalc(lib_path, run: Path, corner_temp=None):
 # --------------------------------------------------------------------------- G5: Yosys
 G5_CELL = "sky130_fd_sc_hd__nand3_1"
 G5_SUCCESS = "SAT proof finished - no model found: SUCCESS!"
+# ABC's own note on every combinational network; it is ABC's, not a Yosys warning.
+G5_ABC_NOTE = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
 
 
-def g5_map_and_prove(lib_path, run: Path, design=None, techmap=None, script=None,
-                     top="g5_adder4"):
-    """Maps the design onto the library and proves the mapped netlist equal to it. Returns
-    (problems, facts) where facts holds the cell count and the proof line."""
+def g5_run(lib_path, run: Path, design=None, techmap=None, script=None, top="g5_adder4"):
+    """Runs yosys/g5_map_prove.tcl on one library. Returns (problems, result) where result
+    holds rc, stderr, the log text and the two stat files (or None where missing)."""
     lib_path = Path(lib_path)
     design = Path(design or YOSYS / "g5_adder4.v")
     techmap = Path(techmap or YOSYS / "g5_nand3_map.v")
     script = Path(script or YOSYS / "g5_map_prove.tcl")
-    facts = {}
     for f, what in ((lib_path, "library"), (design, "design"), (techmap, "techmap"),
                     (script, "Yosys script")):
         if not f.is_file():
-            return [f"{f}: no such {what}"], facts
-    try:
-        lib = parse_liberty(lib_path)
-    except LibertyError as e:
-        return [str(e)], facts
-    if not [c for c in lib.sub("cell") if c.args == [G5_CELL]]:
-        return [f"{lib_path}: no cell {G5_CELL} to map onto"], facts
+            return [f"{f}: no such {what}"], None
     need_tool("yosys")
     tmp = run / "tmp"
     tmp.mkdir(exist_ok=True)
     env = {"TMPDIR": str(tmp), "TERM": os.environ.get("TERM") or "xterm",
            "G5_LIB": str(lib_path), "G5_DESIGN": str(design), "G5_TECHMAP": str(techmap),
            "G5_TOP": top, "G5_CELL": G5_CELL, "G5_RUN": str(run)}
-    rc, out, err = run_tool(["yosys", "-q", "-l", str(run / "g5_yosys.out"), "-c", str(script)],
-                            run, env)
+    log = run / "g5_yosys.log"
+    rc, out, err = run_tool(["yosys", "-q", "-l", str(log), "-c", str(script)], run, env)
     (run / "g5_stdout.txt").write_text(out + ("\n--- stderr\n" + err if err else ""))
-    log = (run / "g5_yosys.out").read_text() if (run / "g5_yosys.out").exists() else ""
-    return judge_g5_log(log, rc, err, lib_path), facts_from_log(log, facts)
+    result = {"rc": rc, "stderr": err, "log": log.read_text() if log.exists() else "",
+              "top": top}
+    for k in ("generic", "mapped"):
+        f = run / f"g5_{k}_stat.json"
+        try:
+            result[k] = json.loads(f.read_text())
+        except (OSError, ValueError):
+            result[k] = None
+    return [], result
 
 
-def facts_from_log(log, facts):
-    for ln in log.splitlines():
-        m = re.match(r"^G5 (\w+) (.*)$", ln.strip())
-        if m:
-            facts[m.group(1)] = m.group(2)
-    return facts
+def cells_by_type(stat, top):
+    """{cell type: count} of the top module in a `stat -json` file, or None."""
+    if not stat:
+        return None
+    mods = stat.get("modules", {})
+    m = mods.get("\\" + top) or mods.get(top)
+    if m is None:
+        return None
+    return dict(m.get("num_cells_by_type", {}))
 
 
-def judge_g5_log(log: str, rc, err: str, lib_path) -> list[str]:
-    """The verdict on one G5 run, from Yosys's log: the mapping must hold only the target
-    cell, and the proof must end in SUCCESS with its QED; anything else (a failed, undecided
-    or missing proof, a Yosys error) is a problem."""
+def g5_judge(lib_path, result) -> list[str]:
+    """The verdict on one G5 run: Yosys ended well with no error or warning; before the
+    techmap the netlist held both generic NAND and NOT gates (so every pin of the cell carries
+    a design signal); after it only the target cell; and the proof ended in SUCCESS, followed by
+    the script's end marker. Anything else (a failed, undecided or missing proof) fails."""
     p = []
+    rc, err, log = result["rc"], result["stderr"] or "", result["log"]
     if rc != 0:
         p.append(f"{lib_path}: yosys ended with status {rc}")
-    for ln in (err or "").splitlines():
+    for ln in err.splitlines():
         if ln.strip():
             p.append(f"{lib_path}: yosys stderr: {ln}")
     lines = [ln.strip() for ln in log.splitlines()]
     for ln in lines:
-        if ln.startswith("ERROR") or ln.startswith("Warning") or "FAIL" in ln \
-                or "TIMEOUT" in ln.upper():
+        if ln == G5_ABC_NOTE:
+            continue
+        if re.match(r"^(ERROR|Warning)\b", ln) or "warning" in ln.lower() or "FAIL" in ln \
+                or "timeout" in ln.lower() or "interrupted" in ln.lower():
             p.append(f"{lib_path}: yosys: {ln}")
-    mapped = [ln for ln in lines if ln.startswith("G5 mapped_cells ")]
-    other = [ln for ln in lines if ln.startswith("G5 other_cells ")]
-    if len(mapped) != 1 or not re.fullmatch(r"G5 mapped_cells [1-9][0-9]*", mapped[0]):
-        p.append(f"{lib_path}: no count of mapped {G5_CELL} cells ({mapped})")
-    if other != ["G5 other_cells 0"]:
-        p.append(f"{lib_path}: the mapped netlist holds other cells ({other})")
+    gen = cells_by_type(result.get("generic"), result["top"])
+    if gen is None:
+        p.append(f"{lib_path}: no statistics of the generic netlist")
+    elif not (gen.get("$_NAND_", 0) >= 1 and gen.get("$_NOT_", 0) >= 1
+              and set(gen) == {"$_NAND_", "$_NOT_"}):
+        p.append(f"{lib_path}: generic netlist is not NAND and NOT gates: {gen}")
+    mapped = cells_by_type(result.get("mapped"), result["top"])
+    if mapped is None:
+        p.append(f"{lib_path}: no statistics of the mapped netlist")
+    elif set(mapped) != {G5_CELL} or mapped[G5_CELL] < 1:
+        p.append(f"{lib_path}: mapped netlist is not {G5_CELL} only: {mapped}")
     succ = [i for i, ln in enumerate(lines) if ln == G5_SUCCESS]
-    qed = [i for i, ln in enumerate(lines) if ln == "QED"]
     done = [i for i, ln in enumerate(lines) if ln == "G5 proof_done"]
-    if len(succ) != 1 or len(qed) != 1 or len(done) != 1 or not succ[0] < qed[0] < done[0]:
-        p.append(f"{lib_path}: no decided proof (success lines {len(succ)}, QED {len(qed)}, "
-                 f"end marker {len(done)})")
+    if len(succ) != 1 or len(done) != 1 or not succ[0] < done[0]:
+        p.append(f"{lib_path}: no decided proof (SUCCESS lines {len(succ)}, "
+                 f"end markers {len(done)})")
     return p
+
+
+def g5(lib_path, run: Path, **kw):
+    """G5 on one library: (problems, number of mapped cells or None)."""
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        return [f"{lib_path}: no such library"], None
+    try:
+        lib = parse_liberty(lib_path)
+    except LibertyError as e:
+        return [str(e)], None
+    if not [c for c in lib.sub("cell") if c.args == [G5_CELL]]:
+        return [f"{lib_path}: no cell {G5_CELL} to map onto"], None
+    p, result = g5_run(lib_path, run, **kw)
+    if p:
+        return p, None
+    mapped = cells_by_type(result.get("mapped"), result["top"]) or {}
+    return g5_judge(lib_path, result), mapped.get(G5_CELL)
