@@ -348,3 +348,21 @@ def test_liberty_reader_reads_made_up_tables():
     s, c = t.slews[-1], t.loads[-1]
     want = 1.20 * (0.017 + 0.23 * s + 6.3 * c + 0.9 * s * c) + 0.003 + 0.013 * s * s
     assert t.values[-1][-1] == pytest.approx(want, abs=1e-10)
+
+
+def test_g4_tables_of_one_output_on_two_grids_fail(base_path, tmp_path):
+    """The specification, section 4.3: one grid per cell and output. A copy in which one
+    table's load axis differs (its last index value moved) is reported."""
+    base = require_file(base_path)
+    text = base.read_text()
+    a, b = first_table_span(text, "fall_transition")
+    table = text[a:b]
+    m = re.search(r'index_2\s*\(\s*"([^"]*)"', table)
+    assert m
+    vals = [x.strip() for x in m.group(1).split(",")]
+    vals[-1] = f"{float(vals[-1]) * 1.01:.10f}"
+    table2 = table[:m.start(1)] + ", ".join(vals) + table[m.end(1):]
+    copy = tmp_path / "two_grids.lib"
+    copy.write_text(text[:a] + table2 + text[b:])
+    _, problems = J.tables(J.parse_liberty(copy), copy)
+    assert len(problems) == 1 and "different grids" in problems[0], problems
