@@ -364,17 +364,22 @@ def g4_read(lib_path, run: Path) -> list[str]:
 
 # --------------------------------------------------------------------------- G4: dcalc
 F32_HALF_ULP = 2.0 ** -24      # relative rounding of a float (OpenSTA stores tables as float)
-DCALC_DIGITS = 10              # digits report_dcalc prints
+DCALC_DIGITS = 15              # decimals report_dcalc prints (a float in ns to ~12 digits)
+PRINT_HALF = 0.5 * 10.0 ** -DCALC_DIGITS
 # Tolerance of "equals the written value" (the specification, section 5.5): OpenSTA holds the
-# written decimal as a 32-bit float (relative rounding at most 2^-24 for each of its two
-# roundings: reading the number and scaling it by the library's time unit) and prints it
-# with DCALC_DIGITS decimals (half a unit of the last printed digit).
+# written decimal as a 32-bit float, rounded once when it reads the number and once when it
+# scales it by the library's time unit (each at most half a unit in the last place, 2^-24
+# relative), and report_dcalc prints DCALC_DIGITS decimals (half a unit of the last digit).
+# The lookup falls exactly on the grid point as OpenSTA holds it (g4_dcalc_run's second pass;
+# the judge requires it), where its interpolation weights are exactly 0 and 1 and add no
+# rounding. Off the grid point by a float rounding, the weights would add rounding of their
+# own; that case is a failed check ("looked up off the grid point"), never a wider tolerance.
 def dcalc_tolerance(written: float) -> float:
-    return 2 * F32_HALF_ULP * abs(written) + 0.5 * 10.0 ** -DCALC_DIGITS
+    return 2 * F32_HALF_ULP * abs(written) + PRINT_HALF
 
 
-def equal_within(sta_value: float, written: float) -> bool:
-    return abs(sta_value - written) <= dcalc_tolerance(written)
+def equal_within(sta_value: float, written: float, tol: float | None = None) -> bool:
+    return abs(sta_value - written) <= (dcalc_tolerance(written) if tol is None else tol)
 
 
 def worst(diffs):
@@ -425,7 +430,7 @@ _DC_LINES = [
     ("drvslew", re.compile(rf"^Driver waveform slew = {_NUM}$")),
     ("sep", re.compile(r"^\.{10,}$")),
     ("blank", re.compile(r"^$")),
-    ("point", re.compile(rf"^G4POINT (\S+) (\S+) (\S+) {_NUM} {_NUM}$")),
+    ("point", re.compile(rf"^G4POINT (\S+) (\S+) (\S+) {_NUM} {_NUM} {_NUM} {_NUM}$")),
     ("end", re.compile(r"^G4END$")),
 ]
 
@@ -447,7 +452,8 @@ def parse_dcalc(out: str):
             continue
         g = m.groups()
         if kind == "point":
-            cur = {"point": (g[0], g[1], g[2], float(g[3]), float(g[4])), "edges": {},
+            cur = {"point": (g[0], g[1], g[2], float(g[3]), float(g[4])),
+                   "applied": (float(g[5]), float(g[6])), "edges": {},
                    "lines": n}
             records.append(cur)
             edge = None
@@ -524,9 +530,39 @@ def grid_points(tabs, cell):
     return points
 
 
+def _dcalc_script(lib_path, vfile, points, digits):
+    lines = [f"set lib_file {tcl_quote(lib_path)}", f"set verilog_file {tcl_quote(vfile)}",
+             "set top g4_top", f"set digits {digits}", "set points {"]
+    for rel, pin, s, c, s_apply, c_apply in points:
+        lines.append(f"  {{u1 {rel} {pin} i_{rel} o_{pin} {s_apply!r} {c_apply!r} {s!r} {c!r}}}")
+    return lines + ["}", f"source {tcl_quote(TCL / 'g4_dcalc.tcl')}"]
+
+
+def held_axis_values(out):
+    """From a first-pass output: {(rel, pin, slew, load): (slew, load) as OpenSTA holds the
+    index values}, the printed axis entries nearest the grid point asked for."""
+    recs, _ = parse_dcalc(out)
+    held = {}
+    for r in recs:
+        rel, pin = r["point"][0].split("/")[-1], r["point"][1].split("/")[-1]
+        s, c = r["point"][3], r["point"][4]
+        for e in r["edges"].values():
+            a1, a2 = e.get("delay_axis1", []), e.get("delay_axis2", [])
+            if a1 and a2:
+                hs = min(a1, key=lambda a: abs(a - s))
+                hc = min(a2, key=lambda a: abs(a - c))
+                if near_f32(hs, s) and near_f32(hc, c):
+                    held[(rel, pin, s, c)] = (hs, hc)
+                break
+    return held
+
+
 def g4_dcalc_run(lib_path, run: Path):
     """Runs tcl/g4_dcalc.tcl on a one-instance netlist of each cell of the library, at every
-    grid point of its tables. Returns (problems, outputs) with outputs {cell: (rc, out, err)}."""
+    grid point of its tables, in two passes: the first at the written index values, to read
+    the index values as OpenSTA holds them (32-bit floats, printed with DCALC_DIGITS decimals);
+    the second at those held values, so that the lookup falls exactly on the grid point.
+    Returns (problems, outputs) with outputs {cell: (rc, out, err)} of the second pass."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         return [f"{lib_path}: no such library"], {}
@@ -539,20 +575,20 @@ def g4_dcalc_run(lib_path, run: Path):
         ins, outs = cell_pins(lib, cell)
         vfile = run / f"g4_{cell}.v"
         vfile.write_text(one_instance_verilog(cell, ins, outs))
-        lines = [f"set lib_file {tcl_quote(lib_path)}",
-                 f"set verilog_file {tcl_quote(vfile)}",
-                 "set top g4_top", "set points {"]
-        for rel, pin, s, c in grid_points(tabs, cell):
-            lines.append(f"  {{u1 {rel} {pin} i_{rel} o_{pin} {s!r} {c!r}}}")
-        lines += ["}", f"source {tcl_quote(TCL / 'g4_dcalc.tcl')}"]
-        outputs[cell] = sta(lines, run, f"g4_dcalc_{cell}")
+        pts = grid_points(tabs, cell)
+        first = sta(_dcalc_script(lib_path, vfile, [(r, p, s, c, s, c) for r, p, s, c in pts],
+                                  DCALC_DIGITS), run, f"g4_dcalc_{cell}_pass1")
+        held = held_axis_values(first[1])
+        second = [(r, p, s, c) + held.get((r, p, s, c), (s, c)) for r, p, s, c in pts]
+        outputs[cell] = sta(_dcalc_script(lib_path, vfile, second, DCALC_DIGITS), run,
+                            f"g4_dcalc_{cell}")
     return [], outputs
 
 
 def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
     """Compares OpenSTA's report_dcalc (outputs of g4_dcalc_run) with the tables written in
     lib_path, at every grid point of every table. Returns (problems, compared), compared a list
-    of ((cell, related, pin, table, slew, load), sta, written)."""
+    of ((cell, related, pin, table, slew, load), sta, written, tolerance)."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         return [f"{lib_path}: no such library"], []
@@ -618,12 +654,16 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
                     if val is None:
                         problems.append(f"{where}: sta reported no {stage}")
                         continue
-                    # the point OpenSTA looked up must be the grid point asked for
+                    # the point OpenSTA looked up must be the grid point asked for, exactly
+                    # as OpenSTA holds it (one of the axis values it printed around it)
                     si, li = e.get(f"{stage}_slew_in"), e.get(f"{stage}_load_in")
+                    ax1, ax2 = e.get(f"{stage}_axis1", []), e.get(f"{stage}_axis2", [])
                     if si is None or li is None or not near_f32(si, s) or not near_f32(li, c):
                         problems.append(f"{where}: sta looked up slew {si} load {li}")
+                    elif si not in ax1 or li not in ax2:
+                        problems.append(f"{where}: sta looked up slew {si} load {li}, off the "
+                                        f"grid point it holds ({ax1} x {ax2})")
                     # the axes OpenSTA holds around the point must be the written ones
-                    ax1, ax2 = e.get(f"{stage}_axis1", []), e.get(f"{stage}_axis2", [])
                     if not ax1 or not ax2 \
                             or not any(near_f32(a, s) for a in ax1) \
                             or not any(near_f32(a, c) for a in ax2) \
@@ -635,11 +675,11 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
                                                     abs(e["pvt"][2] - corner_temp) > 1e-6):
                         problems.append(f"{where}: sta used P V T = {e.get('pvt')}")
                     w = t.values[i][j]
-                    compared.append(((cell, t.related, t.pin, t.kind, s, c), val, w))
-                    if not equal_within(val, w):
+                    tol = dcalc_tolerance(w)
+                    compared.append(((cell, t.related, t.pin, t.kind, s, c), val, w, tol))
+                    if not equal_within(val, w, tol):
                         problems.append(f"{where}: sta {val!r} against written {w!r} "
-                                        f"(|d| {abs(val - w):.3g} > tolerance "
-                                        f"{dcalc_tolerance(w):.3g})")
+                                        f"(|d| {abs(val - w):.3g} > tolerance {tol:.3g})")
     return problems, compared
 
 

@@ -3,10 +3,12 @@ error or warning, and its report_dcalc value at every grid point of every table 
 cell_fall, rise_transition, fall_transition) of every arc equals the written value.
 
 Equality tolerance (checks/judge_sta.py, dcalc_tolerance): |sta - written| <=
-2 * 2^-24 * |written| + 0.5e-10 ns. OpenSTA holds a table value as a 32-bit float, rounded
+2 * 2^-24 * |written| + 0.5e-15 ns. OpenSTA holds a table value as a 32-bit float, rounded
 once when it reads the decimal and once when it scales it by the time unit (each at most half
-a unit in the last place, 2^-24 relative), and report_dcalc prints 10 decimals (half a unit in
-the last printed digit).
+a unit in the last place, 2^-24 relative); report_dcalc prints 15 decimals (half a unit in the
+last printed digit). The check runs OpenSTA twice: first at the written index values, to read
+the index values as OpenSTA holds them; then at those, so that the lookup falls exactly on the
+grid point (interpolation weights exactly 0 and 1). A lookup off the held grid point fails.
 
 Planted cases run on copies of a base library: the committed real sample
 lib/hd_hot150_plain.lib and the made-up test library tests/cases/madeup_nand3_1.lib (made-up
@@ -40,14 +42,16 @@ def test_g4_dcalc_equals_written(lib, sta_tool, run_dir):
     assert problems == [], "\n".join(problems[:40])
     # every arc has all four tables compared
     arcs = {}
-    for (cell, rel, pin, kind, _s, _c), _v, _w in compared:
+    for (cell, rel, pin, kind, _s, _c), _v, _w, _t in compared:
         arcs.setdefault((cell, rel, pin), set()).add(kind)
     assert arcs, f"{lib}: nothing compared"
     for arc, kinds in arcs.items():
         assert kinds == set(J.TABLE_KINDS), f"{lib}: arc {arc} compared only {sorted(kinds)}"
-    worst = J.worst((k, s, w) for k, s, w in compared)
+    worst = J.worst((k, s, w) for k, s, w, _t in compared)
+    ratio = max(abs(s - w) / t for _k, s, w, t in compared)
     print(f"G4 {lib_id(lib)}: {len(compared)} grid values compared in {run_dir}, "
-          f"worst |sta - written| {worst[1]:.3g} ns at {worst[0]}")
+          f"worst |sta - written| {worst[1]:.3g} ns at {worst[0]}, "
+          f"largest |sta - written| / tolerance {ratio:.3f}")
 
 
 # ------------------------------------------------------------------ base libraries
@@ -220,7 +224,7 @@ def patch_output(out, rel, pin, s, c, kind, new_value):
     lines = out.splitlines()
     start = None
     for n, ln in enumerate(lines):
-        m = re.match(r"^G4POINT \S+/(\S+) \S+/(\S+) \S+ (\S+) (\S+)$", ln)
+        m = re.match(r"^G4POINT \S+/(\S+) \S+/(\S+) \S+ (\S+) (\S+) \S+ \S+$", ln)
         if m and m.group(1) == rel and m.group(2) == pin and float(m.group(3)) == s \
                 and float(m.group(4)) == c:
             start = n
@@ -247,7 +251,11 @@ def test_g4_tolerance_limit_each_side(base_outputs, name, kind, factor, fails):
     t = [x for x in tabs if x.kind == kind][0]
     i, j = len(t.slews) - 1, 1          # last slew, second load
     w = t.values[i][j]
-    new = w + factor * J.dcalc_tolerance(w)
+    problems, compared = J.g4_dcalc_judge(lib, outputs)
+    assert problems == []
+    (tol,) = [x[3] for x in compared if x[0] == (t.cell, t.related, t.pin, kind, t.slews[i],
+                                                t.loads[j])]
+    new = w + factor * tol
     cell_out = dict(outputs)
     rc, out, err = cell_out[t.cell]
     cell_out[t.cell] = (rc, patch_output(out, t.related, t.pin, t.slews[i], t.loads[j], kind,
@@ -263,24 +271,30 @@ def test_g4_tolerance_limit_each_side(base_outputs, name, kind, factor, fails):
 @pytest.mark.parametrize("w", [1.2, 1e-4, 0.0, -0.3])
 def test_g4_tolerance_terms(w):
     """Both terms of the tolerance: relative (w = 1.2 ns, the float term decides) and absolute
-    (w near 0, the printed-digit term decides); just past fails on each side, just inside
-    passes."""
+    (w = 0 and 1e-13 ns, the printed-digit term decides); just past fails on each side, just
+    inside passes."""
     tol = J.dcalc_tolerance(w)
-    expect = 2 * 2 ** -24 * abs(w) + 0.5e-10
-    assert tol == pytest.approx(expect, rel=1e-12)
-    if w == 1.2:
-        assert 2 * 2 ** -24 * abs(w) > 100 * 0.5e-10
-    if w in (0.0, 1e-4):
-        assert 0.5e-10 > 2 * 2 ** -24 * abs(w)
+    assert tol == pytest.approx(2 * 2 ** -24 * abs(w) + 0.5e-15, rel=1e-12)
+    if w in (1.2, 1e-4, -0.3):
+        assert 2 * 2 ** -24 * abs(w) > 100 * 0.5e-15
     for f in (1.0001, -1.0001):
         assert not J.equal_within(w + f * tol, w)
     for f in (0.9999, -0.9999):
         assert J.equal_within(w + f * tol, w)
 
 
+def test_g4_tolerance_printed_digit_term():
+    w = 1e-13
+    tol = J.dcalc_tolerance(w)
+    assert 0.5e-15 > 2 * 2 ** -24 * w
+    for f, ok in ((1.0001, False), (-1.0001, False), (0.9999, True), (-0.9999, True)):
+        assert J.equal_within(w + f * tol, w) == ok
+
+
 # ------------------------------------------------------------------ strict parsing of sta
 @pytest.mark.parametrize("name", BASES)
-@pytest.mark.parametrize("how", ["junk_line", "no_end", "edge_removed", "other_point"])
+@pytest.mark.parametrize("how", ["junk_line", "no_end", "edge_removed", "other_point",
+                                 "off_grid_hair"])
 def test_g4_output_not_understood_fails(base_outputs, name, how):
     lib, outputs = outputs_for(base_outputs, name)
     cell = sorted(outputs)[0]
@@ -295,15 +309,21 @@ def test_g4_output_not_understood_fails(base_outputs, name, how):
         k = next(n for n, ln in enumerate(lines) if re.match(r"^\S+ v -> \S+ \^$", ln))
         e = next(n for n in range(k, len(lines)) if lines[n].startswith("....."))
         del lines[k:e + 1]
-    else:  # the lookup point printed by sta is not the grid point asked for
+    elif how == "other_point":  # the lookup point printed by sta is not the grid point
         k = next(n for n, ln in enumerate(lines) if ln.startswith("------- input_net_transition"))
         lines[k] = "------- input_net_transition = 0.7777777777"
+    else:  # a lookup a float rounding off the grid point that OpenSTA holds
+        k = next(n for n, ln in enumerate(lines) if ln.startswith("------- input_net_transition"))
+        v = float(lines[k].split("= ")[1])
+        lines[k] = f"------- input_net_transition = {v * (1 + 2 ** -23):.15f}"
     problems, _ = J.g4_dcalc_judge(lib, {**outputs, cell: (rc, "\n".join(lines) + "\n", err)})
     assert problems, how
     if how == "edge_removed":
         assert all("reported no v->^ edge" in p for p in problems), problems[:3]
     if how == "other_point":
         assert len(problems) == 1 and "sta looked up slew 0.7777777777" in problems[0]
+    if how == "off_grid_hair":
+        assert len(problems) == 1 and "off the grid point it holds" in problems[0], problems
 
 
 def test_g4_sta_error_status_fails(base_outputs):
