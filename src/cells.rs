@@ -759,7 +759,7 @@ fn characterise(
     let run = runner.run_name();
     let mut tsv = String::from("cell\tcorner\tnetlist\trelated_pin\ttable\tslew\tload\tvalue\tunit\trun\n");
     let tunit = header.units.iter().find(|u| u.0 == "time_unit").map(|u| u.1.clone()).unwrap_or_default();
-    let cunit = format!("{}{}", liberty::fmt(header.cap_unit.0), header.cap_unit.1);
+    let cunit = format!("{}{}", header.cap_unit.0, header.cap_unit.1);
     let mut timings = Vec::new();
     let mut inputs = Vec::new();
     for (k, a) in spec.arcs.iter().enumerate() {

@@ -419,11 +419,21 @@ impl Header {
             bail!("{origin}:{}: capacitive_load_unit needs two arguments", cap.line());
         }
         let cap_unit = (number(&cargs[0], &origin, cap.line(), "capacitive_load_unit")?, cargs[1].clone());
+        // Attributes the file declares itself with `define(...)` are not Liberty's own
+        // (the kit's `default_arc_mode`): they are not carried over.
+        let defined: Vec<&str> = body(lib)
+            .iter()
+            .filter_map(|s| match s {
+                Stmt::Complex { name, args, .. } if name == "define" => args.first().map(|a| a.trim()),
+                _ => None,
+            })
+            .collect();
         let defaults = body(lib)
             .iter()
             .filter_map(|s| match s {
                 Stmt::Simple { name, value, quoted, .. }
                     if name.starts_with("default_")
+                        && !defined.contains(&name.as_str())
                         && name != "default_operating_conditions"
                         && name != "default_wire_load"
                         && name != "default_wire_load_mode" =>
