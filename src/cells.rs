@@ -99,7 +99,7 @@ pub const STEPS_PER_EDGE: f64 = 10.0;
 /// A point whose step exceeds the faster measured edge / this is run again.
 pub const STEPS_CHECK: f64 = 5.0;
 /// The output must be within this fraction of the supply of its rail before the next edge.
-pub const SETTLE_TOL: f64 = 0.01;
+pub const SETTLE_TOL: f64 = 0.002;
 /// Runs of one point at most (the first and the re-runs).
 pub const ATTEMPTS: usize = 3;
 /// Delay before the first ramp (s).
@@ -110,7 +110,7 @@ const FIRST_WAIT_BASE: f64 = 2e-10;
 const FIRST_WAIT_OHMS: f64 = 60e3;
 /// Second-stage wait after a ramp: this plus `WAIT_EDGES` measured output edges (s).
 const WAIT_BASE: f64 = 1e-10;
-const WAIT_EDGES: f64 = 5.0;
+const WAIT_EDGES: f64 = 6.0;
 
 impl Corner {
     /// The name its Liberty carries: `tt_150C_1v80`.
@@ -542,10 +542,11 @@ impl Job<'_> {
             pending = next;
         }
         if !pending.is_empty() {
+            let more = if reasons.len() > 3 { format!("; and {} more", reasons.len() - 3) } else { String::new() };
             bail!(
-                "{} point(s) still fail after {ATTEMPTS} runs each: {}",
+                "{} point(s) still fail after {ATTEMPTS} runs each: {}{more}",
                 pending.len(),
-                reasons.join("; ")
+                reasons[..reasons.len().min(3)].join("; ")
             );
         }
         Ok(done.into_iter().map(|d| d.unwrap()).collect())
