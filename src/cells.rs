@@ -309,9 +309,9 @@ pub fn ramp_time(s_in: f64, lower: f64, upper: f64) -> f64 {
     s_in / (upper - lower)
 }
 
-/// Why a point is run again.
+/// A point's outcome: measured, or to be run again with new settings (and why).
 #[derive(Debug, Clone, PartialEq)]
-enum Verdict {
+pub enum Verdict {
     Done(Vec<ArcResult>),
     Again(Point, String),
 }
@@ -405,96 +405,6 @@ impl Job<'_> {
         Ok(Deck { name: name.to_string(), text, outputs: vec!["tran.dat".into()], inputs: self.models.clone() })
     }
 
-    /// Measures every arc of one point from its waveform block, and judges the step and the
-    /// settling.
-    fn judge(&self, p: &Point, b: &wrdata::Block, origin: &str) -> Result<Verdict> {
-        let vdd = self.corner.vdd;
-        let col = |n: &str| -> Result<&[f64]> {
-            b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
-        };
-        let t = col("time")?;
-        let t2 = p.t_second();
-        let stop = p.t_stop();
-        let mut res = Vec::new();
-        let mut fastest_out = f64::INFINITY;
-        let mut unsettled = Vec::new();
-        for (k, a) in self.spec.arcs.iter().enumerate() {
-            let tag = self.tag(k);
-            let vin = col(&format!("v(in_{tag})"))?;
-            let vout = col(&format!("v(out_{tag})"))?;
-            let i = col(&format!("i(v{tag})"))?;
-            let out1 = if a.sense == "negative_unate" { Edge::Fall } else { Edge::Rise };
-            let what = |e: &str| {
-                format!(
-                    "{origin}: arc {}->{} {e} edge at slew {} load {}",
-                    a.pin, self.spec.output, liberty::fmt(p.slew), liberty::fmt(p.load)
-                )
-            };
-            // The output's rails before each edge and at the end.
-            let rail = |e: Edge| if e == Edge::Rise { vdd } else { 0.0 };
-            for (at, target, e) in [(t2, rail(out1), "first"), (stop, rail(out1.other()), "second")] {
-                if !measure::settled(t, vout, at, target, SETTLE_TOL * vdd) {
-                    unsettled.push(format!(
-                        "{} output at {:.3} V, not within {} V of {} V",
-                        what(e),
-                        measure::value_at(t, vout, at),
-                        SETTLE_TOL * vdd,
-                        target
-                    ));
-                }
-            }
-            if !unsettled.is_empty() {
-                continue;
-            }
-            let first =
-                measure::edge_timing(t, vin, vout, vdd, &self.th, Edge::Rise, out1, T_DELAY, t2, &what("first"))?;
-            let second = measure::edge_timing(
-                t,
-                vin,
-                vout,
-                vdd,
-                &self.th,
-                Edge::Fall,
-                out1.other(),
-                t2,
-                stop,
-                &what("second"),
-            )?;
-            // The measured output edges as times between thresholds.
-            fastest_out = fastest_out.min(measure::least(&[
-                first.transition * self.th.slew_derate,
-                second.transition * self.th.slew_derate,
-            ]));
-            // The source's current flows into its + node: the charge into the pin is -∫i.
-            let q_first = -measure::integral(t, i, T_DELAY, t2);
-            let q_second = -measure::integral(t, i, t2, stop);
-            res.push(ArcResult { first, second, q_first, q_second });
-        }
-        if !unsettled.is_empty() {
-            let mut q = p.clone();
-            q.wait1 *= 2.0;
-            q.wait2 *= 2.0;
-            return Ok(Verdict::Again(q, unsettled.join("; ")));
-        }
-        let need = measure::least(&[p.s_in, fastest_out]);
-        if p.tmax > need / STEPS_CHECK * (1.0 + 1e-9) {
-            let mut q = p.clone();
-            q.tmax = need / STEPS_PER_EDGE;
-            return Ok(Verdict::Again(
-                q,
-                format!(
-                    "{origin}: slew {} load {}: step {:.3e} s is coarser than the faster edge {:.3e} s / {}",
-                    liberty::fmt(p.slew),
-                    liberty::fmt(p.load),
-                    p.tmax,
-                    need,
-                    STEPS_CHECK
-                ),
-            ));
-        }
-        Ok(Verdict::Done(res))
-    }
-
     /// Runs points (split over decks), re-running those that need it, and returns their results
     /// in order.
     fn run_points(&self, stage: &str, points: &[Point]) -> Result<Vec<(Point, Vec<ArcResult>)>> {
@@ -530,7 +440,7 @@ impl Job<'_> {
                 }
                 for (&k, b) in idx.iter().zip(&blocks) {
                     let (slot, p) = &pending[k];
-                    match self.judge(p, b, &origin)? {
+                    match judge(self.spec, self.corner.vdd, &self.th, p, b, &origin)? {
                         Verdict::Done(r) => done[*slot] = Some((p.clone(), r)),
                         Verdict::Again(q, why) => {
                             reasons.push(why);
@@ -551,6 +461,95 @@ impl Job<'_> {
         }
         Ok(done.into_iter().map(|d| d.unwrap()).collect())
     }
+}
+
+/// Measures every arc of one point from its waveform block, and judges the step and the
+/// settling.
+pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::Block, origin: &str) -> Result<Verdict> {
+    let col = |n: &str| -> Result<&[f64]> {
+        b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
+    };
+    let t = col("time")?;
+    let t2 = p.t_second();
+    let stop = p.t_stop();
+    let mut res = Vec::new();
+    let mut fastest_out = f64::INFINITY;
+    let mut unsettled = Vec::new();
+    for a in spec.arcs.iter() {
+        let tag = a.pin.to_ascii_lowercase();
+        let vin = col(&format!("v(in_{tag})"))?;
+        let vout = col(&format!("v(out_{tag})"))?;
+        let i = col(&format!("i(v{tag})"))?;
+        let out1 = if a.sense == "negative_unate" { Edge::Fall } else { Edge::Rise };
+        let what = |e: &str| {
+            format!(
+                "{origin}: arc {}->{} {e} edge at slew {} load {}",
+                a.pin, spec.output, liberty::fmt(p.slew), liberty::fmt(p.load)
+            )
+        };
+        // The output's rails before each edge and at the end.
+        let rail = |e: Edge| if e == Edge::Rise { vdd } else { 0.0 };
+        for (at, target, e) in [(t2, rail(out1), "first"), (stop, rail(out1.other()), "second")] {
+            if !measure::settled(t, vout, at, target, SETTLE_TOL * vdd) {
+                unsettled.push(format!(
+                    "{} output at {:.3} V, not within {} V of {} V",
+                    what(e),
+                    measure::value_at(t, vout, at),
+                    SETTLE_TOL * vdd,
+                    target
+                ));
+            }
+        }
+        if !unsettled.is_empty() {
+            continue;
+        }
+        let first =
+            measure::edge_timing(t, vin, vout, vdd, th, Edge::Rise, out1, T_DELAY, t2, &what("first"))?;
+        let second = measure::edge_timing(
+            t,
+            vin,
+            vout,
+            vdd,
+            th,
+            Edge::Fall,
+            out1.other(),
+            t2,
+            stop,
+            &what("second"),
+        )?;
+        // The measured output edges as times between thresholds.
+        fastest_out = fastest_out.min(measure::least(&[
+            first.transition * th.slew_derate,
+            second.transition * th.slew_derate,
+        ]));
+        // The source's current flows into its + node: the charge into the pin is -∫i.
+        let q_first = -measure::integral(t, i, T_DELAY, t2);
+        let q_second = -measure::integral(t, i, t2, stop);
+        res.push(ArcResult { first, second, q_first, q_second });
+    }
+    if !unsettled.is_empty() {
+        let mut q = p.clone();
+        q.wait1 *= 2.0;
+        q.wait2 *= 2.0;
+        return Ok(Verdict::Again(q, unsettled.join("; ")));
+    }
+    let need = measure::least(&[p.s_in, fastest_out]);
+    if p.tmax > need / STEPS_CHECK * (1.0 + 1e-9) {
+        let mut q = p.clone();
+        q.tmax = need / STEPS_PER_EDGE;
+        return Ok(Verdict::Again(
+            q,
+            format!(
+                "{origin}: slew {} load {}: step {:.3e} s is coarser than the faster edge {:.3e} s / {}",
+                liberty::fmt(p.slew),
+                liberty::fmt(p.load),
+                p.tmax,
+                need,
+                STEPS_CHECK
+            ),
+        ));
+    }
+    Ok(Verdict::Done(res))
 }
 
 /// Splits points into at most `n` groups of about equal simulation cost (stop time over step),
@@ -977,5 +976,166 @@ mod tests {
         // The two costly points go to different groups.
         assert!(g.iter().all(|x| x.iter().filter(|&&k| pts[k].1.tmax == 1e-12).count() == 1));
         assert_eq!(split(&pts[..1], 2).len(), 1);
+    }
+    /// A piecewise-linear waveform sampled every 1e-11 s from 0 to `stop`.
+    fn pwl(pts: &[(f64, f64)], stop: f64) -> (Vec<f64>, Vec<f64>) {
+        let n = (stop / 1e-11).round() as usize;
+        let t: Vec<f64> = (0..=n).map(|k| k as f64 * 1e-11).collect();
+        let v = t
+            .iter()
+            .map(|&x| {
+                if x <= pts[0].0 {
+                    return pts[0].1;
+                }
+                for w in pts.windows(2) {
+                    if x <= w[1].0 {
+                        return w[0].1 + (w[1].1 - w[0].1) * (x - w[0].0) / (w[1].0 - w[0].0);
+                    }
+                }
+                pts[pts.len() - 1].1
+            })
+            .collect();
+        (t, v)
+    }
+
+    fn th() -> Thresholds {
+        Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+
+    /// A point whose input ramps take 1e-10 s (20-80 %: 6e-11 s), with waits of 1e-9 s: the
+    /// input rises over [1e-10, 2e-10] and falls over [1.2e-9, 1.3e-9]; stop at 2.3e-9.
+    fn point(tmax: f64) -> Point {
+        Point {
+            slew: 0.06,
+            load: 0.001,
+            s_in: 6e-11,
+            t_rise: 1e-10,
+            t_fall: 1e-10,
+            c: 1e-15,
+            wait1: 1e-9,
+            wait2: 1e-9,
+            tmax,
+        }
+    }
+
+    /// Waveforms of the three arcs; arc k's output is later by k*1e-11 s; `end` is the output's
+    /// level at the stop time.
+    fn block(end: f64) -> wrdata::Block {
+        let stop = 2.3e-9;
+        let mut names = vec!["time".to_string()];
+        let mut cols = Vec::new();
+        let (t, _) = pwl(&[(0.0, 0.0)], stop);
+        cols.push(t);
+        for (k, tag) in ["a", "b", "c"].iter().enumerate() {
+            let d = k as f64 * 1e-11;
+            let (_, vin) = pwl(&[(1e-10, 0.0), (2e-10, 1.8), (1.2e-9, 1.8), (1.3e-9, 0.0)], stop);
+            // Falls over [2e-10, 4e-10] (+d), rises over [1.35e-9, 1.45e-9] (+d).
+            let (_, vout) = pwl(
+                &[(2e-10 + d, 1.8), (4e-10 + d, 0.0), (1.35e-9 + d, 0.0), (1.45e-9 + d, 1.8), (2.0e-9, 1.8), (2.3e-9, end)],
+                stop,
+            );
+            // 1e-5 A into the pin during the rise, out of it during the fall, as trapezoids
+            // of 8e-11 s top and 1e-11 s sides: 9e-16 C each.
+            let (_, i) = pwl(
+                &[(1e-10, 0.0), (1e-10 + 1e-11, -1e-5), (2e-10 - 1e-11, -1e-5), (2e-10, 0.0), (1.2e-9, 0.0), (1.2e-9 + 1e-11, 1e-5), (1.3e-9 - 1e-11, 1e-5), (1.3e-9, 0.0)],
+                stop,
+            );
+            names.extend([format!("v(in_{tag})"), format!("v(out_{tag})"), format!("i(v{tag})")]);
+            cols.extend([vin, vout, i]);
+        }
+        wrdata::Block { names, cols }
+    }
+
+    #[test]
+    fn judge_measures_each_arc_and_edge() {
+        let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
+        let v = judge(&spec, 1.8, &th(), &point(5e-12), &block(1.8), "x.dat").unwrap();
+        let Verdict::Done(r) = v else { panic!("{v:?}") };
+        assert_eq!(r.len(), 3);
+        for (k, a) in r.iter().enumerate() {
+            let d = k as f64 * 1e-11;
+            // First edge: input 50 % at 1.5e-10, output falls, 50 % at 3e-10 + d.
+            assert!((a.first.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {a:?}");
+            assert!((a.first.transition - 1.2e-10).abs() < 1e-15, "{k} {a:?}");
+            // Second edge: input 50 % at 1.25e-9, output rises, 50 % at 1.4e-9 + d.
+            assert!((a.second.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {a:?}");
+            assert!((a.second.transition - 6e-11).abs() < 1e-15, "{k} {a:?}");
+            assert!((a.q_first - 9e-16).abs() < 1e-20, "{k} {a:?}");
+            assert!((a.q_second + 9e-16).abs() < 1e-20, "{k} {a:?}");
+        }
+    }
+
+    #[test]
+    fn judge_asks_for_a_finer_step_or_a_longer_wait() {
+        let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
+        // Faster edge 6e-11 s: a step of 2e-11 s is coarser than 6e-11 / 5.
+        let v = judge(&spec, 1.8, &th(), &point(2e-11), &block(1.8), "x.dat").unwrap();
+        let Verdict::Again(q, why) = v else { panic!("{v:?}") };
+        assert!((q.tmax - 6e-11 / STEPS_PER_EDGE).abs() < 1e-20, "{q:?}");
+        assert!(why.contains("step"), "{why}");
+        // Just inside the check: 6e-11 / 5 = 1.2e-11 s passes.
+        assert!(matches!(judge(&spec, 1.8, &th(), &point(1.2e-11), &block(1.8), "x.dat").unwrap(), Verdict::Done(_)));
+        // The output ends 0.01 V from its rail, more than 0.2 % of 1.8 V: waits double.
+        let v = judge(&spec, 1.8, &th(), &point(5e-12), &block(1.79), "x.dat").unwrap();
+        let Verdict::Again(q, why) = v else { panic!("{v:?}") };
+        assert_eq!((q.wait1, q.wait2), (2e-9, 2e-9));
+        assert!(why.contains("not within"), "{why}");
+        // 0.003 V from it, within 0.2 % (0.0036 V): done.
+        assert!(matches!(judge(&spec, 1.8, &th(), &point(5e-12), &block(1.797), "x.dat").unwrap(), Verdict::Done(_)));
+    }
+
+    #[test]
+    fn judge_fails_on_a_missing_column() {
+        let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
+        let mut b = block(1.8);
+        b.names[4] = "v(in_x)".into();
+        let e = judge(&spec, 1.8, &th(), &point(5e-12), &b, "x.dat").unwrap_err();
+        assert!(e.0.contains("x.dat") && e.0.contains("v(in_b)"), "{}", e.0);
+    }
+
+    #[test]
+    fn deck_holds_every_arc_connected_by_name_and_every_point() {
+        let kit = Kit::open(None, "sky130A", None, None).expect("the kit ($PDK_ROOT/sky130A) is needed");
+        let nl = netlist::read_spice(&kit.hd_netlist).unwrap();
+        let sub = nl.get("sky130_fd_sc_hd__nand3_1").unwrap();
+        let spec = cell_spec(sub.name.as_str()).unwrap();
+        let work = std::env::temp_dir().join(format!("savt-cells-deck-{}", std::process::id()));
+        let runner = Runner::new(&work, "test").unwrap();
+        let job = Job {
+            kit: &kit,
+            corner: corner("hot150").unwrap(),
+            kind: "plain",
+            spec: &spec,
+            subckts: sub.to_spice(),
+            sub,
+            th: th(),
+            runner: &runner,
+            models: vec![],
+            jobs: 1,
+        };
+        let d = job.deck("t", &[point(1e-12), point(2e-12)]).unwrap();
+        let t = &d.text;
+        assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
+        assert!(t.contains(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y"));
+        // Kit port order A B C VGND VNB VPB VPWR Y: the arc's pin to its source, the others high.
+        assert!(t.contains("Xa in_a vpwr vpwr 0 0 vpwr vpwr out_a sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xb vpwr in_b vpwr 0 0 vpwr vpwr out_b sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xc vpwr vpwr in_c 0 0 vpwr vpwr out_c sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("alter @vc[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
+        assert!(t.contains("while i < 2"));
+        assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12"));
+        assert!(t.contains("wrdata tran.dat v(in_a) v(out_a) i(va) v(in_b) v(out_b) i(vb) v(in_c) v(out_c) i(vc)"));
+        assert!(!t.contains("{{"));
+        let _ = std::fs::remove_dir_all(&work);
     }
 }
