@@ -538,6 +538,15 @@ def _dcalc_script(lib_path, vfile, points, digits):
     return lines + ["}", f"source {tcl_quote(TCL / 'g4_dcalc.tcl')}"]
 
 
+def nearest(values, x):
+    """The value of the list nearest to x (the first of equals)."""
+    best = None
+    for v in values:
+        if best is None or abs(v - x) < abs(best - x):
+            best = v
+    return best
+
+
 def held_axis_values(out):
     """From a first-pass output: {(rel, pin, slew, load): (slew, load) as OpenSTA holds the
     index values}, the printed axis entries nearest the grid point asked for."""
@@ -549,8 +558,7 @@ def held_axis_values(out):
         for e in r["edges"].values():
             a1, a2 = e.get("delay_axis1", []), e.get("delay_axis2", [])
             if a1 and a2:
-                hs = min(a1, key=lambda a: abs(a - s))
-                hc = min(a2, key=lambda a: abs(a - c))
+                hs, hc = nearest(a1, s), nearest(a2, c)
                 if near_f32(hs, s) and near_f32(hc, c):
                     held[(rel, pin, s, c)] = (hs, hc)
                 break

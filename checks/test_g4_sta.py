@@ -348,6 +348,15 @@ def test_g4_worst_both_orders():
     assert J.worst([]) is None
 
 
+def test_g4_nearest_held_axis_value_both_orders():
+    """The held index value taken for a grid point is the nearest printed axis entry, whatever
+    the order of the entries."""
+    for vals in ([0.4286162555, 0.6507430077], [0.6507430077, 0.4286162555]):
+        assert J.nearest(vals, 0.650743) == 0.6507430077
+        assert J.nearest(vals, 0.4286162702) == 0.4286162555
+    assert J.nearest([], 1.0) is None
+
+
 # ------------------------------------------------------------------ the Liberty reader
 def test_liberty_reader_names_file_and_line(tmp_path):
     text = MADEUP_LIB.read_text().splitlines()
