@@ -416,7 +416,7 @@ def test_setup_extra_constraint_fails(extra):
 
 
 SETUP_COMMANDS = ("create_clock", "set_input_delay", "set_output_delay", "set_input_transition",
-                  "set_load", "set_timing_derate", "set_cmd_units")
+                  "set_load", "set_timing_derate")
 
 
 def g3_setup_problems(script: Path) -> list[str]:
