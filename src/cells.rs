@@ -94,11 +94,14 @@ pub const HEADER_REFERENCE: &str = "tt_100C_1v80";
 
 /// Points inserted between neighbouring kit index values (geometrically spaced).
 pub const REFINE: usize = 1;
-/// Maximum time step = the faster edge / this.
+/// Maximum time step = the faster edge / this. A probe (tt100, corners and middle of the
+/// grid) moved delays and transitions by at most 0.2 % from 10 to 80 steps per edge.
 pub const STEPS_PER_EDGE: f64 = 10.0;
 /// A point whose step exceeds the faster measured edge / this is run again.
 pub const STEPS_CHECK: f64 = 5.0;
-/// The output must be within this fraction of the supply of its rail before the next edge.
+/// The output must be within this fraction of the supply of its rail before the next edge and
+/// at the end. A probe with 1 % moved second-edge delays by up to 1.4 % against longer waits;
+/// with 0.2 % the values moved by at most 0.3 %.
 pub const SETTLE_TOL: f64 = 0.002;
 /// Runs of one point at most (the first and the re-runs).
 pub const ATTEMPTS: usize = 3;
@@ -106,10 +109,10 @@ pub const ATTEMPTS: usize = 3;
 const T_DELAY: f64 = 1e-10;
 /// First-stage wait after a ramp, before any output edge is known: this plus
 /// `FIRST_WAIT_OHMS` times the load (s).
-const FIRST_WAIT_BASE: f64 = 2e-10;
+const FIRST_WAIT_BASE: f64 = 5e-10;
 const FIRST_WAIT_OHMS: f64 = 60e3;
 /// Second-stage wait after a ramp: this plus `WAIT_EDGES` measured output edges (s).
-const WAIT_BASE: f64 = 1e-10;
+const WAIT_BASE: f64 = 2e-10;
 const WAIT_EDGES: f64 = 6.0;
 
 impl Corner {
@@ -448,6 +451,9 @@ impl Job<'_> {
                         }
                     }
                 }
+            }
+            if !next.is_empty() && attempt + 1 < ATTEMPTS {
+                eprintln!("savt: {stage}: running {} point(s) again: {}", next.len(), reasons.join("; "));
             }
             pending = next;
         }
@@ -1133,7 +1139,7 @@ mod tests {
         assert!(t.contains("Xc vpwr vpwr in_c 0 0 vpwr vpwr out_c sky130_fd_sc_hd__nand3_1"));
         assert!(t.contains("alter @vc[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
         assert!(t.contains("while i < 2"));
-        assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12"));
+        assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12 0\n"));
         assert!(t.contains("wrdata tran.dat v(in_a) v(out_a) i(va) v(in_b) v(out_b) i(vb) v(in_c) v(out_c) i(vc)"));
         assert!(!t.contains("{{"));
         let _ = std::fs::remove_dir_all(&work);

@@ -14,14 +14,15 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 * Per point: delay before the first ramp, rise and fall times of the ramp, time held high,
-* stop time, maximum time step (seconds) and load (farads).
-compose vdel values {{tdel}}
-compose vrise values {{trise}}
-compose vfall values {{tfall}}
-compose vhigh values {{thigh}}
-compose vstop values {{tstop}}
-compose vstep values {{tmax}}
-compose vload values {{cload}}
+* stop time, maximum time step (seconds) and load (farads). Each list ends with an unused 0,
+* so that a list of one point is still a vector (compose of one value makes a scalar).
+compose vdel values {{tdel}} 0
+compose vrise values {{trise}} 0
+compose vfall values {{tfall}} 0
+compose vhigh values {{thigh}} 0
+compose vstop values {{tstop}} 0
+compose vstep values {{tmax}} 0
+compose vload values {{cload}} 0
 let i = 0
 while i < {{npoints}}
   let pd = vdel[i]
