@@ -330,6 +330,8 @@ struct Job<'a> {
     runner: &'a Runner,
     models: Vec<PathBuf>,
     jobs: usize,
+    /// The runs whose ngspice waveforms were used (a cached entry names the run that made it).
+    origins: std::sync::Mutex<Vec<String>>,
 }
 
 fn sci(x: f64) -> String {
@@ -432,6 +434,13 @@ impl Job<'_> {
                 })
                 .collect::<Result<Vec<_>>>()?;
             let entries = self.runner.run_all(&decks)?;
+            for e in &entries {
+                let made_by = crate::error::read_text(&e.join("ok"))?.trim().to_string();
+                let mut o = self.origins.lock().unwrap();
+                if !o.contains(&made_by) {
+                    o.push(made_by);
+                }
+            }
             let mut next = Vec::new();
             reasons.clear();
             for (idx, entry) in groups.iter().zip(&entries) {
@@ -709,6 +718,7 @@ fn characterise(
         runner,
         models,
         jobs: rayon::current_num_threads(),
+        origins: std::sync::Mutex::new(Vec::new()),
     };
     let make = |slew: f64, load: f64, wait: f64, tmax: f64| {
         let s_in = slew * ts * th.slew_derate;
@@ -842,10 +852,12 @@ fn characterise(
         _ => "extracted netlist (Magic, from the kit's layout, with parasitic capacitance)".to_string(),
     };
     let mut note = format!(
-        "savt hot, run {run}: corner {} = {}, {} C, {:.2} V; {netlist_said}.\n\
+        "savt hot, run {run} (ngspice waveforms made by run(s) {}): corner {} = {}, {} C, {:.2} V;\n\
+         {netlist_said}.\n\
          Grid: the index axes of {} in sky130_fd_sc_hd__{}.lib, with the geometric mean\n\
          inserted between neighbouring values. Delay {}-{} %, transition {}-{} % / {};\n\
          pin capacitance: charge from the input ramp source over each edge / VDD at slew {} and load {}.",
+        job.origins.lock().unwrap().join(", "),
         corner.name,
         corner.process,
         corner.temp,
@@ -1128,6 +1140,7 @@ mod tests {
             runner: &runner,
             models: vec![],
             jobs: 1,
+            origins: std::sync::Mutex::new(Vec::new()),
         };
         let d = job.deck("t", &[point(1e-12), point(2e-12)]).unwrap();
         let t = &d.text;
