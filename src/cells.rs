@@ -94,11 +94,14 @@ pub const HEADER_REFERENCE: &str = "tt_100C_1v80";
 
 /// Points inserted between neighbouring kit index values (geometrically spaced).
 pub const REFINE: usize = 1;
-/// Maximum time step = the faster edge / this.
+/// Maximum time step = the faster edge / this. A probe (tt100, corners and middle of the
+/// grid) moved delays and transitions by at most 0.2 % from 10 to 80 steps per edge.
 pub const STEPS_PER_EDGE: f64 = 10.0;
 /// A point whose step exceeds the faster measured edge / this is run again.
 pub const STEPS_CHECK: f64 = 5.0;
-/// The output must be within this fraction of the supply of its rail before the next edge.
+/// The output must be within this fraction of the supply of its rail before the next edge and
+/// at the end. A probe with 1 % moved second-edge delays by up to 1.4 % against longer waits;
+/// with 0.2 % the values moved by at most 0.3 %.
 pub const SETTLE_TOL: f64 = 0.002;
 /// Runs of one point at most (the first and the re-runs).
 pub const ATTEMPTS: usize = 3;
@@ -106,10 +109,10 @@ pub const ATTEMPTS: usize = 3;
 const T_DELAY: f64 = 1e-10;
 /// First-stage wait after a ramp, before any output edge is known: this plus
 /// `FIRST_WAIT_OHMS` times the load (s).
-const FIRST_WAIT_BASE: f64 = 2e-10;
+const FIRST_WAIT_BASE: f64 = 5e-10;
 const FIRST_WAIT_OHMS: f64 = 60e3;
 /// Second-stage wait after a ramp: this plus `WAIT_EDGES` measured output edges (s).
-const WAIT_BASE: f64 = 1e-10;
+const WAIT_BASE: f64 = 2e-10;
 const WAIT_EDGES: f64 = 6.0;
 
 impl Corner {
@@ -327,6 +330,8 @@ struct Job<'a> {
     runner: &'a Runner,
     models: Vec<PathBuf>,
     jobs: usize,
+    /// The runs whose ngspice waveforms were used (a cached entry names the run that made it).
+    origins: std::sync::Mutex<Vec<String>>,
 }
 
 fn sci(x: f64) -> String {
@@ -429,6 +434,13 @@ impl Job<'_> {
                 })
                 .collect::<Result<Vec<_>>>()?;
             let entries = self.runner.run_all(&decks)?;
+            for e in &entries {
+                let made_by = crate::error::read_text(&e.join("ok"))?.trim().to_string();
+                let mut o = self.origins.lock().unwrap();
+                if !o.contains(&made_by) {
+                    o.push(made_by);
+                }
+            }
             let mut next = Vec::new();
             reasons.clear();
             for (idx, entry) in groups.iter().zip(&entries) {
@@ -448,6 +460,9 @@ impl Job<'_> {
                         }
                     }
                 }
+            }
+            if !next.is_empty() && attempt + 1 < ATTEMPTS {
+                eprintln!("savt: {stage}: running {} point(s) again: {}", next.len(), reasons.join("; "));
             }
             pending = next;
         }
@@ -703,6 +718,7 @@ fn characterise(
         runner,
         models,
         jobs: rayon::current_num_threads(),
+        origins: std::sync::Mutex::new(Vec::new()),
     };
     let make = |slew: f64, load: f64, wait: f64, tmax: f64| {
         let s_in = slew * ts * th.slew_derate;
@@ -836,10 +852,12 @@ fn characterise(
         _ => "extracted netlist (Magic, from the kit's layout, with parasitic capacitance)".to_string(),
     };
     let mut note = format!(
-        "savt hot, run {run}: corner {} = {}, {} C, {:.2} V; {netlist_said}.\n\
+        "savt hot, run {run} (ngspice waveforms made by run(s) {}): corner {} = {}, {} C, {:.2} V;\n\
+         {netlist_said}.\n\
          Grid: the index axes of {} in sky130_fd_sc_hd__{}.lib, with the geometric mean\n\
          inserted between neighbouring values. Delay {}-{} %, transition {}-{} % / {};\n\
          pin capacitance: charge from the input ramp source over each edge / VDD at slew {} and load {}.",
+        job.origins.lock().unwrap().join(", "),
         corner.name,
         corner.process,
         corner.temp,
@@ -1122,6 +1140,7 @@ mod tests {
             runner: &runner,
             models: vec![],
             jobs: 1,
+            origins: std::sync::Mutex::new(Vec::new()),
         };
         let d = job.deck("t", &[point(1e-12), point(2e-12)]).unwrap();
         let t = &d.text;
@@ -1133,7 +1152,7 @@ mod tests {
         assert!(t.contains("Xc vpwr vpwr in_c 0 0 vpwr vpwr out_c sky130_fd_sc_hd__nand3_1"));
         assert!(t.contains("alter @vc[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
         assert!(t.contains("while i < 2"));
-        assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12"));
+        assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12 0\n"));
         assert!(t.contains("wrdata tran.dat v(in_a) v(out_a) i(va) v(in_b) v(out_b) i(vb) v(in_c) v(out_c) i(vc)"));
         assert!(!t.contains("{{"));
         let _ = std::fs::remove_dir_all(&work);
