@@ -1,0 +1,982 @@
+"""Judges of savt's independent simulation checks (the specification, sections 5.2-5.4).
+
+G1 (kit median), G2 (unseen points), G3 (timed path), and the independent device and pin
+capacitance figures. Everything here is the checks' own: its own Liberty reader, its own
+ngspice decks (checks/decks/*.sp), its own measurements (ngspice `meas` in those decks, parsed
+here), its own Tcl for OpenSTA (tcl/g2_*.tcl, tcl/g3_*.tcl). Nothing is imported from savt's
+product code or templates.
+
+A check that cannot run raises CheckError (missing file or tool, a line that does not parse, a
+failed ngspice or sta run); the tests turn that into a failure, never a skip.
+"""
+
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+DECKS = REPO / "checks" / "decks"
+TCL = REPO / "tcl"
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PINS = ("A", "B", "C")
+CELL = "sky130_fd_sc_hd__nand3_1"
+VDD = 1.8
+
+
+class CheckError(Exception):
+    """The check could not run or its input could not be read: a failed check."""
+
+
+# --------------------------------------------------------------------------------------------
+# Paths, tools, run folders
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CheckError("PDK_ROOT is not set: cannot find the kit")
+    if not Path(root, "sky130A").is_dir():
+        raise CheckError(f"PDK_ROOT={root}: no sky130A folder there")
+    return root
+
+
+def kit_liberty(corner_file="sky130_fd_sc_hd__tt_100C_1v80.lib"):
+    p = Path(pdk_root(), "sky130A/libs.ref/sky130_fd_sc_hd/lib", corner_file)
+    if not p.is_file():
+        raise CheckError(f"kit Liberty {p} is missing")
+    return p
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise CheckError(f"{name} is not on PATH")
+    return path
+
+
+def run_folder(tag):
+    """A fresh run folder work/checks/<tag>-<stamp>-<pid> (work/ is not tracked)."""
+    stamp = time.strftime("%Y%m%d-%H%M%S")
+    d = REPO / "work" / "checks" / f"{tag}-{stamp}-{os.getpid()}"
+    n = 0
+    while d.exists():
+        n += 1
+        d = REPO / "work" / "checks" / f"{tag}-{stamp}-{os.getpid()}-{n}"
+    d.mkdir(parents=True)
+    return d
+
+
+def sha256_file(path):
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for chunk in iter(lambda: f.read(1 << 20), b""):
+            h.update(chunk)
+    return h.hexdigest()
+
+
+def fill(template, values):
+    """Fills {{key}} fields of checks/decks/<template>; every field must be given and used."""
+    path = DECKS / template
+    if not path.is_file():
+        raise CheckError(f"deck template {path} is missing")
+    text = path.read_text()
+    fields = set(re.findall(r"\{\{(\w+)\}\}", text))
+    missing = fields - set(values)
+    unused = set(values) - fields
+    if missing or unused:
+        raise CheckError(f"{path}: fields not given {sorted(missing)}, values not used {sorted(unused)}")
+    for k, v in values.items():
+        text = text.replace("{{" + k + "}}", str(v))
+    return text
+
+
+def run_ngspice(deck_text, folder, name):
+    """Runs `ngspice -b name.sp` in folder; returns its standard output.
+
+    The deck must end its control section with `echo SIMCHECK-END`; a run that exits with an
+    error, prints an error line, or stops before that line is a CheckError naming the run."""
+    exe = tool("ngspice")
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    p = subprocess.run([exe, "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.out").write_text(p.stdout)
+    (folder / f"{name}.err").write_text(p.stderr)
+    where = f"ngspice run {deck}"
+    if p.returncode != 0:
+        raise CheckError(f"{where} exited with {p.returncode}: {p.stderr.strip()[-400:]}")
+    out = p.stdout + "\n" + p.stderr
+    for line in out.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "failed!" in low or "fatal" in low or "aborted" in low:
+            raise CheckError(f"{where}: {line.strip()}")
+    if "SIMCHECK-END" not in p.stdout:
+        raise CheckError(f"{where} stopped before its end (no SIMCHECK-END line)")
+    return p.stdout
+
+
+_MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*(?:targ=|from=|at=|$)")
+
+
+def parse_meas(text, names, where="ngspice output"):
+    """Values of the named `meas` results in ngspice output: each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        m = _MEAS.match(line)
+        if m and m.group(1).lower() in names:
+            key = m.group(1).lower()
+            if key in found:
+                raise CheckError(f"{where}: measurement {key} printed twice")
+            found[key] = float(m.group(2))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise CheckError(f"{where}: measurements missing: {', '.join(missing)}")
+    for k, v in found.items():
+        if not math.isfinite(v):
+            raise CheckError(f"{where}: measurement {k} is {v}")
+    return found
+
+
+def run_sta(script, env_extra, folder, name):
+    """Runs OpenSTA on tcl/<script> with SIMCHECK_* variables; returns its output.
+
+    Any Error or Warning line, a non-zero exit, or no SIMCHECK-END line is a CheckError."""
+    exe = tool("sta")
+    path = TCL / script
+    if not path.is_file():
+        raise CheckError(f"Tcl script {path} is missing")
+    env = dict(os.environ)
+    env.update({k: str(v) for k, v in env_extra.items()})
+    env["SIMCHECK_DIR"] = str(folder)
+    env["SIMCHECK_REPO"] = str(REPO)
+    p = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(path)], cwd=folder,
+                       capture_output=True, text=True, env=env)
+    out = p.stdout + "\n" + p.stderr
+    (Path(folder) / f"{name}.log").write_text(out)
+    where = f"sta run of {path.name} in {folder}"
+    if p.returncode != 0:
+        raise CheckError(f"{where} exited with {p.returncode}: {out.strip()[-400:]}")
+    for line in out.splitlines():
+        if re.match(r"\s*(Error|Warning)\b", line):
+            raise CheckError(f"{where}: {line.strip()}")
+    if "SIMCHECK-END" not in p.stdout:
+        raise CheckError(f"{where} stopped before its end (no SIMCHECK-END line)")
+    return p.stdout
+
+
+# --------------------------------------------------------------------------------------------
+# Liberty reader (the checks' own)
+
+_TOKEN = re.compile(
+    r'(?P<comment>/\*.*?\*/)|(?P<lcomment>//[^\n]*)|(?P<string>"(?:[^"\\]|\\.)*")'
+    r'|(?P<cont>\\\r?\n)|(?P<nl>\n)|(?P<ws>[ \t\r\f]+)|(?P<punct>[(){}:;,])'
+    r'|(?P<word>[^\s(){}:;,"\\]+)|(?P<bad>.)',
+    re.S,
+)
+
+
+class Group:
+    """A Liberty group: kind (args) { attributes, complex attributes, groups }."""
+
+    def __init__(self, kind, args, line, path):
+        self.kind, self.args, self.line, self.path = kind, args, line, path
+        self.attrs = {}  # name -> (value string, line)
+        self.complex = {}  # name -> list of (args, line)
+        self.groups = []
+
+    def name(self):
+        return self.args[0] if self.args else ""
+
+    def sub(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name() == name)]
+
+    def attr(self, name):
+        v = self.attrs.get(name)
+        return None if v is None else v[0]
+
+    def where(self):
+        return f"{self.path}:{self.line}"
+
+
+def _tokens(text, path):
+    line = 1
+    for m in _TOKEN.finditer(text):
+        kind = m.lastgroup
+        s = m.group()
+        if kind == "bad":
+            raise CheckError(f"{path}:{line}: cannot read character {s!r}")
+        if kind in ("comment", "lcomment", "ws", "cont"):
+            line += s.count("\n")
+            continue
+        if kind == "nl":
+            yield ("nl", s, line)
+            line += 1
+            continue
+        if kind == "string":
+            yield ("string", s[1:-1].replace("\\\r\n", "").replace("\\\n", ""), line)
+            line += s.count("\n")
+            continue
+        yield (kind, s, line)
+
+
+def parse_liberty(path):
+    """Parses a Liberty file into its top Group (the library). Errors name file and line."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"Liberty file {path} is missing")
+    text = path.read_text(errors="replace")
+    toks = [t for t in _tokens(text, path)]
+    pos = 0
+    n = len(toks)
+
+    def peek(skip_nl=True):
+        nonlocal pos
+        while skip_nl and pos < n and toks[pos][0] == "nl":
+            pos += 1
+        return toks[pos] if pos < n else None
+
+    def take(skip_nl=True):
+        nonlocal pos
+        t = peek(skip_nl)
+        if t is None:
+            raise CheckError(f"{path}: file ends inside a group or statement")
+        pos += 1
+        return t
+
+    def value_tokens(stop):
+        vals = []
+        while True:
+            t = take(skip_nl=False)
+            if t[0] == "nl" and stop == ";":
+                return vals, True  # a simple attribute may end at the line end
+            if t[0] == "nl":
+                continue
+            if t[1] == stop and t[0] == "punct":
+                return vals, False
+            if t[0] == "punct" and t[1] in "{}":
+                raise CheckError(f"{path}:{t[2]}: unexpected '{t[1]}' in a value")
+            vals.append(t)
+
+    def parse_body(group):
+        while True:
+            t = take()
+            if t[0] == "punct" and t[1] == "}":
+                return
+            if t[0] not in ("word", "string"):
+                raise CheckError(f"{path}:{t[2]}: expected a name, found {t[1]!r}")
+            name, line = t[1], t[2]
+            t2 = take()
+            if t2[0] == "punct" and t2[1] == ":":
+                vals, _ = value_tokens(";")
+                if not vals:
+                    raise CheckError(f"{path}:{line}: attribute {name} has no value")
+                group.attrs[name] = (" ".join(v[1] for v in vals), line)
+            elif t2[0] == "punct" and t2[1] == "(":
+                args = []
+                cur = []
+                while True:
+                    a = take()
+                    if a[0] == "punct" and a[1] == ")":
+                        if cur:
+                            args.append(" ".join(cur))
+                        break
+                    if a[0] == "punct" and a[1] == ",":
+                        args.append(" ".join(cur))
+                        cur = []
+                        continue
+                    if a[0] == "punct":
+                        raise CheckError(f"{path}:{a[2]}: unexpected '{a[1]}' in the arguments of {name}")
+                    cur.append(a[1])
+                t3 = peek(skip_nl=False)
+                if t3 is not None and t3[0] == "punct" and t3[1] == ";":
+                    take(skip_nl=False)
+                    group.complex.setdefault(name, []).append((args, line))
+                elif t3 is not None and t3[0] == "nl":
+                    # a complex attribute may end at the line end, unless a '{' follows
+                    t4 = peek()
+                    if t4 is not None and t4[0] == "punct" and t4[1] == "{":
+                        take()
+                        g = Group(name, args, line, path)
+                        group.groups.append(g)
+                        parse_body(g)
+                    else:
+                        group.complex.setdefault(name, []).append((args, line))
+                elif t3 is not None and t3[0] == "punct" and t3[1] == "{":
+                    take()
+                    g = Group(name, args, line, path)
+                    group.groups.append(g)
+                    parse_body(g)
+                elif t3 is not None and t3[0] == "punct" and t3[1] == "}":
+                    group.complex.setdefault(name, []).append((args, line))
+                else:
+                    got = "the end of the file" if t3 is None else repr(t3[1])
+                    raise CheckError(f"{path}:{line}: {name}(...) is followed by {got}")
+            else:
+                raise CheckError(f"{path}:{t2[2]}: after {name}, expected ':' or '(', found {t2[1]!r}")
+
+    t = take()
+    if t[1] != "library":
+        raise CheckError(f"{path}:{t[2]}: the file does not start with a library group")
+    if take()[1] != "(":
+        raise CheckError(f"{path}:{t[2]}: library without a name")
+    args = []
+    while True:
+        a = take()
+        if a[1] == ")":
+            break
+        if a[1] != ",":
+            args.append(a[1])
+    b = take()
+    if b[1] != "{":
+        raise CheckError(f"{path}:{b[2]}: library group does not open with '{{'")
+    lib = Group("library", args, t[2], path)
+    parse_body(lib)
+    rest = peek()
+    if rest is not None:
+        raise CheckError(f"{path}:{rest[2]}: text after the end of the library group")
+    return lib
+
+
+_NUM = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
+
+
+def numbers(s, where):
+    out = []
+    for part in s.split(","):
+        part = part.strip()
+        if not _NUM.match(part):
+            raise CheckError(f"{where}: {part!r} is not a number")
+        out.append(float(part))
+    return out
+
+
+def number(s, where):
+    s = s.strip().strip('"')
+    if not _NUM.match(s):
+        raise CheckError(f"{where}: {s!r} is not a number")
+    return float(s)
+
+
+def lib_units(lib):
+    """(seconds per time unit, farads per capacitance unit) from the library header."""
+    tu = lib.attr("time_unit")
+    if tu is None:
+        raise CheckError(f"{lib.where()}: library has no time_unit")
+    m = re.match(r'^"?\s*(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*"?$', tu)
+    if not m:
+        raise CheckError(f"{lib.where()}: cannot read time_unit {tu}")
+    t = float(m.group(1)) * {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}[m.group(2)]
+    cl = lib.complex.get("capacitive_load_unit")
+    if not cl:
+        raise CheckError(f"{lib.where()}: library has no capacitive_load_unit")
+    args, line = cl[0]
+    if len(args) != 2:
+        raise CheckError(f"{lib.path}:{line}: cannot read capacitive_load_unit")
+    unit = args[1].strip().strip('"').lower()
+    if unit not in ("ff", "pf"):
+        raise CheckError(f"{lib.path}:{line}: capacitive_load_unit unit {unit!r}")
+    c = number(args[0], f"{lib.path}:{line}") * {"ff": 1e-15, "pf": 1e-12}[unit]
+    return t, c
+
+
+class Table:
+    """A delay or slew table in seconds, indexed by slew (s) and load (F)."""
+
+    def __init__(self, slews, loads, values, where):
+        self.slews, self.loads, self.values, self.where = slews, loads, values, where
+
+    def at(self, i, j):
+        return self.values[i][j]
+
+
+def _table(group, lib, templates, tunit, cunit):
+    where = group.where()
+    tmpl = templates.get(group.name())
+    if tmpl is None:
+        raise CheckError(f"{where}: table template {group.name()!r} not defined in the library")
+    v1 = (tmpl.attr("variable_1") or "").strip('"')
+    v2 = (tmpl.attr("variable_2") or "").strip('"')
+    order = (v1, v2)
+    if order not in (("input_net_transition", "total_output_net_capacitance"),
+                     ("total_output_net_capacitance", "input_net_transition")):
+        raise CheckError(f"{tmpl.where()}: template variables {order} are not slew by load")
+    for key in ("index_1", "index_2", "values"):
+        if key not in group.complex:
+            raise CheckError(f"{where}: {group.kind} table has no {key} of its own")
+    i1 = numbers(",".join(group.complex["index_1"][0][0]), f"{group.path}:{group.complex['index_1'][0][1]}")
+    i2 = numbers(",".join(group.complex["index_2"][0][0]), f"{group.path}:{group.complex['index_2'][0][1]}")
+    vargs, vline = group.complex["values"][0]
+    rows = [numbers(r, f"{group.path}:{vline}") for r in vargs]
+    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise CheckError(f"{group.path}:{vline}: values are not {len(i1)} rows of {len(i2)}")
+    if order[0] == "input_net_transition":
+        slews, loads, vals = i1, i2, rows
+    else:
+        slews, loads = i2, i1
+        vals = [[rows[j][i] for j in range(len(i1))] for i in range(len(i2))]
+    return Table([s * tunit for s in slews], [c * cunit for c in loads],
+                 [[v * tunit for v in r] for r in vals], where)
+
+
+def nand3_tables(lib, cell=CELL):
+    """{(pin, kind): Table} for the cell's A, B, C -> Y arcs; CheckError if any is missing.
+
+    Returns None if the library holds no such cell."""
+    tunit, cunit = lib_units(lib)
+    if lib.attr("delay_model") is None or lib.attr("delay_model").strip('"') != "table_lookup":
+        raise CheckError(f"{lib.where()}: delay_model is not table_lookup")
+    templates = {g.name(): g for g in lib.sub("lu_table_template")}
+    cells = lib.sub("cell", cell)
+    if not cells:
+        return None
+    if len(cells) > 1:
+        raise CheckError(f"{cells[1].where()}: cell {cell} written twice")
+    ys = cells[0].sub("pin", "Y")
+    if len(ys) != 1:
+        raise CheckError(f"{cells[0].where()}: cell {cell} has {len(ys)} pin Y groups")
+    out = {}
+    for t in ys[0].sub("timing"):
+        rp = (t.attr("related_pin") or "").strip('"')
+        if rp not in PINS:
+            raise CheckError(f"{t.where()}: timing group with related_pin {rp!r}")
+        sense = (t.attr("timing_sense") or "").strip('"')
+        if sense != "negative_unate":
+            raise CheckError(f"{t.where()}: timing_sense of {rp} -> Y is {sense!r}, not negative_unate")
+        for kind in KINDS:
+            gs = t.sub(kind)
+            if len(gs) != 1:
+                raise CheckError(f"{t.where()}: {len(gs)} {kind} tables for {rp} -> Y")
+            if (rp, kind) in out:
+                raise CheckError(f"{t.where()}: second {kind} table for {rp} -> Y")
+            out[(rp, kind)] = _table(gs[0], lib, templates, tunit, cunit)
+    for pin in PINS:
+        for kind in KINDS:
+            if (pin, kind) not in out:
+                raise CheckError(f"{cells[0].where()}: no {kind} table for {pin} -> Y")
+    return out
+
+
+def pin_caps(lib, cell=CELL):
+    """{pin: {capacitance, rise_capacitance, fall_capacitance}} in farads."""
+    _, cunit = lib_units(lib)
+    cells = lib.sub("cell", cell)
+    if len(cells) != 1:
+        raise CheckError(f"{lib.where()}: library holds {len(cells)} cells named {cell}")
+    out = {}
+    for pin in PINS:
+        gs = cells[0].sub("pin", pin)
+        if len(gs) != 1:
+            raise CheckError(f"{cells[0].where()}: {len(gs)} pin {pin} groups")
+        d = {}
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            v = gs[0].attrs.get(key)
+            if v is None:
+                raise CheckError(f"{gs[0].where()}: pin {pin} has no {key}")
+            d[key] = number(v[0], f"{gs[0].path}:{v[1]}") * cunit
+        out[pin] = d
+    return out
+
+
+def nom_temperature(lib):
+    v = lib.attrs.get("nom_temperature")
+    if v is None:
+        raise CheckError(f"{lib.where()}: library has no nom_temperature")
+    return number(v[0], f"{lib.path}:{v[1]}")
+
+
+def axis_index(axis, value, rel=1e-5):
+    """Index of value in axis (relative tolerance), or None."""
+    for i, a in enumerate(axis):
+        if abs(a - value) <= rel * max(abs(a), abs(value)):
+            return i
+    return None
+
+
+# --------------------------------------------------------------------------------------------
+# Statistics used by the verdicts
+
+
+def median(xs):
+    xs = sorted(xs)
+    n = len(xs)
+    if n == 0:
+        raise CheckError("median of no values")
+    return xs[n // 2] if n % 2 else 0.5 * (xs[n // 2 - 1] + xs[n // 2])
+
+
+def worst(items, key):
+    """The item with the greatest key (first one on a tie)."""
+    best = None
+    for it in items:
+        if best is None or key(it) > key(best):
+            best = it
+    if best is None:
+        raise CheckError("worst of no items")
+    return best
+
+
+# --------------------------------------------------------------------------------------------
+# G1: written tt100 library against the kit's tt_100C_1v80 nand3_1 tables (section 5.2)
+
+G1_BOUND = {"plain": 0.25, "extracted": 0.10}
+
+
+def g1_errors(written, kit):
+    """Relative errors (written - kit) / kit at every kit grid point of every table.
+
+    written, kit: {(pin, kind): Table}. A kit index value missing from the written grid is a
+    CheckError. Returns a list of dicts (pin, kind, slew, load, kit, written, err)."""
+    out = []
+    for key in sorted(kit):
+        k = kit[key]
+        w = written.get(key)
+        if w is None:
+            raise CheckError(f"written library has no {key[1]} table for {key[0]} -> Y")
+        for i, s in enumerate(k.slews):
+            wi = axis_index(w.slews, s)
+            if wi is None:
+                raise CheckError(f"{w.where}: kit slew index {s * 1e9:.7g} ns is not on the written grid")
+            for j, c in enumerate(k.loads):
+                wj = axis_index(w.loads, c)
+                if wj is None:
+                    raise CheckError(f"{w.where}: kit load index {c * 1e12:.7g} pF is not on the written grid")
+                kv, wv = k.at(i, j), w.at(wi, wj)
+                if kv == 0:
+                    raise CheckError(f"{k.where}: kit value 0 at ({i}, {j}): relative error undefined")
+                out.append(dict(pin=key[0], kind=key[1], slew=s, load=c, kit=kv, written=wv,
+                                err=(wv - kv) / abs(kv)))
+    return out
+
+
+def g1_verdict(errors, bound):
+    """(median |error|, passes) over a list of error dicts."""
+    med = median([abs(e["err"]) for e in errors])
+    return med, med <= bound
+
+
+def g1_per_table(errors):
+    """{(pin, kind): median |error|} for the report."""
+    d = {}
+    for e in errors:
+        d.setdefault((e["pin"], e["kind"]), []).append(abs(e["err"]))
+    return {k: median(v) for k, v in d.items()}
+
+
+def misses_row(misses_path, kind="extracted"):
+    """The MISSES.md line naming nand3_1 at tt100 for the netlist kind with a measured error.
+
+    Returns (line, error in %) or raises CheckError."""
+    p = Path(misses_path)
+    if not p.is_file():
+        raise CheckError(f"{p} is missing")
+    for n, line in enumerate(p.read_text().splitlines(), 1):
+        low = line.lower()
+        if "nand3_1" in low and "tt100" in low and kind in low:
+            m = re.search(r"(\d+(?:\.\d+)?)\s*%", line)
+            if m:
+                return line, float(m.group(1))
+            raise CheckError(f"{p}:{n}: the row names the miss but gives no measured error in %")
+    raise CheckError(f"{p}: no row names nand3_1 tt100 {kind} with its measured error")
+
+
+# --------------------------------------------------------------------------------------------
+# G2: unseen points (section 5.3)
+
+# (slew ns 20-80, load pF). None on the kit's tt_100C_1v80 nand3_1 axes; 1.25 ns lies in the
+# last slew interval (0.6507-1.5), 0.1 pF in the last load interval (0.0509-0.1282).
+G2_POINTS = [
+    (0.015, 0.0009),
+    (0.035, 0.0021),
+    (0.09, 0.0052),
+    (0.2, 0.013),
+    (0.45, 0.035),
+    (1.25, 0.0021),
+    (0.035, 0.1),
+    (1.25, 0.1),
+]
+G2_REL = 0.05
+G2_ABS = 2e-12
+G2_TEMP = 150
+
+
+def g2_check_points(tables, points=G2_POINTS):
+    """Every point lies off the written grid in both axes; the last interval of each axis holds
+    a point. tables: {(pin, kind): Table} of the written library."""
+    for key, t in tables.items():
+        for s, c in points:
+            if axis_index(t.slews, s * 1e-9, 1e-6) is not None:
+                raise CheckError(f"{t.where}: G2 slew {s} ns lies on the written grid")
+            if axis_index(t.loads, c * 1e-12, 1e-6) is not None:
+                raise CheckError(f"{t.where}: G2 load {c} pF lies on the written grid")
+        if not any(t.slews[-2] < s * 1e-9 < t.slews[-1] for s, _ in points):
+            raise CheckError(f"{t.where}: no G2 point in the last slew interval")
+        if not any(t.loads[-2] < c * 1e-12 < t.loads[-1] for _, c in points):
+            raise CheckError(f"{t.where}: no G2 point in the last load interval")
+        if not any(t.slews[-2] < s * 1e-9 < t.slews[-1] and t.loads[-2] < c * 1e-12 < t.loads[-1]
+                   for s, c in points):
+            raise CheckError(f"{t.where}: no G2 point in the last interval of both axes")
+        for s, c in points:
+            if not (t.slews[0] < s * 1e-9 < t.slews[-1] and t.loads[0] < c * 1e-12 < t.loads[-1]):
+                raise CheckError(f"{t.where}: G2 point ({s} ns, {c} pF) lies outside the grid")
+
+
+def g2_sim_point(slew_ns, load_pf, folder, name, temp=G2_TEMP, step_scale=1.0):
+    """Transistor-level nand3_1 at one point: {(pin, kind): seconds}."""
+    tr = slew_ns / 0.6  # the 0-100 % ramp of a linear input whose 20-80 % time is the slew
+    gap = 3.0 + 120.0 * load_pf + 2.0 * tr  # time for the output to settle after a ramp
+    t2 = 0.2 + tr + gap
+    tstop = t2 + tr + gap
+    maxstep = min(tr, 0.02) / 40.0 * step_scale
+    deck = fill("g2_nand3_point.sp", dict(
+        pdk_root=pdk_root(), slew_ns=repr(slew_ns), load_pf=repr(load_pf), t2_ns=f"{t2:.6g}",
+        temp_c=temp, tstop_ns=f"{tstop:.6g}", tend_ns=f"{tstop - 0.05:.6g}",
+        maxstep_ns=f"{maxstep:.6g}"))
+    out = run_ngspice(deck, folder, name)
+    names = [f"{p.lower()}_{k}" for p in PINS for k in KINDS]
+    settle = [f"{p}_{s}" for p in "abc" for s in ("low_end", "high_end")]
+    vals = parse_meas(out, names + settle, f"ngspice run {Path(folder) / name}.sp")
+    for p in "abc":
+        if vals[f"{p}_low_end"] > 0.01 * VDD or vals[f"{p}_high_end"] < 0.99 * VDD:
+            raise CheckError(f"ngspice run {Path(folder) / name}.sp: output y{p} did not settle "
+                             f"before the next edge ({vals[f'{p}_low_end']:.4g} V, {vals[f'{p}_high_end']:.4g} V)")
+    return {(p, k): vals[f"{p.lower()}_{k}"] for p in PINS for k in KINDS}
+
+
+_ARC = re.compile(r"^\s*([ABC])\s+([\^v])\s+->\s+Y\s+([\^v])\s*$")
+_POINT = re.compile(r"^SIMCHECK-POINT\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def parse_dcalc(text, npoints, where="sta output"):
+    """{(point index, pin, kind): seconds} from the g2_dcalc.tcl output (times in ns)."""
+    out = {}
+    point = None
+    arc = None
+    for n, line in enumerate(text.splitlines(), 1):
+        m = _POINT.match(line)
+        if m:
+            point = int(m.group(1))
+            arc = None
+            continue
+        m = _ARC.match(line)
+        if m:
+            if point is None:
+                raise CheckError(f"{where}:{n}: arc before any point line")
+            pin, ein, eout = m.groups()
+            if ein == eout:
+                raise CheckError(f"{where}:{n}: arc {line.strip()} is not inverting")
+            arc = (pin, "fall" if eout == "v" else "rise")
+            continue
+        for label, kind in (("Delay", "cell"), ("Slew", "transition")):
+            if line.startswith(label + " ="):
+                if arc is None:
+                    raise CheckError(f"{where}:{n}: {label} line outside an arc")
+                try:
+                    v = float(line.split("=", 1)[1])
+                except ValueError:
+                    raise CheckError(f"{where}:{n}: cannot read {line.strip()!r}")
+                if not math.isfinite(v):
+                    raise CheckError(f"{where}:{n}: {line.strip()!r}")
+                k = f"cell_{arc[1]}" if kind == "cell" else f"{arc[1]}_transition"
+                key = (point, arc[0], k)
+                if key in out:
+                    raise CheckError(f"{where}:{n}: second {label} for point {point} {arc[0]} {k}")
+                out[key] = v * 1e-9
+    for i in range(npoints):
+        for p in PINS:
+            for k in KINDS:
+                if (i, p, k) not in out:
+                    raise CheckError(f"{where}: no {k} for point {i} arc {p} -> Y")
+    return out
+
+
+def g2_sta(lib_path, folder, points=G2_POINTS):
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        raise CheckError(f"library {lib_path} is missing")
+    pts = " ".join(f"{s!r} {c!r}" for s, c in points)
+    out = run_sta("g2_dcalc.tcl", {"SIMCHECK_LIB": lib_path.resolve(), "SIMCHECK_POINTS": pts},
+                  folder, "g2_dcalc")
+    return parse_dcalc(out, len(points), f"sta output in {folder}/g2_dcalc.log")
+
+
+def g2_item(sim, sta):
+    err = sta - sim
+    limit = max(G2_REL * abs(sim), G2_ABS)
+    return dict(sim=sim, sta=sta, err=err, rel=err / abs(sim), limit=limit, ratio=abs(err) / limit)
+
+
+def g2_judge(sim, sta):
+    """sim, sta: {(point, pin, kind): seconds}. Returns {kind: (worst item, passes)}."""
+    if set(sim) != set(sta):
+        raise CheckError("G2: simulated and STA points differ")
+    res = {}
+    for kind in KINDS:
+        items = []
+        for key in sorted(k for k in sim if k[2] == kind):
+            it = g2_item(sim[key], sta[key])
+            it["key"] = key
+            items.append(it)
+        w = worst(items, key=lambda it: it["ratio"])
+        res[kind] = (w, all(it["ratio"] <= 1.0 for it in items))
+    return res
+
+
+# --------------------------------------------------------------------------------------------
+# G3: timed path of three nand3_1 (section 5.4, set-up of section 7)
+
+G3_BOUND = 0.10
+G3_SLEW_NS = 0.05
+G3_LOAD_PF = 0.005
+
+
+def g3_sim(folder, temp=G2_TEMP):
+    """{edge of the chain input: seconds from input 50 % to output 50 %}."""
+    tr = G3_SLEW_NS / 0.6
+    maxstep = min(tr, 0.02) / 40.0
+    deck = fill("g3_chain.sp", dict(pdk_root=pdk_root(), slew_ns=repr(G3_SLEW_NS),
+                                    load_pf=repr(G3_LOAD_PF), temp_c=temp,
+                                    maxstep_ns=f"{maxstep:.6g}"))
+    out = run_ngspice(deck, folder, "g3_chain")
+    v = parse_meas(out, ["chain_in_rise", "chain_in_fall", "out_low_end", "out_high_end"],
+                   f"ngspice run {Path(folder) / 'g3_chain.sp'}")
+    if v["out_low_end"] > 0.01 * VDD or v["out_high_end"] < 0.99 * VDD:
+        raise CheckError(f"ngspice run {folder}/g3_chain.sp: chain output did not settle")
+    return {"rise": v["chain_in_rise"], "fall": v["chain_in_fall"]}
+
+
+_REPORT = re.compile(r"^SIMCHECK-REPORT\s+(rise|fall)\s*$")
+_OUTLINE = re.compile(r"^\s*(?:\S+\s+){2,3}(\S+)\s+([\^v])\s+out \(out\)\s*$")
+_DAT = re.compile(r"^\s*(\S+)\s+data arrival time\s*$")
+
+
+def parse_g3_sta(text, where="sta output"):
+    """{edge at the chain input: seconds} from the g3_path.tcl path reports (times in ns).
+
+    A rising input reaches the output falling through three inversions, and the reverse; the
+    arrival at the port out must equal the report's data arrival time."""
+    out = {}
+    edge = None
+    arrival = None
+    for n, line in enumerate(text.splitlines(), 1):
+        m = _REPORT.match(line)
+        if m:
+            edge, arrival = m.group(1), None
+            if edge in out:
+                raise CheckError(f"{where}:{n}: second report for a {edge} at the chain input")
+            continue
+        if edge is None:
+            continue
+        m = _OUTLINE.match(line)
+        if m:
+            want = "v" if edge == "rise" else "^"
+            if m.group(2) != want:
+                raise CheckError(f"{where}:{n}: a {edge} at the input reaches out as {m.group(2)!r}")
+            try:
+                arrival = float(m.group(1))
+            except ValueError:
+                raise CheckError(f"{where}:{n}: cannot read the arrival {m.group(1)!r}")
+            continue
+        m = _DAT.match(line)
+        if m and edge not in out:
+            try:
+                dat = float(m.group(1))
+            except ValueError:
+                raise CheckError(f"{where}:{n}: cannot read the data arrival time {m.group(1)!r}")
+            if arrival is None:
+                raise CheckError(f"{where}:{n}: data arrival time before any line for the port out")
+            if abs(dat - arrival) > 1e-6 or not math.isfinite(dat) or dat <= 0:
+                raise CheckError(f"{where}:{n}: data arrival time {dat} is not the arrival at out {arrival}")
+            out[edge] = dat * 1e-9
+    for e in ("rise", "fall"):
+        if e not in out:
+            raise CheckError(f"{where}: no path report for a {e} at the chain input")
+    return out
+
+
+def g3_sta(lib_path, folder):
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        raise CheckError(f"library {lib_path} is missing")
+    out = run_sta("g3_path.tcl", {"SIMCHECK_LIB": lib_path.resolve()}, folder, "g3_path")
+    return parse_g3_sta(out, f"sta output in {folder}/g3_path.log")
+
+
+def g3_judge(sim, sta):
+    """{edge: (relative error, passes)} and overall verdict."""
+    res = {}
+    for e in ("rise", "fall"):
+        if e not in sim or e not in sta:
+            raise CheckError(f"G3: no {e} value")
+        rel = (sta[e] - sim[e]) / sim[e]
+        res[e] = (rel, abs(rel) <= G3_BOUND)
+    return res, all(ok for _, ok in res.values())
+
+
+# --------------------------------------------------------------------------------------------
+# Independent device figures: Vth, beta, theta1 (theta2) of the Y-function drain-current
+# equation (the specification, section 3.7), by a direct least-squares fit
+
+DEV_TEMPS = (-40, 25, 125, 150)
+DEV_VDS = 0.013
+DEV_FILES = {-40: "idvg_m40.txt", 25: "idvg_25.txt", 125: "idvg_125.txt", 150: "idvg_150.txt"}
+
+
+def read_wrdata(path, ncols):
+    """Rows of floats from an ngspice wrdata file with one header line; every line must parse."""
+    p = Path(path)
+    if not p.is_file():
+        raise CheckError(f"sweep output {p} is missing")
+    lines = p.read_text().splitlines()
+    if not lines or not lines[0].split() or _NUM.match(lines[0].split()[0]):
+        raise CheckError(f"{p}:1: no header line")
+    rows = []
+    for n, line in enumerate(lines[1:], 2):
+        parts = line.split()
+        if len(parts) != ncols or not all(_NUM.match(x) for x in parts):
+            raise CheckError(f"{p}:{n}: cannot read {line!r}")
+        rows.append([float(x) for x in parts])
+    if len(rows) < 10:
+        raise CheckError(f"{p}: only {len(rows)} rows")
+    return rows
+
+
+def dev_sweep(model, w_um, l_um, polarity, folder):
+    """Runs checks/decks/dev_idvg.sp; returns {temp: (|VG| list, |ID| list)}."""
+    if polarity not in ("n", "p"):
+        raise CheckError(f"polarity {polarity!r} is neither n nor p")
+    sign = "" if polarity == "n" else "-"
+    deck = fill("dev_idvg.sp", dict(pdk_root=pdk_root(), sign=sign, model=model,
+                                    w_um=f"{w_um:g}", l_um=f"{l_um:g}"))
+    run_ngspice(deck, folder, "dev_idvg")
+    out = {}
+    for t in DEV_TEMPS:
+        rows = read_wrdata(Path(folder) / DEV_FILES[t], 3)
+        vg = [abs(r[1]) for r in rows]
+        idd = [abs(r[2]) for r in rows]
+        for a, b in zip(vg, vg[1:]):
+            if not b > a:
+                raise CheckError(f"{folder}/{DEV_FILES[t]}: gate voltage does not increase in magnitude")
+        out[t] = (vg, idd)
+    return out
+
+
+def _solve3(a, b):
+    """Solves the 3x3 system a x = b (Gaussian elimination with pivoting)."""
+    m = [row[:] + [bb] for row, bb in zip(a, b)]
+    for c in range(3):
+        p = max(range(c, 3), key=lambda r: abs(m[r][c]))
+        if m[p][c] == 0:
+            raise CheckError("singular least-squares system")
+        m[c], m[p] = m[p], m[c]
+        for r in range(c + 1, 3):
+            f = m[r][c] / m[c][c]
+            for k in range(c, 4):
+                m[r][k] -= f * m[c][k]
+    x = [0.0, 0.0, 0.0]
+    for c in (2, 1, 0):
+        x[c] = (m[c][3] - sum(m[c][k] * x[k] for k in range(c + 1, 3))) / m[c][c]
+    return x
+
+
+def _fit_fixed_vth(vg, idd, vth, vds, theta2=True):
+    """For a given Vth: beta, theta1, theta2 and the rms relative current error.
+
+    VD (VG - Vth) / ID = (1 + theta1 x + theta2 x^2) / beta is linear in 1/beta, theta1/beta,
+    theta2/beta; each point is weighted so that the residual is relative."""
+    ata = [[0.0] * 3 for _ in range(3)]
+    atb = [0.0] * 3
+    for v, i in zip(vg, idd):
+        x = v - vth
+        if x <= 0:
+            return None
+        f = vds * x / i
+        row = [1.0 / f, x / f, (x * x / f) if theta2 else 0.0]
+        for r in range(3):
+            atb[r] += row[r]
+            for c in range(3):
+                ata[r][c] += row[r] * row[c]
+    if not theta2:
+        ata[2] = [0.0, 0.0, 1.0]
+        ata[0][2] = ata[1][2] = 0.0
+        atb[2] = 0.0
+    a0, a1, a2 = _solve3(ata, atb)
+    if a0 <= 0:
+        return None
+    beta, th1, th2 = 1.0 / a0, a1 / a0, a2 / a0
+    ss = 0.0
+    for v, i in zip(vg, idd):
+        x = v - vth
+        den = 1 + th1 * x + th2 * x * x
+        if den <= 0:
+            return None
+        model = beta * vds * x / den
+        ss += ((model - i) / i) ** 2
+    return beta, th1, th2, math.sqrt(ss / len(vg))
+
+
+DEV_ABOVE_VTH = 0.3  # the fit window starts this far above the fitted Vth (V)
+
+
+def _fit_window(wv, wi, vds, theta2):
+    """Vth by a 1 mV search then a golden section on the rms relative current error, with
+    beta, theta1, theta2 solved for each Vth; over the given points."""
+    lo, hi = 0.0, wv[0] - 0.02
+    best = None
+    v = lo
+    while v <= hi:
+        r = _fit_fixed_vth(wv, wi, v, vds, theta2)
+        if r is not None and (best is None or r[3] < best[1][3]):
+            best = (v, r)
+        v += 0.001
+    if best is None:
+        raise CheckError("no Vth gives a fit")
+    a, b = max(lo, best[0] - 0.001), min(hi, best[0] + 0.001)
+    g = (math.sqrt(5) - 1) / 2
+
+    def cost(x):
+        r = _fit_fixed_vth(wv, wi, x, vds, theta2)
+        return float("inf") if r is None else r[3]
+
+    for _ in range(60):
+        c, d = b - g * (b - a), a + g * (b - a)
+        if cost(c) < cost(d):
+            b = d
+        else:
+            a = c
+    vth = 0.5 * (a + b)
+    if abs(vth - lo) < 0.002 or abs(vth - hi) < 0.002:
+        raise CheckError(f"the fitted Vth {vth:.4f} V sits at the edge of its search range")
+    return (vth,) + _fit_fixed_vth(wv, wi, vth, vds, theta2)
+
+
+def dev_fit(vg, idd, vds=DEV_VDS, theta2=True, above=DEV_ABOVE_VTH, shift=0.0):
+    """Direct least-squares fit of ID = beta VD x / (1 + theta1 x + theta2 x^2), x = VG - Vth,
+    on the relative current error, over the window VG >= Vth + above (+ shift) to the sweep's
+    end. The first window starts 0.2 V above the peak of gm (central differences); the window
+    then follows the fitted Vth until it stops moving. Returns a dict."""
+    gm = [(idd[k + 1] - idd[k - 1]) / (vg[k + 1] - vg[k - 1]) for k in range(1, len(vg) - 1)]
+    k = max(range(len(gm)), key=lambda q: gm[q]) + 1
+    start = vg[k] + 0.2
+    seen = []
+    for _ in range(30):
+        lo = next((q for q, v in enumerate(vg) if v >= start - 1e-9), len(vg))
+        if len(vg) - lo < 30:
+            raise CheckError(f"fit window from {start:.3f} V holds {len(vg) - lo} points (need 30)")
+        vth, beta, th1, th2, rms = _fit_window(vg[lo:], idd[lo:], vds, theta2)
+        if lo in seen:
+            return dict(vth=vth, beta=beta, theta1=th1, theta2=th2, rms=rms, vg_gm_peak=vg[k],
+                        window=(vg[lo], vg[-1]), npoints=len(vg) - lo)
+        seen.append(lo)
+        start = vth + above + shift
+    raise CheckError("the fit window did not settle in 30 rounds")
+
+
+def model_current(vg, vth, beta, th1, th2, vds=DEV_VDS):
+    x = vg - vth
+    return beta * vds * x / (1 + th1 * x + th2 * x * x)
