@@ -980,3 +980,240 @@ def dev_fit(vg, idd, vds=DEV_VDS, theta2=True, above=DEV_ABOVE_VTH, shift=0.0):
 def model_current(vg, vth, beta, th1, th2, vds=DEV_VDS):
     x = vg - vth
     return beta * vds * x / (1 + th1 * x + th2 * x * x)
+
+
+# --------------------------------------------------------------------------------------------
+# Made-up test libraries (test input only: values from a formula the test chooses)
+
+KIT_SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+KIT_LOADS_PF = (0.0005, 0.00126022, 0.00317632, 0.00800574, 0.020178, 0.0508576, 0.128184)
+
+
+def write_madeup_lib(path, value, slews=KIT_SLEWS_NS, loads=KIT_LOADS_PF, temp=150.0,
+                     caps=None, swap_axes=False, name="madeup"):
+    """Writes a made-up one-cell Liberty of sky130_fd_sc_hd__nand3_1 (ns, pF).
+
+    value(pin, kind, slew_ns, load_pf) gives each table value; caps {pin: (rise, fall)} pF.
+    swap_axes writes index_1 as the load and index_2 as the slew (template variables swapped)."""
+    caps = caps or {p: (0.0024 + 0.0001 * k, 0.0023 + 0.0001 * k) for k, p in enumerate(PINS)}
+    v1, v2 = "input_net_transition", "total_output_net_capacitance"
+    i1, i2 = slews, loads
+    if swap_axes:
+        v1, v2, i1, i2 = v2, v1, loads, slews
+    fmt = lambda xs: ", ".join(f"{x:.10g}" for x in xs)
+    L = []
+    L.append(f'library ("{name}") {{')
+    L += ['  delay_model : "table_lookup";', '  time_unit : "1ns";', '  voltage_unit : "1V";',
+          '  current_unit : "1mA";', '  pulling_resistance_unit : "1kohm";',
+          '  leakage_power_unit : "1nW";', '  capacitive_load_unit (1.0, "pf");',
+          f"  nom_process : 1.0;", f"  nom_temperature : {temp};", "  nom_voltage : 1.8;",
+          "  input_threshold_pct_rise : 50.0;", "  input_threshold_pct_fall : 50.0;",
+          "  output_threshold_pct_rise : 50.0;", "  output_threshold_pct_fall : 50.0;",
+          "  slew_lower_threshold_pct_rise : 20.0;", "  slew_lower_threshold_pct_fall : 20.0;",
+          "  slew_upper_threshold_pct_rise : 80.0;", "  slew_upper_threshold_pct_fall : 80.0;",
+          "  slew_derate_from_library : 1.0;",
+          f'  operating_conditions ("madeup_{temp:g}C") {{',
+          f"    process : 1.0; temperature : {temp}; voltage : 1.8;", "  }",
+          f'  default_operating_conditions : "madeup_{temp:g}C";',
+          '  lu_table_template ("madeup_tbl") {', f'    variable_1 : "{v1}";',
+          f'    variable_2 : "{v2}";', f'    index_1 ("{fmt(range(1, len(i1) + 1))}");',
+          f'    index_2 ("{fmt(range(1, len(i2) + 1))}");', "  }",
+          f'  cell ("{CELL}") {{', "    area : 5.0;"]
+    for p in PINS:
+        r, f = caps[p]
+        L += [f'    pin ("{p}") {{', '      direction : "input";',
+              f"      capacitance : {(r + f) / 2:.10g};", f"      rise_capacitance : {r:.10g};",
+              f"      fall_capacitance : {f:.10g};", "    }"]
+    L += ['    pin ("Y") {', '      direction : "output";', '      function : "(!A) | (!B) | (!C)";',
+          f"      max_capacitance : {loads[-1]:.10g};"]
+    for p in PINS:
+        L += ["      timing () {", f'        related_pin : "{p}";',
+              '        timing_sense : "negative_unate";', '        timing_type : "combinational";']
+        for kind in KINDS:
+            if swap_axes:
+                rows = [[value(p, kind, s, c) for s in slews] for c in loads]
+            else:
+                rows = [[value(p, kind, s, c) for c in loads] for s in slews]
+            vals = ", \\\n            ".join('"' + fmt(r) + '"' for r in rows)
+            L += [f'        {kind} ("madeup_tbl") {{', f'          index_1 ("{fmt(i1)}");',
+                  f'          index_2 ("{fmt(i2)}");', f"          values ({vals});", "        }"]
+        L += ["      }"]
+    L += ["    }", "  }", "}"]
+    Path(path).write_text("\n".join(L) + "\n")
+    return Path(path)
+
+
+# --------------------------------------------------------------------------------------------
+# Independent pin capacitance: small-signal input capacitance integrated over the input swing
+
+PINCAP_REL_RISE = 0.005
+PINCAP_REL_FALL = 0.02
+PINCAP_REL_CAP = 0.02
+
+
+def kit_subckt_devices(cell=CELL):
+    """[(name, drain, gate, source, bulk, model)] of the cell in the kit's hd SPICE netlist
+    (the checks' own reading: `+` continuation lines joined, X lines only)."""
+    path = Path(pdk_root(), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not path.is_file():
+        raise CheckError(f"kit netlist {path} is missing")
+    lines = []
+    for n, raw in enumerate(path.read_text().splitlines(), 1):
+        if raw.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        else:
+            lines.append((n, raw))
+    devs = None
+    for n, line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            devs = []
+            continue
+        if devs is None:
+            continue
+        if words[0].lower() == ".ends":
+            if not devs:
+                raise CheckError(f"{path}:{n}: {cell} has no devices")
+            return devs
+        if words[0][0] in "xX":
+            if len(words) < 6 or not words[5].startswith("sky130_fd_pr__"):
+                raise CheckError(f"{path}:{n}: cannot read device line {line!r}")
+            devs.append((words[0], words[1], words[2], words[3], words[4], words[5]))
+        elif not words[0].startswith("*"):
+            raise CheckError(f"{path}:{n}: unexpected line in {cell}: {line!r}")
+    raise CheckError(f"{path}: no complete subcircuit {cell}")
+
+
+def trapezoid(xs, ys):
+    return sum(0.5 * (ys[k] + ys[k + 1]) * (xs[k + 1] - xs[k]) for k in range(len(xs) - 1))
+
+
+PINCAP_STEPS = 900   # 2 mV steps of the input
+PINCAP_FREQ = 1.0    # Hz
+
+
+def pincap_sim(folder, temp, load_pf=0.0005, nsteps=PINCAP_STEPS):
+    """{pin: farads}: the small-signal input capacitance (AC at 1 Hz, other inputs high)
+    integrated over the input voltage from 0 to VDD along the steady-state path, over VDD."""
+    deck = fill("pincap_ac.sp", dict(pdk_root=pdk_root(), temp_c=temp, load_pf=repr(load_pf),
+                                     nsteps=nsteps, freq_hz=repr(PINCAP_FREQ)))
+    out = run_ngspice(deck, folder, "pincap_ac")
+    where = f"ngspice run {Path(folder) / 'pincap_ac.sp'}"
+    return parse_pincap(out, nsteps, where)
+
+
+def parse_pincap(out, nsteps, where="ngspice output"):
+    vin, cs, ys = [], [[], [], []], {}
+    for n, line in enumerate(out.splitlines(), 1):
+        w = line.split()
+        if not w or not w[0].startswith("SIMCHECK-"):
+            continue
+        if w[0] in ("SIMCHECK-C", "SIMCHECK-Y-LOW", "SIMCHECK-Y-HIGH"):
+            want = 5 if w[0] == "SIMCHECK-C" else 4
+            if len(w) != want or not all(_NUM.match(x) for x in w[1:]):
+                raise CheckError(f"{where}: output line {n}: cannot read {line.strip()!r}")
+            vals = [float(x) for x in w[1:]]
+            if w[0] == "SIMCHECK-C":
+                vin.append(vals[0])
+                for k in range(3):
+                    cs[k].append(vals[k + 1])
+            else:
+                ys[w[0]] = vals
+    if len(vin) != nsteps + 1:
+        raise CheckError(f"{where}: {len(vin)} capacitance lines, not {nsteps + 1}")
+    if abs(vin[0]) > 1e-9 or abs(vin[-1] - VDD) > 1e-6 or any(b <= a for a, b in zip(vin, vin[1:])):
+        raise CheckError(f"{where}: the input steps do not run from 0 to {VDD} V")
+    if "SIMCHECK-Y-LOW" not in ys or "SIMCHECK-Y-HIGH" not in ys:
+        raise CheckError(f"{where}: the steady states at the two ends are not printed")
+    if min(ys["SIMCHECK-Y-LOW"]) < 0.99 * VDD or max(ys["SIMCHECK-Y-HIGH"]) > 0.01 * VDD:
+        raise CheckError(f"{where}: outputs are not high with the inputs low and low with them high")
+    caps = {}
+    for k, pin in enumerate(PINS):
+        if min(cs[k]) <= 0:
+            raise CheckError(f"{where}: pin {pin} shows a capacitance <= 0 at some input voltage")
+        caps[pin] = trapezoid(vin, cs[k]) / VDD
+    return caps
+
+
+def pincap_judge(written, mine):
+    """written {pin: {capacitance, rise_capacitance, fall_capacitance}}, mine {pin: farads}.
+    Returns a list of (pin, key, written, mine, relative error, limit, passes)."""
+    out = []
+    for pin in PINS:
+        if pin not in written or pin not in mine:
+            raise CheckError(f"pin capacitance: no value for {pin}")
+        for key, lim in (("rise_capacitance", PINCAP_REL_RISE), ("fall_capacitance", PINCAP_REL_FALL),
+                         ("capacitance", PINCAP_REL_CAP)):
+            w, m = written[pin][key], mine[pin]
+            rel = (w - m) / m
+            out.append((pin, key, w, m, rel, lim, abs(rel) <= lim))
+    return out
+
+
+# --------------------------------------------------------------------------------------------
+# Device figures: savt's work/yfunc.tsv against the checks' own sweep and fit
+
+YFUNC_HEADER = ["device", "model", "w_um", "l_um", "polarity", "temp_C", "vth_V", "beta_A_per_V2",
+                "theta1_per_V", "theta2_per_V2", "run"]
+# (model, w, l, polarity) of nand3_1's devices in hd and in its hdll twin
+SPINE_DEVICES = [("nfet_01v8", 0.65, 0.15, "n"), ("pfet_01v8_hvt", 1.0, 0.15, "p"),
+                 ("pfet_01v8_hvt", 1.0, 0.18, "p")]
+DEV_TOL = {"vth": 0.010, "beta": 0.05, "theta1": 0.15, "theta2": 0.15, "current": 0.01}
+
+
+def read_yfunc(path):
+    """{(model, w, l, temp): row dict} from savt's yfunc.tsv; every line must parse."""
+    p = Path(path)
+    if not p.is_file():
+        raise CheckError(f"{p} is missing")
+    lines = p.read_text().splitlines()
+    if not lines or lines[0].split("\t") != YFUNC_HEADER:
+        raise CheckError(f"{p}:1: header is not {' '.join(YFUNC_HEADER)}")
+    out = {}
+    for n, line in enumerate(lines[1:], 2):
+        f = line.split("\t")
+        if len(f) != len(YFUNC_HEADER):
+            raise CheckError(f"{p}:{n}: {len(f)} columns, not {len(YFUNC_HEADER)}")
+        row = dict(zip(YFUNC_HEADER, f))
+        for key in ("w_um", "l_um", "temp_C", "vth_V", "beta_A_per_V2", "theta1_per_V", "theta2_per_V2"):
+            if not _NUM.match(row[key].strip()):
+                raise CheckError(f"{p}:{n}: {key} {row[key]!r} is not a number")
+            row[key] = float(row[key])
+        if row["polarity"] not in ("n", "p"):
+            raise CheckError(f"{p}:{n}: polarity {row['polarity']!r}")
+        model = row["model"].replace("sky130_fd_pr__", "")
+        key = (model, round(row["w_um"], 4), round(row["l_um"], 4), row["temp_C"])
+        if key in out:
+            raise CheckError(f"{p}:{n}: second row for {key}")
+        row["line"] = n
+        out[key] = row
+    return out
+
+
+def dev_compare(row, fit, vg, idd):
+    """Compares one savt row with the checks' own fit and curve. Returns a list of
+    (quantity, savt, own, difference, limit, passes)."""
+    res = []
+    d = row["vth_V"] - fit["vth"]
+    res.append(("vth", row["vth_V"], fit["vth"], d, DEV_TOL["vth"], abs(d) <= DEV_TOL["vth"]))
+    for q, col in (("beta", "beta_A_per_V2"), ("theta1", "theta1_per_V"), ("theta2", "theta2_per_V2")):
+        rel = (row[col] - fit[q]) / abs(fit[q])
+        res.append((q, row[col], fit[q], rel, DEV_TOL[q], abs(rel) <= DEV_TOL[q]))
+    # savt's four parameters put back into the equation against the checks' own current, over
+    # the checks' strong-inversion window
+    lo = fit["window"][0]
+    worst_rel = 0.0
+    for v, i in zip(vg, idd):
+        if v < lo - 1e-9:
+            continue
+        x = v - row["vth_V"]
+        den = 1 + row["theta1_per_V"] * x + row["theta2_per_V2"] * x * x
+        if x <= 0 or den <= 0:
+            worst_rel = float("inf")
+            break
+        m = row["beta_A_per_V2"] * DEV_VDS * x / den
+        worst_rel = max(worst_rel, abs(m - i) / i)
+    res.append(("current", None, None, worst_rel, DEV_TOL["current"], worst_rel <= DEV_TOL["current"]))
+    return res
