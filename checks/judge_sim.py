@@ -1047,7 +1047,7 @@ def write_madeup_lib(path, value, slews=KIT_SLEWS_NS, loads=KIT_LOADS_PF, temp=1
 # Independent pin capacitance: small-signal input capacitance integrated over the input swing
 
 PINCAP_REL_RISE = 0.005
-PINCAP_REL_FALL = 0.02
+PINCAP_REL_FALL = 0.03
 PINCAP_REL_CAP = 0.02
 
 
