@@ -1217,3 +1217,14 @@ def dev_compare(row, fit, vg, idd):
         worst_rel = max(worst_rel, abs(m - i) / i)
     res.append(("current", None, None, worst_rel, DEV_TOL["current"], worst_rel <= DEV_TOL["current"]))
     return res
+
+
+def savt_runs(path):
+    """The savt run names a written library states in its comments ("savt hot, run NAME:"),
+    for reports; "run not stated" when none."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError:
+        return "run not stated"
+    runs = sorted(set(re.findall(r"savt hot, run ([\w.-]+)", text)))
+    return ", ".join(runs) if runs else "run not stated"

@@ -58,7 +58,7 @@ def g1_run():
             w = J.worst(errors, key=lambda e: abs(e["err"]))
             out[kind] = dict(missing=False, med=med, ok=ok, n=len(errors), per=per, worst=w)
             lines.append(f"{kind}: {path.relative_to(J.REPO)} (sha256 {J.sha256_file(path)[:12]}, "
-                         f"library {lib.name()}): median |error| {med * 100:.2f} % over {len(errors)} "
+                         f"library {lib.name()}, savt run {J.savt_runs(path)}): median |error| {med * 100:.2f} % over {len(errors)} "
                          f"values, limit {bound * 100:.0f} % -> {'pass' if ok else 'FAIL'}")
             lines.append(f"  worst single value: {w['pin']}->Y {w['kind']} at ({w['slew'] * 1e9:.4g} ns, "
                          f"{w['load'] * 1e12:.4g} pF): {w['err'] * 100:+.1f} %")

@@ -48,7 +48,7 @@ def g2_run():
                     sim[(k, pin, kind)] = v
         res = J.g2_judge(sim, sta)
         lines = [f"G2 run {folder.relative_to(J.REPO)}: {LIB.relative_to(J.REPO)} "
-                 f"(sha256 {J.sha256_file(LIB)[:12]}) against ngspice at 150 C"]
+                 f"(sha256 {J.sha256_file(LIB)[:12]}, savt run {J.savt_runs(LIB)}) against ngspice at 150 C"]
         for kind in J.KINDS:
             w, ok = res[kind]
             p, pin, _ = w["key"]

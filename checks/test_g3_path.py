@@ -25,7 +25,7 @@ def g3_run():
         sim = J.g3_sim(folder)
         res, ok = J.g3_judge(sim, sta)
         lines = [f"G3 run {folder.relative_to(J.REPO)}: {LIB.relative_to(J.REPO)} "
-                 f"(sha256 {J.sha256_file(LIB)[:12]}) against one ngspice transient of the chain at 150 C"]
+                 f"(sha256 {J.sha256_file(LIB)[:12]}, savt run {J.savt_runs(LIB)}) against one ngspice transient of the chain at 150 C"]
         for e in ("rise", "fall"):
             rel, eok = res[e]
             lines.append(f"input {e}: sta {sta[e] * 1e12:.2f} ps, ngspice {sim[e] * 1e12:.2f} ps, "

@@ -49,7 +49,7 @@ def test_pin_capacitance_against_own_measurement(corner):
     except J.CheckError as e:
         pytest.fail(f"pin capacitance check ({corner}) cannot run: {e}", pytrace=False)
     lines = [f"pin capacitance, own run {folder.relative_to(J.REPO)} at {temp} C against "
-             f"{path.relative_to(J.REPO)} (sha256 {J.sha256_file(path)[:12]})"]
+             f"{path.relative_to(J.REPO)} (sha256 {J.sha256_file(path)[:12]}, savt run {J.savt_runs(path)})"]
     for pin, key, w, m, rel, lim, ok in res:
         lines.append(f"  {pin} {key:17s} savt {w * 1e15:.5f} fF, own {m * 1e15:.5f} fF, "
                      f"{rel * 100:+.3f} % (limit {lim * 100:.1f} %) -> {'pass' if ok else 'FAIL'}")
