@@ -924,19 +924,20 @@ DEV_ABOVE_VTH = 0.3  # the fit window starts this far above the fitted Vth (V)
 
 
 def _fit_window(wv, wi, vds, theta2):
-    """Vth by a 1 mV search then a golden section on the rms relative current error, with
+    """Vth by a 5 mV search then a golden section on the rms relative current error, with
     beta, theta1, theta2 solved for each Vth; over the given points."""
     lo, hi = 0.0, wv[0] - 0.02
     best = None
+    step = 0.005
     v = lo
     while v <= hi:
         r = _fit_fixed_vth(wv, wi, v, vds, theta2)
         if r is not None and (best is None or r[3] < best[1][3]):
             best = (v, r)
-        v += 0.001
+        v += step
     if best is None:
         raise CheckError("no Vth gives a fit")
-    a, b = max(lo, best[0] - 0.001), min(hi, best[0] + 0.001)
+    a, b = max(lo, best[0] - step), min(hi, best[0] + step)
     g = (math.sqrt(5) - 1) / 2
 
     def cost(x):

@@ -9,12 +9,13 @@ linearly).
 
 Tolerances (judge_sim.DEV_TOL) and why:
 - Vth within 10 mV, beta within 5 %, theta1 and theta2 within 15 %. The two fits use the same
-  equation and window rule on the same kind of sweep; moving the window start by one 5 mV step
-  moves this fit's Vth by at most 1 mV, beta by 0.5 %, theta1 by 0.01 /V (3 % of the smallest
-  |theta1|, 0.12 /V) in the development runs, so the bounds leave room for the two codes'
-  different solvers while a factor 2 (100 %), a pfet sign or edge swap (Vth off by hundreds of
-  mV, or negative), or a gm minimum taken for its maximum (a window far from strong inversion)
-  lies far outside them.
+  equation and window rule on the same kind of sweep; what separates them is the solvers and
+  where a window starts on the 5 mV grid. Moving the window start by one 5 mV step moves this
+  fit's figures by less than a third of each bound (measured in every run by
+  test_tolerances_leave_room_for_one_window_step; run devices-20261217-071038-28998: Vth
+  1.00 mV, beta 0.47 %, theta1 1.53 %, theta2 0.62 %), while a factor 2 (100 %), a pfet sign or
+  edge swap (Vth off by hundreds of mV, or negative), or a gm minimum taken for its maximum (a
+  window far from strong inversion) lies far outside them.
 - savt's four parameters put back into the equation reproduce the checks' own simulated current
   within 1 % at every point of the window: a consistent but wrong set fails here even where each
   parameter alone sits inside its bound.
@@ -213,3 +214,25 @@ def test_sweep_output_missing_or_garbled(tmp_path):
     p.write_text(rows + "\n")
     with pytest.raises(J.CheckError, match="header"):
         J.read_wrdata(p, 3)
+
+
+def test_tolerances_leave_room_for_one_window_step(own_curves):
+    """The reason for the bounds, measured in this run: moving the fit window's start by one
+    5 mV step either way moves the checks' own Vth, beta, theta1 and theta2 by less than a third
+    of their bounds, for every device and temperature."""
+    folder, curves = own_curves
+    worst = {"vth": 0.0, "beta": 0.0, "theta1": 0.0, "theta2": 0.0}
+    for dev in J.SPINE_DEVICES:
+        for t in J.DEV_TEMPS:
+            vg, i, fit = curves[dev][t]
+            for shift in (-0.005, 0.005):
+                g = J.dev_fit(vg, i, shift=shift)
+                worst["vth"] = max(worst["vth"], abs(g["vth"] - fit["vth"]))
+                for q in ("beta", "theta1", "theta2"):
+                    worst[q] = max(worst[q], abs(g[q] / fit[q] - 1))
+    text = (f"one 5 mV window step, run {folder.relative_to(J.REPO)}: Vth {worst['vth'] * 1e3:.2f} mV, "
+            + ", ".join(f"{q} {worst[q] * 100:.2f} %" for q in ("beta", "theta1", "theta2")))
+    (folder / "device-window-step.txt").write_text(text + "\n")
+    print(text)
+    for q, v in worst.items():
+        assert v < J.DEV_TOL[q] / 3, text
