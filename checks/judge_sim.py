@@ -1229,3 +1229,19 @@ def savt_runs(path):
         return "run not stated"
     runs = sorted(set(re.findall(r"savt hot, run ([\w.-]+)", text)))
     return ", ".join(runs) if runs else "run not stated"
+
+
+def pincap_tran(folder, temp, hold_ns, slew_ns=0.01, load_pf=0.0005):
+    """{pin: (rising-edge charge / VDD, falling-edge charge / VDD)} in farads from
+    checks/decks/pincap_tran.sp, each edge's window running until the next edge starts."""
+    t1 = 0.2
+    t2 = t1 + hold_ns
+    tstop = t2 + hold_ns
+    deck = fill("pincap_tran.sp", dict(pdk_root=pdk_root(), temp_c=temp, slew_ns=repr(slew_ns),
+                                       load_pf=repr(load_pf), hold_ns=repr(hold_ns), t1_ns=repr(t1),
+                                       t2_ns=f"{t2:.6g}", tstop_ns=f"{tstop:.6g}",
+                                       maxstep_ns=f"{min(slew_ns / 0.6, 0.02) / 40:.6g}"))
+    out = run_ngspice(deck, folder, f"pincap_tran_{hold_ns:g}ns")
+    names = [f"q{p}_{e}" for p in "abc" for e in ("rise", "fall")]
+    v = parse_meas(out, names, f"ngspice run {Path(folder) / 'pincap_tran.sp'}")
+    return {pin: (-v[f"q{p}_rise"] / VDD, v[f"q{p}_fall"] / VDD) for pin, p in zip(PINS, "abc")}

@@ -11,17 +11,19 @@ the two steady states, over the supply.
 Tolerances (judge_sim.PINCAP_REL_*) and why:
 - rise_capacitance within 0.5 %. A rising input starts from the steady state with the output
   high and, once settled, ends in the one with the output low, so its charge is the
-  steady-state difference this check integrates; the development runs agreed within 0.02 % at
-  100 C, and this deck's 1 mV and 2 mV steps agree within 1e-7. A factor 2 is far outside; a
-  rise/fall swap is caught wherever savt's rise and fall differ by more than about 0.5 % (on
-  pins B and C of the development run at 100 C they differ by 1.5-1.8 %; on A by 0.02 %, where
-  a swap is not observable and changes no timing).
+  steady-state difference this check integrates. test_tolerances_leave_room_for_the_edges
+  measures it in every run with the checks' own transient deck and requires agreement within a
+  third of the bound (run pincap-150C-20261217-071116-29234: -0.08 % on each pin). A factor 2 is
+  far outside; a rise/fall swap is caught wherever savt's rise and fall differ by more than
+  about 0.5 % (the same run: the falling edge differs from the rising one by 0.9-1.1 % on B and
+  C, by 0.001 % on A, where a swap is not observable and changes no timing).
 - fall_capacitance within 3 %. After a falling input the cell's floating internal nodes charge
-  only through sub-threshold current and are still below their steady state when the next
+  only through sub-threshold current and are still short of their steady state when the next
   edge starts, so the falling edge's charge falls short of the steady-state difference by an
-  amount that depends on how long the edge is held (0.4-1.0 % at 150 C for holds of 40 and 2 ns
-  in the development runs of a transient deck; 1.5-1.8 % in savt's 100 C values).
-- capacitance (the mean of the two) within 2 %: half of the falling edge's shortfall.
+  amount that depends on how long the edge is held (the same run, 2 ns hold at 150 C: -0.92 %
+  on B, -1.06 % on C; the test requires under half the bound). Colder corners leak less and
+  fall further short.
+- capacitance (the mean of the two) within 2 %: half of the falling edge's shortfall and more.
 """
 import sys
 from pathlib import Path
@@ -35,6 +37,17 @@ CASES = {"hot150": (J.REPO / "lib" / "hd_hot150_plain.lib", 150),
          "tt100": (J.REPO / "lib" / "hd_tt100_plain.lib", 100)}
 
 
+_OWN = {}
+
+
+def own_ac(temp):
+    """The checks' own AC figure at a temperature, run once per session: (folder, {pin: F})."""
+    if temp not in _OWN:
+        folder = J.run_folder(f"pincap-{temp}C")
+        _OWN[temp] = (folder, J.pincap_sim(folder, temp))
+    return _OWN[temp]
+
+
 @pytest.mark.parametrize("corner", ["hot150", "tt100"])
 def test_pin_capacitance_against_own_measurement(corner):
     path, temp = CASES[corner]
@@ -43,8 +56,7 @@ def test_pin_capacitance_against_own_measurement(corner):
         if abs(J.nom_temperature(lib) - temp) > 1e-9:
             raise J.CheckError(f"{path}: nom_temperature is not {temp}")
         written = J.pin_caps(lib)
-        folder = J.run_folder(f"pincap-{corner}")
-        mine = J.pincap_sim(folder, temp)
+        folder, mine = own_ac(temp)
         res = J.pincap_judge(written, mine)
     except J.CheckError as e:
         pytest.fail(f"pin capacitance check ({corner}) cannot run: {e}", pytrace=False)
@@ -156,3 +168,25 @@ def test_pincap_garbled_library_fails(tmp_path):
         p.write_text(bad)
         with pytest.raises(J.CheckError):
             J.pin_caps(J.parse_liberty(p))
+
+
+def test_tolerances_leave_room_for_the_edges():
+    """The reason for the bounds, measured in this run at 150 C with the checks' own transient
+    deck (checks/decks/pincap_tran.sp; fastest grid slew 0.01 ns, lightest load 0.0005 pF, each
+    edge held 2 ns): the rising edge's charge agrees with the AC figure within a third of the
+    rise bound, and the falling edge's shortfall stays under half of the fall bound."""
+    try:
+        folder, mine = own_ac(150)
+        tran = J.pincap_tran(folder, 150, 2.0)
+    except J.CheckError as e:
+        pytest.fail(f"cannot run: {e}", pytrace=False)
+    lines = [f"edges against the AC figure, run {folder.relative_to(J.REPO)}, 150 C, hold 2 ns:"]
+    for pin in J.PINS:
+        r, f = tran[pin]
+        dr, df = r / mine[pin] - 1, f / mine[pin] - 1
+        lines.append(f"  {pin}: AC {mine[pin] * 1e15:.5f} fF, rising edge {dr * 100:+.3f} %, "
+                     f"falling edge {df * 100:+.3f} %")
+        assert abs(dr) < J.PINCAP_REL_RISE / 3, lines
+        assert abs(df) < J.PINCAP_REL_FALL / 2, lines
+    (folder / "pincap-edges.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
