@@ -21,8 +21,7 @@ Tolerances (judge_sim.PINCAP_REL_*) and why:
   only through sub-threshold current and are still short of their steady state when the next
   edge starts, so the falling edge's charge falls short of the steady-state difference by an
   amount that depends on how long the edge is held (the same run, 2 ns hold at 150 C: -0.92 %
-  on B, -1.06 % on C; the test requires under half the bound). Colder corners leak less and
-  fall further short.
+  on B, -1.06 % on C; the test requires under half the bound).
 - capacitance (the mean of the two) within 2 %: half of the falling edge's shortfall and more.
 """
 import sys
