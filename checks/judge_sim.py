@@ -731,16 +731,40 @@ def g2_judge(sim, sta):
 # G3: timed path of three nand3_1 (section 5.4, set-up of section 7)
 
 G3_BOUND = 0.10
-G3_SLEW_NS = 0.05
-G3_LOAD_PF = 0.005
+SEC7_TCL = TCL / "setup_sec7.tcl"
+SEC7_SPEC = {"clock_period": 10.0, "input_transition": 0.05, "output_load": 0.005,
+             "input_delay": 0.0, "output_delay": 0.0, "derate": 1.0}
+
+
+def sec7_values(path=SEC7_TCL):
+    """The section 7 set-up as tcl/setup_sec7.tcl sets it (`set sec7_<name> <value>`), checked
+    against the specification's values: the ngspice side of G3 uses the same input transition
+    and output load as the STA side."""
+    p = Path(path)
+    if not p.is_file():
+        raise CheckError(f"STA set-up {p} is missing")
+    got = {}
+    for n, line in enumerate(p.read_text().splitlines(), 1):
+        m = re.match(r"^\s*set\s+sec7_(\w+)\s+(\S+)", line)
+        if m:
+            if not _NUM.match(m.group(2)):
+                raise CheckError(f"{p}:{n}: sec7_{m.group(1)} is not a number")
+            got[m.group(1)] = float(m.group(2))
+    for k, v in SEC7_SPEC.items():
+        if k not in got:
+            raise CheckError(f"{p}: no sec7_{k}")
+        if abs(got[k] - v) > 1e-12:
+            raise CheckError(f"{p}: sec7_{k} is {got[k]}, the specification's section 7 says {v}")
+    return got
 
 
 def g3_sim(folder, temp=G2_TEMP):
     """{edge of the chain input: seconds from input 50 % to output 50 %}."""
-    tr = G3_SLEW_NS / 0.6
+    sec7 = sec7_values()
+    tr = sec7["input_transition"] / 0.6
     maxstep = min(tr, 0.02) / 40.0
-    deck = fill("g3_chain.sp", dict(pdk_root=pdk_root(), slew_ns=repr(G3_SLEW_NS),
-                                    load_pf=repr(G3_LOAD_PF), temp_c=temp,
+    deck = fill("g3_chain.sp", dict(pdk_root=pdk_root(), slew_ns=repr(sec7["input_transition"]),
+                                    load_pf=repr(sec7["output_load"]), temp_c=temp,
                                     maxstep_ns=f"{maxstep:.6g}"))
     out = run_ngspice(deck, folder, "g3_chain")
     v = parse_meas(out, ["chain_in_rise", "chain_in_fall", "out_low_end", "out_high_end"],
@@ -803,6 +827,7 @@ def g3_sta(lib_path, folder):
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         raise CheckError(f"library {lib_path} is missing")
+    sec7_values()
     out = run_sta("g3_path.tcl", {"SIMCHECK_LIB": lib_path.resolve()}, folder, "g3_path")
     return parse_g3_sta(out, f"sta output in {folder}/g3_path.log")
 

@@ -1,11 +1,13 @@
 """G3, timed path (the specification, sections 5.4 and 7; issue 2, item 8).
 
 Three sky130_fd_sc_hd__nand3_1 in a chain (input A of each driven, B and C tied high). OpenSTA
-with lib/hd_hot150_plain.lib and the section 7 set-up (tcl/g3_path.tcl: clock period 10 ns,
-input transition 0.05 ns, output load 0.005 pF, input and output delay 0, derate 1.0, ideal
-wires) against one ngspice transient of the whole chain at transistor level at 150 C
+with lib/hd_hot150_plain.lib and the section 7 set-up (tcl/g3_path.tcl sources
+tcl/setup_sec7.tcl: clock period 10 ns, input transition 0.05 ns, output load 0.005 pF, input and
+output delay 0, derate 1.0, ideal wires; the ngspice deck takes its input transition and load
+from the same file) against one ngspice transient of the whole chain at transistor level at 150 C
 (checks/decks/g3_chain.sp), for a rise and a fall at the chain input: within 10 % each.
 """
+import re
 import sys
 from pathlib import Path
 
@@ -94,6 +96,21 @@ def test_g3_sta_reads_a_madeup_chain_exactly(tmp_path):
             slew = _bilinear("A", f"{out}_transition", slew, load)
             y = out
         assert got[edge] * 1e9 == pytest.approx(t, abs=2e-7), edge
+
+
+def test_g3_setup_file_missing_or_garbled_fails(tmp_path):
+    assert J.sec7_values()["output_load"] == 0.005
+    with pytest.raises(J.CheckError, match="missing"):
+        J.sec7_values(tmp_path / "setup_sec7.tcl")
+    text = J.SEC7_TCL.read_text()
+    for n, bad in enumerate((re.sub(r"set sec7_output_load\s+\S+", "set sec7_output_load 0.05", text),
+                             re.sub(r"set sec7_input_transition\s+\S+", "set sec7_input_transition 0.o5", text),
+                             text.replace("set sec7_derate", "set derate"))):
+        assert bad != text
+        p = tmp_path / f"s{n}.tcl"
+        p.write_text(bad)
+        with pytest.raises(J.CheckError):
+            J.sec7_values(p)
 
 
 def test_g3_missing_library_fails(tmp_path):

@@ -2,7 +2,7 @@
 # (the specification, sections 5.4 and 7). Run by checks/judge_sim.py with
 #   SIMCHECK_LIB   the written Liberty (lib/hd_hot150_plain.lib)
 #   SIMCHECK_DIR   the run folder (this script writes its chain netlist there)
-#   SIMCHECK_REPO  the repository root (for tcl/setup_sec7.tcl)
+#   SIMCHECK_REPO  the repository root (tcl/setup_sec7.tcl, the section 7 set-up, is sourced)
 # Prints "SIMCHECK-REPORT <edge>" before the path report of a rise and of a fall at the chain
 # input; checks/judge_sim.py reads the arrival at the port out and its edge from each.
 set dir $::env(SIMCHECK_DIR)
@@ -22,16 +22,9 @@ read_verilog [file join $dir g3_chain.v]
 link_design g3_chain
 set_cmd_units -time ns -capacitance pF
 
-# The STA set-up of the specification, section 7.
-# TEMPORARY: written inline until tcl/setup_sec7.tcl (the stachecks branch) is merged; then
-# this block becomes `source [file join $::env(SIMCHECK_REPO) tcl setup_sec7.tcl]`.
-create_clock -name clk -period 10
-set_input_delay 0 -clock clk [all_inputs]
-set_output_delay 0 -clock clk [all_outputs]
-set_input_transition 0.05 [all_inputs]
-set_load 0.005 [all_outputs]
-set_timing_derate -early 1.0
-set_timing_derate -late 1.0
+# The STA set-up of the specification, section 7 (clock, input transition, output load,
+# input and output delay, derate; ideal wires): the shared file, sourced after link_design.
+source [file join $::env(SIMCHECK_REPO) tcl setup_sec7.tcl]
 
 foreach edge {rise fall} {
   puts "SIMCHECK-REPORT $edge"
