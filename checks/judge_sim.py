@@ -871,13 +871,13 @@ def read_wrdata(path, ncols):
     return rows
 
 
-def dev_sweep(model, w_um, l_um, polarity, folder):
+def dev_sweep(model, w_um, l_um, polarity, folder, m=1):
     """Runs checks/decks/dev_idvg.sp; returns {temp: (|VG| list, |ID| list)}."""
     if polarity not in ("n", "p"):
         raise CheckError(f"polarity {polarity!r} is neither n nor p")
     sign = "" if polarity == "n" else "-"
     deck = fill("dev_idvg.sp", dict(pdk_root=pdk_root(), sign=sign, model=model,
-                                    w_um=f"{w_um:g}", l_um=f"{l_um:g}"))
+                                    w_um=f"{w_um:g}", l_um=f"{l_um:g}", m=int(m)))
     run_ngspice(deck, folder, "dev_idvg")
     out = {}
     for t in DEV_TEMPS:
@@ -1183,14 +1183,15 @@ def pincap_judge(written, mine):
 
 YFUNC_HEADER = ["device", "model", "w_um", "l_um", "polarity", "temp_C", "vth_V", "beta_A_per_V2",
                 "theta1_per_V", "theta2_per_V2", "run"]
-# (model, w, l, polarity) of nand3_1's devices in hd and in its hdll twin
-SPINE_DEVICES = [("nfet_01v8", 0.65, 0.15, "n"), ("pfet_01v8_hvt", 1.0, 0.15, "p"),
-                 ("pfet_01v8_hvt", 1.0, 0.18, "p")]
+# (model, w, l, m, polarity) of nand3_1's devices in hd and in its hdll twin
+SPINE_DEVICES = [("nfet_01v8", 0.65, 0.15, 1, "n"), ("pfet_01v8_hvt", 1.0, 0.15, 1, "p"),
+                 ("pfet_01v8_hvt", 1.0, 0.18, 1, "p")]
 DEV_TOL = {"vth": 0.010, "beta": 0.05, "theta1": 0.15, "theta2": 0.15, "current": 0.01}
 
 
 def read_yfunc(path):
-    """{(model, w, l, temp): row dict} from savt's yfunc.tsv; every line must parse."""
+    """{(model, w, l, m, temp): row dict} from savt's yfunc.tsv; every line must parse. The
+    multiplier m is read from the device label ("nfet_01v8 0.42/0.15 m=2"; 1 when absent)."""
     p = Path(path)
     if not p.is_file():
         raise CheckError(f"{p} is missing")
@@ -1210,7 +1211,11 @@ def read_yfunc(path):
         if row["polarity"] not in ("n", "p"):
             raise CheckError(f"{p}:{n}: polarity {row['polarity']!r}")
         model = row["model"].replace("sky130_fd_pr__", "")
-        key = (model, round(row["w_um"], 4), round(row["l_um"], 4), row["temp_C"])
+        mm = re.findall(r"(?<!\S)m=(\d+)(?!\S)", row["device"])
+        if len(mm) > 1 or not row["device"].startswith(model + " "):
+            raise CheckError(f"{p}:{n}: device label {row['device']!r} does not match model {model}")
+        row["m"] = int(mm[0]) if mm else 1
+        key = (model, round(row["w_um"], 4), round(row["l_um"], 4), row["m"], row["temp_C"])
         if key in out:
             raise CheckError(f"{p}:{n}: second row for {key}")
         row["line"] = n

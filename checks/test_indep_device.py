@@ -33,56 +33,79 @@ import judge_sim as J  # noqa: E402
 YFUNC = J.REPO / "work" / "yfunc.tsv"
 
 
+def _devices(rows):
+    """Distinct (model, w, l, m, polarity) of the table, nand3_1's three devices first; each
+    of those must be in the table."""
+    devs = {}
+    for (model, w, l, m, t), row in rows.items():
+        d = (model, w, l, m, row["polarity"])
+        if devs.setdefault(d[:4], d) != d:
+            raise J.CheckError(f"{YFUNC}:{row['line']}: {model} {w:g}/{l:g} with two polarities")
+    for d in J.SPINE_DEVICES:
+        if d[:4] not in devs:
+            raise J.CheckError(f"{YFUNC}: no rows for nand3_1's device {d[0]} {d[1]:g}/{d[2]:g}")
+    rest = sorted(v for k, v in devs.items() if k not in [d[:4] for d in J.SPINE_DEVICES])
+    return list(J.SPINE_DEVICES) + rest
+
+
+def _sweep_and_fit(folder, devs):
+    def one(dev):
+        model, w, l, m, pol = dev
+        sub = folder / f"{model}_{w:g}_{l:g}_m{m}"
+        sub.mkdir()
+        curves = J.dev_sweep(model, w, l, pol, sub, m=m)
+        return dev, {t: (vg, i, J.dev_fit(vg, i)) for t, (vg, i) in curves.items()}
+
+    with ThreadPoolExecutor(max_workers=2) as ex:  # at most 2 ngspice processes
+        return dict(ex.map(one, devs))
+
+
 @pytest.fixture(scope="module")
 def own_curves():
-    """The checks' own sweep and fit of the three devices at the four temperatures."""
+    """The checks' own sweep and fit of nand3_1's three devices at the four temperatures."""
     try:
         folder = J.run_folder("devices")
-
-        def one(dev):
-            model, w, l, pol = dev
-            sub = folder / f"{model}_{w:g}_{l:g}"
-            sub.mkdir()
-            curves = J.dev_sweep(model, w, l, pol, sub)
-            return dev, {t: (vg, i, J.dev_fit(vg, i)) for t, (vg, i) in curves.items()}
-
-        with ThreadPoolExecutor(max_workers=2) as ex:
-            out = dict(ex.map(one, J.SPINE_DEVICES))
-        return folder, out
+        return folder, _sweep_and_fit(folder, J.SPINE_DEVICES)
     except J.CheckError as e:
         pytest.fail(f"the device check cannot run: {e}", pytrace=False)
 
 
 def test_devices_against_savt(own_curves):
+    """Every device and temperature of savt's table (nand3_1's three devices must be there)."""
     folder, curves = own_curves
     try:
         rows = J.read_yfunc(YFUNC)
+        devs = _devices(rows)
+        curves = dict(curves)
+        curves.update(_sweep_and_fit(folder, [d for d in devs if d not in curves]))
     except J.CheckError as e:
         pytest.fail(str(e), pytrace=False)
-    lines = [f"device check, own run {folder.relative_to(J.REPO)} against {YFUNC.relative_to(J.REPO)}"]
+    lines = [f"device check, own run {folder.relative_to(J.REPO)} against {YFUNC.relative_to(J.REPO)}"
+             f" (savt run {', '.join(sorted(set(r['run'] for r in rows.values())))})"]
     bad = []
-    for dev in J.SPINE_DEVICES:
-        model, w, l, _ = dev
+    for dev in devs:
+        model, w, l, m, _ = dev
+        label = f"{model} {w:g}/{l:g}" + (f" m={m}" if m != 1 else "")
         for t in J.DEV_TEMPS:
-            key = (model, round(w, 4), round(l, 4), float(t))
+            key = (model, w, l, m, float(t))
             if key not in rows:
-                bad.append(f"{YFUNC}: no row for {model} {w:g}/{l:g} at {t} C")
+                bad.append(f"{YFUNC}: no row for {label} at {t} C")
                 continue
             row = rows[key]
             vg, i, fit = curves[dev][t]
             res = J.dev_compare(row, fit, vg, i)
             parts = []
-            for q, s, o, d, lim, ok in res:
+            for q, sv, o, d, lim, ok in res:
                 if q == "vth":
-                    parts.append(f"Vth {s:.4f}/{o:.4f} V ({d * 1e3:+.2f} mV)")
+                    parts.append(f"Vth {sv:.4f}/{o:.4f} V ({d * 1e3:+.2f} mV)")
                 elif q == "current":
                     parts.append(f"current max {d * 100:.3f} %")
                 else:
                     parts.append(f"{q} {d * 100:+.2f} %")
                 if not ok:
-                    bad.append(f"{model} {w:g}/{l:g} {t} C ({YFUNC}:{row['line']}, savt run {row['run']}): "
-                               f"{q} savt {s} own {o} off by {d:.4g} (limit {lim})")
-            lines.append(f"  {model} {w:g}/{l:g} {t:>4} C: " + ", ".join(parts))
+                    bad.append(f"{label} {t} C ({YFUNC}:{row['line']}, savt run {row['run']}): "
+                               f"{q} savt {sv} own {o} off by {d:.4g} (limit {lim})")
+            lines.append(f"  {label:28s} {t:>4} C: " + ", ".join(parts))
     (folder / "device-summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     assert not bad, "\n".join(bad)
@@ -184,6 +207,17 @@ def test_worst_current_error_both_orders(one_curve):
 # ----------------------------------------------------------------------------- removed or garbled input
 
 
+def test_yfunc_multiplier_from_the_label(tmp_path):
+    head = "\t".join(J.YFUNC_HEADER) + "\n"
+    row = "nfet_01v8 0.42/0.15{}\tnfet_01v8\t0.42\t0.15\tn\t25\t0.78\t7.7e-4\t0.64\t0.16\trun-x\n"
+    p = tmp_path / "y.tsv"
+    p.write_text(head + row.format("") + row.format(" m=2"))
+    assert sorted(k[3] for k in J.read_yfunc(p)) == [1, 2]
+    p.write_text(head + row.format(" m=2 m=4"))
+    with pytest.raises(J.CheckError, match="label"):
+        J.read_yfunc(p)
+
+
 def test_yfunc_table_missing_or_garbled(tmp_path):
     with pytest.raises(J.CheckError, match="missing"):
         J.read_yfunc(tmp_path / "yfunc.tsv")
@@ -219,7 +253,7 @@ def test_sweep_output_missing_or_garbled(tmp_path):
 def test_tolerances_leave_room_for_one_window_step(own_curves):
     """The reason for the bounds, measured in this run: moving the fit window's start by one
     5 mV step either way moves the checks' own Vth, beta, theta1 and theta2 by less than a third
-    of their bounds, for every device and temperature."""
+    of their bounds, for nand3_1's three devices at every temperature."""
     folder, curves = own_curves
     worst = {"vth": 0.0, "beta": 0.0, "theta1": 0.0, "theta2": 0.0}
     for dev in J.SPINE_DEVICES:

@@ -3,12 +3,12 @@
 * nothing with savt's templates/. Source and bulk at 0 V; the gate swept from 0 to
 * {{sign}}1.8 V in 5 mV steps and the drain held at {{sign}}13 mV: an nfet with positive
 * voltages, a pfet with the signs of a pfet (gate and drain negative with respect to source).
-* The models' scale is 1u: w and l below are in microns.
+* The models' scale is 1u: w and l below are in microns; m is the device's multiplier.
 .lib "{{pdk_root}}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 
 vg g 0 0
 vd d 0 {{sign}}0.013
-xm d g 0 0 sky130_fd_pr__{{model}} w={{w_um}} l={{l_um}}
+xm d g 0 0 sky130_fd_pr__{{model}} w={{w_um}} l={{l_um}} m={{m}}
 
 .control
 set num_threads=1
