@@ -1275,3 +1275,25 @@ def pincap_tran(folder, temp, hold_ns, slew_ns=0.01, load_pf=0.0005):
     names = [f"q{p}_{e}" for p in "abc" for e in ("rise", "fall")]
     v = parse_meas(out, names, f"ngspice run {Path(folder) / 'pincap_tran.sp'}")
     return {pin: (-v[f"q{p}_rise"] / VDD, v[f"q{p}_fall"] / VDD) for pin, p in zip(PINS, "abc")}
+
+
+def g1_library(path, kind, kit_tables, misses_path):
+    """G1 on one written tt100 library of a netlist kind. Returns a dict: either
+    missing=True with the MISSES.md row and its error (the library holds no nand3_1), or
+    missing=False with the median, the verdict and the per-table figures. Whatever nand3_1 is
+    written is judged against its bound, whatever MISSES.md says."""
+    bound = G1_BOUND[kind]
+    lib = parse_liberty(path)
+    if abs(nom_temperature(lib) - 100.0) > 1e-9:
+        raise CheckError(f"{path}: nom_temperature is not 100 (not the tt100 corner)")
+    tables = nand3_tables(lib)
+    if tables is None:
+        row, err = misses_row(misses_path, kind)
+        if not err > bound * 100:
+            raise CheckError(f"{misses_path}: the {kind} nand3_1 miss gives {err} %, within its "
+                             f"{bound * 100:g} % bound")
+        return dict(missing=True, row=row, err=err, lib=lib)
+    errors = g1_errors(tables, kit_tables)
+    med, ok = g1_verdict(errors, bound)
+    return dict(missing=False, med=med, ok=ok, n=len(errors), per=g1_per_table(errors),
+                worst=worst(errors, key=lambda e: abs(e["err"])), lib=lib)

@@ -43,26 +43,19 @@ def g1_run():
     for kind, path in LIBS.items():
         bound = J.G1_BOUND[kind]
         try:
-            lib = J.parse_liberty(path)
-            if abs(J.nom_temperature(lib) - 100.0) > 1e-9:
-                raise J.CheckError(f"{path}: nom_temperature is not 100 (not the tt100 corner)")
-            tables = J.nand3_tables(lib)
-            if tables is None:
-                row, err = J.misses_row(J.REPO / "MISSES.md", kind)
-                out[kind] = dict(missing=True, row=row, err=err)
-                lines.append(f"{kind}: {path.relative_to(J.REPO)} holds no nand3_1; MISSES.md: {row.strip()}")
+            r = J.g1_library(path, kind, kit_tables, J.REPO / "MISSES.md")
+            out[kind] = r
+            if r["missing"]:
+                lines.append(f"{kind}: {path.relative_to(J.REPO)} holds no nand3_1; MISSES.md: {r['row'].strip()}")
                 continue
-            errors = J.g1_errors(tables, kit_tables)
-            med, ok = J.g1_verdict(errors, bound)
-            per = J.g1_per_table(errors)
-            w = J.worst(errors, key=lambda e: abs(e["err"]))
-            out[kind] = dict(missing=False, med=med, ok=ok, n=len(errors), per=per, worst=w)
+            med, ok, w = r["med"], r["ok"], r["worst"]
             lines.append(f"{kind}: {path.relative_to(J.REPO)} (sha256 {J.sha256_file(path)[:12]}, "
-                         f"library {lib.name()}, savt run {J.savt_runs(path)}): median |error| {med * 100:.2f} % over {len(errors)} "
-                         f"values, limit {bound * 100:.0f} % -> {'pass' if ok else 'FAIL'}")
+                         f"library {r['lib'].name()}, savt run {J.savt_runs(path)}): median |error| "
+                         f"{med * 100:.2f} % over {r['n']} values, limit {bound * 100:.0f} % -> "
+                         f"{'pass' if ok else 'FAIL'}")
             lines.append(f"  worst single value: {w['pin']}->Y {w['kind']} at ({w['slew'] * 1e9:.4g} ns, "
                          f"{w['load'] * 1e12:.4g} pF): {w['err'] * 100:+.1f} %")
-            for (pin, k), m in sorted(per.items()):
+            for (pin, k), m in sorted(r["per"].items()):
                 lines.append(f"  {pin}->Y {k:16s} median |error| {m * 100:6.2f} %")
         except J.CheckError as e:
             out[kind] = dict(error=str(e))
@@ -78,8 +71,7 @@ def test_g1_gate(g1_run, kind):
     if "error" in r:
         pytest.fail(f"G1 {kind}: {r['error']}", pytrace=False)
     if r["missing"]:
-        # it stands on MISSES.md with a measured error beyond its bound
-        assert r["err"] > J.G1_BOUND[kind] * 100, f"MISSES.md gives {r['err']} % for a miss of the {kind} bound"
+        # it stands on MISSES.md with a measured error beyond its bound (g1_library checked)
         if kind == "plain":
             pytest.fail("the plain tt100 library holds no nand3_1", pytrace=False)
         return
@@ -253,3 +245,39 @@ def test_g1_misses_row(tmp_path):
         J.misses_row(m, "extracted")
     with pytest.raises(J.CheckError, match="missing"):
         J.misses_row(tmp_path / "none.md", "extracted")
+
+
+def _misses(tmp_path, err="12.4"):
+    m = tmp_path / "MISSES.md"
+    m.write_text("| what | measured value | limit | reason |\n|---|---|---|---|\n"
+                 f"| G1 C-hd-nand3_1-tt100 extracted | median error {err} % | 10 % | slow |\n")
+    return m
+
+
+def test_g1_library_left_out_and_on_misses(tmp_path):
+    """An extracted library without nand3_1 passes only with the MISSES.md row and an error
+    beyond the bound; a written nand3_1 is judged against its bound whatever MISSES.md says."""
+    kit = J.nand3_tables(J.parse_liberty(J.write_madeup_lib(tmp_path / "k.lib", _madeup, temp=100.0)))
+    lib = J.write_madeup_lib(tmp_path / "x.lib", _madeup, temp=100.0)
+    empty = tmp_path / "empty.lib"
+    empty.write_text(lib.read_text().replace(f'cell ("{J.CELL}")', 'cell ("madeup_other_cell")'))
+    r = J.g1_library(empty, "extracted", kit, _misses(tmp_path))
+    assert r["missing"] and r["err"] == 12.4
+    with pytest.raises(J.CheckError, match="within"):
+        J.g1_library(empty, "extracted", kit, _misses(tmp_path, "9.9"))
+    (tmp_path / "MISSES.md").write_text("| C-hd-a21oi_2-tt100 | not built | | |\n")
+    with pytest.raises(J.CheckError, match="no row"):
+        J.g1_library(empty, "extracted", kit, tmp_path / "MISSES.md")
+    slow = J.write_madeup_lib(tmp_path / "slow.lib", lambda p, k, s, c: _madeup(p, k, s, c) * 1.101,
+                              temp=100.0)
+    r = J.g1_library(slow, "extracted", kit, _misses(tmp_path))
+    assert not r["missing"] and r["ok"] is False
+    r = J.g1_library(lib, "extracted", kit, _misses(tmp_path))
+    assert r["ok"] is True and r["med"] < 1e-9
+
+
+def test_g1_library_of_another_corner_fails(tmp_path):
+    kit = J.nand3_tables(J.parse_liberty(J.write_madeup_lib(tmp_path / "k.lib", _madeup, temp=100.0)))
+    hot = J.write_madeup_lib(tmp_path / "hot.lib", _madeup, temp=150.0)
+    with pytest.raises(J.CheckError, match="nom_temperature"):
+        J.g1_library(hot, "plain", kit, _misses(tmp_path))
