@@ -125,10 +125,21 @@ def read_yfunc(path):
     return rows
 
 
-def beta_by_temp(rows, model, w, l, name="yfunc.tsv"):
+def multiplier(label):
+    """The multiplier m of a yfunc.tsv device label ('nfet_01v8 0.65/0.15 m=2'); 1 where the
+    label names none."""
+    words = label.split()
+    ms = [w for w in words if w.startswith("m=")]
+    if len(ms) > 1:
+        raise JudgeError(f"device label {label!r} names m twice")
+    return int(ms[0][2:]) if ms else 1
+
+
+def beta_by_temp(rows, model, w, l, name="yfunc.tsv", m=1):
     out = {}
     for r in rows:
-        if r["model"] == model and abs(r["w_um"] - w) < 1e-9 and abs(r["l_um"] - l) < 1e-9:
+        if (r["model"] == model and abs(r["w_um"] - w) < 1e-9 and abs(r["l_um"] - l) < 1e-9
+                and multiplier(r["device"]) == m):
             t = r["temp_C"]
             if t in out:
                 raise JudgeError(f"{name}:{r['line']}: second row for {model} {w}/{l} at {t} C")
@@ -556,3 +567,10 @@ def test_fc_delay_of_the_arc_caught(fault_run):
               f"(bound {b * 1e12:.2f} ps), {'moved' if m else 'NOT moved'}")
     print(f"  weakest: {weakest[0]}: {100 * weakest[3] / weakest[1]:+.1f} %")
     assert caught, f"cell_fall A->Y not caught at {weakest[0]}: {weakest}"
+
+
+def test_multiplier_of_device_labels():
+    assert multiplier("nfet_01v8 0.65/0.15") == 1
+    assert multiplier("nfet_01v8 0.65/0.15 m=2") == 2
+    with pytest.raises(JudgeError):
+        multiplier("nfet_01v8 0.65/0.15 m=2 m=3")
