@@ -1,5 +1,5 @@
 //! Liberty reader and writer, and the merge script: a golden writer test (input
-//! `tests/liberty/header_in.lib`, expected output `tests/liberty/expected.lib`), OpenSTA reading
+//! `tests/liberty/header_in.lib.in`, expected output `tests/liberty/expected.lib`), OpenSTA reading
 //! what is written, the written header against the kit's header, the kit's nand3_1 axes, and
 //! scripts/merge_liberty.sh on good, duplicate, mismatched and garbled inputs.
 use savt::liberty::{self, Cell, CornerOut, Header, InputPin, OutputPin, PgPin, Table, Timing};
@@ -76,7 +76,7 @@ fn golden_cell(name: &str) -> Cell {
 }
 
 fn golden_text(cells: &[Cell]) -> String {
-    let h = Header::read(&here("tests/liberty/header_in.lib")).unwrap();
+    let h = Header::read(&here("tests/liberty/header_in.lib.in")).unwrap();
     liberty::write_library(
         "savt_hd__tt_150C_1v80",
         &h,
@@ -100,7 +100,7 @@ fn writer_matches_the_golden_file() {
 
 #[test]
 fn header_input_is_read_as_written() {
-    let h = Header::read(&here("tests/liberty/header_in.lib")).unwrap();
+    let h = Header::read(&here("tests/liberty/header_in.lib.in")).unwrap();
     assert_eq!(h.thresholds.slew_lower_fall, 0.3);
     assert_eq!(h.thresholds.slew_upper_fall, 0.7);
     assert_eq!(h.thresholds.slew_lower_rise, 0.2);
@@ -110,12 +110,12 @@ fn header_input_is_read_as_written() {
     assert!(!h.defaults.iter().any(|d| d.0 == "default_arc_mode"));
     assert_eq!(h.time_scale().unwrap(), 1e-9);
     assert_eq!(h.cap_scale().unwrap(), 1e-12);
-    let lib = liberty::read_library(&here("tests/liberty/header_in.lib")).unwrap();
-    let (s, l) = liberty::timing_axes(&lib, Path::new("header_in.lib"), "sky130_fd_sc_hd__nand3_1", "Y").unwrap();
+    let lib = liberty::read_library(&here("tests/liberty/header_in.lib.in")).unwrap();
+    let (s, l) = liberty::timing_axes(&lib, Path::new("header_in.lib.in"), "sky130_fd_sc_hd__nand3_1", "Y").unwrap();
     // Two tables with different axes: merged, sorted, each value once.
     assert_eq!(s, vec![0.01, 0.1, 1.5]);
     assert_eq!(l, vec![0.0005, 0.04, 0.128184]);
-    let e = liberty::timing_axes(&lib, Path::new("header_in.lib"), "sky130_fd_sc_hd__nand2_1", "Y").unwrap_err();
+    let e = liberty::timing_axes(&lib, Path::new("header_in.lib.in"), "sky130_fd_sc_hd__nand2_1", "Y").unwrap_err();
     assert!(e.0.contains("no cell"), "{}", e.0);
 }
 

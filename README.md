@@ -35,6 +35,60 @@ kit netlist (`src/netlist.rs`) -> devices (`src/devices.rs`) -> deck templates (
 extraction (`src/extract.rs`) -> cell tables (`src/cells.rs`) -> Liberty (`src/liberty.rs`,
 merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosys, `checks/`).
 
+## What the sample run does (`make all`)
+
+1. `savt devices --cells lists/twins.txt`: every distinct device (model, W, L, m) of the seven
+   cells of the specification, section 1.2, and their hdll twins, with the cells using each.
+2. `savt sweep` and `savt extract --methods yfunc`: low-VDS transfer curves of each of those
+   devices at -40, 25, 125 and 150 C (one ngspice control script per device, `foreach`/`alter`
+   inside it), then Vth, beta, theta1 and theta2 by the Y-function chain. Written to
+   `work/yfunc.tsv` and `reports/device-report.txt`. 150 C lies outside the models' -40 to
+   125 C range: every 150 C figure extrapolates the models, and the report says so.
+3. `make layout`: Magic extracts hd nand3_1 from the kit's layout, in a scratch copy, with
+   parasitic capacitance; Netgen LVS matches it against the kit's netlist (a mismatch stops the
+   job).
+4. `savt hot` for hd nand3_1 at hot150 and tt100, for the plain and the extracted netlist:
+   `lib/<corner>/<kind>/<cell>.lib`, merged by `make libs` into `lib/hd_<corner>_<kind>.lib`.
+   `lib/hd_hot150_plain.lib` is committed as the sample.
+
+Everything else of the specification stands on [MISSES.md](MISSES.md).
+
+## Checks (`make test`)
+
+`cargo test` runs the unit and integration tests (parsers, extraction on analytic curves, the
+synthetic devices of row S1, the cache, the Liberty writer against a golden file, the CLI's
+errors). Then pytest runs `checks/`, after the sample run:
+
+| check | file | what |
+|---|---|---|
+| S1 | `tests/synthetic.rs` | B-source devices (`tests/cases/synth_s1_*.sp`) through the same sweep and extraction: Vth within 2 mV, theta1 within 5 % |
+| N2 | `checks/test_n2_layout.py` | Magic extraction and Netgen LVS; changed copies of the extracted netlist must fail |
+| G1 | `checks/test_g1_kit.py` | tt100 tables against the kit's `tt_100C_1v80` nand3_1 tables: median \|error\| at most 25 % plain, 10 % extracted; writes `reports/g1-kit-median.txt` |
+| G2 | `checks/test_g2_unseen.py` | own ngspice decks at off-grid (slew, load) points against OpenSTA's interpolation: worst error at most 5 % or 2 ps |
+| G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient: at most 10 % |
+| G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point |
+| G5 | `checks/test_g5_yosys.py` | Yosys maps a 4-bit adder onto each library; a SAT miter proves it equal to the design |
+| header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
+| F-c | `checks/test_fc_long_l.py` | planted fault: L doubled on one nand3_1 device in a copy of the netlist; beta and the arc's delay must move outside tolerance |
+| devices, pins | `checks/test_indep_device.py`, `checks/test_indep_pincap.py` | savt's Y-function figures and pin capacitances against own decks and own extraction |
+
+Each gate has cases just past its limit on each side, and removed or garbled inputs, that must
+fail. A check that cannot run (a missing tool, file or report section, an unparsed line) fails.
+
+ABC cannot map onto a library of one cell class or without an inverter, and savt's libraries
+hold only sky130_fd_sc_hd__nand3_1, so the Yosys check (G5) maps through a generic gate set
+instead: `abc -g NAND` to generic NAND and NOT gates, then a techmap (`yosys/g5_nand3_map.v`)
+onto nand3_1 with tied inputs; a SAT miter then proves the mapped netlist equal to the design,
+using the cell function the written library states.
+
+## Run folders and cache
+
+Each command makes `work/runs/<command>-<stamp>` and prints it; each rayon worker runs its
+ngspice decks in its own folder there, one thread per ngspice process (`set num_threads=1`).
+`RAYON_NUM_THREADS` sets the number of workers. Results are cached in `work/cache/<key>`, the
+key a SHA-256 of the deck and of every model file it loads; an entry is renamed into place only
+after a clean run, so a killed run leaves none.
+
 ## Crates
 
 clap, nom (ngspice `wrdata` parser), nalgebra (fits), rayon (one ngspice process per worker
