@@ -515,7 +515,7 @@ REF_LIB = ROOT / "lib" / "hot150" / "plain" / f"{CELL}.lib"
 def run_savt(args, log):
     assert SAVT.is_file(), f"{SAVT}: missing (run `make all`)"
     env = dict(os.environ)
-    env.setdefault("RAYON_NUM_THREADS", "2")   # at most 2 ngspice processes at once
+    env.setdefault("SAVT_JOBS", "2")   # at most 2 ngspice processes at once
     p = subprocess.run([str(SAVT)] + [str(a) for a in args], cwd=ROOT, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL, env=env)
     log.write_text(f"$ savt {' '.join(map(str, args))}\n{p.stdout}\n{p.stderr}")

@@ -593,10 +593,6 @@ fn split(points: &[(usize, Point)], n: usize) -> Vec<Vec<usize>> {
         .collect()
 }
 
-fn jobs() -> usize {
-    std::env::var("RAYON_NUM_THREADS").ok().and_then(|s| s.parse().ok()).filter(|&n| n > 0).unwrap_or(2)
-}
-
 /// `savt hot`.
 pub fn run(
     kit: &Kit,
@@ -628,7 +624,7 @@ pub fn run(
     let runner = Runner::new(work, &format!("hot-{}-{netlist_kind}", corner.name))?;
     let models = model_files(&kit.model_lib(), corner.process)?;
     let pool = rayon::ThreadPoolBuilder::new()
-        .num_threads(jobs())
+        .num_threads(crate::runs::workers()?)
         .build()
         .map_err(|e| Error(format!("cannot start worker threads: {e}")))?;
     let started = std::time::Instant::now();

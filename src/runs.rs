@@ -164,6 +164,18 @@ impl Runner {
     }
 }
 
+/// How many ngspice processes a command runs at once: `$SAVT_JOBS`, else the machine's
+/// parallelism. Each worker runs one ngspice process of one thread.
+pub fn workers() -> Result<usize> {
+    match std::env::var("SAVT_JOBS") {
+        Ok(s) => match s.trim().parse::<usize>() {
+            Ok(n) if n >= 1 => Ok(n),
+            _ => bail!("SAVT_JOBS='{s}' is not a worker count"),
+        },
+        Err(_) => Ok(std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)),
+    }
+}
+
 /// The first line of an ngspice log that says the run failed, if any.
 pub fn ngspice_failure(log: &str) -> Option<String> {
     const MARKS: [&str; 8] = [

@@ -429,19 +429,6 @@ pub fn sweep(
         .collect()
 }
 
-/// Worker count: `$SAVT_JOBS`, else the machine's parallelism.
-pub fn jobs() -> Result<usize> {
-    match std::env::var("SAVT_JOBS") {
-        Ok(s) => match s.trim().parse::<usize>() {
-            Ok(n) if n >= 1 => Ok(n),
-            _ => bail!("SAVT_JOBS='{s}' is not a worker count"),
-        },
-        Err(_) => Ok(std::thread::available_parallelism()
-            .map(|n| n.get())
-            .unwrap_or(1)),
-    }
-}
-
 /// The kit devices of the listed cells, ready to sweep.
 pub fn kit_devices(kit: &Kit, cells: &Path) -> Result<Vec<SweepDevice>> {
     let kinds = crate::devices::distinct(kit, cells)?;
@@ -461,7 +448,7 @@ pub fn sweep_cells(
 ) -> Result<(Plan, Vec<Swept>)> {
     let plan = Plan::new(temps, &[vds])?;
     let devs = kit_devices(kit, cells)?;
-    let swept = sweep(runner, &devs, &plan, jobs()?)?;
+    let swept = sweep(runner, &devs, &plan, crate::runs::workers()?)?;
     Ok((plan, swept))
 }
 

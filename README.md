@@ -85,7 +85,7 @@ using the cell function the written library states.
 
 Each command makes `work/runs/<command>-<stamp>` and prints it; each rayon worker runs its
 ngspice decks in its own folder there, one thread per ngspice process (`set num_threads=1`).
-`RAYON_NUM_THREADS` sets the number of workers. Results are cached in `work/cache/<key>`, the
+`SAVT_JOBS` sets the number of workers (default: the machine's cores). Results are cached in `work/cache/<key>`, the
 key a SHA-256 of the deck and of every model file it loads; an entry is renamed into place only
 after a clean run, so a killed run leaves none.
 
