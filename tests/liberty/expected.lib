@@ -1,6 +1,6 @@
 library ("savt_hd__tt_150C_1v80") {
     /* Written by savt. Units, thresholds, slew derate, default limits and nominal
-       process are those of the header of header_in.lib; temperature and supply are the
+       process are those of the header of header_in.lib.in; temperature and supply are the
        corner's. */
     technology ("cmos");
     delay_model : "table_lookup";
