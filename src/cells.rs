@@ -770,6 +770,22 @@ fn characterise(
     };
     let run = runner.run_name();
     let mut tsv = String::from("cell\tcorner\tnetlist\trelated_pin\ttable\tslew\tload\tvalue\tunit\trun\n");
+    // One row of the raw table: which cell, corner, netlist and run, then the value.
+    let tsv_row = |tsv: &mut String, pin: &str, table: &str, slew: f64, load: f64, v: f64, unit: &str| {
+        tsv.push_str(&format!(
+            "{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
+            spec.name,
+            corner.name,
+            kind,
+            pin,
+            table,
+            liberty::fmt(slew),
+            liberty::fmt(load),
+            liberty::fmt(v),
+            unit,
+            run
+        ));
+    };
     let tunit = header.units.iter().find(|u| u.0 == "time_unit").map(|u| u.1.clone()).unwrap_or_default();
     let cunit = format!("{}{}", header.cap_unit.0, header.cap_unit.1);
     let mut timings = Vec::new();
@@ -790,19 +806,7 @@ fn characterise(
                     let r = &at(si, lj)[k];
                     let e = if first_edge { r.first } else { r.second };
                     *v = if delay { e.delay } else { e.transition } / ts;
-                    tsv.push_str(&format!(
-                        "{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
-                        spec.name,
-                        corner.name,
-                        kind,
-                        a.pin,
-                        kind_name,
-                        liberty::fmt(slews[si]),
-                        liberty::fmt(loads[lj]),
-                        liberty::fmt(*v),
-                        tunit,
-                        run
-                    ));
+                    tsv_row(&mut tsv, a.pin, kind_name, slews[si], loads[lj], *v, &tunit);
                 }
             }
             tables.push(Table { kind: kind_name.to_string(), index_1: slews.clone(), index_2: loads.clone(), values });
@@ -822,19 +826,7 @@ fn characterise(
             bail!("arc {}: pin charge has the wrong sign (rise {rise_c}, fall {fall_c})", a.pin);
         }
         for (n, v) in [("rise_capacitance", rise_c), ("fall_capacitance", fall_c)] {
-            tsv.push_str(&format!(
-                "{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
-                spec.name,
-                corner.name,
-                kind,
-                a.pin,
-                n,
-                liberty::fmt(slews[0]),
-                liberty::fmt(loads[0]),
-                liberty::fmt(v),
-                cunit,
-                run
-            ));
+            tsv_row(&mut tsv, a.pin, n, slews[0], loads[0], v, &cunit);
         }
         inputs.push(InputPin {
             name: a.pin.to_string(),
