@@ -490,6 +490,125 @@ def nom_temperature(lib):
     return number(v[0], f"{lib.path}:{v[1]}")
 
 
+# --------------------------------------------------------------------------------------------
+# The four written libraries: corner (operating conditions) and the netlist each was made from
+
+# corner name: (process, temperature C, supply V) as the specification's section 4.1 gives it
+CORNERS = {"hot150": ("tt", 150.0, 1.80), "tt100": ("tt", 100.0, 1.80)}
+NETLIST_KINDS = ("plain", "extracted")
+LIBRARIES = tuple((c, k) for c in CORNERS for k in NETLIST_KINDS)
+EXTRACTED_NETLIST = REPO / "work" / "layout" / f"{CELL}.spice"
+CELL_PORTS = ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y")
+
+
+def library_path(corner, kind):
+    return REPO / "lib" / f"hd_{corner}_{kind}.lib"
+
+
+def corner_condition_name(corner):
+    """"tt_150C_1v80" for hot150: the operating_conditions name the corner's library carries."""
+    if corner not in CORNERS:
+        raise CheckError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    proc, temp, volt = CORNERS[corner]
+    return f"{proc}_{temp:g}C_{volt:.2f}".replace(".", "v")
+
+
+def library_corner(lib, corner):
+    """The corner's temperature (C) as the library's operating_conditions give it, after
+    checking them against the corner name: one operating_conditions group, named for the corner
+    (e.g. tt_150C_1v80) and the default, with the corner's temperature and voltage;
+    nom_temperature and nom_voltage the same; the library named savt_hd__<that name>."""
+    _, temp, volt = CORNERS.get(corner, (None, None, None))
+    name = corner_condition_name(corner)
+    where = lib.where()
+    ocs = lib.sub("operating_conditions")
+    if len(ocs) != 1:
+        raise CheckError(f"{where}: {len(ocs)} operating_conditions groups, not 1 (corner {corner})")
+    oc = ocs[0]
+    if oc.name().strip('"') != name:
+        raise CheckError(f"{oc.where()}: operating_conditions {oc.name()!r}, not {name!r} of corner {corner}")
+    for key, want in (("temperature", temp), ("voltage", volt)):
+        v = oc.attrs.get(key)
+        if v is None:
+            raise CheckError(f"{oc.where()}: operating_conditions {name} has no {key}")
+        got = number(v[0], f"{lib.path}:{v[1]}")
+        if abs(got - want) > 1e-9:
+            raise CheckError(f"{lib.path}:{v[1]}: operating_conditions {key} {got:g}, not {want:g} of corner {corner}")
+    d = lib.attrs.get("default_operating_conditions")
+    if d is None or d[0].strip('"') != name:
+        raise CheckError(f"{where}: default_operating_conditions is not {name!r}")
+    for key, want in (("nom_temperature", temp), ("nom_voltage", volt)):
+        v = lib.attrs.get(key)
+        if v is None:
+            raise CheckError(f"{where}: library has no {key}")
+        got = number(v[0], f"{lib.path}:{v[1]}")
+        if abs(got - want) > 1e-9:
+            raise CheckError(f"{lib.path}:{v[1]}: {key} {got:g}, not {want:g} of corner {corner}")
+    if lib.name().strip('"') != f"savt_hd__{name}":
+        raise CheckError(f"{where}: library name {lib.name()!r}, not savt_hd__{name}")
+    return number(oc.attrs["temperature"][0], oc.where())
+
+
+def netlist_path(kind):
+    """The netlist a library of this kind was made from: the kit's hd SPICE netlist (plain) or
+    Magic's extraction of nand3_1 with parasitic C (extracted, from `make layout`)."""
+    if kind == "plain":
+        p = Path(pdk_root(), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    elif kind == "extracted":
+        p = EXTRACTED_NETLIST
+    else:
+        raise CheckError(f"netlist kind {kind!r} is neither plain nor extracted")
+    if not p.is_file():
+        raise CheckError(f"{kind} netlist {p} is missing")
+    return p
+
+
+def subckt_ports(path, cell=CELL):
+    """(ports in the subcircuit's own order, line number) of cell in a SPICE file (the checks'
+    own reading: `+` continuation lines joined). The ports must be nand3_1's eight by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"netlist {path} is missing")
+    found = []
+    cur = None
+    for n, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if raw.startswith("+") and cur is not None:
+            cur[1].extend(raw[1:].split())
+            continue
+        cur = None
+        w = raw.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
+            cur = (n, w[2:])
+            found.append(cur)
+    if not found:
+        raise CheckError(f"{path}: no .subckt {cell}")
+    if len(found) > 1:
+        raise CheckError(f"{path}:{found[1][0]}: second .subckt {cell}")
+    line, ports = found[0]
+    ports = [p for p in ports if "=" not in p]
+    if sorted(p.upper() for p in ports) != sorted(CELL_PORTS):
+        raise CheckError(f"{path}:{line}: {cell} ports {' '.join(ports)} are not {' '.join(CELL_PORTS)}")
+    return ports, line
+
+
+def cell_ports(kind):
+    path = netlist_path(kind)
+    ports, line = subckt_ports(path)
+    return path, ports, line
+
+
+def instance_nodes(ports, a, b, c, y, where="netlist"):
+    """The node list of one nand3_1 instance in the subcircuit's own port order, connected by
+    port name: inputs a, b, c, output y, VPWR and VPB to vpwr, VGND and VNB to vgnd."""
+    by_name = {"A": a, "B": b, "C": c, "Y": y, "VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    out = []
+    for p in ports:
+        if p.upper() not in by_name:
+            raise CheckError(f"{where}: port {p} of {CELL} has no connection")
+        out.append(by_name[p.upper()])
+    return " ".join(out)
+
+
 def axis_index(axis, value, rel=1e-5):
     """Index of value in axis (relative tolerance), or None."""
     for i, a in enumerate(axis):
@@ -588,32 +707,57 @@ def misses_row(misses_path, kind="extracted"):
 # --------------------------------------------------------------------------------------------
 # G2: unseen points (section 5.3)
 
-# (slew ns 20-80, load pF). None on the kit's tt_100C_1v80 nand3_1 axes; 1.25 ns lies in the
-# last slew interval (0.6507-1.5), 0.1 pF in the last load interval (0.0509-0.1282).
+# (slew ns 20-80, load pF). Each slew and load lies near the middle (on a log scale) of an
+# interval of the written 13-value axes (the kit's tt_100C_1v80 nand3_1 index values with the
+# geometric mean between neighbours), so OpenSTA interpolates there and no table value is read
+# directly; 1.22 ns lies in the last slew interval (0.988-1.5), 0.1 pF in the last load
+# interval (0.0807-0.128). g2_check_points checks this on each written table.
 G2_POINTS = [
-    (0.015, 0.0009),
-    (0.035, 0.0021),
-    (0.09, 0.0052),
-    (0.2, 0.013),
-    (0.45, 0.035),
-    (1.25, 0.0021),
-    (0.035, 0.1),
-    (1.25, 0.1),
+    (0.0123, 0.00063),
+    (0.028, 0.0016),
+    (0.065, 0.004),
+    (0.15, 0.01),
+    (0.35, 0.025),
+    (1.22, 0.0016),
+    (0.028, 0.1),
+    (1.22, 0.1),
 ]
 G2_REL = 0.05
 G2_ABS = 2e-12
-G2_TEMP = 150
+G2_MID = 0.25   # each point lies between this and 1 - this of its interval (log scale)
+G3_TEMP = 150  # G3 times the hot150 library
+
+
+def interval_position(axis, x):
+    """(i, f): x lies in axis[i]..axis[i+1] at fraction f of that interval on a log scale;
+    None outside the axis."""
+    for i in range(len(axis) - 1):
+        if axis[i] <= x <= axis[i + 1]:
+            return i, math.log(x / axis[i]) / math.log(axis[i + 1] / axis[i])
+    return None
 
 
 def g2_check_points(tables, points=G2_POINTS):
-    """Every point lies off the written grid in both axes; the last interval of each axis holds
-    a point. tables: {(pin, kind): Table} of the written library."""
+    """Every point lies off the written grid in both axes, between G2_MID and 1 - G2_MID of its
+    interval (log scale); the last interval of each axis, and of both at once, holds a point.
+    tables: {(pin, kind): Table} of the written library."""
     for key, t in tables.items():
         for s, c in points:
             if axis_index(t.slews, s * 1e-9, 1e-6) is not None:
                 raise CheckError(f"{t.where}: G2 slew {s} ns lies on the written grid")
             if axis_index(t.loads, c * 1e-12, 1e-6) is not None:
                 raise CheckError(f"{t.where}: G2 load {c} pF lies on the written grid")
+            for what, axis, x, unit, scale in (("slew", t.slews, s, "ns", 1e-9),
+                                               ("load", t.loads, c, "pF", 1e-12)):
+                pos = interval_position(axis, x * scale)
+                if pos is None:
+                    raise CheckError(f"{t.where}: G2 point ({s} ns, {c} pF) lies outside the grid")
+                i, f = pos
+                if not G2_MID <= f <= 1 - G2_MID:
+                    raise CheckError(
+                        f"{t.where}: G2 {what} {x} {unit} lies at {f * 100:.1f} % of the written "
+                        f"interval {axis[i] / scale:.7g}-{axis[i + 1] / scale:.7g} {unit}, too near "
+                        f"its end (within {G2_MID * 100:g} %)")
         if not any(t.slews[-2] < s * 1e-9 < t.slews[-1] for s, _ in points):
             raise CheckError(f"{t.where}: no G2 point in the last slew interval")
         if not any(t.loads[-2] < c * 1e-12 < t.loads[-1] for _, c in points):
@@ -621,31 +765,101 @@ def g2_check_points(tables, points=G2_POINTS):
         if not any(t.slews[-2] < s * 1e-9 < t.slews[-1] and t.loads[-2] < c * 1e-12 < t.loads[-1]
                    for s, c in points):
             raise CheckError(f"{t.where}: no G2 point in the last interval of both axes")
-        for s, c in points:
-            if not (t.slews[0] < s * 1e-9 < t.slews[-1] and t.loads[0] < c * 1e-12 < t.loads[-1]):
-                raise CheckError(f"{t.where}: G2 point ({s} ns, {c} pF) lies outside the grid")
 
 
-def g2_sim_point(slew_ns, load_pf, folder, name, temp=G2_TEMP, step_scale=1.0):
-    """Transistor-level nand3_1 at one point: {(pin, kind): seconds}."""
-    tr = slew_ns / 0.6  # the 0-100 % ramp of a linear input whose 20-80 % time is the slew
-    gap = 3.0 + 120.0 * load_pf + 2.0 * tr  # time for the output to settle after a ramp
+def _g2_point_times(slew_ns, load_pf, step_scale=1.0):
+    """(t2, tstop, tend, maxstep) in ns for one point: the input ramp (0-100 % of a linear input
+    whose 20-80 % time is the slew), time for the output to settle after each ramp, and a step
+    tied to the faster of the input ramp and 20 ps."""
+    tr = slew_ns / 0.6
+    gap = 3.0 + 120.0 * load_pf + 2.0 * tr
     t2 = 0.2 + tr + gap
     tstop = t2 + tr + gap
     maxstep = min(tr, 0.02) / 40.0 * step_scale
-    deck = fill("g2_nand3_point.sp", dict(
-        pdk_root=pdk_root(), slew_ns=repr(slew_ns), load_pf=repr(load_pf), t2_ns=f"{t2:.6g}",
-        temp_c=temp, tstop_ns=f"{tstop:.6g}", tend_ns=f"{tstop - 0.05:.6g}",
-        maxstep_ns=f"{maxstep:.6g}"))
-    out = run_ngspice(deck, folder, name)
+    return t2, tstop, tstop - 0.05, maxstep
+
+
+def g2_deck(netlist_kind, temp, points, step_scale=1.0):
+    """The filled G2 deck (checks/decks/g2_nand3_points.sp): the points in one session."""
+    path, ports, _ = cell_ports(netlist_kind)
+    times = [_g2_point_times(s, c, step_scale) for s, c in points]
+    fmt = lambda xs: " ".join(f"{x:.9g}" for x in xs)
+    return fill("g2_nand3_points.sp", dict(
+        pdk_root=pdk_root(), netlist=path, temp_c=f"{temp:g}",
+        nodes_a=instance_nodes(ports, "in", "vpwr", "vpwr", "ya", path),
+        nodes_b=instance_nodes(ports, "vpwr", "in", "vpwr", "yb", path),
+        nodes_c=instance_nodes(ports, "vpwr", "vpwr", "in", "yc", path),
+        slews_ns=fmt(s for s, _ in points), loads_pf=fmt(c for _, c in points),
+        t2s_ns=fmt(t[0] for t in times), tstops_ns=fmt(t[1] for t in times),
+        tends_ns=fmt(t[2] for t in times), steps_ns=fmt(t[3] for t in times),
+        npoints=len(points)))
+
+
+def parse_g2_points(out, indices, where="ngspice output"):
+    """{(point index, pin, kind): seconds} from the output of the G2 deck run on the points
+    `indices` (the deck numbers them 0, 1, ...; index k of the deck is indices[k]). Each point's
+    block lies between SIMCHECK-POINT k and SIMCHECK-POINT-END k; the outputs must have settled
+    before each next edge."""
+    blocks, cur, opened = {}, None, []
+    for n, line in enumerate(out.splitlines(), 1):
+        w = line.split()
+        if w and w[0] == "SIMCHECK-POINT":
+            if cur is not None:
+                raise CheckError(f"{where}: output line {n}: point {w[1:2]} opens inside point {cur}")
+            if len(w) != 4 or not all(_NUM.match(x) for x in w[1:]):
+                raise CheckError(f"{where}: output line {n}: cannot read {line.strip()!r}")
+            cur = int(float(w[1]))
+            if cur in blocks:
+                raise CheckError(f"{where}: output line {n}: point {cur} printed twice")
+            blocks[cur] = []
+            opened.append(cur)
+            continue
+        if w and w[0] == "SIMCHECK-POINT-END":
+            if cur is None or len(w) != 2 or int(float(w[1])) != cur:
+                raise CheckError(f"{where}: output line {n}: {line.strip()!r} closes no open point")
+            cur = None
+            continue
+        if cur is not None:
+            blocks[cur].append(line)
+    if cur is not None:
+        raise CheckError(f"{where}: point {cur} has no SIMCHECK-POINT-END line")
+    if opened != list(range(len(indices))):
+        raise CheckError(f"{where}: points {opened} printed, not 0 to {len(indices) - 1}")
     names = [f"{p.lower()}_{k}" for p in PINS for k in KINDS]
     settle = [f"{p}_{s}" for p in "abc" for s in ("low_end", "high_end")]
-    vals = parse_meas(out, names + settle, f"ngspice run {Path(folder) / name}.sp")
-    for p in "abc":
-        if vals[f"{p}_low_end"] > 0.01 * VDD or vals[f"{p}_high_end"] < 0.99 * VDD:
-            raise CheckError(f"ngspice run {Path(folder) / name}.sp: output y{p} did not settle "
-                             f"before the next edge ({vals[f'{p}_low_end']:.4g} V, {vals[f'{p}_high_end']:.4g} V)")
-    return {(p, k): vals[f"{p.lower()}_{k}"] for p in PINS for k in KINDS}
+    res = {}
+    for k, idx in enumerate(indices):
+        here = f"{where}, point {k}"
+        vals = parse_meas("\n".join(blocks[k]), names + settle, here)
+        for p in "abc":
+            if vals[f"{p}_low_end"] > 0.01 * VDD or vals[f"{p}_high_end"] < 0.99 * VDD:
+                raise CheckError(f"{here}: output y{p} did not settle before the next edge "
+                                 f"({vals[f'{p}_low_end']:.4g} V, {vals[f'{p}_high_end']:.4g} V)")
+        for p in PINS:
+            for kd in KINDS:
+                res[(idx, p, kd)] = vals[f"{p.lower()}_{kd}"]
+    return res
+
+
+def g2_sim(netlist_kind, temp, folder, points=G2_POINTS, step_scale=1.0):
+    """Transistor-level nand3_1 of a netlist kind at a temperature at every point:
+    {(point index, pin, kind): seconds}. Two ngspice sessions (at most 2 at once), each looping
+    over half the points."""
+    from concurrent.futures import ThreadPoolExecutor
+    groups = [list(range(len(points)))[g::2] for g in range(2)]
+    groups = [g for g in groups if g]
+
+    def one(g):
+        name = f"g2_{netlist_kind}_{temp:g}C_s{g[0]}"
+        deck = g2_deck(netlist_kind, temp, [points[i] for i in g], step_scale)
+        out = run_ngspice(deck, folder, name)
+        return parse_g2_points(out, g, f"ngspice run {Path(folder) / name}.sp")
+
+    res = {}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        for part in ex.map(one, groups):
+            res.update(part)
+    return res
 
 
 _ARC = re.compile(r"^\s*([ABC])\s+([\^v])\s+->\s+Y\s+([\^v])\s*$")
@@ -727,6 +941,23 @@ def g2_judge(sim, sta):
     return res
 
 
+def g2_failures(sim, sta, points=G2_POINTS):
+    """Every item past its limit, worst first, as lines naming point, arc and table kind."""
+    bad = []
+    for key in sim:
+        it = g2_item(sim[key], sta[key])
+        if it["ratio"] > 1.0:
+            bad.append((it["ratio"], key, it))
+    bad.sort(key=lambda b: -b[0])
+    out = []
+    for _, (k, pin, kind), it in bad:
+        s, c = points[k]
+        out.append(f"{kind} {pin}->Y at point {k} ({s} ns, {c} pF): sim {it['sim'] * 1e12:.2f} ps, "
+                   f"sta {it['sta'] * 1e12:.2f} ps, error {it['err'] * 1e12:+.2f} ps "
+                   f"({it['rel'] * 100:+.2f} %), limit {it['limit'] * 1e12:.2f} ps")
+    return out
+
+
 # --------------------------------------------------------------------------------------------
 # G3: timed path of three nand3_1 (section 5.4, set-up of section 7)
 
@@ -758,7 +989,7 @@ def sec7_values(path=SEC7_TCL):
     return got
 
 
-def g3_sim(folder, temp=G2_TEMP):
+def g3_sim(folder, temp=G3_TEMP):
     """{edge of the chain input: seconds from input 50 % to output 50 %}."""
     sec7 = sec7_values()
     tr = sec7["input_transition"] / 0.6
@@ -1120,14 +1351,22 @@ PINCAP_STEPS = 900   # 2 mV steps of the input
 PINCAP_FREQ = 1.0    # Hz
 
 
-def pincap_sim(folder, temp, load_pf=0.0005, nsteps=PINCAP_STEPS):
-    """{pin: farads}: the small-signal input capacitance (AC at 1 Hz, other inputs high)
-    integrated over the input voltage from 0 to VDD along the steady-state path, over VDD."""
-    deck = fill("pincap_ac.sp", dict(pdk_root=pdk_root(), temp_c=temp, load_pf=repr(load_pf),
-                                     nsteps=nsteps, freq_hz=repr(PINCAP_FREQ)))
-    out = run_ngspice(deck, folder, "pincap_ac")
-    where = f"ngspice run {Path(folder) / 'pincap_ac.sp'}"
-    return parse_pincap(out, nsteps, where)
+def _pincap_nodes(netlist_kind):
+    path, ports, _ = cell_ports(netlist_kind)
+    return dict(netlist=path, nodes_a=instance_nodes(ports, "ina", "vpwr", "vpwr", "ya", path),
+                nodes_b=instance_nodes(ports, "vpwr", "inb", "vpwr", "yb", path),
+                nodes_c=instance_nodes(ports, "vpwr", "vpwr", "inc", "yc", path))
+
+
+def pincap_sim(folder, temp, netlist_kind="plain", load_pf=0.0005, nsteps=PINCAP_STEPS):
+    """{pin: farads}: the small-signal input capacitance (AC at 1 Hz, other inputs high) of the
+    netlist kind at temp, integrated over the input voltage from 0 to VDD along the
+    steady-state path, over VDD."""
+    deck = fill("pincap_ac.sp", dict(pdk_root=pdk_root(), temp_c=f"{temp:g}", load_pf=repr(load_pf),
+                                     nsteps=nsteps, freq_hz=repr(PINCAP_FREQ), **_pincap_nodes(netlist_kind)))
+    name = f"pincap_ac_{netlist_kind}_{temp:g}C"
+    out = run_ngspice(deck, folder, name)
+    return parse_pincap(out, nsteps, f"ngspice run {Path(folder) / name}.sp")
 
 
 def parse_pincap(out, nsteps, where="ngspice output"):
@@ -1261,19 +1500,22 @@ def savt_runs(path):
     return ", ".join(runs) if runs else "run not stated"
 
 
-def pincap_tran(folder, temp, hold_ns, slew_ns=0.01, load_pf=0.0005):
+def pincap_tran(folder, temp, hold_ns, netlist_kind="plain", slew_ns=0.01, load_pf=0.0005):
     """{pin: (rising-edge charge / VDD, falling-edge charge / VDD)} in farads from
-    checks/decks/pincap_tran.sp, each edge's window running until the next edge starts."""
+    checks/decks/pincap_tran.sp on the netlist kind at temp, each edge's window running until
+    the next edge starts."""
     t1 = 0.2
     t2 = t1 + hold_ns
     tstop = t2 + hold_ns
-    deck = fill("pincap_tran.sp", dict(pdk_root=pdk_root(), temp_c=temp, slew_ns=repr(slew_ns),
+    deck = fill("pincap_tran.sp", dict(pdk_root=pdk_root(), temp_c=f"{temp:g}", slew_ns=repr(slew_ns),
                                        load_pf=repr(load_pf), hold_ns=repr(hold_ns), t1_ns=repr(t1),
                                        t2_ns=f"{t2:.6g}", tstop_ns=f"{tstop:.6g}",
-                                       maxstep_ns=f"{min(slew_ns / 0.6, 0.02) / 40:.6g}"))
-    out = run_ngspice(deck, folder, f"pincap_tran_{hold_ns:g}ns")
+                                       maxstep_ns=f"{min(slew_ns / 0.6, 0.02) / 40:.6g}",
+                                       **_pincap_nodes(netlist_kind)))
+    name = f"pincap_tran_{netlist_kind}_{temp:g}C_{hold_ns:g}ns"
+    out = run_ngspice(deck, folder, name)
     names = [f"q{p}_{e}" for p in "abc" for e in ("rise", "fall")]
-    v = parse_meas(out, names, f"ngspice run {Path(folder) / 'pincap_tran.sp'}")
+    v = parse_meas(out, names, f"ngspice run {Path(folder) / name}.sp")
     return {pin: (-v[f"q{p}_rise"] / VDD, v[f"q{p}_fall"] / VDD) for pin, p in zip(PINS, "abc")}
 
 

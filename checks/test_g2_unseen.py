@@ -1,13 +1,24 @@
 """G2, unseen points (the specification, section 5.3; issue 2, item 8).
 
-Direct transistor-level ngspice runs of sky130_fd_sc_hd__nand3_1 at 150 C (the kit's netlist,
-tt models, checks/decks/g2_nand3_point.sp) at the fixed points judge_sim.G2_POINTS, none on the
-written grid, against OpenSTA's report_dcalc of lib/hd_hot150_plain.lib (tcl/g2_dcalc.tcl):
-per table kind, the worst error over arcs A, B, C -> Y and every point is at most 5 % or 2 ps,
-whichever is larger.
+Each written library against direct transistor-level ngspice runs of the netlist it was made
+from, at the library's own corner temperature: lib/hd_hot150_plain.lib and
+lib/hd_tt100_plain.lib against the kit's hd SPICE netlist, lib/hd_hot150_extracted.lib and
+lib/hd_tt100_extracted.lib against Magic's work/layout/sky130_fd_sc_hd__nand3_1.spice (ports
+connected by name), at the temperature of the library's operating_conditions, checked against
+its corner name (hot150 = tt, 150 C, 1.80 V; tt100 = tt, 100 C, 1.80 V). The runs
+(checks/decks/g2_nand3_points.sp, tt models) loop the fixed points judge_sim.G2_POINTS in two
+ngspice sessions; none lies on the written grid, each near the middle of its interval, and the
+last interval of each axis is held. OpenSTA's report_dcalc of the library (tcl/g2_dcalc.tcl)
+interpolates the written tables there. Per table kind, the worst error over arcs A, B, C -> Y
+and every point is at most 5 % or 2 ps, whichever is larger.
+
+A library judged against the other netlist kind, or at the other corner's temperature, must
+fail: test_g2_wrong_netlist_kind_is_caught and test_g2_wrong_temperature_is_caught pair each
+library with the other runs of this session (no further ngspice run). Writes
+reports/g2-unseen.txt. 150 C lies outside the models' -40 to 125 C range: the hot150 runs
+extrapolate the models.
 """
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -15,7 +26,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sim as J  # noqa: E402
 
-LIB = J.REPO / "lib" / "hd_hot150_plain.lib"
+REPORT = J.REPO / "reports" / "g2-unseen.txt"
+LIB_IDS = [f"{c}-{k}" for c, k in J.LIBRARIES]
 
 
 def _bilinear(pin, kind, s, c):
@@ -23,75 +35,240 @@ def _bilinear(pin, kind, s, c):
     return 0.01 + (1 + J.PINS.index(pin)) * 0.1 * s + (1 + J.KINDS.index(kind)) * 2.0 * c + 0.3 * s * c
 
 
-@pytest.fixture(scope="module")
-def g2_run():
-    """The gate's own run: sta on the written library and ngspice at every point."""
-    try:
-        lib = J.parse_liberty(LIB)
+def _with_midpoints(axis):
+    """Test input: an axis with the geometric mean inserted between neighbours."""
+    out = [axis[0]]
+    for a, b in zip(axis, axis[1:]):
+        out += [(a * b) ** 0.5, b]
+    return tuple(out)
+
+
+GRID13_SLEWS = _with_midpoints(J.KIT_SLEWS_NS)
+GRID13_LOADS = _with_midpoints(J.KIT_LOADS_PF)
+
+# ----------------------------------------------------------------------------- this session's runs
+
+_FOLDER = []
+_SIM = {}     # (netlist kind, temperature) -> {(point, pin, kind): seconds}
+_STA = {}     # (corner, netlist kind) -> (library path, temperature, {(point, pin, kind): seconds})
+
+
+def folder():
+    if not _FOLDER:
+        _FOLDER.append(J.run_folder("g2"))
+    return _FOLDER[0]
+
+
+def sim_for(kind, temp):
+    """ngspice of the netlist kind at temp at every G2 point, once per session."""
+    if (kind, temp) not in _SIM:
+        _SIM[(kind, temp)] = J.g2_sim(kind, temp, folder())
+    return _SIM[(kind, temp)]
+
+
+def sta_for(corner, kind):
+    """The written library of (corner, kind): corner checked, points checked against its grid,
+    OpenSTA's values at the points; once per session."""
+    if (corner, kind) not in _STA:
+        path = J.library_path(corner, kind)
+        lib = J.parse_liberty(path)
+        temp = J.library_corner(lib, corner)
         tables = J.nand3_tables(lib)
         if tables is None:
-            raise J.CheckError(f"{LIB}: no cell {J.CELL}")
-        if abs(J.nom_temperature(lib) - 150.0) > 1e-9:
-            raise J.CheckError(f"{LIB}: nom_temperature is not 150")
+            raise J.CheckError(f"{path}: no cell {J.CELL}")
         J.g2_check_points(tables)
-        folder = J.run_folder("g2")
-        sta = J.g2_sta(LIB, folder)
+        sub = folder() / f"sta-{corner}-{kind}"
+        sub.mkdir(exist_ok=True)
+        _STA[(corner, kind)] = (path, temp, J.g2_sta(path, sub))
+    return _STA[(corner, kind)]
 
-        def one(k):
-            s, c = J.G2_POINTS[k]
-            return k, J.g2_sim_point(s, c, folder, f"g2_p{k}")
 
-        sim = {}
-        with ThreadPoolExecutor(max_workers=2) as ex:  # at most 2 ngspice processes
-            for k, vals in ex.map(one, range(len(J.G2_POINTS))):
-                for (pin, kind), v in vals.items():
-                    sim[(k, pin, kind)] = v
-        res = J.g2_judge(sim, sta)
-        lines = [f"G2 run {folder.relative_to(J.REPO)}: {LIB.relative_to(J.REPO)} "
-                 f"(sha256 {J.sha256_file(LIB)[:12]}, savt run {J.savt_runs(LIB)}) against ngspice at 150 C"]
-        for kind in J.KINDS:
-            w, ok = res[kind]
-            p, pin, _ = w["key"]
-            s, c = J.G2_POINTS[p]
-            lines.append(f"{kind}: worst {pin}->Y at ({s} ns, {c} pF): sim {w['sim'] * 1e12:.2f} ps, "
-                         f"sta {w['sta'] * 1e12:.2f} ps, error {w['err'] * 1e12:+.2f} ps "
-                         f"({w['rel'] * 100:+.2f} %), limit {w['limit'] * 1e12:.2f} ps -> "
-                         f"{'pass' if ok else 'FAIL'}")
-        (folder / "g2-summary.txt").write_text("\n".join(lines) + "\n")
-        print("\n".join(lines))
-        return dict(res=res, sim=sim, sta=sta, folder=folder, text="\n".join(lines))
+def _rel(path):
+    return path.relative_to(J.REPO)
+
+
+def judge_lines(corner, kind, sim_kind, sim_temp):
+    """(results, lines) of the library of (corner, kind) against ngspice of sim_kind at sim_temp."""
+    path, _, sta = sta_for(corner, kind)
+    sim = sim_for(sim_kind, sim_temp)
+    res = J.g2_judge(sim, sta)
+    lines = []
+    for k in J.KINDS:
+        w, ok = res[k]
+        p, pin, _ = w["key"]
+        s, c = J.G2_POINTS[p]
+        lines.append(f"  {k}: worst {pin}->Y at ({s} ns, {c} pF): sim {w['sim'] * 1e12:.2f} ps, "
+                     f"sta {w['sta'] * 1e12:.2f} ps, error {w['err'] * 1e12:+.2f} ps "
+                     f"({w['rel'] * 100:+.2f} %), limit {w['limit'] * 1e12:.2f} ps -> "
+                     f"{'pass' if ok else 'FAIL'}")
+    return res, lines
+
+
+def library_header(corner, kind):
+    path, temp, _ = sta_for(corner, kind)
+    return (f"{_rel(path)} (sha256 {J.sha256_file(path)[:12]}, savt run {J.savt_runs(path)}), "
+            f"operating conditions {J.corner_condition_name(corner)}")
+
+
+@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+def test_g2_gate_on_written_library(corner, kind):
+    path = J.library_path(corner, kind)
+    try:
+        _, temp, _ = sta_for(corner, kind)
+        res, lines = judge_lines(corner, kind, kind, temp)
+        bad = J.g2_failures(sim_for(kind, temp), sta_for(corner, kind)[2])
     except J.CheckError as e:
-        pytest.fail(f"G2 cannot run: {e}", pytrace=False)
+        pytest.fail(f"G2 on {_rel(path)} cannot run: {e}", pytrace=False)
+    head = (f"G2 {_rel(path)} against ngspice of the {kind} netlist at {temp:g} C "
+            f"(run {_rel(folder())}):")
+    print("\n".join([head] + lines))
+    assert not bad, (f"G2 fails on {_rel(path)} at {len(bad)} item(s):\n  " + "\n  ".join(bad)
+                     + "\n" + "\n".join([head] + lines))
 
 
-def test_g2_gate_on_written_library(g2_run):
-    bad = [k for k, (_, ok) in g2_run["res"].items() if not ok]
-    assert not bad, "G2 fails for " + ", ".join(bad) + "\n" + g2_run["text"]
+def _other(seq, x):
+    return next(y for y in seq if y != x)
+
+
+@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+def test_g2_wrong_netlist_kind_is_caught(corner, kind):
+    """The library against the other netlist kind at its own temperature fails in every table
+    kind. Measured in run work/checks/g2-20261217-074100-11078 (libraries of savt runs
+    hot-hot150-plain-20261217T073304Z-8576, hot-hot150-extracted-20261217T073330Z-9417,
+    hot-tt100-plain-20261217T073356Z-9648, hot-tt100-extracted-20261217T073424Z-9847): worst
+    errors 6 to 12 times the limit, at the lightest loads:
+    the plain libraries' values lie 32-45 % below the extracted netlist's runs, the extracted
+    libraries' 42-60 % above the plain netlist's."""
+    wrong = _other(J.NETLIST_KINDS, kind)
+    try:
+        _, temp, _ = sta_for(corner, kind)
+        res, lines = judge_lines(corner, kind, wrong, temp)
+    except J.CheckError as e:
+        pytest.fail(f"G2 on {J.library_path(corner, kind).name} against the {wrong} netlist cannot run: {e}",
+                    pytrace=False)
+    passed = [k for k, (_, ok) in res.items() if ok]
+    assert not passed, (f"{J.library_path(corner, kind).name} judged against the {wrong} netlist at "
+                        f"{temp:g} C passes G2 in {', '.join(passed)}:\n" + "\n".join(lines))
+
+
+@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+def test_g2_wrong_temperature_is_caught(corner, kind):
+    """The library against its own netlist kind at the other corner's temperature (150 C for a
+    tt100 library, 100 C for a hot150 one) fails G2 in both delay tables. Measured in run
+    work/checks/g2-20261217-074100-11078: cell_rise and cell_fall worst errors 16-32 % (3 to 6
+    times the limit, at 1.22 ns and 0.0016 pF); fall_transition also fails (9-11 %).
+    rise_transition differs by only 3.5-3.6 % between 100 and 150 C, within its 5 % bound: there
+    the wrong temperature is not caught, and the test does not require it."""
+    other = _other(J.CORNERS, corner)
+    wrong_temp = J.CORNERS[other][1]
+    try:
+        res, lines = judge_lines(corner, kind, kind, wrong_temp)
+    except J.CheckError as e:
+        pytest.fail(f"G2 on {J.library_path(corner, kind).name} at {wrong_temp:g} C cannot run: {e}",
+                    pytrace=False)
+    for k in ("cell_rise", "cell_fall"):
+        assert not res[k][1], (f"{J.library_path(corner, kind).name} judged against the {kind} netlist "
+                               f"at {wrong_temp:g} C passes G2 in {k}:\n" + "\n".join(lines))
+
+
+def test_g2_report_written():
+    """reports/g2-unseen.txt: each library's figures and the wrong pairings, with the runs."""
+    lines = ["G2 unseen points (the specification, section 5.3): OpenSTA's interpolation of each",
+             "written library against direct ngspice runs of the netlist it was made from, at the",
+             "library's corner temperature, at judge_sim.G2_POINTS:",
+             "  " + ", ".join(f"({s} ns, {c} pF)" for s, c in J.G2_POINTS),
+             "Worst error per table kind over arcs A, B, C -> Y; limit 5 % or 2 ps, whichever is larger.",
+             "150 C lies outside the models' -40 to 125 C range: the hot150 runs extrapolate the models.",
+             "Written by checks/test_g2_unseen.py."]
+    try:
+        lines.append(f"ngspice and sta run: {_rel(folder())}")
+        for corner, kind in J.LIBRARIES:
+            _, temp, _ = sta_for(corner, kind)
+            lines += ["", f"{corner} {kind}: {library_header(corner, kind)}",
+                      f" against the {kind} netlist ({_rel(J.netlist_path(kind)) if kind == 'extracted' else 'the kit hd SPICE netlist'}) at {temp:g} C:"]
+            lines += judge_lines(corner, kind, kind, temp)[1]
+        lines += ["", "Wrong pairings (each must fail; see the tests):"]
+        for corner, kind in J.LIBRARIES:
+            _, temp, _ = sta_for(corner, kind)
+            wrong = _other(J.NETLIST_KINDS, kind)
+            lines.append(f"{corner} {kind} against the {wrong} netlist at {temp:g} C:")
+            lines += judge_lines(corner, kind, wrong, temp)[1]
+            wt = J.CORNERS[_other(J.CORNERS, corner)][1]
+            lines.append(f"{corner} {kind} against the {kind} netlist at {wt:g} C:")
+            lines += judge_lines(corner, kind, kind, wt)[1]
+    except J.CheckError as e:
+        pytest.fail(f"G2 report cannot be written: {e}", pytrace=False)
+    REPORT.parent.mkdir(exist_ok=True)
+    REPORT.write_text("\n".join(lines) + "\n")
+    (folder() / "g2-summary.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_g2_points_are_off_the_written_grid_and_reach_the_last_intervals():
-    try:
-        tables = J.nand3_tables(J.parse_liberty(LIB))
-    except J.CheckError as e:
-        pytest.fail(str(e), pytrace=False)
-    assert tables is not None, f"{LIB}: no {J.CELL}"
-    J.g2_check_points(tables)  # raises on a point on the grid or no point in a last interval
+    for corner, kind in J.LIBRARIES:
+        path = J.library_path(corner, kind)
+        try:
+            tables = J.nand3_tables(J.parse_liberty(path))
+            assert tables is not None, f"{path}: no {J.CELL}"
+            J.g2_check_points(tables)  # raises on a point on or near the grid, or no last interval
+        except J.CheckError as e:
+            pytest.fail(f"{path}: {e}", pytrace=False)
     assert len(J.G2_POINTS) >= 6
 
 
+def _madeup13(tmp_path):
+    lib = J.write_madeup_lib(tmp_path / "m13.lib", _bilinear, slews=GRID13_SLEWS, loads=GRID13_LOADS)
+    return J.nand3_tables(J.parse_liberty(lib))
+
+
 def test_g2_point_list_check_catches_a_point_on_the_grid_and_a_missing_last_interval(tmp_path):
-    lib = J.write_madeup_lib(tmp_path / "m.lib", _bilinear)
-    tables = J.nand3_tables(J.parse_liberty(lib))
+    tables = _madeup13(tmp_path)
     J.g2_check_points(tables)
-    on_grid = J.G2_POINTS[:-1] + [(J.KIT_SLEWS_NS[3], 0.0021)]
-    with pytest.raises(J.CheckError, match="lies on the written grid"):
-        J.g2_check_points(tables, on_grid)
+    for bad in ((J.KIT_SLEWS_NS[3], 0.0016), (0.028, J.KIT_LOADS_PF[2]), (GRID13_SLEWS[5], 0.0016)):
+        with pytest.raises(J.CheckError, match="lies on the written grid"):
+            J.g2_check_points(tables, J.G2_POINTS[:-1] + [bad])
     no_last = [(s, c) for s, c in J.G2_POINTS if s < 1.0]
     with pytest.raises(J.CheckError, match="last slew interval"):
         J.g2_check_points(tables, no_last)
     no_last = [(s, c) for s, c in J.G2_POINTS if c < 0.06]
     with pytest.raises(J.CheckError, match="last load interval"):
         J.g2_check_points(tables, no_last)
+    no_both = [(s, c) for s, c in J.G2_POINTS if not (s > 1.0 and c > 0.06)]
+    with pytest.raises(J.CheckError, match="last interval of both axes"):
+        J.g2_check_points(tables, no_both)
+    with pytest.raises(J.CheckError, match="outside the grid"):
+        J.g2_check_points(tables, J.G2_POINTS + [(1.6, 0.0016)])
+
+
+def _at(axis, i, f):
+    """The value at fraction f of axis interval i on a log scale."""
+    return axis[i] * (axis[i + 1] / axis[i]) ** f
+
+
+@pytest.mark.parametrize("f,passes", [(0.24, False), (0.76, False), (0.26, True), (0.74, True)])
+@pytest.mark.parametrize("axis", ["slew", "load"])
+def test_g2_point_near_a_grid_value_is_caught_on_each_side(tmp_path, f, passes, axis):
+    """A point within a quarter of its interval of either end, in either axis, is refused: there
+    the table value is read almost directly and the interpolation is not tested."""
+    tables = _madeup13(tmp_path)
+    if axis == "slew":
+        pt = (_at(GRID13_SLEWS, 4, f), 0.004)
+    else:
+        pt = (0.065, _at(GRID13_LOADS, 4, f))
+    pts = J.G2_POINTS + [pt]
+    if passes:
+        J.g2_check_points(tables, pts)
+    else:
+        with pytest.raises(J.CheckError, match=f"G2 {axis} .* too near"):
+            J.g2_check_points(tables, pts)
+
+
+def test_interval_position_in_both_axes_and_the_last_interval():
+    ax = (1.0, 2.0, 8.0)
+    assert J.interval_position(ax, 1.0) == (0, 0.0)
+    assert J.interval_position(ax, 2.0 ** 0.5) == (0, pytest.approx(0.5))
+    assert J.interval_position(ax, 4.0) == (1, pytest.approx(0.5))   # the last interval
+    assert J.interval_position(ax, 8.0) == (1, pytest.approx(1.0))
+    assert J.interval_position(ax, 0.9) is None and J.interval_position(ax, 8.1) is None
 
 
 # ----------------------------------------------------------------------------- the judge
@@ -224,10 +401,154 @@ def test_g2_garbled_ngspice_output_fails(tmp_path):
 
 
 def test_g2_failed_ngspice_run_fails(tmp_path):
-    """A deck that names a device the kit lacks: ngspice's error is a failed check."""
-    deck = J.fill("g2_nand3_point.sp", dict(pdk_root=J.pdk_root(), slew_ns="0.035", load_pf="0.0021",
-                                            t2_ns="3", temp_c=150, tstop_ns="6", tend_ns="5.9",
-                                            maxstep_ns="0.0005"))
-    deck = deck.replace("sky130_fd_sc_hd__nand3_1\n", "sky130_fd_sc_hd__nokit_nand3_1\n")
+    """A deck that names a cell the netlist lacks: ngspice's error is a failed check."""
+    deck = J.g2_deck("plain", 150, J.G2_POINTS[:1])
+    assert deck.count(" sky130_fd_sc_hd__nand3_1\n") == 3
+    deck = deck.replace(" sky130_fd_sc_hd__nand3_1\n", " sky130_fd_sc_hd__nokit_nand3_1\n", 1)
     with pytest.raises(J.CheckError):
         J.run_ngspice(deck, tmp_path, "broken")
+
+
+def _points_output(indices=(0, 1), low=0.001, high=1.799):
+    """Made-up output of the G2 deck: each point's measurements between its two lines."""
+    out = ["Circuit: made-up"]
+    for k in range(len(indices)):
+        out.append(f"SIMCHECK-POINT {k} 1.23e-11 6.3e-16")
+        for p in "abc":
+            for n, kd in enumerate(J.KINDS):
+                out.append(f"{p}_{kd:20s}=  {(k + 1) * (n + 2) * 1.0e-11:e} targ=  1e-10 trig=  2e-10")
+            out.append(f"{p}_low_end           =  {low:e}")
+            out.append(f"{p}_high_end          =  {high:e}")
+        out.append(f"SIMCHECK-POINT-END {k}")
+    out.append("SIMCHECK-END")
+    return "\n".join(out) + "\n"
+
+
+def test_g2_points_output_is_read_per_point():
+    got = J.parse_g2_points(_points_output(), [3, 6])
+    assert len(got) == 2 * 3 * 4
+    assert got[(3, "A", "cell_rise")] == pytest.approx(2e-11)
+    assert got[(6, "C", "fall_transition")] == pytest.approx(2 * 5 * 1e-11)
+
+
+def _garble_first(text, name):
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith(name))
+    lines[k] = lines[k].replace("=  ", "=  x", 1)
+    return "\n".join(lines) + "\n"
+
+
+def test_g2_garbled_points_output_fails():
+    good = _points_output()
+    bads = {
+        "no end line": good.replace("SIMCHECK-POINT-END 1\n", ""),
+        "a point missing": good.replace("SIMCHECK-POINT 1 ", "SIMCHECK-POINTX 1 "),
+        "printed twice": good.replace("SIMCHECK-POINT 1 ", "SIMCHECK-POINT 0 ").replace("SIMCHECK-POINT-END 1", "SIMCHECK-POINT-END 0"),
+        "garbled point line": good.replace("SIMCHECK-POINT 1 1.23e-11", "SIMCHECK-POINT 1 1.2x3e-11"),
+        "a measurement missing": good.replace("b_cell_fall", "b_cell_fal", 1),
+        "a garbled value": _garble_first(good, "c_rise_transition"),
+        "cut short": good[: len(good) // 2],
+    }
+    for what, text in bads.items():
+        with pytest.raises(J.CheckError):
+            J.parse_g2_points(text, [0, 1])
+            pytest.fail(f"read despite {what}")
+    with pytest.raises(J.CheckError, match="did not settle"):
+        J.parse_g2_points(_points_output(low=0.05), [0, 1])
+    with pytest.raises(J.CheckError, match="did not settle"):
+        J.parse_g2_points(_points_output(high=1.7), [0, 1])
+
+
+# ----------------------------------------------------------------------------- corner and netlist
+
+
+def _header(name="savt_hd__tt_150C_1v80", oc="tt_150C_1v80", temp=150, volt=1.8, nom_t=150,
+            nom_v=1.8, default="tt_150C_1v80", extra=""):
+    return (f'library ("{name}") {{\n  nom_temperature : {nom_t};\n  nom_voltage : {nom_v};\n'
+            f'  operating_conditions ("{oc}") {{\n    process : 1.0;\n    temperature : {temp};\n'
+            f'    voltage : {volt};\n  }}\n{extra}  default_operating_conditions : "{default}";\n}}\n')
+
+
+def test_library_corner_reads_the_written_libraries():
+    for corner, kind in J.LIBRARIES:
+        path = J.library_path(corner, kind)
+        try:
+            assert J.library_corner(J.parse_liberty(path), corner) == J.CORNERS[corner][1]
+        except J.CheckError as e:
+            pytest.fail(f"{path}: {e}", pytrace=False)
+
+
+def test_library_corner_catches_a_library_of_another_temperature(tmp_path):
+    def check(text, corner="hot150"):
+        p = tmp_path / "h.lib"
+        p.write_text(text)
+        return J.library_corner(J.parse_liberty(p), corner)
+
+    assert check(_header()) == 150.0
+    assert check(_header("savt_hd__tt_100C_1v80", "tt_100C_1v80", 100, 1.8, 100, 1.8, "tt_100C_1v80"), "tt100") == 100.0
+    bads = {
+        "operating_conditions temperature": _header(temp=100),
+        "operating_conditions voltage": _header(volt=1.6),
+        "operating_conditions name": _header(oc="tt_100C_1v80", default="tt_100C_1v80"),
+        "nom_temperature": _header(nom_t=100),
+        "nom_voltage": _header(nom_v=1.6),
+        "default": _header(default="tt_100C_1v80"),
+        "library name": _header(name="savt_hd__tt_100C_1v80"),
+        "two groups": _header(extra='  operating_conditions ("x") {\n    temperature : 150;\n  }\n'),
+        "no temperature": _header().replace("    temperature : 150;\n", ""),
+        "garbled temperature": _header().replace("temperature : 150;", "temperature : 1x50;"),
+    }
+    for what, text in bads.items():
+        with pytest.raises(J.CheckError, match="h.lib"):
+            check(text)
+            pytest.fail(f"accepted despite {what}")
+    # the hot150 library read as tt100, and a corner that does not exist
+    with pytest.raises(J.CheckError, match="tt100"):
+        check(_header(), "tt100")
+    with pytest.raises(J.CheckError, match="nokit"):
+        check(_header(), "nokit")
+
+
+def test_written_library_read_as_the_other_corner_fails():
+    """Each written library named for the other corner: its operating_conditions give it away,
+    and the message names the library."""
+    for corner, kind in J.LIBRARIES:
+        path = J.library_path(corner, kind)
+        other = next(c for c in J.CORNERS if c != corner)
+        with pytest.raises(J.CheckError, match=path.name):
+            J.library_corner(J.parse_liberty(path), other)
+
+
+def test_ports_are_connected_by_name(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text("* made-up\n.subckt sky130_fd_sc_hd__nand3_1 Y VPWR C\n+ B VNB A VGND VPB\n"
+                   "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
+    ports, line = J.subckt_ports(net)
+    assert line == 2 and ports == ["Y", "VPWR", "C", "B", "VNB", "A", "VGND", "VPB"]
+    assert J.instance_nodes(ports, "in", "vpwr", "vpwr", "ya") == "ya vpwr vpwr vpwr vgnd in vgnd vpwr"
+    for kind in J.NETLIST_KINDS:
+        try:
+            path, ports, _ = J.cell_ports(kind)
+        except J.CheckError as e:
+            pytest.fail(f"{kind} netlist: {e}", pytrace=False)
+        nodes = J.instance_nodes(ports, "in", "vpwr", "vpwr", "ya").split()
+        assert dict(zip(ports, nodes)) == {"A": "in", "B": "vpwr", "C": "vpwr", "VGND": "vgnd",
+                                           "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "Y": "ya"}, path
+
+
+def test_netlist_with_a_port_missing_or_no_cell_fails(tmp_path, monkeypatch):
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR\n.ends\n")
+    with pytest.raises(J.CheckError, match=r"n\.spice:1: .* ports"):
+        J.subckt_ports(net)
+    net.write_text(".subckt sky130_fd_sc_hd__nand3_2 A B C VGND VNB VPB VPWR Y\n.ends\n")
+    with pytest.raises(J.CheckError, match="no .subckt"):
+        J.subckt_ports(net)
+    net.write_text(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y\n.ends\n" * 2)
+    with pytest.raises(J.CheckError, match="second"):
+        J.subckt_ports(net)
+    monkeypatch.setattr(J, "EXTRACTED_NETLIST", tmp_path / "gone.spice")
+    with pytest.raises(J.CheckError, match="extracted netlist .*gone.spice is missing"):
+        J.g2_deck("extracted", 150, J.G2_POINTS[:1])
+    with pytest.raises(J.CheckError, match="nokit"):
+        J.netlist_path("nokit")

@@ -1,30 +1,42 @@
 """Independent input pin capacitance (the specification, section 4.4; issue 2, item 7).
 
 savt's written capacitance, rise_capacitance and fall_capacitance of A, B, C of
-sky130_fd_sc_hd__nand3_1 (plain netlist; lib/hd_hot150_plain.lib at 150 C and
-lib/hd_tt100_plain.lib at 100 C) against the checks' own figure by another method
+sky130_fd_sc_hd__nand3_1 in each of the four written libraries against the checks' own figure
+by another method, on the netlist the library was made from (plain: the kit's hd SPICE netlist;
+extracted: Magic's work/layout/sky130_fd_sc_hd__nand3_1.spice with parasitic C, ports
+connected by name) at the temperature of the library's operating_conditions, checked against
+its corner name (hot150 = 150 C, tt100 = 100 C; tt, 1.80 V). The checks' own figure
 (checks/decks/pincap_ac.sp): the small-signal input capacitance from an AC analysis at 1 Hz at
 each input voltage from 0 to 1.8 V in 2 mV steps (other inputs high), integrated over the
 input voltage and divided by the supply. That is the charge one full input swing moves between
-the two steady states, over the supply.
+the two steady states, over the supply. 150 C lies outside the models' -40 to 125 C range: the
+150 C figures extrapolate the models.
 
 Tolerances (judge_sim.PINCAP_REL_*) and why:
 - rise_capacitance within 0.5 %. A rising input starts from the steady state with the output
   high and, once settled, ends in the one with the output low, so its charge is the
   steady-state difference this check integrates. test_tolerances_leave_room_for_the_edges
-  measures it in every run with the checks' own transient deck and requires agreement within a
-  third of the bound (run pincap-150C-20261217-071116-29234: -0.08 % on each pin). A factor 2 is
-  far outside; a rise/fall swap is caught wherever savt's rise and fall differ by more than
-  about 0.5 % (the same run: the falling edge differs from the rising one by 0.9-1.1 % on B and
-  C, by 0.001 % on A, where a swap is not observable and changes no timing).
+  measures it in every run, for each netlist kind and temperature, with the checks' own
+  transient deck and requires agreement within a third of the bound (run
+  work/checks/pincapexplore-20261217-073904-10331: -0.08 to -0.09 % on each pin for the plain
+  netlist, -0.11 to -0.12 % for the extracted one, at 150 and 100 C). A factor 2 is far
+  outside; a rise/fall swap is caught wherever savt's rise and fall differ by more than about
+  0.5 % (the same run: the falling edge differs from the rising one by 0.6-1.1 % on B and C, by
+  under 0.01 % on A, where a swap is not observable and changes no timing).
 - fall_capacitance within 3 %. After a falling input the cell's floating internal nodes charge
   only through sub-threshold current and are still short of their steady state when the next
   edge starts, so the falling edge's charge falls short of the steady-state difference by an
-  amount that depends on how long the edge is held (the same run, 2 ns hold at 150 C: -0.92 %
-  on B, -1.06 % on C; the test requires under half the bound).
+  amount that depends on how long the edge is held and on temperature (the same run, 2 ns
+  hold: -0.73 to -1.21 % on B and C, the most at 100 C with the plain netlist; the test
+  requires under half the bound).
 - capacitance (the mean of the two) within 2 %: half of the falling edge's shortfall and more.
+
+A library judged against the other netlist kind, or at the other corner's temperature, must
+fail (test_pincap_wrong_netlist_kind_is_caught, test_pincap_wrong_temperature_is_caught; they
+pair each library with the other runs of this session). Writes reports/pin-capacitance.txt.
 """
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -32,41 +44,203 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sim as J  # noqa: E402
 
-CASES = {"hot150": (J.REPO / "lib" / "hd_hot150_plain.lib", 150),
-         "tt100": (J.REPO / "lib" / "hd_tt100_plain.lib", 100)}
+REPORT = J.REPO / "reports" / "pin-capacitance.txt"
+LIB_IDS = [f"{c}-{k}" for c, k in J.LIBRARIES]
+COMBOS = [(k, J.CORNERS[c][1]) for c in J.CORNERS for k in J.NETLIST_KINDS]
+COMBO_IDS = [f"{k}-{t:g}C" for k, t in COMBOS]
+
+_FOLDER = []
+_OWN = {}    # (netlist kind, temperature) -> {pin: F} or the CheckError that stopped it
+_EDGES = {}  # (netlist kind, temperature) -> {pin: (rise, fall)} or the CheckError
 
 
-_OWN = {}
+def folder():
+    if not _FOLDER:
+        _FOLDER.append(J.run_folder("pincap"))
+    return _FOLDER[0]
 
 
-def own_ac(temp):
-    """The checks' own AC figure at a temperature, run once per session: (folder, {pin: F})."""
-    if temp not in _OWN:
-        folder = J.run_folder(f"pincap-{temp}C")
-        _OWN[temp] = (folder, J.pincap_sim(folder, temp))
-    return _OWN[temp]
+def _all(cache, fn):
+    """Runs fn(kind, temp) for every combination not yet in the cache, two ngspice at once;
+    a combination that cannot run keeps its CheckError for the tests that need it."""
+    todo = [kt for kt in COMBOS if kt not in cache]
+
+    def one(kt):
+        try:
+            return kt, fn(*kt)
+        except J.CheckError as e:
+            return kt, e
+
+    if todo:
+        folder()  # made here, before the threads that use it
+        with ThreadPoolExecutor(max_workers=2) as ex:
+            for kt, v in ex.map(one, todo):
+                cache[kt] = v
 
 
-@pytest.mark.parametrize("corner", ["hot150", "tt100"])
-def test_pin_capacitance_against_own_measurement(corner):
-    path, temp = CASES[corner]
+def _get(cache, fn, kind, temp):
+    if (kind, temp) not in cache:
+        if (kind, temp) in COMBOS:
+            _all(cache, fn)
+        else:
+            try:
+                cache[(kind, temp)] = fn(kind, temp)
+            except J.CheckError as e:
+                cache[(kind, temp)] = e
+    v = cache[(kind, temp)]
+    if isinstance(v, J.CheckError):
+        raise v
+    return v
+
+
+def own_ac(kind, temp):
+    """The checks' own AC figure of the netlist kind at temp, run once per session."""
+    return _get(_OWN, lambda k, t: J.pincap_sim(folder(), t, k), kind, temp)
+
+
+def edges(kind, temp):
+    """The checks' own transient edge charges (2 ns hold), run once per session."""
+    return _get(_EDGES, lambda k, t: J.pincap_tran(folder(), t, 2.0, k), kind, temp)
+
+
+def written(corner, kind):
+    """(path, temperature, {pin: {key: F}}) of the written library, its corner checked."""
+    path = J.library_path(corner, kind)
+    lib = J.parse_liberty(path)
+    temp = J.library_corner(lib, corner)
+    return path, temp, J.pin_caps(lib)
+
+
+def _rel(path):
+    return path.relative_to(J.REPO)
+
+
+def judge_lines(res):
+    return [f"  {pin} {key:17s} savt {w * 1e15:.5f} fF, own {m * 1e15:.5f} fF, "
+            f"{rel * 100:+.3f} % (limit {lim * 100:.1f} %) -> {'pass' if ok else 'FAIL'}"
+            for pin, key, w, m, rel, lim, ok in res]
+
+
+@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+def test_pin_capacitance_against_own_measurement(corner, kind):
+    path = J.library_path(corner, kind)
     try:
-        lib = J.parse_liberty(path)
-        if abs(J.nom_temperature(lib) - temp) > 1e-9:
-            raise J.CheckError(f"{path}: nom_temperature is not {temp}")
-        written = J.pin_caps(lib)
-        folder, mine = own_ac(temp)
-        res = J.pincap_judge(written, mine)
+        path, temp, caps = written(corner, kind)
+        mine = own_ac(kind, temp)
+        res = J.pincap_judge(caps, mine)
     except J.CheckError as e:
-        pytest.fail(f"pin capacitance check ({corner}) cannot run: {e}", pytrace=False)
-    lines = [f"pin capacitance, own run {folder.relative_to(J.REPO)} at {temp} C against "
-             f"{path.relative_to(J.REPO)} (sha256 {J.sha256_file(path)[:12]}, savt run {J.savt_runs(path)})"]
-    for pin, key, w, m, rel, lim, ok in res:
-        lines.append(f"  {pin} {key:17s} savt {w * 1e15:.5f} fF, own {m * 1e15:.5f} fF, "
-                     f"{rel * 100:+.3f} % (limit {lim * 100:.1f} %) -> {'pass' if ok else 'FAIL'}")
-    (folder / "pincap-summary.txt").write_text("\n".join(lines) + "\n")
+        pytest.fail(f"pin capacitance check of {_rel(path)} cannot run: {e}", pytrace=False)
+    lines = [f"pin capacitance of {_rel(path)} (sha256 {J.sha256_file(path)[:12]}, savt run "
+             f"{J.savt_runs(path)}) against the {kind} netlist at {temp:g} C, own run {_rel(folder())}"]
+    lines += judge_lines(res)
     print("\n".join(lines))
-    assert all(r[6] for r in res), "\n".join(lines)
+    bad = [l for l, r in zip(lines[1:], res) if not r[6]]
+    assert not bad, f"pin capacitance of {_rel(path)} fails:\n" + "\n".join(bad) + "\n" + "\n".join(lines)
+
+
+def _other(seq, x):
+    return next(y for y in seq if y != x)
+
+
+@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+def test_pincap_wrong_netlist_kind_is_caught(corner, kind):
+    """The library against the other netlist kind at its own temperature fails on every pin's
+    rise_capacitance. Measured in run work/checks/pincapexplore-20261217-073904-10331 (libraries
+    of savt runs hot-hot150-plain-20261217T073304Z-8576, hot-hot150-extracted-20261217T073330Z-9417,
+    hot-tt100-plain-20261217T073356Z-9648, hot-tt100-extracted-20261217T073424Z-9847): the
+    extracted netlist's pins are 0.44-0.56 fF (20-26 %) larger than the plain one's: the written
+    rise_capacitance lies 15-29 % off the wrong netlist's figure, 30 to 60 times the 0.5 % bound."""
+    wrong = _other(J.NETLIST_KINDS, kind)
+    try:
+        path, temp, caps = written(corner, kind)
+        res = J.pincap_judge(caps, own_ac(wrong, temp))
+    except J.CheckError as e:
+        pytest.fail(f"{J.library_path(corner, kind).name} against the {wrong} netlist cannot run: {e}",
+                    pytrace=False)
+    passed = [r[0] for r in res if r[1] == "rise_capacitance" and r[6]]
+    assert not passed, (f"{path.name} judged against the {wrong} netlist at {temp:g} C passes on the "
+                        f"rise_capacitance of {', '.join(passed)}:\n" + "\n".join(judge_lines(res)))
+
+
+@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+def test_pincap_wrong_temperature_is_caught(corner, kind):
+    """The library against its own netlist kind at the other corner's temperature fails on every
+    pin's rise_capacitance. Measured in run work/checks/pincapexplore-20261217-073904-10331: the
+    pins are 1.6-2.1 % larger at 150 C than at 100 C (plain netlist 2.0-2.1 %, extracted
+    1.6-1.7 %), 3 to 4 times the 0.5 % bound."""
+    wrong_temp = J.CORNERS[_other(J.CORNERS, corner)][1]
+    try:
+        path, temp, caps = written(corner, kind)
+        res = J.pincap_judge(caps, own_ac(kind, wrong_temp))
+    except J.CheckError as e:
+        pytest.fail(f"{J.library_path(corner, kind).name} at {wrong_temp:g} C cannot run: {e}",
+                    pytrace=False)
+    passed = [r[0] for r in res if r[1] == "rise_capacitance" and r[6]]
+    assert not passed, (f"{path.name} judged against the {kind} netlist at {wrong_temp:g} C passes on "
+                        f"the rise_capacitance of {', '.join(passed)}:\n" + "\n".join(judge_lines(res)))
+
+
+@pytest.mark.parametrize("kind,temp", COMBOS, ids=COMBO_IDS)
+def test_tolerances_leave_room_for_the_edges(kind, temp):
+    """The reason for the bounds, measured in this run for each netlist kind and temperature
+    with the checks' own transient deck (checks/decks/pincap_tran.sp; fastest grid slew
+    0.01 ns, lightest load 0.0005 pF, each edge held 2 ns): the rising edge's charge agrees
+    with the AC figure within a third of the rise bound, and the falling edge's shortfall stays
+    under half of the fall bound."""
+    try:
+        mine = own_ac(kind, temp)
+        tran = edges(kind, temp)
+    except J.CheckError as e:
+        pytest.fail(f"edges of the {kind} netlist at {temp:g} C cannot run: {e}", pytrace=False)
+    lines = [f"edges against the AC figure, {kind} netlist, {temp:g} C, hold 2 ns, run {_rel(folder())}:"]
+    for pin in J.PINS:
+        r, f = tran[pin]
+        dr, df = r / mine[pin] - 1, f / mine[pin] - 1
+        lines.append(f"  {pin}: AC {mine[pin] * 1e15:.5f} fF, rising edge {dr * 100:+.3f} %, "
+                     f"falling edge {df * 100:+.3f} %")
+    print("\n".join(lines))
+    for pin in J.PINS:
+        r, f = tran[pin]
+        dr, df = r / mine[pin] - 1, f / mine[pin] - 1
+        assert abs(dr) < J.PINCAP_REL_RISE / 3, "\n".join(lines)
+        assert abs(df) < J.PINCAP_REL_FALL / 2, "\n".join(lines)
+
+
+def test_pincap_report_written():
+    """reports/pin-capacitance.txt: each library against its own netlist and temperature, the
+    wrong pairings, and the edges, with the runs."""
+    lines = ["Independent input pin capacitance (the specification, section 4.4): savt's written",
+             "values against the checks' own AC figure (checks/decks/pincap_ac.sp) of the netlist",
+             "each library was made from, at the library's corner temperature. Limits: rise 0.5 %,",
+             "fall 3 %, capacitance 2 %. 150 C lies outside the models' -40 to 125 C range: the",
+             "150 C figures extrapolate the models. Written by checks/test_indep_pincap.py."]
+    try:
+        lines.append(f"ngspice run: {_rel(folder())}")
+        for corner, kind in J.LIBRARIES:
+            path, temp, caps = written(corner, kind)
+            lines += ["", f"{corner} {kind}: {_rel(path)} (sha256 {J.sha256_file(path)[:12]}, savt run "
+                          f"{J.savt_runs(path)}) against the {kind} netlist at {temp:g} C:"]
+            lines += judge_lines(J.pincap_judge(caps, own_ac(kind, temp)))
+        lines += ["", "Wrong pairings (each must fail on rise_capacitance; see the tests):"]
+        for corner, kind in J.LIBRARIES:
+            path, temp, caps = written(corner, kind)
+            wrong = _other(J.NETLIST_KINDS, kind)
+            wt = J.CORNERS[_other(J.CORNERS, corner)][1]
+            for k, t in ((wrong, temp), (kind, wt)):
+                res = [r for r in J.pincap_judge(caps, own_ac(k, t)) if r[1] == "rise_capacitance"]
+                lines.append(f"{corner} {kind} against the {k} netlist at {t:g} C, rise_capacitance: "
+                             + ", ".join(f"{r[0]} {r[4] * 100:+.2f} % {'pass' if r[6] else 'FAIL'}" for r in res))
+        lines += ["", "Edges (transient charge against the AC figure; 0.01 ns, 0.0005 pF, 2 ns hold):"]
+        for kind, temp in COMBOS:
+            mine, tran = own_ac(kind, temp), edges(kind, temp)
+            lines.append(f"{kind} {temp:g} C: " + ", ".join(
+                f"{p} rise {(tran[p][0] / mine[p] - 1) * 100:+.3f} % fall {(tran[p][1] / mine[p] - 1) * 100:+.3f} %"
+                for p in J.PINS))
+    except J.CheckError as e:
+        pytest.fail(f"pin capacitance report cannot be written: {e}", pytrace=False)
+    REPORT.parent.mkdir(exist_ok=True)
+    REPORT.write_text("\n".join(lines) + "\n")
+    (folder() / "pincap-summary.txt").write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------- the judge
@@ -169,23 +343,20 @@ def test_pincap_garbled_library_fails(tmp_path):
             J.pin_caps(J.parse_liberty(p))
 
 
-def test_tolerances_leave_room_for_the_edges():
-    """The reason for the bounds, measured in this run at 150 C with the checks' own transient
-    deck (checks/decks/pincap_tran.sp; fastest grid slew 0.01 ns, lightest load 0.0005 pF, each
-    edge held 2 ns): the rising edge's charge agrees with the AC figure within a third of the
-    rise bound, and the falling edge's shortfall stays under half of the fall bound."""
-    try:
-        folder, mine = own_ac(150)
-        tran = J.pincap_tran(folder, 150, 2.0)
-    except J.CheckError as e:
-        pytest.fail(f"cannot run: {e}", pytrace=False)
-    lines = [f"edges against the AC figure, run {folder.relative_to(J.REPO)}, 150 C, hold 2 ns:"]
-    for pin in J.PINS:
-        r, f = tran[pin]
-        dr, df = r / mine[pin] - 1, f / mine[pin] - 1
-        lines.append(f"  {pin}: AC {mine[pin] * 1e15:.5f} fF, rising edge {dr * 100:+.3f} %, "
-                     f"falling edge {df * 100:+.3f} %")
-        assert abs(dr) < J.PINCAP_REL_RISE / 3, lines
-        assert abs(df) < J.PINCAP_REL_FALL / 2, lines
-    (folder / "pincap-edges.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+def test_pincap_missing_extracted_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(J, "EXTRACTED_NETLIST", tmp_path / "gone.spice")
+    with pytest.raises(J.CheckError, match="extracted netlist .*gone.spice is missing"):
+        J.pincap_sim(tmp_path, 150, "extracted")
+    with pytest.raises(J.CheckError, match="extracted netlist .*gone.spice is missing"):
+        J.pincap_tran(tmp_path, 150, 2.0, "extracted")
+
+
+def test_pincap_library_of_another_corner_fails(tmp_path, monkeypatch):
+    """The tt100 library standing where the hot150 one should be: refused by its operating
+    conditions before any comparison, the message naming the file."""
+    planted = tmp_path / "hd_hot150_plain.lib"
+    planted.write_text(J.library_path("tt100", "plain").read_text())
+    monkeypatch.setattr(J, "library_path", lambda c, k: planted)
+    with pytest.raises(J.CheckError, match=r"hd_hot150_plain\.lib:\d+: operating_conditions"):
+        written("hot150", "plain")
+

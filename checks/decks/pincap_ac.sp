@@ -1,6 +1,8 @@
 * simchecks pin capacitance deck: small-signal input capacitance of sky130_fd_sc_hd__nand3_1
 * along its steady-state transfer path (the specification, section 4.4). Filled by
 * checks/judge_sim.py (double-brace fields); shares nothing with savt's templates/.
+* The netlist is the one the judged library was made from: the kit's hd SPICE netlist
+* (plain) or Magic's extraction with parasitic C (extracted).
 * Three copies of the cell, each with one input (A, B or C) on its own source and the other
 * two high, each output loaded by an ideal capacitor. The inputs step together from 0 to 1.8 V;
 * at each step an AC analysis at {{freq_hz}} Hz (slow enough for every node, the floating
@@ -8,7 +10,7 @@
 * checks/judge_sim.py integrates C over the input voltage: the charge one full swing moves
 * between the two steady states, over the supply, is the pin capacitance.
 .lib "{{pdk_root}}/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "{{pdk_root}}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "{{netlist}}"
 .temp {{temp_c}}
 
 vpwr vpwr 0 1.8
@@ -17,10 +19,11 @@ va ina 0 dc 0 ac 1
 vb inb 0 dc 0 ac 1
 vc inc 0 dc 0 ac 1
 
-* port order of the kit's subcircuit: A B C VGND VNB VPB VPWR Y
-xa ina vpwr vpwr vgnd vgnd vpwr vpwr ya sky130_fd_sc_hd__nand3_1
-xb vpwr inb vpwr vgnd vgnd vpwr vpwr yb sky130_fd_sc_hd__nand3_1
-xc vpwr vpwr inc vgnd vgnd vpwr vpwr yc sky130_fd_sc_hd__nand3_1
+* ports connected by name (judge_sim.py reads their order from {{netlist}}): A driven on ina
+* (B, C, VPWR, VPB high; VGND, VNB low; Y -> ya), B on inb, C on inc
+xa {{nodes_a}} sky130_fd_sc_hd__nand3_1
+xb {{nodes_b}} sky130_fd_sc_hd__nand3_1
+xc {{nodes_c}} sky130_fd_sc_hd__nand3_1
 cya ya 0 {{load_pf}}p
 cyb yb 0 {{load_pf}}p
 cyc yc 0 {{load_pf}}p

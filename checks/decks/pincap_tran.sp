@@ -2,13 +2,15 @@
 * over a rising and over the following falling edge (transient; the reason for the pin
 * capacitance bounds of checks/test_indep_pincap.py). Filled by checks/judge_sim.py
 * (double-brace fields); shares nothing with savt's templates/.
+* The netlist is the one the judged library was made from: the kit's hd SPICE netlist
+* (plain) or Magic's extraction with parasitic C (extracted).
 * Three copies of the cell, each with one input on its own source (a linear ramp of 20-80 %
 * time {{slew_ns}} ns) and the other two high, each output loaded by an ideal capacitor. The input
 * rises at t1 and is held high {{hold_ns}} ns, then falls and is held low {{hold_ns}} ns.
 .param vdd=1.8
 .param tr={{{slew_ns}}n/0.6}
 .lib "{{pdk_root}}/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "{{pdk_root}}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "{{netlist}}"
 .temp {{temp_c}}
 
 vpwr vpwr 0 {vdd}
@@ -17,10 +19,11 @@ va ina 0 pwl(0 0 {{t1_ns}}n 0 {{{t1_ns}}n+tr} {vdd} {{t2_ns}}n {vdd} {{{t2_ns}}n
 vb inb 0 pwl(0 0 {{t1_ns}}n 0 {{{t1_ns}}n+tr} {vdd} {{t2_ns}}n {vdd} {{{t2_ns}}n+tr} 0)
 vc inc 0 pwl(0 0 {{t1_ns}}n 0 {{{t1_ns}}n+tr} {vdd} {{t2_ns}}n {vdd} {{{t2_ns}}n+tr} 0)
 
-* port order of the kit's subcircuit: A B C VGND VNB VPB VPWR Y
-xa ina vpwr vpwr vgnd vgnd vpwr vpwr ya sky130_fd_sc_hd__nand3_1
-xb vpwr inb vpwr vgnd vgnd vpwr vpwr yb sky130_fd_sc_hd__nand3_1
-xc vpwr vpwr inc vgnd vgnd vpwr vpwr yc sky130_fd_sc_hd__nand3_1
+* ports connected by name (judge_sim.py reads their order from {{netlist}}): A driven on ina
+* (B, C, VPWR, VPB high; VGND, VNB low; Y -> ya), B on inb, C on inc
+xa {{nodes_a}} sky130_fd_sc_hd__nand3_1
+xb {{nodes_b}} sky130_fd_sc_hd__nand3_1
+xc {{nodes_c}} sky130_fd_sc_hd__nand3_1
 cya ya 0 {{load_pf}}p
 cyb yb 0 {{load_pf}}p
 cyc yc 0 {{load_pf}}p
