@@ -133,12 +133,12 @@ def _other(seq, x):
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_g2_wrong_netlist_kind_is_caught(corner, kind):
     """The library against the other netlist kind at its own temperature fails in every table
-    kind. Measured in run work/checks/g2-20261217-074100-11078 (libraries of savt runs
-    hot-hot150-plain-20261217T073304Z-8576, hot-hot150-extracted-20261217T073330Z-9417,
+    kind. Measured in run work/checks/g2-20261217-075233-13067 (reports/g2-unseen.txt; libraries
+    of savt runs hot-hot150-plain-20261217T072547Z-5466, hot-hot150-extracted-20261217T073330Z-9417,
     hot-tt100-plain-20261217T073356Z-9648, hot-tt100-extracted-20261217T073424Z-9847): worst
-    errors 6 to 12 times the limit, at the lightest loads:
-    the plain libraries' values lie 32-45 % below the extracted netlist's runs, the extracted
-    libraries' 42-60 % above the plain netlist's."""
+    errors 6 to 12 times the limit, at the lightest loads: the plain libraries' values lie
+    32-45 % below the extracted netlist's runs, the extracted libraries' 42-60 % above the plain
+    netlist's."""
     wrong = _other(J.NETLIST_KINDS, kind)
     try:
         _, temp, _ = sta_for(corner, kind)
@@ -155,10 +155,10 @@ def test_g2_wrong_netlist_kind_is_caught(corner, kind):
 def test_g2_wrong_temperature_is_caught(corner, kind):
     """The library against its own netlist kind at the other corner's temperature (150 C for a
     tt100 library, 100 C for a hot150 one) fails G2 in both delay tables. Measured in run
-    work/checks/g2-20261217-074100-11078: cell_rise and cell_fall worst errors 16-32 % (3 to 6
-    times the limit, at 1.22 ns and 0.0016 pF); fall_transition also fails (9-11 %).
-    rise_transition differs by only 3.5-3.6 % between 100 and 150 C, within its 5 % bound: there
-    the wrong temperature is not caught, and the test does not require it."""
+    work/checks/g2-20261217-075233-13067 (reports/g2-unseen.txt): cell_rise and cell_fall worst
+    errors 16-32 % (3 to 6 times the limit, at 1.22 ns and 0.0016 pF); fall_transition also
+    fails (9-11 %). rise_transition differs by only 3.5-3.6 % between 100 and 150 C, within its
+    5 % bound: there the wrong temperature is not caught, and the test does not require it."""
     other = _other(J.CORNERS, corner)
     wrong_temp = J.CORNERS[other][1]
     try:
@@ -178,16 +178,18 @@ def test_g2_report_written():
              "library's corner temperature, at judge_sim.G2_POINTS:",
              "  " + ", ".join(f"({s} ns, {c} pF)" for s, c in J.G2_POINTS),
              "Worst error per table kind over arcs A, B, C -> Y; limit 5 % or 2 ps, whichever is larger.",
-             "150 C lies outside the models' -40 to 125 C range: the hot150 runs extrapolate the models.",
+             "150 C lies outside the models' -40 to 125 C range: every 150 C run extrapolates the models.",
              "Written by checks/test_g2_unseen.py."]
     try:
         lines.append(f"ngspice and sta run: {_rel(folder())}")
         for corner, kind in J.LIBRARIES:
             _, temp, _ = sta_for(corner, kind)
+            net = _rel(J.netlist_path(kind)) if kind == "extracted" else "the kit's hd SPICE netlist"
             lines += ["", f"{corner} {kind}: {library_header(corner, kind)}",
-                      f" against the {kind} netlist ({_rel(J.netlist_path(kind)) if kind == 'extracted' else 'the kit hd SPICE netlist'}) at {temp:g} C:"]
+                      f" against the {kind} netlist ({net}) at {temp:g} C:"]
             lines += judge_lines(corner, kind, kind, temp)[1]
-        lines += ["", "Wrong pairings (each must fail; see the tests):"]
+        lines += ["", "Wrong pairings: against the other netlist kind each library must fail in every table",
+                  "kind; at the other corner's temperature, in cell_rise and cell_fall (the tests say why):"]
         for corner, kind in J.LIBRARIES:
             _, temp, _ = sta_for(corner, kind)
             wrong = _other(J.NETLIST_KINDS, kind)

@@ -18,9 +18,9 @@ Tolerances (judge_sim.PINCAP_REL_*) and why:
   steady-state difference this check integrates. test_tolerances_leave_room_for_the_edges
   measures it in every run, for each netlist kind and temperature, with the checks' own
   transient deck and requires agreement within a third of the bound (run
-  work/checks/pincapexplore-20261217-073904-10331: -0.08 to -0.09 % on each pin for the plain
-  netlist, -0.11 to -0.12 % for the extracted one, at 150 and 100 C). A factor 2 is far
-  outside; a rise/fall swap is caught wherever savt's rise and fall differ by more than about
+  work/checks/pincap-20261217-075637-13067, reports/pin-capacitance.txt: -0.08 to -0.09 % on
+  each pin for the plain netlist, -0.11 to -0.12 % for the extracted one, at 150 and 100 C).
+  A factor 2 is far outside; a rise/fall swap is caught wherever savt's rise and fall differ by more than about
   0.5 % (the same run: the falling edge differs from the rising one by 0.6-1.1 % on B and C, by
   under 0.01 % on A, where a swap is not observable and changes no timing).
 - fall_capacitance within 3 %. After a falling input the cell's floating internal nodes charge
@@ -145,11 +145,12 @@ def _other(seq, x):
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_pincap_wrong_netlist_kind_is_caught(corner, kind):
     """The library against the other netlist kind at its own temperature fails on every pin's
-    rise_capacitance. Measured in run work/checks/pincapexplore-20261217-073904-10331 (libraries
-    of savt runs hot-hot150-plain-20261217T073304Z-8576, hot-hot150-extracted-20261217T073330Z-9417,
-    hot-tt100-plain-20261217T073356Z-9648, hot-tt100-extracted-20261217T073424Z-9847): the
-    extracted netlist's pins are 0.44-0.56 fF (20-26 %) larger than the plain one's: the written
-    rise_capacitance lies 15-29 % off the wrong netlist's figure, 30 to 60 times the 0.5 % bound."""
+    rise_capacitance. Measured in run work/checks/pincap-20261217-075637-13067
+    (reports/pin-capacitance.txt; libraries of savt runs hot-hot150-plain-20261217T072547Z-5466,
+    hot-hot150-extracted-20261217T073330Z-9417, hot-tt100-plain-20261217T073356Z-9648,
+    hot-tt100-extracted-20261217T073424Z-9847): the extracted netlist's pins are 0.44-0.56 fF
+    (20-26 %) larger than the plain one's: the written rise_capacitance lies 16-27 % off the
+    wrong netlist's figure, 30 to 55 times the 0.5 % bound."""
     wrong = _other(J.NETLIST_KINDS, kind)
     try:
         path, temp, caps = written(corner, kind)
@@ -165,9 +166,9 @@ def test_pincap_wrong_netlist_kind_is_caught(corner, kind):
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_pincap_wrong_temperature_is_caught(corner, kind):
     """The library against its own netlist kind at the other corner's temperature fails on every
-    pin's rise_capacitance. Measured in run work/checks/pincapexplore-20261217-073904-10331: the
-    pins are 1.6-2.1 % larger at 150 C than at 100 C (plain netlist 2.0-2.1 %, extracted
-    1.6-1.7 %), 3 to 4 times the 0.5 % bound."""
+    pin's rise_capacitance. Measured in run work/checks/pincap-20261217-075637-13067
+    (reports/pin-capacitance.txt): the pins are 1.6-2.1 % larger at 150 C than at 100 C (plain
+    netlist 2.0-2.1 %, extracted 1.6-1.7 %), 3 to 4 times the 0.5 % bound."""
     wrong_temp = J.CORNERS[_other(J.CORNERS, corner)][1]
     try:
         path, temp, caps = written(corner, kind)
