@@ -32,7 +32,9 @@ def g3_run():
             rel, eok = res[e]
             lines.append(f"input {e}: sta {sta[e] * 1e12:.2f} ps, ngspice {sim[e] * 1e12:.2f} ps, "
                          f"error {rel * 100:+.2f} %, limit 10 % -> {'pass' if eok else 'FAIL'}")
+        lines.append("150 C lies outside the models' -40 to 125 C range: this run extrapolates the models.")
         (folder / "g3-summary.txt").write_text("\n".join(lines) + "\n")
+        (J.REPO / "reports" / "g3-timed-path.txt").write_text("\n".join(lines) + "\n")
         print("\n".join(lines))
         return dict(res=res, ok=ok, text="\n".join(lines))
     except J.CheckError as e:

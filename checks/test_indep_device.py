@@ -106,6 +106,7 @@ def test_devices_against_savt(own_curves):
                     bad.append(f"{label} {t} C ({YFUNC}:{row['line']}, savt run {row['run']}): "
                                f"{q} savt {sv} own {o} off by {d:.4g} (limit {lim})")
             lines.append(f"  {label:28s} {t:>4} C: " + ", ".join(parts))
+    lines.append("150 C lies outside the models' -40 to 125 C range: the 150 C rows extrapolate the models.")
     (folder / "device-summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     assert not bad, "\n".join(bad)
