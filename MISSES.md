@@ -16,7 +16,7 @@ It is empty only when every row is built and every figure met; no release while 
 | D11 Y-function series resistance | not built | spec 3.7 | needs the length series of spec 3.8 (the cell's L and 0.5, 1, 2, 5, 10 um); Vth, beta, theta1 and theta2 are built |
 | D12 Leff | not built | spec 3.8 | needs D3 |
 | D13 gap comparison | not built | spec 3.9 | needs D6, D8 and n from the subthreshold slope |
-| D14 twins and width dependence | not built | spec 3.10 |  |
+| D14 twins and width dependence | not built | spec 3.10 | the sweep takes each device by (model, W, L, m) without the hdll CDL's sa/sb/sd, so the hdll device as placed in the twin is not swept yet |
 | D15 nand3_1 supply of no temperature dependence | not built | spec 3.11 |  |
 | S2 synthetic monomial m=2 | not built | spec 5.1: m within 3 % | needs D9, D10 |
 | S3 synthetic monomial m=4.3 | not built | spec 5.1: m within 3 % | needs D9, D10 |
@@ -85,7 +85,7 @@ It is empty only when every row is built and every figure met; no release while 
 | N1 plain netlist, cells other than nand3_1 | not built | spec 4.6 | characterised for hd nand3_1 only |
 | N2 extracted netlist with LVS, cells other than nand3_1 | not built | spec 4.6 | Magic extraction and Netgen LVS run for hd nand3_1 only |
 | R1 device report, sections 3.1-3.6 and 3.8-3.11 | not built | spec 6 | the report holds the Y-function figures (3.7) only |
-| R2 cell report | not built | spec 6 | per-table errors against the kit and direct runs are written by the G1 and G2 checks; the fit of spec 4.7 and the corner summary are not |
+| R2 cell report | not built | spec 6 | per-table errors against the kit (reports/g1-kit-median.txt) and against direct runs (reports/g2-unseen.txt) are written by the G1 and G2 checks; one cell report with the corners and the fit of spec 4.7 is not |
 | G1 kit median, corners tt025 and ff100 and hdll | not built | spec 5.2 | needs the C- rows of those corners |
 | G6 playback | not built | spec 5.5 | no model that neither OpenSTA nor Yosys reads is written yet |
 | F-a planted fault: the pfet gate-voltage sign flipped in the sweep | not built | spec 5.6 |  |
