@@ -569,6 +569,35 @@ def test_fc_delay_of_the_arc_caught(fault_run):
     assert caught, f"cell_fall A->Y not caught at {weakest[0]}: {weakest}"
 
 
+def savt_runs_named(path):
+    """The savt run names a file of savt's mentions (yfunc.tsv's run column, a Liberty comment)."""
+    return sorted(set(re.findall(r"\b((?:extract|hot)-[A-Za-z0-9_.-]*?\d{8}T\d{6}Z-\d+)", Path(path).read_text())))
+
+
+def test_fc_report(fault_run):
+    """Writes reports/fc-long-l.txt: the F-c figures of this run, with the runs that made them.
+    The verdicts are the other tests'; this one fails only when a figure cannot be made."""
+    fy, fl = fault_run / "work" / "yfunc.tsv", fault_run / "lib" / "hot150" / "plain" / f"{CELL}.lib"
+    _, _, brows = judge_beta(read_yfunc(REF_YFUNC), read_yfunc(fy))
+    caught, weakest, drows = judge_delay(REF_LIB, fl)
+    changes = [100 * r[3] / r[1] for r in drows]
+    lines = [
+        "F-c planted fault (the specification, section 5.6(c)): L doubled on X3 of",
+        f"{CELL} (the nfet gated by A) in a copy of the kit's hd netlist made by",
+        "checks/test_fc_long_l.py. Tolerances: beta 5 %, delay 5 % or 2 ps, whichever is larger.",
+        "150 C lies outside the models' -40 to 125 C range: the 150 C rows extrapolate the models.",
+        f"fault runs: {', '.join(savt_runs_named(fy) + savt_runs_named(fl))} (folder {fault_run})",
+        f"reference runs: {', '.join(savt_runs_named(REF_YFUNC) + savt_runs_named(REF_LIB))}",
+        "beta, nfet_01v8 0.65/0.30 (fault) against 0.65/0.15 (reference):",
+    ]
+    for label, ref, new, d, b, m in brows:
+        lines.append(f"  {label}: {ref:.4e} -> {new:.4e} A/V2, {100 * d / ref:+.1f} %, {'moved' if m else 'NOT moved'}")
+    lines.append(f"cell_fall A->Y at hot150, {len(drows)} points: change {min(changes):+.1f} % to "
+                 f"{max(changes):+.1f} %; {sum(r[5] for r in drows)} of {len(drows)} outside tolerance; "
+                 f"weakest {weakest[0]} ({100 * weakest[3] / weakest[1]:+.1f} %)")
+    (ROOT / "reports" / "fc-long-l.txt").write_text("\n".join(lines) + "\n")
+
+
 def test_multiplier_of_device_labels():
     assert multiplier("nfet_01v8 0.65/0.15") == 1
     assert multiplier("nfet_01v8 0.65/0.15 m=2") == 2
