@@ -1005,17 +1005,7 @@ mod tests {
     }
 
     fn th() -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
+        crate::measure::tests::hd_thresholds()
     }
 
     /// A point whose input ramps take 1e-10 s (20-80 %: 6e-11 s), with waits of 1e-9 s: the

@@ -160,10 +160,11 @@ pub fn least(v: &[f64]) -> f64 {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn th() -> Thresholds {
+    /// The hd thresholds (50 % delay, 20-80 % slew, derate 1), for tests here and in cells.rs.
+    pub(crate) fn hd_thresholds() -> Thresholds {
         Thresholds {
             input_rise: 0.5,
             input_fall: 0.5,
@@ -242,23 +243,23 @@ mod tests {
         // 20 % at 3.6): delay 1.5, transition 1.2.
         let (t, vin) = ramp(0.0, 1.8, 1.0, 2.0);
         let (_, vout) = ramp(1.8, 0.0, 2.0, 4.0);
-        let e = edge_timing(&t, &vin, &vout, 1.8, &th(), Edge::Rise, Edge::Fall, 0.0, 10.0, "x").unwrap();
+        let e = edge_timing(&t, &vin, &vout, 1.8, &hd_thresholds(), Edge::Rise, Edge::Fall, 0.0, 10.0, "x").unwrap();
         assert!((e.delay - 1.5).abs() < 1e-9, "{e:?}");
         assert!((e.transition - 1.2).abs() < 1e-9, "{e:?}");
         // Input falls 5..5.5 (50 % at 5.25), output rises 6..7 (50 % at 6.5, 20 % at 6.2,
         // 80 % at 6.8): delay 1.25, transition 0.6.
         let (t, vin) = ramp(1.8, 0.0, 5.0, 5.5);
         let (_, vout) = ramp(0.0, 1.8, 6.0, 7.0);
-        let e = edge_timing(&t, &vin, &vout, 1.8, &th(), Edge::Fall, Edge::Rise, 0.0, 10.0, "x").unwrap();
+        let e = edge_timing(&t, &vin, &vout, 1.8, &hd_thresholds(), Edge::Fall, Edge::Rise, 0.0, 10.0, "x").unwrap();
         assert!((e.delay - 1.25).abs() < 1e-9, "{e:?}");
         assert!((e.transition - 0.6).abs() < 1e-9, "{e:?}");
         // Asked for the wrong output direction, it fails rather than measuring.
-        assert!(edge_timing(&t, &vin, &vout, 1.8, &th(), Edge::Fall, Edge::Fall, 0.0, 10.0, "x").is_err());
+        assert!(edge_timing(&t, &vin, &vout, 1.8, &hd_thresholds(), Edge::Fall, Edge::Fall, 0.0, 10.0, "x").is_err());
     }
 
     #[test]
     fn unequal_thresholds_and_derate_are_applied_per_edge() {
-        let mut h = th();
+        let mut h = hd_thresholds();
         h.output_fall = 0.4;
         h.slew_lower_fall = 0.1;
         h.slew_upper_fall = 0.9;
