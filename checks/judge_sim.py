@@ -527,23 +527,21 @@ def library_corner(lib, corner):
     oc = ocs[0]
     if oc.name().strip('"') != name:
         raise CheckError(f"{oc.where()}: operating_conditions {oc.name()!r}, not {name!r} of corner {corner}")
-    for key, want in (("temperature", temp), ("voltage", volt)):
-        v = oc.attrs.get(key)
+    def equal_to_corner(group, key, want, label):
+        v = group.attrs.get(key)
         if v is None:
-            raise CheckError(f"{oc.where()}: operating_conditions {name} has no {key}")
+            raise CheckError(f"{group.where()}: {label} has no {key}")
         got = number(v[0], f"{lib.path}:{v[1]}")
         if abs(got - want) > 1e-9:
-            raise CheckError(f"{lib.path}:{v[1]}: operating_conditions {key} {got:g}, not {want:g} of corner {corner}")
+            raise CheckError(f"{lib.path}:{v[1]}: {key} {got:g}, not {want:g} of corner {corner}")
+
+    for key, want in (("temperature", temp), ("voltage", volt)):
+        equal_to_corner(oc, key, want, f"operating_conditions {name}")
     d = lib.attrs.get("default_operating_conditions")
     if d is None or d[0].strip('"') != name:
         raise CheckError(f"{where}: default_operating_conditions is not {name!r}")
     for key, want in (("nom_temperature", temp), ("nom_voltage", volt)):
-        v = lib.attrs.get(key)
-        if v is None:
-            raise CheckError(f"{where}: library has no {key}")
-        got = number(v[0], f"{lib.path}:{v[1]}")
-        if abs(got - want) > 1e-9:
-            raise CheckError(f"{lib.path}:{v[1]}: {key} {got:g}, not {want:g} of corner {corner}")
+        equal_to_corner(lib, key, want, "library")
     if lib.name().strip('"') != f"savt_hd__{name}":
         raise CheckError(f"{where}: library name {lib.name()!r}, not savt_hd__{name}")
     return number(oc.attrs["temperature"][0], oc.where())

@@ -142,6 +142,13 @@ def _other(seq, x):
     return next(y for y in seq if y != x)
 
 
+def assert_rise_caught(res, what):
+    """A wrong pairing must fail on every pin's rise_capacitance."""
+    passed = [r[0] for r in res if r[1] == "rise_capacitance" and r[6]]
+    assert not passed, (f"{what} passes on the rise_capacitance of {', '.join(passed)}:\n"
+                        + "\n".join(judge_lines(res)))
+
+
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_pincap_wrong_netlist_kind_is_caught(corner, kind):
     """The library against the other netlist kind at its own temperature fails on every pin's
@@ -158,9 +165,7 @@ def test_pincap_wrong_netlist_kind_is_caught(corner, kind):
     except J.CheckError as e:
         pytest.fail(f"{J.library_path(corner, kind).name} against the {wrong} netlist cannot run: {e}",
                     pytrace=False)
-    passed = [r[0] for r in res if r[1] == "rise_capacitance" and r[6]]
-    assert not passed, (f"{path.name} judged against the {wrong} netlist at {temp:g} C passes on the "
-                        f"rise_capacitance of {', '.join(passed)}:\n" + "\n".join(judge_lines(res)))
+    assert_rise_caught(res, f"{path.name} judged against the {wrong} netlist at {temp:g} C")
 
 
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
@@ -176,9 +181,7 @@ def test_pincap_wrong_temperature_is_caught(corner, kind):
     except J.CheckError as e:
         pytest.fail(f"{J.library_path(corner, kind).name} at {wrong_temp:g} C cannot run: {e}",
                     pytrace=False)
-    passed = [r[0] for r in res if r[1] == "rise_capacitance" and r[6]]
-    assert not passed, (f"{path.name} judged against the {kind} netlist at {wrong_temp:g} C passes on "
-                        f"the rise_capacitance of {', '.join(passed)}:\n" + "\n".join(judge_lines(res)))
+    assert_rise_caught(res, f"{path.name} judged against the {kind} netlist at {wrong_temp:g} C")
 
 
 @pytest.mark.parametrize("kind,temp", COMBOS, ids=COMBO_IDS)

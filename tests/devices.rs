@@ -367,71 +367,42 @@ fn removed_netlist_is_named() {
     assert!(err.contains(&gone.display().to_string()), "{err}");
 }
 
+/// Writes `text` as the cell list, runs `savt devices` on it, and requires a failure whose
+/// message holds `<list>:<expected>`.
+fn expect_list_error(dir: &Path, contents: &str, expected: &str) {
+    let list = dir.join("cells.txt");
+    std::fs::write(&list, contents).unwrap();
+    let o = savt(&[
+        "--work",
+        dir.join("work").to_str().unwrap(),
+        "devices",
+        "--cells",
+        list.to_str().unwrap(),
+    ]);
+    let (_, err) = text(&o);
+    assert!(!o.status.success());
+    assert!(err.contains(&format!("{}:{expected}", list.display())), "{err}");
+}
+
 #[test]
 fn unknown_cell_names_it_and_the_list_line() {
     let dir = scratch("devices-unknown-cell");
-    let list = dir.join("cells.txt");
-    std::fs::write(
-        &list,
+    // The first error met is the repeated hd cell on line 3.
+    expect_list_error(
+        &dir,
         "# two cells\nsky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_1\n\
          sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_7\n",
-    )
-    .unwrap();
-    let o = savt(&[
-        "--work",
-        dir.join("work").to_str().unwrap(),
-        "devices",
-        "--cells",
-        list.to_str().unwrap(),
-    ]);
-    let (_, err) = text(&o);
-    assert!(!o.status.success());
-    // The first error met is the repeated hd cell on line 3.
-    assert!(
-        err.contains(&format!(
-            "{}:3: sky130_fd_sc_hd__nand3_1 is listed twice",
-            list.display()
-        )),
-        "{err}"
+        "3: sky130_fd_sc_hd__nand3_1 is listed twice",
     );
-    std::fs::write(
-        &list,
+    expect_list_error(
+        &dir,
         "sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_7\n",
-    )
-    .unwrap();
-    let o = savt(&[
-        "--work",
-        dir.join("work").to_str().unwrap(),
-        "devices",
-        "--cells",
-        list.to_str().unwrap(),
-    ]);
-    let (_, err) = text(&o);
-    assert!(!o.status.success());
-    assert!(
-        err.contains(&format!(
-            "{}:1: cell sky130_fd_sc_hdll__nand3_7 is not in",
-            list.display()
-        )),
-        "{err}"
+        "1: cell sky130_fd_sc_hdll__nand3_7 is not in",
     );
-    std::fs::write(
-        &list,
+    expect_list_error(
+        &dir,
         "sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_1 extra\n",
-    )
-    .unwrap();
-    let o = savt(&[
-        "--work",
-        dir.join("work").to_str().unwrap(),
-        "devices",
-        "--cells",
-        list.to_str().unwrap(),
-    ]);
-    let (_, err) = text(&o);
-    assert!(!o.status.success());
-    assert!(
-        err.contains(&format!("{}:1: expected two cell names", list.display())),
-        "{err}"
+        "1: expected two cell names",
     );
 }
 
