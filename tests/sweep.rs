@@ -181,10 +181,13 @@ fn extract_writes_the_table_and_the_report_for_the_nand3_1_devices() {
     let tsv = std::fs::read_to_string(work.join("yfunc.tsv")).unwrap();
     let mut lines = tsv.lines();
     assert_eq!(lines.next().unwrap(), savt::extract::TSV_HEADER);
+    let head: Vec<&str> = savt::extract::TSV_HEADER.split('\t').collect();
+    let col = |name: &str| head.iter().position(|h| *h == name).unwrap();
     let rows: Vec<Vec<&str>> = lines.map(|l| l.split('\t').collect()).collect();
+    assert!(rows.iter().all(|r| r.len() == head.len()), "{tsv}");
     assert_eq!(rows.len(), 12, "3 devices x 4 temperatures:\n{tsv}");
-    let run = rows[0][10].to_string();
-    assert!(run.starts_with("extract-"));
+    let run = rows[0][col("run")].to_string();
+    assert!(run.starts_with("extract-"), "{run}");
     let run_dir = work.join("runs").join(&run);
     assert_eq!(
         std::fs::read_to_string(run_dir.join("yfunc.tsv")).unwrap(),
@@ -195,18 +198,29 @@ fn extract_writes_the_table_and_the_report_for_the_nand3_1_devices() {
         ("pfet_01v8_hvt 1/0.15", "p", "0.15"),
         ("pfet_01v8_hvt 1/0.18", "p", "0.18"),
     ] {
-        let mine: Vec<&Vec<&str>> = rows.iter().filter(|r| r[0] == label).collect();
+        let mine: Vec<&Vec<&str>> = rows.iter().filter(|r| r[col("device")] == label).collect();
         assert_eq!(mine.len(), 4, "{label}");
-        let temps: Vec<&str> = mine.iter().map(|r| r[5]).collect();
+        let temps: Vec<&str> = mine.iter().map(|r| r[col("temp_c")]).collect();
         assert_eq!(temps, ["-40", "25", "125", "150"]);
         for r in &mine {
-            assert_eq!((r[4], r[3], r[10]), (pol, l, run.as_str()));
-            let v: Vec<f64> = r[6..10].iter().map(|x| x.parse::<f64>().unwrap()).collect();
+            assert_eq!(
+                (r[col("polarity")], r[col("l_um")], r[col("run")]),
+                (pol, l, run.as_str())
+            );
+            let v: Vec<f64> = ["vth_v", "beta_a_per_v2", "vth2_v", "beta2_a_per_v2", "theta2_per_v2"]
+                .iter()
+                .map(|c| r[col(c)].parse::<f64>().unwrap())
+                .collect();
             assert!(v[0] > 0.2 && v[0] < 1.3 && v[1] > 0.0, "{label}: {r:?}");
+            // theta2 > 0 on every kit device: Vth2 lies below the straight line's Vth, and
+            // beta2 below its beta.
+            assert!(v[4] > 0.0 && v[2] < v[0] && v[3] < v[1], "{label}: {r:?}");
         }
         // Threshold magnitude falls as temperature rises, for each polarity.
-        let vth: Vec<f64> = mine.iter().map(|r| r[6].parse().unwrap()).collect();
-        assert!(vth.windows(2).all(|w| w[1] < w[0]), "{label}: {vth:?}");
+        for c in ["vth_v", "vth2_v"] {
+            let vth: Vec<f64> = mine.iter().map(|r| r[col(c)].parse().unwrap()).collect();
+            assert!(vth.windows(2).all(|w| w[1] < w[0]), "{label} {c}: {vth:?}");
+        }
     }
     let report = std::fs::read_to_string(root.join("reports/device-report.txt")).unwrap();
     assert!(
@@ -215,7 +229,8 @@ fn extract_writes_the_table_and_the_report_for_the_nand3_1_devices() {
     );
     assert!(report.contains("extrapolates the models"));
     assert!(report.contains(&run));
-    assert_eq!(report.matches("  150* ").count(), 3);
+    // Three tables per device (regression 1, regressions 2-3, the least-squares fit).
+    assert_eq!(report.matches("  150* ").count(), 9, "{report}");
     assert!(report.contains("D3") && report.contains("D11"));
     // A second sweep takes every curve from the cache made by the extract run.
     let o = savt(&["sweep", "--cells", &spine], &work);

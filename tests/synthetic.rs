@@ -1,9 +1,10 @@
 //! Gate S1 (the specification, section 5.1): synthetic devices of `tests/cases/synth_s1_*.sp`
 //! (ngspice B-sources following the Y-function drain-current equation with chosen Vth, beta,
 //! theta1, theta2) are swept and extracted by the same code as a kit device
-//! (`savt::sweep::sweep` with `templates/idvg.sp`, then `savt::extract::yfunc_swept`), and the
-//! extracted Vth must lie within 2 mV and theta1 within 5 % of the values the case was built
-//! with, at every temperature of the device sweep.
+//! (`savt::sweep::sweep` with `templates/idvg.sp`, then `savt::extract::yfunc_swept`). At every
+//! temperature of the device sweep the judged threshold must lie within 2 mV of the truth (the
+//! Y-function's Vth where the case has theta2 = 0, Vth2 where theta2 > 0), the judged beta
+//! (beta, or beta2 where theta2 > 0) and theta1 within 5 %.
 //!
 //! The truth is read here from each case's `.subckt` line by this test's own parser, and the
 //! temperature laws are the ones the case files write down. ngspice must be on PATH: without
@@ -21,7 +22,7 @@ fn case_dir() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
 }
 
-/// The S1 case files, sorted; at least one with theta2 = 0 and one with theta2 > 0.
+/// The S1 case files, sorted.
 fn cases() -> Vec<PathBuf> {
     let mut v: Vec<PathBuf> = std::fs::read_dir(case_dir())
         .expect("tests/cases is missing")
@@ -33,8 +34,8 @@ fn cases() -> Vec<PathBuf> {
         .collect();
     v.sort();
     assert!(
-        v.len() >= 2,
-        "S1 needs its case files in tests/cases (found {})",
+        v.len() >= 4,
+        "S1 needs its four case files in tests/cases (found {})",
         v.len()
     );
     v
@@ -134,42 +135,87 @@ fn s1_check(case: &Path, s: &Swept) -> Result<Vec<(S1Truth, YFit)>, String> {
 }
 
 #[test]
-fn s1_cases_cover_theta2_zero_and_positive_and_both_polarities() {
+fn s1_cases_are_the_four_of_the_specification_with_values_like_the_kit_s() {
     let ps: Vec<Vec<(String, f64)>> = cases().iter().map(|c| case_params(c)).collect();
     let get = |p: &Vec<(String, f64)>, k: &str| p.iter().find(|(n, _)| n == k).unwrap().1;
+    // theta2 = 0; theta2 > 0; theta1 < 0 with theta2 > 0; a pfet.
     assert!(ps.iter().any(|p| get(p, "th2") == 0.0));
-    assert!(ps.iter().any(|p| get(p, "th2") > 0.0));
-    assert!(ps.iter().any(|p| get(p, "pol") == 1.0));
+    assert!(ps.iter().any(|p| get(p, "th2") > 0.0 && get(p, "th1") > 0.0));
+    assert!(ps.iter().any(|p| get(p, "th1") < 0.0 && get(p, "th2") > 0.0));
     assert!(ps.iter().any(|p| get(p, "pol") == -1.0));
+    for p in &ps {
+        assert!((0.7..=0.95).contains(&get(p, "vth0")), "{p:?}");
+        assert!((0.3e-3..=1.5e-3).contains(&get(p, "beta0")), "{p:?}");
+        assert!((-2e-3..=-0.7e-3).contains(&get(p, "kvt")), "{p:?}");
+    }
 }
 
 #[test]
 fn s1_gate_passes_on_the_synthetic_devices() {
     let s = sweeps();
     let mut table = String::from(
-        "case\ttemp_C\tvth_true_V\tvth_err_mV\ttheta1_true\ttheta1_err_pct\tbeta_err_pct\ttheta2_true\ttheta2_got\trun\n",
+        "case\ttemp_C\tjudged\tvth_true_V\tvth_err_mV\tbeta_err_pct\ttheta1_true\ttheta1_err_pct\ttheta2_true\ttheta2_got\tyfunc_vth_err_mV\trun\n",
     );
+    let (mut worst_v, mut worst_b, mut worst_t) = (0.0f64, 0.0f64, 0.0f64);
     for (case, sw) in &s.swept {
         let pts =
             s1_check(case, sw).unwrap_or_else(|e| panic!("S1 fails (run {}):\n{e}", sw.made_by));
         for (t, f) in &pts {
+            let (vname, v, _, b) = extract::s1_judged(t, f);
+            let (ev, eb, et) = (
+                (v - t.vth) * 1e3,
+                (b - t.beta) / t.beta * 100.0,
+                (f.theta1() - t.theta1) / t.theta1.abs() * 100.0,
+            );
+            for (w, e) in [(&mut worst_v, ev), (&mut worst_b, eb), (&mut worst_t, et)] {
+                if e.abs() > w.abs() {
+                    *w = e;
+                }
+            }
             table.push_str(&format!(
-                "{}\t{}\t{:.4}\t{:+.4}\t{}\t{:+.3}\t{:+.3}\t{}\t{:.4}\t{}\n",
+                "{}\t{}\t{vname}\t{:.4}\t{:+.4}\t{:+.3}\t{}\t{:+.3}\t{}\t{:.4}\t{:+.2}\t{}\n",
                 t.label,
                 t.temp,
                 t.vth,
-                (f.vth - t.vth) * 1e3,
+                ev,
+                eb,
                 t.theta1,
-                (f.theta1 - t.theta1) / t.theta1 * 100.0,
-                (f.beta - t.beta) / t.beta * 100.0,
+                et,
                 t.theta2,
-                f.theta2,
+                f.theta2(),
+                (f.vth - t.vth) * 1e3,
                 sw.made_by
             ));
         }
     }
+    table.push_str(&format!(
+        "worst\t\t\t\t{worst_v:+.4}\t{worst_b:+.3}\t\t{worst_t:+.3}\t\t\t\t\n"
+    ));
     std::fs::write(s.run_dir.join("s1.tsv"), &table).unwrap();
     println!("S1 figures (run folder {}):\n{table}", s.run_dir.display());
+}
+
+/// Beta is judged, so a current off by a factor of 2, or VDS read in mV as V, is caught by
+/// value and not by an error of the chain.
+#[test]
+fn s1_catches_a_factor_of_2_and_vds_read_in_mv() {
+    let s = sweeps();
+    for (case, sw) in &s.swept {
+        let mut twice = sw.clone();
+        for c in &mut twice.curves {
+            for i in &mut c.id {
+                *i *= 2.0;
+            }
+        }
+        let e = s1_check(case, &twice).unwrap_err();
+        assert!(e.contains("beta") && e.contains("off by +100"), "{e}");
+        let mut mv = sw.clone();
+        for c in &mut mv.curves {
+            c.vds *= 1e3;
+        }
+        let e = s1_check(case, &mv).unwrap_err();
+        assert!(e.contains("beta") && e.contains("off by -99.9"), "{e}");
+    }
 }
 
 /// A copy of a swept case's entry folder, for a test to damage.
@@ -275,7 +321,9 @@ fn s1_fails_when_the_sweep_output_is_garbled() {
 }
 
 /// Each side and term of the limit, on the fits of the real S1 run: one point moved just past
-/// the limit among points that pass makes the gate fail; moved just inside, it passes.
+/// the limit among points that pass makes the gate fail; moved just inside, it passes. Done on
+/// a point of a theta2 = 0 case (Vth and beta judged) and of each theta2 > 0 case (Vth2 and
+/// beta2 judged).
 #[test]
 fn s1_judge_fails_just_past_each_limit_on_the_run_s_fits() {
     let s = sweeps();
@@ -283,42 +331,57 @@ fn s1_judge_fails_just_past_each_limit_on_the_run_s_fits() {
     for (case, sw) in &s.swept {
         all.extend(s1_check(case, sw).unwrap());
     }
-    // Fits set exactly on the truth but for the planted term, so only the plant decides.
+    // Fits set exactly on the truth in every judged term, so only the plant decides.
     let exact: Vec<(S1Truth, YFit)> = all
         .iter()
         .map(|(t, f)| {
-            (
-                t.clone(),
-                YFit {
-                    vth: t.vth,
-                    theta1: t.theta1,
-                    ..f.clone()
-                },
-            )
+            let mut g = f.clone();
+            g.vth = t.vth;
+            g.beta = t.beta;
+            let tl = g.tail.as_mut().unwrap();
+            tl.vth2 = t.vth;
+            tl.beta2 = t.beta;
+            tl.theta1 = t.theta1;
+            (t.clone(), g)
         })
         .collect();
     extract::judge_s1_all(&exact).unwrap();
-    for k in [0, exact.len() / 2, exact.len() - 1] {
-        for (dv, rel, pass) in [
-            (2.1e-3, 0.0, false),
-            (-2.1e-3, 0.0, false),
-            (0.0, 0.051, false),
-            (0.0, -0.051, false),
-            (1.9e-3, 0.0, true),
-            (-1.9e-3, 0.0, true),
-            (0.0, 0.049, true),
-            (0.0, -0.049, true),
+    let mut kinds_seen = (false, false);
+    for k in 0..exact.len() {
+        if exact[k].0.temp != 150.0 {
+            continue;
+        }
+        let zero = exact[k].0.theta2 == 0.0;
+        if zero { kinds_seen.0 = true } else { kinds_seen.1 = true }
+        for (term, by, pass) in [
+            ("v", 2.1e-3, false),
+            ("v", -2.1e-3, false),
+            ("v", 1.9e-3, true),
+            ("v", -1.9e-3, true),
+            ("b", 0.051, false),
+            ("b", -0.051, false),
+            ("b", 0.049, true),
+            ("b", -0.049, true),
+            ("t1", 0.051, false),
+            ("t1", -0.051, false),
+            ("t1", 0.049, true),
+            ("t1", -0.049, true),
         ] {
             let mut pts = exact.clone();
             let t = pts[k].0.clone();
-            pts[k].1.vth = t.vth + dv;
-            pts[k].1.theta1 = t.theta1 * (1.0 + rel);
+            let f = &mut pts[k].1;
+            let tl = f.tail.as_mut().unwrap();
+            match (term, zero) {
+                ("v", true) => f.vth = t.vth + by,
+                ("v", false) => tl.vth2 = t.vth + by,
+                ("b", true) => f.beta = t.beta * (1.0 + by),
+                ("b", false) => tl.beta2 = t.beta * (1.0 + by),
+                ("t1", _) => tl.theta1 = t.theta1 + by * t.theta1.abs(),
+                _ => unreachable!(),
+            }
             let r = extract::judge_s1_all(&pts);
-            assert_eq!(
-                r.is_ok(),
-                pass,
-                "point {k}, dVth {dv}, dtheta1 {rel}: {r:?}"
-            );
+            assert_eq!(r.is_ok(), pass, "point {k} ({}), {term} {by}: {r:?}", t.label);
         }
     }
+    assert!(kinds_seen.0 && kinds_seen.1, "both kinds of case must be planted on");
 }

@@ -1,4 +1,4 @@
-* Synthetic device for gate S1 (the specification, section 5.1), case a: nfet, theta2 = 0.
+* Synthetic device for gate S1 (the specification, section 5.1), case a: nfet, theta2 = 0 (the Y function is a straight line).
 *
 * The drain current of the Y-function document ("Extraction des paramètres électriques sur
 * les transistors CMOS de technologies avancées", section 2.1, equation 1):
@@ -22,8 +22,8 @@
 * not enter the current. The S1 test reads the parameters of the subcircuit line below as
 * the truth. The drain current is one B current source from d to s, written with two
 * .func definitions (x_eff and equation 1).
-.subckt synth_s1_a d g s b pol=1 w=0.65 l=0.15 vth0=0.45 kvt=-1e-3 beta0=3e-4 bex=1.5
-+ th1=0.9 th2=0 nsub=1.3
+.subckt synth_s1_a d g s b pol=1 w=0.65 l=0.15 vth0=0.72 kvt=-0.7e-3 beta0=1.5e-3 bex=1.5
++ th1=0.5 th2=0 nsub=1.3
 .func xeff(vgs, t) {nsub * 8.617333262e-5 * (t + 273.15)
 + * ln(1 + exp((pol * vgs - vth0 - kvt * (t - 25)) / (nsub * 8.617333262e-5 * (t + 273.15))))}
 .func eq1(x, vds, t) {beta0 * pow((t + 273.15) / 298.15, -bex) * vds * x / (1 + th1 * x + th2 * x * x)}

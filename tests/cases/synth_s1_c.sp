@@ -1,4 +1,4 @@
-* Synthetic device for gate S1 (the specification, section 5.1), case c: pfet (pfet signs), theta2 > 0.
+* Synthetic device for gate S1 (the specification, section 5.1), case c: pfet, theta2 > 0.
 *
 * The drain current of the Y-function document ("Extraction des paramètres électriques sur
 * les transistors CMOS de technologies avancées", section 2.1, equation 1):
@@ -22,8 +22,8 @@
 * not enter the current. The S1 test reads the parameters of the subcircuit line below as
 * the truth. The drain current is one B current source from d to s, written with two
 * .func definitions (x_eff and equation 1).
-.subckt synth_s1_c d g s b pol=-1 w=1 l=0.15 vth0=0.85 kvt=-1.2e-3 beta0=6e-5 bex=1.2
-+ th1=0.4 th2=0.15 nsub=1.5
+.subckt synth_s1_c d g s b pol=-1 w=1 l=0.15 vth0=0.95 kvt=-1.4e-3 beta0=5e-4 bex=1.2
++ th1=0.3 th2=0.2 nsub=1.5
 .func xeff(vgs, t) {nsub * 8.617333262e-5 * (t + 273.15)
 + * ln(1 + exp((pol * vgs - vth0 - kvt * (t - 25)) / (nsub * 8.617333262e-5 * (t + 273.15))))}
 .func eq1(x, vds, t) {beta0 * pow((t + 273.15) / 298.15, -bex) * vds * x / (1 + th1 * x + th2 * x * x)}
