@@ -499,7 +499,7 @@ fn tail(p: &Prepared, vth: f64) -> std::result::Result<Tail, String> {
         let roots = closing_roots(p, &idx, vth);
         let Some(&r) = roots.first() else {
             return Err(format!(
-                "no threshold between {:.3} and {:.3} V closes regressions 2 and 3 (V' = V) over the window from {:.3} V",
+                "no self-consistent threshold between {:.3} and {:.3} V (no V at which regression 3's intercept V' = V) over the window from {:.3} V",
                 vth - ROOT_BELOW,
                 (vth + ROOT_ABOVE).min(p.vg[idx[0]] - ROOT_GAP),
                 p.vg[idx[0]]
@@ -1354,7 +1354,7 @@ mod tests {
         // A scan that ends below the root finds none: regressions 2 and 3 undefined, with why.
         assert!(closing_roots(&p, &w, 0.3).is_empty());
         let t = tail(&p, 0.3).unwrap_err();
-        assert!(t.contains("closes regressions 2 and 3"), "{t}");
+        assert!(t.contains("no self-consistent threshold"), "{t}");
     }
 
     #[test]
