@@ -1,15 +1,23 @@
 //! `savt devices`: every distinct transistor of the listed hd cells and their hdll twins (the
 //! specification, section 2.1).
 //!
-//! Devices are merged by (model, W, L, m): W and L in microns as the netlists give them (see
-//! `netlist`), compared after rounding to 1e-6 um, m the instance multiplier. For each kind the
+//! Devices are merged as placed (the specification, section 1.4), by (model, W, L, m, sa, sb,
+//! sd): W and L in microns as the netlists give them (see `netlist`), m the instance
+//! multiplier, and sa, sb, sd the layout-stress distances in microns where the netlist gives
+//! them (the hdll CDL gives `sa=0.265 sb=0.265 sd=0.28` on its devices, the hd netlist none).
+//! The models pass sa, sb and sd to BSIM4, where they switch on the layout-stress effect, so
+//! an hdll device and the hd device of the same (model, W, L, m) are two devices with two
+//! curves, and two rows. Sizes and distances are compared after rounding to 1e-6 um. A device
+//! that carries another kept instance parameter (`ad`, `as`, `pd`, `ps`, `nf`, `nrd`, `nrs`)
+//! is an error: the listing would otherwise sweep it without that parameter. For each kind the
 //! table names the hd cells and the hdll twins that hold at least one such device. Only the
 //! netlists are read (no simulation).
 use crate::bail;
 use crate::error::{Result, read_text, write_atomic};
 use crate::kit::Kit;
-use crate::netlist::{self, Netlist, Subckt};
+use crate::netlist::{self, Device, Netlist, Subckt};
 use crate::runs::Runner;
+use std::cmp::Ordering;
 use std::path::Path;
 
 /// One distinct device.
@@ -22,6 +30,11 @@ pub struct DeviceKind {
     pub l: f64,
     /// Multiplier (`m=`), 1 when the netlist gives none.
     pub m: u32,
+    /// Layout-stress distances `sa`, `sb`, `sd` in microns, as the netlist gives them; None
+    /// where it gives none (every hd device).
+    pub sa: Option<f64>,
+    pub sb: Option<f64>,
+    pub sd: Option<f64>,
     /// hd cells holding this device, in list order.
     pub hd_cells: Vec<String>,
     /// hdll twins holding this device, in list order.
@@ -33,7 +46,8 @@ impl DeviceKind {
         self.model.contains("pfet")
     }
 
-    /// `nfet_01v8 0.65/0.15` (and ` m=2` when m is not 1).
+    /// `nfet_01v8 0.65/0.15`, with ` m=2` when m is not 1 and ` sa=.. sb=.. sd=..` for each
+    /// distance the netlist gives: `pfet_01v8_hvt 1/0.18 m=2 sa=0.265 sb=0.265 sd=0.28`.
     pub fn label(&self) -> String {
         let short = self
             .model
@@ -43,8 +57,67 @@ impl DeviceKind {
         if self.m != 1 {
             s.push_str(&format!(" m={}", self.m));
         }
+        for (name, v) in self.placed() {
+            if let Some(v) = v {
+                s.push_str(&format!(" {name}={v}"));
+            }
+        }
         s
     }
+
+    /// `[("sa", sa), ("sb", sb), ("sd", sd)]`.
+    pub fn placed(&self) -> [(&'static str, Option<f64>); 3] {
+        [("sa", self.sa), ("sb", self.sb), ("sd", self.sd)]
+    }
+}
+
+/// A distance as the tables write it: the number in microns, or `-` where the netlist gives
+/// none.
+pub fn um_or_dash(v: Option<f64>) -> String {
+    match v {
+        Some(v) => format!("{v}"),
+        None => "-".to_string(),
+    }
+}
+
+/// The instance parameters, besides w, l and m, that the listing keys on.
+pub const PLACED: [&str; 3] = ["sa", "sb", "sd"];
+
+/// sa, sb, sd of a netlist device (microns; None where absent). Any other kept instance
+/// parameter is an error naming the device, its cell and its line.
+fn placed_of(cell: &Subckt, d: &Device) -> Result<[Option<f64>; 3]> {
+    let mut out = [None; 3];
+    for (k, v) in &d.params {
+        let Some(i) = PLACED.iter().position(|p| p == k) else {
+            bail!(
+                "{}:{}: {} of cell {} carries {k}={v}; savt keys devices by (model, W, L, m, sa, sb, sd) and would sweep it without {k}",
+                cell.file.display(),
+                d.line,
+                d.name,
+                cell.name
+            );
+        };
+        let Ok(x) = v.parse::<f64>() else {
+            bail!(
+                "{}:{}: {} of cell {}: {k}={v} is not a number",
+                cell.file.display(),
+                d.line,
+                d.name,
+                cell.name
+            );
+        };
+        if !(x.is_finite() && x >= 0.0) {
+            bail!(
+                "{}:{}: {} of cell {}: {k}={v} is not a distance (microns, at least 0)",
+                cell.file.display(),
+                d.line,
+                d.name,
+                cell.name
+            );
+        }
+        out[i] = Some(x);
+    }
+    Ok(out)
 }
 
 /// One line of a cell list: hd cell, hdll twin, line number.
@@ -163,18 +236,41 @@ fn find<'a>(
     }
 }
 
-/// The key by which devices merge: sizes rounded to 1e-6 um.
-fn key(model: &str, w: f64, l: f64, m: u32) -> (String, i64, i64, u32) {
+/// The key by which devices merge: sizes and distances rounded to 1e-6 um.
+type Key = (String, i64, i64, u32, [Option<i64>; 3]);
+
+/// Microns to whole picometres (1e-6 um), the resolution at which keys compare.
+fn pico(v: f64) -> i64 {
+    (v * 1e6).round() as i64
+}
+
+fn key(model: &str, w: f64, l: f64, m: u32, placed: [Option<f64>; 3]) -> Key {
     (
         model.to_string(),
-        (w * 1e6).round() as i64,
-        (l * 1e6).round() as i64,
+        pico(w),
+        pico(l),
         m,
+        placed.map(|v| v.map(pico)),
     )
 }
 
-/// Every distinct (model, W, L, m) in the hd netlists of the listed cells and their hdll
-/// twins, sorted by model, W, L, m.
+fn kind_key(k: &DeviceKind) -> Key {
+    key(&k.model, k.w, k.l, k.m, [k.sa, k.sb, k.sd])
+}
+
+/// None (no distance given) before any number, numbers in increasing order.
+fn cmp_opt(a: Option<f64>, b: Option<f64>) -> Ordering {
+    match (a, b) {
+        (None, None) => Ordering::Equal,
+        (None, Some(_)) => Ordering::Less,
+        (Some(_), None) => Ordering::Greater,
+        (Some(x), Some(y)) => x.total_cmp(&y),
+    }
+}
+
+/// Every distinct (model, W, L, m, sa, sb, sd) in the hd netlists of the listed cells and
+/// their hdll twins, sorted by model, W, L, m, sa, sb, sd (a device without a distance before
+/// one with it, so the hd form of a size comes before its hdll form).
 pub fn distinct(kit: &Kit, list: &Path) -> Result<Vec<DeviceKind>> {
     let lines = read_list(list)?;
     let hd = netlist::read_spice(&kit.hd_netlist)?;
@@ -187,17 +283,18 @@ pub fn distinct(kit: &Kit, list: &Path) -> Result<Vec<DeviceKind>> {
             false,
         ));
     }
-    Ok(merge(&cells))
+    merge(&cells)
 }
 
 /// Merges the devices of the given cells (each marked hd or not) into distinct kinds,
-/// sorted by model, W, L, m; the cell names keep the order of `cells`.
-pub fn merge(cells: &[(&Subckt, bool)]) -> Vec<DeviceKind> {
+/// sorted by model, W, L, m, sa, sb, sd; the cell names keep the order of `cells`.
+pub fn merge(cells: &[(&Subckt, bool)]) -> Result<Vec<DeviceKind>> {
     let mut kinds: Vec<DeviceKind> = Vec::new();
     for (s, hd_side) in cells {
         for d in &s.devices {
-            let k = key(&d.model, d.w, d.l, d.m);
-            let i = match kinds.iter().position(|x| key(&x.model, x.w, x.l, x.m) == k) {
+            let placed = placed_of(s, d)?;
+            let k = key(&d.model, d.w, d.l, d.m, placed);
+            let i = match kinds.iter().position(|x| kind_key(x) == k) {
                 Some(i) => i,
                 None => {
                     kinds.push(DeviceKind {
@@ -205,6 +302,9 @@ pub fn merge(cells: &[(&Subckt, bool)]) -> Vec<DeviceKind> {
                         w: d.w,
                         l: d.l,
                         m: d.m,
+                        sa: placed[0],
+                        sb: placed[1],
+                        sd: placed[2],
                         hd_cells: Vec::new(),
                         hdll_cells: Vec::new(),
                     });
@@ -227,8 +327,11 @@ pub fn merge(cells: &[(&Subckt, bool)]) -> Vec<DeviceKind> {
             .then(a.w.total_cmp(&b.w))
             .then(a.l.total_cmp(&b.l))
             .then(a.m.cmp(&b.m))
+            .then(cmp_opt(a.sa, b.sa))
+            .then(cmp_opt(a.sb, b.sb))
+            .then(cmp_opt(a.sd, b.sd))
     });
-    kinds
+    Ok(kinds)
 }
 
 /// Cell names without the library prefix, joined by commas ("-" when none).
@@ -247,17 +350,23 @@ fn short_list(cells: &[String]) -> String {
         .join(",")
 }
 
-/// The TSV: a header line, then one line per kind. Columns: model w_um l_um m polarity
-/// hd_cells hdll_cells (cells by their short names, comma-separated, "-" when none).
+/// The TSV: a header line, then one line per kind. Columns: model w_um l_um m sa sb sd
+/// polarity hd_cells hdll_cells (sa, sb, sd in microns, "-" where the netlist gives none; cells
+/// by their short names, comma-separated, "-" when none).
+pub const TSV_HEADER: &str = "model\tw_um\tl_um\tm\tsa\tsb\tsd\tpolarity\thd_cells\thdll_cells";
+
 pub fn to_tsv(kinds: &[DeviceKind]) -> String {
-    let mut s = String::from("model\tw_um\tl_um\tm\tpolarity\thd_cells\thdll_cells\n");
+    let mut s = format!("{TSV_HEADER}\n");
     for k in kinds {
         s.push_str(&format!(
-            "{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
+            "{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
             k.model,
             k.w,
             k.l,
             k.m,
+            um_or_dash(k.sa),
+            um_or_dash(k.sb),
+            um_or_dash(k.sd),
             if k.is_pfet() { "p" } else { "n" },
             short_list(&k.hd_cells),
             short_list(&k.hdll_cells)
@@ -268,7 +377,7 @@ pub fn to_tsv(kinds: &[DeviceKind]) -> String {
 
 /// The readable table.
 pub fn to_table(kinds: &[DeviceKind]) -> String {
-    let rows: Vec<[String; 6]> = kinds
+    let rows: Vec<[String; 9]> = kinds
         .iter()
         .map(|k| {
             [
@@ -279,12 +388,25 @@ pub fn to_table(kinds: &[DeviceKind]) -> String {
                 format!("{}", k.w),
                 format!("{}", k.l),
                 format!("{}", k.m),
+                um_or_dash(k.sa),
+                um_or_dash(k.sb),
+                um_or_dash(k.sd),
                 short_list(&k.hd_cells),
                 short_list(&k.hdll_cells),
             ]
         })
         .collect();
-    let head = ["model", "W/um", "L/um", "m", "hd cells", "hdll twins"];
+    let head = [
+        "model",
+        "W/um",
+        "L/um",
+        "m",
+        "sa/um",
+        "sb/um",
+        "sd/um",
+        "hd cells",
+        "hdll twins",
+    ];
     let mut width = head.map(str::len);
     for r in &rows {
         for (i, c) in r.iter().enumerate() {
@@ -319,20 +441,23 @@ pub fn run(kit: &Kit, cells: &Path, work: &Path) -> Result<()> {
     let in_run = runner.run_dir.join("devices.tsv");
     write_atomic(&in_run, &tsv)?;
     write_atomic(&work.join("devices.tsv"), &tsv)?;
-    let (pairs, models_wl) = {
-        let mut wl: Vec<(String, i64, i64)> = kinds
-            .iter()
-            .map(|k| {
-                let (m, w, l, _) = key(&k.model, k.w, k.l, k.m);
-                (m, w, l)
-            })
-            .collect();
-        wl.dedup();
-        (read_cell_list(cells)?.len(), wl.len())
-    };
+    let pairs = read_cell_list(cells)?.len();
+    // The kinds are sorted by model, W, L, m first, so equal prefixes sit together.
+    let mut wlm: Vec<(String, i64, i64, u32)> = kinds
+        .iter()
+        .map(|k| {
+            let (model, w, l, m, _) = kind_key(k);
+            (model, w, l, m)
+        })
+        .collect();
+    wlm.dedup();
+    let mut wl: Vec<(String, i64, i64)> =
+        wlm.iter().map(|(a, w, l, _)| (a.clone(), *w, *l)).collect();
+    wl.dedup();
     print!(
         "Distinct devices of {} hd cells and their hdll twins ({}), run folder {}\n\
-         hd netlist {}\nhdll netlist {}\n\n{}\n{} kinds by (model, W, L, m); {} by (model, W, L).\n\
+         hd netlist {}\nhdll netlist {}\n\n{}\n{} devices as placed, by (model, W, L, m, sa, sb, sd); \
+         {} by (model, W, L, m); {} by (model, W, L).\n\
          Written: {} and {}\n",
         pairs,
         cells.display(),
@@ -341,7 +466,8 @@ pub fn run(kit: &Kit, cells: &Path, work: &Path) -> Result<()> {
         kit.hdll_netlist.display(),
         to_table(&kinds),
         kinds.len(),
-        models_wl,
+        wlm.len(),
+        wl.len(),
         in_run.display(),
         work.join("devices.tsv").display()
     );
@@ -401,37 +527,58 @@ mod tests {
         let _ = std::fs::remove_dir_all(p.parent().unwrap());
     }
 
-    #[test]
-    fn label_and_polarity() {
-        let k = DeviceKind {
-            model: "sky130_fd_pr__nfet_01v8".into(),
-            w: 0.65,
-            l: 0.15,
-            m: 1,
+    fn kind(model: &str, w: f64, l: f64, m: u32) -> DeviceKind {
+        DeviceKind {
+            model: format!("sky130_fd_pr__{model}"),
+            w,
+            l,
+            m,
+            sa: None,
+            sb: None,
+            sd: None,
             hd_cells: vec![],
             hdll_cells: vec![],
-        };
-        assert_eq!(k.label(), "nfet_01v8 0.65/0.15");
-        assert!(!k.is_pfet());
-        let p = DeviceKind {
-            model: "sky130_fd_pr__pfet_01v8_hvt".into(),
-            w: 1.0,
-            l: 0.18,
-            m: 2,
-            ..k
-        };
-        assert_eq!(p.label(), "pfet_01v8_hvt 1/0.18 m=2");
-        assert!(p.is_pfet());
+        }
     }
 
-    fn cell(name: &str, devs: &[(&str, f64, f64, u32)]) -> Subckt {
+    #[test]
+    fn label_and_polarity() {
+        let k = kind("nfet_01v8", 0.65, 0.15, 1);
+        assert_eq!(k.label(), "nfet_01v8 0.65/0.15");
+        assert!(!k.is_pfet());
+        let p = kind("pfet_01v8_hvt", 1.0, 0.18, 2);
+        assert_eq!(p.label(), "pfet_01v8_hvt 1/0.18 m=2");
+        assert!(p.is_pfet());
+        let placed = DeviceKind {
+            sa: Some(0.265),
+            sb: Some(0.265),
+            sd: Some(0.28),
+            ..p
+        };
+        assert_eq!(
+            placed.label(),
+            "pfet_01v8_hvt 1/0.18 m=2 sa=0.265 sb=0.265 sd=0.28"
+        );
+        // Only the distances given are named.
+        let only_sd = DeviceKind {
+            sd: Some(0.28),
+            ..kind("nfet_01v8", 0.65, 0.15, 1)
+        };
+        assert_eq!(only_sd.label(), "nfet_01v8 0.65/0.15 sd=0.28");
+        assert_eq!(um_or_dash(None), "-");
+        assert_eq!(um_or_dash(Some(0.265)), "0.265");
+    }
+
+    type Dev<'a> = (&'a str, f64, f64, u32, &'a [(&'a str, &'a str)]);
+
+    fn cell(name: &str, devs: &[Dev]) -> Subckt {
         Subckt {
             name: name.to_string(),
             ports: vec![],
             devices: devs
                 .iter()
                 .enumerate()
-                .map(|(i, (m, w, l, mm))| crate::netlist::Device {
+                .map(|(i, (m, w, l, mm, params))| crate::netlist::Device {
                     name: format!("X{i}"),
                     drain: "d".into(),
                     gate: "g".into(),
@@ -441,7 +588,10 @@ mod tests {
                     w: *w,
                     l: *l,
                     m: *mm,
-                    params: vec![],
+                    params: params
+                        .iter()
+                        .map(|(k, v)| (k.to_string(), v.to_string()))
+                        .collect(),
                     line: i + 1,
                 })
                 .collect(),
@@ -451,6 +601,8 @@ mod tests {
         }
     }
 
+    const HDLL: &[(&str, &str)] = &[("sa", "0.265"), ("sb", "0.265"), ("sd", "0.28")];
+
     #[test]
     fn merge_sorts_and_names_cells_in_either_input_order() {
         // Unequal sizes given in both orders: the rows come out smallest first either way,
@@ -458,23 +610,26 @@ mod tests {
         let a = cell(
             "sky130_fd_sc_hd__a",
             &[
-                ("nfet_01v8", 0.65, 0.15, 1),
-                ("pfet_01v8_hvt", 1.0, 0.15, 1),
+                ("nfet_01v8", 0.65, 0.15, 1, &[]),
+                ("pfet_01v8_hvt", 1.0, 0.15, 1, &[]),
             ],
         );
         let b = cell(
             "sky130_fd_sc_hd__b",
-            &[("nfet_01v8", 0.42, 0.15, 1), ("nfet_01v8", 0.65, 0.15, 1)],
+            &[
+                ("nfet_01v8", 0.42, 0.15, 1, &[]),
+                ("nfet_01v8", 0.65, 0.15, 1, &[]),
+            ],
         );
         let t = cell(
             "sky130_fd_sc_hdll__a",
             &[
-                ("pfet_01v8_hvt", 1.0, 0.18, 2),
-                ("pfet_01v8_hvt", 1.0, 0.18, 1),
+                ("pfet_01v8_hvt", 1.0, 0.18, 2, &[]),
+                ("pfet_01v8_hvt", 1.0, 0.18, 1, &[]),
             ],
         );
-        let one = merge(&[(&a, true), (&b, true), (&t, false)]);
-        let two = merge(&[(&t, false), (&b, true), (&a, true)]);
+        let one = merge(&[(&a, true), (&b, true), (&t, false)]).unwrap();
+        let two = merge(&[(&t, false), (&b, true), (&a, true)]).unwrap();
         let labels = |k: &[DeviceKind]| k.iter().map(DeviceKind::label).collect::<Vec<_>>();
         let want = [
             "nfet_01v8 0.42/0.15",
@@ -498,8 +653,118 @@ mod tests {
         // Sizes that differ only by float noise below 1e-6 um merge.
         let c = cell(
             "sky130_fd_sc_hd__c",
-            &[("nfet_01v8", 0.65 + 1e-12, 0.15, 1)],
+            &[("nfet_01v8", 0.65 + 1e-12, 0.15, 1, &[])],
         );
-        assert_eq!(merge(&[(&a, true), (&c, true)]).len(), 2);
+        assert_eq!(merge(&[(&a, true), (&c, true)]).unwrap().len(), 2);
+    }
+
+    #[test]
+    fn devices_as_placed_are_apart_from_the_same_size_without_distances() {
+        // The hd form (no sa/sb/sd) and the hdll form of one (model, W, L, m) are two rows,
+        // the hd form first, in either input order; unequal distances are two rows too,
+        // smaller first in either order.
+        let hd = cell("sky130_fd_sc_hd__a", &[("nfet_01v8", 0.65, 0.15, 1, &[])]);
+        let hdll = cell(
+            "sky130_fd_sc_hdll__a",
+            &[("nfet_01v8", 0.65, 0.15, 1, HDLL)],
+        );
+        let far = cell(
+            "sky130_fd_sc_hdll__b",
+            &[(
+                "nfet_01v8",
+                0.65,
+                0.15,
+                1,
+                &[("sa", "0.5"), ("sb", "0.265"), ("sd", "0.28")],
+            )],
+        );
+        let want = [
+            ("nfet_01v8 0.65/0.15", "sky130_fd_sc_hd__a"),
+            (
+                "nfet_01v8 0.65/0.15 sa=0.265 sb=0.265 sd=0.28",
+                "sky130_fd_sc_hdll__a",
+            ),
+            (
+                "nfet_01v8 0.65/0.15 sa=0.5 sb=0.265 sd=0.28",
+                "sky130_fd_sc_hdll__b",
+            ),
+        ];
+        for order in [
+            vec![(&hd, true), (&hdll, false), (&far, false)],
+            vec![(&far, false), (&hdll, false), (&hd, true)],
+        ] {
+            let k = merge(&order).unwrap();
+            let got: Vec<(String, String)> = k
+                .iter()
+                .map(|k| {
+                    let cell = k.hd_cells.iter().chain(&k.hdll_cells).next().unwrap();
+                    (k.label(), cell.clone())
+                })
+                .collect();
+            let want: Vec<(String, String)> = want
+                .iter()
+                .map(|(a, b)| (a.to_string(), b.to_string()))
+                .collect();
+            assert_eq!(got, want);
+            assert_eq!((k[0].sa, k[0].sb, k[0].sd), (None, None, None));
+            assert_eq!(
+                (k[1].sa, k[1].sb, k[1].sd),
+                (Some(0.265), Some(0.265), Some(0.28))
+            );
+        }
+        // The TSV writes each distance, "-" where none is given.
+        let tsv = to_tsv(&merge(&[(&hd, true), (&hdll, false)]).unwrap());
+        let lines: Vec<&str> = tsv.lines().collect();
+        assert_eq!(lines[0], TSV_HEADER);
+        assert_eq!(
+            lines[1],
+            "sky130_fd_pr__nfet_01v8\t0.65\t0.15\t1\t-\t-\t-\tn\ta\t-"
+        );
+        assert_eq!(
+            lines[2],
+            "sky130_fd_pr__nfet_01v8\t0.65\t0.15\t1\t0.265\t0.265\t0.28\tn\t-\ta"
+        );
+        // Distances that differ only by float noise below 1e-6 um merge.
+        let noisy = cell(
+            "sky130_fd_sc_hdll__c",
+            &[(
+                "nfet_01v8",
+                0.65,
+                0.15,
+                1,
+                &[("sa", "0.2650000000001"), ("sb", "0.265"), ("sd", "0.28")],
+            )],
+        );
+        assert_eq!(merge(&[(&hdll, false), (&noisy, false)]).unwrap().len(), 1);
+    }
+
+    #[test]
+    fn other_instance_parameters_and_bad_distances_are_errors() {
+        for (params, what) in [
+            (&[("sa", "0.265"), ("nf", "2")][..], "carries nf=2"),
+            (&[("ad", "0.1")][..], "carries ad=0.1"),
+            (&[("sa", "x")][..], "sa=x is not a number"),
+            (&[("sd", "-0.28")][..], "sd=-0.28 is not a distance"),
+            (&[("sb", "inf")][..], "sb=inf is not a distance"),
+        ] {
+            let c = cell(
+                "sky130_fd_sc_hdll__a",
+                &[
+                    ("nfet_01v8", 0.65, 0.15, 1, HDLL),
+                    ("nfet_01v8", 0.65, 0.15, 1, params),
+                ],
+            );
+            let e = merge(&[(&c, false)]).unwrap_err().0;
+            assert!(
+                e.starts_with("case:2: X1 of cell sky130_fd_sc_hdll__a") && e.contains(what),
+                "{e}"
+            );
+        }
+        // A distance of 0 (BSIM4's "not given") is a distance.
+        let z = cell(
+            "sky130_fd_sc_hdll__a",
+            &[("nfet_01v8", 0.65, 0.15, 1, &[("sa", "0")])],
+        );
+        assert_eq!(merge(&[(&z, false)]).unwrap()[0].sa, Some(0.0));
     }
 }

@@ -12,6 +12,11 @@
 //! checks both against what was asked, so a dropped `option temp` or `alter` is an error and
 //! not a curve at the wrong point.
 //!
+//! Each device is swept as placed (the specification, section 1.4): an hdll device carries
+//! the CDL's `sa`, `sb`, `sd` onto its instance line, where the kit's subcircuit passes them
+//! to the BSIM4 model (they switch on the layout-stress effect), so it is a different deck,
+//! cache entry and curve from the hd device of the same (model, W, L, m).
+//!
 //! Runs go through `crate::runs::Runner` (cache keyed by the deck text and the content of
 //! every model file it loads; atomic entries; one folder per worker). The split C-V sweep of
 //! section 2.2 is not built in this issue (row D3 on MISSES.md).
@@ -59,7 +64,8 @@ impl Polarity {
 /// One device to sweep: a kit device, or a synthetic device of `tests/cases`.
 #[derive(Debug, Clone)]
 pub struct SweepDevice {
-    /// `nfet_01v8 0.65/0.15`, or `synthetic synth_s1_a`.
+    /// `nfet_01v8 0.65/0.15`, `pfet_01v8_hvt 1/0.18 sa=0.265 sb=0.265 sd=0.28`, or
+    /// `synthetic synth_s1_a`.
     pub label: String,
     /// Model name without the `sky130_fd_pr__` prefix (`nfet_01v8`), or the synthetic
     /// subcircuit's name.
@@ -70,6 +76,11 @@ pub struct SweepDevice {
     pub w: f64,
     pub l: f64,
     pub m: u32,
+    /// Layout-stress distances in microns as the netlist gives them, None where it gives
+    /// none (hd and synthetic devices).
+    pub sa: Option<f64>,
+    pub sb: Option<f64>,
+    pub sd: Option<f64>,
     pub polarity: Polarity,
     /// The deck line that loads the models (`.lib "<kit>/.../sky130.lib.spice" tt`).
     pub load: String,
@@ -103,6 +114,16 @@ impl SweepDevice {
                 kind.m
             );
         }
+        for (name, v) in kind.placed() {
+            if let Some(v) = v
+                && !(v.is_finite() && v >= 0.0)
+            {
+                bail!(
+                    "device {}: {name}={v} is not a distance (microns, at least 0)",
+                    kind.label()
+                );
+            }
+        }
         let lib = kit.model_lib();
         let inputs = crate::runs::model_files(&lib, "tt")?;
         let mut cells = kind.hd_cells.clone();
@@ -114,6 +135,9 @@ impl SweepDevice {
             w: kind.w,
             l: kind.l,
             m: kind.m,
+            sa: kind.sa,
+            sb: kind.sb,
+            sd: kind.sd,
             polarity,
             load: format!(".lib \"{}\" tt", lib.display()),
             inputs,
@@ -158,6 +182,9 @@ impl SweepDevice {
             w,
             l,
             m: 1,
+            sa: None,
+            sb: None,
+            sd: None,
             polarity,
             load: format!(".include \"{}\"", abs.display()),
             inputs: vec![abs],
@@ -165,18 +192,40 @@ impl SweepDevice {
         })
     }
 
-    /// Instance parameters as the models take them (sizes in microns: the models' scale is 1u).
-    fn instance_params(&self) -> String {
+    /// `[("sa", sa), ("sb", sb), ("sd", sd)]`.
+    pub fn placed(&self) -> [(&'static str, Option<f64>); 3] {
+        [("sa", self.sa), ("sb", self.sb), ("sd", self.sd)]
+    }
+
+    /// Instance parameters as the models take them (sizes and distances in microns: the
+    /// models' scale is 1u): `w=1 l=0.18 m=2 sa=0.265 sb=0.265 sd=0.28`, each of sa, sb, sd
+    /// only where the netlist gives it.
+    pub fn instance_params(&self) -> String {
         let mut s = format!("w={} l={}", self.w, self.l);
         if self.m > 1 {
             s.push_str(&format!(" m={}", self.m));
         }
+        for (name, v) in self.placed() {
+            if let Some(v) = v {
+                s.push_str(&format!(" {name}={v}"));
+            }
+        }
         s
     }
 
-    /// A short name for run folders: `idvg-pfet_01v8_hvt-1-0.15`.
+    /// A short name for run folders: `idvg-pfet_01v8_hvt-1-0.15`, with `-m2` when m is not 1
+    /// and `-sa0.265-sb0.265-sd0.28` for the distances given.
     pub fn run_name(&self) -> String {
-        format!("idvg-{}-{}-{}", self.model, self.w, self.l)
+        let mut s = format!("idvg-{}-{}-{}", self.model, self.w, self.l);
+        if self.m != 1 {
+            s.push_str(&format!("-m{}", self.m));
+        }
+        for (name, v) in self.placed() {
+            if let Some(v) = v {
+                s.push_str(&format!("-{name}{v}"));
+            }
+        }
+        s
     }
 }
 
@@ -452,22 +501,28 @@ pub fn sweep_cells(
     Ok((plan, swept))
 }
 
-/// `savt sweep`: sweeps and writes `sweep.tsv` (device, polarity, cache entry, the run that
-/// made it) in the run folder.
+/// The header of `sweep.tsv` (sa, sb, sd in microns, `-` where the netlist gives none).
+pub const SWEEP_TSV_HEADER: &str =
+    "device\tmodel\tw_um\tl_um\tm\tsa\tsb\tsd\tpolarity\ttemps_C\tvds_V\tpoints\tentry\tmade_by";
+
+/// `savt sweep`: sweeps and writes `sweep.tsv` (device, its size and distances, polarity,
+/// cache entry, the run that made it) in the run folder.
 pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Result<()> {
     let runner = Runner::new(work, "sweep")?;
     let (plan, swept) = sweep_cells(kit, cells, temps, vds, &runner)?;
-    let mut tsv = String::from(
-        "device\tmodel\tw_um\tl_um\tpolarity\ttemps_C\tvds_V\tpoints\tentry\tmade_by\n",
-    );
+    let mut tsv = format!("{SWEEP_TSV_HEADER}\n");
     for s in &swept {
         let d = &s.device;
         tsv.push_str(&format!(
-            "{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
+            "{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
             d.label,
             d.model,
             d.w,
             d.l,
+            d.m,
+            crate::devices::um_or_dash(d.sa),
+            crate::devices::um_or_dash(d.sb),
+            crate::devices::um_or_dash(d.sd),
             d.polarity.letter(),
             plan.temps
                 .iter()
@@ -512,6 +567,9 @@ mod tests {
             w: 1.0,
             l: 0.15,
             m: 1,
+            sa: None,
+            sb: None,
+            sd: None,
             polarity: p,
             load: String::new(),
             inputs: vec![],

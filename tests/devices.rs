@@ -1,5 +1,6 @@
 //! `savt devices` through the built binary: the listing of lists/twins.txt against a count made
-//! here by plain line scanning of the kit's files (no savt code), garbled netlist lines in
+//! here by plain line scanning of the kit's files (no savt code), devices keyed as placed by
+//! (model, W, L, m, sa, sb, sd) (the specification, section 1.4), garbled netlist lines in
 //! changed copies of the kit's netlists, an unknown cell, a removed netlist, a wrong kit name.
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -78,10 +79,14 @@ fn value_of<'a>(line: &'a str, key: &str) -> Option<&'a str> {
         .find_map(|w| w.strip_prefix(key).and_then(|r| r.strip_prefix('=')))
 }
 
-/// (short model, W nm, L nm, m) of each transistor of an hd cell: `X` lines with a
-/// `sky130_fd_pr__...fet...` word; sizes are written with a `u` suffix under the models'
-/// scale of 1 um, so `650000u` is 0.65 um, i.e. 650 nm: the number times 1e-3.
-fn hd_devices(file_text: &str, cell: &str) -> Vec<(String, i64, i64, u32)> {
+/// A device as placed: (short model, W nm, L nm, m, sa nm, sb nm, sd nm), each distance None
+/// where the line gives none.
+type Placed = (String, i64, i64, u32, Option<i64>, Option<i64>, Option<i64>);
+
+/// The devices of an hd cell: `X` lines with a `sky130_fd_pr__...fet...` word; sizes are
+/// written with a `u` suffix under the models' scale of 1 um, so `650000u` is 0.65 um, i.e.
+/// 650 nm: the number times 1e-3 (sa, sb, sd read the same way where a line has them).
+fn hd_devices(file_text: &str, cell: &str) -> Vec<Placed> {
     let mut v = Vec::new();
     for l in cell_body(file_text, cell) {
         if !l.starts_with('X') {
@@ -93,8 +98,7 @@ fn hd_devices(file_text: &str, cell: &str) -> Vec<(String, i64, i64, u32)> {
         else {
             continue;
         };
-        let nm = |key: &str| -> i64 {
-            let s = value_of(&l, key).unwrap_or_else(|| panic!("no {key}= in {l}"));
+        let to_nm = |s: &str| -> i64 {
             let n: f64 = s
                 .strip_suffix('u')
                 .unwrap_or_else(|| panic!("{s} has no u"))
@@ -102,39 +106,47 @@ fn hd_devices(file_text: &str, cell: &str) -> Vec<(String, i64, i64, u32)> {
                 .unwrap();
             (n * 1e-3).round() as i64
         };
+        let nm = |key: &str| to_nm(value_of(&l, key).unwrap_or_else(|| panic!("no {key}= in {l}")));
         let m = value_of(&l, "m").map(|s| s.parse().unwrap()).unwrap_or(1);
         v.push((
             model.trim_start_matches("sky130_fd_pr__").to_string(),
             nm("w"),
             nm("l"),
             m,
+            value_of(&l, "sa").map(to_nm),
+            value_of(&l, "sb").map(to_nm),
+            value_of(&l, "sd").map(to_nm),
         ));
     }
     v
 }
 
-/// The same for an hdll cell: `M` lines, the model is the sixth word, sizes bare microns.
-fn hdll_devices(file_text: &str, cell: &str) -> Vec<(String, i64, i64, u32)> {
+/// The same for an hdll cell: `M` lines, the model is the sixth word, sizes and sa, sb, sd
+/// bare microns.
+fn hdll_devices(file_text: &str, cell: &str) -> Vec<Placed> {
     let mut v = Vec::new();
     for l in cell_body(file_text, cell) {
         if !l.starts_with('M') {
             continue;
         }
         let model = l.split_whitespace().nth(5).unwrap().to_string();
-        let nm = |key: &str| -> i64 {
-            let n: f64 = value_of(&l, key)
-                .unwrap_or_else(|| panic!("no {key}= in {l}"))
-                .parse()
-                .unwrap();
-            (n * 1e3).round() as i64
-        };
+        let to_nm = |s: &str| -> i64 { (s.parse::<f64>().unwrap() * 1e3).round() as i64 };
+        let nm = |key: &str| to_nm(value_of(&l, key).unwrap_or_else(|| panic!("no {key}= in {l}")));
         let m = value_of(&l, "m").map(|s| s.parse().unwrap()).unwrap_or(1);
-        v.push((model, nm("w"), nm("l"), m));
+        v.push((
+            model,
+            nm("w"),
+            nm("l"),
+            m,
+            value_of(&l, "sa").map(to_nm),
+            value_of(&l, "sb").map(to_nm),
+            value_of(&l, "sd").map(to_nm),
+        ));
     }
     v
 }
 
-type Listing = BTreeMap<(String, i64, i64, u32), (Vec<String>, Vec<String>)>;
+type Listing = BTreeMap<Placed, (Vec<String>, Vec<String>)>;
 
 fn short(cell: &str) -> String {
     cell.rsplit("__").next().unwrap().to_string()
@@ -143,6 +155,10 @@ fn short(cell: &str) -> String {
 fn independent_listing(list: &Path) -> Listing {
     let hd = std::fs::read_to_string(hd_file()).unwrap();
     let hdll = std::fs::read_to_string(hdll_file()).unwrap();
+    listing_of(list, &hd, &hdll)
+}
+
+fn listing_of(list: &Path, hd: &str, hdll: &str) -> Listing {
     let mut out = Listing::new();
     for line in std::fs::read_to_string(list).unwrap().lines() {
         let body = line.split('#').next().unwrap().trim();
@@ -150,13 +166,13 @@ fn independent_listing(list: &Path) -> Listing {
             continue;
         }
         let w: Vec<&str> = body.split_whitespace().collect();
-        for d in hd_devices(&hd, w[0]) {
+        for d in hd_devices(hd, w[0]) {
             let e = out.entry(d).or_default();
             if !e.0.contains(&short(w[0])) {
                 e.0.push(short(w[0]));
             }
         }
-        for d in hdll_devices(&hdll, w[1]) {
+        for d in hdll_devices(hdll, w[1]) {
             let e = out.entry(d).or_default();
             if !e.1.contains(&short(w[1])) {
                 e.1.push(short(w[1]));
@@ -170,15 +186,16 @@ fn tsv_listing(tsv: &str) -> Listing {
     let mut lines = tsv.lines();
     assert_eq!(
         lines.next().unwrap(),
-        "model\tw_um\tl_um\tm\tpolarity\thd_cells\thdll_cells"
+        "model\tw_um\tl_um\tm\tsa\tsb\tsd\tpolarity\thd_cells\thdll_cells"
     );
     let mut out = Listing::new();
     for l in lines {
         let c: Vec<&str> = l.split('\t').collect();
-        assert_eq!(c.len(), 7, "{l}");
+        assert_eq!(c.len(), 10, "{l}");
         let model = c[0].strip_prefix("sky130_fd_pr__").unwrap().to_string();
-        assert_eq!(c[4], if model.contains("pfet") { "p" } else { "n" }, "{l}");
+        assert_eq!(c[7], if model.contains("pfet") { "p" } else { "n" }, "{l}");
         let nm = |s: &str| (s.parse::<f64>().unwrap() * 1e3).round() as i64;
+        let dist = |s: &str| if s == "-" { None } else { Some(nm(s)) };
         let cells = |s: &str| -> Vec<String> {
             if s == "-" {
                 vec![]
@@ -186,9 +203,17 @@ fn tsv_listing(tsv: &str) -> Listing {
                 s.split(',').map(str::to_string).collect()
             }
         };
-        let key = (model, nm(c[1]), nm(c[2]), c[3].parse().unwrap());
+        let key = (
+            model,
+            nm(c[1]),
+            nm(c[2]),
+            c[3].parse().unwrap(),
+            dist(c[4]),
+            dist(c[5]),
+            dist(c[6]),
+        );
         assert!(
-            out.insert(key, (cells(c[5]), cells(c[6]))).is_none(),
+            out.insert(key, (cells(c[8]), cells(c[9]))).is_none(),
             "row twice: {l}"
         );
     }
@@ -236,14 +261,113 @@ fn twins_listing_matches_an_independent_count() {
     hdll_cells.sort();
     hdll_cells.dedup();
     assert_eq!(hdll_cells.len(), 7);
-    // The facts note counts 8 distinct (model, W, L) in the seven cells and twins.
-    let mut wl: Vec<_> = got.keys().map(|(m, w, l, _)| (m.clone(), *w, *l)).collect();
+    // Counts read from the kit's files by the scan above: every hdll device of the twins
+    // carries sa=0.265 sb=0.265 sd=0.28 and no hd device carries any, so no device as placed
+    // is shared by an hd cell and a twin, and the hd and hdll forms of one (model, W, L, m)
+    // are two rows: 15 devices as placed (5 hd, 10 hdll), 13 by (model, W, L, m), 8 by
+    // (model, W, L) (the facts note's count).
+    for ((model, w, l, m, sa, sb, sd), (hd, hdll)) in &want {
+        let key = format!("{model} {w}/{l} m={m}");
+        assert!(hd.is_empty() != hdll.is_empty(), "{key}: {hd:?} {hdll:?}");
+        if hd.is_empty() {
+            assert_eq!((*sa, *sb, *sd), (Some(265), Some(265), Some(280)), "{key}");
+        } else {
+            assert_eq!((*sa, *sb, *sd), (None, None, None), "{key}");
+        }
+    }
+    assert_eq!(want.len(), 15);
+    assert_eq!(want.values().filter(|(hd, _)| !hd.is_empty()).count(), 5);
+    let mut wlm: Vec<_> = got
+        .keys()
+        .map(|(m, w, l, mm, ..)| (m.clone(), *w, *l, *mm))
+        .collect();
+    wlm.dedup();
+    assert_eq!(wlm.len(), 13);
+    let mut wl: Vec<_> = wlm.iter().map(|(m, w, l, _)| (m.clone(), *w, *l)).collect();
     wl.dedup();
     assert_eq!(wl.len(), 8);
     assert!(
         out.contains("nfet_01v8") && out.contains("hdll twins"),
         "{out}"
     );
+    assert!(
+        out.contains("15 devices as placed, by (model, W, L, m, sa, sb, sd); 13 by (model, W, L, m); 8 by (model, W, L)."),
+        "{out}"
+    );
+    // The hd and hdll forms of nfet_01v8 0.65/0.15 m=1 stand on two lines of the table.
+    let rows: Vec<Vec<&str>> = out
+        .lines()
+        .map(|l| l.split_whitespace().collect::<Vec<_>>())
+        .filter(|w| w.len() == 9 && w[..4] == ["nfet_01v8", "0.65", "0.15", "1"])
+        .collect();
+    assert_eq!(rows.len(), 2, "{out}");
+    assert_eq!(rows[0][4..7], ["-", "-", "-"]);
+    assert_eq!(rows[1][4..7], ["0.265", "0.265", "0.28"]);
+    assert!(rows[0][7].contains("nand3_1") && rows[0][8] == "-");
+    assert!(rows[1][7] == "-" && rows[1][8].contains("nand3_1"));
+}
+
+#[test]
+fn changed_distances_in_a_copy_of_the_hdll_netlist_move_the_device_between_rows() {
+    // nand3_1's hdll MMN0 (written over two lines: `... mult=1 sa=0.265 sb=0.265` and
+    // `+ sd=0.28 ...`) in a changed copy: with its sa/sb/sd removed it is the hd form's device
+    // and joins that row; with sa=0.3 it is a row of its own. Either way savt's listing must
+    // equal the scan of the same copy.
+    let hd = std::fs::read_to_string(hd_file()).unwrap();
+    let hdll = std::fs::read_to_string(hdll_file()).unwrap();
+    let cell = "sky130_fd_sc_hdll__nand3_1";
+    let m = line_in_cell(&hdll, cell, "MMN0 ");
+    assert!(
+        hdll.lines()
+            .nth(m - 1)
+            .unwrap()
+            .ends_with(" sa=0.265 sb=0.265")
+    );
+    assert!(hdll.lines().nth(m).unwrap().starts_with("+ sd=0.28 "));
+    let removed = change_line(
+        &change_line(&hdll, m, |l| l.replace(" sa=0.265 sb=0.265", "")),
+        m + 1,
+        |l| l.replacen("+ sd=0.28 ", "+ ", 1),
+    );
+    let moved = change_line(&hdll, m, |l| l.replace(" sa=0.265 ", " sa=0.3 "));
+    let list = repo().join("lists/spine.txt");
+    let nfet = |sa: Option<i64>| {
+        let sb = sa.map(|_| 265);
+        let sd = sa.map(|_| 280);
+        ("nfet_01v8".to_string(), 650, 150, 1u32, sa, sb, sd)
+    };
+    let short = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+    for (tag, changed) in [("removed", &removed), ("moved", &moved)] {
+        let dir = scratch(&format!("devices-placed-{tag}"));
+        let copy = dir.join("hdll.cdl");
+        std::fs::write(&copy, changed).unwrap();
+        let work = dir.join("work");
+        let o = savt(&[
+            "--work",
+            work.to_str().unwrap(),
+            "--hdll-netlist",
+            copy.to_str().unwrap(),
+            "devices",
+            "--cells",
+            list.to_str().unwrap(),
+        ]);
+        assert!(o.status.success(), "{tag}: {}", text(&o).1);
+        let got = tsv_listing(&std::fs::read_to_string(work.join("devices.tsv")).unwrap());
+        assert_eq!(got, listing_of(&list, &hd, changed), "{tag}");
+        let hd_row = &got[&nfet(None)];
+        let placed_row = &got[&nfet(Some(265))];
+        assert_eq!(hd_row.0, short(&["nand3_1"]), "{tag}");
+        // MMN1 and MMN2 keep their distances.
+        assert_eq!(placed_row.1, short(&["nand3_1"]), "{tag}");
+        if tag == "removed" {
+            assert_eq!(hd_row.1, short(&["nand3_1"]));
+            assert_eq!(got.len(), 4);
+        } else {
+            assert!(hd_row.1.is_empty());
+            assert_eq!(got[&nfet(Some(300))].1, short(&["nand3_1"]));
+            assert_eq!(got.len(), 5);
+        }
+    }
 }
 
 // ---- bad input ---------------------------------------------------------------------------
@@ -381,7 +505,10 @@ fn expect_list_error(dir: &Path, contents: &str, expected: &str) {
     ]);
     let (_, err) = text(&o);
     assert!(!o.status.success());
-    assert!(err.contains(&format!("{}:{expected}", list.display())), "{err}");
+    assert!(
+        err.contains(&format!("{}:{expected}", list.display())),
+        "{err}"
+    );
 }
 
 #[test]

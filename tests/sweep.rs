@@ -66,6 +66,9 @@ fn kit_device_deck_loads_the_tt_models_once_and_keys_on_their_files() {
         w: 1.0,
         l: 0.18,
         m: 1,
+        sa: None,
+        sb: None,
+        sd: None,
         hd_cells: vec![],
         hdll_cells: vec!["sky130_fd_sc_hdll__nand3_1".into()],
     };
@@ -82,6 +85,127 @@ fn kit_device_deck_loads_the_tt_models_once_and_keys_on_their_files() {
         d.inputs,
         savt::runs::model_files(&kit.model_lib(), "tt").unwrap()
     );
+}
+
+fn nfet(m: u32, placed: Option<(f64, f64, f64)>) -> savt::devices::DeviceKind {
+    savt::devices::DeviceKind {
+        model: "sky130_fd_pr__nfet_01v8".into(),
+        w: 0.65,
+        l: 0.15,
+        m,
+        sa: placed.map(|p| p.0),
+        sb: placed.map(|p| p.1),
+        sd: placed.map(|p| p.2),
+        hd_cells: vec![],
+        hdll_cells: vec![],
+    }
+}
+
+const HDLL: Option<(f64, f64, f64)> = Some((0.265, 0.265, 0.28));
+
+#[test]
+fn a_device_as_placed_carries_sa_sb_sd_onto_its_instance_line() {
+    let kit = savt::kit::Kit::open(None, "sky130A", None, None).unwrap();
+    let plan = Plan::new(&[25.0], &[0.013]).unwrap();
+    let hd = SweepDevice::kit(&kit, &nfet(1, None)).unwrap();
+    let hdll = SweepDevice::kit(&kit, &nfet(1, HDLL)).unwrap();
+    let hdll2 = SweepDevice::kit(&kit, &nfet(2, HDLL)).unwrap();
+    assert_eq!(hd.instance_params(), "w=0.65 l=0.15");
+    assert_eq!(
+        hdll.instance_params(),
+        "w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28"
+    );
+    assert_eq!(
+        hdll2.instance_params(),
+        "w=0.65 l=0.15 m=2 sa=0.265 sb=0.265 sd=0.28"
+    );
+    assert_eq!(hdll.label, "nfet_01v8 0.65/0.15 sa=0.265 sb=0.265 sd=0.28");
+    assert_eq!(
+        (hd.sa, hdll.sa, hdll.sb, hdll.sd),
+        (None, Some(0.265), Some(0.265), Some(0.28))
+    );
+    let names = [hd.run_name(), hdll.run_name(), hdll2.run_name()];
+    assert_eq!(
+        names,
+        [
+            "idvg-nfet_01v8-0.65-0.15",
+            "idvg-nfet_01v8-0.65-0.15-sa0.265-sb0.265-sd0.28",
+            "idvg-nfet_01v8-0.65-0.15-m2-sa0.265-sb0.265-sd0.28",
+        ]
+    );
+    let dh = sweep::deck(&hd, &plan).unwrap();
+    let dl = sweep::deck(&hdll, &plan).unwrap();
+    assert!(
+        dl.text.contains(
+            "X1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28\n"
+        ),
+        "{}",
+        dl.text
+    );
+    assert!(
+        dh.text
+            .contains("X1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
+    );
+    let r = Runner::new(&tmp("placed-keys").join("work"), "keys").unwrap();
+    assert_ne!(r.key(&dh).unwrap(), r.key(&dl).unwrap());
+    // A distance that is not one stops before any deck is written.
+    let bad = savt::devices::DeviceKind {
+        sd: Some(-0.28),
+        ..nfet(1, HDLL)
+    };
+    let e = SweepDevice::kit(&kit, &bad).unwrap_err().0;
+    assert!(e.contains("sd=-0.28 is not a distance"), "{e}");
+}
+
+/// |ID| at |VG| = 1.8 V of the one curve of a swept device.
+fn id_at_end(s: &sweep::Swept) -> f64 {
+    assert_eq!(s.curves.len(), 1);
+    let c = &s.curves[0];
+    assert!((c.vg[c.vg.len() - 1] - sweep::VG_MAX).abs() < 1e-9);
+    c.id[c.id.len() - 1]
+}
+
+#[test]
+fn the_kit_models_take_sa_sb_sd_and_the_placed_device_gives_its_own_curve() {
+    // The kit's subcircuits sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt declare
+    // sa, sb, sd and pass them to their BSIM4 model, where they switch on the layout-stress
+    // effect: the hdll form of a device must give a current other than the hd form of the
+    // same (model, W, L). A deck that dropped them would give the same curve twice.
+    let kit = savt::kit::Kit::open(None, "sky130A", None, None).unwrap();
+    let plan = Plan::new(&[25.0], &[0.013]).unwrap();
+    let pfet = |placed: Option<(f64, f64, f64)>| savt::devices::DeviceKind {
+        model: "sky130_fd_pr__pfet_01v8_hvt".into(),
+        w: 1.0,
+        l: 0.18,
+        ..nfet(1, placed)
+    };
+    let devs: Vec<SweepDevice> = [nfet(1, None), nfet(1, HDLL), pfet(None), pfet(HDLL)]
+        .iter()
+        .map(|k| SweepDevice::kit(&kit, k).unwrap())
+        .collect();
+    let r = Runner::new(&tmp("placed-curves").join("work"), "placed").unwrap();
+    let s = sweep::sweep(&r, &devs, &plan, 2).unwrap();
+    for pair in s.chunks(2) {
+        let (a, b) = (id_at_end(&pair[0]), id_at_end(&pair[1]));
+        let rel = (b - a) / a;
+        assert_ne!(pair[0].entry, pair[1].entry);
+        // The probe in the facts note puts the effect at a few % on current; 1 % is far
+        // above the curves' numerical noise and below that.
+        assert!(
+            rel.abs() > 0.01,
+            "{} and {}: ID at 1.8 V {a:e} and {b:e} A ({:+.3} %)",
+            pair[0].device.label,
+            pair[1].device.label,
+            rel * 100.0
+        );
+        println!(
+            "{} -> {}: ID(1.8 V, 25 C) {a:e} -> {b:e} A ({:+.3} %), run {}",
+            pair[0].device.label,
+            pair[1].device.label,
+            rel * 100.0,
+            r.run_name()
+        );
+    }
 }
 
 #[test]
@@ -182,7 +306,11 @@ fn extract_writes_the_table_and_the_report_for_the_nand3_1_devices() {
     let mut lines = tsv.lines();
     assert_eq!(lines.next().unwrap(), savt::extract::TSV_HEADER);
     let rows: Vec<Vec<&str>> = lines.map(|l| l.split('\t').collect()).collect();
-    assert_eq!(rows.len(), 12, "3 devices x 4 temperatures:\n{tsv}");
+    assert_eq!(
+        rows.len(),
+        16,
+        "4 devices as placed (the hd and hdll forms of nand3_1's nfet, its two pfets) x 4 temperatures:\n{tsv}"
+    );
     let run = rows[0][10].to_string();
     assert!(run.starts_with("extract-"));
     let run_dir = work.join("runs").join(&run);
@@ -192,8 +320,13 @@ fn extract_writes_the_table_and_the_report_for_the_nand3_1_devices() {
     );
     for (label, pol, l) in [
         ("nfet_01v8 0.65/0.15", "n", "0.15"),
+        ("nfet_01v8 0.65/0.15 sa=0.265 sb=0.265 sd=0.28", "n", "0.15"),
         ("pfet_01v8_hvt 1/0.15", "p", "0.15"),
-        ("pfet_01v8_hvt 1/0.18", "p", "0.18"),
+        (
+            "pfet_01v8_hvt 1/0.18 sa=0.265 sb=0.265 sd=0.28",
+            "p",
+            "0.18",
+        ),
     ] {
         let mine: Vec<&Vec<&str>> = rows.iter().filter(|r| r[0] == label).collect();
         assert_eq!(mine.len(), 4, "{label}");
@@ -215,7 +348,7 @@ fn extract_writes_the_table_and_the_report_for_the_nand3_1_devices() {
     );
     assert!(report.contains("extrapolates the models"));
     assert!(report.contains(&run));
-    assert_eq!(report.matches("  150* ").count(), 3);
+    assert_eq!(report.matches("  150* ").count(), 4);
     assert!(report.contains("D3") && report.contains("D11"));
     // A second sweep takes every curve from the cache made by the extract run.
     let o = savt(&["sweep", "--cells", &spine], &work);
@@ -224,7 +357,7 @@ fn extract_writes_the_table_and_the_report_for_the_nand3_1_devices() {
         text(&o.stdout)
             .matches(&format!("made by run {run}"))
             .count(),
-        3,
+        4,
         "{}",
         text(&o.stdout)
     );
