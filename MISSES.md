@@ -16,7 +16,7 @@ It is empty only when every row is built and every figure met; no release while 
 | D11 Y-function series resistance | not built | spec 3.7 | needs the length series of spec 3.8 (the cell's L and 0.5, 1, 2, 5, 10 um); Vth, beta, theta1 and theta2 are built |
 | D12 Leff | not built | spec 3.8 | needs D3 |
 | D13 gap comparison | not built | spec 3.9 | needs D6, D8 and n from the subthreshold slope |
-| D14 twins and width dependence | not built | spec 3.10 | the sweep takes each device by (model, W, L, m) without the hdll CDL's sa/sb/sd, so the hdll device as placed in the twin is not swept yet |
+| D14 twins and width dependence | not built | spec 3.10 | the hd device and the hdll device that takes its place are swept as separate devices as placed (with the CDL's sa/sb/sd, spec 1.4), but the side-by-side table of their extracted quantities and the width dependence are not written |
 | D15 nand3_1 supply of no temperature dependence | not built | spec 3.11 |  |
 | S2 synthetic monomial m=2 | not built | spec 5.1: m within 3 % | needs D9, D10 |
 | S3 synthetic monomial m=4.3 | not built | spec 5.1: m within 3 % | needs D9, D10 |

@@ -37,8 +37,9 @@ merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosy
 
 ## What the sample run does (`make all`)
 
-1. `savt devices --cells lists/twins.txt`: every distinct device (model, W, L, m) of the seven
-   cells of the specification, section 1.2, and their hdll twins, with the cells using each.
+1. `savt devices --cells lists/twins.txt`: every distinct device as placed (model, W, L, m,
+   and the hdll CDL's sa, sb, sd; the specification, section 1.4) of the seven cells of the
+   specification, section 1.2, and their hdll twins, with the cells using each.
 2. `savt sweep` and `savt extract --methods yfunc`: low-VDS transfer curves of each of those
    devices at -40, 25, 125 and 150 C (one ngspice control script per device, `foreach`/`alter`
    inside it), then Vth, beta, theta1 and theta2 by the Y-function chain. Written to
