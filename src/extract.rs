@@ -880,8 +880,7 @@ fn sci<E>(v: &std::result::Result<f64, E>) -> String {
 
 /// sa, sb, sd of the device as placed (microns), `-` where the netlist gives none.
 fn placement(d: &crate::sweep::SweepDevice) -> [String; 3] {
-    let _ = d;
-    ["-".to_string(), "-".to_string(), "-".to_string()]
+    [d.sa, d.sb, d.sd].map(crate::devices::um_or_dash)
 }
 
 /// One row of `yfunc.tsv`.
@@ -1503,6 +1502,9 @@ mod tests {
             w: 0.65,
             l: 0.15,
             m: 1,
+            sa: None,
+            sb: None,
+            sd: None,
             polarity: crate::sweep::Polarity::N,
             load: String::new(),
             inputs: Vec::new(),
@@ -1531,5 +1533,10 @@ mod tests {
             assert_eq!(cols[k], UNDEFINED, "column {}: {row}", head[k]);
         }
         assert_eq!(cols[8], "0.800000");
+        // The hdll form of the device, as placed.
+        let placed = crate::sweep::SweepDevice { sa: Some(0.265), sb: Some(0.265), sd: Some(0.28), ..dev };
+        let row = tsv_row(&placed, &c, &fit_of(&t), "extract-x");
+        let cols: Vec<&str> = row.split('\t').collect();
+        assert_eq!(&cols[4..7], ["0.265", "0.265", "0.28"], "{row}");
     }
 }
