@@ -19,7 +19,7 @@
 //!
 //! Runs go through `crate::runs::Runner` (cache keyed by the deck text and the content of
 //! every model file it loads; atomic entries; one folder per worker). The split C-V sweep of
-//! section 2.2 is not built in this issue (row D3 on MISSES.md).
+//! section 2.2 is not built yet (row D3 on MISSES.md).
 use crate::bail;
 use crate::devices::DeviceKind;
 use crate::error::{Error, Result, read_text, write_atomic};

@@ -265,7 +265,7 @@ fn twins_listing_matches_an_independent_count() {
     // carries sa=0.265 sb=0.265 sd=0.28 and no hd device carries any, so no device as placed
     // is shared by an hd cell and a twin, and the hd and hdll forms of one (model, W, L, m)
     // are two rows: 15 devices as placed (5 hd, 10 hdll), 13 by (model, W, L, m), 8 by
-    // (model, W, L) (the facts note's count).
+    // (model, W, L) (the count the note "Kit and tool facts", section "Netlists", gives).
     for ((model, w, l, m, sa, sb, sd), (hd, hdll)) in &want {
         let key = format!("{model} {w}/{l} m={m}");
         assert!(hd.is_empty() != hdll.is_empty(), "{key}: {hd:?} {hdll:?}");

@@ -189,7 +189,8 @@ fn the_kit_models_take_sa_sb_sd_and_the_placed_device_gives_its_own_curve() {
         let (a, b) = (id_at_end(&pair[0]), id_at_end(&pair[1]));
         let rel = (b - a) / a;
         assert_ne!(pair[0].entry, pair[1].entry);
-        // The probe in the facts note puts the effect at a few % on current; 1 % is far
+        // The note "Kit and tool facts" (section "Netlists") puts the effect at a few % on
+        // current; 1 % is far
         // above the curves' numerical noise and below that.
         assert!(
             rel.abs() > 0.01,
