@@ -190,8 +190,7 @@ fn the_kit_models_take_sa_sb_sd_and_the_placed_device_gives_its_own_curve() {
         let rel = (b - a) / a;
         assert_ne!(pair[0].entry, pair[1].entry);
         // The note "Kit and tool facts" (section "Netlists") puts the effect at a few % on
-        // current; 1 % is far
-        // above the curves' numerical noise and below that.
+        // current; 1 % is far above the curves' numerical noise and below that.
         assert!(
             rel.abs() > 0.01,
             "{} and {}: ID at 1.8 V {a:e} and {b:e} A ({:+.3} %)",
