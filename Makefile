@@ -1,20 +1,33 @@
 # savt's job control: make runs the stages in data-flow order; rayon runs ngspice inside them.
 #   make sample   set-up, then the main job on the default sample (nand3_1, hot150 and tt100)
 #   make test     set-up, unit tests, the main job, then every check (pytest)
+#   make reports  `make test` from no earlier reports, then its reports and the sample library
+#                 copied into the committed reports/ (scripts/refresh_reports.sh)
+# Runs and checks write only under work/ (reports in work/reports/) and lib/, neither of them
+# committed; `make reports` is the one target that writes a committed file.
 SHELL    := /bin/bash
 CARGO    ?= cargo
 PY       ?= /usr/bin/python3
 SAVT     := target/release/savt
+REPORTS  := work/reports
+SAMPLE   := lib/hd_hot150_plain.lib
 CORNERS  := hot150 tt100
 KINDS    := plain extracted
 export RUSTUP_HOME ?= /root/.rustup
-# Yosys's ABC hangs with a long TMPDIR or no TERM (facts note).
+# Yosys's ABC (`abc -g NAND` on yosys/g5_adder4.v) had not finished after 120 s with a TMPDIR
+# of 170 characters and no TERM; with TERM=xterm it finished. The checks give Yosys a TMPDIR
+# in their run folder, which can be that long.
 export TERM ?= xterm
 
-.PHONY: sample test setup all build devices sweep extract layout hot libs unit checks clean
+.PHONY: sample test reports setup all build devices sweep extract layout hot libs unit checks clean
 
 sample: setup all
 test: setup unit all checks
+
+reports:
+	rm -rf $(REPORTS)
+	$(MAKE) test
+	bash scripts/refresh_reports.sh $(REPORTS) $(SAMPLE) reports
 
 setup:
 	bash scripts/setup.sh
@@ -46,7 +59,7 @@ checks:
 	$(PY) -m pytest -q -p no:cacheprovider checks
 
 clean:
-	rm -rf work lib/hot150 lib/tt100
+	rm -rf work lib
 
 include mk/layout.mk
 include mk/liberty.mk

@@ -3,7 +3,7 @@ root, after `make all` has written the libraries).
 
 The written libraries are found relative to the repository root: the merged ones
 `lib/hd_<corner>_<kind>.lib` and the per-cell ones `lib/<corner>/<kind>/<cell>.lib`, for the
-corners and netlist kinds this issue builds. A library named by the data-flow contract that is
+corners and netlist kinds savt builds so far. A library named by the data-flow contract that is
 not on disk is still listed, so that its tests FAIL (never skip). A tool not on PATH fails the
 test that needs it, by name.
 """
@@ -21,7 +21,7 @@ if str(CHECKS) not in sys.path:
     sys.path.insert(0, str(CHECKS))
 
 LIB = REPO / "lib"
-CORNERS = ("hot150", "tt100")          # the corners issue 2 builds
+CORNERS = ("hot150", "tt100")          # the corners savt builds so far
 KINDS = ("plain", "extracted")         # the netlist kinds (the specification, section 4.6)
 SPINE_CELL = "sky130_fd_sc_hd__nand3_1"
 MADEUP_LIB = REPO / "tests" / "cases" / "madeup_nand3_1.lib"   # made-up test input
@@ -82,6 +82,14 @@ def require_tool(name: str) -> str:
     return path
 
 
+@pytest.fixture(scope="session", autouse=True)
+def reports_folder():
+    """work/reports/, where the checks write their reports (judge_sim.REPORTS)."""
+    from judge_sim import REPORTS
+    REPORTS.mkdir(parents=True, exist_ok=True)
+    return REPORTS
+
+
 @pytest.fixture(scope="session")
 def repo():
     return REPO
@@ -112,5 +120,5 @@ def madeup_lib():
 
 @pytest.fixture(scope="session")
 def real_hot150_plain():
-    """The one committed sample, a real written library, as the base of planted-fault copies."""
+    """The sample library `make all` writes, a real written library, as the base of planted-fault copies."""
     return require_file(LIB / "hd_hot150_plain.lib")

@@ -22,6 +22,8 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 DECKS = REPO / "checks" / "decks"
 TCL = REPO / "tcl"
+# The checks' reports; `make reports` copies them into the committed reports/ folder.
+REPORTS = REPO / "work" / "reports"
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PINS = ("A", "B", "C")

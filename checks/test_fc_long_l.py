@@ -25,6 +25,8 @@ from pathlib import Path
 
 import pytest
 
+from judge_sim import REPORTS  # noqa: E402  (checks/, on the path by conftest.py)
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__nand3_1"
 FAULT_DEVICE = "X3"          # nfet_01v8 0.65/0.15 gated by A, drain a_193_47#, source Y
@@ -595,7 +597,7 @@ def test_fc_report(fault_run):
     lines.append(f"cell_fall A->Y at hot150, {len(drows)} points: change {min(changes):+.1f} % to "
                  f"{max(changes):+.1f} %; {sum(r[5] for r in drows)} of {len(drows)} outside tolerance; "
                  f"weakest {weakest[0]} ({100 * weakest[3] / weakest[1]:+.1f} %)")
-    (ROOT / "reports" / "fc-long-l.txt").write_text("\n".join(lines) + "\n")
+    (REPORTS / "fc-long-l.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_multiplier_of_device_labels():

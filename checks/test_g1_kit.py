@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sim as J  # noqa: E402
 
 LIBS = {k: J.REPO / "lib" / f"hd_tt100_{k}.lib" for k in ("plain", "extracted")}
-REPORT = J.REPO / "reports" / "g1-kit-median.txt"
+REPORT = J.REPORTS / "g1-kit-median.txt"
 
 
 def _kit_tables():

@@ -26,7 +26,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sim as J  # noqa: E402
 
-REPORT = J.REPO / "reports" / "g2-unseen.txt"
+REPORT = J.REPORTS / "g2-unseen.txt"
 LIB_IDS = [f"{c}-{k}" for c, k in J.LIBRARIES]
 
 

@@ -34,7 +34,7 @@ def g3_run():
                          f"error {rel * 100:+.2f} %, limit 10 % -> {'pass' if eok else 'FAIL'}")
         lines.append("150 C lies outside the models' -40 to 125 C range: this run extrapolates the models.")
         (folder / "g3-summary.txt").write_text("\n".join(lines) + "\n")
-        (J.REPO / "reports" / "g3-timed-path.txt").write_text("\n".join(lines) + "\n")
+        (J.REPORTS / "g3-timed-path.txt").write_text("\n".join(lines) + "\n")
         print("\n".join(lines))
         return dict(res=res, ok=ok, text="\n".join(lines))
     except J.CheckError as e:

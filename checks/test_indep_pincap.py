@@ -44,7 +44,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sim as J  # noqa: E402
 
-REPORT = J.REPO / "reports" / "pin-capacitance.txt"
+REPORT = J.REPORTS / "pin-capacitance.txt"
 LIB_IDS = [f"{c}-{k}" for c, k in J.LIBRARIES]
 COMBOS = [(k, J.CORNERS[c][1]) for c in J.CORNERS for k in J.NETLIST_KINDS]
 COMBO_IDS = [f"{k}-{t:g}C" for k, t in COMBOS]
