@@ -13,6 +13,9 @@ lib/, `make reports` alone refreshes the committed reports/, and `.ci/run` fails
   stops it with the committed folder unchanged.
 - The repository: .gitignore hides work/ and lib/, no check builds a path into the committed
   reports/ folder, and the Makefile's `reports` target runs `make test` before the copy.
+- MISSES.md: every row has its four cells, a row not built says so in its reason, and G1 stands
+  in the C- rows rather than as a row; the docs and scripts hold no work-order words ("this
+  issue", "the brief") or machine folders (/tmp/, /work/).
 """
 from __future__ import annotations
 
@@ -329,3 +332,86 @@ def test_make_reports_runs_the_full_job_before_the_copy():
     assert test_at and copy_at and clear_at, p.stdout
     assert clear_at[0] < test_at[0] < copy_at[0], p.stdout
     assert "work/reports lib/hd_hot150_plain.lib reports" in lines[copy_at[0]], lines[copy_at[0]]
+
+
+# ------------------------------------------------------------------ MISSES.md and the words
+
+def misses_rows(path):
+    """(what, measured, limit, reason) of each table row of a MISSES.md; a row without four
+    non-empty cells is an error naming its line."""
+    rows, problems = [], []
+    lines = Path(path).read_text().splitlines()
+    table = [(i, l) for i, l in enumerate(lines, 1) if l.startswith("|")]
+    if len(table) < 3 or not re.match(r"^\|\s*what\s*\|", table[0][1]):
+        raise ValueError(f"{path}: no table with the header | what | ... |")
+    for i, l in table[2:]:
+        cells = [c.strip() for c in l.strip().strip("|").split("|")]
+        if len(cells) != 4 or not all(cells):
+            problems.append(f"{path}:{i}: a row needs what, measured value, limit and reason: {l}")
+        else:
+            rows.append(tuple(cells))
+    if problems:
+        raise ValueError("\n".join(problems))
+    return rows
+
+
+def test_misses_rows_have_their_reasons():
+    rows = misses_rows(REPO / "MISSES.md")
+    assert rows
+    gates_alone = [r[0] for r in rows if re.match(r"G1\b", r[0])]
+    assert not gates_alone, f"G1 stands in the C- rows' limits, not as a row: {gates_alone}"
+    for what, measured, limit, reason in rows:
+        if measured == "not built":
+            assert reason.startswith("not built yet"), f"{what}: reason does not say what is not built: {reason}"
+
+
+@pytest.mark.parametrize("row", ["| D15 x | not built | spec 3.11 |  |", "| D15 x | not built | spec 3.11 |",
+                                 "| D15 x | | spec 3.11 | not built yet |"],
+                         ids=["empty reason", "no reason cell", "empty measured value"])
+def test_misses_row_without_a_cell_fails(tmp_path, row):
+    m = tmp_path / "MISSES.md"
+    m.write_text("| what | measured value | limit | reason |\n|---|---|---|---|\n"
+                 "| D3 y | not built | spec 2.2 | not built yet: z |\n" + row + "\n")
+    with pytest.raises(ValueError, match=r"MISSES\.md:4:"):
+        misses_rows(m)
+
+
+def test_misses_without_its_table_fails(tmp_path):
+    m = tmp_path / "MISSES.md"
+    m.write_text("# MISSES\n")
+    with pytest.raises(ValueError, match="no table"):
+        misses_rows(m)
+    with pytest.raises(FileNotFoundError):
+        misses_rows(tmp_path / "none.md")
+
+
+# Words the project's files do not use: work-order talk and machine folders.
+BAD_WORDS = re.compile(r"\bthis issue\b|\bissue \d|\bin this issue\b|\bthe brief\b|\bfacts note\b|/tmp/|/work/",
+                       re.I)
+WORD_FILES = ["MISSES.md", "README.md", "Makefile", ".ci/run", "mk", "scripts", "tcl", "layout", "yosys"]
+
+
+def word_problems(paths):
+    out = []
+    for p in paths:
+        for i, line in enumerate(p.read_text().splitlines(), 1):
+            if BAD_WORDS.search(line):
+                out.append(f"{p.relative_to(REPO) if p.is_relative_to(REPO) else p}:{i}: {line.strip()}")
+    return out
+
+
+def test_words_in_the_docs_and_scripts():
+    paths = []
+    for name in WORD_FILES:
+        p = REPO / name
+        assert p.exists(), f"{p}: missing"
+        paths += sorted(q for q in p.rglob("*") if q.is_file()) if p.is_dir() else [p]
+    assert not word_problems(paths), "\n".join(word_problems(paths))
+
+
+@pytest.mark.parametrize("text", ["not built in this issue", "issue 2 builds", "as the brief says",
+                                  "(facts note)", "folder /tmp/pytest-of-x/y", "see /work/shared/x"])
+def test_words_planted_are_seen(tmp_path, text):
+    f = tmp_path / "doc.md"
+    f.write_text("first line\n" + text + "\n")
+    assert word_problems([f]) == [f"{f}:2: {text}"]

@@ -4,7 +4,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
 # Environment: SAVT_CELL (cell name), SAVT_OUT (netlist file to write).
 # `ext2spice lvs` sets an infinite capacitance threshold, so `ext2spice cthresh 0` comes
-# after it (kit-and-tool-facts note, "Magic and Netgen"). Sizes come out in microns with
+# after it ("Kit and tool facts", section "Magic and Netgen"). Sizes come out in microns with
 # no unit suffix (ext2spice lvs sets `scale off`), which is the kit models' scale (1.0u).
 
 proc fail {msg} {

@@ -2,98 +2,99 @@
 
 The list of unmet figures and unbuilt rows of the specification (section 9). CI prints it.
 It is empty only when every row is built and every figure met; no release while it holds a row.
+A gate on a row not built yet stands in that row's limit (G1 in the C- rows of the corners where
+the kit ships a table), not as a row of its own.
 
 | what | measured value | limit | reason |
 |---|---|---|---|
-| D3 split C-V sweep | not built | spec 2.2, 3.8 | issue 2 leaves the gate-channel capacitance sweep out |
-| D4 method ELR | not built | spec 3.1-3.6, 3.12 | `savt extract --methods` answers with the not-built error |
-| D5 method TC | not built | spec 3.1-3.6, 3.12 | `savt extract --methods` answers with the not-built error |
-| D6 method SDL | not built | spec 3.1-3.6, 3.12 | `savt extract --methods` answers with the not-built error |
-| D7 method CC | not built | spec 3.1-3.6, 3.12 | `savt extract --methods` answers with the not-built error |
-| D8 method gm/ID | not built | spec 3.1-3.6, 3.12 | `savt extract --methods` answers with the not-built error |
-| D9 method CTR | not built | spec 3.1-3.6, 3.12 | `savt extract --methods` answers with the not-built error |
-| D10 method H1 | not built | spec 3.1-3.6, 3.12 | `savt extract --methods` answers with the not-built error |
-| D11 Y-function series resistance | not built | spec 3.7 | needs the length series of spec 3.8 (the cell's L and 0.5, 1, 2, 5, 10 um); Vth, beta, theta1 and theta2 are built |
-| D12 Leff | not built | spec 3.8 | needs D3 |
-| D13 gap comparison | not built | spec 3.9 | needs D6, D8 and n from the subthreshold slope |
-| D14 twins and width dependence | not built | spec 3.10 | the sweep takes each device by (model, W, L, m) without the hdll CDL's sa/sb/sd, so the hdll device as placed in the twin is not swept yet |
-| D15 nand3_1 supply of no temperature dependence | not built | spec 3.11 |  |
-| S2 synthetic monomial m=2 | not built | spec 5.1: m within 3 % | needs D9, D10 |
-| S3 synthetic monomial m=4.3 | not built | spec 5.1: m within 3 % | needs D9, D10 |
-| S4 synthetic ACM device | not built | spec 5.1: within 2 mV | needs D4-D8 |
-| C-hd-nand3_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-nand3_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-nand3_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-a21oi_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-a21oi_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-a21oi_2-tt100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-a21oi_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-a21oi_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-o22ai_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-o22ai_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-o22ai_1-tt100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-o22ai_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-o22ai_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-xor2_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-xor2_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-xor2_1-tt100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-xor2_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-xor2_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-mux2i_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-mux2i_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-mux2i_1-tt100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-mux2i_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-mux2i_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-einvp_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-einvp_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-einvp_2-tt100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-einvp_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-einvp_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-clkbuf_8-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-clkbuf_8-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-clkbuf_8-tt100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-clkbuf_8-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hd-clkbuf_8-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-nand3_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-nand3_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-nand3_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-nand3_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-a21oi_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-a21oi_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-a21oi_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-a21oi_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-o22ai_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-o22ai_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-o22ai_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-o22ai_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-xor2_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-xor2_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-xor2_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-xor2_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-mux2i_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-mux2i_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-mux2i_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-mux2i_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-einvp_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-einvp_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-einvp_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-einvp_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-clkbuf_8-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-clkbuf_8-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-clkbuf_8-tt025 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| C-hdll-clkbuf_8-ff100 | not built | spec 4.1-4.5 and the gates of spec 5 | issue 2 builds hd nand3_1 at hot150 and tt100 only |
-| N1 plain netlist, cells other than nand3_1 | not built | spec 4.6 | characterised for hd nand3_1 only |
-| N2 extracted netlist with LVS, cells other than nand3_1 | not built | spec 4.6 | Magic extraction and Netgen LVS run for hd nand3_1 only |
-| R1 device report, sections 3.1-3.6 and 3.8-3.11 | not built | spec 6 | the report holds the Y-function figures (3.7) only |
-| R2 cell report | not built | spec 6 | per-table errors against the kit (reports/g1-kit-median.txt) and against direct runs (reports/g2-unseen.txt) are written by the G1 and G2 checks; one cell report with the corners and the fit of spec 4.7 is not |
-| G1 kit median, corners tt025 and ff100 and hdll | not built | spec 5.2 | needs the C- rows of those corners |
-| G6 playback | not built | spec 5.5 | no model that neither OpenSTA nor Yosys reads is written yet |
-| F-a planted fault: the pfet gate-voltage sign flipped in the sweep | not built | spec 5.6 |  |
-| F-b planted fault: mV read as V | not built | spec 5.6 |  |
-| F-d planted fault: rise and fall swapped on an xor2_1 arc | not built | spec 5.6 |  |
-| F-e planted fault: a unit off by 1000 | not built | spec 5.6 |  |
-| F-f planted fault: a wrong timing sense | not built | spec 5.6 |  |
-| P1 fit of delay and slew against Vt(T), beta(T), theta1(T) | not built | spec 4.7, 5.8: worst error at 150 C at most 10 % | `savt hot` writes directly simulated tables; the fit is not written |
-| X1 hvt/lvt sister flavours | not built | spec 8.1 | phase 2 |
-| X2 sshot150 | not built | spec 8.2 | phase 2 |
-| X3 ss100 | not built | spec 8.2 | phase 2 |
+| D3 split C-V sweep | not built | spec 2.2, 3.8 | not built yet: `savt sweep` runs the transfer curves only, not the gate-to-channel capacitance sweep (source and drain tied) |
+| D4 method ELR | not built | spec 3.1-3.6, 3.12 | not built yet: `savt extract --methods elr` stops with the not-built error |
+| D5 method TC | not built | spec 3.1-3.6, 3.12 | not built yet: `savt extract --methods tc` stops with the not-built error |
+| D6 method SDL | not built | spec 3.1-3.6, 3.12 | not built yet: `savt extract --methods sdl` stops with the not-built error |
+| D7 method CC | not built | spec 3.1-3.6, 3.12 | not built yet: `savt extract --methods cc` stops with the not-built error; the sheet specific current I_SQ from the ACM relations is not derived yet |
+| D8 method gm/ID | not built | spec 3.1-3.6, 3.12 | not built yet: `savt extract --methods gmid` stops with the not-built error |
+| D9 method CTR | not built | spec 3.1-3.6, 3.12 | not built yet: `savt extract --methods ctr` stops with the not-built error |
+| D10 method H1 | not built | spec 3.1-3.6, 3.12 | not built yet: `savt extract --methods h1` stops with the not-built error |
+| D11 Y-function series resistance | not built | spec 3.7 | not built yet: needs the length series of spec 3.8 (the cell's L and 0.5, 1, 2, 5, 10 um), which is not swept yet; Vth, beta, theta1 and theta2 are built |
+| D12 Leff | not built | spec 3.8 | not built yet: needs D3 (the gate-channel capacitance) and the length series of spec 3.8, neither built yet |
+| D13 gap comparison | not built | spec 3.9 | not built yet: needs D6 (SDL), D8 (gm/ID) and n from the subthreshold slope, none of them built yet |
+| D14 twins and width dependence | not built | spec 3.10 | not built yet: the side-by-side comparison of each hd device with the hdll device that takes its place, and the width dependence across the widths of one model and length |
+| D15 nand3_1 supply of no temperature dependence | not built | spec 3.11 | not built yet: no command sweeps nand3_1's supply (0.60 to 1.80 V in 0.05 V steps at -40 and 150 C); `savt hot` runs each corner at its own supply only |
+| S2 synthetic monomial m=2 | not built | spec 5.1: m within 3 % | not built yet: needs D9 (CTR) and D10 (H1), whose slopes give m |
+| S3 synthetic monomial m=4.3 | not built | spec 5.1: m within 3 % | not built yet: needs D9 (CTR) and D10 (H1), whose slopes give m |
+| S4 synthetic ACM device | not built | spec 5.1: within 2 mV | not built yet: needs D4-D8 (ELR, TC, SDL, CC, gm/ID) and a synthetic ACM device in tests/cases |
+| C-hd-nand3_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` characterises hd nand3_1 at hot150 and tt100 only and stops with the not-built error at hot125 |
+| C-hd-nand3_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd nand3_1 at hot150 and tt100 only and stops with the not-built error at tt025 |
+| C-hd-nand3_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd nand3_1 at hot150 and tt100 only and stops with the not-built error at ff100 |
+| C-hd-a21oi_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-a21oi_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-a21oi_2-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-a21oi_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-a21oi_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-o22ai_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-o22ai_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-o22ai_1-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-o22ai_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-o22ai_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hd-xor2_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
+| C-hd-xor2_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
+| C-hd-xor2_1-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
+| C-hd-xor2_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
+| C-hd-xor2_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
+| C-hd-mux2i_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
+| C-hd-mux2i_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
+| C-hd-mux2i_1-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
+| C-hd-mux2i_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
+| C-hd-mux2i_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
+| C-hd-einvp_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hd-einvp_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hd-einvp_2-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hd-einvp_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hd-einvp_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hd-clkbuf_8-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
+| C-hd-clkbuf_8-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
+| C-hd-clkbuf_8-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
+| C-hd-clkbuf_8-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
+| C-hd-clkbuf_8-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
+| C-hdll-nand3_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
+| C-hdll-nand3_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
+| C-hdll-nand3_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
+| C-hdll-nand3_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
+| C-hdll-a21oi_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hdll-a21oi_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hdll-a21oi_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hdll-a21oi_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hdll-o22ai_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hdll-o22ai_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hdll-o22ai_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hdll-o22ai_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
+| C-hdll-xor2_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
+| C-hdll-xor2_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
+| C-hdll-xor2_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
+| C-hdll-xor2_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
+| C-hdll-mux2i_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
+| C-hdll-mux2i_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
+| C-hdll-mux2i_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
+| C-hdll-mux2i_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
+| C-hdll-einvp_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hdll-einvp_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hdll-einvp_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hdll-einvp_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2); it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hdll-clkbuf_8-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
+| C-hdll-clkbuf_8-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
+| C-hdll-clkbuf_8-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
+| C-hdll-clkbuf_8-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
+| N1 plain netlist, cells other than nand3_1 | not built | spec 4.6 | not built yet: needs the C- rows of those cells; `savt hot` runs the kit's netlist of hd nand3_1 only |
+| N2 extracted netlist with LVS, cells other than nand3_1 | not built | spec 4.6 | not built yet: Magic extraction and Netgen LVS run for hd nand3_1 only (mk/layout.mk); the hdll cells have no .mag view and need reading from the kit's GDS ("Kit and tool facts", section "Magic and Netgen") |
+| R1 device report, sections 3.1-3.6 and 3.8-3.11 | not built | spec 6 | not built yet: the device report holds the Y-function figures (3.7) only; the other sections need D3-D10 and D12-D15 |
+| R2 cell report | not built | spec 6 | not built yet: one report with the corners, the per-table errors and the fit of spec 4.7; the G1 and G2 checks write the per-table errors against the kit (reports/g1-kit-median.txt) and against direct runs (reports/g2-unseen.txt), and the fit needs P1 |
+| G6 playback | not built | spec 5.5 | not built yet: savt writes no model that neither OpenSTA nor Yosys reads, so there is nothing to play back yet |
+| F-a planted fault: the pfet gate-voltage sign flipped in the sweep | not built | spec 5.6 | not built yet: no check runs savt with the pfet gate-voltage sign flipped in a copy of the sweep's deck template (templates/idvg.sp) and requires the pfet figures to move outside tolerance |
+| F-b planted fault: mV read as V | not built | spec 5.6 | not built yet: no check plants a mV value read as V in a copy of savt's code or input and requires the value it moves to fall outside tolerance |
+| F-d planted fault: rise and fall swapped on an xor2_1 arc | not built | spec 5.6 | not built yet: needs C-hd-xor2_1 (xor2_1 is not characterised yet), on an arc whose rise and fall differ by more than the tolerance |
+| F-e planted fault: a unit off by 1000 | not built | spec 5.6 | not built yet: no check plants a unit off by 1000 in a copy of savt's code or input and requires an arc's or device's value to move outside tolerance |
+| F-f planted fault: a wrong timing sense | not built | spec 5.6 | not built yet: no check plants a wrong timing sense and requires a value to move outside tolerance; OpenSTA reads a positive_unate sense on an inverting arc without a message ("Kit and tool facts", section "OpenSTA 3.1") |
+| P1 fit of delay and slew against Vt(T), beta(T), theta1(T) | not built | spec 4.7, 5.8: worst error at 150 C at most 10 % | not built yet: `savt hot` writes directly simulated tables; no fit on -40, 25 and 125 C evaluated at 150 C is made |
+| X1 hvt/lvt sister flavours | not built | spec 8.1 | not built yet: phase 2 (spec 8) |
+| X2 sshot150 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |
+| X3 ss100 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |

@@ -3,8 +3,8 @@
 savt tells what the transistors inside sky130 hd and hdll cells do when hot (up to 150 C, past
 the kit's -40..125 C), and what that does to cell delay. It drives ngspice 45 on the kit in
 `$PDK_ROOT/sky130A`, extracts threshold voltage, and writes Liberty that OpenSTA and Yosys read.
-The contract is the specification (`../shared/specification.md`); what is not built yet stands
-on [MISSES.md](MISSES.md).
+The contract is the "savt specification"; what is not built yet stands on
+[MISSES.md](MISSES.md).
 
 ## Two commands
 
@@ -15,7 +15,22 @@ On a fresh machine of this kind (the EDA tools and the kit in `$PDK_ROOT` come w
 
 Both start with `scripts/setup.sh`, which installs the Debian packages the tests use
 (`python3-pytest`) and stops by name if `ngspice`, `sta`, `yosys`, `magic`, `netgen` or `cargo`
-is not on PATH. `.ci/run` runs `make test` and prints MISSES.md.
+is not on PATH. `.ci/run` runs `make test`, prints MISSES.md, and fails when the run has left
+the work tree different from its last commit (`scripts/clean_tree.sh`).
+
+## Outputs and the committed reports
+
+A run or a check writes only under `work/` (run folders, cache, layout, and the reports in
+`work/reports/`) and `lib/` (the libraries); git ignores both, so `make sample` and `make test`
+leave a clone as committed. The committed copies in `reports/` (each report, and the sample
+library `reports/hd_hot150_plain.lib`) change only by
+
+    make reports   # make test from no earlier reports, then its reports and the sample copied into reports/
+
+which clears `work/reports/`, runs `make test`, and then, only if every step passed, copies
+`work/reports/*.txt` and `lib/hd_hot150_plain.lib` into `reports/` (`scripts/refresh_reports.sh`;
+it stops, copying nothing, when a report committed in `reports/` was not written by the run).
+Each report names the runs that made its figures.
 
 ## Commands
 
@@ -42,14 +57,14 @@ merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosy
 2. `savt sweep` and `savt extract --methods yfunc`: low-VDS transfer curves of each of those
    devices at -40, 25, 125 and 150 C (one ngspice control script per device, `foreach`/`alter`
    inside it), then Vth, beta, theta1 and theta2 by the Y-function chain. Written to
-   `work/yfunc.tsv` and `reports/device-report.txt`. 150 C lies outside the models' -40 to
+   `work/yfunc.tsv` and `work/reports/device-report.txt`. 150 C lies outside the models' -40 to
    125 C range: every 150 C figure extrapolates the models, and the report says so.
 3. `make layout`: Magic extracts hd nand3_1 from the kit's layout, in a scratch copy, with
    parasitic capacitance; Netgen LVS matches it against the kit's netlist (a mismatch stops the
    job).
 4. `savt hot` for hd nand3_1 at hot150 and tt100, for the plain and the extracted netlist:
    `lib/<corner>/<kind>/<cell>.lib`, merged by `make libs` into `lib/hd_<corner>_<kind>.lib`.
-   `lib/hd_hot150_plain.lib` is committed as the sample.
+   `make reports` copies `lib/hd_hot150_plain.lib` into `reports/` as the committed sample.
 
 Everything else of the specification stands on [MISSES.md](MISSES.md).
 
@@ -63,7 +78,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 |---|---|---|
 | S1 | `tests/synthetic.rs` | B-source devices (`tests/cases/synth_s1_*.sp`) through the same sweep and extraction: Vth within 2 mV, theta1 within 5 % |
 | N2 | `checks/test_n2_layout.py` | Magic extraction and Netgen LVS; changed copies of the extracted netlist must fail |
-| G1 | `checks/test_g1_kit.py` | tt100 tables against the kit's `tt_100C_1v80` nand3_1 tables: median \|error\| at most 25 % plain, 10 % extracted; writes `reports/g1-kit-median.txt` |
+| G1 | `checks/test_g1_kit.py` | tt100 tables against the kit's `tt_100C_1v80` nand3_1 tables: median \|error\| at most 25 % plain, 10 % extracted; writes `work/reports/g1-kit-median.txt` |
 | G2 | `checks/test_g2_unseen.py` | own ngspice decks at off-grid (slew, load) points against OpenSTA's interpolation: worst error at most 5 % or 2 ps |
 | G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient: at most 10 % |
 | G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point |
@@ -71,6 +86,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
 | F-c | `checks/test_fc_long_l.py` | planted fault: L doubled on one nand3_1 device in a copy of the netlist; beta and the arc's delay must move outside tolerance |
 | devices, pins | `checks/test_indep_device.py`, `checks/test_indep_pincap.py` | savt's Y-function figures and pin capacitances against own decks and own extraction |
+| committed files | `checks/test_committed_files.py` | `scripts/clean_tree.sh` and `.ci/run` (with a stand-in `make`) on scratch git repositories: a changed, removed or new file fails; `scripts/refresh_reports.sh` on scratch folders; no check writes into `reports/`; every MISSES.md row has its reason; no work-order words or machine folders in the docs and scripts |
 
 Each gate has cases just past its limit on each side, and removed or garbled inputs, that must
 fail. A check that cannot run (a missing tool, file or report section, an unparsed line) fails.
