@@ -928,8 +928,8 @@ pub fn tsv_row(d: &crate::sweep::SweepDevice, c: &Curve, f: &YFit, run: &str) ->
 }
 
 /// `savt extract`: checks the methods, sweeps (from the cache where it can), runs the chain,
-/// writes `work/yfunc.tsv` (and a copy in the run folder) and `reports/device-report.txt`
-/// (the `reports` folder beside the work folder).
+/// writes `work/yfunc.tsv` and `work/reports/device-report.txt` (copies of both in the run
+/// folder). `make reports` copies the report into the committed `reports/`.
 pub fn run(
     kit: &Kit,
     cells: &Path,
@@ -957,7 +957,7 @@ pub fn run(
     write_atomic(&runner.run_dir.join("yfunc.tsv"), &tsv)?;
     write_atomic(&work.join("yfunc.tsv"), &tsv)?;
     let report = report_text(&run, &runner.run_dir, vds, &rows);
-    let reports = work.parent().unwrap_or(Path::new("")).join("reports");
+    let reports = work.join("reports");
     write_atomic(&reports.join("device-report.txt"), &report)?;
     write_atomic(&runner.run_dir.join("device-report.txt"), &report)?;
     print!("{tsv}");

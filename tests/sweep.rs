@@ -355,7 +355,7 @@ fn extract_writes_the_table_and_the_report_for_the_nand3_1_devices() {
             assert!(vth.windows(2).all(|w| w[1] < w[0]), "{label} {c}: {vth:?}");
         }
     }
-    let report = std::fs::read_to_string(root.join("reports/device-report.txt")).unwrap();
+    let report = std::fs::read_to_string(work.join("reports/device-report.txt")).unwrap();
     assert!(
         report.contains("150 C lies outside -40 to 125 C"),
         "{report}"
