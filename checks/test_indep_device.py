@@ -29,8 +29,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sim as J  # noqa: E402
 
 YFUNC = J.REPO / "work" / "yfunc.tsv"
-SAVT_REPORT = J.REPO / "reports" / "device-report.txt"   # savt's reasons for `undefined`
-REPORT = J.REPO / "reports" / "device-check.txt"         # this check's report
+SAVT_REPORT = J.REPORTS / "device-report.txt"   # savt's reasons for `undefined`
+REPORT = J.REPORTS / "device-check.txt"         # this check's report
 CASE_PY = J.REPO / "tests" / "cases" / "yfunc_checkcase.py"
 CASE_TSV = J.REPO / "tests" / "cases" / "yfunc_checkcase.tsv"
 
