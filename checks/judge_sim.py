@@ -96,28 +96,105 @@ def fill(template, values):
     return text
 
 
-def run_ngspice(deck_text, folder, name):
+# The forms of error and warning ngspice 45 writes, read from its output on small broken
+# decks (checks/test_ngspice_wrapper.py runs such decks and plants each form in a clean output).
+# Matched case-insensitively anywhere in a line of either stream; beside each form, a line that
+# ngspice 45 wrote in that form on one of those decks.
+NGSPICE_FAIL_FORMS = (
+    ("error", "ERROR: fatal error in ngspice, exit(1)"),
+    ("err:", "Expression err: nothere*2"),
+    ("warning", "warning, can't find model 'nosuchmodel' from line"),
+    ("fatal", "Fatal: Toxe = -1e-09 is not positive."),
+    ("checking parameters", "Checking parameters for BSIM 4.5 model mn"),
+    ("singular matrix", "Warning: singular matrix:  check node c"),
+    ("timestep too small", "doAnalyses: TRAN:  Timestep too small; time = 5e-16"),
+    ("doanalyses", "doAnalyses: no such parameter on this device or parameter is missing"),
+    ("trouble with node", 'timestep = 1.25e-24: trouble with node "b"'),
+    ("could not find", "could not find a valid modelname"),
+    ("can't", "Error: Can't evaluate \"p_step[k] * 1e-9\""),
+    ("cannot", "Cannot compute substitute"),
+    ("unknown", "unknown parameter (bogus)"),
+    ("unrecognized", "unrecognized parameter (foo) - ignored"),
+    ("undefined", "Undefined parameter [nothere]"),
+    ("not found", "section definition nothere not found"),
+    ("no such", "nosuchcommand: no such command available in ngspice"),
+    ("not available", "vector zz is not available or has zero length."),
+    ("failed", "meas tran t1 when v(b)=5 rise=1 failed!"),
+    ("aborted", "tran simulation(s) aborted"),
+    ("interrupted", "Simulation interrupted due to error!"),
+    ("out of interval", "measure  t1  when(WHEN) : out of interval"),
+    ("invalid", "TSTEP is invalid, must be greater than zero."),
+    ("not a valid", "'r1 a' is not a valid resistor instance line, ignored!"),
+    ("ignored", "unrecognized parameter (foo) - ignored"),
+    ("skipped", "command 'alterparam' skipped"),
+    ("wrong format", "Wrong format in line 'alterparam slew='"),
+    ("no simulations run", "no simulations run!"),
+    ("transient op", "Note: Transient op started"),
+    ("too small", "doAnalyses: TRAN:  Timestep too small; time = 5e-16, timestep = 1.25e-24"),
+)
+# The lines a clean run may write to ngspice's error stream: notes of an operating point found
+# with the help of gmin or source stepping (the pin capacitance decks print them at every
+# step). Each step that fails says so in a warning ("Warning: Dynamic gmin stepping failed"),
+# a form above.
+NGSPICE_STDERR_NOTES = re.compile(r"^Note: (Starting dynamic gmin stepping|Dynamic gmin stepping "
+                                  r"completed|Starting true gmin stepping|True gmin stepping "
+                                  r"completed|Starting source stepping|Source stepping completed)$")
+_NG_TEMP = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM = (\S+)\s*$")
+
+
+def ngspice_problems(returncode, stdout, stderr, temp_c=None, end="SIMCHECK-END"):
+    """Everything wrong with one ngspice run, as lines (empty: the run is clean).
+
+    A clean run exits with 0, writes nothing to its error stream but NGSPICE_STDERR_NOTES,
+    holds no line of any form of NGSPICE_FAIL_FORMS in either stream, prints its end line, and,
+    where temp_c is given, ran every analysis at that temperature (an ngspice `reset` drops an
+    earlier `option temp` and goes on at 27 C)."""
+    p = []
+    if returncode != 0:
+        p.append(f"exited with {returncode}")
+    for stream, text in (("stdout", stdout), ("stderr", stderr)):
+        for n, line in enumerate(text.splitlines(), 1):
+            low = line.lower()
+            forms = [f for f, _ in NGSPICE_FAIL_FORMS if f in low]
+            if forms:
+                p.append(f"{stream} line {n} ({forms[0]!r}): {line.strip()}")
+            elif stream == "stderr" and line.strip() and not NGSPICE_STDERR_NOTES.match(line.strip()):
+                p.append(f"stderr line {n}: {line.strip()}")
+    temps = []
+    for line in stdout.splitlines():
+        m = _NG_TEMP.match(line.strip())
+        if m:
+            temps.append(m.group(1))
+    if temp_c is not None:
+        if not temps:
+            p.append("no 'Doing analysis at TEMP' line: the analysis temperature is not known")
+        for t in temps:
+            if not _NUM.match(t) or abs(float(t) - float(temp_c)) > 1e-6:
+                p.append(f"an analysis ran at TEMP = {t}, not {temp_c:g} C")
+    if end not in [ln.strip() for ln in stdout.splitlines()]:
+        p.append(f"stopped before its end (no {end} line)")
+    return p
+
+
+def run_ngspice(deck_text, folder, name, temp_c=None):
     """Runs `ngspice -b name.sp` in folder; returns its standard output.
 
-    The deck must end its control section with `echo SIMCHECK-END`; a run that exits with an
-    error, prints an error line, or stops before that line is a CheckError naming the run."""
+    The deck must end its control section with `echo SIMCHECK-END`. Any problem that
+    ngspice_problems finds, or a model-check file (bsim*.out) that ngspice wrote into the
+    folder, is a CheckError naming the run."""
     exe = tool("ngspice")
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    p = subprocess.run([exe, "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    p = subprocess.run([exe, "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     (folder / f"{name}.out").write_text(p.stdout)
     (folder / f"{name}.err").write_text(p.stderr)
-    where = f"ngspice run {deck}"
-    if p.returncode != 0:
-        raise CheckError(f"{where} exited with {p.returncode}: {p.stderr.strip()[-400:]}")
-    out = p.stdout + "\n" + p.stderr
-    for line in out.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "failed!" in low or "fatal" in low or "aborted" in low:
-            raise CheckError(f"{where}: {line.strip()}")
-    if "SIMCHECK-END" not in p.stdout:
-        raise CheckError(f"{where} stopped before its end (no SIMCHECK-END line)")
+    problems = ngspice_problems(p.returncode, p.stdout, p.stderr, temp_c)
+    problems += [f"model check file {f.name} written" for f in sorted(folder.glob("bsim*.out"))]
+    if problems:
+        more = f" (and {len(problems) - 3} more)" if len(problems) > 3 else ""
+        raise CheckError(f"ngspice run {deck}: " + "; ".join(problems[:3]) + more)
     return p.stdout
 
 
@@ -144,9 +221,11 @@ def parse_meas(text, names, where="ngspice output"):
 
 
 def run_sta(script, env_extra, folder, name):
-    """Runs OpenSTA on tcl/<script> with SIMCHECK_* variables; returns its output.
+    """Runs OpenSTA on tcl/<script> with SIMCHECK_* variables; returns its standard output,
+    which the caller's parser reads line by line (any line it does not know fails).
 
-    Any Error or Warning line, a non-zero exit, or no SIMCHECK-END line is a CheckError."""
+    Any Error or Warning line, any line on the error stream, a non-zero exit, or no
+    SIMCHECK-END line is a CheckError."""
     exe = tool("sta")
     path = TCL / script
     if not path.is_file():
@@ -156,7 +235,7 @@ def run_sta(script, env_extra, folder, name):
     env["SIMCHECK_DIR"] = str(folder)
     env["SIMCHECK_REPO"] = str(REPO)
     p = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(path)], cwd=folder,
-                       capture_output=True, text=True, env=env)
+                       capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
     out = p.stdout + "\n" + p.stderr
     (Path(folder) / f"{name}.log").write_text(out)
     where = f"sta run of {path.name} in {folder}"
@@ -165,6 +244,9 @@ def run_sta(script, env_extra, folder, name):
     for line in out.splitlines():
         if re.match(r"\s*(Error|Warning)\b", line):
             raise CheckError(f"{where}: {line.strip()}")
+    for line in p.stderr.splitlines():
+        if line.strip():
+            raise CheckError(f"{where}: error stream: {line.strip()}")
     if "SIMCHECK-END" not in p.stdout:
         raise CheckError(f"{where} stopped before its end (no SIMCHECK-END line)")
     return p.stdout
@@ -179,6 +261,12 @@ _TOKEN = re.compile(
     r'|(?P<word>[^\s(){}:;,"\\]+)|(?P<bad>.)',
     re.S,
 )
+
+
+# Complex attributes that Liberty lets a group hold more than once, each time with another
+# first argument (voltage_map (VPWR, 1.8); voltage_map (VGND, 0); ...). Any other attribute,
+# simple or complex, given twice in one group is refused.
+REPEATABLE = ("define", "define_group", "define_cell_area", "voltage_map", "fanout_length")
 
 
 class Group:
@@ -263,6 +351,14 @@ def parse_liberty(path):
                 raise CheckError(f"{path}:{t[2]}: unexpected '{t[1]}' in a value")
             vals.append(t)
 
+    def add_complex(group, name, args, line):
+        prev = group.complex.setdefault(name, [])
+        same = [pl for pa, pl in prev if name not in REPEATABLE or pa[:1] == args[:1]]
+        if same:
+            raise CheckError(f"{path}:{line}: {name} given twice in {group.kind} "
+                             f"(first on line {same[0]})")
+        prev.append((args, line))
+
     def parse_body(group):
         while True:
             t = take()
@@ -276,6 +372,9 @@ def parse_liberty(path):
                 vals, _ = value_tokens(";")
                 if not vals:
                     raise CheckError(f"{path}:{line}: attribute {name} has no value")
+                if name in group.attrs:
+                    raise CheckError(f"{path}:{line}: attribute {name} given twice in "
+                                     f"{group.kind} (first on line {group.attrs[name][1]})")
                 group.attrs[name] = (" ".join(v[1] for v in vals), line)
             elif t2[0] == "punct" and t2[1] == "(":
                 args = []
@@ -296,7 +395,7 @@ def parse_liberty(path):
                 t3 = peek(skip_nl=False)
                 if t3 is not None and t3[0] == "punct" and t3[1] == ";":
                     take(skip_nl=False)
-                    group.complex.setdefault(name, []).append((args, line))
+                    add_complex(group, name, args, line)
                 elif t3 is not None and t3[0] == "nl":
                     # a complex attribute may end at the line end, unless a '{' follows
                     t4 = peek()
@@ -306,14 +405,14 @@ def parse_liberty(path):
                         group.groups.append(g)
                         parse_body(g)
                     else:
-                        group.complex.setdefault(name, []).append((args, line))
+                        add_complex(group, name, args, line)
                 elif t3 is not None and t3[0] == "punct" and t3[1] == "{":
                     take()
                     g = Group(name, args, line, path)
                     group.groups.append(g)
                     parse_body(g)
                 elif t3 is not None and t3[0] == "punct" and t3[1] == "}":
-                    group.complex.setdefault(name, []).append((args, line))
+                    add_complex(group, name, args, line)
                 else:
                     got = "the end of the file" if t3 is None else repr(t3[1])
                     raise CheckError(f"{path}:{line}: {name}(...) is followed by {got}")
@@ -375,6 +474,8 @@ def lib_units(lib):
     cl = lib.complex.get("capacitive_load_unit")
     if not cl:
         raise CheckError(f"{lib.where()}: library has no capacitive_load_unit")
+    if len(cl) > 1:
+        raise CheckError(f"{lib.path}:{cl[1][1]}: capacitive_load_unit given twice")
     args, line = cl[0]
     if len(args) != 2:
         raise CheckError(f"{lib.path}:{line}: cannot read capacitive_load_unit")
@@ -409,6 +510,9 @@ def _table(group, lib, templates, tunit, cunit):
     for key in ("index_1", "index_2", "values"):
         if key not in group.complex:
             raise CheckError(f"{where}: {group.kind} table has no {key} of its own")
+        if len(group.complex[key]) > 1:
+            raise CheckError(f"{group.path}:{group.complex[key][1][1]}: {key} given twice in "
+                             f"{group.kind} (first on line {group.complex[key][0][1]})")
     i1 = numbers(",".join(group.complex["index_1"][0][0]), f"{group.path}:{group.complex['index_1'][0][1]}")
     i2 = numbers(",".join(group.complex["index_2"][0][0]), f"{group.path}:{group.complex['index_2'][0][1]}")
     vargs, vline = group.complex["values"][0]
@@ -723,7 +827,6 @@ G2_POINTS = [
 G2_REL = 0.05
 G2_ABS = 2e-12
 G2_MID = 0.25   # each point lies between this and 1 - this of its interval (log scale)
-G3_TEMP = 150  # G3 times the hot150 library
 
 
 def interval_position(axis, x):
@@ -793,11 +896,12 @@ def g2_deck(netlist_kind, temp, points, step_scale=1.0):
         npoints=len(points)))
 
 
-def parse_g2_points(out, indices, where="ngspice output"):
+def parse_g2_points(out, indices, where="ngspice output", points=None):
     """{(point index, pin, kind): seconds} from the output of the G2 deck run on the points
     `indices` (the deck numbers them 0, 1, ...; index k of the deck is indices[k]). Each point's
     block lies between SIMCHECK-POINT k and SIMCHECK-POINT-END k; the outputs must have settled
-    before each next edge."""
+    before each next edge. Where points (the list indices index) is given, the slew and load
+    the deck echoes for each point must be that point's."""
     blocks, cur, opened = {}, None, []
     for n, line in enumerate(out.splitlines(), 1):
         w = line.split()
@@ -809,6 +913,12 @@ def parse_g2_points(out, indices, where="ngspice output"):
             cur = int(float(w[1]))
             if cur in blocks:
                 raise CheckError(f"{where}: output line {n}: point {cur} printed twice")
+            if points is not None and 0 <= cur < len(indices):
+                ws, wc = points[indices[cur]]
+                s_, c_ = float(w[2]), float(w[3])
+                if abs(s_ - ws * 1e-9) > 1e-5 * ws * 1e-9 or abs(c_ - wc * 1e-12) > 1e-5 * wc * 1e-12:
+                    raise CheckError(f"{where}: output line {n}: point {cur} ran at ({s_:g} s, "
+                                     f"{c_:g} F), not ({ws} ns, {wc} pF)")
             blocks[cur] = []
             opened.append(cur)
             continue
@@ -850,8 +960,8 @@ def g2_sim(netlist_kind, temp, folder, points=G2_POINTS, step_scale=1.0):
     def one(g):
         name = f"g2_{netlist_kind}_{temp:g}C_s{g[0]}"
         deck = g2_deck(netlist_kind, temp, [points[i] for i in g], step_scale)
-        out = run_ngspice(deck, folder, name)
-        return parse_g2_points(out, g, f"ngspice run {Path(folder) / name}.sp")
+        out = run_ngspice(deck, folder, name, temp_c=temp)
+        return parse_g2_points(out, g, f"ngspice run {Path(folder) / name}.sp", points)
 
     res = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
@@ -860,46 +970,162 @@ def g2_sim(netlist_kind, temp, folder, points=G2_POINTS, step_scale=1.0):
     return res
 
 
-_ARC = re.compile(r"^\s*([ABC])\s+([\^v])\s+->\s+Y\s+([\^v])\s*$")
-_POINT = re.compile(r"^SIMCHECK-POINT\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
+_STA_NUM = r"(-?\d+\.\d+)"
+# Every line form tcl/g2_dcalc.tcl's output holds (OpenSTA 3.1 report_dcalc with -digits 7,
+# and the script's own markers). A line of no form here is a CheckError.
+_G2_LINES = [(k, re.compile(rx.replace("{N}", _STA_NUM))) for k, rx in (
+    ("blank", r"^$"),
+    ("point", r"^SIMCHECK-POINT (\d+) (\S+) (\S+)$"),
+    ("end", r"^SIMCHECK-END$"),
+    ("library", r"^Library: (\S+)$"),
+    ("cell", r"^Cell: (\S+)$"),
+    ("sense", r"^Arc sense: (\S+)$"),
+    ("type", r"^Arc type: (\S+)$"),
+    ("arc", r"^([ABC]) ([\^v]) -> Y ([\^v])$"),
+    ("pvt", r"^P = {N} V = {N} T = {N}$"),
+    ("lookup", r"^------- (input_net_transition|total_output_net_capacitance) = {N}$"),
+    ("lookup", r"^\|\s+(input_net_transition|total_output_net_capacitance) = {N}$"),
+    ("axis2", r"^\|\s+{N}(?:\s+{N})?$"),
+    ("rule", r"^v\s+-+$"),
+    ("row", r"^{N} \|\s+{N}(?:\s+{N})?$"),
+    ("table", r"^Table value = {N}$"),
+    ("scale", r"^PVT scale factor = {N}$"),
+    ("delay", r"^Delay = {N}$"),
+    ("slew", r"^Slew = {N}$"),
+    ("driver", r"^Driver waveform slew = {N}$"),
+    ("sep", r"^\.{10,}$"),
+)]
+STA_HALF_DIGIT = 0.5e-7     # half a unit of the 7th decimal that the scripts ask OpenSTA for
 
 
-def parse_dcalc(text, npoints, where="sta output"):
-    """{(point index, pin, kind): seconds} from the g2_dcalc.tcl output (times in ns)."""
+def _sta_line(line, forms, where, n):
+    for kind, rx in forms:
+        m = rx.match(line.rstrip())
+        if m:
+            return kind, m.groups()
+    raise CheckError(f"{where}:{n}: line not understood: {line!r}")
+
+
+def _same_printed(a, b, terms=1):
+    """a equals b where a, or b, is made of `terms` numbers each printed with 7 decimals (each
+    off by at most half a unit of the last decimal) and held by OpenSTA as 32-bit floats (a
+    relative 2^-24 each)."""
+    return abs(a - b) <= terms * (STA_HALF_DIGIT + 2.0 ** -24 * max(abs(a), abs(b))) * 1.0001
+
+
+def parse_dcalc(text, points, where="sta output", temp=None, library=None):
+    """{(point index, pin, kind): seconds} from the g2_dcalc.tcl output (times in ns).
+
+    Strict: every line must be of a form of _G2_LINES. The points must be printed in order,
+    each with the slew and load asked for, and each arc's tables must be looked up at them;
+    the library (where given), the cell, the arc (negative_unate, combinational, inverting),
+    the temperature (where given) and the supply of the lookup, a PVT scale factor of 1, and
+    each Delay and Slew equal to the table value above it."""
+    if isinstance(points, int):
+        raise CheckError("parse_dcalc needs the list of points asked for, not their number")
     out = {}
-    point = None
-    arc = None
+    point = arc = stage = None
+    tval = scale = None
+    ended = False
+    seen_points = []
     for n, line in enumerate(text.splitlines(), 1):
-        m = _POINT.match(line)
-        if m:
-            point = int(m.group(1))
-            arc = None
+        kind, g = _sta_line(line, _G2_LINES, where, n)
+        if kind == "blank":
             continue
-        m = _ARC.match(line)
-        if m:
-            if point is None:
-                raise CheckError(f"{where}:{n}: arc before any point line")
-            pin, ein, eout = m.groups()
+        if ended:
+            raise CheckError(f"{where}:{n}: output after SIMCHECK-END: {line!r}")
+        if kind == "end":
+            ended = True
+            continue
+        if kind == "point":
+            k = int(g[0])
+            if k != len(seen_points) or k >= len(points):
+                raise CheckError(f"{where}:{n}: point {k} printed where point {len(seen_points)} "
+                                 f"of {len(points)} was due")
+            try:
+                s, c = float(g[1]), float(g[2])
+            except ValueError:
+                raise CheckError(f"{where}:{n}: cannot read {line.strip()!r}")
+            ws, wc = points[k]
+            if abs(s - ws) > 1e-9 * max(1.0, ws) or abs(c - wc) > 1e-12 * max(1.0, wc):
+                raise CheckError(f"{where}:{n}: point {k} printed as ({s}, {c}), asked for ({ws}, {wc})")
+            seen_points.append(k)
+            point, arc, stage = k, None, None
+            continue
+        if point is None:
+            raise CheckError(f"{where}:{n}: {line.strip()!r} before any point line")
+        if kind == "library":
+            if library is not None and g[0] != library:
+                raise CheckError(f"{where}:{n}: sta used library {g[0]}, not {library}")
+            continue
+        if kind == "cell":
+            if g[0] != CELL:
+                raise CheckError(f"{where}:{n}: sta reported cell {g[0]}, not {CELL}")
+            continue
+        if kind == "sense":
+            if g[0] != "negative_unate":
+                raise CheckError(f"{where}:{n}: arc sense {g[0]}, not negative_unate")
+            continue
+        if kind == "type":
+            if g[0] != "combinational":
+                raise CheckError(f"{where}:{n}: arc type {g[0]}, not combinational")
+            continue
+        if kind == "arc":
+            pin, ein, eout = g
             if ein == eout:
                 raise CheckError(f"{where}:{n}: arc {line.strip()} is not inverting")
-            arc = (pin, "fall" if eout == "v" else "rise")
+            arc, stage, tval, scale = (pin, "fall" if eout == "v" else "rise"), "delay", None, None
+            looked = set()
+            for kd in (f"cell_{arc[1]}", f"{arc[1]}_transition"):
+                if (point, pin, kd) in out:
+                    raise CheckError(f"{where}:{n}: arc {line.strip()} printed twice at point {point}")
             continue
-        for label, kind in (("Delay", "cell"), ("Slew", "transition")):
-            if line.startswith(label + " ="):
-                if arc is None:
-                    raise CheckError(f"{where}:{n}: {label} line outside an arc")
-                try:
-                    v = float(line.split("=", 1)[1])
-                except ValueError:
-                    raise CheckError(f"{where}:{n}: cannot read {line.strip()!r}")
-                if not math.isfinite(v):
-                    raise CheckError(f"{where}:{n}: {line.strip()!r}")
-                k = f"cell_{arc[1]}" if kind == "cell" else f"{arc[1]}_transition"
-                key = (point, arc[0], k)
-                if key in out:
-                    raise CheckError(f"{where}:{n}: second {label} for point {point} {arc[0]} {k}")
-                out[key] = v * 1e-9
-    for i in range(npoints):
+        if kind == "sep":
+            arc = stage = None
+            continue
+        if arc is None:
+            raise CheckError(f"{where}:{n}: {line.strip()!r} outside an arc")
+        if kind == "lookup":
+            v = float(g[1])
+            if g[0] == "input_net_transition" and not _same_printed(v, points[point][0]):
+                raise CheckError(f"{where}:{n}: looked up at slew {v}, not the point's {points[point][0]}")
+            if g[0] == "total_output_net_capacitance" and not _same_printed(v, points[point][1]):
+                raise CheckError(f"{where}:{n}: looked up at load {v}, not the point's {points[point][1]}")
+            looked.add(g[0])
+            continue
+        v = [float(x) for x in g if x is not None]
+        if kind == "pvt":
+            if abs(v[1] - VDD) > 1e-6 or (temp is not None and abs(v[2] - temp) > 1e-6):
+                raise CheckError(f"{where}:{n}: sta looked up at {line.strip()!r}, not V = {VDD}"
+                                 + ("" if temp is None else f" T = {temp:g}"))
+        elif kind == "table":
+            tval = v[0]
+        elif kind == "scale":
+            if v[0] != 1.0:
+                raise CheckError(f"{where}:{n}: PVT scale factor {v[0]}, not 1")
+            scale = v[0]
+        elif kind in ("delay", "slew"):
+            want = "delay" if kind == "delay" else "slew"
+            if stage != want or tval is None or scale is None:
+                raise CheckError(f"{where}:{n}: {line.strip()!r} out of its place in the arc")
+            if looked != {"input_net_transition", "total_output_net_capacitance"}:
+                raise CheckError(f"{where}:{n}: {line.strip()!r} with no lookup at the point's slew "
+                                 f"and load above it")
+            if not _same_printed(v[0], tval):
+                raise CheckError(f"{where}:{n}: {line.strip()!r} is not the table value {tval}")
+            if not math.isfinite(v[0]) or v[0] <= 0:
+                raise CheckError(f"{where}:{n}: {line.strip()!r}")
+            k = f"cell_{arc[1]}" if kind == "delay" else f"{arc[1]}_transition"
+            out[(point, arc[0], k)] = v[0] * 1e-9
+            stage = "slew" if kind == "delay" else "done"
+            tval = scale = None
+            looked = set()
+        elif kind == "driver":
+            if stage != "done" or not _same_printed(v[0], out[(point, arc[0], f"{arc[1]}_transition")] * 1e9):
+                raise CheckError(f"{where}:{n}: {line.strip()!r} is not the slew above it")
+    if not ended:
+        raise CheckError(f"{where}: no SIMCHECK-END line: the script did not finish")
+    for i in range(len(points)):
         for p in PINS:
             for k in KINDS:
                 if (i, p, k) not in out:
@@ -907,14 +1133,16 @@ def parse_dcalc(text, npoints, where="sta output"):
     return out
 
 
-def g2_sta(lib_path, folder, points=G2_POINTS):
+def g2_sta(lib_path, folder, points=G2_POINTS, temp=None, library=None):
+    """OpenSTA's values of the library at the points: {(point index, pin, kind): seconds}.
+    temp and library, where given, are what every lookup must report."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         raise CheckError(f"library {lib_path} is missing")
     pts = " ".join(f"{s!r} {c!r}" for s, c in points)
     out = run_sta("g2_dcalc.tcl", {"SIMCHECK_LIB": lib_path.resolve(), "SIMCHECK_POINTS": pts},
                   folder, "g2_dcalc")
-    return parse_dcalc(out, len(points), f"sta output in {folder}/g2_dcalc.log")
+    return parse_dcalc(out, points, f"sta output in {folder}/g2_dcalc.log", temp, library)
 
 
 def g2_item(sim, sta):
@@ -987,89 +1215,245 @@ def sec7_values(path=SEC7_TCL):
     return got
 
 
-def g3_sim(folder, temp=G3_TEMP):
-    """{edge of the chain input: seconds from input 50 % to output 50 %}."""
+G3_EDGES = ("rise", "fall")      # the edge at the chain input
+G3_STAGES = ("u1", "u2", "u3")
+G3_NODES = ("in", "n1", "n2", "out")  # the chain's nets: u1 drives n1, u2 n2, u3 out
+
+
+def g3_deck(netlist_kind, temp):
+    """The filled G3 deck (checks/decks/g3_chain.sp): three nand3_1 of the netlist kind in a
+    chain at temp, input transition and output load from tcl/setup_sec7.tcl, ports by name."""
     sec7 = sec7_values()
+    path, ports, _ = cell_ports(netlist_kind)
     tr = sec7["input_transition"] / 0.6
     maxstep = min(tr, 0.02) / 40.0
-    deck = fill("g3_chain.sp", dict(pdk_root=pdk_root(), slew_ns=repr(sec7["input_transition"]),
-                                    load_pf=repr(sec7["output_load"]), temp_c=temp,
-                                    maxstep_ns=f"{maxstep:.6g}"))
-    out = run_ngspice(deck, folder, "g3_chain")
-    v = parse_meas(out, ["chain_in_rise", "chain_in_fall", "out_low_end", "out_high_end"],
-                   f"ngspice run {Path(folder) / 'g3_chain.sp'}")
+    nodes = {f"nodes_{k + 1}": instance_nodes(ports, G3_NODES[k], "vpwr", "vpwr", G3_NODES[k + 1], path)
+             for k in range(3)}
+    return fill("g3_chain.sp", dict(pdk_root=pdk_root(), netlist=path,
+                                    slew_ns=repr(sec7["input_transition"]),
+                                    load_pf=repr(sec7["output_load"]), temp_c=f"{temp:g}",
+                                    maxstep_ns=f"{maxstep:.6g}", **nodes))
+
+
+G3_MEAS = (["chain_in_rise", "chain_in_fall", "out_low_end", "out_high_end"]
+           + [f"{u}_in_{e}" for e in G3_EDGES for u in G3_STAGES])
+
+
+def parse_g3_sim(out, where="ngspice output"):
+    """{"rise"/"fall": seconds, "stages": {(edge, stage): seconds}} from the G3 deck's output:
+    the whole chain from input 50 % to output 50 %, and each stage's own 50-50 delay."""
+    v = parse_meas(out, G3_MEAS, where)
     if v["out_low_end"] > 0.01 * VDD or v["out_high_end"] < 0.99 * VDD:
-        raise CheckError(f"ngspice run {folder}/g3_chain.sp: chain output did not settle")
-    return {"rise": v["chain_in_rise"], "fall": v["chain_in_fall"]}
+        raise CheckError(f"{where}: chain output did not settle "
+                         f"({v['out_low_end']:.4g} V, {v['out_high_end']:.4g} V)")
+    res = {e: v[f"chain_in_{e}"] for e in G3_EDGES}
+    res["stages"] = {(e, u): v[f"{u}_in_{e}"] for e in G3_EDGES for u in G3_STAGES}
+    for e in G3_EDGES:
+        total = sum(res["stages"][(e, u)] for u in G3_STAGES)
+        if res[e] <= 0 or abs(total - res[e]) > 1e-3 * res[e]:
+            raise CheckError(f"{where}: the stages of a {e} at the input add to {total:.6g} s, "
+                             f"the chain's delay is {res[e]:.6g} s")
+    return res
 
 
-_REPORT = re.compile(r"^SIMCHECK-REPORT\s+(rise|fall)\s*$")
-_OUTLINE = re.compile(r"^\s*(?:\S+\s+){2,3}(\S+)\s+([\^v])\s+out \(out\)\s*$")
-_DAT = re.compile(r"^\s*(\S+)\s+data arrival time\s*$")
+def g3_sim(netlist_kind, temp, folder):
+    """One transient of the chain of the netlist kind at temp (checks/decks/g3_chain.sp):
+    {edge at the chain input: seconds from input 50 % to output 50 %, "stages": ...}."""
+    name = f"g3_chain_{netlist_kind}_{temp:g}C"
+    out = run_ngspice(g3_deck(netlist_kind, temp), folder, name, temp_c=temp)
+    return parse_g3_sim(out, f"ngspice run {Path(folder) / name}.sp")
+
+
+_G3_LINES = [(k, re.compile(rx.replace("{N}", _STA_NUM))) for k, rx in (
+    ("blank", r"^$"),
+    ("report", r"^SIMCHECK-REPORT (rise|fall)$"),
+    ("end", r"^SIMCHECK-END$"),
+    ("startpoint", r"^Startpoint: (.*)$"),
+    ("endpoint", r"^Endpoint: (.*)$"),
+    ("group", r"^Path Group: (\S+)$"),
+    ("type", r"^Path Type: (\S+)$"),
+    ("header", r"^\s+Cap\s+Slew\s+Delay\s+Time\s+Description$"),
+    ("rule", r"^-{20,}$"),
+    ("clock", r"^\s+{N}\s+{N}\s+{N}\s+clock clk \((rise|fall) edge\)$"),
+    ("network", r"^\s+{N}\s+{N}\s+clock network delay \(ideal\)$"),
+    ("pessimism", r"^\s+{N}\s+{N}\s+clock reconvergence pessimism$"),
+    ("in_ext", r"^\s+{N}\s+{N} ([\^v]) input external delay$"),
+    ("out_ext", r"^\s+{N}\s+{N}\s+output external delay$"),
+    ("pin", r"^\s+(?:{N}\s+)?{N}\s+{N}\s+{N} ([\^v]) (\S+) \((\S+)\)$"),
+    ("arrival", r"^\s+{N}\s+data arrival time$"),
+    ("required", r"^\s+{N}\s+data required time$"),
+    ("slack", r"^\s+{N}\s+slack \((MET|VIOLATED)\)$"),
+)]
+# The path through the chain as g3_path.tcl builds it: (pin, cell), edge flipped or not
+G3_PATH = [("in", "in", 0), ("u1/A", CELL, 0), ("u1/Y", CELL, 1), ("u2/A", CELL, 1),
+           ("u2/Y", CELL, 0), ("u3/A", CELL, 0), ("u3/Y", CELL, 1), ("out", "out", 1)]
+
+
+def parse_g3_paths(text, where="sta output", sec7=None):
+    """{edge at the chain input: {"arrival": seconds, "stages": {stage: seconds}}} from the
+    g3_path.tcl path reports (times in ns).
+
+    Strict: every line must be of a form of _G3_LINES, and each report must be the chain's path
+    from port in to port out through u1, u2, u3 (nand3_1, A -> Y each), edges flipping at each
+    cell (a rising input reaches out falling), each Time the one above plus its Delay, the input
+    slew and output load those of section 7, and the data arrival time that at out; the required
+    time the clock period less the output delay, and the slack their difference."""
+    sec7 = sec7 or SEC7_SPEC
+    res = {}
+    cur = None
+    ended = False
+
+    def close(n):
+        if cur is None:
+            return
+        e = cur["edge"]
+        if len(cur["pins"]) != len(G3_PATH):
+            raise CheckError(f"{where}:{n}: the {e} report holds {len(cur['pins'])} path lines, "
+                             f"not the chain's {len(G3_PATH)}")
+        if cur.get("arrival") is None or cur.get("neg_arrival") is None or cur.get("slack") is None:
+            raise CheckError(f"{where}:{n}: the {e} report is cut short")
+        res[e] = dict(arrival=cur["arrival"] * 1e-9,
+                      stages={u: cur["stage"][u] * 1e-9 for u in G3_STAGES})
+
+    for n, line in enumerate(text.splitlines(), 1):
+        kind, g = _sta_line(line, _G3_LINES, where, n)
+        if kind == "blank":
+            continue
+        if ended:
+            raise CheckError(f"{where}:{n}: output after SIMCHECK-END: {line!r}")
+        if kind in ("report", "end"):
+            close(n)
+            cur = None
+            if kind == "end":
+                ended = True
+                continue
+            if g[0] in res:
+                raise CheckError(f"{where}:{n}: second report for a {g[0]} at the chain input")
+            cur = dict(edge=g[0], pins=[], time=None, required=None, stage={}, arrival=None,
+                       neg_arrival=None, slack=None)
+            continue
+        if cur is None:
+            raise CheckError(f"{where}:{n}: {line.strip()!r} outside a path report")
+        e = cur["edge"]
+        if kind == "startpoint":
+            if g[0] != "in (input port clocked by clk)":
+                raise CheckError(f"{where}:{n}: the path starts at {g[0]!r}, not the port in")
+        elif kind == "endpoint":
+            if g[0] != "out (output port clocked by clk)":
+                raise CheckError(f"{where}:{n}: the path ends at {g[0]!r}, not the port out")
+        elif kind == "group":
+            if g[0] != "clk":
+                raise CheckError(f"{where}:{n}: path group {g[0]}")
+        elif kind == "type":
+            if g[0] != "max":
+                raise CheckError(f"{where}:{n}: path type {g[0]}, not max")
+        elif kind in ("in_ext", "pin"):
+            vals = [float(x) for x in (g[:-3] if kind == "pin" else g[:2]) if x is not None]
+            if kind == "in_ext":
+                if g[2] != ("^" if e == "rise" else "v") or vals[0] != sec7["input_delay"]:
+                    raise CheckError(f"{where}:{n}: input external delay {line.strip()!r}")
+                cur["time"] = vals[1]
+                continue
+            k = len(cur["pins"])
+            if k >= len(G3_PATH) or cur["time"] is None:
+                raise CheckError(f"{where}:{n}: path line {line.strip()!r} out of place")
+            pin, cell, flip = G3_PATH[k]
+            want_edge = ("^" if (e == "rise") != bool(flip) else "v")
+            edge_mark, name, cname = g[-3], g[-2], g[-1]
+            if name != pin or cname != cell or edge_mark != want_edge:
+                raise CheckError(f"{where}:{n}: path line {k} is {edge_mark} {name} ({cname}), "
+                                 f"not {want_edge} {pin} ({cell})")
+            slew, delay, time_ = vals[-3], vals[-2], vals[-1]
+            if not _same_printed(time_, cur["time"] + delay, 3):
+                raise CheckError(f"{where}:{n}: time {time_} is not {cur['time']} + {delay}")
+            if pin == "in" and not _same_printed(slew, sec7["input_transition"]):
+                raise CheckError(f"{where}:{n}: input slew {slew}, not {sec7['input_transition']}")
+            if pin == "u3/Y" and (len(vals) != 4 or not _same_printed(vals[0], sec7["output_load"])):
+                raise CheckError(f"{where}:{n}: load at out {vals[0] if len(vals) == 4 else None}, "
+                                 f"not {sec7['output_load']}")
+            if pin.endswith("/Y"):
+                cur["stage"][pin.split("/")[0]] = cur["stage"].get(pin.split("/")[0], 0.0) + delay
+            elif pin.endswith("/A") and delay != 0.0:
+                raise CheckError(f"{where}:{n}: a wire delay {delay} on ideal wires")
+            cur["time"] = time_
+            cur["pins"].append(pin)
+        elif kind == "arrival":
+            v = float(g[0])
+            if cur["arrival"] is None:
+                if len(cur["pins"]) != len(G3_PATH) or not _same_printed(v, cur["time"]):
+                    raise CheckError(f"{where}:{n}: data arrival time {v} is not the arrival at out "
+                                     f"{cur['time']}")
+                if not v > 0:
+                    raise CheckError(f"{where}:{n}: data arrival time {v}")
+                cur["arrival"] = v
+            elif cur["neg_arrival"] is None and cur["required"] is not None:
+                if not _same_printed(v, -cur["arrival"]):
+                    raise CheckError(f"{where}:{n}: data arrival time {v} in the summary, not "
+                                     f"-{cur['arrival']}")
+                cur["neg_arrival"] = v
+            else:
+                raise CheckError(f"{where}:{n}: data arrival time out of place")
+        elif kind == "required":
+            v = float(g[0])
+            want = sec7["clock_period"] - sec7["output_delay"]
+            if not _same_printed(v, want):
+                raise CheckError(f"{where}:{n}: data required time {v}, not {want}")
+            cur["required"] = v
+        elif kind == "slack":
+            v = float(g[0])
+            if cur["neg_arrival"] is None or not _same_printed(v, cur["required"] - cur["arrival"], 3):
+                raise CheckError(f"{where}:{n}: slack {v} is not the required less the arrival time")
+            if (g[1] == "MET") != (v >= 0):
+                raise CheckError(f"{where}:{n}: slack {v} marked {g[1]}")
+            cur["slack"] = v
+        elif kind == "clock":
+            if g[3] != "rise" or float(g[1]) not in (0.0, sec7["clock_period"]):
+                raise CheckError(f"{where}:{n}: clock line {line.strip()!r}")
+        elif kind in ("network", "pessimism", "out_ext"):
+            if float(g[0]) != 0.0:
+                raise CheckError(f"{where}:{n}: {line.strip()!r} adds a delay")
+        # header and rule lines carry nothing
+    if not ended:
+        raise CheckError(f"{where}: no SIMCHECK-END line: the script did not finish")
+    for e in G3_EDGES:
+        if e not in res:
+            raise CheckError(f"{where}: no path report for a {e} at the chain input")
+    return res
 
 
 def parse_g3_sta(text, where="sta output"):
-    """{edge at the chain input: seconds} from the g3_path.tcl path reports (times in ns).
-
-    A rising input reaches the output falling through three inversions, and the reverse; the
-    arrival at the port out must equal the report's data arrival time."""
-    out = {}
-    edge = None
-    arrival = None
-    for n, line in enumerate(text.splitlines(), 1):
-        m = _REPORT.match(line)
-        if m:
-            edge, arrival = m.group(1), None
-            if edge in out:
-                raise CheckError(f"{where}:{n}: second report for a {edge} at the chain input")
-            continue
-        if edge is None:
-            continue
-        m = _OUTLINE.match(line)
-        if m:
-            want = "v" if edge == "rise" else "^"
-            if m.group(2) != want:
-                raise CheckError(f"{where}:{n}: a {edge} at the input reaches out as {m.group(2)!r}")
-            try:
-                arrival = float(m.group(1))
-            except ValueError:
-                raise CheckError(f"{where}:{n}: cannot read the arrival {m.group(1)!r}")
-            continue
-        m = _DAT.match(line)
-        if m and edge not in out:
-            try:
-                dat = float(m.group(1))
-            except ValueError:
-                raise CheckError(f"{where}:{n}: cannot read the data arrival time {m.group(1)!r}")
-            if arrival is None:
-                raise CheckError(f"{where}:{n}: data arrival time before any line for the port out")
-            if abs(dat - arrival) > 1e-6 or not math.isfinite(dat) or dat <= 0:
-                raise CheckError(f"{where}:{n}: data arrival time {dat} is not the arrival at out {arrival}")
-            out[edge] = dat * 1e-9
-    for e in ("rise", "fall"):
-        if e not in out:
-            raise CheckError(f"{where}: no path report for a {e} at the chain input")
-    return out
+    """{edge at the chain input: seconds of the data arrival time at out} (parse_g3_paths)."""
+    return {e: r["arrival"] for e, r in parse_g3_paths(text, where).items()}
 
 
 def g3_sta(lib_path, folder):
+    """OpenSTA's chain path with the library: parse_g3_paths of tcl/g3_path.tcl's output."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         raise CheckError(f"library {lib_path} is missing")
-    sec7_values()
+    sec7 = sec7_values()
     out = run_sta("g3_path.tcl", {"SIMCHECK_LIB": lib_path.resolve()}, folder, "g3_path")
-    return parse_g3_sta(out, f"sta output in {folder}/g3_path.log")
+    return parse_g3_paths(out, f"sta output in {folder}/g3_path.log", sec7)
 
 
 def g3_judge(sim, sta):
-    """{edge: (relative error, passes)} and overall verdict."""
+    """G3's verdict on one library: ({edge: (relative error, passes)}, passes, worst edge).
+
+    sim, sta: {edge at the chain input: seconds}, the same edges (rise and fall). The worst
+    edge is the one of greatest |relative error| (the first given on a tie), and the verdict is
+    its error against G3_BOUND."""
+    edges = [e for e in sim if e in G3_EDGES]
+    if sorted(edges) != sorted(G3_EDGES) or sorted(e for e in sta if e in G3_EDGES) != sorted(G3_EDGES):
+        raise CheckError(f"G3: values for {sorted(sim)} simulated and {sorted(sta)} timed, "
+                         f"not {list(G3_EDGES)}")
     res = {}
-    for e in ("rise", "fall"):
-        if e not in sim or e not in sta:
-            raise CheckError(f"G3: no {e} value")
+    for e in edges:
+        if not (sim[e] > 0 and math.isfinite(sim[e]) and math.isfinite(sta[e])):
+            raise CheckError(f"G3: {e}: simulated {sim[e]}, timed {sta[e]}")
         rel = (sta[e] - sim[e]) / sim[e]
         res[e] = (rel, abs(rel) <= G3_BOUND)
-    return res, all(ok for _, ok in res.values())
+    w = worst(edges, key=lambda e: abs(res[e][0]))
+    return res, abs(res[w][0]) <= G3_BOUND, w
 
 
 # --------------------------------------------------------------------------------------------

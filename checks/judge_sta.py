@@ -26,13 +26,17 @@ REPO = Path(__file__).resolve().parents[1]
 TCL = REPO / "tcl"
 YOSYS = REPO / "yosys"
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-# Guard against a hung tool: a run that exceeds it is a failed check, never a pass.
-TOOL_GUARD_S = 900
 
 
 # --------------------------------------------------------------------------- Liberty reader
 class LibertyError(Exception):
     pass
+
+
+# Complex attributes that Liberty lets a group hold more than once, each time with another
+# first argument (voltage_map (VPWR, 1.8); voltage_map (VGND, 0); ...). Any other attribute,
+# simple or complex, given twice in one group is refused.
+REPEATABLE = ("define", "define_group", "define_cell_area", "voltage_map", "fanout_length")
 
 
 @dataclass
@@ -157,6 +161,11 @@ def parse_liberty(path) -> Group:
                     group.groups.append(g)
                 else:
                     expect("punct", ";")
+                    same = [c[2] for c in group.complex if c[0] == name
+                            and (name not in REPEATABLE or c[1][:1] == a[:1])]
+                    if same:
+                        raise LibertyError(f"{path}:{line}: {name} given twice in {group.kind} "
+                                           f"(first on line {same[0]})")
                     group.complex.append((name, a, line))
             else:
                 raise LibertyError(f"{path}:{nxt[2]}: expected : or ( after {name}")
@@ -298,17 +307,14 @@ def need_tool(name: str) -> str:
 
 
 def run_tool(argv, cwd, env=None):
-    """Runs a tool; returns (returncode, stdout, stderr). A hang past the guard is a
-    returncode of None."""
+    """Runs a tool to its end; returns (returncode, stdout, stderr). There is no limit in
+    seconds: a tool that hangs is ended by CI's own limit, and the check fails."""
     e = dict(os.environ)
     e.setdefault("TERM", "xterm")
     if env:
         e.update(env)
-    try:
-        r = subprocess.run(argv, cwd=cwd, env=e, capture_output=True, text=True,
-                           timeout=TOOL_GUARD_S)
-    except subprocess.TimeoutExpired as x:
-        return None, x.stdout or "", f"time-out after {TOOL_GUARD_S} s"
+    r = subprocess.run(argv, cwd=cwd, env=e, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     return r.returncode, r.stdout, r.stderr
 
 

@@ -1,6 +1,6 @@
 # The STA set-up for timed paths, the specification, section 7: clock period 10 ns, input
 # transition 0.05 ns, output load 0.005 pF, input and output delay 0, no timing derate (1.0);
-# wires ideal (no SPEF is written by this issue, so none is read).
+# wires ideal (savt writes no SPEF, so none is read).
 # Source it after link_design; it applies the set-up to the linked design, on a virtual clock
 # `clk` (a timed path of combinational cells has no clock port). The values are set here only;
 # the timed-path scripts (tcl/g3_*.tcl) source this file. checks/test_header.py reads the

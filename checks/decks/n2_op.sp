@@ -13,5 +13,6 @@ X2 {{x2_nodes}} {{cell}}
 set num_threads=1
 op
 print v(y1) v(y2)
+echo SIMCHECK-END
 .endc
 .end
