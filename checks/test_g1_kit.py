@@ -1,4 +1,4 @@
-"""G1, kit median (the specification, section 5.2; issue 2, item 8).
+"""G1, kit median (the specification, section 5.2).
 
 lib/hd_tt100_plain.lib and lib/hd_tt100_extracted.lib against the kit's hd
 sky130_fd_sc_hd__tt_100C_1v80.lib nand3_1 tables: the median |error| over every table value
@@ -15,6 +15,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sim as J  # noqa: E402
+import planted  # noqa: E402
 
 LIBS = {k: J.REPO / "lib" / f"hd_tt100_{k}.lib" for k in ("plain", "extracted")}
 REPORT = J.REPO / "reports" / "g1-kit-median.txt"
@@ -207,16 +208,16 @@ def test_g1_missing_or_garbled_library_fails(tmp_path):
         J.parse_liberty(tmp_path / "hd_tt100_plain.lib")
     p = J.write_madeup_lib(tmp_path / "m.lib", _madeup, temp=100.0)
     text = p.read_text()
-    for n, garbled in enumerate([
-        text[: len(text) * 2 // 3],                                  # cut short
-        text.replace("index_2 (", "index_2 ((", 1),                  # bad bracket
-        text.replace('values ("', 'values ("1.0, ', 1),              # a row too long
-        text.replace("cell_fall (", "cell_fall", 1),                 # broken group
-        text.replace('delay_model : "table_lookup";', ""),           # no delay_model
-        text.replace("          index_1 (", "          xindex_1 (", 1),  # a table without index_1
+    for n, (garbled, what) in enumerate([
+        (text[: len(text) * 2 // 3], "cut at two thirds of its length"),
+        (text.replace("index_2 (", "index_2 ((", 1), "a bracket doubled"),
+        (text.replace('values ("', 'values ("1.0, ', 1), "a row of values made too long"),
+        (text.replace("cell_fall (", "cell_fall", 1), "a cell_fall group without its bracket"),
+        (text.replace('delay_model : "table_lookup";', ""), "delay_model removed"),
+        (text.replace("          index_1 (", "          xindex_1 (", 1), "a table's index_1 renamed"),
     ]):
-        g = tmp_path / f"g{n}.lib"
-        g.write_text(garbled)
+        assert garbled != text, what
+        g = planted.write(tmp_path / f"g{n}.lib", garbled, what)
         with pytest.raises(J.CheckError):
             J.nand3_tables(J.parse_liberty(g))
 
@@ -226,8 +227,8 @@ def test_g1_errors_name_file_and_line(tmp_path):
     lines = p.read_text().splitlines()
     k = next(i for i, l in enumerate(lines) if "values (" in l)
     lines[k] = lines[k].replace('values ("', 'values ("0.1x, ')
-    p.write_text("\n".join(lines) + "\n")
-    with pytest.raises(J.CheckError, match=rf"m\.lib:{k + 1}:"):
+    planted.write(p, "\n".join(lines) + "\n", "a table value garbled to 0.1x")
+    with pytest.raises(J.CheckError, match=rf"m\.lib:{k + 2}:"):
         J.nand3_tables(J.parse_liberty(p))
 
 
@@ -259,8 +260,9 @@ def test_g1_library_left_out_and_on_misses(tmp_path):
     beyond the bound; a written nand3_1 is judged against its bound whatever MISSES.md says."""
     kit = J.nand3_tables(J.parse_liberty(J.write_madeup_lib(tmp_path / "k.lib", _madeup, temp=100.0)))
     lib = J.write_madeup_lib(tmp_path / "x.lib", _madeup, temp=100.0)
-    empty = tmp_path / "empty.lib"
-    empty.write_text(lib.read_text().replace(f'cell ("{J.CELL}")', 'cell ("madeup_other_cell")'))
+    empty = planted.write(tmp_path / "empty.lib",
+                          lib.read_text().replace(f'cell ("{J.CELL}")', 'cell ("madeup_other_cell")'),
+                          f"cell {J.CELL} renamed madeup_other_cell")
     r = J.g1_library(empty, "extracted", kit, _misses(tmp_path))
     assert r["missing"] and r["err"] == 12.4
     with pytest.raises(J.CheckError, match="within"):

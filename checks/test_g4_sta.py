@@ -22,6 +22,7 @@ from pathlib import Path
 import pytest
 
 import judge_sta as J
+import planted
 from conftest import (LIB, MADEUP_LIB, all_libraries, corner_of, lib_id, require_file)
 
 CORNER_TEMP = {"hot150": 150.0, "tt100": 100.0}   # the specification, section 4.1
@@ -84,14 +85,25 @@ def value_problems(problems):
     return [p for p in problems if " against written " in p]
 
 
+# ------------------------------------------------------------------ the control of the planted copies
+def test_g4_control_copy_passes(base_path, sta_tool, run_dir):
+    """A copy of the base library, unchanged but for a first comment line of the planted
+    copies' syntax, is read and timed as written."""
+    base = require_file(base_path)
+    copy = planted.write_control(run_dir / "control.lib", base.read_text(),
+                                 "control copy, unchanged but for this line")
+    assert J.g4_read(copy, run_dir) == []
+    problems, compared = J.g4_dcalc(copy, run_dir)
+    assert problems == [] and compared, problems[:5]
+
+
 # ------------------------------------------------------------------ facts: silent misreads
 def test_g4_no_delay_model_fails(base_path, sta_tool, run_dir):
     base = require_file(base_path)
     text = base.read_text()
     changed, n = re.subn(r"^\s*delay_model\s*:[^;]*;\s*\n", "", text, flags=re.M)
     assert n == 1
-    copy = run_dir / "no_delay_model.lib"
-    copy.write_text(changed)
+    copy = planted.write(run_dir / "no_delay_model.lib", changed, "delay_model removed")
     problems = J.g4_read(copy, run_dir) + J.g4_dcalc(copy, run_dir)[0]
     assert problems
     # caught by what OpenSTA times, not only by the text: it reports no arc edges
@@ -105,15 +117,15 @@ def test_g4_table_missing_index_1_fails(base_path, sta_tool, run_dir):
     table = text[a:b]
     changed_table, n = re.subn(r"^\s*index_1\s*\([^;]*;\s*\n", "", table, count=1, flags=re.M)
     assert n == 1
-    copy = run_dir / "no_index_1.lib"
-    copy.write_text(text[:a] + changed_table + text[b:])
+    copy = planted.write(run_dir / "no_index_1.lib", text[:a] + changed_table + text[b:],
+                         "index_1 of the first cell_rise table removed")
     problems, compared = J.g4_dcalc(copy, run_dir)
     assert problems
     assert any("has no index_1 of its own" in p for p in problems)
     # caught by value too: OpenSTA looks up the template's placeholder axis
     vp = value_problems(problems)
     assert vp, problems[:5]
-    line = text[:a].count("\n") + 1
+    line = text[:a].count("\n") + 2      # the copy's first line is the planted copy's
     assert all(f":{line}: " in p and " cell_rise " in p for p in vp), vp[:5]
 
 
@@ -133,8 +145,9 @@ def test_g4_garbled_library_fails(base_path, how, sta_tool, run_dir):
     else:
         a, _ = first_table_span(text, "cell_fall")
         changed = text[:a] + "values(0.1, ]]; {\n" + text[a:]
-    copy = run_dir / f"{how}.lib"
-    copy.write_text(changed)
+    copy = planted.write(run_dir / f"{how}.lib", changed,
+                         {"truncated": "the library cut at half its length",
+                          "garbage_line": "a garbled values line before the first cell_fall"}[how])
     read = J.g4_read(copy, run_dir)
     assert any("sta printed: Error" in p for p in read), read
     dc = J.g4_dcalc(copy, run_dir)[0]
@@ -150,8 +163,8 @@ def test_g4_warning_fails_the_read(base_path, sta_tool, run_dir):
     m = re.search(r'values\s*\(\s*("[^"]*"\s*,\s*\\?\s*)', table)
     assert m
     changed = text[:a] + table[: m.start(1)] + table[m.end(1):] + text[b:]
-    copy = run_dir / "short_rows.lib"
-    copy.write_text(changed)
+    copy = planted.write(run_dir / "short_rows.lib", changed,
+                         "the first row of the first fall_transition table removed")
     read = J.g4_read(copy, run_dir)
     assert any("sta printed: Warning" in p for p in read), read
 
@@ -182,8 +195,8 @@ def test_g4_single_table_mismatch_through_sta(base_path, sign, sta_tool, run_dir
     assert float(nums[j]) == w
     nums[j] = f"{new:.10f}"
     lines[row_line] = row.replace(q[0], ", ".join(nums))
-    copy = run_dir / "planted.lib"
-    copy.write_text("".join(lines))
+    copy = planted.write(run_dir / "planted.lib", "".join(lines),
+                         f"one {t.related}->{t.pin} rise_transition value moved by 100 tolerances")
     p, outputs = J.g4_dcalc_run(copy, run_dir)
     assert p == []
     problems, compared = J.g4_dcalc_judge(base, outputs)
@@ -361,9 +374,8 @@ def test_g4_nearest_held_axis_value_both_orders():
 def test_liberty_reader_names_file_and_line(tmp_path):
     text = MADEUP_LIB.read_text().splitlines()
     text.insert(40, "    this is not liberty ;")
-    bad = tmp_path / "bad.lib"
-    bad.write_text("\n".join(text) + "\n")
-    with pytest.raises(J.LibertyError, match=rf"{re.escape(str(bad))}:41:"):
+    bad = planted.write(tmp_path / "bad.lib", "\n".join(text) + "\n", "a line that is not Liberty")
+    with pytest.raises(J.LibertyError, match=rf"{re.escape(str(bad))}:42:"):
         J.parse_liberty(bad)
 
 
@@ -391,7 +403,7 @@ def test_g4_tables_of_one_output_on_two_grids_fail(base_path, tmp_path):
     vals = [x.strip() for x in m.group(1).split(",")]
     vals[-1] = f"{float(vals[-1]) * 1.01:.10f}"
     table2 = table[:m.start(1)] + ", ".join(vals) + table[m.end(1):]
-    copy = tmp_path / "two_grids.lib"
-    copy.write_text(text[:a] + table2 + text[b:])
+    copy = planted.write(tmp_path / "two_grids.lib", text[:a] + table2 + text[b:],
+                         "the last load index of the first fall_transition table moved by 1 %")
     _, problems = J.tables(J.parse_liberty(copy), copy)
     assert len(problems) == 1 and "different grids" in problems[0], problems

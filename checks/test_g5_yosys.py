@@ -19,6 +19,7 @@ import re
 import pytest
 
 import judge_sta as J
+import planted
 from conftest import LIB, MADEUP_LIB, all_libraries, lib_id, require_file
 
 FUNCTION = re.compile(r'(^\s*function\s*:\s*)"[^"]*"(\s*;)', re.M)
@@ -57,8 +58,8 @@ def proof_failed(problems):
 @pytest.mark.parametrize("func", ["!(A&B)", "!(B&C)", "!(A&C)", "(A&B&C)", "!(A|B|C)"])
 def test_g5_garbled_function_fails(base_path, func, yosys_tool, run_dir):
     base = require_file(base_path)
-    copy = run_dir / "garbled_function.lib"
-    copy.write_text(with_function(base.read_text(), func))
+    copy = planted.write(run_dir / "garbled_function.lib", with_function(base.read_text(), func),
+                         f"the function of {J.G5_CELL} made {func}")
     problems, _ = J.g5(copy, run_dir)
     assert problems
     assert proof_failed(problems), problems   # caught by the proof, not by an error
@@ -70,8 +71,8 @@ def test_g5_function_removed_fails(base_path, yosys_tool, run_dir):
     cell = text.index(f'cell ("{J.G5_CELL}")')
     m = FUNCTION.search(text, cell)
     assert m
-    copy = run_dir / "no_function.lib"
-    copy.write_text(text[:m.start()] + text[m.end():].lstrip(" ;\n"))
+    copy = planted.write(run_dir / "no_function.lib", text[:m.start()] + text[m.end():].lstrip(" ;\n"),
+                         f"the function of {J.G5_CELL} removed")
     problems, _ = J.g5(copy, run_dir)
     assert problems
 
@@ -83,9 +84,8 @@ def test_g5_removed_library_fails(yosys_tool, run_dir):
 
 def test_g5_garbled_library_fails(base_path, yosys_tool, run_dir):
     base = require_file(base_path)
-    copy = run_dir / "truncated.lib"
     text = base.read_text()
-    copy.write_text(text[: len(text) // 2])
+    copy = planted.write(run_dir / "truncated.lib", text[: len(text) // 2], "the library cut at half its length")
     problems, _ = J.g5(copy, run_dir)
     assert problems
     # the same garbled file given to Yosys directly fails there too
@@ -95,8 +95,9 @@ def test_g5_garbled_library_fails(base_path, yosys_tool, run_dir):
 
 def test_g5_library_without_the_cell_fails(base_path, yosys_tool, run_dir):
     base = require_file(base_path)
-    copy = run_dir / "renamed_cell.lib"
-    copy.write_text(base.read_text().replace(f'cell ("{J.G5_CELL}")', 'cell ("madeup_other")'))
+    copy = planted.write(run_dir / "renamed_cell.lib",
+                         base.read_text().replace(f'cell ("{J.G5_CELL}")', 'cell ("madeup_other")'),
+                         f"cell {J.G5_CELL} renamed madeup_other")
     problems, _ = J.g5(copy, run_dir)
     assert problems
     p, result = J.g5_run(copy, run_dir)     # and Yosys itself finds no such cell
@@ -104,6 +105,17 @@ def test_g5_library_without_the_cell_fails(base_path, yosys_tool, run_dir):
 
 
 # ------------------------------------------------------------------ planted techmap and script faults
+def test_g5_control_copies_pass(base_path, yosys_tool, run_dir):
+    """The control for the planted copies: the library, the techmap and the script, each
+    copied unchanged but for a first comment line of the planted copies' syntax, pass G5."""
+    base = require_file(base_path)
+    what = "control copy, unchanged but for this line"
+    lib = planted.write_control(run_dir / "control.lib", base.read_text(), what)
+    tm = planted.write_control(run_dir / "control_map.v", (J.YOSYS / "g5_nand3_map.v").read_text(), what)
+    sc = planted.write_control(run_dir / "control.tcl", (J.YOSYS / "g5_map_prove.tcl").read_text(), what)
+    problems, n = J.g5(lib, run_dir, techmap=tm, script=sc)
+    assert problems == [] and n, problems
+
 def test_g5_wrong_techmap_fails(base_path, yosys_tool, run_dir):
     """A techmap that maps the generic NAND to an AND (nand3_1 followed by nand3_1 as an
     inverter) fails the proof."""
@@ -114,18 +126,15 @@ def test_g5_wrong_techmap_fails(base_path, yosys_tool, run_dir):
     wrong = good.replace(old, "  wire n;\n"
                          "  sky130_fd_sc_hd__nand3_1 g1 (.A(1'b1), .B(A), .C(B), .Y(n));\n"
                          "  sky130_fd_sc_hd__nand3_1 g2 (.A(n), .B(1'b1), .C(1'b1), .Y(Y));\n")
-    tm = run_dir / "wrong_map.v"
-    tm.write_text(wrong)
+    tm = planted.write(run_dir / "wrong_map.v", wrong, "the generic NAND mapped to an AND (two nand3_1)")
     problems, _ = J.g5(base, run_dir, techmap=tm)
     assert proof_failed(problems), problems
 
 
-def script_copy(run_dir, old, new):
+def script_copy(run_dir, old, new, what):
     text = (J.YOSYS / "g5_map_prove.tcl").read_text()
     assert old in text
-    f = run_dir / "g5_changed.tcl"
-    f.write_text(text.replace(old, new))
-    return f
+    return planted.write(run_dir / "g5_changed.tcl", text.replace(old, new), what)
 
 
 SAT_LINE = "yosys sat -verify -prove-asserts -show-ports g5_miter\n"
@@ -136,9 +145,11 @@ def test_g5_failed_proof_without_verify_still_fails(base_path, yosys_tool, run_d
     proof's own line, so the wrong techmap still fails."""
     base = require_file(base_path)
     good = (J.YOSYS / "g5_nand3_map.v").read_text()
-    tm = run_dir / "wrong_map.v"
-    tm.write_text(good.replace(".A(A), .B(1'b1), .C(1'b1)", ".A(1'b1), .B(1'b1), .C(1'b1)"))
-    sc = script_copy(run_dir, SAT_LINE, "yosys sat -prove-asserts -show-ports g5_miter\n")
+    tm = planted.write(run_dir / "wrong_map.v",
+                       good.replace(".A(A), .B(1'b1), .C(1'b1)", ".A(1'b1), .B(1'b1), .C(1'b1)"),
+                       "the generic NOT mapped to a nand3_1 with every input tied high")
+    sc = script_copy(run_dir, SAT_LINE, "yosys sat -prove-asserts -show-ports g5_miter\n",
+                     "the proof run without -verify")
     p, result = J.g5_run(base, run_dir, techmap=tm, script=sc)
     assert p == [] and result["rc"] == 0
     problems = J.g5_judge(base, result)
@@ -149,7 +160,7 @@ def test_g5_failed_proof_without_verify_still_fails(base_path, yosys_tool, run_d
 def test_g5_undecided_proof_fails(base_path, how, yosys_tool, run_dir):
     base = require_file(base_path)
     new = "yosys sat -show-ports g5_miter\n" if how == "no_proof_asked" else ""
-    sc = script_copy(run_dir, SAT_LINE, new)
+    sc = script_copy(run_dir, SAT_LINE, new, "the sat line without -verify and -prove-asserts" if new else "the sat line removed")
     p, result = J.g5_run(base, run_dir, script=sc)
     assert p == []
     problems = J.g5_judge(base, result)

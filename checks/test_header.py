@@ -352,12 +352,12 @@ def test_setup_sec7_as_sta_holds_it(which, sta_tool, run_dir):
 
 
 def setup_copy(run, name, value):
+    import planted
     text = SETUP.read_text()
     rx = re.compile(rf"^(set sec7_{name}\s+)(\S+)", re.M)
     assert len(rx.findall(text)) == 1
-    f = run / "setup_changed.tcl"
-    f.write_text(rx.sub(lambda m: m.group(1) + value, text))
-    return f
+    return planted.write(run / "setup_changed.tcl", rx.sub(lambda m: m.group(1) + value, text),
+                         f"sec7_{name} set to {value}")
 
 
 SETUP_PLANTS = []
@@ -397,8 +397,10 @@ def test_setup_tolerance_each_side():
 def test_setup_removed_or_garbled_fails(sta_tool, run_dir):
     p, _ = sta_setup(run_dir / "setup_sec7.tcl", run_dir)
     assert p
-    bad = run_dir / "garbled_setup.tcl"
-    bad.write_text(SETUP.read_text().replace("create_clock", "create_clock -nokit {", 1))
+    import planted
+    bad = planted.write(run_dir / "garbled_setup.tcl",
+                        SETUP.read_text().replace("create_clock", "create_clock -nokit {", 1),
+                        "create_clock given an option it lacks and an open brace")
     p, _ = sta_setup(bad, run_dir)
     assert p
 

@@ -26,7 +26,10 @@ LAYOUT = ROOT / "layout"
 DECK = ROOT / "checks" / "decks" / "n2_op.sp"
 
 sys.path.insert(0, str(LAYOUT))
+sys.path.insert(0, str(ROOT / "checks"))
+import judge_sim as J  # noqa: E402  (the checks' ngspice wrapper)
 import lvs_verdict  # noqa: E402  (layout/lvs_verdict.py)
+import planted  # noqa: E402
 
 
 def pdk_root():
@@ -261,17 +264,17 @@ CHANGES = {
 
 
 def test_unchanged_copy_passes_through_the_same_path(tmp_path):
-    """Control for the changed copies: the same copy-and-LVS path passes on the real file."""
-    copy = tmp_path / f"{CELL}.spice"
-    copy.write_text(EXTRACTED.read_text())
+    """Control for the changed copies: the same copy-and-LVS path passes on the real file,
+    copied with a first comment line like theirs."""
+    copy = planted.write_control(tmp_path / f"{CELL}.spice", EXTRACTED.read_text(),
+                                 "control copy, unchanged but for this line")
     p, v = lvs(copy, tmp_path / "r.txt")
     assert p.returncode == 0 and v.ok, f"{v.reason}\n{p.stderr}"
 
 
 @pytest.mark.parametrize("change", sorted(CHANGES))
 def test_changed_copy_fails_lvs(tmp_path, change):
-    copy = tmp_path / f"{CELL}.spice"
-    copy.write_text(CHANGES[change](EXTRACTED.read_text()))
+    copy = planted.write(tmp_path / f"{CELL}.spice", CHANGES[change](EXTRACTED.read_text()), change)
     p, v = lvs(copy, tmp_path / "r.txt")
     assert p.returncode != 0, f"lvs.sh passed a copy with: {change}"
     assert not v.ok, f"the verdict passed a copy with: {change}"
@@ -302,8 +305,7 @@ GARBLES = {
 
 @pytest.mark.parametrize("garble", sorted(GARBLES))
 def test_garbled_extracted_netlist_fails(tmp_path, garble):
-    copy = tmp_path / f"{CELL}.spice"
-    copy.write_text(GARBLES[garble](EXTRACTED.read_text()))
+    copy = planted.write(tmp_path / f"{CELL}.spice", GARBLES[garble](EXTRACTED.read_text()), garble)
     p, v = lvs(copy, tmp_path / "r.txt")
     assert p.returncode != 0, f"lvs.sh passed a garbled netlist ({garble})"
     assert not v.ok
@@ -470,19 +472,15 @@ def op_of(netlist, workdir):
         assert "{{" + k + "}}" in deck, f"{DECK}: no {{{{{k}}}}}"
         deck = deck.replace("{{" + k + "}}", v)
     assert "{{" not in deck
-    (workdir / "op.sp").write_text(deck)
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    p = subprocess.run(["ngspice", "-b", "op.sp"], cwd=workdir, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
-    (workdir / "op.log").write_text(p.stdout + p.stderr)
-    assert p.returncode == 0, f"ngspice failed ({workdir / 'op.log'})"
+    # the checks' ngspice wrapper: any error or warning ngspice writes fails (J.CheckError)
+    out = J.run_ngspice(deck, workdir, "op", temp_c=27)
     vals = {}
-    for line in p.stdout.splitlines():
+    for line in out.splitlines():
         m = re.fullmatch(r"\s*v\((y[12])\)\s*=\s*(\S+)\s*", line)
         if m:
             assert m.group(1) not in vals
             vals[m.group(1)] = float(m.group(2))
-    assert set(vals) == {"y1", "y2"}, f"ngspice printed {vals} ({workdir / 'op.log'})"
+    assert set(vals) == {"y1", "y2"}, f"ngspice printed {vals} ({workdir / 'op.out'})"
     return vals["y1"], vals["y2"]
 
 
@@ -499,17 +497,27 @@ def test_ngspice_ports_connected_by_name(tmp_path):
     m = re.search(rf"^\.subckt {CELL} (.*)$", text, re.M)
     assert m
     reordered = " ".join(reversed(m.group(1).split()))
-    copy = tmp_path / "rev.spice"
-    copy.write_text(text.replace(m.group(0), f".subckt {CELL} {reordered}"))
+    copy = planted.write_control(tmp_path / "rev.spice", text.replace(m.group(0), f".subckt {CELL} {reordered}"),
+                                 "copy with the .subckt ports in reverse order (the same circuit)")
     (tmp_path / "run").mkdir()
     y1, y2 = op_of(copy, tmp_path / "run")
     assert abs(y1) < 0.01 and abs(y2 - 1.8) < 0.01
 
 
 def test_ngspice_check_fails_on_garbled_netlist(tmp_path):
-    copy = tmp_path / "g.spice"
-    copy.write_text(EXTRACTED.read_text().replace(f".subckt {CELL}", ".subckt other"))
+    copy = planted.write(tmp_path / "g.spice", EXTRACTED.read_text().replace(f".subckt {CELL}", ".subckt other"),
+                         "the subcircuit renamed other")
     with pytest.raises(AssertionError):
+        op_of(copy, tmp_path)
+
+
+def test_ngspice_error_on_the_extracted_netlist_fails(tmp_path):
+    """A copy whose nfet gated by A names a model the kit lacks: ngspice's error fails the
+    check through the checks' ngspice wrapper."""
+    text = edit_one(EXTRACTED.read_text(), is_dev("nfet_01v8", "A"),
+                    lambda l: l.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_nokit ", 1))
+    copy = planted.write(tmp_path / "m.spice", text, "the nfet gated by A names sky130_fd_pr__nfet_01v8_nokit")
+    with pytest.raises(J.CheckError, match="op.sp"):
         op_of(copy, tmp_path)
 
 
@@ -546,7 +554,8 @@ def test_layout_sh_installs_nothing_when_lvs_fails(tmp_path):
     s = ex.read_text()
     anchor = 'echo "extracted $out"'
     assert s.count(anchor) == 1
-    ex.write_text(s.replace(anchor, "sed -i '/^X.* A .*nfet_01v8/s/ A / B /' \"$out\"\n" + anchor))
+    planted.write(ex, s.replace(anchor, "sed -i '/^X.* A .*nfet_01v8/s/ A / B /' \"$out\"\n" + anchor),
+                  "after Magic, the gate of the nfet gated by A is moved to B")
     out = tmp_path / "out"
     out.mkdir()
     (out / f"{CELL}.spice").write_text("old\n")
@@ -557,3 +566,18 @@ def test_layout_sh_installs_nothing_when_lvs_fails(tmp_path):
     assert not (out / f"{CELL}.spice").exists()
     assert not (out / "nand3_1.lvs.txt").exists()
     assert not lvs_verdict.judge_file(out / "nand3_1.lvs.txt.failed", CELL).ok
+
+
+def test_layout_sh_with_a_control_copy_of_extract_sh_installs(tmp_path):
+    """The control of the planted extract.sh: a copy of layout/ whose extract.sh is unchanged
+    but for a first comment line like the planted copy's (its #! line then second) runs the
+    flow to its end and installs the extraction."""
+    lay = tmp_path / "layout"
+    shutil.copytree(LAYOUT, lay, ignore=shutil.ignore_patterns("__pycache__"))
+    ex = lay / "extract.sh"
+    planted.write_control(ex, ex.read_text(), "control copy, unchanged but for this line")
+    out = tmp_path / "out"
+    p = run([lay / "layout.sh", CELL, out, "nand3_1.lvs.txt"])
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert lvs_verdict.judge_file(out / "nand3_1.lvs.txt", CELL).ok
+    assert (out / f"{CELL}.spice").is_file()

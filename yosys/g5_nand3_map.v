@@ -1,5 +1,5 @@
 // G5 techmap: generic gates (from `abc -g NAND`) onto sky130_fd_sc_hd__nand3_1 with tied
-// inputs. ABC cannot map onto a library of one cell class or without an inverter, so savt
+// inputs. ABC cannot map onto a library of one cell class or without an inverter, so G5
 // maps through this generic gate set instead.
 // The ties are chosen so that each pin of the cell carries a design signal somewhere: a NAND
 // drives B and C (A tied high), an inverter drives A (B and C tied high). A library whose
