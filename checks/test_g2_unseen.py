@@ -1,4 +1,4 @@
-"""G2, unseen points (the specification, section 5.3; issue 2, item 8).
+"""G2, unseen points (the specification, section 5.3).
 
 Each written library against direct transistor-level ngspice runs of the netlist it was made
 from, at the library's own corner temperature: lib/hd_hot150_plain.lib and
@@ -25,6 +25,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sim as J  # noqa: E402
+import planted  # noqa: E402
 
 REPORT = J.REPO / "reports" / "g2-unseen.txt"
 LIB_IDS = [f"{c}-{k}" for c, k in J.LIBRARIES]
@@ -79,7 +80,8 @@ def sta_for(corner, kind):
         J.g2_check_points(tables)
         sub = folder() / f"sta-{corner}-{kind}"
         sub.mkdir(exist_ok=True)
-        _STA[(corner, kind)] = (path, temp, J.g2_sta(path, sub))
+        _STA[(corner, kind)] = (path, temp, J.g2_sta(path, sub, temp=temp,
+                                                     library=f"savt_hd__{J.corner_condition_name(corner)}"))
     return _STA[(corner, kind)]
 
 
@@ -205,16 +207,28 @@ def test_g2_report_written():
     (folder() / "g2-summary.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_g2_points_are_off_the_written_grid_and_reach_the_last_intervals():
-    for corner, kind in J.LIBRARIES:
-        path = J.library_path(corner, kind)
-        try:
-            tables = J.nand3_tables(J.parse_liberty(path))
-            assert tables is not None, f"{path}: no {J.CELL}"
-            J.g2_check_points(tables)  # raises on a point on or near the grid, or no last interval
-        except J.CheckError as e:
-            pytest.fail(f"{path}: {e}", pytrace=False)
-    assert len(J.G2_POINTS) >= 6
+@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+def test_g2_points_that_ran_are_off_the_written_grid_and_reach_the_last_intervals(corner, kind):
+    """On what ran: the points at which this session's ngspice runs (each point's slew and load
+    as the deck echoed them) and OpenSTA's lookups (each at the slew and load it reported) gave
+    values, for every arc and table kind, lie off the library's written grid and reach the last
+    interval of each axis and of both."""
+    path = J.library_path(corner, kind)
+    try:
+        tables = J.nand3_tables(J.parse_liberty(path))
+        assert tables is not None, f"{path}: no {J.CELL}"
+        _, temp, sta = sta_for(corner, kind)
+        sim = sim_for(kind, temp)
+        ran_sim = sorted({k[0] for k in sim})
+        ran_sta = sorted({k[0] for k in sta})
+        assert ran_sim == ran_sta, f"ngspice ran points {ran_sim}, sta looked up {ran_sta}"
+        for i in ran_sim:
+            for pin in J.PINS:
+                for kd in J.KINDS:
+                    assert (i, pin, kd) in sim and (i, pin, kd) in sta, (i, pin, kd)
+        J.g2_check_points(tables, [J.G2_POINTS[i] for i in ran_sim])  # raises on a bad set
+    except J.CheckError as e:
+        pytest.fail(f"{path}: {e}", pytrace=False)
 
 
 def _madeup13(tmp_path):
@@ -363,32 +377,90 @@ def test_g2_missing_library_fails(tmp_path):
 def test_g2_garbled_library_fails(tmp_path):
     lib = J.write_madeup_lib(tmp_path / "m.lib", _bilinear)
     text = lib.read_text()
-    cut = tmp_path / "cut.lib"
-    cut.write_text(text[: len(text) // 2])
+    cut = planted.write(tmp_path / "cut.lib", text[: len(text) // 2], "the library cut at half its length")
     with pytest.raises(J.CheckError):
         J.g2_sta(cut, tmp_path)
     with pytest.raises(J.CheckError):
         J.parse_liberty(cut)
-    bad = tmp_path / "bad.lib"
-    bad.write_text(text.replace('values ("', 'values ("0.1x, ', 1))
+    bad = planted.write(tmp_path / "bad.lib", text.replace('values ("', 'values ("0.1x, ', 1),
+                        "a table value garbled to 0.1x")
     with pytest.raises(J.CheckError, match="not a number"):
         J.nand3_tables(J.parse_liberty(bad))
 
 
-def test_g2_garbled_sta_output_fails(tmp_path):
-    lib = J.write_madeup_lib(tmp_path / "m.lib", _bilinear)
-    J.g2_sta(lib, tmp_path)
-    text = (tmp_path / "g2_dcalc.log").read_text()
-    n = len(J.G2_POINTS)
-    J.parse_dcalc(text, n)
-    with pytest.raises(J.CheckError, match="cannot read"):
-        J.parse_dcalc(text.replace("Delay = ", "Delay = x", 1), n)
-    with pytest.raises(J.CheckError, match="no "):
-        J.parse_dcalc(text.replace("Slew = ", "Slow = ", 1), n)
-    with pytest.raises(J.CheckError, match="no "):
-        J.parse_dcalc(text[: len(text) // 2], n)
-    with pytest.raises(J.CheckError, match="not inverting"):
-        J.parse_dcalc(text.replace("A ^ -> Y v", "A ^ -> Y ^", 1), n)
+@pytest.fixture(scope="module")
+def madeup_dcalc_text(tmp_path_factory):
+    d = tmp_path_factory.mktemp("g2sta")
+    lib = J.write_madeup_lib(d / "m.lib", _bilinear)
+    J.g2_sta(lib, d, temp=150, library="madeup")
+    return (d / "g2_dcalc.log").read_text()
+
+
+def _first_line_with(text, start, new):
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith(start))
+    lines[k] = new(lines[k]) if callable(new) else new
+    return "\n".join(lines) + "\n"
+
+
+DCALC_GARBLES = {
+    "delay garbled": (lambda t: t.replace("Delay = ", "Delay = x", 1), "not understood"),
+    "slew label garbled": (lambda t: t.replace("Slew = ", "Slow = ", 1), "not understood"),
+    "cut short": (lambda t: t[: len(t) // 2], ""),
+    "arc not inverting": (lambda t: t.replace("A ^ -> Y v", "A ^ -> Y ^", 1), "not inverting"),
+    "a warning line": (lambda t: t.replace("Arc type: combinational", "Arc type: combinational\n"
+                                           "Warning: something sta might say", 1), "not understood"),
+    "an unknown line": (lambda t: t.replace("PVT scale factor", "Some new line\nPVT scale factor", 1),
+                        "not understood"),
+    "no end line": (lambda t: t.replace("SIMCHECK-END", ""), "SIMCHECK-END"),
+    "a line after the end": (lambda t: t + "Cell: sky130_fd_sc_hd__nand3_1\n", "after SIMCHECK-END"),
+    "looked up at another slew": (lambda t: _first_line_with(t, "------- input_net_transition",
+                                                             "------- input_net_transition = 0.0124000"),
+                                  "not the point's"),
+    "looked up at another load": (lambda t: _first_line_with(t, "|       total_output_net_capacitance",
+                                                             "|       total_output_net_capacitance = 0.0006400"),
+                                  "not the point's"),
+    "another temperature": (lambda t: t.replace("T = 150.0000000", "T = 100.0000000", 1), "T = 150"),
+    "another library": (lambda t: t.replace("Library: madeup", "Library: other", 1), "library other"),
+    "another cell": (lambda t: t.replace("Cell: sky130_fd_sc_hd__nand3_1", "Cell: sky130_fd_sc_hd__nand2_1", 1),
+                     "nand2_1"),
+    "positive sense": (lambda t: t.replace("Arc sense: negative_unate", "Arc sense: positive_unate", 1),
+                       "positive_unate"),
+    "PVT scale not 1": (lambda t: t.replace("PVT scale factor = 1.0000000", "PVT scale factor = 1.1000000", 1),
+                        "PVT scale"),
+    "a lookup line removed": (lambda t: _first_line_with(t, "|       total_output_net_capacitance", ""),
+                              "no lookup"),
+    "delay not the table value": (lambda t: _first_line_with(t, "Delay = ", "Delay = 0.9999999"), "table value"),
+    "a point printed twice": (lambda t: t.replace("SIMCHECK-POINT 1 ", "SIMCHECK-POINT 0 ", 1), "point 0 printed"),
+    "a point echoed at another slew": (lambda t: t.replace("SIMCHECK-POINT 1 0.028 ", "SIMCHECK-POINT 1 0.029 ", 1),
+                                       "asked for"),
+    "an arc printed twice": (lambda t: t.replace("B ^ -> Y v", "A ^ -> Y v", 1), "twice"),
+}
+
+
+def test_g2_sta_output_of_madeup_library_reads(madeup_dcalc_text):
+    got = J.parse_dcalc(madeup_dcalc_text, J.G2_POINTS, temp=150, library="madeup")
+    assert len(got) == len(J.G2_POINTS) * len(J.PINS) * len(J.KINDS)
+
+
+@pytest.mark.parametrize("how", sorted(DCALC_GARBLES))
+def test_g2_garbled_sta_output_fails(madeup_dcalc_text, how):
+    """Every line the parser does not know, and every line that says something other than
+    the lookup asked for, fails."""
+    change, match = DCALC_GARBLES[how]
+    bad = change(madeup_dcalc_text)
+    assert bad != madeup_dcalc_text
+    with pytest.raises(J.CheckError, match=match):
+        J.parse_dcalc(bad, J.G2_POINTS, temp=150, library="madeup")
+
+
+def test_g2_dcalc_parser_wants_the_points_asked_for(madeup_dcalc_text):
+    with pytest.raises(J.CheckError):
+        J.parse_dcalc(madeup_dcalc_text, len(J.G2_POINTS))
+    with pytest.raises(J.CheckError, match="asked for"):
+        J.parse_dcalc(madeup_dcalc_text, [(0.0124, 0.00063)] + J.G2_POINTS[1:])
+    with pytest.raises(J.CheckError):
+        J.parse_dcalc(madeup_dcalc_text, J.G2_POINTS[:-1])
 
 
 def test_g2_garbled_ngspice_output_fails(tmp_path):
@@ -403,12 +475,25 @@ def test_g2_garbled_ngspice_output_fails(tmp_path):
 
 
 def test_g2_failed_ngspice_run_fails(tmp_path):
-    """A deck that names a cell the netlist lacks: ngspice's error is a failed check."""
-    deck = J.g2_deck("plain", 150, J.G2_POINTS[:1])
+    """A deck that names a cell the netlist lacks: ngspice's error is a failed check. The same
+    deck unchanged runs clean (the control)."""
+    two = J.G2_POINTS[:2]
+    deck = J.g2_deck("plain", 150, two)
+    got = J.parse_g2_points(J.run_ngspice(deck, tmp_path, "control", temp_c=150), [0, 1], points=two)
+    assert len(got) == 2 * len(J.PINS) * len(J.KINDS)
     assert deck.count(" sky130_fd_sc_hd__nand3_1\n") == 3
-    deck = deck.replace(" sky130_fd_sc_hd__nand3_1\n", " sky130_fd_sc_hd__nokit_nand3_1\n", 1)
-    with pytest.raises(J.CheckError):
-        J.run_ngspice(deck, tmp_path, "broken")
+    bad = deck.replace(" sky130_fd_sc_hd__nand3_1\n", " sky130_fd_sc_hd__nokit_nand3_1\n", 1)
+    bad = planted.first_line(tmp_path / "broken.sp", "instance xa names sky130_fd_sc_hd__nokit_nand3_1") + "\n" + bad
+    with pytest.raises(J.CheckError, match="nokit"):
+        J.run_ngspice(bad, tmp_path, "broken", temp_c=150)
+
+
+def test_g2_run_at_another_temperature_fails(tmp_path):
+    """The ngspice wrapper reads the temperature of every analysis: the deck filled for 150 C
+    but judged as a 100 C run fails."""
+    deck = J.g2_deck("plain", 150, J.G2_POINTS[:2])
+    with pytest.raises(J.CheckError, match="TEMP = 150"):
+        J.run_ngspice(deck, tmp_path, "t150", temp_c=100)
 
 
 def _points_output(indices=(0, 1), low=0.001, high=1.799):
@@ -427,6 +512,10 @@ def _points_output(indices=(0, 1), low=0.001, high=1.799):
 
 
 def test_g2_points_output_is_read_per_point():
+    pts = [(0, 0)] * 3 + [(0.0123, 0.00063)] + [(0, 0)] * 2 + [(0.0123, 0.00063)]
+    assert len(J.parse_g2_points(_points_output(), [3, 6], points=pts)) == 24
+    with pytest.raises(J.CheckError, match="ran at"):
+        J.parse_g2_points(_points_output(), [3, 6], points=J.G2_POINTS)
     got = J.parse_g2_points(_points_output(), [3, 6])
     assert len(got) == 2 * 3 * 4
     assert got[(3, "A", "cell_rise")] == pytest.approx(2e-11)
