@@ -8,8 +8,8 @@
 Caught means, with savt's runs on the changed copy succeeding:
   - beta of the changed device (listed as nfet_01v8 0.65/0.30) moves by more than 5 % against
     beta of the unchanged device (nfet_01v8 0.65/0.15) at every temperature of the listing.
-    5 % is the specification's bound on theta1 from the Y-function fit (section 5.1), the
-    fit bound of the Y-function chain; it is used here as the tolerance on beta;
+    5 % is the specification's bound on beta, section 5.1 ("beta and theta1 within 5 %");
+    beta is the Y-function's (column beta_a_per_v2 of work/yfunc.tsv, regression 1);
   - cell_fall of the arc A -> Y (the arc through X3) moves by more than 5 % or 2 ps, whichever
     is larger (the G2 bound, section 5.3), at every point of the table, against the library
     savt writes from the unchanged netlist.
@@ -25,16 +25,23 @@ from pathlib import Path
 
 import pytest
 
+import judge_sim
+import planted
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__nand3_1"
 FAULT_DEVICE = "X3"          # nfet_01v8 0.65/0.15 gated by A, drain a_193_47#, source Y
 FAULT_PIN = "A"              # the arc through it: A -> Y, cell_fall (its pull-down)
 L_OLD, L_NEW = "l=150000u", "l=300000u"
-BETA_REL = 0.05              # 5 %: the specification's theta1/fit bound (section 5.1)
+BETA_REL = 0.05              # 5 %: the specification's bound on beta (section 5.1)
 DELAY_REL = 0.05             # G2: 5 % ...
 DELAY_ABS_S = 2e-12          # ... or 2 ps, whichever is larger (section 5.3)
-YFUNC_COLUMNS = ["device", "model", "w_um", "l_um", "polarity", "temp_C", "vth_V",
-                 "beta_A_per_V2", "theta1_per_V", "theta2_per_V2", "run"]
+# work/yfunc.tsv as savt extract writes it: one header line, these columns in this order
+YFUNC_COLUMNS = ("model w_um l_um m sa sb sd temp_c vth_v beta_a_per_v2 theta1_per_v "
+                 "theta2_per_v2 vth2_v fit_vth_v beta2_a_per_v2 polarity device w1_from_v "
+                 "w23_from_v vg_end_v dvth_wm_mv dvth_wp_mv dvth2_wm_mv dvth2_wp_mv li_min_v "
+                 "li_max_v rebuild_id_pct rebuild_gm_pct fit_beta_a_per_v2 fit_theta1_per_v "
+                 "fit_theta2_per_v2 run").split()
 
 
 class JudgeError(Exception):
@@ -94,8 +101,20 @@ def judge_points(pairs, rel, abs_=0.0):
     return all(r[5] for r in rows), weakest, rows
 
 
+_NUM = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
+
+
+def _number(v, where, key):
+    if not _NUM.match(v):
+        raise JudgeError(f"{where}: {key} = {v!r} is not a number")
+    return float(v)
+
+
 def read_yfunc(path):
-    """Strict reader of savt's yfunc.tsv (data-flow contract). Returns a list of dicts."""
+    """Strict reader of savt's yfunc.tsv (columns YFUNC_COLUMNS, by name). Returns a list of
+    dicts, one per row: w_um, l_um, temp_c as numbers, m an integer, sa/sb/sd a number or None
+    where written `-` (every hd device), the other columns as written (a quantity may be
+    `undefined`; beta_by_temp reads the one F-c judges)."""
     p = Path(path)
     if not p.is_file():
         raise JudgeError(f"{p}: missing")
@@ -105,19 +124,31 @@ def read_yfunc(path):
     head = lines[0].split("\t")
     if head != YFUNC_COLUMNS:
         raise JudgeError(f"{p}:1: header {head} is not {YFUNC_COLUMNS}")
-    rows = []
+    rows, keys = [], {}
     for no, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
+        where = f"{p}:{no}"
         f = line.split("\t")
         if len(f) != len(head):
-            raise JudgeError(f"{p}:{no}: {len(f)} fields, expected {len(head)}")
+            raise JudgeError(f"{where}: {len(f)} fields, expected {len(head)}")
         r = dict(zip(head, f))
-        for k in ("w_um", "l_um", "temp_C", "vth_V", "beta_A_per_V2"):
-            try:
-                r[k] = float(r[k])
-            except ValueError:
-                raise JudgeError(f"{p}:{no}: {k} = {r[k]!r} is not a number") from None
+        if not re.fullmatch(r"[np]fet_\w+", r["model"]):
+            raise JudgeError(f"{where}: model {r['model']!r} is not a short kit model name")
+        for k in ("w_um", "l_um", "temp_c"):
+            r[k] = _number(r[k], where, k)
+        if not re.fullmatch(r"[1-9]\d*", r["m"]):
+            raise JudgeError(f"{where}: m = {r['m']!r} is not a whole number of at least 1")
+        r["m"] = int(r["m"])
+        for k in ("sa", "sb", "sd"):
+            r[k] = None if r[k] == "-" else _number(r[k], where, k)
+        if r["polarity"] not in ("n", "p"):
+            raise JudgeError(f"{where}: polarity {r['polarity']!r} is neither n nor p")
+        if not r["device"].startswith(r["model"] + " "):
+            raise JudgeError(f"{where}: device {r['device']!r} does not name model {r['model']}")
+        key = device_key(r) + (r["temp_c"],)
+        if key in keys:
+            raise JudgeError(f"{where}: second row for {r['device']} at {r['temp_c']:g} C "
+                             f"(first on line {keys[key]})")
+        keys[key] = no
         r["line"] = no
         rows.append(r)
     if not rows:
@@ -125,27 +156,24 @@ def read_yfunc(path):
     return rows
 
 
-def multiplier(label):
-    """The multiplier m of a yfunc.tsv device label ('nfet_01v8 0.65/0.15 m=2'); 1 where the
-    label names none."""
-    words = label.split()
-    ms = [w for w in words if w.startswith("m=")]
-    if len(ms) > 1:
-        raise JudgeError(f"device label {label!r} names m twice")
-    return int(ms[0][2:]) if ms else 1
+def device_key(r):
+    """A device as placed: (model, w, l, m, sa, sb, sd), sizes rounded to 0.1 nm."""
+    def rnd(x):
+        return None if x is None else round(x, 4)
+    return (r["model"], rnd(r["w_um"]), rnd(r["l_um"]), r["m"], rnd(r["sa"]), rnd(r["sb"]),
+            rnd(r["sd"]))
 
 
-def beta_by_temp(rows, model, w, l, name="yfunc.tsv", m=1):
+def beta_by_temp(rows, model, w, l, name="yfunc.tsv", m=1, sa=None, sb=None, sd=None):
+    """{temperature: beta} of one device as placed (by default an hd device: m = 1, no sa, sb,
+    sd); beta must be a number on every row of it."""
+    want = device_key(dict(model=model, w_um=w, l_um=l, m=m, sa=sa, sb=sb, sd=sd))
     out = {}
     for r in rows:
-        if (r["model"] == model and abs(r["w_um"] - w) < 1e-9 and abs(r["l_um"] - l) < 1e-9
-                and multiplier(r["device"]) == m):
-            t = r["temp_C"]
-            if t in out:
-                raise JudgeError(f"{name}:{r['line']}: second row for {model} {w}/{l} at {t} C")
-            out[t] = r["beta_A_per_V2"]
+        if device_key(r) == want:
+            out[r["temp_c"]] = _number(r["beta_a_per_v2"], f"{name}:{r['line']}", "beta_a_per_v2")
     if not out:
-        raise JudgeError(f"{name}: no row for {model} {w}/{l}")
+        raise JudgeError(f"{name}: no row for {model} {w}/{l} m={m} sa={sa} sb={sb} sd={sd}")
     return out
 
 
@@ -159,93 +187,51 @@ def judge_beta(ref_rows, new_rows, model="nfet_01v8", w=0.65, l_ref=0.15, l_new=
     return judge_points([(f"{t:g} C", ref[t], new[t]) for t in sorted(ref)], BETA_REL)
 
 
-# ------------------------------------------------------------------ a small Liberty reader
+# ------------------------------------------------------------------ reading the tables
 
-def _strip_comments(text):
-    return re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
-
-
-def _groups(text, start, end):
-    """(kind, argument, body_start, body_end) of each group directly inside text[start:end]."""
-    pat = re.compile(r'([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*("[^"]*"|[^)]*?)\s*\)\s*\{')
-    out, i = [], start
-    while True:
-        m = pat.search(text, i, end)
-        if not m:
-            return out
-        depth, j = 1, m.end()
-        while depth and j < end:
-            c = text[j]
-            if c == "{":
-                depth += 1
-            elif c == "}":
-                depth -= 1
-            elif c == '"':
-                j = text.find('"', j + 1, end)
-                if j < 0:
-                    raise JudgeError(f"unclosed quote in group {m.group(1)}({m.group(2)})")
-            j += 1
-        if depth:
-            raise JudgeError(f"unbalanced braces in group {m.group(1)}({m.group(2)})")
-        out.append((m.group(1), m.group(2).strip('"'), m.end(), j - 1))
-        i = j
-
-
-def _attr(body, name):
-    m = re.findall(rf"(?<![A-Za-z0-9_]){name}\s*:\s*\"?([^\";\n]*)\"?\s*;", body)
-    return m
-
-
-def _floats(s, what):
-    try:
-        return [float(x) for x in s.replace("\n", " ").split(",")]
-    except ValueError:
-        raise JudgeError(f"{what}: cannot read numbers from {s[:60]!r}") from None
+TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1us": 1e-6}
 
 
 def read_table(path, cell, pin, related, table):
-    """One table of one arc: (index_1, index_2, values as rows, time unit in seconds).
-    Fails when the library, cell, pin, arc, table or one of its parts is missing or bad."""
+    """One table of one arc: (index_1, index_2, values as rows, time unit in seconds), read
+    with the checks' Liberty reader (judge_sim.parse_liberty: file and line in every error, an
+    attribute given twice in a group refused). Fails when the library, cell, pin, arc, table or
+    one of its parts is missing, given twice, or bad."""
     p = Path(path)
-    if not p.is_file():
-        raise JudgeError(f"{p}: missing")
-    text = _strip_comments(p.read_text(encoding="utf-8"))
-    libs = _groups(text, 0, len(text))
-    if len(libs) != 1 or libs[0][0] != "library":
-        raise JudgeError(f"{p}: not one library group")
-    _, _, ls, le = libs[0]
-    tu = _attr(text[ls:le], "time_unit")
-    units = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1us": 1e-6}
-    if not tu or tu[0].strip() not in units:
-        raise JudgeError(f"{p}: no time_unit it can read ({tu})")
-    unit = units[tu[0].strip()]
-    cells = [g for g in _groups(text, ls, le) if g[0] == "cell" and g[1] == cell]
+    try:
+        lib = judge_sim.parse_liberty(p)
+    except judge_sim.CheckError as e:
+        raise JudgeError(str(e)) from None
+    tu = (lib.attr("time_unit") or "").strip().strip('"')
+    if tu not in TIME_UNITS:
+        raise JudgeError(f"{p}: no time_unit it can read ({tu!r})")
+    unit = TIME_UNITS[tu]
+    cells = lib.sub("cell", cell)
     if len(cells) != 1:
         raise JudgeError(f"{p}: {len(cells)} cell groups {cell}")
-    _, _, cs, ce = cells[0]
-    outs = [g for g in _groups(text, cs, ce) if g[0] == "pin" and g[1] == "Y"]
+    outs = cells[0].sub("pin", pin)
     if len(outs) != 1:
-        raise JudgeError(f"{p}: {cell}: {len(outs)} pin(Y) groups")
-    _, _, ps, pe = outs[0]
-    arcs = [g for g in _groups(text, ps, pe) if g[0] == "timing"
-            and _attr(text[g[2]:g[3]], "related_pin") == [related]]
+        raise JudgeError(f"{p}: {cell}: {len(outs)} pin({pin}) groups")
+    arcs = [g for g in outs[0].sub("timing") if (g.attr("related_pin") or "").strip('"') == related]
     if len(arcs) != 1:
         raise JudgeError(f"{p}: {cell}: {len(arcs)} timing groups related to {related}")
-    _, _, ts, te = arcs[0]
-    tabs = [g for g in _groups(text, ts, te) if g[0] == table]
+    tabs = arcs[0].sub(table)
     if len(tabs) != 1:
         raise JudgeError(f"{p}: {cell} {related}->{pin}: {len(tabs)} {table} tables")
-    body = text[tabs[0][2]:tabs[0][3]]
-    where = f"{p}: {cell} {related}->{pin} {table}"
+    t = tabs[0]
+    where = f"{t.where()}: {cell} {related}->{pin} {table}"
     parts = {}
     for key in ("index_1", "index_2", "values"):
-        m = re.findall(rf"{key}\s*\(((?:\s*\"[^\"]*\"\s*,?)+)\)\s*;", body)
-        if len(m) != 1:
-            raise JudgeError(f"{where}: {len(m)} {key} entries")
-        parts[key] = re.findall(r'"([^"]*)"', m[0])
-    i1 = _floats(parts["index_1"][0], f"{where} index_1")
-    i2 = _floats(parts["index_2"][0], f"{where} index_2")
-    vals = [_floats(r, f"{where} values") for r in parts["values"]]
+        got = t.complex.get(key, [])
+        if len(got) != 1:
+            raise JudgeError(f"{where}: {len(got)} {key} entries")
+        parts[key] = got[0][0]
+    try:
+        i1 = judge_sim.numbers(",".join(parts["index_1"]), f"{where} index_1")
+        i2 = judge_sim.numbers(",".join(parts["index_2"]), f"{where} index_2")
+        vals = [judge_sim.numbers(r, f"{where} values") for r in parts["values"]]
+    except judge_sim.CheckError as e:
+        raise JudgeError(str(e)) from None
     if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
         raise JudgeError(f"{where}: values are not {len(i1)} rows of {len(i2)}")
     return i1, i2, vals, unit
@@ -324,21 +310,40 @@ def test_judge_points_empty_fails():
         judge_points([], 0.05)
 
 
+def yfunc_line(model, w, l, t, beta, m=1, sa="-", sb="-", sd="-"):
+    """One made-up yfunc.tsv row (test input) in the column order of YFUNC_COLUMNS."""
+    label = (f"{model} {w:g}/{l:g}" + (f" m={m}" if m > 1 else "")
+             + ("" if sa == "-" else f" sa={sa} sb={sb} sd={sd}"))
+    v = dict(model=model, w_um=f"{w:g}", l_um=f"{l:g}", m=str(m), sa=sa, sb=sb, sd=sd,
+             temp_c=f"{t:g}", vth_v="0.5", beta_a_per_v2=f"{beta:.6e}", theta1_per_v="0.9",
+             theta2_per_v2="0", vth2_v="undefined", fit_vth_v="0.47", beta2_a_per_v2="undefined",
+             polarity="p" if model.startswith("pfet") else "n", device=label, w1_from_v="0.8",
+             w23_from_v="0.85", vg_end_v="1.8", dvth_wm_mv="1.2", dvth_wp_mv="-0.9",
+             dvth2_wm_mv="undefined", dvth2_wp_mv="undefined", li_min_v="0.49", li_max_v="0.52",
+             rebuild_id_pct="0.4", rebuild_gm_pct="1.1", fit_beta_a_per_v2=f"{beta * 1.02:.6e}",
+             fit_theta1_per_v="0.95", fit_theta2_per_v2="0.01", run="made-up")
+    return "\t".join(v[c] for c in YFUNC_COLUMNS)
+
+
 def write_yfunc(path, rows):
-    lines = ["\t".join(YFUNC_COLUMNS)]
-    for model, w, l, t, beta in rows:
-        pol = "p" if "pfet" in model else "n"
-        lines.append("\t".join([f"{model} {w:g}/{l:g}", model, f"{w:g}", f"{l:g}", pol, f"{t:g}",
-                                "0.5", f"{beta:.6e}", "0.9", "0", "runs/extract-x"]))
+    lines = ["\t".join(YFUNC_COLUMNS)] + [yfunc_line(*r[:5], **(r[5] if len(r) > 5 else {})) for r in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
+HDLL = dict(sa="0.265", sb="0.265", sd="0.28")
+
+
 def yrows(beta_short, beta_long, temps=(-40, 25, 125, 150)):
+    """Rows of the nand3_1 devices, with look-alikes that F-c must not take for them: the same
+    nfet with m=2, and as the hdll CDL places it (sa, sb, sd), each with a beta far off."""
     rows = []
     for t in temps:
         rows.append(("nfet_01v8", 0.65, 0.15, t, beta_short[t]))
+        rows.append(("nfet_01v8", 0.65, 0.15, t, beta_short[t] * 3, dict(m=2)))
+        rows.append(("nfet_01v8", 0.65, 0.15, t, beta_short[t] * 0.2, HDLL))
         if beta_long is not None:
             rows.append(("nfet_01v8", 0.65, 0.30, t, beta_long[t]))
+            rows.append(("nfet_01v8", 0.65, 0.30, t, beta_short[t], HDLL))
         rows.append(("pfet_01v8_hvt", 1.0, 0.15, t, 1e-4))
     return rows
 
@@ -374,10 +379,14 @@ def test_beta_judge_removed_or_garbled_output_fails(tmp_path):
         "file removed": lambda: new.unlink(),
         "long device rows removed": lambda: write_yfunc(new, yrows(short, None)),
         "one temperature removed": lambda: new.write_text(
-            "".join(l for l in new.read_text().splitlines(True) if not ("0.3\t" in l and "\t150\t" in l))),
-        "header changed": lambda: new.write_text(new.read_text().replace("beta_A_per_V2", "beta")),
+            "".join(l for l in new.read_text().splitlines(True)
+                    if not l.startswith("nfet_01v8\t0.65\t0.3\t1\t-\t-\t-\t150\t"))),
+        "header changed": lambda: new.write_text(new.read_text().replace("beta_a_per_v2", "beta")),
         "beta garbled": lambda: new.write_text(new.read_text().replace("1.500000e-04", "1.5e-04x", 1)),
-        "field removed": lambda: new.write_text(new.read_text().replace("\truns/extract-x", "", 1)),
+        "beta undefined": lambda: new.write_text(new.read_text().replace("1.500000e-04", "undefined", 1)),
+        "field removed": lambda: new.write_text(new.read_text().replace("\tmade-up", "", 1)),
+        "m not whole": lambda: new.write_text(new.read_text().replace("\t0.3\t1\t", "\t0.3\t1.0\t", 1)),
+        "sa garbled": lambda: new.write_text(new.read_text().replace("\t0.265\t", "\t0.2x65\t", 1)),
         "empty": lambda: new.write_text(""),
         "duplicate row": lambda: new.write_text(new.read_text() + new.read_text().splitlines(True)[2]),
     }
@@ -510,6 +519,7 @@ def test_plant_changes_one_line():
 SAVT = ROOT / "target" / "release" / "savt"
 REF_YFUNC = ROOT / "work" / "yfunc.tsv"
 REF_LIB = ROOT / "lib" / "hot150" / "plain" / f"{CELL}.lib"
+REPORT = ROOT / "reports" / "fc-long-l.txt"
 
 
 def run_savt(args, log):
@@ -528,8 +538,8 @@ def fault_run(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("fc_long_l")
     kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     assert kit.is_file(), f"{kit}: missing (PDK_ROOT)"
-    copy = tmp / "sky130_fd_sc_hd.long_l.spice"
-    copy.write_text(plant_long_l(kit.read_text()))
+    copy = planted.write(tmp / "sky130_fd_sc_hd.long_l.spice", plant_long_l(kit.read_text()),
+                         f"F-c: {FAULT_DEVICE} of {CELL} with {L_OLD} made {L_NEW}")
     work = tmp / "work"
     common = ["--hd-netlist", copy, "--work", work]
     out1 = run_savt(common + ["extract", "--methods", "yfunc"], tmp / "extract.log")
@@ -575,7 +585,7 @@ def savt_runs_named(path):
 
 
 def test_fc_report(fault_run):
-    """Writes reports/fc-long-l.txt: the F-c figures of this run, with the runs that made them.
+    """Writes REPORT (reports/fc-long-l.txt): the F-c figures of this run, with the runs that made them.
     The verdicts are the other tests'; this one fails only when a figure cannot be made."""
     fy, fl = fault_run / "work" / "yfunc.tsv", fault_run / "lib" / "hot150" / "plain" / f"{CELL}.lib"
     _, _, brows = judge_beta(read_yfunc(REF_YFUNC), read_yfunc(fy))
@@ -584,7 +594,8 @@ def test_fc_report(fault_run):
     lines = [
         "F-c planted fault (the specification, section 5.6(c)): L doubled on X3 of",
         f"{CELL} (the nfet gated by A) in a copy of the kit's hd netlist made by",
-        "checks/test_fc_long_l.py. Tolerances: beta 5 %, delay 5 % or 2 ps, whichever is larger.",
+        "checks/test_fc_long_l.py. Tolerances: beta 5 % (the specification, section 5.1), delay",
+        "5 % or 2 ps, whichever is larger (the G2 bound, section 5.3).",
         "150 C lies outside the models' -40 to 125 C range: the 150 C rows extrapolate the models.",
         f"fault runs: {', '.join(savt_runs_named(fy) + savt_runs_named(fl))} (folder {fault_run})",
         f"reference runs: {', '.join(savt_runs_named(REF_YFUNC) + savt_runs_named(REF_LIB))}",
@@ -595,11 +606,57 @@ def test_fc_report(fault_run):
     lines.append(f"cell_fall A->Y at hot150, {len(drows)} points: change {min(changes):+.1f} % to "
                  f"{max(changes):+.1f} %; {sum(r[5] for r in drows)} of {len(drows)} outside tolerance; "
                  f"weakest {weakest[0]} ({100 * weakest[3] / weakest[1]:+.1f} %)")
-    (ROOT / "reports" / "fc-long-l.txt").write_text("\n".join(lines) + "\n")
+    REPORT.write_text("\n".join(lines) + "\n")
 
 
-def test_multiplier_of_device_labels():
-    assert multiplier("nfet_01v8 0.65/0.15") == 1
-    assert multiplier("nfet_01v8 0.65/0.15 m=2") == 2
+# ------------------------------------------------------------------ the reader on the committed fixture
+# tests/cases/yfunc_new_columns.tsv: made-up rows (run column "made-up") in the columns savt
+# extract writes: an hd nfet, an hd nfet with m=2, the same nfet as the hdll CDL places it
+# (sa, sb, sd), and an hdll pfet with m=2, sa, sb, sd; undefined quantities written `undefined`.
+YFUNC_FIXTURE = ROOT / "tests" / "cases" / "yfunc_new_columns.tsv"
+
+
+def test_yfunc_reader_on_the_fixture():
+    rows = read_yfunc(YFUNC_FIXTURE)
+    assert len(rows) == 16
+    hd = beta_by_temp(rows, "nfet_01v8", 0.65, 0.15)
+    assert hd == {-40.0: 3.41e-4, 25.0: 2.87e-4, 125.0: 2.18e-4, 150.0: 2.05e-4}
+    m2 = beta_by_temp(rows, "nfet_01v8", 0.42, 0.15, m=2)
+    assert m2[25.0] == pytest.approx(2.87e-4 * 0.62)
+    hdll = beta_by_temp(rows, "nfet_01v8", 0.65, 0.15, sa=0.265, sb=0.265, sd=0.28)
+    assert hdll[150.0] == pytest.approx(2.05e-4 * 0.93)
+    p = beta_by_temp(rows, "pfet_01v8_hvt", 1.0, 0.18, m=2, sa=0.265, sb=0.265, sd=0.28)
+    assert sorted(p) == [-40.0, 25.0, 125.0, 150.0]
+    r = rows[0]
+    assert (r["m"], r["sa"], r["sb"], r["sd"], r["polarity"], r["vth2_v"]) == (1, None, None, None, "n", "undefined")
+    with pytest.raises(JudgeError, match="no row"):
+        beta_by_temp(rows, "nfet_01v8", 0.42, 0.15)          # only m=2 is there
+    with pytest.raises(JudgeError, match="no row"):
+        beta_by_temp(rows, "pfet_01v8_hvt", 1.0, 0.18, m=2)  # only as placed with sa, sb, sd
+
+
+FIXTURE_SPOILS = {
+    "old header": lambda t: "device\tmodel\tw_um\tl_um\tpolarity\ttemp_C\tvth_V\tbeta_A_per_V2\ttheta1_per_V"
+                            "\ttheta2_per_V2\trun\n" + t.split("\n", 1)[1],
+    "columns swapped": lambda t: t.replace("model\tw_um\tl_um", "model\tl_um\tw_um", 1),
+    "m with a label": lambda t: t.replace("\t0.15\t2\t", "\t0.15\tm=2\t", 1),
+    "m zero": lambda t: t.replace("\t0.15\t2\t", "\t0.15\t0\t", 1),
+    "sa empty": lambda t: t.replace("\t0.265\t", "\t\t", 1),
+    "model with the kit prefix": lambda t: t.replace("\nnfet_01v8\t", "\nsky130_fd_pr__nfet_01v8\t", 1),
+    "temperature garbled": lambda t: t.replace("\t-40\t", "\t-4o\t", 1),
+    "polarity garbled": lambda t: t.replace("\tn\tnfet_01v8 0.65/0.15\t", "\tN\tnfet_01v8 0.65/0.15\t", 1),
+    "label of another model": lambda t: t.replace("\tnfet_01v8 0.65/0.15\t", "\tpfet_01v8 0.65/0.15\t", 1),
+    "a row twice": lambda t: t + t.splitlines(True)[1],
+    "a field missing": lambda t: t.replace("\tmade-up\n", "\n", 1),
+}
+
+
+@pytest.mark.parametrize("how", sorted(FIXTURE_SPOILS))
+def test_yfunc_reader_refuses_a_changed_fixture(tmp_path, how):
+    text = YFUNC_FIXTURE.read_text()
+    bad = FIXTURE_SPOILS[how](text)
+    assert bad != text, how
+    f = tmp_path / "yfunc.tsv"
+    f.write_text(bad)
     with pytest.raises(JudgeError):
-        multiplier("nfet_01v8 0.65/0.15 m=2 m=3")
+        read_yfunc(f)
