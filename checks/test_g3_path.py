@@ -124,9 +124,9 @@ def test_g3_gate_on_written_library(corner, kind):
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_g3_wrong_netlist_kind_is_caught(corner, kind):
     """The library against the chain of the other netlist kind at its own temperature fails G3
-    on both edges. Measured in run work/checks/g3-20261217-101522-27831 (REPORT; libraries of
-    savt runs hot-hot150-plain-20261217T101013Z-17423, hot-hot150-extracted-20261217T101048Z-18356,
-    hot-tt100-plain-20261217T101122Z-19605, hot-tt100-extracted-20261217T101154Z-20925): the
+    on both edges. Measured in run work/checks/g3-20261217-103721-5246 (REPORT; libraries of
+    savt runs hot-hot150-plain-20261217T103331Z-5163, hot-hot150-extracted-20261217T103332Z-5169,
+    hot-tt100-plain-20261217T103333Z-5191, hot-tt100-extracted-20261217T103334Z-5198): the
     plain libraries' path delays lie 29-31 % below the extracted chain's, the extracted
     libraries' 35-38 % above the plain chain's."""
     wrong = _other(J.NETLIST_KINDS, kind)
@@ -146,7 +146,7 @@ def test_g3_wrong_temperature_control(corner, kind):
     """The library against its own netlist kind's chain at the other corner's temperature (150 C
     for a tt100 library, 100 C for a hot150 one). G3 does not catch this: between 100 and 150 C
     the chain's path delay moves by about 4 % on a rising input and under 0.5 % on a falling
-    one (run work/checks/g3-20261217-101522-27831, REPORT: worst errors 3.2-6.3 % against the
+    one (run work/checks/g3-20261217-103721-5246, REPORT: worst errors 3.2-6.3 % against the
     other temperature, 1.8-3.4 % against the right one); its stages move more, some up, some
     down (u3 by 7 % on a rising input, u2 by 7 % on a falling one), and partly cancel. A library
     made at the wrong temperature is caught by G2 (test_g2_wrong_temperature_is_caught, cell_rise
