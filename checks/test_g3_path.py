@@ -141,19 +141,31 @@ def test_g3_wrong_netlist_kind_is_caught(corner, kind):
                                    f"chain at {temp:g} C passes G3 on {passed}:\n" + "\n".join(lines))
 
 
+MISSES_ROW = "G3 wrong-temperature control"
+
+
+def listed_miss(what):
+    """The MISSES.md row whose first cell starts with `what`, or None."""
+    for line in (J.REPO / "MISSES.md").read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if cells and cells[0].startswith(what):
+            return line
+    return None
+
+
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_g3_wrong_temperature_control(corner, kind):
     """The library against its own netlist kind's chain at the other corner's temperature (150 C
-    for a tt100 library, 100 C for a hot150 one). G3 does not catch this: between 100 and 150 C
-    the chain's path delay moves by about 4 % on a rising input and under 0.5 % on a falling
-    one (run work/checks/g3-20261217-103721-5246, REPORT: worst errors 3.2-6.3 % against the
-    other temperature, 1.8-3.4 % against the right one); its stages move more, some up, some
-    down (u3 by 7 % on a rising input, u2 by 7 % on a falling one), and partly cancel. A library
-    made at the wrong temperature is caught by G2 (test_g2_wrong_temperature_is_caught, cell_rise
-    and cell_fall on all four libraries) and by its operating_conditions (library_corner).
-    What this test requires: the control ran at the other temperature (the ngspice wrapper
-    checks every analysis temperature that ngspice prints) and its chain delay differs from the
-    run at the library's own temperature."""
+    for a tt100 library, 100 C for a hot150 one) must fail G3, as G2's control does. It does not
+    today: between 100 and 150 C the chain's path delay moves by about 4 % on a rising input and
+    under 0.5 % on a falling one (run work/checks/g3-20261217-103721-5246: worst errors 3.2-6.3 %
+    against the other temperature, 1.8-3.4 % against the right one), its stages moving some up,
+    some down. That failing case stays in as a listed miss: where G3 passes the wrong pairing,
+    MISSES.md must hold the row MISSES_ROW (it does not fail CI then); where G3 catches it, the row
+    must be gone. A library made at the wrong temperature is caught by G2
+    (test_g2_wrong_temperature_is_caught) and by its operating_conditions (library_corner).
+    Either way the control must have run at the other temperature (the ngspice wrapper checks
+    every analysis temperature ngspice prints) and timed the chain differently."""
     other = _other(J.CORNERS, corner)
     wrong_temp = J.CORNERS[other][1]
     try:
@@ -168,6 +180,23 @@ def test_g3_wrong_temperature_control(corner, kind):
     assert wrong_temp != temp
     assert any(abs(wrong[e] - right[e]) > 1e-3 * right[e] for e in J.G3_EDGES), \
         f"the chain at {wrong_temp:g} C times as at {temp:g} C: {wrong} against {right}"
+    row = listed_miss(MISSES_ROW)
+    if ok:
+        assert row is not None, (
+            f"G3 passes {corner} {kind} against the chain at {wrong_temp:g} C (worst {w} "
+            f"{res[w][0] * 100:+.2f} %) and MISSES.md has no row '{MISSES_ROW}'")
+    else:
+        assert row is None, f"G3 now catches the wrong temperature; drop the MISSES.md row: {row}"
+
+
+def test_listed_miss_reads_the_first_cell(tmp_path, monkeypatch):
+    m = tmp_path / "MISSES.md"
+    m.write_text("| what | measured value | limit | reason |\n|---|---|---|---|\n"
+                 "| G3 wrong-temperature control | 6.3 % | 10 % | why |\n")
+    monkeypatch.setattr(J, "REPO", tmp_path)
+    assert listed_miss(MISSES_ROW).startswith("| G3 wrong-temperature")
+    m.write_text("| what |\n|---|\n| D3 split C-V | G3 wrong-temperature control | x | y |\n")
+    assert listed_miss(MISSES_ROW) is None
 
 
 def test_g3_report_written():

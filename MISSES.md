@@ -98,3 +98,4 @@ the kit ships a table), not as a row of its own.
 | X1 hvt/lvt sister flavours | not built | spec 8.1 | not built yet: phase 2 (spec 8) |
 | X2 sshot150 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |
 | X3 ss100 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |
+| G3 wrong-temperature control | G3 passes each library against its chain at the other corner's temperature: worst error 3.2-6.3 % (run work/checks/g3-20261217-103721-5246) | a library judged against the chain at the wrong temperature must fail G3 (limit 10 %), as G2's control does | the chain's path delay moves about 4 % (rising input) and under 0.5 % (falling) between 100 and 150 C, inside G3's 10 %; the wrong temperature is caught by G2's control and by the library's operating_conditions |
