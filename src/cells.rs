@@ -52,6 +52,12 @@
 //! divided by the supply: rise_capacitance from the rising edge, fall_capacitance from the
 //! falling one (the charge taken back), and capacitance their mean.
 //!
+//! **Output limits and cell attributes** (section 4.5). Every pin's max_transition is the
+//! header's default_max_transition; the output's max_capacitance follows from its own written
+//! transition tables (`liberty::max_capacitance`). area is the placement box of the kit's Magic
+//! view of the cell (`layoutview`), never the kit's Liberty; cell_footprint is the cell's name
+//! without its drive-strength suffix (`liberty::cell_footprint`).
+//!
 //! **Output.** `<out>/<corner>/<netlist>/<cell>.lib` (a whole library holding the cell) and
 //! `<cell>.tsv` (every measured value), both written atomically, with copies in the run folder
 //! `work/runs/hot-<corner>-<netlist>-<stamp>`.
@@ -693,6 +699,7 @@ fn characterise(
     models: Vec<PathBuf>,
 ) -> Result<(Cell, String)> {
     let th = header.thresholds;
+    let max_transition = header.default_max_transition()?;
     let ts = header.time_scale()?;
     let cs = header.cap_scale()?;
     if let Some(v) = header.voltage("VPWR") {
@@ -832,9 +839,22 @@ fn characterise(
             name: a.pin.to_string(),
             rise_capacitance: rise_c,
             fall_capacitance: fall_c,
-            max_transition: liberty::greatest(&slews),
+            max_transition,
         });
     }
+    // The output's limits from its own transition tables (section 4.5).
+    let transitions: Vec<(String, &Table)> = timings
+        .iter()
+        .flat_map(|tm| {
+            tm.tables
+                .iter()
+                .filter(|tb| tb.kind.ends_with("_transition"))
+                .map(move |tb| (format!("{} {}->{} {}", spec.name, tm.related_pin, spec.output, tb.kind), tb))
+        })
+        .collect();
+    let named: Vec<(&str, &Table)> = transitions.iter().map(|(n, tb)| (n.as_str(), *tb)).collect();
+    let max_capacitance = liberty::max_capacitance(max_transition, &named)?;
+    let area = crate::layoutview::area(&kit.hd_mag(spec.name), &kit.magic_dir())?;
     let netlist_said = match kind {
         "plain" => "plain netlist (the kit's hd SPICE netlist)".to_string(),
         _ => "extracted netlist (Magic, from the kit's layout, with parasitic capacitance)".to_string(),
@@ -844,7 +864,11 @@ fn characterise(
          {netlist_said}.\n\
          Grid: the index axes of {} in sky130_fd_sc_hd__{}.lib, with the geometric mean\n\
          inserted between neighbouring values. Delay {}-{} %, transition {}-{} % / {};\n\
-         pin capacitance: charge from the input ramp source over each edge / VDD at slew {} and load {}.",
+         pin capacitance: charge from the input ramp source over each edge / VDD at slew {} and load {}.\n\
+         max_transition: the header's default_max_transition; max_capacitance: the last load index,\n\
+         or where a transition at a slew within max_transition exceeds it, the load at which the\n\
+         greatest one reaches it, interpolated in these tables. Area: the placement box of the\n\
+         kit's layout view {}.mag; cell_footprint: the name without its drive strength.",
         job.origins.lock().unwrap().join(", "),
         corner.name,
         corner.process,
@@ -859,6 +883,7 @@ fn characterise(
         th.slew_derate,
         liberty::fmt(slews[0]),
         liberty::fmt(loads[0]),
+        spec.name,
     );
     if corner.temp > 125.0 {
         note.push_str(&format!(
@@ -869,13 +894,15 @@ fn characterise(
     let cell = Cell {
         name: spec.name.to_string(),
         note,
+        area,
+        footprint: liberty::cell_footprint(spec.name)?,
         pg_pins: spec.supplies.iter().map(|(n, t, _)| PgPin { name: n.to_string(), pg_type: t.to_string() }).collect(),
         inputs,
         outputs: vec![OutputPin {
             name: spec.output.to_string(),
             function: spec.function.to_string(),
-            max_transition: liberty::greatest(&slews),
-            max_capacitance: liberty::greatest(&loads),
+            max_transition,
+            max_capacitance,
             timings,
         }],
     };

@@ -82,6 +82,11 @@ impl Kit {
         self.root.join(format!("libs.ref/sky130_fd_sc_hd/mag/{cell}.mag"))
     }
 
+    /// The folder of Magic's technology files (`<tech>.tech`).
+    pub fn magic_dir(&self) -> PathBuf {
+        self.root.join("libs.tech/magic")
+    }
+
     /// Magic's start-up file for the kit.
     pub fn magicrc(&self) -> PathBuf {
         self.root.join("libs.tech/magic/sky130A.magicrc")

@@ -13,4 +13,5 @@ pub mod sweep;
 pub mod extract;
 pub mod cells;
 pub mod liberty;
+pub mod layoutview;
 pub mod measure;

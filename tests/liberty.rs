@@ -22,8 +22,10 @@ fn kit_lib() -> PathBuf {
     PathBuf::from(root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib")
 }
 
-/// A small cell whose table values all differ: value = 0.1*i + 0.01*j + base.
-fn golden_cell(name: &str) -> Cell {
+/// A small cell whose table values all differ: value = 0.1*i + 0.01*j + base. Its pins'
+/// max_transition is `max_transition` (the header's default_max_transition) and the output's
+/// max_capacitance follows from it and the transition tables (`liberty::max_capacitance`).
+fn golden_cell(name: &str, max_transition: f64) -> Cell {
     let s = vec![0.01, 0.1];
     let l = vec![0.0005, 0.01, 0.128184];
     let tab = |kind: &str, base: f64| Table {
@@ -32,9 +34,11 @@ fn golden_cell(name: &str) -> Cell {
         index_2: l.clone(),
         values: (0..2).map(|i| (0..3).map(|j| base + 0.1 * i as f64 + 0.01 * j as f64).collect()).collect(),
     };
-    Cell {
+    let mut c = Cell {
         name: name.into(),
         note: "golden test cell: values are made up".into(),
+        area: 5.0048,
+        footprint: liberty::cell_footprint(name).unwrap(),
         pg_pins: vec![
             PgPin { name: "VGND".into(), pg_type: "primary_ground".into() },
             PgPin { name: "VNB".into(), pg_type: "pwell".into() },
@@ -48,14 +52,14 @@ fn golden_cell(name: &str) -> Cell {
                 name: p.to_string(),
                 rise_capacitance: 0.0021 + 0.0001 * k as f64,
                 fall_capacitance: 0.0020 + 0.0001 * k as f64,
-                max_transition: 0.1,
+                max_transition,
             })
             .collect(),
         outputs: vec![OutputPin {
             name: "Y".into(),
             function: "!(A&B&C)".into(),
-            max_transition: 0.1,
-            max_capacitance: 0.128184,
+            max_transition,
+            max_capacitance: 0.0,
             timings: ["A", "B", "C"]
                 .iter()
                 .enumerate()
@@ -72,11 +76,24 @@ fn golden_cell(name: &str) -> Cell {
                 })
                 .collect(),
         }],
-    }
+    };
+    let y = &c.outputs[0];
+    let tr: Vec<(&str, &Table)> = y
+        .timings
+        .iter()
+        .flat_map(|t| t.tables.iter().filter(|tb| tb.kind.ends_with("_transition")).map(|tb| ("golden", tb)))
+        .collect();
+    let mc = liberty::max_capacitance(max_transition, &tr).unwrap();
+    c.outputs[0].max_capacitance = mc;
+    c
+}
+
+fn header_in() -> Header {
+    Header::read(&here("tests/liberty/header_in.lib.in")).unwrap()
 }
 
 fn golden_text(cells: &[Cell]) -> String {
-    let h = Header::read(&here("tests/liberty/header_in.lib.in")).unwrap();
+    let h = header_in();
     liberty::write_library(
         "savt_hd__tt_150C_1v80",
         &h,
@@ -88,7 +105,7 @@ fn golden_text(cells: &[Cell]) -> String {
 
 #[test]
 fn writer_matches_the_golden_file() {
-    let got = golden_text(&[golden_cell("sky130_fd_sc_hd__nand3_1")]);
+    let got = golden_text(&[golden_cell("sky130_fd_sc_hd__nand3_1", header_in().default_max_transition().unwrap())]);
     let want_path = here("tests/liberty/expected.lib");
     let want = std::fs::read_to_string(&want_path).unwrap_or_default();
     if got != want {
@@ -106,6 +123,17 @@ fn header_input_is_read_as_written() {
     assert_eq!(h.thresholds.slew_lower_rise, 0.2);
     assert_eq!(h.thresholds.slew_upper_rise, 0.8);
     assert!(h.defaults.iter().any(|d| d.0 == "default_max_transition" && d.1 == "1.2500000000"));
+    assert_eq!(h.default_max_transition().unwrap(), 1.25);
+    // Without it, or with a value that is not a positive number, the limit cannot be written.
+    let mut g = h.clone();
+    g.defaults.retain(|d| d.0 != "default_max_transition");
+    assert!(g.default_max_transition().unwrap_err().0.contains("no 'default_max_transition'"));
+    let mut g = h.clone();
+    g.defaults.iter_mut().filter(|d| d.0 == "default_max_transition").for_each(|d| d.1 = "1.2x".into());
+    assert!(g.default_max_transition().unwrap_err().0.contains("not a number"));
+    let mut g = h.clone();
+    g.defaults.iter_mut().filter(|d| d.0 == "default_max_transition").for_each(|d| d.1 = "0".into());
+    assert!(g.default_max_transition().unwrap_err().0.contains("not a positive"));
     // Defined by the file itself: not Liberty's own, not carried over.
     assert!(!h.defaults.iter().any(|d| d.0 == "default_arc_mode"));
     assert_eq!(h.time_scale().unwrap(), 1e-9);
@@ -152,7 +180,7 @@ fn written_header_matches_the_kit_header() {
         "savt_hd__tt_150C_1v80",
         &h,
         &CornerOut { name: "tt_150C_1v80".into(), temperature: 150.0, voltage: 1.8 },
-        &[golden_cell("sky130_fd_sc_hd__nand3_1")],
+        &[golden_cell("sky130_fd_sc_hd__nand3_1", h.default_max_transition().unwrap())],
     )
     .unwrap();
     // An independent scan of both texts: `name : value;` lines of the library level.
@@ -248,13 +276,13 @@ fn merge_joins_cells_and_refuses_bad_inputs() {
     let d = scratch("merge");
     let a = d.join("a.lib");
     let b = d.join("b.lib");
-    std::fs::write(&a, golden_text(&[golden_cell("sky130_fd_sc_hd__nand3_1")])).unwrap();
-    std::fs::write(&b, golden_text(&[golden_cell("sky130_fd_sc_hd__nand3_2")])).unwrap();
+    std::fs::write(&a, golden_text(&[golden_cell("sky130_fd_sc_hd__nand3_1", 1.25)])).unwrap();
+    std::fs::write(&b, golden_text(&[golden_cell("sky130_fd_sc_hd__nand3_2", 1.25)])).unwrap();
     let out = d.join("merged.lib");
     let (ok, err) = merge(&out, &[&a, &b]);
     assert!(ok, "{err}");
     let m = std::fs::read_to_string(&out).unwrap();
-    assert_eq!(m, golden_text(&[golden_cell("sky130_fd_sc_hd__nand3_1"), golden_cell("sky130_fd_sc_hd__nand3_2")]));
+    assert_eq!(m, golden_text(&[golden_cell("sky130_fd_sc_hd__nand3_1", 1.25), golden_cell("sky130_fd_sc_hd__nand3_2", 1.25)]));
     let said = sta(&format!("read_liberty {}\nputs savt-read-done\n", out.display()), &d);
     assert_eq!(said.trim(), "savt-read-done", "sta said: {said}");
 

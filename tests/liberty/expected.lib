@@ -44,6 +44,8 @@ library ("savt_hd__tt_150C_1v80") {
     }
     cell ("sky130_fd_sc_hd__nand3_1") {
         /* golden test cell: values are made up */
+        area : 5.0048000000;
+        cell_footprint : "sky130_fd_sc_hd__nand3";
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -69,7 +71,7 @@ library ("savt_hd__tt_150C_1v80") {
             capacitance : 0.0020500000;
             rise_capacitance : 0.0021000000;
             fall_capacitance : 0.0020000000;
-            max_transition : 0.1000000000;
+            max_transition : 1.2500000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -78,7 +80,7 @@ library ("savt_hd__tt_150C_1v80") {
             capacitance : 0.0021500000;
             rise_capacitance : 0.0022000000;
             fall_capacitance : 0.0021000000;
-            max_transition : 0.1000000000;
+            max_transition : 1.2500000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -87,7 +89,7 @@ library ("savt_hd__tt_150C_1v80") {
             capacitance : 0.0022500000;
             rise_capacitance : 0.0023000000;
             fall_capacitance : 0.0022000000;
-            max_transition : 0.1000000000;
+            max_transition : 1.2500000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -95,7 +97,7 @@ library ("savt_hd__tt_150C_1v80") {
             direction : "output";
             function : "!(A&B&C)";
             max_capacitance : 0.1281840000;
-            max_transition : 0.1000000000;
+            max_transition : 1.2500000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
