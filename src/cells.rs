@@ -46,11 +46,41 @@
 //! end. A point that fails is run again with the step from its measured edges, or with its
 //! waits doubled, at most `ATTEMPTS` times; then the command stops naming the point.
 //!
-//! **Input pin capacitance.** With the pin's arc conditions (other inputs tied to VPWR), at the
-//! fastest slew and the smallest load of the grid: the charge the ideal ramp source delivers
-//! into the pin from the start of its edge until the next edge starts (the output settled),
-//! divided by the supply: rise_capacitance from the rising edge, fall_capacitance from the
-//! falling one (the charge taken back), and capacitance their mean.
+//! **Input pin capacitance** (section 4.4). A run of its own per hold, at the fastest slew and
+//! the smallest load of the grid (`templates/cell_pincap.sp`): per input pin two copies of the
+//! cell with the pin's arc conditions (other inputs tied to VPWR), one whose input starts low
+//! (rises, is held, falls, is held), one whose input starts high (falls, held, rises, held).
+//! The transient starts from the DC operating point, so each copy's first edge starts from the
+//! steady state. The charge the ideal source delivers is integrated inside ngspice (a current-
+//! controlled source copies the source's current into a 1 pF capacitor: the charge is summed
+//! on ngspice's own time points with its own integration rule; a trapezoid sum of the sampled
+//! current, ngspice's `meas ... integ`, came out 0.6 % low on the first edges at these time
+//! points in probe run work/checks/pincap_probe3-20261217-102117-30426). Each ramp is a PWL
+//! whose corners force time points along the ramp (`PINCAP_RAMP_PIECES`) and at geometric
+//! steps after it (`PINCAP_PER_OCTAVE` per doubling), so a hold of microseconds costs a few
+//! thousand time points. rise_capacitance is the first edge's charge of the copy that
+//! starts low over the supply, fall_capacitance the charge taken back over the first edge of
+//! the copy that starts high, capacitance their mean.
+//!
+//! *Settling* (the tables' rule, `SETTLE_TOL`, applied to the charge): after a falling input
+//! the floating internal nodes of a stack (nand3_1's a_109_47# and a_193_47# for pins B and C)
+//! recharge only through sub-threshold current, and the charge creeps for hundreds of ns: the
+//! tables' waits had left the falling edge's charge 0.9 to 1.5 % short (savt runs
+//! hot-hot150-plain-20261217T081038Z-17647, hot-hot150-extracted-20261217T081057Z-17695,
+//! hot-tt100-plain-20261217T081120Z-17733, hot-tt100-extracted-20261217T081139Z-17759, against
+//! the checks' figure). A whole cycle returns every node to its steady state once it has
+//! settled, so the charge left in the cell after the cycle (the integrator's end value against
+//! its start) measures what the edges have not yet moved. Holds start at `PINCAP_FIRST_HOLD` and double, up to `PINCAP_HOLDS` of them,
+//! several at once (one per worker); the shortest hold after which, for every pin and both
+//! copies, less than `SETTLE_TOL` (0.2 %) of the first edge's charge is left is taken. If none
+//! settles, the command stops naming the pins and what was left. (A hold doubled until the
+//! charge changes by less than 0.2 % between the hold and half of it does not do: the creep
+//! runs at 0.09-0.15 % per doubling of the time from 2 to 64 ns, so that rule stops at 4 ns with
+//! the falling edge still 0.6-1.1 % short; the checks' figures of the approach are in
+//! reports/pin-capacitance.txt, run work/checks/pincap-20261217-103456-6106.) The holds taken
+//! were 256 ns (hot150 plain), 128 ns (hot150 extracted) and 1024 ns (tt100, both netlists),
+//! in savt runs hot-hot150-plain-20261217T102812Z-3479, hot-hot150-extracted-20261217T102850Z-3496,
+//! hot-tt100-plain-20261217T103002Z-3783 and hot-tt100-extracted-20261217T103124Z-4085.
 //!
 //! **Output limits and cell attributes** (section 4.5). Every pin's max_transition is the
 //! header's default_max_transition; the output's max_capacitance follows from its own written
@@ -113,6 +143,26 @@ pub const SETTLE_TOL: f64 = 0.002;
 pub const ATTEMPTS: usize = 3;
 /// Delay before the first ramp (s).
 const T_DELAY: f64 = 1e-10;
+/// Pin charge runs: the first hold after each edge (s), and the most holds run, each twice the
+/// one before (2 ns to 4.096 us; `Job::pin_charges`). The hold taken is written in the
+/// library's note and in the TSV (`pincap_hold`).
+pub const PINCAP_FIRST_HOLD: f64 = 2e-9;
+pub const PINCAP_HOLDS: usize = 12;
+/// Forced time points of a pin charge run: each ramp in this many pieces (as `STEPS_PER_EDGE`
+/// for the tables), then this many per doubling of the time since the ramp ended. With these
+/// and the largest step below, the rising edges' charge (which settles within nanoseconds)
+/// came within 0.001 % of the checks' AC figure on every pin in the four savt runs named in the
+/// module documentation (reports/pin-capacitance.txt).
+const PINCAP_RAMP_PIECES: usize = 10;
+const PINCAP_PER_OCTAVE: usize = 8;
+/// Largest time step of a pin charge run: the hold over this.
+const PINCAP_STEPS_PER_HOLD: f64 = 100.0;
+/// The integrator of a pin charge run: v(q) * PINCAP_CQ is the charge (C). 1 pF keeps v(q) at
+/// a few mV: a 1 fF counter, at volts, lost 0.09 % of pin A's charge to a leak over a 2 us
+/// hold (probe run work/checks/pincap_probe3-20261217-101948-29670); PINCAP_RQ (the DC path
+/// for the operating point) takes under 1e-5 of the charge over the longest hold.
+const PINCAP_CQ: f64 = 1e-12;
+const PINCAP_RQ: f64 = 1e12;
 /// First-stage wait after a ramp, before any output edge is known: this plus
 /// `FIRST_WAIT_OHMS` times the load (s).
 const FIRST_WAIT_BASE: f64 = 5e-10;
@@ -308,9 +358,6 @@ pub struct ArcResult {
     /// First edge (input rises for a negative_unate arc: output falls).
     pub first: measure::EdgeTiming,
     pub second: measure::EdgeTiming,
-    /// Charge delivered by the input source over each edge (C).
-    pub q_first: f64,
-    pub q_second: f64,
 }
 
 /// The input's full ramp time for a slew index value (s).
@@ -385,7 +432,7 @@ impl Job<'_> {
                 "cell_arc_alter.sp",
                 &[("arc", tag.clone()), ("v1", format!("{v1}")), ("v2", format!("{v2}"))],
             )?);
-            vectors.push(format!("v(in_{tag}) v(out_{tag}) i(v{tag})"));
+            vectors.push(format!("v(in_{tag}) v(out_{tag})"));
         }
         let col = |f: &dyn Fn(&Point) -> f64| points.iter().map(|p| sci(f(p))).collect::<Vec<_>>().join(" ");
         let text = fill_template(
@@ -414,6 +461,113 @@ impl Job<'_> {
             ],
         )?;
         Ok(Deck { name: name.to_string(), text, outputs: vec!["tran.dat".into()], inputs: self.models.clone() })
+    }
+
+    /// The deck of one pin charge run.
+    fn pincap_deck(&self, name: &str, p: &PinPoint) -> Result<Deck> {
+        let mut copies = String::new();
+        let mut vectors = Vec::new();
+        let vdd = self.corner.vdd;
+        for a in &self.spec.arcs {
+            let ties: Vec<String> = a
+                .ties
+                .iter()
+                .map(|(q, h)| format!("{q} tied {}", if *h { "high (VPWR)" } else { "low (VGND)" }))
+                .collect();
+            for (suffix, start, v0, v1, r1, r2) in
+                [("l", "low", 0.0, vdd, p.t_rise, p.t_fall), ("h", "high", vdd, 0.0, p.t_fall, p.t_rise)]
+            {
+                let copy = format!("{}{suffix}", a.pin.to_ascii_lowercase());
+                let pwl: Vec<String> =
+                    pincap_pwl(p, v0, v1, r1, r2).iter().map(|(x, y)| format!("{} {y:.10}", sci(*x))).collect();
+                let pwl = pwl.chunks(6).map(|c| c.join(" ")).collect::<Vec<_>>().join("\n+ ");
+                copies.push_str(&fill_template(
+                    "cell_pincap_copy.sp",
+                    &[
+                        ("pin", a.pin.to_string()),
+                        ("start", start.to_string()),
+                        ("ties", ties.join(", ")),
+                        ("copy", copy.clone()),
+                        ("pwl", pwl),
+                        ("nodes", connect(self.sub, self.spec, a, &copy)?),
+                        ("cell", self.sub.name.clone()),
+                        ("cload", sci(p.c)),
+                        ("cq", sci(PINCAP_CQ)),
+                        ("rq", sci(PINCAP_RQ)),
+                    ],
+                )?);
+                vectors.push(format!("v(q_{copy})"));
+            }
+        }
+        let step = p.hold / PINCAP_STEPS_PER_HOLD;
+        let text = fill_template(
+            "cell_pincap.sp",
+            &[
+                ("cell", self.spec.name.to_string()),
+                ("corner", self.corner.name.to_string()),
+                ("temp", format!("{}", self.corner.temp)),
+                ("vdd", format!("{}", vdd)),
+                ("netlist", self.kind.to_string()),
+                ("hold", sci(p.hold)),
+                ("output", "pincap.dat".to_string()),
+                ("model_lib", self.kit.model_lib().display().to_string()),
+                ("section", self.corner.process.to_string()),
+                ("subckts", self.subckts.clone()),
+                ("copies", copies),
+                ("tstep", sci(step)),
+                ("tstop", sci(p.t_stop())),
+                ("tmax", sci(step)),
+                ("vectors", vectors.join(" ")),
+            ],
+        )?;
+        Ok(Deck { name: name.to_string(), text, outputs: vec!["pincap.dat".into()], inputs: self.models.clone() })
+    }
+
+    /// Input pin charges, settled: runs holds of `PINCAP_FIRST_HOLD` doubling up to
+    /// `PINCAP_HOLDS` of them (as many at once as there are workers, the shorter first) and
+    /// takes the shortest hold after which every pin's charge settled (`PinCharge::settled`:
+    /// after a whole cycle less than `SETTLE_TOL` of the edge's charge is left in the cell, in
+    /// the copy starting low and in the one starting high). If none does, stops naming the pins
+    /// and what was left at the longest hold.
+    fn pin_charges(&self, base: &PinPoint) -> Result<(PinPoint, Vec<PinCharge>)> {
+        let holds: Vec<f64> = (0..PINCAP_HOLDS).map(|k| PINCAP_FIRST_HOLD * 2f64.powi(k as i32)).collect();
+        let short = self.spec.name.trim_start_matches("sky130_fd_sc_");
+        let mut left = Vec::new();
+        for round in holds.chunks(self.jobs.max(1)) {
+            let points: Vec<PinPoint> = round.iter().map(|&h| PinPoint { hold: h, ..base.clone() }).collect();
+            let decks = points
+                .iter()
+                .map(|p| {
+                    self.pincap_deck(&format!("pincap-{short}-{}-{}-h{:.0}ps", self.corner.name, self.kind, p.hold * 1e12), p)
+                })
+                .collect::<Result<Vec<_>>>()?;
+            let entries = self.runner.run_all(&decks)?;
+            for e in &entries {
+                let made_by = crate::error::read_text(&e.join("ok"))?.trim().to_string();
+                let mut o = self.origins.lock().unwrap();
+                if !o.contains(&made_by) {
+                    o.push(made_by);
+                }
+            }
+            let mut results = Vec::new();
+            for (p, entry) in points.iter().zip(&entries) {
+                let path = entry.join("pincap.dat");
+                let origin = path.display().to_string();
+                let blocks = wrdata::read(&path)?;
+                if blocks.len() != 1 {
+                    bail!("{origin}: {} waveform blocks, not 1", blocks.len());
+                }
+                results.push((p.clone(), judge_pincap(self.spec, p, &blocks[0], &origin)?));
+            }
+            match first_settled(&results) {
+                Ok(k) => return Ok(results.swap_remove(k)),
+                Err(l) => {
+                    eprintln!("savt: pin charge, holds up to {:.3e} s: not settled: {}", round[round.len() - 1], l.join("; "));
+                    left = l;
+                }
+            }
+        }
+        Err(not_settled(self.spec.name, &holds, &left))
     }
 
     /// Runs points (split over decks), re-running those that need it, and returns their results
@@ -500,7 +654,6 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
         let tag = a.pin.to_ascii_lowercase();
         let vin = col(&format!("v(in_{tag})"))?;
         let vout = col(&format!("v(out_{tag})"))?;
-        let i = col(&format!("i(v{tag})"))?;
         let out1 = if a.sense == "negative_unate" { Edge::Fall } else { Edge::Rise };
         let what = |e: &str| {
             format!(
@@ -543,10 +696,7 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
             first.transition * th.slew_derate,
             second.transition * th.slew_derate,
         ]));
-        // The source's current flows into its + node: the charge into the pin is -∫i.
-        let q_first = -measure::integral(t, i, T_DELAY, t2);
-        let q_second = -measure::integral(t, i, t2, stop);
-        res.push(ArcResult { first, second, q_first, q_second });
+        res.push(ArcResult { first, second });
     }
     if !unsettled.is_empty() {
         let mut q = p.clone();
@@ -571,6 +721,162 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
         ));
     }
     Ok(Verdict::Done(res))
+}
+
+/// The settings of one pin charge run (the fastest slew and the smallest load of the grid).
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinPoint {
+    /// Index values in Liberty units (time, capacitance).
+    pub slew: f64,
+    pub load: f64,
+    /// Full rising and falling ramps of the input (s), and the load (F).
+    pub t_rise: f64,
+    pub t_fall: f64,
+    pub c: f64,
+    /// Time held after each ramp (s).
+    pub hold: f64,
+}
+
+impl PinPoint {
+    /// Start of the first edge.
+    pub fn t_first(&self) -> f64 {
+        T_DELAY
+    }
+    /// Start of the second edge: the longer ramp, then the hold.
+    pub fn t_second(&self) -> f64 {
+        T_DELAY + self.t_rise.max(self.t_fall) + self.hold
+    }
+    pub fn t_stop(&self) -> f64 {
+        self.t_second() + self.t_rise.max(self.t_fall) + self.hold
+    }
+}
+
+/// The corners of a PWL input: `v0` until the first edge, a ramp of `ramp1` to `v1` split in
+/// `PINCAP_RAMP_PIECES`, corners at geometric steps (`PINCAP_PER_OCTAVE` per doubling, the
+/// first one ramp piece after the ramp) until the second edge, the ramp of `ramp2` back to `v0`
+/// likewise, and corners until the stop time. Times (s) and levels (V).
+pub fn pincap_pwl(p: &PinPoint, v0: f64, v1: f64, ramp1: f64, ramp2: f64) -> Vec<(f64, f64)> {
+    let mut pts = vec![(0.0, v0)];
+    for (start, ramp, a, b, until) in
+        [(p.t_first(), ramp1, v0, v1, p.t_second()), (p.t_second(), ramp2, v1, v0, p.t_stop())]
+    {
+        let n = PINCAP_RAMP_PIECES;
+        for k in 0..=n {
+            let f = k as f64 / n as f64;
+            // The ramp's start is the corner the hold before it ended on.
+            if start + ramp * f > pts.last().unwrap().0 {
+                pts.push((start + ramp * f, a + (b - a) * f));
+            }
+        }
+        let end = start + ramp;
+        let first = ramp / n as f64;
+        let mut m = 0;
+        loop {
+            let x = end + first * 2f64.powf(m as f64 / PINCAP_PER_OCTAVE as f64);
+            // Keep clear of the next corner by a ramp piece.
+            if x >= until - first {
+                break;
+            }
+            pts.push((x, b));
+            m += 1;
+        }
+        if until > pts.last().unwrap().0 {
+            pts.push((until, b));
+        }
+    }
+    pts
+}
+
+/// One input pin's charges from one pin charge run (C).
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinCharge {
+    pub pin: String,
+    /// Into the pin over the rising edge from the steady state with the input low, until the
+    /// second edge (the copy that starts low).
+    pub rise: f64,
+    /// Taken back from the pin over the falling edge from the steady state with the input high
+    /// (the copy that starts high).
+    pub fall: f64,
+    /// Charge left in the cell after the whole cycle, each copy (low: rise then fall; high: fall
+    /// then rise): zero once every node is back at its steady state.
+    pub rest_low: f64,
+    pub rest_high: f64,
+}
+
+impl PinCharge {
+    /// Whether the charge settled within `SETTLE_TOL` of the edge's charge in both copies.
+    pub fn settled(&self) -> bool {
+        self.rest_low.abs() <= SETTLE_TOL * self.rise && self.rest_high.abs() <= SETTLE_TOL * self.fall
+    }
+}
+
+/// Measures every pin of one pin charge run from its waveform block (columns `time` and
+/// `v(q_<pin>l)`, `v(q_<pin>h)`, the integrators of the copies starting low and high).
+pub fn judge_pincap(spec: &CellSpec, p: &PinPoint, b: &wrdata::Block, origin: &str) -> Result<Vec<PinCharge>> {
+    let col = |n: &str| -> Result<&[f64]> {
+        b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
+    };
+    let t = col("time")?;
+    let end = *t.last().ok_or_else(|| Error(format!("{origin}: no time point")))?;
+    if (end - p.t_stop()).abs() > 1e-6 * p.t_stop() {
+        bail!("{origin}: the run ends at {end:.6e} s, not at its stop time {:.6e} s", p.t_stop());
+    }
+    let mut out = Vec::new();
+    for a in &spec.arcs {
+        let tag = a.pin.to_ascii_lowercase();
+        let q = |copy: &str| -> Result<(f64, f64, f64)> {
+            let v = col(&format!("v(q_{tag}{copy})"))?;
+            let at = |x: f64| measure::value_at(t, v, x) * PINCAP_CQ;
+            Ok((at(p.t_first()), at(p.t_second()), v[v.len() - 1] * PINCAP_CQ))
+        };
+        let (l0, lm, le) = q("l")?;
+        let (h0, hm, he) = q("h")?;
+        let c = PinCharge { pin: a.pin.to_string(), rise: lm - l0, fall: h0 - hm, rest_low: le - l0, rest_high: he - h0 };
+        if !(c.rise > 0.0 && c.fall > 0.0) {
+            bail!(
+                "{origin}: pin {}: charge has the wrong sign (rise {:.4e} C, fall {:.4e} C)",
+                a.pin,
+                c.rise,
+                c.fall
+            );
+        }
+        out.push(c);
+    }
+    Ok(out)
+}
+
+/// The first of a round of pin charge runs (in the order of their holds, the shortest first)
+/// after which every pin settled; or, if none did, what was left at the round's longest hold,
+/// pin by pin.
+pub fn first_settled(round: &[(PinPoint, Vec<PinCharge>)]) -> std::result::Result<usize, Vec<String>> {
+    if let Some(k) = round.iter().position(|(_, cs)| cs.iter().all(PinCharge::settled)) {
+        return Ok(k);
+    }
+    let Some((p, cs)) = round.last() else { return Err(vec!["no run".to_string()]) };
+    Err(cs
+        .iter()
+        .filter(|c| !c.settled())
+        .map(|c| {
+            format!(
+                "pin {}: {:.3} % of the rise and {:.3} % of the fall left after the cycle at hold {:.3e} s",
+                c.pin,
+                100.0 * c.rest_low / c.rise,
+                100.0 * c.rest_high / c.fall,
+                p.hold
+            )
+        })
+        .collect())
+}
+
+/// The error of a pin charge that did not settle within any hold.
+pub fn not_settled(cell: &str, holds: &[f64], left: &[String]) -> Error {
+    Error(format!(
+        "pin charge of {cell} not settled within {} % after {} holds (the longest {:.3e} s): {}",
+        SETTLE_TOL * 100.0,
+        holds.len(),
+        holds.last().copied().unwrap_or(0.0),
+        left.join("; ")
+    ))
 }
 
 /// Splits points into at most `n` groups of about equal simulation cost (stop time over step),
@@ -769,6 +1075,15 @@ fn characterise(
         }
     }
     let r2 = job.run_points("s2", &second)?;
+    // Input pin charges at the fastest slew and the smallest load, settled.
+    let (pin_point, charges) = job.pin_charges(&PinPoint {
+        slew: s0,
+        load: loads[0],
+        t_rise: first[0].t_rise,
+        t_fall: first[0].t_fall,
+        c: first[0].c,
+        hold: PINCAP_FIRST_HOLD,
+    })?;
     let all: Vec<&(Point, Vec<ArcResult>)> = r1.iter().chain(r2.iter()).collect();
     // Tables, rows by slew, columns by load.
     let at = |si: usize, lj: usize| -> &Vec<ArcResult> {
@@ -824,16 +1139,21 @@ fn characterise(
             timing_type: "combinational".to_string(),
             tables,
         });
-        // Pin capacitance at the fastest slew and smallest load (stage 1's first point).
-        let r = &at(0, 0)[k];
+        // Pin capacitance: the settled charge of each edge over the supply.
+        let q = charges
+            .iter()
+            .find(|c| c.pin == a.pin)
+            .ok_or_else(|| Error(format!("pin {}: no pin charge measured", a.pin)))?;
         let vdd = corner.vdd;
-        let rise_c = r.q_first / vdd / cs;
-        let fall_c = -r.q_second / vdd / cs;
-        if rise_c <= 0.0 || fall_c <= 0.0 {
-            bail!("arc {}: pin charge has the wrong sign (rise {rise_c}, fall {fall_c})", a.pin);
-        }
-        for (n, v) in [("rise_capacitance", rise_c), ("fall_capacitance", fall_c)] {
-            tsv_row(&mut tsv, a.pin, n, slews[0], loads[0], v, &cunit);
+        let (rise_c, fall_c) = (q.rise / vdd / cs, q.fall / vdd / cs);
+        for (n, v, u) in [
+            ("rise_capacitance", rise_c, cunit.as_str()),
+            ("fall_capacitance", fall_c, cunit.as_str()),
+            ("pincap_hold", pin_point.hold / ts, tunit.as_str()),
+            ("pincap_left_after_rise_and_fall", q.rest_low / q.rise, "1"),
+            ("pincap_left_after_fall_and_rise", q.rest_high / q.fall, "1"),
+        ] {
+            tsv_row(&mut tsv, a.pin, n, slews[0], loads[0], v, u);
         }
         inputs.push(InputPin {
             name: a.pin.to_string(),
@@ -864,7 +1184,9 @@ fn characterise(
          {netlist_said}.\n\
          Grid: the index axes of {} in sky130_fd_sc_hd__{}.lib, with the geometric mean\n\
          inserted between neighbouring values. Delay {}-{} %, transition {}-{} % / {};\n\
-         pin capacitance: charge from the input ramp source over each edge / VDD at slew {} and load {}.\n\
+         pin capacitance: charge from the input ramp source over each edge from the steady state / VDD\n\
+         at slew {} and load {}, held {:.4e} s after each edge (the shortest hold of 2 ns doubling\n\
+         after which less than {} % of each edge's charge is left in the cell after a whole cycle).\n\
          max_transition: the header's default_max_transition; max_capacitance: the last load index,\n\
          or where a transition at a slew within max_transition exceeds it, the load at which the\n\
          greatest one reaches it, interpolated in these tables. Area: the placement box of the\n\
@@ -883,6 +1205,8 @@ fn characterise(
         th.slew_derate,
         liberty::fmt(slews[0]),
         liberty::fmt(loads[0]),
+        pin_point.hold,
+        SETTLE_TOL * 100.0,
         spec.name,
     );
     if corner.temp > 125.0 {
@@ -1067,14 +1391,8 @@ mod tests {
                 &[(2e-10 + d, 1.8), (4e-10 + d, 0.0), (1.35e-9 + d, 0.0), (1.45e-9 + d, 1.8), (2.0e-9, 1.8), (2.3e-9, end)],
                 stop,
             );
-            // 1e-5 A into the pin during the rise, out of it during the fall, as trapezoids
-            // of 8e-11 s top and 1e-11 s sides: 9e-16 C each.
-            let (_, i) = pwl(
-                &[(1e-10, 0.0), (1e-10 + 1e-11, -1e-5), (2e-10 - 1e-11, -1e-5), (2e-10, 0.0), (1.2e-9, 0.0), (1.2e-9 + 1e-11, 1e-5), (1.3e-9 - 1e-11, 1e-5), (1.3e-9, 0.0)],
-                stop,
-            );
-            names.extend([format!("v(in_{tag})"), format!("v(out_{tag})"), format!("i(v{tag})")]);
-            cols.extend([vin, vout, i]);
+            names.extend([format!("v(in_{tag})"), format!("v(out_{tag})")]);
+            cols.extend([vin, vout]);
         }
         wrdata::Block { names, cols }
     }
@@ -1093,8 +1411,6 @@ mod tests {
             // Second edge: input 50 % at 1.25e-9, output rises, 50 % at 1.4e-9 + d.
             assert!((a.second.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {a:?}");
             assert!((a.second.transition - 6e-11).abs() < 1e-15, "{k} {a:?}");
-            assert!((a.q_first - 9e-16).abs() < 1e-20, "{k} {a:?}");
-            assert!((a.q_second + 9e-16).abs() < 1e-20, "{k} {a:?}");
         }
     }
 
@@ -1121,9 +1437,123 @@ mod tests {
     fn judge_fails_on_a_missing_column() {
         let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
         let mut b = block(1.8);
-        b.names[4] = "v(in_x)".into();
+        b.names[3] = "v(in_x)".into();
         let e = judge(&spec, 1.8, &th(), &point(5e-12), &b, "x.dat").unwrap_err();
         assert!(e.0.contains("x.dat") && e.0.contains("v(in_b)"), "{}", e.0);
+    }
+
+    fn pin_point(hold: f64) -> PinPoint {
+        PinPoint { slew: 0.01, load: 0.0005, t_rise: 1e-11, t_fall: 1e-11, c: 5e-16, hold }
+    }
+
+    #[test]
+    fn pincap_pwl_ramps_holds_and_forces_points() {
+        let p = pin_point(1e-9);
+        let w = pincap_pwl(&p, 0.0, 1.8, p.t_rise, p.t_fall);
+        assert!(w.windows(2).all(|x| x[1].0 > x[0].0), "times must increase: {w:?}");
+        assert_eq!(w[0], (0.0, 0.0));
+        assert_eq!(w[1], (T_DELAY, 0.0));
+        // The ramp in ten pieces, then held high until the second edge, then back down.
+        assert!((w[11].0 - (T_DELAY + 1e-11)).abs() < 1e-24 && w[11].1 == 1.8, "{:?}", w[11]);
+        assert!((w[6].1 - 0.9).abs() < 1e-12, "{:?}", w[6]);
+        let t2 = p.t_second();
+        assert!((t2 - (T_DELAY + 1e-11 + 1e-9)).abs() < 1e-24);
+        let at_t2 = w.iter().position(|x| x.0 == t2).expect("a corner at the second edge");
+        assert_eq!(w[at_t2].1, 1.8);
+        assert!(w[..at_t2].iter().skip(11).all(|x| x.1 == 1.8));
+        assert!(w[at_t2 + 10].1.abs() < 1e-12 && (w[at_t2 + 10].0 - (t2 + 1e-11)).abs() < 1e-24);
+        assert_eq!(*w.last().unwrap(), (p.t_stop(), 0.0));
+        // After each ramp, corners at geometric steps: 8 per doubling, the first a ramp piece on.
+        let a = w[12].0 - w[11].0;
+        assert!((a - 1e-12).abs() < 1e-24, "{a}");
+        let r = (w[13].0 - w[11].0) / (w[12].0 - w[11].0);
+        assert!((r - 2f64.powf(1.0 / 8.0)).abs() < 1e-9, "{r}");
+        // A hold twice as long adds 8 corners per edge.
+        let n1 = w.len();
+        let p2 = pin_point(2e-9);
+        let n2 = pincap_pwl(&p2, 0.0, 1.8, p2.t_rise, p2.t_fall).len();
+        assert_eq!(n2, n1 + 16, "{n1} {n2}");
+    }
+
+    /// A pin charge block: per pin, the integrator of the copy starting low steps up by `rise`
+    /// over the first edge and ends `rest_low` above its start; the copy starting high steps
+    /// down by `fall` and ends `rest_high` from its start (all in coulombs).
+    fn pin_block(p: &PinPoint, q: &[(f64, f64, f64, f64)], stop: f64) -> wrdata::Block {
+        let t1 = p.t_first();
+        let t2 = p.t_second();
+        let ts = vec![0.0, t1, t1 + 1e-11, t2, t2 + 1e-11, stop];
+        let mut names = vec!["time".to_string()];
+        let mut cols = vec![ts];
+        for ((rise, fall, rest_low, rest_high), tag) in q.iter().zip(["a", "b", "c"]) {
+            let lo = |x: f64| x / PINCAP_CQ;
+            names.push(format!("v(q_{tag}l)"));
+            cols.push(vec![0.0, 0.0, lo(*rise), lo(*rise), lo(*rest_low), lo(*rest_low)]);
+            names.push(format!("v(q_{tag}h)"));
+            cols.push(vec![0.0, 0.0, -lo(*fall), -lo(*fall), lo(*rest_high), lo(*rest_high)]);
+        }
+        wrdata::Block { names, cols }
+    }
+
+    #[test]
+    fn judge_pincap_measures_both_copies_of_every_pin() {
+        let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
+        let p = pin_point(1e-9);
+        let q = [(3.9e-15, 3.8e-15, 1e-18, -2e-18), (3.8e-15, 3.7e-15, 0.0, 0.0), (4.0e-15, 3.9e-15, -1e-18, 1e-18)];
+        let c = judge_pincap(&spec, &p, &pin_block(&p, &q, p.t_stop()), "x.dat").unwrap();
+        assert_eq!(c.len(), 3);
+        for (k, x) in c.iter().enumerate() {
+            assert_eq!(x.pin, ["A", "B", "C"][k]);
+            assert!((x.rise - q[k].0).abs() < 1e-24 && (x.fall - q[k].1).abs() < 1e-24, "{x:?}");
+            assert!((x.rest_low - q[k].2).abs() < 1e-24 && (x.rest_high - q[k].3).abs() < 1e-24, "{x:?}");
+            assert!(x.settled());
+        }
+        // Wrong sign (the copy starting low loses charge on its rise).
+        let bad = [(-3.9e-15, 3.8e-15, 0.0, 0.0), q[1], q[2]];
+        let e = judge_pincap(&spec, &p, &pin_block(&p, &bad, p.t_stop()), "x.dat").unwrap_err();
+        assert!(e.0.contains("x.dat") && e.0.contains("pin A") && e.0.contains("wrong sign"), "{}", e.0);
+        // A missing column, and a run that stopped early.
+        let mut b = pin_block(&p, &q, p.t_stop());
+        b.names[4] = "v(q_bx)".into();
+        let e = judge_pincap(&spec, &p, &b, "x.dat").unwrap_err();
+        assert!(e.0.contains("x.dat") && e.0.contains("v(q_bh)"), "{}", e.0);
+        let e = judge_pincap(&spec, &p, &pin_block(&p, &q, 0.9 * p.t_stop()), "x.dat").unwrap_err();
+        assert!(e.0.contains("x.dat") && e.0.contains("not at its stop time"), "{}", e.0);
+    }
+
+    #[test]
+    fn pin_charge_settles_within_the_settle_fraction_in_both_copies() {
+        let c = |rest_low: f64, rest_high: f64| PinCharge { pin: "B".into(), rise: 4e-15, fall: 3e-15, rest_low, rest_high };
+        let (r, f) = (SETTLE_TOL * 4e-15, SETTLE_TOL * 3e-15);
+        for s in [1.0, -1.0] {
+            assert!(c(s * 0.999 * r, 0.0).settled());
+            assert!(!c(s * 1.001 * r, 0.0).settled());
+            assert!(c(0.0, s * 0.999 * f).settled());
+            assert!(!c(0.0, s * 1.001 * f).settled());
+        }
+        // Each copy against its own edge: a rest within the rise's fraction but past the
+        // fall's fails on the copy starting high.
+        assert!(!c(0.0, 1.001 * f).settled() && c(0.999 * r, 0.0).settled() && 1.001 * f < r);
+    }
+
+    #[test]
+    fn the_shortest_settled_hold_is_taken_or_the_pins_left_are_named() {
+        let c = |pin: &str, rest: f64| PinCharge { pin: pin.into(), rise: 4e-15, fall: 4e-15, rest_low: rest, rest_high: 0.0 };
+        let unsettled = vec![c("A", 0.0), c("B", 1e-17), c("C", 2e-17)];
+        let settled = vec![c("A", 0.0), c("B", 5e-18), c("C", 7e-18)];
+        let run = |h: f64, cs: &Vec<PinCharge>| (pin_point(h), cs.clone());
+        // In hold order: the first settled one, whatever follows.
+        let r = [run(2e-9, &unsettled), run(4e-9, &settled), run(8e-9, &settled)];
+        assert_eq!(first_settled(&r), Ok(1));
+        let r = [run(2e-9, &settled), run(4e-9, &unsettled)];
+        assert_eq!(first_settled(&r), Ok(0));
+        // None settled: the pins left at the longest hold, by name, with what is left.
+        let r = [run(2e-9, &unsettled), run(4e-9, &unsettled)];
+        let left = first_settled(&r).unwrap_err();
+        assert_eq!(left.len(), 2);
+        assert!(left[0].starts_with("pin B: 0.250 % of the rise") && left[0].contains("4.000e-9 s"), "{left:?}");
+        assert!(left[1].starts_with("pin C: 0.500 % of the rise"), "{left:?}");
+        let e = not_settled("sky130_fd_sc_hd__nand3_1", &[2e-9, 4e-9], &left);
+        assert!(e.0.contains("sky130_fd_sc_hd__nand3_1 not settled within 0.2 % after 2 holds") && e.0.contains("pin C"), "{}", e.0);
     }
 
     #[test]
@@ -1158,7 +1588,19 @@ mod tests {
         assert!(t.contains("alter @vc[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
         assert!(t.contains("while i < 2"));
         assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12 0\n"));
-        assert!(t.contains("wrdata tran.dat v(in_a) v(out_a) i(va) v(in_b) v(out_b) i(vb) v(in_c) v(out_c) i(vc)"));
+        assert!(t.contains("wrdata tran.dat v(in_a) v(out_a) v(in_b) v(out_b) v(in_c) v(out_c)"));
+        assert!(!t.contains("{{"));
+        // The pin charge deck: two copies per pin, connected by name, each with its integrator.
+        let d = job.pincap_deck("p", &pin_point(1e-9)).unwrap();
+        let t = &d.text;
+        assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
+        assert!(t.contains("Xal in_al vpwr vpwr 0 0 vpwr vpwr out_al sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xbh vpwr in_bh vpwr 0 0 vpwr vpwr out_bh sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Fch q_ch 0 Vch 1\nCqch q_ch 0 1.0000000000e-12\nRqch q_ch 0 1.0000000000e12"));
+        assert!(t.contains("Val in_al 0 PWL(\n+ 0.0000000000e0 0.0000000000 1.0000000000e-10 0.0000000000 "));
+        assert!(t.contains("Vah in_ah 0 PWL(\n+ 0.0000000000e0 1.8000000000 1.0000000000e-10 1.8000000000 "));
+        assert!(t.contains("wrdata pincap.dat v(q_al) v(q_ah) v(q_bl) v(q_bh) v(q_cl) v(q_ch)"));
+        assert!(t.contains("tran 1.0000000000e-11 2.1200000000e-9 0 1.0000000000e-11"), "{t}");
         assert!(!t.contains("{{"));
         let _ = std::fs::remove_dir_all(&work);
     }
