@@ -69,6 +69,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point |
 | G5 | `checks/test_g5_yosys.py` | Yosys maps a 4-bit adder onto each library; a SAT miter proves it equal to the design |
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
+| limits, area | `checks/test_cell_limits.py` | every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from its written transition tables (own interpolation); area and cell_footprint against the kit's GDS view read with KLayout; writes `reports/cell-limits.txt` |
 | F-c | `checks/test_fc_long_l.py` | planted fault: L doubled on one nand3_1 device in a copy of the netlist; beta and the arc's delay must move outside tolerance |
 | devices, pins | `checks/test_indep_device.py`, `checks/test_indep_pincap.py` | savt's Y-function figures and pin capacitances against own decks and own extraction |
 
