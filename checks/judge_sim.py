@@ -1302,8 +1302,8 @@ def write_madeup_lib(path, value, slews=KIT_SLEWS_NS, loads=KIT_LOADS_PF, temp=1
 # Independent pin capacitance: small-signal input capacitance integrated over the input swing
 
 PINCAP_REL_RISE = 0.005
-PINCAP_REL_FALL = 0.03
-PINCAP_REL_CAP = 0.02
+PINCAP_REL_FALL = 0.005
+PINCAP_REL_CAP = 0.005
 
 
 def kit_subckt_devices(cell=CELL):
@@ -1498,23 +1498,77 @@ def savt_runs(path):
     return ", ".join(runs) if runs else "run not stated"
 
 
-def pincap_tran(folder, temp, hold_ns, netlist_kind="plain", slew_ns=0.01, load_pf=0.0005):
-    """{pin: (rising-edge charge / VDD, falling-edge charge / VDD)} in farads from
-    checks/decks/pincap_tran.sp on the netlist kind at temp, each edge's window running until
-    the next edge starts."""
+PINCAP_HOLD_NS = 4096.0   # the checks' hold after each edge of the transient (ns)
+PINCAP_WINDOWS = 12       # windows measured: the hold and its halves down to 1/2048 of it
+
+
+def pincap_windows(hold_ns):
+    """The window ends (ns after each edge) pincap_tran measures: the hold and its halves."""
+    return tuple(hold_ns / 2 ** k for k in range(PINCAP_WINDOWS - 1, -1, -1))
+
+
+def pincap_pwl(t1, t2, tstop, ramp, v=VDD, pieces=20, ratio=1.1, first=1e-3):
+    """PWL corners (ns, V) of an input that rises at t1 and falls at t2 over `ramp` ns: each ramp
+    in `pieces`, then corners at first * ratio**k ns after the ramp until the next edge."""
+    pts = [(0.0, 0.0)]
+    for start, a, b, until in ((t1, 0.0, v, t2), (t2, v, 0.0, tstop)):
+        for k in range(pieces + 1):
+            x = start + ramp * k / pieces
+            if x > pts[-1][0]:
+                pts.append((x, a + (b - a) * k / pieces))
+        d = first
+        while start + ramp + d < until - first:
+            pts.append((start + ramp + d, b))
+            d *= ratio
+        pts.append((until, b))
+    return pts
+
+
+def pincap_tran(folder, temp, hold_ns=PINCAP_HOLD_NS, netlist_kind="plain", slew_ns=0.01, load_pf=0.0005):
+    """{pin: {window ns: (rising-edge charge / VDD, falling-edge charge / VDD)}} in farads from
+    checks/decks/pincap_tran.sp on the netlist kind at temp: the input rises, is held high
+    hold_ns, falls and is held low hold_ns; each window starts at its edge and ends the window's
+    time after it (pincap_windows(hold_ns)); the longest one runs until the next edge."""
     t1 = 0.2
-    t2 = t1 + hold_ns
-    tstop = t2 + hold_ns
+    ramp = slew_ns / 0.6
+    t2 = t1 + ramp + hold_ns
+    tstop = t2 + ramp + hold_ns
+    windows = pincap_windows(hold_ns)
+    pwl = pincap_pwl(t1, t2, tstop, ramp)
+    text = " ".join(f"{x:.9g}n {y:.6g}" for x, y in pwl)
+    meas, names = [], []
+    for p in "abc":
+        for edge, at in (("rise", t1), ("fall", t2)):
+            meas.append(f"meas tran q{p}_{edge}_at find v(q{p}) at={at:.9g}n")
+            names.append(f"q{p}_{edge}_at")
+            for k, w in enumerate(windows):
+                meas.append(f"meas tran q{p}_{edge}{k} find v(q{p}) at={at + ramp + w:.9g}n")
+                names.append(f"q{p}_{edge}{k}")
     deck = fill("pincap_tran.sp", dict(pdk_root=pdk_root(), temp_c=f"{temp:g}", slew_ns=repr(slew_ns),
                                        load_pf=repr(load_pf), hold_ns=repr(hold_ns), t1_ns=repr(t1),
-                                       t2_ns=f"{t2:.6g}", tstop_ns=f"{tstop:.6g}",
-                                       maxstep_ns=f"{min(slew_ns / 0.6, 0.02) / 40:.6g}",
+                                       pwl=_wrap(text), tstop_ns=f"{tstop:.9g}",
+                                       maxstep_ns=f"{hold_ns / 200:.6g}", meas="\n".join(meas),
                                        **_pincap_nodes(netlist_kind)))
     name = f"pincap_tran_{netlist_kind}_{temp:g}C_{hold_ns:g}ns"
     out = run_ngspice(deck, folder, name)
-    names = [f"q{p}_{e}" for p in "abc" for e in ("rise", "fall")]
     v = parse_meas(out, names, f"ngspice run {Path(folder) / name}.sp")
-    return {pin: (-v[f"q{p}_rise"] / VDD, v[f"q{p}_fall"] / VDD) for pin, p in zip(PINS, "abc")}
+    q = lambda p, e, k: v[f"q{p}_{e}{k}"] * 1e-12   # noqa: E731  (1 pF counters)
+    return {pin: {w: ((q(p, "rise", k) - q(p, "rise", "_at")) / VDD,
+                      (q(p, "fall", "_at") - q(p, "fall", k)) / VDD) for k, w in enumerate(windows)}
+            for pin, p in zip(PINS, "abc")}
+
+
+def _wrap(text, width=100):
+    """Continuation lines ('+') of at most about `width` characters."""
+    out, line = [], ""
+    for w in text.split():
+        if line and len(line) + len(w) + 1 > width:
+            out.append(line)
+            line = w
+        else:
+            line = f"{line} {w}" if line else w
+    out.append(line)
+    return "\n+ ".join(out)
 
 
 def g1_library(path, kind, kit_tables, misses_path):

@@ -12,24 +12,34 @@ input voltage and divided by the supply. That is the charge one full input swing
 the two steady states, over the supply. 150 C lies outside the models' -40 to 125 C range: the
 150 C figures extrapolate the models.
 
-Tolerances (judge_sim.PINCAP_REL_*) and why:
-- rise_capacitance within 0.5 %. A rising input starts from the steady state with the output
-  high and, once settled, ends in the one with the output low, so its charge is the
-  steady-state difference this check integrates. test_tolerances_leave_room_for_the_edges
-  measures it in every run, for each netlist kind and temperature, with the checks' own
-  transient deck and requires agreement within a third of the bound (run
-  work/checks/pincap-20261217-075637-13067, reports/pin-capacitance.txt: -0.08 to -0.09 % on
-  each pin for the plain netlist, -0.11 to -0.12 % for the extracted one, at 150 and 100 C).
-  A factor 2 is far outside; a rise/fall swap is caught wherever savt's rise and fall differ by more than about
-  0.5 % (the same run: the falling edge differs from the rising one by 0.6-1.1 % on B and C, by
-  under 0.01 % on A, where a swap is not observable and changes no timing).
-- fall_capacitance within 3 %. After a falling input the cell's floating internal nodes charge
-  only through sub-threshold current and are still short of their steady state when the next
-  edge starts, so the falling edge's charge falls short of the steady-state difference by an
-  amount that depends on how long the edge is held and on temperature (the same run, 2 ns
-  hold: -0.73 to -1.21 % on B and C, the most at 100 C with the plain netlist; the test
-  requires under half the bound).
-- capacitance (the mean of the two) within 2 %: half of the falling edge's shortfall and more.
+Tolerances (judge_sim.PINCAP_REL_*) and why: rise_capacitance, fall_capacitance and
+capacitance each within 0.5 %.
+- Each edge, once the cell has settled, moves the charge between the two steady states that
+  this check integrates; savt holds each edge until less than 0.2 % of its charge is left in
+  the cell after a whole cycle (the tables' settle fraction). The checks' own transient
+  (checks/decks/pincap_tran.sp, fastest grid slew 0.01 ns, lightest load 0.0005 pF, each edge
+  held 4096 ns, the charge counted by ngspice on its own time points) measures in every run how
+  each edge approaches the AC figure with the time after it (test_tolerances_leave_room_for_the_
+  edges, reports/pin-capacitance.txt; run work/checks/pincap-20261217-103456-6106): the rising
+  edge is within 0.01 % of it from 2 ns on; the falling edge of B and C creeps (their stack's
+  floating internal nodes recharge through sub-threshold current), 0.09-0.15 % per doubling of
+  the time from 2 to 64 ns: 0.7-1.2 % short at 2 ns, 0.08-0.36 % at 256 ns, under 0.04 % at
+  4096 ns. The test requires the rising edge within a
+  third of the bound at every window, the falling edge within a third of it at the longest,
+  and the falling edge 2 ns after it outside the bound on some pin (the bound sees a fall
+  measured without settling, as savt's was before).
+- capacitance is the mean of the other two: within 0.5 % whenever they are, and no tighter
+  bound has a reason of its own.
+- A rise/fall swap: once settled, both edges move the same charge (the charge of each node is
+  a function of the node voltages, and a whole cycle returns to the same steady state), so
+  savt's rise and fall agree to the settle fraction (reports/pin-capacitance.txt gives the
+  figures: within 0.2 % on every pin). Judged against the one steady-state figure with equal
+  bounds, a swap on a library that passes changes no verdict: it is not observable.
+  test_pincap_swap_on_the_written_libraries measures |rise - fall| on every pin of every
+  library and requires a swap to fail wherever the gap exceeds the sum of the bounds;
+  test_pincap_swap_caught_where_observable plants one where rise and fall differ by more than
+  the bound (as savt's unsettled fall did, 1.2-1.5 % on B and C) and shows it caught on
+  rise_capacitance.
 
 A library judged against the other netlist kind, or at the other corner's temperature, must
 fail (test_pincap_wrong_netlist_kind_is_caught, test_pincap_wrong_temperature_is_caught; they
@@ -99,8 +109,9 @@ def own_ac(kind, temp):
 
 
 def edges(kind, temp):
-    """The checks' own transient edge charges (2 ns hold), run once per session."""
-    return _get(_EDGES, lambda k, t: J.pincap_tran(folder(), t, 2.0, k), kind, temp)
+    """The checks' own transient edge charges against the time after each edge (hold
+    J.PINCAP_HOLD_NS), run once per session."""
+    return _get(_EDGES, lambda k, t: J.pincap_tran(folder(), t, J.PINCAP_HOLD_NS, k), kind, temp)
 
 
 def written(corner, kind):
@@ -152,11 +163,11 @@ def assert_rise_caught(res, what):
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_pincap_wrong_netlist_kind_is_caught(corner, kind):
     """The library against the other netlist kind at its own temperature fails on every pin's
-    rise_capacitance. Measured in run work/checks/pincap-20261217-075637-13067
-    (reports/pin-capacitance.txt; libraries of savt runs hot-hot150-plain-20261217T072547Z-5466,
-    hot-hot150-extracted-20261217T073330Z-9417, hot-tt100-plain-20261217T073356Z-9648,
-    hot-tt100-extracted-20261217T073424Z-9847): the extracted netlist's pins are 0.44-0.56 fF
-    (20-26 %) larger than the plain one's: the written rise_capacitance lies 16-27 % off the
+    rise_capacitance. Measured in run work/checks/pincap-20261217-103456-6106
+    (reports/pin-capacitance.txt; libraries of savt runs hot-hot150-plain-20261217T102812Z-3479,
+    hot-hot150-extracted-20261217T102850Z-3496, hot-tt100-plain-20261217T103002Z-3783,
+    hot-tt100-extracted-20261217T103124Z-4085): the extracted netlist's pins are 0.44-0.56 fF
+    (20-27 %) larger than the plain one's: the written rise_capacitance lies 16.9-26.7 % off the
     wrong netlist's figure, 30 to 55 times the 0.5 % bound."""
     wrong = _other(J.NETLIST_KINDS, kind)
     try:
@@ -171,9 +182,10 @@ def test_pincap_wrong_netlist_kind_is_caught(corner, kind):
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_pincap_wrong_temperature_is_caught(corner, kind):
     """The library against its own netlist kind at the other corner's temperature fails on every
-    pin's rise_capacitance. Measured in run work/checks/pincap-20261217-075637-13067
-    (reports/pin-capacitance.txt): the pins are 1.6-2.1 % larger at 150 C than at 100 C (plain
-    netlist 2.0-2.1 %, extracted 1.6-1.7 %), 3 to 4 times the 0.5 % bound."""
+    pin's rise_capacitance. Measured in run work/checks/pincap-20261217-103456-6106
+    (reports/pin-capacitance.txt): the written pins lie 1.55-2.08 % off the figure at the other
+    corner's temperature (plain netlist 1.97-2.08 %, extracted 1.55-1.67 %), 3 to 4 times the
+    0.5 % bound."""
     wrong_temp = J.CORNERS[_other(J.CORNERS, corner)][1]
     try:
         path, temp, caps = written(corner, kind)
@@ -184,30 +196,42 @@ def test_pincap_wrong_temperature_is_caught(corner, kind):
     assert_rise_caught(res, f"{path.name} judged against the {kind} netlist at {wrong_temp:g} C")
 
 
+def approach_lines(kind, temp, mine, tran):
+    lines = [f"edges against the AC figure, {kind} netlist, {temp:g} C, run {_rel(folder())} "
+             f"(charge from each edge's start to the given time after its ramp; rising / falling):"]
+    for pin in J.PINS:
+        lines.append(f"  {pin} (AC {mine[pin] * 1e15:.5f} fF): " + ", ".join(
+            f"{w:g} ns {(r / mine[pin] - 1) * 100:+.3f}/{(f / mine[pin] - 1) * 100:+.3f} %"
+            for w, (r, f) in tran[pin].items()))
+    return lines
+
+
 @pytest.mark.parametrize("kind,temp", COMBOS, ids=COMBO_IDS)
 def test_tolerances_leave_room_for_the_edges(kind, temp):
     """The reason for the bounds, measured in this run for each netlist kind and temperature
     with the checks' own transient deck (checks/decks/pincap_tran.sp; fastest grid slew
-    0.01 ns, lightest load 0.0005 pF, each edge held 2 ns): the rising edge's charge agrees
-    with the AC figure within a third of the rise bound, and the falling edge's shortfall stays
-    under half of the fall bound."""
+    0.01 ns, lightest load 0.0005 pF, each edge held J.PINCAP_HOLD_NS): the rising edge's charge
+    agrees with the AC figure within a third of the rise bound at every window; the falling
+    edge approaches it (never further off at a longer window, beyond 0.001 %) and ends within
+    a third of the fall bound; 2 ns after the edge some pin's falling charge is still outside
+    the fall bound (a fall measured without settling is seen)."""
     try:
         mine = own_ac(kind, temp)
         tran = edges(kind, temp)
     except J.CheckError as e:
         pytest.fail(f"edges of the {kind} netlist at {temp:g} C cannot run: {e}", pytrace=False)
-    lines = [f"edges against the AC figure, {kind} netlist, {temp:g} C, hold 2 ns, run {_rel(folder())}:"]
-    for pin in J.PINS:
-        r, f = tran[pin]
-        dr, df = r / mine[pin] - 1, f / mine[pin] - 1
-        lines.append(f"  {pin}: AC {mine[pin] * 1e15:.5f} fF, rising edge {dr * 100:+.3f} %, "
-                     f"falling edge {df * 100:+.3f} %")
+    lines = approach_lines(kind, temp, mine, tran)
     print("\n".join(lines))
+    msg = "\n".join(lines)
     for pin in J.PINS:
-        r, f = tran[pin]
-        dr, df = r / mine[pin] - 1, f / mine[pin] - 1
-        assert abs(dr) < J.PINCAP_REL_RISE / 3, "\n".join(lines)
-        assert abs(df) < J.PINCAP_REL_FALL / 2, "\n".join(lines)
+        ws = sorted(tran[pin])
+        dr = [tran[pin][w][0] / mine[pin] - 1 for w in ws]
+        df = [tran[pin][w][1] / mine[pin] - 1 for w in ws]
+        assert max(abs(x) for x in dr) < J.PINCAP_REL_RISE / 3, msg
+        assert all(abs(b) <= abs(a) + 1e-5 for a, b in zip(df, df[1:])), msg
+        assert abs(df[-1]) < J.PINCAP_REL_FALL / 3, msg
+    short = [tran[pin][min(tran[pin])][1] / mine[pin] - 1 for pin in J.PINS]
+    assert min(short) < -J.PINCAP_REL_FALL, msg
 
 
 def test_pincap_report_written():
@@ -216,7 +240,7 @@ def test_pincap_report_written():
     lines = ["Independent input pin capacitance (the specification, section 4.4): savt's written",
              "values against the checks' own AC figure (checks/decks/pincap_ac.sp) of the netlist",
              "each library was made from, at the library's corner temperature. Limits: rise 0.5 %,",
-             "fall 3 %, capacitance 2 %. 150 C lies outside the models' -40 to 125 C range: the",
+             "fall 0.5 %, capacitance 0.5 %. 150 C lies outside the models' -40 to 125 C range: the",
              "150 C figures extrapolate the models. Written by checks/test_indep_pincap.py."]
     try:
         lines.append(f"ngspice run: {_rel(folder())}")
@@ -234,12 +258,17 @@ def test_pincap_report_written():
                 res = [r for r in J.pincap_judge(caps, own_ac(k, t)) if r[1] == "rise_capacitance"]
                 lines.append(f"{corner} {kind} against the {k} netlist at {t:g} C, rise_capacitance: "
                              + ", ".join(f"{r[0]} {r[4] * 100:+.2f} % {'pass' if r[6] else 'FAIL'}" for r in res))
-        lines += ["", "Edges (transient charge against the AC figure; 0.01 ns, 0.0005 pF, 2 ns hold):"]
+        lines += ["", "Rise/fall swap: |rise - fall| / AC figure of each pin (a swap is observable only "
+                  "where it exceeds the 0.5 % bound):"]
+        for corner, kind in J.LIBRARIES:
+            path, temp, caps = written(corner, kind)
+            mine = own_ac(kind, temp)
+            lines.append(f"{corner} {kind}: " + ", ".join(
+                f"{p} {swap_gap(caps, mine, p) * 100:.3f} %" for p in J.PINS))
+        lines += ["", "Edges (the checks' own transient; 0.01 ns, 0.0005 pF, each edge held "
+                  f"{J.PINCAP_HOLD_NS:g} ns):"]
         for kind, temp in COMBOS:
-            mine, tran = own_ac(kind, temp), edges(kind, temp)
-            lines.append(f"{kind} {temp:g} C: " + ", ".join(
-                f"{p} rise {(tran[p][0] / mine[p] - 1) * 100:+.3f} % fall {(tran[p][1] / mine[p] - 1) * 100:+.3f} %"
-                for p in J.PINS))
+            lines += approach_lines(kind, temp, own_ac(kind, temp), edges(kind, temp))
     except J.CheckError as e:
         pytest.fail(f"pin capacitance report cannot be written: {e}", pytrace=False)
     REPORT.parent.mkdir(exist_ok=True)
@@ -253,8 +282,8 @@ MINE = {"A": 2.16e-15, "B": 2.14e-15, "C": 2.13e-15}
 
 
 def _written(**change):
-    w = {p: {"rise_capacitance": MINE[p], "fall_capacitance": MINE[p] * 0.98,
-             "capacitance": MINE[p] * 0.99} for p in J.PINS}
+    w = {p: {"rise_capacitance": MINE[p], "fall_capacitance": MINE[p] * 0.998,
+             "capacitance": MINE[p] * 0.999} for p in J.PINS}
     for k, v in change.items():
         pin, key = k.split("__")
         w[pin][key] = v
@@ -263,6 +292,18 @@ def _written(**change):
 
 def _ok(res, pin, key):
     return next(r[6] for r in res if r[0] == pin and r[1] == key)
+
+
+def swap_gap(caps, mine, pin):
+    """|rise - fall| of a written pin over the AC figure."""
+    return abs(caps[pin]["rise_capacitance"] - caps[pin]["fall_capacitance"]) / mine[pin]
+
+
+def swapped(caps, pin):
+    w = {p: dict(v) for p, v in caps.items()}
+    w[pin]["rise_capacitance"], w[pin]["fall_capacitance"] = (w[pin]["fall_capacitance"],
+                                                              w[pin]["rise_capacitance"])
+    return w
 
 
 def test_pincap_base_passes():
@@ -280,6 +321,11 @@ def test_pincap_just_past_each_side_on_one_pin(key, lim, f, passes):
     assert all(r[6] for r in res if not (r[0] == "B" and r[1] == key))
 
 
+def test_pincap_bounds_are_equal():
+    """The fall bound is held to the rise bound, and the mean's to both."""
+    assert J.PINCAP_REL_FALL == J.PINCAP_REL_RISE == J.PINCAP_REL_CAP == 0.005
+
+
 def test_pincap_factor_two_caught():
     for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
         for f in (2.0, 0.5):
@@ -287,11 +333,54 @@ def test_pincap_factor_two_caught():
             assert not _ok(J.pincap_judge(w, MINE), "C", key)
 
 
-def test_pincap_rise_fall_swap_caught():
-    w = _written()
-    w["B"]["rise_capacitance"], w["B"]["fall_capacitance"] = w["B"]["fall_capacitance"], w["B"]["rise_capacitance"]
-    res = J.pincap_judge(w, MINE)
-    assert not _ok(res, "B", "rise_capacitance")
+@pytest.mark.parametrize("pin", J.PINS)
+@pytest.mark.parametrize("gap", [1.001, 2.4, 3.0])
+def test_pincap_swap_caught_where_observable(pin, gap):
+    """Planted on each pin: rise at the AC figure, fall short of it by `gap` times the bound
+    (2.4 and 3.0: savt's unsettled falls on B and C, 1.2 and 1.5 % short). Such a library
+    already fails on fall_capacitance; swapped, it fails on rise_capacitance: the swap shows."""
+    w = _written(**{f"{pin}__fall_capacitance": MINE[pin] * (1 - gap * J.PINCAP_REL_FALL)})
+    assert not _ok(J.pincap_judge(w, MINE), pin, "fall_capacitance")
+    res = J.pincap_judge(swapped(w, pin), MINE)
+    assert not _ok(res, pin, "rise_capacitance")
+    assert _ok(res, pin, "fall_capacitance")
+
+
+@pytest.mark.parametrize("pin", J.PINS)
+@pytest.mark.parametrize("f", [0.999, -0.999, 0.4])
+def test_pincap_swap_of_values_within_the_bound_changes_no_verdict(pin, f):
+    """Rise and fall each within the bound of the one figure: swapped, each is still within it.
+    This is why a swap on a settled library, whose rise and fall agree to 0.2 %, is not
+    observable by this check."""
+    w = _written(**{f"{pin}__rise_capacitance": MINE[pin] * (1 + f * J.PINCAP_REL_RISE),
+                    f"{pin}__fall_capacitance": MINE[pin] * (1 - f * J.PINCAP_REL_FALL)})
+    before = [r[6] for r in J.pincap_judge(w, MINE)]
+    after = [r[6] for r in J.pincap_judge(swapped(w, pin), MINE)]
+    assert before == after and all(before)
+
+
+@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+def test_pincap_swap_on_the_written_libraries(corner, kind):
+    """Each pin of each written library swapped. With one figure and equal bounds, a swap shows
+    only where rise or fall lies outside the bound; where |rise - fall| exceeds the sum of the
+    bounds one of them must, and the swapped library must fail on that pin. Where the gap is
+    smaller the swap may not be observable: the test prints the measured gap
+    (reports/pin-capacitance.txt)."""
+    try:
+        path, temp, caps = written(corner, kind)
+        mine = own_ac(kind, temp)
+    except J.CheckError as e:
+        pytest.fail(f"swap check of {J.library_path(corner, kind).name} cannot run: {e}", pytrace=False)
+    lines = []
+    for pin in J.PINS:
+        gap = swap_gap(caps, mine, pin)
+        res = J.pincap_judge(swapped(caps, pin), mine)
+        caught = not all(r[6] for r in res if r[0] == pin)
+        lines.append(f"{path.name} {pin}: |rise - fall| {gap * 100:.3f} % of the AC figure: swap "
+                     + ("caught" if caught else "not observable (within the bound)"))
+        if gap > J.PINCAP_REL_RISE + J.PINCAP_REL_FALL:
+            assert caught, "\n".join(lines)
+    print("\n".join(lines))
 
 
 def test_pincap_missing_pin_fails():
@@ -352,7 +441,7 @@ def test_pincap_missing_extracted_netlist_fails(tmp_path, monkeypatch):
     with pytest.raises(J.CheckError, match="extracted netlist .*gone.spice is missing"):
         J.pincap_sim(tmp_path, 150, "extracted")
     with pytest.raises(J.CheckError, match="extracted netlist .*gone.spice is missing"):
-        J.pincap_tran(tmp_path, 150, 2.0, "extracted")
+        J.pincap_tran(tmp_path, 150, J.PINCAP_HOLD_NS, "extracted")
 
 
 def test_pincap_library_of_another_corner_fails(tmp_path, monkeypatch):
