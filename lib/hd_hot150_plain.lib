@@ -51,12 +51,20 @@ library ("savt_hd__tt_150C_1v80") {
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
     }
     cell ("sky130_fd_sc_hd__nand3_1") {
-        /* savt hot, run hot-hot150-plain-20261217T081038Z-17647 (ngspice waveforms made by run(s) hot-hot150-plain-20261217T075147Z-13118, hot-hot150-plain-20261217T081038Z-17647): corner hot150 = tt, 150 C, 1.80 V; */
+        /* savt hot, run hot-hot150-plain-20261217T104036Z-9132 (ngspice waveforms made by run(s) hot-hot150-plain-20261217T102408Z-32308, hot-hot150-plain-20261217T102812Z-3479): corner hot150 = tt, 150 C, 1.80 V; */
         /* plain netlist (the kit's hd SPICE netlist). */
         /* Grid: the index axes of sky130_fd_sc_hd__nand3_1 in sky130_fd_sc_hd__tt_100C_1v80.lib, with the geometric mean */
         /* inserted between neighbouring values. Delay 50-50 %, transition 20-80 % / 1; */
-        /* pin capacitance: charge from the input ramp source over each edge / VDD at slew 0.0100000000 and load 0.0005000000. */
+        /* pin capacitance: charge from the input ramp source over each edge from the steady state / VDD */
+        /* at slew 0.0100000000 and load 0.0005000000, held 2.5600e-7 s after each edge (the shortest hold of 2 ns doubling */
+        /* after which less than 0.2 % of each edge's charge is left in the cell after a whole cycle). */
+        /* max_transition: the header's default_max_transition; max_capacitance: the last load index, */
+        /* or where a transition at a slew within max_transition exceeds it, the load at which the */
+        /* greatest one reaches it, interpolated in these tables. Area: the placement box of the */
+        /* kit's layout view sky130_fd_sc_hd__nand3_1.mag; cell_footprint: the name without its drive strength. */
         /* 150 C lies outside the models' -40 to 125 C range: these tables extrapolate the models. */
+        area : 5.0048000000;
+        cell_footprint : "sky130_fd_sc_hd__nand3";
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -79,27 +87,27 @@ library ("savt_hd__tt_150C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021648463;
-            rise_capacitance : 0.0021646421;
-            fall_capacitance : 0.0021650505;
+            capacitance : 0.0021646606;
+            rise_capacitance : 0.0021646642;
+            fall_capacitance : 0.0021646570;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0021250667;
-            rise_capacitance : 0.0021376968;
-            fall_capacitance : 0.0021124366;
+            capacitance : 0.0021365052;
+            rise_capacitance : 0.0021376852;
+            fall_capacitance : 0.0021353252;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0021194578;
-            rise_capacitance : 0.0021341847;
-            fall_capacitance : 0.0021047308;
+            capacitance : 0.0021320656;
+            rise_capacitance : 0.0021338584;
+            fall_capacitance : 0.0021302728;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -107,7 +115,7 @@ library ("savt_hd__tt_150C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "!(A&B&C)";
-            max_capacitance : 0.1281840000;
+            max_capacitance : 0.1084603189;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
