@@ -41,7 +41,7 @@ from conftest import LIB, REPO, all_libraries, lib_id, require_file  # noqa: E40
 LIMIT_TOL = 1e-9      # Liberty units (ns, pF)
 AREA_TOL = 1e-9       # square microns
 HALVINGS = 100        # bisection steps for the crossing
-REPORT = REPO / "reports" / "cell-limits.txt"
+REPORT = JM.REPORTS / "cell-limits.txt"
 
 
 class CheckError(Exception):
