@@ -791,6 +791,20 @@ def g1_per_table(errors):
     return {k: median(v) for k, v in d.items()}
 
 
+def listed_miss(what, misses_path=None):
+    """The MISSES.md row whose first cell starts with `what`, or None. A failing test case that
+    stays in as a listed miss (it does not fail CI) requires its row; once the case passes, the
+    row must go."""
+    p = Path(misses_path) if misses_path else REPO / "MISSES.md"
+    if not p.is_file():
+        raise CheckError(f"{p} is missing")
+    for line in p.read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.startswith("|") and cells and cells[0].startswith(what):
+            return line
+    return None
+
+
 def misses_row(misses_path, kind="extracted"):
     """The MISSES.md line naming nand3_1 at tt100 for the netlist kind with a measured error.
 

@@ -144,15 +144,6 @@ def test_g3_wrong_netlist_kind_is_caught(corner, kind):
 MISSES_ROW = "G3 wrong-temperature control"
 
 
-def listed_miss(what):
-    """The MISSES.md row whose first cell starts with `what`, or None."""
-    for line in (J.REPO / "MISSES.md").read_text().splitlines():
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if cells and cells[0].startswith(what):
-            return line
-    return None
-
-
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_g3_wrong_temperature_control(corner, kind):
     """The library against its own netlist kind's chain at the other corner's temperature (150 C
@@ -180,7 +171,7 @@ def test_g3_wrong_temperature_control(corner, kind):
     assert wrong_temp != temp
     assert any(abs(wrong[e] - right[e]) > 1e-3 * right[e] for e in J.G3_EDGES), \
         f"the chain at {wrong_temp:g} C times as at {temp:g} C: {wrong} against {right}"
-    row = listed_miss(MISSES_ROW)
+    row = J.listed_miss(MISSES_ROW)
     if ok:
         assert row is not None, (
             f"G3 passes {corner} {kind} against the chain at {wrong_temp:g} C (worst {w} "
@@ -189,14 +180,15 @@ def test_g3_wrong_temperature_control(corner, kind):
         assert row is None, f"G3 now catches the wrong temperature; drop the MISSES.md row: {row}"
 
 
-def test_listed_miss_reads_the_first_cell(tmp_path, monkeypatch):
+def test_listed_miss_reads_the_first_cell(tmp_path):
     m = tmp_path / "MISSES.md"
     m.write_text("| what | measured value | limit | reason |\n|---|---|---|---|\n"
                  "| G3 wrong-temperature control | 6.3 % | 10 % | why |\n")
-    monkeypatch.setattr(J, "REPO", tmp_path)
-    assert listed_miss(MISSES_ROW).startswith("| G3 wrong-temperature")
+    assert J.listed_miss(MISSES_ROW, m).startswith("| G3 wrong-temperature")
     m.write_text("| what |\n|---|\n| D3 split C-V | G3 wrong-temperature control | x | y |\n")
-    assert listed_miss(MISSES_ROW) is None
+    assert J.listed_miss(MISSES_ROW, m) is None
+    with pytest.raises(J.CheckError):
+        J.listed_miss(MISSES_ROW, tmp_path / "none.md")
 
 
 def test_g3_report_written():

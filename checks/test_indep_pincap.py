@@ -1,4 +1,4 @@
-"""Independent input pin capacitance (the specification, section 4.4; issue 2, item 7).
+"""Independent input pin capacitance (the specification, section 4.4).
 
 savt's written capacitance, rise_capacitance and fall_capacitance of A, B, C of
 sky130_fd_sc_hd__nand3_1 in each of the four written libraries against the checks' own figure
@@ -34,16 +34,18 @@ capacitance each within 0.5 %.
   a function of the node voltages, and a whole cycle returns to the same steady state), so
   savt's rise and fall agree to the settle fraction (reports/pin-capacitance.txt gives the
   figures: within 0.2 % on every pin). Judged against the one steady-state figure with equal
-  bounds, a swap on a library that passes changes no verdict: it is not observable.
-  test_pincap_swap_on_the_written_libraries measures |rise - fall| on every pin of every
-  library and requires a swap to fail wherever the gap exceeds the sum of the bounds;
-  test_pincap_swap_caught_where_observable plants one where rise and fall differ by more than
-  the bound (as savt's unsettled fall did, 1.2-1.5 % on B and C) and shows it caught on
-  rise_capacitance.
+  bounds, a swap on a library that passes changes no verdict: it is not observable, and the
+  case "a swap on any pin fails the check" fails. It stays in as a listed miss (MISSES.md,
+  "Pin capacitance rise/fall swap"): test_pincap_swap_on_the_written_libraries swaps each pin
+  of every library, requires the row wherever a swap passes, and requires a swap to fail
+  wherever the gap exceeds the sum of the bounds; test_pincap_swap_caught_where_observable
+  plants one where rise and fall differ by more than the bound (as savt's unsettled fall did,
+  1.2-1.5 % on B and C) and shows it caught on rise_capacitance.
 
 A library judged against the other netlist kind, or at the other corner's temperature, must
 fail (test_pincap_wrong_netlist_kind_is_caught, test_pincap_wrong_temperature_is_caught; they
-pair each library with the other runs of this session). Writes reports/pin-capacitance.txt.
+pair each library with the other runs of this session). Writes work/reports/pin-capacitance.txt
+(`make reports` copies it into reports/).
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -359,28 +361,56 @@ def test_pincap_swap_of_values_within_the_bound_changes_no_verdict(pin, f):
     assert before == after and all(before)
 
 
+SWAP_MISS = "Pin capacitance rise/fall swap"
+
+
 @pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
 def test_pincap_swap_on_the_written_libraries(corner, kind):
-    """Each pin of each written library swapped. With one figure and equal bounds, a swap shows
-    only where rise or fall lies outside the bound; where |rise - fall| exceeds the sum of the
-    bounds one of them must, and the swapped library must fail on that pin. Where the gap is
-    smaller the swap may not be observable: the test prints the measured gap
-    (reports/pin-capacitance.txt)."""
+    """Each pin of each written library with its rise and fall swapped must fail the check. With
+    one figure and equal bounds a swap shows only where rise or fall lies outside the bound; on
+    a settled library rise and fall agree to about 0.2 % (REPORT), so the swap is caught on no
+    pin. That failing case stays in as a listed miss: where a swap passes, MISSES.md must hold
+    the row SWAP_MISS (it does not fail CI then), and where |rise - fall| exceeds the sum of the
+    bounds the swap must be caught regardless; where every swap is caught, the row must go."""
     try:
         path, temp, caps = written(corner, kind)
         mine = own_ac(kind, temp)
+        row = J.listed_miss(SWAP_MISS)
     except J.CheckError as e:
         pytest.fail(f"swap check of {J.library_path(corner, kind).name} cannot run: {e}", pytrace=False)
-    lines = []
+    lines, missed = [], []
     for pin in J.PINS:
         gap = swap_gap(caps, mine, pin)
         res = J.pincap_judge(swapped(caps, pin), mine)
         caught = not all(r[6] for r in res if r[0] == pin)
         lines.append(f"{path.name} {pin}: |rise - fall| {gap * 100:.3f} % of the AC figure: swap "
-                     + ("caught" if caught else "not observable (within the bound)"))
+                     + ("caught" if caught else "passes (not observable within the bound)"))
         if gap > J.PINCAP_REL_RISE + J.PINCAP_REL_FALL:
             assert caught, "\n".join(lines)
+        if not caught:
+            missed.append(pin)
     print("\n".join(lines))
+    if missed:
+        assert row is not None, ("\n".join(lines) + f"\na swap passes on {', '.join(missed)} and "
+                                 f"MISSES.md has no row '{SWAP_MISS}'")
+
+
+def test_pincap_swap_row_goes_once_every_swap_is_caught():
+    """The other half of the listed miss: the row stands only while some swap passes. Judged
+    over the four libraries together (a swap caught on one library alone does not clear it)."""
+    try:
+        row = J.listed_miss(SWAP_MISS)
+        missed = []
+        for corner, kind in J.LIBRARIES:
+            path, temp, caps = written(corner, kind)
+            mine = own_ac(kind, temp)
+            for pin in J.PINS:
+                if all(r[6] for r in J.pincap_judge(swapped(caps, pin), mine) if r[0] == pin):
+                    missed.append(f"{path.name} {pin}")
+    except J.CheckError as e:
+        pytest.fail(f"swap check cannot run: {e}", pytrace=False)
+    if not missed:
+        assert row is None, f"every swap is caught; drop the MISSES.md row: {row}"
 
 
 def test_pincap_missing_pin_fails():
