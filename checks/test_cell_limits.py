@@ -22,7 +22,7 @@ microns); cell_footprint must be the GDS structure's name without its drive-stre
 (`_<digits>`). The kit's own Liberty area and footprint are compared in one test as a
 reference only, never as the expected value.
 
-Writes reports/cell-limits.txt (the written and recomputed figures, with the savt runs).
+Writes work/reports/cell-limits.txt (`make reports` copies it into reports/) (the written and recomputed figures, with the savt runs).
 """
 from __future__ import annotations
 

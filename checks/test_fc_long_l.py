@@ -535,8 +535,8 @@ def run_savt(args, log):
 
 
 @pytest.fixture(scope="module")
-def fault_run(tmp_path_factory):
-    tmp = tmp_path_factory.mktemp("fc_long_l")
+def fault_run():
+    tmp = judge_sim.run_folder("fc")
     kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     assert kit.is_file(), f"{kit}: missing (PDK_ROOT)"
     copy = planted.write(tmp / "sky130_fd_sc_hd.long_l.spice", plant_long_l(kit.read_text()),
@@ -586,7 +586,7 @@ def savt_runs_named(path):
 
 
 def test_fc_report(fault_run):
-    """Writes REPORT (reports/fc-long-l.txt): the F-c figures of this run, with the runs that made them.
+    """Writes REPORT (work/reports/fc-long-l.txt; `make reports` copies it into reports/): the F-c figures of this run, with the runs that made them.
     The verdicts are the other tests'; this one fails only when a figure cannot be made."""
     fy, fl = fault_run / "work" / "yfunc.tsv", fault_run / "lib" / "hot150" / "plain" / f"{CELL}.lib"
     _, _, brows = judge_beta(read_yfunc(REF_YFUNC), read_yfunc(fy))
@@ -598,7 +598,7 @@ def test_fc_report(fault_run):
         "checks/test_fc_long_l.py. Tolerances: beta 5 % (the specification, section 5.1), delay",
         "5 % or 2 ps, whichever is larger (the G2 bound, section 5.3).",
         "150 C lies outside the models' -40 to 125 C range: the 150 C rows extrapolate the models.",
-        f"fault runs: {', '.join(savt_runs_named(fy) + savt_runs_named(fl))} (folder {fault_run})",
+        f"fault runs: {', '.join(savt_runs_named(fy) + savt_runs_named(fl))} (folder {fault_run.relative_to(ROOT)})",
         f"reference runs: {', '.join(savt_runs_named(REF_YFUNC) + savt_runs_named(REF_LIB))}",
         "beta, nfet_01v8 0.65/0.30 (fault) against 0.65/0.15 (reference):",
     ]

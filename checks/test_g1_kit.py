@@ -6,7 +6,7 @@ sky130_fd_sc_hd__tt_100C_1v80.lib nand3_1 tables: the median |error| over every 
 point) is at most 25 % for the plain netlist and 10 % for the extracted one. The written grid
 may hold more points; the comparison is at the kit's index values, each of which must be on the
 written grid. If the extracted nand3_1 missed, it is left out of the extracted library and
-MISSES.md must name it with its measured error. Writes reports/g1-kit-median.txt.
+MISSES.md must name it with its measured error. Writes work/reports/g1-kit-median.txt (`make reports` copies it into reports/).
 """
 import sys
 from pathlib import Path

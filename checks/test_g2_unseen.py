@@ -15,7 +15,7 @@ and every point is at most 5 % or 2 ps, whichever is larger.
 A library judged against the other netlist kind, or at the other corner's temperature, must
 fail: test_g2_wrong_netlist_kind_is_caught and test_g2_wrong_temperature_is_caught pair each
 library with the other runs of this session (no further ngspice run). Writes
-reports/g2-unseen.txt. 150 C lies outside the models' -40 to 125 C range: the hot150 runs
+work/reports/g2-unseen.txt (`make reports` copies it into reports/). 150 C lies outside the models' -40 to 125 C range: the hot150 runs
 extrapolate the models.
 """
 import sys
@@ -174,7 +174,7 @@ def test_g2_wrong_temperature_is_caught(corner, kind):
 
 
 def test_g2_report_written():
-    """reports/g2-unseen.txt: each library's figures and the wrong pairings, with the runs."""
+    """work/reports/g2-unseen.txt: each library's figures and the wrong pairings, with the runs."""
     lines = ["G2 unseen points (the specification, section 5.3): OpenSTA's interpolation of each",
              "written library against direct ngspice runs of the netlist it was made from, at the",
              "library's corner temperature, at judge_sim.G2_POINTS:",

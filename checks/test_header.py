@@ -5,7 +5,7 @@ slew derate, default limits and nominal values are those of the header of the ki
 shipped hd Liberty (sky130_fd_sc_hd__tt_100C_1v80.lib); operating_conditions, nom_* and the
 library name carry the corner. Corners (section 4.1): hot150 = tt, 150 C, 1.80 V; tt100 = tt,
 100 C, 1.80 V. The expected values below are written from the specification's text and the
-kit-and-tool facts note, not read from savt's output; one test reads the kit's header (the
+note "Kit and tool facts" (section "Liberty references in the kit"), not read from savt's output; one test reads the kit's header (the
 header only) to confirm that the expected values are the kit's.
 
 STA set-up (section 7): clock period 10 ns, input transition 0.05 ns, output load 0.005 pF,
@@ -29,7 +29,7 @@ CORNERS = {"hot150": ("tt", 150.0, 1.80), "tt100": ("tt", 100.0, 1.80)}
 # Liberty's process factor for the tt process, as the kit's tt header writes it.
 PROCESS_FACTOR = {"tt": 1.0}
 
-# Section 4.2 and the facts note (hd headers): text-valued attributes.
+# Section 4.2 and the note "Kit and tool facts" (hd headers): text-valued attributes.
 UNITS = {
     "time_unit": "1ns",
     "voltage_unit": "1V",

@@ -237,7 +237,7 @@ def test_tolerances_leave_room_for_the_edges(kind, temp):
 
 
 def test_pincap_report_written():
-    """reports/pin-capacitance.txt: each library against its own netlist and temperature, the
+    """work/reports/pin-capacitance.txt: each library against its own netlist and temperature, the
     wrong pairings, and the edges, with the runs."""
     lines = ["Independent input pin capacitance (the specification, section 4.4): savt's written",
              "values against the checks' own AC figure (checks/decks/pincap_ac.sp) of the netlist",

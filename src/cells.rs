@@ -19,10 +19,10 @@
 //! `operating_conditions` and the library name. The grid is the index axes of the cell's
 //! timing tables in the kit file of the corner's grid reference (tt_100C_1v80 for both
 //! corners); only axes are read. savt adds the geometric mean between each pair of
-//! neighbouring index values (`REFINE`), so a 7x7 kit grid is written as 13x13: a probe of
-//! bilinear interpolation on the 7x7 grid against direct runs at 150 C came within 0.93 of
-//! the unseen-point limit (5 % or 2 ps, section 5.3), too close; the refined grid came within
-//! 0.26 of it.
+//! neighbouring index values (`REFINE`), so a 7x7 kit grid is written as 13x13. How close
+//! OpenSTA's interpolation of the written grid comes to direct runs between its points is gate
+//! G2's to judge (section 5.3); its report (reports/g2-unseen.txt) gives the figures with the
+//! runs that made them.
 //!
 //! **Transients.** One deck (`templates/cell_tran.sp`) holds a copy of the cell per arc, each
 //! with its own ramp source and load (`templates/cell_arc.sp`), and loops over (slew, load)
@@ -36,7 +36,9 @@
 //! thresholds divided by the derate. Crossings are measured by `measure` on the `wrdata`
 //! waveforms, interpolated between time points.
 //!
-//! **Time step** (facts note): the maximum step of a point is the faster of the input's
+//! **Time step** (the note "Kit and tool facts", section "ngspice 45 with
+//! libs.tech/combined/sky130.lib.spice": tie the maximum step to the faster of the input ramp
+//! and the output edge): the maximum step of a point is the faster of the input's
 //! threshold-to-threshold time and the output's edge, divided by `STEPS_PER_EDGE`. The output
 //! edge is not known before a run, so the first stage runs the fastest slew at every load
 //! (step set by the input, which is then the faster), and the second stage takes each load's
@@ -112,7 +114,8 @@ pub struct Corner {
     pub vdd: f64,
     /// The kit hd Liberty whose index axes give the grid (and whose header is read).
     pub grid_reference: &'static str,
-    /// Built in this issue.
+    /// Built: savt characterises cells at this corner (the others stop with their row's
+    /// not-built error).
     pub built: bool,
 }
 
@@ -130,14 +133,12 @@ pub const HEADER_REFERENCE: &str = "tt_100C_1v80";
 
 /// Points inserted between neighbouring kit index values (geometrically spaced).
 pub const REFINE: usize = 1;
-/// Maximum time step = the faster edge / this. A probe (tt100, corners and middle of the
-/// grid) moved delays and transitions by at most 0.2 % from 10 to 80 steps per edge.
+/// Maximum time step = the faster edge / this.
 pub const STEPS_PER_EDGE: f64 = 10.0;
 /// A point whose step exceeds the faster measured edge / this is run again.
 pub const STEPS_CHECK: f64 = 5.0;
 /// The output must be within this fraction of the supply of its rail before the next edge and
-/// at the end. A probe with 1 % moved second-edge delays by up to 1.4 % against longer waits;
-/// with 0.2 % the values moved by at most 0.3 %.
+/// at the end.
 pub const SETTLE_TOL: f64 = 0.002;
 /// Runs of one point at most (the first and the re-runs).
 pub const ATTEMPTS: usize = 3;
@@ -216,7 +217,7 @@ pub struct CellSpec {
     pub supplies: Vec<(&'static str, &'static str, &'static str)>,
 }
 
-/// The cells built in this issue.
+/// The cells savt characterises so far (any other stops with its row's not-built error).
 pub fn cell_spec(name: &str) -> Option<CellSpec> {
     match name {
         "sky130_fd_sc_hd__nand3_1" => {
