@@ -542,14 +542,7 @@ impl Job<'_> {
                     self.pincap_deck(&format!("pincap-{short}-{}-{}-h{:.0}ps", self.corner.name, self.kind, p.hold * 1e12), p)
                 })
                 .collect::<Result<Vec<_>>>()?;
-            let entries = self.runner.run_all(&decks)?;
-            for e in &entries {
-                let made_by = crate::error::read_text(&e.join("ok"))?.trim().to_string();
-                let mut o = self.origins.lock().unwrap();
-                if !o.contains(&made_by) {
-                    o.push(made_by);
-                }
-            }
+            let entries = self.run_recorded(&decks)?;
             let mut results = Vec::new();
             for (p, entry) in points.iter().zip(&entries) {
                 let path = entry.join("pincap.dat");
@@ -569,6 +562,20 @@ impl Job<'_> {
             }
         }
         Err(not_settled(self.spec.name, &holds, &left))
+    }
+
+    /// Runs decks (or takes them from the cache) and records the runs whose waveforms they hold
+    /// (a cached entry names the run that made it).
+    fn run_recorded(&self, decks: &[Deck]) -> Result<Vec<PathBuf>> {
+        let entries = self.runner.run_all(decks)?;
+        for e in &entries {
+            let made_by = crate::error::read_text(&e.join("ok"))?.trim().to_string();
+            let mut o = self.origins.lock().unwrap();
+            if !o.contains(&made_by) {
+                o.push(made_by);
+            }
+        }
+        Ok(entries)
     }
 
     /// Runs points (split over decks), re-running those that need it, and returns their results
@@ -594,14 +601,7 @@ impl Job<'_> {
                     )
                 })
                 .collect::<Result<Vec<_>>>()?;
-            let entries = self.runner.run_all(&decks)?;
-            for e in &entries {
-                let made_by = crate::error::read_text(&e.join("ok"))?.trim().to_string();
-                let mut o = self.origins.lock().unwrap();
-                if !o.contains(&made_by) {
-                    o.push(made_by);
-                }
-            }
+            let entries = self.run_recorded(&decks)?;
             let mut next = Vec::new();
             reasons.clear();
             for (idx, entry) in groups.iter().zip(&entries) {
