@@ -57,7 +57,12 @@ merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosy
    specification, section 1.2, and their hdll twins, with the cells using each.
 2. `savt sweep` and `savt extract --methods yfunc`: low-VDS transfer curves of each of those
    devices at -40, 25, 125 and 150 C (one ngspice control script per device, `foreach`/`alter`
-   inside it), then Vth, beta, theta1 and theta2 by the Y-function chain. Written to
+   inside it), then the Y-function chain of "Extraction des paramètres électriques sur les
+   transistors CMOS de technologies avancées" (section 2.1): regression 1 on Y = ID/sqrt(gm)
+   (the Y-function threshold Vth and beta), regression 2 on Y1 (theta1), regression 3 on the Y
+   function with theta2 taken out (the second threshold Vth2 and beta2, where the chain
+   closes), and the rebuild of ID and gm; a least-squares fit of the drain-current equation
+   stands beside it under its own name. Written to
    `work/yfunc.tsv` and `work/reports/device-report.txt`. 150 C lies outside the models' -40 to
    125 C range: every 150 C figure extrapolates the models, and the report says so.
 3. `make layout`: Magic extracts hd nand3_1 from the kit's layout, in a scratch copy, with
@@ -77,17 +82,19 @@ errors). Then pytest runs `checks/`, after the sample run:
 
 | check | file | what |
 |---|---|---|
-| S1 | `tests/synthetic.rs` | B-source devices (`tests/cases/synth_s1_*.sp`) through the same sweep and extraction: Vth within 2 mV, theta1 within 5 % |
+| S1 | `tests/synthetic.rs` | four B-source devices (`tests/cases/synth_s1_*.sp`: theta2 = 0; theta2 > 0; a pfet; theta1 < 0 with theta2 > 0) through the same sweep and extraction: the threshold within 2 mV (Vth where theta2 = 0, Vth2 where theta2 > 0), beta (beta2) and theta1 within 5 %; a current doubled or VDS read in mV is caught by value |
 | N2 | `checks/test_n2_layout.py` | Magic extraction and Netgen LVS; changed copies of the extracted netlist must fail |
 | G1 | `checks/test_g1_kit.py` | tt100 tables against the kit's `tt_100C_1v80` nand3_1 tables: median \|error\| at most 25 % plain, 10 % extracted; writes `work/reports/g1-kit-median.txt` |
 | G2 | `checks/test_g2_unseen.py` | own ngspice decks at off-grid (slew, load) points against OpenSTA's interpolation: worst error at most 5 % or 2 ps |
-| G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient: at most 10 % |
+| G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from, at its temperature, on all four libraries: at most 10 %; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
 | G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point |
 | G5 | `checks/test_g5_yosys.py` | Yosys maps a 4-bit adder onto each library; a SAT miter proves it equal to the design |
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
-| limits, area | `checks/test_cell_limits.py` | every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from its written transition tables (own interpolation); area and cell_footprint against the kit's GDS view read with KLayout; writes `reports/cell-limits.txt` |
+| limits, area | `checks/test_cell_limits.py` | every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from its written transition tables (own interpolation); area and cell_footprint against the kit's GDS view read with KLayout; writes `work/reports/cell-limits.txt` |
 | F-c | `checks/test_fc_long_l.py` | planted fault: L doubled on one nand3_1 device in a copy of the netlist; beta and the arc's delay must move outside tolerance |
-| devices, pins | `checks/test_indep_device.py`, `checks/test_indep_pincap.py` | savt's Y-function figures and pin capacitances against own decks and own extraction |
+| devices | `checks/test_indep_device.py` | every row of savt's `work/yfunc.tsv` (every device as placed and temperature) against the checks' own sweep and own Y-function chain: Vth, Vth2 within 2 mV; beta, theta1, theta2, beta2 within 5 % |
+| pins | `checks/test_indep_pincap.py` | savt's pin capacitances against the checks' own AC figure of the steady-state charge: rise, fall and their mean within 0.5 % (the rise/fall swap is a listed miss on MISSES.md) |
+| ngspice, readers | `checks/test_ngspice_wrapper.py`, `checks/test_liberty_readers.py`, `checks/test_planted.py` | the checks' ngspice wrapper fails on every error or warning form ngspice writes; the Liberty readers refuse a duplicate attribute; every planted copy starts with the line saying it is a deliberate test bug |
 | committed files | `checks/test_committed_files.py` | `scripts/clean_tree.sh` and `.ci/run` (with a stand-in `make`) on scratch git repositories: a changed, removed or new file fails; `scripts/refresh_reports.sh` on scratch folders; no check writes into `reports/`; every MISSES.md row has its reason; no work-order words or machine folders in the docs and scripts |
 
 Each gate has cases just past its limit on each side, and removed or garbled inputs, that must
