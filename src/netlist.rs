@@ -912,7 +912,7 @@ X0 a b a b sky130_fd_pr__nfet_01v8 w=130 l=30 ad=4000 pd=300\n.ends\n.end\n";
     #[test]
     fn top_level_lines_form_a_subckt_named_after_the_file() {
         let t = "* SPICE3 file\nX0 a b c d sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 a b 1f\n";
-        let n = parse(t, Path::new("/tmp/x/sky130_fd_sc_hd__nand3_1.spice")).unwrap();
+        let n = parse(t, Path::new("layout-out/sky130_fd_sc_hd__nand3_1.spice")).unwrap();
         let s = n.get("sky130_fd_sc_hd__nand3_1").unwrap();
         assert!(s.ports.is_empty());
         assert_eq!(s.devices.len(), 1);
