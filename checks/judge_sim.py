@@ -10,6 +10,7 @@ A check that cannot run raises CheckError (missing file or tool, a line that doe
 failed ngspice or sta run); the tests turn that into a failure, never a skip.
 """
 
+import functools
 import hashlib
 import math
 import os
@@ -72,6 +73,12 @@ def run_folder(tag):
         d = REPO / "work" / "checks" / f"{tag}-{stamp}-{os.getpid()}-{n}"
     d.mkdir(parents=True)
     return d
+
+
+@functools.lru_cache(maxsize=None)
+def session_folder(tag):
+    """The one run folder of a check for this pytest session (made at first use)."""
+    return run_folder(tag)
 
 
 def sha256_file(path):

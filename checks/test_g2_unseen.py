@@ -49,15 +49,12 @@ GRID13_LOADS = _with_midpoints(J.KIT_LOADS_PF)
 
 # ----------------------------------------------------------------------------- this session's runs
 
-_FOLDER = []
 _SIM = {}     # (netlist kind, temperature) -> {(point, pin, kind): seconds}
 _STA = {}     # (corner, netlist kind) -> (library path, temperature, {(point, pin, kind): seconds})
 
 
 def folder():
-    if not _FOLDER:
-        _FOLDER.append(J.run_folder("g2"))
-    return _FOLDER[0]
+    return J.session_folder("g2")
 
 
 def sim_for(kind, temp):

@@ -34,15 +34,12 @@ LIB_IDS = [f"{c}-{k}" for c, k in J.LIBRARIES]
 
 # ----------------------------------------------------------------------------- this session's runs
 
-_FOLDER = []
 _SIM = {}     # (netlist kind, temperature) -> parse_g3_sim result
 _STA = {}     # (corner, netlist kind) -> (library path, temperature, parse_g3_paths result)
 
 
 def folder():
-    if not _FOLDER:
-        _FOLDER.append(J.run_folder("g3"))
-    return _FOLDER[0]
+    return J.session_folder("g3")
 
 
 def sim_for(kind, temp):

@@ -61,15 +61,12 @@ LIB_IDS = [f"{c}-{k}" for c, k in J.LIBRARIES]
 COMBOS = [(k, J.CORNERS[c][1]) for c in J.CORNERS for k in J.NETLIST_KINDS]
 COMBO_IDS = [f"{k}-{t:g}C" for k, t in COMBOS]
 
-_FOLDER = []
 _OWN = {}    # (netlist kind, temperature) -> {pin: F} or the CheckError that stopped it
 _EDGES = {}  # (netlist kind, temperature) -> {pin: (rise, fall)} or the CheckError
 
 
 def folder():
-    if not _FOLDER:
-        _FOLDER.append(J.run_folder("pincap"))
-    return _FOLDER[0]
+    return J.session_folder("pincap")
 
 
 def _all(cache, fn):
