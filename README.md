@@ -119,3 +119,10 @@ after a clean run, so a killed run leaves none.
 clap, nom (ngspice `wrdata` parser), nalgebra (fits), rayon (one ngspice process per worker
 thread). The cache key is a SHA-256 written in `src/hash.rs`, since no hashing crate is among
 the four.
+
+## Reliability (the specification, section 2.5)
+
+`tests/reliability.rs` walks a table of bad input and faults: each row gives one kind to one
+command it applies to, on top of earlier outputs, and checks the exit code, that the message
+names the file and line or the run, and that every earlier output is byte-for-byte unchanged.
+The table holds 0 kinds of bad input and fault.
