@@ -91,11 +91,14 @@
 //! without its drive-strength suffix (`liberty::cell_footprint`).
 //!
 //! **Output.** `<out>/<corner>/<netlist>/<cell>.lib` (a whole library holding the cell) and
-//! `<cell>.tsv` (every measured value), both written atomically, with copies in the run folder
-//! `work/runs/hot-<corner>-<netlist>-<stamp>`.
+//! `<cell>.tsv` (every measured value), with copies in the run folder
+//! `work/runs/hot-<corner>-<netlist>-<stamp>`. Every target is checked before any run, and the
+//! files of all the cells of one command are written as one set after the last cell
+//! (`outputs`): a failure leaves every earlier file as it was.
 use crate::bail;
 use crate::deck::fill_template;
-use crate::error::{not_built, write_atomic, Error, Result};
+use crate::error::{not_built, Error, Result};
+use crate::outputs::Outputs;
 use crate::kit::Kit;
 use crate::liberty::{self, Cell, CornerOut, Header, InputPin, OutputPin, PgPin, Table, Timing};
 use crate::measure::{self, Edge, Thresholds};
@@ -935,6 +938,20 @@ pub fn run(
     let grid_path = kit.hd_liberty(corner.grid_reference);
     let grid_lib = liberty::read_library(&grid_path)?;
     let runner = Runner::new(work, &format!("hot-{}-{netlist_kind}", corner.name))?;
+    // Every cell's .lib and .tsv, and their copies in the run folder, are one set of outputs,
+    // committed after the last cell; each target is checked before any run.
+    let dir = out.join(corner.name).join(netlist_kind);
+    let targets = |name: &str| {
+        [
+            runner.run_dir.join(format!("{name}.lib")),
+            runner.run_dir.join(format!("{name}.tsv")),
+            dir.join(format!("{name}.lib")),
+            dir.join(format!("{name}.tsv")),
+        ]
+    };
+    let all: Vec<PathBuf> = specs.iter().flat_map(|s| targets(s.name)).collect();
+    crate::outputs::check_targets(&all)?;
+    let mut outputs = Outputs::new();
     let models = model_files(&kit.model_lib(), corner.process)?;
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(crate::runs::workers()?)
@@ -971,13 +988,15 @@ pub fn run(
             &CornerOut { name: corner.liberty_name(), temperature: corner.temp, voltage: corner.vdd },
             std::slice::from_ref(&cell.0),
         )?;
-        let dir = out.join(corner.name).join(netlist_kind);
-        let lib_path = dir.join(format!("{}.lib", spec.name));
-        let tsv_path = dir.join(format!("{}.tsv", spec.name));
-        write_atomic(&runner.run_dir.join(format!("{}.lib", spec.name)), &written)?;
-        write_atomic(&runner.run_dir.join(format!("{}.tsv", spec.name)), &cell.1)?;
-        write_atomic(&lib_path, &written)?;
-        write_atomic(&tsv_path, &cell.1)?;
+        let [run_lib, run_tsv, lib_path, tsv_path] = targets(spec.name);
+        outputs.add(run_lib, written.as_bytes());
+        outputs.add(run_tsv, cell.1.as_bytes());
+        outputs.add(lib_path, written);
+        outputs.add(tsv_path, cell.1);
+    }
+    outputs.commit()?;
+    for spec in &specs {
+        let [_, _, lib_path, tsv_path] = targets(spec.name);
         eprintln!("savt: wrote {} and {}", lib_path.display(), tsv_path.display());
     }
     eprintln!(

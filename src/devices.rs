@@ -13,9 +13,10 @@
 //! table names the hd cells and the hdll twins that hold at least one such device. Only the
 //! netlists are read (no simulation).
 use crate::bail;
-use crate::error::{Result, read_text, write_atomic};
+use crate::error::{Result, read_text};
 use crate::kit::Kit;
 use crate::netlist::{self, Device, Netlist, Subckt};
+use crate::outputs::Outputs;
 use crate::runs::Runner;
 use std::cmp::Ordering;
 use std::path::Path;
@@ -436,12 +437,17 @@ pub fn to_table(kinds: &[DeviceKind]) -> String {
 /// and `<work>/devices.tsv`.
 pub fn run(kit: &Kit, cells: &Path, work: &Path) -> Result<()> {
     let runner = Runner::new(work, "devices")?;
+    let in_run = runner.run_dir.join("devices.tsv");
+    let targets = [in_run.clone(), work.join("devices.tsv")];
+    crate::outputs::check_targets(&targets)?;
     let kinds = distinct(kit, cells)?;
     let tsv = to_tsv(&kinds);
-    let in_run = runner.run_dir.join("devices.tsv");
-    write_atomic(&in_run, &tsv)?;
-    write_atomic(&work.join("devices.tsv"), &tsv)?;
     let pairs = read_cell_list(cells)?.len();
+    let mut outputs = Outputs::new();
+    for t in &targets {
+        outputs.add(t, tsv.as_bytes());
+    }
+    outputs.commit()?;
     // The kinds are sorted by model, W, L, m first, so equal prefixes sit together.
     let mut wlm: Vec<(String, i64, i64, u32)> = kinds
         .iter()

@@ -61,7 +61,8 @@
 //! not swept yet (row D11 on MISSES.md). The other methods (ELR, TC, SDL, CC, gm/ID, CTR, H1)
 //! are rows D4-D10.
 use crate::bail;
-use crate::error::{Error, Result, write_atomic};
+use crate::error::{Error, Result};
+use crate::outputs::Outputs;
 use crate::kit::Kit;
 use crate::runs::Runner;
 use crate::sweep::{Curve, Swept};
@@ -928,8 +929,10 @@ pub fn tsv_row(d: &crate::sweep::SweepDevice, c: &Curve, f: &YFit, run: &str) ->
 }
 
 /// `savt extract`: checks the methods, sweeps (from the cache where it can), runs the chain,
-/// writes `work/yfunc.tsv` and `work/reports/device-report.txt` (copies of both in the run
-/// folder). `make reports` copies the report into the committed `reports/`.
+/// writes `<work>/yfunc.tsv` and the report `device-report.txt` in `reports` (default
+/// `<work>/reports`), with copies of both in the run folder, as one set (`outputs`): a
+/// failure leaves every earlier file as it was. `make reports` copies the report into the
+/// committed `reports/`.
 pub fn run(
     kit: &Kit,
     cells: &Path,
@@ -937,10 +940,17 @@ pub fn run(
     temps: &[f64],
     vds: f64,
     work: &Path,
+    reports: Option<&Path>,
 ) -> Result<()> {
     check_methods(methods)?;
     let runner = Runner::new(work, "extract")?;
     let run = runner.run_name();
+    let reports = reports.map(Path::to_path_buf).unwrap_or_else(|| work.join("reports"));
+    let tsv_path = work.join("yfunc.tsv");
+    let report_path = reports.join("device-report.txt");
+    let run_tsv = runner.run_dir.join("yfunc.tsv");
+    let run_report = runner.run_dir.join("device-report.txt");
+    crate::outputs::check_targets(&[&run_tsv, &tsv_path, &report_path, &run_report])?;
     let (_plan, swept) = crate::sweep::sweep_cells(kit, cells, temps, vds, &runner)?;
     let mut rows = Vec::new();
     for s in &swept {
@@ -954,18 +964,19 @@ pub fn run(
             tsv.push('\n');
         }
     }
-    write_atomic(&runner.run_dir.join("yfunc.tsv"), &tsv)?;
-    write_atomic(&work.join("yfunc.tsv"), &tsv)?;
     let report = report_text(&run, &runner.run_dir, vds, &rows);
-    let reports = work.join("reports");
-    write_atomic(&reports.join("device-report.txt"), &report)?;
-    write_atomic(&runner.run_dir.join("device-report.txt"), &report)?;
+    let mut outputs = Outputs::new();
+    outputs.add(&run_tsv, tsv.as_bytes());
+    outputs.add(&tsv_path, tsv.as_bytes());
+    outputs.add(&report_path, report.as_bytes());
+    outputs.add(&run_report, report);
+    outputs.commit()?;
     print!("{tsv}");
     println!(
         "savt extract: run folder {}; wrote {} and {}",
         runner.run_dir.display(),
-        work.join("yfunc.tsv").display(),
-        reports.join("device-report.txt").display()
+        tsv_path.display(),
+        report_path.display()
     );
     Ok(())
 }

@@ -3,6 +3,7 @@
 //! kit -> netlist -> devices -> deck -> runs (+ wrdata) -> sweep -> extract -> cells -> liberty.
 pub mod error;
 pub mod hash;
+pub mod outputs;
 pub mod kit;
 pub mod netlist;
 pub mod devices;

@@ -52,6 +52,9 @@ enum Cmd {
         temps: Vec<f64>,
         #[arg(long, default_value_t = 0.013)]
         vds: f64,
+        /// Folder for the report `device-report.txt` (default: `<work>/reports`).
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Characterise cells at a corner and write Liberty (section 2.4).
     Hot {
@@ -62,9 +65,10 @@ enum Cmd {
         /// plain (the kit's netlist) or extracted (Magic's, from the kit's layout).
         #[arg(long, default_value = "plain")]
         netlist: String,
-        /// Folder holding the extracted netlists (`<cell>.spice`), for --netlist extracted.
-        #[arg(long, default_value = "work/layout")]
-        extracted_dir: PathBuf,
+        /// Folder holding the extracted netlists (`<cell>.spice`), for --netlist extracted
+        /// (default: `<work>/layout`).
+        #[arg(long)]
+        extracted_dir: Option<PathBuf>,
         #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__nand3_1")]
         cells: Vec<String>,
     },
@@ -82,10 +86,12 @@ fn main() -> ExitCode {
         match &cli.cmd {
             Cmd::Devices { cells } => savt::devices::run(&kit, cells, &cli.work),
             Cmd::Sweep { cells, temps, vds } => savt::sweep::run(&kit, cells, temps, *vds, &cli.work),
-            Cmd::Extract { methods, cells, temps, vds } => {
-                savt::extract::run(&kit, cells, methods, temps, *vds, &cli.work)
+            Cmd::Extract { methods, cells, temps, vds, out } => {
+                savt::extract::run(&kit, cells, methods, temps, *vds, &cli.work, out.as_deref())
             }
             Cmd::Hot { corner, out, netlist, extracted_dir, cells } => {
+                let layout = cli.work.join("layout");
+                let extracted_dir = extracted_dir.as_deref().unwrap_or(&layout);
                 savt::cells::run(&kit, corner, netlist, extracted_dir, cells, out, &cli.work)
             }
         }

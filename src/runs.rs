@@ -1,8 +1,9 @@
 //! Runs of ngspice and their cache.
 //!
-//! A command makes one run folder, `work/runs/<command>-<stamp>`, and names it. Each rayon
-//! worker has its own folder inside it (`w<index>`), and each deck runs in a folder of its own
-//! there: one ngspice process, one thread (`set num_threads=1` is required in every deck).
+//! A command has one run folder, `work/runs/<command>-<stamp>`, made by its first deck or
+//! output, and names it. Each rayon worker has its own folder inside it (`w<index>`), and each
+//! deck runs in a folder of its own there: one ngspice process, one thread
+//! (`set num_threads=1` is required in every deck).
 //!
 //! Results are cached in `work/cache/<key>`, the key being the SHA-256 of the deck text and of
 //! the name and content of every model file the deck loads. An entry is made in a temporary
@@ -37,11 +38,12 @@ pub struct Runner {
 }
 
 impl Runner {
-    /// Makes the run folder `<work>/runs/<command>-<stamp>` and prints its name.
+    /// Names the run folder `<work>/runs/<command>-<stamp>` and prints its name. The folder is
+    /// made when the first deck runs in it or the first output is written into it, so a
+    /// command that fails before either leaves no empty run folder.
     pub fn new(work: &Path, command: &str) -> Result<Runner> {
         let stamp = run_stamp();
         let run_dir = work.join("runs").join(format!("{command}-{stamp}"));
-        io(std::fs::create_dir_all(&run_dir), "create run folder", &run_dir)?;
         let cache_dir = work.join("cache");
         io(std::fs::create_dir_all(&cache_dir), "create cache folder", &cache_dir)?;
         eprintln!("savt: run folder {}", run_dir.display());

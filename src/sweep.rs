@@ -22,7 +22,7 @@
 //! section 2.2 is not built yet (row D3 on MISSES.md).
 use crate::bail;
 use crate::devices::DeviceKind;
-use crate::error::{Error, Result, read_text, write_atomic};
+use crate::error::{Error, Result, read_text};
 use crate::kit::Kit;
 use crate::runs::{Deck, Runner};
 use std::path::{Path, PathBuf};
@@ -509,6 +509,8 @@ pub const SWEEP_TSV_HEADER: &str =
 /// cache entry, the run that made it) in the run folder.
 pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Result<()> {
     let runner = Runner::new(work, "sweep")?;
+    let target = runner.run_dir.join("sweep.tsv");
+    crate::outputs::check_targets(std::slice::from_ref(&target))?;
     let (plan, swept) = sweep_cells(kit, cells, temps, vds, &runner)?;
     let mut tsv = format!("{SWEEP_TSV_HEADER}\n");
     for s in &swept {
@@ -547,7 +549,9 @@ pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Res
             s.entry.display()
         );
     }
-    write_atomic(&runner.run_dir.join("sweep.tsv"), &tsv)?;
+    let mut outputs = crate::outputs::Outputs::new();
+    outputs.add(&target, tsv);
+    outputs.commit()?;
     println!(
         "savt sweep: run folder {} (split C-V, row D3, is not built)",
         runner.run_dir.display()

@@ -63,7 +63,8 @@ merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosy
    function with theta2 taken out (the second threshold Vth2 and beta2, where the chain
    closes), and the rebuild of ID and gm; a least-squares fit of the drain-current equation
    stands beside it under its own name. Written to
-   `work/yfunc.tsv` and `work/reports/device-report.txt`. 150 C lies outside the models' -40 to
+   `work/yfunc.tsv` and `work/reports/device-report.txt` (`--out <dir>` puts the report in
+   another folder). 150 C lies outside the models' -40 to
    125 C range: every 150 C figure extrapolates the models, and the report says so.
 3. `make layout`: Magic extracts hd nand3_1 from the kit's layout, in a scratch copy, with
    parasitic capacitance; Netgen LVS matches it against the kit's netlist (a mismatch stops the
@@ -125,4 +126,7 @@ the four.
 `tests/reliability.rs` walks a table of bad input and faults: each row gives one kind to one
 command it applies to, on top of earlier outputs, and checks the exit code, that the message
 names the file and line or the run, and that every earlier output is byte-for-byte unchanged.
-The table holds 0 kinds of bad input and fault.
+The table holds 3 kinds of bad input and fault.
+Each command writes its outputs as one set (`src/outputs.rs`): every target is checked before
+any run, and a failure while writing leaves none of the set written and every earlier file as
+it was.
