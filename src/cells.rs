@@ -144,6 +144,52 @@ pub const SETTLE_TOL: f64 = 0.002;
 pub const ATTEMPTS: usize = 3;
 /// Delay before the first ramp (s).
 const T_DELAY: f64 = 1e-10;
+/// Bound on a transient by count (the specification, section 2.5: a run that does not converge
+/// stops with an error naming the run): a deck's `stop after` is `BOUND_FACTOR` times what its
+/// most demanding point needs (stop time over largest step, plus every corner of its sources)
+/// plus `BOUND_EXTRA`. A point that reaches it makes the deck say so and quit
+/// (`runs::BOUND_MARK`).
+pub const BOUND_FACTOR: f64 = 4.0;
+pub const BOUND_EXTRA: usize = 1000;
+
+/// The bound on accepted time points of one transient (see `BOUND_FACTOR`).
+pub fn time_point_bound(t_stop: f64, tmax: f64, corners: usize) -> usize {
+    (BOUND_FACTOR * ((t_stop / tmax).ceil() + corners as f64)) as usize + BOUND_EXTRA
+}
+
+/// Largest bound a deck may set: ngspice writes a vector value of a million or more with an
+/// exponent, which `stop after` does not read as a count.
+pub const BOUND_MAX: usize = 999_999;
+
+/// A bound within `BOUND_MAX`, or an error naming the deck.
+fn checked_bound(b: usize, deck: &str) -> Result<usize> {
+    if b > BOUND_MAX {
+        bail!("deck {deck}: a point would need a bound of {b} time points, more than {BOUND_MAX}; not run");
+    }
+    Ok(b)
+}
+
+/// The bounds a deck sets, one per point: its `compose vbound values ... 0` line (the last 0
+/// ends the list), or its one `stop after N` line.
+pub fn deck_bounds(text: &str) -> Option<Vec<usize>> {
+    for l in text.lines() {
+        let t = l.trim();
+        if let Some(rest) = t.strip_prefix("compose vbound values ") {
+            let mut v = rest.split_whitespace().map(|n| n.parse::<usize>().ok()).collect::<Option<Vec<_>>>()?;
+            if v.pop() != Some(0) || v.is_empty() {
+                return None;
+            }
+            return Some(v);
+        }
+        if let Some(n) = t.strip_prefix("stop after ").and_then(|n| n.trim().parse().ok()) {
+            return Some(vec![n]);
+        }
+    }
+    None
+}
+
+/// Corners of one PULSE input source over a point: delay end, ramp ends, high end, fall end.
+const PULSE_CORNERS: usize = 5;
 /// Pin charge runs: the first hold after each edge (s), and the most holds run, each twice the
 /// one before (2 ns to 4.096 us; `Job::pin_charges`). The hold taken is written in the
 /// library's note and in the TSV (`pincap_hold`).
@@ -386,6 +432,9 @@ struct Job<'a> {
     jobs: usize,
     /// The runs whose ngspice waveforms were used (a cached entry names the run that made it).
     origins: std::sync::Mutex<Vec<String>>,
+    /// The most time points any transient of the cell took, against its deck's bound:
+    /// (points, bound, deck).
+    bound_use: std::sync::Mutex<(usize, usize, String)>,
 }
 
 fn sci(x: f64) -> String {
@@ -436,6 +485,11 @@ impl Job<'_> {
             vectors.push(format!("v(in_{tag}) v(out_{tag})"));
         }
         let col = |f: &dyn Fn(&Point) -> f64| points.iter().map(|p| sci(f(p))).collect::<Vec<_>>().join(" ");
+        let corners = PULSE_CORNERS * self.spec.arcs.len();
+        let bounds = points
+            .iter()
+            .map(|p| checked_bound(time_point_bound(p.t_stop(), p.tmax, corners), name))
+            .collect::<Result<Vec<_>>>()?;
         let text = fill_template(
             "cell_tran.sp",
             &[
@@ -459,6 +513,7 @@ impl Job<'_> {
                 ("cload", col(&|p| p.c)),
                 ("alters", alters),
                 ("vectors", vectors.join(" ")),
+                ("bounds", bounds.iter().map(|b| b.to_string()).collect::<Vec<_>>().join(" ")),
             ],
         )?;
         Ok(Deck { name: name.to_string(), text, outputs: vec!["tran.dat".into()], inputs: self.models.clone() })
@@ -468,6 +523,7 @@ impl Job<'_> {
     fn pincap_deck(&self, name: &str, p: &PinPoint) -> Result<Deck> {
         let mut copies = String::new();
         let mut vectors = Vec::new();
+        let mut corners = 0;
         let vdd = self.corner.vdd;
         for a in &self.spec.arcs {
             let ties: Vec<String> = a
@@ -481,6 +537,7 @@ impl Job<'_> {
                 let copy = format!("{}{suffix}", a.pin.to_ascii_lowercase());
                 let pwl: Vec<String> =
                     pincap_pwl(p, v0, v1, r1, r2).iter().map(|(x, y)| format!("{} {y:.10}", sci(*x))).collect();
+                corners += pwl.len();
                 let pwl = pwl.chunks(6).map(|c| c.join(" ")).collect::<Vec<_>>().join("\n+ ");
                 copies.push_str(&fill_template(
                     "cell_pincap_copy.sp",
@@ -519,6 +576,7 @@ impl Job<'_> {
                 ("tstop", sci(p.t_stop())),
                 ("tmax", sci(step)),
                 ("vectors", vectors.join(" ")),
+                ("bound", checked_bound(time_point_bound(p.t_stop(), step, corners), name)?.to_string()),
             ],
         )?;
         Ok(Deck { name: name.to_string(), text, outputs: vec!["pincap.dat".into()], inputs: self.models.clone() })
@@ -544,13 +602,14 @@ impl Job<'_> {
                 .collect::<Result<Vec<_>>>()?;
             let entries = self.run_recorded(&decks)?;
             let mut results = Vec::new();
-            for (p, entry) in points.iter().zip(&entries) {
+            for ((p, entry), deck) in points.iter().zip(&entries).zip(&decks) {
                 let path = entry.join("pincap.dat");
                 let origin = path.display().to_string();
                 let blocks = wrdata::read(&path)?;
                 if blocks.len() != 1 {
                     bail!("{origin}: {} waveform blocks, not 1", blocks.len());
                 }
+                self.record_points(deck, &blocks, &origin)?;
                 results.push((p.clone(), judge_pincap(self.spec, p, &blocks[0], &origin)?));
             }
             match first_settled(&results) {
@@ -564,12 +623,35 @@ impl Job<'_> {
         Err(not_settled(self.spec.name, &holds, &left))
     }
 
+    /// Records how many time points each block of a deck's output took against the deck's own
+    /// bound (its `stop after` line); a block at the bound is an error (the deck quits there
+    /// itself, so this is a second guard).
+    fn record_points(&self, deck: &Deck, blocks: &[wrdata::Block], origin: &str) -> Result<()> {
+        let bounds = deck_bounds(&deck.text)
+            .ok_or_else(|| Error(format!("deck {}: no bound on its time points", deck.name)))?;
+        if bounds.len() != 1 && bounds.len() != blocks.len() {
+            bail!("deck {}: {} bounds for {} points", deck.name, bounds.len(), blocks.len());
+        }
+        let mut u = self.bound_use.lock().unwrap();
+        for (k, b) in blocks.iter().enumerate() {
+            let bound = bounds[k.min(bounds.len() - 1)];
+            let n = b.col("time").map_or(0, |c| c.len());
+            if n >= bound {
+                bail!("{origin}: a transient of deck {} took {n} time points, its bound is {bound}", deck.name);
+            }
+            if n as f64 / bound as f64 > u.0 as f64 / u.1 as f64 {
+                *u = (n, bound, deck.name.clone());
+            }
+        }
+        Ok(())
+    }
+
     /// Runs decks (or takes them from the cache) and records the runs whose waveforms they hold
     /// (a cached entry names the run that made it).
     fn run_recorded(&self, decks: &[Deck]) -> Result<Vec<PathBuf>> {
         let entries = self.runner.run_all(decks)?;
         for e in &entries {
-            let made_by = crate::error::read_text(&e.join("ok"))?.trim().to_string();
+            let made_by = crate::runs::made_by(e)?;
             let mut o = self.origins.lock().unwrap();
             if !o.contains(&made_by) {
                 o.push(made_by);
@@ -604,13 +686,14 @@ impl Job<'_> {
             let entries = self.run_recorded(&decks)?;
             let mut next = Vec::new();
             reasons.clear();
-            for (idx, entry) in groups.iter().zip(&entries) {
+            for ((idx, entry), deck) in groups.iter().zip(&entries).zip(&decks) {
                 let path = entry.join("tran.dat");
                 let origin = path.display().to_string();
                 let blocks = wrdata::read(&path)?;
                 if blocks.len() != idx.len() {
                     bail!("{origin}: {} waveform blocks for {} points", blocks.len(), idx.len());
                 }
+                self.record_points(deck, &blocks, &origin)?;
                 for (&k, b) in idx.iter().zip(&blocks) {
                     let (slot, p) = &pending[k];
                     match judge(self.spec, self.corner.vdd, &self.th, p, b, &origin)? {
@@ -1029,6 +1112,7 @@ fn characterise(
         models,
         jobs: rayon::current_num_threads(),
         origins: std::sync::Mutex::new(Vec::new()),
+        bound_use: std::sync::Mutex::new((0, 1, String::new())),
     };
     let make = |slew: f64, load: f64, wait: f64, tmax: f64| {
         let s_in = slew * ts * th.slew_derate;
@@ -1231,6 +1315,12 @@ fn characterise(
             timings,
         }],
     };
+    let (n, bound, deck) = job.bound_use.lock().unwrap().clone();
+    eprintln!(
+        "savt: time points: the most any transient of {} took is {n} of its deck's bound of {bound} ({:.1} %, deck {deck})",
+        spec.name,
+        100.0 * n as f64 / bound as f64
+    );
     Ok((cell, tsv))
 }
 
@@ -1558,6 +1648,21 @@ mod tests {
     }
 
     #[test]
+    fn the_bound_is_four_times_what_a_point_needs_and_stays_a_plain_count() {
+        // 1 over 0.25 is 4 steps, plus 15 corners: 4 * 19 + 1000; 1.1 over 0.25 needs 5.
+        assert_eq!(time_point_bound(1.0, 0.25, 15), 4 * 19 + BOUND_EXTRA);
+        assert_eq!(time_point_bound(1.1, 0.25, 0), 4 * 5 + BOUND_EXTRA);
+        assert_eq!(checked_bound(BOUND_MAX, "d").unwrap(), BOUND_MAX);
+        let e = checked_bound(BOUND_MAX + 1, "d").unwrap_err();
+        assert!(e.0.contains("deck d") && e.0.contains("1000000"), "{e}");
+        assert_eq!(deck_bounds("x\ncompose vbound values 10 20 0\n"), Some(vec![10, 20]));
+        assert_eq!(deck_bounds("stop after 7\n"), Some(vec![7]));
+        assert_eq!(deck_bounds("compose vbound values 10 20\n"), None);
+        assert_eq!(deck_bounds("compose vbound values 1e6 0\n"), None);
+        assert_eq!(deck_bounds("tran 1 2\n"), None);
+    }
+
+    #[test]
     fn deck_holds_every_arc_connected_by_name_and_every_point() {
         let kit = Kit::open(None, "sky130A", None, None).expect("the kit ($PDK_ROOT/sky130A) is needed");
         let nl = netlist::read_spice(&kit.hd_netlist).unwrap();
@@ -1577,6 +1682,7 @@ mod tests {
             models: vec![],
             jobs: 1,
             origins: std::sync::Mutex::new(Vec::new()),
+            bound_use: std::sync::Mutex::new((0, 1, String::new())),
         };
         let d = job.deck("t", &[point(1e-12), point(2e-12)]).unwrap();
         let t = &d.text;
@@ -1591,6 +1697,14 @@ mod tests {
         assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12 0\n"));
         assert!(t.contains("wrdata tran.dat v(in_a) v(out_a) v(in_b) v(out_b) v(in_c) v(out_c)"));
         assert!(!t.contains("{{"));
+        // One bound per point, set anew before each transient and checked after it.
+        let (p1, p2) = (point(1e-12), point(2e-12));
+        let b: Vec<usize> = [&p1, &p2].iter().map(|p| time_point_bound(p.t_stop(), p.tmax, 15)).collect();
+        assert!(b[0] > b[1] && b[1] > BOUND_EXTRA);
+        assert!(t.contains(&format!("compose vbound values {} {} 0\n", b[0], b[1])), "{t}");
+        assert_eq!(deck_bounds(t), Some(b));
+        assert!(t.contains("  delete all\n  stop after $&pb\n  tran $&pm $&ps 0 $&pm\n"));
+        assert!(t.contains("  if nt ge pb\n"));
         // The pin charge deck: two copies per pin, connected by name, each with its integrator.
         let d = job.pincap_deck("p", &pin_point(1e-9)).unwrap();
         let t = &d.text;
@@ -1603,6 +1717,9 @@ mod tests {
         assert!(t.contains("wrdata pincap.dat v(q_al) v(q_ah) v(q_bl) v(q_bh) v(q_cl) v(q_ch)"));
         assert!(t.contains("tran 1.0000000000e-11 2.1200000000e-9 0 1.0000000000e-11"), "{t}");
         assert!(!t.contains("{{"));
+        let b = deck_bounds(t).unwrap();
+        assert_eq!(b.len(), 1);
+        assert!(t.contains(&format!("stop after {}\ntran ", b[0])) && t.contains(&format!("if nt ge {}\n", b[0])));
         let _ = std::fs::remove_dir_all(&work);
     }
 }

@@ -72,6 +72,7 @@ enum Cmd {
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
+    savt::runs::catch_interrupts();
     let result = (|| {
         let kit = Kit::open(
             cli.pdk_root.as_deref(),
@@ -92,6 +93,14 @@ fn main() -> ExitCode {
     })();
     match result {
         Ok(()) => ExitCode::SUCCESS,
+        Err(_) if savt::runs::interrupted() => {
+            // One line, whatever stage saw the interrupt first.
+            eprintln!(
+                "savt: interrupted: {} ngspice run(s) stopped; no cache entry and no output written",
+                savt::runs::stopped_runs()
+            );
+            ExitCode::from(130)
+        }
         Err(e) => {
             eprintln!("savt: error: {e}");
             ExitCode::from(2)

@@ -13,7 +13,8 @@ use crate::error::{io, read_text, Error, Result};
 use crate::hash::sha256_hex;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 /// A deck ready to run.
@@ -34,6 +35,7 @@ pub struct Runner {
     pub run_dir: PathBuf,
     pub cache_dir: PathBuf,
     file_hashes: Mutex<HashMap<PathBuf, String>>,
+    cleaned: Mutex<bool>,
 }
 
 impl Runner {
@@ -45,7 +47,7 @@ impl Runner {
         let cache_dir = work.join("cache");
         io(std::fs::create_dir_all(&cache_dir), "create cache folder", &cache_dir)?;
         eprintln!("savt: run folder {}", run_dir.display());
-        Ok(Runner { run_dir, cache_dir, file_hashes: Mutex::new(HashMap::new()) })
+        Ok(Runner { run_dir, cache_dir, file_hashes: Mutex::new(HashMap::new()), cleaned: Mutex::new(false) })
     }
 
     /// The run's name as reports cite it (`hot-20261217T071500Z-1234`).
@@ -81,15 +83,30 @@ impl Runner {
     }
 
     /// Runs a deck, or takes its cached result. Returns the cache entry's folder, which holds
-    /// `deck.sp`, `ngspice.out` and every output file.
+    /// `deck.sp`, `ngspice.out`, every output file and the completion mark `ok`.
+    ///
+    /// A cached entry is used only when its mark records a SHA-256 digest of every file it
+    /// holds and every file still matches (`check_entry`); an entry without its mark, or one
+    /// whose files changed, is said on the standard error and made again. ngspice runs as a
+    /// child in its own process group with its output in `ngspice.out`; an interrupt
+    /// (`catch_interrupts`) kills it and the command stops with no entry made.
     pub fn run(&self, deck: &Deck) -> Result<PathBuf> {
         if !deck.text.contains("set num_threads=1") {
             bail!("deck {}: has no 'set num_threads=1' (one thread per ngspice run)", deck.name);
         }
+        if interrupted() {
+            return Err(interrupt_error());
+        }
+        self.clean_once();
         let key = self.key(deck)?;
         let entry = self.cache_dir.join(&key);
-        if entry.join("ok").is_file() {
-            return Ok(entry);
+        match check_entry(&entry, deck) {
+            EntryState::Good => return Ok(entry),
+            EntryState::Missing => {}
+            EntryState::Bad(why) => {
+                eprintln!("savt: cache entry {}: {why}; running deck {} again", entry.display(), deck.name);
+                set_aside(&entry)?;
+            }
         }
         let worker = rayon::current_thread_index().unwrap_or(0);
         let dir = self
@@ -102,25 +119,29 @@ impl Runner {
         io(std::fs::create_dir_all(&dir), "create", &dir)?;
         let deck_path = dir.join("deck.sp");
         io(std::fs::write(&deck_path, &deck.text), "write", &deck_path)?;
-        let out = Command::new("ngspice")
-            .arg("-b")
-            .arg("deck.sp")
-            .current_dir(&dir)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .map_err(|e| Error(format!("run {}: cannot start ngspice: {e}", dir.display())))?;
-        let mut log = String::from_utf8_lossy(&out.stdout).into_owned();
-        log.push_str(&String::from_utf8_lossy(&out.stderr));
         let log_path = dir.join("ngspice.out");
-        io(std::fs::write(&log_path, &log), "write", &log_path)?;
-        if let Some(line) = ngspice_failure(&log) {
-            bail!("run {}: ngspice failed: {line} (see {})", deck.name, log_path.display());
-        }
-        if !out.status.success() {
+        let status = run_ngspice(&dir, &log_path)
+            .map_err(|e| Error(format!("run {} ({}): {e}", deck.name, dir.display())))?;
+        let log = String::from_utf8_lossy(&io(std::fs::read(&log_path), "read", &log_path)?).into_owned();
+        if let Some(line) = log.lines().find(|l| l.trim_start().starts_with(BOUND_MARK)) {
             bail!(
-                "run {}: ngspice exited with {} (see {})",
+                "run {} ({}): ngspice stopped at the deck's bound on time points, so the circuit does not \
+                 converge there: {} (see {})",
                 deck.name,
-                out.status,
+                dir.display(),
+                line.trim().trim_start_matches(BOUND_MARK).trim(),
+                log_path.display()
+            );
+        }
+        if let Some(line) = ngspice_failure(&log) {
+            bail!("run {} ({}): ngspice failed: {line} (see {})", deck.name, dir.display(), log_path.display());
+        }
+        if !status.success() {
+            bail!(
+                "run {} ({}): ngspice exited with {} (see {})",
+                deck.name,
+                dir.display(),
+                status,
                 log_path.display()
             );
         }
@@ -136,31 +157,279 @@ impl Runner {
                 ),
             }
         }
-        // Build the entry beside the cache and rename it into place.
-        let tmp = self.cache_dir.join(format!(".tmp-{}-{}-{}", key, std::process::id(), worker));
+        // Build the entry beside the cache, its mark last, and rename it into place.
+        let tmp = self.cache_dir.join(format!("{TMP_PREFIX}{}-{}-{}", std::process::id(), worker, key));
         if tmp.exists() {
             io(std::fs::remove_dir_all(&tmp), "clear", &tmp)?;
         }
         io(std::fs::create_dir_all(&tmp), "create", &tmp)?;
-        for f in deck.outputs.iter().map(String::as_str).chain(["deck.sp", "ngspice.out"]) {
-            io(std::fs::copy(dir.join(f), tmp.join(f)), "copy into cache", &tmp.join(f))?;
+        let mut mark = format!("{}\n", self.run_name());
+        for f in entry_files(deck) {
+            let bytes = io(std::fs::read(dir.join(&f)), "read", &dir.join(&f))?;
+            io(std::fs::write(tmp.join(&f), &bytes), "copy into cache", &tmp.join(&f))?;
+            mark.push_str(&format!("{}  {f}\n", sha256_hex(&bytes)));
         }
-        io(std::fs::write(tmp.join("ok"), format!("{}\n", self.run_name())), "write", &tmp)?;
-        match std::fs::rename(&tmp, &entry) {
-            Ok(()) => {}
-            Err(_) if entry.join("ok").is_file() => {
-                // Another worker made the same entry first; keep theirs.
-                let _ = std::fs::remove_dir_all(&tmp);
+        io(std::fs::write(tmp.join("ok"), mark), "write", &tmp.join("ok"))?;
+        if interrupted() {
+            let _ = std::fs::remove_dir_all(&tmp);
+            return Err(interrupt_error());
+        }
+        for _ in 0..2 {
+            match std::fs::rename(&tmp, &entry) {
+                Ok(()) => return Ok(entry),
+                Err(e) => match check_entry(&entry, deck) {
+                    // Another worker or process made the same entry first; keep theirs.
+                    EntryState::Good => {
+                        let _ = std::fs::remove_dir_all(&tmp);
+                        return Ok(entry);
+                    }
+                    EntryState::Bad(why) => {
+                        eprintln!("savt: cache entry {}: {why}; replacing it", entry.display());
+                        set_aside(&entry)?;
+                    }
+                    EntryState::Missing => {
+                        let _ = std::fs::remove_dir_all(&tmp);
+                        bail!("cache {}: cannot rename into place: {e}", entry.display())
+                    }
+                },
             }
-            Err(e) => bail!("cache {}: cannot rename into place: {e}", entry.display()),
         }
-        Ok(entry)
+        let _ = std::fs::remove_dir_all(&tmp);
+        bail!("cache {}: cannot rename into place", entry.display())
+    }
+
+    /// Removes, once per command, what killed runs left in the cache folder: temporary entries
+    /// and entries set aside, of processes that are no longer running.
+    fn clean_once(&self) {
+        let mut done = self.cleaned.lock().unwrap();
+        if !*done {
+            *done = true;
+            clean_stale(&self.cache_dir);
+        }
     }
 
     /// Runs decks in parallel on rayon's pool, keeping their order.
     pub fn run_all(&self, decks: &[Deck]) -> Result<Vec<PathBuf>> {
         use rayon::prelude::*;
         decks.par_iter().map(|d| self.run(d)).collect()
+    }
+}
+
+/// The start of the line a deck echoes when a transient stopped at the deck's bound on time
+/// points (`stop after N` in the deck; the specification, section 2.5: a run that does not
+/// converge stops with an error naming the run).
+pub const BOUND_MARK: &str = "savt-bound:";
+/// Names of temporary cache entries (`.tmp-<pid>-<worker>-<key>`) and of entries set aside
+/// before removal (`.aside-<pid>-<n>-<key>`).
+const TMP_PREFIX: &str = ".tmp-";
+const ASIDE_PREFIX: &str = ".aside-";
+
+/// The files of a cache entry besides its mark: the deck's outputs, the deck and the log.
+fn entry_files(deck: &Deck) -> Vec<String> {
+    deck.outputs.iter().cloned().chain(["deck.sp".to_string(), "ngspice.out".to_string()]).collect()
+}
+
+/// What a cache entry's folder holds.
+#[derive(Debug, Clone, PartialEq)]
+pub enum EntryState {
+    /// No folder.
+    Missing,
+    /// A mark that names the run and a digest of every file, and every file matches.
+    Good,
+    /// Anything else, with what is wrong.
+    Bad(String),
+}
+
+/// Checks a cache entry against its completion mark: the mark's first line names the run that
+/// made it, then one line `<sha256>  <file>` per file; every file of the deck's entry must be
+/// listed and match, and `deck.sp` must be this deck.
+pub fn check_entry(entry: &Path, deck: &Deck) -> EntryState {
+    if !entry.exists() {
+        return EntryState::Missing;
+    }
+    let mark = match std::fs::read(entry.join("ok")) {
+        Ok(b) => b,
+        Err(_) => return EntryState::Bad("has no completion mark 'ok' (a run stopped while it was made)".into()),
+    };
+    let Ok(mark) = String::from_utf8(mark) else {
+        return EntryState::Bad("its completion mark is not text".into());
+    };
+    let mut lines = mark.lines();
+    match lines.next() {
+        Some(l) if !l.trim().is_empty() && !l.contains(' ') => {}
+        _ => return EntryState::Bad("its completion mark does not name the run that made it".into()),
+    }
+    let mut digests: HashMap<String, String> = HashMap::new();
+    for (n, l) in lines.enumerate() {
+        let Some((d, f)) = l.split_once("  ") else {
+            return EntryState::Bad(format!("line {} of its completion mark is not '<sha256>  <file>'", n + 2));
+        };
+        if d.len() != 64 || !d.bytes().all(|b| b.is_ascii_hexdigit()) {
+            return EntryState::Bad(format!("line {} of its completion mark holds no SHA-256 digest", n + 2));
+        }
+        digests.insert(f.to_string(), d.to_ascii_lowercase());
+    }
+    for f in entry_files(deck) {
+        let Some(want) = digests.get(&f) else {
+            return EntryState::Bad(format!("its completion mark records no digest of {f}"));
+        };
+        let Ok(bytes) = std::fs::read(entry.join(&f)) else {
+            return EntryState::Bad(format!("{f} is missing"));
+        };
+        if &sha256_hex(&bytes) != want {
+            return EntryState::Bad(format!("{f} does not match the digest in its completion mark (changed after it was made)"));
+        }
+        if f == "deck.sp" && bytes != deck.text.as_bytes() {
+            return EntryState::Bad("its deck.sp is not the deck whose key names it".into());
+        }
+    }
+    EntryState::Good
+}
+
+/// The run that made a cache entry: the first line of its mark.
+pub fn made_by(entry: &Path) -> Result<String> {
+    let p = entry.join("ok");
+    let text = io(std::fs::read_to_string(&p), "read the completion mark of a finished run", &p)?;
+    match text.lines().next().map(str::trim) {
+        Some(l) if !l.is_empty() => Ok(l.to_string()),
+        _ => bail!("{}: the completion mark names no run", p.display()),
+    }
+}
+
+/// Moves an entry out of the way under a name of its own, then removes it. Another process
+/// that set it aside first is not an error.
+fn set_aside(entry: &Path) -> Result<()> {
+    static N: AtomicUsize = AtomicUsize::new(0);
+    let name = entry.file_name().map(|s| s.to_string_lossy().into_owned()).unwrap_or_default();
+    let aside = entry.with_file_name(format!(
+        "{ASIDE_PREFIX}{}-{}-{name}",
+        std::process::id(),
+        N.fetch_add(1, Ordering::SeqCst)
+    ));
+    match std::fs::rename(entry, &aside) {
+        Ok(()) => {
+            let _ = std::fs::remove_dir_all(&aside);
+            Ok(())
+        }
+        Err(_) if !entry.exists() => Ok(()),
+        Err(e) => bail!("cache entry {}: cannot set it aside: {e}", entry.display()),
+    }
+}
+
+/// Whether a process of this id is running (`/proc/<pid>` exists).
+fn pid_alive(pid: u32) -> bool {
+    Path::new("/proc").join(pid.to_string()).exists()
+}
+
+/// Removes temporary and set-aside entries whose process no longer runs; returns their names.
+pub fn clean_stale(cache_dir: &Path) -> Vec<String> {
+    let mut removed = Vec::new();
+    let Ok(rd) = std::fs::read_dir(cache_dir) else { return removed };
+    for e in rd.flatten() {
+        let name = e.file_name().to_string_lossy().into_owned();
+        let Some(rest) = name.strip_prefix(TMP_PREFIX).or_else(|| name.strip_prefix(ASIDE_PREFIX)) else {
+            continue;
+        };
+        let Some(pid) = rest.split('-').next().and_then(|p| p.parse::<u32>().ok()) else { continue };
+        if pid != std::process::id() && !pid_alive(pid) && std::fs::remove_dir_all(e.path()).is_ok() {
+            removed.push(name);
+        }
+    }
+    if !removed.is_empty() {
+        eprintln!(
+            "savt: cache {}: removed {} temporary folder(s) of runs that were killed",
+            cache_dir.display(),
+            removed.len()
+        );
+    }
+    removed
+}
+
+static INTERRUPTED: AtomicBool = AtomicBool::new(false);
+static STOPPED: AtomicUsize = AtomicUsize::new(0);
+
+extern "C" fn on_interrupt(_signal: i32) {
+    // Only an atomic store: the one thing a signal handler may safely do here.
+    INTERRUPTED.store(true, Ordering::SeqCst);
+}
+
+unsafe extern "C" {
+    fn signal(signum: i32, handler: extern "C" fn(i32)) -> usize;
+    fn prctl(option: i32, ...) -> i32;
+}
+const SIGINT: i32 = 2;
+const SIGKILL: u64 = 9;
+const SIGTERM: i32 = 15;
+const PR_SET_PDEATHSIG: i32 = 1;
+
+/// Catches SIGINT and SIGTERM: from then on every ngspice run of the command is killed, no
+/// new one starts, no cache entry is made, and the command stops with `interrupt_error`.
+pub fn catch_interrupts() {
+    // SAFETY: `signal` with a handler that only stores an atomic flag.
+    unsafe {
+        signal(SIGINT, on_interrupt);
+        signal(SIGTERM, on_interrupt);
+    }
+}
+
+/// Whether the command was interrupted.
+pub fn interrupted() -> bool {
+    INTERRUPTED.load(Ordering::SeqCst)
+}
+
+/// How many ngspice runs the interrupt stopped.
+pub fn stopped_runs() -> usize {
+    STOPPED.load(Ordering::SeqCst)
+}
+
+/// The error every stage returns once the command was interrupted.
+pub fn interrupt_error() -> Error {
+    Error("interrupted".into())
+}
+
+/// Runs `ngspice -b deck.sp` in `dir`, its output into `log`. The child runs in its own
+/// process group (an interrupt at the terminal reaches savt, which stops it) and is killed
+/// if savt's thread that started it ends. Returns its exit status, or the interrupt error
+/// after killing it.
+fn run_ngspice(dir: &Path, log: &Path) -> Result<std::process::ExitStatus> {
+    use std::os::unix::process::CommandExt;
+    let out = io(std::fs::File::create(log), "create", log)?;
+    let err = io(out.try_clone(), "open", log)?;
+    let mut cmd = Command::new("ngspice");
+    cmd.arg("-b")
+        .arg("deck.sp")
+        .current_dir(dir)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .stdout(out)
+        .stderr(err)
+        .process_group(0);
+    // SAFETY: prctl is async-signal-safe; it only sets the signal this child gets when the
+    // thread that started it ends.
+    unsafe {
+        cmd.pre_exec(|| {
+            prctl(PR_SET_PDEATHSIG, SIGKILL, 0u64, 0u64, 0u64);
+            Ok(())
+        });
+    }
+    let mut child = cmd.spawn().map_err(|e| Error(format!("cannot start ngspice: {e}")))?;
+    loop {
+        match child.try_wait() {
+            Ok(Some(status)) => return Ok(status),
+            Ok(None) => {}
+            Err(e) => {
+                let _ = child.kill();
+                let _ = child.wait();
+                bail!("cannot wait for ngspice: {e}");
+            }
+        }
+        if interrupted() {
+            let _ = child.kill();
+            let _ = child.wait();
+            STOPPED.fetch_add(1, Ordering::SeqCst);
+            return Err(interrupt_error());
+        }
+        std::thread::sleep(std::time::Duration::from_millis(20));
     }
 }
 
@@ -274,6 +543,124 @@ mod tests {
         assert!(ngspice_failure("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n").is_some());
         assert!(ngspice_failure("Note: No compatibility mode selected!\nDone\n").is_none());
     }
+    fn scratch(name: &str) -> PathBuf {
+        let d = Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("work/tests")
+            .join(format!("runs-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        d
+    }
+
+    fn deck() -> Deck {
+        Deck {
+            name: "t".into(),
+            text: "* t\n.control\nset num_threads=1\n.endc\n".into(),
+            outputs: vec!["out.dat".into()],
+            inputs: vec![],
+        }
+    }
+
+    /// An entry as `Runner::run` makes it: files, then the mark with their digests.
+    fn make_entry(dir: &Path, deck: &Deck) {
+        std::fs::create_dir_all(dir).unwrap();
+        std::fs::write(dir.join("out.dat"), "time v\n0 1\n").unwrap();
+        std::fs::write(dir.join("deck.sp"), &deck.text).unwrap();
+        std::fs::write(dir.join("ngspice.out"), "done\n").unwrap();
+        let mut mark = String::from("sweep-20261217T000000Z-1\n");
+        for f in ["out.dat", "deck.sp", "ngspice.out"] {
+            mark.push_str(&format!("{}  {f}\n", sha256_hex(&std::fs::read(dir.join(f)).unwrap())));
+        }
+        std::fs::write(dir.join("ok"), mark).unwrap();
+    }
+
+    #[test]
+    fn a_whole_entry_is_good_and_names_its_run() {
+        let d = scratch("good");
+        let e = d.join("entry");
+        make_entry(&e, &deck());
+        assert_eq!(check_entry(&e, &deck()), EntryState::Good);
+        assert_eq!(made_by(&e).unwrap(), "sweep-20261217T000000Z-1");
+        assert_eq!(check_entry(&d.join("none"), &deck()), EntryState::Missing);
+    }
+
+    #[test]
+    fn a_changed_entry_is_bad_and_says_what_changed() {
+        let d = scratch("bad");
+        let cases: Vec<(&str, Box<dyn Fn(&Path)>, &str)> = vec![
+            ("output edited", Box::new(|e: &Path| std::fs::write(e.join("out.dat"), "time v\n0 0.9\n").unwrap()), "out.dat does not match"),
+            ("log edited", Box::new(|e: &Path| std::fs::write(e.join("ngspice.out"), "x\n").unwrap()), "ngspice.out does not match"),
+            ("output removed", Box::new(|e: &Path| std::fs::remove_file(e.join("out.dat")).unwrap()), "out.dat is missing"),
+            ("no mark", Box::new(|e: &Path| std::fs::remove_file(e.join("ok")).unwrap()), "no completion mark"),
+            ("mark of one line", Box::new(|e: &Path| std::fs::write(e.join("ok"), "sweep-1\n").unwrap()), "records no digest of out.dat"),
+            ("mark garbled", Box::new(|e: &Path| {
+                let m = std::fs::read_to_string(e.join("ok")).unwrap().replacen("  ", " ", 1);
+                std::fs::write(e.join("ok"), m).unwrap()
+            }), "line 2 of its completion mark"),
+            ("digest short", Box::new(|e: &Path| {
+                let m = std::fs::read_to_string(e.join("ok")).unwrap();
+                let m: String = m.lines().map(|l| if l.ends_with("out.dat") { format!("{}  out.dat", &l[..63]) } else { l.to_string() }).collect::<Vec<_>>().join("\n");
+                std::fs::write(e.join("ok"), m).unwrap()
+            }), "holds no SHA-256 digest"),
+            ("empty mark", Box::new(|e: &Path| std::fs::write(e.join("ok"), "").unwrap()), "does not name the run"),
+        ];
+        for (k, (what, spoil, says)) in cases.iter().enumerate() {
+            let e = d.join(format!("e{k}"));
+            make_entry(&e, &deck());
+            spoil(&e);
+            match check_entry(&e, &deck()) {
+                EntryState::Bad(why) => assert!(why.contains(says), "{what}: '{why}' does not say '{says}'"),
+                s => panic!("{what}: {s:?}"),
+            }
+        }
+        // The entry of another deck (its deck.sp differs, with a mark that matches it).
+        let e = d.join("other");
+        let mut other = deck();
+        other.text.push_str("* other\n");
+        make_entry(&e, &other);
+        match check_entry(&e, &deck()) {
+            EntryState::Bad(why) => assert!(why.contains("not the deck"), "{why}"),
+            s => panic!("{s:?}"),
+        }
+    }
+
+    #[test]
+    fn stale_temporaries_of_dead_processes_go_and_live_ones_stay() {
+        let d = scratch("stale");
+        let mut c = Command::new("true").spawn().unwrap();
+        let dead = c.id();
+        c.wait().unwrap();
+        let live = std::process::id();
+        let parent = std::os::unix::process::parent_id();
+        for n in [
+            format!(".tmp-{dead}-0-abc"),
+            format!(".aside-{dead}-3-abc"),
+            format!(".tmp-{live}-0-abc"),
+            format!(".tmp-{parent}-1-abc"),
+            "abc".to_string(),
+            ".tmp-x-0-abc".to_string(),
+        ] {
+            std::fs::create_dir_all(d.join(n)).unwrap();
+        }
+        let mut removed = clean_stale(&d);
+        removed.sort();
+        assert_eq!(removed, vec![format!(".aside-{dead}-3-abc"), format!(".tmp-{dead}-0-abc")]);
+        for n in [format!(".tmp-{live}-0-abc"), format!(".tmp-{parent}-1-abc"), "abc".into(), ".tmp-x-0-abc".into()] {
+            assert!(d.join(&n).is_dir(), "{n} was removed");
+        }
+    }
+
+    #[test]
+    fn set_aside_removes_an_entry_and_a_missing_one_is_no_error() {
+        let d = scratch("aside");
+        let e = d.join("entry");
+        make_entry(&e, &deck());
+        set_aside(&e).unwrap();
+        assert!(!e.exists());
+        set_aside(&e).unwrap();
+        assert_eq!(std::fs::read_dir(&d).unwrap().count(), 0);
+    }
+
     #[test]
     fn model_files_follow_the_tt_section() {
         let Some(root) = std::env::var_os("PDK_ROOT") else { panic!("PDK_ROOT is not set") };

@@ -16,7 +16,17 @@ set num_threads=1
 option temp={{temp}}
 set wr_singlescale
 set wr_vecnames
+* Bound by count (the specification, section 2.5): ngspice stops the transient after {{bound}}
+* accepted time points, at least four times what it needs (stop time over maximum step, plus
+* the sources' corners); a run that reaches it does not converge, and the deck says so.
+stop after {{bound}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
+let nt = length(time)
+if nt ge {{bound}}
+  let tl = time[nt - 1]
+  echo "savt-bound: stopped at t = $&tl s of {{tstop}} s after {{bound}} time points"
+  quit
+end
 wrdata {{output}} {{vectors}}
 quit
 .endc

@@ -23,6 +23,12 @@ compose vhigh values {{thigh}} 0
 compose vstop values {{tstop}} 0
 compose vstep values {{tmax}} 0
 compose vload values {{cload}} 0
+* Bound on each transient by count (the specification, section 2.5): ngspice stops the point's
+* analysis after its own number of accepted time points (`stop after`, set anew per point),
+* four times what the point needs (stop time over largest step, plus its sources' corners)
+* plus a margin. A point that reaches it does not converge: the deck says so with the
+* savt-bound line and quits.
+compose vbound values {{bounds}} 0
 let i = 0
 while i < {{npoints}}
   let pd = vdel[i]
@@ -33,7 +39,16 @@ while i < {{npoints}}
   let pm = vstep[i]
   let pc = vload[i]
 {{alters}}
+  let pb = vbound[i]
+  delete all
+  stop after $&pb
   tran $&pm $&ps 0 $&pm
+  let nt = length(time)
+  if nt ge pb
+    let tl = time[nt - 1]
+    echo "savt-bound: point $&i stopped at t = $&tl s of $&ps s after $&pb time points"
+    quit
+  end
   wrdata {{output}} {{vectors}}
   let i = i + 1
 end
