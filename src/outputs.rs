@@ -62,7 +62,11 @@ impl Outputs {
 
     /// Stages and commits every output; on failure nothing of the set is left written and every
     /// earlier file is as it was.
+    /// An interrupted command (`runs::interrupted`) commits nothing.
     pub fn commit(self) -> Result<()> {
+        if crate::runs::interrupted() {
+            return Err(crate::runs::interrupt_error());
+        }
         self.commit_with(&mut |_, _, _| {})
     }
 
