@@ -126,7 +126,7 @@ the four.
 `tests/reliability.rs` walks a table of bad input and faults: each row gives one kind to one
 command it applies to, on top of earlier outputs, and checks the exit code, that the message
 names the file and line or the run, and that every earlier output is byte-for-byte unchanged.
-The table holds 3 kinds of bad input and fault.
+The table holds 9 kinds of bad input and fault.
 Each command writes its outputs as one set (`src/outputs.rs`): every target is checked before
 any run, and a failure while writing leaves none of the set written and every earlier file as
 it was.
