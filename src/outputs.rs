@@ -334,7 +334,8 @@ fn list(targets: &[PathBuf]) -> String {
 }
 
 /// Whether the process `pid` is running, read from `/proc`; `None` where `/proc` is not there.
-fn running(pid: u32) -> Option<bool> {
+/// The cache (`runs::clean_stale`) asks it too.
+pub fn running(pid: u32) -> Option<bool> {
     if !Path::new("/proc/self").exists() {
         return None;
     }

@@ -318,11 +318,6 @@ fn set_aside(entry: &Path) -> Result<()> {
     }
 }
 
-/// Whether a process of this id is running (`/proc/<pid>` exists).
-fn pid_alive(pid: u32) -> bool {
-    Path::new("/proc").join(pid.to_string()).exists()
-}
-
 /// Removes temporary and set-aside entries whose process no longer runs; returns their names.
 pub fn clean_stale(cache_dir: &Path) -> Vec<String> {
     let mut removed = Vec::new();
@@ -333,7 +328,10 @@ pub fn clean_stale(cache_dir: &Path) -> Vec<String> {
             continue;
         };
         let Some(pid) = rest.split('-').next().and_then(|p| p.parse::<u32>().ok()) else { continue };
-        if pid != std::process::id() && !pid_alive(pid) && std::fs::remove_dir_all(e.path()).is_ok() {
+        if pid != std::process::id()
+            && crate::outputs::running(pid) == Some(false)
+            && std::fs::remove_dir_all(e.path()).is_ok()
+        {
             removed.push(name);
         }
     }
