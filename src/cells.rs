@@ -6,7 +6,9 @@
 //! (`C-hd-<cell>-<corner>`), any other name with an error listing the corners.
 //!
 //! **Cell.** sky130_fd_sc_hd__nand3_1: arcs A, B, C to Y, negative_unate, combinational, the
-//! other inputs tied to VPWR. Any other cell stops with its row's not-built error.
+//! other inputs tied to VPWR. Any other cell of the specification stops with its row's
+//! not-built error; a name that is empty, a path, or not one of the specification's cells
+//! stops with an error saying which (`check_cell`).
 //!
 //! **Netlists** (section 4.6): `plain` is the kit's hd SPICE subcircuit, `extracted` the
 //! subcircuit of the same name in `<extracted-dir>/<cell>.spice` (Magic's, from the kit's
@@ -15,9 +17,11 @@
 //!
 //! **Header and grid** (sections 4.2, 4.3). The header (units, thresholds, slew derate, default
 //! limits, nominal process, voltage map) is read at run time from the kit's
-//! `sky130_fd_sc_hd__tt_100C_1v80.lib`; the corner's temperature and supply go into `nom_*`,
-//! `operating_conditions` and the library name. The grid is the index axes of the cell's
-//! timing tables in the kit file of the corner's grid reference (tt_100C_1v80 for both
+//! `sky130_fd_sc_hd__tt_100C_1v80.lib`, and refused, before any run, unless its units and
+//! thresholds are the specification's (`liberty::check_spec_header`; the grid reference's
+//! header too, since its axes are read in its units); the corner's temperature and supply go
+//! into `nom_*`, `operating_conditions` and the library name. The grid is the index axes of
+//! the cell's timing tables in the kit file of the corner's grid reference (tt_100C_1v80 for both
 //! corners); only axes are read. savt adds the geometric mean between each pair of
 //! neighbouring index values (`REFINE`), so a 7x7 kit grid is written as 13x13. How close
 //! OpenSTA's interpolation of the written grid comes to direct runs between its points is gate
@@ -95,7 +99,7 @@
 //! `work/runs/hot-<corner>-<netlist>-<stamp>`.
 use crate::bail;
 use crate::deck::fill_template;
-use crate::error::{not_built, write_atomic, Error, Result};
+use crate::error::{first_few, not_built, write_atomic, Error, Result};
 use crate::kit::Kit;
 use crate::liberty::{self, Cell, CornerOut, Header, InputPin, OutputPin, PgPin, Table, Timing};
 use crate::measure::{self, Edge, Thresholds};
@@ -556,7 +560,7 @@ impl Job<'_> {
             match first_settled(&results) {
                 Ok(k) => return Ok(results.swap_remove(k)),
                 Err(l) => {
-                    eprintln!("savt: pin charge, holds up to {:.3e} s: not settled: {}", round[round.len() - 1], l.join("; "));
+                    eprintln!("savt: pin charge, holds up to {:.3e} s: not settled: {}", round[round.len() - 1], first_few(&l));
                     left = l;
                 }
             }
@@ -623,17 +627,12 @@ impl Job<'_> {
                 }
             }
             if !next.is_empty() && attempt + 1 < ATTEMPTS {
-                eprintln!("savt: {stage}: running {} point(s) again: {}", next.len(), reasons.join("; "));
+                eprintln!("savt: {stage}: running {} point(s) again: {}", next.len(), first_few(&reasons));
             }
             pending = next;
         }
         if !pending.is_empty() {
-            let more = if reasons.len() > 3 { format!("; and {} more", reasons.len() - 3) } else { String::new() };
-            bail!(
-                "{} point(s) still fail after {ATTEMPTS} runs each: {}{more}",
-                pending.len(),
-                reasons[..reasons.len().min(3)].join("; ")
-            );
+            bail!("{} point(s) still fail after {ATTEMPTS} runs each: {}", pending.len(), first_few(&reasons));
         }
         Ok(done.into_iter().map(|d| d.unwrap()).collect())
     }
@@ -703,7 +702,7 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
         let mut q = p.clone();
         q.wait1 *= 2.0;
         q.wait2 *= 2.0;
-        return Ok(Verdict::Again(q, unsettled.join("; ")));
+        return Ok(Verdict::Again(q, first_few(&unsettled)));
     }
     let need = measure::least(&[p.s_in, fastest_out]);
     if p.tmax > need / STEPS_CHECK * (1.0 + 1e-9) {
@@ -876,7 +875,7 @@ pub fn not_settled(cell: &str, holds: &[f64], left: &[String]) -> Error {
         SETTLE_TOL * 100.0,
         holds.len(),
         holds.last().copied().unwrap_or(0.0),
-        left.join("; ")
+        first_few(left)
     ))
 }
 
@@ -906,6 +905,80 @@ fn split(points: &[(usize, Point)], n: usize) -> Vec<Vec<usize>> {
         .collect()
 }
 
+/// The seven cells of the specification, section 1.2 (the cells of `lists/twins.txt`), by
+/// their names without the library prefix.
+pub const SPEC_CELLS: [&str; 7] = ["nand3_1", "a21oi_2", "o22ai_1", "xor2_1", "mux2i_1", "einvp_2", "clkbuf_8"];
+
+/// The hd names of `SPEC_CELLS`, separated by commas.
+fn spec_hd_cells() -> String {
+    SPEC_CELLS.iter().map(|c| format!("sky130_fd_sc_hd__{c}")).collect::<Vec<_>>().join(", ")
+}
+
+/// What `savt hot --cells` was given for one cell, checked before anything runs: the cell
+/// savt characterises, or an error that says what is wrong with the input (an empty name, a
+/// path where a cell name is wanted, a cell that is not one of the specification's, an hdll
+/// cell at the hd-only corner tt100), or, for a cell of the specification that savt does not
+/// characterise yet at this corner, the not-built error naming its MISSES.md row.
+pub fn check_cell(name: &str, corner: &Corner) -> Result<CellSpec> {
+    let take = format!("give cell names separated by commas, e.g. sky130_fd_sc_hd__nand3_1 (the cells of the specification, section 1.2: {})", spec_hd_cells());
+    if name.trim().is_empty() {
+        bail!("--cells: an empty cell name (two commas in a row, or a comma at either end); {take}");
+    }
+    let looks_like_path = name.contains('/')
+        || name.contains('\\')
+        || name.ends_with(".txt")
+        || Path::new(name).is_file();
+    if looks_like_path {
+        bail!(
+            "--cells: '{name}' is a path, not a cell name: savt hot takes cell names, not a list file \
+             (lists such as lists/twins.txt are for devices, sweep and extract); {take}"
+        );
+    }
+    let (lib, short) = match (name.strip_prefix("sky130_fd_sc_hd__"), name.strip_prefix("sky130_fd_sc_hdll__")) {
+        (Some(s), _) => ("hd", s),
+        (_, Some(s)) => ("hdll", s),
+        _ => ("", name),
+    };
+    if lib.is_empty() || !SPEC_CELLS.contains(&short) {
+        let hint = if SPEC_CELLS.contains(&short) {
+            format!(" (its full name is sky130_fd_sc_hd__{short})")
+        } else {
+            String::new()
+        };
+        bail!(
+            "--cells: unknown cell '{name}'{hint}: savt hot takes the cells of the specification, section 1.2 \
+             (lists/twins.txt): {}, or their hdll twins (sky130_fd_sc_hdll__...)",
+            spec_hd_cells()
+        );
+    }
+    if lib == "hdll" && corner.name == "tt100" {
+        bail!(
+            "--cells: {name} at corner tt100: the specification has no hdll library at tt100 (section 4.1 \
+             names tt100 for hd only; the kit ships no hdll tt_100C_1v80 Liberty); hdll corners are hot150, hot125, tt025, ff100"
+        );
+    }
+    match cell_spec(name) {
+        Some(s) if corner.built => Ok(s),
+        _ => Err(not_built(&row(name, corner.name), &format!("savt hot of {name} at corner {}", corner.name))),
+    }
+}
+
+/// The netlist of a cell (`plain`: the kit's hd netlist; `extracted`: Magic's, in
+/// `extracted_dir`) and its path.
+fn cell_netlist(kit: &Kit, netlist_kind: &str, extracted_dir: &Path, spec: &CellSpec) -> Result<(PathBuf, netlist::Netlist)> {
+    match netlist_kind {
+        "plain" => Ok((kit.hd_netlist.clone(), netlist::read_spice(&kit.hd_netlist)?)),
+        _ => {
+            let p = extracted_dir.join(format!("{}.spice", spec.name));
+            if !p.is_file() {
+                bail!("{}: extracted netlist missing (made by `make layout`)", p.display());
+            }
+            let n = netlist::read_spice(&p)?;
+            Ok((p, n))
+        }
+    }
+}
+
 /// `savt hot`.
 pub fn run(
     kit: &Kit,
@@ -922,37 +995,40 @@ pub fn run(
     }
     let mut specs = Vec::new();
     for c in cells {
-        match cell_spec(c) {
-            Some(s) if corner.built => specs.push(s),
-            _ => return Err(not_built(&row(c, corner.name), &format!("savt hot of {c} at corner {}", corner.name))),
-        }
+        specs.push(check_cell(c, corner)?);
     }
     if specs.is_empty() {
         bail!("no cell given");
     }
+    // Every input is read and checked before the run folder is made and any ngspice run
+    // starts (the specification, section 2.5): the kit's header (its units and thresholds
+    // those of section 4.2) and grid reference, each cell's netlist (read again below), ports,
+    // grid axes and layout view, and the model files.
     let header_path = kit.hd_liberty(HEADER_REFERENCE);
-    let header = Header::read(&header_path)?;
+    let header = Header::read_spec(&header_path)?;
     let grid_path = kit.hd_liberty(corner.grid_reference);
     let grid_lib = liberty::read_library(&grid_path)?;
-    let runner = Runner::new(work, &format!("hot-{}-{netlist_kind}", corner.name))?;
+    liberty::check_spec_header(&grid_lib, &grid_path)?;
+    for spec in &specs {
+        let (netlist_path, nl) = cell_netlist(kit, netlist_kind, extracted_dir, spec)?;
+        let sub = nl
+            .get(spec.name)
+            .ok_or_else(|| Error(format!("{}: no subcircuit {}", netlist_path.display(), spec.name)))?;
+        for (k, arc) in spec.arcs.iter().enumerate() {
+            connect(sub, spec, arc, &k.to_string())?;
+        }
+        liberty::timing_axes(&grid_lib, &grid_path, spec.name, spec.output)?;
+        crate::layoutview::area(&kit.hd_mag(spec.name), &kit.magic_dir())?;
+    }
     let models = model_files(&kit.model_lib(), corner.process)?;
+    let runner = Runner::new(work, &format!("hot-{}-{netlist_kind}", corner.name))?;
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(crate::runs::workers()?)
         .build()
         .map_err(|e| Error(format!("cannot start worker threads: {e}")))?;
     let started = std::time::Instant::now();
     for spec in &specs {
-        let (netlist_path, nl) = match netlist_kind {
-            "plain" => (kit.hd_netlist.clone(), netlist::read_spice(&kit.hd_netlist)?),
-            _ => {
-                let p = extracted_dir.join(format!("{}.spice", spec.name));
-                if !p.is_file() {
-                    bail!("{}: extracted netlist missing (made by `make layout`)", p.display());
-                }
-                let n = netlist::read_spice(&p)?;
-                (p, n)
-            }
-        };
+        let (netlist_path, nl) = cell_netlist(kit, netlist_kind, extracted_dir, spec)?;
         let sub = nl
             .get(spec.name)
             .ok_or_else(|| Error(format!("{}: no subcircuit {}", netlist_path.display(), spec.name)))?;
@@ -1264,6 +1340,70 @@ mod tests {
         assert_eq!(row("sky130_fd_sc_hd__nand3_1", "hot125"), "C-hd-nand3_1-hot125");
         assert_eq!(row("sky130_fd_sc_hd__a21oi_2", "hot150"), "C-hd-a21oi_2-hot150");
         assert_eq!(row("sky130_fd_sc_hdll__xor2_1", "tt025"), "C-hdll-xor2_1-tt025");
+    }
+
+    #[test]
+    fn spec_cells_are_those_of_the_twin_list() {
+        let list = Path::new(env!("CARGO_MANIFEST_DIR")).join("lists/twins.txt");
+        let pairs = crate::devices::read_cell_list(&list).unwrap();
+        let hd: Vec<String> = pairs.iter().map(|(h, _)| h.clone()).collect();
+        let want: Vec<String> = SPEC_CELLS.iter().map(|c| format!("sky130_fd_sc_hd__{c}")).collect();
+        assert_eq!(hd, want);
+    }
+
+    /// Every not-built error `savt hot` gives names a row that MISSES.md holds.
+    #[test]
+    fn every_not_built_cell_names_a_row_of_misses() {
+        let misses = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("MISSES.md")).unwrap();
+        let rows: Vec<&str> = misses
+            .lines()
+            .filter_map(|l| l.strip_prefix("| "))
+            .filter_map(|l| l.split(" |").next())
+            .collect();
+        let mut named = 0;
+        for lib in ["hd", "hdll"] {
+            for c in SPEC_CELLS {
+                let cell = format!("sky130_fd_sc_{lib}__{c}");
+                for corner in &CORNERS {
+                    match check_cell(&cell, corner) {
+                        Ok(spec) => assert!(corner.built && spec.name == cell),
+                        Err(e) if e.0.starts_with("not built yet") => {
+                            let row = row(&cell, corner.name);
+                            assert!(e.0.contains(&format!("(row {row} on MISSES.md)")), "{}", e.0);
+                            assert!(rows.contains(&row.as_str()), "{cell} at {}: row {row} is not on MISSES.md", corner.name);
+                            named += 1;
+                        }
+                        Err(e) => assert!(lib == "hdll" && corner.name == "tt100", "{}", e.0),
+                    }
+                }
+            }
+        }
+        // 7 hd cells at 5 corners and 7 hdll twins at 4, but hd nand3_1 at hot150 and tt100.
+        assert_eq!(named, 7 * 5 + 7 * 4 - 2);
+    }
+
+    #[test]
+    fn hot_cells_that_are_not_cell_names_are_named_as_such() {
+        let hot = corner("hot150").unwrap();
+        let tt = corner("tt100").unwrap();
+        let err = |c: &str, k: &Corner| check_cell(c, k).unwrap_err().0;
+        let e = err("", hot);
+        assert!(e.starts_with("--cells: an empty cell name") && e.contains("sky130_fd_sc_hd__clkbuf_8"), "{e}");
+        let e = err("lists/twins.txt", hot);
+        assert!(e.starts_with("--cells: 'lists/twins.txt' is a path, not a cell name"), "{e}");
+        assert!(err("twins.txt", hot).contains("is a path"));
+        let e = err("sky130_fd_sc_hd__nand2_1", hot);
+        assert!(
+            e.starts_with("--cells: unknown cell 'sky130_fd_sc_hd__nand2_1': savt hot takes the cells of the specification, section 1.2")
+                && SPEC_CELLS.iter().all(|c| e.contains(&format!("sky130_fd_sc_hd__{c}"))),
+            "{e}"
+        );
+        assert!(!e.contains("not built"), "{e}");
+        let e = err("nand3_1", hot);
+        assert!(e.starts_with("--cells: unknown cell 'nand3_1' (its full name is sky130_fd_sc_hd__nand3_1)"), "{e}");
+        let e = err("sky130_fd_sc_hdll__nand3_1", tt);
+        assert!(e.starts_with("--cells: sky130_fd_sc_hdll__nand3_1 at corner tt100: the specification has no hdll library at tt100"), "{e}");
+        assert_eq!(check_cell("sky130_fd_sc_hd__nand3_1", hot).unwrap().name, "sky130_fd_sc_hd__nand3_1");
     }
 
     #[test]

@@ -154,8 +154,14 @@ fn read_list(path: &Path) -> Result<Vec<ListLine>> {
             );
         }
         if !words[1].starts_with("sky130_fd_sc_hdll__") {
+            let hint = match words[1].strip_prefix("sky130_fd_sc_hd__") {
+                Some(short) => format!(
+                    ": it is an hd cell name in the hdll column (the twin's name is sky130_fd_sc_hdll__{short})"
+                ),
+                None => String::new(),
+            };
             bail!(
-                "{}:{}: '{}' is not an hdll cell name (sky130_fd_sc_hdll__...)",
+                "{}:{}: '{}' is not an hdll cell name (sky130_fd_sc_hdll__...){hint}",
                 path.display(),
                 n,
                 words[1]
@@ -167,6 +173,15 @@ fn read_list(path: &Path) -> Result<Vec<ListLine>> {
                 path.display(),
                 n,
                 words[0],
+                prev.line
+            );
+        }
+        if let Some(prev) = out.iter().find(|l: &&ListLine| l.hdll == words[1]) {
+            bail!(
+                "{}:{}: {} is listed twice (line {} too)",
+                path.display(),
+                n,
+                words[1],
                 prev.line
             );
         }
@@ -182,8 +197,35 @@ fn read_list(path: &Path) -> Result<Vec<ListLine>> {
     Ok(out)
 }
 
+/// The cell name without its library prefix: `nand3_1` of `sky130_fd_sc_hd__nand3_1` and of
+/// `sky130_fd_sc_hdll__nand3_1`.
+pub fn short_name(cell: &str) -> &str {
+    cell.strip_prefix("sky130_fd_sc_hdll__")
+        .or_else(|| cell.strip_prefix("sky130_fd_sc_hd__"))
+        .unwrap_or(cell)
+}
+
+/// A list line's hdll cell must be its hd cell's twin: the same cell name in hdll (the
+/// specification, section 1.2). Checked once both are known to be in their netlists, so an
+/// hdll name that is in neither is named as such.
+fn check_twin(l: &ListLine, list: &Path) -> Result<()> {
+    let (hd, hdll) = (short_name(&l.hd), short_name(&l.hdll));
+    if hd != hdll {
+        bail!(
+            "{}:{}: {} is not the twin of {} (its twin is sky130_fd_sc_hdll__{hd}, the same cell in hdll; {} is the twin of sky130_fd_sc_hd__{hdll})",
+            list.display(),
+            l.line,
+            l.hdll,
+            l.hd,
+            l.hdll
+        );
+    }
+    Ok(())
+}
+
 /// Reads a cell list: lines `hd_cell hdll_cell`, `#` starts a comment. A line that is not
-/// two such names is an error naming the file and line.
+/// two such names, or names a cell a line before it names, is an error naming the file and
+/// line (that each hdll cell is its hd cell's twin is checked by `distinct`).
 pub fn read_cell_list(path: &Path) -> Result<Vec<(String, String)>> {
     Ok(read_list(path)?
         .into_iter()
@@ -282,6 +324,7 @@ pub fn distinct(kit: &Kit, list: &Path) -> Result<Vec<DeviceKind>> {
             find(&hdll, &l.hdll, &kit.hdll_netlist, list, l.line)?,
             false,
         ));
+        check_twin(l, list)?;
     }
     merge(&cells)
 }
@@ -341,11 +384,7 @@ fn short_list(cells: &[String]) -> String {
     }
     cells
         .iter()
-        .map(|c| {
-            c.strip_prefix("sky130_fd_sc_hdll__")
-                .or_else(|| c.strip_prefix("sky130_fd_sc_hd__"))
-                .unwrap_or(c)
-        })
+        .map(|c| short_name(c))
         .collect::<Vec<_>>()
         .join(",")
 }
@@ -517,6 +556,35 @@ mod tests {
                 .0
                 .contains("swap.txt:1: 'sky130_fd_sc_hdll__nand3_1' is not an hd cell")
         );
+        let p = tmp(
+            "hd-in-hdll.txt",
+            "sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nand3_1\n",
+        );
+        let e = read_cell_list(&p).unwrap_err().0;
+        assert!(
+            e.contains("hd-in-hdll.txt:1: 'sky130_fd_sc_hd__nand3_1' is not an hdll cell name")
+                && e.contains("an hd cell name in the hdll column"),
+            "{e}"
+        );
+        let p = tmp(
+            "twice.txt",
+            "sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hdll__nand3_1\n\
+             sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hdll__nand3_1\n",
+        );
+        let e = read_cell_list(&p).unwrap_err().0;
+        assert!(e.ends_with("twice.txt:2: sky130_fd_sc_hdll__nand3_1 is listed twice (line 1 too)"), "{e}");
+        let twin = |hd: &str, hdll: &str| ListLine { hd: hd.into(), hdll: hdll.into(), line: 4 };
+        let e = check_twin(
+            &twin("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hdll__a21oi_2"),
+            Path::new("l.txt"),
+        )
+        .unwrap_err()
+        .0;
+        assert!(
+            e.starts_with("l.txt:4: sky130_fd_sc_hdll__a21oi_2 is not the twin of sky130_fd_sc_hd__nand3_1 (its twin is sky130_fd_sc_hdll__nand3_1"),
+            "{e}"
+        );
+        assert!(check_twin(&twin("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hdll__xor2_1"), Path::new("l")).is_ok());
         let p = tmp("empty.txt", "# nothing\n");
         assert!(
             read_cell_list(&p)

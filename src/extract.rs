@@ -821,12 +821,13 @@ pub fn judge_s1(truth: &S1Truth, got: &YFit) -> std::result::Result<(), String> 
             "{} at {} C: {}",
             truth.label,
             truth.temp,
-            bad.join("; ")
+            crate::error::first_few(&bad)
         ))
     }
 }
 
-/// Gate S1 over several points: every point must pass; the error lists each one that does not.
+/// Gate S1 over several points: every point must pass; the error lists the first few that do
+/// not (`error::first_few`) and counts the rest.
 pub fn judge_s1_all(points: &[(S1Truth, YFit)]) -> std::result::Result<(), String> {
     if points.is_empty() {
         return Err("S1: no points to judge".into());
@@ -838,7 +839,7 @@ pub fn judge_s1_all(points: &[(S1Truth, YFit)]) -> std::result::Result<(), Strin
     if bad.is_empty() {
         Ok(())
     } else {
-        Err(bad.join("\n"))
+        Err(format!("{} of {} points fail S1: {}", bad.len(), points.len(), crate::error::first_few(&bad)))
     }
 }
 
@@ -942,10 +943,7 @@ pub fn run(
     let runner = Runner::new(work, "extract")?;
     let run = runner.run_name();
     let (_plan, swept) = crate::sweep::sweep_cells(kit, cells, temps, vds, &runner)?;
-    let mut rows = Vec::new();
-    for s in &swept {
-        rows.push((s, yfunc_swept(s)?));
-    }
+    let rows = crate::error::all_ok(swept.iter().map(|s| Ok((s, yfunc_swept(s)?))), "devices' Y-function chains")?;
     let mut tsv = String::from(TSV_HEADER);
     tsv.push('\n');
     for (s, fits) in &rows {
@@ -979,6 +977,19 @@ fn mv<E>(v: &std::result::Result<f64, E>) -> String {
     }
 }
 
+/// A number for the report's prose: six significant digits, trailing zeros dropped, so the
+/// float noise of a product such as 0.013 * 1e3 (13.000000000000002) does not show: `13`,
+/// `0.000001`, `1.8`, `-40`.
+pub fn prose(x: f64) -> String {
+    if x == 0.0 || !x.is_finite() {
+        return format!("{}", if x == 0.0 { 0.0 } else { x });
+    }
+    let decimals = (5 - x.abs().log10().floor() as i32).max(0) as usize;
+    let s = format!("{x:.decimals$}");
+    let s = if s.contains('.') { s.trim_end_matches('0').trim_end_matches('.') } else { &s };
+    if s == "-0" { "0".to_string() } else { s.to_string() }
+}
+
 fn report_text(run: &str, run_dir: &Path, vds: f64, rows: &[Row]) -> String {
     let mut r = String::new();
     r.push_str("savt device report (the specification, section 6): Y-function extraction\n");
@@ -991,16 +1002,16 @@ fn report_text(run: &str, run_dir: &Path, vds: f64, rows: &[Row]) -> String {
          with pfet signs (VG and VD negative with respect to source); every pfet figure below\n\
          is a magnitude. Each device is swept as the netlist places it (sa, sb, sd where the\n\
          hdll CDL gives them).\n",
-        vds * 1e3,
-        crate::sweep::VG_MAX,
-        crate::sweep::VG_STEP * 1e3
+        prose(vds * 1e3),
+        prose(crate::sweep::VG_MAX),
+        prose(crate::sweep::VG_STEP * 1e3)
     ));
     let temps: Vec<f64> = rows
         .iter()
         .flat_map(|(_, f)| f.iter().map(|(c, _)| c.temp))
         .collect();
     r.push_str(&extrapolation_note(&temps));
-    let w = WINDOW_ABOVE_VTH;
+    let w = prose(WINDOW_ABOVE_VTH);
     for line in [
         "Chain (\"Extraction des paramètres électriques sur les transistors CMOS de technologies".to_string(),
         format!("avancées\", section 2.1 and figure 1): every regression runs from {w} V above its own"),
@@ -1141,11 +1152,11 @@ pub fn extrapolation_note(temps: &[f64]) -> String {
         "Temperature: {} C lies outside {} to {} C, the range the models are made for, and\n\
          extrapolates the models; rows marked * are such extrapolations.\n",
         hot.iter()
-            .map(|t| t.to_string())
+            .map(|&t| prose(t))
             .collect::<Vec<_>>()
             .join(" and "),
-        MODEL_T_MIN,
-        MODEL_T_MAX
+        prose(MODEL_T_MIN),
+        prose(MODEL_T_MAX)
     )
 }
 
@@ -1476,6 +1487,34 @@ mod tests {
         assert!(judge_s1(&t0, &f).is_err());
         assert!(judge_s1(&truth(0.0, 0.0), &fit_of(&truth(0.0, 0.0))).is_err());
         assert!(judge_s1(&truth(0.5, -0.1), &fit_of(&truth(0.5, -0.1))).is_err());
+    }
+
+    #[test]
+    fn prose_numbers_drop_float_noise() {
+        assert_eq!(prose(0.013 * 1e3), "13");
+        assert_eq!(prose(1e-9 * 1e3), "0.000001");
+        assert_eq!(prose(0.005 * 1e3), "5");
+        assert_eq!(prose(1.8), "1.8");
+        assert_eq!(prose(0.3), "0.3");
+        assert_eq!(prose(-40.0), "-40");
+        assert_eq!(prose(150.0), "150");
+        assert_eq!(prose(0.0500001 * 1e3), "50.0001");
+        assert_eq!(prose(0.0), "0");
+        assert_eq!(prose(123456.0), "123456");
+    }
+
+    #[test]
+    fn report_header_numbers_carry_no_float_noise() {
+        // VDS values whose mV figure is not exact in binary.
+        for (vds, want) in [(0.013, "VDS = 13 mV,"), (0.0001, "VDS = 0.1 mV,"), (1e-9, "VDS = 0.000001 mV,"), (0.05, "VDS = 50 mV,")] {
+            let r = report_text("r", Path::new("w/runs/r"), vds, &[]);
+            assert!(r.contains(want), "{vds}: {r}");
+            assert!(r.contains("VG 0 to 1.8 V in 5 mV steps"), "{r}");
+            assert!(r.contains("from 0.3 V above its own"), "{r}");
+            assert!(!r.contains("0000000"), "float noise in the report header:\n{r}");
+        }
+        let n = extrapolation_note(&[25.0, 150.0]);
+        assert!(n.starts_with("Temperature: 150 C lies outside -40 to 125 C"), "{n}");
     }
 
     #[test]

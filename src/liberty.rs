@@ -10,7 +10,9 @@
 //! thresholds, the slew derate, the `default_*` limits, the nominal values, the operating
 //! conditions' process and tree type, and the voltage map; `write_library` writes them back
 //! with the corner's temperature and supply in `nom_*`, `operating_conditions` and the
-//! library name.
+//! library name. `Header::read_spec` (what `savt hot` reads the kit's header with) first
+//! refuses a header whose units or thresholds are not those of the specification, section 4.2
+//! (`check_spec_header`), naming the file, the line, the value found and the one required.
 //!
 //! **Writer.** One library: the header, one `lu_table_template` per table size with a
 //! placeholder axis `1, 2, ..., n` that differs from every real axis (OpenSTA uses the
@@ -382,10 +384,110 @@ pub struct Header {
 const UNITS: [&str; 5] =
     ["time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"];
 
+/// The units the specification, section 4.2, fixes: attribute, required value, and the base
+/// unit `unit_scale` reads it with.
+pub const SPEC_UNITS: [(&str, &str, &str); 5] = [
+    ("time_unit", "1ns", "s"),
+    ("voltage_unit", "1V", "v"),
+    ("current_unit", "1mA", "a"),
+    ("pulling_resistance_unit", "1kohm", "ohm"),
+    ("leakage_power_unit", "1nW", "w"),
+];
+
+/// The capacitance unit the specification, section 4.2, fixes: `capacitive_load_unit (1, pf)`.
+pub const SPEC_CAP_UNIT: (f64, &str) = (1.0, "pf");
+
+/// The thresholds the specification, section 4.2, fixes (per cent of the supply): input and
+/// output 50 %, slew 20-80 %.
+pub const SPEC_THRESHOLDS: [(&str, f64); 8] = [
+    ("input_threshold_pct_rise", 50.0),
+    ("input_threshold_pct_fall", 50.0),
+    ("output_threshold_pct_rise", 50.0),
+    ("output_threshold_pct_fall", 50.0),
+    ("slew_lower_threshold_pct_rise", 20.0),
+    ("slew_lower_threshold_pct_fall", 20.0),
+    ("slew_upper_threshold_pct_rise", 80.0),
+    ("slew_upper_threshold_pct_fall", 80.0),
+];
+
+const SPEC_SAYS: &str = "the specification, section 4.2, fixes the header's units and thresholds, \
+                         and a header that says otherwise is refused";
+
+/// Refuses a library whose header's units or thresholds differ from the specification's
+/// (section 4.2: time 1ns, voltage 1V, capacitance 1pf, current 1mA, pulling resistance
+/// 1kohm, leakage power 1nW; input and output thresholds 50 %, slew 20-80 %). A unit is
+/// compared by what it means (`unit_scale`), so `1000ps` is `1ns`; a threshold by its number.
+/// The error names the file, the attribute's line, the value found and the one required. (A
+/// kit Liberty whose time_unit said 1ps made savt run transients a thousand times too long
+/// and write gigabytes of waveforms.)
+pub fn check_spec_header(lib: &Stmt, path: &Path) -> Result<()> {
+    let origin = path.display().to_string();
+    let at = |name: &str| {
+        body(lib).iter().find_map(|s| match s {
+            Stmt::Simple { name: n, value, line, .. } if n == name => Some((value.as_str(), *line)),
+            _ => None,
+        })
+    };
+    let same = |a: f64, b: f64| (a - b).abs() <= 1e-9 * b.abs();
+    for (name, want, base) in SPEC_UNITS {
+        let Some((got, line)) = at(name) else {
+            bail!("{origin}: the library header has no '{name}'; savt requires {name} : \"{want}\" ({SPEC_SAYS})");
+        };
+        let wanted = unit_scale(want, base)?;
+        if !matches!(unit_scale(got, base), Ok(x) if same(x, wanted)) {
+            bail!("{origin}:{line}: {name} is \"{got}\"; savt requires \"{want}\" ({SPEC_SAYS})");
+        }
+    }
+    let Some(cap) = complex(lib, "capacitive_load_unit") else {
+        bail!(
+            "{origin}: the library header has no 'capacitive_load_unit'; savt requires capacitive_load_unit ({}, {}) ({SPEC_SAYS})",
+            SPEC_CAP_UNIT.0,
+            SPEC_CAP_UNIT.1
+        );
+    };
+    let args = group_args(cap);
+    let scale = match args {
+        [n, u] => n
+            .trim()
+            .parse::<f64>()
+            .ok()
+            .and_then(|n| unit_scale(&format!("1{}", u.trim()), "f").ok().map(|s| n * s)),
+        _ => None,
+    };
+    if !matches!(scale, Some(x) if same(x, 1e-12)) {
+        bail!(
+            "{origin}:{}: capacitive_load_unit is ({}); savt requires ({}, {}) ({SPEC_SAYS})",
+            cap.line(),
+            args.join(", "),
+            SPEC_CAP_UNIT.0,
+            SPEC_CAP_UNIT.1
+        );
+    }
+    for (name, want) in SPEC_THRESHOLDS {
+        let Some((got, line)) = at(name) else {
+            bail!("{origin}: the library header has no '{name}'; savt requires {name} : {want} ({SPEC_SAYS})");
+        };
+        if !matches!(got.trim().parse::<f64>(), Ok(x) if same(x, want)) {
+            bail!("{origin}:{line}: {name} is {got}; savt requires {want} ({SPEC_SAYS})");
+        }
+    }
+    Ok(())
+}
+
 impl Header {
-    /// Reads the header of a kit Liberty file.
+    /// Reads the header of a Liberty file as it is written (the writer's tests read a header
+    /// whose thresholds differ from the specification's, to see them carried over).
     pub fn read(path: &Path) -> Result<Header> {
         let lib = read_library(path)?;
+        Header::from_library(&lib, path)
+    }
+
+    /// Reads the header of the kit Liberty file savt writes its libraries with, refusing it
+    /// unless its units and thresholds are those of the specification, section 4.2
+    /// (`check_spec_header`). `savt hot` reads its header this way.
+    pub fn read_spec(path: &Path) -> Result<Header> {
+        let lib = read_library(path)?;
+        check_spec_header(&lib, path)?;
         Header::from_library(&lib, path)
     }
 
@@ -1143,5 +1245,69 @@ mod tests {
         assert_eq!(fmt(0.0298195), "0.0298195000");
         assert_eq!(fmt(-0.0), "0.0000000000");
         assert_eq!(fmt(1.5), "1.5000000000");
+    }
+
+    fn header_check(text: &str) -> Result<()> {
+        let lib = parse(text, "h.lib")?.swap_remove(0);
+        check_spec_header(&lib, Path::new("h.lib"))
+    }
+
+    const SPEC_HEADER: &str = "library (x) {\n\
+        time_unit : \"1ns\";\n\
+        voltage_unit : \"1V\";\n\
+        leakage_power_unit : \"1nW\";\n\
+        current_unit : \"1mA\";\n\
+        pulling_resistance_unit : \"1kohm\";\n\
+        capacitive_load_unit(1.0000000000, \"pf\");\n\
+        input_threshold_pct_fall : 50.000000000;\n\
+        input_threshold_pct_rise : 50.000000000;\n\
+        output_threshold_pct_fall : 50.000000000;\n\
+        output_threshold_pct_rise : 50.000000000;\n\
+        slew_lower_threshold_pct_fall : 20.000000000;\n\
+        slew_lower_threshold_pct_rise : 20.000000000;\n\
+        slew_upper_threshold_pct_fall :  80.00000000;\n\
+        slew_upper_threshold_pct_rise :  80.00000000;\n}\n";
+
+    #[test]
+    fn a_header_of_other_units_or_thresholds_is_refused_at_its_line() {
+        header_check(SPEC_HEADER).unwrap();
+        // The same unit written another way is the same unit.
+        header_check(&SPEC_HEADER.replace("\"1ns\"", "\"1000ps\"")).unwrap();
+        for (from, to, want) in [
+            ("\"1ns\"", "\"1ps\"", "h.lib:2: time_unit is \"1ps\"; savt requires \"1ns\" (the specification, section 4.2"),
+            ("\"1V\"", "\"1mV\"", "h.lib:3: voltage_unit is \"1mV\"; savt requires \"1V\""),
+            ("\"1nW\"", "\"1uW\"", "h.lib:4: leakage_power_unit is \"1uW\"; savt requires \"1nW\""),
+            ("\"1mA\"", "\"1uA\"", "h.lib:5: current_unit is \"1uA\"; savt requires \"1mA\""),
+            ("\"1kohm\"", "\"1ohm\"", "h.lib:6: pulling_resistance_unit is \"1ohm\"; savt requires \"1kohm\""),
+            ("(1.0000000000, \"pf\")", "(1.0000000000, \"ff\")", "h.lib:7: capacitive_load_unit is (1.0000000000, ff); savt requires (1, pf)"),
+            ("input_threshold_pct_rise : 50.000000000", "input_threshold_pct_rise : 40", "h.lib:9: input_threshold_pct_rise is 40; savt requires 50"),
+            ("slew_lower_threshold_pct_fall : 20.000000000", "slew_lower_threshold_pct_fall : 30", "h.lib:12: slew_lower_threshold_pct_fall is 30; savt requires 20"),
+            ("slew_upper_threshold_pct_rise :  80.00000000", "slew_upper_threshold_pct_rise : 70", "h.lib:15: slew_upper_threshold_pct_rise is 70; savt requires 80"),
+            ("time_unit : \"1ns\";", "", "h.lib: the library header has no 'time_unit'; savt requires time_unit : \"1ns\""),
+            ("time_unit : \"1ns\";", "time_unit : \"1nV\";", "h.lib:2: time_unit is \"1nV\""),
+        ] {
+            let t = SPEC_HEADER.replacen(from, to, 1);
+            assert_ne!(t, SPEC_HEADER, "{from}");
+            let e = header_check(&t).expect_err(to).0;
+            assert!(e.starts_with(want), "{e}");
+        }
+    }
+
+    #[test]
+    fn the_kit_header_and_the_test_inputs_are_read_as_they_must_be() {
+        let here = Path::new(env!("CARGO_MANIFEST_DIR"));
+        // The made-up library of the checks holds the specification's header.
+        let lib = read_library(&here.join("tests/cases/madeup_nand3_1.lib")).unwrap();
+        check_spec_header(&lib, Path::new("madeup")).unwrap();
+        // The writer's test input has slew thresholds 30-70 % on the fall: read as written by
+        // `Header::read`, refused by `Header::read_spec`.
+        let p = here.join("tests/liberty/header_in.lib.in");
+        assert_eq!(Header::read(&p).unwrap().thresholds.slew_lower_fall, 0.3);
+        let e = Header::read_spec(&p).unwrap_err().0;
+        assert!(e.contains("header_in.lib.in:45: slew_lower_threshold_pct_fall is 30.000000000; savt requires 20"), "{e}");
+        let Some(root) = std::env::var_os("PDK_ROOT") else { panic!("PDK_ROOT is not set") };
+        let kit = std::path::PathBuf::from(root)
+            .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib");
+        Header::read_spec(&kit).unwrap();
     }
 }

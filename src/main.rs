@@ -37,10 +37,13 @@ enum Cmd {
     Sweep {
         #[arg(long, default_value = "lists/twins.txt")]
         cells: PathBuf,
-        #[arg(long, value_delimiter = ',', allow_hyphen_values = true, default_value = "-40,25,125,150")]
-        temps: Vec<f64>,
-        #[arg(long, default_value_t = 0.013)]
-        vds: f64,
+        /// Temperatures in C, separated by commas, each from -40 to 150 (savt reads them).
+        #[arg(long, allow_hyphen_values = true, default_value = "-40,25,125,150")]
+        temps: String,
+        /// Drain voltage magnitude of the low-VDS sweep in V, more than 0 and at most 0.05
+        /// (savt reads it, a negative value too, to refuse it with its reason).
+        #[arg(long, allow_hyphen_values = true, default_value = "0.013")]
+        vds: String,
     },
     /// Extract threshold voltage and the Y-function parameters (section 2.3).
     Extract {
@@ -48,10 +51,13 @@ enum Cmd {
         methods: Vec<String>,
         #[arg(long, default_value = "lists/twins.txt")]
         cells: PathBuf,
-        #[arg(long, value_delimiter = ',', allow_hyphen_values = true, default_value = "-40,25,125,150")]
-        temps: Vec<f64>,
-        #[arg(long, default_value_t = 0.013)]
-        vds: f64,
+        /// Temperatures in C, separated by commas, each from -40 to 150 (savt reads them).
+        #[arg(long, allow_hyphen_values = true, default_value = "-40,25,125,150")]
+        temps: String,
+        /// Drain voltage magnitude of the low-VDS sweep in V, more than 0 and at most 0.05
+        /// (savt reads it, a negative value too, to refuse it with its reason).
+        #[arg(long, allow_hyphen_values = true, default_value = "0.013")]
+        vds: String,
     },
     /// Characterise cells at a corner and write Liberty (section 2.4).
     Hot {
@@ -79,13 +85,32 @@ fn main() -> ExitCode {
             cli.hd_netlist.as_deref(),
             cli.hdll_netlist.as_deref(),
         )?;
+        // Bad input is refused here, before a command makes its run folder or starts ngspice
+        // (the specification, section 2.5): the arguments, SAVT_JOBS, and the cell list with
+        // the netlists it names (read again by the command itself; reading them takes well
+        // under a second).
         match &cli.cmd {
-            Cmd::Devices { cells } => savt::devices::run(&kit, cells, &cli.work),
-            Cmd::Sweep { cells, temps, vds } => savt::sweep::run(&kit, cells, temps, *vds, &cli.work),
+            Cmd::Devices { cells } => {
+                savt::devices::distinct(&kit, cells)?;
+                savt::devices::run(&kit, cells, &cli.work)
+            }
+            Cmd::Sweep { cells, temps, vds } => {
+                let temps = savt::sweep::parse_temps(temps)?;
+                let vds = savt::sweep::parse_vds(vds)?;
+                savt::runs::workers()?;
+                savt::devices::distinct(&kit, cells)?;
+                savt::sweep::run(&kit, cells, &temps, vds, &cli.work)
+            }
             Cmd::Extract { methods, cells, temps, vds } => {
-                savt::extract::run(&kit, cells, methods, temps, *vds, &cli.work)
+                savt::extract::check_methods(methods)?;
+                let temps = savt::sweep::parse_temps(temps)?;
+                let vds = savt::sweep::parse_vds(vds)?;
+                savt::runs::workers()?;
+                savt::devices::distinct(&kit, cells)?;
+                savt::extract::run(&kit, cells, methods, &temps, vds, &cli.work)
             }
             Cmd::Hot { corner, out, netlist, extracted_dir, cells } => {
+                savt::runs::workers()?;
                 savt::cells::run(&kit, corner, netlist, extracted_dir, cells, out, &cli.work)
             }
         }

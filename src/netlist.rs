@@ -39,11 +39,15 @@
 //! (parasitic `C`, `R`, diodes, resistors of the kit, instances of other subcircuits) is kept
 //! verbatim (continuations joined) in `Subckt::others`; a `C` line's value is checked to be a
 //! number. CDL `r`/`d` lines are kept as the CDL writes them and are not ngspice-ready (only
-//! cells without such lines are simulated). Device lines outside any `.subckt` (Magic with
+//! cells without such lines are simulated). An instance of a subcircuit must name a
+//! subcircuit of the same file and connect one node per port of it: an `X` line cut short
+//! (model and sizes gone, or its `+` continuation line lost) would otherwise read as a call of
+//! a subcircuit named after its last node. Device lines outside any `.subckt` (Magic with
 //! its subcircuit wrapper off) form a subcircuit named after the file's stem, with no ports.
 //!
 //! Every line that cannot be read stops with an error `<file>:<line>: <what>`, naming the
-//! physical line that holds the offending word.
+//! physical line that holds the offending word. The file is read by `error::read_text`, which
+//! refuses a byte-order mark and a byte that is not UTF-8 text, naming the file and line.
 use crate::error::{Error, Result, read_text};
 use std::path::{Path, PathBuf};
 
@@ -163,6 +167,19 @@ pub fn read_spice(path: &Path) -> Result<Netlist> {
 pub fn read_cdl(path: &Path) -> Result<Netlist> {
     let text = read_text(path)?;
     parse(&text, path)
+}
+
+/// An `X` line that instantiates a subcircuit (its last positional word is not a
+/// `sky130_fd_pr__` model): checked once the whole file is read, since the subcircuit may be
+/// defined below it.
+#[derive(Debug)]
+struct Call {
+    /// Instance name, the subcircuit it names, how many nodes it connects.
+    inst: String,
+    callee: String,
+    nodes: usize,
+    /// The line of the subcircuit's name (where the line, as read, ends).
+    line: usize,
 }
 
 /// A word and the physical line it sits on.
@@ -417,6 +434,7 @@ fn parse(text: &str, path: &Path) -> Result<Netlist> {
         line: 0,
     };
     let mut ended = false;
+    let mut calls: Vec<Call> = Vec::new();
     for s in &stmts {
         let first = &s.toks[0];
         if ended {
@@ -507,7 +525,7 @@ fn parse(text: &str, path: &Path) -> Result<Netlist> {
             continue;
         }
         let target = open.last_mut().unwrap_or(&mut top);
-        element(s, path, k, target)?;
+        element(s, path, k, target, &mut calls)?;
     }
     if let Some(sub) = open.last() {
         return Err(err(
@@ -529,11 +547,52 @@ fn parse(text: &str, path: &Path) -> Result<Netlist> {
         }
         done.push(top);
     }
+    check_calls(&calls, &done, path)?;
     Ok(Netlist { subckts: done })
 }
 
-/// Reads one element line into the subcircuit.
-fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
+/// Every subcircuit instance names a subcircuit of the same file and connects one node per
+/// port. An instance line cut short (`X0 VPWR A Y VPB`, its model and sizes gone; or its `+`
+/// continuation line lost) reads as an instance of a subcircuit named after its last node:
+/// it is reported at its own line, not taken as a call that ngspice would then fail on.
+fn check_calls(calls: &[Call], defined: &[Subckt], path: &Path) -> Result<()> {
+    for c in calls {
+        match defined.iter().find(|d| d.name.eq_ignore_ascii_case(&c.callee)) {
+            None => {
+                return Err(err(
+                    path,
+                    c.line,
+                    format!(
+                        "{} ends in '{}', which is neither a {FET_PREFIX} model nor a subcircuit of this file: \
+                         is the line cut short (its model or sizes missing, or a '+' continuation line lost)?",
+                        c.inst, c.callee
+                    ),
+                ));
+            }
+            Some(d) if d.ports.len() != c.nodes => {
+                return Err(err(
+                    path,
+                    c.line,
+                    format!(
+                        "{} connects {} node(s) to subcircuit {}, which has {} port(s) (line {}): \
+                         is the line cut short (a '+' continuation line lost)?",
+                        c.inst,
+                        c.nodes,
+                        d.name,
+                        d.ports.len(),
+                        d.line
+                    ),
+                ));
+            }
+            Some(_) => {}
+        }
+    }
+    Ok(())
+}
+
+/// Reads one element line into the subcircuit; an instance of a subcircuit is noted in
+/// `calls` for `check_calls`.
+fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt, calls: &mut Vec<Call>) -> Result<()> {
     let first = &s.toks[0];
     let kind = first
         .text
@@ -582,6 +641,14 @@ fn element(s: &Stmt, path: &Path, k: f64, sub: &mut Subckt) -> Result<()> {
                             first.text, model, model, FET_PREFIX
                         ),
                     ));
+                }
+                if kind == 'x' && !model.starts_with(FET_PREFIX) {
+                    calls.push(Call {
+                        inst: first.text.clone(),
+                        callee: model.clone(),
+                        nodes: npos - 2,
+                        line: model_tok.line,
+                    });
                 }
                 sub.others.push(s.text());
                 return Ok(());
@@ -922,7 +989,8 @@ X0 a b a b sky130_fd_pr__nfet_01v8 w=130 l=30 ad=4000 pd=300\n.ends\n.end\n";
     #[test]
     fn subckt_instances_and_kit_resistors_are_others() {
         let t = ".subckt top a b\nXr a b sky130_fd_pr__res_generic_po w=480000u l=45000u\n\
-Xi a b VGND sub\nXD0 a b sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.347e+11\n.ends\n";
+Xi a b VGND sub\nXD0 a b sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.347e+11\n.ends\n\
+.subckt sub p q r\n.ends\n";
         let n = parse_str(t).unwrap();
         assert!(n.subckts[0].devices.is_empty());
         assert_eq!(n.subckts[0].others.len(), 3);
@@ -1002,6 +1070,35 @@ Xi a b VGND sub\nXD0 a b sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.34
         assert!(
             error_of(&unknown_model_params)
                 .starts_with("case.spice:7: instance X1 of 'nfet_garbled' has parameters")
+        );
+    }
+
+    #[test]
+    fn lines_cut_short_are_named_at_their_own_line() {
+        // The model and sizes of X0 gone: it reads as a call of a subcircuit 'VPB'.
+        let cut = HD.replace(
+            "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u",
+            "X0 VPWR A Y VPB",
+        );
+        let e = error_of(&cut);
+        assert!(
+            e.starts_with("case.spice:4: X0 ends in 'VPB', which is neither a sky130_fd_pr__ model nor a subcircuit of this file: is the line cut short"),
+            "{e}"
+        );
+        // The sizes of X1 gone (they sat on its '+' continuation line): its own line.
+        let cut = HD.replace("+ w=650000u l=150000u\n", "");
+        assert_eq!(error_of(&cut), "case.spice:5: transistor X1 has no w=");
+        // A subcircuit instance whose '+' continuation line is lost.
+        let two = ".subckt inv A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n\
+.subckt top A Y VGND VPWR\nXi A Y\n+ VGND VPWR inv\n.ends\n";
+        assert!(parse_str(two).is_ok());
+        let cut = two.replace("+ VGND VPWR inv\n", "");
+        assert!(error_of(&cut).starts_with("case.spice:5: Xi ends in 'Y', which is neither"), "{}", error_of(&cut));
+        let cut = two.replace("+ VGND VPWR inv", "+ VGND inv");
+        assert_eq!(
+            error_of(&cut),
+            "case.spice:6: Xi connects 3 node(s) to subcircuit inv, which has 4 port(s) (line 1): \
+             is the line cut short (a '+' continuation line lost)?"
         );
     }
 

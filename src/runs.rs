@@ -165,14 +165,31 @@ impl Runner {
 }
 
 /// How many ngspice processes a command runs at once: `$SAVT_JOBS`, else the machine's
-/// parallelism. Each worker runs one ngspice process of one thread.
+/// parallelism (`std::thread::available_parallelism`, the cores this process may use). Each
+/// worker runs one ngspice process of one thread, so more workers than cores only make each
+/// run slower; `SAVT_JOBS` is refused unless it is a whole number from 1 to that count (a
+/// count in the hundreds of thousands once made the worker pool spin for minutes and panic).
 pub fn workers() -> Result<usize> {
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
     match std::env::var("SAVT_JOBS") {
-        Ok(s) => match s.trim().parse::<usize>() {
-            Ok(n) if n >= 1 => Ok(n),
-            _ => bail!("SAVT_JOBS='{s}' is not a worker count"),
-        },
-        Err(_) => Ok(std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)),
+        Ok(s) => jobs_from(&s, cores),
+        Err(std::env::VarError::NotPresent) => Ok(cores),
+        Err(std::env::VarError::NotUnicode(v)) => {
+            bail!("SAVT_JOBS={v:?} is not a worker count: give a whole number from 1 to {cores} (the cores of this machine)")
+        }
+    }
+}
+
+/// `SAVT_JOBS` read against the machine's `cores` (see `workers`).
+pub fn jobs_from(s: &str, cores: usize) -> Result<usize> {
+    let range = format!("give a whole number from 1 to {cores} (the cores of this machine)");
+    match s.trim().parse::<u64>() {
+        Ok(0) => bail!("SAVT_JOBS='{s}' is not a worker count: 0 workers run nothing; {range}"),
+        Ok(n) if n > cores as u64 => bail!(
+            "SAVT_JOBS='{s}' is more workers than this machine has cores ({cores}); {range}"
+        ),
+        Ok(n) => Ok(n as usize),
+        Err(_) => bail!("SAVT_JOBS='{s}' is not a worker count; {range}"),
     }
 }
 
@@ -274,6 +291,24 @@ mod tests {
         assert!(ngspice_failure("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n").is_some());
         assert!(ngspice_failure("Note: No compatibility mode selected!\nDone\n").is_none());
     }
+    #[test]
+    fn jobs_are_bounded_by_the_cores() {
+        assert_eq!(jobs_from("2", 8).unwrap(), 2);
+        assert_eq!(jobs_from(" 8 ", 8).unwrap(), 8);
+        for (v, what) in [
+            ("0", "SAVT_JOBS='0' is not a worker count: 0 workers"),
+            ("9", "SAVT_JOBS='9' is more workers than this machine has cores (8)"),
+            ("100000", "SAVT_JOBS='100000' is more workers"),
+            ("99999999999999999999999", "SAVT_JOBS='99999999999999999999999' is not a worker count"),
+            ("two", "SAVT_JOBS='two' is not a worker count"),
+            ("-1", "SAVT_JOBS='-1' is not a worker count"),
+            ("", "SAVT_JOBS='' is not a worker count"),
+        ] {
+            let e = jobs_from(v, 8).unwrap_err().0;
+            assert!(e.starts_with(what) && e.ends_with("from 1 to 8 (the cores of this machine)"), "{e}");
+        }
+    }
+
     #[test]
     fn model_files_follow_the_tt_section() {
         let Some(root) = std::env::var_os("PDK_ROOT") else { panic!("PDK_ROOT is not set") };

@@ -280,25 +280,116 @@ pub struct Plan {
 }
 
 impl Plan {
+    /// A plan of the given temperatures and VDS magnitudes, each within the accepted ranges
+    /// (`check_temps`, `check_vds`).
     pub fn new(temps: &[f64], vds: &[f64]) -> Result<Plan> {
-        if temps.is_empty() || vds.is_empty() {
-            bail!("sweep: at least one temperature and one VDS are needed");
-        }
-        for &t in temps {
-            if !t.is_finite() || !(-273.15..=1000.0).contains(&t) {
-                bail!("sweep: temperature {t} C is not a temperature");
-            }
+        check_temps(temps)?;
+        if vds.is_empty() {
+            bail!("--vds: no drain voltage given");
         }
         for &v in vds {
-            if !v.is_finite() || v <= 0.0 || v > VG_MAX {
-                bail!("sweep: VDS {v} V must be a magnitude between 0 and {VG_MAX} V");
-            }
+            check_vds(v)?;
         }
         Ok(Plan {
             temps: temps.to_vec(),
             vds: vds.to_vec(),
         })
     }
+}
+
+/// The lowest and highest temperature savt sweeps (C). The kit's models are fitted for -40 to
+/// 125 C; the specification, section 1.3, has savt extrapolate them to 150 C, and no further
+/// (at 500 C the models gave a pfet a negative threshold magnitude).
+pub const TEMP_MIN: f64 = -40.0;
+pub const TEMP_MAX: f64 = 150.0;
+
+/// The greatest drain voltage magnitude of the low-VDS sweep (V). The methods of the
+/// specification, section 3, read the transfer curve in the linear region, with VDS well
+/// below VG - Vth (the specification's VDS is 13 mV, the default): the ELR threshold subtracts
+/// VDS/2, and the Y-function takes beta as slope^2/VD from ID = beta (VG - Vth) VD, both of
+/// which hold only while VD is small against VG - Vth. At VDS = 0.3 V the Y-function's Vth
+/// moved by about 0.1 V with no warning, so savt accepts no more than 50 mV.
+pub const VDS_MAX: f64 = 0.05;
+
+/// Reads `--temps`: temperatures in C separated by commas.
+pub fn parse_temps(s: &str) -> Result<Vec<f64>> {
+    if s.trim().is_empty() {
+        bail!("--temps: an empty list; give temperatures in C separated by commas, e.g. -40,25,125,150");
+    }
+    let mut out = Vec::new();
+    for w in s.split(',') {
+        let w = w.trim();
+        if w.is_empty() {
+            bail!("--temps '{s}': an empty value between commas; give temperatures in C separated by commas, e.g. -40,25,125,150");
+        }
+        let t: f64 = w.parse().map_err(|_| {
+            Error(format!("--temps: '{w}' is not a number; give temperatures in C separated by commas, e.g. -40,25,125,150"))
+        })?;
+        if !t.is_finite() {
+            bail!("--temps: '{w}' is not a finite temperature; give temperatures in C from {TEMP_MIN} to {TEMP_MAX}");
+        }
+        out.push(t);
+    }
+    check_temps(&out)?;
+    Ok(out)
+}
+
+/// Every temperature finite, within `TEMP_MIN..=TEMP_MAX`, and each given once.
+pub fn check_temps(temps: &[f64]) -> Result<()> {
+    if temps.is_empty() {
+        bail!("--temps: an empty list; give temperatures in C separated by commas, e.g. -40,25,125,150");
+    }
+    for (k, &t) in temps.iter().enumerate() {
+        if !t.is_finite() {
+            bail!("--temps: '{t}' is not a finite temperature; give temperatures in C from {TEMP_MIN} to {TEMP_MAX}");
+        }
+        if !(TEMP_MIN..=TEMP_MAX).contains(&t) {
+            bail!(
+                "--temps: {t} C is outside {TEMP_MIN} to {TEMP_MAX} C: the kit's models are fitted for -40 to 125 C, \
+                 and savt extrapolates them to {TEMP_MAX} C (the specification, section 1.3) and no further"
+            );
+        }
+        if temps[..k].contains(&t) {
+            bail!("--temps: {t} C is given twice; give each temperature once");
+        }
+    }
+    Ok(())
+}
+
+/// Reads `--vds`: the drain voltage magnitude of the low-VDS sweep, in V.
+pub fn parse_vds(s: &str) -> Result<f64> {
+    let v: f64 = s.trim().parse().map_err(|_| {
+        Error(format!(
+            "--vds: '{s}' is not a number; give the drain voltage magnitude in V, more than 0 and at most {VDS_MAX} (the default is 0.013)"
+        ))
+    })?;
+    if !v.is_finite() {
+        bail!("--vds: '{}' is not a finite voltage; give the drain voltage magnitude in V, more than 0 and at most {VDS_MAX}", s.trim());
+    }
+    check_vds(v)?;
+    Ok(v)
+}
+
+/// A VDS magnitude within `0 < VDS <= VDS_MAX` (see `VDS_MAX` for why).
+pub fn check_vds(v: f64) -> Result<()> {
+    let why = "the low-VDS methods (the specification, section 3) read the linear region, \
+               VDS well below VG - Vth (the default is 0.013 V)";
+    if !v.is_finite() {
+        bail!("--vds: '{v}' is not a finite voltage; give a magnitude more than 0 and at most {VDS_MAX} V: {why}");
+    }
+    if v < 0.0 || (v == 0.0 && v.is_sign_negative()) {
+        bail!(
+            "--vds: {v} V is negative; give the drain voltage magnitude, more than 0 and at most {VDS_MAX} V \
+             (a pfet is swept with a pfet's signs all the same): {why}"
+        );
+    }
+    if v == 0.0 {
+        bail!("--vds: 0 V drives no drain current; give a magnitude more than 0 and at most {VDS_MAX} V: {why}");
+    }
+    if v > VDS_MAX {
+        bail!("--vds: {v} V is outside 0 < VDS <= {VDS_MAX} V: {why}");
+    }
+    Ok(())
 }
 
 fn list(values: impl Iterator<Item = f64>) -> String {
@@ -472,10 +563,7 @@ pub fn sweep(
         .build()
         .map_err(|e| Error(format!("sweep: cannot start {jobs} workers: {e}")))?;
     let entries = pool.install(|| runner.run_all(&decks))?;
-    devs.iter()
-        .zip(entries)
-        .map(|(d, e)| load(&e, d, plan))
-        .collect()
+    crate::error::all_ok(devs.iter().zip(entries).map(|(d, e)| load(&e, d, plan)), "device sweeps")
 }
 
 /// The kit devices of the listed cells, ready to sweep.
@@ -661,5 +749,45 @@ mod tests {
         assert!(Plan::new(&[25.0], &[-0.013]).is_err());
         assert!(Plan::new(&[f64::NAN], &[0.013]).is_err());
         assert!(Plan::new(&[25.0], &[0.013]).is_ok());
+        assert!(Plan::new(&[25.0, 25.0], &[0.013]).is_err());
+        assert!(Plan::new(&[151.0], &[0.013]).is_err());
+        assert!(Plan::new(&[25.0], &[0.3]).is_err());
+    }
+
+    #[test]
+    fn temps_and_vds_are_read_within_their_ranges() {
+        assert_eq!(parse_temps("-40,25,125,150").unwrap(), [-40.0, 25.0, 125.0, 150.0]);
+        assert_eq!(parse_temps(" 25 ").unwrap(), [25.0]);
+        for (s, what) in [
+            ("500", "--temps: 500 C is outside -40 to 150 C: the kit's models are fitted for -40 to 125 C"),
+            ("-41", "--temps: -41 C is outside -40 to 150 C"),
+            ("150.5", "--temps: 150.5 C is outside"),
+            ("NaN", "--temps: 'NaN' is not a finite temperature"),
+            ("nan", "--temps: 'nan' is not a finite temperature"),
+            ("25,inf", "--temps: 'inf' is not a finite temperature"),
+            ("", "--temps: an empty list"),
+            ("25,,150", "--temps '25,,150': an empty value between commas"),
+            ("25,125,25", "--temps: 25 C is given twice"),
+            ("0,-0", "--temps: -0 C is given twice"),
+            ("warm", "--temps: 'warm' is not a number"),
+        ] {
+            let e = parse_temps(s).unwrap_err().0;
+            assert!(e.starts_with(what), "{s}: {e}");
+        }
+        assert_eq!(parse_vds("0.013").unwrap(), 0.013);
+        assert_eq!(parse_vds("0.05").unwrap(), 0.05);
+        for (s, what) in [
+            ("0.3", "--vds: 0.3 V is outside 0 < VDS <= 0.05 V: the low-VDS methods"),
+            ("0.0500001", "--vds: 0.0500001 V is outside"),
+            ("-0.013", "--vds: -0.013 V is negative"),
+            ("-0", "--vds: -0 V is negative"),
+            ("0", "--vds: 0 V drives no drain current"),
+            ("NaN", "--vds: 'NaN' is not a finite voltage"),
+            ("inf", "--vds: 'inf' is not a finite voltage"),
+            ("13mV", "--vds: '13mV' is not a number"),
+        ] {
+            let e = parse_vds(s).unwrap_err().0;
+            assert!(e.starts_with(what), "{s}: {e}");
+        }
     }
 }

@@ -86,11 +86,18 @@ pub const EARLIER_OUTPUTS: [&str; 6] = [
     "lib/tt100/plain/sky130_fd_sc_hd__nand3_1.lib",
 ];
 
+/// Calls `f` on every file under `dir`. Symbolic links are not followed: a row's kit folder
+/// links to the real kit's folders (`$PDK_ROOT/sky130A/libs.tech`, ...), which are not the
+/// command's to write and would make every snapshot read the whole kit.
 pub fn walk(dir: &Path, f: &mut dyn FnMut(&Path)) {
     let Ok(rd) = std::fs::read_dir(dir) else { return };
     for e in rd.flatten() {
         let p = e.path();
-        if p.is_dir() {
+        let Ok(t) = e.file_type() else { continue };
+        if t.is_symlink() {
+            continue;
+        }
+        if t.is_dir() {
             walk(&p, f);
         } else {
             f(&p);

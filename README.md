@@ -125,4 +125,21 @@ the four.
 `tests/reliability.rs` walks a table of bad input and faults: each row gives one kind to one
 command it applies to, on top of earlier outputs, and checks the exit code, that the message
 names the file and line or the run, and that every earlier output is byte-for-byte unchanged.
-The table holds 0 kinds of bad input and fault.
+The table holds 23 kinds of bad input and fault.
+
+Accepted ranges (anything else is refused, with the reason, before a run folder is made):
+- `--temps` (sweep, extract): temperatures in C from -40 to 150, each once. The kit's models
+  are fitted for -40 to 125 C; savt extrapolates them to 150 C (the specification, section 1.3)
+  and no further.
+- `--vds` (sweep, extract): the drain voltage magnitude of the low-VDS sweep, more than 0 and at
+  most 0.05 V (default 0.013). The methods of the specification, section 3, read the linear
+  region, VDS well below VG - Vth.
+- `SAVT_JOBS`: a whole number of ngspice workers from 1 to the machine's cores
+  (`std::thread::available_parallelism`); unset, savt takes the cores.
+- The kit's hd Liberty header that `savt hot` writes with (`tt_100C_1v80`): time 1ns,
+  voltage 1V, capacitance 1pf, current 1mA, pulling resistance 1kohm, leakage power 1nW;
+  thresholds 50 % (input, output) and 20-80 % (slew), as the specification, section 4.2, fixes.
+- `hot --cells`: names of the cells of the specification, section 1.2 (lists/twins.txt), or
+  their hdll twins, separated by commas; a cell not built yet names its row on MISSES.md.
+- Text inputs (netlists, cell lists, Liberty): UTF-8 with no byte-order mark. A cell list has
+  two names a line, an hd cell and its own hdll twin, each cell once.
