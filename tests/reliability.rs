@@ -7,6 +7,10 @@
 //! - nothing new is left outside the run folders and the cache, and no run folder is left
 //!   empty.
 //!
+//! A fault savt mends itself (a cache entry changed after it was made, one without its mark, a
+//! killed run's temporary folder) ends with exit 0: its row checks that savt said so and that
+//! the result is the one an untouched run gives. An interrupt ends with 130 and one line.
+//!
 //! The rows are kept in `tests/reliability/*.rs` by the stage they concern (inputs, outputs,
 //! runs); `kinds_are_counted_in_the_readme` counts them and compares with the README.
 #![allow(dead_code)]
@@ -176,6 +180,12 @@ pub fn check(name: &str, s: &Scratch, args: &[&str], env: &[(&str, &str)], want:
 pub fn run_folders(s: &Scratch) -> Vec<PathBuf> {
     let Ok(rd) = std::fs::read_dir(s.path("work/runs")) else { return Vec::new() };
     rd.flatten().map(|e| e.path()).collect()
+}
+
+/// The cell list of nand3_1 and its hdll twin (`lists/spine.txt`), by absolute path: savt
+/// runs in the scratch folder.
+pub fn spine() -> String {
+    format!("{}/lists/spine.txt", env!("CARGO_MANIFEST_DIR"))
 }
 
 /// The kit's folder and files, from `$PDK_ROOT`.

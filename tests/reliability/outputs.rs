@@ -18,11 +18,6 @@ pub const ROWS: &[(&str, &str)] = &[
     ("an output's folder cannot be made", "extract"),
 ];
 
-/// The cell list of nand3_1 and its twin (four devices), by absolute path: savt runs in the
-/// scratch folder.
-fn spine() -> String {
-    format!("{}/lists/spine.txt", env!("CARGO_MANIFEST_DIR"))
-}
 
 /// The earlier text `plant_earlier_outputs` gives a file.
 fn earlier(rel: &str) -> String {

@@ -28,10 +28,6 @@ pub const ROWS: &[(&str, &str)] = &[
     ("an interrupt (SIGINT) while ngspice runs", "hot"),
 ];
 
-/// The cell list of nand3_1 and its twin, by absolute path (savt runs in the scratch folder).
-fn spine() -> String {
-    format!("{}/lists/spine.txt", env!("CARGO_MANIFEST_DIR"))
-}
 
 /// nand3_1 of the kit's hd netlist with `R9 Y VPWR -10` added: ngspice takes ever smaller
 /// steps at one time point (about 5.3e-10 s into the second point of the first stage) and,
