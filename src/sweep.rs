@@ -380,7 +380,7 @@ pub fn check_vds(v: f64) -> Result<()> {
     if v < 0.0 || (v == 0.0 && v.is_sign_negative()) {
         bail!(
             "--vds: {v} V is negative; give the drain voltage magnitude, more than 0 and at most {VDS_MAX} V \
-             (a pfet is swept with a pfet's signs all the same): {why}"
+             (savt gives a pfet's gate and drain their negative signs itself): {why}"
         );
     }
     if v == 0.0 {
