@@ -51,7 +51,7 @@ library ("savt_hd__tt_150C_1v80") {
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
     }
     cell ("sky130_fd_sc_hd__nand3_1") {
-        /* savt hot, run hot-hot150-plain-20261217T111206Z-17984 (ngspice waveforms made by run(s) hot-hot150-plain-20261217T111206Z-17984): corner hot150 = tt, 150 C, 1.80 V; */
+        /* savt hot, run hot-hot150-plain-20261217T130847Z-27983 (ngspice waveforms made by run(s) hot-hot150-plain-20261217T130847Z-27983): corner hot150 = tt, 150 C, 1.80 V; */
         /* plain netlist (the kit's hd SPICE netlist). */
         /* Grid: the index axes of sky130_fd_sc_hd__nand3_1 in sky130_fd_sc_hd__tt_100C_1v80.lib, with the geometric mean */
         /* inserted between neighbouring values. Delay 50-50 %, transition 20-80 % / 1; */
