@@ -81,17 +81,6 @@ pub fn first_few(items: &[String]) -> String {
     s
 }
 
-/// Writes a file atomically: a temporary file beside it, then a rename, so a killed run
-/// leaves either the old file or the new one, never a partial one.
-pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    if let Some(dir) = path.parent() {
-        io(std::fs::create_dir_all(dir), "create folder", dir)?;
-    }
-    let tmp = path.with_extension(format!("tmp{}", std::process::id()));
-    io(std::fs::write(&tmp, text), "write", &tmp)?;
-    io(std::fs::rename(&tmp, path), "rename into place", path)
-}
-
 /// The error that every request beyond what is built gives: it names the row as it stands on
 /// MISSES.md.
 pub fn not_built(row: &str, what: &str) -> Error {

@@ -1,14 +1,19 @@
 //! Runs of ngspice and their cache.
 //!
-//! A command has one run folder, `work/runs/<command>-<stamp>`, made by its first deck or
-//! output, and names it. Each rayon worker has its own folder inside it (`w<index>`), and each
-//! deck runs in a folder of its own there: one ngspice process, one thread
-//! (`set num_threads=1` is required in every deck).
+//! A command names one run folder, `work/runs/<command>-<stamp>`, and makes it when the first
+//! deck runs or the first output is written. Each rayon worker has its own folder inside it
+//! (`w<index>`), and each deck runs in a folder of its own there: one ngspice process, one
+//! thread (`set num_threads=1` is required in every deck), its output in `ngspice.out`.
 //!
 //! Results are cached in `work/cache/<key>`, the key being the SHA-256 of the deck text and of
 //! the name and content of every model file the deck loads. An entry is made in a temporary
 //! folder and renamed into place only when ngspice exited cleanly and wrote every output the
-//! deck promises, so a killed or failed run leaves no entry and a cached result is never partial.
+//! deck promises; its completion mark `ok`, written last, names the run and holds the SHA-256
+//! of every file in it. Every use checks the mark (`check_entry`): a changed entry, or one
+//! without its mark, is said and made again, so a cached result is never partial or edited.
+//!
+//! A transient that does not converge ends at its deck's bound on time points (`BOUND_MARK`),
+//! and an interrupt (`catch_interrupts`) kills every ngspice child and makes no entry.
 use crate::bail;
 use crate::error::{io, read_text, Error, Result};
 use crate::hash::sha256_hex;
