@@ -147,3 +147,12 @@ mod tests {
         assert_eq!(first_few(&[]), "");
     }
 }
+
+/// A fresh scratch folder for a unit test: `work/tests/<tag>-<pid>` under the crate.
+#[cfg(test)]
+pub fn test_scratch(tag: &str) -> std::path::PathBuf {
+    let d = Path::new(env!("CARGO_MANIFEST_DIR")).join("work/tests").join(format!("{tag}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}

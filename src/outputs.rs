@@ -384,14 +384,8 @@ fn remove_stale(dir: &Path) {
 mod tests {
     use super::*;
 
-    /// A fresh scratch folder under the crate's `work/tests/`.
     fn scratch(tag: &str) -> PathBuf {
-        let d = Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("work/tests")
-            .join(format!("outputs-{tag}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&d);
-        std::fs::create_dir_all(&d).unwrap();
-        d
+        crate::error::test_scratch(&format!("outputs-{tag}"))
     }
 
     /// Every entry under a folder (files and folders), relative, sorted.

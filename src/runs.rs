@@ -565,13 +565,8 @@ mod tests {
         assert!(ngspice_failure("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n").is_some());
         assert!(ngspice_failure("Note: No compatibility mode selected!\nDone\n").is_none());
     }
-    fn scratch(name: &str) -> PathBuf {
-        let d = Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("work/tests")
-            .join(format!("runs-{name}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&d);
-        std::fs::create_dir_all(&d).unwrap();
-        d
+    fn scratch(tag: &str) -> PathBuf {
+        crate::error::test_scratch(&format!("runs-{tag}"))
     }
 
     fn deck() -> Deck {

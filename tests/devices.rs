@@ -6,6 +6,10 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+#[path = "common/text.rs"]
+mod text;
+use text::{change_line, line_in_cell};
+
 fn pdk_root() -> PathBuf {
     PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT is not set: the kit is needed"))
 }
@@ -371,33 +375,6 @@ fn changed_distances_in_a_copy_of_the_hdll_netlist_move_the_device_between_rows(
 }
 
 // ---- bad input ---------------------------------------------------------------------------
-
-/// The 1-based number of the first line of `text` at or after the `.subckt <cell>` line that
-/// starts with `start`.
-fn line_in_cell(text: &str, cell: &str, start: &str) -> usize {
-    let lines: Vec<&str> = text.lines().collect();
-    let head = lines
-        .iter()
-        .position(|l| {
-            l.to_lowercase().starts_with(".subckt ") && l.split_whitespace().nth(1) == Some(cell)
-        })
-        .unwrap();
-    head + 1
-        + lines[head..]
-            .iter()
-            .position(|l| l.starts_with(start))
-            .unwrap()
-}
-
-/// A copy of `text` with line `n` (1-based) passed through `f`.
-fn change_line(text: &str, n: usize, f: impl Fn(&str) -> String) -> String {
-    let mut out = String::new();
-    for (i, l) in text.lines().enumerate() {
-        out.push_str(&if i + 1 == n { f(l) } else { l.to_string() });
-        out.push('\n');
-    }
-    out
-}
 
 /// Runs `savt devices` with a changed netlist and checks the error names file and line, and
 /// that the work folder's earlier table is left as it was.

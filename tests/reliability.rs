@@ -18,6 +18,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+#[path = "common/text.rs"]
+mod text;
 #[path = "reliability/inputs.rs"]
 mod inputs;
 #[path = "reliability/outputs.rs"]

@@ -6,6 +6,7 @@
 //! folder (a failed one keeps it to be looked at).
 #[allow(unused_imports)]
 use super::*;
+use super::text::{change_line, line_in_cell};
 
 const JOBS_PAST_CORES: &str = "SAVT_JOBS past the machine's cores";
 const JOBS_ZERO: &str = "SAVT_JOBS 0";
@@ -139,18 +140,7 @@ fn kit_hd_text() -> String {
 
 /// The line (1-based) of the first line starting with `start` at or after nand3_1's `.subckt`.
 fn nand3_line(text: &str, start: &str) -> usize {
-    let head = text.lines().position(|l| l.starts_with(".subckt sky130_fd_sc_hd__nand3_1 ")).unwrap();
-    head + 1 + text.lines().skip(head).position(|l| l.starts_with(start)).unwrap()
-}
-
-/// `text` with line `n` (1-based) replaced by `f` of it.
-fn change_line(text: &str, n: usize, f: impl Fn(&str) -> String) -> String {
-    let mut out = String::new();
-    for (i, l) in text.lines().enumerate() {
-        out.push_str(&if i + 1 == n { f(l) } else { l.to_string() });
-        out.push('\n');
-    }
-    out
+    line_in_cell(text, "sky130_fd_sc_hd__nand3_1", start)
 }
 
 /// A kit in the scratch folder, `pdk/sky130A`, whose folders link to the real kit's, but for
