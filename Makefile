@@ -3,14 +3,16 @@
 #   make test     set-up, unit tests, the main job, then every check (pytest)
 #   make reports  `make test` from no earlier reports, then its reports and the sample library
 #                 copied into the committed reports/ (scripts/refresh_reports.sh)
-# Runs and checks write only under work/ (reports in work/reports/) and lib/, neither of them
-# committed; `make reports` is the one target that writes a committed file.
+# Runs and checks write only under work/ (reports in work/reports/, libraries in work/lib/),
+# which is not committed; `make reports` is the one target that writes a committed file (the
+# reports in reports/ and the sample library lib/hd_hot150_plain.lib).
 SHELL    := /bin/bash
 CARGO    ?= cargo
 PY       ?= /usr/bin/python3
 SAVT     := target/release/savt
 REPORTS  := work/reports
-SAMPLE   := lib/hd_hot150_plain.lib
+SAMPLE   := work/lib/hd_hot150_plain.lib
+LIBOUT   := work/lib
 CORNERS  := hot150 tt100
 KINDS    := plain extracted
 export RUSTUP_HOME ?= /root/.rustup
@@ -27,7 +29,7 @@ test: setup unit all checks
 reports:
 	rm -rf $(REPORTS)
 	$(MAKE) test
-	bash scripts/refresh_reports.sh $(REPORTS) $(SAMPLE) reports
+	bash scripts/refresh_reports.sh $(REPORTS) $(SAMPLE) reports lib/hd_hot150_plain.lib
 
 setup:
 	bash scripts/setup.sh
@@ -49,7 +51,7 @@ extract: sweep
 hot: build layout
 	@for c in $(CORNERS); do for k in $(KINDS); do \
 	  echo "== savt hot --corner $$c --netlist $$k"; \
-	  $(SAVT) hot --corner $$c --netlist $$k --out lib/ || exit 1; \
+	  $(SAVT) hot --corner $$c --netlist $$k --out $(LIBOUT)/ || exit 1; \
 	done; done
 
 unit:
@@ -59,7 +61,7 @@ checks:
 	$(PY) -m pytest -q -p no:cacheprovider checks
 
 clean:
-	rm -rf work lib
+	rm -rf work
 
 include mk/layout.mk
 include mk/liberty.mk

@@ -2,7 +2,7 @@
 root, after `make all` has written the libraries).
 
 The written libraries are found relative to the repository root: the merged ones
-`lib/hd_<corner>_<kind>.lib` and the per-cell ones `lib/<corner>/<kind>/<cell>.lib`, for the
+`work/lib/hd_<corner>_<kind>.lib` and the per-cell ones `work/lib/<corner>/<kind>/<cell>.lib`, for the
 corners and netlist kinds savt builds so far. A library named by the data-flow contract that is
 not on disk is still listed, so that its tests FAIL (never skip). A tool not on PATH fails the
 test that needs it, by name.
@@ -20,7 +20,7 @@ CHECKS = REPO / "checks"
 if str(CHECKS) not in sys.path:
     sys.path.insert(0, str(CHECKS))
 
-LIB = REPO / "lib"
+LIB = REPO / "work" / "lib"
 CORNERS = ("hot150", "tt100")          # the corners savt builds so far
 KINDS = ("plain", "extracted")         # the netlist kinds (the specification, section 4.6)
 SPINE_CELL = "sky130_fd_sc_hd__nand3_1"
@@ -57,7 +57,7 @@ def lib_id(p: Path) -> str:
 
 
 def corner_of(p: Path) -> str:
-    """hot150 from lib/hd_hot150_plain.lib or lib/hot150/plain/<cell>.lib."""
+    """hot150 from work/lib/hd_hot150_plain.lib or work/lib/hot150/plain/<cell>.lib."""
     rel = p.relative_to(LIB)
     if len(rel.parts) == 1:
         stem = rel.stem                      # hd_<corner>_<kind>

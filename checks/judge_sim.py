@@ -615,7 +615,7 @@ CELL_PORTS = ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y")
 
 
 def library_path(corner, kind):
-    return REPO / "lib" / f"hd_{corner}_{kind}.lib"
+    return REPO / "work" / "lib" / f"hd_{corner}_{kind}.lib"
 
 
 def corner_condition_name(corner):

@@ -1,5 +1,5 @@
-"""Committed files stay as committed: runs and checks write only under the ignored work/ and
-lib/, `make reports` alone refreshes the committed reports/, and `.ci/run` fails when
+"""Committed files stay as committed: runs and checks write only under the ignored work/,
+`make reports` alone refreshes the committed reports/ and lib/hd_hot150_plain.lib, and `.ci/run` fails when
 `make test` leaves the work tree changed.
 
 - scripts/clean_tree.sh (called by .ci/run after `make test`) on scratch git repositories:
@@ -10,9 +10,9 @@ lib/, `make reports` alone refreshes the committed reports/, and `.ci/run` fails
   or leaves a new one fails and names it, and one whose `make test` fails fails.
 - scripts/refresh_reports.sh (`make reports`) on scratch folders: copies every report and the
   sample; a committed report the run did not write, an empty report, or a missing sample
-  stops it with the committed folder unchanged.
-- The repository: .gitignore hides work/ and lib/, no check builds a path into the committed
-  reports/ folder, and the Makefile's `reports` target runs `make test` before the copy.
+  stops it with the committed folder and sample unchanged.
+- The repository: .gitignore hides work/ (libraries in work/lib/) and not the committed sample
+  lib/hd_hot150_plain.lib, no check builds a path into the committed reports/ folder, and the Makefile's `reports` target runs `make test` before the copy.
 - MISSES.md: every row has its four cells, a row not built says so in its reason, and G1 stands
   in the C- rows rather than as a row; the docs and scripts hold no work-order words ("this
   issue", "the brief") or machine folders (/tmp/, /work/).
@@ -78,7 +78,7 @@ def clean_tree(where):
                           text=True, env=env(), stdin=subprocess.DEVNULL)
 
 
-BASE = {".gitignore": "/work\n/lib/\n", "MISSES.md": "| what |\n", "reports/a.txt": "a 1\n"}
+BASE = {".gitignore": "/work\n", "MISSES.md": "| what |\n", "reports/a.txt": "a 1\n"}
 
 
 # ------------------------------------------------------------------ scripts/clean_tree.sh
@@ -94,8 +94,8 @@ def test_clean_tree_passes_with_ignored_outputs_only(tmp_path):
     repo = scratch_repo(tmp_path / "r", BASE)
     (repo / "work" / "reports").mkdir(parents=True)
     (repo / "work" / "reports" / "a.txt").write_text("a 2\n")
-    (repo / "lib").mkdir()
-    (repo / "lib" / "hd_hot150_plain.lib").write_text("library\n")
+    (repo / "work" / "lib").mkdir()
+    (repo / "work" / "lib" / "hd_hot150_plain.lib").write_text("library\n")
     p = clean_tree(repo)
     assert p.returncode == 0, p.stdout + p.stderr
 
@@ -176,8 +176,8 @@ def run_ci(tmp_path, repo, make_body):
 
 def test_ci_passes_when_make_test_leaves_the_tree_as_committed(tmp_path):
     repo = ci_repo(tmp_path)
-    p = run_ci(tmp_path, repo, 'mkdir -p work/reports lib && echo "a 2" > work/reports/a.txt'
-                               ' && echo lib > lib/hd_hot150_plain.lib')
+    p = run_ci(tmp_path, repo, 'mkdir -p work/reports && echo "a 2" > work/reports/a.txt'
+                               ' && mkdir -p work/lib && echo lib > work/lib/hd_hot150_plain.lib')
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
     assert out.count("== MISSES.md") == 2 and out.count("| what |") == 2, out
@@ -226,12 +226,14 @@ def test_ci_fails_without_the_clean_tree_script(tmp_path):
 
 # ------------------------------------------------------------------ scripts/refresh_reports.sh
 
-def refresh(src, sample, dest):
-    return subprocess.run(["bash", str(REFRESH), str(src), str(sample), str(dest)],
+def refresh(src, sample, dest, dest_sample):
+    return subprocess.run(["bash", str(REFRESH), str(src), str(sample), str(dest), str(dest_sample)],
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
-def folders(tmp_path, run_reports, committed, sample="library (x) {\n}\n"):
+def folders(tmp_path, run_reports, committed, sample="library (x) {\n}\n", old_sample="old\n"):
+    """The run's reports and sample (work/reports, work/lib/hd_hot150_plain.lib) and the
+    committed ones (reports/, lib/hd_hot150_plain.lib) in a scratch folder."""
     src, dest = tmp_path / "work" / "reports", tmp_path / "reports"
     src.mkdir(parents=True)
     dest.mkdir()
@@ -239,31 +241,36 @@ def folders(tmp_path, run_reports, committed, sample="library (x) {\n}\n"):
         (src / k).write_text(v)
     for k, v in committed.items():
         (dest / k).write_text(v)
-    lib = tmp_path / "lib" / "hd_hot150_plain.lib"
+    lib = tmp_path / "work" / "lib" / "hd_hot150_plain.lib"
     if sample is not None:
         lib.parent.mkdir()
         lib.write_text(sample)
-    return src, lib, dest
+    dest_sample = tmp_path / "lib" / "hd_hot150_plain.lib"
+    dest_sample.parent.mkdir()
+    dest_sample.write_text(old_sample)
+    return src, lib, dest, dest_sample
 
 
-def snapshot(folder):
-    return {p.name: p.read_text() for p in sorted(folder.iterdir())}
+def snapshot(folder, sample):
+    out = {p.name: p.read_text() for p in sorted(folder.iterdir())}
+    out["sample"] = sample.read_text()
+    return out
 
 
 def test_refresh_copies_reports_and_sample(tmp_path):
-    src, lib, dest = folders(tmp_path, {"a.txt": "a new\n", "b.txt": "b new\n"},
-                             {"a.txt": "a old\n", "hd_hot150_plain.lib": "old\n"})
-    p = refresh(src, lib, dest)
+    src, lib, dest, dest_sample = folders(tmp_path, {"a.txt": "a new\n", "b.txt": "b new\n"},
+                                          {"a.txt": "a old\n"})
+    p = refresh(src, lib, dest, dest_sample)
     assert p.returncode == 0, p.stderr
-    assert snapshot(dest) == {"a.txt": "a new\n", "b.txt": "b new\n",
-                              "hd_hot150_plain.lib": "library (x) {\n}\n"}
+    assert snapshot(dest, dest_sample) == {"a.txt": "a new\n", "b.txt": "b new\n",
+                                           "sample": "library (x) {\n}\n"}
 
 
 @pytest.mark.parametrize("case", ["committed report not written", "empty report", "no sample",
                                   "empty sample", "no reports at all"])
 def test_refresh_fails_and_leaves_committed_unchanged(tmp_path, case):
     run = {"a.txt": "a new\n", "b.txt": "b new\n"}
-    committed = {"a.txt": "a old\n", "b.txt": "b old\n", "hd_hot150_plain.lib": "old\n"}
+    committed = {"a.txt": "a old\n", "b.txt": "b old\n"}
     sample = "library (x) {\n}\n"
     if case == "committed report not written":
         del run["b.txt"]
@@ -275,30 +282,33 @@ def test_refresh_fails_and_leaves_committed_unchanged(tmp_path, case):
         sample = ""
     elif case == "no reports at all":
         run = {}
-    src, lib, dest = folders(tmp_path, run, committed, sample)
-    before = snapshot(dest)
-    p = refresh(src, lib, dest)
+    src, lib, dest, dest_sample = folders(tmp_path, run, committed, sample)
+    before = snapshot(dest, dest_sample)
+    p = refresh(src, lib, dest, dest_sample)
     assert p.returncode != 0, f"{case}: passed\n{p.stdout}"
-    assert snapshot(dest) == before, case
+    assert snapshot(dest, dest_sample) == before, case
 
 
 def test_refresh_fails_without_the_run_folder(tmp_path):
     (tmp_path / "reports").mkdir()
-    p = refresh(tmp_path / "work" / "reports", tmp_path / "x.lib", tmp_path / "reports")
+    p = refresh(tmp_path / "work" / "reports", tmp_path / "x.lib", tmp_path / "reports", tmp_path / "y.lib")
     assert p.returncode != 0 and "no such folder" in p.stderr, p.stderr
 
 
 # ------------------------------------------------------------------ the repository itself
 
 def test_outputs_are_ignored():
-    for path in ("work/reports/g1-kit-median.txt", "lib/hd_hot150_plain.lib",
-                 "lib/hot150/plain/sky130_fd_sc_hd__nand3_1.lib"):
+    for path in ("work/reports/g1-kit-median.txt", "work/lib/hd_hot150_plain.lib",
+                 "work/lib/hot150/plain/sky130_fd_sc_hd__nand3_1.lib"):
         p = subprocess.run([git_tool(), "-C", str(REPO), "check-ignore", "-q", "--no-index", path],
                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
         assert p.returncode == 0, f"{path}: not ignored by .gitignore ({p.stderr})"
     p = subprocess.run([git_tool(), "-C", str(REPO), "check-ignore", "-q", "--no-index",
                         "reports/g1-kit-median.txt"], capture_output=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 1, "reports/ is ignored: the committed copies would not be seen"
+    p = subprocess.run([git_tool(), "-C", str(REPO), "check-ignore", "-q", "--no-index",
+                        "lib/hd_hot150_plain.lib"], capture_output=True, stdin=subprocess.DEVNULL)
+    assert p.returncode == 1, "lib/hd_hot150_plain.lib is ignored: the committed sample would not be seen"
 
 
 # A path into the committed reports/ folder built from the repository root, e.g.
@@ -331,7 +341,7 @@ def test_make_reports_runs_the_full_job_before_the_copy():
     clear_at = [i for i, l in enumerate(lines) if l.startswith("rm -rf work/reports")]
     assert test_at and copy_at and clear_at, p.stdout
     assert clear_at[0] < test_at[0] < copy_at[0], p.stdout
-    assert "work/reports lib/hd_hot150_plain.lib reports" in lines[copy_at[0]], lines[copy_at[0]]
+    assert "work/reports work/lib/hd_hot150_plain.lib reports lib/hd_hot150_plain.lib" in lines[copy_at[0]], lines[copy_at[0]]
 
 
 # ------------------------------------------------------------------ MISSES.md and the words

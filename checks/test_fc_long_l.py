@@ -514,12 +514,12 @@ def test_plant_changes_one_line():
 
 # ------------------------------------------------------------------ the fault run itself
 # Reference (unchanged) results: what `make all` wrote from the kit's own netlist,
-# work/yfunc.tsv and lib/hot150/plain/<cell>.lib (data-flow contract). The fault run uses
+# work/yfunc.tsv and work/lib/hot150/plain/<cell>.lib (data-flow contract). The fault run uses
 # the same savt binary and options, with --hd-netlist on the changed copy and its own --work.
 
 SAVT = ROOT / "target" / "release" / "savt"
 REF_YFUNC = ROOT / "work" / "yfunc.tsv"
-REF_LIB = ROOT / "lib" / "hot150" / "plain" / f"{CELL}.lib"
+REF_LIB = ROOT / "work" / "lib" / "hot150" / "plain" / f"{CELL}.lib"
 REPORT = REPORTS / "fc-long-l.txt"
 
 

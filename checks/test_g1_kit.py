@@ -1,6 +1,6 @@
 """G1, kit median (the specification, section 5.2).
 
-lib/hd_tt100_plain.lib and lib/hd_tt100_extracted.lib against the kit's hd
+work/lib/hd_tt100_plain.lib and work/lib/hd_tt100_extracted.lib against the kit's hd
 sky130_fd_sc_hd__tt_100C_1v80.lib nand3_1 tables: the median |error| over every table value
 (cell_rise, cell_fall, rise_transition, fall_transition of A, B, C -> Y at every kit grid
 point) is at most 25 % for the plain netlist and 10 % for the extracted one. The written grid
@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sim as J  # noqa: E402
 import planted  # noqa: E402
 
-LIBS = {k: J.REPO / "lib" / f"hd_tt100_{k}.lib" for k in ("plain", "extracted")}
+LIBS = {k: J.REPO / "work" / "lib" / f"hd_tt100_{k}.lib" for k in ("plain", "extracted")}
 REPORT = J.REPORTS / "g1-kit-median.txt"
 
 

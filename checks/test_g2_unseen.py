@@ -1,9 +1,9 @@
 """G2, unseen points (the specification, section 5.3).
 
 Each written library against direct transistor-level ngspice runs of the netlist it was made
-from, at the library's own corner temperature: lib/hd_hot150_plain.lib and
-lib/hd_tt100_plain.lib against the kit's hd SPICE netlist, lib/hd_hot150_extracted.lib and
-lib/hd_tt100_extracted.lib against Magic's work/layout/sky130_fd_sc_hd__nand3_1.spice (ports
+from, at the library's own corner temperature: work/lib/hd_hot150_plain.lib and
+work/lib/hd_tt100_plain.lib against the kit's hd SPICE netlist, work/lib/hd_hot150_extracted.lib and
+work/lib/hd_tt100_extracted.lib against Magic's work/layout/sky130_fd_sc_hd__nand3_1.spice (ports
 connected by name), at the temperature of the library's operating_conditions, checked against
 its corner name (hot150 = tt, 150 C, 1.80 V; tt100 = tt, 100 C, 1.80 V). The runs
 (checks/decks/g2_nand3_points.sp, tt models) loop the fixed points judge_sim.G2_POINTS in two

@@ -1,7 +1,7 @@
 """G3, timed path (the specification, sections 5.4 and 7).
 
 Three sky130_fd_sc_hd__nand3_1 in a chain (input A of each driven, B and C tied high), timed by
-OpenSTA with each written library (lib/hd_<corner>_<kind>.lib, corners hot150 and tt100,
+OpenSTA with each written library (work/lib/hd_<corner>_<kind>.lib, corners hot150 and tt100,
 netlist kinds plain and extracted) and the section 7 set-up (tcl/g3_path.tcl sources
 tcl/setup_sec7.tcl: clock period 10 ns, input transition 0.05 ns, output load 0.005 pF, input
 and output delay 0, derate 1.0, ideal wires; the ngspice deck takes its input transition and

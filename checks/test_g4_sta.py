@@ -10,8 +10,8 @@ last printed digit). The check runs OpenSTA twice: first at the written index va
 the index values as OpenSTA holds them; then at those, so that the lookup falls exactly on the
 grid point (interpolation weights exactly 0 and 1). A lookup off the held grid point fails.
 
-Planted cases run on copies of a base library: the committed real sample
-lib/hd_hot150_plain.lib and the made-up test library tests/cases/madeup_nand3_1.lib (made-up
+Planted cases run on copies of a base library: the real sample that `make all` writes,
+work/lib/hd_hot150_plain.lib and the made-up test library tests/cases/madeup_nand3_1.lib (made-up
 input, invented values, whose table corners all differ).
 """
 from __future__ import annotations

@@ -9,8 +9,8 @@ The proof: the cell read with the function the written library states (`read_lib
 -lib), `miter -equiv` of design against mapped netlist, `sat -verify -prove-asserts`
 (yosys/g5_map_prove.tcl). TMPDIR is a folder of the run; TERM is set.
 
-Planted cases run on copies of a base library: the committed real sample
-lib/hd_hot150_plain.lib and the made-up test library tests/cases/madeup_nand3_1.lib.
+Planted cases run on copies of a base library: the real sample that `make all` writes,
+work/lib/hd_hot150_plain.lib and the made-up test library tests/cases/madeup_nand3_1.lib.
 """
 from __future__ import annotations
 

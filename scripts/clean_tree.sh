@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Fails when the git work tree differs from its last commit: a changed, staged, removed or
 # untracked (not ignored) file. `.ci/run` calls it after `make test`, so a run that rewrites
-# a committed file, or leaves a file outside the ignored output folders (work/, lib/), fails.
+# a committed file, or leaves a file outside the ignored output folders (work/), fails.
 #   scripts/clean_tree.sh [DIR]     (DIR: a folder of the work tree; default the current one)
 # Exit 0 and "clean" when git status has nothing to say; 1 with what changed otherwise, or
 # when git cannot tell (not a work tree, no git).

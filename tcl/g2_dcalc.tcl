@@ -1,6 +1,6 @@
 # simchecks G2: OpenSTA's interpolated delay and slew of sky130_fd_sc_hd__nand3_1 at the
 # G2 points (the specification, section 5.3). Run by checks/judge_sim.py with
-#   SIMCHECK_LIB     the written Liberty (lib/hd_hot150_plain.lib)
+#   SIMCHECK_LIB     the written Liberty (work/lib/hd_hot150_plain.lib)
 #   SIMCHECK_POINTS  "slew_ns load_pF slew_ns load_pF ..."
 #   SIMCHECK_DIR     the run folder (this script writes its one-cell netlist there)
 # Prints "SIMCHECK-POINT i slew load" before the report_dcalc of arcs A, B, C -> Y at point i.

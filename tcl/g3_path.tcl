@@ -1,6 +1,6 @@
 # simchecks G3: OpenSTA's path delay through three sky130_fd_sc_hd__nand3_1 in a chain
 # (the specification, sections 5.4 and 7). Run by checks/judge_sim.py with
-#   SIMCHECK_LIB   the written Liberty (lib/hd_hot150_plain.lib)
+#   SIMCHECK_LIB   the written Liberty (work/lib/hd_hot150_plain.lib)
 #   SIMCHECK_DIR   the run folder (this script writes its chain netlist there)
 #   SIMCHECK_REPO  the repository root (tcl/setup_sec7.tcl, the section 7 set-up, is sourced)
 # Prints "SIMCHECK-REPORT <edge>" before the path report of a rise and of a fall at the chain

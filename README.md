@@ -20,16 +20,17 @@ the work tree different from its last commit (`scripts/clean_tree.sh`).
 
 ## Outputs and the committed reports
 
-A run or a check writes only under `work/` (run folders, cache, layout, and the reports in
-`work/reports/`) and `lib/` (the libraries); git ignores both, so `make sample` and `make test`
-leave a clone as committed. The committed copies in `reports/` (each report, and the sample
-library `reports/hd_hot150_plain.lib`) change only by
+A run or a check writes only under `work/` (run folders, cache, layout, the libraries in
+`work/lib/`, and the reports in `work/reports/`); git ignores it, so `make sample` and
+`make test` leave a clone as committed. The committed copies (each report in `reports/`, and the
+sample library `lib/hd_hot150_plain.lib`) change only by
 
-    make reports   # make test from no earlier reports, then its reports and the sample copied into reports/
+    make reports   # make test from no earlier reports, then its reports and the sample copied in
 
 which clears `work/reports/`, runs `make test`, and then, only if every step passed, copies
-`work/reports/*.txt` and `lib/hd_hot150_plain.lib` into `reports/` (`scripts/refresh_reports.sh`;
-it stops, copying nothing, when a report committed in `reports/` was not written by the run).
+`work/reports/*.txt` into `reports/` and `work/lib/hd_hot150_plain.lib` onto
+`lib/hd_hot150_plain.lib` (`scripts/refresh_reports.sh`; it stops, copying nothing, when a
+report committed in `reports/` was not written by the run).
 Each report names the runs that made its figures.
 
 ## Commands
@@ -37,7 +38,7 @@ Each report names the runs that made its figures.
     savt devices --cells lists/twins.txt
     savt sweep --temps -40,25,125,150 --vds 0.013
     savt extract --methods yfunc
-    savt hot --corner hot150 --out lib/
+    savt hot --corner hot150 --out work/lib/
 
 Global options: `--pdk-root` (default `$PDK_ROOT`), `--kit` (default `sky130A`), `--work`
 (run folders and cache, default `work/`), `--hd-netlist` / `--hdll-netlist` (a changed copy of
@@ -70,8 +71,9 @@ merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosy
    parasitic capacitance; Netgen LVS matches it against the kit's netlist (a mismatch stops the
    job).
 4. `savt hot` for hd nand3_1 at hot150 and tt100, for the plain and the extracted netlist:
-   `lib/<corner>/<kind>/<cell>.lib`, merged by `make libs` into `lib/hd_<corner>_<kind>.lib`.
-   `make reports` copies `lib/hd_hot150_plain.lib` into `reports/` as the committed sample.
+   `work/lib/<corner>/<kind>/<cell>.lib`, merged by `make libs` into
+   `work/lib/hd_<corner>_<kind>.lib`. `make reports` copies `work/lib/hd_hot150_plain.lib` onto
+   the committed sample `lib/hd_hot150_plain.lib`.
 
 Everything else of the specification stands on [MISSES.md](MISSES.md).
 
