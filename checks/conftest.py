@@ -9,6 +9,7 @@ test that needs it, by name.
 """
 from __future__ import annotations
 
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -24,7 +25,33 @@ LIB = REPO / "work" / "lib"
 CORNERS = ("hot150", "tt100")          # the corners savt builds so far
 KINDS = ("plain", "extracted")         # the netlist kinds (the specification, section 4.6)
 SPINE_CELL = "sky130_fd_sc_hd__nand3_1"
+# The list of cells the run characterised (make sets SAVT_CELL_LIST: lists/ci-sample.txt for
+# `make test`, lists/seven.txt for `make all`).
+CELL_LIST = Path(os.environ.get("SAVT_CELL_LIST") or (REPO / "lists" / "ci-sample.txt"))
+if not CELL_LIST.is_absolute():
+    CELL_LIST = REPO / CELL_LIST
 MADEUP_LIB = REPO / "tests" / "cases" / "madeup_nand3_1.lib"   # made-up test input
+
+
+def listed_cells(path=None):
+    """The hd cell names of the cell list, in order (one per line, `#` comments); a missing or
+    empty list, or a line that is not one hd cell name, is an error naming the file and line."""
+    path = Path(path or CELL_LIST)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: cell list not found")
+    out = []
+    for i, line in enumerate(path.read_text(encoding="utf-8").splitlines(), 1):
+        s = line.split("#", 1)[0].strip()
+        if not s:
+            continue
+        if len(s.split()) != 1 or not s.startswith("sky130_fd_sc_hd__"):
+            raise ValueError(f"{path}:{i}: not one hd cell name: {line.strip()!r}")
+        if s in out:
+            raise ValueError(f"{path}:{i}: {s} listed twice")
+        out.append(s)
+    if not out:
+        raise ValueError(f"{path}: no cell listed")
+    return out
 
 
 def merged_libraries():
