@@ -151,6 +151,17 @@ pub const SETTLE_TOL: f64 = 0.002;
 pub const ATTEMPTS: usize = 3;
 /// Delay before the first ramp (s).
 const T_DELAY: f64 = 1e-10;
+/// Three-state groups (the specification, section 4.4): the pull on the output, to the rail
+/// opposite the level the enabled output is driven to (ohms). For three_state_enable it holds
+/// the output there through a switch that opens at T_DELAY / 2, before the related pin starts
+/// to rise (the output then floats there on its load until the cell drives it); for
+/// three_state_disable it is connected throughout, and the output is released when it has moved
+/// `DISABLE_STEP` of the supply from the level it was held at toward the pull's rail. The pull
+/// moves the held level off the rail (the cell's driver against 20 kOhm); each run writes the
+/// held level of every disable point in the cell's TSV (`held_level`), and a held level within
+/// the step of the pull's rail stops the run.
+pub const R_PULL: f64 = 20e3;
+pub const DISABLE_STEP: f64 = 0.1;
 /// Bound on a transient by count (the specification, section 2.5: a run that does not converge
 /// stops with an error naming the run): a deck's `stop after` is `BOUND_FACTOR` times what its
 /// most demanding point needs (stop time over largest step, plus every corner of its sources)
@@ -198,10 +209,10 @@ pub fn deck_bounds(text: &str) -> Option<Vec<usize>> {
 /// Corners of one PULSE input source over a point: delay end, ramp ends, high end, fall end.
 const PULSE_CORNERS: usize = 5;
 /// Pin charge runs: the first hold after each edge (s), and the most holds run, each twice the
-/// one before (2 ns to 4.096 us; `Job::pin_charges`). The hold taken is written in the
+/// one before (2 ns to 1.05 ms; `Job::pin_charges`). The hold taken is written in the
 /// library's note and in the TSV (`pincap_hold`).
 pub const PINCAP_FIRST_HOLD: f64 = 2e-9;
-pub const PINCAP_HOLDS: usize = 12;
+pub const PINCAP_HOLDS: usize = 20;
 /// Forced time points of a pin charge run: each ramp in this many pieces (as `STEPS_PER_EDGE`
 /// for the tables), then this many per doubling of the time since the ramp ended. With these
 /// and the largest step below, the rising edges' charge (which settles within nanoseconds)
@@ -248,57 +259,257 @@ pub fn corner(name: &str) -> Result<&'static Corner> {
     })
 }
 
-/// An input's arc to the output.
-#[derive(Debug, Clone, PartialEq)]
-pub struct ArcSpec {
-    pub pin: &'static str,
-    /// `negative_unate` or `positive_unate`.
-    pub sense: &'static str,
-    /// The other inputs and the level they are tied to (true: VPWR).
-    pub ties: Vec<(&'static str, bool)>,
+/// What a timing group measures.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ArcKind {
+    /// `combinational`: the output follows the related pin in the group's sense.
+    Combinational,
+    /// `three_state_enable`: the related pin's edge takes the output from high impedance to
+    /// driven.
+    Enable,
+    /// `three_state_disable`: the related pin's edge releases the driven output.
+    Disable,
 }
 
-/// What savt knows of a cell it characterises.
+/// A state of the other inputs: each input and its level (true: VPWR).
+pub type State = Vec<(String, bool)>;
+
+/// `A1=0,A2=1` (`-` for a cell of one input).
+pub fn state_text(s: &State) -> String {
+    if s.is_empty() {
+        return "-".to_string();
+    }
+    s.iter().map(|(p, v)| format!("{p}={}", u8::from(*v))).collect::<Vec<_>>().join(",")
+}
+
+/// One timing group of the cell's output, as the kit's Liberty has it, with every state of the
+/// other inputs that sensitises it (from the cell's function).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Group {
+    pub pin: String,
+    pub sense: String,
+    pub timing_type: String,
+    pub kind: ArcKind,
+    pub states: Vec<State>,
+}
+
+/// One copy of the cell in a transient deck: a group's related pin driven by a ramp (it rises,
+/// then falls), the other inputs tied to one sensitising state.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Copy {
+    pub group: usize,
+    pub state: usize,
+    /// Node and element suffix, unique in the deck (`b1_2_0`: pin, group, state).
+    pub tag: String,
+    pub pin: String,
+    pub ties: State,
+    pub kind: ArcKind,
+    /// Combinational: the output's level once the input has risen. Enable and disable: the level
+    /// the enabled output is driven to.
+    pub value: bool,
+}
+
+impl Copy {
+    /// The output's edge when the input rises (combinational copies).
+    pub fn out_first(&self) -> Edge {
+        if self.value { Edge::Rise } else { Edge::Fall }
+    }
+}
+
+/// What savt knows of a cell it characterises: read from the kit's Liberty of the corner's grid
+/// reference (pins, function, three_state and timing groups; never a table value), with the
+/// sensitising states of each group worked out from the function (`cell_spec`).
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellSpec {
-    pub name: &'static str,
-    pub inputs: Vec<&'static str>,
-    pub output: &'static str,
-    pub function: &'static str,
-    pub arcs: Vec<ArcSpec>,
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub output: String,
+    /// `function` and `three_state` as the kit writes them.
+    pub function: String,
+    pub three_state: Option<String>,
+    pub groups: Vec<Group>,
+    pub copies: Vec<Copy>,
     /// Supply ports: name, Liberty pg_type, node in the deck.
     pub supplies: Vec<(&'static str, &'static str, &'static str)>,
 }
 
-/// The cells savt characterises so far (any other stops with its row's not-built error).
-pub fn cell_spec(name: &str) -> Option<CellSpec> {
-    match name {
-        "sky130_fd_sc_hd__nand3_1" => {
-            let inputs = vec!["A", "B", "C"];
-            let arcs = inputs
-                .iter()
-                .map(|&p| ArcSpec {
-                    pin: p,
-                    sense: "negative_unate",
-                    ties: inputs.iter().filter(|&&q| q != p).map(|&q| (q, true)).collect(),
-                })
-                .collect();
-            Some(CellSpec {
-                name: "sky130_fd_sc_hd__nand3_1",
-                inputs,
-                output: "Y",
-                function: "!(A&B&C)",
-                arcs,
-                supplies: vec![
-                    ("VGND", "primary_ground", "0"),
-                    ("VNB", "pwell", "0"),
-                    ("VPB", "nwell", "vpwr"),
-                    ("VPWR", "primary_power", "vpwr"),
-                ],
-            })
+/// The supply ports of every hd cell: name, pg_type, node in the decks.
+pub const SUPPLIES: [(&str, &str, &str); 4] = [
+    ("VGND", "primary_ground", "0"),
+    ("VNB", "pwell", "0"),
+    ("VPB", "nwell", "vpwr"),
+    ("VPWR", "primary_power", "vpwr"),
+];
+
+impl CellSpec {
+    /// Every state of the other inputs in which an input pin has an arc (the states of its
+    /// groups, each once, in order): the states its pin capacitance is measured in.
+    pub fn pin_states(&self, pin: &str) -> Vec<State> {
+        let mut out: Vec<State> = Vec::new();
+        for g in self.groups.iter().filter(|g| g.pin == pin) {
+            for s in &g.states {
+                if !out.contains(s) {
+                    out.push(s.clone());
+                }
+            }
         }
-        _ => None,
+        out
     }
+}
+
+/// A cell's pins, function, three_state and timing groups from the kit's Liberty `lib` (file
+/// `path`), and each group's sensitising states from the function (the specification, section
+/// 4.4):
+/// - combinational, related pin P, sense s: every state of the other inputs in which the output
+///   is enabled with P at either level and follows P in sense s (positive_unate: 1 with P high,
+///   0 with P low; negative_unate the reverse); a pin the output follows in both senses
+///   (xor2_1, mux2i_1 S) has a group of each sense, each with its own states;
+/// - three_state_enable and three_state_disable, related pin P: every state of the other
+///   inputs in which P's level decides whether the output is enabled; the enabling edge must be
+///   P's rise (positive_unate, as the kit writes einvp_2's TE) and the disabling one its fall
+///   (negative_unate): the decks raise every related pin first and lower it second.
+///
+/// A group without a sensitising state, a sense the function contradicts, or a pin the function
+/// does not name stops with an error naming the file and line.
+pub fn cell_spec(lib: &liberty::Stmt, path: &Path, name: &str) -> Result<CellSpec> {
+    let origin = path.display().to_string();
+    let cell = liberty::groups(lib, "cell")
+        .find(|g| liberty::group_args(g).first().map(String::as_str) == Some(name))
+        .ok_or_else(|| Error(format!("{origin}: no cell \"{name}\"")))?;
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    for p in liberty::groups(cell, "pin") {
+        let pin = liberty::group_args(p).first().cloned().unwrap_or_default();
+        match liberty::simple(p, "direction") {
+            Some("input") => inputs.push(pin),
+            Some("output") => outputs.push((pin, p)),
+            other => bail!("{origin}:{}: pin {pin} of {name}: direction {other:?}, not input or output", p.line()),
+        }
+    }
+    let [(output, opin)] = <[_; 1]>::try_from(outputs).map_err(|o: Vec<_>| {
+        Error(format!("{origin}:{}: cell {name} has {} output pins; savt characterises cells of one output", cell.line(), o.len()))
+    })?;
+    let at = |what: &str| format!("{origin}:{} ({name} pin {output} {what})", opin.line());
+    let function = liberty::simple(opin, "function")
+        .ok_or_else(|| Error(format!("{origin}:{}: {name} pin {output} has no function", opin.line())))?
+        .to_string();
+    let f = crate::logic::parse(&function, &at("function"))?;
+    let three_state = liberty::simple(opin, "three_state").map(str::to_string);
+    let ts = match &three_state {
+        Some(s) => Some(crate::logic::parse(s, &at("three_state"))?),
+        None => None,
+    };
+    for p in f.pins().iter().chain(ts.iter().flat_map(|e| e.pins()).collect::<Vec<_>>().iter()) {
+        if !inputs.contains(p) {
+            bail!("{}: names '{p}', which is not an input pin of the cell (inputs: {})", at("function"), inputs.join(" "));
+        }
+    }
+    let level = |assign: &[(String, bool)], p: &str| assign.iter().find(|(q, _)| q == p).map(|(_, v)| *v);
+    let mut groups = Vec::new();
+    for tg in liberty::groups(opin, "timing") {
+        let line = tg.line();
+        let pin = liberty::simple(tg, "related_pin")
+            .ok_or_else(|| Error(format!("{origin}:{line}: timing group of {name} has no related_pin")))?
+            .to_string();
+        let sense = liberty::simple(tg, "timing_sense")
+            .ok_or_else(|| Error(format!("{origin}:{line}: timing group of {name} has no timing_sense")))?
+            .to_string();
+        let timing_type = liberty::simple(tg, "timing_type").unwrap_or("combinational").to_string();
+        if !inputs.contains(&pin) {
+            bail!("{origin}:{line}: related_pin {pin} is not an input pin of {name}");
+        }
+        let kind = match timing_type.as_str() {
+            "combinational" => ArcKind::Combinational,
+            "three_state_enable" => ArcKind::Enable,
+            "three_state_disable" => ArcKind::Disable,
+            t => bail!("{origin}:{line}: timing_type {t} of {name}: savt measures combinational, three_state_enable and three_state_disable groups"),
+        };
+        if !matches!(sense.as_str(), "positive_unate" | "negative_unate") {
+            bail!("{origin}:{line}: timing_sense {sense} of {name}: the kit writes non-unate arcs as a positive_unate and a negative_unate group, and savt does too");
+        }
+        let others: Vec<&String> = inputs.iter().filter(|q| **q != pin).collect();
+        let mut states = Vec::new();
+        for m in 0..1usize << others.len() {
+            let state: State = others.iter().enumerate().map(|(k, q)| ((*q).clone(), m >> k & 1 == 1)).collect();
+            let with = |v: bool| {
+                let mut a = state.clone();
+                a.push((pin.clone(), v));
+                a
+            };
+            let (lo, hi) = (with(false), with(true));
+            let enabled = |a: &State| -> Result<bool> {
+                match &ts {
+                    Some(e) => Ok(!e.eval(&|p: &str| level(a, p))?),
+                    None => Ok(true),
+                }
+            };
+            let out = |a: &State| f.eval(&|p: &str| level(a, p));
+            let (en_lo, en_hi) = (enabled(&lo)?, enabled(&hi)?);
+            let take = match kind {
+                ArcKind::Combinational => {
+                    en_lo && en_hi && out(&lo)? != out(&hi)? && out(&hi)? == (sense == "positive_unate")
+                }
+                ArcKind::Enable | ArcKind::Disable => en_lo != en_hi,
+            };
+            if take {
+                if kind != ArcKind::Combinational {
+                    let want = if kind == ArcKind::Enable { "positive_unate" } else { "negative_unate" };
+                    if !en_hi || sense != want {
+                        bail!(
+                            "{origin}:{line}: {timing_type} from {pin} of {name} ({sense}): savt measures an enable on the \
+                             related pin's rise (positive_unate) and a disable on its fall (negative_unate); \
+                             the function enables the output with {pin} {}",
+                            if en_hi { "high" } else { "low" }
+                        );
+                    }
+                }
+                states.push(state);
+            }
+        }
+        if states.is_empty() {
+            bail!(
+                "{origin}:{line}: the {sense} {timing_type} group from {pin} of {name}: no state of the other inputs \
+                 sensitises it in the function \"{function}\"{}",
+                three_state.as_ref().map(|s| format!(" (three_state \"{s}\")")).unwrap_or_default()
+            );
+        }
+        groups.push(Group { pin, sense, timing_type, kind, states });
+    }
+    if groups.is_empty() {
+        bail!("{origin}:{}: {name} pin {output} has no timing group", opin.line());
+    }
+    let mut copies = Vec::new();
+    for (gi, g) in groups.iter().enumerate() {
+        for (si, s) in g.states.iter().enumerate() {
+            let mut hi = s.clone();
+            hi.push((g.pin.clone(), true));
+            let value = match g.kind {
+                // The output once the pin has risen.
+                ArcKind::Combinational => f.eval(&|p: &str| level(&hi, p))?,
+                // The enabled output (the pin high).
+                _ => f.eval(&|p: &str| level(&hi, p))?,
+            };
+            copies.push(Copy {
+                group: gi,
+                state: si,
+                tag: format!("{}_{gi}_{si}", g.pin.to_ascii_lowercase()),
+                pin: g.pin.clone(),
+                ties: s.clone(),
+                kind: g.kind,
+                value,
+            });
+        }
+    }
+    Ok(CellSpec {
+        name: name.to_string(),
+        inputs,
+        output,
+        function,
+        three_state,
+        groups,
+        copies,
+        supplies: SUPPLIES.to_vec(),
+    })
 }
 
 /// The MISSES.md row of a cell at a corner: `C-hd-nand3_1-hot150`.
@@ -331,16 +542,18 @@ fn round10(x: f64) -> f64 {
     (x * 1e10).round() / 1e10
 }
 
-/// The instance line's nodes: each port of the subcircuit, by name, to its node.
-pub fn connect(sub: &Subckt, spec: &CellSpec, arc: &ArcSpec, tag: &str) -> Result<String> {
+/// The instance line's nodes: each port of the subcircuit, by name, to its node: the driven pin
+/// to `in_<tag>`, the output to `out_<tag>`, the other inputs to their level in `ties`, the
+/// supplies to theirs.
+pub fn connect(sub: &Subckt, spec: &CellSpec, pin: &str, ties: &State, tag: &str) -> Result<String> {
     let mut nodes = Vec::new();
     let mut seen = Vec::new();
     for p in &sub.ports {
-        let node = if p.eq_ignore_ascii_case(arc.pin) {
+        let node = if p.eq_ignore_ascii_case(pin) {
             format!("in_{tag}")
-        } else if p.eq_ignore_ascii_case(spec.output) {
+        } else if p.eq_ignore_ascii_case(&spec.output) {
             format!("out_{tag}")
-        } else if let Some((_, high)) = arc.ties.iter().find(|(q, _)| p.eq_ignore_ascii_case(q)) {
+        } else if let Some((_, high)) = ties.iter().find(|(q, _)| p.eq_ignore_ascii_case(q)) {
             if *high { "vpwr".to_string() } else { "0".to_string() }
         } else if let Some((_, _, n)) = spec.supplies.iter().find(|(q, _, _)| p.eq_ignore_ascii_case(q)) {
             n.to_string()
@@ -357,7 +570,7 @@ pub fn connect(sub: &Subckt, spec: &CellSpec, arc: &ArcSpec, tag: &str) -> Resul
         seen.push(p.to_ascii_uppercase());
         nodes.push(node);
     }
-    let want = spec.inputs.iter().chain([&spec.output]).copied().chain(spec.supplies.iter().map(|s| s.0));
+    let want = spec.inputs.iter().map(String::as_str).chain([spec.output.as_str()]).chain(spec.supplies.iter().map(|s| s.0));
     for w in want {
         if !seen.iter().any(|s| s == &w.to_ascii_uppercase()) {
             bail!(
@@ -368,6 +581,11 @@ pub fn connect(sub: &Subckt, spec: &CellSpec, arc: &ArcSpec, tag: &str) -> Resul
                 w,
                 sub.ports.join(" ")
             );
+        }
+    }
+    for i in &spec.inputs {
+        if i != pin && !ties.iter().any(|(q, _)| q == i) {
+            bail!("{}: input {i} has no level in the state of pin {pin}", spec.name);
         }
     }
     Ok(nodes.join(" "))
@@ -406,12 +624,16 @@ impl Point {
     }
 }
 
-/// What one point measured, per arc (in the order of `CellSpec::arcs`), in seconds and farads.
+/// What one point measured on one copy (in the order of `CellSpec::copies`), in seconds: the
+/// edges its kind measures (combinational both, enable the first, disable the second), and for
+/// a disable copy the level the output was held at before its release (V).
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcResult {
-    /// First edge (input rises for a negative_unate arc: output falls).
-    pub first: measure::EdgeTiming,
-    pub second: measure::EdgeTiming,
+    /// The input's rise.
+    pub first: Option<measure::EdgeTiming>,
+    /// The input's fall.
+    pub second: Option<measure::EdgeTiming>,
+    pub held: Option<f64>,
 }
 
 /// The input's full ramp time for a slew index value (s).
@@ -449,50 +671,64 @@ fn sci(x: f64) -> String {
 }
 
 impl Job<'_> {
-    fn tag(&self, k: usize) -> String {
-        self.spec.arcs[k].pin.to_ascii_lowercase()
-    }
-
-    fn levels(&self, arc: &ArcSpec) -> (f64, f64) {
-        // A negative_unate arc starts with its input low (output high); a positive_unate one
-        // also starts low. Either way the first edge is the input's rise.
-        let _ = arc;
-        (0.0, self.corner.vdd)
-    }
-
+    /// The deck of a group of (slew, load) points: one copy of the cell per group and state
+    /// (`CellSpec::copies`), each with its own ramp source, load, and for a three-state group
+    /// its pull (`templates/cell_arc*.sp`).
     fn deck(&self, name: &str, points: &[Point]) -> Result<Deck> {
         let mut arcs = String::new();
         let mut alters = String::new();
         let mut vectors = Vec::new();
-        for (k, a) in self.spec.arcs.iter().enumerate() {
-            let tag = self.tag(k);
-            let (v1, v2) = self.levels(a);
-            let ties: Vec<String> = a
+        let mut corners = 0;
+        let vdd = self.corner.vdd;
+        for c in &self.spec.copies {
+            let g = &self.spec.groups[c.group];
+            let tag = c.tag.clone();
+            let ties: Vec<String> = c
                 .ties
                 .iter()
                 .map(|(p, h)| format!("{p} tied {}", if *h { "high (VPWR)" } else { "low (VGND)" }))
                 .collect();
-            arcs.push_str(&fill_template(
-                "cell_arc.sp",
-                &[
-                    ("arc", tag.clone()),
-                    ("pin", a.pin.to_string()),
-                    ("out", self.spec.output.to_string()),
-                    ("ties", ties.join(", ")),
-                    ("v1", format!("{v1}")),
-                    ("v2", format!("{v2}")),
-                    ("nodes", connect(self.sub, self.spec, a, &tag)?),
-                    ("cell", self.sub.name.clone()),
-                ],
-            )?);
+            let ties = if ties.is_empty() { "no other input".to_string() } else { ties.join(", ") };
+            // The pull of a three-state copy goes to the rail opposite the driven level.
+            let (rail_node, rail_name) = if c.value { ("0", "VGND") } else { ("vpwr", "VPWR") };
+            let mut fill = vec![
+                ("arc", tag.clone()),
+                ("pin", c.pin.clone()),
+                ("out", self.spec.output.clone()),
+                ("sense", g.sense.clone()),
+                ("timing_type", g.timing_type.clone()),
+                ("ties", ties),
+                ("v1", "0".to_string()),
+                ("v2", format!("{vdd}")),
+                ("nodes", connect(self.sub, self.spec, &c.pin, &c.ties, &tag)?),
+                ("cell", self.sub.name.clone()),
+            ];
+            let template = match c.kind {
+                ArcKind::Combinational => "cell_arc.sp",
+                ArcKind::Disable => {
+                    fill.push(("rail", rail_node.to_string()));
+                    fill.push(("rail_name", rail_name.to_string()));
+                    fill.push(("rpull", sci(R_PULL)));
+                    "cell_arc_disable.sp"
+                }
+                ArcKind::Enable => {
+                    corners += 3;
+                    fill.push(("rail", rail_node.to_string()));
+                    fill.push(("rail_name", rail_name.to_string()));
+                    fill.push(("topen", sci(T_DELAY * 0.5)));
+                    fill.push(("tclosed", sci(T_DELAY * 0.6)));
+                    "cell_arc_enable.sp"
+                }
+            };
+            arcs.push_str(&fill_template(template, &fill)?);
             alters.push_str(&fill_template(
                 "cell_arc_alter.sp",
-                &[("arc", tag.clone()), ("v1", format!("{v1}")), ("v2", format!("{v2}"))],
+                &[("arc", tag.clone()), ("v1", "0".to_string()), ("v2", format!("{vdd}"))],
             )?);
             vectors.push(format!("v(in_{tag}) v(out_{tag})"));
         }
         let col = |f: &dyn Fn(&Point) -> f64| points.iter().map(|p| sci(f(p))).collect::<Vec<_>>().join(" ");
-        let corners = PULSE_CORNERS * self.spec.arcs.len();
+        let corners = corners + PULSE_CORNERS * self.spec.copies.len();
         let bounds = points
             .iter()
             .map(|p| checked_bound(time_point_bound(p.t_stop(), p.tmax, corners), name))
@@ -510,6 +746,7 @@ impl Job<'_> {
                 ("model_lib", self.kit.model_lib().display().to_string()),
                 ("section", self.corner.process.to_string()),
                 ("subckts", self.subckts.clone()),
+                ("rpull", sci(R_PULL)),
                 ("arcs", arcs),
                 ("tdel", col(&|_| T_DELAY)),
                 ("trise", col(&|p| p.t_rise)),
@@ -532,29 +769,43 @@ impl Job<'_> {
         let mut vectors = Vec::new();
         let mut corners = 0;
         let vdd = self.corner.vdd;
-        for a in &self.spec.arcs {
-            let ties: Vec<String> = a
-                .ties
+        for pc in pin_copies(self.spec)? {
+            let ties: Vec<String> = pc
+                .state
                 .iter()
                 .map(|(q, h)| format!("{q} tied {}", if *h { "high (VPWR)" } else { "low (VGND)" }))
                 .collect();
+            let ties = if ties.is_empty() { "no other input".to_string() } else { ties.join(", ") };
             for (suffix, start, v0, v1, r1, r2) in
                 [("l", "low", 0.0, vdd, p.t_rise, p.t_fall), ("h", "high", vdd, 0.0, p.t_fall, p.t_rise)]
             {
-                let copy = format!("{}{suffix}", a.pin.to_ascii_lowercase());
+                let copy = format!("{}{suffix}", pc.tag);
                 let pwl: Vec<String> =
                     pincap_pwl(p, v0, v1, r1, r2).iter().map(|(x, y)| format!("{} {y:.10}", sci(*x))).collect();
                 corners += pwl.len();
                 let pwl = pwl.chunks(6).map(|c| c.join(" ")).collect::<Vec<_>>().join("\n+ ");
+                let pull = match pc.pull {
+                    Some(high) => fill_template(
+                        "cell_pincap_pull.sp",
+                        &[
+                            ("copy", copy.clone()),
+                            ("rail", if high { "vpwr" } else { "0" }.to_string()),
+                            ("rail_name", if high { "VPWR" } else { "VGND" }.to_string()),
+                            ("rpull", sci(R_PULL)),
+                        ],
+                    )?,
+                    None => String::new(),
+                };
                 copies.push_str(&fill_template(
                     "cell_pincap_copy.sp",
                     &[
-                        ("pin", a.pin.to_string()),
+                        ("pull", pull),
+                        ("pin", pc.pin.clone()),
                         ("start", start.to_string()),
-                        ("ties", ties.join(", ")),
+                        ("ties", ties.clone()),
                         ("copy", copy.clone()),
                         ("pwl", pwl),
-                        ("nodes", connect(self.sub, self.spec, a, &copy)?),
+                        ("nodes", connect(self.sub, self.spec, &pc.pin, &pc.state, &copy)?),
                         ("cell", self.sub.name.clone()),
                         ("cload", sci(p.c)),
                         ("cq", sci(PINCAP_CQ)),
@@ -617,7 +868,7 @@ impl Job<'_> {
                     bail!("{origin}: {} waveform blocks, not 1", blocks.len());
                 }
                 self.record_points(deck, &blocks, &origin)?;
-                results.push((p.clone(), judge_pincap(self.spec, p, &blocks[0], &origin)?));
+                results.push((p.clone(), judge_pincap(&pin_copies(self.spec)?, p, &blocks[0], &origin)?));
             }
             match first_settled(&results) {
                 Ok(k) => return Ok(results.swap_remove(k)),
@@ -627,7 +878,7 @@ impl Job<'_> {
                 }
             }
         }
-        Err(not_settled(self.spec.name, &holds, &left))
+        Err(not_settled(&self.spec.name, &holds, &left))
     }
 
     /// Records how many time points each block of a deck's output took against the deck's own
@@ -724,8 +975,12 @@ impl Job<'_> {
     }
 }
 
-/// Measures every arc of one point from its waveform block, and judges the step and the
-/// settling.
+/// Measures every copy of one point from its waveform block, and judges the step and the
+/// settling: combinational copies at both edges; enable copies at the related pin's rise (the
+/// output from high impedance to its level); disable copies at its fall (the output released:
+/// `measure::release_timing`). The output must have settled before each edge and at the end,
+/// within `SETTLE_TOL` of the supply: at its rail, or for a disable copy held by its driver
+/// against the pull, steady over the second half of the wait before the release.
 pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::Block, origin: &str) -> Result<Verdict> {
     let col = |n: &str| -> Result<&[f64]> {
         b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
@@ -733,29 +988,52 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
     let t = col("time")?;
     let t2 = p.t_second();
     let stop = p.t_stop();
+    let tol = SETTLE_TOL * vdd;
     let mut res = Vec::new();
-    let mut fastest_out = f64::INFINITY;
+    let mut edges = Vec::new();
     let mut unsettled = Vec::new();
-    for a in spec.arcs.iter() {
-        let tag = a.pin.to_ascii_lowercase();
-        let vin = col(&format!("v(in_{tag})"))?;
-        let vout = col(&format!("v(out_{tag})"))?;
-        let out1 = if a.sense == "negative_unate" { Edge::Fall } else { Edge::Rise };
+    let rail = |high: bool| if high { vdd } else { 0.0 };
+    for c in &spec.copies {
+        let g = &spec.groups[c.group];
+        let vin = col(&format!("v(in_{})", c.tag))?;
+        let vout = col(&format!("v(out_{})", c.tag))?;
         let what = |e: &str| {
             format!(
-                "{origin}: arc {}->{} {e} edge at slew {} load {}",
-                a.pin, spec.output, liberty::fmt(p.slew), liberty::fmt(p.load)
+                "{origin}: {} {}->{} ({}, {}) {e} edge at slew {} load {}",
+                g.timing_type,
+                c.pin,
+                spec.output,
+                g.sense,
+                state_text(&c.ties),
+                liberty::fmt(p.slew),
+                liberty::fmt(p.load)
             )
         };
-        // The output's rails before each edge and at the end.
-        let rail = |e: Edge| if e == Edge::Rise { vdd } else { 0.0 };
-        for (at, target, e) in [(t2, rail(out1), "first"), (stop, rail(out1.other()), "second")] {
-            if !measure::settled(t, vout, at, target, SETTLE_TOL * vdd) {
+        let mut checks: Vec<(f64, f64, &str)> = Vec::new();
+        match c.kind {
+            ArcKind::Combinational => {
+                checks.push((t2, rail(c.value), "first"));
+                checks.push((stop, rail(!c.value), "second"));
+            }
+            ArcKind::Enable => checks.push((t2, rail(c.value), "first")),
+            ArcKind::Disable => {
+                let (a, b) = (measure::value_at(t, vout, t2), measure::value_at(t, vout, t2 - 0.5 * p.wait1));
+                if (a - b).abs() > tol {
+                    unsettled.push(format!(
+                        "{} output held at {a:.4} V still moving ({b:.4} V half a wait before), more than {tol} V",
+                        what("second")
+                    ));
+                }
+                checks.push((stop, rail(!c.value), "second"));
+            }
+        }
+        for (at, target, e) in checks {
+            if !measure::settled(t, vout, at, target, tol) {
                 unsettled.push(format!(
                     "{} output at {:.3} V, not within {} V of {} V",
                     what(e),
                     measure::value_at(t, vout, at),
-                    SETTLE_TOL * vdd,
+                    tol,
                     target
                 ));
             }
@@ -763,26 +1041,41 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
         if !unsettled.is_empty() {
             continue;
         }
-        let first =
-            measure::edge_timing(t, vin, vout, vdd, th, Edge::Rise, out1, T_DELAY, t2, &what("first"))?;
-        let second = measure::edge_timing(
-            t,
-            vin,
-            vout,
-            vdd,
-            th,
-            Edge::Fall,
-            out1.other(),
-            t2,
-            stop,
-            &what("second"),
-        )?;
-        // The measured output edges as times between thresholds.
-        fastest_out = fastest_out.min(measure::least(&[
-            first.transition * th.slew_derate,
-            second.transition * th.slew_derate,
-        ]));
-        res.push(ArcResult { first, second });
+        let r = match c.kind {
+            ArcKind::Combinational => {
+                let out1 = c.out_first();
+                let first = measure::edge_timing(t, vin, vout, vdd, th, Edge::Rise, out1, T_DELAY, t2, &what("first"))?;
+                let second =
+                    measure::edge_timing(t, vin, vout, vdd, th, Edge::Fall, out1.other(), t2, stop, &what("second"))?;
+                ArcResult { first: Some(first), second: Some(second), held: None }
+            }
+            ArcKind::Enable => {
+                let out = if c.value { Edge::Rise } else { Edge::Fall };
+                let first = measure::edge_timing(t, vin, vout, vdd, th, Edge::Rise, out, T_DELAY, t2, &what("first"))?;
+                ArcResult { first: Some(first), second: None, held: None }
+            }
+            ArcKind::Disable => {
+                let held = measure::value_at(t, vout, t2);
+                let second = measure::release_timing(
+                    t,
+                    vin,
+                    vout,
+                    vdd,
+                    th,
+                    DISABLE_STEP * vdd,
+                    held,
+                    rail(!c.value),
+                    t2,
+                    stop,
+                    &what("second"),
+                )?;
+                ArcResult { first: None, second: Some(second), held: Some(held) }
+            }
+        };
+        for e in [r.first, r.second].into_iter().flatten() {
+            edges.push(e.transition * th.slew_derate);
+        }
+        res.push(r);
     }
     if !unsettled.is_empty() {
         let mut q = p.clone();
@@ -790,7 +1083,7 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
         q.wait2 *= 2.0;
         return Ok(Verdict::Again(q, first_few(&unsettled)));
     }
-    let need = measure::least(&[p.s_in, fastest_out]);
+    let need = measure::least(&[p.s_in, measure::least(&edges)]);
     if p.tmax > need / STEPS_CHECK * (1.0 + 1e-9) {
         let mut q = p.clone();
         q.tmax = need / STEPS_PER_EDGE;
@@ -807,6 +1100,49 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
         ));
     }
     Ok(Verdict::Done(res))
+}
+
+/// The copies of a pin charge run: per input pin, every state in which it has an arc
+/// (`CellSpec::pin_states`), each as two copies (input starting low, starting high).
+///
+/// Where the pin's level decides whether the output is in high impedance (einvp_2's TE), the
+/// output of the copy is pulled by `R_PULL` to the rail opposite its enabled level, as in the
+/// three_state_disable measurement: a floating output would keep the level it was left at
+/// after the cycle, so the cycle would not return the cell to its steady state and its charge
+/// would not settle.
+pub fn pin_copies(spec: &CellSpec) -> Result<Vec<PinCopy>> {
+    let mut out = Vec::new();
+    for pin in &spec.inputs {
+        for (si, s) in spec.pin_states(pin).into_iter().enumerate() {
+            let three_state = spec
+                .groups
+                .iter()
+                .any(|g| g.pin == *pin && g.kind != ArcKind::Combinational && g.states.contains(&s));
+            let pull = if three_state {
+                let c = spec
+                    .copies
+                    .iter()
+                    .find(|c| c.pin == *pin && c.kind != ArcKind::Combinational && c.ties == s)
+                    .ok_or_else(|| Error(format!("{} pin {pin}: no three-state copy in state {}", spec.name, state_text(&s))))?;
+                Some(!c.value)
+            } else {
+                None
+            };
+            out.push(PinCopy { pin: pin.clone(), state: s, tag: format!("{}_{si}", pin.to_ascii_lowercase()), pull });
+        }
+    }
+    Ok(out)
+}
+
+/// One input pin in one state of the other inputs, in a pin charge run (two copies of the cell:
+/// `<tag>l` with the input starting low, `<tag>h` starting high).
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinCopy {
+    pub pin: String,
+    pub state: State,
+    pub tag: String,
+    /// The pull on the output of a three-state pin's copy: the rail it goes to (true: VPWR).
+    pub pull: Option<bool>,
 }
 
 /// The settings of one pin charge run (the fastest slew and the smallest load of the grid).
@@ -877,6 +1213,8 @@ pub fn pincap_pwl(p: &PinPoint, v0: f64, v1: f64, ramp1: f64, ramp2: f64) -> Vec
 #[derive(Debug, Clone, PartialEq)]
 pub struct PinCharge {
     pub pin: String,
+    /// The state of the other inputs (`state_text`).
+    pub state: String,
     /// Into the pin over the rising edge from the steady state with the input low, until the
     /// second edge (the copy that starts low).
     pub rise: f64,
@@ -896,9 +1234,9 @@ impl PinCharge {
     }
 }
 
-/// Measures every pin of one pin charge run from its waveform block (columns `time` and
-/// `v(q_<pin>l)`, `v(q_<pin>h)`, the integrators of the copies starting low and high).
-pub fn judge_pincap(spec: &CellSpec, p: &PinPoint, b: &wrdata::Block, origin: &str) -> Result<Vec<PinCharge>> {
+/// Measures every pin copy of one pin charge run from its waveform block (columns `time` and
+/// `v(q_<tag>l)`, `v(q_<tag>h)`, the integrators of the copies starting low and high).
+pub fn judge_pincap(copies: &[PinCopy], p: &PinPoint, b: &wrdata::Block, origin: &str) -> Result<Vec<PinCharge>> {
     let col = |n: &str| -> Result<&[f64]> {
         b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
     };
@@ -908,20 +1246,27 @@ pub fn judge_pincap(spec: &CellSpec, p: &PinPoint, b: &wrdata::Block, origin: &s
         bail!("{origin}: the run ends at {end:.6e} s, not at its stop time {:.6e} s", p.t_stop());
     }
     let mut out = Vec::new();
-    for a in &spec.arcs {
-        let tag = a.pin.to_ascii_lowercase();
+    for pc in copies {
         let q = |copy: &str| -> Result<(f64, f64, f64)> {
-            let v = col(&format!("v(q_{tag}{copy})"))?;
+            let v = col(&format!("v(q_{}{copy})", pc.tag))?;
             let at = |x: f64| measure::value_at(t, v, x) * PINCAP_CQ;
             Ok((at(p.t_first()), at(p.t_second()), v[v.len() - 1] * PINCAP_CQ))
         };
         let (l0, lm, le) = q("l")?;
         let (h0, hm, he) = q("h")?;
-        let c = PinCharge { pin: a.pin.to_string(), rise: lm - l0, fall: h0 - hm, rest_low: le - l0, rest_high: he - h0 };
+        let c = PinCharge {
+            pin: pc.pin.clone(),
+            state: state_text(&pc.state),
+            rise: lm - l0,
+            fall: h0 - hm,
+            rest_low: le - l0,
+            rest_high: he - h0,
+        };
         if !(c.rise > 0.0 && c.fall > 0.0) {
             bail!(
-                "{origin}: pin {}: charge has the wrong sign (rise {:.4e} C, fall {:.4e} C)",
-                a.pin,
+                "{origin}: pin {} ({}): charge has the wrong sign (rise {:.4e} C, fall {:.4e} C)",
+                pc.pin,
+                c.state,
                 c.rise,
                 c.fall
             );
@@ -944,8 +1289,9 @@ pub fn first_settled(round: &[(PinPoint, Vec<PinCharge>)]) -> std::result::Resul
         .filter(|c| !c.settled())
         .map(|c| {
             format!(
-                "pin {}: {:.3} % of the rise and {:.3} % of the fall left after the cycle at hold {:.3e} s",
+                "pin {} ({}): {:.3} % of the rise and {:.3} % of the fall left after the cycle at hold {:.3e} s",
                 c.pin,
+                c.state,
                 100.0 * c.rest_low / c.rise,
                 100.0 * c.rest_high / c.fall,
                 p.hold
@@ -1005,7 +1351,7 @@ fn spec_hd_cells() -> String {
 /// path where a cell name is wanted, a cell that is not one of the specification's, an hdll
 /// cell at the hd-only corner tt100), or, for a cell of the specification that savt does not
 /// characterise yet at this corner, the not-built error naming its MISSES.md row.
-pub fn check_cell(name: &str, corner: &Corner) -> Result<CellSpec> {
+pub fn check_cell(name: &str, corner: &Corner) -> Result<String> {
     let take = format!("give cell names separated by commas, e.g. sky130_fd_sc_hd__nand3_1 (the cells of the specification, section 1.2: {})", spec_hd_cells());
     if name.trim().is_empty() {
         bail!("--cells: an empty cell name (two commas in a row, or a comma at either end); {take}");
@@ -1043,9 +1389,10 @@ pub fn check_cell(name: &str, corner: &Corner) -> Result<CellSpec> {
              names tt100 for hd only; the kit ships no hdll tt_100C_1v80 Liberty); hdll corners are hot150, hot125, tt025, ff100"
         );
     }
-    match cell_spec(name) {
-        Some(s) if corner.built => Ok(s),
-        _ => Err(not_built(&row(name, corner.name), &format!("savt hot of {name} at corner {}", corner.name))),
+    if lib == "hd" && corner.built {
+        Ok(name.to_string())
+    } else {
+        Err(not_built(&row(name, corner.name), &format!("savt hot of {name} at corner {}", corner.name)))
     }
 }
 
@@ -1079,32 +1426,41 @@ pub fn run(
     if !matches!(netlist_kind, "plain" | "extracted") {
         bail!("unknown netlist kind '{netlist_kind}' (kinds: plain, extracted)");
     }
-    let mut specs = Vec::new();
+    let mut names = Vec::new();
     for c in cells {
-        specs.push(check_cell(c, corner)?);
+        let n = check_cell(c, corner)?;
+        if names.contains(&n) {
+            bail!("--cells: {n} is given twice");
+        }
+        names.push(n);
     }
-    if specs.is_empty() {
+    if names.is_empty() {
         bail!("no cell given");
     }
     // Every input is read and checked before the run folder is made and any ngspice run
     // starts (the specification, section 2.5): the kit's header (its units and thresholds
-    // those of section 4.2) and grid reference, each cell's netlist (read again below), ports,
-    // grid axes and layout view, and the model files.
+    // those of section 4.2) and grid reference (each cell's pins, function and timing groups,
+    // and its grid axes), each cell's netlist (read again below), ports and layout view, and
+    // the model files.
     let header_path = kit.hd_liberty(HEADER_REFERENCE);
     let header = Header::read_spec(&header_path)?;
     let grid_path = kit.hd_liberty(corner.grid_reference);
     let grid_lib = liberty::read_library(&grid_path)?;
     liberty::check_spec_header(&grid_lib, &grid_path)?;
+    let mut specs = Vec::new();
+    for n in &names {
+        specs.push(cell_spec(&grid_lib, &grid_path, n)?);
+    }
     for spec in &specs {
         let (netlist_path, nl) = cell_netlist(kit, netlist_kind, extracted_dir, spec)?;
         let sub = nl
-            .get(spec.name)
+            .get(&spec.name)
             .ok_or_else(|| Error(format!("{}: no subcircuit {}", netlist_path.display(), spec.name)))?;
-        for (k, arc) in spec.arcs.iter().enumerate() {
-            connect(sub, spec, arc, &k.to_string())?;
+        for c in &spec.copies {
+            connect(sub, spec, &c.pin, &c.ties, &c.tag)?;
         }
-        liberty::timing_axes(&grid_lib, &grid_path, spec.name, spec.output)?;
-        crate::layoutview::area(&kit.hd_mag(spec.name), &kit.magic_dir())?;
+        liberty::timing_axes(&grid_lib, &grid_path, &spec.name, &spec.output)?;
+        crate::layoutview::area(&kit.hd_mag(&spec.name), &kit.magic_dir())?;
     }
     let models = model_files(&kit.model_lib(), corner.process)?;
     let runner = Runner::new(work, &format!("hot-{}-{netlist_kind}", corner.name))?;
@@ -1119,7 +1475,7 @@ pub fn run(
             dir.join(format!("{name}.tsv")),
         ]
     };
-    let all: Vec<PathBuf> = specs.iter().flat_map(|s| targets(s.name)).collect();
+    let all: Vec<PathBuf> = specs.iter().flat_map(|s| targets(&s.name)).collect();
     crate::outputs::check_targets(&all)?;
     let mut outputs = Outputs::new();
     let pool = rayon::ThreadPoolBuilder::new()
@@ -1130,7 +1486,7 @@ pub fn run(
     for spec in &specs {
         let (netlist_path, nl) = cell_netlist(kit, netlist_kind, extracted_dir, spec)?;
         let sub = nl
-            .get(spec.name)
+            .get(&spec.name)
             .ok_or_else(|| Error(format!("{}: no subcircuit {}", netlist_path.display(), spec.name)))?;
         // The plain netlist's file holds the whole library: write only the cell. Magic's file
         // may hold sub-cells the cell instantiates: write them all.
@@ -1147,7 +1503,7 @@ pub fn run(
             &CornerOut { name: corner.liberty_name(), temperature: corner.temp, voltage: corner.vdd },
             std::slice::from_ref(&cell.0),
         )?;
-        let [run_lib, run_tsv, lib_path, tsv_path] = targets(spec.name);
+        let [run_lib, run_tsv, lib_path, tsv_path] = targets(&spec.name);
         outputs.add(run_lib, written.as_bytes());
         outputs.add(run_tsv, cell.1.as_bytes());
         outputs.add(lib_path, written);
@@ -1155,7 +1511,7 @@ pub fn run(
     }
     outputs.commit()?;
     for spec in &specs {
-        let [_, _, lib_path, tsv_path] = targets(spec.name);
+        let [_, _, lib_path, tsv_path] = targets(&spec.name);
         eprintln!("savt: wrote {} and {}", lib_path.display(), tsv_path.display());
     }
     eprintln!(
@@ -1192,7 +1548,7 @@ fn characterise(
             bail!("{}: VPWR voltage_map {v} differs from nom_voltage", header.source.display());
         }
     }
-    let (kit_slews, kit_loads) = liberty::timing_axes(grid_lib, grid_path, spec.name, spec.output)?;
+    let (kit_slews, kit_loads) = liberty::timing_axes(grid_lib, grid_path, &spec.name, &spec.output)?;
     let slews = refine(&kit_slews, REFINE);
     let loads = refine(&kit_loads, REFINE);
     let job = Job {
@@ -1223,35 +1579,52 @@ fn characterise(
             tmax,
         }
     };
-    // Stage 1: the fastest slew at every load; the step is set by the input.
+    // Stage 1: the fastest slew at every load; the step is set by the input. A released
+    // output moves with the pull's time constant on the load: its waits allow ten of them.
+    let first_ohms = if spec.copies.iter().any(|c| c.kind == ArcKind::Disable) {
+        FIRST_WAIT_OHMS.max(10.0 * R_PULL)
+    } else {
+        FIRST_WAIT_OHMS
+    };
     let s0 = slews[0];
     let first: Vec<Point> = loads
         .iter()
         .map(|&l| {
             let s_in = s0 * ts * th.slew_derate;
-            make(s0, l, FIRST_WAIT_BASE + FIRST_WAIT_OHMS * l * cs, s_in / STEPS_PER_EDGE)
+            make(s0, l, FIRST_WAIT_BASE + first_ohms * l * cs, s_in / STEPS_PER_EDGE)
         })
         .collect();
     let r1 = job.run_points("s1", &first)?;
-    // Each load's faster output edge (time between thresholds), over arcs and edges.
-    let edge_of: Vec<f64> = r1
-        .iter()
-        .map(|(_, rs)| {
-            measure::least(
-                &rs.iter()
-                    .flat_map(|r| [r.first.transition, r.second.transition])
-                    .map(|x| x * th.slew_derate)
-                    .collect::<Vec<_>>(),
-            )
-        })
-        .collect();
+    // Each load's faster output edge (time between thresholds), over copies and edges: the
+    // step of stage 2 follows it. The wait after each edge follows it too, or, where the cell
+    // has a disable copy, the slower of it and the released output's edge (the pull's time
+    // constant on the load), so that the released output settles at the pull's rail.
+    let edges_at = |rs: &Vec<ArcResult>| -> (f64, f64) {
+        let fast = measure::least(
+            &rs.iter()
+                .flat_map(|r| [r.first, r.second])
+                .flatten()
+                .map(|e| e.transition * th.slew_derate)
+                .collect::<Vec<_>>(),
+        );
+        let release = spec
+            .copies
+            .iter()
+            .zip(rs)
+            .filter(|(c, _)| c.kind == ArcKind::Disable)
+            .filter_map(|(_, r)| r.second.map(|e| e.transition * th.slew_derate))
+            .fold(0.0, f64::max);
+        (fast, fast.max(release))
+    };
+    let edge_of: Vec<(f64, f64)> = r1.iter().map(|(_, rs)| edges_at(rs)).collect();
     // Stage 2: every other slew.
     let mut second = Vec::new();
     for &s in &slews[1..] {
         for (j, &l) in loads.iter().enumerate() {
             let s_in = s * ts * th.slew_derate;
-            let tmax = measure::least(&[s_in, edge_of[j]]) / STEPS_PER_EDGE;
-            second.push(make(s, l, WAIT_BASE + WAIT_EDGES * edge_of[j], tmax));
+            let (fast, wait_edge) = edge_of[j];
+            let tmax = measure::least(&[s_in, fast]) / STEPS_PER_EDGE;
+            second.push(make(s, l, WAIT_BASE + WAIT_EDGES * wait_edge, tmax));
         }
     }
     let r2 = job.run_points("s2", &second)?;
@@ -1271,15 +1644,22 @@ fn characterise(
         &all.iter().find(|(p, _)| p.slew == s && p.load == l).expect("every grid point was run").1
     };
     let run = runner.run_name();
-    let mut tsv = String::from("cell\tcorner\tnetlist\trelated_pin\ttable\tslew\tload\tvalue\tunit\trun\n");
-    // One row of the raw table: which cell, corner, netlist and run, then the value.
-    let tsv_row = |tsv: &mut String, pin: &str, table: &str, slew: f64, load: f64, v: f64, unit: &str| {
+    let mut tsv = String::from(
+        "cell\tcorner\tnetlist\trelated_pin\ttiming_type\ttiming_sense\tstate\ttable\tslew\tload\tvalue\tunit\trun\n",
+    );
+    // One row of the raw table: which cell, corner, netlist and run, the group and state (a
+    // state of the other inputs, or `written` for the value written: the greatest over the
+    // states), then the value.
+    let tsv_row = |tsv: &mut String, g: (&str, &str, &str), state: &str, table: &str, slew: f64, load: f64, v: f64, unit: &str| {
         tsv.push_str(&format!(
-            "{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
+            "{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
             spec.name,
             corner.name,
             kind,
-            pin,
+            g.0,
+            g.1,
+            g.2,
+            state,
             table,
             liberty::fmt(slew),
             liberty::fmt(load),
@@ -1289,62 +1669,109 @@ fn characterise(
         ));
     };
     let tunit = header.units.iter().find(|u| u.0 == "time_unit").map(|u| u.1.clone()).unwrap_or_default();
+    let vunit = header.units.iter().find(|u| u.0 == "voltage_unit").map(|u| u.1.clone()).unwrap_or_default();
     let cunit = format!("{}{}", header.cap_unit.0, header.cap_unit.1);
     let mut timings = Vec::new();
-    let mut inputs = Vec::new();
-    for (k, a) in spec.arcs.iter().enumerate() {
-        let negative = a.sense == "negative_unate";
+    for (gi, g) in spec.groups.iter().enumerate() {
+        let gid = (g.pin.as_str(), g.timing_type.as_str(), g.sense.as_str());
+        let copies: Vec<(usize, &Copy)> = spec.copies.iter().enumerate().filter(|(_, c)| c.group == gi).collect();
         let mut tables = Vec::new();
-        // (kind, from first edge?, delay?)
-        for (kind_name, first_edge, delay) in [
-            ("cell_rise", !negative, true),
-            ("cell_fall", negative, true),
-            ("rise_transition", !negative, false),
-            ("fall_transition", negative, false),
+        for (kind_name, rising, delay) in [
+            ("cell_rise", true, true),
+            ("cell_fall", false, true),
+            ("rise_transition", true, false),
+            ("fall_transition", false, false),
         ] {
+            // Each state's edge that gives this table: combinational, the input's edge on which
+            // the output rises (falls); enable, the copy driven to 1 (0) at the pin's rise;
+            // disable, the copy driven to 0 (1), released at the pin's fall (0 -> Z is a rise).
+            let pick = |c: &Copy, r: &ArcResult| -> Option<measure::EdgeTiming> {
+                match c.kind {
+                    ArcKind::Combinational => {
+                        if (c.out_first() == Edge::Rise) == rising { r.first } else { r.second }
+                    }
+                    ArcKind::Enable => if c.value == rising { r.first } else { None },
+                    ArcKind::Disable => if c.value != rising { r.second } else { None },
+                }
+            };
+            let used: Vec<(usize, &Copy)> = copies
+                .iter()
+                .copied()
+                .filter(|(k, c)| pick(c, &at(0, 0)[*k]).is_some())
+                .collect();
+            if used.is_empty() {
+                bail!(
+                    "{} {} {}->{} ({}): no state gives {kind_name}",
+                    spec.name, g.timing_type, g.pin, spec.output, g.sense
+                );
+            }
             let mut values = vec![vec![0.0; loads.len()]; slews.len()];
             for (si, row) in values.iter_mut().enumerate() {
                 for (lj, v) in row.iter_mut().enumerate() {
-                    let r = &at(si, lj)[k];
-                    let e = if first_edge { r.first } else { r.second };
-                    *v = if delay { e.delay } else { e.transition } / ts;
-                    tsv_row(&mut tsv, a.pin, kind_name, slews[si], loads[lj], *v, &tunit);
+                    let mut each = Vec::new();
+                    for (k, c) in &used {
+                        let r = &at(si, lj)[*k];
+                        let e = pick(c, r).ok_or_else(|| Error(format!("{} {kind_name}: copy {} not measured", spec.name, c.tag)))?;
+                        let x = if delay { e.delay } else { e.transition } / ts;
+                        tsv_row(&mut tsv, gid, &state_text(&c.ties), kind_name, slews[si], loads[lj], x, &tunit);
+                        each.push(x);
+                    }
+                    *v = liberty::greatest(&each);
+                    tsv_row(&mut tsv, gid, "written", kind_name, slews[si], loads[lj], *v, &tunit);
                 }
             }
             tables.push(Table { kind: kind_name.to_string(), index_1: slews.clone(), index_2: loads.clone(), values });
         }
+        // The level each disable copy's output was held at before its release.
+        for (k, c) in copies.iter().filter(|(_, c)| c.kind == ArcKind::Disable) {
+            for (si, &s) in slews.iter().enumerate() {
+                for (lj, &l) in loads.iter().enumerate() {
+                    if let Some(h) = at(si, lj)[*k].held {
+                        tsv_row(&mut tsv, gid, &state_text(&c.ties), "held_level", s, l, h, &vunit);
+                    }
+                }
+            }
+        }
         timings.push(Timing {
-            related_pin: a.pin.to_string(),
-            timing_sense: a.sense.to_string(),
-            timing_type: "combinational".to_string(),
+            related_pin: g.pin.clone(),
+            timing_sense: g.sense.clone(),
+            timing_type: g.timing_type.clone(),
             tables,
         });
-        // Pin capacitance: the settled charge of each edge over the supply.
-        let q = charges
-            .iter()
-            .find(|c| c.pin == a.pin)
-            .ok_or_else(|| Error(format!("pin {}: no pin charge measured", a.pin)))?;
-        let vdd = corner.vdd;
-        let (rise_c, fall_c) = (q.rise / vdd / cs, q.fall / vdd / cs);
-        for (n, v, u) in [
-            ("rise_capacitance", rise_c, cunit.as_str()),
-            ("fall_capacitance", fall_c, cunit.as_str()),
-            ("pincap_hold", pin_point.hold / ts, tunit.as_str()),
-            ("pincap_left_after_rise_and_fall", q.rest_low / q.rise, "1"),
-            ("pincap_left_after_fall_and_rise", q.rest_high / q.fall, "1"),
-        ] {
-            tsv_row(&mut tsv, a.pin, n, slews[0], loads[0], v, u);
+    }
+    // Pin capacitance: per pin, the settled charge of each edge over the supply, the greatest
+    // over the states in which the pin has an arc.
+    let mut inputs = Vec::new();
+    let vdd = corner.vdd;
+    for pin in &spec.inputs {
+        let qs: Vec<&PinCharge> = charges.iter().filter(|c| &c.pin == pin).collect();
+        if qs.is_empty() {
+            bail!("{} pin {pin}: no pin charge measured", spec.name);
         }
-        inputs.push(InputPin {
-            name: a.pin.to_string(),
-            rise_capacitance: rise_c,
-            fall_capacitance: fall_c,
-            max_transition,
-        });
+        let gid = (pin.as_str(), "pin", "-");
+        for q in &qs {
+            for (n, v, u) in [
+                ("rise_capacitance", q.rise / vdd / cs, cunit.as_str()),
+                ("fall_capacitance", q.fall / vdd / cs, cunit.as_str()),
+                ("pincap_hold", pin_point.hold / ts, tunit.as_str()),
+                ("pincap_left_after_rise_and_fall", q.rest_low / q.rise, "1"),
+                ("pincap_left_after_fall_and_rise", q.rest_high / q.fall, "1"),
+            ] {
+                tsv_row(&mut tsv, gid, &q.state, n, slews[0], loads[0], v, u);
+            }
+        }
+        let rise_c = liberty::greatest(&qs.iter().map(|q| q.rise / vdd / cs).collect::<Vec<_>>());
+        let fall_c = liberty::greatest(&qs.iter().map(|q| q.fall / vdd / cs).collect::<Vec<_>>());
+        tsv_row(&mut tsv, gid, "written", "rise_capacitance", slews[0], loads[0], rise_c, &cunit);
+        tsv_row(&mut tsv, gid, "written", "fall_capacitance", slews[0], loads[0], fall_c, &cunit);
+        inputs.push(InputPin { name: pin.clone(), rise_capacitance: rise_c, fall_capacitance: fall_c, max_transition });
     }
     // The output's limits from its own transition tables (section 4.5).
+    // The released output's transitions of a three_state_disable group are the pull's, not the
+    // cell's drive: they do not bound the load.
     let transitions: Vec<(String, &Table)> = timings
         .iter()
+        .filter(|tm| tm.timing_type != "three_state_disable")
         .flat_map(|tm| {
             tm.tables
                 .iter()
@@ -1354,7 +1781,7 @@ fn characterise(
         .collect();
     let named: Vec<(&str, &Table)> = transitions.iter().map(|(n, tb)| (n.as_str(), *tb)).collect();
     let max_capacitance = liberty::max_capacitance(max_transition, &named)?;
-    let area = crate::layoutview::area(&kit.hd_mag(spec.name), &kit.magic_dir())?;
+    let area = crate::layoutview::area(&kit.hd_mag(&spec.name), &kit.magic_dir())?;
     let netlist_said = match kind {
         "plain" => "plain netlist (the kit's hd SPICE netlist)".to_string(),
         _ => "extracted netlist (Magic, from the kit's layout, with parasitic capacitance)".to_string(),
@@ -1389,6 +1816,29 @@ fn characterise(
         SETTLE_TOL * 100.0,
         spec.name,
     );
+    if spec.groups.iter().any(|g| g.states.len() > 1) {
+        note.push_str(
+            "\nWhere more than one state of the other inputs sensitises an arc, each state was run and each\n\
+             table point holds the greatest value over them (each state's values: the cell's TSV).",
+        );
+    }
+    if spec.groups.iter().any(|g| g.kind != ArcKind::Combinational) {
+        note.push_str(&format!(
+            "\nthree_state_enable: the output held at the rail opposite its enabled level by {} kohm through a\n\
+             switch that opens before the pin rises; delay to the output's {} % crossing, transition {}-{} %.\n\
+             three_state_disable: the load and a pull of {} kohm to the rail opposite the driven level;\n\
+             delay to the output having moved {} % of the supply from the level it was held at;\n\
+             transition: {}-{} % of its way from that level to the pull's rail (the pull's, not the cell's).",
+            R_PULL / 1e3,
+            th.output_rise * 100.0,
+            th.slew_lower_rise * 100.0,
+            th.slew_upper_rise * 100.0,
+            R_PULL / 1e3,
+            DISABLE_STEP * 100.0,
+            th.slew_lower_rise * 100.0,
+            th.slew_upper_rise * 100.0,
+        ));
+    }
     if corner.temp > 125.0 {
         note.push_str(&format!(
             "\n{} C lies outside the models' -40 to 125 C range: these tables extrapolate the models.",
@@ -1399,12 +1849,13 @@ fn characterise(
         name: spec.name.to_string(),
         note,
         area,
-        footprint: liberty::cell_footprint(spec.name)?,
+        footprint: liberty::cell_footprint(&spec.name)?,
         pg_pins: spec.supplies.iter().map(|(n, t, _)| PgPin { name: n.to_string(), pg_type: t.to_string() }).collect(),
         inputs,
         outputs: vec![OutputPin {
             name: spec.output.to_string(),
             function: spec.function.to_string(),
+            three_state: spec.three_state.clone(),
             max_transition,
             max_capacitance,
             timings,
@@ -1422,6 +1873,34 @@ fn characterise(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// A cell's spec from a made-up Liberty text holding it (pins, function, groups).
+    fn spec_of(lib: &str, name: &str) -> Result<CellSpec> {
+        let l = liberty::parse(lib, "m.lib")?.into_iter().find(|s| s.name() == "library").unwrap();
+        cell_spec(&l, Path::new("m.lib"), name)
+    }
+
+    /// A made-up library of one cell: its inputs, output, function, three_state and timing
+    /// groups (related_pin, timing_sense, timing_type), no tables.
+    fn lib_of(name: &str, inputs: &[&str], out: &str, function: &str, three_state: Option<&str>, groups: &[(&str, &str, &str)]) -> String {
+        let mut s = format!("library (m) {{\n cell (\"{name}\") {{\n");
+        for i in inputs {
+            s += &format!("  pin (\"{i}\") {{ direction : \"input\"; }}\n");
+        }
+        s += &format!("  pin (\"{out}\") {{\n   direction : \"output\";\n   function : \"{function}\";\n");
+        if let Some(ts) = three_state {
+            s += &format!("   three_state : \"{ts}\";\n");
+        }
+        for (p, sense, ty) in groups {
+            s += &format!("   timing () {{ related_pin : \"{p}\"; timing_sense : \"{sense}\"; timing_type : \"{ty}\"; }}\n");
+        }
+        s + "  }\n }\n}\n"
+    }
+
+    fn nand3() -> CellSpec {
+        let g = [("A", "negative_unate", "combinational"), ("B", "negative_unate", "combinational"), ("C", "negative_unate", "combinational")];
+        spec_of(&lib_of("sky130_fd_sc_hd__nand3_1", &["A", "B", "C"], "Y", "(!A) | (!B) | (!C)", None, &g), "sky130_fd_sc_hd__nand3_1").unwrap()
+    }
 
     #[test]
     fn corner_labels() {
@@ -1475,7 +1954,7 @@ mod tests {
                 let cell = format!("sky130_fd_sc_{lib}__{c}");
                 for corner in &CORNERS {
                     match check_cell(&cell, corner) {
-                        Ok(spec) => assert!(corner.built && spec.name == cell),
+                        Ok(name) => assert!(corner.built && name == cell),
                         Err(e) if e.0.starts_with("not built yet") => {
                             let row = row(&cell, corner.name);
                             assert!(e.0.contains(&format!("(row {row} on MISSES.md)")), "{}", e.0);
@@ -1487,8 +1966,8 @@ mod tests {
                 }
             }
         }
-        // 7 hd cells at 5 corners and 7 hdll twins at 4, but hd nand3_1 at hot150 and tt100.
-        assert_eq!(named, 7 * 5 + 7 * 4 - 2);
+        // 7 hd cells at 5 corners and 7 hdll twins at 4, but the 7 hd cells at hot150 and tt100.
+        assert_eq!(named, 7 * 5 + 7 * 4 - 14);
     }
 
     #[test]
@@ -1512,7 +1991,7 @@ mod tests {
         assert!(e.starts_with("--cells: unknown cell 'nand3_1' (its full name is sky130_fd_sc_hd__nand3_1)"), "{e}");
         let e = err("sky130_fd_sc_hdll__nand3_1", tt);
         assert!(e.starts_with("--cells: sky130_fd_sc_hdll__nand3_1 at corner tt100: the specification has no hdll library at tt100"), "{e}");
-        assert_eq!(check_cell("sky130_fd_sc_hd__nand3_1", hot).unwrap().name, "sky130_fd_sc_hd__nand3_1");
+        assert_eq!(check_cell("sky130_fd_sc_hd__nand3_1", hot).unwrap(), "sky130_fd_sc_hd__nand3_1");
     }
 
     #[test]
@@ -1548,16 +2027,20 @@ mod tests {
 
     #[test]
     fn ports_connect_by_name_in_any_order() {
-        let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
-        let arc = &spec.arcs[1]; // B
+        let spec = nand3();
+        let c = &spec.copies[1]; // B
+        let arc = |s: &Subckt| connect(s, &spec, &c.pin, &c.ties, "b");
         let kit_order = sub(&["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]);
-        assert_eq!(connect(&kit_order, &spec, arc, "b").unwrap(), "vpwr in_b vpwr 0 0 vpwr vpwr out_b");
+        assert_eq!(arc(&kit_order).unwrap(), "vpwr in_b vpwr 0 0 vpwr vpwr out_b");
         let magic_order = sub(&["VPWR", "Y", "b", "VGND", "C", "A", "VNB", "VPB"]);
-        assert_eq!(connect(&magic_order, &spec, arc, "b").unwrap(), "vpwr out_b in_b 0 vpwr vpwr 0 vpwr");
-        let e = connect(&sub(&["A", "B", "C", "VGND", "VNB", "VPB", "VPWR"]), &spec, arc, "b").unwrap_err();
+        assert_eq!(arc(&magic_order).unwrap(), "vpwr out_b in_b 0 vpwr vpwr 0 vpwr");
+        let e = arc(&sub(&["A", "B", "C", "VGND", "VNB", "VPB", "VPWR"])).unwrap_err();
         assert!(e.0.contains("x.spice:3") && e.0.contains("no port 'Y'"), "{}", e.0);
-        let e = connect(&sub(&["A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"]), &spec, arc, "b").unwrap_err();
+        let e = arc(&sub(&["A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"])).unwrap_err();
         assert!(e.0.contains("port 'D'"), "{}", e.0);
+        // A state that leaves an input without a level.
+        let e = connect(&kit_order, &spec, "B", &vec![("A".to_string(), true)], "b").unwrap_err();
+        assert!(e.0.contains("has port 'C', which sky130_fd_sc_hd__nand3_1 does not have"), "{}", e.0);
     }
 
     #[test]
@@ -1633,7 +2116,7 @@ mod tests {
         let mut cols = Vec::new();
         let (t, _) = pwl(&[(0.0, 0.0)], stop);
         cols.push(t);
-        for (k, tag) in ["a", "b", "c"].iter().enumerate() {
+        for (k, tag) in ["a_0_0", "b_1_0", "c_2_0"].iter().enumerate() {
             let d = k as f64 * 1e-11;
             let (_, vin) = pwl(&[(1e-10, 0.0), (2e-10, 1.8), (1.2e-9, 1.8), (1.3e-9, 0.0)], stop);
             // Falls over [2e-10, 4e-10] (+d), rises over [1.35e-9, 1.45e-9] (+d).
@@ -1649,24 +2132,25 @@ mod tests {
 
     #[test]
     fn judge_measures_each_arc_and_edge() {
-        let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
+        let spec = nand3();
         let v = judge(&spec, 1.8, &th(), &point(5e-12), &block(1.8), "x.dat").unwrap();
         let Verdict::Done(r) = v else { panic!("{v:?}") };
         assert_eq!(r.len(), 3);
         for (k, a) in r.iter().enumerate() {
             let d = k as f64 * 1e-11;
             // First edge: input 50 % at 1.5e-10, output falls, 50 % at 3e-10 + d.
-            assert!((a.first.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {a:?}");
-            assert!((a.first.transition - 1.2e-10).abs() < 1e-15, "{k} {a:?}");
+            let (f, s) = (a.first.unwrap(), a.second.unwrap());
+            assert!((f.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {a:?}");
+            assert!((f.transition - 1.2e-10).abs() < 1e-15, "{k} {a:?}");
             // Second edge: input 50 % at 1.25e-9, output rises, 50 % at 1.4e-9 + d.
-            assert!((a.second.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {a:?}");
-            assert!((a.second.transition - 6e-11).abs() < 1e-15, "{k} {a:?}");
+            assert!((s.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {a:?}");
+            assert!((s.transition - 6e-11).abs() < 1e-15, "{k} {a:?}");
         }
     }
 
     #[test]
     fn judge_asks_for_a_finer_step_or_a_longer_wait() {
-        let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
+        let spec = nand3();
         // Faster edge 6e-11 s: a step of 2e-11 s is coarser than 6e-11 / 5.
         let v = judge(&spec, 1.8, &th(), &point(2e-11), &block(1.8), "x.dat").unwrap();
         let Verdict::Again(q, why) = v else { panic!("{v:?}") };
@@ -1685,11 +2169,11 @@ mod tests {
 
     #[test]
     fn judge_fails_on_a_missing_column() {
-        let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
+        let spec = nand3();
         let mut b = block(1.8);
         b.names[3] = "v(in_x)".into();
         let e = judge(&spec, 1.8, &th(), &point(5e-12), &b, "x.dat").unwrap_err();
-        assert!(e.0.contains("x.dat") && e.0.contains("v(in_b)"), "{}", e.0);
+        assert!(e.0.contains("x.dat") && e.0.contains("v(in_b_1_0)"), "{}", e.0);
     }
 
     fn pin_point(hold: f64) -> PinPoint {
@@ -1734,7 +2218,7 @@ mod tests {
         let ts = vec![0.0, t1, t1 + 1e-11, t2, t2 + 1e-11, stop];
         let mut names = vec!["time".to_string()];
         let mut cols = vec![ts];
-        for ((rise, fall, rest_low, rest_high), tag) in q.iter().zip(["a", "b", "c"]) {
+        for ((rise, fall, rest_low, rest_high), tag) in q.iter().zip(["a_0", "b_0", "c_0"]) {
             let lo = |x: f64| x / PINCAP_CQ;
             names.push(format!("v(q_{tag}l)"));
             cols.push(vec![0.0, 0.0, lo(*rise), lo(*rise), lo(*rest_low), lo(*rest_low)]);
@@ -1746,10 +2230,10 @@ mod tests {
 
     #[test]
     fn judge_pincap_measures_both_copies_of_every_pin() {
-        let spec = cell_spec("sky130_fd_sc_hd__nand3_1").unwrap();
+        let spec = nand3();
         let p = pin_point(1e-9);
         let q = [(3.9e-15, 3.8e-15, 1e-18, -2e-18), (3.8e-15, 3.7e-15, 0.0, 0.0), (4.0e-15, 3.9e-15, -1e-18, 1e-18)];
-        let c = judge_pincap(&spec, &p, &pin_block(&p, &q, p.t_stop()), "x.dat").unwrap();
+        let c = judge_pincap(&pin_copies(&spec).unwrap(), &p, &pin_block(&p, &q, p.t_stop()), "x.dat").unwrap();
         assert_eq!(c.len(), 3);
         for (k, x) in c.iter().enumerate() {
             assert_eq!(x.pin, ["A", "B", "C"][k]);
@@ -1759,20 +2243,20 @@ mod tests {
         }
         // Wrong sign (the copy starting low loses charge on its rise).
         let bad = [(-3.9e-15, 3.8e-15, 0.0, 0.0), q[1], q[2]];
-        let e = judge_pincap(&spec, &p, &pin_block(&p, &bad, p.t_stop()), "x.dat").unwrap_err();
+        let e = judge_pincap(&pin_copies(&spec).unwrap(), &p, &pin_block(&p, &bad, p.t_stop()), "x.dat").unwrap_err();
         assert!(e.0.contains("x.dat") && e.0.contains("pin A") && e.0.contains("wrong sign"), "{}", e.0);
         // A missing column, and a run that stopped early.
         let mut b = pin_block(&p, &q, p.t_stop());
         b.names[4] = "v(q_bx)".into();
-        let e = judge_pincap(&spec, &p, &b, "x.dat").unwrap_err();
-        assert!(e.0.contains("x.dat") && e.0.contains("v(q_bh)"), "{}", e.0);
-        let e = judge_pincap(&spec, &p, &pin_block(&p, &q, 0.9 * p.t_stop()), "x.dat").unwrap_err();
+        let e = judge_pincap(&pin_copies(&spec).unwrap(), &p, &b, "x.dat").unwrap_err();
+        assert!(e.0.contains("x.dat") && e.0.contains("v(q_b_0h)"), "{}", e.0);
+        let e = judge_pincap(&pin_copies(&spec).unwrap(), &p, &pin_block(&p, &q, 0.9 * p.t_stop()), "x.dat").unwrap_err();
         assert!(e.0.contains("x.dat") && e.0.contains("not at its stop time"), "{}", e.0);
     }
 
     #[test]
     fn pin_charge_settles_within_the_settle_fraction_in_both_copies() {
-        let c = |rest_low: f64, rest_high: f64| PinCharge { pin: "B".into(), rise: 4e-15, fall: 3e-15, rest_low, rest_high };
+        let c = |rest_low: f64, rest_high: f64| PinCharge { pin: "B".into(), state: "A=1,C=1".into(), rise: 4e-15, fall: 3e-15, rest_low, rest_high };
         let (r, f) = (SETTLE_TOL * 4e-15, SETTLE_TOL * 3e-15);
         for s in [1.0, -1.0] {
             assert!(c(s * 0.999 * r, 0.0).settled());
@@ -1787,7 +2271,7 @@ mod tests {
 
     #[test]
     fn the_shortest_settled_hold_is_taken_or_the_pins_left_are_named() {
-        let c = |pin: &str, rest: f64| PinCharge { pin: pin.into(), rise: 4e-15, fall: 4e-15, rest_low: rest, rest_high: 0.0 };
+        let c = |pin: &str, rest: f64| PinCharge { pin: pin.into(), state: "-".into(), rise: 4e-15, fall: 4e-15, rest_low: rest, rest_high: 0.0 };
         let unsettled = vec![c("A", 0.0), c("B", 1e-17), c("C", 2e-17)];
         let settled = vec![c("A", 0.0), c("B", 5e-18), c("C", 7e-18)];
         let run = |h: f64, cs: &Vec<PinCharge>| (pin_point(h), cs.clone());
@@ -1800,8 +2284,8 @@ mod tests {
         let r = [run(2e-9, &unsettled), run(4e-9, &unsettled)];
         let left = first_settled(&r).unwrap_err();
         assert_eq!(left.len(), 2);
-        assert!(left[0].starts_with("pin B: 0.250 % of the rise") && left[0].contains("4.000e-9 s"), "{left:?}");
-        assert!(left[1].starts_with("pin C: 0.500 % of the rise"), "{left:?}");
+        assert!(left[0].starts_with("pin B (-): 0.250 % of the rise") && left[0].contains("4.000e-9 s"), "{left:?}");
+        assert!(left[1].starts_with("pin C (-): 0.500 % of the rise"), "{left:?}");
         let e = not_settled("sky130_fd_sc_hd__nand3_1", &[2e-9, 4e-9], &left);
         assert!(e.0.contains("sky130_fd_sc_hd__nand3_1 not settled within 0.2 % after 2 holds") && e.0.contains("pin C"), "{}", e.0);
     }
@@ -1826,7 +2310,7 @@ mod tests {
         let kit = Kit::open(None, "sky130A", None, None).expect("the kit ($PDK_ROOT/sky130A) is needed");
         let nl = netlist::read_spice(&kit.hd_netlist).unwrap();
         let sub = nl.get("sky130_fd_sc_hd__nand3_1").unwrap();
-        let spec = cell_spec(sub.name.as_str()).unwrap();
+        let spec = nand3();
         let work = std::env::temp_dir().join(format!("savt-cells-deck-{}", std::process::id()));
         let runner = Runner::new(&work, "test").unwrap();
         let job = Job {
@@ -1848,13 +2332,13 @@ mod tests {
         assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
         assert!(t.contains(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y"));
         // Kit port order A B C VGND VNB VPB VPWR Y: the arc's pin to its source, the others high.
-        assert!(t.contains("Xa in_a vpwr vpwr 0 0 vpwr vpwr out_a sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Xb vpwr in_b vpwr 0 0 vpwr vpwr out_b sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Xc vpwr vpwr in_c 0 0 vpwr vpwr out_c sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("alter @vc[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
+        assert!(t.contains("Xa_0_0 in_a_0_0 vpwr vpwr 0 0 vpwr vpwr out_a_0_0 sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xb_1_0 vpwr in_b_1_0 vpwr 0 0 vpwr vpwr out_b_1_0 sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xc_2_0 vpwr vpwr in_c_2_0 0 0 vpwr vpwr out_c_2_0 sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("alter @vc_2_0[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
         assert!(t.contains("while i < 2"));
         assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12 0\n"));
-        assert!(t.contains("wrdata tran.dat v(in_a) v(out_a) v(in_b) v(out_b) v(in_c) v(out_c)"));
+        assert!(t.contains("wrdata tran.dat v(in_a_0_0) v(out_a_0_0) v(in_b_1_0) v(out_b_1_0) v(in_c_2_0) v(out_c_2_0)"));
         assert!(!t.contains("{{"));
         // One bound per point, set anew before each transient and checked after it.
         let (p1, p2) = (point(1e-12), point(2e-12));
@@ -1868,12 +2352,12 @@ mod tests {
         let d = job.pincap_deck("p", &pin_point(1e-9)).unwrap();
         let t = &d.text;
         assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
-        assert!(t.contains("Xal in_al vpwr vpwr 0 0 vpwr vpwr out_al sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Xbh vpwr in_bh vpwr 0 0 vpwr vpwr out_bh sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Fch q_ch 0 Vch 1\nCqch q_ch 0 1.0000000000e-12\nRqch q_ch 0 1.0000000000e12"));
-        assert!(t.contains("Val in_al 0 PWL(\n+ 0.0000000000e0 0.0000000000 1.0000000000e-10 0.0000000000 "));
-        assert!(t.contains("Vah in_ah 0 PWL(\n+ 0.0000000000e0 1.8000000000 1.0000000000e-10 1.8000000000 "));
-        assert!(t.contains("wrdata pincap.dat v(q_al) v(q_ah) v(q_bl) v(q_bh) v(q_cl) v(q_ch)"));
+        assert!(t.contains("Xa_0l in_a_0l vpwr vpwr 0 0 vpwr vpwr out_a_0l sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xb_0h vpwr in_b_0h vpwr 0 0 vpwr vpwr out_b_0h sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Fc_0h q_c_0h 0 Vc_0h 1\nCqc_0h q_c_0h 0 1.0000000000e-12\nRqc_0h q_c_0h 0 1.0000000000e12"));
+        assert!(t.contains("Va_0l in_a_0l 0 PWL(\n+ 0.0000000000e0 0.0000000000 1.0000000000e-10 0.0000000000 "));
+        assert!(t.contains("Va_0h in_a_0h 0 PWL(\n+ 0.0000000000e0 1.8000000000 1.0000000000e-10 1.8000000000 "));
+        assert!(t.contains("wrdata pincap.dat v(q_a_0l) v(q_a_0h) v(q_b_0l) v(q_b_0h) v(q_c_0l) v(q_c_0h)"));
         assert!(t.contains("tran 1.0000000000e-11 2.1200000000e-9 0 1.0000000000e-11"), "{t}");
         assert!(!t.contains("{{"));
         let b = deck_bounds(t).unwrap();

@@ -12,6 +12,7 @@ pub mod wrdata;
 pub mod runs;
 pub mod sweep;
 pub mod extract;
+pub mod logic;
 pub mod cells;
 pub mod liberty;
 pub mod layoutview;

@@ -302,7 +302,7 @@ pub fn groups<'a>(group: &'a Stmt, name: &'a str) -> impl Iterator<Item = &'a St
     body(group).iter().filter(move |s| matches!(s, Stmt::Group { name: n, .. } if n == name))
 }
 
-fn group_args(s: &Stmt) -> &[String] {
+pub fn group_args(s: &Stmt) -> &[String] {
     match s {
         Stmt::Group { args, .. } | Stmt::Complex { args, .. } => args,
         _ => &[],
@@ -688,6 +688,10 @@ pub fn timing_axes(lib: &Stmt, path: &Path, cell: &str, pin: &str) -> Result<(Ve
             if !matches!(name.as_str(), "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition") {
                 continue;
             }
+            // A scalar table (the kit's einvp_2 three_state_disable transitions) has no axes.
+            if group_args(tab).first().map(String::as_str) == Some("scalar") {
+                continue;
+            }
             tables += 1;
             for (key, dst) in [("index_1", &mut i1), ("index_2", &mut i2)] {
                 let ix = complex(tab, key).ok_or_else(|| {
@@ -857,6 +861,8 @@ pub struct InputPin {
 pub struct OutputPin {
     pub name: String,
     pub function: String,
+    /// `three_state` (when the output is in high impedance), where the cell has one.
+    pub three_state: Option<String>,
     pub max_transition: f64,
     pub max_capacitance: f64,
     pub timings: Vec<Timing>,
@@ -1045,6 +1051,9 @@ fn write_cell(w: &mut String, c: &Cell, h: &Header) -> Result<()> {
         let _ = writeln!(w, "        pin (\"{}\") {{", p.name);
         let _ = writeln!(w, "            direction : \"output\";");
         let _ = writeln!(w, "            function : \"{}\";", p.function);
+        if let Some(ts) = &p.three_state {
+            let _ = writeln!(w, "            three_state : \"{ts}\";");
+        }
         let _ = writeln!(w, "            max_capacitance : {};", fmt(p.max_capacitance));
         let _ = writeln!(w, "            max_transition : {};", fmt(p.max_transition));
         let _ = writeln!(w, "            related_power_pin : \"{power}\";");

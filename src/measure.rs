@@ -149,6 +149,44 @@ pub fn edge_timing(
     Ok(EdgeTiming { delay: t_out - t_in, transition: between / th.slew_derate })
 }
 
+/// A three-state output's release (the input's fall, in `[from, to]`): the delay from the
+/// input's threshold crossing to the output having moved `step` (V) from `held`, the level the
+/// driver held it at, toward `rail`, the level its pull takes it to; the transition is the time
+/// between 20 % and 80 % of its way from `held` to `rail` (the header's slew thresholds of that
+/// direction), divided by the slew derate. A held level within `step` of the rail is an error.
+#[allow(clippy::too_many_arguments)]
+pub fn release_timing(
+    t: &[f64],
+    vin: &[f64],
+    vout: &[f64],
+    vdd: f64,
+    th: &Thresholds,
+    step: f64,
+    held: f64,
+    rail: f64,
+    from: f64,
+    to: f64,
+    what: &str,
+) -> Result<EdgeTiming> {
+    let span = rail - held;
+    if span.abs() <= step {
+        bail!("{what}: the output was held at {held:.4} V, within {step} V of its pull's rail {rail} V: no release step to measure");
+    }
+    let out_edge = if span > 0.0 { Edge::Rise } else { Edge::Fall };
+    let (lower, upper) = match out_edge {
+        Edge::Rise => (th.slew_lower_rise, th.slew_upper_rise),
+        Edge::Fall => (th.slew_lower_fall, th.slew_upper_fall),
+    };
+    let t_in = crossing(t, vin, vdd * th.input_fall, Edge::Fall, from, to, &format!("{what}: input"))?;
+    let t_out = crossing(t, vout, held + step * span.signum(), out_edge, from, to, &format!("{what}: output"))?;
+    let t_lo = crossing(t, vout, held + lower * span, out_edge, from, to, &format!("{what}: output"))?;
+    let t_hi = crossing(t, vout, held + upper * span, out_edge, from, to, &format!("{what}: output"))?;
+    if t_hi <= t_lo {
+        bail!("{what}: output slew thresholds crossed in the wrong order");
+    }
+    Ok(EdgeTiming { delay: t_out - t_in, transition: (t_hi - t_lo) / th.slew_derate })
+}
+
 /// Whether `v` at time `at` lies within `tol` of `target`.
 pub fn settled(t: &[f64], v: &[f64], at: f64, target: f64, tol: f64) -> bool {
     (value_at(t, v, at) - target).abs() <= tol

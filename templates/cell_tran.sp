@@ -1,11 +1,14 @@
 * savt hot: transients of {{cell}} at corner {{corner}} ({{temp}} C, {{vdd}} V), {{netlist}} netlist.
-* Every arc of the cell has its own copy of the cell, input source and load in this one
-* circuit; for each of the {{npoints}} (slew, load) points every input rises, then falls, as
+* Every timing group of the cell, in every sensitising state of the other inputs, has its own
+* copy of the cell, input source and load in this one circuit (a three-state group also its
+* pull); for each of the {{npoints}} (slew, load) points every related pin rises, then falls, as
 * a linear ramp (PULSE). Waveforms go to {{output}} with wrdata, one block per point, and are
 * measured by savt (no .meas).
 .lib "{{model_lib}}" {{section}}
 {{subckts}}
 VPWR vpwr 0 {{vdd}}
+* The pull switch of three_state_enable copies: on (the pull) above 0.7 V of its control.
+.model savt_pull sw vt=0.5 vh=0.2 ron={{rpull}} roff=1e12
 {{arcs}}
 .control
 set num_threads=1
