@@ -1596,25 +1596,13 @@ fn characterise(
         .collect();
     let r1 = job.run_points("s1", &first)?;
     // Each load's faster output edge (time between thresholds), over copies and edges: the
-    // step of stage 2 follows it. The wait after each edge follows it too, or, where the cell
-    // has a disable copy, the slower of it and the released output's edge (the pull's time
-    // constant on the load), so that the released output settles at the pull's rail.
+    // step of stage 2 follows it. The wait after each edge follows the slowest one (over the
+    // copies, whose states and kinds differ in speed; a disable copy's released output moves
+    // with the pull's time constant on the load), so that every copy settles.
     let edges_at = |rs: &Vec<ArcResult>| -> (f64, f64) {
-        let fast = measure::least(
-            &rs.iter()
-                .flat_map(|r| [r.first, r.second])
-                .flatten()
-                .map(|e| e.transition * th.slew_derate)
-                .collect::<Vec<_>>(),
-        );
-        let release = spec
-            .copies
-            .iter()
-            .zip(rs)
-            .filter(|(c, _)| c.kind == ArcKind::Disable)
-            .filter_map(|(_, r)| r.second.map(|e| e.transition * th.slew_derate))
-            .fold(0.0, f64::max);
-        (fast, fast.max(release))
+        let all: Vec<f64> =
+            rs.iter().flat_map(|r| [r.first, r.second]).flatten().map(|e| e.transition * th.slew_derate).collect();
+        (measure::least(&all), liberty::greatest(&all))
     };
     let edge_of: Vec<(f64, f64)> = r1.iter().map(|(_, rs)| edges_at(rs)).collect();
     // Stage 2: every other slew.
