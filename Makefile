@@ -16,7 +16,7 @@ LIBOUT   := work/lib
 CORNERS  := hot150 tt100
 KINDS    := plain extracted
 export RUSTUP_HOME ?= /root/.rustup
-# Yosys's ABC (`abc -g NAND` on yosys/g5_adder4.v) had not finished after 120 s with a TMPDIR
+# Yosys's ABC (`abc -g NAND` on a 4-bit adder, the G5 design then) had not finished after 120 s with a TMPDIR
 # of 170 characters and no TERM; with TERM=xterm it finished. The checks give Yosys a TMPDIR
 # in their run folder, which can be that long.
 export TERM ?= xterm

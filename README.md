@@ -91,7 +91,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | G2 | `checks/test_g2_unseen.py` | own ngspice decks at off-grid (slew, load) points against OpenSTA's interpolation: worst error at most 5 % or 2 ps |
 | G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from, at its temperature, on all four libraries: at most 10 %; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
 | G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point |
-| G5 | `checks/test_g5_yosys.py` | Yosys maps a 4-bit adder onto each library; a SAT miter proves it equal to the design |
+| G5 | `checks/test_g5_yosys.py` | Yosys maps a small design (a 4-bit ALU slice; a three-state design where einvp_2 is held) onto each library, using every cell kind it holds; a SAT miter proves the mapped netlist equal to the design; writes `work/reports/g5-yosys.txt` |
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
 | limits, area | `checks/test_cell_limits.py` | every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from its written transition tables (own interpolation); area and cell_footprint against the kit's GDS view read with KLayout; writes `work/reports/cell-limits.txt` |
 | F-c | `checks/test_fc_long_l.py` | planted fault: L doubled on one nand3_1 device in a copy of the netlist; beta and the arc's delay must move outside tolerance |
@@ -103,11 +103,15 @@ errors). Then pytest runs `checks/`, after the sample run:
 Each gate has cases just past its limit on each side, and removed or garbled inputs, that must
 fail. A check that cannot run (a missing tool, file or report section, an unparsed line) fails.
 
-ABC cannot map onto a library of one cell class or without an inverter, and savt's libraries
-hold only sky130_fd_sc_hd__nand3_1, so the Yosys check (G5) maps through a generic gate set
-instead: `abc -g NAND` to generic NAND and NOT gates, then a techmap (`yosys/g5_nand3_map.v`)
-onto nand3_1 with tied inputs; a SAT miter then proves the mapped netlist equal to the design,
-using the cell function the written library states.
+ABC cannot map onto a library of one cell class or without an inverter, and savt's cells hold
+no plain inverter or NAND2, so the Yosys check (G5) maps through generic gates instead: `abc -g`
+restricted to the gate types the library's cells implement (NAND, and AOI3, OAI4, XOR, NMUX where
+a21oi_2, o22ai_1, xor2_1, mux2i_1 are held), then one techmap per gate type onto the cell chosen
+for it (`yosys/g5_map/<gate>_<cell>.v`, tied inputs where the cell has more pins than the gate);
+`insbuf` places clkbuf_8, and `tribuf` with a techmap places einvp_2. A SAT miter then proves the
+mapped netlist equal to the design, using the functions (and three_state) the written library
+states. The choices per library, and what the proof covers of the three-state outputs, are in
+`checks/test_g5_yosys.py`.
 
 ## Run folders and cache
 
