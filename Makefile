@@ -25,7 +25,7 @@ CELL_LIST ?= lists/ci-sample.txt
 CELLS    = $(shell sed -e 's/\#.*//' $(CELL_LIST) | tr -s ' \t\n' ' ' | sed -e 's/^ *//' -e 's/ *$$//' -e 's/ /,/g')
 export SAVT_CELL_LIST := $(CELL_LIST)
 export RUSTUP_HOME ?= /root/.rustup
-# Yosys's ABC (`abc -g NAND` on yosys/g5_adder4.v) had not finished after 120 s with a TMPDIR
+# Yosys's ABC (`abc -g NAND` on a 4-bit adder, the G5 design then) had not finished after 120 s with a TMPDIR
 # of 170 characters and no TERM; with TERM=xterm it finished. The checks give Yosys a TMPDIR
 # in their run folder, which can be that long.
 export TERM ?= xterm
