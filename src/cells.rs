@@ -76,17 +76,19 @@
 //! hot-tt100-plain-20261217T081120Z-17733, hot-tt100-extracted-20261217T081139Z-17759, against
 //! the checks' figure). A whole cycle returns every node to its steady state once it has
 //! settled, so the charge left in the cell after the cycle (the integrator's end value against
-//! its start) measures what the edges have not yet moved. Holds start at `PINCAP_FIRST_HOLD` and double, up to `PINCAP_HOLDS` of them,
-//! several at once (one per worker); the shortest hold after which, for every pin and both
-//! copies, less than `SETTLE_TOL` (0.2 %) of the first edge's charge is left is taken. If none
-//! settles, the command stops naming the pins and what was left. (A hold doubled until the
-//! charge changes by less than 0.2 % between the hold and half of it does not do: the creep
+//! its start) measures what the edges have not yet moved. The hold is `PINCAP_FIRST_HOLD`,
+//! doubled up to `PINCAP_HOLDS` times (several holds at once, one per worker); the shortest
+//! hold after which, for every pin, state and both copies, less than `SETTLE_TOL` (0.2 %) of
+//! the first edge's charge is left is taken. If none settles, the command stops naming the
+//! pins and what was left. Earlier runs doubled the hold from 2 ns and took 128 ns to 1024 ns
+//! for nand3_1 (savt runs hot-hot150-plain-20261217T102812Z-3479 to
+//! hot-tt100-extracted-20261217T103124Z-4085); xor2_1's pin B with A low still had 1.3 % of its
+//! rise left after 4.1 us at 150 C and settled at 16.4 us (savt run
+//! hot-hot150-plain-20261217T145854Z-22564), so one hold of 1.05 ms is now run: it costs a few
+//! hundred time points where each shorter hold tried costs a model load. (A hold doubled until
+//! the charge changes by less than 0.2 % between the hold and half of it does not do: the creep
 //! runs at 0.09-0.15 % per doubling of the time from 2 to 64 ns, so that rule stops at 4 ns with
-//! the falling edge still 0.6-1.1 % short; the checks' figures of the approach are in
-//! reports/pin-capacitance.txt, run work/checks/pincap-20261217-103456-6106.) The holds taken
-//! were 256 ns (hot150 plain), 128 ns (hot150 extracted) and 1024 ns (tt100, both netlists),
-//! in savt runs hot-hot150-plain-20261217T102812Z-3479, hot-hot150-extracted-20261217T102850Z-3496,
-//! hot-tt100-plain-20261217T103002Z-3783 and hot-tt100-extracted-20261217T103124Z-4085.
+//! the falling edge still 0.6-1.1 % short; run work/checks/pincap-20261217-103456-6106.)
 //!
 //! **Output limits and cell attributes** (section 4.5). Every pin's max_transition is the
 //! header's default_max_transition; the output's max_capacitance follows from its own written
@@ -209,10 +211,13 @@ pub fn deck_bounds(text: &str) -> Option<Vec<usize>> {
 /// Corners of one PULSE input source over a point: delay end, ramp ends, high end, fall end.
 const PULSE_CORNERS: usize = 5;
 /// Pin charge runs: the first hold after each edge (s), and the most holds run, each twice the
-/// one before (2 ns to 1.05 ms; `Job::pin_charges`). The hold taken is written in the
-/// library's note and in the TSV (`pincap_hold`).
-pub const PINCAP_FIRST_HOLD: f64 = 2e-9;
-pub const PINCAP_HOLDS: usize = 20;
+/// one before (`Job::pin_charges`). One hold of 2^19 x 2 ns (1.05 ms) is run: the floating
+/// internal nodes of some cells (xor2_1's pin B at 150 C) take microseconds to recharge through
+/// sub-threshold current, and a hold costs only `PINCAP_PER_OCTAVE` time points per doubling,
+/// while each further run costs a model load. The hold taken is written in the library's note
+/// and in the TSV (`pincap_hold`).
+pub const PINCAP_FIRST_HOLD: f64 = 1.048576e-3;
+pub const PINCAP_HOLDS: usize = 1;
 /// Forced time points of a pin charge run: each ramp in this many pieces (as `STEPS_PER_EDGE`
 /// for the tables), then this many per doubling of the time since the ramp ended. With these
 /// and the largest step below, the rising edges' charge (which settles within nanoseconds)
@@ -225,9 +230,10 @@ const PINCAP_STEPS_PER_HOLD: f64 = 100.0;
 /// The integrator of a pin charge run: v(q) * PINCAP_CQ is the charge (C). 1 pF keeps v(q) at
 /// a few mV: a 1 fF counter, at volts, lost 0.09 % of pin A's charge to a leak over a 2 us
 /// hold (probe run work/checks/pincap_probe3-20261217-101948-29670); PINCAP_RQ (the DC path
-/// for the operating point) takes under 1e-5 of the charge over the longest hold.
+/// for the operating point; time constant 1000 s) takes under 3e-6 of the charge over the two
+/// holds of a run.
 const PINCAP_CQ: f64 = 1e-12;
-const PINCAP_RQ: f64 = 1e12;
+const PINCAP_RQ: f64 = 1e15;
 /// First-stage wait after a ramp, before any output edge is known: this plus
 /// `FIRST_WAIT_OHMS` times the load (s).
 const FIRST_WAIT_BASE: f64 = 5e-10;
@@ -1780,8 +1786,8 @@ fn characterise(
          Grid: the index axes of {} in sky130_fd_sc_hd__{}.lib, with the geometric mean\n\
          inserted between neighbouring values. Delay {}-{} %, transition {}-{} % / {};\n\
          pin capacitance: charge from the input ramp source over each edge from the steady state / VDD\n\
-         at slew {} and load {}, held {:.4e} s after each edge (the shortest hold of 2 ns doubling\n\
-         after which less than {} % of each edge's charge is left in the cell after a whole cycle).\n\
+         at slew {} and load {}, held {:.4e} s after each edge (less than {} % of each edge's charge\n\
+         is left in the cell after a whole cycle); each pin's greatest over the states it has an arc in.\n\
          max_transition: the header's default_max_transition; max_capacitance: the last load index,\n\
          or where a transition at a slew within max_transition exceeds it, the load at which the\n\
          greatest one reaches it, interpolated in these tables. Area: the placement box of the\n\
@@ -2342,7 +2348,7 @@ mod tests {
         assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
         assert!(t.contains("Xa_0l in_a_0l vpwr vpwr 0 0 vpwr vpwr out_a_0l sky130_fd_sc_hd__nand3_1"));
         assert!(t.contains("Xb_0h vpwr in_b_0h vpwr 0 0 vpwr vpwr out_b_0h sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Fc_0h q_c_0h 0 Vc_0h 1\nCqc_0h q_c_0h 0 1.0000000000e-12\nRqc_0h q_c_0h 0 1.0000000000e12"));
+        assert!(t.contains("Fc_0h q_c_0h 0 Vc_0h 1\nCqc_0h q_c_0h 0 1.0000000000e-12\nRqc_0h q_c_0h 0 1.0000000000e15"));
         assert!(t.contains("Va_0l in_a_0l 0 PWL(\n+ 0.0000000000e0 0.0000000000 1.0000000000e-10 0.0000000000 "));
         assert!(t.contains("Va_0h in_a_0h 0 PWL(\n+ 0.0000000000e0 1.8000000000 1.0000000000e-10 1.8000000000 "));
         assert!(t.contains("wrdata pincap.dat v(q_a_0l) v(q_a_0h) v(q_b_0l) v(q_b_0h) v(q_c_0l) v(q_c_0h)"));

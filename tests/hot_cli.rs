@@ -47,12 +47,19 @@ fn corners_not_built_name_their_row() {
 
 #[test]
 fn cells_not_built_name_their_row() {
-    let (ok, err) = hot("cell", &["--corner", "hot150", "--cells", "sky130_fd_sc_hd__a21oi_2"]);
+    let (ok, err) = hot("cell", &["--corner", "hot150", "--cells", "sky130_fd_sc_hdll__a21oi_2"]);
     assert!(!ok);
-    assert!(err.contains("row C-hd-a21oi_2-hot150 on MISSES.md"), "{err}");
-    let (ok, err) = hot("cell2", &["--corner", "tt100", "--cells", "sky130_fd_sc_hd__nand3_1,sky130_fd_sc_hd__xor2_1"]);
+    assert!(err.contains("row C-hdll-a21oi_2-hot150 on MISSES.md"), "{err}");
+    let (ok, err) = hot("cell2", &["--corner", "hot125", "--cells", "sky130_fd_sc_hd__nand3_1,sky130_fd_sc_hd__xor2_1"]);
     assert!(!ok);
-    assert!(err.contains("row C-hd-xor2_1-tt100 on MISSES.md"), "{err}");
+    assert!(err.contains("row C-hd-nand3_1-hot125 on MISSES.md"), "{err}");
+}
+
+#[test]
+fn a_cell_given_twice_is_named() {
+    let (ok, err) = hot("twice", &["--corner", "hot150", "--cells", "sky130_fd_sc_hd__xor2_1,sky130_fd_sc_hd__xor2_1"]);
+    assert!(!ok);
+    assert!(err.contains("--cells: sky130_fd_sc_hd__xor2_1 is given twice"), "{err}");
 }
 
 #[test]

@@ -58,6 +58,7 @@ fn golden_cell(name: &str, max_transition: f64) -> Cell {
         outputs: vec![OutputPin {
             name: "Y".into(),
             function: "!(A&B&C)".into(),
+            three_state: None,
             max_transition,
             max_capacitance: 0.0,
             timings: ["A", "B", "C"]

@@ -23,39 +23,27 @@ the kit ships a table), not as a row of its own.
 | S2 synthetic monomial m=2 | not built | spec 5.1: m within 3 % | not built yet: needs D9 (CTR) and D10 (H1), whose slopes give m |
 | S3 synthetic monomial m=4.3 | not built | spec 5.1: m within 3 % | not built yet: needs D9 (CTR) and D10 (H1), whose slopes give m |
 | S4 synthetic ACM device | not built | spec 5.1: within 2 mV | not built yet: needs D4-D8 (ELR, TC, SDL, CC, gm/ID) and a synthetic ACM device in tests/cases |
-| C-hd-nand3_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` characterises hd nand3_1 at hot150 and tt100 only and stops with the not-built error at hot125 |
-| C-hd-nand3_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd nand3_1 at hot150 and tt100 only and stops with the not-built error at tt025 |
-| C-hd-nand3_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd nand3_1 at hot150 and tt100 only and stops with the not-built error at ff100 |
-| C-hd-a21oi_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-a21oi_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-a21oi_2-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-a21oi_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-a21oi_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-o22ai_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-o22ai_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-o22ai_1-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-o22ai_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-o22ai_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its arcs need every sensitising state of the other inputs, the greatest value written (spec 4.4) |
-| C-hd-xor2_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
-| C-hd-xor2_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
-| C-hd-xor2_1-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
-| C-hd-xor2_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
-| C-hd-xor2_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; its non-unate arcs need a positive_unate and a negative_unate group, every sensitising state run (spec 4.4) |
-| C-hd-mux2i_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
-| C-hd-mux2i_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
-| C-hd-mux2i_1-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
-| C-hd-mux2i_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
-| C-hd-mux2i_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; the S arc is non-unate (a positive_unate and a negative_unate group) and every arc needs each sensitising state (spec 4.4) |
-| C-hd-einvp_2-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
-| C-hd-einvp_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
-| C-hd-einvp_2-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
-| C-hd-einvp_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
-| C-hd-einvp_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
-| C-hd-clkbuf_8-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
-| C-hd-clkbuf_8-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
-| C-hd-clkbuf_8-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
-| C-hd-clkbuf_8-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
-| C-hd-clkbuf_8-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
+| C-hd-nand3_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at hot125 |
+| C-hd-nand3_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at tt025 |
+| C-hd-nand3_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at ff100 |
+| C-hd-a21oi_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at hot125 |
+| C-hd-a21oi_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at tt025 |
+| C-hd-a21oi_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at ff100 |
+| C-hd-o22ai_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at hot125 |
+| C-hd-o22ai_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at tt025 |
+| C-hd-o22ai_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at ff100 |
+| C-hd-xor2_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at hot125 |
+| C-hd-xor2_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at tt025 |
+| C-hd-xor2_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at ff100 |
+| C-hd-mux2i_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at hot125 |
+| C-hd-mux2i_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at tt025 |
+| C-hd-mux2i_1-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at ff100 |
+| C-hd-einvp_2-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at hot125 |
+| C-hd-einvp_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at tt025 |
+| C-hd-einvp_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at ff100 |
+| C-hd-clkbuf_8-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at hot125 |
+| C-hd-clkbuf_8-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at tt025 |
+| C-hd-clkbuf_8-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises the seven hd cells at hot150 and tt100 only and stops with the not-built error at ff100 |
 | C-hdll-nand3_1-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
 | C-hdll-nand3_1-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
 | C-hdll-nand3_1-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
@@ -84,7 +72,6 @@ the kit ships a table), not as a row of its own.
 | C-hdll-clkbuf_8-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
 | C-hdll-clkbuf_8-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
 | C-hdll-clkbuf_8-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
-| N1 plain netlist, cells other than nand3_1 | not built | spec 4.6 | not built yet: needs the C- rows of those cells; `savt hot` runs the kit's netlist of hd nand3_1 only |
 | N2 extracted netlist with LVS, cells other than nand3_1 | not built | spec 4.6 | not built yet: Magic extraction and Netgen LVS run for hd nand3_1 only (mk/layout.mk); the hdll cells have no .mag view and need reading from the kit's GDS ("Kit and tool facts", section "Magic and Netgen") |
 | R1 device report, sections 3.1-3.6 and 3.8-3.11 | not built | spec 6 | not built yet: the device report holds the Y-function figures (3.7) only; the other sections need D3-D10 and D12-D15 |
 | R2 cell report | not built | spec 6 | not built yet: one report with the corners, the per-table errors and the fit of spec 4.7; the G1 and G2 checks write the per-table errors against the kit (reports/g1-kit-median.txt) and against direct runs (reports/g2-unseen.txt), and the fit needs P1 |
