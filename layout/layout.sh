@@ -3,7 +3,8 @@
 # Netgen LVS against the kit's netlist (lvs.sh), and only if LVS passes, the extracted
 # netlist and the report are moved into OUTDIR:
 #   OUTDIR/CELL.spice       extracted netlist with parasitic C (for characterisation)
-#   OUTDIR/REPORTNAME       Netgen's report (default nand3_1.lvs.txt for nand3_1)
+#   OUTDIR/REPORTNAME       Netgen's report (mk/layout.mk names it SHORT.lvs.txt, SHORT the cell
+#                           name without sky130_fd_sc_hd__, e.g. a21oi_2.lvs.txt)
 # On an LVS failure the report is left as OUTDIR/REPORTNAME.failed and nothing is
 # installed, so a later `make` does not take a failed run as done.
 # Usage: layout/layout.sh CELL OUTDIR REPORTNAME

@@ -67,9 +67,11 @@ merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosy
    `work/yfunc.tsv` and `work/reports/device-report.txt` (`--out <dir>` puts the report in
    another folder). 150 C lies outside the models' -40 to
    125 C range: every 150 C figure extrapolates the models, and the report says so.
-3. `make layout`: Magic extracts hd nand3_1 from the kit's layout, in a scratch copy, with
-   parasitic capacitance; Netgen LVS matches it against the kit's netlist (a mismatch stops the
-   job).
+3. `make layout`: Magic extracts every hd cell of the cell list (make variable `CELL_LIST`,
+   default `lists/ci-sample.txt`) from the kit's layout, each in a scratch copy, with parasitic
+   capacitance; Netgen LVS matches each against the kit's netlist
+   (`work/layout/<cell>.spice`, `work/layout/<name>.lvs.txt`, one rule per cell, so `make -j`
+   runs them side by side). A mismatch stops the job and names the cell.
 4. `savt hot` for hd nand3_1 at hot150 and tt100, for the plain and the extracted netlist:
    `work/lib/<corner>/<kind>/<cell>.lib`, merged by `make libs` into
    `work/lib/hd_<corner>_<kind>.lib`. `make reports` copies `work/lib/hd_hot150_plain.lib` onto
