@@ -1473,6 +1473,7 @@ pub fn run(
     // Every cell's .lib and .tsv, and their copies in the run folder, are one set of outputs,
     // committed after the last cell; each target is checked before any run.
     let dir = out.join(corner.name).join(netlist_kind);
+    let report_targets = [runner.run_dir.join("cell-states.txt"), dir.join("cell-states.txt")];
     let targets = |name: &str| {
         [
             runner.run_dir.join(format!("{name}.lib")),
@@ -1481,7 +1482,8 @@ pub fn run(
             dir.join(format!("{name}.tsv")),
         ]
     };
-    let all: Vec<PathBuf> = specs.iter().flat_map(|s| targets(&s.name)).collect();
+    let mut all: Vec<PathBuf> = specs.iter().flat_map(|s| targets(&s.name)).collect();
+    all.extend(report_targets.iter().cloned());
     crate::outputs::check_targets(&all)?;
     let mut outputs = Outputs::new();
     let pool = rayon::ThreadPoolBuilder::new()
@@ -1489,6 +1491,7 @@ pub fn run(
         .build()
         .map_err(|e| Error(format!("cannot start worker threads: {e}")))?;
     let started = std::time::Instant::now();
+    let mut states = String::new();
     for spec in &specs {
         let (netlist_path, nl) = cell_netlist(kit, netlist_kind, extracted_dir, spec)?;
         let sub = nl
@@ -1514,6 +1517,20 @@ pub fn run(
         outputs.add(run_tsv, cell.1.as_bytes());
         outputs.add(lib_path, written);
         outputs.add(tsv_path, cell.1);
+        states.push_str(&cell.2);
+    }
+    // The cell report's states section: each state's values per arc, for every cell of the run.
+    let extrapolated = if corner.temp > 125.0 {
+        format!("{} C lies outside the models' -40 to 125 C range: these figures extrapolate the models.\n", corner.temp)
+    } else {
+        String::new()
+    };
+    let states = format!(
+        "savt hot {} {}: each sensitising state's values per arc (the specification, section 4.4)\n{extrapolated}{}",
+        corner.name, netlist_kind, states
+    );
+    for p in &report_targets {
+        outputs.add(p.clone(), states.as_bytes());
     }
     outputs.commit()?;
     for spec in &specs {
@@ -1544,7 +1561,7 @@ fn characterise(
     grid_path: &Path,
     runner: &Runner,
     models: Vec<PathBuf>,
-) -> Result<(Cell, String)> {
+) -> Result<(Cell, String, String)> {
     let th = header.thresholds;
     let max_transition = header.default_max_transition()?;
     let ts = header.time_scale()?;
@@ -1666,6 +1683,7 @@ fn characterise(
     let vunit = header.units.iter().find(|u| u.0 == "voltage_unit").map(|u| u.1.clone()).unwrap_or_default();
     let cunit = format!("{}{}", header.cap_unit.0, header.cap_unit.1);
     let mut timings = Vec::new();
+    let mut report = String::new();
     for (gi, g) in spec.groups.iter().enumerate() {
         let gid = (g.pin.as_str(), g.timing_type.as_str(), g.sense.as_str());
         let copies: Vec<(usize, &Copy)> = spec.copies.iter().enumerate().filter(|(_, c)| c.group == gi).collect();
@@ -1699,20 +1717,27 @@ fn characterise(
                     spec.name, g.timing_type, g.pin, spec.output, g.sense
                 );
             }
-            let mut values = vec![vec![0.0; loads.len()]; slews.len()];
-            for (si, row) in values.iter_mut().enumerate() {
-                for (lj, v) in row.iter_mut().enumerate() {
-                    let mut each = Vec::new();
-                    for (k, c) in &used {
+            let mut per_state = vec![vec![vec![0.0; loads.len()]; slews.len()]; used.len()];
+            for si in 0..slews.len() {
+                for lj in 0..loads.len() {
+                    for (n, (k, c)) in used.iter().enumerate() {
                         let r = &at(si, lj)[*k];
                         let e = pick(c, r).ok_or_else(|| Error(format!("{} {kind_name}: copy {} not measured", spec.name, c.tag)))?;
                         let x = if delay { e.delay } else { e.transition } / ts;
                         tsv_row(&mut tsv, gid, &state_text(&c.ties), kind_name, slews[si], loads[lj], x, &tunit);
-                        each.push(x);
+                        per_state[n][si][lj] = x;
                     }
-                    *v = liberty::greatest(&each);
+                }
+            }
+            let values = greatest_over_states(&per_state);
+            for (si, row) in values.iter().enumerate() {
+                for (lj, v) in row.iter().enumerate() {
                     tsv_row(&mut tsv, gid, "written", kind_name, slews[si], loads[lj], *v, &tunit);
                 }
+            }
+            if used.len() > 1 {
+                let states: Vec<String> = used.iter().map(|(_, c)| state_text(&c.ties)).collect();
+                report.push_str(&states_section(g, &spec.output, kind_name, &states, &per_state, &slews, &loads, &tunit));
             }
             tables.push(Table { kind: kind_name.to_string(), index_1: slews.clone(), index_2: loads.clone(), values });
         }
@@ -1861,7 +1886,86 @@ fn characterise(
         spec.name,
         100.0 * n as f64 / bound as f64
     );
-    Ok((cell, tsv))
+    let head = format!(
+        "{} at {} ({}, {} C, {:.2} V), {kind} netlist, savt run {run}: {} timing groups, {} copies of the cell (one per group and sensitising state)\n",
+        spec.name,
+        corner.name,
+        corner.process,
+        corner.temp,
+        corner.vdd,
+        spec.groups.len(),
+        spec.copies.len()
+    );
+    let report = if report.is_empty() {
+        format!("{head}  every arc has one sensitising state\n")
+    } else {
+        format!("{head}{report}")
+    };
+    Ok((cell, tsv, report))
+}
+
+/// The table written for a group run in several states (the specification, section 4.4): at
+/// each point the greatest value over the states' tables (all of one shape).
+pub fn greatest_over_states(per_state: &[Vec<Vec<f64>>]) -> Vec<Vec<f64>> {
+    let Some(first) = per_state.first() else { return Vec::new() };
+    first
+        .iter()
+        .enumerate()
+        .map(|(i, row)| {
+            (0..row.len())
+                .map(|j| liberty::greatest(&per_state.iter().map(|t| t[i][j]).collect::<Vec<_>>()))
+                .collect()
+        })
+        .collect()
+}
+
+/// The cell report's lines for one table kind of a group run in several states (the
+/// specification, section 4.4): each state's values at the first, middle and last grid point,
+/// at how many points it is the greatest (the value written), and how far the greatest lies
+/// above the least.
+#[allow(clippy::too_many_arguments)]
+pub fn states_section(
+    g: &Group,
+    output: &str,
+    kind_name: &str,
+    states: &[String],
+    per_state: &[Vec<Vec<f64>>],
+    slews: &[f64],
+    loads: &[f64],
+    unit: &str,
+) -> String {
+    let (ns, nl) = (slews.len(), loads.len());
+    let at = [(0, 0), (ns / 2, nl / 2), (ns - 1, nl - 1)];
+    let mut s = format!(
+        "  {}->{output} {} {} {kind_name} ({unit}) at (slew, load) {}:\n",
+        g.pin,
+        g.timing_type,
+        g.sense,
+        at.iter().map(|&(i, j)| format!("({}, {})", liberty::fmt(slews[i]), liberty::fmt(loads[j]))).collect::<Vec<_>>().join(" ")
+    );
+    let mut spread: f64 = 0.0;
+    for i in 0..ns {
+        for j in 0..nl {
+            let v: Vec<f64> = per_state.iter().map(|t| t[i][j]).collect();
+            let (hi, lo) = (liberty::greatest(&v), measure::least(&v));
+            if hi > 0.0 {
+                spread = spread.max((hi - lo) / hi);
+            }
+        }
+    }
+    for (k, st) in states.iter().enumerate() {
+        let greatest = (0..ns)
+            .flat_map(|i| (0..nl).map(move |j| (i, j)))
+            .filter(|&(i, j)| per_state.iter().all(|t| t[i][j] <= per_state[k][i][j]))
+            .count();
+        s.push_str(&format!(
+            "    {st:<18} {}   greatest at {greatest} of {} points\n",
+            at.iter().map(|&(i, j)| liberty::fmt(per_state[k][i][j])).collect::<Vec<_>>().join(" "),
+            ns * nl
+        ));
+    }
+    s.push_str(&format!("    written: the greatest at each point; the least lies up to {:.1} % below it\n", 100.0 * spread));
+    s
 }
 
 #[cfg(test)]
@@ -1894,6 +1998,75 @@ mod tests {
     fn nand3() -> CellSpec {
         let g = [("A", "negative_unate", "combinational"), ("B", "negative_unate", "combinational"), ("C", "negative_unate", "combinational")];
         spec_of(&lib_of("sky130_fd_sc_hd__nand3_1", &["A", "B", "C"], "Y", "(!A) | (!B) | (!C)", None, &g), "sky130_fd_sc_hd__nand3_1").unwrap()
+    }
+
+    #[test]
+    fn the_written_table_is_the_greatest_over_the_states_in_either_order() {
+        // Two states, each the greater at some points; a third never the greatest.
+        let s1 = vec![vec![1.0, 5.0], vec![3.0, 2.0]];
+        let s2 = vec![vec![2.0, 4.0], vec![3.5, 1.0]];
+        let s3 = vec![vec![0.5, 0.5], vec![0.5, 0.5]];
+        let want = vec![vec![2.0, 5.0], vec![3.5, 2.0]];
+        for order in [vec![&s1, &s2, &s3], vec![&s3, &s2, &s1], vec![&s2, &s1, &s3]] {
+            let per: Vec<Vec<Vec<f64>>> = order.into_iter().cloned().collect();
+            assert_eq!(greatest_over_states(&per), want);
+        }
+        // The least would differ at every point: a swap of greatest for least fails.
+        assert_ne!(greatest_over_states(&[s3.clone()]), want);
+        assert_eq!(greatest_over_states(&[s1.clone()]), s1);
+    }
+
+    #[test]
+    fn sensitising_states_come_from_the_function() {
+        // a21oi_2: B1 sensitises with A1&A2 false: three states; A1 only with A2=1, B1=0.
+        let g = [("A1", "negative_unate", "combinational"), ("A2", "negative_unate", "combinational"), ("B1", "negative_unate", "combinational")];
+        let s = spec_of(&lib_of("c", &["A1", "A2", "B1"], "Y", "(!A1&!B1) | (!A2&!B1)", None, &g), "c").unwrap();
+        let texts = |gi: usize| s.groups[gi].states.iter().map(state_text).collect::<Vec<_>>();
+        assert_eq!(texts(0), vec!["A2=1,B1=0"]);
+        assert_eq!(texts(2), vec!["A1=0,A2=0", "A1=1,A2=0", "A1=0,A2=1"]);
+        assert_eq!(s.copies.len(), 5);
+        assert!(s.copies.iter().all(|c| !c.value && c.out_first() == Edge::Fall));
+        // xor2_1: each pin non-unate, written as a positive and a negative group, one state each.
+        let g = [("A", "positive_unate", "combinational"), ("A", "negative_unate", "combinational"), ("B", "positive_unate", "combinational"), ("B", "negative_unate", "combinational")];
+        let s = spec_of(&lib_of("x", &["A", "B"], "X", "(A&!B) | (!A&B)", None, &g), "x").unwrap();
+        assert_eq!(s.groups.iter().map(|g| state_text(&g.states[0])).collect::<Vec<_>>(), vec!["B=0", "B=1", "A=0", "A=1"]);
+        assert_eq!(s.copies.iter().map(|c| c.value).collect::<Vec<_>>(), vec![true, false, true, false]);
+        // einvp_2: A->Z with TE=1 only; TE's enable and disable in both states of A.
+        let g = [("A", "negative_unate", "combinational"), ("TE", "positive_unate", "three_state_enable"), ("TE", "negative_unate", "three_state_disable")];
+        let s = spec_of(&lib_of("e", &["A", "TE"], "Z", "(!A)", Some("(TE')"), &g), "e").unwrap();
+        assert_eq!(s.groups[0].states, vec![vec![("TE".to_string(), true)]]);
+        assert_eq!(s.groups[1].states.len(), 2);
+        assert_eq!(s.groups[2].kind, ArcKind::Disable);
+        // Enable copies: A=0 drives Z to 1, A=1 to 0.
+        let en: Vec<(String, bool)> = s.copies.iter().filter(|c| c.kind == ArcKind::Enable).map(|c| (state_text(&c.ties), c.value)).collect();
+        assert_eq!(en, vec![("A=0".to_string(), true), ("A=1".to_string(), false)]);
+        // The TE pin's charge copies are pulled to the rail opposite the enabled level; A's not.
+        let pc = pin_copies(&s).unwrap();
+        assert_eq!(pc.iter().map(|c| (c.pin.as_str(), c.pull)).collect::<Vec<_>>(), vec![("A", None), ("TE", Some(false)), ("TE", Some(true))]);
+        // clkbuf_8: one positive state.
+        let s = spec_of(&lib_of("b", &["A"], "X", "(A)", None, &[("A", "positive_unate", "combinational")]), "b").unwrap();
+        assert_eq!((s.copies.len(), s.copies[0].value, state_text(&s.copies[0].ties)), (1, true, "-".to_string()));
+    }
+
+    #[test]
+    fn a_group_the_function_contradicts_is_refused_with_its_line() {
+        // nand3_1 with a positive_unate group: no state sensitises it.
+        let g = [("A", "positive_unate", "combinational")];
+        let e = spec_of(&lib_of("n", &["A", "B", "C"], "Y", "(!A) | (!B) | (!C)", None, &g), "n").unwrap_err();
+        assert!(e.0.starts_with("m.lib:") && e.0.contains("positive_unate combinational group from A") && e.0.contains("no state"), "{}", e.0);
+        // An enable written negative_unate (the kit writes TE's enable positive_unate).
+        let g = [("TE", "negative_unate", "three_state_enable")];
+        let e = spec_of(&lib_of("e", &["A", "TE"], "Z", "(!A)", Some("(TE')"), &g), "e").unwrap_err();
+        assert!(e.0.contains("three_state_enable from TE"), "{}", e.0);
+        // A function naming a pin the cell does not have; a non_unate sense; no group.
+        let e = spec_of(&lib_of("q", &["A"], "Y", "(!A&Q)", None, &[("A", "negative_unate", "combinational")]), "q").unwrap_err();
+        assert!(e.0.contains("names 'Q'"), "{}", e.0);
+        let e = spec_of(&lib_of("q", &["A", "B"], "Y", "A^B", None, &[("A", "non_unate", "combinational")]), "q").unwrap_err();
+        assert!(e.0.contains("non_unate"), "{}", e.0);
+        let e = spec_of(&lib_of("q", &["A"], "Y", "!A", None, &[]), "q").unwrap_err();
+        assert!(e.0.contains("no timing group"), "{}", e.0);
+        let e = spec_of(&lib_of("q", &["A"], "Y", "!A", None, &[]), "other").unwrap_err();
+        assert!(e.0.contains("no cell \"other\""), "{}", e.0);
     }
 
     #[test]

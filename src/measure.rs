@@ -335,4 +335,29 @@ pub(crate) mod tests {
         assert_eq!(least(&[2e-11, 1.5e-11]), 1.5e-11);
         assert_eq!(least(&[1.5e-11, 2e-11]), 1.5e-11);
     }
+
+    #[test]
+    fn release_is_the_step_from_the_held_level_toward_the_pull() {
+        let th = hd_thresholds();
+        // Input falls 1.8 -> 0 over [1e-9, 1.2e-9] (50 % at 1.1e-9); the output, held at 1.4 V,
+        // falls linearly to 0 over [1.2e-9, 2.6e-9]: 0.1 V/ns... 1.4 V in 1.4 ns.
+        let t: Vec<f64> = (0..=400).map(|k| k as f64 * 1e-11).collect();
+        let vin: Vec<f64> = t.iter().map(|&x| if x <= 1e-9 { 1.8 } else if x >= 1.2e-9 { 0.0 } else { 1.8 * (1.2e-9 - x) / 2e-10 }).collect();
+        let down = |x: f64| if x <= 1.2e-9 { 1.4 } else if x >= 2.6e-9 { 0.0 } else { 1.4 * (2.6e-9 - x) / 1.4e-9 };
+        let vout: Vec<f64> = t.iter().map(|&x| down(x)).collect();
+        let r = release_timing(&t, &vin, &vout, 1.8, &th, 0.18, 1.4, 0.0, 5e-10, 4e-9, "x").unwrap();
+        // 0.18 V below 1.4 V at 1.2e-9 + 0.18 ns; 20 % and 80 % of the way to 0 at 0.28 / 1.12 ns.
+        assert!((r.delay - (1.2e-9 + 0.18e-9 - 1.1e-9)).abs() < 1e-15, "{r:?}");
+        assert!((r.transition - (1.12e-9 - 0.28e-9)).abs() < 1e-15, "{r:?}");
+        // The mirror: held at 0.4 V, pulled up to 1.8 V.
+        let vup: Vec<f64> = vout.iter().map(|v| 1.8 - v).collect();
+        let r2 = release_timing(&t, &vin, &vup, 1.8, &th, 0.18, 0.4, 1.8, 5e-10, 4e-9, "x").unwrap();
+        assert!((r2.delay - r.delay).abs() < 1e-15 && (r2.transition - r.transition).abs() < 1e-15, "{r2:?}");
+        // Held within the step of the rail: no release to measure.
+        let e = release_timing(&t, &vin, &vout, 1.8, &th, 0.18, 0.1, 0.0, 5e-10, 4e-9, "x").unwrap_err();
+        assert!(e.0.contains("within 0.18 V of its pull's rail"), "{}", e.0);
+        // The output never leaves its level: the crossing is missing.
+        let flat = vec![1.4; t.len()];
+        assert!(release_timing(&t, &vin, &flat, 1.8, &th, 0.18, 1.4, 0.0, 5e-10, 4e-9, "x").is_err());
+    }
 }
