@@ -5,10 +5,19 @@
 //! built; hot125, tt025 and ff100 stop with the not-built error of their row
 //! (`C-hd-<cell>-<corner>`), any other name with an error listing the corners.
 //!
-//! **Cell.** sky130_fd_sc_hd__nand3_1: arcs A, B, C to Y, negative_unate, combinational, the
-//! other inputs tied to VPWR. Any other cell of the specification stops with its row's
-//! not-built error; a name that is empty, a path, or not one of the specification's cells
-//! stops with an error saying which (`check_cell`).
+//! **Cells** (sections 1.2, 4.4, 4.5): the seven hd cells of the specification. What savt
+//! knows of a cell is read from the kit's Liberty of the corner's grid reference: its pins,
+//! the output's `function` and `three_state`, and the output's timing groups (related_pin,
+//! timing_sense, timing_type), never a table value (`cell_spec`). The conditions of each arc
+//! come from the function (`logic`): a group is run in every state of the other inputs that
+//! sensitises it, and each table point holds the greatest value over those states
+//! (`greatest_over_states`); each state's values go to the cell's TSV and the cell report's
+//! states section (`cell-states.txt`). A pin the output follows in both senses (xor2_1,
+//! mux2i_1's S) has a positive_unate and a negative_unate group, each run in its own states.
+//! einvp_2's three_state_enable and three_state_disable groups from TE are measured with a pull
+//! on the output (`R_PULL`, `DISABLE_STEP`, `measure::release_timing`). An hdll cell, or a name
+//! that is empty, a path, or not one of the specification's cells stops with an error saying
+//! which (`check_cell`).
 //!
 //! **Netlists** (section 4.6): `plain` is the kit's hd SPICE subcircuit, `extracted` the
 //! subcircuit of the same name in `<extracted-dir>/<cell>.spice` (Magic's, from the kit's
@@ -28,14 +37,18 @@
 //! G2's to judge (section 5.3); its report (reports/g2-unseen.txt) gives the figures with the
 //! runs that made them.
 //!
-//! **Transients.** One deck (`templates/cell_tran.sp`) holds a copy of the cell per arc, each
-//! with its own ramp source and load (`templates/cell_arc.sp`), and loops over (slew, load)
-//! points inside one ngspice session (`alter` of the sources and loads,
-//! `templates/cell_arc_alter.sp`), since loading the models costs seconds per process. Each
-//! input ramp is linear; its time between the slew thresholds is the index slew times the
-//! slew derate (20-80 % and 1.0 on this kit: full swing = slew / 0.6, the kit's "ramp"
-//! driver waveform). Per point the input rises (output falls: cell_fall, fall_transition), the
-//! output settles, the input falls (cell_rise, rise_transition). Delay is the output's
+//! **Transients.** One deck (`templates/cell_tran.sp`) holds a copy of the cell per timing group
+//! and sensitising state, each with its own ramp source and load (`templates/cell_arc.sp`; a
+//! three_state_enable copy also its pull switch, `cell_arc_enable.sp`, a three_state_disable
+//! copy its pull, `cell_arc_disable.sp`), and loops over (slew, load) points inside one ngspice
+//! session (`alter` of the sources and loads, `templates/cell_arc_alter.sp`), since loading the
+//! models costs seconds per process. Each input ramp is linear; its time between the slew
+//! thresholds is the index slew times the slew derate (20-80 % and 1.0 on this kit: full
+//! swing = slew / 0.6, the kit's "ramp" driver waveform). Per point every related pin rises, the
+//! outputs settle, the pin falls: a combinational copy gives both of its output's edges
+//! (cell_rise and rise_transition from the edge on which the output rises, cell_fall and
+//! fall_transition from the other), an enable copy the rise (its output from high impedance to
+//! its level), a disable copy the fall (its output released). Delay is the output's
 //! threshold crossing (50 %) minus the input's; transition the time between the output's slew
 //! thresholds divided by the derate. Crossings are measured by `measure` on the `wrdata`
 //! waveforms, interpolated between time points.
@@ -46,7 +59,7 @@
 //! threshold-to-threshold time and the output's edge, divided by `STEPS_PER_EDGE`. The output
 //! edge is not known before a run, so the first stage runs the fastest slew at every load
 //! (step set by the input, which is then the faster), and the second stage takes each load's
-//! faster measured output edge from it. After every run each point is checked: the step used
+//! faster measured output edge from it for the step, and its slowest for the waits. After every run each point is checked: the step used
 //! must be at most the faster of input and measured output edges over `STEPS_CHECK`, and the
 //! output must have settled within `SETTLE_TOL` of its rail before the next edge and at the
 //! end. A point that fails is run again with the step from its measured edges, or with its
