@@ -1,25 +1,17 @@
-# simchecks G3: OpenSTA's path delay through three sky130_fd_sc_hd__nand3_1 in a chain
-# (the specification, sections 5.4 and 7). Run by checks/judge_sim.py with
-#   SIMCHECK_LIB   the written Liberty (work/lib/hd_hot150_plain.lib)
-#   SIMCHECK_DIR   the run folder (this script writes its chain netlist there)
-#   SIMCHECK_REPO  the repository root (tcl/setup_sec7.tcl, the section 7 set-up, is sourced)
-# Prints "SIMCHECK-REPORT <edge>" before the path report of a rise and of a fall at the chain
-# input; checks/judge_sim.py reads the arrival at the port out and its edge from each.
-set dir $::env(SIMCHECK_DIR)
-set v [open [file join $dir g3_chain.v] w]
-puts $v "module g3_chain (in, out);"
-puts $v "  input in;"
-puts $v "  output out;"
-puts $v "  wire n1, n2;"
-puts $v "  sky130_fd_sc_hd__nand3_1 u1 (.A(in), .B(1'b1), .C(1'b1), .Y(n1));"
-puts $v "  sky130_fd_sc_hd__nand3_1 u2 (.A(n1), .B(1'b1), .C(1'b1), .Y(n2));"
-puts $v "  sky130_fd_sc_hd__nand3_1 u3 (.A(n2), .B(1'b1), .C(1'b1), .Y(out));"
-puts $v "endmodule"
-close $v
-
+# simchecks G3: OpenSTA's path delay through a timed path of hd cells (the specification,
+# sections 5.4 and 7): the chain of three nand3_1, or the path through every cell kind a
+# library holds. Run by checks/judge_sim.py with
+#   SIMCHECK_LIB      the written Liberty (work/lib/hd_hot150_plain.lib)
+#   SIMCHECK_VERILOG  the path's netlist, written by judge_sim.py (g3_verilog) in the run folder:
+#                     ports in and out, the cells' side inputs tied with 1'b0 and 1'b1
+#   SIMCHECK_TOP      its module
+#   SIMCHECK_DIR      the run folder
+#   SIMCHECK_REPO     the repository root (tcl/setup_sec7.tcl, the section 7 set-up, is sourced)
+# Prints "SIMCHECK-REPORT <edge>" before the path report of a rise and of a fall at the path's
+# input; checks/judge_sim.py reads every pin of the path, its edge and the arrival at out.
 read_liberty $::env(SIMCHECK_LIB)
-read_verilog [file join $dir g3_chain.v]
-link_design g3_chain
+read_verilog $::env(SIMCHECK_VERILOG)
+link_design $::env(SIMCHECK_TOP)
 set_cmd_units -time ns -capacitance pF
 
 # The STA set-up of the specification, section 7 (clock, input transition, output load,
