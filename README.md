@@ -89,7 +89,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | N2 | `checks/test_n2_layout.py` | Magic extraction and Netgen LVS; changed copies of the extracted netlist must fail |
 | G1 | `checks/test_g1_kit.py` | tt100 tables against the kit's `tt_100C_1v80` nand3_1 tables: median \|error\| at most 25 % plain, 10 % extracted; writes `work/reports/g1-kit-median.txt` |
 | G2 | `checks/test_g2_unseen.py` | own ngspice decks at off-grid (slew, load) points against OpenSTA's interpolation: worst error at most 5 % or 2 ps |
-| G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from, at its temperature, on all four libraries: at most 10 %; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
+| G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, and once a library holds more than one cell kind a path through every kind it holds (side inputs tied to sensitising states), OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from (`checks/decks/g3_path.sp`), at its temperature, on all four libraries: at most 10 % on each edge of each path; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
 | G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point |
 | G5 | `checks/test_g5_yosys.py` | Yosys maps a 4-bit adder onto each library; a SAT miter proves it equal to the design |
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
