@@ -164,6 +164,9 @@ pub const STEPS_CHECK: f64 = 5.0;
 pub const SETTLE_TOL: f64 = 0.002;
 /// Runs of one point at most (the first and the re-runs).
 pub const ATTEMPTS: usize = 3;
+/// The points of a deck whose transient failed with "Timestep too small" run again with their
+/// waits longer by this fraction (`Job::run_points`).
+pub const NUDGE: f64 = 0.002;
 /// Delay before the first ramp (s).
 const T_DELAY: f64 = 1e-10;
 /// Three-state groups (the specification, section 4.4): the pull on the output, to the rail
@@ -254,6 +257,10 @@ const FIRST_WAIT_OHMS: f64 = 60e3;
 /// Second-stage wait after a ramp: this plus `WAIT_EDGES` measured output edges (s).
 const WAIT_BASE: f64 = 2e-10;
 const WAIT_EDGES: f64 = 6.0;
+/// Second-stage wait after a three-state output's release: this many of its measured release
+/// transitions (20-80 % of its way to the pull's rail, about 1.4 time constants of the pull on
+/// the load): the 80 % point lies 1.6 time constants after the release starts.
+const RELEASE_WAITS: f64 = 2.5;
 
 impl Corner {
     /// The name its Liberty carries: `tt_150C_1v80`.
@@ -923,6 +930,24 @@ impl Job<'_> {
         Ok(())
     }
 
+    /// Runs decks (or takes them from the cache), each on its own: one result per deck, and
+    /// records the runs whose waveforms they hold.
+    fn run_each(&self, decks: &[Deck]) -> Vec<Result<PathBuf>> {
+        use rayon::prelude::*;
+        decks
+            .par_iter()
+            .map(|d| {
+                let e = self.runner.run(d)?;
+                let made_by = crate::runs::made_by(&e)?;
+                let mut o = self.origins.lock().unwrap();
+                if !o.contains(&made_by) {
+                    o.push(made_by);
+                }
+                Ok(e)
+            })
+            .collect()
+    }
+
     /// Runs decks (or takes them from the cache) and records the runs whose waveforms they hold
     /// (a cached entry names the run that made it).
     fn run_recorded(&self, decks: &[Deck]) -> Result<Vec<PathBuf>> {
@@ -960,10 +985,28 @@ impl Job<'_> {
                     )
                 })
                 .collect::<Result<Vec<_>>>()?;
-            let entries = self.run_recorded(&decks)?;
+            let results = self.run_each(&decks);
             let mut next = Vec::new();
             reasons.clear();
-            for ((idx, entry), deck) in groups.iter().zip(&entries).zip(&decks) {
+            for ((idx, result), deck) in groups.iter().zip(results).zip(&decks) {
+                let entry = match result {
+                    Ok(e) => e,
+                    // ngspice's step control can fail at an input's corner for one exact
+                    // timing ("Timestep too small" at the start of a ramp): the deck's points
+                    // run again with their waits `NUDGE` longer, which moves the corner.
+                    Err(e) if e.0.to_ascii_lowercase().contains("timestep too small") => {
+                        reasons.push(format!("{} (its points run again with waits {} % longer)", e.0, NUDGE * 100.0));
+                        for &k in idx {
+                            let (slot, p) = &pending[k];
+                            let mut q = p.clone();
+                            q.wait1 *= 1.0 + NUDGE;
+                            q.wait2 *= 1.0 + NUDGE;
+                            next.push((*slot, q));
+                        }
+                        continue;
+                    }
+                    Err(e) => return Err(e),
+                };
                 let path = entry.join("tran.dat");
                 let origin = path.display().to_string();
                 let blocks = wrdata::read(&path)?;
@@ -997,9 +1040,10 @@ impl Job<'_> {
 /// Measures every copy of one point from its waveform block, and judges the step and the
 /// settling: combinational copies at both edges; enable copies at the related pin's rise (the
 /// output from high impedance to its level); disable copies at its fall (the output released:
-/// `measure::release_timing`). The output must have settled before each edge and at the end,
-/// within `SETTLE_TOL` of the supply: at its rail, or for a disable copy held by its driver
-/// against the pull, steady over the second half of the wait before the release.
+/// `measure::release_timing`). The output must have settled within `SETTLE_TOL` of the supply
+/// before each edge it measures and, for a combinational copy, at the end: at its rail, or for
+/// a disable copy held by its driver against the pull, steady over the second half of the wait
+/// before the release.
 pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::Block, origin: &str) -> Result<Verdict> {
     let col = |n: &str| -> Result<&[f64]> {
         b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
@@ -1043,7 +1087,9 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
                         what("second")
                     ));
                 }
-                checks.push((stop, rail(!c.value), "second"));
+                // Each point is its own transient from the operating point: the released
+                // output need only pass the 80 % of its way that its transition reads
+                // (`measure::release_timing` fails where it does not).
             }
         }
         for (at, target, e) in checks {
@@ -1616,9 +1662,9 @@ fn characterise(
         }
     };
     // Stage 1: the fastest slew at every load; the step is set by the input. A released
-    // output moves with the pull's time constant on the load: its waits allow ten of them.
+    // output moves with the pull's time constant on the load: its waits allow four of them.
     let first_ohms = if spec.copies.iter().any(|c| c.kind == ArcKind::Disable) {
-        FIRST_WAIT_OHMS.max(10.0 * R_PULL)
+        FIRST_WAIT_OHMS.max(4.0 * R_PULL)
     } else {
         FIRST_WAIT_OHMS
     };
@@ -1636,9 +1682,18 @@ fn characterise(
     // copies, whose states and kinds differ in speed; a disable copy's released output moves
     // with the pull's time constant on the load), so that every copy settles.
     let edges_at = |rs: &Vec<ArcResult>| -> (f64, f64) {
-        let all: Vec<f64> =
-            rs.iter().flat_map(|r| [r.first, r.second]).flatten().map(|e| e.transition * th.slew_derate).collect();
-        (measure::least(&all), liberty::greatest(&all))
+        let mut fast = Vec::new();
+        let mut wait = Vec::new();
+        for (c, r) in spec.copies.iter().zip(rs) {
+            for e in [r.first, r.second].into_iter().flatten() {
+                let x = e.transition * th.slew_derate;
+                fast.push(x);
+                // A released output need only pass 80 % of its way: `RELEASE_WAITS` of its
+                // transitions, where a driven edge gets `WAIT_EDGES`.
+                wait.push(if c.kind == ArcKind::Disable { x * RELEASE_WAITS / WAIT_EDGES } else { x });
+            }
+        }
+        (measure::least(&fast), liberty::greatest(&wait))
     };
     let edge_of: Vec<(f64, f64)> = r1.iter().map(|(_, rs)| edges_at(rs)).collect();
     // Stage 2: every other slew.

@@ -13,6 +13,11 @@ VPWR vpwr 0 {{vdd}}
 .control
 set num_threads=1
 option temp={{temp}}
+* Absolute current tolerance 1 nA (ngspice's default is 1 pA): with the default, ngspice's step
+* control stopped einvp_2's three_state_disable copies with "Timestep too small" at the corner
+* of the enable pin's falling ramp (trouble with the pin source's branch current) at some waits;
+* the currents these transients measure are microamperes and more.
+option abstol=1e-9
 set wr_singlescale
 set wr_vecnames
 set appendwrite
