@@ -10,8 +10,11 @@ The contract is the "savt specification"; what is not built yet stands on
 
 On a fresh machine of this kind (the EDA tools and the kit in `$PDK_ROOT` come with it):
 
-    make sample    # set-up, then the main job on the default sample (hd nand3_1 at hot150 and tt100)
-    make test      # set-up, unit tests, the main job, then every check
+    make sample    # set-up, then the main job on the default sample (lists/ci-sample.txt at hot150 and tt100)
+    make test      # set-up, unit tests, the main job on that sample, then every check (what .ci/run runs)
+
+`make all` is `make test` on every cell of the specification (`CELL_LIST=lists/seven.txt`);
+`make reports` runs it and refreshes the committed reports and sample library from it.
 
 Both start with `scripts/setup.sh`, which installs the Debian packages the tests use
 (`python3-pytest`) and stops by name if `ngspice`, `sta`, `yosys`, `magic`, `netgen` or `cargo`
@@ -51,7 +54,7 @@ kit netlist (`src/netlist.rs`) -> devices (`src/devices.rs`) -> deck templates (
 extraction (`src/extract.rs`) -> cell tables (`src/cells.rs`) -> Liberty (`src/liberty.rs`,
 merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosys, `checks/`).
 
-## What the sample run does (`make all`)
+## What the main job does (`make sample`, `make test`, `make all`)
 
 1. `savt devices --cells lists/twins.txt`: every distinct device as placed (model, W, L, m,
    and the hdll CDL's sa, sb, sd; the specification, section 1.4) of the seven cells of the
@@ -72,10 +75,16 @@ merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosy
    capacitance; Netgen LVS matches each against the kit's netlist
    (`work/layout/<cell>.spice`, `work/layout/<name>.lvs.txt`, one rule per cell, so `make -j`
    runs them side by side). A mismatch stops the job and names the cell.
-4. `savt hot` for hd nand3_1 at hot150 and tt100, for the plain and the extracted netlist:
-   `work/lib/<corner>/<kind>/<cell>.lib`, merged by `make libs` into
-   `work/lib/hd_<corner>_<kind>.lib`. `make reports` copies `work/lib/hd_hot150_plain.lib` onto
-   the committed sample `lib/hd_hot150_plain.lib`.
+4. `savt hot` for the cells of the list at hot150 and tt100, for the plain and the extracted
+   netlist: `work/lib/<corner>/<kind>/<cell>.lib` and `.tsv` (every value, each sensitising
+   state's too), and `cell-states.txt` (each state's values per arc), merged by `make libs` into
+   `work/lib/hd_<corner>_<kind>.lib`. What savt knows of each cell (pins, function,
+   three_state, the timing groups) is read from the kit's Liberty; the states each arc is run in
+   come from the function, and the greatest value over them is written (the specification,
+   section 4.4). einvp_2's three_state_enable and three_state_disable are measured with a pull
+   of 20 kohm on the output (`src/cells.rs`, `R_PULL`). `make reports` copies
+   `work/lib/hd_hot150_plain.lib` (all seven cells) onto the committed sample
+   `lib/hd_hot150_plain.lib`.
 
 Everything else of the specification stands on [MISSES.md](MISSES.md).
 
@@ -88,7 +97,8 @@ errors). Then pytest runs `checks/`, after the sample run:
 | check | file | what |
 |---|---|---|
 | S1 | `tests/synthetic.rs` | four B-source devices (`tests/cases/synth_s1_*.sp`: theta2 = 0; theta2 > 0; a pfet; theta1 < 0 with theta2 > 0) through the same sweep and extraction: the threshold within 2 mV (Vth where theta2 = 0, Vth2 where theta2 > 0), beta (beta2) and theta1 within 5 %; a current doubled or VDS read in mV is caught by value |
-| N2 | `checks/test_n2_layout.py` | Magic extraction and Netgen LVS; changed copies of the extracted netlist must fail |
+| N2 | `checks/test_n2_layout.py` | Magic extraction and Netgen LVS of every listed cell (a match with symmetries resolved by property, pin and net name is a match); changed copies of the extracted netlists must fail |
+| entry types | `checks/test_entry_types.py` | each written cell's `function` and `three_state` against a DC truth table of its netlist over every input state, and each timing group's sense against the direction the output moves there (own deck `checks/decks/truth_dc.sp`, own code `checks/judge_entry.py`); writes `work/reports/entry-types.txt` |
 | G1 | `checks/test_g1_kit.py` | tt100 tables against the kit's `tt_100C_1v80` nand3_1 tables: median \|error\| at most 25 % plain, 10 % extracted; writes `work/reports/g1-kit-median.txt` |
 | G2 | `checks/test_g2_unseen.py` | own ngspice decks at off-grid (slew, load) points against OpenSTA's interpolation: worst error at most 5 % or 2 ps |
 | G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, and once a library holds more than one cell kind a path through every kind it holds (side inputs tied to sensitising states), OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from (`checks/decks/g3_path.sp`), at its temperature, on all four libraries: at most 10 % on each edge of each path; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
