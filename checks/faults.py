@@ -110,7 +110,7 @@ def make_copy(fault: Fault, where: Path) -> Path:
 
 def build(root: Path, log: Path) -> Path:
     """Builds the copy (release, locked, offline: the crates are those the main build fetched);
-    returns the binary."""
+    returns the binary, copied next to the copy's folder."""
     env = dict(os.environ)
     env["CARGO_TARGET_DIR"] = str(TARGET)
     env.setdefault("RUSTUP_HOME", "/root/.rustup")
@@ -123,7 +123,10 @@ def build(root: Path, log: Path) -> Path:
     exe = TARGET / "release" / "savt"
     if not exe.is_file():
         raise FaultError(f"{exe}: not built")
-    return exe
+    # The faults share the target folder: each keeps its own binary.
+    own = root.parent / "savt"
+    shutil.copy2(exe, own)
+    return own
 
 
 def run_hot(exe: Path, fault: Fault, out: Path, log: Path, corner="hot150", kind="plain") -> Path:
