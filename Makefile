@@ -65,6 +65,9 @@ hot: build layout
 	  echo "== savt hot --corner $$c --netlist $$k --cells $(CELLS)"; \
 	  $(SAVT) hot --corner $$c --netlist $$k --cells $(CELLS) --out $(LIBOUT)/ || exit 1; \
 	done; done
+	@mkdir -p $(REPORTS)
+	@for c in $(CORNERS); do for k in $(KINDS); do cat $(LIBOUT)/$$c/$$k/cell-states.txt || exit 1; echo; \
+	done; done > $(REPORTS)/cell-states.txt
 
 unit:
 	$(CARGO) test --release --locked
