@@ -1965,7 +1965,7 @@ fn characterise(
         spec.copies.len()
     );
     let report = if report.is_empty() {
-        format!("{head}  every arc has one sensitising state\n")
+        format!("{head}  each table of every arc comes from one state of the other inputs\n")
     } else {
         format!("{head}{report}")
     };
