@@ -752,50 +752,7 @@ def worst(items, key):
 
 
 # --------------------------------------------------------------------------------------------
-# G1: written tt100 library against the kit's tt_100C_1v80 nand3_1 tables (section 5.2)
-
-G1_BOUND = {"plain": 0.25, "extracted": 0.10}
-
-
-def g1_errors(written, kit):
-    """Relative errors (written - kit) / kit at every kit grid point of every table.
-
-    written, kit: {(pin, kind): Table}. A kit index value missing from the written grid is a
-    CheckError. Returns a list of dicts (pin, kind, slew, load, kit, written, err)."""
-    out = []
-    for key in sorted(kit):
-        k = kit[key]
-        w = written.get(key)
-        if w is None:
-            raise CheckError(f"written library has no {key[1]} table for {key[0]} -> Y")
-        for i, s in enumerate(k.slews):
-            wi = axis_index(w.slews, s)
-            if wi is None:
-                raise CheckError(f"{w.where}: kit slew index {s * 1e9:.7g} ns is not on the written grid")
-            for j, c in enumerate(k.loads):
-                wj = axis_index(w.loads, c)
-                if wj is None:
-                    raise CheckError(f"{w.where}: kit load index {c * 1e12:.7g} pF is not on the written grid")
-                kv, wv = k.at(i, j), w.at(wi, wj)
-                if kv == 0:
-                    raise CheckError(f"{k.where}: kit value 0 at ({i}, {j}): relative error undefined")
-                out.append(dict(pin=key[0], kind=key[1], slew=s, load=c, kit=kv, written=wv,
-                                err=(wv - kv) / abs(kv)))
-    return out
-
-
-def g1_verdict(errors, bound):
-    """(median |error|, passes) over a list of error dicts."""
-    med = median([abs(e["err"]) for e in errors])
-    return med, med <= bound
-
-
-def g1_per_table(errors):
-    """{(pin, kind): median |error|} for the report."""
-    d = {}
-    for e in errors:
-        d.setdefault((e["pin"], e["kind"]), []).append(abs(e["err"]))
-    return {k: median(v) for k, v in d.items()}
+# Rows of MISSES.md (gate G1 itself: checks/judge_g1.py)
 
 
 def listed_miss(what, misses_path=None):
@@ -810,23 +767,6 @@ def listed_miss(what, misses_path=None):
         if line.startswith("|") and cells and cells[0].startswith(what):
             return line
     return None
-
-
-def misses_row(misses_path, kind="extracted"):
-    """The MISSES.md line naming nand3_1 at tt100 for the netlist kind with a measured error.
-
-    Returns (line, error in %) or raises CheckError."""
-    p = Path(misses_path)
-    if not p.is_file():
-        raise CheckError(f"{p} is missing")
-    for n, line in enumerate(p.read_text().splitlines(), 1):
-        low = line.lower()
-        if "nand3_1" in low and "tt100" in low and kind in low:
-            m = re.search(r"(\d+(?:\.\d+)?)\s*%", line)
-            if m:
-                return line, float(m.group(1))
-            raise CheckError(f"{p}:{n}: the row names the miss but gives no measured error in %")
-    raise CheckError(f"{p}: no row names nand3_1 tt100 {kind} with its measured error")
 
 
 # --------------------------------------------------------------------------------------------
@@ -2414,25 +2354,3 @@ def _wrap(text, width=100):
             line = f"{line} {w}" if line else w
     out.append(line)
     return "\n+ ".join(out)
-
-
-def g1_library(path, kind, kit_tables, misses_path):
-    """G1 on one written tt100 library of a netlist kind. Returns a dict: either
-    missing=True with the MISSES.md row and its error (the library holds no nand3_1), or
-    missing=False with the median, the verdict and the per-table figures. Whatever nand3_1 is
-    written is judged against its bound, whatever MISSES.md says."""
-    bound = G1_BOUND[kind]
-    lib = parse_liberty(path)
-    if abs(nom_temperature(lib) - 100.0) > 1e-9:
-        raise CheckError(f"{path}: nom_temperature is not 100 (not the tt100 corner)")
-    tables = nand3_tables(lib)
-    if tables is None:
-        row, err = misses_row(misses_path, kind)
-        if not err > bound * 100:
-            raise CheckError(f"{misses_path}: the {kind} nand3_1 miss gives {err} %, within its "
-                             f"{bound * 100:g} % bound")
-        return dict(missing=True, row=row, err=err, lib=lib)
-    errors = g1_errors(tables, kit_tables)
-    med, ok = g1_verdict(errors, bound)
-    return dict(missing=False, med=med, ok=ok, n=len(errors), per=g1_per_table(errors),
-                worst=worst(errors, key=lambda e: abs(e["err"])), lib=lib)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 MARK = "DELIBERATE TEST BUG"
 # comment syntax by file name ending
-COMMENT = {".sh": "# {}", ".tcl": "# {}", ".v": "// {}", ".lib": "/* {} */", ".spice": "* {}",
+COMMENT = {".sh": "# {}", ".txt": "# {}", ".tcl": "# {}", ".v": "// {}", ".lib": "/* {} */", ".spice": "* {}",
            ".sp": "* {}"}
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Merges per-cell Liberty files written by `savt hot` (each a whole library holding one cell)
-# into one library: scripts/merge_liberty.sh OUT.lib IN.lib [IN.lib ...]
+# into one library: scripts/merge_liberty.sh [--leave-out LIST] OUT.lib IN.lib [IN.lib ...]
 #
 # Every input must be savt's layout: `library ("name") {`, the header, then its
 # `lu_table_template` groups, then its `cell` groups, then a closing `}` alone on the last
@@ -8,9 +8,20 @@
 # templates of the same name must be the same; a cell name may occur once. The output is the
 # header, each template once, every cell in input order, and `}`; it is written beside OUT and
 # renamed into place, so a failed merge leaves OUT as it was.
+#
+# --leave-out LIST: a list file of hd cell names (one per line, `#` comments, may be empty;
+# lists/extracted-left-out.txt for the extracted libraries). An input whose cells are all named
+# there is not merged (each is said on stdout); an input holding a listed and an unlisted cell,
+# a line of the list that is not one hd cell name, or every input left out fails the merge.
 set -euo pipefail
+leave_out=
+if [ "${1:-}" = "--leave-out" ]; then
+  [ $# -ge 2 ] || { echo "usage: $0 [--leave-out LIST] OUT.lib IN.lib [IN.lib ...]" >&2; exit 2; }
+  leave_out=$2
+  shift 2
+fi
 if [ $# -lt 2 ]; then
-  echo "usage: $0 OUT.lib IN.lib [IN.lib ...]" >&2
+  echo "usage: $0 [--leave-out LIST] OUT.lib IN.lib [IN.lib ...]" >&2
   exit 2
 fi
 out=$1
@@ -18,6 +29,44 @@ shift
 for f in "$@"; do
   [ -s "$f" ] || { echo "merge_liberty: $f: missing or empty" >&2; exit 1; }
 done
+if [ -n "$leave_out" ]; then
+  [ -f "$leave_out" ] || { echo "merge_liberty: $leave_out: left-out list not found" >&2; exit 1; }
+  declare -A gone=()
+  n=0
+  while IFS= read -r line || [ -n "$line" ]; do
+    n=$((n + 1))
+    s=${line%%#*}
+    read -r -a words <<< "$s" || true
+    [ ${#words[@]} -eq 0 ] && continue
+    if [ ${#words[@]} -ne 1 ] || [[ ! ${words[0]} =~ ^sky130_fd_sc_hd__[A-Za-z0-9_]+$ ]]; then
+      echo "merge_liberty: $leave_out:$n: not one hd cell name: $line" >&2
+      exit 1
+    fi
+    gone[${words[0]}]=1
+  done < "$leave_out"
+  kept=()
+  for f in "$@"; do
+    names=$(sed -n 's/^    cell ("\([^"]*\)") {$/\1/p' "$f")
+    nin=0; nout=0
+    for c in $names; do
+      if [ -n "${gone[$c]:-}" ]; then nout=$((nout + 1)); else nin=$((nin + 1)); fi
+    done
+    if [ $nout -gt 0 ] && [ $nin -gt 0 ]; then
+      echo "merge_liberty: $f: holds cells named in $leave_out and cells not named there" >&2
+      exit 1
+    fi
+    if [ $nout -gt 0 ]; then
+      echo "merge_liberty: left out $(echo $names) ($f), named in $leave_out"
+    else
+      kept+=("$f")
+    fi
+  done
+  if [ ${#kept[@]} -eq 0 ]; then
+    echo "merge_liberty: every input is named in $leave_out: nothing to merge into $out" >&2
+    exit 1
+  fi
+  set -- "${kept[@]}"
+fi
 tmp="$out.tmp$$"
 trap 'rm -f "$tmp"' EXIT
 awk '
