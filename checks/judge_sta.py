@@ -203,6 +203,16 @@ class Table:
     loads: list
     values: list          # values[i_slew][i_load]
     line: int
+    type: str = "combinational"     # the timing group's timing_type
+    sense: str = None               # the timing group's timing_sense
+
+    @property
+    def group(self):
+        """The timing group's key: (cell, related pin, pin, timing_type, timing_sense)."""
+        return (self.cell, self.related, self.pin, self.type, self.sense)
+
+    def arc(self):
+        return f"{self.related}->{self.pin} {self.type} {self.sense}"
 
 
 def tables(lib: Group, path) -> tuple[list[Table], list[str]]:
@@ -220,11 +230,23 @@ def tables(lib: Group, path) -> tuple[list[Table], list[str]]:
         for pin in cell.sub("pin"):
             pending = []          # tables with no index of their own: (table group, where, var)
             grids = {}
+            seen = {}
             for tg in pin.sub("timing"):
                 rel = tg.attr("related_pin")
+                ttype = tg.attr("timing_type") or "combinational"
+                sense = tg.attr("timing_sense")
+                gname = f"{cname} {rel}->{pin.args[0]} {ttype} {sense}"
+                if (rel, ttype, sense) in seen:
+                    problems.append(f"{path}:{tg.line}: {gname}: a second timing group of that "
+                                    f"related pin, type and sense (first on line "
+                                    f"{seen[(rel, ttype, sense)]})")
+                seen.setdefault((rel, ttype, sense), tg.line)
                 for kind in TABLE_KINDS:
+                    if len(tg.sub(kind)) != 1:
+                        problems.append(f"{path}:{tg.line}: {gname}: {len(tg.sub(kind))} "
+                                        f"{kind} tables, not 1")
                     for t in tg.sub(kind):
-                        where = f"{path}:{t.line}: {cname} {rel}->{pin.args[0]} {kind}"
+                        where = f"{path}:{t.line}: {cname} {rel}->{pin.args[0]} {ttype} {sense} {kind}"
                         tmpl = templates.get(t.args[0]) if t.args else None
                         if tmpl is None:
                             problems.append(f"{where}: template {t.args} not defined")
@@ -252,7 +274,7 @@ def tables(lib: Group, path) -> tuple[list[Table], list[str]]:
                             idx = {{"index_1": "index_2", "index_2": "index_1"}[k]: v
                                    for k, v in idx.items()}
                         tab = Table(cname, pin.args[0], rel, kind, idx.get("index_1"),
-                                    idx.get("index_2"), rows, t.line)
+                                    idx.get("index_2"), rows, t.line, ttype, sense)
                         if len(idx) == 2:
                             grids.setdefault((tuple(tab.slews), tuple(tab.loads)), []).append(
                                 where)
@@ -422,8 +444,8 @@ _DC_LINES = [
     ("library", re.compile(r"^Library: (\S+)$")),
     ("cell", re.compile(r"^Cell: (\S+)$")),
     ("sense", re.compile(r"^Arc sense: (\S+)$")),
-    ("type", re.compile(r"^Arc type: (\S+)$")),
-    ("edge", re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")),
+    ("type", re.compile(r"^Arc type: (\S.*)$")),
+    ("edge", re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v]|0Z|1Z|Z0|Z1)$")),
     ("pvt", re.compile(rf"^P = {_NUM} V = {_NUM} T = {_NUM}$")),
     ("slew_in", re.compile(rf"^------- input_net_transition = {_NUM}$")),
     ("load_in", re.compile(rf"^\|\s+total_output_net_capacitance = {_NUM}$")),
@@ -431,6 +453,7 @@ _DC_LINES = [
     ("rule", re.compile(r"^v\s+-+$")),
     ("row", re.compile(rf"^{_NUM} \|\s+{_NUM}(?:\s+{_NUM})?$")),
     ("table", re.compile(rf"^Table value = {_NUM}$")),
+    ("const", re.compile(rf"^Table value constant = {_NUM}$")),
     ("pvtscale", re.compile(rf"^PVT scale factor = {_NUM}$")),
     ("delay", re.compile(rf"^Delay = {_NUM}$")),
     ("slew", re.compile(rf"^Slew = {_NUM}$")),
@@ -440,13 +463,20 @@ _DC_LINES = [
     ("point", re.compile(rf"^G4POINT (\S+) (\S+) (\S+) {_NUM} {_NUM} {_NUM} {_NUM}$")),
     ("end", re.compile(r"^G4END$")),
 ]
+# OpenSTA 3.1's "Arc type:" words for the Liberty timing_type of a group
+STA_ARC_TYPE = {"combinational": "combinational", "three_state_enable": "tristate enable",
+                "three_state_disable": "tristate disable"}
 
 
 def parse_dcalc(out: str):
     """Parses the output of tcl/g4_dcalc.tcl. Returns (records, problems); a record is
-    {point: (cell, related, pin, slew, load), edges: {(in_edge, out_edge): {...}}}."""
+    {point: (related, pin, input port, slew, load), applied: (slew, load), arcsets: [...]},
+    each arc set (one per timing group OpenSTA holds from the related pin to the pin, in the
+    order it prints them) {library, cell, sense, type, edges: {(in_edge, out_edge): {...}}}.
+    An edge holds the delay and slew, and per stage (delay, slew) the lookup point, the axes
+    printed around it and the table value (or a constant)."""
     problems, records = [], []
-    cur = edge = None
+    cur = arcset = edge = None
     stage = None          # "delay" or "slew": which table block follows in the edge
     ended = False
     for n, ln in enumerate(out.splitlines(), 1):
@@ -460,23 +490,31 @@ def parse_dcalc(out: str):
         g = m.groups()
         if kind == "point":
             cur = {"point": (g[0], g[1], g[2], float(g[3]), float(g[4])),
-                   "applied": (float(g[5]), float(g[6])), "edges": {},
-                   "lines": n}
+                   "applied": (float(g[5]), float(g[6])), "arcsets": [], "lines": n}
             records.append(cur)
-            edge = None
+            arcset = edge = None
         elif kind == "end":
             ended = True
         elif cur is None:
             if kind != "blank":
                 problems.append(f"sta output line {n} before any point: {ln!r}")
+        elif kind == "library":
+            arcset = {"library": g[0], "edges": {}, "line": n}
+            cur["arcsets"].append(arcset)
+            edge = None
+        elif arcset is None:
+            if kind != "blank":
+                problems.append(f"sta output line {n} before an arc's Library line: {ln!r}")
+        elif kind in ("cell", "sense", "type"):
+            if edge is not None or kind in arcset:
+                problems.append(f"sta output line {n}: {ln!r} out of place")
+            arcset[kind] = g[0]
         elif kind == "edge":
             key = (g[1], g[3])
-            if key in cur["edges"]:
+            if key in arcset["edges"]:
                 problems.append(f"sta output line {n}: edge {ln} given twice")
-            edge = cur["edges"].setdefault(key, {"from": g[0], "to": g[2]})
+            edge = arcset["edges"].setdefault(key, {"from": g[0], "to": g[2], "line": n})
             stage = "delay"
-        elif kind in ("library", "cell", "sense", "type"):
-            cur[kind] = g[0]
         elif edge is None:
             if kind not in ("blank",):
                 problems.append(f"sta output line {n} outside an edge: {ln!r}")
@@ -495,6 +533,8 @@ def parse_dcalc(out: str):
             edge["slew"] = float(g[0])
         elif kind == "table":
             edge.setdefault(f"{stage}_table", float(g[0]))
+        elif kind == "const":
+            edge.setdefault(f"{stage}_const", float(g[0]))
         elif kind == "pvtscale":
             v = float(g[0])
             if v != 1.0:
@@ -504,13 +544,101 @@ def parse_dcalc(out: str):
     return records, problems
 
 
-# (input edge, output edge) of a negative_unate / positive_unate arc -> tables
+# (timing_type, timing_sense) of a written group -> {(input edge, output edge) as OpenSTA
+# prints them: (delay table, transition table)}. The three-state edges, read from OpenSTA 3.1's
+# report_dcalc on einvp_2 (tcl/g4_dcalc.tcl): an enable arc prints Z1 (cell_rise,
+# rise_transition) and Z0 (cell_fall, fall_transition); a disable arc prints 0Z (cell_rise,
+# rise_transition: the output leaves 0) and 1Z (cell_fall, fall_transition). OpenSTA looks up
+# the disable group's transition tables too when they are full tables (a scalar prints "Table
+# value constant").
 EDGE_TABLES = {
-    "negative_unate": {("v", "^"): ("cell_rise", "rise_transition"),
-                       ("^", "v"): ("cell_fall", "fall_transition")},
-    "positive_unate": {("^", "^"): ("cell_rise", "rise_transition"),
-                       ("v", "v"): ("cell_fall", "fall_transition")},
+    ("combinational", "negative_unate"): {("v", "^"): ("cell_rise", "rise_transition"),
+                                          ("^", "v"): ("cell_fall", "fall_transition")},
+    ("combinational", "positive_unate"): {("^", "^"): ("cell_rise", "rise_transition"),
+                                          ("v", "v"): ("cell_fall", "fall_transition")},
+    ("three_state_enable", "positive_unate"): {("^", "Z1"): ("cell_rise", "rise_transition"),
+                                               ("^", "Z0"): ("cell_fall", "fall_transition")},
+    ("three_state_enable", "negative_unate"): {("v", "Z1"): ("cell_rise", "rise_transition"),
+                                               ("v", "Z0"): ("cell_fall", "fall_transition")},
+    ("three_state_disable", "negative_unate"): {("v", "0Z"): ("cell_rise", "rise_transition"),
+                                                ("v", "1Z"): ("cell_fall", "fall_transition")},
+    ("three_state_disable", "positive_unate"): {("^", "0Z"): ("cell_rise", "rise_transition"),
+                                                ("^", "1Z"): ("cell_fall", "fall_transition")},
 }
+
+
+# --------------------------------------------------------------------------------------------
+# G4: the timing groups the written function implies
+def _function_keys(func_tree, ts_tree, ins, pin, ev):
+    """{(timing_type, timing_sense)} that toggling `pin` 0 -> 1 shows over every state of the
+    other inputs, by the written function and three_state (true: high impedance):
+    combinational positive/negative_unate where the enabled output follows / opposes it; a
+    rising edge that enables: three_state_enable positive_unate and three_state_disable
+    negative_unate (its falling edge disables); one that disables: the reverse."""
+    keys = set()
+    others = [p for p in ins if p != pin]
+    for k in range(2 ** len(others)):
+        vals = {p: bool((k >> i) & 1) for i, p in enumerate(others)}
+        out = []
+        for b in (False, True):
+            vals[pin] = b
+            z = ts_tree is not None and ev(ts_tree, vals)
+            out.append("Z" if z else ("1" if ev(func_tree, vals) else "0"))
+        o0, o1 = out
+        if o0 != "Z" and o1 != "Z" and o0 != o1:
+            keys.add(("combinational", "positive_unate" if o1 == "1" else "negative_unate"))
+        elif o0 == "Z" and o1 != "Z":
+            keys |= {("three_state_enable", "positive_unate"),
+                     ("three_state_disable", "negative_unate")}
+        elif o0 != "Z" and o1 == "Z":
+            keys |= {("three_state_enable", "negative_unate"),
+                     ("three_state_disable", "positive_unate")}
+    return keys
+
+
+def function_group_problems(lib: Group, path) -> list[str]:
+    """Each output pin's timing groups against its written function and three_state: every
+    (related pin, timing_type, timing_sense) the function implies has a group and no group
+    stands where it implies none. OpenSTA times a group as its timing_sense says, whatever the
+    function ("Kit and tool facts", OpenSTA 3.1: a positive_unate sense on an inverting arc is
+    accepted silently), so a group whose sense is flipped is caught here, by what OpenSTA
+    would time against what the cell does by its own written function."""
+    from judge_entry import ExprError, eval_expr, parse_expr   # the checks' expression reader
+    p = []
+    for cell in lib.sub("cell"):
+        cname = cell.args[0] if cell.args else "?"
+        ins = [q.args[0] for q in cell.sub("pin") if q.attr("direction") == "input"]
+        for pin in cell.sub("pin"):
+            if pin.attr("direction") != "output":
+                continue
+            out = pin.args[0]
+            func, ts = pin.attr("function"), pin.attr("three_state")
+            if func is None:
+                p.append(f"{path}:{pin.line}: {cname} {out} has no function: the timing "
+                         f"groups cannot be checked against it")
+                continue
+            try:
+                ft = parse_expr(func, ins)
+                tt = parse_expr(ts, ins) if ts is not None else None
+            except ExprError as e:
+                p.append(f"{path}:{pin.line}: {cname} {out}: cannot read function {func!r} "
+                         f"or three_state {ts!r}: {e}")
+                continue
+            want = {(q,) + k for q in ins for k in _function_keys(ft, tt, ins, q, eval_expr)}
+            have = {}
+            for tg in pin.sub("timing"):
+                key = (tg.attr("related_pin"), tg.attr("timing_type") or "combinational",
+                       tg.attr("timing_sense"))
+                have.setdefault(key, tg.line)
+            for key in sorted(want - set(have)):
+                p.append(f"{path}:{pin.line}: {cname} {key[0]}->{out}: the function "
+                         f"{func!r}{'' if ts is None else ' with three_state ' + repr(ts)} "
+                         f"implies a {key[1]} {key[2]} arc, and no timing group gives it")
+            for key in sorted(set(have) - want, key=lambda k: have[k]):
+                p.append(f"{path}:{have[key]}: {cname} {key[0]}->{out} {key[1]} {key[2]}: the "
+                         f"function {func!r}{'' if ts is None else ' with three_state ' + repr(ts)} "
+                         f"implies no such arc, and OpenSTA times it as written")
+    return p
 
 
 def near_f32(a: float, b: float) -> bool:
@@ -562,7 +690,7 @@ def held_axis_values(out):
     for r in recs:
         rel, pin = r["point"][0].split("/")[-1], r["point"][1].split("/")[-1]
         s, c = r["point"][3], r["point"][4]
-        for e in r["edges"].values():
+        for e in (e for a in r["arcsets"] for e in a["edges"].values()):
             a1, a2 = e.get("delay_axis1", []), e.get("delay_axis2", [])
             if a1 and a2:
                 hs, hc = nearest(a1, s), nearest(a2, c)
@@ -572,12 +700,13 @@ def held_axis_values(out):
     return held
 
 
-def g4_dcalc_run(lib_path, run: Path):
+def g4_dcalc_run(lib_path, run: Path, cells=None):
     """Runs tcl/g4_dcalc.tcl on a one-instance netlist of each cell of the library, at every
     grid point of its tables, in two passes: the first at the written index values, to read
     the index values as OpenSTA holds them (32-bit floats, printed with DCALC_DIGITS decimals);
     the second at those held values, so that the lookup falls exactly on the grid point.
-    Returns (problems, outputs) with outputs {cell: (rc, out, err)} of the second pass."""
+    Returns (problems, outputs) with outputs {cell: (rc, out, err)} of the second pass.
+    cells: run only these cells (planted copies changed in one cell)."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         return [f"{lib_path}: no such library"], {}
@@ -587,6 +716,8 @@ def g4_dcalc_run(lib_path, run: Path):
         return [str(e)], {}
     outputs = {}
     for cell in sorted({t.cell for t in tabs}):
+        if cells is not None and cell not in cells:
+            continue
         ins, outs = cell_pins(lib, cell)
         vfile = run / f"g4_{cell}.v"
         vfile.write_text(one_instance_verilog(cell, ins, outs))
@@ -602,8 +733,13 @@ def g4_dcalc_run(lib_path, run: Path):
 
 def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
     """Compares OpenSTA's report_dcalc (outputs of g4_dcalc_run) with the tables written in
-    lib_path, at every grid point of every table. Returns (problems, compared), compared a list
-    of ((cell, related, pin, table, slew, load), sta, written, tolerance)."""
+    lib_path, at every grid point of every table of every timing group. Each written group is
+    matched to the one arc set OpenSTA reports from its related pin to its pin with the same
+    type and sense (STA_ARC_TYPE), and each table to the edge EDGE_TABLES gives; an arc set
+    OpenSTA reports that no written group gives, a group of a type and sense G4 does not know,
+    and a group the written function does not imply (function_group_problems) fail too.
+    Returns (problems, compared), compared a list of ((cell, related, pin, timing_type,
+    timing_sense, table, slew, load), sta, written, tolerance)."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         return [f"{lib_path}: no such library"], []
@@ -614,12 +750,7 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
     if not tabs:
         problems.append(f"{lib_path}: no timing table to compare")
         return problems, []
-    senses = {}
-    for cell in lib.sub("cell"):
-        for pin in cell.sub("pin"):
-            for tg in pin.sub("timing"):
-                senses[(cell.args[0], tg.attr("related_pin"), pin.args[0])] = \
-                    tg.attr("timing_sense")
+    problems += function_group_problems(lib, lib_path)
     compared = []
     for cell in sorted({t.cell for t in tabs}):
         if cell not in outputs:
@@ -640,35 +771,63 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
             if key in byp:
                 problems.append(f"{lib_path}: sta reported point {key} twice")
             byp[key] = r
-        for t in (t for t in tabs if t.cell == cell):
-            sense = senses.get((cell, t.related, t.pin))
-            emap = EDGE_TABLES.get(sense)
+        ctabs = [t for t in tabs if t.cell == cell]
+        # the arc sets OpenSTA reports at each point, against the written groups
+        groups = {}
+        for t in ctabs:
+            groups.setdefault((t.related, t.pin), set()).add((t.type, t.sense))
+        odd = {}
+        for (rel, pin, s, c), r in byp.items():
+            want = {(STA_ARC_TYPE.get(ty, ty), se) for ty, se in groups.get((rel, pin), ())}
+            got = [(a.get("type"), a.get("sense")) for a in r["arcsets"]]
+            for a in got:
+                if a not in want or got.count(a) > 1:
+                    odd.setdefault((rel, pin, a, got.count(a) > 1, tuple(sorted(want))),
+                                   []).append((s, c))
+        for (rel, pin, a, twice, want), pts in odd.items():
+            problems.append(f"{lib_path}: {cell} {rel}->{pin}: sta reported an arc set "
+                            f"{a[1]} {a[0]}{' more than once' if twice else ''} at {len(pts)} "
+                            f"point(s) (first slew {pts[0][0]} load {pts[0][1]}); the written "
+                            f"groups give {list(want)}")
+        for t in ctabs:
+            emap = EDGE_TABLES.get((t.type, t.sense))
             if emap is None:
-                problems.append(f"{lib_path}: {cell} {t.related}->{t.pin}: timing_sense "
-                                f"{sense!r} not judged by G4")
+                problems.append(f"{lib_path}:{t.line}: {cell} {t.arc()}: timing_type and "
+                                f"timing_sense not judged by G4")
                 continue
             (edge_key, which), = [(k, v.index(t.kind)) for k, v in emap.items() if t.kind in v]
             stage = ("delay", "slew")[which]
+            sta_type = STA_ARC_TYPE[t.type]
             for i, s in enumerate(t.slews):
                 for j, c in enumerate(t.loads):
-                    where = f"{lib_path}:{t.line}: {cell} {t.related}->{t.pin} {t.kind} " \
-                            f"at slew {s} load {c}"
+                    where = f"{lib_path}:{t.line}: {cell} {t.arc()} {t.kind} at slew {s} load {c}"
                     r = byp.get((t.related, t.pin, s, c))
                     if r is None:
                         problems.append(f"{where}: no report from sta")
                         continue
-                    if r.get("library") != lib.args[0] or r.get("cell") != cell:
-                        problems.append(f"{where}: sta reported library {r.get('library')} "
-                                        f"cell {r.get('cell')}")
-                    e = r["edges"].get(edge_key)
+                    sets = [a for a in r["arcsets"]
+                            if a.get("type") == sta_type and a.get("sense") == t.sense]
+                    if len(sets) != 1:
+                        problems.append(f"{where}: sta reported {len(sets)} arc sets "
+                                        f"{t.sense} {sta_type} (of "
+                                        f"{[(a.get('sense'), a.get('type')) for a in r['arcsets']]})")
+                        continue
+                    a = sets[0]
+                    if a.get("library") != lib.args[0] or a.get("cell") != cell:
+                        problems.append(f"{where}: sta reported library {a.get('library')} "
+                                        f"cell {a.get('cell')}")
+                    e = a["edges"].get(edge_key)
                     if e is None:
                         problems.append(f"{where}: sta reported no {edge_key[0]}->{edge_key[1]}"
-                                        f" edge (edges {sorted(r['edges'])})")
+                                        f" edge (edges {sorted(a['edges'])})")
                         continue
                     val = e.get(stage)
                     if val is None:
                         problems.append(f"{where}: sta reported no {stage}")
                         continue
+                    if f"{stage}_const" in e:
+                        problems.append(f"{where}: sta read the {t.kind} as a constant "
+                                        f"{e[stage + '_const']!r}, not a table")
                     # the point OpenSTA looked up must be the grid point asked for, exactly
                     # as OpenSTA holds it (one of the axis values it printed around it)
                     si, li = e.get(f"{stage}_slew_in"), e.get(f"{stage}_load_in")
@@ -680,10 +839,10 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
                                         f"grid point it holds ({ax1} x {ax2})")
                     # the axes OpenSTA holds around the point must be the written ones
                     if not ax1 or not ax2 \
-                            or not any(near_f32(a, s) for a in ax1) \
-                            or not any(near_f32(a, c) for a in ax2) \
-                            or not all(any(near_f32(a, x) for x in t.slews) for a in ax1) \
-                            or not all(any(near_f32(a, x) for x in t.loads) for a in ax2):
+                            or not any(near_f32(x, s) for x in ax1) \
+                            or not any(near_f32(x, c) for x in ax2) \
+                            or not all(any(near_f32(x, y) for y in t.slews) for x in ax1) \
+                            or not all(any(near_f32(x, y) for y in t.loads) for x in ax2):
                         problems.append(f"{where}: sta's axes {ax1} x {ax2} are not the "
                                         f"written index values")
                     if corner_temp is not None and (not e.get("pvt") or
@@ -691,7 +850,8 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
                         problems.append(f"{where}: sta used P V T = {e.get('pvt')}")
                     w = t.values[i][j]
                     tol = dcalc_tolerance(w)
-                    compared.append(((cell, t.related, t.pin, t.kind, s, c), val, w, tol))
+                    compared.append(((cell, t.related, t.pin, t.type, t.sense, t.kind, s, c),
+                                     val, w, tol))
                     if not equal_within(val, w, tol):
                         problems.append(f"{where}: sta {val!r} against written {w!r} "
                                         f"(|d| {abs(val - w):.3g} > tolerance {tol:.3g})")

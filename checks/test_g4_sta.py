@@ -10,12 +10,27 @@ last printed digit). The check runs OpenSTA twice: first at the written index va
 the index values as OpenSTA holds them; then at those, so that the lookup falls exactly on the
 grid point (interpolation weights exactly 0 and 1). A lookup off the held grid point fails.
 
+Arc kinds: each written timing group is matched to the arc set OpenSTA reports from its
+related pin to its pin with the same type and sense (two groups per related pin: xor2_1 A and
+B, mux2i_1 S). OpenSTA 3.1 prints a three_state_enable arc as the edges `TE ^ -> Z Z1`
+(cell_rise, rise_transition) and `TE ^ -> Z Z0` (cell_fall, fall_transition), and a
+three_state_disable arc as `TE v -> Z 0Z` (cell_rise, rise_transition) and `TE v -> Z 1Z`
+(cell_fall, fall_transition); it looks up the disable transition tables that savt writes in
+full (the kit's scalars 0 it prints as "Table value constant"), so every table of every group
+is compared. OpenSTA times a group as its timing_sense says whatever the function, so G4 also
+requires the groups to be those the written function and three_state imply
+(judge_sta.function_group_problems): a flipped sense fails.
+
 Planted cases run on copies of a base library: the real sample that `make all` writes,
 work/lib/hd_hot150_plain.lib and the made-up test library tests/cases/madeup_nand3_1.lib (made-up
-input, invented values, whose table corners all differ).
+input, invented values, whose table corners all differ). The cases per arc kind (negative_unate,
+positive_unate, the two groups of one related pin, three_state_enable, three_state_disable)
+take the first group of that kind in the real base, and fail if it holds none.
+Writes work/reports/g4-sta.txt (`make reports` copies it into reports/).
 """
 from __future__ import annotations
 
+import hashlib
 import re
 from pathlib import Path
 
@@ -23,34 +38,101 @@ import pytest
 
 import judge_sta as J
 import planted
-from conftest import (LIB, MADEUP_LIB, all_libraries, corner_of, lib_id, require_file)
+from conftest import (LIB, MADEUP_LIB, REPO, all_libraries, corner_of, lib_id, require_file)
 
 CORNER_TEMP = {"hot150": 150.0, "tt100": 100.0}   # the specification, section 4.1
 
 
 # ------------------------------------------------------------------ the real libraries
+REPORT = REPO / "work" / "reports" / "g4-sta.txt"
+
+
+def arc_kind(t, tabs):
+    """The arc kind a written table's group stands for (the report's and the planted cases'
+    classes)."""
+    if t.type != "combinational":
+        return t.type
+    n = len({(x.type, x.sense) for x in tabs if x.cell == t.cell and x.related == t.related
+             and x.pin == t.pin and x.type == "combinational"})
+    return f"{t.sense}{' (two groups of one related pin)' if n > 1 else ''}"
+
+
+@pytest.fixture(scope="module")
+def g4_results():
+    """G4 on every library once (read, then report_dcalc at every grid point), each in its own
+    run folder; the report written from all of them."""
+    out = {}
+    lines = ["G4 (the specification, section 5.5): OpenSTA 3.1 reads every written Liberty with no",
+             "error or warning, and its report_dcalc at every grid point of every table of every",
+             "timing group equals the written value (|sta - written| <= 2 * 2^-24 * |written| +",
+             "0.5e-15 ns). Three-state arcs as OpenSTA reports them: three_state_enable",
+             "`TE ^ -> Z Z1` (cell_rise, rise_transition) and `Z0` (cell_fall, fall_transition);",
+             "three_state_disable `TE v -> Z 0Z` (cell_rise, rise_transition) and `1Z` (cell_fall,",
+             "fall_transition), the disable transitions looked up in savt's full tables.",
+             "Written by checks/test_g4_sta.py.", ""]
+    for lib in all_libraries():
+        run = J.run_folder("g4_" + lib_id(lib).replace("/", "_")[:50])
+        r = {"run": run, "read": None, "dcalc": None, "compared": []}
+        if lib.is_file():
+            r["read"] = J.g4_read(lib, run)
+            r["dcalc"], r["compared"] = J.g4_dcalc(lib, run, corner_temp=CORNER_TEMP[corner_of(lib)])
+        out[lib] = r
+        rel_run = run.relative_to(REPO)
+        if not lib.is_file():
+            lines.append(f"{lib_id(lib)}: not written -> FAIL")
+            continue
+        ok = not r["read"] and not r["dcalc"] and r["compared"]
+        lines.append(f"{lib_id(lib)} (sha256 {hashlib.sha256(lib.read_bytes()).hexdigest()[:12]}, "
+                     f"run {rel_run}): read {'clean' if not r['read'] else 'FAIL'}, "
+                     f"{len(r['compared'])} values compared -> {'pass' if ok else 'FAIL'}")
+        try:
+            tabs, _ = J.tables(J.parse_liberty(lib), lib)
+        except J.LibertyError:
+            tabs = []
+        kinds = {}
+        key_t = {(t.cell, t.related, t.pin, t.type, t.sense, t.kind): t for t in tabs}
+        for (cell, rel, pin, ty, se, kind, s, c), v, w, tol in r["compared"]:
+            t = key_t.get((cell, rel, pin, ty, se, kind))
+            k = (arc_kind(t, tabs) if t else "?", kind)
+            d = kinds.setdefault(k, [0, 0.0, 0.0])
+            d[0] += 1
+            d[1] = max(d[1], abs(v - w))
+            d[2] = max(d[2], abs(v - w) / tol)
+        for (ak, kind), (n, dmax, rmax) in sorted(kinds.items()):
+            lines.append(f"  {ak:45s} {kind:16s} {n:5d} values, worst |sta - written| "
+                         f"{dmax:.3g} ns ({rmax:.3f} of the tolerance)")
+        for p in (r["read"] + r["dcalc"])[:20]:
+            lines.append(f"  FAIL {p}")
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("\n".join(lines).replace(str(REPO) + "/", "") + "\n")
+    return out
+
+
 @pytest.mark.parametrize("lib", all_libraries(), ids=lib_id)
-def test_g4_sta_reads_written_library(lib, sta_tool, run_dir):
+def test_g4_sta_reads_written_library(lib, sta_tool, g4_results):
     require_file(lib)
-    problems = J.g4_read(lib, run_dir)
+    problems = g4_results[lib]["read"]
     assert problems == [], "\n".join(problems)
 
 
 @pytest.mark.parametrize("lib", all_libraries(), ids=lib_id)
-def test_g4_dcalc_equals_written(lib, sta_tool, run_dir):
+def test_g4_dcalc_equals_written(lib, sta_tool, g4_results):
     require_file(lib)
-    problems, compared = J.g4_dcalc(lib, run_dir, corner_temp=CORNER_TEMP[corner_of(lib)])
+    r = g4_results[lib]
+    problems, compared = r["dcalc"], r["compared"]
     assert problems == [], "\n".join(problems[:40])
-    # every arc has all four tables compared
-    arcs = {}
-    for (cell, rel, pin, kind, _s, _c), _v, _w, _t in compared:
-        arcs.setdefault((cell, rel, pin), set()).add(kind)
-    assert arcs, f"{lib}: nothing compared"
-    for arc, kinds in arcs.items():
-        assert kinds == set(J.TABLE_KINDS), f"{lib}: arc {arc} compared only {sorted(kinds)}"
+    # every timing group has all four tables compared, at every grid point
+    tabs, _ = J.tables(J.parse_liberty(lib), lib)
+    groups = {}
+    for (cell, rel, pin, ty, se, kind, _s, _c), _v, _w, _t in compared:
+        groups.setdefault((cell, rel, pin, ty, se), []).append(kind)
+    assert groups, f"{lib}: nothing compared"
+    assert set(groups) == {t.group for t in tabs}
+    for t in tabs:
+        assert groups[t.group].count(t.kind) == len(t.slews) * len(t.loads), (t.group, t.kind)
     worst = J.worst((k, s, w) for k, s, w, _t in compared)
     ratio = max(abs(s - w) / t for _k, s, w, t in compared)
-    print(f"G4 {lib_id(lib)}: {len(compared)} grid values compared in {run_dir}, "
+    print(f"G4 {lib_id(lib)}: {len(compared)} grid values compared in {r['run']}, "
           f"worst |sta - written| {worst[1]:.3g} ns at {worst[0]}, "
           f"largest |sta - written| / tolerance {ratio:.3f}")
 
@@ -202,8 +284,7 @@ def test_g4_single_table_mismatch_through_sta(base_path, sign, sta_tool, run_dir
     problems, compared = J.g4_dcalc_judge(base, outputs)
     assert len(compared) > 1
     assert len(problems) == 1, problems[:5]
-    assert f"{t.related}->{t.pin} rise_transition at slew {t.slews[i]} load {t.loads[j]}" \
-        in problems[0]
+    assert f"{t.arc()} rise_transition at slew {t.slews[i]} load {t.loads[j]}" in problems[0]
 
 
 # ------------------------------------------------------------------ the tolerance, both sides
@@ -229,22 +310,25 @@ def outputs_for(base_outputs, name):
     return lib, outputs
 
 
-def patch_output(out, rel, pin, s, c, kind, new_value):
-    """The sta output with the value of one table at one point replaced."""
-    edge = {"cell_rise": "v -> {} ^", "rise_transition": "v -> {} ^",
-            "cell_fall": "^ -> {} v", "fall_transition": "^ -> {} v"}[kind].format(pin)
-    word = "Delay = " if kind.startswith("cell_") else "Slew = "
+def patch_output(out, t, s, c, new_value):
+    """The sta output with the value of table t at one point replaced: in the arc set of t's
+    type and sense, on the edge J.EDGE_TABLES gives for t's kind."""
+    (edge,) = [k for k, v in J.EDGE_TABLES[(t.type, t.sense)].items() if t.kind in v]
+    word = "Delay = " if t.kind.startswith("cell_") else "Slew = "
     lines = out.splitlines()
     start = None
     for n, ln in enumerate(lines):
         m = re.match(r"^G4POINT \S+/(\S+) \S+/(\S+) \S+ (\S+) (\S+) \S+ \S+$", ln)
-        if m and m.group(1) == rel and m.group(2) == pin and float(m.group(3)) == s \
+        if m and m.group(1) == t.related and m.group(2) == t.pin and float(m.group(3)) == s \
                 and float(m.group(4)) == c:
             start = n
             break
     assert start is not None
     n = start
-    while lines[n] != f"{rel} {edge}":
+    while not (lines[n] == f"Arc sense: {t.sense}"
+               and lines[n + 1] == f"Arc type: {J.STA_ARC_TYPE[t.type]}"):
+        n += 1
+    while lines[n] != f"{t.related} {edge[0]} -> {t.pin} {edge[1]}":
         n += 1
     while not lines[n].startswith(word):
         n += 1
@@ -266,13 +350,12 @@ def test_g4_tolerance_limit_each_side(base_outputs, name, kind, factor, fails):
     w = t.values[i][j]
     problems, compared = J.g4_dcalc_judge(lib, outputs)
     assert problems == []
-    (tol,) = [x[3] for x in compared if x[0] == (t.cell, t.related, t.pin, kind, t.slews[i],
-                                                t.loads[j])]
+    (tol,) = [x[3] for x in compared if x[0] == (t.cell, t.related, t.pin, t.type, t.sense, kind,
+                                                t.slews[i], t.loads[j])]
     new = w + factor * tol
     cell_out = dict(outputs)
     rc, out, err = cell_out[t.cell]
-    cell_out[t.cell] = (rc, patch_output(out, t.related, t.pin, t.slews[i], t.loads[j], kind,
-                                         new), err)
+    cell_out[t.cell] = (rc, patch_output(out, t, t.slews[i], t.loads[j], new), err)
     problems, _ = J.g4_dcalc_judge(lib, cell_out)
     if fails:
         assert len(problems) == 1, problems[:5]
@@ -407,3 +490,174 @@ def test_g4_tables_of_one_output_on_two_grids_fail(base_path, tmp_path):
                          "the last load index of the first fall_transition table moved by 1 %")
     _, problems = J.tables(J.parse_liberty(copy), copy)
     assert len(problems) == 1 and "different grids" in problems[0], problems
+
+
+# ------------------------------------------------------------------ planted faults per arc kind
+ARC_KINDS = ["negative_unate", "positive_unate",
+             "positive_unate (two groups of one related pin)",
+             "negative_unate (two groups of one related pin)",
+             "three_state_enable", "three_state_disable"]
+
+
+def real_base(base_outputs):
+    lib, outputs = outputs_for(base_outputs, "real")
+    tabs, problems = J.tables(J.parse_liberty(lib), lib)
+    assert problems == []
+    return lib, outputs, tabs
+
+
+def pick_group(tabs, ak):
+    """The four tables {kind: Table} of the first group of arc kind ak in the base."""
+    for t in tabs:
+        if arc_kind(t, tabs) == ak:
+            return {x.kind: x for x in tabs if x.group == t.group}
+    pytest.fail(f"the base library holds no {ak} group", pytrace=False)
+
+
+def replace_value(text, t, i, j, new):
+    """The text with table t's value at row i, column j replaced (savt's layout: one row of
+    values per line, from the `values (` line on)."""
+    lines = text.splitlines(keepends=True)
+    k = t.line - 1
+    while "values" not in lines[k]:
+        k += 1
+    row = lines[k + i]
+    q = re.findall(r'"([^"]*)"', row)
+    assert len(q) == 1
+    nums = [x.strip() for x in q[0].split(",")]
+    assert float(nums[j]) == t.values[i][j]
+    nums[j] = f"{new:.10f}"
+    lines[k + i] = row.replace(q[0], ", ".join(nums))
+    return "".join(lines)
+
+
+def group_sense_line(text, t):
+    """The line index of the timing_sense of table t's group (savt writes it above the tables)."""
+    lines = text.splitlines(keepends=True)
+    k = t.line - 1
+    while "timing_sense" not in lines[k]:
+        k -= 1
+        assert "timing ()" not in lines[k + 1], "no timing_sense above the table"
+    return k
+
+
+def run_copy(copy, cell, run_dir, base_out):
+    p, out = J.g4_dcalc_run(copy, run_dir, cells=[cell])
+    assert p == [] and set(out) == {cell}
+    return {**base_out, **out}
+
+
+@pytest.mark.parametrize("kind", J.TABLE_KINDS)
+@pytest.mark.parametrize("ak", ARC_KINDS)
+def test_g4_one_value_changed_per_arc_kind(base_outputs, ak, kind, sta_tool, run_dir):
+    """One value of one table of one group of one cell changed by 100 tolerances, every other
+    value of the library as written: OpenSTA reports the changed value (the copy against its
+    own tables passes), and against the written library exactly that value fails."""
+    lib, base_out, tabs = real_base(base_outputs)
+    t = pick_group(tabs, ak)[kind]
+    i, j = len(t.slews) // 2, len(t.loads) - 1 - J.TABLE_KINDS.index(kind)
+    w = t.values[i][j]
+    copy = planted.write(run_dir / "planted.lib",
+                         replace_value(lib.read_text(), t, i, j, w + 100 * J.dcalc_tolerance(w)),
+                         f"one {t.cell} {t.arc()} {kind} value moved by 100 tolerances")
+    outputs = run_copy(copy, t.cell, run_dir, base_out)
+    assert J.g4_dcalc_judge(copy, outputs)[0] == []
+    problems, compared = J.g4_dcalc_judge(lib, outputs)
+    assert len(problems) == 1, problems[:5]
+    assert f"{t.cell} {t.arc()} {kind} at slew {t.slews[i]} load {t.loads[j]}: sta " \
+        in problems[0], problems[0]
+
+
+@pytest.mark.parametrize("ak", ARC_KINDS)
+def test_g4_sense_flipped_fails(base_outputs, ak, sta_tool, run_dir):
+    """A group's timing_sense flipped (positive_unate <-> negative_unate) in a copy: OpenSTA
+    times it as written, and G4 fails it by the written function (and, where the flip makes two
+    groups of one related pin alike, by the groups themselves)."""
+    lib, base_out, tabs = real_base(base_outputs)
+    t = pick_group(tabs, ak)["cell_rise"]
+    text = lib.read_text()
+    lines = text.splitlines(keepends=True)
+    k = group_sense_line(text, t)
+    other = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[t.sense]
+    assert t.sense in lines[k]
+    lines[k] = lines[k].replace(t.sense, other)
+    copy = planted.write(run_dir / "flipped.lib", "".join(lines),
+                         f"{t.cell} {t.arc()}: timing_sense flipped to {other}")
+    outputs = run_copy(copy, t.cell, run_dir, base_out)
+    problems, compared = J.g4_dcalc_judge(copy, outputs)
+    assert problems
+    implied = [p for p in problems if "implies" in p]
+    assert any(f"{t.related}->{t.pin}: the function" in p and f"implies a {t.type} {t.sense} arc"
+               in p for p in implied), problems[:5]
+    if "two groups" in ak:       # the flipped group now repeats the other group of its pin
+        assert any(f"{t.related}->{t.pin} {t.type} {other}: a second timing group" in p
+                   for p in problems), problems[:5]
+    else:
+        assert any(f"{t.related}->{t.pin} {t.type} {other}: the function" in p
+                   for p in implied), problems[:5]
+    # the copy's other cells and groups still agree with OpenSTA value by value
+    assert all(t.cell in p or "implies" in p for p in problems), problems[:5]
+
+
+@pytest.mark.parametrize("kind", ["rise_transition", "cell_fall"])
+@pytest.mark.parametrize("ak", ARC_KINDS)
+def test_g4_table_removed_fails(base_outputs, ak, kind, sta_tool, run_dir):
+    lib, base_out, tabs = real_base(base_outputs)
+    t = pick_group(tabs, ak)[kind]
+    text = lib.read_text()
+    lines = text.splitlines(keepends=True)
+    a = t.line - 1
+    b = a
+    while lines[b].strip() != "}":
+        b += 1
+    copy = planted.write(run_dir / "removed.lib", "".join(lines[:a] + lines[b + 1:]),
+                         f"{t.cell} {t.arc()}: its {kind} table removed")
+    outputs = run_copy(copy, t.cell, run_dir, base_out)
+    problems, _ = J.g4_dcalc_judge(copy, outputs)
+    assert any(f"{t.cell} {t.arc()}: 0 {kind} tables, not 1" in p for p in problems), problems[:5]
+
+
+@pytest.mark.parametrize("typ,a,b", [("three_state_enable", "Z1", "Z0"),
+                                     ("three_state_disable", "0Z", "1Z")])
+def test_g4_three_state_edges_as_sta_reports_them(base_outputs, monkeypatch, typ, a, b):
+    """The judge's map of OpenSTA's three-state edges onto the tables is the one OpenSTA
+    follows: with the two edges of the arc exchanged in the map, the real base fails on that
+    group's tables whose rise and fall tables differ (beyond the tolerance somewhere; the delay
+    tables must), and on no other group."""
+    lib, outputs, tabs = real_base(base_outputs)
+    assert J.g4_dcalc_judge(lib, outputs)[0] == []
+    grp = pick_group(tabs, typ)
+    g = grp["cell_rise"]
+    differ = set()
+    for r, f in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        if any(not J.equal_within(x, y) for rr, fr in zip(grp[r].values, grp[f].values)
+               for x, y in zip(rr, fr)):
+            differ |= {r, f}
+    assert {"cell_rise", "cell_fall"} <= differ, "rise and fall delays equal: nothing to prove"
+    emap = dict(J.EDGE_TABLES[(g.type, g.sense)])
+    (ka,), (kb,) = [k for k in emap if k[1] == a], [k for k in emap if k[1] == b]
+    emap[ka], emap[kb] = emap[kb], emap[ka]
+    monkeypatch.setitem(J.EDGE_TABLES, (g.type, g.sense), emap)
+    problems, _ = J.g4_dcalc_judge(lib, outputs)
+    assert problems and all(f"{g.cell} {g.arc()} " in p for p in problems), problems[:5]
+    kinds = {k for k in J.TABLE_KINDS if any(f" {k} at slew" in p for p in problems)}
+    assert kinds == differ, (kinds, differ)
+
+
+def test_g4_function_groups_judge():
+    """The groups a function implies: nand3_1-like (negative_unate per pin), xor (both senses
+    per pin), a buffer (positive_unate), einvp_2's three_state (TE: enable positive_unate and
+    disable negative_unate; A: negative_unate)."""
+    from judge_entry import eval_expr, parse_expr
+    def keys(func, ts, ins, pin):
+        return J._function_keys(parse_expr(func, ins), parse_expr(ts, ins) if ts else None, ins,
+                                pin, eval_expr)
+    C, EN, DIS = "combinational", "three_state_enable", "three_state_disable"
+    POS, NEG = "positive_unate", "negative_unate"
+    assert keys("(!A) | (!B) | (!C)", None, ["A", "B", "C"], "B") == {(C, NEG)}
+    assert keys("(A&!B) | (!A&B)", None, ["A", "B"], "A") == {(C, POS), (C, NEG)}
+    assert keys("(A)", None, ["A"], "A") == {(C, POS)}
+    assert keys("(!A0&!S) | (!A1&S)", None, ["A0", "A1", "S"], "S") == {(C, POS), (C, NEG)}
+    assert keys("(!A)", "(TE')", ["A", "TE"], "TE") == {(EN, POS), (DIS, NEG)}
+    assert keys("(!A)", "(TE')", ["A", "TE"], "A") == {(C, NEG)}
+    assert keys("(!A)", "(TE)", ["A", "TE"], "TE") == {(EN, NEG), (DIS, POS)}

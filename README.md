@@ -90,7 +90,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | G1 | `checks/test_g1_kit.py`, `checks/judge_g1.py` | every cell of the tt100 libraries (merged and per cell) against the kit's `tt_100C_1v80`, each timing group matched by related pin, type and sense: median \|error\| per cell and per library at most 25 % plain, 10 % extracted (einvp_2's three_state_disable transitions, scalars 0 in the kit, not compared); an extracted cell that misses is on `lists/extracted-left-out.txt` (left out of both extracted libraries by `make libs`) and on MISSES.md; writes `work/reports/g1-kit-median.txt` |
 | G2 | `checks/test_g2_unseen.py` | own ngspice decks at off-grid (slew, load) points against OpenSTA's interpolation: worst error at most 5 % or 2 ps |
 | G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from, at its temperature, on all four libraries: at most 10 %; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
-| G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point |
+| G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point of every table of every timing group (each matched to OpenSTA's arc set of its type and sense; three-state arcs by their `Z1`/`Z0` and `0Z`/`1Z` edges, the disable transitions included); the groups are those the written function and three_state imply; writes `work/reports/g4-sta.txt` |
 | G5 | `checks/test_g5_yosys.py` | Yosys maps a small design (a 4-bit ALU slice; a three-state design where einvp_2 is held) onto each library, using every cell kind it holds; a SAT miter proves the mapped netlist equal to the design; writes `work/reports/g5-yosys.txt` |
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
 | limits, area | `checks/test_cell_limits.py` | every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from its written transition tables (own interpolation); area and cell_footprint against the kit's GDS view read with KLayout; writes `work/reports/cell-limits.txt` |
