@@ -51,6 +51,8 @@ the kit ships a table), not as a row of its own.
 | C-hd-einvp_2-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
 | C-hd-einvp_2-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
 | C-hd-einvp_2-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only; it needs the three_state_enable and three_state_disable arcs from TE and the three_state function (spec 4.4, 4.5) |
+| C-hd-einvp_2-tt100 extracted | median error 10.61 % against the kit's `tt_100C_1v80` over 490 values (run hot-tt100-extracted-20261217T152136Z-16852, reports/g1-kit-median.txt); 9.08 % without the three_state_disable group | G1: 10 % extracted (spec 5.2) | left out of the extracted libraries (lists/extracted-left-out.txt): the three_state_disable cell_rise and cell_fall differ from the kit's by a median of 67.8 %; savt measures TE 50 % to a 10 % of VDD move of the released output against a 20 kOhm pull, and that time grows with the load where the kit's hardly does |
+| C-hd-einvp_2-hot150 extracted | median error 10.61 % at tt100 (run hot-tt100-extracted-20261217T152136Z-16852); the kit has no table at 150 C | G1: 10 % extracted, judged at tt100 (spec 5.2) | left out of the hot150 extracted library with the tt100 one (lists/extracted-left-out.txt): the cell misses G1 at tt100 |
 | C-hd-clkbuf_8-hot150 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
 | C-hd-clkbuf_8-hot125 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80` at 25 % (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
 | C-hd-clkbuf_8-tt100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hd `tt_100C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` knows the pins, function and arcs of nand3_1 only |
