@@ -32,7 +32,8 @@
 //! into `nom_*`, `operating_conditions` and the library name. The grid is the index axes of
 //! the cell's timing tables in the kit file of the corner's grid reference (tt_100C_1v80 for both
 //! corners); only axes are read. savt adds the geometric mean between each pair of
-//! neighbouring index values (`REFINE`), so a 7x7 kit grid is written as 13x13. How close
+//! neighbouring index values (`REFINE`), and two in the slew axis's last interval
+//! (`REFINE_LAST_SLEW`), so a 7x7 kit grid is written as 14x13. How close
 //! OpenSTA's interpolation of the written grid comes to direct runs between its points is gate
 //! G2's to judge (section 5.3); its report (reports/g2-unseen.txt) gives the figures with the
 //! runs that made them.
@@ -44,11 +45,14 @@
 //! session (`alter` of the sources and loads, `templates/cell_arc_alter.sp`), since loading the
 //! models costs seconds per process. Each input ramp is linear; its time between the slew
 //! thresholds is the index slew times the slew derate (20-80 % and 1.0 on this kit: full
-//! swing = slew / 0.6, the kit's "ramp" driver waveform). Per point every related pin rises, the
-//! outputs settle, the pin falls: a combinational copy gives both of its output's edges
-//! (cell_rise and rise_transition from the edge on which the output rises, cell_fall and
-//! fall_transition from the other), an enable copy the rise (its output from high impedance to
-//! its level), a disable copy the fall (its output released). Delay is the output's
+//! swing = slew / 0.6, the kit's "ramp" driver waveform). Every edge starts from the steady
+//! state of the DC operating point: each combinational state has a copy whose pin starts low
+//! and rises and one whose pin starts high and falls, and each point is one transient in which
+//! every pin makes that one edge (an edge measured shortly after the opposite one reads the
+//! history of a stack's internal node, which takes tens of ns to settle). cell_rise and
+//! rise_transition come from the copies whose output rises, cell_fall and fall_transition from
+//! those whose output falls; an enable copy's pin rises (its output from high impedance to its
+//! level), a disable copy's falls (its output released). Delay is the output's
 //! threshold crossing (50 %) minus the input's; transition the time between the output's slew
 //! thresholds divided by the derate. Crossings are measured by `measure` on the `wrdata`
 //! waveforms, interpolated between time points.
@@ -59,11 +63,12 @@
 //! threshold-to-threshold time and the output's edge, divided by `STEPS_PER_EDGE`. The output
 //! edge is not known before a run, so the first stage runs the fastest slew at every load
 //! (step set by the input, which is then the faster), and the second stage takes each load's
-//! faster measured output edge from it for the step, and its slowest for the waits. After every run each point is checked: the step used
-//! must be at most the faster of input and measured output edges over `STEPS_CHECK`, and the
-//! output must have settled within `SETTLE_TOL` of its rail before the next edge and at the
-//! end. A point that fails is run again with the step from its measured edges, or with its
-//! waits doubled, at most `ATTEMPTS` times; then the command stops naming the point.
+//! faster measured output edge from it for the step, and its slowest for the wait after the
+//! edge. After every run each point is checked: the step used must be at most the faster of
+//! input and measured output edges over `STEPS_CHECK`, and the output must have settled within
+//! `SETTLE_TOL` of its rail at the end. A point that fails is run again with the step from its
+//! measured edges, or with its wait doubled, at most `ATTEMPTS` times; then the command stops
+//! naming the point.
 //!
 //! **Input pin capacitance** (section 4.4). A run of its own per hold, at the fastest slew and
 //! the smallest load of the grid (`templates/cell_pincap.sp`): per input pin two copies of the
@@ -155,6 +160,12 @@ pub const HEADER_REFERENCE: &str = "tt_100C_1v80";
 
 /// Points inserted between neighbouring kit index values (geometrically spaced).
 pub const REFINE: usize = 1;
+/// Points inserted in the last interval of the slew axis instead: where the slowest input ramps
+/// make an enabled output move before the input's 50 % crossing, the delay bends most (einvp_2's
+/// three_state_enable cell_fall runs from +21 ps to -39 ps across the kit's last interval at the
+/// lightest loads), and one inserted point left OpenSTA's interpolation 2.2-2.35 ps from the
+/// checks' runs, past gate G2's 2 ps (checks run work/checks/g2-20261217-155251-27334).
+pub const REFINE_LAST_SLEW: usize = 2;
 /// Maximum time step = the faster edge / this.
 pub const STEPS_PER_EDGE: f64 = 10.0;
 /// A point whose step exceeds the faster measured edge / this is run again.
@@ -333,12 +344,24 @@ pub struct Copy {
     /// Combinational: the output's level once the input has risen. Enable and disable: the level
     /// the enabled output is driven to.
     pub value: bool,
+    /// The related pin starts high (from the operating point) and falls; else it starts low and
+    /// rises. Each edge is measured from the steady state of the operating point, so a
+    /// combinational state has a copy of each; an enable copy rises, a disable copy falls.
+    pub start_high: bool,
 }
 
 impl Copy {
-    /// The output's edge when the input rises (combinational copies).
-    pub fn out_first(&self) -> Edge {
-        if self.value { Edge::Rise } else { Edge::Fall }
+    /// The related pin's edge.
+    pub fn in_edge(&self) -> Edge {
+        if self.start_high { Edge::Fall } else { Edge::Rise }
+    }
+    /// The output's edge (combinational and enable copies; a disable copy's output is released).
+    pub fn out_edge(&self) -> Edge {
+        let rises = match self.kind {
+            ArcKind::Combinational => self.value != self.start_high,
+            _ => self.value,
+        };
+        if rises { Edge::Rise } else { Edge::Fall }
     }
 }
 
@@ -509,21 +532,26 @@ pub fn cell_spec(lib: &liberty::Stmt, path: &Path, name: &str) -> Result<CellSpe
         for (si, s) in g.states.iter().enumerate() {
             let mut hi = s.clone();
             hi.push((g.pin.clone(), true));
-            let value = match g.kind {
-                // The output once the pin has risen.
-                ArcKind::Combinational => f.eval(&|p: &str| level(&hi, p))?,
-                // The enabled output (the pin high).
-                _ => f.eval(&|p: &str| level(&hi, p))?,
+            // Combinational: the output once the pin has risen; enable and disable: the enabled
+            // output (the pin high).
+            let value = f.eval(&|p: &str| level(&hi, p))?;
+            let starts: &[bool] = match g.kind {
+                ArcKind::Combinational => &[false, true],
+                ArcKind::Enable => &[false],
+                ArcKind::Disable => &[true],
             };
-            copies.push(Copy {
-                group: gi,
-                state: si,
-                tag: format!("{}_{gi}_{si}", g.pin.to_ascii_lowercase()),
-                pin: g.pin.clone(),
-                ties: s.clone(),
-                kind: g.kind,
-                value,
-            });
+            for &start_high in starts {
+                copies.push(Copy {
+                    group: gi,
+                    state: si,
+                    tag: format!("{}_{gi}_{si}{}", g.pin.to_ascii_lowercase(), if start_high { "h" } else { "l" }),
+                    pin: g.pin.clone(),
+                    ties: s.clone(),
+                    kind: g.kind,
+                    value,
+                    start_high,
+                });
+            }
         }
     }
     Ok(CellSpec {
@@ -551,10 +579,16 @@ pub fn row(cell: &str, corner: &str) -> String {
 /// rounded to the ten decimals the Liberty is written with (so the simulated point is the
 /// written one).
 pub fn refine(axis: &[f64], extra: usize) -> Vec<f64> {
+    refine_last(axis, extra, extra)
+}
+
+/// As `refine`, with `last` points (instead of `extra`) in the last interval.
+pub fn refine_last(axis: &[f64], extra: usize, last: usize) -> Vec<f64> {
     let mut out = Vec::new();
     for (k, &x) in axis.iter().enumerate() {
         out.push(round10(x));
         if let Some(&y) = axis.get(k + 1) {
+            let extra = if k + 2 == axis.len() { last } else { extra };
             for m in 1..=extra {
                 let f = m as f64 / (extra + 1) as f64;
                 out.push(round10(x * (y / x).powf(f)));
@@ -629,36 +663,31 @@ pub struct Point {
     pub t_fall: f64,
     /// Load (F).
     pub c: f64,
-    /// Wait after the first and after the second ramp (s).
-    pub wait1: f64,
-    pub wait2: f64,
+    /// Wait after the ramp (s).
+    pub wait: f64,
     /// Maximum time step (s).
     pub tmax: f64,
 }
 
 impl Point {
-    /// Time held high between the ramps.
-    pub fn t_high(&self) -> f64 {
-        self.wait1
-    }
-    /// Start of the second edge.
-    pub fn t_second(&self) -> f64 {
-        T_DELAY + self.t_rise + self.wait1
+    /// The end of the slower ramp.
+    pub fn t_ramped(&self) -> f64 {
+        T_DELAY + self.t_rise.max(self.t_fall)
     }
     pub fn t_stop(&self) -> f64 {
-        self.t_second() + self.t_fall + self.wait2
+        self.t_ramped() + self.wait
+    }
+    /// The pulse width the sources are given: longer than the run, so each makes one edge.
+    pub fn t_high(&self) -> f64 {
+        2.0 * self.t_stop()
     }
 }
 
-/// What one point measured on one copy (in the order of `CellSpec::copies`), in seconds: the
-/// edges its kind measures (combinational both, enable the first, disable the second), and for
-/// a disable copy the level the output was held at before its release (V).
+/// What one point measured on one copy (in the order of `CellSpec::copies`), in seconds: its
+/// edge, and for a disable copy the level the output was held at before its release (V).
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcResult {
-    /// The input's rise.
-    pub first: Option<measure::EdgeTiming>,
-    /// The input's fall.
-    pub second: Option<measure::EdgeTiming>,
+    pub edge: measure::EdgeTiming,
     pub held: Option<f64>,
 }
 
@@ -709,6 +738,7 @@ impl Job<'_> {
         for c in &self.spec.copies {
             let g = &self.spec.groups[c.group];
             let tag = c.tag.clone();
+            let (v1, v2) = if c.start_high { (vdd, 0.0) } else { (0.0, vdd) };
             let ties: Vec<String> = c
                 .ties
                 .iter()
@@ -724,8 +754,9 @@ impl Job<'_> {
                 ("sense", g.sense.clone()),
                 ("timing_type", g.timing_type.clone()),
                 ("ties", ties),
-                ("v1", "0".to_string()),
-                ("v2", format!("{vdd}")),
+                ("v1", format!("{v1}")),
+                ("v2", format!("{v2}")),
+                ("start", if c.start_high { "starts high and falls" } else { "starts low and rises" }.to_string()),
                 ("nodes", connect(self.sub, self.spec, &c.pin, &c.ties, &tag)?),
                 ("cell", self.sub.name.clone()),
             ];
@@ -747,9 +778,17 @@ impl Job<'_> {
                 }
             };
             arcs.push_str(&fill_template(template, &fill)?);
+            // PULSE's first transition takes its TR: the fall time for a pin that starts high.
+            let (r1, r2) = if c.start_high { ("$&pf", "$&pr") } else { ("$&pr", "$&pf") };
             alters.push_str(&fill_template(
                 "cell_arc_alter.sp",
-                &[("arc", tag.clone()), ("v1", "0".to_string()), ("v2", format!("{vdd}"))],
+                &[
+                    ("arc", tag.clone()),
+                    ("v1", format!("{v1}")),
+                    ("v2", format!("{v2}")),
+                    ("r1", r1.to_string()),
+                    ("r2", r2.to_string()),
+                ],
             )?);
             vectors.push(format!("v(in_{tag}) v(out_{tag})"));
         }
@@ -999,8 +1038,7 @@ impl Job<'_> {
                         for &k in idx {
                             let (slot, p) = &pending[k];
                             let mut q = p.clone();
-                            q.wait1 *= 1.0 + NUDGE;
-                            q.wait2 *= 1.0 + NUDGE;
+                            q.wait *= 1.0 + NUDGE;
                             next.push((*slot, q));
                         }
                         continue;
@@ -1038,18 +1076,16 @@ impl Job<'_> {
 }
 
 /// Measures every copy of one point from its waveform block, and judges the step and the
-/// settling: combinational copies at both edges; enable copies at the related pin's rise (the
-/// output from high impedance to its level); disable copies at its fall (the output released:
-/// `measure::release_timing`). The output must have settled within `SETTLE_TOL` of the supply
-/// before each edge it measures and, for a combinational copy, at the end: at its rail, or for
-/// a disable copy held by its driver against the pull, steady over the second half of the wait
-/// before the release.
+/// settling. Each copy makes one edge from the operating point: a combinational or enable copy
+/// its output's edge (an enable copy's output from high impedance to its level), a disable copy
+/// its output's release (`measure::release_timing`). The output must start at its rail (a
+/// disable copy's at the level its driver holds against the pull) and, for a combinational or
+/// enable copy, end within `SETTLE_TOL` of the supply of its new rail.
 pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::Block, origin: &str) -> Result<Verdict> {
     let col = |n: &str| -> Result<&[f64]> {
         b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
     };
     let t = col("time")?;
-    let t2 = p.t_second();
     let stop = p.t_stop();
     let tol = SETTLE_TOL * vdd;
     let mut res = Vec::new();
@@ -1060,43 +1096,27 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
         let g = &spec.groups[c.group];
         let vin = col(&format!("v(in_{})", c.tag))?;
         let vout = col(&format!("v(out_{})", c.tag))?;
-        let what = |e: &str| {
-            format!(
-                "{origin}: {} {}->{} ({}, {}) {e} edge at slew {} load {}",
-                g.timing_type,
-                c.pin,
-                spec.output,
-                g.sense,
-                state_text(&c.ties),
-                liberty::fmt(p.slew),
-                liberty::fmt(p.load)
-            )
-        };
+        let what = format!(
+            "{origin}: {} {}->{} ({}, {}) {} input at slew {} load {}",
+            g.timing_type,
+            c.pin,
+            spec.output,
+            g.sense,
+            state_text(&c.ties),
+            c.in_edge().word(),
+            liberty::fmt(p.slew),
+            liberty::fmt(p.load)
+        );
         let mut checks: Vec<(f64, f64, &str)> = Vec::new();
-        match c.kind {
-            ArcKind::Combinational => {
-                checks.push((t2, rail(c.value), "first"));
-                checks.push((stop, rail(!c.value), "second"));
-            }
-            ArcKind::Enable => checks.push((t2, rail(c.value), "first")),
-            ArcKind::Disable => {
-                let (a, b) = (measure::value_at(t, vout, t2), measure::value_at(t, vout, t2 - 0.5 * p.wait1));
-                if (a - b).abs() > tol {
-                    unsettled.push(format!(
-                        "{} output held at {a:.4} V still moving ({b:.4} V half a wait before), more than {tol} V",
-                        what("second")
-                    ));
-                }
-                // Each point is its own transient from the operating point: the released
-                // output need only pass the 80 % of its way that its transition reads
-                // (`measure::release_timing` fails where it does not).
-            }
+        if c.kind != ArcKind::Disable {
+            let out = c.out_edge() == Edge::Rise;
+            checks.push((T_DELAY, rail(!out), "before its edge"));
+            checks.push((stop, rail(out), "at the end"));
         }
-        for (at, target, e) in checks {
+        for (at, target, when) in checks {
             if !measure::settled(t, vout, at, target, tol) {
                 unsettled.push(format!(
-                    "{} output at {:.3} V, not within {} V of {} V",
-                    what(e),
+                    "{what}: output {when} at {:.3} V, not within {} V of {} V",
                     measure::value_at(t, vout, at),
                     tol,
                     target
@@ -1107,21 +1127,9 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
             continue;
         }
         let r = match c.kind {
-            ArcKind::Combinational => {
-                let out1 = c.out_first();
-                let first = measure::edge_timing(t, vin, vout, vdd, th, Edge::Rise, out1, T_DELAY, t2, &what("first"))?;
-                let second =
-                    measure::edge_timing(t, vin, vout, vdd, th, Edge::Fall, out1.other(), t2, stop, &what("second"))?;
-                ArcResult { first: Some(first), second: Some(second), held: None }
-            }
-            ArcKind::Enable => {
-                let out = if c.value { Edge::Rise } else { Edge::Fall };
-                let first = measure::edge_timing(t, vin, vout, vdd, th, Edge::Rise, out, T_DELAY, t2, &what("first"))?;
-                ArcResult { first: Some(first), second: None, held: None }
-            }
             ArcKind::Disable => {
-                let held = measure::value_at(t, vout, t2);
-                let second = measure::release_timing(
+                let held = measure::value_at(t, vout, T_DELAY);
+                let edge = measure::release_timing(
                     t,
                     vin,
                     vout,
@@ -1130,22 +1138,23 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
                     DISABLE_STEP * vdd,
                     held,
                     rail(!c.value),
-                    t2,
+                    0.0,
                     stop,
-                    &what("second"),
+                    &what,
                 )?;
-                ArcResult { first: None, second: Some(second), held: Some(held) }
+                ArcResult { edge, held: Some(held) }
+            }
+            _ => {
+                let edge = measure::edge_timing(t, vin, vout, vdd, th, c.in_edge(), c.out_edge(), 0.0, stop, &what)?;
+                ArcResult { edge, held: None }
             }
         };
-        for e in [r.first, r.second].into_iter().flatten() {
-            edges.push(e.transition * th.slew_derate);
-        }
+        edges.push(r.edge.transition * th.slew_derate);
         res.push(r);
     }
     if !unsettled.is_empty() {
         let mut q = p.clone();
-        q.wait1 *= 2.0;
-        q.wait2 *= 2.0;
+        q.wait *= 2.0;
         return Ok(Verdict::Again(q, first_few(&unsettled)));
     }
     let need = measure::least(&[p.s_in, measure::least(&edges)]);
@@ -1631,7 +1640,7 @@ fn characterise(
         }
     }
     let (kit_slews, kit_loads) = liberty::timing_axes(grid_lib, grid_path, &spec.name, &spec.output)?;
-    let slews = refine(&kit_slews, REFINE);
+    let slews = refine_last(&kit_slews, REFINE, REFINE_LAST_SLEW);
     let loads = refine(&kit_loads, REFINE);
     let job = Job {
         kit,
@@ -1656,8 +1665,7 @@ fn characterise(
             t_rise: ramp_time(s_in, th.slew_lower_rise, th.slew_upper_rise),
             t_fall: ramp_time(s_in, th.slew_lower_fall, th.slew_upper_fall),
             c: load * cs,
-            wait1: wait,
-            wait2: wait,
+            wait,
             tmax,
         }
     };
@@ -1685,13 +1693,11 @@ fn characterise(
         let mut fast = Vec::new();
         let mut wait = Vec::new();
         for (c, r) in spec.copies.iter().zip(rs) {
-            for e in [r.first, r.second].into_iter().flatten() {
-                let x = e.transition * th.slew_derate;
-                fast.push(x);
-                // A released output need only pass 80 % of its way: `RELEASE_WAITS` of its
-                // transitions, where a driven edge gets `WAIT_EDGES`.
-                wait.push(if c.kind == ArcKind::Disable { x * RELEASE_WAITS / WAIT_EDGES } else { x });
-            }
+            let x = r.edge.transition * th.slew_derate;
+            fast.push(x);
+            // A released output need only pass 80 % of its way: `RELEASE_WAITS` of its
+            // transitions, where a driven edge gets `WAIT_EDGES`.
+            wait.push(if c.kind == ArcKind::Disable { x * RELEASE_WAITS / WAIT_EDGES } else { x });
         }
         (measure::least(&fast), liberty::greatest(&wait))
     };
@@ -1762,17 +1768,15 @@ fn characterise(
             ("rise_transition", true, false),
             ("fall_transition", false, false),
         ] {
-            // Each state's edge that gives this table: combinational, the input's edge on which
-            // the output rises (falls); enable, the copy driven to 1 (0) at the pin's rise;
+            // The copies that give this table, one per state: combinational, the copy whose
+            // output rises (falls); enable, the copy driven to 1 (0) at the pin's rise;
             // disable, the copy driven to 0 (1), released at the pin's fall (0 -> Z is a rise).
             let pick = |c: &Copy, r: &ArcResult| -> Option<measure::EdgeTiming> {
-                match c.kind {
-                    ArcKind::Combinational => {
-                        if (c.out_first() == Edge::Rise) == rising { r.first } else { r.second }
-                    }
-                    ArcKind::Enable => if c.value == rising { r.first } else { None },
-                    ArcKind::Disable => if c.value != rising { r.second } else { None },
-                }
+                let takes = match c.kind {
+                    ArcKind::Disable => c.value != rising,
+                    _ => (c.out_edge() == Edge::Rise) == rising,
+                };
+                takes.then_some(r.edge)
             };
             let used: Vec<(usize, &Copy)> = copies
                 .iter()
@@ -2092,13 +2096,26 @@ mod tests {
         let texts = |gi: usize| s.groups[gi].states.iter().map(state_text).collect::<Vec<_>>();
         assert_eq!(texts(0), vec!["A2=1,B1=0"]);
         assert_eq!(texts(2), vec!["A1=0,A2=0", "A1=1,A2=0", "A1=0,A2=1"]);
-        assert_eq!(s.copies.len(), 5);
-        assert!(s.copies.iter().all(|c| !c.value && c.out_first() == Edge::Fall));
+        // Each state twice: the pin starting low and starting high.
+        assert_eq!(s.copies.len(), 10);
+        assert!(s.copies.iter().all(|c| !c.value && c.out_edge() == if c.start_high { Edge::Rise } else { Edge::Fall }));
         // xor2_1: each pin non-unate, written as a positive and a negative group, one state each.
         let g = [("A", "positive_unate", "combinational"), ("A", "negative_unate", "combinational"), ("B", "positive_unate", "combinational"), ("B", "negative_unate", "combinational")];
         let s = spec_of(&lib_of("x", &["A", "B"], "X", "(A&!B) | (!A&B)", None, &g), "x").unwrap();
         assert_eq!(s.groups.iter().map(|g| state_text(&g.states[0])).collect::<Vec<_>>(), vec!["B=0", "B=1", "A=0", "A=1"]);
-        assert_eq!(s.copies.iter().map(|c| c.value).collect::<Vec<_>>(), vec![true, false, true, false]);
+        assert_eq!(
+            s.copies.iter().map(|c| (c.value, c.out_edge())).collect::<Vec<_>>(),
+            vec![
+                (true, Edge::Rise),
+                (true, Edge::Fall),
+                (false, Edge::Fall),
+                (false, Edge::Rise),
+                (true, Edge::Rise),
+                (true, Edge::Fall),
+                (false, Edge::Fall),
+                (false, Edge::Rise)
+            ]
+        );
         // einvp_2: A->Z with TE=1 only; TE's enable and disable in both states of A.
         let g = [("A", "negative_unate", "combinational"), ("TE", "positive_unate", "three_state_enable"), ("TE", "negative_unate", "three_state_disable")];
         let s = spec_of(&lib_of("e", &["A", "TE"], "Z", "(!A)", Some("(TE')"), &g), "e").unwrap();
@@ -2113,7 +2130,7 @@ mod tests {
         assert_eq!(pc.iter().map(|c| (c.pin.as_str(), c.pull)).collect::<Vec<_>>(), vec![("A", None), ("TE", Some(false)), ("TE", Some(true))]);
         // clkbuf_8: one positive state.
         let s = spec_of(&lib_of("b", &["A"], "X", "(A)", None, &[("A", "positive_unate", "combinational")]), "b").unwrap();
-        assert_eq!((s.copies.len(), s.copies[0].value, state_text(&s.copies[0].ties)), (1, true, "-".to_string()));
+        assert_eq!((s.copies.len(), s.copies[0].value, state_text(&s.copies[0].ties)), (2, true, "-".to_string()));
     }
 
     #[test]
@@ -2241,6 +2258,10 @@ mod tests {
             assert_eq!(r[2 * i], *x);
         }
         assert!(r.windows(2).all(|w| w[0] < w[1]));
+        // Two points in the last interval: a third and two thirds of its way, geometrically.
+        let r = refine_last(&[0.01, 0.04, 0.32], 1, 2);
+        assert_eq!(r, vec![0.01, 0.02, 0.04, 0.08, 0.16, 0.32]);
+        assert_eq!(refine_last(&[0.01, 0.04], 1, 1), refine(&[0.01, 0.04], 1));
     }
 
     #[test]
@@ -2263,7 +2284,7 @@ mod tests {
     #[test]
     fn ports_connect_by_name_in_any_order() {
         let spec = nand3();
-        let c = &spec.copies[1]; // B
+        let c = &spec.copies[2]; // B, starting low
         let arc = |s: &Subckt| connect(s, &spec, &c.pin, &c.ties, "b");
         let kit_order = sub(&["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]);
         assert_eq!(arc(&kit_order).unwrap(), "vpwr in_b vpwr 0 0 vpwr vpwr out_b");
@@ -2287,8 +2308,7 @@ mod tests {
             t_rise: 1e-10,
             t_fall: 1e-10,
             c: 1e-15,
-            wait1: 1e-9,
-            wait2: 1e-9,
+            wait: 1e-9,
             tmax,
         };
         let pts: Vec<(usize, Point)> = [1e-12, 1e-11, 1e-12, 1e-11].iter().map(|&t| p(t)).enumerate().collect();
@@ -2327,60 +2347,57 @@ mod tests {
         crate::measure::tests::hd_thresholds()
     }
 
-    /// A point whose input ramps take 1e-10 s (20-80 %: 6e-11 s), with waits of 1e-9 s: the
-    /// input rises over [1e-10, 2e-10] and falls over [1.2e-9, 1.3e-9]; stop at 2.3e-9.
+    /// A point whose input ramps take 1e-10 s (20-80 %: 6e-11 s), with a wait of 1e-9 s: each
+    /// input makes its one edge over [1e-10, 2e-10]; stop at 1.2e-9.
     fn point(tmax: f64) -> Point {
-        Point {
-            slew: 0.06,
-            load: 0.001,
-            s_in: 6e-11,
-            t_rise: 1e-10,
-            t_fall: 1e-10,
-            c: 1e-15,
-            wait1: 1e-9,
-            wait2: 1e-9,
-            tmax,
-        }
+        Point { slew: 0.06, load: 0.001, s_in: 6e-11, t_rise: 1e-10, t_fall: 1e-10, c: 1e-15, wait: 1e-9, tmax }
     }
 
-    /// Waveforms of the three arcs; arc k's output is later by k*1e-11 s; `end` is the output's
-    /// level at the stop time.
+    /// Waveforms of nand3_1's six copies (each pin starting low, then high); pin k's output is
+    /// later by k*1e-11 s; `end` is the output's level at the stop time of the copies starting
+    /// low (whose output falls).
     fn block(end: f64) -> wrdata::Block {
-        let stop = 2.3e-9;
+        let stop = 1.2e-9;
         let mut names = vec!["time".to_string()];
         let mut cols = Vec::new();
         let (t, _) = pwl(&[(0.0, 0.0)], stop);
         cols.push(t);
-        for (k, tag) in ["a_0_0", "b_1_0", "c_2_0"].iter().enumerate() {
+        for (k, pin) in ["a_0_0", "b_1_0", "c_2_0"].iter().enumerate() {
             let d = k as f64 * 1e-11;
-            let (_, vin) = pwl(&[(1e-10, 0.0), (2e-10, 1.8), (1.2e-9, 1.8), (1.3e-9, 0.0)], stop);
-            // Falls over [2e-10, 4e-10] (+d), rises over [1.35e-9, 1.45e-9] (+d).
-            let (_, vout) = pwl(
-                &[(2e-10 + d, 1.8), (4e-10 + d, 0.0), (1.35e-9 + d, 0.0), (1.45e-9 + d, 1.8), (2.0e-9, 1.8), (2.3e-9, end)],
-                stop,
-            );
-            names.extend([format!("v(in_{tag})"), format!("v(out_{tag})")]);
+            // Starting low: the input rises, the output falls over [2e-10, 4e-10] (+d).
+            let (_, vin) = pwl(&[(1e-10, 0.0), (2e-10, 1.8)], stop);
+            let (_, vout) = pwl(&[(2e-10 + d, 1.8), (4e-10 + d, 0.0), (1.0e-9, 0.0), (1.2e-9, 1.8 - end)], stop);
+            names.extend([format!("v(in_{pin}l)"), format!("v(out_{pin}l)")]);
+            cols.extend([vin, vout]);
+            // Starting high: the input falls, the output rises over [1.5e-10, 2.5e-10] (+d).
+            let (_, vin) = pwl(&[(1e-10, 1.8), (2e-10, 0.0)], stop);
+            let (_, vout) = pwl(&[(1.5e-10 + d, 0.0), (2.5e-10 + d, 1.8)], stop);
+            names.extend([format!("v(in_{pin}h)"), format!("v(out_{pin}h)")]);
             cols.extend([vin, vout]);
         }
         wrdata::Block { names, cols }
     }
 
     #[test]
-    fn judge_measures_each_arc_and_edge() {
+    fn judge_measures_each_copy_from_its_own_edge() {
         let spec = nand3();
         let v = judge(&spec, 1.8, &th(), &point(5e-12), &block(1.8), "x.dat").unwrap();
         let Verdict::Done(r) = v else { panic!("{v:?}") };
-        assert_eq!(r.len(), 3);
-        for (k, a) in r.iter().enumerate() {
+        assert_eq!(r.len(), 6);
+        for (k, pair) in r.chunks(2).enumerate() {
             let d = k as f64 * 1e-11;
-            // First edge: input 50 % at 1.5e-10, output falls, 50 % at 3e-10 + d.
-            let (f, s) = (a.first.unwrap(), a.second.unwrap());
-            assert!((f.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {a:?}");
-            assert!((f.transition - 1.2e-10).abs() < 1e-15, "{k} {a:?}");
-            // Second edge: input 50 % at 1.25e-9, output rises, 50 % at 1.4e-9 + d.
-            assert!((s.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {a:?}");
-            assert!((s.transition - 6e-11).abs() < 1e-15, "{k} {a:?}");
+            // Starting low: input 50 % at 1.5e-10, output falls, 50 % at 3e-10 + d.
+            let (f, s) = (pair[0].edge, pair[1].edge);
+            assert!((f.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {pair:?}");
+            assert!((f.transition - 1.2e-10).abs() < 1e-15, "{k} {pair:?}");
+            // Starting high: input 50 % at 1.5e-10, output rises, 50 % at 2e-10 + d.
+            assert!((s.delay - (0.5e-10 + d)).abs() < 1e-15, "{k} {pair:?}");
+            assert!((s.transition - 6e-11).abs() < 1e-15, "{k} {pair:?}");
         }
+        // The copies: each state low then high, the output edge the input's opposite.
+        let edges: Vec<(Edge, Edge)> = spec.copies.iter().map(|c| (c.in_edge(), c.out_edge())).collect();
+        assert_eq!(edges[0], (Edge::Rise, Edge::Fall));
+        assert_eq!(edges[1], (Edge::Fall, Edge::Rise));
     }
 
     #[test]
@@ -2393,11 +2410,11 @@ mod tests {
         assert!(why.contains("step"), "{why}");
         // Just inside the check: 6e-11 / 5 = 1.2e-11 s passes.
         assert!(matches!(judge(&spec, 1.8, &th(), &point(1.2e-11), &block(1.8), "x.dat").unwrap(), Verdict::Done(_)));
-        // The output ends 0.01 V from its rail, more than 0.2 % of 1.8 V: waits double.
+        // The output ends 0.01 V from its rail, more than 0.2 % of 1.8 V: the wait doubles.
         let v = judge(&spec, 1.8, &th(), &point(5e-12), &block(1.79), "x.dat").unwrap();
         let Verdict::Again(q, why) = v else { panic!("{v:?}") };
-        assert_eq!((q.wait1, q.wait2), (2e-9, 2e-9));
-        assert!(why.contains("not within"), "{why}");
+        assert_eq!(q.wait, 2e-9);
+        assert!(why.contains("not within") && why.contains("at the end"), "{why}");
         // 0.003 V from it, within 0.2 % (0.0036 V): done.
         assert!(matches!(judge(&spec, 1.8, &th(), &point(5e-12), &block(1.797), "x.dat").unwrap(), Verdict::Done(_)));
     }
@@ -2406,9 +2423,9 @@ mod tests {
     fn judge_fails_on_a_missing_column() {
         let spec = nand3();
         let mut b = block(1.8);
-        b.names[3] = "v(in_x)".into();
+        b.names[5] = "v(in_x)".into();
         let e = judge(&spec, 1.8, &th(), &point(5e-12), &b, "x.dat").unwrap_err();
-        assert!(e.0.contains("x.dat") && e.0.contains("v(in_b_1_0)"), "{}", e.0);
+        assert!(e.0.contains("x.dat") && e.0.contains("v(in_b_1_0l)"), "{}", e.0);
     }
 
     fn pin_point(hold: f64) -> PinPoint {
@@ -2567,17 +2584,19 @@ mod tests {
         assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
         assert!(t.contains(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y"));
         // Kit port order A B C VGND VNB VPB VPWR Y: the arc's pin to its source, the others high.
-        assert!(t.contains("Xa_0_0 in_a_0_0 vpwr vpwr 0 0 vpwr vpwr out_a_0_0 sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Xb_1_0 vpwr in_b_1_0 vpwr 0 0 vpwr vpwr out_b_1_0 sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Xc_2_0 vpwr vpwr in_c_2_0 0 0 vpwr vpwr out_c_2_0 sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("alter @vc_2_0[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
+        assert!(t.contains("Xa_0_0l in_a_0_0l vpwr vpwr 0 0 vpwr vpwr out_a_0_0l sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xb_1_0h vpwr in_b_1_0h vpwr 0 0 vpwr vpwr out_b_1_0h sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xc_2_0l vpwr vpwr in_c_2_0l 0 0 vpwr vpwr out_c_2_0l sky130_fd_sc_hd__nand3_1"));
+        // A pin starting low rises over its rise time; one starting high falls over its fall time.
+        assert!(t.contains("alter @vc_2_0l[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
+        assert!(t.contains("alter @vc_2_0h[pulse] = [ 1.8 0 $&pd $&pf $&pr $&ph 1 ]"));
         assert!(t.contains("while i < 2"));
         assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12 0\n"));
-        assert!(t.contains("wrdata tran.dat v(in_a_0_0) v(out_a_0_0) v(in_b_1_0) v(out_b_1_0) v(in_c_2_0) v(out_c_2_0)"));
+        assert!(t.contains("wrdata tran.dat v(in_a_0_0l) v(out_a_0_0l) v(in_a_0_0h) v(out_a_0_0h) v(in_b_1_0l)"));
         assert!(!t.contains("{{"));
         // One bound per point, set anew before each transient and checked after it.
         let (p1, p2) = (point(1e-12), point(2e-12));
-        let b: Vec<usize> = [&p1, &p2].iter().map(|p| time_point_bound(p.t_stop(), p.tmax, 15)).collect();
+        let b: Vec<usize> = [&p1, &p2].iter().map(|p| time_point_bound(p.t_stop(), p.tmax, 30)).collect();
         assert!(b[0] > b[1] && b[1] > BOUND_EXTRA);
         assert!(t.contains(&format!("compose vbound values {} {} 0\n", b[0], b[1])), "{t}");
         assert_eq!(deck_bounds(t), Some(b));

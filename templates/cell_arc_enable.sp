@@ -1,4 +1,4 @@
-* {{timing_type}} {{pin}} -> {{out}} ({{sense}}), copy {{arc}}: {{ties}}
+* {{timing_type}} {{pin}} -> {{out}} ({{sense}}), copy {{arc}}: {{ties}}; {{pin}} {{start}}
 * Before {{pin}} rises the output is held at {{rail_name}} (the rail opposite its enabled level)
 * through the pull switch, which opens at {{topen}} s and stays open.
 V{{arc}} in_{{arc}} 0 PULSE({{v1}} {{v2}} 1e-10 1e-10 1e-10 1e-9 1)

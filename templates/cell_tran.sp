@@ -1,9 +1,11 @@
 * savt hot: transients of {{cell}} at corner {{corner}} ({{temp}} C, {{vdd}} V), {{netlist}} netlist.
 * Every timing group of the cell, in every sensitising state of the other inputs, has its own
-* copy of the cell, input source and load in this one circuit (a three-state group also its
-* pull); for each of the {{npoints}} (slew, load) points every related pin rises, then falls, as
-* a linear ramp (PULSE). Waveforms go to {{output}} with wrdata, one block per point, and are
-* measured by savt (no .meas).
+* copies of the cell, input source and load in this one circuit (a three-state group also its
+* pull): one whose related pin starts low and rises, one whose pin starts high and falls (an
+* enable copy only rises, a disable copy only falls). For each of the {{npoints}} (slew, load)
+* points each pin makes that one linear ramp (PULSE) from the operating point, so every edge
+* starts from the steady state. Waveforms go to {{output}} with wrdata, one block per point,
+* and are measured by savt (no .meas).
 .lib "{{model_lib}}" {{section}}
 {{subckts}}
 VPWR vpwr 0 {{vdd}}
@@ -21,8 +23,8 @@ option abstol=1e-9
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-* Per point: delay before the first ramp, rise and fall times of the ramp, time held high,
-* stop time, maximum time step (seconds) and load (farads). Each list ends with an unused 0,
+* Per point: delay before the ramp, rise and fall times of the ramp, pulse width (longer than
+* the run), stop time, maximum time step (seconds) and load (farads). Each list ends with an unused 0,
 * so that a list of one point is still a vector (compose of one value makes a scalar).
 compose vdel values {{tdel}} 0
 compose vrise values {{trise}} 0
