@@ -1,43 +1,289 @@
-"""G2, unseen points (the specification, section 5.3).
+"""G2, unseen points (the specification, section 5.3), on every cell and every timing group of
+every written library.
 
-Each written library against direct transistor-level ngspice runs of the netlist it was made
-from, at the library's own corner temperature: work/lib/hd_hot150_plain.lib and
-work/lib/hd_tt100_plain.lib against the kit's hd SPICE netlist, work/lib/hd_hot150_extracted.lib and
-work/lib/hd_tt100_extracted.lib against Magic's work/layout/sky130_fd_sc_hd__nand3_1.spice (ports
-connected by name), at the temperature of the library's operating_conditions, checked against
-its corner name (hot150 = tt, 150 C, 1.80 V; tt100 = tt, 100 C, 1.80 V). The runs
-(checks/decks/g2_nand3_points.sp, tt models) loop the fixed points judge_sim.G2_POINTS in two
-ngspice sessions; none lies on the written grid, each near the middle of its interval, and the
-last interval of each axis is held. OpenSTA's report_dcalc of the library (tcl/g2_dcalc.tcl)
-interpolates the written tables there. Per table kind, the worst error over arcs A, B, C -> Y
-and every point is at most 5 % or 2 ps, whichever is larger.
+Each merged library (conftest.merged_libraries(): work/lib/hd_<corner>_<kind>.lib), every cell
+it holds, against direct transistor-level ngspice runs of the netlist it was made from (plain:
+the kit's hd SPICE netlist; extracted: Magic's work/layout/<cell>.spice, ports connected by
+name) at the library's temperature (its operating_conditions, checked against the corner name:
+hot150 = tt, 150 C, 1.80 V; tt100 = tt, 100 C, 1.80 V), at POINTS_PER_CELL points per cell
+that no table holds, on each cell's own axes, as OpenSTA interpolates the written tables
+(report_dcalc). Per arc kind and table kind, the worst error (never the median) is at most 5 %
+or 2 ps, whichever is larger. checks/judge_g2.py says how (the points, the sensitising states
+from the written function, the measurement of each arc kind, the three-state pulls, the cost
+bounds); checks/decks/g2_cells.sp is the deck and tcl/g2_dcalc.tcl the OpenSTA script. A listed
+cell (conftest.listed_cells()) missing from a library fails, except a cell of an extracted
+library that MISSES.md names with the corner and 'extracted'.
 
-A library judged against the other netlist kind, or at the other corner's temperature, must
-fail: test_g2_wrong_netlist_kind_is_caught and test_g2_wrong_temperature_is_caught pair each
-library with the other runs of this session (no further ngspice run). Writes
-work/reports/g2-unseen.txt (`make reports` copies it into reports/). 150 C lies outside the models' -40 to 125 C range: the hot150 runs
-extrapolate the models.
+Controls, with the runs of this session (no further ngspice run): each library against the
+other netlist kind's runs at its own temperature, and against its own kind's runs at the other
+corner's temperature, must fail. Writes work/reports/g2-unseen.txt (`make reports` copies it into
+reports/): per library, arc kind and table kind the worst error and where, per cell, group and
+table kind the same, the savt runs, the ngspice sessions and the CPU time the check took.
+150 C lies outside the models' -40 to 125 C range: the hot150 runs extrapolate the models.
 """
+import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import judge_g2 as G  # noqa: E402
 import judge_sim as J  # noqa: E402
 import planted  # noqa: E402
+from conftest import CORNERS, KINDS, REPO, listed_cells, merged_libraries  # noqa: E402
 
 REPORT = J.REPORTS / "g2-unseen.txt"
-LIB_IDS = [f"{c}-{k}" for c, k in J.LIBRARIES]
+MISSES = REPO / "MISSES.md"
+P = G.PREFIX
 
 
-def _bilinear(pin, kind, s, c):
-    """A made-up table value (ns) exact under bilinear interpolation, distinct per arc and kind."""
-    return 0.01 + (1 + J.PINS.index(pin)) * 0.1 * s + (1 + J.KINDS.index(kind)) * 2.0 * c + 0.3 * s * c
+def _corner_kind(path):
+    m = re.match(r"^hd_([a-z0-9]+)_([a-z]+)\.lib$", Path(path).name)
+    if not m:
+        raise ValueError(f"{path}: not a merged library name hd_<corner>_<kind>.lib")
+    return m.group(1), m.group(2)
+
+
+LIBS = [(p,) + _corner_kind(p) for p in merged_libraries()]
+LIB_IDS = [p.name for p, _, _ in LIBS]
+PATHS = {(c, k): p for p, c, k in LIBS}
+COMBOS = [(k, J.CORNERS[c][1]) for _, c, k in LIBS]
+T0 = {}
+
+
+def folder():
+    return J.session_folder("g2")
+
+
+SESSION = G.Session(folder, lambda c, k: PATHS[(c, k)])
+
+
+def _start():
+    """All runs of the session at once (at most two ngspice at a time), timed."""
+    if "wall" not in T0:
+        T0["wall"] = time.monotonic()
+        SESSION.prefetch(COMBOS)
+        T0["prefetch"] = time.monotonic() - T0["wall"]
+
+
+def _rel(p):
+    try:
+        return str(Path(p).relative_to(REPO))
+    except ValueError:
+        return str(p)
+
+
+def _other(seq, x):
+    return next(y for y in seq if y != x)
+
+
+def arc_lines(v, indent="  "):
+    """One line per arc kind and table kind: the worst item and the verdict."""
+    out = []
+    by = v.by_arc_kind()
+    for arc in G.arc_kinds_of(v):
+        for kind in G.KINDS:
+            if (arc, kind) in by:
+                w, ok = by[(arc, kind)]
+                out.append(f"{indent}{arc:36s} {kind:16s} worst {w['rel'] * 100:+7.2f} % "
+                           f"({w['err'] * 1e12:+8.2f} ps, limit {w['limit'] * 1e12:6.2f} ps) "
+                           f"{'pass' if ok else 'FAIL'}: {w['short']} {w['group'].split(' ')[0]} "
+                           f"point {w['k']} ({w['point'][0]} ns, {w['point'][1]} pF), state {w['state']}")
+    return out
+
+
+def gate(path, corner, kind):
+    """(verdict, failures, left out) of the library of (corner, kind) against its own runs."""
+    _start()
+    lib = SESSION.library(corner, kind)
+    bad, left = G.missing_cells(lib, listed_cells(), MISSES)
+    bad += [f"{n}: {why}" for n, why in lib.problems.items()]
+    v = SESSION.judge(corner, kind)
+    return v, bad + v.failures(), left
+
+
+# --------------------------------------------------------------------------------------------
+# The written libraries
+
+
+@pytest.mark.parametrize("path,corner,kind", LIBS, ids=LIB_IDS)
+def test_g2_gate_on_written_library(path, corner, kind):
+    try:
+        v, bad, left = gate(path, corner, kind)
+    except J.CheckError as e:
+        pytest.fail(f"G2 on {_rel(path)} cannot run: {e}", pytrace=False)
+    head = f"G2 {_rel(path)}: {len(v.items)} values of {len({it['cell'] for it in v.items})} cells"
+    print("\n".join([head] + arc_lines(v)))
+    assert not bad, (f"G2 fails on {_rel(path)} at {len(bad)} item(s):\n  " + "\n  ".join(bad[:40])
+                     + "\n" + "\n".join([head] + arc_lines(v)))
+
+
+def _control(corner, kind, sim_kind, sim_temp):
+    _start()
+    return SESSION.judge(corner, kind, sim_kind, sim_temp)
+
+
+def caught_kinds(v):
+    """The table kinds in which the values fail (problems aside)."""
+    return sorted({it["kind"] for it in v.items if it["ratio"] > 1.0})
+
+
+@pytest.mark.parametrize("path,corner,kind", LIBS, ids=LIB_IDS)
+def test_g2_wrong_netlist_kind_is_caught(path, corner, kind):
+    """The library against the other netlist kind's runs at its own temperature fails by its
+    values, in every table kind."""
+    wrong = _other(KINDS, kind)
+    try:
+        temp = SESSION.library(corner, kind).temp
+        v = _control(corner, kind, wrong, temp)
+    except J.CheckError as e:
+        pytest.fail(f"G2 on {path.name} against the {wrong} netlist cannot run: {e}", pytrace=False)
+    got = caught_kinds(v)
+    assert got == sorted(G.KINDS), (f"{path.name} against the {wrong} netlist at {temp:g} C fails only "
+                                    f"in {got or 'no table kind'}:\n" + "\n".join(arc_lines(v)))
+
+
+@pytest.mark.parametrize("path,corner,kind", LIBS, ids=LIB_IDS)
+def test_g2_wrong_temperature_is_caught(path, corner, kind):
+    """The library against its own netlist kind's runs at the other corner's temperature fails
+    by its values, in both delay table kinds."""
+    wt = J.CORNERS[_other(CORNERS, corner)][1]
+    try:
+        v = _control(corner, kind, kind, wt)
+    except J.CheckError as e:
+        pytest.fail(f"G2 on {path.name} at {wt:g} C cannot run: {e}", pytrace=False)
+    got = caught_kinds(v)
+    assert {"cell_rise", "cell_fall"} <= set(got), (
+        f"{path.name} against the {kind} netlist at {wt:g} C fails only in {got or 'no table kind'}:\n"
+        + "\n".join(arc_lines(v)))
+
+
+def _cpu_lines():
+    sims = [s for s in SESSION.sims.values() if isinstance(s, G.SimResult)]
+    stas = [s for s in SESSION.stas.values() if isinstance(s, G.StaResult)]
+    ng_cpu = sum(s.cpu for s in sims)
+    sta_cpu = sum(s.cpu for s in stas)
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    lines = [f"CPU time of this check in this session: ngspice {ng_cpu:.1f} s over "
+             f"{sum(len(s.decks) for s in sims)} sessions, sta {sta_cpu:.1f} s over {len(stas)} runs, "
+             f"and the pytest process {me.ru_utime + me.ru_stime:.1f} s (all tests of the session "
+             f"that ran in it); wall time of the runs {T0.get('prefetch', 0):.1f} s with at most "
+             f"two ngspice at once."]
+    return lines
+
+
+def test_g2_report_written():
+    """work/reports/g2-unseen.txt: per library, arc kind and table kind the worst error and where;
+    per cell, group and table kind the same; the controls; the runs and their CPU time."""
+    lines = ["G2 unseen points (the specification, section 5.3): OpenSTA's interpolation (report_dcalc)",
+             "of each written library against direct ngspice runs of the netlist it was made from, at the",
+             "library's corner temperature, at points no table holds (per cell, on its own axes: the",
+             "geometric middle of a slew and a load interval; the last interval of each axis held).",
+             "Every cell, timing group and table kind; the reference value at a point is the greatest",
+             "over the sensitising states the check works out from the written function. Limit: 5 % or",
+             "2 ps, whichever is larger, on the worst value (never a median).",
+             "OpenSTA's report_dcalc gives every table kind of every group, three-state ones included",
+             "(three_state_enable: TE ^ -> Z Z1 / Z0; three_state_disable: TE v -> Z 0Z / 1Z, delay and",
+             "slew each): no table is interpolated by the check's own code.",
+             "150 C lies outside the models' -40 to 125 C range: every 150 C run extrapolates the models.",
+             "Written by checks/test_g2_unseen.py (checks/judge_g2.py, checks/decks/g2_cells.sp,",
+             "tcl/g2_dcalc.tcl)."]
+    try:
+        _start()
+        lines.append(f"Run folder: {_rel(folder())}")
+        lines += _cpu_lines()
+        for (kind, temp), s in SESSION.sims.items():
+            if isinstance(s, G.SimResult):
+                for d in s.decks:
+                    cnt = [v for k, v in s.counts.items() if k[0] == d.stem]
+                    lines.append(f"  ngspice {_rel(d)} ({kind}, {temp:g} C): "
+                                 f"{len(cnt)} transients, time points {min(c for c, _ in cnt)}-"
+                                 f"{max(c for c, _ in cnt)} (bounds {min(b for _, b in cnt)}-"
+                                 f"{max(b for _, b in cnt)})")
+                lines.append(f"    ({kind}, {temp:g} C): {len(s.decks)} sessions, CPU {s.cpu:.1f} s, "
+                             f"wall {s.wall:.1f} s summed over the sessions")
+            else:
+                lines.append(f"  ngspice ({kind}, {temp:g} C): cannot run: {s}")
+        for p, corner, kind in LIBS:
+            lines += [""]
+            try:
+                lib = SESSION.library(corner, kind)
+            except J.CheckError as e:
+                lines.append(f"{corner} {kind}: {_rel(p)}: FAIL, cannot be read: {e}")
+                continue
+            net = "Magic's work/layout/<cell>.spice" if kind == "extracted" else "the kit's hd SPICE netlist"
+            lines.append(f"{corner} {kind}: {_rel(p)} (sha256 {J.sha256_file(p)[:12]}, library {lib.name}, "
+                         f"savt run {J.savt_runs(p)})")
+            lines.append(f"  against the {kind} netlist ({net}) at {lib.temp:g} C")
+            try:
+                v, bad, left = gate(p, corner, kind)
+            except J.CheckError as e:
+                lines.append(f"  FAIL, cannot run: {e}")
+                continue
+            sta = SESSION.sta(corner, kind)
+            lines.append(f"  sta: {_rel(sta.log)} (CPU {sta.cpu:.1f} s)")
+            lines.append(f"  verdict: {'pass' if not bad else 'FAIL'} ({len(v.items)} values, "
+                         f"{sum(1 for it in v.items if it['ratio'] > 1)} past the limit)")
+            for n, row in left:
+                lines.append(f"  {n}: left out, MISSES.md: {row[:140]}")
+            lines += [f"  FAIL {b}" for b in bad[:30]]
+            if any(it["ratio"] > 1.0 for it in v.items):
+                lines.append("  where values fail, the check's own runs at the table points around the worst:")
+                lines += G.explain(lib, v.items, kind, folder())
+            lines.append("  worst per arc kind and table kind:")
+            lines += arc_lines(v, "    ")
+            lines.append("  per cell, group and table kind (worst over the points; states run):")
+            by = v.worst_by(lambda it: (it["cell"], it["gidx"], it["kind"]))
+            sim = SESSION.sim(kind, lib.temp)
+            for name, cell in lib.cells.items():
+                lines.append(f"    {cell.short}: points " + ", ".join(f"({s} ns, {c} pF)" for s, c in cell.points))
+                for g in cell.groups:
+                    states = [j.state_label for j in G.group_jobs(cell, g)]
+                    lines.append(f"      {g.related}->{cell.output} {g.ttype} {g.sense} "
+                                 f"(states {' '.join(states)}):")
+                    for kd in G.KINDS:
+                        if (name, g.index, kd) in by:
+                            w, ok = by[(name, g.index, kd)]
+                            lines.append(f"        {kd:16s} {w['rel'] * 100:+7.2f} % ({w['err'] * 1e12:+8.2f} ps) "
+                                         f"at point {w['k']}: sim {w['sim'] * 1e12:.2f} ps, sta "
+                                         f"{w['sta'] * 1e12:.2f} ps {'pass' if ok else 'FAIL'}")
+                    if g.ttype == "three_state_disable":
+                        held = [lv[0] for key, lv in sim.levels.items() if key[0] == name and key[1] == g.index]
+                        lines.append(f"        held levels before the release {min(held):.4f}-{max(held):.4f} V")
+        lines += ["", "Controls: against the other netlist kind each library must fail in every table kind;",
+                  "against its own kind at the other corner's temperature, in cell_rise and cell_fall:"]
+        for p, corner, kind in LIBS:
+            try:
+                temp = SESSION.library(corner, kind).temp
+            except J.CheckError as e:
+                lines.append(f"{p.name}: cannot be read: {e}")
+                continue
+            wrong = _other(KINDS, kind)
+            wt = J.CORNERS[_other(CORNERS, corner)][1]
+            for label, sk, st in ((f"against the {wrong} netlist at {temp:g} C", wrong, temp),
+                                  (f"against the {kind} netlist at {wt:g} C", kind, wt)):
+                try:
+                    v = _control(corner, kind, sk, st)
+                    lines.append(f"{p.name} {label}: fails in {', '.join(caught_kinds(v)) or 'no table kind'}")
+                    lines += arc_lines(v, "    ")
+                except J.CheckError as e:
+                    lines.append(f"{p.name} {label}: cannot run: {e}")
+    except J.CheckError as e:
+        pytest.fail(f"G2 report cannot be written: {e}", pytrace=False)
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("\n".join(lines) + "\n")
+    (folder() / "g2-summary.txt").write_text("\n".join(lines) + "\n")
+
+
+# --------------------------------------------------------------------------------------------
+# Made-up test input: a library of three cells, each arc kind, tables exact under bilinear
+# interpolation
 
 
 def _with_midpoints(axis):
-    """Test input: an axis with the geometric mean inserted between neighbours."""
     out = [axis[0]]
     for a, b in zip(axis, axis[1:]):
         out += [(a * b) ** 0.5, b]
@@ -47,350 +293,426 @@ def _with_midpoints(axis):
 GRID13_SLEWS = _with_midpoints(J.KIT_SLEWS_NS)
 GRID13_LOADS = _with_midpoints(J.KIT_LOADS_PF)
 
-# ----------------------------------------------------------------------------- this session's runs
-
-_SIM = {}     # (netlist kind, temperature) -> {(point, pin, kind): seconds}
-_STA = {}     # (corner, netlist kind) -> (library path, temperature, {(point, pin, kind): seconds})
-
-
-def folder():
-    return J.session_folder("g2")
-
-
-def sim_for(kind, temp):
-    """ngspice of the netlist kind at temp at every G2 point, once per session."""
-    if (kind, temp) not in _SIM:
-        _SIM[(kind, temp)] = J.g2_sim(kind, temp, folder())
-    return _SIM[(kind, temp)]
+MADEUP_CELLS = {
+    P + "nand3_1": dict(inputs=("A", "B", "C"), out="Y", function="(!A) | (!B) | (!C)",
+                        groups=[(p, "combinational", "negative_unate") for p in "ABC"]),
+    P + "xor2_1": dict(inputs=("A", "B"), out="X", function="(A&!B) | (!A&B)",
+                       groups=[(p, "combinational", s) for p in "AB" for s in ("positive_unate", "negative_unate")]),
+    P + "einvp_2": dict(inputs=("A", "TE"), out="Z", function="(!A)", three_state="(TE')",
+                        groups=[("A", "combinational", "negative_unate"), ("TE", "three_state_enable", "positive_unate"),
+                                ("TE", "three_state_disable", "negative_unate")]),
+}
 
 
-def sta_for(corner, kind):
-    """The written library of (corner, kind): corner checked, points checked against its grid,
-    OpenSTA's values at the points; once per session."""
-    if (corner, kind) not in _STA:
-        path = J.library_path(corner, kind)
-        lib = J.parse_liberty(path)
-        temp = J.library_corner(lib, corner)
-        tables = J.nand3_tables(lib)
-        if tables is None:
-            raise J.CheckError(f"{path}: no cell {J.CELL}")
-        J.g2_check_points(tables)
-        sub = folder() / f"sta-{corner}-{kind}"
-        sub.mkdir(exist_ok=True)
-        _STA[(corner, kind)] = (path, temp, J.g2_sta(path, sub, temp=temp,
-                                                     library=f"savt_hd__{J.corner_condition_name(corner)}"))
-    return _STA[(corner, kind)]
+def _bilinear(ci, gi, ki, s, c):
+    """A made-up table value (ns), exact under bilinear interpolation, distinct per cell,
+    group and table kind."""
+    return 0.01 + 0.05 * ci + (1 + gi) * 0.1 * s + (1 + ki) * 2.0 * c + 0.3 * s * c
 
 
-def _rel(path):
-    return path.relative_to(J.REPO)
+def write_madeup(path, cells=MADEUP_CELLS, value=_bilinear, temp=150, slews=GRID13_SLEWS, loads=GRID13_LOADS):
+    corner = "hot150" if temp == 150 else "tt100"
+    oc = J.corner_condition_name(corner)
+    fmt = lambda xs: ", ".join(f"{x:.10g}" for x in xs)   # noqa: E731
+    L = [f'library ("savt_hd__{oc}") {{', '  delay_model : "table_lookup";', '  time_unit : "1ns";',
+         '  voltage_unit : "1V";', '  current_unit : "1mA";', '  pulling_resistance_unit : "1kohm";',
+         '  leakage_power_unit : "1nW";', '  capacitive_load_unit (1.0, "pf");', "  nom_process : 1.0;",
+         f"  nom_temperature : {temp};", "  nom_voltage : 1.8;",
+         "  input_threshold_pct_rise : 50.0;", "  input_threshold_pct_fall : 50.0;",
+         "  output_threshold_pct_rise : 50.0;", "  output_threshold_pct_fall : 50.0;",
+         "  slew_lower_threshold_pct_rise : 20.0;", "  slew_lower_threshold_pct_fall : 20.0;",
+         "  slew_upper_threshold_pct_rise : 80.0;", "  slew_upper_threshold_pct_fall : 80.0;",
+         "  slew_derate_from_library : 1.0;",
+         f'  operating_conditions ("{oc}") {{', f"    process : 1.0; temperature : {temp}; voltage : 1.8;", "  }",
+         f'  default_operating_conditions : "{oc}";',
+         '  lu_table_template ("g2_tbl") {', '    variable_1 : "input_net_transition";',
+         '    variable_2 : "total_output_net_capacitance";', f'    index_1 ("{fmt(range(1, len(slews) + 1))}");',
+         f'    index_2 ("{fmt(range(1, len(loads) + 1))}");', "  }"]
+    for ci, (name, spec) in enumerate(cells.items()):
+        L += [f'  cell ("{name}") {{', "    area : 5.0;"]
+        for p in spec["inputs"]:
+            L.append(f'    pin ("{p}") {{ direction : "input"; capacitance : 0.002; }}')
+        L += [f'    pin ("{spec["out"]}") {{', '      direction : "output";', f'      function : "{spec["function"]}";']
+        if spec.get("three_state"):
+            L.append(f'      three_state : "{spec["three_state"]}";')
+        for gi, (rp, tt, sn) in enumerate(spec["groups"]):
+            L += ["      timing () {", f'        related_pin : "{rp}";', f'        timing_sense : "{sn}";',
+                  f'        timing_type : "{tt}";']
+            for ki, kind in enumerate(G.KINDS):
+                rows = [[value(ci, gi, ki, s, c) for c in loads] for s in slews]
+                vals = ", \\\n            ".join('"' + fmt(r) + '"' for r in rows)
+                L += [f'        {kind} ("g2_tbl") {{', f'          index_1 ("{fmt(slews)}");',
+                      f'          index_2 ("{fmt(loads)}");', f"          values ({vals});", "        }"]
+            L.append("      }")
+        L += ["    }", "  }"]
+    L.append("}")
+    Path(path).write_text("\n".join(L) + "\n")
+    return Path(path)
 
 
-def judge_lines(corner, kind, sim_kind, sim_temp):
-    """(results, lines) of the library of (corner, kind) against ngspice of sim_kind at sim_temp."""
-    path, _, sta = sta_for(corner, kind)
-    sim = sim_for(sim_kind, sim_temp)
-    res = J.g2_judge(sim, sta)
-    lines = []
-    for k in J.KINDS:
-        w, ok = res[k]
-        p, pin, _ = w["key"]
-        s, c = J.G2_POINTS[p]
-        lines.append(f"  {k}: worst {pin}->Y at ({s} ns, {c} pF): sim {w['sim'] * 1e12:.2f} ps, "
-                     f"sta {w['sta'] * 1e12:.2f} ps, error {w['err'] * 1e12:+.2f} ps "
-                     f"({w['rel'] * 100:+.2f} %), limit {w['limit'] * 1e12:.2f} ps -> "
-                     f"{'pass' if ok else 'FAIL'}")
-    return res, lines
+def madeup_lib(tmp_path, name="m.lib", **kw):
+    p = write_madeup(tmp_path / name, **kw)
+    return G.read_library(p, "hot150", "plain")
 
 
-def library_header(corner, kind):
-    path, temp, _ = sta_for(corner, kind)
-    return (f"{_rel(path)} (sha256 {J.sha256_file(path)[:12]}, savt run {J.savt_runs(path)}), "
-            f"operating conditions {J.corner_condition_name(corner)}")
+@pytest.fixture(scope="module")
+def madeup_sta(tmp_path_factory):
+    d = tmp_path_factory.mktemp("g2sta")
+    lib = G.read_library(write_madeup(d / "m.lib"), "hot150", "plain")
+    res = G.run_sta(lib, d / "sta")
+    return lib, res, res.log.read_text()
 
 
-@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
-def test_g2_gate_on_written_library(corner, kind):
-    path = J.library_path(corner, kind)
-    try:
-        _, temp, _ = sta_for(corner, kind)
-        res, lines = judge_lines(corner, kind, kind, temp)
-        bad = J.g2_failures(sim_for(kind, temp), sta_for(corner, kind)[2])
-    except J.CheckError as e:
-        pytest.fail(f"G2 on {_rel(path)} cannot run: {e}", pytrace=False)
-    head = (f"G2 {_rel(path)} against ngspice of the {kind} netlist at {temp:g} C "
-            f"(run {_rel(folder())}):")
-    print("\n".join([head] + lines))
-    assert not bad, (f"G2 fails on {_rel(path)} at {len(bad)} item(s):\n  " + "\n  ".join(bad)
-                     + "\n" + "\n".join([head] + lines))
+# --------------------------------------------------------------------------------------------
+# The points
 
 
-def _other(seq, x):
-    return next(y for y in seq if y != x)
+def test_points_of_a_13_value_axis_lie_mid_interval_and_reach_the_last_intervals(tmp_path):
+    lib = madeup_lib(tmp_path)
+    for cell in lib.cells.values():
+        assert len(cell.points) == G.POINTS_PER_CELL
+        G.check_points(cell, cell.points)
+        for s, c in cell.points:
+            for axis, x in ((cell.slews, s * 1e-9), (cell.loads, c * 1e-12)):
+                _, f = G.interval_position(axis, x)
+                assert 0.4 < f < 0.6
+        assert any(s * 1e-9 > cell.slews[-2] and c * 1e-12 > cell.loads[-2] for s, c in cell.points)
 
 
-@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
-def test_g2_wrong_netlist_kind_is_caught(corner, kind):
-    """The library against the other netlist kind at its own temperature fails in every table
-    kind. Measured in run work/checks/g2-20261217-075233-13067 (reports/g2-unseen.txt; libraries
-    of savt runs hot-hot150-plain-20261217T072547Z-5466, hot-hot150-extracted-20261217T073330Z-9417,
-    hot-tt100-plain-20261217T073356Z-9648, hot-tt100-extracted-20261217T073424Z-9847): worst
-    errors 6 to 12 times the limit, at the lightest loads: the plain libraries' values lie
-    32-45 % below the extracted netlist's runs, the extracted libraries' 42-60 % above the plain
-    netlist's."""
-    wrong = _other(J.NETLIST_KINDS, kind)
-    try:
-        _, temp, _ = sta_for(corner, kind)
-        res, lines = judge_lines(corner, kind, wrong, temp)
-    except J.CheckError as e:
-        pytest.fail(f"G2 on {J.library_path(corner, kind).name} against the {wrong} netlist cannot run: {e}",
-                    pytrace=False)
-    passed = [k for k, (_, ok) in res.items() if ok]
-    assert not passed, (f"{J.library_path(corner, kind).name} judged against the {wrong} netlist at "
-                        f"{temp:g} C passes G2 in {', '.join(passed)}:\n" + "\n".join(lines))
+def _cell(tmp_path):
+    return next(iter(madeup_lib(tmp_path).cells.values()))
 
 
-@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
-def test_g2_wrong_temperature_is_caught(corner, kind):
-    """The library against its own netlist kind at the other corner's temperature (150 C for a
-    tt100 library, 100 C for a hot150 one) fails G2 in both delay tables. Measured in run
-    work/checks/g2-20261217-075233-13067 (reports/g2-unseen.txt): cell_rise and cell_fall worst
-    errors 16-32 % (3 to 6 times the limit, at 1.22 ns and 0.0016 pF); fall_transition also
-    fails (9-11 %). rise_transition differs by only 3.5-3.6 % between 100 and 150 C, within its
-    5 % bound: there the wrong temperature is not caught, and the test does not require it."""
-    other = _other(J.CORNERS, corner)
-    wrong_temp = J.CORNERS[other][1]
-    try:
-        res, lines = judge_lines(corner, kind, kind, wrong_temp)
-    except J.CheckError as e:
-        pytest.fail(f"G2 on {J.library_path(corner, kind).name} at {wrong_temp:g} C cannot run: {e}",
-                    pytrace=False)
-    for k in ("cell_rise", "cell_fall"):
-        assert not res[k][1], (f"{J.library_path(corner, kind).name} judged against the {kind} netlist "
-                               f"at {wrong_temp:g} C passes G2 in {k}:\n" + "\n".join(lines))
-
-
-def test_g2_report_written():
-    """work/reports/g2-unseen.txt: each library's figures and the wrong pairings, with the runs."""
-    lines = ["G2 unseen points (the specification, section 5.3): OpenSTA's interpolation of each",
-             "written library against direct ngspice runs of the netlist it was made from, at the",
-             "library's corner temperature, at judge_sim.G2_POINTS:",
-             "  " + ", ".join(f"({s} ns, {c} pF)" for s, c in J.G2_POINTS),
-             "Worst error per table kind over arcs A, B, C -> Y; limit 5 % or 2 ps, whichever is larger.",
-             "150 C lies outside the models' -40 to 125 C range: every 150 C run extrapolates the models.",
-             "Written by checks/test_g2_unseen.py."]
-    try:
-        lines.append(f"ngspice and sta run: {_rel(folder())}")
-        for corner, kind in J.LIBRARIES:
-            _, temp, _ = sta_for(corner, kind)
-            net = _rel(J.netlist_path(kind)) if kind == "extracted" else "the kit's hd SPICE netlist"
-            lines += ["", f"{corner} {kind}: {library_header(corner, kind)}",
-                      f" against the {kind} netlist ({net}) at {temp:g} C:"]
-            lines += judge_lines(corner, kind, kind, temp)[1]
-        lines += ["", "Wrong pairings: against the other netlist kind each library must fail in every table",
-                  "kind; at the other corner's temperature, in cell_rise and cell_fall (the tests say why):"]
-        for corner, kind in J.LIBRARIES:
-            _, temp, _ = sta_for(corner, kind)
-            wrong = _other(J.NETLIST_KINDS, kind)
-            lines.append(f"{corner} {kind} against the {wrong} netlist at {temp:g} C:")
-            lines += judge_lines(corner, kind, wrong, temp)[1]
-            wt = J.CORNERS[_other(J.CORNERS, corner)][1]
-            lines.append(f"{corner} {kind} against the {kind} netlist at {wt:g} C:")
-            lines += judge_lines(corner, kind, kind, wt)[1]
-    except J.CheckError as e:
-        pytest.fail(f"G2 report cannot be written: {e}", pytrace=False)
-    REPORT.parent.mkdir(exist_ok=True)
-    REPORT.write_text("\n".join(lines) + "\n")
-    (folder() / "g2-summary.txt").write_text("\n".join(lines) + "\n")
-
-
-@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
-def test_g2_points_that_ran_are_off_the_written_grid_and_reach_the_last_intervals(corner, kind):
-    """On what ran: the points at which this session's ngspice runs (each point's slew and load
-    as the deck echoed them) and OpenSTA's lookups (each at the slew and load it reported) gave
-    values, for every arc and table kind, lie off the library's written grid and reach the last
-    interval of each axis and of both."""
-    path = J.library_path(corner, kind)
-    try:
-        tables = J.nand3_tables(J.parse_liberty(path))
-        assert tables is not None, f"{path}: no {J.CELL}"
-        _, temp, sta = sta_for(corner, kind)
-        sim = sim_for(kind, temp)
-        ran_sim = sorted({k[0] for k in sim})
-        ran_sta = sorted({k[0] for k in sta})
-        assert ran_sim == ran_sta, f"ngspice ran points {ran_sim}, sta looked up {ran_sta}"
-        for i in ran_sim:
-            for pin in J.PINS:
-                for kd in J.KINDS:
-                    assert (i, pin, kd) in sim and (i, pin, kd) in sta, (i, pin, kd)
-        J.g2_check_points(tables, [J.G2_POINTS[i] for i in ran_sim])  # raises on a bad set
-    except J.CheckError as e:
-        pytest.fail(f"{path}: {e}", pytrace=False)
-
-
-def _madeup13(tmp_path):
-    lib = J.write_madeup_lib(tmp_path / "m13.lib", _bilinear, slews=GRID13_SLEWS, loads=GRID13_LOADS)
-    return J.nand3_tables(J.parse_liberty(lib))
-
-
-def test_g2_point_list_check_catches_a_point_on_the_grid_and_a_missing_last_interval(tmp_path):
-    tables = _madeup13(tmp_path)
-    J.g2_check_points(tables)
-    for bad in ((J.KIT_SLEWS_NS[3], 0.0016), (0.028, J.KIT_LOADS_PF[2]), (GRID13_SLEWS[5], 0.0016)):
+def test_point_check_catches_a_point_on_the_grid_outside_or_no_last_interval(tmp_path):
+    cell = _cell(tmp_path)
+    pts = list(cell.points)
+    for bad in ((J.KIT_SLEWS_NS[3], pts[0][1]), (pts[0][0], J.KIT_LOADS_PF[2]), (GRID13_SLEWS[5], pts[0][1])):
         with pytest.raises(J.CheckError, match="lies on the written grid"):
-            J.g2_check_points(tables, J.G2_POINTS[:-1] + [bad])
-    no_last = [(s, c) for s, c in J.G2_POINTS if s < 1.0]
-    with pytest.raises(J.CheckError, match="last slew interval"):
-        J.g2_check_points(tables, no_last)
-    no_last = [(s, c) for s, c in J.G2_POINTS if c < 0.06]
-    with pytest.raises(J.CheckError, match="last load interval"):
-        J.g2_check_points(tables, no_last)
-    no_both = [(s, c) for s, c in J.G2_POINTS if not (s > 1.0 and c > 0.06)]
-    with pytest.raises(J.CheckError, match="last interval of both axes"):
-        J.g2_check_points(tables, no_both)
+            G.check_points(cell, pts + [bad])
     with pytest.raises(J.CheckError, match="outside the grid"):
-        J.g2_check_points(tables, J.G2_POINTS + [(1.6, 0.0016)])
+        G.check_points(cell, pts + [(1.6, pts[0][1])])
+    with pytest.raises(J.CheckError, match="last slew interval"):
+        G.check_points(cell, [p for p in pts if p[0] < 1.0])
+    with pytest.raises(J.CheckError, match="last load interval"):
+        G.check_points(cell, [p for p in pts if p[1] < 0.06])
+    with pytest.raises(J.CheckError, match="last interval of both axes"):
+        G.check_points(cell, [p for p in pts if not (p[0] > 1.0 and p[1] > 0.06)])
 
 
 def _at(axis, i, f):
-    """The value at fraction f of axis interval i on a log scale."""
     return axis[i] * (axis[i + 1] / axis[i]) ** f
 
 
 @pytest.mark.parametrize("f,passes", [(0.24, False), (0.76, False), (0.26, True), (0.74, True)])
 @pytest.mark.parametrize("axis", ["slew", "load"])
-def test_g2_point_near_a_grid_value_is_caught_on_each_side(tmp_path, f, passes, axis):
-    """A point within a quarter of its interval of either end, in either axis, is refused: there
-    the table value is read almost directly and the interpolation is not tested."""
-    tables = _madeup13(tmp_path)
-    if axis == "slew":
-        pt = (_at(GRID13_SLEWS, 4, f), 0.004)
-    else:
-        pt = (0.065, _at(GRID13_LOADS, 4, f))
-    pts = J.G2_POINTS + [pt]
+def test_point_near_a_grid_value_is_caught_on_each_side(tmp_path, f, passes, axis):
+    """A point within a quarter of its interval of either end, in either axis, is refused."""
+    cell = _cell(tmp_path)
+    pt = (_at(GRID13_SLEWS, 4, f), 0.004) if axis == "slew" else (0.065, _at(GRID13_LOADS, 4, f))
     if passes:
-        J.g2_check_points(tables, pts)
+        G.check_points(cell, cell.points + [pt])
     else:
         with pytest.raises(J.CheckError, match=f"G2 {axis} .* too near"):
-            J.g2_check_points(tables, pts)
+            G.check_points(cell, cell.points + [pt])
 
 
 def test_interval_position_in_both_axes_and_the_last_interval():
     ax = (1.0, 2.0, 8.0)
-    assert J.interval_position(ax, 1.0) == (0, 0.0)
-    assert J.interval_position(ax, 2.0 ** 0.5) == (0, pytest.approx(0.5))
-    assert J.interval_position(ax, 4.0) == (1, pytest.approx(0.5))   # the last interval
-    assert J.interval_position(ax, 8.0) == (1, pytest.approx(1.0))
-    assert J.interval_position(ax, 0.9) is None and J.interval_position(ax, 8.1) is None
+    assert G.interval_position(ax, 1.0) == (0, 0.0)
+    assert G.interval_position(ax, 2.0 ** 0.5) == (0, pytest.approx(0.5))
+    assert G.interval_position(ax, 4.0) == (1, pytest.approx(0.5))
+    assert G.interval_position(ax, 8.0) == (1, pytest.approx(1.0))
+    assert G.interval_position(ax, 0.9) is None and G.interval_position(ax, 8.1) is None
 
 
-# ----------------------------------------------------------------------------- the judge
+def test_points_follow_each_cells_own_axes(tmp_path):
+    loads = tuple(x * 7.5 for x in GRID13_LOADS)          # a load axis like clkbuf_8's
+    cells = {P + "clkbuf_8": dict(inputs=("A",), out="X", function="(A)",
+                                  groups=[("A", "combinational", "positive_unate")])}
+    cell = next(iter(madeup_lib(tmp_path, "c.lib", cells=cells, loads=loads).cells.values()))
+    assert cell.points[-1][1] > 0.128 * 5
+    G.check_points(cell, cell.points)
+    base = _cell(tmp_path)
+    with pytest.raises(J.CheckError):
+        G.check_points(cell, base.points)
 
 
-def _base():
-    """Made-up passing data: sim over 10 ps to 1.5 ns, sta within 2 % of it."""
-    sim, sta = {}, {}
-    for k in range(len(J.G2_POINTS)):
-        for a, pin in enumerate(J.PINS):
-            for b, kind in enumerate(J.KINDS):
-                v = (10 + 187 * k + 13 * a + 7 * b) * 1e-12
-                sim[(k, pin, kind)] = v
-                sta[(k, pin, kind)] = v * (1 + 0.02 * ((k + a + b) % 3 - 1))
-    return sim, sta
+# --------------------------------------------------------------------------------------------
+# Sensitising states (the check's own, from the written function)
 
 
-PCT_KEY = (5, "B", "rise_transition")   # sim 958 ps: the 5 % term (47.9 ps) decides
-PS_KEY = (0, "A", "cell_fall")          # sim 17 ps: the 2 ps term decides
+def jobs_of(tmp_path, function, inputs, groups, three_state=None):
+    spec = {P + "x": dict(inputs=inputs, out="Y", function=function, three_state=three_state, groups=groups)}
+    p = write_madeup(tmp_path / "s.lib", cells=spec)
+    lib = J.parse_liberty(p)
+    tu, cu = J.lib_units(lib)
+    tm = {g.name(): g for g in lib.sub("lu_table_template")}
+    cell = G.read_cell(lib.sub("cell")[0], lib, tm, tu, cu)
+    return {g.key: G.group_jobs(cell, g) for g in cell.groups}
 
 
-def test_g2_base_case_passes():
-    sim, sta = _base()
-    assert sim[PCT_KEY] * J.G2_REL > J.G2_ABS
-    assert sim[PS_KEY] * J.G2_REL < J.G2_ABS
-    assert all(ok for _, ok in J.g2_judge(sim, sta).values())
+def _labels(jobs):
+    return sorted(j.state_label for j in jobs)
+
+
+def test_states_of_the_seven_cells_functions(tmp_path):
+    neg, pos = "negative_unate", "positive_unate"
+    c = "combinational"
+    got = jobs_of(tmp_path, "(!A) | (!B) | (!C)", ("A", "B", "C"), [(p, c, neg) for p in "ABC"])
+    assert _labels(got[("A", c, neg)]) == ["B=1,C=1"]
+    got = jobs_of(tmp_path, "(!A1&!B1) | (!A2&!B1)", ("A1", "A2", "B1"), [(p, c, neg) for p in ("A1", "A2", "B1")])
+    assert _labels(got[("B1", c, neg)]) == ["A1=0,A2=0", "A1=0,A2=1", "A1=1,A2=0"]
+    assert _labels(got[("A1", c, neg)]) == ["A2=1,B1=0"]
+    got = jobs_of(tmp_path, "(!B1&!B2) | (!A1&!A2)", ("A1", "A2", "B1", "B2"),
+                  [(p, c, neg) for p in ("A1", "A2", "B1", "B2")])
+    assert all(len(v) == 3 for v in got.values())
+    assert _labels(got[("A1", c, neg)]) == ["A2=0,B1=0,B2=1", "A2=0,B1=1,B2=0", "A2=0,B1=1,B2=1"]
+    got = jobs_of(tmp_path, "(A&!B) | (!A&B)", ("A", "B"), [("A", c, pos), ("A", c, neg)])
+    assert _labels(got[("A", c, pos)]) == ["B=0"] and _labels(got[("A", c, neg)]) == ["B=1"]
+    assert got[("A", c, pos)][0].edges["rise"][0] == "rise"
+    assert got[("A", c, neg)][0].edges["rise"][0] == "fall"
+    got = jobs_of(tmp_path, "(!A0&!S) | (!A1&S)", ("A0", "A1", "S"),
+                  [("A0", c, neg), ("A1", c, neg), ("S", c, neg), ("S", c, pos)])
+    assert _labels(got[("A0", c, neg)]) == ["A1=0,S=0", "A1=1,S=0"]
+    assert _labels(got[("S", c, neg)]) == ["A0=0,A1=1"] and _labels(got[("S", c, pos)]) == ["A0=1,A1=0"]
+    got = jobs_of(tmp_path, "(A)", ("A",), [("A", c, pos)])
+    assert _labels(got[("A", c, pos)]) == ["-"]
+
+
+def test_states_of_the_three_state_groups(tmp_path):
+    got = jobs_of(tmp_path, "(!A)", ("A", "TE"),
+                  [("A", "combinational", "negative_unate"), ("TE", "three_state_enable", "positive_unate"),
+                   ("TE", "three_state_disable", "negative_unate")], three_state="(TE')")
+    assert _labels(got[("A", "combinational", "negative_unate")]) == ["TE=1"]
+    en = {j.state_label: j for j in got[("TE", "three_state_enable", "positive_unate")]}
+    assert en["A=0"].edges == {"rise": ("rise", "cell_rise", "rise_transition")} and en["A=0"].pull == "vgnd"
+    assert en["A=1"].edges == {"rise": ("fall", "cell_fall", "fall_transition")} and en["A=1"].pull == "vpwr"
+    dis = {j.state_label: j for j in got[("TE", "three_state_disable", "negative_unate")]}
+    # A=1: driven low, released toward the pull-up: 0 -> Z, cell_rise; A=0: 1 -> Z, cell_fall
+    assert dis["A=1"].edges == {"fall": ("rise", "cell_rise", "rise_transition")} and dis["A=1"].pull == "vpwr"
+    assert dis["A=0"].edges == {"fall": ("fall", "cell_fall", "fall_transition")} and dis["A=0"].pull == "vgnd"
+
+
+@pytest.mark.parametrize("groups,three_state,match", [
+    ([("A", "combinational", "positive_unate")], None, "no state of the other inputs sensitises"),
+    ([("C", "combinational", "negative_unate")], None, "no state of the other inputs sensitises"),
+    ([("TE", "three_state_enable", "negative_unate")], "(TE')", "rising edge does what the group.s sense says its falling"),
+    ([("TE", "three_state_disable", "positive_unate")], "(TE')", "falling edge does what the group.s sense says its rising"),
+    ([("TE", "three_state_enable", "positive_unate")], "(TE') | A", "no state gives cell_fall, fall_transition"),
+])
+def test_a_group_the_function_does_not_sensitise_fails(tmp_path, groups, three_state, match):
+    inputs = ("A", "B", "C", "TE") if three_state else ("A", "B", "C")
+    func = "(!A&!B)" if not three_state else "(!A)"
+    with pytest.raises(J.CheckError, match=match):
+        jobs_of(tmp_path, func, inputs, groups, three_state)
+
+
+def _sim_with(values):
+    plan = G.Plan("plain", 150.0, Path("x.lib"), [], [])
+    return G.SimResult(plan, [Path("x.sp")], values, {}, {}, 0.0, 0.0)
+
+
+def test_reference_is_the_greatest_over_the_states_in_both_orders():
+    for order in ((1.0e-11, 3.0e-11, 2.0e-11), (3.0e-11, 1.0e-11, 2.0e-11), (2.0e-11, 1.0e-11, 3.0e-11)):
+        vals = {("c", 0, f"A={i}", "cell_rise", 0): v for i, v in enumerate(order)}
+        ref, st, allv = _sim_with(vals).reference("c", 0, "cell_rise", 0)
+        assert ref == 3.0e-11 and allv[st] == 3.0e-11 and len(allv) == 3
+    # negative delays (a release before the input's 50 %): still the greatest
+    vals = {("c", 0, "A=0", "cell_fall", 0): -4e-11, ("c", 0, "A=1", "cell_fall", 0): -1e-11}
+    assert _sim_with(vals).reference("c", 0, "cell_fall", 0)[0] == -1e-11
+    with pytest.raises(J.CheckError, match="no run value"):
+        _sim_with(vals).reference("c", 0, "cell_rise", 0)
+
+
+# --------------------------------------------------------------------------------------------
+# The verdict
+
+
+def _verdict_base():
+    """Made-up items: two cells, each arc kind; sim over 10 ps to 1.5 ns, sta within 2 %."""
+    v = G.Verdict()
+    n = 0
+    for cell, arcs in (("c1", ("combinational negative_unate", "combinational positive_unate")),
+                       ("c2", ("three_state_enable positive_unate", "three_state_disable negative_unate"))):
+        for gi, arc in enumerate(arcs):
+            for kind in G.KINDS:
+                for k in range(G.POINTS_PER_CELL):
+                    sim = (10 + 37 * n) * 1e-12
+                    n += 1
+                    it = G.g2_item(sim, sim * (1 + 0.02 * ((n % 3) - 1)))
+                    it.update(cell=cell, short=cell, group=arc, gidx=gi, arc_kind=arc, kind=kind, k=k,
+                              point=(0.1, 0.01), state="-")
+                    v.items.append(it)
+    return v
+
+
+def _set(v, pick, sta):
+    it = next(i for i in v.items if pick(i))
+    it.update(G.g2_item(it["sim"], sta(it["sim"])))
+    return it
+
+
+PCT = lambda i: i["sim"] > 1e-9 and i["arc_kind"] == "three_state_disable negative_unate" and i["kind"] == "rise_transition"  # noqa: E731
+PS = lambda i: i["sim"] < 20e-12                                                                # noqa: E731
+
+
+def test_verdict_base_passes():
+    v = _verdict_base()
+    assert v.ok and not v.failures()
+    assert next(i for i in v.items if PCT(i))["sim"] * G.G2_REL > G.G2_ABS
+    assert next(i for i in v.items if PS(i))["sim"] * G.G2_REL < G.G2_ABS
 
 
 @pytest.mark.parametrize("factor,passes", [(1.0501, False), (0.9499, False), (1.0499, True), (0.9501, True)])
-def test_g2_percent_term_just_past_each_side(factor, passes):
-    sim, sta = _base()
-    sta[PCT_KEY] = sim[PCT_KEY] * factor
-    res = J.g2_judge(sim, sta)
-    assert res["rise_transition"][1] is passes
-    for kind in J.KINDS:
-        if kind != "rise_transition":
-            assert res[kind][1], f"{kind} should pass: only one point is planted"
-    if not passes:
-        assert res["rise_transition"][0]["key"] == PCT_KEY
+def test_percent_term_just_past_each_side_fails_one_arc_and_table_kind(factor, passes):
+    v = _verdict_base()
+    it = _set(v, PCT, lambda s: s * factor)
+    assert v.ok is passes
+    by = v.by_arc_kind()
+    for key, (w, ok) in by.items():
+        if key == ("three_state_disable negative_unate", "rise_transition"):
+            assert ok is passes
+            if not passes:
+                assert w is it
+        else:
+            assert ok, f"{key} should pass: only one value is planted"
 
 
 @pytest.mark.parametrize("delta_ps,passes", [(2.01, False), (-2.01, False), (1.99, True), (-1.99, True)])
-def test_g2_ps_term_just_past_each_side(delta_ps, passes):
-    sim, sta = _base()
-    sta[PS_KEY] = sim[PS_KEY] + delta_ps * 1e-12
-    assert abs(delta_ps * 1e-12) / sim[PS_KEY] > J.G2_REL  # the % term alone would fail it
-    res = J.g2_judge(sim, sta)
-    assert res["cell_fall"][1] is passes
-    for kind in J.KINDS:
-        if kind != "cell_fall":
-            assert res[kind][1]
-    if not passes:
-        assert res["cell_fall"][0]["key"] == PS_KEY
+def test_ps_term_just_past_each_side(delta_ps, passes):
+    v = _verdict_base()
+    it = _set(v, PS, lambda s: s + delta_ps * 1e-12)
+    assert abs(delta_ps * 1e-12) / it["sim"] > G.G2_REL     # the % term alone would fail it
+    assert v.ok is passes
+    assert len(v.failures()) == (0 if passes else 1)
+    bad = [k for k, (_, ok) in v.by_arc_kind().items() if not ok]
+    assert bad == ([] if passes else [(it["arc_kind"], it["kind"])])
 
 
-def test_g2_worst_in_both_orders():
-    small = dict(ratio=0.3, name="small")
-    big = dict(ratio=0.9, name="big")
+def test_worst_in_both_orders():
+    small, big = dict(ratio=0.3, name="small"), dict(ratio=0.9, name="big")
     assert J.worst([small, big], key=lambda x: x["ratio"])["name"] == "big"
     assert J.worst([big, small], key=lambda x: x["ratio"])["name"] == "big"
-    # through the judge: the worst item is reported wherever it sits in the key order
-    for key in ((0, "A", "cell_rise"), (len(J.G2_POINTS) - 1, "C", "cell_rise")):
-        sim, sta = _base()
-        sta[key] = sim[key] + 0.95 * max(J.G2_REL * sim[key], J.G2_ABS)
-        w, ok = J.g2_judge(sim, sta)["cell_rise"]
-        assert ok and w["key"] == key
+    for first in (True, False):
+        v = _verdict_base()
+        items = [i for i in v.items if i["arc_kind"] == "combinational negative_unate" and i["kind"] == "cell_rise"]
+        target = items[0] if first else items[-1]
+        target.update(G.g2_item(target["sim"], target["sim"] + 0.95 * max(G.G2_REL * target["sim"], G.G2_ABS)))
+        w, ok = v.by_arc_kind()[("combinational negative_unate", "cell_rise")]
+        assert ok and w is target
 
 
-# ----------------------------------------------------------------------------- removed or garbled input
+def test_verdict_with_a_problem_or_no_item_fails():
+    v = _verdict_base()
+    v.problems.append("a cell could not be judged")
+    assert not v.ok
+    assert not G.Verdict().ok
 
 
-def test_g2_sta_parse_reads_a_madeup_library_exactly(tmp_path):
-    """The dcalc parse maps every point, arc and table kind: made-up tables exact under
-    bilinear interpolation, read back through sta at the G2 points."""
-    for swap in (False, True):
-        lib = J.write_madeup_lib(tmp_path / f"m{int(swap)}.lib", _bilinear, swap_axes=swap)
-        got = J.g2_sta(lib, tmp_path)
-        for (k, pin, kind), v in got.items():
-            s, c = J.G2_POINTS[k]
-            assert abs(v * 1e9 - _bilinear(pin, kind, s, c)) < 1e-6, (k, pin, kind)
+# --------------------------------------------------------------------------------------------
+# The library: removed, garbled, a cell missing
 
 
-def test_g2_missing_library_fails(tmp_path):
+def test_missing_library_fails(tmp_path):
     with pytest.raises(J.CheckError, match="missing"):
-        J.g2_sta(tmp_path / "nothere.lib", tmp_path)
-    with pytest.raises(J.CheckError, match="missing"):
-        J.parse_liberty(tmp_path / "nothere.lib")
+        G.read_library(tmp_path / "nothere.lib", "hot150", "plain")
 
 
-def test_g2_garbled_library_fails(tmp_path):
-    lib = J.write_madeup_lib(tmp_path / "m.lib", _bilinear)
-    text = lib.read_text()
+def test_garbled_library_fails(tmp_path):
+    text = write_madeup(tmp_path / "m.lib").read_text()
     cut = planted.write(tmp_path / "cut.lib", text[: len(text) // 2], "the library cut at half its length")
     with pytest.raises(J.CheckError):
-        J.g2_sta(cut, tmp_path)
-    with pytest.raises(J.CheckError):
-        J.parse_liberty(cut)
+        G.read_library(cut, "hot150", "plain")
     bad = planted.write(tmp_path / "bad.lib", text.replace('values ("', 'values ("0.1x, ', 1),
                         "a table value garbled to 0.1x")
-    with pytest.raises(J.CheckError, match="not a number"):
-        J.nand3_tables(J.parse_liberty(bad))
+    lib = G.read_library(bad, "hot150", "plain")
+    assert list(lib.problems) == [P + "nand3_1"] and "not a number" in lib.problems[P + "nand3_1"]
+    assert list(lib.cells) == [P + "xor2_1", P + "einvp_2"]
 
 
-@pytest.fixture(scope="module")
-def madeup_dcalc_text(tmp_path_factory):
-    d = tmp_path_factory.mktemp("g2sta")
-    lib = J.write_madeup_lib(d / "m.lib", _bilinear)
-    J.g2_sta(lib, d, temp=150, library="madeup")
-    return (d / "g2_dcalc.log").read_text()
+def test_one_table_kind_removed_from_one_group_fails_that_cell(tmp_path):
+    text = write_madeup(tmp_path / "m.lib").read_text()
+    i = text.index('related_pin : "TE";\n        timing_sense : "negative_unate"')
+    j = text.index("fall_transition (", i)
+    k = text.index("        }\n", j) + len("        }\n")
+    bad = planted.write(tmp_path / "bad.lib", text[:j] + text[k:], "fall_transition of einvp_2's disable group removed")
+    lib = G.read_library(bad, "hot150", "plain")
+    assert list(lib.problems) == [P + "einvp_2"] and "0 fall_transition tables" in lib.problems[P + "einvp_2"]
+
+
+def test_tables_of_one_cell_on_two_grids_fail(tmp_path):
+    text = write_madeup(tmp_path / "m.lib").read_text()
+    first = f'index_2 ("{", ".join(f"{x:.10g}" for x in GRID13_LOADS)}")'
+    i = text.index("cell_fall (", text.index(P + "xor2_1"))
+    j = text.index(first, i)
+    bad = text[:j] + first.replace("0.0005,", "0.00051,") + text[j + len(first):]
+    p = planted.write(tmp_path / "bad.lib", bad, "one table of xor2_1 on another load axis")
+    lib = G.read_library(p, "hot150", "plain")
+    assert list(lib.problems) == [P + "xor2_1"] and "axes differ" in lib.problems[P + "xor2_1"]
+
+
+def test_listed_cell_missing_fails_unless_misses_names_it_for_extracted(tmp_path):
+    lib = madeup_lib(tmp_path)
+    need = [P + "nand3_1", P + "a21oi_2"]
+    misses = tmp_path / "MISSES.md"
+    misses.write_text("| what | value | limit | reason |\n|---|---|---|---|\n"
+                      "| C-hd-a21oi_2-hot150 extracted | 12 % | 10 % | G1 missed |\n")
+    bad, left = G.missing_cells(lib, need, misses)
+    assert len(bad) == 1 and "a21oi_2 is missing" in bad[0] and not left
+    lib.kind = "extracted"
+    bad, left = G.missing_cells(lib, need, misses)
+    assert not bad and [n for n, _ in left] == [P + "a21oi_2"]
+    misses.write_text("| what | value | limit | reason |\n|---|---|---|---|\n")
+    bad, left = G.missing_cells(lib, need, misses)
+    assert len(bad) == 1 and "no MISSES.md row" in bad[0]
+
+
+def test_judge_finds_a_cell_or_group_the_runs_do_not_hold(tmp_path):
+    lib = madeup_lib(tmp_path)
+    plan = G.make_plan(lib)
+    vals = {}
+    for j in plan.jobs:
+        for e, (_, dk, tk) in j.edges.items():
+            for k in range(G.POINTS_PER_CELL):
+                vals[(j.cell, j.group, j.state_label, dk, k)] = 1e-10
+                vals[(j.cell, j.group, j.state_label, tk, k)] = 1e-10
+    sim = G.SimResult(plan, [Path("x.sp")], vals, {}, {}, 0, 0)
+    sta = {(c.name, g.index, kd, k): 1e-10 for c in lib.cells.values() for g in c.groups
+           for kd in G.KINDS for k in range(G.POINTS_PER_CELL)}
+    assert G.judge(lib, sta, sim).ok
+    short = G.SimResult(G.Plan("plain", 150.0, lib.path, plan.cells[:2], plan.jobs), [Path("x.sp")], vals, {}, {}, 0, 0)
+    v = G.judge(lib, sta, short)
+    assert not v.ok and any("einvp_2 is not in the runs" in p for p in v.problems)
+    sta2 = dict(sta)
+    del sta2[(P + "xor2_1", 1, "cell_fall", 3)]
+    v = G.judge(lib, sta2, sim)
+    assert not v.ok and len(v.problems) == 1 and "no sta value" in v.problems[0]
+
+
+# --------------------------------------------------------------------------------------------
+# OpenSTA: its values of a made-up library, and its output removed or garbled
+
+
+def test_sta_reads_every_group_and_table_kind_of_a_madeup_library_exactly(madeup_sta):
+    lib, res, _ = madeup_sta
+    names = list(lib.cells)
+    n = 0
+    for c in lib.cells.values():
+        ci = names.index(c.name)
+        for g in c.groups:
+            for ki, kind in enumerate(G.KINDS):
+                for k, (s, cl) in enumerate(c.points):
+                    got = res.values[(c.name, g.index, kind, k)]
+                    assert abs(got * 1e9 - _bilinear(ci, g.index, ki, s, cl)) < 2e-6, (c.name, g.key, kind, k)
+                    n += 1
+    assert n == len(res.values) == (3 + 4 + 3) * 4 * G.POINTS_PER_CELL
+
+
+def test_sta_run_of_a_missing_library_fails(tmp_path, madeup_sta):
+    lib, _, _ = madeup_sta
+    gone = G.Library(tmp_path / "nothere.lib", "hot150", "plain", 150.0, lib.name, lib.cells)
+    with pytest.raises(J.CheckError):
+        G.run_sta(gone, tmp_path / "sta")
 
 
 def _first_line_with(text, start, new):
@@ -400,11 +722,19 @@ def _first_line_with(text, start, new):
     return "\n".join(lines) + "\n"
 
 
+def _drop_arc(text, arc):
+    """The output with the block of the first arc line `arc` removed (up to its separator)."""
+    i = text.index(arc + "\n")
+    j = text.index("....", i)
+    j = text.index("\n", j) + 1
+    return text[:i] + text[j:]
+
+
 DCALC_GARBLES = {
     "delay garbled": (lambda t: t.replace("Delay = ", "Delay = x", 1), "not understood"),
     "slew label garbled": (lambda t: t.replace("Slew = ", "Slow = ", 1), "not understood"),
     "cut short": (lambda t: t[: len(t) // 2], ""),
-    "arc not inverting": (lambda t: t.replace("A ^ -> Y v", "A ^ -> Y ^", 1), "not inverting"),
+    "removed": (lambda t: "", "SIMCHECK-END"),
     "a warning line": (lambda t: t.replace("Arc type: combinational", "Arc type: combinational\n"
                                            "Warning: something sta might say", 1), "not understood"),
     "an unknown line": (lambda t: t.replace("PVT scale factor", "Some new line\nPVT scale factor", 1),
@@ -412,142 +742,235 @@ DCALC_GARBLES = {
     "no end line": (lambda t: t.replace("SIMCHECK-END", ""), "SIMCHECK-END"),
     "a line after the end": (lambda t: t + "Cell: sky130_fd_sc_hd__nand3_1\n", "after SIMCHECK-END"),
     "looked up at another slew": (lambda t: _first_line_with(t, "------- input_net_transition",
-                                                             "------- input_net_transition = 0.0124000"),
+                                                             "------- input_net_transition = 0.0290000"),
                                   "not the point's"),
     "looked up at another load": (lambda t: _first_line_with(t, "|       total_output_net_capacitance",
-                                                             "|       total_output_net_capacitance = 0.0006400"),
+                                                             "|       total_output_net_capacitance = 0.0011000"),
                                   "not the point's"),
     "another temperature": (lambda t: t.replace("T = 150.0000000", "T = 100.0000000", 1), "T = 150"),
-    "another library": (lambda t: t.replace("Library: madeup", "Library: other", 1), "library other"),
+    "another library": (lambda t: t.replace("Library: savt_hd__tt_150C_1v80", "Library: other", 1), "library other"),
     "another cell": (lambda t: t.replace("Cell: sky130_fd_sc_hd__nand3_1", "Cell: sky130_fd_sc_hd__nand2_1", 1),
                      "nand2_1"),
-    "positive sense": (lambda t: t.replace("Arc sense: negative_unate", "Arc sense: positive_unate", 1),
-                       "positive_unate"),
+    "a sense the cell lacks": (lambda t: t.replace("Arc sense: negative_unate", "Arc sense: positive_unate", 1),
+                               "no such group"),
+    "an arc not inverting": (lambda t: t.replace("A ^ -> Y v", "A ^ -> Y ^", 1), "does not go as"),
+    "an enable edge swapped": (lambda t: t.replace("TE ^ -> Z Z1", "TE v -> Z Z1", 1), "does not go as"),
+    "a disable arc as an enable": (lambda t: t.replace("Arc type: tristate disable", "Arc type: tristate enable", 1),
+                                   "no such group"),
+    "a disable arc removed": (lambda t: _drop_arc(t, "TE v -> Z 1Z"), "reported no cell_fall of .*three_state_disable"),
+    "an enable arc removed": (lambda t: _drop_arc(t, "TE ^ -> Z Z1"), "reported no cell_rise of .*three_state_enable"),
+    "a positive arc removed": (lambda t: _drop_arc(t, "A v -> X v"), "reported no cell_fall of .*xor2_1 A->X combinational positive"),
     "PVT scale not 1": (lambda t: t.replace("PVT scale factor = 1.0000000", "PVT scale factor = 1.1000000", 1),
                         "PVT scale"),
     "a lookup line removed": (lambda t: _first_line_with(t, "|       total_output_net_capacitance", ""),
                               "no lookup"),
     "delay not the table value": (lambda t: _first_line_with(t, "Delay = ", "Delay = 0.9999999"), "table value"),
-    "a point printed twice": (lambda t: t.replace("SIMCHECK-POINT 1 ", "SIMCHECK-POINT 0 ", 1), "point 0 printed"),
-    "a point echoed at another slew": (lambda t: t.replace("SIMCHECK-POINT 1 0.028 ", "SIMCHECK-POINT 1 0.029 ", 1),
-                                       "asked for"),
-    "an arc printed twice": (lambda t: t.replace("B ^ -> Y v", "A ^ -> Y v", 1), "twice"),
+    "a point printed twice": (lambda t: t.replace("SIMCHECK-POINT sky130_fd_sc_hd__nand3_1 1 ",
+                                                  "SIMCHECK-POINT sky130_fd_sc_hd__nand3_1 0 ", 1), "printed where"),
+    "a point echoed at another slew": (lambda t: re.sub(r"SIMCHECK-POINT (\S+) 1 (\S+) ",
+                                                        r"SIMCHECK-POINT \1 1 0.999 ", t, count=1), "asked for"),
+    "an arc printed twice": (lambda t: t.replace("B ^ -> Y v", "A ^ -> Y v", 1), "is not B -> Y|twice"),
 }
 
 
-def test_g2_sta_output_of_madeup_library_reads(madeup_dcalc_text):
-    got = J.parse_dcalc(madeup_dcalc_text, J.G2_POINTS, temp=150, library="madeup")
-    assert len(got) == len(J.G2_POINTS) * len(J.PINS) * len(J.KINDS)
+def test_sta_output_of_madeup_library_reads(madeup_sta):
+    lib, res, text = madeup_sta
+    got = G.parse_dcalc(text, lib.cells.values(), temp=150, library=lib.name)
+    assert got == res.values
 
 
 @pytest.mark.parametrize("how", sorted(DCALC_GARBLES))
-def test_g2_garbled_sta_output_fails(madeup_dcalc_text, how):
-    """Every line the parser does not know, and every line that says something other than
-    the lookup asked for, fails."""
+def test_garbled_sta_output_fails(madeup_sta, how):
+    """Every line the parser does not know, every line that says something other than the
+    lookup asked for, and every table kind missing, fails."""
+    lib, _, text = madeup_sta
     change, match = DCALC_GARBLES[how]
-    bad = change(madeup_dcalc_text)
-    assert bad != madeup_dcalc_text
+    bad = change(text)
+    assert bad != text
     with pytest.raises(J.CheckError, match=match):
-        J.parse_dcalc(bad, J.G2_POINTS, temp=150, library="madeup")
+        G.parse_dcalc(bad, lib.cells.values(), temp=150, library=lib.name)
 
 
-def test_g2_dcalc_parser_wants_the_points_asked_for(madeup_dcalc_text):
-    with pytest.raises(J.CheckError):
-        J.parse_dcalc(madeup_dcalc_text, len(J.G2_POINTS))
-    with pytest.raises(J.CheckError, match="asked for"):
-        J.parse_dcalc(madeup_dcalc_text, [(0.0124, 0.00063)] + J.G2_POINTS[1:])
-    with pytest.raises(J.CheckError):
-        J.parse_dcalc(madeup_dcalc_text, J.G2_POINTS[:-1])
+# --------------------------------------------------------------------------------------------
+# ngspice: its output removed or garbled, a failed run, another temperature
 
 
-def test_g2_garbled_ngspice_output_fails(tmp_path):
-    out = "a_cell_fall         =  7.289503e-11 targ=  3.0e-10 trig=  2.2e-10\n"
-    assert J.parse_meas(out, ["a_cell_fall"]) == {"a_cell_fall": 7.289503e-11}
-    with pytest.raises(J.CheckError, match="missing"):
-        J.parse_meas(out, ["a_cell_fall", "a_cell_rise"])
-    with pytest.raises(J.CheckError, match="missing"):
-        J.parse_meas(out.replace("7.289503e-11", "abc"), ["a_cell_fall"])
-    with pytest.raises(J.CheckError, match="twice"):
-        J.parse_meas(out + out, ["a_cell_fall"])
+def _plan(tmp_path):
+    return G.make_plan(madeup_lib(tmp_path))
 
 
-def test_g2_failed_ngspice_run_fails(tmp_path):
-    """A deck that names a cell the netlist lacks: ngspice's error is a failed check. The same
-    deck unchanged runs clean (the control)."""
-    two = J.G2_POINTS[:2]
-    deck = J.g2_deck("plain", 150, two)
-    got = J.parse_g2_points(J.run_ngspice(deck, tmp_path, "control", temp_c=150), [0, 1], points=two)
-    assert len(got) == 2 * len(J.PINS) * len(J.KINDS)
-    assert deck.count(" sky130_fd_sc_hd__nand3_1\n") == 3
-    bad = deck.replace(" sky130_fd_sc_hd__nand3_1\n", " sky130_fd_sc_hd__nokit_nand3_1\n", 1)
-    bad = planted.first_line(tmp_path / "broken.sp", "instance xa names sky130_fd_sc_hd__nokit_nand3_1") + "\n" + bad
-    with pytest.raises(J.CheckError, match="nokit"):
-        J.run_ngspice(bad, tmp_path, "broken", temp_c=150)
-
-
-def test_g2_run_at_another_temperature_fails(tmp_path):
-    """The ngspice wrapper reads the temperature of every analysis: the deck filled for 150 C
-    but judged as a 100 C run fails."""
-    deck = J.g2_deck("plain", 150, J.G2_POINTS[:2])
-    with pytest.raises(J.CheckError, match="TEMP = 150"):
-        J.run_ngspice(deck, tmp_path, "t150", temp_c=100)
-
-
-def _points_output(indices=(0, 1), low=0.001, high=1.799):
-    """Made-up output of the G2 deck: each point's measurements between its two lines."""
+def made_up_output(plan, trans, skew=None):
+    """ngspice output as the deck prints it, with made-up values: each transient's block, its
+    count and every measurement. skew(job, q, value) may change a value."""
     out = ["Circuit: made-up"]
-    for k in range(len(indices)):
-        out.append(f"SIMCHECK-POINT {k} 1.23e-11 6.3e-16")
-        for p in "abc":
-            for n, kd in enumerate(J.KINDS):
-                out.append(f"{p}_{kd:20s}=  {(k + 1) * (n + 2) * 1.0e-11:e} targ=  1e-10 trig=  2e-10")
-            out.append(f"{p}_low_end           =  {low:e}")
-            out.append(f"{p}_high_end          =  {high:e}")
-        out.append(f"SIMCHECK-POINT-END {k}")
+    for (k, edge), bound, measured in trans:
+        out.append(f"G2-TRAN {k} {edge}")
+        out.append("Doing analysis at TEMP = 150.000000 and TNOM = 27.000000")
+        out.append(f"G2-COUNT {bound // 3}")
+        for j, m in measured:
+            job = plan.jobs[j]
+            up = job.edges[edge][0] == "rise"
+            if job.role == "disable":
+                start, end = (0.1, 1.79) if up else (1.7, 0.01)
+            else:
+                start, end = (0.0, 1.8) if up else (1.8, 0.0)
+            vals = {"start": start, "delay": (20 + j + k) * 1e-12, "trans": (30 + j) * 1e-12, "end": end}
+            for q, x in vals.items():
+                if skew:
+                    x = skew(job, q, x)
+                out.append(f"{m}_{q:10s} =  {x:e}" + (" targ=  1e-10 trig=  2e-10" if q in ("delay", "trans") else ""))
+        out.append(f"G2-TRAN-END {k} {edge}")
     out.append("SIMCHECK-END")
     return "\n".join(out) + "\n"
 
 
-def test_g2_points_output_is_read_per_point():
-    pts = [(0, 0)] * 3 + [(0.0123, 0.00063)] + [(0, 0)] * 2 + [(0.0123, 0.00063)]
-    assert len(J.parse_g2_points(_points_output(), [3, 6], points=pts)) == 24
-    with pytest.raises(J.CheckError, match="ran at"):
-        J.parse_g2_points(_points_output(), [3, 6], points=J.G2_POINTS)
-    got = J.parse_g2_points(_points_output(), [3, 6])
-    assert len(got) == 2 * 3 * 4
-    assert got[(3, "A", "cell_rise")] == pytest.approx(2e-11)
-    assert got[(6, "C", "fall_transition")] == pytest.approx(2 * 5 * 1e-11)
+def test_sim_output_is_read_per_transient(tmp_path):
+    plan = _plan(tmp_path)
+    _, trans = G.make_deck(plan)
+    values, levels, counts = G.parse_sim(made_up_output(plan, trans), plan, trans)
+    # every job, table kind and point once
+    assert len(values) == sum(len(j.edges) * 2 for j in plan.jobs) * G.POINTS_PER_CELL
+    assert len(counts) == 2 * G.POINTS_PER_CELL
 
 
-def _garble_first(text, name):
+def _garble_first(text, start):
     lines = text.splitlines()
-    k = next(i for i, l in enumerate(lines) if l.startswith(name))
+    k = next(i for i, l in enumerate(lines) if l.startswith(start))
     lines[k] = lines[k].replace("=  ", "=  x", 1)
     return "\n".join(lines) + "\n"
 
 
-def test_g2_garbled_points_output_fails():
-    good = _points_output()
+def test_garbled_or_removed_sim_output_fails(tmp_path):
+    plan = _plan(tmp_path)
+    _, trans = G.make_deck(plan)
+    good = made_up_output(plan, trans)
+    first_m = trans[0][2][0][1]
     bads = {
-        "no end line": good.replace("SIMCHECK-POINT-END 1\n", ""),
-        "a point missing": good.replace("SIMCHECK-POINT 1 ", "SIMCHECK-POINTX 1 "),
-        "printed twice": good.replace("SIMCHECK-POINT 1 ", "SIMCHECK-POINT 0 ").replace("SIMCHECK-POINT-END 1", "SIMCHECK-POINT-END 0"),
-        "garbled point line": good.replace("SIMCHECK-POINT 1 1.23e-11", "SIMCHECK-POINT 1 1.2x3e-11"),
-        "a measurement missing": good.replace("b_cell_fall", "b_cell_fal", 1),
-        "a garbled value": _garble_first(good, "c_rise_transition"),
+        "removed": "",
+        "no end line": good.replace("G2-TRAN-END 1 rise\n", ""),
+        "a transient missing": good.replace("G2-TRAN 2 fall\n", "G2-TRANX 2 fall\n"),
+        "printed twice": good.replace("G2-TRAN 1 rise", "G2-TRAN 0 rise").replace("G2-TRAN-END 1 rise", "G2-TRAN-END 0 rise"),
+        "no count": good.replace("G2-COUNT", "G2-CONT", 1),
+        "a measurement missing": good.replace(f"{first_m}_delay", f"{first_m}_dlay", 1),
+        "a garbled value": _garble_first(good, f"{first_m}_trans"),
         "cut short": good[: len(good) // 2],
     }
     for what, text in bads.items():
         with pytest.raises(J.CheckError):
-            J.parse_g2_points(text, [0, 1])
+            G.parse_sim(text, plan, trans)
             pytest.fail(f"read despite {what}")
-    with pytest.raises(J.CheckError, match="did not settle"):
-        J.parse_g2_points(_points_output(low=0.05), [0, 1])
-    with pytest.raises(J.CheckError, match="did not settle"):
-        J.parse_g2_points(_points_output(high=1.7), [0, 1])
 
 
-# ----------------------------------------------------------------------------- corner and netlist
+@pytest.mark.parametrize("role,q,value,match", [
+    ("comb", "start", 0.05, "when the edge starts"),
+    ("comb", "end", 1.0, "did not settle"),
+    ("enable", "end", 0.9, "did not settle"),
+    ("disable", "start", 0.9, "held level"),
+    ("disable", "end", 0.9, "not 80 % of the way"),
+    ("comb", "trans", -1e-12, "not positive"),
+])
+def test_sim_output_of_an_output_that_did_not_settle_fails(tmp_path, role, q, value, match):
+    plan = _plan(tmp_path)
+    _, trans = G.make_deck(plan)
+    done = []
+
+    def skew(job, qq, x):
+        if job.role == role and qq == q and not done:
+            done.append(1)
+            return value
+        return x
+    with pytest.raises(J.CheckError, match=match):
+        G.parse_sim(made_up_output(plan, trans, skew), plan, trans)
+
+
+def test_sim_output_past_its_count_bound_fails(tmp_path):
+    plan = _plan(tmp_path)
+    _, trans = G.make_deck(plan)
+    good = made_up_output(plan, trans)
+    bound = trans[3][1]
+    bad = good.replace(f"G2-COUNT {bound // 3}", f"G2-COUNT {bound + 1}", 4)
+    with pytest.raises(J.CheckError, match="past its bound"):
+        G.parse_sim(bad, plan, trans)
+    G.parse_sim(good.replace(f"G2-COUNT {bound // 3}", f"G2-COUNT {bound}", 4), plan, trans)
+
+
+@pytest.fixture(scope="module")
+def small_run(tmp_path_factory):
+    """One real ngspice session of nand3_1 alone (the plain netlist, 150 C), its five points."""
+    d = tmp_path_factory.mktemp("g2sim")
+    spec = {P + "nand3_1": MADEUP_CELLS[P + "nand3_1"]}
+    lib = G.read_library(write_madeup(d / "n.lib", cells=spec), "hot150", "plain")
+    plan = G.make_plan(lib)
+    return d, plan, G.run_sim(plan, d, "control")
+
+
+def test_a_clean_run_reads_and_its_temperature_is_checked(small_run):
+    d, plan, res = small_run
+    assert len(res.values) == 3 * 4 * G.POINTS_PER_CELL
+    assert all(c <= b for c, b in res.counts.values())
+    out, err = (d / "control.out").read_text(), (d / "control.err").read_text()
+    assert not J.ngspice_problems(0, out, err, 150)
+    assert any("TEMP = 150" in p for p in J.ngspice_problems(0, out, err, 100))
+
+
+def test_a_failed_ngspice_run_fails(small_run, tmp_path):
+    """The deck with its cell named as one the netlist lacks: ngspice's error is a failed
+    check (the same deck unchanged ran clean above)."""
+    d, plan, _ = small_run
+    deck = (d / "control.sp").read_text()
+    assert deck.count(f" {P}nand3_1\n") == 3
+    bad = deck.replace(f" {P}nand3_1\n", f" {P}nokit_nand3_1\n", 1)
+    path = planted.write(tmp_path / "broken.sp", bad, "instance names sky130_fd_sc_hd__nokit_nand3_1")
+    p = G.run_process([J.tool("ngspice"), "-b", path.name], tmp_path, "broken", timeout=120)
+    assert J.ngspice_problems(p.returncode, p.stdout, p.stderr, 150)
+
+
+def test_a_session_past_its_time_out_is_stopped(tmp_path):
+    with pytest.raises(J.CheckError, match="time-out"):
+        G.run_process(["sleep", "5"], tmp_path, "sleep", timeout=0.5)
+
+
+# --------------------------------------------------------------------------------------------
+# Netlists: ports connected by name, sessions by load scale
+
+
+def test_ports_are_connected_by_name(tmp_path, monkeypatch):
+    net = tmp_path / f"{P}nand3_1.spice"
+    net.write_text(f"* made-up\n.subckt {P}nand3_1 Y VPWR C\n+ B VNB A VGND VPB\n"
+                   "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
+    monkeypatch.setattr(G.E, "LAYOUT", tmp_path)
+    lib = madeup_lib(tmp_path)
+    cell = lib.cells[P + "nand3_1"]
+    job = G.group_jobs(cell, cell.groups[1])[0]          # B driven, A and C high
+    nodes = G.instance_nodes(cell, job, 0, "0_1", "extracted").split()
+    assert dict(zip(["Y", "VPWR", "C", "B", "VNB", "A", "VGND", "VPB"], nodes)) == {
+        "A": "vpwr", "B": "r0", "C": "vpwr", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "Y": "o0_1"}
+    net.write_text(f".subckt {P}nand3_1 A B C VGND VNB VPB VPWR\n.ends\n")
+    with pytest.raises(J.CheckError, match="are not the pins"):
+        G.instance_nodes(cell, job, 0, "0_1", "extracted")
+    net.unlink()
+    with pytest.raises(J.CheckError, match="missing"):
+        G.instance_nodes(cell, job, 0, "0_1", "extracted")
+
+
+def test_cells_of_another_load_scale_run_in_a_session_of_their_own(tmp_path):
+    cells = dict(MADEUP_CELLS)
+    cells[P + "clkbuf_8"] = dict(inputs=("A",), out="X", function="(A)", groups=[("A", "combinational", "positive_unate")])
+    p = write_madeup(tmp_path / "m.lib", cells=cells)
+    text = p.read_text()
+    i = text.index(f'cell ("{P}clkbuf_8")')
+    scaled = re.sub(r'index_2 \("([^"]*)"\)',
+                    lambda m: 'index_2 ("' + ", ".join(f"{float(x) * 7.5:.10g}" for x in m.group(1).split(",")) + '")',
+                    text[i:])
+    p.write_text(text[:i] + scaled)
+    lib = G.read_library(p, "hot150", "plain")
+    parts = G.split_plan(G.make_plan(lib))
+    assert [[c.short for c in sp.cells] for sp in parts] == [["nand3_1", "xor2_1", "einvp_2"], ["clkbuf_8"]]
+    assert sum(len(sp.jobs) for sp in parts) == len(G.make_plan(lib).jobs)
+
+
+# --------------------------------------------------------------------------------------------
+# Corner of a library
 
 
 def _header(name="savt_hd__tt_150C_1v80", oc="tt_150C_1v80", temp=150, volt=1.8, nom_t=150,
@@ -555,15 +978,6 @@ def _header(name="savt_hd__tt_150C_1v80", oc="tt_150C_1v80", temp=150, volt=1.8,
     return (f'library ("{name}") {{\n  nom_temperature : {nom_t};\n  nom_voltage : {nom_v};\n'
             f'  operating_conditions ("{oc}") {{\n    process : 1.0;\n    temperature : {temp};\n'
             f'    voltage : {volt};\n  }}\n{extra}  default_operating_conditions : "{default}";\n}}\n')
-
-
-def test_library_corner_reads_the_written_libraries():
-    for corner, kind in J.LIBRARIES:
-        path = J.library_path(corner, kind)
-        try:
-            assert J.library_corner(J.parse_liberty(path), corner) == J.CORNERS[corner][1]
-        except J.CheckError as e:
-            pytest.fail(f"{path}: {e}", pytrace=False)
 
 
 def test_library_corner_catches_a_library_of_another_temperature(tmp_path):
@@ -590,53 +1004,16 @@ def test_library_corner_catches_a_library_of_another_temperature(tmp_path):
         with pytest.raises(J.CheckError, match="h.lib"):
             check(text)
             pytest.fail(f"accepted despite {what}")
-    # the hot150 library read as tt100, and a corner that does not exist
     with pytest.raises(J.CheckError, match="tt100"):
         check(_header(), "tt100")
     with pytest.raises(J.CheckError, match="nokit"):
         check(_header(), "nokit")
 
 
-def test_written_library_read_as_the_other_corner_fails():
+@pytest.mark.parametrize("path,corner,kind", LIBS, ids=LIB_IDS)
+def test_written_library_read_as_the_other_corner_fails(path, corner, kind):
     """Each written library named for the other corner: its operating_conditions give it away,
     and the message names the library."""
-    for corner, kind in J.LIBRARIES:
-        path = J.library_path(corner, kind)
-        other = next(c for c in J.CORNERS if c != corner)
-        with pytest.raises(J.CheckError, match=path.name):
-            J.library_corner(J.parse_liberty(path), other)
-
-
-def test_ports_are_connected_by_name(tmp_path):
-    net = tmp_path / "n.spice"
-    net.write_text("* made-up\n.subckt sky130_fd_sc_hd__nand3_1 Y VPWR C\n+ B VNB A VGND VPB\n"
-                   "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
-    ports, line = J.subckt_ports(net)
-    assert line == 2 and ports == ["Y", "VPWR", "C", "B", "VNB", "A", "VGND", "VPB"]
-    assert J.instance_nodes(ports, "in", "vpwr", "vpwr", "ya") == "ya vpwr vpwr vpwr vgnd in vgnd vpwr"
-    for kind in J.NETLIST_KINDS:
-        try:
-            path, ports, _ = J.cell_ports(kind)
-        except J.CheckError as e:
-            pytest.fail(f"{kind} netlist: {e}", pytrace=False)
-        nodes = J.instance_nodes(ports, "in", "vpwr", "vpwr", "ya").split()
-        assert dict(zip(ports, nodes)) == {"A": "in", "B": "vpwr", "C": "vpwr", "VGND": "vgnd",
-                                           "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "Y": "ya"}, path
-
-
-def test_netlist_with_a_port_missing_or_no_cell_fails(tmp_path, monkeypatch):
-    net = tmp_path / "n.spice"
-    net.write_text(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR\n.ends\n")
-    with pytest.raises(J.CheckError, match=r"n\.spice:1: .* ports"):
-        J.subckt_ports(net)
-    net.write_text(".subckt sky130_fd_sc_hd__nand3_2 A B C VGND VNB VPB VPWR Y\n.ends\n")
-    with pytest.raises(J.CheckError, match="no .subckt"):
-        J.subckt_ports(net)
-    net.write_text(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y\n.ends\n" * 2)
-    with pytest.raises(J.CheckError, match="second"):
-        J.subckt_ports(net)
-    monkeypatch.setattr(J, "EXTRACTED_NETLIST", tmp_path / "gone.spice")
-    with pytest.raises(J.CheckError, match="extracted netlist .*gone.spice is missing"):
-        J.g2_deck("extracted", 150, J.G2_POINTS[:1])
-    with pytest.raises(J.CheckError, match="nokit"):
-        J.netlist_path("nokit")
+    other = _other(CORNERS, corner)
+    with pytest.raises(J.CheckError, match=path.name):
+        G.read_library(path, other, kind)
