@@ -88,7 +88,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | S1 | `tests/synthetic.rs` | four B-source devices (`tests/cases/synth_s1_*.sp`: theta2 = 0; theta2 > 0; a pfet; theta1 < 0 with theta2 > 0) through the same sweep and extraction: the threshold within 2 mV (Vth where theta2 = 0, Vth2 where theta2 > 0), beta (beta2) and theta1 within 5 %; a current doubled or VDS read in mV is caught by value |
 | N2 | `checks/test_n2_layout.py` | Magic extraction and Netgen LVS; changed copies of the extracted netlist must fail |
 | G1 | `checks/test_g1_kit.py` | tt100 tables against the kit's `tt_100C_1v80` nand3_1 tables: median \|error\| at most 25 % plain, 10 % extracted; writes `work/reports/g1-kit-median.txt` |
-| G2 | `checks/test_g2_unseen.py` | own ngspice decks at off-grid (slew, load) points against OpenSTA's interpolation: worst error at most 5 % or 2 ps |
+| G2 | `checks/test_g2_unseen.py` | every cell, timing group and table kind of each library: own ngspice runs (`checks/decks/g2_cells.sp`, sensitising states from the written function, the greatest over them) of the netlist it was made from, at its temperature, at five off-grid (slew, load) points per cell on its own axes, against OpenSTA's `report_dcalc`: worst error at most 5 % or 2 ps per arc kind and table kind; wrong-netlist and wrong-temperature controls; writes `work/reports/g2-unseen.txt` |
 | G3 | `checks/test_g3_path.py` | three nand3_1 in a chain, OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from, at its temperature, on all four libraries: at most 10 %; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
 | G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point |
 | G5 | `checks/test_g5_yosys.py` | Yosys maps a small design (a 4-bit ALU slice; a three-state design where einvp_2 is held) onto each library, using every cell kind it holds; a SAT miter proves the mapped netlist equal to the design; writes `work/reports/g5-yosys.txt` |
