@@ -591,7 +591,8 @@ def point_times(plan, k):
 
 def count_bound(tmax, tstop):
     """The time points a transient may take: twice its length over its maximum step, and 500
-    (the steps ngspice cuts at the ramps' corners). More fails the run."""
+    (the steps ngspice cuts at the ramps' corners). ngspice stops the transient there (`stop
+    after`), and a transient that reaches it fails."""
     return int(2 * tstop / tmax) + 500
 
 
@@ -659,7 +660,8 @@ def make_deck(plan: Plan):
             for j, job in enumerate(plan.jobs):
                 ci = cidx[job.cell]
                 parts.append(section("alter_load", inst=f"{ci}_{j}", load_f=_f(cells[ci].points[k][1] * 1e-12)))
-            parts.append(section("tran_run", tmax=_f(tmax), tstop=_f(tstop)))
+            bound = count_bound(tmax, tstop)
+            parts.append(section("tran_run", tmax=_f(tmax), tstop=_f(tstop), bound=bound))
             measured = []
             for j, job in enumerate(plan.jobs):
                 if edge not in job.edges:
@@ -680,7 +682,7 @@ def make_deck(plan: Plan):
                                          v_to=_f(hi if out_edge == "rise" else lo), **common))
                 measured.append((j, f"m{inst}"))
             parts.append(section("tran_end", k=k, edge=edge))
-            trans.append(((k, edge), count_bound(tmax, tstop), measured))
+            trans.append(((k, edge), bound, measured))
     parts.append(section("end"))
     return "".join(parts), trans
 
@@ -747,8 +749,8 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
         if len(cl) != 1 or len(cl[0]) != 2 or not J._NUM.match(cl[0][1]):
             raise CheckError(f"{here}: no single readable G2-COUNT line")
         count = int(float(cl[0][1]))
-        if count > bound:
-            raise CheckError(f"{here}: {count} time points, past its bound of {bound}")
+        if count >= bound:
+            raise CheckError(f"{here}: {count} time points, at its bound of {bound}: stopped there")
         counts[(k, edge)] = (count, bound)
         names = [f"{m}_{q}" for _, m in measured for q in ("start", "delay", "trans", "end")]
         v = J.parse_meas("\n".join(lines), names, here)

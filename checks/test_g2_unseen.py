@@ -888,10 +888,10 @@ def test_sim_output_past_its_count_bound_fails(tmp_path):
     _, trans = G.make_deck(plan)
     good = made_up_output(plan, trans)
     bound = trans[3][1]
-    bad = good.replace(f"G2-COUNT {bound // 3}", f"G2-COUNT {bound + 1}", 4)
-    with pytest.raises(J.CheckError, match="past its bound"):
+    bad = good.replace(f"G2-COUNT {bound // 3}", f"G2-COUNT {bound}", 4)
+    with pytest.raises(J.CheckError, match="at its bound"):
         G.parse_sim(bad, plan, trans)
-    G.parse_sim(good.replace(f"G2-COUNT {bound // 3}", f"G2-COUNT {bound}", 4), plan, trans)
+    G.parse_sim(good.replace(f"G2-COUNT {bound // 3}", f"G2-COUNT {bound - 1}", 4), plan, trans)
 
 
 @pytest.fixture(scope="module")
@@ -923,6 +923,21 @@ def test_a_failed_ngspice_run_fails(small_run, tmp_path):
     path = planted.write(tmp_path / "broken.sp", bad, "instance names sky130_fd_sc_hd__nokit_nand3_1")
     p = G.run_process([J.tool("ngspice"), "-b", path.name], tmp_path, "broken", timeout=120)
     assert J.ngspice_problems(p.returncode, p.stdout, p.stderr, 150)
+
+
+def test_a_transient_stopped_at_its_count_bound_fails(small_run, tmp_path):
+    """The clean deck with one transient's bound cut to 100 time points: ngspice stops it there
+    and the run fails."""
+    d, plan, _ = small_run
+    deck = (d / "control.sp").read_text()
+    bad = re.sub(r"stop after \d+", "stop after 100", deck, count=1)
+    path = planted.write(tmp_path / "bound.sp", bad, "the first transient's count bound cut to 100")
+    p = G.run_process([J.tool("ngspice"), "-b", path.name], tmp_path, "bound", timeout=120)
+    assert any("interrupted" in x or "stop" in x for x in J.ngspice_problems(p.returncode, p.stdout, p.stderr, 150))
+    _, trans = G.make_deck(plan)
+    trans = [(t[0], 100 if i == 0 else t[1], t[2]) for i, t in enumerate(trans)]
+    with pytest.raises(J.CheckError):
+        G.parse_sim(p.stdout, plan, trans)
 
 
 def test_a_session_past_its_time_out_is_stopped(tmp_path):

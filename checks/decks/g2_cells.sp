@@ -54,6 +54,9 @@ alter @v{{node}}[pulse] = [ {{v1}} {{v2}} {{t1_s}} {{tr_s}} {{tr_s}} 1 2 ]
 *** SECTION alter_load
 alter c{{inst}} = {{load_f}}
 *** SECTION tran_run
+* bounded by count: ngspice stops the transient after {{bound}} time points (then the run fails)
+delete all
+stop after {{bound}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 let g2_count = length(time)
 echo G2-COUNT $&g2_count
