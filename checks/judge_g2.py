@@ -26,7 +26,12 @@ does not). At each point:
   the input edge starts; transition from 20 % to 80 % of the way from that level to the pull's
   rail. Each transient starts from the DC operating point (the settled state) with every ramp
   at its start level and moves every ramp once: one transient per point with all ramps rising,
-  one with all falling.
+  one with all falling. The settled state is the definite one: a node inside a series stack
+  that an edge leaves floating (o22ai_1's a_307_297# between its A1 and A2 pfets when A2 is
+  low and A1 high) settles by leakage over tens of nanoseconds, and an edge measured soon after
+  the opposite one finds it at another level, so its output edge comes out faster than from
+  the settled state (the report's runs at the table points around a failing value show such a
+  difference as one between the check's own values and the written ones there).
 - OpenSTA (tcl/g2_dcalc.tcl, report_dcalc from each related pin to the output): the delay and
   slew of every arc at the point. report_dcalc reports every table kind of every group here,
   three_state_enable (arcs `TE ^ -> Z Z1` and `Z0`: cell_rise/rise_transition and
@@ -85,10 +90,11 @@ T_SWITCH = 0.1e-9      # s, the enable copies' pull switch opens here (before T1
 # over the smallest load C of any cell at that point, at least STEP_FLOOR: the first term is a
 # lower bound of the 20-80 % time of any output edge at load C (the kit's tt_100C_1v80 tables
 # of the seven cells lie above 10 ps + 1 kOhm x C everywhere), so each edge gets at least
-# STEP_PER_EDGE steps. A probe on nand3_1 (slew 1.22 ns, 0.63 fF, 150 C, the fastest output
-# edge there, 17 ps) gave transitions within 0.25 % of a 0.1 ps step's at a 2 ps step and 0.4 %
-# at 4 ps, 5.6 % at 10 ps. Length after T1: SETTLE_T + SETTLE_RAMP x ramp + SETTLE_R x C over
-# the cells. SETTLE_R = 60 kOhm: the disable copies' 20 kOhm pull takes 1.6 time constants,
+# STEP_PER_EDGE steps (a step tied to the input ramp alone gives slew errors of several % at
+# slow-input, light-load points: the note "Kit and tool facts"). That the step is fine enough
+# is checked on every test run: with the step halved no value of nand3_1 moves by more than
+# STEP_CHECK (test_g2_unseen.test_step_halved_moves_no_value).
+# Length after T1: SETTLE_T + SETTLE_RAMP x ramp + SETTLE_R x C over the cells. SETTLE_R = 60 kOhm: the disable copies' 20 kOhm pull takes 1.6 time constants,
 # 32 kOhm x C, to 80 % of its way; the slowest driven edge in the kit's tt_100C_1v80 tables
 # (o22ai_1 rising, 1.42 ns 20-80 % at 77.8 fF, about 13 kOhm) reaches its last 2 % after about
 # 4 time constants, 52 kOhm x C at 100 C. Each output's level at the end is checked (END_TOL,
@@ -97,13 +103,14 @@ STEP_FAST_T = 10e-12
 STEP_FAST_R = 1e3
 STEP_PER_EDGE = 12
 STEP_FLOOR = 1e-12
+STEP_CHECK = (0.002, 0.1e-12)   # relative, absolute (s): a value's change with the step halved
 SETTLE_T = 1e-9
 SETTLE_RAMP = 1.2
 SETTLE_R = 60e3
 START_TOL = 0.01       # x VDD: a combinational output at its rail when the edge starts
 FLOAT_TOL = 0.05       # x VDD: an enable copy's floating output at its pull's rail then
-HELD_TOL = 0.3         # x VDD: a disable copy's held level near its driven rail (einvp_2 driven
-                       # high against the 20 kOhm pull-down sat 0.37 V below VDD at 150 C)
+HELD_TOL = 0.3         # x VDD: a disable copy's held level near its driven rail (the pull holds
+                       # it off the rail; the report gives each run's held levels)
 END_TOL = 0.02         # x VDD: a driven output at its new rail at the end of the transient
 NGSPICE_TIMEOUT = 1800.0   # s, one session
 # Cells whose largest written load exceeds LOAD_GROUP times the smallest largest load of a
@@ -826,15 +833,21 @@ def merge_sims(plan: Plan, parts):
     return out
 
 
-def run_sims(plans, folder):
+def run_sims(plans, folder, tag="g2"):
     """The plans' sessions (split_plan), at most two ngspice at once: [SimResult or
-    CheckError], one per plan."""
+    CheckError], one per plan. Session names: <tag>_<kind>_<temp>C[_p<plan>]_s<session>."""
     subs = [(i, n, sp) for i, p in enumerate(plans) for n, sp in enumerate(split_plan(p))]
+    names = {}
+    for i, n, sp in subs:
+        key = f"{tag}_{sp.kind}_{sp.temp:g}C"
+        names[(i, n)] = key
+    clash = len({names[(i, 0)] for i in range(len(plans))}) < len(plans)
 
     def one(item):
         i, n, sp = item
+        name = names[(i, n)] + (f"_p{i}" if clash else "") + f"_s{n}"
         try:
-            return run_sim(sp, folder, f"g2_{sp.kind}_{sp.temp:g}C_s{n}")
+            return run_sim(sp, folder, name)
         except CheckError as e:
             return e
 
@@ -1255,37 +1268,64 @@ def corners(cell, point):
     return [(cell.slews[a] * 1e9, cell.loads[b] * 1e12) for a in (i, i + 1) for b in (j, j + 1)]
 
 
-def explain(lib: Library, items, sim_kind, folder, most=3):
-    """For the worst `most` failing items: the check's own runs (one session per item, the
-    item's group only) at the four table points around the item's point, beside the written
-    values there, and the bilinear interpolation of each set at the point (OpenSTA's, in the
-    table's own coordinates). Returns report lines; a run that cannot be made says so."""
+def explain_plans(lib: Library, items, sim_kind, most=3):
+    """Plans of the check's own runs at the four table points around each of the worst `most`
+    failing items: per session a copy of each cell concerned with those four points and the
+    failing groups (a second point of one cell goes to another session). Returns (plans,
+    [(item, plan index, copy's group index)])."""
     bad = sorted((it for it in items if it["ratio"] > 1.0), key=lambda it: -it["ratio"])[:most]
-    lines = []
-    for n, it in enumerate(bad):
+    sessions, where = [], []          # sessions: [{cell name: Cell copy}]
+    for it in bad:
         cell = lib.cells[it["cell"]]
         g = cell.groups[it["gidx"]]
         pts = corners(cell, it["point"])
-        g1 = Group(0, g.related, g.ttype, g.sense, g.tables, g.where)
-        one = Cell(cell.name, cell.inputs, cell.output, cell.function, cell.three_state, cell.ftree,
-                   cell.ttree, [g1], cell.slews, cell.loads, cell.where, pts)
-        plan = Plan(sim_kind, lib.temp, lib.path, [one], group_jobs(one, g1))
+        for n, s in enumerate(sessions):
+            c = s.get(cell.name)
+            if c is None or c.points == pts:
+                break
+        else:
+            sessions.append({})
+            n = len(sessions) - 1
+        s = sessions[n]
+        if cell.name not in s:
+            s[cell.name] = Cell(cell.name, cell.inputs, cell.output, cell.function, cell.three_state,
+                                cell.ftree, cell.ttree, [], cell.slews, cell.loads, cell.where, pts)
+        c = s[cell.name]
+        gc = c.group(g.key)
+        if gc is None:
+            gc = Group(len(c.groups), g.related, g.ttype, g.sense, g.tables, g.where)
+            c.groups.append(gc)
+        where.append((it, n, gc.index))
+    plans = []
+    for s in sessions:
+        cells = list(s.values())
+        plans.append(Plan(sim_kind, lib.temp, lib.path, cells,
+                          [j for c in cells for g in c.groups for j in group_jobs(c, g)]))
+    return plans, where
+
+
+def explain_lines(lib: Library, where, results):
+    """Report lines of explain_plans' items from their runs (results: SimResult or CheckError
+    per plan): the check's own values at the four table points beside the written ones, and
+    the bilinear interpolation of each set at the point (OpenSTA's, in the table's own
+    coordinates)."""
+    lines = []
+    for it, n, gi in where:
+        cell = lib.cells[it["cell"]]
+        g = cell.groups[it["gidx"]]
+        pts = corners(cell, it["point"])
+        r = results[n]
         head = (f"    {cell.short} {it['group']} {it['kind']} at point {it['k']} {it['point']}: "
                 f"the check's own runs at the table points around it")
-        try:
-            r = run_sim(plan, folder, f"g2_explain_{lib.corner}_{lib.kind}_{n}")
-        except CheckError as e:
-            lines.append(f"{head}: cannot run: {e}")
+        if isinstance(r, CheckError):
+            lines.append(f"{head}: cannot run: {r}")
             continue
         tb = g.tables[it["kind"]]
         own, wr = [], []
         for k, (s, c) in enumerate(pts):
-            ref, _, _ = r.reference(cell.name, 0, it["kind"], k)
-            i = J.axis_index(tb.slews, s * 1e-9)
-            j = J.axis_index(tb.loads, c * 1e-12)
-            own.append(ref)
-            wr.append(tb.values[i][j])
-        lines.append(f"{head} ({r.decks[0].name}):")
+            own.append(r.reference(cell.name, gi, it["kind"], k)[0])
+            wr.append(tb.values[J.axis_index(tb.slews, s * 1e-9)][J.axis_index(tb.loads, c * 1e-12)])
+        lines.append(f"{head} ({', '.join(d.name for d in r.decks)}):")
         for (s, c), a, b in zip(pts, own, wr):
             lines.append(f"      ({s:.7g} ns, {c:.7g} pF): own {a * 1e12:9.3f} ps, written {b * 1e12:9.3f} ps, "
                          f"{(b - a) * 1e12:+.3f} ps")

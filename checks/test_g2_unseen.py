@@ -18,7 +18,10 @@ Controls, with the runs of this session (no further ngspice run): each library a
 other netlist kind's runs at its own temperature, and against its own kind's runs at the other
 corner's temperature, must fail. Writes work/reports/g2-unseen.txt (`make reports` copies it into
 reports/): per library, arc kind and table kind the worst error and where, per cell, group and
-table kind the same, the savt runs, the ngspice sessions and the CPU time the check took.
+table kind the same, the savt runs, the ngspice sessions and the CPU time the check took; where
+values fail, the check's own runs at the four table points around each of the worst three
+(judge_g2.explain_plans), beside the written values there: equal values there put the error in
+the interpolation, unequal ones in the measurement.
 150 C lies outside the models' -40 to 125 C range: the hot150 runs extrapolate the models.
 """
 import re
@@ -171,8 +174,34 @@ def _cpu_lines():
              f"{sum(len(s.decks) for s in sims)} sessions, sta {sta_cpu:.1f} s over {len(stas)} runs, "
              f"and the pytest process {me.ru_utime + me.ru_stime:.1f} s (all tests of the session "
              f"that ran in it); wall time of the runs {T0.get('prefetch', 0):.1f} s with at most "
-             f"two ngspice at once."]
+             f"two ngspice at once. The runs around failing values (below): ngspice "
+             f"{T0.get('explain_cpu', 0):.1f} s, wall {T0.get('explain', 0):.1f} s."]
     return lines
+
+
+EXPLAINED = {}
+
+
+def explain_all():
+    """The check's own runs at the table points around each library's worst failing values
+    (judge_g2.explain_plans), all in one pool of two: report lines per library."""
+    todo = []
+    for p, corner, kind in LIBS:
+        try:
+            lib = SESSION.library(corner, kind)
+            v = SESSION.judge(corner, kind)
+        except J.CheckError:
+            continue
+        plans, where = G.explain_plans(lib, v.items, kind)
+        if plans:
+            todo.append(((corner, kind), lib, plans, where))
+    t = time.monotonic()
+    results = G.run_sims([pl for *_, plans, _ in todo for pl in plans], folder(), "g2_explain")
+    T0["explain"] = time.monotonic() - t
+    T0["explain_cpu"] = sum(r.cpu for r in results if isinstance(r, G.SimResult))
+    for key, lib, plans, where in todo:
+        mine, results = results[:len(plans)], results[len(plans):]
+        EXPLAINED[key] = G.explain_lines(lib, where, mine)
 
 
 def test_g2_report_written():
@@ -193,6 +222,7 @@ def test_g2_report_written():
              "tcl/g2_dcalc.tcl)."]
     try:
         _start()
+        explain_all()
         lines.append(f"Run folder: {_rel(folder())}")
         lines += _cpu_lines()
         for (kind, temp), s in SESSION.sims.items():
@@ -230,9 +260,9 @@ def test_g2_report_written():
             for n, row in left:
                 lines.append(f"  {n}: left out, MISSES.md: {row[:140]}")
             lines += [f"  FAIL {b}" for b in bad[:30]]
-            if any(it["ratio"] > 1.0 for it in v.items):
+            if (corner, kind) in EXPLAINED:
                 lines.append("  where values fail, the check's own runs at the table points around the worst:")
-                lines += G.explain(lib, v.items, kind, folder())
+                lines += EXPLAINED[(corner, kind)]
             lines.append("  worst per arc kind and table kind:")
             lines += arc_lines(v, "    ")
             lines.append("  per cell, group and table kind (worst over the points; states run):")
@@ -1032,3 +1062,37 @@ def test_written_library_read_as_the_other_corner_fails(path, corner, kind):
     other = _other(CORNERS, corner)
     with pytest.raises(J.CheckError, match=path.name):
         G.read_library(path, other, kind)
+
+
+def test_runs_around_failing_values_share_sessions_where_they_can(tmp_path):
+    lib = madeup_lib(tmp_path)
+    v = G.Verdict()
+    xor = lib.cells[P + "xor2_1"]
+    for gidx, k, ratio in ((0, 0, 3.0), (2, 0, 2.5), (1, 4, 2.0), (0, 1, 0.5)):
+        it = dict(cell=xor.name, gidx=gidx, k=k, point=xor.points[k], ratio=ratio, kind="cell_rise")
+        v.items.append(it)
+    plans, where = G.explain_plans(lib, v.items, "plain")
+    assert len(plans) == 2                      # point 0 (two groups) and point 4
+    assert [len(c.groups) for c in plans[0].cells] == [2] and [len(c.groups) for c in plans[1].cells] == [1]
+    assert all(len(c.points) == 4 for p in plans for c in p.cells)
+    for c in plans[0].cells + plans[1].cells:
+        for s, cl in c.points:
+            assert J.axis_index(c.slews, s * 1e-9) is not None and J.axis_index(c.loads, cl * 1e-12) is not None
+    assert [(n, gi) for _, n, gi in where] == [(0, 0), (0, 1), (1, 0)]
+    assert G.explain_plans(lib, [dict(v.items[3])], "plain") == ([], [])
+
+
+def test_step_halved_moves_no_value(small_run, tmp_path, monkeypatch):
+    """The check's own step is fine enough: nand3_1's session (small_run) again with every
+    transient's maximum step halved moves no value by more than judge_g2.STEP_CHECK."""
+    _, plan, base = small_run
+    monkeypatch.setattr(G, "STEP_PER_EDGE", 2 * G.STEP_PER_EDGE)
+    monkeypatch.setattr(G, "STEP_FLOOR", G.STEP_FLOOR / 2)
+    fine = G.run_sim(plan, tmp_path, "half_step")
+    assert set(fine.values) == set(base.values)
+    rel, ab = G.STEP_CHECK
+    worst = J.worst(list(base.values), key=lambda k: abs(fine.values[k] - base.values[k])
+                    / max(rel * abs(fine.values[k]), ab))
+    d = fine.values[worst] - base.values[worst]
+    assert abs(d) <= max(rel * abs(fine.values[worst]), ab), (
+        f"{worst}: {base.values[worst] * 1e12:.4f} ps at the check's step, {fine.values[worst] * 1e12:.4f} ps at half")
