@@ -669,6 +669,10 @@ def make_deck(plan: Plan):
                 parts.append(section("alter_load", inst=f"{ci}_{j}", load_f=_f(cells[ci].points[k][1] * 1e-12)))
             bound = count_bound(tmax, tstop)
             parts.append(section("tran_run", tmax=_f(tmax), tstop=_f(tstop), bound=bound))
+            lo, hi = 0.2 * VDD, 0.8 * VDD
+            for ci, c in enumerate(cells):
+                parts.append(section("meas_ramp", cell=c.name, node=f"r{ci}", edge=edge,
+                                     v_from=_f(lo if edge == "rise" else hi), v_to=_f(hi if edge == "rise" else lo)))
             measured = []
             for j, job in enumerate(plan.jobs):
                 if edge not in job.edges:
@@ -684,7 +688,6 @@ def make_deck(plan: Plan):
                     parts.append(section("meas_release", pull_rail=job.pull, pull_v=pull_v,
                                          dv_signed=_f(DV if out_edge == "rise" else -DV), **common))
                 else:
-                    lo, hi = 0.2 * VDD, 0.8 * VDD
                     parts.append(section("meas_edge", v_from=_f(lo if out_edge == "rise" else hi),
                                          v_to=_f(hi if out_edge == "rise" else lo), **common))
                 measured.append((j, f"m{inst}"))
@@ -719,9 +722,10 @@ class SimResult:
 def parse_sim(out, plan: Plan, trans, where="ngspice output"):
     """(values, levels, counts) from the deck's output: each transient's block between
     G2-TRAN k edge and G2-TRAN-END k edge, in deck order; its time-point count within its
-    bound; every measurement of every job measured there exactly once; each output at its
-    start level when the edge starts and at its end level at the end (START_TOL, FLOAT_TOL,
-    HELD_TOL, END_TOL)."""
+    bound; each copy's load and each cell's ramp (its 20-80 % time) as they ran equal to the
+    cell's point k; every measurement of every job measured there exactly once; each output at
+    its start level when the edge starts and at its end level at the end (START_TOL,
+    FLOAT_TOL, HELD_TOL, END_TOL)."""
     blocks, cur, order = {}, None, []
     for n, line in enumerate(out.splitlines(), 1):
         w = line.split()
@@ -759,8 +763,31 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
         if count >= bound:
             raise CheckError(f"{here}: {count} time points, at its bound of {bound}: stopped there")
         counts[(k, edge)] = (count, bound)
-        names = [f"{m}_{q}" for _, m in measured for q in ("start", "delay", "trans", "end")]
+        cidx = {c.name: i for i, c in enumerate(plan.cells)}
+        loads = {}
+        for ln in lines:
+            w = ln.split()
+            if w[:1] == ["G2-LOAD"]:
+                if len(w) != 3 or not J._NUM.match(w[2]) or w[1] in loads:
+                    raise CheckError(f"{here}: cannot read {ln.strip()!r}")
+                loads[w[1]] = float(w[2])
+        for j, job in enumerate(plan.jobs):
+            ci = cidx[job.cell]
+            want = plan.cells[ci].points[k][1] * 1e-12
+            got = loads.pop(f"{ci}_{j}", None)
+            if got is None or abs(got - want) > 1e-6 * want:
+                raise CheckError(f"{here}: {job_label(plan.cells[ci], job)}: load {got} F as it ran, "
+                                 f"not the point's {want:g} F")
+        if loads:
+            raise CheckError(f"{here}: loads of copies the plan does not hold: {sorted(loads)}")
+        names = ([f"g2slew_r{ci}" for ci in range(len(plan.cells))]
+                 + [f"{m}_{q}" for _, m in measured for q in ("start", "delay", "trans", "end")])
         v = J.parse_meas("\n".join(lines), names, here)
+        for ci, c in enumerate(plan.cells):
+            want = c.points[k][0] * 1e-9
+            if abs(v[f"g2slew_r{ci}"] - want) > 1e-4 * want:
+                raise CheckError(f"{here}: the ramp of {c.name} ran with a 20-80 % time of "
+                                 f"{v[f'g2slew_r{ci}']:g} s, not the point's slew {want:g} s")
         for j, m in measured:
             job = plan.jobs[j]
             cell = plan.cell(job.cell)

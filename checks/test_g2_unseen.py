@@ -833,10 +833,16 @@ def made_up_output(plan, trans, skew=None):
     """ngspice output as the deck prints it, with made-up values: each transient's block, its
     count and every measurement. skew(job, q, value) may change a value."""
     out = ["Circuit: made-up"]
+    cidx = {c.name: i for i, c in enumerate(plan.cells)}
     for (k, edge), bound, measured in trans:
         out.append(f"G2-TRAN {k} {edge}")
+        for j, job in enumerate(plan.jobs):
+            ci = cidx[job.cell]
+            out.append(f"G2-LOAD {ci}_{j} {plan.cells[ci].points[k][1] * 1e-12:e}")
         out.append("Doing analysis at TEMP = 150.000000 and TNOM = 27.000000")
         out.append(f"G2-COUNT {bound // 3}")
+        for ci, c in enumerate(plan.cells):
+            out.append(f"g2slew_r{ci}           =  {c.points[k][0] * 1e-9:e} targ=  1e-10 trig=  2e-10")
         for j, m in measured:
             job = plan.jobs[j]
             up = job.edges[edge][0] == "rise"
@@ -884,6 +890,9 @@ def test_garbled_or_removed_sim_output_fails(tmp_path):
         "a measurement missing": good.replace(f"{first_m}_delay", f"{first_m}_dlay", 1),
         "a garbled value": _garble_first(good, f"{first_m}_trans"),
         "cut short": good[: len(good) // 2],
+        "a load as it ran not the point's": re.sub(r"G2-LOAD (1_\d+) \S+", r"G2-LOAD \1 9.9e-15", good, count=1),
+        "a load line missing": re.sub(r"G2-LOAD 1_\d+ \S+\n", "", good, count=1),
+        "a ramp not the point's slew": re.sub(r"g2slew_r2(\s+)=  \S+", r"g2slew_r2\1=  3.0e-11", good, count=1),
     }
     for what, text in bads.items():
         with pytest.raises(J.CheckError):

@@ -53,6 +53,8 @@ echo G2-TRAN {{k}} {{edge}}
 alter @v{{node}}[pulse] = [ {{v1}} {{v2}} {{t1_s}} {{tr_s}} {{tr_s}} 1 2 ]
 *** SECTION alter_load
 alter c{{inst}} = {{load_f}}
+let g2_load = @c{{inst}}[capacitance]
+echo G2-LOAD {{inst}} $&g2_load
 *** SECTION tran_run
 * bounded by count: ngspice stops the transient after {{bound}} time points (then the run fails)
 delete all
@@ -60,6 +62,9 @@ stop after {{bound}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 let g2_count = length(time)
 echo G2-COUNT $&g2_count
+*** SECTION meas_ramp
+* the ramp of {{cell}} as it ran: its 20-80 % time, the slew
+meas tran g2slew_{{node}} trig v({{node}}) val={{v_from}} {{edge}}=1 targ v({{node}}) val={{v_to}} {{edge}}=1
 *** SECTION meas_edge
 * {{label}}: input {{in_edge}} -> output {{out_edge}}; delay 50-50 %, transition 20-80 %
 meas tran {{m}}_start find v({{out}}) at={{t1_s}}
