@@ -94,8 +94,9 @@ T_SWITCH = 0.1e-9      # s, the enable copies' pull switch opens here (before T1
 # slow-input, light-load points: the note "Kit and tool facts"). That the step is fine enough
 # is checked on every test run: with the step halved no value of nand3_1 moves by more than
 # STEP_CHECK (test_g2_unseen.test_step_halved_moves_no_value).
-# Length after T1: SETTLE_T + SETTLE_RAMP x ramp + SETTLE_R x C over the cells. SETTLE_R = 60 kOhm: the disable copies' 20 kOhm pull takes 1.6 time constants,
-# 32 kOhm x C, to 80 % of its way; the slowest driven edge in the kit's tt_100C_1v80 tables
+# Length after T1: SETTLE_T + SETTLE_RAMP x ramp + SETTLE_R x C over the cells. SETTLE_R =
+# 60 kOhm: the disable copies' 20 kOhm pull takes 1.6 time constants, 32 kOhm x C, to 80 % of
+# its way; the slowest driven edge in the kit's tt_100C_1v80 tables
 # (o22ai_1 rising, 1.42 ns 20-80 % at 77.8 fF, about 13 kOhm) reaches its last 2 % after about
 # 4 time constants, 52 kOhm x C at 100 C. Each output's level at the end is checked (END_TOL,
 # and 80 % of the way for a released one): a transient too short fails, never passes.
