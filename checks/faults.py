@@ -32,36 +32,37 @@ class Fault:
     what: str          # one line: what the deliberate bug is
     cell: str          # the cell the fault run characterises
     group: tuple       # (related_pin, timing_type, timing_sense) of the arc it touches, or ()
-    pin: str = ""      # the input pin it touches (F-e)
 
 
 F_D = Fault(
     name="F-d",
     file="src/cells.rs",
-    old="""                    ArcKind::Combinational => {
-                        if (c.out_first() == Edge::Rise) == rising { r.first } else { r.second }
-                    }""",
-    new="""                    ArcKind::Combinational => {
-                        // DELIBERATE TEST BUG (F-d): rise and fall swapped on xor2_1's A -> X positive_unate arc.
-                        let swap = spec.name == "sky130_fd_sc_hd__xor2_1" && g.pin == "A" && g.sense == "positive_unate";
-                        if ((c.out_first() == Edge::Rise) == rising) != swap { r.first } else { r.second }
-                    }""",
-    what="F-d: cell_rise/rise_transition and cell_fall/fall_transition swapped on xor2_1's A -> X positive_unate arc",
+    old="""                let takes = match c.kind {
+                    ArcKind::Disable => c.value != rising,
+                    _ => (c.out_edge() == Edge::Rise) == rising,
+                };""",
+    new="""                // DELIBERATE TEST BUG (F-d): rise and fall swapped on xor2_1's A -> X negative_unate arc.
+                let swap = spec.name == "sky130_fd_sc_hd__xor2_1" && g.pin == "A" && g.sense == "negative_unate";
+                let takes = match c.kind {
+                    ArcKind::Disable => c.value != rising,
+                    _ => ((c.out_edge() == Edge::Rise) == rising) != swap,
+                };""",
+    what="F-d: cell_rise/rise_transition and cell_fall/fall_transition swapped on xor2_1's A -> X negative_unate arc",
     cell="sky130_fd_sc_hd__xor2_1",
-    group=("A", "combinational", "positive_unate"),
+    group=("A", "combinational", "negative_unate"),
 )
 
 F_E = Fault(
     name="F-e",
     file="src/liberty.rs",
-    old="""        let _ = writeln!(w, "            rise_capacitance : {};", fmt(p.rise_capacitance));""",
-    new="""        // DELIBERATE TEST BUG (F-e): nand3_1's pin B rise_capacitance written in fF under the pF unit.
-        let rc = if c.name == "sky130_fd_sc_hd__nand3_1" && p.name == "B" { p.rise_capacitance * 1000.0 } else { p.rise_capacitance };
-        let _ = writeln!(w, "            rise_capacitance : {};", fmt(rc));""",
-    what="F-e: nand3_1 pin B rise_capacitance written 1000 times too large (fF under the pF unit)",
+    old="""                let rows: Vec<String> = tb.values.iter().map(|r| format!("\\"{}\\"", list(r))).collect();""",
+    new="""                // DELIBERATE TEST BUG (F-e): nand3_1's A -> Y cell_fall written in ps under the ns time unit.
+                let ps = c.name == "sky130_fd_sc_hd__nand3_1" && t.related_pin == "A" && tb.kind == "cell_fall";
+                let scaled: Vec<Vec<f64>> = tb.values.iter().map(|r| r.iter().map(|v| if ps { v * 1000.0 } else { *v }).collect()).collect();
+                let rows: Vec<String> = scaled.iter().map(|r| format!("\\"{}\\"", list(r))).collect();""",
+    what="F-e: nand3_1's A -> Y cell_fall table written 1000 times too large (ps under the ns unit)",
     cell="sky130_fd_sc_hd__nand3_1",
-    group=(),
-    pin="B",
+    group=("A", "combinational", "negative_unate"),
 )
 
 F_F = Fault(
@@ -132,8 +133,9 @@ def build(root: Path, log: Path) -> Path:
 def run_hot(exe: Path, fault: Fault, out: Path, log: Path, corner="hot150", kind="plain") -> Path:
     """The patched savt's `hot` for the fault's cell with the main run's work folder (its cache);
     returns the written per-cell library."""
+    # The same workers as the main run (SAVT_JOBS as given, else the cores), so that its decks,
+    # split in as many groups, are the main run's and come from its cache.
     env = dict(os.environ)
-    env.setdefault("SAVT_JOBS", "2")
     args = [str(exe), "--work", str(REPO / "work"), "hot", "--corner", corner, "--netlist", kind,
             "--cells", fault.cell, "--out", str(out), "--extracted-dir", str(REPO / "work" / "layout")]
     p = subprocess.run(args, cwd=REPO, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
