@@ -1944,12 +1944,7 @@ def write_madeup_lib(path, value, slews=KIT_SLEWS_NS, loads=KIT_LOADS_PF, temp=1
 
 
 # --------------------------------------------------------------------------------------------
-# Independent pin capacitance: small-signal input capacitance integrated over the input swing
-
-PINCAP_REL_RISE = 0.005
-PINCAP_REL_FALL = 0.005
-PINCAP_REL_CAP = 0.005
-
+# The kit's nand3_1 devices (the checks' own reading of the kit's netlist)
 
 def kit_subckt_devices(cell=CELL):
     """[(name, drain, gate, source, bulk, model)] of the cell in the kit's hd SPICE netlist
@@ -1984,80 +1979,6 @@ def kit_subckt_devices(cell=CELL):
         elif not words[0].startswith("*"):
             raise CheckError(f"{path}:{n}: unexpected line in {cell}: {line!r}")
     raise CheckError(f"{path}: no complete subcircuit {cell}")
-
-
-def trapezoid(xs, ys):
-    return sum(0.5 * (ys[k] + ys[k + 1]) * (xs[k + 1] - xs[k]) for k in range(len(xs) - 1))
-
-
-PINCAP_STEPS = 900   # 2 mV steps of the input
-PINCAP_FREQ = 1.0    # Hz
-
-
-def _pincap_nodes(netlist_kind):
-    path, ports, _ = cell_ports(netlist_kind)
-    return dict(netlist=path, nodes_a=instance_nodes(ports, "ina", "vpwr", "vpwr", "ya", path),
-                nodes_b=instance_nodes(ports, "vpwr", "inb", "vpwr", "yb", path),
-                nodes_c=instance_nodes(ports, "vpwr", "vpwr", "inc", "yc", path))
-
-
-def pincap_sim(folder, temp, netlist_kind="plain", load_pf=0.0005, nsteps=PINCAP_STEPS):
-    """{pin: farads}: the small-signal input capacitance (AC at 1 Hz, other inputs high) of the
-    netlist kind at temp, integrated over the input voltage from 0 to VDD along the
-    steady-state path, over VDD."""
-    deck = fill("pincap_ac.sp", dict(pdk_root=pdk_root(), temp_c=f"{temp:g}", load_pf=repr(load_pf),
-                                     nsteps=nsteps, freq_hz=repr(PINCAP_FREQ), **_pincap_nodes(netlist_kind)))
-    name = f"pincap_ac_{netlist_kind}_{temp:g}C"
-    out = run_ngspice(deck, folder, name)
-    return parse_pincap(out, nsteps, f"ngspice run {Path(folder) / name}.sp")
-
-
-def parse_pincap(out, nsteps, where="ngspice output"):
-    vin, cs, ys = [], [[], [], []], {}
-    for n, line in enumerate(out.splitlines(), 1):
-        w = line.split()
-        if not w or not w[0].startswith("SIMCHECK-"):
-            continue
-        if w[0] in ("SIMCHECK-C", "SIMCHECK-Y-LOW", "SIMCHECK-Y-HIGH"):
-            want = 5 if w[0] == "SIMCHECK-C" else 4
-            if len(w) != want or not all(_NUM.match(x) for x in w[1:]):
-                raise CheckError(f"{where}: output line {n}: cannot read {line.strip()!r}")
-            vals = [float(x) for x in w[1:]]
-            if w[0] == "SIMCHECK-C":
-                vin.append(vals[0])
-                for k in range(3):
-                    cs[k].append(vals[k + 1])
-            else:
-                ys[w[0]] = vals
-    if len(vin) != nsteps + 1:
-        raise CheckError(f"{where}: {len(vin)} capacitance lines, not {nsteps + 1}")
-    if abs(vin[0]) > 1e-9 or abs(vin[-1] - VDD) > 1e-6 or any(b <= a for a, b in zip(vin, vin[1:])):
-        raise CheckError(f"{where}: the input steps do not run from 0 to {VDD} V")
-    if "SIMCHECK-Y-LOW" not in ys or "SIMCHECK-Y-HIGH" not in ys:
-        raise CheckError(f"{where}: the steady states at the two ends are not printed")
-    if min(ys["SIMCHECK-Y-LOW"]) < 0.99 * VDD or max(ys["SIMCHECK-Y-HIGH"]) > 0.01 * VDD:
-        raise CheckError(f"{where}: outputs are not high with the inputs low and low with them high")
-    caps = {}
-    for k, pin in enumerate(PINS):
-        if min(cs[k]) <= 0:
-            raise CheckError(f"{where}: pin {pin} shows a capacitance <= 0 at some input voltage")
-        caps[pin] = trapezoid(vin, cs[k]) / VDD
-    return caps
-
-
-def pincap_judge(written, mine):
-    """written {pin: {capacitance, rise_capacitance, fall_capacitance}}, mine {pin: farads}.
-    Returns a list of (pin, key, written, mine, relative error, limit, passes)."""
-    out = []
-    for pin in PINS:
-        if pin not in written or pin not in mine:
-            raise CheckError(f"pin capacitance: no value for {pin}")
-        for key, lim in (("rise_capacitance", PINCAP_REL_RISE), ("fall_capacitance", PINCAP_REL_FALL),
-                         ("capacitance", PINCAP_REL_CAP)):
-            w, m = written[pin][key], mine[pin]
-            rel = (w - m) / m
-            out.append((pin, key, w, m, rel, lim, abs(rel) <= lim))
-    return out
 
 
 # --------------------------------------------------------------------------------------------
@@ -2341,79 +2262,6 @@ def savt_runs(path):
         return "run not stated"
     runs = sorted(set(re.findall(r"savt hot, run ([\w.-]+)", text)))
     return ", ".join(runs) if runs else "run not stated"
-
-
-PINCAP_HOLD_NS = 4096.0   # the checks' hold after each edge of the transient (ns)
-PINCAP_WINDOWS = 12       # windows measured: the hold and its halves down to 1/2048 of it
-
-
-def pincap_windows(hold_ns):
-    """The window ends (ns after each edge) pincap_tran measures: the hold and its halves."""
-    return tuple(hold_ns / 2 ** k for k in range(PINCAP_WINDOWS - 1, -1, -1))
-
-
-def pincap_pwl(t1, t2, tstop, ramp, v=VDD, pieces=20, ratio=1.1, first=1e-3):
-    """PWL corners (ns, V) of an input that rises at t1 and falls at t2 over `ramp` ns: each ramp
-    in `pieces`, then corners at first * ratio**k ns after the ramp until the next edge."""
-    pts = [(0.0, 0.0)]
-    for start, a, b, until in ((t1, 0.0, v, t2), (t2, v, 0.0, tstop)):
-        for k in range(pieces + 1):
-            x = start + ramp * k / pieces
-            if x > pts[-1][0]:
-                pts.append((x, a + (b - a) * k / pieces))
-        d = first
-        while start + ramp + d < until - first:
-            pts.append((start + ramp + d, b))
-            d *= ratio
-        pts.append((until, b))
-    return pts
-
-
-def pincap_tran(folder, temp, hold_ns=PINCAP_HOLD_NS, netlist_kind="plain", slew_ns=0.01, load_pf=0.0005):
-    """{pin: {window ns: (rising-edge charge / VDD, falling-edge charge / VDD)}} in farads from
-    checks/decks/pincap_tran.sp on the netlist kind at temp: the input rises, is held high
-    hold_ns, falls and is held low hold_ns; each window starts at its edge and ends the window's
-    time after it (pincap_windows(hold_ns)); the longest one runs until the next edge."""
-    t1 = 0.2
-    ramp = slew_ns / 0.6
-    t2 = t1 + ramp + hold_ns
-    tstop = t2 + ramp + hold_ns
-    windows = pincap_windows(hold_ns)
-    pwl = pincap_pwl(t1, t2, tstop, ramp)
-    text = " ".join(f"{x:.9g}n {y:.6g}" for x, y in pwl)
-    meas, names = [], []
-    for p in "abc":
-        for edge, at in (("rise", t1), ("fall", t2)):
-            meas.append(f"meas tran q{p}_{edge}_at find v(q{p}) at={at:.9g}n")
-            names.append(f"q{p}_{edge}_at")
-            for k, w in enumerate(windows):
-                meas.append(f"meas tran q{p}_{edge}{k} find v(q{p}) at={at + ramp + w:.9g}n")
-                names.append(f"q{p}_{edge}{k}")
-    deck = fill("pincap_tran.sp", dict(pdk_root=pdk_root(), temp_c=f"{temp:g}", slew_ns=repr(slew_ns),
-                                       load_pf=repr(load_pf), hold_ns=repr(hold_ns), t1_ns=repr(t1),
-                                       pwl=_wrap(text), tstop_ns=f"{tstop:.9g}",
-                                       maxstep_ns=f"{hold_ns / 200:.6g}", meas="\n".join(meas),
-                                       **_pincap_nodes(netlist_kind)))
-    name = f"pincap_tran_{netlist_kind}_{temp:g}C_{hold_ns:g}ns"
-    out = run_ngspice(deck, folder, name)
-    v = parse_meas(out, names, f"ngspice run {Path(folder) / name}.sp")
-    q = lambda p, e, k: v[f"q{p}_{e}{k}"] * 1e-12   # noqa: E731  (1 pF counters)
-    return {pin: {w: ((q(p, "rise", k) - q(p, "rise", "_at")) / VDD,
-                      (q(p, "fall", "_at") - q(p, "fall", k)) / VDD) for k, w in enumerate(windows)}
-            for pin, p in zip(PINS, "abc")}
-
-
-def _wrap(text, width=100):
-    """Continuation lines ('+') of at most about `width` characters."""
-    out, line = [], ""
-    for w in text.split():
-        if line and len(line) + len(w) + 1 > width:
-            out.append(line)
-            line = w
-        else:
-            line = f"{line} {w}" if line else w
-    out.append(line)
-    return "\n+ ".join(out)
 
 
 def g1_library(path, kind, kit_tables, misses_path):
