@@ -1,28 +1,50 @@
-"""Output limits, area and cell_footprint of every written cell (the specification, section 4.5).
+"""Output limits, area and cell_footprint of every cell of every written library (the
+specification, section 4.5).
+
+Libraries: conftest's all_libraries() (the merged work/lib/hd_<corner>_<kind>.lib and every
+per-cell work/lib/<corner>/<kind>/<cell>.lib). Every cell a library holds is judged; a cell the
+cell list names (conftest.listed_cells(); for a per-cell library its own cell) missing from a
+library fails, except in an extracted library a cell that MISSES.md names on a row whose first
+cell names the hd cell, the corner and 'extracted' (judge_entry.misses_row).
 
 Limits: every pin's max_transition is the header's default_max_transition (the header itself is
 checked against the kit's by test_header.py). An output's max_capacitance is the last load
-index, or, where a written transition (rise_transition or fall_transition of any of the
-output's timing groups) at an input slew within max_transition exceeds max_transition at a
-smaller load, the load at which the greatest such transition reaches it, interpolated in the
-written table. The check recomputes it from the written tables with its own code: the greatest
-transition G(load) over every table and every row at a slew index within max_transition, plus
-the row at max_transition itself where it lies between two slew index values (interpolated
-between them), each row interpolated linearly in the load; the first load interval whose end
-has G above max_transition is searched by bisection (a fixed count of halvings) for the load
-where G reaches it. Tolerance LIMIT_TOL: ten units of the tenth decimal savt writes (the
-recomputation from the written, rounded table values moves the crossing by under one unit).
+index, or, where a written transition of the cell's own drive (rise_transition or
+fall_transition of the output's combinational and three_state_enable groups) at an input slew
+within max_transition exceeds max_transition at a smaller load, the load at which the greatest
+such transition reaches it, interpolated in the written table. The check recomputes it from the
+written tables with its own code: the greatest transition G(load) over every such table and
+every row at a slew index within max_transition, plus the row at max_transition itself where it
+lies between two slew index values (interpolated between them), each row interpolated linearly
+in the load; the first load interval whose end has G above max_transition is searched by
+bisection (a fixed count of halvings) for the load where G reaches it. Tolerance LIMIT_TOL: ten
+units of the tenth decimal savt writes (the recomputation from the written, rounded table
+values moves the crossing by under one unit).
+
+The transitions of a three_state_disable group are left out, as savt leaves them out: they are
+the released output's movement toward the rail of the 20 kOhm pull resistor that holds it in
+the measurement (the data-flow contract: 20-80 % of the way from the held level to the pull's
+rail), so they grow with the pull's R times the load (20-80 % of an RC approach takes
+ln 4 x R x C), not with the cell's drive; a max_capacitance is a limit on what the cell's driver
+can drive, and the pull is no part of the cell. Counted in, they would reach max_transition near
+1.5 ns / (ln 4 x 20 kOhm) = 0.054 pF less the output's own capacitance, whatever the cell:
+test_disable_transitions_would_move_the_limit recomputes einvp_2's limit with them counted in
+(hd_hot150_plain.lib of savt run hot-hot150-plain-20261217T150805Z-7802: 0.0505 pF against the
+written and recomputed 0.1435 pF) and fails a copy whose disable group is relabelled so that
+the check counts it.
 
 Area and cell_footprint against an independent read of the layout: the cell's structure in the
 kit's GDS view (libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds, read with KLayout's Python
 module), the box of its shapes on the layer the kit's KLayout layer properties name "boundary"
 (libs.tech/klayout/tech/sky130A.lyp); savt reads another view (the Magic view's placement box).
-(the cell has its one boundary shape on 236/0). The area must equal width times height within AREA_TOL (ten units of the tenth decimal, square
-microns); cell_footprint must be the GDS structure's name without its drive-strength suffix
-(`_<digits>`). The kit's own Liberty area and footprint are compared in one test as a
-reference only, never as the expected value.
+(each cell has its one boundary shape on 236/0). The area must equal width times height within
+AREA_TOL (ten units of the tenth decimal, square microns); cell_footprint must be the GDS
+structure's name without its drive-strength suffix (`_<digits>`). The kit's own Liberty area and
+footprint of the seven cells are compared in one test as a reference only, never as the
+expected value.
 
-Writes work/reports/cell-limits.txt (`make reports` copies it into reports/) (the written and recomputed figures, with the savt runs).
+Writes work/reports/cell-limits.txt (`make reports` copies it into reports/) (per library and
+cell: the written and recomputed figures, with the savt runs).
 """
 from __future__ import annotations
 
@@ -36,12 +58,17 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_sta as JS  # noqa: E402
 import judge_sim as JM  # noqa: E402
-from conftest import LIB, REPO, all_libraries, lib_id, require_file  # noqa: E402
+import judge_entry as JE  # noqa: E402
+import planted  # noqa: E402
+from conftest import LIB, REPO, all_libraries, lib_id, listed_cells, require_file  # noqa: E402
 
 LIMIT_TOL = 1e-9      # Liberty units (ns, pF)
 AREA_TOL = 1e-9       # square microns
 HALVINGS = 100        # bisection steps for the crossing
 REPORT = JM.REPORTS / "cell-limits.txt"
+MISSES = REPO / "MISSES.md"
+SEVEN = REPO / "lists" / "seven.txt"
+LEFT_OUT_TYPE = "three_state_disable"   # timing groups whose transitions are the pull's
 
 
 class CheckError(Exception):
@@ -147,48 +174,104 @@ def read_cells(path):
     return lib, _num(dmt, f"{path}: default_max_transition"), cells, tabs
 
 
-def limit_figures(path):
-    """[(cell, pin, direction, written max_transition, written max_capacitance or None,
-    recomputed max_capacitance or None)] and the library's default_max_transition."""
-    _, dmt, cells, tabs = read_cells(path)
-    out = []
-    for cname, cell in cells.items():
-        for pin in cell.sub("pin"):
-            pname = pin.args[0]
-            where = f"{path}:{pin.line}: {cname} pin {pname}"
-            d = pin.attr("direction")
-            if d not in ("input", "output"):
-                raise CheckError(f"{where}: direction {d!r}")
-            mt = pin.attr("max_transition")
-            if mt is None:
-                raise CheckError(f"{where}: no max_transition")
-            mt = _num(mt, f"{where} max_transition")
-            if d == "input":
-                out.append((cname, pname, d, mt, None, None))
-                continue
-            mc = pin.attr("max_capacitance")
-            if mc is None:
-                raise CheckError(f"{where}: no max_capacitance")
-            mc = _num(mc, f"{where} max_capacitance")
-            tr = [dict(slews=t.slews, loads=t.loads, values=t.values) for t in tabs
-                  if t.cell == cname and t.pin == pname and t.kind.endswith("_transition")]
-            if not tr:
-                raise CheckError(f"{where}: no transition table")
-            try:
-                own = own_max_capacitance(tr, dmt)
-            except CheckError as e:
-                raise CheckError(f"{where}: {e}") from None
-            out.append((cname, pname, d, mt, mc, own))
-    return dmt, out
+def disable_lines(pin):
+    """Line numbers of the tables inside the pin's three_state_disable timing groups."""
+    return {t.line for tg in pin.sub("timing") if tg.attr("timing_type") == LEFT_OUT_TYPE
+            for kind in JS.TABLE_KINDS for t in tg.sub(kind)}
 
 
-def limit_problems(path):
+def pin_figure(path, dmt, cname, pin, tabs, with_disable=False):
+    """(cell, pin, direction, written max_transition, written max_capacitance or None,
+    recomputed max_capacitance or None, transition tables left out) of one pin; CheckError
+    naming the file and line. with_disable: count the three_state_disable tables in (a test of
+    the rule, never the judge)."""
+    pname = pin.args[0] if pin.args else "?"
+    where = f"{path}:{pin.line}: {cname} pin {pname}"
+    d = pin.attr("direction")
+    if d not in ("input", "output"):
+        raise CheckError(f"{where}: direction {d!r}")
+    mt = pin.attr("max_transition")
+    if mt is None:
+        raise CheckError(f"{where}: no max_transition")
+    mt = _num(mt, f"{where} max_transition")
+    if d == "input":
+        return (cname, pname, d, mt, None, None, 0)
+    mc = pin.attr("max_capacitance")
+    if mc is None:
+        raise CheckError(f"{where}: no max_capacitance")
+    mc = _num(mc, f"{where} max_capacitance")
+    left = set() if with_disable else disable_lines(pin)
+    mine = [t for t in tabs if t.cell == cname and t.pin == pname and t.kind.endswith("_transition")]
+    tr = [dict(slews=t.slews, loads=t.loads, values=t.values) for t in mine if t.line not in left]
+    if not tr:
+        raise CheckError(f"{where}: no transition table of the cell's own drive")
     try:
-        dmt, figs = limit_figures(path)
+        own = own_max_capacitance(tr, dmt)
+    except CheckError as e:
+        raise CheckError(f"{where}: {e}") from None
+    return (cname, pname, d, mt, mc, own, len(mine) - len(tr))
+
+
+def limit_figures(path, with_disable=False):
+    """(default_max_transition, [pin_figure of every pin of every cell], [problems of the cells
+    that could not be read]): a cell that cannot be read fails alone."""
+    _, dmt, cells, tabs = read_cells(path)
+    out, errors = [], []
+    for cname, cell in cells.items():
+        try:
+            out += [pin_figure(path, dmt, cname, pin, tabs, with_disable) for pin in cell.sub("pin")]
+        except CheckError as e:
+            errors.append(str(e))
+    return dmt, out, errors
+
+
+def library_required(path):
+    """(the cells the library must hold, corner, kind) from its path under work/lib/: the
+    listed cells for a merged library, its own cell for a per-cell one."""
+    try:
+        rel = Path(path).relative_to(LIB)
+    except ValueError:
+        raise CheckError(f"{path}: not under {LIB}: which cells it must hold is not known") from None
+    if len(rel.parts) == 1:
+        parts = rel.stem.split("_")
+        if len(parts) != 3 or parts[0] != "hd":
+            raise CheckError(f"{path}: not a merged library name hd_<corner>_<kind>.lib")
+        return listed_cells(), parts[1], parts[2]
+    if len(rel.parts) != 3:
+        raise CheckError(f"{path}: not work/lib/<corner>/<kind>/<cell>.lib")
+    return [rel.stem], rel.parts[0], rel.parts[1]
+
+
+def presence_problems(path, held, as_lib=None, misses=MISSES):
+    """A cell the library must hold (library_required of as_lib, default the path itself)
+    missing from it fails, except in an extracted library a cell MISSES.md names
+    (judge_entry.misses_row). Returns (problems, [(cell, MISSES row)])."""
+    required, corner, kind = library_required(as_lib or path)
+    p, left = [], []
+    for n in required:
+        if n in held:
+            continue
+        row = JE.misses_row(misses, n[len(JE.PREFIX):], corner) if kind == "extracted" else None
+        if row:
+            left.append((n, row))
+        else:
+            p.append(f"{path}: listed cell {n} is missing"
+                     + (f" (and no MISSES.md row names it, {corner} and extracted)" if kind == "extracted" else ""))
+    if len(required) == 1 and Path(as_lib or path).parent != LIB and set(held) - set(required):
+        p.append(f"{path}: a per-cell library of {required[0]} holds {' '.join(held)}")
+    return p, left
+
+
+def limit_problems(path, as_lib=None):
+    """Every failure of the library's limits, one line each (empty: pass); as_lib: the library
+    whose place a copy stands in (which cells it must hold)."""
+    try:
+        dmt, figs, errors = limit_figures(path)
+        p, _ = presence_problems(path, read_cells(path)[2], as_lib)
     except CheckError as e:
         return [str(e)]
-    p = []
-    for cname, pname, d, mt, mc, own in figs:
+    p = errors + p
+    for cname, pname, d, mt, mc, own, _ in figs:
         if abs(mt - dmt) > LIMIT_TOL:
             p.append(f"{path}: {cname} pin {pname}: max_transition {mt} is not the header's "
                      f"default_max_transition {dmt}")
@@ -254,26 +337,29 @@ def own_footprint(cell):
 
 
 def area_figures(path, gds=None):
-    """[(cell, written area, GDS width * height, written footprint, own footprint)]."""
+    """([(cell, written area, GDS width * height, written footprint, own footprint)],
+    [problems of the cells that could not be judged]): a cell fails alone."""
     _, _, cells, _ = read_cells(path)
-    out = []
+    out, errors = [], []
     for cname, cell in cells.items():
         where = f"{path}:{cell.line}: {cname}"
-        a = cell.attr("area")
-        fp = cell.attr("cell_footprint")
-        if a is None or fp is None:
-            raise CheckError(f"{where}: no {'area' if a is None else 'cell_footprint'}")
-        w, h = gds_box(cname, gds)
-        out.append((cname, _num(a, f"{where} area"), w * h, fp, own_footprint(cname)))
-    return out
+        try:
+            a = cell.attr("area")
+            fp = cell.attr("cell_footprint")
+            if a is None or fp is None:
+                raise CheckError(f"{where}: no {'area' if a is None else 'cell_footprint'}")
+            w, h = gds_box(cname, gds)
+            out.append((cname, _num(a, f"{where} area"), w * h, fp, own_footprint(cname)))
+        except CheckError as e:
+            errors.append(str(e) if str(e).startswith(str(path)) else f"{where}: {e}")
+    return out, errors
 
 
 def area_problems(path, gds=None):
     try:
-        figs = area_figures(path, gds)
+        figs, p = area_figures(path, gds)
     except CheckError as e:
         return [str(e)]
-    p = []
     for cname, a, own, fp, own_fp in figs:
         if abs(a - own) > AREA_TOL:
             p.append(f"{path}: {cname}: area {a:.10f}, the GDS view's boundary {own:.10f}")
@@ -283,8 +369,24 @@ def area_problems(path, gds=None):
 
 
 # ------------------------------------------------------------------ the written libraries
+def left_out(lib):
+    """The MISSES.md row of a per-cell extracted library that is not written and whose cell
+    MISSES.md names (judge_entry.misses_row), else None."""
+    try:
+        required, corner, kind = library_required(lib)
+    except CheckError:
+        return None
+    if Path(lib).is_file() or kind != "extracted" or Path(lib).parent == LIB:
+        return None
+    return JE.misses_row(MISSES, required[0][len(JE.PREFIX):], corner)
+
+
 @pytest.mark.parametrize("lib", all_libraries(), ids=lib_id)
 def test_limits_follow_the_written_tables(lib):
+    row = left_out(lib)
+    if row:
+        print(f"{lib}: not written; MISSES.md: {row}")
+        return
     require_file(lib)
     p = limit_problems(lib)
     assert p == [], "\n".join(p)
@@ -292,42 +394,80 @@ def test_limits_follow_the_written_tables(lib):
 
 @pytest.mark.parametrize("lib", all_libraries(), ids=lib_id)
 def test_area_and_footprint_match_the_gds_view(lib):
+    row = left_out(lib)
+    if row:
+        print(f"{lib}: not written; MISSES.md: {row}")
+        return
     require_file(lib)
     p = area_problems(lib)
     assert p == [], "\n".join(p)
 
 
-def test_gds_view_against_the_kit_liberty_as_a_reference():
-    """The GDS boundary of nand3_1 against the kit's tt_100C_1v80 Liberty area and footprint:
-    a reference for the reading, never the expected value of savt's."""
-    kit = kit_path("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib")
-    text = kit.read_text()
-    cell = text[text.index('cell ("sky130_fd_sc_hd__nand3_1")'):]
-    cell = cell[:cell.index("\n    }\n")]
-    area = float(re.search(r"\n\s*area\s*:\s*([\d.]+)\s*;", cell).group(1))
-    fp = re.search(r'cell_footprint\s*:\s*"(\w+)"', cell).group(1)
-    w, h = gds_box("sky130_fd_sc_hd__nand3_1")
-    assert (round(w, 6), round(h, 6)) == (1.84, 2.72)
-    assert abs(w * h - area) < AREA_TOL
-    assert fp == own_footprint("sky130_fd_sc_hd__nand3_1")
+def seven():
+    return listed_cells(SEVEN)
+
+
+def kit_cell(cell):
+    lib = JE.kit_library()
+    cs = lib.sub("cell", cell)
+    assert len(cs) == 1, cell
+    return cs[0]
+
+
+@pytest.mark.parametrize("cell", seven())
+def test_gds_view_against_the_kit_liberty_as_a_reference(cell):
+    """The GDS boundary of each of the seven cells against the kit's tt_100C_1v80 Liberty area
+    and footprint: a reference for the reading, never the expected value of savt's. Read in
+    this session: every cell 2.72 um high; widths nand3_1 1.84, a21oi_2 3.22, o22ai_1 2.30,
+    xor2_1 3.22, mux2i_1 3.68, einvp_2 3.22, clkbuf_8 5.06 um (work/reports/cell-limits.txt)."""
+    g = kit_cell(cell)
+    area = float(g.attr("area"))
+    fp = g.attr("cell_footprint").strip('"')
+    w, h = gds_box(cell)
+    assert round(h, 6) == 2.72
+    assert abs(w * h - area) < AREA_TOL, (cell, w, h, area)
+    assert fp == own_footprint(cell)
 
 
 def test_cell_limits_report_written():
-    lines = ["Output limits, area and cell_footprint of the written cells (the specification,",
-             "section 4.5), against the checks' own recomputation from the written tables and",
-             "their own reading of the kit's GDS view. Written by checks/test_cell_limits.py.", ""]
+    lines = ["Output limits, area and cell_footprint of every cell of every written library (the",
+             "specification, section 4.5), against the checks' own recomputation from the written",
+             "tables (the transitions of three_state_disable groups left out: the pull's, not the",
+             "cell's drive) and their own reading of the kit's GDS view. Written by",
+             "checks/test_cell_limits.py.", "",
+             "The kit's GDS view (width x height um, area um2) and the kit's Liberty area:"]
     try:
+        for cell in seven():
+            w, h = gds_box(cell)
+            lines.append(f"  {cell}: {w:.3f} x {h:.3f} = {w * h:.4f}; kit Liberty area "
+                         f"{float(kit_cell(cell).attr('area')):.4f}")
+        lines.append("")
         for lib in all_libraries():
-            dmt, figs = limit_figures(lib)
+            row = left_out(lib)
+            if row:
+                lines += [f"{lib.relative_to(REPO)}: not written; MISSES.md: {row.strip()[:120]}", ""]
+                continue
+            dmt, figs, errors = limit_figures(lib)
+            miss, left = presence_problems(lib, read_cells(lib)[2])
+            problems = limit_problems(lib) + area_problems(lib)
             lines.append(f"{lib.relative_to(REPO)} (savt run {JM.savt_runs(lib)}): "
-                         f"default_max_transition {dmt:g}")
-            for cname, pname, d, mt, mc, own in figs:
-                if d == "output":
-                    lines.append(f"  {cname} {pname}: max_transition {mt:g}, max_capacitance "
-                                 f"{mc:.10f} pF, recomputed {own:.10f} pF")
-            for cname, a, own, fp, own_fp in area_figures(lib):
-                lines.append(f"  {cname}: area {a:.10f}, GDS boundary {own:.10f}; "
-                             f"cell_footprint {fp}, own {own_fp}")
+                         f"default_max_transition {dmt:g}: {'pass' if not problems else 'FAIL'}")
+            lines += [f"  FAIL {x}" for x in problems]
+            lines += [f"  {n}: left out, MISSES.md: {r.strip()[:120]}" for n, r in left]
+            areas = {f[0]: f for f in area_figures(lib)[0]}
+            with_dis = {(f[0], f[1]): f[5] for f in limit_figures(lib, with_disable=True)[1]}
+            for cname in read_cells(lib)[2]:
+                for _, pname, d, mt, mc, own, nleft in (f for f in figs if f[0] == cname):
+                    if d == "output":
+                        extra = (f"; {nleft} three_state_disable transition table(s) left out "
+                                 f"(counted in: {with_dis[(cname, pname)]:.10f} pF)" if nleft else "")
+                        lines.append(f"  {cname} {pname}: max_transition {mt:g}, max_capacitance "
+                                     f"{mc:.10f} pF, recomputed {own:.10f} pF{extra}")
+                if cname in areas:
+                    _, a, own, fp, own_fp = areas[cname]
+                    lines.append(f"  {cname}: area {a:.10f}, GDS boundary {own:.10f}; "
+                                 f"cell_footprint {fp}, own {own_fp}")
+            lines.append("")
     except CheckError as e:
         pytest.fail(f"cell limits report cannot be written: {e}", pytrace=False)
     REPORT.parent.mkdir(exist_ok=True)
@@ -389,24 +529,56 @@ def test_own_footprint():
 
 
 # ------------------------------------------------------------------ planted faults on a copy
-def _planted(base, tmp_path, fn):
+BASE = LIB / "hd_hot150_plain.lib"
+EINVP = "sky130_fd_sc_hd__einvp_2"
+
+
+def _planted(base, tmp_path, fn, what="a planted fault of checks/test_cell_limits.py"):
     text = require_file(base).read_text()
     new = fn(text)
     assert new != text, "the plant changed nothing"
-    p = tmp_path / base.name
-    p.write_text("/* deliberate test bug: a planted fault of checks/test_cell_limits.py */\n" + new)
-    return p
+    return planted.write(tmp_path / base.name, new, what)
 
 
-def _attr(text, name, fn, nth=0):
-    """Replaces the value of the nth `name : value;` line by fn(old value)."""
-    ms = list(re.finditer(rf"^(\s*{name}\s*:\s*)([^;]*);", text, re.M))
+def _span(text, kind, name, start=0, end=None):
+    """(start, end) of the group `kind ("name") { ... }` in text[start:end], braces matched."""
+    end = len(text) if end is None else end
+    m = re.compile(rf'^\s*{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', re.M).search(text, start, end)
+    assert m, f"no {kind} {name}"
+    depth, i = 0, m.end() - 1
+    while True:
+        if text[i] == "{":
+            depth += 1
+        elif text[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return m.start(), i + 1
+        i += 1
+
+
+def _attr(text, name, fn, nth=0, span=None):
+    """Replaces the value of the nth `name : value;` line (inside span) by fn(old value)."""
+    a, b = span or (0, len(text))
+    ms = list(re.finditer(rf"^(\s*{name}\s*:\s*)([^;]*);", text[a:b], re.M))
     assert len(ms) > nth, name
     m = ms[nth]
-    return text[:m.start(2)] + fn(m.group(2)) + text[m.end(2):]
+    return text[:a + m.start(2)] + fn(m.group(2)) + text[a + m.end(2):]
 
 
-BASE = LIB / "hd_hot150_plain.lib"
+def base_cells():
+    return list(read_cells(require_file(BASE))[2])
+
+
+def outputs(path=BASE):
+    """{cell: (output pin, recomputed max_capacitance)} of the library."""
+    return {f[0]: (f[1], f[5]) for f in limit_figures(path)[1] if f[2] == "output"}
+
+
+def in_cell(text, cell, name, fn, nth=0, pin=None):
+    span = _span(text, "cell", cell)
+    if pin is not None:
+        span = _span(text, "pin", pin, *span)
+    return _attr(text, name, fn, nth, span)
 
 
 def test_base_library_passes():
@@ -414,78 +586,225 @@ def test_base_library_passes():
     assert area_problems(BASE) == []
 
 
+def test_base_holds_the_listed_cells():
+    """The planted cases below are made on every cell of the base library: it must hold every
+    listed cell (einvp_2, whose three_state_disable rule is planted below, is one)."""
+    assert set(listed_cells()) <= set(base_cells()), (listed_cells(), base_cells())
+
+
 @pytest.mark.parametrize("f,fails", [(1.001, True), (-1.001, True), (0.999, False), (-0.999, False)])
 def test_max_capacitance_just_past_each_side(tmp_path, f, fails):
-    """The written value set to the recomputed one plus or minus just over and just under the
-    tolerance."""
-    own = next(x[5] for x in limit_figures(BASE)[1] if x[2] == "output")
-    p = _planted(BASE, tmp_path, lambda t: _attr(t, "max_capacitance",
-                                                  lambda v: f"{own + f * LIMIT_TOL:.15f}"))
-    assert bool(limit_problems(p)) is fails
+    """Each cell's written value in turn set to the recomputed one plus or minus just over and
+    just under the tolerance: that cell alone fails (or none)."""
+    for cell, (pin, own) in outputs().items():
+        p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_capacitance",
+                                                        lambda v: f"{own + f * LIMIT_TOL:.15f}", pin=pin),
+                     f"{cell} max_capacitance moved by {f} x LIMIT_TOL")
+        probs = limit_problems(p, as_lib=BASE)
+        assert bool(probs) is fails, (cell, probs)
+        assert all(cell in x for x in probs), probs
 
 
-@pytest.mark.parametrize("name,nth", [("max_transition", 0), ("max_transition", 3)])
+def test_one_cell_with_a_wrong_max_capacitance_among_right_ones(tmp_path):
+    """One cell's max_capacitance 1 % high in a library of right ones: exactly that cell's
+    output fails."""
+    cells = base_cells()
+    cell = cells[len(cells) // 2]
+    pin, own = outputs()[cell]
+    p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_capacitance",
+                                                    lambda v: f"{float(v) * 1.01:.10f}", pin=pin),
+                 f"{cell} max_capacitance 1 % high")
+    probs = limit_problems(p, as_lib=BASE)
+    assert len(probs) == 1 and f"{cell} pin {pin}: max_capacitance" in probs[0], probs
+
+
+@pytest.mark.parametrize("which", ["input", "output"])
 @pytest.mark.parametrize("f,fails", [(1.001, True), (-1.001, True), (0.999, False)])
-def test_max_transition_just_past_each_side(tmp_path, name, nth, f, fails):
-    """On input pin A (the first max_transition) and on output Y (the fourth)."""
-    p = _planted(BASE, tmp_path, lambda t: _attr(t, name, lambda v: f"{float(v) + f * LIMIT_TOL:.12f}",
-                                                 nth))
-    assert bool(limit_problems(p)) is fails
+def test_max_transition_just_past_each_side(tmp_path, which, f, fails):
+    """On the first input pin and on the output of every cell in turn."""
+    for cell in base_cells():
+        pins = [x for x in limit_figures(BASE)[1] if x[0] == cell and x[2] == which]
+        pin = pins[0][1]
+        p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_transition",
+                                                        lambda v: f"{float(v) + f * LIMIT_TOL:.12f}", pin=pin),
+                     f"{cell} pin {pin} max_transition moved by {f} x LIMIT_TOL")
+        probs = limit_problems(p, as_lib=BASE)
+        assert bool(probs) is fails, (cell, pin, probs)
+        assert all(f"{cell} pin {pin}" in x for x in probs), probs
 
 
 def test_max_capacitance_of_the_last_load_is_caught_where_the_limit_bites(tmp_path):
-    """The written library's limit bites (nand3_1's fall_transition reaches 1.5 ns below the last
-    load): writing the last load index instead, as savt did before, fails."""
-    _, figs = limit_figures(BASE)
-    y = next(f for f in figs if f[2] == "output")
+    """Where the written library's limit bites (a cell's transition reaches 1.5 ns below the
+    last load: nand3_1 at least), writing the last load index instead, as savt did before,
+    fails on that cell alone."""
     _, _, cells, tabs = read_cells(BASE)
-    last = next(t.loads[-1] for t in tabs if t.kind == "fall_transition")
-    assert y[5] < last - 1e-3, "the limit does not bite in the base library"
-    p = _planted(BASE, tmp_path, lambda t: _attr(t, "max_capacitance", lambda v: f"{last:.10f}"))
-    assert any("max_capacitance" in x for x in limit_problems(p))
+    bites = []
+    for cell, (pin, own) in outputs().items():
+        last = next(t.loads[-1] for t in tabs if t.cell == cell and t.pin == pin
+                    and t.kind == "fall_transition")
+        if own < last - 1e-3:
+            bites.append(cell)
+            p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_capacitance",
+                                                            lambda v: f"{last:.10f}", pin=pin),
+                         f"{cell} max_capacitance set to the last load index")
+            probs = limit_problems(p, as_lib=BASE)
+            assert probs and all(f"{cell} pin {pin}: max_capacitance" in x for x in probs), probs
+    assert "sky130_fd_sc_hd__nand3_1" in bites, f"the limit bites only in {bites}"
+
+
+def _raise_last_row(text, start, end, factor=1.01):
+    """The slowest row of the first fall_transition in text[start:end] times factor."""
+    i = text.index("fall_transition (", start, end)
+    j = text.index("values (", i)
+    k = text.index(");", j)
+    rows = re.findall(r'"([^"]*)"', text[j:k])
+    last = ", ".join(f"{float(x) * factor:.10f}" for x in rows[-1].split(","))
+    block = text[j:k].replace(f'"{rows[-1]}"', f'"{last}"')
+    return text[:j] + block + text[k:]
 
 
 def test_a_transition_table_changed_moves_the_recomputed_limit(tmp_path):
-    """The slowest row of the first fall_transition raised by 1 % at every load: the recomputed
-    crossing moves and the written max_capacitance no longer agrees with the tables."""
-    def raise_row(text):
-        i = text.index("fall_transition (")
-        j = text.index("values (", i)
-        k = text.index(");", j)
-        rows = re.findall(r'"([^"]*)"', text[j:k])
-        last = ", ".join(f"{float(x) * 1.01:.10f}" for x in rows[-1].split(","))
-        block = text[j:k].replace(f'"{rows[-1]}"', f'"{last}"')
-        return text[:j] + block + text[k:]
-    p = _planted(BASE, tmp_path, raise_row)
-    assert any("max_capacitance" in x for x in limit_problems(p))
+    """The slowest row of nand3_1's first fall_transition raised by 1 % at every load: the
+    recomputed crossing moves and nand3_1's written max_capacitance no longer agrees."""
+    cell = "sky130_fd_sc_hd__nand3_1"
+    p = _planted(BASE, tmp_path, lambda t: _raise_last_row(t, *_span(t, "cell", cell)),
+                 f"{cell} first fall_transition's slowest row 1 % higher")
+    probs = limit_problems(p, as_lib=BASE)
+    assert probs and all(cell in x and "max_capacitance" in x for x in probs), probs
+
+
+def _disable_group(text):
+    """(start, end) of einvp_2's three_state_disable timing group."""
+    a, b = _span(text, "cell", EINVP)
+    i = text.index('timing_type : "three_state_disable"', a, b)
+    start = text.rindex("timing ()", a, i)
+    s, e = _span(text[start:], "timing", "")
+    return start + s, start + e
+
+
+def _need_einvp():
+    if EINVP not in base_cells():
+        pytest.fail(f"{BASE} holds no {EINVP}: the three_state_disable rule cannot be shown", pytrace=False)
+
+
+def test_disable_transitions_are_left_out(tmp_path):
+    """einvp_2's three_state_disable transitions ten times larger: the recomputed limit does not
+    move (they are left out), so the library still passes."""
+    _need_einvp()
+
+    def times_ten(t):
+        a, b = _disable_group(t)
+        for kind in ("rise_transition", "fall_transition"):
+            i = t.index(f"{kind} (", a, b)
+            j = t.index("values (", i, b)
+            k = t.index(");", j, b)
+            block = re.sub(r'"([^"]*)"', lambda m: '"' + ", ".join(
+                f"{float(x) * 10:.10f}" for x in m.group(1).split(",")) + '"', t[j:k])
+            t = t[:j] + block + t[k:]
+            b += len(block) - (k - j)
+        return t
+    p = _planted(BASE, tmp_path, times_ten, f"{EINVP} three_state_disable tables x 10")
+    assert limit_problems(p, as_lib=BASE) == []
+
+
+def test_disable_transitions_would_move_the_limit(tmp_path):
+    """Counted in, einvp_2's three_state_disable transitions (the 20 kOhm pull's) would give
+    another max_capacitance than the written one; a copy whose disable group is relabelled
+    three_state_enable (so the check counts its tables) fails on einvp_2 alone."""
+    _need_einvp()
+    pin, own = outputs()[EINVP]
+    counted = next(f[5] for f in limit_figures(BASE, with_disable=True)[1] if f[0] == EINVP and f[2] == "output")
+    print(f"{EINVP} {pin}: recomputed {own:.10f} pF, with the disable transitions {counted:.10f} pF")
+    assert abs(counted - own) > 100 * LIMIT_TOL
+
+    def relabel(t):
+        a, b = _disable_group(t)
+        return t[:a] + t[a:b].replace('"three_state_disable"', '"three_state_enable"') + t[b:]
+    p = _planted(BASE, tmp_path, relabel, f"{EINVP} three_state_disable group relabelled three_state_enable")
+    probs = limit_problems(p, as_lib=BASE)
+    assert probs and all(EINVP in x and "max_capacitance" in x for x in probs), probs
 
 
 @pytest.mark.parametrize("f,fails", [(1.001, True), (-1.001, True), (0.999, False), (-0.999, False)])
 def test_area_just_past_each_side(tmp_path, f, fails):
-    p = _planted(BASE, tmp_path, lambda t: _attr(t, "area", lambda v: f"{float(v) + f * AREA_TOL:.12f}"))
-    assert bool(area_problems(p)) is fails
+    """Each cell's area in turn moved by just over and just under the tolerance: that cell alone
+    fails (or none)."""
+    for cell in base_cells():
+        p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "area",
+                                                        lambda v: f"{float(v) + f * AREA_TOL:.12f}"),
+                     f"{cell} area moved by {f} x AREA_TOL")
+        probs = area_problems(p)
+        assert bool(probs) is fails, (cell, probs)
+        assert all(cell in x for x in probs), probs
 
 
 def test_wrong_footprint_fails(tmp_path):
-    p = _planted(BASE, tmp_path, lambda t: t.replace('cell_footprint : "sky130_fd_sc_hd__nand3"',
-                                                     'cell_footprint : "sky130_fd_sc_hd__nand3_1"'))
-    assert any("cell_footprint" in x for x in area_problems(p))
+    """One cell's footprint with its drive-strength suffix: that cell alone fails."""
+    cells = base_cells()
+    cell = cells[-1]
+    p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "cell_footprint", lambda v: f'"{cell}"'),
+                 f"{cell} cell_footprint with its drive suffix")
+    probs = area_problems(p)
+    assert len(probs) == 1 and cell in probs[0] and "cell_footprint" in probs[0], probs
 
 
-@pytest.mark.parametrize("name", ["max_capacitance", "max_transition", "area", "cell_footprint",
-                                  "default_max_transition"])
+@pytest.mark.parametrize("name", ["max_capacitance", "max_transition", "area", "cell_footprint"])
 def test_removed_attribute_fails(tmp_path, name):
-    p = _planted(BASE, tmp_path, lambda t: re.sub(rf"\n\s*{name}\s*:[^;]*;", "", t, count=1))
-    assert limit_problems(p) or area_problems(p)
-    assert any(name in x for x in limit_problems(p) + area_problems(p))
+    """Removed from one cell (the second): that cell fails, naming the attribute."""
+    cell = base_cells()[1]
+
+    def drop(t):
+        a, b = _span(t, "cell", cell)
+        return t[:a] + re.sub(rf"\n\s*{name}\s*:[^;]*;", "", t[a:b], count=1) + t[b:]
+    p = _planted(BASE, tmp_path, drop, f"{cell} {name} removed")
+    probs = limit_problems(p, as_lib=BASE) + area_problems(p)
+    assert probs and all(cell in x and name in x for x in probs), probs
+
+
+def test_removed_default_max_transition_fails(tmp_path):
+    p = _planted(BASE, tmp_path, lambda t: re.sub(r"\n\s*default_max_transition\s*:[^;]*;", "", t, count=1),
+                 "default_max_transition removed")
+    assert any("default_max_transition" in x for x in limit_problems(p, as_lib=BASE))
 
 
 def test_removed_or_garbled_library_fails(tmp_path):
     assert limit_problems(tmp_path / "gone.lib") and area_problems(tmp_path / "gone.lib")
-    p = _planted(BASE, tmp_path, lambda t: t[: len(t) // 2])
-    assert limit_problems(p) and area_problems(p)
-    p = _planted(BASE, tmp_path, lambda t: _attr(t, "max_capacitance", lambda v: "0.1x"))
-    assert any("not a number" in x for x in limit_problems(p))
+    p = _planted(BASE, tmp_path, lambda t: t[: len(t) // 2], "cut in half")
+    assert limit_problems(p, as_lib=BASE) and area_problems(p)
+    cell = base_cells()[-1]
+    p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_capacitance", lambda v: "0.1x"),
+                 f"{cell} max_capacitance garbled")
+    probs = limit_problems(p, as_lib=BASE)
+    assert len(probs) == 1 and "not a number" in probs[0] and cell in probs[0], probs
+
+
+def test_listed_cell_missing_fails(tmp_path):
+    """A copy of the base library with one listed cell's group removed fails, naming the cell."""
+    cell = base_cells()[1]
+    p = _planted(BASE, tmp_path, lambda t: (lambda a, b: t[:a] + t[b:])(*_span(t, "cell", cell)),
+                 f"{cell} removed")
+    probs = limit_problems(p, as_lib=BASE)
+    assert probs and all(f"listed cell {cell} is missing" in x for x in probs), probs
+
+
+def test_extracted_cell_left_out_only_with_its_misses_row(tmp_path):
+    """In an extracted library a missing listed cell passes only where MISSES.md names it
+    (hd cell, corner, 'extracted'); the same copy with a MISSES.md that does not fails."""
+    ext = LIB / "hd_hot150_extracted.lib"
+    cells = list(read_cells(require_file(ext))[2])
+    cell = cells[-1]
+    p = _planted(ext, tmp_path, lambda t: (lambda a, b: t[:a] + t[b:])(*_span(t, "cell", cell)),
+                 f"{cell} removed")
+    short = cell[len(JE.PREFIX):]
+    with_row = tmp_path / "MISSES_with.md"
+    with_row.write_text(f"| what |\n|---|\n| C-hd-{short}-hot150 extracted | G1 error 31 % | 10 % | made-up row of a test |\n")
+    without = tmp_path / "MISSES_without.md"
+    without.write_text(f"| what |\n|---|\n| C-hd-{short}-tt100 extracted | G1 error 31 % | 10 % | another corner |\n")
+    held = read_cells(p)[2]
+    probs, left = presence_problems(p, held, as_lib=ext, misses=with_row)
+    assert probs == [] and [n for n, _ in left] == [cell]
+    probs, left = presence_problems(p, held, as_lib=ext, misses=without)
+    assert left == [] and len(probs) == 1 and cell in probs[0]
 
 
 def test_missing_gds_or_layer_properties_fails(tmp_path, monkeypatch):
