@@ -93,10 +93,10 @@ errors). Then pytest runs `checks/`, after the sample run:
 | G4 | `checks/test_g4_sta.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point |
 | G5 | `checks/test_g5_yosys.py` | Yosys maps a small design (a 4-bit ALU slice; a three-state design where einvp_2 is held) onto each library, using every cell kind it holds; a SAT miter proves the mapped netlist equal to the design; writes `work/reports/g5-yosys.txt` |
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
-| limits, area | `checks/test_cell_limits.py` | every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from its written transition tables (own interpolation); area and cell_footprint against the kit's GDS view read with KLayout; writes `work/reports/cell-limits.txt` |
+| limits, area | `checks/test_cell_limits.py` | every cell of every written library: every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from its written transition tables (own interpolation; three_state_disable transitions, the pull's, left out); area and cell_footprint against the kit's GDS view read with KLayout; writes `work/reports/cell-limits.txt` |
 | F-c | `checks/test_fc_long_l.py` | planted fault: L doubled on one nand3_1 device in a copy of the netlist; beta and the arc's delay must move outside tolerance |
 | devices | `checks/test_indep_device.py` | every row of savt's `work/yfunc.tsv` (every device as placed and temperature) against the checks' own sweep and own Y-function chain: Vth, Vth2 within 2 mV; beta, theta1, theta2, beta2 within 5 % |
-| pins | `checks/test_indep_pincap.py` | savt's pin capacitances against the checks' own AC figure of the steady-state charge: rise, fall and their mean within 0.5 % (the rise/fall swap is a listed miss on MISSES.md) |
+| pins | `checks/test_indep_pincap.py` | every input pin of every cell of every written library against the greatest, over the states of the other inputs in which the pin has an arc, of the checks' own AC figure of the steady-state charge (`checks/judge_pincap.py`, `checks/decks/pincap.sp`): rise, fall and their mean within 0.5 % (the rise/fall swap is a listed miss on MISSES.md); writes `work/reports/pin-capacitance.txt` |
 | ngspice, readers | `checks/test_ngspice_wrapper.py`, `checks/test_liberty_readers.py`, `checks/test_planted.py` | the checks' ngspice wrapper fails on every error or warning form ngspice writes; the Liberty readers refuse a duplicate attribute; every planted copy starts with the line saying it is a deliberate test bug |
 | committed files | `checks/test_committed_files.py` | `scripts/clean_tree.sh` and `.ci/run` (with a stand-in `make`) on scratch git repositories: a changed, removed or new file fails; `scripts/refresh_reports.sh` on scratch folders; no check writes into `reports/`; every MISSES.md row has its reason; no work-order words or machine folders in the docs and scripts |
 
