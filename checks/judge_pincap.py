@@ -21,10 +21,15 @@ between the two steady states, over the supply: the state's pin capacitance. The
 outputs at both ends must be the levels the written function gives (OUT_HIGH, OUT_LOW): each
 copy sits in the state it stands for.
 
+The sweep's step adapts (HMAX, HMIN, EPS; the deck's text): where C changes fast (xor2_1 B at
+A=0 swings from +7 fF to -88 fF and back within 20 mV near 0.82 V) a fixed 2 mV step took the
+integral 0.11 % off; with the adaptive step it agrees with 0.2 mV steps within 0.001 % (probe
+runs work/checks/pincap-fine-20261217-15*).
+
 The edges (transient, the reason for the bounds). The same process then runs the same copies
 through a rising and a falling edge (the cell's fastest slew index, each edge held HOLD_NS)
 and reads the charge each source delivered from the edge's start to each window end after it
-(the hold and its halves down to 1/2048 of it).
+(the hold and its halves down to 2 ns).
 
 Judged (judge_cell): the written rise_capacitance, fall_capacitance and capacitance of each
 pin against the GREATEST of the pin's state figures, each within REL (0.5 %).
@@ -59,8 +64,8 @@ T1_NS = 0.2            # the rising edge starts here (ns)
 # An output at an end of the sweep must stand where the copy's state puts it: a driven output
 # with no pull within NEAR * VDD of its rail; a released (Z) output within NEAR * VDD of its
 # pull's rail; a driven output pulled by R_PULL toward the other rail on its own side of VDD / 2
-# (the pull moves it off its rail: einvp_2 TE, A=0, plain netlist, 150 C: 1.432 V in a probe
-# run; each run's levels stand in the report).
+# (the pull moves it off its rail: einvp_2 TE, A=0, plain netlist, 150 C: 1.4323 V in run
+# work/checks/pincap-20261217-154446-25401; each run's levels stand in the report).
 NEAR = 0.1
 PREFIX = E.PREFIX
 POWER = E.POWER

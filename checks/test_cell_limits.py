@@ -29,9 +29,11 @@ ln 4 x R x C), not with the cell's drive; a max_capacitance is a limit on what t
 can drive, and the pull is no part of the cell. Counted in, they would reach max_transition near
 1.5 ns / (ln 4 x 20 kOhm) = 0.054 pF less the output's own capacitance, whatever the cell:
 test_disable_transitions_would_move_the_limit recomputes einvp_2's limit with them counted in
-(hd_hot150_plain.lib of savt run hot-hot150-plain-20261217T150805Z-7802: 0.0505 pF against the
-written and recomputed 0.1435 pF) and fails a copy whose disable group is relabelled so that
-the check counts it.
+(the four libraries of savt runs hot-hot150-plain-20261217T150805Z-7802,
+hot-hot150-extracted-20261217T152844Z-20417, hot-tt100-plain-20261217T151521Z-14553 and
+hot-tt100-extracted-20261217T152136Z-16852: 0.0493-0.0507 pF against the written and recomputed
+0.1435 pF, the last load index; work/reports/cell-limits.txt) and fails a copy whose disable
+group is relabelled so that the check counts it.
 
 Area and cell_footprint against an independent read of the layout: the cell's structure in the
 kit's GDS view (libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds, read with KLayout's Python
@@ -457,6 +459,9 @@ def test_cell_limits_report_written():
             areas = {f[0]: f for f in area_figures(lib)[0]}
             with_dis = {(f[0], f[1]): f[5] for f in limit_figures(lib, with_disable=True)[1]}
             for cname in read_cells(lib)[2]:
+                ins = [f for f in figs if f[0] == cname and f[2] == "input"]
+                if ins:
+                    lines.append(f"  {cname} inputs: " + ", ".join(f"{f[1]} max_transition {f[3]:g}" for f in ins))
                 for _, pname, d, mt, mc, own, nleft in (f for f in figs if f[0] == cname):
                     if d == "output":
                         extra = (f"; {nleft} three_state_disable transition table(s) left out "

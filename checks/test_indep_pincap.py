@@ -32,24 +32,26 @@ Tolerances (judge_pincap.REL) and why: 0.5 % each.
   AC figure with the time after the edge (test_tolerances_leave_room_for_the_edges, work/
   reports/pin-capacitance.txt). Some edges take long to settle (floating internal nodes of a
   stack recharge through sub-threshold current), and some first move away from the figure
-  before they come back: in probe runs (work/checks/pincap-fine-*) xor2_1 B at A=1 rising on the
-  extracted netlist at 100 C stood +0.80 % off at 2 ns, +1.27 % at 4 us, +0.07 % at 262 us and
-  +0.002 % at 524 us; its falling edge at A=0 +2.2 % at 2 ns and within 0.002 % from 262 us on;
-  einvp_2 TE falling at A=0, plain, 150 C: -1.9 % at 2 ns. The test requires every edge of
-  every copy to stay, from some window on, within a third of the bound up to the longest
-  window (the settled edge and the AC figure agree to about 0.003 %), and some edge at the
+  before they come back. In run work/checks/pincap-20261217-154446-25401 (the seven cells, the
+  four pairings): xor2_1 B at A=1 rising, extracted netlist, 100 C, stood +0.80 % off at 2 ns,
+  +1.27 % at 4 us, +0.46 % at 131 us, +0.07 % at 262 us and +0.002 % from 524 us on (at 150 C it
+  settles from 16 us); xor2_1 B at A=0 falling, plain, 150 C: +2.3 % at 2 ns; einvp_2 TE at A=0
+  falling, plain, 150 C: -1.9 % at 2 ns, -0.81 % at 64 ns. Settled, every edge of every copy lies
+  within 0.005 % of the AC figure. The test requires every edge of every copy to stay, from
+  some window on, within a third of the bound up to the longest window, and some edge at the
   shortest window (2 ns) outside the bound (the bound sees an edge measured without settling).
   The report gives, per pairing, the latest window from which an edge stays settled: the hold a
   transient measurement needs.
 - capacitance is the mean of the other two: within 0.5 % whenever they are, and no tighter
   bound has a reason of its own.
 - A rise/fall swap: once settled, both edges move the same charge, so savt's rise and fall
-  agree to its settle fraction. Judged against the one steady-state figure with equal bounds,
-  a swap on a library that passes changes no verdict: it is not observable, and the case "a
-  swap on any pin fails the check" fails. It stays in as a listed miss (MISSES.md, "Pin
-  capacitance rise/fall swap"): test_pincap_swap_on_the_written_libraries swaps each pin of
-  every cell of every merged library, requires the row wherever a swap passes, and requires a
-  swap to fail wherever the gap exceeds the sum of the bounds; test_pincap_swap_caught_where_
+  agree to its settle fraction (in the libraries of that run within 0.005 % of the greatest on
+  all 72 pins of the four merged libraries). Judged against the one steady-state figure with
+  equal bounds, a swap on a library that passes changes no verdict: it is not observable, and
+  the case "a swap on any pin fails the check" fails. It stays in as a listed miss (MISSES.md,
+  "Pin capacitance rise/fall swap"): test_pincap_swap_on_the_written_libraries swaps each pin
+  of every cell of every merged library, requires the row wherever a swap passes, and requires
+  a swap to fail wherever the gap exceeds the sum of the bounds; test_pincap_swap_caught_where_
   observable plants one where rise and fall differ by more than the bound and shows it caught.
 
 A library judged against the other netlist kind, or at the other corner's temperature, must
@@ -186,7 +188,10 @@ def wrong_pairing(corner, kind, against):
 @pytest.mark.parametrize("corner,kind", MERGED, ids=MERGED_IDS)
 def test_pincap_wrong_netlist_kind_is_caught(corner, kind):
     """The library against the other netlist kind at its own temperature fails on the
-    rise_capacitance of every pin of every cell both libraries hold."""
+    rise_capacitance of every pin of every cell both libraries hold. In run
+    work/checks/pincap-20261217-154446-25401 (savt runs hot-hot150-plain-20261217T150805Z-7802,
+    hot-hot150-extracted-20261217T152844Z-20417, hot-tt100-plain-20261217T151521Z-14553,
+    hot-tt100-extracted-20261217T152136Z-16852): 12.5-30.3 % off, 25 to 60 times the bound."""
     v, passed = wrong_pairing(corner, kind, (_other(KINDS, kind), TEMPS[corner]))
     lines = P.report_lines(v)
     print("\n".join(lines))
@@ -196,7 +201,10 @@ def test_pincap_wrong_netlist_kind_is_caught(corner, kind):
 @pytest.mark.parametrize("corner,kind", MERGED, ids=MERGED_IDS)
 def test_pincap_wrong_temperature_is_caught(corner, kind):
     """The library against its own netlist kind at the other corner's temperature fails on the
-    rise_capacitance of every pin of every cell both libraries hold."""
+    rise_capacitance of every pin of every cell both libraries hold. In run
+    work/checks/pincap-20261217-154446-25401: 0.68-2.33 % off; the least, einvp_2 TE (0.68 % on
+    the extracted netlist, 1.0 % on the plain one), 1.4 times the 0.5 % bound: the thinnest
+    margin of any pin."""
     v, passed = wrong_pairing(corner, kind, (kind, TEMPS[_other(CORNERS, corner)]))
     lines = P.report_lines(v)
     print("\n".join(lines))

@@ -23,7 +23,8 @@
 *    20-80 % time {{slew_ns}} ns), is held high {{hold_ns}} ns, falls and is held low {{hold_ns}}
 *    ns. A behavioural current source moves each input source's current into a 1 pF capacitor
 *    (1e15 ohm to ground for the operating point: its time constant, 1000 s, takes 1e-6 of the
-*    charge per ms; 1 Tohm took 0.1 % over a 1 ms hold in a probe run): its voltage times 1 pF is the charge the source
+*    charge per ms; 1 Tohm took 0.1 % over a 1 ms hold in probe run
+*    work/checks/pincap-fine-20261217-152237-17107): its voltage times 1 pF is the charge the source
 *    has delivered, summed by ngspice on its own time points, read at each edge's start and at
 *    the window ends after it.
 .lib "{{pdk_root}}/sky130A/libs.tech/combined/sky130.lib.spice" tt

@@ -99,4 +99,4 @@ the kit ships a table), not as a row of its own.
 | X2 sshot150 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |
 | X3 ss100 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |
 | G3 wrong-temperature control | G3 passes each library against its chain at the other corner's temperature: worst error 3.24-6.26 % (run work/checks/g3-20261217-111950-18174, reports/g3-timed-path.txt) | a library judged against the chain at the wrong temperature must fail G3 (limit 10 %), as G2's control does | the chain's path delay moves about 4 % (rising input) and under 0.5 % (falling) between 100 and 150 C, inside G3's 10 %; the wrong temperature is caught by G2's control and by the library's operating_conditions |
-| Pin capacitance rise/fall swap | a swap of rise_capacitance and fall_capacitance passes the check on every pin of the four libraries: settled, rise and fall differ by 0.000-0.188 % of the AC figure (run work/checks/pincap-20261217-112231-18174, reports/pin-capacitance.txt) | a rise/fall swap on any pin must fail the pin-capacitance check (bounds 0.5 %) | once the charge has settled both edges move the same charge between the same two steady states, so the swap is inside the bound; a swap where rise and fall differ by more than the bounds is caught (planted cases) |
+| Pin capacitance rise/fall swap | a swap of rise_capacitance and fall_capacitance passes the check on every input pin of every cell of the four libraries (72 pins of the seven cells): settled, rise and fall differ by 0.000-0.005 % of the greatest state's AC figure (run work/checks/pincap-20261217-154446-25401, reports/pin-capacitance.txt) | a rise/fall swap on any pin must fail the pin-capacitance check (bounds 0.5 %) | once the charge has settled both edges move the same charge between the same two steady states, so the swap is inside the bound; a swap where rise and fall differ by more than the bounds is caught (planted cases) |
