@@ -14,12 +14,13 @@ it; the other copies have no pull.
 The figure (AC). One ngspice process per cell, netlist kind and temperature holds one copy of
 the cell per (pin, state), each pin on its own source, the other inputs tied to VPWR or VGND,
 the output loaded by the cell's smallest load index (the kit's tt_100C_1v80 tables of the cell:
-a source of axes). All driven inputs step together from 0 to VDD in 2 mV steps; at each step an
-AC analysis at 1 Hz gives each source's admittance and C = -Im(I) / (2 pi f). C integrated
-over the input voltage (trapezoids) and divided by VDD is the charge one full swing moves
-between the two steady states, over the supply: the state's pin capacitance. The steady
-outputs at both ends must be the levels the written function gives (OUT_HIGH, OUT_LOW): each
-copy sits in the state it stands for.
+a source of axes). All driven inputs step together from 0 to VDD in steps of at most 2 mV; at
+each step an AC analysis at 1 Hz gives each source's admittance and C = -Im(I) / (2 pi f). C
+integrated over the input voltage (trapezoids) and divided by VDD is the charge one full swing
+moves between the two steady states, over the supply: the state's pin capacitance (C may be
+negative over a few mV where an internal node swings with the input at a gain above one; the
+integral is still the charge). The steady outputs at both ends must stand where the copy's
+state puts them (Copy.bounds, NEAR): each copy sits in the state it stands for.
 
 The sweep's step adapts (HMAX, HMIN, EPS; the deck's text): where C changes fast (xor2_1 B at
 A=0 swings from +7 fF to -88 fF and back within 20 mV near 0.82 V) a fixed 2 mV step took the
