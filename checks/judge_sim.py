@@ -2404,16 +2404,3 @@ def savt_runs(path):
         return "run not stated"
     runs = sorted(set(re.findall(r"savt hot, run ([\w.-]+)", text)))
     return ", ".join(runs) if runs else "run not stated"
-
-
-def _wrap(text, width=100):
-    """Continuation lines ('+') of at most about `width` characters."""
-    out, line = [], ""
-    for w in text.split():
-        if line and len(line) + len(w) + 1 > width:
-            out.append(line)
-            line = w
-        else:
-            line = f"{line} {w}" if line else w
-    out.append(line)
-    return "\n+ ".join(out)
