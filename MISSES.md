@@ -72,15 +72,12 @@ the kit ships a table), not as a row of its own.
 | C-hdll-clkbuf_8-hot125 | not built | spec 4.1-4.5 and the gates of spec 5 (no kit table at this corner for G1) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
 | C-hdll-clkbuf_8-tt025 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `tt_025C_1v80`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
 | C-hdll-clkbuf_8-ff100 | not built | spec 4.1-4.5 and the gates of spec 5; G1 against hdll `ff_100C_1v95`: 25 % plain, 10 % extracted (spec 5.2) | not built yet: `savt hot` characterises hd cells only; an hdll library takes its grid from the kit's hdll Liberty (spec 4.3) and its kit comparison converts with that file's header (spec 4.2) |
-| N2 extracted netlist with LVS, cells other than nand3_1 | not built | spec 4.6 | not built yet: Magic extraction and Netgen LVS run for hd nand3_1 only (mk/layout.mk); the hdll cells have no .mag view and need reading from the kit's GDS ("Kit and tool facts", section "Magic and Netgen") |
+| N2 extracted netlist with LVS, hdll cells | not built | spec 4.6 | not built yet: Magic extraction and Netgen LVS run for the seven hd cells (mk/layout.mk); the hdll cells have no .mag view and need reading from the kit's GDS ("Kit and tool facts", section "Magic and Netgen") and LVS against their CDL subcircuits |
 | R1 device report, sections 3.1-3.6 and 3.8-3.11 | not built | spec 6 | not built yet: the device report holds the Y-function figures (3.7) only; the other sections need D3-D10 and D12-D15 |
 | R2 cell report | not built | spec 6 | not built yet: one report with the corners, the per-table errors and the fit of spec 4.7; the G1 and G2 checks write the per-table errors against the kit (reports/g1-kit-median.txt) and against direct runs (reports/g2-unseen.txt), and the fit needs P1 |
 | G6 playback | not built | spec 5.5 | not built yet: savt writes no model that neither OpenSTA nor Yosys reads, so there is nothing to play back yet |
 | F-a planted fault: the pfet gate-voltage sign flipped in the sweep | not built | spec 5.6 | not built yet: no check runs savt with the pfet gate-voltage sign flipped in a copy of the sweep's deck template (templates/idvg.sp) and requires the pfet figures to move outside tolerance |
 | F-b planted fault: mV read as V | not built | spec 5.6 | not built yet: no check plants a mV value read as V in a copy of savt's code or input and requires the value it moves to fall outside tolerance |
-| F-d planted fault: rise and fall swapped on an xor2_1 arc | not built | spec 5.6 | not built yet: needs C-hd-xor2_1 (xor2_1 is not characterised yet), on an arc whose rise and fall differ by more than the tolerance |
-| F-e planted fault: a unit off by 1000 | not built | spec 5.6 | not built yet: no check plants a unit off by 1000 in a copy of savt's code or input and requires an arc's or device's value to move outside tolerance |
-| F-f planted fault: a wrong timing sense | not built | spec 5.6 | not built yet: no check plants a wrong timing sense and requires a value to move outside tolerance; OpenSTA reads a positive_unate sense on an inverting arc without a message ("Kit and tool facts", section "OpenSTA 3.1") |
 | P1 fit of delay and slew against Vt(T), beta(T), theta1(T) | not built | spec 4.7, 5.8: worst error at 150 C at most 10 % | not built yet: `savt hot` writes directly simulated tables; no fit on -40, 25 and 125 C evaluated at 150 C is made |
 | X1 hvt/lvt sister flavours | not built | spec 8.1 | not built yet: phase 2 (spec 8) |
 | X2 sshot150 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |
