@@ -107,6 +107,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
 | limits, area | `checks/test_cell_limits.py` | every cell of every written library: every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from its written transition tables (own interpolation; three_state_disable transitions, the pull's, left out); area and cell_footprint against the kit's GDS view read with KLayout; writes `work/reports/cell-limits.txt` |
 | F-c | `checks/test_fc_long_l.py` | planted fault: L doubled on one nand3_1 device in a copy of the netlist; beta and the arc's delay must move outside tolerance |
+| F-d, F-e, F-f | `checks/test_faults.py`, `checks/faults.py` | planted faults as patches to a copy of savt's code (built with its own target folder, run with the main run's cache for the one cell each touches): rise and fall swapped on xor2_1's A -> X negative_unate arc, nand3_1's A -> Y cell_fall written in ps under the ns unit, clkbuf_8's arc written negative_unate; each must be caught by a value outside 5 % or 2 ps on its arc against the checks' own runs (gate G2's judge; the sense by input edge), and the main run's library must pass there; writes `work/reports/faults-def.txt` |
 | devices | `checks/test_indep_device.py` | every row of savt's `work/yfunc.tsv` (every device as placed and temperature) against the checks' own sweep and own Y-function chain: Vth, Vth2 within 2 mV; beta, theta1, theta2, beta2 within 5 % |
 | pins | `checks/test_indep_pincap.py` | every input pin of every cell of every written library against the greatest, over the states of the other inputs in which the pin has an arc, of the checks' own AC figure of the steady-state charge (`checks/judge_pincap.py`, `checks/decks/pincap.sp`): rise, fall and their mean within 0.5 % (the rise/fall swap is a listed miss on MISSES.md); writes `work/reports/pin-capacitance.txt` |
 | ngspice, readers | `checks/test_ngspice_wrapper.py`, `checks/test_liberty_readers.py`, `checks/test_planted.py` | the checks' ngspice wrapper fails on every error or warning form ngspice writes; the Liberty readers refuse a duplicate attribute; every planted copy starts with the line saying it is a deliberate test bug |
