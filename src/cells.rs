@@ -62,9 +62,10 @@
 //! and the output edge): the maximum step of a point is the faster of the input's
 //! threshold-to-threshold time and the output's edge, divided by `STEPS_PER_EDGE`. The output
 //! edge is not known before a run, so the first stage runs the fastest slew at every load
-//! (step set by the input, which is then the faster), and the second stage takes each load's
-//! faster measured output edge from it for the step, and its slowest for the wait after the
-//! edge. After every run each point is checked: the step used must be at most the faster of
+//! (step set by the input, which is then the faster), then the slowest slew at every load
+//! (step set by the first stage's output edges), and the second stage takes each load's faster
+//! output edge guessed between the two for the step (`edge_guess`), and the first stage's
+//! slowest for the wait after the edge. After every run each point is checked: the step used must be at most the faster of
 //! input and measured output edges over `STEPS_CHECK`, and the output must have settled within
 //! `SETTLE_TOL` of its rail at the end. A point that fails is run again with the step from its
 //! measured edges, or with its wait doubled, at most `ATTEMPTS` times; then the command stops
@@ -265,6 +266,9 @@ const PINCAP_RQ: f64 = 1e15;
 /// `FIRST_WAIT_OHMS` times the load (s).
 const FIRST_WAIT_BASE: f64 = 5e-10;
 const FIRST_WAIT_OHMS: f64 = 60e3;
+/// Stage 2's guess of an output edge between the fastest and the slowest slew: this fraction of
+/// the straight line between the edges measured there (`edge_guess`).
+const EDGE_GUESS: f64 = 0.7;
 /// Second-stage wait after a ramp: this plus `WAIT_EDGES` measured output edges (s).
 const WAIT_BASE: f64 = 2e-10;
 const WAIT_EDGES: f64 = 6.0;
@@ -1702,14 +1706,30 @@ fn characterise(
         (measure::least(&fast), liberty::greatest(&wait))
     };
     let edge_of: Vec<(f64, f64)> = r1.iter().map(|(_, rs)| edges_at(rs)).collect();
-    // Stage 2: every other slew.
+    // Stage 1b: the slowest slew at every load, its step set by the output edges of stage 1 (a
+    // slow input can give a fast output edge).
+    let sn = slews[slews.len() - 1];
+    let last: Vec<Point> = loads
+        .iter()
+        .enumerate()
+        .map(|(j, &l)| {
+            let s_in = sn * ts * th.slew_derate;
+            let (fast, wait_edge) = edge_of[j];
+            make(sn, l, WAIT_BASE + WAIT_EDGES * wait_edge, measure::least(&[s_in, fast]) / STEPS_PER_EDGE)
+        })
+        .collect();
+    let r1b = job.run_points("s1b", &last)?;
+    let edge_last: Vec<(f64, f64)> = r1b.iter().map(|(_, rs)| edges_at(rs)).collect();
+    // Stage 2: every slew between. The step follows each load's faster output edge, guessed
+    // between the fastest and the slowest slew (`edge_guess`); a point whose measured edges
+    // are faster than its step allows is run again with the step they need.
     let mut second = Vec::new();
-    for &s in &slews[1..] {
+    for &s in &slews[1..slews.len() - 1] {
         for (j, &l) in loads.iter().enumerate() {
             let s_in = s * ts * th.slew_derate;
-            let (fast, wait_edge) = edge_of[j];
+            let fast = edge_guess(s, s0, sn, edge_of[j].0, edge_last[j].0);
             let tmax = measure::least(&[s_in, fast]) / STEPS_PER_EDGE;
-            second.push(make(s, l, WAIT_BASE + WAIT_EDGES * wait_edge, tmax));
+            second.push(make(s, l, WAIT_BASE + WAIT_EDGES * edge_of[j].1, tmax));
         }
     }
     let r2 = job.run_points("s2", &second)?;
@@ -1722,7 +1742,7 @@ fn characterise(
         c: first[0].c,
         hold: PINCAP_FIRST_HOLD,
     })?;
-    let all: Vec<&(Point, Vec<ArcResult>)> = r1.iter().chain(r2.iter()).collect();
+    let all: Vec<&(Point, Vec<ArcResult>)> = r1.iter().chain(r1b.iter()).chain(r2.iter()).collect();
     // Tables, rows by slew, columns by load.
     let at = |si: usize, lj: usize| -> &Vec<ArcResult> {
         let (s, l) = (slews[si], loads[lj]);
@@ -1976,6 +1996,16 @@ fn characterise(
     Ok((cell, tsv, report))
 }
 
+/// Stage 2's guess of the faster output edge at input slew `s`, from the edges `e0` and `en`
+/// measured at the grid's fastest and slowest slews `s0` and `sn`: `EDGE_GUESS` of the straight
+/// line between them (the output edge grows about linearly with the input slew once the slew
+/// dominates, more slowly before: the line lies above the edge there), never below the smaller
+/// of the two. The step it sets is checked against the edges measured (`judge`).
+pub fn edge_guess(s: f64, s0: f64, sn: f64, e0: f64, en: f64) -> f64 {
+    let f = ((s - s0) / (sn - s0)).clamp(0.0, 1.0);
+    (EDGE_GUESS * (e0 + f * (en - e0))).max(e0.min(en))
+}
+
 /// The table written for a group run in several states (the specification, section 4.4): at
 /// each point the greatest value over the states' tables (all of one shape).
 pub fn greatest_over_states(per_state: &[Vec<Vec<f64>>]) -> Vec<Vec<f64>> {
@@ -2152,6 +2182,20 @@ mod tests {
         assert!(e.0.contains("no timing group"), "{}", e.0);
         let e = spec_of(&lib_of("q", &["A"], "Y", "!A", None, &[]), "other").unwrap_err();
         assert!(e.0.contains("no cell \"other\""), "{}", e.0);
+    }
+
+    #[test]
+    fn the_edge_guess_follows_the_line_between_the_slews_and_never_drops_below_the_ends() {
+        // 20 ps at 0.01 ns, 470 ps at 1.51 ns: the line at the middle, 245 ps, times 0.7.
+        let g = edge_guess(0.76, 0.01, 1.51, 20e-12, 470e-12);
+        assert!((g - 0.7 * 245e-12).abs() < 1e-18, "{g}");
+        // Near the fastest slew: never below the smaller measured edge.
+        assert_eq!(edge_guess(0.01, 0.01, 1.51, 20e-12, 470e-12), 20e-12);
+        // An edge that shrinks with the slew: never below the slowest slew's.
+        let g = edge_guess(1.4, 0.01, 1.51, 100e-12, 60e-12);
+        assert!(g >= 60e-12 && g <= 100e-12, "{g}");
+        // Outside the range the ends hold.
+        assert_eq!(edge_guess(2.0, 0.01, 1.51, 20e-12, 470e-12), 0.7 * 470e-12);
     }
 
     #[test]
