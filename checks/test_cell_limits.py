@@ -801,15 +801,18 @@ def test_extracted_cell_left_out_only_with_its_misses_row(tmp_path):
     p = _planted(ext, tmp_path, lambda t: (lambda a, b: t[:a] + t[b:])(*_span(t, "cell", cell)),
                  f"{cell} removed")
     short = cell[len(JE.PREFIX):]
+    # The repository's MISSES.md rows stay (cells it already leaves out of the extracted
+    # libraries keep theirs); the copy adds a row for the removed cell, or one of another corner.
+    real = (REPO / "MISSES.md").read_text()
     with_row = tmp_path / "MISSES_with.md"
-    with_row.write_text(f"| what |\n|---|\n| C-hd-{short}-hot150 extracted | G1 error 31 % | 10 % | made-up row of a test |\n")
+    with_row.write_text(real + f"| C-hd-{short}-hot150 extracted | G1 error 31 % | 10 % | made-up row of a test |\n")
     without = tmp_path / "MISSES_without.md"
-    without.write_text(f"| what |\n|---|\n| C-hd-{short}-tt100 extracted | G1 error 31 % | 10 % | another corner |\n")
+    without.write_text(real + f"| C-hd-{short}-tt100 extracted | G1 error 31 % | 10 % | another corner |\n")
     held = read_cells(p)[2]
     probs, left = presence_problems(p, held, as_lib=ext, misses=with_row)
-    assert probs == [] and [n for n, _ in left] == [cell]
+    assert probs == [] and cell in [n for n, _ in left], (probs, left)
     probs, left = presence_problems(p, held, as_lib=ext, misses=without)
-    assert left == [] and len(probs) == 1 and cell in probs[0]
+    assert cell not in [n for n, _ in left] and len(probs) == 1 and cell in probs[0], (probs, left)
 
 
 def test_missing_gds_or_layer_properties_fails(tmp_path, monkeypatch):

@@ -20,6 +20,7 @@ Controls: the same judge on the main run's library of the same cell (work/lib/ho
 the failure is the fault's. Writes work/reports/faults-def.txt. 150 C lies outside the models'
 -40 to 125 C range: these runs extrapolate the models.
 """
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -73,6 +74,33 @@ def judge_by_input_edge(lib, sta, sim, true_lib, cell, gidx):
     return items
 
 
+def written_senses(path, cell):
+    """The timing_sense of each timing group of `cell`'s output in the written file, in order."""
+    lib = J.parse_liberty(path)
+    cg = next((c for c in lib.sub("cell") if c.name().strip('"') == cell), None)
+    if cg is None:
+        raise J.CheckError(f"{path}: no cell {cell}")
+    out = []
+    for pg in cg.sub("pin"):
+        for tg in pg.sub("timing"):
+            v = tg.attrs.get("timing_sense")
+            if v is None:
+                raise J.CheckError(f"{tg.where()}: timing group without timing_sense")
+            out.append(v[0].strip().strip('"'))
+    return out
+
+
+def written_as(ref, path, cell):
+    """The main library `ref` with `cell`'s groups' senses as the file at `path` writes them,
+    read from that file."""
+    senses = written_senses(path, cell)
+    c = ref.cells[cell]
+    if len(senses) != len(c.groups):
+        raise J.CheckError(f"{path}: {cell} has {len(senses)} timing groups, the main library {len(c.groups)}")
+    groups = [dataclasses.replace(g, sense=s) for g, s in zip(c.groups, senses)]
+    return dataclasses.replace(ref, path=Path(path), cells={cell: dataclasses.replace(c, groups=groups)})
+
+
 def group_index(lib, cell, group):
     related, ttype, sense = group
     for g in lib.cells[cell].groups:
@@ -102,10 +130,14 @@ def fault_run(fault, base):
     bad_path = F.run_hot(exe, fault, w / "lib", w / "hot.log", CORNER, KIND)
     ref = G.read_library(ref_path, CORNER, KIND)
     # The checks' own runs of the cell as the main run's library states it (cells, groups, axes).
+    (w / "sim").mkdir(parents=True, exist_ok=True)
     sim = G.run_sims([G.make_plan(ref)], w / "sim")[0]
     gidx = group_index(ref, fault.cell, fault.group)
     if fault.name == "F-f":
-        bad = G.read_library(bad_path, CORNER, KIND)
+        # The checks' reader refuses a group its function does not sensitise (a buffer's arc
+        # written negative_unate): OpenSTA is run on the written file with the main library's
+        # cell as written there, its groups' senses as the faulty file states them.
+        bad = written_as(ref, bad_path, fault.cell)
         sta_bad = G.run_sta(bad, w / "sta-fault").values
         sta_ref = G.run_sta(ref, w / "sta-main").values
         items = judge_by_input_edge(bad, sta_bad, sim, ref, fault.cell, gidx)
