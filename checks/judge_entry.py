@@ -271,38 +271,9 @@ def cell_nodes(path, cell, ins, out, tag, copy):
 # The deck (sections of checks/decks/truth_dc.sp)
 
 
-@functools.lru_cache(maxsize=None)
-def _sections(path=DECK):
-    if not Path(path).is_file():
-        raise CheckError(f"deck template {path} is missing")
-    secs, cur = {}, None
-    for line in Path(path).read_text().splitlines(keepends=True):
-        m = re.match(r"^\*\*\* SECTION (\w+)\s*$", line)
-        if m:
-            cur = m.group(1)
-            if cur in secs:
-                raise CheckError(f"{path}: section {cur} given twice")
-            secs[cur] = ""
-            continue
-        if cur is None:
-            raise CheckError(f"{path}: text before the first section")
-        secs[cur] += line
-    return secs
-
-
 def section(name, **values):
-    """A section of the deck template with its {{fields}} filled; every field given and used."""
-    secs = _sections()
-    if name not in secs:
-        raise CheckError(f"{DECK}: no section {name}")
-    text = secs[name]
-    fields = set(re.findall(r"\{\{(\w+)\}\}", text))
-    if fields != set(values):
-        raise CheckError(f"{DECK} section {name}: fields not given {sorted(fields - set(values))}, "
-                         f"values not used {sorted(set(values) - fields)}")
-    for k, v in values.items():
-        text = text.replace("{{" + k + "}}", str(v))
-    return text
+    """A section of checks/decks/truth_dc.sp with its {{fields}} filled (judge_sim.fill_section)."""
+    return J.fill_section(DECK, name, values)
 
 
 def truth_deck(kind, temp, cells):

@@ -498,44 +498,9 @@ def check_points(cell, points):
 # The ngspice session of one library
 
 
-_SECTIONS = {}
-
-
-def _sections(path=DECK):
-    path = Path(path)
-    if path not in _SECTIONS:
-        if not path.is_file():
-            raise CheckError(f"deck template {path} is missing")
-        secs, cur = {}, None
-        for line in path.read_text().splitlines(keepends=True):
-            m = re.match(r"^\*\*\* SECTION (\w+)\s*$", line)
-            if m:
-                cur = m.group(1)
-                if cur in secs:
-                    raise CheckError(f"{path}: section {cur} given twice")
-                secs[cur] = ""
-                continue
-            if cur is None:
-                raise CheckError(f"{path}: text before the first section")
-            secs[cur] += line
-        _SECTIONS[path] = secs
-    return _SECTIONS[path]
-
-
 def section(name, **values):
-    """A section of checks/decks/g2_cells.sp with its {{fields}} filled: every field given and
-    every value used."""
-    secs = _sections()
-    if name not in secs:
-        raise CheckError(f"{DECK}: no section {name}")
-    text = secs[name]
-    fields = set(re.findall(r"\{\{(\w+)\}\}", text))
-    if fields != set(values):
-        raise CheckError(f"{DECK} section {name}: fields not given {sorted(fields - set(values))}, "
-                         f"values not used {sorted(set(values) - fields)}")
-    for k, v in values.items():
-        text = text.replace("{{" + k + "}}", str(v))
-    return text
+    """A section of checks/decks/g2_cells.sp with its {{fields}} filled (judge_sim.fill_section)."""
+    return J.fill_section(DECK, name, values)
 
 
 @dataclass

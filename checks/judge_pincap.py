@@ -244,40 +244,9 @@ def kit_grid(cell):
 # The deck
 
 
-@functools.lru_cache(maxsize=None)
-def _sections(path=DECK):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"deck template {path} is missing")
-    secs, cur = {}, None
-    for line in path.read_text().splitlines(keepends=True):
-        m = re.match(r"^\*\*\* SECTION (\w+)\s*$", line)
-        if m:
-            cur = m.group(1)
-            if cur in secs:
-                raise CheckError(f"{path}: section {cur} given twice")
-            secs[cur] = ""
-            continue
-        if cur is None:
-            raise CheckError(f"{path}: text before the first section")
-        secs[cur] += line
-    return secs
-
-
 def section(sec, **values):
-    """A section of checks/decks/pincap.sp with its {{fields}} filled; every field given and
-    used."""
-    secs = _sections()
-    if sec not in secs:
-        raise CheckError(f"{DECK}: no section {sec}")
-    text = secs[sec]
-    fields = set(re.findall(r"\{\{(\w+)\}\}", text))
-    if fields != set(values):
-        raise CheckError(f"{DECK} section {sec}: fields not given {sorted(fields - set(values))}, "
-                         f"values not used {sorted(set(values) - fields)}")
-    for k, v in values.items():
-        text = text.replace("{{" + k + "}}", str(v))
-    return text
+    """A section of checks/decks/pincap.sp with its {{fields}} filled (judge_sim.fill_section)."""
+    return J.fill_section(DECK, sec, values)
 
 
 def windows(hold_ns=HOLD_NS):
