@@ -155,6 +155,14 @@ def fault_run(fault, base):
     return RESULTS[fault.name]
 
 
+def rel(p):
+    """A path as the report writes it: from the repository's root."""
+    try:
+        return str(Path(p).resolve().relative_to(REPO))
+    except ValueError:
+        return str(p)
+
+
 def worst(items):
     return J.worst(items, key=lambda it: it["ratio"])
 
@@ -228,13 +236,13 @@ def test_report_written(base_folder):
             pytest.fail(f"{f.name} cannot run: {e}", pytrace=False)
         caught = [it for it in items if it["ratio"] > 1.0]
         wb, wc = worst(items), worst(control)
-        lines += [f"{f.name}: {f.what}",
-                  f"  fault run {J.relpath(w) if hasattr(J, 'relpath') else w}; library {bad_path}",
+        lines += [f.what,
+                  f"  fault run {rel(w)}; library {rel(bad_path)}",
                   f"  caught: {len(caught)} of {len(items)} values of {f.group[0]} -> ({f.group[1]}, {f.group[2]}) "
                   f"outside the tolerance; worst {wb['kind']} at (slew, load) {wb['point']}: "
                   f"{wb['sta'] * 1e12:.2f} ps against the run's {wb['sim'] * 1e12:.2f} ps "
                   f"({100 * wb['rel']:+.1f} %, limit {wb['limit'] * 1e12:.2f} ps)",
-                  f"  control {ref_path}: worst {wc['kind']} {100 * wc['rel']:+.2f} % "
+                  f"  control {rel(ref_path)}: worst {wc['kind']} {100 * wc['rel']:+.2f} % "
                   f"(limit {wc['limit'] * 1e12:.2f} ps): {'passes' if wc['ratio'] <= 1.0 else 'FAILS'}", ""]
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")

@@ -21,6 +21,12 @@ Both start with `scripts/setup.sh`, which installs the Debian packages the tests
 is not on PATH. `.ci/run` runs `make test`, prints MISSES.md, and fails when the run has left
 the work tree different from its last commit (`scripts/clean_tree.sh`).
 
+How long `.ci/run` takes on 2 cores: on a fresh clone at commit 31f20db, with an empty HOME, run
+under `taskset -c 0,1` on this 8-core machine (so savt ran 2 workers and ngspice at most 2
+processes), it passed in 37 min 10 s: build, unit tests, sweep and extraction 5 min; layout and
+`savt hot` of the five sample cells at the four corner and netlist pairs 18 min 20 s (278, 300,
+260 and 262 s); pytest 13 min 35 s (1753 checks). The other 6 cores were busy with other runs.
+
 ## Outputs and the committed reports
 
 A run or a check writes only under `work/` (run folders, cache, layout, the libraries in
