@@ -84,5 +84,5 @@ the kit ships a table), not as a row of its own.
 | X3 ss100 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |
 | G3 wrong-temperature control | G3 passes each library against its chain at the other corner's temperature: worst error 3.24-6.26 % (run work/checks/g3-20261217-111950-18174, reports/g3-timed-path.txt); the path through the cell kinds moves less between 100 and 150 C in ngspice, 0.01-0.55 % (seven kinds, rise/fall at the input: 585.45/587.74 and 579.15/578.40 ps plain, 782.33/782.40 and 770.52/766.31 ps extracted, run work/checks/g3dev2-20261217-145819-21162; the CI sample's five: 422.03/422.10 and 378.78/378.46 ps plain, 563.09/561.54 and 501.99/499.61 ps extracted, run work/checks/g3-20261217-150435-1436), so it does not catch it either | a library judged against the chain at the wrong temperature must fail G3 (limit 10 %), as G2's control does | the chain's path delay moves about 4 % (rising input) and under 0.5 % (falling) between 100 and 150 C, inside G3's 10 %; the wrong temperature is caught by G2's control and by the library's operating_conditions |
 | Pin capacitance rise/fall swap | a swap of rise_capacitance and fall_capacitance passes the check on every input pin of every cell of the four libraries (72 pins of the seven cells): settled, rise and fall differ by 0.000-0.005 % of the greatest state's AC figure (run work/checks/pincap-20261217-154446-25401, reports/pin-capacitance.txt) | a rise/fall swap on any pin must fail the pin-capacitance check (bounds 0.5 %) | once the charge has settled both edges move the same charge between the same two steady states, so the swap is inside the bound; a swap where rise and fall differ by more than the bounds is caught (planted cases) |
-| C-hd-einvp_2-tt100 extracted | median error 10.6 % against the kit's `tt_100C_1v80` over 490 values (run hot-tt100-extracted-20261217T152136Z-16852, reports/g1-kit-median.txt); 9.08 % without the three_state_disable group | G1: 10 % extracted (spec 5.2) | left out of the extracted libraries (lists/extracted-left-out.txt): the three_state_disable cell_rise and cell_fall differ from the kit's by a median of 67.8 %; savt measures TE 50 % to a 10 % of VDD move of the released output against a 20 kOhm pull, and that time grows with the load where the kit's hardly does |
-| C-hd-einvp_2-hot150 extracted | median error 10.6 % at tt100 (run hot-tt100-extracted-20261217T152136Z-16852); the kit has no table at 150 C | G1: 10 % extracted, judged at tt100 (spec 5.2) | left out of the hot150 extracted library with the tt100 one (lists/extracted-left-out.txt): the cell misses G1 at tt100 |
+| C-hd-einvp_2-tt100 extracted | median error 10.6 % (10.61 %) against the kit's `tt_100C_1v80` over 490 values (savt run hot-tt100-extracted-20261217T173846Z-28943, waveforms of run hot-tt100-extracted-20261217T171159Z-20517; reports/g1-kit-median.txt); the plain einvp_2 passes at 12.48 % (limit 25 %) | G1: 10 % extracted (spec 5.2) | left out of the extracted libraries (lists/extracted-left-out.txt). The largest errors are in the three_state_disable group (worst +1967 %, cell_rise at 0.01 ns and 0.1435 pF): savt measures TE 50 % to a 10 % of VDD move of the released output against a 20 kOhm pull, which grows with the load, where the kit's disable values hardly change with it; and the kit's einvp_2 load axis starts at 0.0030432 pF (0.0005 pF plus its Z pin's 0.002543 pF), while savt puts the index load on the output as it is (savt writes no output pin capacitance) |
+| C-hd-einvp_2-hot150 extracted | median error 10.6 % at tt100 (savt run hot-tt100-extracted-20261217T173846Z-28943); the kit has no table at 150 C | G1: 10 % extracted, judged at tt100 (spec 5.2) | left out of the hot150 extracted library with the tt100 one (lists/extracted-left-out.txt): the cell misses G1 at tt100 |
