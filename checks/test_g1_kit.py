@@ -50,7 +50,8 @@ def g1_run():
     except (J.CheckError, OSError, ValueError) as e:
         REPORT.write_text("\n".join(lines + [f"G1 cannot run: {e}"]) + "\n")
         pytest.fail(f"G1 cannot run: {e}", pytrace=False)
-    lines.append(f"kit: {kit_path} (sha256 {J.sha256_file(kit_path)[:12]}); cells listed: "
+    kit_said = "$PDK_ROOT/" + str(Path(kit_path).resolve().relative_to(Path(J.pdk_root()).resolve()))
+    lines.append(f"kit: {kit_said} (sha256 {J.sha256_file(kit_path)[:12]}); cells listed: "
                  f"{' '.join(listed)}; left-out list {G._rel(G.LEFT_OUT)}")
     res = G.gate(listed, kit)
     lines.append(f"left out: {' '.join(res.left_out) if res.left_out else 'none'}")
