@@ -21,11 +21,14 @@ Both start with `scripts/setup.sh`, which installs the Debian packages the tests
 is not on PATH. `.ci/run` runs `make test`, prints MISSES.md, and fails when the run has left
 the work tree different from its last commit (`scripts/clean_tree.sh`).
 
-How long `.ci/run` takes on 2 cores: on a fresh clone at commit 31f20db, with an empty HOME, run
+How long `.ci/run` takes on 2 cores: on a fresh clone at commit 5c4db5c, with an empty HOME, run
 under `taskset -c 0,1` on this 8-core machine (so savt ran 2 workers and ngspice at most 2
-processes), it passed in 37 min 10 s: build, unit tests, sweep and extraction 5 min; layout and
-`savt hot` of the five sample cells at the four corner and netlist pairs 18 min 20 s (278, 300,
-260 and 262 s); pytest 13 min 35 s (1753 checks). The other 6 cores were busy with other runs.
+processes), it passed in 32 min 50 s: build, unit tests, sweep and extraction 3 min 50 s; layout
+and `savt hot` of the five sample cells at the four corner and netlist pairs 15 min 10 s (224,
+238, 213 and 235 s); pytest 13 min 45 s (1753 checks). The other 6 cores ran other jobs at the
+time. The full run (`make all`, seven cells, 6 cores) took 24 min of `savt hot` (runs
+hot-hot150-plain-20261217T165415Z-19572 to hot-tt100-extracted-20261217T171159Z-20517, whose
+waveforms the committed sample and reports use) and 16 min 30 s of checks.
 
 ## Outputs and the committed reports
 
