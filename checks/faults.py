@@ -54,7 +54,7 @@ F_D = Fault(
 
 F_E = Fault(
     name="F-e",
-    file="src/liberty/mod.rs",
+    file="src/liberty/write.rs",
     old="""                let rows: Vec<String> = tb.values.iter().map(|r| format!("\\"{}\\"", list(r))).collect();""",
     new="""                // DELIBERATE TEST BUG (F-e): nand3_1's A -> Y cell_fall written in ps under the ns time unit.
                 let ps = c.name == "sky130_fd_sc_hd__nand3_1" && t.related_pin == "A" && tb.kind == "cell_fall";
@@ -67,7 +67,7 @@ F_E = Fault(
 
 F_F = Fault(
     name="F-f",
-    file="src/liberty/mod.rs",
+    file="src/liberty/write.rs",
     old="""            let _ = writeln!(w, "                timing_sense : \\"{}\\";", t.timing_sense);""",
     new="""            // DELIBERATE TEST BUG (F-f): clkbuf_8's A -> X arc written negative_unate.
             let sense = if c.name == "sky130_fd_sc_hd__clkbuf_8" && t.related_pin == "A" { "negative_unate" } else { t.timing_sense.as_str() };
