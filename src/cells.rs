@@ -27,7 +27,7 @@
 //! **Header and grid** (sections 4.2, 4.3). The header (units, thresholds, slew derate, default
 //! limits, nominal process, voltage map) is read at run time from the kit's
 //! `sky130_fd_sc_hd__tt_100C_1v80.lib`, and refused, before any run, unless its units and
-//! thresholds are the specification's (`liberty::check_spec_header`; the grid reference's
+//! thresholds are the specification's (`liberty::header::check_spec_header`; the grid reference's
 //! header too, since its axes are read in its units); the corner's temperature and supply go
 //! into `nom_*`, `operating_conditions` and the library name. The grid is the index axes of
 //! the cell's timing tables in the kit file of the corner's grid reference (tt_100C_1v80 for both
@@ -111,9 +111,9 @@
 //!
 //! **Output limits and cell attributes** (section 4.5). Every pin's max_transition is the
 //! header's default_max_transition; the output's max_capacitance follows from its own written
-//! transition tables (`liberty::max_capacitance`). area is the placement box of the kit's Magic
+//! transition tables (`liberty::limits::max_capacitance`). area is the placement box of the kit's Magic
 //! view of the cell (`layoutview`), never the kit's Liberty; cell_footprint is the cell's name
-//! without its drive-strength suffix (`liberty::cell_footprint`).
+//! without its drive-strength suffix (`liberty::limits::cell_footprint`).
 //!
 //! **Output.** `<out>/<corner>/<netlist>/<cell>.lib` (a whole library holding the cell) and
 //! `<cell>.tsv` (every measured value), with copies in the run folder
@@ -125,7 +125,7 @@ use crate::deck::fill_template;
 use crate::error::{first_few, not_built, Error, Result};
 use crate::outputs::Outputs;
 use crate::kit::Kit;
-use crate::liberty::{self, Cell, CornerOut, Header, InputPin, OutputPin, PgPin, Table, Timing};
+use crate::liberty::{self, header::Header, write::{Cell, CornerOut, InputPin, OutputPin, PgPin, Table, Timing}};
 use crate::measure::{self, Edge, Thresholds};
 use crate::netlist::{self, Subckt};
 use crate::runs::{model_files, Deck, Runner};
@@ -424,16 +424,16 @@ impl CellSpec {
 ///
 /// A group without a sensitising state, a sense the function contradicts, or a pin the function
 /// does not name stops with an error naming the file and line.
-pub fn cell_spec(lib: &liberty::Stmt, path: &Path, name: &str) -> Result<CellSpec> {
+pub fn cell_spec(lib: &liberty::read::Stmt, path: &Path, name: &str) -> Result<CellSpec> {
     let origin = path.display().to_string();
-    let cell = liberty::groups(lib, "cell")
-        .find(|g| liberty::group_args(g).first().map(String::as_str) == Some(name))
+    let cell = liberty::read::groups(lib, "cell")
+        .find(|g| liberty::read::group_args(g).first().map(String::as_str) == Some(name))
         .ok_or_else(|| Error(format!("{origin}: no cell \"{name}\"")))?;
     let mut inputs = Vec::new();
     let mut outputs = Vec::new();
-    for p in liberty::groups(cell, "pin") {
-        let pin = liberty::group_args(p).first().cloned().unwrap_or_default();
-        match liberty::simple(p, "direction") {
+    for p in liberty::read::groups(cell, "pin") {
+        let pin = liberty::read::group_args(p).first().cloned().unwrap_or_default();
+        match liberty::read::simple(p, "direction") {
             Some("input") => inputs.push(pin),
             Some("output") => outputs.push((pin, p)),
             other => bail!("{origin}:{}: pin {pin} of {name}: direction {other:?}, not input or output", p.line()),
@@ -443,11 +443,11 @@ pub fn cell_spec(lib: &liberty::Stmt, path: &Path, name: &str) -> Result<CellSpe
         Error(format!("{origin}:{}: cell {name} has {} output pins; savt characterises cells of one output", cell.line(), o.len()))
     })?;
     let at = |what: &str| format!("{origin}:{} ({name} pin {output} {what})", opin.line());
-    let function = liberty::simple(opin, "function")
+    let function = liberty::read::simple(opin, "function")
         .ok_or_else(|| Error(format!("{origin}:{}: {name} pin {output} has no function", opin.line())))?
         .to_string();
     let f = crate::logic::parse(&function, &at("function"))?;
-    let three_state = liberty::simple(opin, "three_state").map(str::to_string);
+    let three_state = liberty::read::simple(opin, "three_state").map(str::to_string);
     let ts = match &three_state {
         Some(s) => Some(crate::logic::parse(s, &at("three_state"))?),
         None => None,
@@ -459,15 +459,15 @@ pub fn cell_spec(lib: &liberty::Stmt, path: &Path, name: &str) -> Result<CellSpe
     }
     let level = |assign: &[(String, bool)], p: &str| assign.iter().find(|(q, _)| q == p).map(|(_, v)| *v);
     let mut groups = Vec::new();
-    for tg in liberty::groups(opin, "timing") {
+    for tg in liberty::read::groups(opin, "timing") {
         let line = tg.line();
-        let pin = liberty::simple(tg, "related_pin")
+        let pin = liberty::read::simple(tg, "related_pin")
             .ok_or_else(|| Error(format!("{origin}:{line}: timing group of {name} has no related_pin")))?
             .to_string();
-        let sense = liberty::simple(tg, "timing_sense")
+        let sense = liberty::read::simple(tg, "timing_sense")
             .ok_or_else(|| Error(format!("{origin}:{line}: timing group of {name} has no timing_sense")))?
             .to_string();
-        let timing_type = liberty::simple(tg, "timing_type").unwrap_or("combinational").to_string();
+        let timing_type = liberty::read::simple(tg, "timing_type").unwrap_or("combinational").to_string();
         if !inputs.contains(&pin) {
             bail!("{origin}:{line}: related_pin {pin} is not an input pin of {name}");
         }
@@ -1108,8 +1108,8 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
             g.sense,
             state_text(&c.ties),
             c.in_edge().word(),
-            liberty::fmt(p.slew),
-            liberty::fmt(p.load)
+            liberty::write::fmt(p.slew),
+            liberty::write::fmt(p.load)
         );
         let mut checks: Vec<(f64, f64, &str)> = Vec::new();
         if c.kind != ArcKind::Disable {
@@ -1169,8 +1169,8 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
             q,
             format!(
                 "{origin}: slew {} load {}: step {:.3e} s is coarser than the faster edge {:.3e} s / {}",
-                liberty::fmt(p.slew),
-                liberty::fmt(p.load),
+                liberty::write::fmt(p.slew),
+                liberty::write::fmt(p.load),
                 p.tmax,
                 need,
                 STEPS_CHECK
@@ -1523,8 +1523,8 @@ pub fn run(
     let header_path = kit.hd_liberty(HEADER_REFERENCE);
     let header = Header::read_spec(&header_path)?;
     let grid_path = kit.hd_liberty(corner.grid_reference);
-    let grid_lib = liberty::read_library(&grid_path)?;
-    liberty::check_spec_header(&grid_lib, &grid_path)?;
+    let grid_lib = liberty::read::read_library(&grid_path)?;
+    liberty::header::check_spec_header(&grid_lib, &grid_path)?;
     let mut specs = Vec::new();
     for n in &names {
         specs.push(cell_spec(&grid_lib, &grid_path, n)?);
@@ -1537,7 +1537,7 @@ pub fn run(
         for c in &spec.copies {
             connect(sub, spec, &c.pin, &c.ties, &c.tag)?;
         }
-        liberty::timing_axes(&grid_lib, &grid_path, &spec.name, &spec.output)?;
+        liberty::axes::timing_axes(&grid_lib, &grid_path, &spec.name, &spec.output)?;
         crate::layoutview::area(&kit.hd_mag(&spec.name), &kit.magic_dir())?;
     }
     let models = model_files(&kit.model_lib(), corner.process)?;
@@ -1578,8 +1578,8 @@ pub fn run(
         let cell = pool.install(|| {
             characterise(kit, corner, netlist_kind, spec, sub, subckts, &header, &grid_lib, &grid_path, &runner, models.clone())
         })?;
-        let written = liberty::write_library(
-            &liberty::library_name("savt_hd", &corner.liberty_name()),
+        let written = liberty::write::write_library(
+            &liberty::write::library_name("savt_hd", &corner.liberty_name()),
             &header,
             &CornerOut { name: corner.liberty_name(), temperature: corner.temp, voltage: corner.vdd },
             std::slice::from_ref(&cell.0),
@@ -1629,7 +1629,7 @@ fn characterise(
     sub: &Subckt,
     subckts: String,
     header: &Header,
-    grid_lib: &liberty::Stmt,
+    grid_lib: &liberty::read::Stmt,
     grid_path: &Path,
     runner: &Runner,
     models: Vec<PathBuf>,
@@ -1643,7 +1643,7 @@ fn characterise(
             bail!("{}: VPWR voltage_map {v} differs from nom_voltage", header.source.display());
         }
     }
-    let (kit_slews, kit_loads) = liberty::timing_axes(grid_lib, grid_path, &spec.name, &spec.output)?;
+    let (kit_slews, kit_loads) = liberty::axes::timing_axes(grid_lib, grid_path, &spec.name, &spec.output)?;
     let slews = refine_last(&kit_slews, REFINE, REFINE_LAST_SLEW);
     let loads = refine(&kit_loads, REFINE);
     let job = Job {
@@ -1703,7 +1703,7 @@ fn characterise(
             // transitions, where a driven edge gets `WAIT_EDGES`.
             wait.push(if c.kind == ArcKind::Disable { x * RELEASE_WAITS / WAIT_EDGES } else { x });
         }
-        (measure::least(&fast), liberty::greatest(&wait))
+        (measure::least(&fast), liberty::limits::greatest(&wait))
     };
     let edge_of: Vec<(f64, f64)> = r1.iter().map(|(_, rs)| edges_at(rs)).collect();
     // Stage 1b: the slowest slew at every load, its step set by the output edges of stage 1 (a
@@ -1766,9 +1766,9 @@ fn characterise(
             g.2,
             state,
             table,
-            liberty::fmt(slew),
-            liberty::fmt(load),
-            liberty::fmt(v),
+            liberty::write::fmt(slew),
+            liberty::write::fmt(load),
+            liberty::write::fmt(v),
             unit,
             run
         ));
@@ -1871,8 +1871,8 @@ fn characterise(
                 tsv_row(&mut tsv, gid, &q.state, n, slews[0], loads[0], v, u);
             }
         }
-        let rise_c = liberty::greatest(&qs.iter().map(|q| q.rise / vdd / cs).collect::<Vec<_>>());
-        let fall_c = liberty::greatest(&qs.iter().map(|q| q.fall / vdd / cs).collect::<Vec<_>>());
+        let rise_c = liberty::limits::greatest(&qs.iter().map(|q| q.rise / vdd / cs).collect::<Vec<_>>());
+        let fall_c = liberty::limits::greatest(&qs.iter().map(|q| q.fall / vdd / cs).collect::<Vec<_>>());
         tsv_row(&mut tsv, gid, "written", "rise_capacitance", slews[0], loads[0], rise_c, &cunit);
         tsv_row(&mut tsv, gid, "written", "fall_capacitance", slews[0], loads[0], fall_c, &cunit);
         inputs.push(InputPin { name: pin.clone(), rise_capacitance: rise_c, fall_capacitance: fall_c, max_transition });
@@ -1891,7 +1891,7 @@ fn characterise(
         })
         .collect();
     let named: Vec<(&str, &Table)> = transitions.iter().map(|(n, tb)| (n.as_str(), *tb)).collect();
-    let max_capacitance = liberty::max_capacitance(max_transition, &named)?;
+    let max_capacitance = liberty::limits::max_capacitance(max_transition, &named)?;
     let area = crate::layoutview::area(&kit.hd_mag(&spec.name), &kit.magic_dir())?;
     let netlist_said = match kind {
         "plain" => "plain netlist (the kit's hd SPICE netlist)".to_string(),
@@ -1921,8 +1921,8 @@ fn characterise(
         th.slew_lower_rise * 100.0,
         th.slew_upper_rise * 100.0,
         th.slew_derate,
-        liberty::fmt(slews[0]),
-        liberty::fmt(loads[0]),
+        liberty::write::fmt(slews[0]),
+        liberty::write::fmt(loads[0]),
         pin_point.hold,
         SETTLE_TOL * 100.0,
         spec.name,
@@ -1960,7 +1960,7 @@ fn characterise(
         name: spec.name.to_string(),
         note,
         area,
-        footprint: liberty::cell_footprint(&spec.name)?,
+        footprint: liberty::limits::cell_footprint(&spec.name)?,
         pg_pins: spec.supplies.iter().map(|(n, t, _)| PgPin { name: n.to_string(), pg_type: t.to_string() }).collect(),
         inputs,
         outputs: vec![OutputPin {
@@ -2015,7 +2015,7 @@ pub fn greatest_over_states(per_state: &[Vec<Vec<f64>>]) -> Vec<Vec<f64>> {
         .enumerate()
         .map(|(i, row)| {
             (0..row.len())
-                .map(|j| liberty::greatest(&per_state.iter().map(|t| t[i][j]).collect::<Vec<_>>()))
+                .map(|j| liberty::limits::greatest(&per_state.iter().map(|t| t[i][j]).collect::<Vec<_>>()))
                 .collect()
         })
         .collect()
@@ -2043,13 +2043,13 @@ pub fn states_section(
         g.pin,
         g.timing_type,
         g.sense,
-        at.iter().map(|&(i, j)| format!("({}, {})", liberty::fmt(slews[i]), liberty::fmt(loads[j]))).collect::<Vec<_>>().join(" ")
+        at.iter().map(|&(i, j)| format!("({}, {})", liberty::write::fmt(slews[i]), liberty::write::fmt(loads[j]))).collect::<Vec<_>>().join(" ")
     );
     let mut spread: f64 = 0.0;
     for i in 0..ns {
         for j in 0..nl {
             let v: Vec<f64> = per_state.iter().map(|t| t[i][j]).collect();
-            let (hi, lo) = (liberty::greatest(&v), measure::least(&v));
+            let (hi, lo) = (liberty::limits::greatest(&v), measure::least(&v));
             if hi > 0.0 {
                 spread = spread.max((hi - lo) / hi);
             }
@@ -2062,7 +2062,7 @@ pub fn states_section(
             .count();
         s.push_str(&format!(
             "    {st:<18} {}   greatest at {greatest} of {} points\n",
-            at.iter().map(|&(i, j)| liberty::fmt(per_state[k][i][j])).collect::<Vec<_>>().join(" "),
+            at.iter().map(|&(i, j)| liberty::write::fmt(per_state[k][i][j])).collect::<Vec<_>>().join(" "),
             ns * nl
         ));
     }
@@ -2076,7 +2076,7 @@ mod tests {
 
     /// A cell's spec from a made-up Liberty text holding it (pins, function, groups).
     fn spec_of(lib: &str, name: &str) -> Result<CellSpec> {
-        let l = liberty::parse(lib, "m.lib")?.into_iter().find(|s| s.name() == "library").unwrap();
+        let l = liberty::read::parse(lib, "m.lib")?.into_iter().find(|s| s.name() == "library").unwrap();
         cell_spec(&l, Path::new("m.lib"), name)
     }
 

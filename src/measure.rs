@@ -101,7 +101,7 @@ pub fn integral(t: &[f64], i: &[f64], from: f64, to: f64) -> f64 {
 }
 
 /// Thresholds as fractions of the supply, and the slew derate (from the Liberty header).
-pub use crate::liberty::Thresholds;
+pub use crate::liberty::header::Thresholds;
 
 /// Delay and transition of one edge of a single-output arc.
 #[derive(Debug, Clone, Copy, PartialEq)]

@@ -2,7 +2,7 @@
 //! `tests/liberty/header_in.lib.in`, expected output `tests/liberty/expected.lib`), OpenSTA reading
 //! what is written, the written header against the kit's header, the kit's nand3_1 axes, and
 //! scripts/merge_liberty.sh on good, duplicate, mismatched and garbled inputs.
-use savt::liberty::{self, Cell, CornerOut, Header, InputPin, OutputPin, PgPin, Table, Timing};
+use savt::liberty::{self, header::Header, write::{Cell, CornerOut, InputPin, OutputPin, PgPin, Table, Timing}};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -24,7 +24,7 @@ fn kit_lib() -> PathBuf {
 
 /// A small cell whose table values all differ: value = 0.1*i + 0.01*j + base. Its pins'
 /// max_transition is `max_transition` (the header's default_max_transition) and the output's
-/// max_capacitance follows from it and the transition tables (`liberty::max_capacitance`).
+/// max_capacitance follows from it and the transition tables (`liberty::limits::max_capacitance`).
 fn golden_cell(name: &str, max_transition: f64) -> Cell {
     let s = vec![0.01, 0.1];
     let l = vec![0.0005, 0.01, 0.128184];
@@ -38,7 +38,7 @@ fn golden_cell(name: &str, max_transition: f64) -> Cell {
         name: name.into(),
         note: "golden test cell: values are made up".into(),
         area: 5.0048,
-        footprint: liberty::cell_footprint(name).unwrap(),
+        footprint: liberty::limits::cell_footprint(name).unwrap(),
         pg_pins: vec![
             PgPin { name: "VGND".into(), pg_type: "primary_ground".into() },
             PgPin { name: "VNB".into(), pg_type: "pwell".into() },
@@ -84,7 +84,7 @@ fn golden_cell(name: &str, max_transition: f64) -> Cell {
         .iter()
         .flat_map(|t| t.tables.iter().filter(|tb| tb.kind.ends_with("_transition")).map(|tb| ("golden", tb)))
         .collect();
-    let mc = liberty::max_capacitance(max_transition, &tr).unwrap();
+    let mc = liberty::limits::max_capacitance(max_transition, &tr).unwrap();
     c.outputs[0].max_capacitance = mc;
     c
 }
@@ -95,7 +95,7 @@ fn header_in() -> Header {
 
 fn golden_text(cells: &[Cell]) -> String {
     let h = header_in();
-    liberty::write_library(
+    liberty::write::write_library(
         "savt_hd__tt_150C_1v80",
         &h,
         &CornerOut { name: "tt_150C_1v80".into(), temperature: 150.0, voltage: 1.8 },
@@ -139,12 +139,12 @@ fn header_input_is_read_as_written() {
     assert!(!h.defaults.iter().any(|d| d.0 == "default_arc_mode"));
     assert_eq!(h.time_scale().unwrap(), 1e-9);
     assert_eq!(h.cap_scale().unwrap(), 1e-12);
-    let lib = liberty::read_library(&here("tests/liberty/header_in.lib.in")).unwrap();
-    let (s, l) = liberty::timing_axes(&lib, Path::new("header_in.lib.in"), "sky130_fd_sc_hd__nand3_1", "Y").unwrap();
+    let lib = liberty::read::read_library(&here("tests/liberty/header_in.lib.in")).unwrap();
+    let (s, l) = liberty::axes::timing_axes(&lib, Path::new("header_in.lib.in"), "sky130_fd_sc_hd__nand3_1", "Y").unwrap();
     // Two tables with different axes: merged, sorted, each value once.
     assert_eq!(s, vec![0.01, 0.1, 1.5]);
     assert_eq!(l, vec![0.0005, 0.04, 0.128184]);
-    let e = liberty::timing_axes(&lib, Path::new("header_in.lib.in"), "sky130_fd_sc_hd__nand2_1", "Y").unwrap_err();
+    let e = liberty::axes::timing_axes(&lib, Path::new("header_in.lib.in"), "sky130_fd_sc_hd__nand2_1", "Y").unwrap_err();
     assert!(e.0.contains("no cell"), "{}", e.0);
 }
 
@@ -177,7 +177,7 @@ fn opensta_reads_the_golden_file_without_a_message() {
 fn written_header_matches_the_kit_header() {
     let kit = kit_lib();
     let h = Header::read(&kit).unwrap();
-    let written = liberty::write_library(
+    let written = liberty::write::write_library(
         "savt_hd__tt_150C_1v80",
         &h,
         &CornerOut { name: "tt_150C_1v80".into(), temperature: 150.0, voltage: 1.8 },
@@ -245,8 +245,8 @@ fn written_header_matches_the_kit_header() {
 #[test]
 fn kit_axes_of_nand3_1_are_read_whole() {
     let kit = kit_lib();
-    let lib = liberty::read_library(&kit).unwrap();
-    let (s, l) = liberty::timing_axes(&lib, &kit, "sky130_fd_sc_hd__nand3_1", "Y").unwrap();
+    let lib = liberty::read::read_library(&kit).unwrap();
+    let (s, l) = liberty::axes::timing_axes(&lib, &kit, "sky130_fd_sc_hd__nand3_1", "Y").unwrap();
     // An independent scan: the first cell_rise of the cell, its index lines.
     let text = std::fs::read_to_string(&kit).unwrap();
     let cell = &text[text.find("cell (\"sky130_fd_sc_hd__nand3_1\")").unwrap()..];
@@ -259,7 +259,7 @@ fn kit_axes_of_nand3_1_are_read_whole() {
     assert_eq!(s, list("index_1"));
     assert_eq!(l, list("index_2"));
     assert_eq!(s.len(), 7);
-    assert_eq!(liberty::greatest(&l), *l.last().unwrap());
+    assert_eq!(liberty::limits::greatest(&l), *l.last().unwrap());
 }
 
 fn merge(out: &Path, ins: &[&Path]) -> (bool, String) {

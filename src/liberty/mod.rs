@@ -20,9 +20,3 @@ pub mod header;
 pub mod axes;
 pub mod write;
 pub mod limits;
-
-pub use axes::*;
-pub use header::*;
-pub use limits::*;
-pub use read::*;
-pub use write::*;
