@@ -1,7 +1,7 @@
 //! Gate S1 (the specification, section 5.1): synthetic devices of `tests/cases/synth_s1_*.sp`
 //! (ngspice B-sources following the Y-function drain-current equation with chosen Vth, beta,
 //! theta1, theta2) are swept and extracted by the same code as a kit device
-//! (`savt::sweep::sweep` with `templates/idvg.sp`, then `savt::extract::yfunc_swept`). At every
+//! (`savt::sweep::sweep` with `templates/idvg.sp`, then `savt::extract::yfunc::yfunc_swept`). At every
 //! temperature of the device sweep the judged threshold must lie within 2 mV of the truth (the
 //! Y-function's Vth where the case has theta2 = 0, Vth2 where theta2 > 0), the judged beta
 //! (beta, or beta2 where theta2 > 0) and theta1 within 5 %.
@@ -9,7 +9,8 @@
 //! The truth is read here from each case's `.subckt` line by this test's own parser, and the
 //! temperature laws are the ones the case files write down. ngspice must be on PATH: without
 //! it the sweep fails and so does every test here.
-use savt::extract::{self, S1Truth, YFit};
+use savt::extract::{self, S1Truth};
+use savt::extract::yfunc::{self, YFit};
 use savt::runs::Runner;
 use savt::sweep::{self, Plan, SweepDevice, Swept};
 use std::path::{Path, PathBuf};
@@ -118,7 +119,7 @@ fn sweeps() -> &'static Sweeps {
 
 /// The S1 check of one swept case: extraction by the product's chain, then the judge.
 fn s1_check(case: &Path, s: &Swept) -> Result<Vec<(S1Truth, YFit)>, String> {
-    let fits = extract::yfunc_swept(s).map_err(|e| e.0)?;
+    let fits = yfunc::yfunc_swept(s).map_err(|e| e.0)?;
     if fits.len() != TEMPS.len() {
         return Err(format!(
             "{} curves where {} temperatures were swept",
