@@ -9,7 +9,7 @@
 //! The truth is read here from each case's `.subckt` line by this test's own parser, and the
 //! temperature laws are the ones the case files write down. ngspice must be on PATH: without
 //! it the sweep fails and so does every test here.
-use savt::extract::{self, S1Truth};
+use savt::extract::synthetic::{self, S1Truth};
 use savt::extract::yfunc::{self, YFit};
 use savt::runs::Runner;
 use savt::sweep::{self, Plan, SweepDevice, Swept};
@@ -131,7 +131,7 @@ fn s1_check(case: &Path, s: &Swept) -> Result<Vec<(S1Truth, YFit)>, String> {
         .into_iter()
         .map(|(c, f)| (truth(case, c.temp), f))
         .collect();
-    extract::judge_s1_all(&pts)?;
+    synthetic::judge_s1_all(&pts)?;
     Ok(pts)
 }
 
@@ -162,7 +162,7 @@ fn s1_gate_passes_on_the_synthetic_devices() {
         let pts =
             s1_check(case, sw).unwrap_or_else(|e| panic!("S1 fails (run {}):\n{e}", sw.made_by));
         for (t, f) in &pts {
-            let (vname, v, _, b) = extract::s1_judged(t, f);
+            let (vname, v, _, b) = synthetic::s1_judged(t, f);
             let (ev, eb, et) = (
                 (v - t.vth) * 1e3,
                 (b - t.beta) / t.beta * 100.0,
@@ -346,7 +346,7 @@ fn s1_judge_fails_just_past_each_limit_on_the_run_s_fits() {
             (t.clone(), g)
         })
         .collect();
-    extract::judge_s1_all(&exact).unwrap();
+    synthetic::judge_s1_all(&exact).unwrap();
     let mut kinds_seen = (false, false);
     for k in 0..exact.len() {
         if exact[k].0.temp != 150.0 {
@@ -380,7 +380,7 @@ fn s1_judge_fails_just_past_each_limit_on_the_run_s_fits() {
                 ("t1", _) => tl.theta1 = t.theta1 + by * t.theta1.abs(),
                 _ => unreachable!(),
             }
-            let r = extract::judge_s1_all(&pts);
+            let r = synthetic::judge_s1_all(&pts);
             assert_eq!(r.is_ok(), pass, "point {k} ({}), {term} {by}: {r:?}", t.label);
         }
     }
