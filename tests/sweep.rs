@@ -304,8 +304,8 @@ fn extract_writes_the_table_and_the_report_for_the_nand3_1_devices() {
     assert!(o.status.success(), "{}", text(&o.stderr));
     let tsv = std::fs::read_to_string(work.join("yfunc.tsv")).unwrap();
     let mut lines = tsv.lines();
-    assert_eq!(lines.next().unwrap(), savt::extract::TSV_HEADER);
-    let head: Vec<&str> = savt::extract::TSV_HEADER.split('\t').collect();
+    assert_eq!(lines.next().unwrap(), savt::extract::report::TSV_HEADER);
+    let head: Vec<&str> = savt::extract::report::TSV_HEADER.split('\t').collect();
     let col = |name: &str| head.iter().position(|h| *h == name).unwrap();
     let rows: Vec<Vec<&str>> = lines.map(|l| l.split('\t').collect()).collect();
     assert!(rows.iter().all(|r| r.len() == head.len()), "{tsv}");
