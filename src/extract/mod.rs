@@ -30,7 +30,7 @@ pub mod lsq;
 pub mod yfunc;
 pub mod synthetic;
 pub mod report;
-use report::{TSV_HEADER, report_text, tsv_row};
+use report::{report_text, tsv_text};
 use yfunc::yfunc_swept;
 
 /// Rows of MISSES.md for the methods that are not built.
@@ -45,8 +45,12 @@ pub const METHODS: [(&str, &str); 8] = [
     ("yfunc", "D11"),
 ];
 
-/// Checks a method list before anything runs: `yfunc` is built; the others stop with the
-/// not-built error naming their row; an unknown name is an error that lists the known ones.
+/// The methods of `METHODS` that are built.
+pub const BUILT: [&str; 1] = ["yfunc"];
+
+/// Checks a method list before anything runs: the methods of `BUILT` (`yfunc`) pass; the
+/// others stop with the not-built error naming their row; an unknown name is an error that
+/// lists the known ones.
 pub fn check_methods(methods: &[String]) -> Result<()> {
     if methods.is_empty() {
         bail!("extract: no method given (known: {})", known());
@@ -54,7 +58,7 @@ pub fn check_methods(methods: &[String]) -> Result<()> {
     for m in methods {
         let key = m.trim().to_ascii_lowercase();
         match METHODS.iter().find(|(n, _)| *n == key) {
-            Some(("yfunc", _)) => {}
+            Some((name, _)) if BUILT.contains(name) => {}
             Some((name, row)) => {
                 return Err(crate::error::not_built(
                     row,
@@ -100,14 +104,7 @@ pub fn run(
     crate::outputs::check_targets(&[&run_tsv, &tsv_path, &report_path, &run_report])?;
     let (_plan, swept) = crate::sweep::sweep_cells(kit, cells, temps, vds, &runner)?;
     let rows = crate::error::all_ok(swept.iter().map(|s| Ok((s, yfunc_swept(s)?))), "devices' Y-function chains")?;
-    let mut tsv = String::from(TSV_HEADER);
-    tsv.push('\n');
-    for (s, fits) in &rows {
-        for (c, f) in fits {
-            tsv.push_str(&tsv_row(&s.device, c, f, &run));
-            tsv.push('\n');
-        }
-    }
+    let tsv = tsv_text(&run, &rows);
     let report = report_text(&run, &runner.run_dir, vds, &rows);
     let mut outputs = Outputs::new();
     outputs.add(&run_tsv, tsv.as_bytes());

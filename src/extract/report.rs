@@ -88,6 +88,19 @@ pub fn tsv_row(d: &crate::sweep::SweepDevice, c: &Curve, f: &YFit, run: &str) ->
     cols.join("\t")
 }
 
+/// `yfunc.tsv`: the header and one row per device and curve.
+pub(super) fn tsv_text(run: &str, rows: &[Row]) -> String {
+    let mut tsv = String::from(TSV_HEADER);
+    tsv.push('\n');
+    for (s, fits) in rows {
+        for (c, f) in fits {
+            tsv.push_str(&tsv_row(&s.device, c, f, run));
+            tsv.push('\n');
+        }
+    }
+    tsv
+}
+
 pub(super) type Row<'a> = (&'a Swept, Vec<(Curve, YFit)>);
 
 fn mv<E>(v: &std::result::Result<f64, E>) -> String {
@@ -110,7 +123,32 @@ pub fn prose(x: f64) -> String {
     if s == "-0" { "0".to_string() } else { s.to_string() }
 }
 
+/// The device report (the specification, section 6): the head, the Y-function chain's
+/// description, each device's heading and tables, and the rows not built.
 pub(super) fn report_text(run: &str, run_dir: &Path, vds: f64, rows: &[Row]) -> String {
+    let mut r = report_head(run, run_dir, vds);
+    let temps: Vec<f64> = rows
+        .iter()
+        .flat_map(|(_, f)| f.iter().map(|(c, _)| c.temp))
+        .collect();
+    r.push_str(&extrapolation_note(&temps));
+    r.push_str(&yfunc_description());
+    r.push('\n');
+    for (s, fits) in rows {
+        r.push_str(&device_heading(s));
+        r.push_str(&yfunc_tables(fits));
+        r.push('\n');
+    }
+    r.push_str(
+        "Not built yet (rows on MISSES.md): split C-V sweep (D3); the series resistance, which\n\
+         needs a length series of each model and width (part of D11); methods ELR, TC, SDL, CC,\n\
+         gm/ID, CTR, H1 (D4-D10); Leff (D12); D13-D15.\n",
+    );
+    r
+}
+
+/// The report's first lines: what made it, and how the curves were swept.
+fn report_head(run: &str, run_dir: &Path, vds: f64) -> String {
     let mut r = String::new();
     r.push_str("savt device report (the specification, section 6): Y-function extraction\n");
     r.push_str(&format!(
@@ -126,11 +164,12 @@ pub(super) fn report_text(run: &str, run_dir: &Path, vds: f64, rows: &[Row]) -> 
         prose(crate::sweep::VG_MAX),
         prose(crate::sweep::VG_STEP * 1e3)
     ));
-    let temps: Vec<f64> = rows
-        .iter()
-        .flat_map(|(_, f)| f.iter().map(|(c, _)| c.temp))
-        .collect();
-    r.push_str(&extrapolation_note(&temps));
+    r
+}
+
+/// How the Y-function chain runs, as the report states it once above the devices.
+fn yfunc_description() -> String {
+    let mut r = String::new();
     let w = prose(WINDOW_ABOVE_VTH);
     for line in [
         "Chain (\"Extraction des paramètres électriques sur les transistors CMOS de technologies".to_string(),
@@ -154,100 +193,104 @@ pub(super) fn report_text(run: &str, run_dir: &Path, vds: f64, rows: &[Row]) -> 
         r.push_str(&line);
         r.push('\n');
     }
-    r.push('\n');
-    for (s, fits) in rows {
-        let d = &s.device;
-        let entry = s
-            .entry
-            .file_name()
-            .map(|n| n.to_string_lossy().into_owned())
-            .unwrap_or_default();
+    r
+}
+
+/// A device's heading: its label and polarity, its cells, the run and cache entry of its curves.
+fn device_heading(s: &Swept) -> String {
+    let mut r = String::new();
+    let d = &s.device;
+    let entry = s
+        .entry
+        .file_name()
+        .map(|n| n.to_string_lossy().into_owned())
+        .unwrap_or_default();
+    r.push_str(&format!(
+        "{} ({}fet{}), in {}\n  curves from run {} (cache entry {})\n",
+        d.label,
+        d.polarity.letter(),
+        if d.polarity == crate::sweep::Polarity::P {
+            ", magnitudes"
+        } else {
+            ""
+        },
+        if d.cells.is_empty() {
+            "no listed cell".to_string()
+        } else {
+            d.cells.join(", ")
+        },
+        s.made_by,
+        &entry[..entry.len().min(12)]
+    ));
+    r
+}
+
+/// A device's Y-function tables: regression 1, regressions 2-3 and the least-squares fit at
+/// each temperature, and the note where theta1 < 0.
+fn yfunc_tables(fits: &[(Curve, YFit)]) -> String {
+    let mut r = String::new();
+    r.push_str("  regression 1       Vth/V  beta/(uA/V2)  window/V      win -/+50 (mV)  local intercept/V\n");
+    for (c, f) in fits {
         r.push_str(&format!(
-            "{} ({}fet{}), in {}\n  curves from run {} (cache entry {})\n",
-            d.label,
-            d.polarity.letter(),
-            if d.polarity == crate::sweep::Polarity::P {
-                ", magnitudes"
-            } else {
-                ""
-            },
-            if d.cells.is_empty() {
-                "no listed cell".to_string()
-            } else {
-                d.cells.join(", ")
-            },
-            s.made_by,
-            &entry[..entry.len().min(12)]
+            "  {:>5}{}       {:>8.4} {:>13.2}  {:.3}-{:.3}  {:>6} {:>6}   {:.4}-{:.4}\n",
+            c.temp,
+            star(c.temp),
+            f.vth,
+            f.beta * 1e6,
+            f.window.from,
+            f.window.to,
+            mv(&Ok::<f64, ()>(f.shift_down)),
+            mv(&Ok::<f64, ()>(f.shift_up)),
+            f.intercept_min,
+            f.intercept_max
         ));
-        r.push_str("  regression 1       Vth/V  beta/(uA/V2)  window/V      win -/+50 (mV)  local intercept/V\n");
-        for (c, f) in fits {
-            r.push_str(&format!(
-                "  {:>5}{}       {:>8.4} {:>13.2}  {:.3}-{:.3}  {:>6} {:>6}   {:.4}-{:.4}\n",
+    }
+    r.push_str("  regressions 2-3   Vth2/V  beta2/(uA/V2)  theta1/(1/V)  theta2/(1/V2)  window/V     roots  win -/+50 (mV)  rebuild ID/% gm/%\n");
+    for (c, f) in fits {
+        match &f.tail {
+            Ok(t) => r.push_str(&format!(
+                "  {:>5}{}       {:>8.4} {:>13.2} {:>13.4} {:>14.4}  {:.3}-{:.3} {:>5}  {:>6} {:>6}  {:>8.3} {:>6.3}\n",
                 c.temp,
                 star(c.temp),
-                f.vth,
-                f.beta * 1e6,
-                f.window.from,
-                f.window.to,
-                mv(&Ok::<f64, ()>(f.shift_down)),
-                mv(&Ok::<f64, ()>(f.shift_up)),
-                f.intercept_min,
-                f.intercept_max
-            ));
+                t.vth2,
+                t.beta2 * 1e6,
+                t.theta1,
+                t.theta2,
+                t.window.from,
+                t.window.to,
+                t.roots,
+                mv(&t.shift_down),
+                mv(&t.shift_up),
+                t.rebuild_id * 100.0,
+                t.rebuild_gm * 100.0
+            )),
+            Err(e) => r.push_str(&format!("  {:>5}{}       {UNDEFINED}: {e}\n", c.temp, star(c.temp))),
         }
-        r.push_str("  regressions 2-3   Vth2/V  beta2/(uA/V2)  theta1/(1/V)  theta2/(1/V2)  window/V     roots  win -/+50 (mV)  rebuild ID/% gm/%\n");
-        for (c, f) in fits {
-            match &f.tail {
-                Ok(t) => r.push_str(&format!(
-                    "  {:>5}{}       {:>8.4} {:>13.2} {:>13.4} {:>14.4}  {:.3}-{:.3} {:>5}  {:>6} {:>6}  {:>8.3} {:>6.3}\n",
-                    c.temp,
-                    star(c.temp),
-                    t.vth2,
-                    t.beta2 * 1e6,
-                    t.theta1,
-                    t.theta2,
-                    t.window.from,
-                    t.window.to,
-                    t.roots,
-                    mv(&t.shift_down),
-                    mv(&t.shift_up),
-                    t.rebuild_id * 100.0,
-                    t.rebuild_gm * 100.0
-                )),
-                Err(e) => r.push_str(&format!("  {:>5}{}       {UNDEFINED}: {e}\n", c.temp, star(c.temp))),
-            }
-        }
-        r.push_str("  least-squares fit  Vth/V  beta/(uA/V2)  theta1/(1/V)  theta2/(1/V2)  rms/%\n");
-        for (c, f) in fits {
-            match &f.lsq {
-                Ok(l) => r.push_str(&format!(
-                    "  {:>5}{}       {:>8.4} {:>13.2} {:>13.4} {:>14.4} {:>6.3}\n",
-                    c.temp,
-                    star(c.temp),
-                    l.vth,
-                    l.beta * 1e6,
-                    l.theta1,
-                    l.theta2,
-                    l.rms_rel * 100.0
-                )),
-                Err(e) => r.push_str(&format!("  {:>5}{}       {UNDEFINED}: {e}\n", c.temp, star(c.temp))),
-            }
-        }
-        if fits.iter().any(|(_, f)| f.theta1() < 0.0) {
-            r.push_str(
-                "  theta1 < 0: just above threshold the current rises faster than linearly in VG - Vth,\n  \
-                 which equation 1 follows only with theta1 < 0 and theta2 > 0. theta1 is here an\n  \
-                 effective coefficient of the fit, not a mobility attenuation; a series resistance\n  \
-                 from it (equations 4 and 5) would be undefined for that reason.\n",
-            );
-        }
-        r.push('\n');
     }
-    r.push_str(
-        "Not built yet (rows on MISSES.md): split C-V sweep (D3); the series resistance, which\n\
-         needs a length series of each model and width (part of D11); methods ELR, TC, SDL, CC,\n\
-         gm/ID, CTR, H1 (D4-D10); Leff (D12); D13-D15.\n",
-    );
+    r.push_str("  least-squares fit  Vth/V  beta/(uA/V2)  theta1/(1/V)  theta2/(1/V2)  rms/%\n");
+    for (c, f) in fits {
+        match &f.lsq {
+            Ok(l) => r.push_str(&format!(
+                "  {:>5}{}       {:>8.4} {:>13.2} {:>13.4} {:>14.4} {:>6.3}\n",
+                c.temp,
+                star(c.temp),
+                l.vth,
+                l.beta * 1e6,
+                l.theta1,
+                l.theta2,
+                l.rms_rel * 100.0
+            )),
+            Err(e) => r.push_str(&format!("  {:>5}{}       {UNDEFINED}: {e}\n", c.temp, star(c.temp))),
+        }
+    }
+    if fits.iter().any(|(_, f)| f.theta1() < 0.0) {
+        r.push_str(
+            "  theta1 < 0: just above threshold the current rises faster than linearly in VG - Vth,\n  \
+             which equation 1 follows only with theta1 < 0 and theta2 > 0. theta1 is here an\n  \
+             effective coefficient of the fit, not a mobility attenuation; a series resistance\n  \
+             from it (equations 4 and 5) would be undefined for that reason.\n",
+        );
+    }
     r
 }
 
