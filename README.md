@@ -60,7 +60,7 @@ a kit netlist, as the planted-fault tests use). Every command prints the run fol
 
 kit netlist (`src/netlist.rs`) -> devices (`src/devices.rs`) -> deck templates (`templates/*.sp`,
 `src/deck.rs`) -> runs and cache (`src/runs.rs`, `src/wrdata.rs`) -> curves (`src/sweep.rs`) ->
-extraction (`src/extract.rs`) -> cell tables (`src/cells.rs`) -> Liberty (`src/liberty.rs`,
+extraction (`src/extract/`) -> cell tables (`src/cells.rs`) -> Liberty (`src/liberty.rs`,
 merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosys, `checks/`).
 
 ## What the main job does (`make sample`, `make test`, `make all`)
