@@ -36,7 +36,7 @@ class Fault:
 
 F_D = Fault(
     name="F-d",
-    file="src/cells.rs",
+    file="src/cells/tables.rs",
     old="""                let takes = match c.kind {
                     ArcKind::Disable => c.value != rising,
                     _ => (c.out_edge() == Edge::Rise) == rising,

@@ -201,7 +201,8 @@ pub fn least(v: &[f64]) -> f64 {
 pub(crate) mod tests {
     use super::*;
 
-    /// The hd thresholds (50 % delay, 20-80 % slew, derate 1), for tests here and in cells.rs.
+    /// The hd thresholds (50 % delay, 20-80 % slew, derate 1), for tests here and in the cell
+    /// stage (src/cells/).
     pub(crate) fn hd_thresholds() -> Thresholds {
         Thresholds {
             input_rise: 0.5,

@@ -1,0 +1,188 @@
+//! The transient deck of a cell (the specification, section 4.4). One deck
+//! (`templates/cell_tran.sp`) holds a copy of the cell per timing group and sensitising state,
+//! each with its own ramp source and load (`templates/cell_arc.sp`; a three_state_enable copy
+//! also its pull switch, `cell_arc_enable.sp`, a three_state_disable copy its pull,
+//! `cell_arc_disable.sp`), and loops over (slew, load) points inside one ngspice session
+//! (`alter` of the sources and loads, `templates/cell_arc_alter.sp`), since loading the models
+//! costs seconds per process. Every edge starts from the steady state of the DC operating
+//! point: each combinational state has a copy whose pin starts low and rises and one whose pin
+//! starts high and falls, and each point is one transient in which every pin makes that one
+//! edge (an edge measured shortly after the opposite one reads the history of a stack's
+//! internal node, which takes tens of ns to settle). einvp_2's three_state_enable and
+//! three_state_disable groups from TE are measured with a pull on the output (`R_PULL`,
+//! `DISABLE_STEP`). Imports the deck templates, the grid's points, the bounds and the cell's
+//! instances.
+use super::bounds::{checked_bound, time_point_bound};
+use super::grid::{Point, T_DELAY};
+use super::instance::connect;
+use super::job::{sci, Job};
+use super::spec::ArcKind;
+use crate::deck::fill_template;
+use crate::error::Result;
+use crate::runs::Deck;
+
+/// Three-state groups (the specification, section 4.4): the pull on the output, to the rail
+/// opposite the level the enabled output is driven to (ohms). For three_state_enable it holds
+/// the output there through a switch that opens at T_DELAY / 2, before the related pin starts
+/// to rise (the output then floats there on its load until the cell drives it); for
+/// three_state_disable it is connected throughout, and the output is released when it has moved
+/// `DISABLE_STEP` of the supply from the level it was held at toward the pull's rail. The pull
+/// moves the held level off the rail (the cell's driver against 20 kOhm); each run writes the
+/// held level of every disable point in the cell's TSV (`held_level`), and a held level within
+/// the step of the pull's rail stops the run.
+pub const R_PULL: f64 = 20e3;
+pub const DISABLE_STEP: f64 = 0.1;
+
+/// Corners of one PULSE input source over a point: delay end, ramp ends, high end, fall end.
+const PULSE_CORNERS: usize = 5;
+
+impl Job<'_> {
+    /// The deck of a group of (slew, load) points: one copy of the cell per group and state
+    /// (`CellSpec::copies`), each with its own ramp source, load, and for a three-state group
+    /// its pull (`templates/cell_arc*.sp`).
+    pub fn deck(&self, name: &str, points: &[Point]) -> Result<Deck> {
+        let mut arcs = String::new();
+        let mut alters = String::new();
+        let mut vectors = Vec::new();
+        let mut corners = 0;
+        let vdd = self.corner.vdd;
+        for c in &self.spec.copies {
+            let g = &self.spec.groups[c.group];
+            let tag = c.tag.clone();
+            let (v1, v2) = if c.start_high { (vdd, 0.0) } else { (0.0, vdd) };
+            let ties: Vec<String> = c
+                .ties
+                .iter()
+                .map(|(p, h)| format!("{p} tied {}", if *h { "high (VPWR)" } else { "low (VGND)" }))
+                .collect();
+            let ties = if ties.is_empty() { "no other input".to_string() } else { ties.join(", ") };
+            // The pull of a three-state copy goes to the rail opposite the driven level.
+            let (rail_node, rail_name) = if c.value { ("0", "VGND") } else { ("vpwr", "VPWR") };
+            let mut fill = vec![
+                ("arc", tag.clone()),
+                ("pin", c.pin.clone()),
+                ("out", self.spec.output.clone()),
+                ("sense", g.sense.clone()),
+                ("timing_type", g.timing_type.clone()),
+                ("ties", ties),
+                ("v1", format!("{v1}")),
+                ("v2", format!("{v2}")),
+                ("start", if c.start_high { "starts high and falls" } else { "starts low and rises" }.to_string()),
+                ("nodes", connect(self.sub, self.spec, &c.pin, &c.ties, &tag)?),
+                ("cell", self.sub.name.clone()),
+            ];
+            let template = match c.kind {
+                ArcKind::Combinational => "cell_arc.sp",
+                ArcKind::Disable => {
+                    fill.push(("rail", rail_node.to_string()));
+                    fill.push(("rail_name", rail_name.to_string()));
+                    fill.push(("rpull", sci(R_PULL)));
+                    "cell_arc_disable.sp"
+                }
+                ArcKind::Enable => {
+                    corners += 3;
+                    fill.push(("rail", rail_node.to_string()));
+                    fill.push(("rail_name", rail_name.to_string()));
+                    fill.push(("topen", sci(T_DELAY * 0.5)));
+                    fill.push(("tclosed", sci(T_DELAY * 0.6)));
+                    "cell_arc_enable.sp"
+                }
+            };
+            arcs.push_str(&fill_template(template, &fill)?);
+            // PULSE's first transition takes its TR: the fall time for a pin that starts high.
+            let (r1, r2) = if c.start_high { ("$&pf", "$&pr") } else { ("$&pr", "$&pf") };
+            alters.push_str(&fill_template(
+                "cell_arc_alter.sp",
+                &[
+                    ("arc", tag.clone()),
+                    ("v1", format!("{v1}")),
+                    ("v2", format!("{v2}")),
+                    ("r1", r1.to_string()),
+                    ("r2", r2.to_string()),
+                ],
+            )?);
+            vectors.push(format!("v(in_{tag}) v(out_{tag})"));
+        }
+        let col = |f: &dyn Fn(&Point) -> f64| points.iter().map(|p| sci(f(p))).collect::<Vec<_>>().join(" ");
+        let corners = corners + PULSE_CORNERS * self.spec.copies.len();
+        let bounds = points
+            .iter()
+            .map(|p| checked_bound(time_point_bound(p.t_stop(), p.tmax, corners), name))
+            .collect::<Result<Vec<_>>>()?;
+        let text = fill_template(
+            "cell_tran.sp",
+            &[
+                ("cell", self.spec.name.to_string()),
+                ("corner", self.corner.name.to_string()),
+                ("temp", format!("{}", self.corner.temp)),
+                ("vdd", format!("{}", self.corner.vdd)),
+                ("netlist", self.kind.to_string()),
+                ("npoints", points.len().to_string()),
+                ("output", "tran.dat".to_string()),
+                ("model_lib", self.kit.model_lib().display().to_string()),
+                ("section", self.corner.process.to_string()),
+                ("subckts", self.subckts.clone()),
+                ("rpull", sci(R_PULL)),
+                ("arcs", arcs),
+                ("tdel", col(&|_| T_DELAY)),
+                ("trise", col(&|p| p.t_rise)),
+                ("tfall", col(&|p| p.t_fall)),
+                ("thigh", col(&|p| p.t_high())),
+                ("tstop", col(&|p| p.t_stop())),
+                ("tmax", col(&|p| p.tmax)),
+                ("cload", col(&|p| p.c)),
+                ("alters", alters),
+                ("vectors", vectors.join(" ")),
+                ("bounds", bounds.iter().map(|b| b.to_string()).collect::<Vec<_>>().join(" ")),
+            ],
+        )?;
+        Ok(Deck { name: name.to_string(), text, outputs: vec!["tran.dat".into()], inputs: self.models.clone() })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::bounds::deck_bounds;
+    use crate::cells::bounds::BOUND_EXTRA;
+    use crate::cells::fixtures::*;
+    use crate::kit::Kit;
+    use crate::netlist;
+    use crate::runs::Runner;
+
+    #[test]
+    fn deck_holds_every_arc_connected_by_name_and_every_point() {
+        let kit = Kit::open(None, "sky130A", None, None).expect("the kit ($PDK_ROOT/sky130A) is needed");
+        let nl = netlist::read_spice(&kit.hd_netlist).unwrap();
+        let sub = nl.get("sky130_fd_sc_hd__nand3_1").unwrap();
+        let spec = nand3();
+        let work = std::env::temp_dir().join(format!("savt-cells-deck-{}", std::process::id()));
+        let runner = Runner::new(&work, "test").unwrap();
+        let job = nand3_job(&kit, sub, &spec, &runner);
+        let d = job.deck("t", &[point(1e-12), point(2e-12)]).unwrap();
+        let t = &d.text;
+        assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
+        assert!(t.contains(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y"));
+        // Kit port order A B C VGND VNB VPB VPWR Y: the arc's pin to its source, the others high.
+        assert!(t.contains("Xa_0_0l in_a_0_0l vpwr vpwr 0 0 vpwr vpwr out_a_0_0l sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xb_1_0h vpwr in_b_1_0h vpwr 0 0 vpwr vpwr out_b_1_0h sky130_fd_sc_hd__nand3_1"));
+        assert!(t.contains("Xc_2_0l vpwr vpwr in_c_2_0l 0 0 vpwr vpwr out_c_2_0l sky130_fd_sc_hd__nand3_1"));
+        // A pin starting low rises over its rise time; one starting high falls over its fall time.
+        assert!(t.contains("alter @vc_2_0l[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
+        assert!(t.contains("alter @vc_2_0h[pulse] = [ 1.8 0 $&pd $&pf $&pr $&ph 1 ]"));
+        assert!(t.contains("while i < 2"));
+        assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12 0\n"));
+        assert!(t.contains("wrdata tran.dat v(in_a_0_0l) v(out_a_0_0l) v(in_a_0_0h) v(out_a_0_0h) v(in_b_1_0l)"));
+        assert!(!t.contains("{{"));
+        // One bound per point, set anew before each transient and checked after it.
+        let (p1, p2) = (point(1e-12), point(2e-12));
+        let b: Vec<usize> = [&p1, &p2].iter().map(|p| time_point_bound(p.t_stop(), p.tmax, 30)).collect();
+        assert!(b[0] > b[1] && b[1] > BOUND_EXTRA);
+        assert!(t.contains(&format!("compose vbound values {} {} 0\n", b[0], b[1])), "{t}");
+        assert_eq!(deck_bounds(t), Some(b));
+        assert!(t.contains("  delete all\n  stop after $&pb\n  tran $&pm $&ps 0 $&pm\n"));
+        assert!(t.contains("  if nt ge pb\n"));
+        let _ = std::fs::remove_dir_all(&work);
+    }
+
+}

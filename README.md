@@ -91,7 +91,7 @@ merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosy
    three_state, the timing groups) is read from the kit's Liberty; the states each arc is run in
    come from the function, and the greatest value over them is written (the specification,
    section 4.4). einvp_2's three_state_enable and three_state_disable are measured with a pull
-   of 20 kohm on the output (`src/cells.rs`, `R_PULL`). `make reports` copies
+   of 20 kohm on the output (`src/cells/transient.rs`, `R_PULL`). `make reports` copies
    `work/lib/hd_hot150_plain.lib` (all seven cells) onto the committed sample
    `lib/hd_hot150_plain.lib`.
 
