@@ -197,11 +197,17 @@ pub fn least(v: &[f64]) -> f64 {
     v.iter().copied().fold(f64::INFINITY, f64::min)
 }
 
+/// The greatest value.
+pub fn greatest(v: &[f64]) -> f64 {
+    v.iter().copied().fold(f64::NEG_INFINITY, f64::max)
+}
+
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
 
-    /// The hd thresholds (50 % delay, 20-80 % slew, derate 1), for tests here and in cells.rs.
+    /// The hd thresholds (50 % delay, 20-80 % slew, derate 1), for tests here and in the cell
+    /// stage (src/cells/).
     pub(crate) fn hd_thresholds() -> Thresholds {
         Thresholds {
             input_rise: 0.5,
@@ -334,6 +340,13 @@ pub(crate) mod tests {
     fn least_takes_the_smallest_in_either_order() {
         assert_eq!(least(&[2e-11, 1.5e-11]), 1.5e-11);
         assert_eq!(least(&[1.5e-11, 2e-11]), 1.5e-11);
+    }
+
+    #[test]
+    fn greatest_takes_the_largest_in_either_order() {
+        assert_eq!(greatest(&[0.0005, 0.128184]), 0.128184);
+        assert_eq!(greatest(&[0.128184, 0.0005]), 0.128184);
+        assert_eq!(greatest(&[0.02, 0.128184, 0.0005]), 0.128184);
     }
 
     #[test]

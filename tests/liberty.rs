@@ -38,7 +38,7 @@ fn golden_cell(name: &str, max_transition: f64) -> Cell {
         name: name.into(),
         note: "golden test cell: values are made up".into(),
         area: 5.0048,
-        footprint: liberty::limits::cell_footprint(name).unwrap(),
+        footprint: savt::cells::limits::cell_footprint(name).unwrap(),
         pg_pins: vec![
             PgPin { name: "VGND".into(), pg_type: "primary_ground".into() },
             PgPin { name: "VNB".into(), pg_type: "pwell".into() },
@@ -84,7 +84,7 @@ fn golden_cell(name: &str, max_transition: f64) -> Cell {
         .iter()
         .flat_map(|t| t.tables.iter().filter(|tb| tb.kind.ends_with("_transition")).map(|tb| ("golden", tb)))
         .collect();
-    let mc = liberty::limits::max_capacitance(max_transition, &tr).unwrap();
+    let mc = savt::cells::limits::max_capacitance(max_transition, &tr).unwrap();
     c.outputs[0].max_capacitance = mc;
     c
 }
@@ -259,7 +259,7 @@ fn kit_axes_of_nand3_1_are_read_whole() {
     assert_eq!(s, list("index_1"));
     assert_eq!(l, list("index_2"));
     assert_eq!(s.len(), 7);
-    assert_eq!(liberty::limits::greatest(&l), *l.last().unwrap());
+    assert_eq!(savt::measure::greatest(&l), *l.last().unwrap());
 }
 
 fn merge(out: &Path, ins: &[&Path]) -> (bool, String) {

@@ -11,12 +11,9 @@
 //! - `axes`: the index axes of a cell's timing tables in a kit file; imports `read`.
 //! - `write`: the written model (`Cell`, `Table`, ...) and the writer (`write_library`, `fmt`,
 //!   `library_name`); imports `header` (the `Header` it writes back), never `read`.
-//! - `limits`: an output's limits and a cell's attributes (`greatest`, `max_capacitance`,
-//!   `cell_footprint`), the cell stage's concerns; imports `write` (`Table`, `fmt`).
 //!
 //! Callers name the file: `liberty::read::read_library`, `liberty::write::write_library`.
 pub mod read;
 pub mod header;
 pub mod axes;
 pub mod write;
-pub mod limits;

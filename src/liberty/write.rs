@@ -70,7 +70,7 @@ pub struct Cell {
     pub note: String,
     /// Area in square microns (from the kit's layout view).
     pub area: f64,
-    /// `cell_footprint` (`limits::cell_footprint()`).
+    /// `cell_footprint` (`cells::limits::cell_footprint()`).
     pub footprint: String,
     pub pg_pins: Vec<PgPin>,
     pub inputs: Vec<InputPin>,

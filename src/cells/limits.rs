@@ -1,11 +1,30 @@
-//! The cell stage's concerns: an output's limits (`greatest`, `max_capacitance`) and `cell_footprint`.
+//! Output limits and cell attributes (the specification, section 4.5). Every pin's
+//! max_transition is the header's default_max_transition; the output's max_capacitance follows
+//! from its own written transition tables (`max_capacitance`). area is the placement box of the
+//! kit's Magic view of the cell (`layoutview`), never the kit's Liberty; cell_footprint is the
+//! cell's name without its drive-strength suffix (`cell_footprint`). Imports the written
+//! Liberty model, `measure`'s greatest and the cell's specification.
+use super::spec::CellSpec;
 use crate::bail;
 use crate::error::Result;
-use crate::liberty::write::{fmt, Table};
+use crate::liberty::write::{fmt, Table, Timing};
 
-/// The greatest value.
-pub fn greatest(v: &[f64]) -> f64 {
-    v.iter().copied().fold(f64::NEG_INFINITY, f64::max)
+/// The output's max_capacitance from its own transition tables. The released output's
+/// transitions of a three_state_disable group are the pull's, not the cell's drive: they do
+/// not bound the load.
+pub fn output_max_capacitance(spec: &CellSpec, timings: &[Timing], max_transition: f64) -> Result<f64> {
+    let transitions: Vec<(String, &Table)> = timings
+        .iter()
+        .filter(|tm| tm.timing_type != "three_state_disable")
+        .flat_map(|tm| {
+            tm.tables
+                .iter()
+                .filter(|tb| tb.kind.ends_with("_transition"))
+                .map(move |tb| (format!("{} {}->{} {}", spec.name, tm.related_pin, spec.output, tb.kind), tb))
+        })
+        .collect();
+    let named: Vec<(&str, &Table)> = transitions.iter().map(|(n, tb)| (n.as_str(), *tb)).collect();
+    max_capacitance(max_transition, &named)
 }
 
 /// An output's `max_capacitance` from its own transition tables (the specification, section
@@ -102,13 +121,6 @@ pub fn cell_footprint(cell: &str) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn greatest_takes_the_largest_in_either_order() {
-        assert_eq!(greatest(&[0.0005, 0.128184]), 0.128184);
-        assert_eq!(greatest(&[0.128184, 0.0005]), 0.128184);
-        assert_eq!(greatest(&[0.02, 0.128184, 0.0005]), 0.128184);
-    }
 
     fn tab(kind: &str, s: &[f64], l: &[f64], v: &[&[f64]]) -> Table {
         Table { kind: kind.into(), index_1: s.to_vec(), index_2: l.to_vec(), values: v.iter().map(|r| r.to_vec()).collect() }
