@@ -121,15 +121,15 @@
 //! files of all the cells of one command are written as one set after the last cell
 //! (`outputs`): a failure leaves every earlier file as it was.
 use crate::bail;
-use crate::deck::fill_template;
+use crate::runs::deck::fill_template;
 use crate::error::{first_few, not_built, Error, Result};
-use crate::outputs::Outputs;
+use crate::runs::outputs::Outputs;
 use crate::kit::Kit;
 use crate::liberty::{self, Cell, CornerOut, Header, InputPin, OutputPin, PgPin, Table, Timing};
 use crate::measure::{self, Edge, Thresholds};
 use crate::netlist::{self, Subckt};
 use crate::runs::{model_files, Deck, Runner};
-use crate::wrdata;
+use crate::runs::wrdata;
 use std::path::{Path, PathBuf};
 
 /// A corner (section 4.1).
@@ -1556,7 +1556,7 @@ pub fn run(
     };
     let mut all: Vec<PathBuf> = specs.iter().flat_map(|s| targets(&s.name)).collect();
     all.extend(report_targets.iter().cloned());
-    crate::outputs::check_targets(&all)?;
+    crate::runs::outputs::check_targets(&all)?;
     let mut outputs = Outputs::new();
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(crate::runs::workers()?)

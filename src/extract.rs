@@ -62,7 +62,7 @@
 //! are rows D4-D10.
 use crate::bail;
 use crate::error::{Error, Result};
-use crate::outputs::Outputs;
+use crate::runs::outputs::Outputs;
 use crate::kit::Kit;
 use crate::runs::Runner;
 use crate::sweep::{Curve, Swept};
@@ -951,7 +951,7 @@ pub fn run(
     let report_path = reports.join("device-report.txt");
     let run_tsv = runner.run_dir.join("yfunc.tsv");
     let run_report = runner.run_dir.join("device-report.txt");
-    crate::outputs::check_targets(&[&run_tsv, &tsv_path, &report_path, &run_report])?;
+    crate::runs::outputs::check_targets(&[&run_tsv, &tsv_path, &report_path, &run_report])?;
     let (_plan, swept) = crate::sweep::sweep_cells(kit, cells, temps, vds, &runner)?;
     let rows = crate::error::all_ok(swept.iter().map(|s| Ok((s, yfunc_swept(s)?))), "devices' Y-function chains")?;
     let mut tsv = String::from(TSV_HEADER);

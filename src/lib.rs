@@ -2,13 +2,9 @@
 //! to cell delay. The modules follow the data flow one way:
 //! kit -> netlist -> devices -> deck -> runs (+ wrdata) -> sweep -> extract -> cells -> liberty.
 pub mod error;
-pub mod hash;
-pub mod outputs;
 pub mod kit;
 pub mod netlist;
 pub mod devices;
-pub mod deck;
-pub mod wrdata;
 pub mod runs;
 pub mod sweep;
 pub mod extract;

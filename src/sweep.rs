@@ -7,7 +7,7 @@
 //! pfet's signs (VG and VD negative with respect to source and bulk); the curves savt keeps
 //! are magnitudes, and the polarity is stated beside them. Results are written by `wrdata`
 //! into one file, one block per (temperature, VDS) pair, and read back by the nom parser of
-//! `crate::wrdata`, which rejects any line it cannot parse. Each block also carries the
+//! `crate::runs::wrdata`, which rejects any line it cannot parse. Each block also carries the
 //! circuit temperature read by a B-source (`V=temper`) and the drain voltage, and the reader
 //! checks both against what was asked, so a dropped `option temp` or `alter` is an error and
 //! not a curve at the wrong point.
@@ -399,7 +399,7 @@ fn list(values: impl Iterator<Item = f64>) -> String {
 /// The control script of one device, filled from `templates/idvg.sp`.
 pub fn deck(dev: &SweepDevice, plan: &Plan) -> Result<Deck> {
     let s = dev.polarity.sign();
-    let text = crate::deck::fill_template(
+    let text = crate::runs::deck::fill_template(
         TEMPLATE,
         &[
             (
@@ -452,7 +452,7 @@ pub struct Swept {
 /// voltage that were asked for, the whole VG grid, and a drain current of the device's sign.
 pub fn read_curves(dir: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Vec<Curve>> {
     let path = dir.join(OUTPUT);
-    let blocks = crate::wrdata::read(&path)?;
+    let blocks = crate::runs::wrdata::read(&path)?;
     let want = plan.temps.len() * plan.vds.len();
     let origin = path.display();
     if blocks.len() != want {
@@ -591,7 +591,7 @@ pub const SWEEP_TSV_HEADER: &str =
 pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Result<()> {
     let runner = Runner::new(work, "sweep")?;
     let target = runner.run_dir.join("sweep.tsv");
-    crate::outputs::check_targets(std::slice::from_ref(&target))?;
+    crate::runs::outputs::check_targets(std::slice::from_ref(&target))?;
     let (plan, swept) = sweep_cells(kit, cells, temps, vds, &runner)?;
     let mut tsv = format!("{SWEEP_TSV_HEADER}\n");
     for s in &swept {
@@ -630,7 +630,7 @@ pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Res
             s.entry.display()
         );
     }
-    let mut outputs = crate::outputs::Outputs::new();
+    let mut outputs = crate::runs::outputs::Outputs::new();
     outputs.add(&target, tsv);
     outputs.commit()?;
     println!(

@@ -14,9 +14,14 @@
 //!
 //! A transient that does not converge ends at its deck's bound on time points (`BOUND_MARK`),
 //! and an interrupt (`catch_interrupts`) kills every ngspice child and makes no entry.
+pub mod deck;
+pub mod hash;
+pub mod outputs;
+pub mod wrdata;
+
 use crate::bail;
 use crate::error::{io, read_text, Error, Result};
-use crate::hash::sha256_hex;
+use crate::runs::hash::sha256_hex;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
@@ -334,7 +339,7 @@ pub fn clean_stale(cache_dir: &Path) -> Vec<String> {
         };
         let Some(pid) = rest.split('-').next().and_then(|p| p.parse::<u32>().ok()) else { continue };
         if pid != std::process::id()
-            && crate::outputs::running(pid) == Some(false)
+            && crate::runs::outputs::running(pid) == Some(false)
             && std::fs::remove_dir_all(e.path()).is_ok()
         {
             removed.push(name);
