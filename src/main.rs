@@ -82,7 +82,7 @@ enum Cmd {
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
-    savt::runs::catch_interrupts();
+    savt::runs::interrupt::catch_interrupts();
     let result = (|| {
         let kit = Kit::open(
             cli.pdk_root.as_deref(),
@@ -124,11 +124,11 @@ fn main() -> ExitCode {
     })();
     match result {
         Ok(()) => ExitCode::SUCCESS,
-        Err(_) if savt::runs::interrupted() => {
+        Err(_) if savt::runs::interrupt::interrupted() => {
             // One line, whatever stage saw the interrupt first.
             eprintln!(
                 "savt: interrupted: {} ngspice run(s) stopped; no cache entry and no output written",
-                savt::runs::stopped_runs()
+                savt::runs::interrupt::stopped_runs()
             );
             ExitCode::from(130)
         }

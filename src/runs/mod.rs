@@ -16,16 +16,18 @@
 //! and an interrupt (`catch_interrupts`) kills every ngspice child and makes no entry.
 pub mod deck;
 pub mod hash;
+pub mod interrupt;
 pub mod outputs;
 pub mod wrdata;
 
 use crate::bail;
 use crate::error::{io, read_text, Error, Result};
 use crate::runs::hash::sha256_hex;
+use crate::runs::interrupt::{interrupt_error, interrupted, running};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 /// A deck ready to run.
@@ -339,7 +341,7 @@ pub fn clean_stale(cache_dir: &Path) -> Vec<String> {
         };
         let Some(pid) = rest.split('-').next().and_then(|p| p.parse::<u32>().ok()) else { continue };
         if pid != std::process::id()
-            && crate::runs::outputs::running(pid) == Some(false)
+            && running(pid) == Some(false)
             && std::fs::remove_dir_all(e.path()).is_ok()
         {
             removed.push(name);
@@ -355,47 +357,11 @@ pub fn clean_stale(cache_dir: &Path) -> Vec<String> {
     removed
 }
 
-static INTERRUPTED: AtomicBool = AtomicBool::new(false);
-static STOPPED: AtomicUsize = AtomicUsize::new(0);
-
-extern "C" fn on_interrupt(_signal: i32) {
-    // Only an atomic store: the one thing a signal handler may safely do here.
-    INTERRUPTED.store(true, Ordering::SeqCst);
-}
-
 unsafe extern "C" {
-    fn signal(signum: i32, handler: extern "C" fn(i32)) -> usize;
     fn prctl(option: i32, ...) -> i32;
 }
-const SIGINT: i32 = 2;
 const SIGKILL: u64 = 9;
-const SIGTERM: i32 = 15;
 const PR_SET_PDEATHSIG: i32 = 1;
-
-/// Catches SIGINT and SIGTERM: from then on every ngspice run of the command is killed, no
-/// new one starts, no cache entry is made, and the command stops with `interrupt_error`.
-pub fn catch_interrupts() {
-    // SAFETY: `signal` with a handler that only stores an atomic flag.
-    unsafe {
-        signal(SIGINT, on_interrupt);
-        signal(SIGTERM, on_interrupt);
-    }
-}
-
-/// Whether the command was interrupted.
-pub fn interrupted() -> bool {
-    INTERRUPTED.load(Ordering::SeqCst)
-}
-
-/// How many ngspice runs the interrupt stopped.
-pub fn stopped_runs() -> usize {
-    STOPPED.load(Ordering::SeqCst)
-}
-
-/// The error every stage returns once the command was interrupted.
-pub fn interrupt_error() -> Error {
-    Error("interrupted".into())
-}
 
 /// Runs `ngspice -b deck.sp` in `dir`, its output into `log`. The child runs in its own
 /// process group (an interrupt at the terminal reaches savt, which stops it) and is killed
@@ -436,7 +402,7 @@ fn run_ngspice(dir: &Path, log: &Path) -> Result<std::process::ExitStatus> {
         if interrupted() {
             let _ = child.kill();
             let _ = child.wait();
-            STOPPED.fetch_add(1, Ordering::SeqCst);
+            interrupt::STOPPED.fetch_add(1, Ordering::SeqCst);
             return Err(interrupt_error());
         }
         std::thread::sleep(std::time::Duration::from_millis(20));

@@ -23,6 +23,7 @@
 //! [`check_targets`] runs the checks of step 2 before a command does any work, so that a
 //! target that can never be written stops the command before its simulations.
 use crate::error::{Error, Result};
+use crate::runs::interrupt::{interrupt_error, interrupted, running};
 use std::ffi::CString;
 use std::os::unix::ffi::OsStrExt;
 use std::path::{Path, PathBuf};
@@ -62,10 +63,10 @@ impl Outputs {
 
     /// Stages and commits every output; on failure nothing of the set is left written and every
     /// earlier file is as it was.
-    /// An interrupted command (`runs::interrupted`) commits nothing.
+    /// An interrupted command (`interrupt::interrupted`) commits nothing.
     pub fn commit(self) -> Result<()> {
-        if crate::runs::interrupted() {
-            return Err(crate::runs::interrupt_error());
+        if interrupted() {
+            return Err(interrupt_error());
         }
         self.commit_with(&mut |_, _, _| {})
     }
@@ -331,15 +332,6 @@ fn list(targets: &[PathBuf]) -> String {
         s.push(format!("and {} more", targets.len() - LISTED));
     }
     s.join(", ")
-}
-
-/// Whether the process `pid` is running, read from `/proc`; `None` where `/proc` is not there.
-/// The cache (`runs::clean_stale`) asks it too.
-pub fn running(pid: u32) -> Option<bool> {
-    if !Path::new("/proc/self").exists() {
-        return None;
-    }
-    Some(Path::new("/proc").join(pid.to_string()).exists())
 }
 
 /// Removes the temporaries and backups a killed savt left in a folder: those whose process is
