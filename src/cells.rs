@@ -128,7 +128,8 @@ use crate::kit::Kit;
 use crate::liberty::{self, Cell, CornerOut, Header, InputPin, OutputPin, PgPin, Table, Timing};
 use crate::measure::{self, Edge, Thresholds};
 use crate::netlist::{self, Subckt};
-use crate::runs::{model_files, Deck, Runner};
+use crate::runs::deck::Deck;
+use crate::runs::{model_files, Runner};
 use crate::runs::wrdata;
 use std::path::{Path, PathBuf};
 

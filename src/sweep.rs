@@ -24,7 +24,8 @@ use crate::bail;
 use crate::devices::DeviceKind;
 use crate::error::{Error, Result, read_text};
 use crate::kit::Kit;
-use crate::runs::{Deck, Runner};
+use crate::runs::deck::Deck;
+use crate::runs::Runner;
 use std::path::{Path, PathBuf};
 
 /// Gate sweep end (magnitude) and step, in volts (the specification, section 3).

@@ -1,9 +1,23 @@
-//! Deck templates: files under `templates/` with `{{name}}` placeholders. A template is filled
-//! whole or not at all: a placeholder left without a value, or a value given for a name the
-//! template does not hold, is an error naming the template.
+//! The deck a runner runs (`Deck`), and deck templates: files under `templates/` with
+//! `{{name}}` placeholders. A template is filled whole or not at all: a placeholder left
+//! without a value, or a value given for a name the template does not hold, is an error naming
+//! the template.
 use crate::bail;
 use crate::error::{read_text, Result};
 use std::path::{Path, PathBuf};
+
+/// A deck ready to run.
+#[derive(Debug, Clone)]
+pub struct Deck {
+    /// A short name for the run folder and messages (`idvg-nfet_01v8-0.65-0.15`).
+    pub name: String,
+    /// The whole deck text (filled from a template).
+    pub text: String,
+    /// The files the deck's control block writes into its working folder.
+    pub outputs: Vec<String>,
+    /// Model and netlist files the deck loads by path; their content is part of the key.
+    pub inputs: Vec<PathBuf>,
+}
 
 /// The folder that holds the deck templates: `$SAVT_TEMPLATES`, or `templates/` of the
 /// source tree savt was built from.

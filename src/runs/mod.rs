@@ -22,6 +22,7 @@ pub mod wrdata;
 
 use crate::bail;
 use crate::error::{io, read_text, Error, Result};
+use crate::runs::deck::Deck;
 use crate::runs::hash::sha256_hex;
 use crate::runs::interrupt::{interrupt_error, interrupted, running};
 use std::collections::HashMap;
@@ -29,19 +30,6 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
-
-/// A deck ready to run.
-#[derive(Debug, Clone)]
-pub struct Deck {
-    /// A short name for the run folder and messages (`idvg-nfet_01v8-0.65-0.15`).
-    pub name: String,
-    /// The whole deck text (filled from a template).
-    pub text: String,
-    /// The files the deck's control block writes into its working folder.
-    pub outputs: Vec<String>,
-    /// Model and netlist files the deck loads by path; their content is part of the key.
-    pub inputs: Vec<PathBuf>,
-}
 
 /// The runner of one command.
 pub struct Runner {
