@@ -982,7 +982,7 @@ impl Job<'_> {
             .par_iter()
             .map(|d| {
                 let e = self.runner.run(d)?;
-                let made_by = crate::runs::made_by(&e)?;
+                let made_by = crate::runs::cache::made_by(&e)?;
                 let mut o = self.origins.lock().unwrap();
                 if !o.contains(&made_by) {
                     o.push(made_by);
@@ -997,7 +997,7 @@ impl Job<'_> {
     fn run_recorded(&self, decks: &[Deck]) -> Result<Vec<PathBuf>> {
         let entries = self.runner.run_all(decks)?;
         for e in &entries {
-            let made_by = crate::runs::made_by(e)?;
+            let made_by = crate::runs::cache::made_by(e)?;
             let mut o = self.origins.lock().unwrap();
             if !o.contains(&made_by) {
                 o.push(made_by);

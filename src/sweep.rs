@@ -531,7 +531,7 @@ pub fn read_curves(dir: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Vec<Cur
 /// Reads a folder laid out like a cache entry into a `Swept`.
 pub fn load(entry: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Swept> {
     let curves = read_curves(entry, dev, plan)?;
-    let made_by = crate::runs::made_by(entry)?;
+    let made_by = crate::runs::cache::made_by(entry)?;
     Ok(Swept {
         device: dev.clone(),
         entry: entry.to_path_buf(),
