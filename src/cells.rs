@@ -129,7 +129,8 @@ use crate::liberty::{self, Cell, CornerOut, Header, InputPin, OutputPin, PgPin, 
 use crate::measure::{self, Edge, Thresholds};
 use crate::netlist::{self, Subckt};
 use crate::runs::deck::Deck;
-use crate::runs::{model_files, Runner};
+use crate::runs::ngspice::model_files;
+use crate::runs::Runner;
 use crate::runs::wrdata;
 use std::path::{Path, PathBuf};
 

@@ -126,7 +126,7 @@ impl SweepDevice {
             }
         }
         let lib = kit.model_lib();
-        let inputs = crate::runs::model_files(&lib, "tt")?;
+        let inputs = crate::runs::ngspice::model_files(&lib, "tt")?;
         let mut cells = kind.hd_cells.clone();
         cells.extend(kind.hdll_cells.iter().cloned());
         Ok(SweepDevice {

@@ -83,7 +83,7 @@ fn kit_device_deck_loads_the_tt_models_once_and_keys_on_their_files() {
     assert!(d.inputs.iter().any(|p| p.ends_with("corners/tt.spice")));
     assert_eq!(
         d.inputs,
-        savt::runs::model_files(&kit.model_lib(), "tt").unwrap()
+        savt::runs::ngspice::model_files(&kit.model_lib(), "tt").unwrap()
     );
 }
 
