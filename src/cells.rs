@@ -130,7 +130,7 @@ use crate::measure::{self, Edge, Thresholds};
 use crate::netlist::{self, Subckt};
 use crate::runs::deck::Deck;
 use crate::runs::ngspice::model_files;
-use crate::runs::Runner;
+use crate::runs::runner::Runner;
 use crate::runs::wrdata;
 use std::path::{Path, PathBuf};
 
@@ -198,7 +198,7 @@ pub const DISABLE_STEP: f64 = 0.1;
 /// stops with an error naming the run): a deck's `stop after` is `BOUND_FACTOR` times what its
 /// most demanding point needs (stop time over largest step, plus every corner of its sources)
 /// plus `BOUND_EXTRA`. A point that reaches it makes the deck say so and quit
-/// (`runs::BOUND_MARK`).
+/// (`runs::ngspice::BOUND_MARK`).
 pub const BOUND_FACTOR: f64 = 4.0;
 pub const BOUND_EXTRA: usize = 1000;
 
@@ -1561,7 +1561,7 @@ pub fn run(
     crate::runs::outputs::check_targets(&all)?;
     let mut outputs = Outputs::new();
     let pool = rayon::ThreadPoolBuilder::new()
-        .num_threads(crate::runs::workers()?)
+        .num_threads(crate::runs::runner::workers()?)
         .build()
         .map_err(|e| Error(format!("cannot start worker threads: {e}")))?;
     let started = std::time::Instant::now();

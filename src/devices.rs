@@ -17,7 +17,7 @@ use crate::error::{Result, read_text};
 use crate::kit::Kit;
 use crate::netlist::{self, Device, Netlist, Subckt};
 use crate::runs::outputs::Outputs;
-use crate::runs::Runner;
+use crate::runs::runner::Runner;
 use std::cmp::Ordering;
 use std::path::Path;
 

@@ -64,7 +64,7 @@ use crate::bail;
 use crate::error::{Error, Result};
 use crate::runs::outputs::Outputs;
 use crate::kit::Kit;
-use crate::runs::Runner;
+use crate::runs::runner::Runner;
 use crate::sweep::{Curve, Swept};
 use nalgebra::{DMatrix, DVector, Matrix4, Vector4};
 use std::path::Path;

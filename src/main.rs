@@ -102,7 +102,7 @@ fn main() -> ExitCode {
             Cmd::Sweep { cells, temps, vds } => {
                 let temps = savt::sweep::parse_temps(temps)?;
                 let vds = savt::sweep::parse_vds(vds)?;
-                savt::runs::workers()?;
+                savt::runs::runner::workers()?;
                 savt::devices::distinct(&kit, cells)?;
                 savt::sweep::run(&kit, cells, &temps, vds, &cli.work)
             }
@@ -110,12 +110,12 @@ fn main() -> ExitCode {
                 savt::extract::check_methods(methods)?;
                 let temps = savt::sweep::parse_temps(temps)?;
                 let vds = savt::sweep::parse_vds(vds)?;
-                savt::runs::workers()?;
+                savt::runs::runner::workers()?;
                 savt::devices::distinct(&kit, cells)?;
                 savt::extract::run(&kit, cells, methods, &temps, vds, &cli.work, out.as_deref())
             }
             Cmd::Hot { corner, out, netlist, extracted_dir, cells } => {
-                savt::runs::workers()?;
+                savt::runs::runner::workers()?;
                 let layout = cli.work.join("layout");
                 let extracted_dir = extracted_dir.as_deref().unwrap_or(&layout);
                 savt::cells::run(&kit, corner, netlist, extracted_dir, cells, out, &cli.work)

@@ -17,7 +17,7 @@
 //! to the BSIM4 model (they switch on the layout-stress effect), so it is a different deck,
 //! cache entry and curve from the hd device of the same (model, W, L, m).
 //!
-//! Runs go through `crate::runs::Runner` (cache keyed by the deck text and the content of
+//! Runs go through `crate::runs::runner::Runner` (cache keyed by the deck text and the content of
 //! every model file it loads; atomic entries; one folder per worker). The split C-V sweep of
 //! section 2.2 is not built yet (row D3 on MISSES.md).
 use crate::bail;
@@ -25,7 +25,7 @@ use crate::devices::DeviceKind;
 use crate::error::{Error, Result, read_text};
 use crate::kit::Kit;
 use crate::runs::deck::Deck;
-use crate::runs::Runner;
+use crate::runs::runner::Runner;
 use std::path::{Path, PathBuf};
 
 /// Gate sweep end (magnitude) and step, in volts (the specification, section 3).
@@ -579,7 +579,7 @@ pub fn sweep_cells(
 ) -> Result<(Plan, Vec<Swept>)> {
     let plan = Plan::new(temps, &[vds])?;
     let devs = kit_devices(kit, cells)?;
-    let swept = sweep(runner, &devs, &plan, crate::runs::workers()?)?;
+    let swept = sweep(runner, &devs, &plan, crate::runs::runner::workers()?)?;
     Ok((plan, swept))
 }
 

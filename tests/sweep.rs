@@ -1,7 +1,7 @@
 //! `savt sweep` and `savt extract --methods yfunc` (rows D2 and D11 in part): the deck each
 //! device gets, the cache, and the two commands run whole on the kit's nand3_1 devices.
 //! ngspice must be on PATH and PDK_ROOT set: without them these tests fail.
-use savt::runs::Runner;
+use savt::runs::runner::Runner;
 use savt::sweep::{self, Plan, SweepDevice};
 use std::path::{Path, PathBuf};
 use std::process::Command;

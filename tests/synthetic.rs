@@ -10,7 +10,7 @@
 //! temperature laws are the ones the case files write down. ngspice must be on PATH: without
 //! it the sweep fails and so does every test here.
 use savt::extract::{self, S1Truth, YFit};
-use savt::runs::Runner;
+use savt::runs::runner::Runner;
 use savt::sweep::{self, Plan, SweepDevice, Swept};
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
