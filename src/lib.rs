@@ -1,6 +1,6 @@
 //! savt: what the transistors inside sky130 hd and hdll cells do when hot, and what that does
 //! to cell delay. The modules follow the data flow one way:
-//! kit -> netlist -> devices -> deck -> runs (+ wrdata) -> sweep -> extract -> cells -> liberty.
+//! kit -> netlist -> devices -> runs (deck, cache, wrdata) -> sweep -> extract -> cells -> liberty.
 pub mod error;
 pub mod kit;
 pub mod netlist;

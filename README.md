@@ -59,7 +59,7 @@ a kit netlist, as the planted-fault tests use). Every command prints the run fol
 ## Data flow
 
 kit netlist (`src/netlist.rs`) -> devices (`src/devices.rs`) -> deck templates (`templates/*.sp`,
-`src/deck.rs`) -> runs and cache (`src/runs.rs`, `src/wrdata.rs`) -> curves (`src/sweep.rs`) ->
+`src/runs/deck.rs`) -> runs and cache (`src/runs/`) -> curves (`src/sweep.rs`) ->
 extraction (`src/extract.rs`) -> cell tables (`src/cells.rs`) -> Liberty (`src/liberty.rs`,
 merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosys, `checks/`).
 
@@ -146,7 +146,7 @@ after a clean run, so a killed run leaves none.
 ## Crates
 
 clap, nom (ngspice `wrdata` parser), nalgebra (fits), rayon (one ngspice process per worker
-thread). The cache key is a SHA-256 written in `src/hash.rs`, since no hashing crate is among
+thread). The cache key is a SHA-256 written in `src/runs/hash.rs`, since no hashing crate is among
 the four.
 
 ## Reliability (the specification, section 2.5)
@@ -173,11 +173,11 @@ Accepted ranges (anything else is refused, with the reason, before a run folder 
 - Text inputs (netlists, cell lists, Liberty): UTF-8 with no byte-order mark. A cell list has
   two names a line, an hd cell and its own hdll twin, each cell once.
 
-Each command writes its outputs as one set (`src/outputs.rs`): every target is checked before
+Each command writes its outputs as one set (`src/runs/outputs.rs`): every target is checked before
 any run, and a failure while writing leaves none of the set written and every earlier file as
 it was.
 
-Runs and the cache (`src/runs.rs`):
+Runs and the cache (`src/runs/`):
 - Every ngspice transient is bounded by count, never by seconds: before each point's `tran`
   the deck sets `stop after N` (`templates/cell_tran.sp`, `templates/cell_pincap.sp`), N being
   four times what the point needs (stop time over its largest step, plus its sources' corners)
