@@ -12,8 +12,9 @@ use crate::error::{Error, Result};
 use crate::kit::Kit;
 use crate::measure::Thresholds;
 use crate::netlist::Subckt;
-use crate::runs::{Deck, Runner};
-use crate::wrdata;
+use crate::runs::deck::Deck;
+use crate::runs::runner::Runner;
+use crate::runs::wrdata;
 use std::path::PathBuf;
 
 pub struct Job<'a> {
@@ -119,7 +120,7 @@ impl<'a> Job<'a> {
             .par_iter()
             .map(|d| {
                 let e = self.runner.run(d)?;
-                let made_by = crate::runs::made_by(&e)?;
+                let made_by = crate::runs::cache::made_by(&e)?;
                 let mut o = self.origins.lock().unwrap();
                 if !o.contains(&made_by) {
                     o.push(made_by);
@@ -134,7 +135,7 @@ impl<'a> Job<'a> {
     pub fn run_recorded(&self, decks: &[Deck]) -> Result<Vec<PathBuf>> {
         let entries = self.runner.run_all(decks)?;
         for e in &entries {
-            let made_by = crate::runs::made_by(e)?;
+            let made_by = crate::runs::cache::made_by(e)?;
             let mut o = self.origins.lock().unwrap();
             if !o.contains(&made_by) {
                 o.push(made_by);

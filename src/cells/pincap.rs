@@ -48,12 +48,12 @@ use super::spec::{state_text, ArcKind, CellSpec, State};
 use super::transient::R_PULL;
 use super::tsv::Tsv;
 use crate::bail;
-use crate::deck::fill_template;
+use crate::runs::deck::fill_template;
 use crate::error::{first_few, Error, Result};
 use crate::liberty::write::InputPin;
 use crate::measure;
-use crate::runs::Deck;
-use crate::wrdata;
+use crate::runs::deck::Deck;
+use crate::runs::wrdata;
 
 /// Pin charge runs: the first hold after each edge (s), and the most holds run, each twice the
 /// one before (`Job::pin_charges`). One hold of 2^19 x 2 ns (1.05 ms) is run: the floating
@@ -453,7 +453,7 @@ mod tests {
     use crate::cells::fixtures::*;
     use crate::kit::Kit;
     use crate::netlist;
-    use crate::runs::Runner;
+    use crate::runs::runner::Runner;
 
     #[test]
     fn pincap_pwl_ramps_holds_and_forces_points() {

@@ -17,9 +17,9 @@ use super::grid::{Point, T_DELAY};
 use super::instance::connect;
 use super::job::{sci, Job};
 use super::spec::ArcKind;
-use crate::deck::fill_template;
+use crate::runs::deck::fill_template;
 use crate::error::Result;
-use crate::runs::Deck;
+use crate::runs::deck::Deck;
 
 /// Three-state groups (the specification, section 4.4): the pull on the output, to the rail
 /// opposite the level the enabled output is driven to (ohms). For three_state_enable it holds
@@ -148,7 +148,7 @@ mod tests {
     use crate::cells::fixtures::*;
     use crate::kit::Kit;
     use crate::netlist;
-    use crate::runs::Runner;
+    use crate::runs::runner::Runner;
 
     #[test]
     fn deck_holds_every_arc_connected_by_name_and_every_point() {
