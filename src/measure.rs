@@ -1,6 +1,8 @@
 //! savt's own measurements on transient waveforms (`wrdata` columns): threshold crossings
 //! interpolated linearly between the simulator's time points, delay and transition of one
-//! edge, the charge a source delivers, and the settling of a node. No `.meas` is used.
+//! edge, the charge a source delivers, the settling of a node, and the least and greatest of a
+//! set of values. No `.meas` is used. Imports the error type and the Liberty header's
+//! thresholds.
 use crate::bail;
 use crate::error::Result;
 

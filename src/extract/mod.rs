@@ -16,8 +16,8 @@
 //! names each, and each stops with the not-built error until it is built.
 //!
 //! The stage imports `crate::error`, `crate::kit`, `crate::sweep`, `crate::devices` and
-//! `crate::runs` (the runner and the output set). Inside it, a file imports only the files listed above it
-//! (`curve` first), and nothing imports this one.
+//! `crate::runs` (the runner and the output set). Inside it, a file imports only the files
+//! listed above it (`curve` first), and nothing imports this one.
 use crate::bail;
 use crate::error::Result;
 use crate::kit::Kit;
