@@ -10,7 +10,7 @@ use crate::error::Result;
 use crate::kit::Kit;
 use crate::liberty;
 use crate::measure::Thresholds;
-use crate::netlist::Subckt;
+use crate::netlist::{self, Subckt};
 use crate::runs::runner::Runner;
 use crate::runs::wrdata;
 use std::path::{Path, PathBuf};
@@ -133,21 +133,29 @@ pub fn pin_block(p: &PinPoint, q: &[(f64, f64, f64, f64)], stop: f64) -> wrdata:
     wrdata::Block { names, cols }
 }
 
-/// A job on the kit's nand3_1 at hot150 (plain netlist), with a runner in a scratch folder
-/// under the system's temporary folder; the caller removes the folder.
-pub fn nand3_job<'a>(kit: &'a Kit, sub: &'a Subckt, spec: &'a CellSpec, runner: &'a Runner) -> Job<'a> {
-    Job {
-        kit,
+/// Runs `f` on a job on the kit's nand3_1 at hot150 (plain netlist), with a runner in a scratch
+/// folder `savt-cells-<tag>-<pid>` under the system's temporary folder, removed afterwards.
+pub fn with_nand3_job(tag: &str, f: impl FnOnce(&Job)) {
+    let kit = Kit::open(None, "sky130A", None, None).expect("the kit ($PDK_ROOT/sky130A) is needed");
+    let nl = netlist::read_spice(&kit.hd_netlist).unwrap();
+    let sub = nl.get("sky130_fd_sc_hd__nand3_1").unwrap();
+    let spec = nand3();
+    let work = std::env::temp_dir().join(format!("savt-cells-{tag}-{}", std::process::id()));
+    let runner = Runner::new(&work, "test").unwrap();
+    let job = Job {
+        kit: &kit,
         corner: corner("hot150").unwrap(),
         kind: "plain",
-        spec,
+        spec: &spec,
         subckts: sub.to_spice(),
         sub,
         th: th(),
-        runner,
+        runner: &runner,
         models: vec![],
         jobs: 1,
         origins: std::sync::Mutex::new(Vec::new()),
         bound_use: std::sync::Mutex::new((0, 1, String::new())),
-    }
+    };
+    f(&job);
+    let _ = std::fs::remove_dir_all(&work);
 }

@@ -451,9 +451,6 @@ mod tests {
     use super::*;
     use crate::cells::bounds::deck_bounds;
     use crate::cells::fixtures::*;
-    use crate::kit::Kit;
-    use crate::netlist;
-    use crate::runs::runner::Runner;
 
     #[test]
     fn pincap_pwl_ramps_holds_and_forces_points() {
@@ -548,29 +545,22 @@ mod tests {
 
     #[test]
     fn pincap_deck_holds_two_copies_per_pin_each_with_its_integrator() {
-        let kit = Kit::open(None, "sky130A", None, None).expect("the kit ($PDK_ROOT/sky130A) is needed");
-        let nl = netlist::read_spice(&kit.hd_netlist).unwrap();
-        let sub = nl.get("sky130_fd_sc_hd__nand3_1").unwrap();
-        let spec = nand3();
-        let work = std::env::temp_dir().join(format!("savt-cells-pincap-deck-{}", std::process::id()));
-        let runner = Runner::new(&work, "test").unwrap();
-        let job = nand3_job(&kit, sub, &spec, &runner);
-        // The pin charge deck: two copies per pin, connected by name, each with its integrator.
-        let d = job.pincap_deck("p", &pin_point(1e-9)).unwrap();
-        let t = &d.text;
-        assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
-        assert!(t.contains("Xa_0l in_a_0l vpwr vpwr 0 0 vpwr vpwr out_a_0l sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Xb_0h vpwr in_b_0h vpwr 0 0 vpwr vpwr out_b_0h sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Fc_0h q_c_0h 0 Vc_0h 1\nCqc_0h q_c_0h 0 1.0000000000e-12\nRqc_0h q_c_0h 0 1.0000000000e15"));
-        assert!(t.contains("Va_0l in_a_0l 0 PWL(\n+ 0.0000000000e0 0.0000000000 1.0000000000e-10 0.0000000000 "));
-        assert!(t.contains("Va_0h in_a_0h 0 PWL(\n+ 0.0000000000e0 1.8000000000 1.0000000000e-10 1.8000000000 "));
-        assert!(t.contains("wrdata pincap.dat v(q_a_0l) v(q_a_0h) v(q_b_0l) v(q_b_0h) v(q_c_0l) v(q_c_0h)"));
-        assert!(t.contains("tran 1.0000000000e-11 2.1200000000e-9 0 1.0000000000e-11"), "{t}");
-        assert!(!t.contains("{{"));
-        let b = deck_bounds(t).unwrap();
-        assert_eq!(b.len(), 1);
-        assert!(t.contains(&format!("stop after {}\ntran ", b[0])) && t.contains(&format!("if nt ge {}\n", b[0])));
-        let _ = std::fs::remove_dir_all(&work);
+        with_nand3_job("pincap-deck", |job| {
+            // The pin charge deck: two copies per pin, connected by name, each with its integrator.
+            let d = job.pincap_deck("p", &pin_point(1e-9)).unwrap();
+            let t = &d.text;
+            assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
+            assert!(t.contains("Xa_0l in_a_0l vpwr vpwr 0 0 vpwr vpwr out_a_0l sky130_fd_sc_hd__nand3_1"));
+            assert!(t.contains("Xb_0h vpwr in_b_0h vpwr 0 0 vpwr vpwr out_b_0h sky130_fd_sc_hd__nand3_1"));
+            assert!(t.contains("Fc_0h q_c_0h 0 Vc_0h 1\nCqc_0h q_c_0h 0 1.0000000000e-12\nRqc_0h q_c_0h 0 1.0000000000e15"));
+            assert!(t.contains("Va_0l in_a_0l 0 PWL(\n+ 0.0000000000e0 0.0000000000 1.0000000000e-10 0.0000000000 "));
+            assert!(t.contains("Va_0h in_a_0h 0 PWL(\n+ 0.0000000000e0 1.8000000000 1.0000000000e-10 1.8000000000 "));
+            assert!(t.contains("wrdata pincap.dat v(q_a_0l) v(q_a_0h) v(q_b_0l) v(q_b_0h) v(q_c_0l) v(q_c_0h)"));
+            assert!(t.contains("tran 1.0000000000e-11 2.1200000000e-9 0 1.0000000000e-11"), "{t}");
+            assert!(!t.contains("{{"));
+            let b = deck_bounds(t).unwrap();
+            assert_eq!(b.len(), 1);
+            assert!(t.contains(&format!("stop after {}\ntran ", b[0])) && t.contains(&format!("if nt ge {}\n", b[0])));
+        });
     }
-
 }

@@ -143,46 +143,35 @@ impl Job<'_> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::bounds::deck_bounds;
-    use crate::cells::bounds::BOUND_EXTRA;
+    use crate::cells::bounds::{deck_bounds, BOUND_EXTRA};
     use crate::cells::fixtures::*;
-    use crate::kit::Kit;
-    use crate::netlist;
-    use crate::runs::runner::Runner;
 
     #[test]
     fn deck_holds_every_arc_connected_by_name_and_every_point() {
-        let kit = Kit::open(None, "sky130A", None, None).expect("the kit ($PDK_ROOT/sky130A) is needed");
-        let nl = netlist::read_spice(&kit.hd_netlist).unwrap();
-        let sub = nl.get("sky130_fd_sc_hd__nand3_1").unwrap();
-        let spec = nand3();
-        let work = std::env::temp_dir().join(format!("savt-cells-deck-{}", std::process::id()));
-        let runner = Runner::new(&work, "test").unwrap();
-        let job = nand3_job(&kit, sub, &spec, &runner);
-        let d = job.deck("t", &[point(1e-12), point(2e-12)]).unwrap();
-        let t = &d.text;
-        assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
-        assert!(t.contains(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y"));
-        // Kit port order A B C VGND VNB VPB VPWR Y: the arc's pin to its source, the others high.
-        assert!(t.contains("Xa_0_0l in_a_0_0l vpwr vpwr 0 0 vpwr vpwr out_a_0_0l sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Xb_1_0h vpwr in_b_1_0h vpwr 0 0 vpwr vpwr out_b_1_0h sky130_fd_sc_hd__nand3_1"));
-        assert!(t.contains("Xc_2_0l vpwr vpwr in_c_2_0l 0 0 vpwr vpwr out_c_2_0l sky130_fd_sc_hd__nand3_1"));
-        // A pin starting low rises over its rise time; one starting high falls over its fall time.
-        assert!(t.contains("alter @vc_2_0l[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
-        assert!(t.contains("alter @vc_2_0h[pulse] = [ 1.8 0 $&pd $&pf $&pr $&ph 1 ]"));
-        assert!(t.contains("while i < 2"));
-        assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12 0\n"));
-        assert!(t.contains("wrdata tran.dat v(in_a_0_0l) v(out_a_0_0l) v(in_a_0_0h) v(out_a_0_0h) v(in_b_1_0l)"));
-        assert!(!t.contains("{{"));
-        // One bound per point, set anew before each transient and checked after it.
-        let (p1, p2) = (point(1e-12), point(2e-12));
-        let b: Vec<usize> = [&p1, &p2].iter().map(|p| time_point_bound(p.t_stop(), p.tmax, 30)).collect();
-        assert!(b[0] > b[1] && b[1] > BOUND_EXTRA);
-        assert!(t.contains(&format!("compose vbound values {} {} 0\n", b[0], b[1])), "{t}");
-        assert_eq!(deck_bounds(t), Some(b));
-        assert!(t.contains("  delete all\n  stop after $&pb\n  tran $&pm $&ps 0 $&pm\n"));
-        assert!(t.contains("  if nt ge pb\n"));
-        let _ = std::fs::remove_dir_all(&work);
+        with_nand3_job("deck", |job| {
+            let d = job.deck("t", &[point(1e-12), point(2e-12)]).unwrap();
+            let t = &d.text;
+            assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
+            assert!(t.contains(".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y"));
+            // Kit port order A B C VGND VNB VPB VPWR Y: the arc's pin to its source, the others high.
+            assert!(t.contains("Xa_0_0l in_a_0_0l vpwr vpwr 0 0 vpwr vpwr out_a_0_0l sky130_fd_sc_hd__nand3_1"));
+            assert!(t.contains("Xb_1_0h vpwr in_b_1_0h vpwr 0 0 vpwr vpwr out_b_1_0h sky130_fd_sc_hd__nand3_1"));
+            assert!(t.contains("Xc_2_0l vpwr vpwr in_c_2_0l 0 0 vpwr vpwr out_c_2_0l sky130_fd_sc_hd__nand3_1"));
+            // A pin starting low rises over its rise time; one starting high falls over its fall time.
+            assert!(t.contains("alter @vc_2_0l[pulse] = [ 0 1.8 $&pd $&pr $&pf $&ph 1 ]"));
+            assert!(t.contains("alter @vc_2_0h[pulse] = [ 1.8 0 $&pd $&pf $&pr $&ph 1 ]"));
+            assert!(t.contains("while i < 2"));
+            assert!(t.contains("compose vstep values 1.0000000000e-12 2.0000000000e-12 0\n"));
+            assert!(t.contains("wrdata tran.dat v(in_a_0_0l) v(out_a_0_0l) v(in_a_0_0h) v(out_a_0_0h) v(in_b_1_0l)"));
+            assert!(!t.contains("{{"));
+            // One bound per point, set anew before each transient and checked after it.
+            let (p1, p2) = (point(1e-12), point(2e-12));
+            let b: Vec<usize> = [&p1, &p2].iter().map(|p| time_point_bound(p.t_stop(), p.tmax, 30)).collect();
+            assert!(b[0] > b[1] && b[1] > BOUND_EXTRA);
+            assert!(t.contains(&format!("compose vbound values {} {} 0\n", b[0], b[1])), "{t}");
+            assert_eq!(deck_bounds(t), Some(b));
+            assert!(t.contains("  delete all\n  stop after $&pb\n  tran $&pm $&ps 0 $&pm\n"));
+            assert!(t.contains("  if nt ge pb\n"));
+        });
     }
-
 }
