@@ -58,10 +58,30 @@ a kit netlist, as the planted-fault tests use). Every command prints the run fol
 
 ## Data flow
 
-kit netlist (`src/netlist.rs`) -> devices (`src/devices.rs`) -> deck templates (`templates/*.sp`,
-`src/runs/deck.rs`) -> runs and cache (`src/runs/`) -> curves (`src/sweep.rs`) ->
-extraction (`src/extract/`) -> cell tables (`src/cells/`) -> Liberty (`src/liberty/`,
-merged by `mk/liberty.mk`) -> checks (`tcl/*.tcl` for OpenSTA, `yosys/` for Yosys, `checks/`).
+The rooms follow the data one way: kit netlist -> devices -> deck templates -> runs and cache ->
+curves -> extraction -> cell tables -> Liberty -> checks. Each room imports only the rooms
+named in its last column (and `src/error.rs`, which every room of `src/` may use); nothing
+imports a room above it.
+
+| room | what it holds | may import |
+|---|---|---|
+| `src/kit.rs` | where the kit's files are (`$PDK_ROOT`, the kit's name) | - |
+| `src/netlist.rs` | the readers of the kit's SPICE and CDL netlists and of Magic's extracted ones; the subcircuit writer | - |
+| `src/devices.rs` | `savt devices`: every distinct device as placed | kit, netlist, runs |
+| `templates/*.sp` | the deck templates every ngspice run is filled from | - |
+| `src/runs/` | filling a deck from its template, running it or taking it from the cache, one ngspice process, interrupts, the `wrdata` reader, a command's outputs as one set (a file each; the folder's `mod.rs` says which imports which) | - |
+| `src/sweep.rs` | `savt sweep`: the low-VDS transfer curves | kit, devices, runs |
+| `src/extract/` | `savt extract`: the curve work every method shares, the Y-function chain, the least-squares fit beside it, the S1 judge, the TSV and device report | kit, devices, sweep, runs |
+| `src/logic.rs` | Liberty boolean functions, parsed and evaluated | - |
+| `src/layoutview.rs` | a cell's area from the kit's Magic view | - |
+| `src/liberty/` | the reader of the kit's Liberty (lexer and parser, header, index axes) and, apart from it, the writer of savt's own | - |
+| `src/measure.rs` | crossings, delay and transition of an edge, a released output's timing, settling, least and greatest | liberty (the thresholds) |
+| `src/cells/` | `savt hot`: corners, the cells taken, each cell's specification from the kit's Liberty, its netlist and ports, the grid, the transient deck, its stages and judge, pin capacitance, tables, TSV, cell report, limits and note (a file each; `mod.rs` lists them in order) | kit, netlist, logic, measure, layoutview, runs, liberty |
+| `src/main.rs` | the command line | every command's stage |
+| `mk/`, `scripts/merge_liberty.sh` | `make layout`'s rule per cell; the per-cell libraries merged into one | - |
+| `layout/` | Magic's extraction and Netgen's LVS of a cell (row N2) | - |
+| `tcl/`, `yosys/` | the OpenSTA and Yosys scripts of the checks | - |
+| `checks/` | the pytest checks: a shared package (`checks/shared/`) and one judge module per gate | its shared package only; nothing of `src/` or `templates/` |
 
 ## What the main job does (`make sample`, `make test`, `make all`)
 
