@@ -17,16 +17,22 @@ use crate::runs::runner::Runner;
 use crate::runs::wrdata;
 use std::path::PathBuf;
 
+/// One cell at one corner and netlist, and what its runs record.
 pub struct Job<'a> {
     pub kit: &'a Kit,
     pub corner: &'a Corner,
+    /// The netlist kind: `plain` or `extracted`.
     pub kind: &'a str,
     pub spec: &'a CellSpec,
+    /// The subcircuits the decks hold (`instance::deck_subckts`), and the cell's own.
     pub subckts: String,
     pub sub: &'a Subckt,
     pub th: Thresholds,
     pub runner: &'a Runner,
+    /// The model files the decks load (part of each deck's cache key).
     pub models: Vec<PathBuf>,
+    /// The workers of the rayon pool the job runs on: a stage's first attempt splits its points
+    /// into this many decks.
     pub jobs: usize,
     /// The runs whose ngspice waveforms were used (a cached entry names the run that made it).
     pub origins: std::sync::Mutex<Vec<String>>,
@@ -35,6 +41,7 @@ pub struct Job<'a> {
     pub bound_use: std::sync::Mutex<(usize, usize, String)>,
 }
 
+/// A number as the decks write it: ten decimals and an exponent.
 pub fn sci(x: f64) -> String {
     format!("{x:.10e}")
 }
