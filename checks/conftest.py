@@ -111,8 +111,8 @@ def require_tool(name: str) -> str:
 
 @pytest.fixture(scope="session", autouse=True)
 def reports_folder():
-    """work/reports/, where the checks write their reports (judge_sim.REPORTS)."""
-    from judge_sim import REPORTS
+    """work/reports/, where the checks write their reports (shared/tools.py, REPORTS)."""
+    from shared.tools import REPORTS
     REPORTS.mkdir(parents=True, exist_ok=True)
     return REPORTS
 
@@ -135,9 +135,9 @@ def yosys_tool():
 @pytest.fixture
 def run_dir(request):
     """A fresh run folder under work/checks/ for one test."""
-    import judge_sta
+    from shared.tools import numbered_run_folder
     name = "".join(ch if ch.isalnum() or ch in "-_" else "_" for ch in request.node.name)[:60]
-    return judge_sta.run_folder(name)
+    return numbered_run_folder(name)
 
 
 @pytest.fixture(scope="session")

@@ -3,7 +3,8 @@ netlist (the checks' own; nothing here is imported from savt's src/ or templates
 
 What is judged, per cell of a library (checks/test_entry_types.py says which libraries):
 - the output's `function` and `three_state` (true = high impedance) against the DC truth table
-  at EVERY input state, each evaluated by this module's own Liberty expression reader;
+  at EVERY input state, each evaluated by the checks' own Liberty expression reader
+  (shared/expressions.py);
 - every timing group's timing_sense against the direction the output moves in that table, and
   that no arc is missing and no group stands where the output does not depend on the pin
   (judge_groups says the rules exactly).
@@ -32,170 +33,34 @@ source of pin names); the netlist's ports must be exactly those pins plus VGND V
 from __future__ import annotations
 
 import functools
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import judge_sim as J
-from judge_sim import CheckError
+from shared.decimals import NUM
+from shared.decks import fill_section
+from shared.expressions import ExprError, eval_expr, parse_expr
+from shared.kit import HD, kit_liberty, kit_library, pdk_root
+from shared.libraries import library_corner
+from shared.liberty import parse_liberty
+from shared.misses import misses_row
+from shared.netlists import POWER, netlist_file, port_order
+from shared.ngspice import run_ngspice
+from shared.tools import DECKS, REPO, CheckError
 
-REPO = J.REPO
-DECK = J.DECKS / "truth_dc.sp"
-LAYOUT = REPO / "work" / "layout"
+DECK = DECKS / "truth_dc.sp"
 VDD = 1.8
 HIGH = 0.9              # output level 1: above HIGH * VDD (both copies)
 LOW = 0.1               # output level 0: below LOW * VDD (both copies)
 R_PULL = 1e6            # ohms, each copy's pull resistor (see the module text)
-POWER = ("VGND", "VNB", "VPB", "VPWR")
-PREFIX = "sky130_fd_sc_hd__"
+PREFIX = HD
 SENSES = ("positive_unate", "negative_unate")
 TYPES = ("combinational", "three_state_enable", "three_state_disable")
 
 
 # --------------------------------------------------------------------------------------------
-# Liberty boolean expressions (the checks' own reader)
-#
-# Operators (Liberty): ! prefix not, ' postfix not, ^ xor, & or * or white space and, | or + or,
-# parentheses, constants 0 and 1. Precedence, highest first: not, xor, and, or (the Liberty
-# reference's order); each binary operator groups left to right. White space is an and only
-# between an operand's end (name, constant, ')' or "'") and an operand's start (name,
-# constant, '(' or '!'); two operands with nothing between them are refused.
-
-_ETOK = re.compile(r"(?P<ws>\s+)|(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<const>[01](?![0-9A-Za-z_]))"
-                   r"|(?P<op>[!'^&*|+()])|(?P<bad>.)")
-
-
-class ExprError(Exception):
-    pass
-
-
-def _expr_tokens(text):
-    toks, space = [], False
-    for m in _ETOK.finditer(text):
-        k = m.lastgroup
-        if k == "ws":
-            space = True
-            continue
-        if k == "bad":
-            raise ExprError(f"cannot read {m.group()!r} at character {m.start() + 1}")
-        toks.append((k, m.group(), space, m.start() + 1))
-        space = False
-    return toks
-
-
-def parse_expr(text, names):
-    """The syntax tree of a Liberty boolean expression over the pin names `names`:
-    ('const', b) | ('pin', name) | ('not', e) | (op, a, b) with op in and, or, xor.
-    ExprError on anything it cannot read, an empty text or a name that is not a pin."""
-    toks = _expr_tokens(text)
-    if not toks:
-        raise ExprError("empty expression")
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        t = peek()
-        if t is None:
-            raise ExprError("the expression ends where an operand is due")
-        pos += 1
-        return t
-
-    def starts_operand(t):
-        return t is not None and (t[0] in ("name", "const") or t[1] in "(!")
-
-    def e_or():
-        a = e_and()
-        while peek() is not None and peek()[1] in "|+":
-            take()
-            a = ("or", a, e_and())
-        return a
-
-    def e_and():
-        a = e_xor()
-        while True:
-            t = peek()
-            if t is not None and t[1] in "&*":
-                take()
-                a = ("and", a, e_xor())
-            elif starts_operand(t):
-                if not t[2]:
-                    raise ExprError(f"two operands with no operator between them at character {t[3]}")
-                a = ("and", a, e_xor())
-            else:
-                return a
-
-    def e_xor():
-        a = e_not()
-        while peek() is not None and peek()[1] == "^":
-            take()
-            a = ("xor", a, e_not())
-        return a
-
-    def e_not():
-        t = peek()
-        if t is not None and t[1] == "!":
-            take()
-            return ("not", e_not())
-        a = primary()
-        while peek() is not None and peek()[1] == "'":
-            take()
-            a = ("not", a)
-        return a
-
-    def primary():
-        t = take()
-        if t[0] == "name":
-            if t[1] not in names:
-                raise ExprError(f"{t[1]!r} is not an input pin of the cell ({' '.join(names)})")
-            return ("pin", t[1])
-        if t[0] == "const":
-            return ("const", t[1] == "1")
-        if t[1] == "(":
-            a = e_or()
-            c = take()
-            if c[1] != ")":
-                raise ExprError(f"expected ')' at character {c[3]}, found {c[1]!r}")
-            return a
-        raise ExprError(f"expected an operand at character {t[3]}, found {t[1]!r}")
-
-    tree = e_or()
-    if pos != len(toks):
-        t = toks[pos]
-        raise ExprError(f"text left after the expression at character {t[3]}: {t[1]!r}")
-    return tree
-
-
-def eval_expr(tree, values):
-    """values: {pin: bool}."""
-    k = tree[0]
-    if k == "const":
-        return tree[1]
-    if k == "pin":
-        return values[tree[1]]
-    if k == "not":
-        return not eval_expr(tree[1], values)
-    a, b = eval_expr(tree[1], values), eval_expr(tree[2], values)
-    if k == "and":
-        return a and b
-    if k == "or":
-        return a or b
-    if k == "xor":
-        return a != b
-    raise ExprError(f"unknown node {k!r}")
-
-
-# --------------------------------------------------------------------------------------------
-# Cells: pin roles (kit Liberty), netlists and their ports
-
-
-@functools.lru_cache(maxsize=None)
-def kit_library():
-    """The kit's sky130_fd_sc_hd__tt_100C_1v80.lib, parsed once."""
-    return J.parse_liberty(J.kit_liberty())
+# Cells: pin roles (kit Liberty) and their netlists' ports (the Liberty boolean expressions are
+# the checks' shared reader, shared/expressions.py)
 
 
 @functools.lru_cache(maxsize=None)
@@ -217,47 +82,13 @@ def kit_roles():
 def roles(cell):
     r = kit_roles().get(cell)
     if r is None:
-        raise CheckError(f"{cell}: not a one-output cell of the kit's hd Liberty {J.kit_liberty()}")
+        raise CheckError(f"{cell}: not a one-output cell of the kit's hd Liberty {kit_liberty()}")
     return r
-
-
-def netlist_file(kind, cell):
-    """The netlist a library of this kind was made from: the kit's hd SPICE netlist (plain) or
-    Magic's extraction work/layout/<cell>.spice (extracted)."""
-    if kind == "plain":
-        p = Path(J.pdk_root(), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    elif kind == "extracted":
-        p = LAYOUT / f"{cell}.spice"
-    else:
-        raise CheckError(f"netlist kind {kind!r} is neither plain nor extracted")
-    if not p.is_file():
-        raise CheckError(f"{kind} netlist of {cell}: {p} is missing")
-    return p
-
-
-def subckt_ports(path, cell):
-    """The ports of `.subckt cell` in path, in its own order (`+` lines joined)."""
-    found, cur = [], None
-    for n, raw in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
-        if raw.startswith("+") and cur is not None:
-            cur[1].extend(raw[1:].split())
-            continue
-        cur = None
-        w = raw.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
-            cur = (n, w[2:])
-            found.append(cur)
-    if not found:
-        raise CheckError(f"{path}: no .subckt {cell}")
-    if len(found) > 1:
-        raise CheckError(f"{path}:{found[1][0]}: second .subckt {cell}")
-    line, ports = found[0]
-    return [p for p in ports if "=" not in p], line
 
 
 def cell_nodes(path, cell, ins, out, tag, copy):
     """The instance's node list in the subcircuit's port order, connected by name."""
-    ports, line = subckt_ports(path, cell)
+    ports, line = port_order(path, cell)
     want = set(ins) | {out} | set(POWER)
     if sorted(ports) != sorted(want):
         raise CheckError(f"{path}:{line}: {cell} ports {' '.join(ports)} are not the pins "
@@ -272,8 +103,8 @@ def cell_nodes(path, cell, ins, out, tag, copy):
 
 
 def section(name, **values):
-    """A section of checks/decks/truth_dc.sp with its {{fields}} filled (judge_sim.fill_section)."""
-    return J.fill_section(DECK, name, values)
+    """A section of checks/decks/truth_dc.sp with its {{fields}} filled (shared/decks.py, fill_section)."""
+    return fill_section(DECK, name, values)
 
 
 def truth_deck(kind, temp, cells):
@@ -298,7 +129,7 @@ def truth_deck(kind, temp, cells):
         loops.append(section(
             "loop", tag=t, cell=cell, nstates=2 ** n, first=ins[0], levels=levels.rstrip("\n"),
             readbacks=" ".join(section("readback", tag=t, pin=p).strip() for p in ins)))
-    deck = section("deck", pdk_root=J.pdk_root(), includes="".join(includes).rstrip("\n"),
+    deck = section("deck", pdk_root=pdk_root(), includes="".join(includes).rstrip("\n"),
                    temp_c=f"{temp:g}", vdd=VDD, rpull=f"{R_PULL:g}",
                    cells="".join(blocks).rstrip("\n"), loops="".join(loops).rstrip("\n"))
     return deck, tags
@@ -372,7 +203,7 @@ def parse_truth(out, tags, kind, temp, run, where="ngspice output"):
             raise CheckError(f"{here}: cannot read {line.strip()!r}")
         tb = tables[int(w[1])]
         nin = len(tb.inputs)
-        if len(w) != 3 + nin + 2 or not all(J._NUM.match(x) for x in w[2:]):
+        if len(w) != 3 + nin + 2 or not all(NUM.match(x) for x in w[2:]):
             raise CheckError(f"{here}: cannot read {line.strip()!r}")
         k = float(w[2])
         if k != int(k) or not 0 <= k < 2 ** nin:
@@ -403,7 +234,7 @@ def run_truth(kind, temp, cells, folder, name=None, deck=None):
     else:
         deck, tags = deck
     name = name or f"truth_{kind}_{temp:g}C"
-    out = J.run_ngspice(deck, folder, name, temp_c=temp)
+    out = run_ngspice(deck, folder, name, temp_c=temp)
     run = Path(folder) / f"{name}.sp"
     return parse_truth(out, tags, kind, temp, run, f"ngspice run {run}")
 
@@ -656,23 +487,6 @@ def judge_cell(cell_group, tables, kind, temp):
 # Libraries
 
 
-def misses_row(misses, short, corner):
-    """The MISSES.md row whose first cell names the hd cell (C-hd-<short> or
-    sky130_fd_sc_hd__<short>), the corner and 'extracted', or None."""
-    p = Path(misses)
-    if not p.is_file():
-        raise CheckError(f"{p} is missing")
-    cellrx = re.compile(rf"(?<![\w-])(?:C-hd-|{PREFIX}){re.escape(short)}(?![\w])")
-    word = lambda w: re.compile(rf"(?<![A-Za-z0-9_]){re.escape(w)}(?![A-Za-z0-9_])")
-    for line in p.read_text().splitlines():
-        if not line.startswith("|"):
-            continue
-        first = line.strip().strip("|").split("|")[0].strip()
-        if cellrx.search(first) and word(corner).search(first) and word("extracted").search(first):
-            return line
-    return None
-
-
 @dataclass
 class LibVerdict:
     path: Path
@@ -705,8 +519,8 @@ def judge_library(path, corner, kind, required, tables, misses, percell=None):
         v.problems.append(f"{path}: library not written")
         return v
     try:
-        lib = J.parse_liberty(path)
-        v.temp = J.library_corner(lib, corner)
+        lib = parse_liberty(path)
+        v.temp = library_corner(lib, corner)
     except CheckError as e:
         v.problems.append(str(e))
         return v

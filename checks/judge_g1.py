@@ -35,8 +35,8 @@ extracted library work/lib/tt100/extracted/<cell>.lib of every listed cell:
 - a left-out cell present in a merged extracted library (tt100 or hot150) fails, and a listed
   cell not left out that a merged library lacks fails.
 
-This module is the checks' own: it reads Liberty with judge_sim's reader and shares no code
-with savt's src/.
+This module is the checks' own: it reads Liberty with the checks' shared reader
+(shared/liberty.py) and shares no code with savt's src/.
 """
 from __future__ import annotations
 
@@ -44,13 +44,16 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import judge_sim as J
-from judge_sim import CheckError
+from shared import stats
+from shared.decimals import numbers
+from shared.liberty import parse_liberty
+from shared.liberty_tables import KINDS, axis_index, lib_units, read_table
+from shared.libraries import library_corner, savt_runs
+from shared.stats import median
+from shared.tools import REPO, CheckError, sha256_file
 
-REPO = J.REPO
 PREFIX = "sky130_fd_sc_hd__"
 BOUND = {"plain": 0.25, "extracted": 0.10}
-KINDS = J.KINDS
 LEFT_OUT = REPO / "lists" / "extracted-left-out.txt"
 MISSES = REPO / "MISSES.md"
 LIB = REPO / "work" / "lib"
@@ -76,7 +79,7 @@ class TimingGroup:
     type: str
     sense: str
     where: str
-    tables: dict = field(default_factory=dict)      # kind -> J.Table or Scalar
+    tables: dict = field(default_factory=dict)      # kind -> liberty_tables.Table or Scalar
 
     @property
     def key(self):
@@ -98,7 +101,7 @@ def _scalar(group):
     if not vals or len(vals) != 1:
         return None
     args, line = vals[0]
-    nums = J.numbers(",".join(args), f"{group.path}:{line}")
+    nums = numbers(",".join(args), f"{group.path}:{line}")
     if len(nums) != 1:
         return None
     return Scalar(nums[0], group.where())
@@ -108,7 +111,7 @@ def cell_groups(lib, cell):
     """The timing groups of every output pin of the cell, in the library's order, each with its
     four tables in seconds and farads (or a Scalar). None if the library holds no such cell.
     A kind of table missing or given twice in a group, or a key given twice, is a CheckError."""
-    tunit, cunit = J.lib_units(lib)
+    tunit, cunit = lib_units(lib)
     if _unquote(lib.attr("delay_model")) != "table_lookup":
         raise CheckError(f"{lib.where()}: delay_model is not table_lookup")
     templates = {g.name(): g for g in lib.sub("lu_table_template")}
@@ -138,7 +141,7 @@ def cell_groups(lib, cell):
                 if len(gs) != 1:
                     raise CheckError(f"{t.where()}: {cell} {g.name()}: {len(gs)} {kind} tables")
                 s = _scalar(gs[0])
-                g.tables[kind] = s if s is not None else J._table(gs[0], lib, templates, tunit,
+                g.tables[kind] = s if s is not None else read_table(gs[0], lib, templates, tunit,
                                                                   cunit)
                 if isinstance(g.tables[kind], Scalar):
                     g.tables[kind].value *= tunit
@@ -189,12 +192,12 @@ def cell_errors(written, kit, cell):
                 raise CheckError(f"{wt.where}: the written {kind} of {cell} {wg.name()} is a "
                                  f"scalar, the kit's a table")
             for i, s in enumerate(kt.slews):
-                wi = J.axis_index(wt.slews, s)
+                wi = axis_index(wt.slews, s)
                 if wi is None:
                     raise CheckError(f"{wt.where}: {cell} {wg.name()} {kind}: kit slew index "
                                      f"{s * 1e9:.7g} ns is not on the written grid")
                 for j, c in enumerate(kt.loads):
-                    wj = J.axis_index(wt.loads, c)
+                    wj = axis_index(wt.loads, c)
                     if wj is None:
                         raise CheckError(f"{wt.where}: {cell} {wg.name()} {kind}: kit load "
                                          f"index {c * 1e12:.7g} pF is not on the written grid")
@@ -212,13 +215,13 @@ def cell_errors(written, kit, cell):
 
 def verdict(errors, bound):
     """(median |error|, passes) over a list of error dicts."""
-    med = J.median([abs(e["err"]) for e in errors])
+    med = median([abs(e["err"]) for e in errors])
     return med, med <= bound
 
 
 def worst(errors):
     """The error dict of greatest |error| (the first of equals)."""
-    return J.worst(errors, key=lambda e: abs(e["err"]))
+    return stats.worst(errors, key=lambda e: abs(e["err"]))
 
 
 def per_kind(errors):
@@ -226,7 +229,7 @@ def per_kind(errors):
     d = {}
     for e in errors:
         d.setdefault(e["kind"], []).append(abs(e["err"]))
-    return {k: J.median(d[k]) for k in KINDS if k in d}
+    return {k: median(d[k]) for k in KINDS if k in d}
 
 
 def per_group(errors):
@@ -234,7 +237,7 @@ def per_group(errors):
     d = {}
     for e in errors:
         d.setdefault(e["gname"], []).append(e)
-    return {k: (J.median([abs(e["err"]) for e in v]), worst(v)) for k, v in d.items()}
+    return {k: (median([abs(e["err"]) for e in v]), worst(v)) for k, v in d.items()}
 
 
 @dataclass
@@ -284,18 +287,18 @@ def judge_cell(lib, kit_lib, cell, bound):
 
 def judge_library(path, kind, kit_lib, required=(), corner="tt100", bound_fails=True):
     """G1 on one written library: every cell it holds, and each cell of `required` it must
-    hold. The library must be of the corner (J.library_corner). bound_fails=False: a median
+    hold. The library must be of the corner (library_corner). bound_fails=False: a median
     beyond the bound is not itself a problem (the caller applies the left-out rules)."""
     path = Path(path)
     bound = BOUND[kind]
     v = LibResult(path, kind, bound)
     try:
-        lib = J.parse_liberty(path)
-        J.library_corner(lib, corner)
+        lib = parse_liberty(path)
+        library_corner(lib, corner)
     except CheckError as e:
         v.problems.append(str(e))
         return v
-    v.name, v.runs, v.sha = lib.name(), J.savt_runs(path), J.sha256_file(path)[:12]
+    v.name, v.runs, v.sha = lib.name(), savt_runs(path), sha256_file(path)[:12]
     names = [c.name().strip('"') for c in lib.sub("cell")]
     if not names:
         v.problems.append(f"{path}: no cell")
@@ -393,7 +396,7 @@ def merged_path(kind, lib_dir=LIB, corner="tt100"):
 
 def cells_held(path):
     """The cell names a library holds (CheckError if it cannot be read)."""
-    return [c.name().strip('"') for c in J.parse_liberty(path).sub("cell")]
+    return [c.name().strip('"') for c in parse_liberty(path).sub("cell")]
 
 
 @dataclass

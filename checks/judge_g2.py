@@ -1,9 +1,9 @@
 """G2, unseen points (the specification, section 5.3): every cell, every timing group and every
 table kind of a written library, as OpenSTA interpolates the written tables, against direct
 transistor-level ngspice runs of the netlist the library was made from. The checks' own code:
-nothing is imported from savt's src/ or templates/; the Liberty reader, the corner check and
-the ngspice error forms come from judge_sim.py, the Liberty expression reader and the netlist
-port reader from judge_entry.py (both checks' own).
+nothing is imported from savt's src/ or templates/; the Liberty reader, the corner check,
+the ngspice error forms, the Liberty expression reader and the netlist port reader are the
+checks' own shared ones (checks/shared/).
 
 What is judged, per library (work/lib/hd_<corner>_<kind>.lib): every cell it holds and every
 timing group of that cell's output (read_library). For each cell, POINTS_PER_CELL points on the
@@ -61,13 +61,23 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import judge_entry as E
-import judge_sim as J
+from shared import tools
+from shared.decimals import NUM
+from shared.decks import fill_section
+from shared.expressions import ExprError, eval_expr, parse_expr
+from shared.kit import pdk_root
+from shared.liberty import parse_liberty
+from shared.liberty_tables import axis_index, lib_units, read_table
+from shared.libraries import CORNERS, library_corner
+from shared.misses import misses_row
+from shared.netlists import netlist_file, port_order
+from shared.ngspice import ngspice_problems, parse_meas
+from shared.sta import same_printed, sta_line
+from shared.stats import worst
+from shared.tools import DECKS, REPO, CheckError, tool
 
-CheckError = J.CheckError
-REPO = J.REPO
-DECK = J.DECKS / "g2_cells.sp"
-TCL = J.TCL / "g2_dcalc.tcl"
+DECK = DECKS / "g2_cells.sp"
+TCL = tools.TCL / "g2_dcalc.tcl"
 LAYOUT = REPO / "work" / "layout"
 PREFIX = "sky130_fd_sc_hd__"
 
@@ -176,7 +186,7 @@ class Group:
     related: str
     ttype: str
     sense: str
-    tables: dict         # table kind -> judge_sim.Table (s, F)
+    tables: dict         # table kind -> liberty_tables.Table (s, F)
     where: str
 
     @property
@@ -256,9 +266,9 @@ def read_cell(cg, lib, templates, tunit, cunit):
         raise CheckError(f"{op.where()}: output {out} of {name} has no function")
     ts = _attr(op, "three_state")
     try:
-        ftree = E.parse_expr(func, ins)
-        ttree = E.parse_expr(ts, ins) if ts is not None else None
-    except E.ExprError as e:
+        ftree = parse_expr(func, ins)
+        ttree = parse_expr(ts, ins) if ts is not None else None
+    except ExprError as e:
         raise CheckError(f"{op.where()}: {name}: cannot read function {func!r} or three_state "
                          f"{ts!r}: {e}")
     groups = []
@@ -275,7 +285,7 @@ def read_cell(cg, lib, templates, tunit, cunit):
             gs = t.sub(k)
             if len(gs) != 1:
                 raise CheckError(f"{t.where()}: {name} {rp} {tt} {sn}: {len(gs)} {k} tables, not 1")
-            tables[k] = J._table(gs[0], lib, templates, tunit, cunit)
+            tables[k] = read_table(gs[0], lib, templates, tunit, cunit)
         g = Group(len(groups), rp, tt, sn, tables, t.where())
         if any(h.key == g.key for h in groups):
             raise CheckError(f"{t.where()}: {name}: a second timing group {rp} {tt} {sn}")
@@ -298,13 +308,13 @@ def read_cell(cg, lib, templates, tunit, cunit):
 
 
 def read_library(path, corner, kind):
-    """The written library at path, its corner checked (judge_sim.library_corner: the
+    """The written library at path, its corner checked (shared/libraries.py, library_corner: the
     operating_conditions, nom_* and the library name against the corner name; its temperature
     is the runs' temperature). A cell that cannot be judged is named in problems."""
     path = Path(path)
-    lib = J.parse_liberty(path)
-    temp = J.library_corner(lib, corner)
-    tunit, cunit = J.lib_units(lib)
+    lib = parse_liberty(path)
+    temp = library_corner(lib, corner)
+    tunit, cunit = lib_units(lib)
     dm = _attr(lib, "delay_model")
     if dm != "table_lookup":
         raise CheckError(f"{lib.where()}: delay_model is {dm!r}, not table_lookup")
@@ -328,12 +338,12 @@ def read_library(path, corner, kind):
 def missing_cells(lib: Library, required, misses):
     """(failures, left out) for the listed cells missing from the library: a missing cell fails,
     except in an extracted library a cell that MISSES.md names with the corner and 'extracted'
-    (judge_entry.misses_row), which is left out with that row."""
+    (shared/misses.py, misses_row), which is left out with that row."""
     bad, left = [], []
     for n in required:
         if n in lib.cells or n in lib.problems:
             continue
-        row = E.misses_row(misses, n[len(PREFIX):], lib.corner) if lib.kind == "extracted" else None
+        row = misses_row(misses, n[len(PREFIX):], lib.corner) if lib.kind == "extracted" else None
         if row:
             left.append((n, row.strip()))
         else:
@@ -367,9 +377,9 @@ class Job:
 def output_value(cell, values):
     """'Z' where three_state is true, else 0 or 1 from the function; values {pin: 0/1}."""
     b = {p: bool(v) for p, v in values.items()}
-    if cell.ttree is not None and E.eval_expr(cell.ttree, b):
+    if cell.ttree is not None and eval_expr(cell.ttree, b):
         return "Z"
-    return int(E.eval_expr(cell.ftree, b))
+    return int(eval_expr(cell.ftree, b))
 
 
 def _kinds(out_edge):
@@ -474,7 +484,7 @@ def check_points(cell, points):
     for s, c in points:
         for what, axis, x, unit, scale in (("slew", cell.slews, s, "ns", 1e-9),
                                            ("load", cell.loads, c, "pF", 1e-12)):
-            if J.axis_index(axis, x * scale, 1e-6) is not None:
+            if axis_index(axis, x * scale, 1e-6) is not None:
                 raise CheckError(f"{w}: G2 {what} {x} {unit} lies on the written grid")
             pos = interval_position(axis, x * scale)
             if pos is None:
@@ -499,8 +509,8 @@ def check_points(cell, points):
 
 
 def section(name, **values):
-    """A section of checks/decks/g2_cells.sp with its {{fields}} filled (judge_sim.fill_section)."""
-    return J.fill_section(DECK, name, values)
+    """A section of checks/decks/g2_cells.sp with its {{fields}} filled (shared/decks.py, fill_section)."""
+    return fill_section(DECK, name, values)
 
 
 @dataclass
@@ -570,13 +580,13 @@ def count_bound(tmax, tstop):
 
 
 def _netlist(kind, cell):
-    return E.netlist_file(kind, cell)
+    return netlist_file(kind, cell)
 
 
 def instance_nodes(cell, job, ci, inst, kind):
     """The copy's node list in its subcircuit's own port order, connected by name."""
     path = _netlist(kind, cell.name)
-    ports, line = E.subckt_ports(path, cell.name)
+    ports, line = port_order(path, cell.name)
     want = set(cell.inputs) | {cell.output} | set(POWER)
     if sorted(ports) != sorted(want):
         raise CheckError(f"{path}:{line}: {cell.name} ports {' '.join(ports)} are not the pins "
@@ -602,7 +612,7 @@ def make_deck(plan: Plan):
     """The filled deck and, per transient (k, edge), its bound and the jobs measured in it."""
     cells = plan.cells
     cidx = {c.name: i for i, c in enumerate(cells)}
-    parts = [section("head", pdk_root=J.pdk_root(), temp_c=f"{plan.temp:g}", vdd=VDD,
+    parts = [section("head", pdk_root=pdk_root(), temp_c=f"{plan.temp:g}", vdd=VDD,
                      t_switch=_f(T_SWITCH), v_half=VDD / 2)]
     if plan.kind == "plain":
         parts.append(section("include", netlist=_netlist("plain", cells[0].name)))
@@ -681,7 +691,7 @@ class SimResult:
         if not vals:
             raise CheckError(f"{', '.join(d.name for d in self.decks)}: no run value of {cell} group "
                              f"{gidx} {kind} at point {k}")
-        st = J.worst(list(vals), key=lambda s: vals[s])
+        st = worst(list(vals), key=lambda s: vals[s])
         return vals[st], st, vals
 
 
@@ -723,7 +733,7 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
         here = f"{where}, transient {k} {edge}"
         lines = blocks[(k, edge)]
         cl = [ln.split() for ln in lines if ln.startswith("G2-COUNT")]
-        if len(cl) != 1 or len(cl[0]) != 2 or not J._NUM.match(cl[0][1]):
+        if len(cl) != 1 or len(cl[0]) != 2 or not NUM.match(cl[0][1]):
             raise CheckError(f"{here}: no single readable G2-COUNT line")
         count = int(float(cl[0][1]))
         if count >= bound:
@@ -734,7 +744,7 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
         for ln in lines:
             w = ln.split()
             if w[:1] == ["G2-LOAD"]:
-                if len(w) != 3 or not J._NUM.match(w[2]) or w[1] in loads:
+                if len(w) != 3 or not NUM.match(w[2]) or w[1] in loads:
                     raise CheckError(f"{here}: cannot read {ln.strip()!r}")
                 loads[w[1]] = float(w[2])
         for j, job in enumerate(plan.jobs):
@@ -748,7 +758,7 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
             raise CheckError(f"{here}: loads of copies the plan does not hold: {sorted(loads)}")
         names = ([f"g2slew_r{ci}" for ci in range(len(plan.cells))]
                  + [f"{m}_{q}" for _, m in measured for q in ("start", "delay", "trans", "end")])
-        v = J.parse_meas("\n".join(lines), names, here)
+        v = parse_meas("\n".join(lines), names, here)
         for ci, c in enumerate(plan.cells):
             want = c.points[k][0] * 1e-9
             if abs(v[f"g2slew_r{ci}"] - want) > 1e-4 * want:
@@ -793,15 +803,15 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
 
 def run_sim(plan: Plan, folder, name=None):
     """One ngspice session of the plan in folder: SimResult. Any problem of the run
-    (judge_sim.ngspice_problems: exit status, error stream, error and warning forms, the
+    (shared/ngspice.py, ngspice_problems: exit status, error stream, error and warning forms, the
     analysis temperature, the end line; a model-check file) is a CheckError naming it."""
     folder = Path(folder).resolve()
     name = name or f"g2_{plan.kind}_{plan.temp:g}C"
     deck, trans = make_deck(plan)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    p = run_process([J.tool("ngspice"), "-b", path.name], folder, name, timeout=NGSPICE_TIMEOUT)
-    problems = J.ngspice_problems(p.returncode, p.stdout, p.stderr, plan.temp)
+    p = run_process([tool("ngspice"), "-b", path.name], folder, name, timeout=NGSPICE_TIMEOUT)
+    problems = ngspice_problems(p.returncode, p.stdout, p.stderr, plan.temp)
     problems += [f"model check file {f.name} written" for f in sorted(folder.glob("bsim*.out"))]
     if problems:
         more = f" (and {len(problems) - 3} more)" if len(problems) > 3 else ""
@@ -929,7 +939,7 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
     sense = ttype = None
     ended = False
     for n, line in enumerate(text.splitlines(), 1):
-        kind, g = J._sta_line(line, _LINES, where, n)
+        kind, g = sta_line(line, _LINES, where, n)
         if kind == "blank":
             continue
         if ended:
@@ -1002,9 +1012,9 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
         if kind == "lookup":
             v = float(g[1])
             s, c = cell.points[k]
-            if g[0] == "input_net_transition" and not J._same_printed(v, s):
+            if g[0] == "input_net_transition" and not same_printed(v, s):
                 raise CheckError(f"{where}:{n}: looked up at slew {v}, not the point's {s}")
-            if g[0] == "total_output_net_capacitance" and not J._same_printed(v, c):
+            if g[0] == "total_output_net_capacitance" and not same_printed(v, c):
                 raise CheckError(f"{where}:{n}: looked up at load {v}, not the point's {c}")
             looked.add(g[0])
             continue
@@ -1025,7 +1035,7 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
             if looked != {"input_net_transition", "total_output_net_capacitance"}:
                 raise CheckError(f"{where}:{n}: {line.strip()!r} with no lookup at the point's slew "
                                  f"and load above it")
-            if not J._same_printed(v[0], tval):
+            if not same_printed(v[0], tval):
                 raise CheckError(f"{where}:{n}: {line.strip()!r} is not the table value {tval}")
             if not math.isfinite(v[0]) or (kind == "slew" and v[0] <= 0):
                 raise CheckError(f"{where}:{n}: {line.strip()!r}: a slew not positive")
@@ -1035,7 +1045,7 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
             tval = scale = None
             looked = set()
         elif kind == "driver":
-            if stage != "done" or not J._same_printed(v[0], out[(cell.name, group.index, f"{arc}_transition", k)] * 1e9):
+            if stage != "done" or not same_printed(v[0], out[(cell.name, group.index, f"{arc}_transition", k)] * 1e9):
                 raise CheckError(f"{where}:{n}: {line.strip()!r} is not the slew above it")
     if not ended:
         raise CheckError(f"{where}: no SIMCHECK-END line: the script did not finish")
@@ -1073,7 +1083,7 @@ def run_sta(lib: Library, folder, cells=None):
     plan.write_text(sta_plan_text(cells))
     env = dict(os.environ, SIMCHECK_LIB=str(Path(lib.path).resolve()), SIMCHECK_PLAN=str(plan),
                SIMCHECK_DIR=str(folder))
-    p = run_process([J.tool("sta"), "-no_init", "-no_splash", "-exit", str(TCL)], folder, "g2_dcalc",
+    p = run_process([tool("sta"), "-no_init", "-no_splash", "-exit", str(TCL)], folder, "g2_dcalc",
                     env=env, timeout=STA_TIMEOUT)
     where = f"sta run of {TCL.name} in {folder}"
     if p.returncode != 0:
@@ -1111,7 +1121,7 @@ class Verdict:
         groups = {}
         for it in self.items:
             groups.setdefault(keyfn(it), []).append(it)
-        return {k: (J.worst(v, key=lambda it: it["ratio"]), all(it["ratio"] <= 1.0 for it in v))
+        return {k: (worst(v, key=lambda it: it["ratio"]), all(it["ratio"] <= 1.0 for it in v))
                 for k, v in groups.items()}
 
     def by_arc_kind(self):
@@ -1182,7 +1192,7 @@ def arc_kinds_of(verdict):
 # A pytest session's libraries and runs
 
 def corner_for_temp(temp):
-    for c, (_, t, _) in J.CORNERS.items():
+    for c, (_, t, _) in CORNERS.items():
         if abs(t - temp) < 1e-9:
             return c
     raise CheckError(f"no corner at {temp:g} C")
@@ -1317,7 +1327,7 @@ def explain_lines(lib: Library, where, results):
         own, wr = [], []
         for k, (s, c) in enumerate(pts):
             own.append(r.reference(cell.name, gi, it["kind"], k)[0])
-            wr.append(tb.values[J.axis_index(tb.slews, s * 1e-9)][J.axis_index(tb.loads, c * 1e-12)])
+            wr.append(tb.values[axis_index(tb.slews, s * 1e-9)][axis_index(tb.loads, c * 1e-12)])
         lines.append(f"{head} ({', '.join(d.name for d in r.decks)}):")
         for (s, c), a, b in zip(pts, own, wr):
             lines.append(f"      ({s:.7g} ns, {c:.7g} pF): own {a * 1e12:9.3f} ps, written {b * 1e12:9.3f} ps, "

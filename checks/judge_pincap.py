@@ -5,11 +5,11 @@ templates/.
 
 States. For each input pin P of a cell, the states are the assignments of the other inputs in
 which P has an arc, worked out here from the written `function` and `three_state` of the
-output (judge_entry's own expression reader): the output seen as 0, 1 or Z (three_state true)
-differs between P = 0 and P = 1. A pin whose toggling moves the output between Z and a driven
-level in a state has an enable arc there (einvp_2 TE, A = 0 and A = 1); its copy has the
-output pulled by R_PULL = 20 kOhm to the rail opposite the enabled level, as savt measures
-it; the other copies have no pull.
+output (the checks' own expression reader, shared/expressions.py): the output seen as 0, 1 or
+Z (three_state true) differs between P = 0 and P = 1. A pin whose toggling moves the output
+between Z and a driven level in a state has an enable arc there (einvp_2 TE, A = 0 and A = 1);
+its copy has the output pulled by R_PULL = 20 kOhm to the rail opposite the enabled level, as
+savt measures it; the other copies have no pull.
 
 The figure (AC). One ngspice process per cell, netlist kind and temperature holds one copy of
 the cell per (pin, state), each pin on its own source, the other inputs tied to VPWR or VGND,
@@ -45,12 +45,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import judge_entry as E
-import judge_sim as J
-from judge_sim import CheckError
+from shared.decimals import NUM, number, numbers
+from shared.decks import fill_section
+from shared.expressions import ExprError, eval_expr, parse_expr
+from shared.kit import HD, kit_liberty, kit_library, pdk_root
+from shared.liberty import parse_liberty
+from shared.liberty_tables import KINDS, lib_units
+from shared.libraries import library_corner, savt_runs
+from shared.misses import misses_row
+from shared.netlists import POWER, netlist_file, port_order
+from shared.ngspice import parse_meas, run_ngspice
+from shared.tools import DECKS, REPO, CheckError
 
-REPO = J.REPO
-DECK = J.DECKS / "pincap.sp"
+DECK = DECKS / "pincap.sp"
 VDD = 1.8
 R_PULL = 20e3          # ohms: the enable pin's copies (the data-flow contract)
 KEYS = ("rise_capacitance", "fall_capacitance", "capacitance")
@@ -68,8 +75,7 @@ T1_NS = 0.2            # the rising edge starts here (ns)
 # (the pull moves it off its rail: einvp_2 TE, A=0, plain netlist, 150 C: 1.4323 V in run
 # work/checks/pincap-20261217-154446-25401; each run's levels stand in the report).
 NEAR = 0.1
-PREFIX = E.PREFIX
-POWER = E.POWER
+PREFIX = HD
 
 
 # --------------------------------------------------------------------------------------------
@@ -129,7 +135,7 @@ def read_cell(cell_group, cunit):
             v = _attr(g, key)
             if v is None:
                 raise CheckError(f"{g.where()}: {name} pin {p} has no {key}")
-            w.caps[p][key] = J.number(v[0], v[1]) * cunit
+            w.caps[p][key] = number(v[0], v[1]) * cunit
             w.lines[p][key] = v[1]
             if not w.caps[p][key] > 0:
                 raise CheckError(f"{v[1]}: {name} pin {p} {key} {v[0]} is not positive")
@@ -167,9 +173,9 @@ class Copy:
 
 
 def output_of(w, trees, values):
-    if "three_state" in trees and E.eval_expr(trees["three_state"], values):
+    if "three_state" in trees and eval_expr(trees["three_state"], values):
         return "Z"
-    return "1" if E.eval_expr(trees["function"], values) else "0"
+    return "1" if eval_expr(trees["function"], values) else "0"
 
 
 def copies(w):
@@ -181,8 +187,8 @@ def copies(w):
         if got is None:
             continue
         try:
-            trees[key] = E.parse_expr(got[0], list(w.inputs))
-        except E.ExprError as e:
+            trees[key] = parse_expr(got[0], list(w.inputs))
+        except ExprError as e:
             raise CheckError(f"{got[1]}: {key} {got[0]!r} of {w.name} cannot be read: {e}") from None
     out = []
     for pin in w.inputs:
@@ -215,28 +221,28 @@ def copies(w):
 def kit_grid(cell):
     """(fastest slew ns, smallest load pF) of the cell's tables in the kit's tt_100C_1v80
     Liberty (index_1 input_net_transition, index_2 total_output_net_capacitance)."""
-    lib = E.kit_library()
+    lib = kit_library()
     cs = lib.sub("cell", cell)
     if len(cs) != 1:
-        raise CheckError(f"{J.kit_liberty()}: {len(cs)} cells named {cell}")
+        raise CheckError(f"{kit_liberty()}: {len(cs)} cells named {cell}")
     templates = {g.name(): g for g in lib.sub("lu_table_template")}
     slews, loads = [], []
     for pin in cs[0].sub("pin"):
         for t in pin.sub("timing"):
-            for kind in J.KINDS:
+            for kind in KINDS:
                 for tab in t.sub(kind):
                     tm = templates.get(tab.name())
                     if tm is None or "index_1" not in tab.complex or "index_2" not in tab.complex:
                         continue            # the kit's scalar tables (three_state_disable)
                     v1 = (tm.attr("variable_1") or "").strip('"')
-                    a = J.numbers(",".join(tab.complex["index_1"][0][0]), tab.where())
-                    b = J.numbers(",".join(tab.complex["index_2"][0][0]), tab.where())
+                    a = numbers(",".join(tab.complex["index_1"][0][0]), tab.where())
+                    b = numbers(",".join(tab.complex["index_2"][0][0]), tab.where())
                     if v1 != "input_net_transition":
                         a, b = b, a
                     slews.append(min(a))
                     loads.append(min(b))
     if not slews:
-        raise CheckError(f"{J.kit_liberty()}: {cell} has no table with both indexes")
+        raise CheckError(f"{kit_liberty()}: {cell} has no table with both indexes")
     return min(slews), min(loads)
 
 
@@ -245,8 +251,8 @@ def kit_grid(cell):
 
 
 def section(sec, **values):
-    """A section of checks/decks/pincap.sp with its {{fields}} filled (judge_sim.fill_section)."""
-    return J.fill_section(DECK, sec, values)
+    """A section of checks/decks/pincap.sp with its {{fields}} filled (shared/decks.py, fill_section)."""
+    return fill_section(DECK, sec, values)
 
 
 def windows(hold_ns=HOLD_NS):
@@ -288,7 +294,7 @@ def instance_nodes(path, cell, inputs, output, cp, n):
     """The copy's node list in the subcircuit's port order, connected by name: the driven pin
     on i<n>, the others per the state, the output on o<n>, VPWR and VPB to vpwr, VGND and VNB
     to vgnd."""
-    ports, line = E.subckt_ports(path, cell)
+    ports, line = port_order(path, cell)
     want = set(inputs) | {output} | set(POWER)
     if sorted(ports) != sorted(want):
         raise CheckError(f"{path}:{line}: {cell} ports {' '.join(ports)} are not the written pins "
@@ -307,7 +313,7 @@ def times(slew_ns, hold_ns=HOLD_NS):
 
 def deck(kind, temp, cell, inputs, output, cps, hold_ns=HOLD_NS):
     """(deck text, meas names) of one cell's copies."""
-    path = E.netlist_file(kind, cell)
+    path = netlist_file(kind, cell)
     slew_ns, load_pf = kit_grid(cell)
     ramp, t2, tstop = times(slew_ns, hold_ns)
     pwl = _wrap(" ".join(f"{x:.12g}n {y:.6g}" for x, y in pwl_points(T1_NS, t2, tstop, ramp)))
@@ -329,7 +335,7 @@ def deck(kind, temp, cell, inputs, output, cps, hold_ns=HOLD_NS):
     def each(sec, **kw):
         return "".join(section(sec, n=n, **kw) for n in ns).rstrip("\n")
     text = section(
-        "deck", pdk_root=J.pdk_root(), netlist=path, temp_c=f"{temp:g}", vdd=VDD,
+        "deck", pdk_root=pdk_root(), netlist=path, temp_c=f"{temp:g}", vdd=VDD,
         copies="".join(blocks).rstrip("\n"), outs=" ".join(f"$&v(o{n})" for n in ns),
         freq_hz=repr(FREQ), eps=repr(EPS), hmin=repr(HMIN), hmax=repr(HMAX),
         alters=each("alter"), cvalues=each("cvalue", freq_hz=repr(FREQ)), fetch=each("fetch"),
@@ -365,7 +371,7 @@ def parse_ac(out, cps, where="ngspice output"):
         if w[0] not in ("SIMCHECK-C",) + ENDS:
             raise CheckError(f"{where}: output line {n}: cannot read {line.strip()!r}")
         want = nc + 2 if w[0] == "SIMCHECK-C" else nc + 1
-        if len(w) != want or not all(J._NUM.match(x) for x in w[1:]):
+        if len(w) != want or not all(NUM.match(x) for x in w[1:]):
             raise CheckError(f"{where}: output line {n}: cannot read {line.strip()!r}")
         vals = [float(x) for x in w[1:]]
         if w[0] == "SIMCHECK-C":
@@ -411,7 +417,7 @@ def trapezoid(xs, ys):
 def parse_edges(out, cps, names, hold_ns=HOLD_NS, where="ngspice output"):
     """{copy index: {window ns: (rising-edge charge / VDD, falling-edge charge / VDD)}}: the
     charge each source delivered from the edge's start to the window's end after its ramp."""
-    v = J.parse_meas(out, names, where)
+    v = parse_meas(out, names, where)
     q = lambda n, e, k: v[f"q{n}{e}{k}"] * 1e-12   # noqa: E731  (1 pF counters)
     res = {}
     for i in range(len(cps)):
@@ -449,7 +455,7 @@ def measure(folder, kind, temp, cell, inputs, output, cps, hold_ns=HOLD_NS):
     """Own figures of the cell's copies from one ngspice run in folder."""
     text, names = deck(kind, temp, cell, inputs, output, cps, hold_ns)
     name = f"pincap_{cell[len(PREFIX):] if cell.startswith(PREFIX) else cell}_{kind}_{temp:g}C"
-    out = J.run_ngspice(text, folder, name, temp_c=temp)
+    out = run_ngspice(text, folder, name, temp_c=temp)
     run = Path(folder) / f"{name}.sp"
     where = f"ngspice run {run}"
     caps, levels, vin = parse_ac(out, cps, where)
@@ -493,7 +499,7 @@ class Figures:
         if not todo:
             return
         self.folder_fn()                          # made here, before the threads
-        E.kit_library()                           # parsed once, before the threads
+        kit_library()                             # parsed once, before the threads
         for _, _, _, w in todo:
             try:
                 kit_grid(w.name)
@@ -601,9 +607,9 @@ class LibVerdict:
 def read_library(path, corner):
     """(temperature of the corner, {cell: WrittenCell or CheckError}, [problems]) of a
     written library; CheckError where the library itself cannot be read."""
-    lib = J.parse_liberty(path)
-    temp = J.library_corner(lib, corner)
-    _, cunit = J.lib_units(lib)
+    lib = parse_liberty(path)
+    temp = library_corner(lib, corner)
+    _, cunit = lib_units(lib)
     cells, problems = {}, []
     for c in lib.sub("cell"):
         n = c.name().strip('"')
@@ -623,11 +629,11 @@ def judge_library(path, corner, kind, required, figures, misses, percell=None, a
     """LibVerdict of a written library: every cell it holds judged against the own figures of
     the netlist kind at the library's temperature (against: (kind, temp) to judge against
     another pairing instead); each cell of `required` missing fails, except in an extracted
-    library a cell MISSES.md names (judge_entry.misses_row)."""
+    library a cell MISSES.md names (shared/misses.py, misses_row)."""
     v = LibVerdict(Path(path), corner, kind)
     if not Path(path).is_file():
         if percell and kind == "extracted":
-            row = E.misses_row(misses, percell[len(PREFIX):], corner)
+            row = misses_row(misses, percell[len(PREFIX):], corner)
             if row:
                 v.left_out.append((percell, row))
                 return v
@@ -641,7 +647,7 @@ def judge_library(path, corner, kind, required, figures, misses, percell=None, a
     for n in required:
         if n in cells:
             continue
-        row = E.misses_row(misses, n[len(PREFIX):], corner) if kind == "extracted" else None
+        row = misses_row(misses, n[len(PREFIX):], corner) if kind == "extracted" else None
         if row:
             v.left_out.append((n, row))
         else:
@@ -683,7 +689,7 @@ def row_line(r):
 def report_lines(v):
     out = [f"{_rel(v.path)} ({v.corner}, {v.kind}, "
            f"{'%g C' % v.temp if v.temp is not None else 'temperature not read'}; savt run "
-           f"{J.savt_runs(v.path) if v.path.is_file() else 'none'}): {'pass' if v.ok else 'FAIL'}"]
+           f"{savt_runs(v.path) if v.path.is_file() else 'none'}): {'pass' if v.ok else 'FAIL'}"]
     out += [f"  FAIL {p}" for p in v.problems]
     for n, row in v.left_out:
         out.append(f"  {n}: left out, MISSES.md: {row.strip()[:120]}")

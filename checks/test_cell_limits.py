@@ -5,7 +5,7 @@ Libraries: conftest's all_libraries() (the merged work/lib/hd_<corner>_<kind>.li
 per-cell work/lib/<corner>/<kind>/<cell>.lib). Every cell a library holds is judged; a cell the
 cell list names (conftest.listed_cells(); for a per-cell library its own cell) missing from a
 library fails, except in an extracted library a cell that MISSES.md names on a row whose first
-cell names the hd cell, the corner and 'extracted' (judge_entry.misses_row).
+cell names the hd cell, the corner and 'extracted' (shared/misses.py, misses_row).
 
 Limits: every pin's max_transition is the header's default_max_transition (the header itself is
 checked against the kit's by test_header.py). An output's max_capacitance is the last load
@@ -58,16 +58,20 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import judge_sta as JS  # noqa: E402
-import judge_sim as JM  # noqa: E402
 import judge_entry as JE  # noqa: E402
+import judge_g4 as JS  # noqa: E402
+from shared.kit import kit_library  # noqa: E402
+from shared.liberty import LibertyError, parse_liberty_for_tools  # noqa: E402
+from shared.libraries import savt_runs  # noqa: E402
+from shared.misses import misses_row  # noqa: E402
+from shared.tools import REPORTS  # noqa: E402
 import planted  # noqa: E402
 from conftest import LIB, REPO, all_libraries, lib_id, listed_cells, require_file  # noqa: E402
 
 LIMIT_TOL = 1e-9      # Liberty units (ns, pF)
 AREA_TOL = 1e-9       # square microns
 HALVINGS = 100        # bisection steps for the crossing
-REPORT = JM.REPORTS / "cell-limits.txt"
+REPORT = REPORTS / "cell-limits.txt"
 MISSES = REPO / "MISSES.md"
 SEVEN = REPO / "lists" / "seven.txt"
 LEFT_OUT_TYPE = "three_state_disable"   # timing groups whose transitions are the pull's
@@ -161,9 +165,9 @@ def read_cells(path):
     if not path.is_file():
         raise CheckError(f"{path}: library missing")
     try:
-        lib = JS.parse_liberty(path)
+        lib = parse_liberty_for_tools(path)
         tabs, problems = JS.tables(lib, path)
-    except JS.LibertyError as e:
+    except LibertyError as e:
         raise CheckError(str(e)) from None
     if problems:
         raise CheckError("; ".join(problems))
@@ -247,13 +251,13 @@ def library_required(path):
 def presence_problems(path, held, as_lib=None, misses=MISSES):
     """A cell the library must hold (library_required of as_lib, default the path itself)
     missing from it fails, except in an extracted library a cell MISSES.md names
-    (judge_entry.misses_row). Returns (problems, [(cell, MISSES row)])."""
+    (shared/misses.py, misses_row). Returns (problems, [(cell, MISSES row)])."""
     required, corner, kind = library_required(as_lib or path)
     p, left = [], []
     for n in required:
         if n in held:
             continue
-        row = JE.misses_row(misses, n[len(JE.PREFIX):], corner) if kind == "extracted" else None
+        row = misses_row(misses, n[len(JE.PREFIX):], corner) if kind == "extracted" else None
         if row:
             left.append((n, row))
         else:
@@ -373,14 +377,14 @@ def area_problems(path, gds=None):
 # ------------------------------------------------------------------ the written libraries
 def left_out(lib):
     """The MISSES.md row of a per-cell extracted library that is not written and whose cell
-    MISSES.md names (judge_entry.misses_row), else None."""
+    MISSES.md names (shared/misses.py, misses_row), else None."""
     try:
         required, corner, kind = library_required(lib)
     except CheckError:
         return None
     if Path(lib).is_file() or kind != "extracted" or Path(lib).parent == LIB:
         return None
-    return JE.misses_row(MISSES, required[0][len(JE.PREFIX):], corner)
+    return misses_row(MISSES, required[0][len(JE.PREFIX):], corner)
 
 
 @pytest.mark.parametrize("lib", all_libraries(), ids=lib_id)
@@ -410,7 +414,7 @@ def seven():
 
 
 def kit_cell(cell):
-    lib = JE.kit_library()
+    lib = kit_library()
     cs = lib.sub("cell", cell)
     assert len(cs) == 1, cell
     return cs[0]
@@ -452,7 +456,7 @@ def test_cell_limits_report_written():
             dmt, figs, errors = limit_figures(lib)
             miss, left = presence_problems(lib, read_cells(lib)[2])
             problems = limit_problems(lib) + area_problems(lib)
-            lines.append(f"{lib.relative_to(REPO)} (savt run {JM.savt_runs(lib)}): "
+            lines.append(f"{lib.relative_to(REPO)} (savt run {savt_runs(lib)}): "
                          f"default_max_transition {dmt:g}: {'pass' if not problems else 'FAIL'}")
             lines += [f"  FAIL {x}" for x in problems]
             lines += [f"  {n}: left out, MISSES.md: {r.strip()[:120]}" for n, r in left]

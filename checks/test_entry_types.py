@@ -13,7 +13,7 @@ work/layout/<cell>.spice, ports connected by name) at the temperature of its
 operating_conditions, checked against the corner its path names (hot150: 150 C, tt100: 100 C;
 tt models, 1.80 V). A listed cell missing from a library fails, except in an extracted library
 whose cell MISSES.md names on a row whose first cell names the hd cell, the corner and
-'extracted' (judge_entry.misses_row). A per-cell library holds its own cell and no other. A
+'extracted' (shared/misses.py, misses_row). A per-cell library holds its own cell and no other. A
 library not written fails. The kit's own tt_100C_1v80 entries of the seven cells are judged the
 same way on the plain netlist at 100 C (test_kit_entries_agree_with_the_netlist).
 
@@ -38,11 +38,19 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_entry as E  # noqa: E402
-import judge_sim as J  # noqa: E402
+import shared.libraries  # noqa: E402
+from shared import netlists  # noqa: E402
+from shared.decimals import number  # noqa: E402
+from shared.expressions import ExprError, eval_expr, parse_expr  # noqa: E402
+from shared.kit import kit_liberty, kit_library  # noqa: E402
+from shared.liberty import parse_liberty  # noqa: E402
+from shared.misses import misses_row  # noqa: E402
+from shared.netlists import netlist_file  # noqa: E402
+from shared.tools import CheckError, REPORTS, session_folder  # noqa: E402
 import planted  # noqa: E402
 from conftest import CORNERS, KINDS, LIB, REPO, SPINE_CELL, all_libraries, listed_cells  # noqa: E402
 
-REPORT = J.REPORTS / "entry-types.txt"
+REPORT = REPORTS / "entry-types.txt"
 ROOT_ENV = "SAVT_CHECK_LIBS"
 MISSES = REPO / "MISSES.md"
 SEVEN = REPO / "lists" / "seven.txt"
@@ -94,14 +102,14 @@ def libraries(root=ROOT):
 
 LIBS = libraries()
 LIB_IDS = [str(p.relative_to(ROOT)) for p, *_ in LIBS]
-COMBOS = [(k, J.CORNERS[c][1]) for c in CORNERS for k in KINDS]
-TABLES = E.Tables(lambda: J.session_folder("entry-types"))
+COMBOS = [(k, shared.libraries.CORNERS[c][1]) for c in CORNERS for k in KINDS]
+TABLES = E.Tables(lambda: session_folder("entry-types"))
 RESULTS = {}      # library id -> LibVerdict
 KIT_RESULT = []   # CellVerdicts of the kit's own tt_100C_1v80 entries
 
 
 def folder():
-    return J.session_folder("entry-types")
+    return session_folder("entry-types")
 
 
 def _cells_in(path):
@@ -146,10 +154,10 @@ def test_entry_types(path, corner, kind, percell):
 def test_kit_entries_agree_with_the_netlist():
     """The kit's own tt_100C_1v80 entries of the seven cells against the plain netlist at
     100 C: the check's rules hold on the form the written libraries copy."""
-    lib = E.kit_library()
+    lib = kit_library()
     oc = lib.sub("operating_conditions")
     name = oc[0].name().strip('"') if len(oc) == 1 else None
-    temp = J.number(oc[0].attr("temperature"), oc[0].where()) if name else None
+    temp = number(oc[0].attr("temperature"), oc[0].where()) if name else None
     assert name == "tt_100C_1v80" and temp == 100.0, f"{lib.where()}: operating_conditions {name} at {temp}"
     prefetch()
     bad = []
@@ -185,17 +193,17 @@ def test_kit_entries_agree_with_the_netlist():
 ])
 def test_expression_reader(text, pins, truth):
     names = pins.split()
-    tree = E.parse_expr(text, names)
+    tree = parse_expr(text, names)
     for k in range(2 ** len(names)):
         bits = [bool((k >> (len(names) - 1 - i)) & 1) for i in range(len(names))]
-        assert E.eval_expr(tree, dict(zip(names, bits))) == truth(*bits), (text, bits)
+        assert eval_expr(tree, dict(zip(names, bits))) == truth(*bits), (text, bits)
 
 
 @pytest.mark.parametrize("text", ["", "   ", "(!A) | (!B", "!A) | B", "A |", "A & & B", "A(B)",
                                   "A B C D", "A $ B", "2", "A | 10", "()", "'A", "A !"])
 def test_expression_reader_refuses(text):
-    with pytest.raises(E.ExprError):
-        E.parse_expr(text, ["A", "B", "C"])
+    with pytest.raises(ExprError):
+        parse_expr(text, ["A", "B", "C"])
 
 
 def test_levels_just_past_each_limit():
@@ -205,7 +213,7 @@ def test_levels_just_past_each_limit():
     assert E.level(hi + eps, lo - eps) == "Z"
     for vu, vd in [(hi - eps, hi + eps), (hi + eps, hi - eps), (lo + eps, lo - eps), (lo - eps, lo + eps),
                    (hi - eps, lo - eps), (hi + eps, lo + eps), (lo - eps, hi + eps), (0.9, 0.9)]:
-        with pytest.raises(J.CheckError, match="undecided"):
+        with pytest.raises(CheckError, match="undecided"):
             E.level(vu, vd)
 
 
@@ -223,7 +231,7 @@ def _pin_group(tmp_path, groups, name="made.lib"):
     text = f"library (x) {{\n  cell (c) {{\n    pin (Y) {{\n      direction : output;\n{body}    }}\n  }}\n}}\n"
     f = tmp_path / name
     f.write_text(text)
-    return J.parse_liberty(f).sub("cell")[0].sub("pin", "Y")[0]
+    return parse_liberty(f).sub("cell")[0].sub("pin", "Y")[0]
 
 
 C, EN, DIS = "combinational", "three_state_enable", "three_state_disable"
@@ -271,14 +279,14 @@ def test_misses_row_rule(tmp_path):
                  "| C-hdll-o22ai_1-hot150 extracted | 11 % | 10 % | the hdll cell |\n"
                  "| sky130_fd_sc_hd__mux2i_1 tt100 extracted | 14 % | 10 % | full name |\n"
                  "text C-hd-clkbuf_8-hot150 extracted outside a row\n")
-    assert E.misses_row(m, "a21oi_2", "hot150")
-    assert E.misses_row(m, "a21oi_2", "tt100") is None          # another corner
-    assert E.misses_row(m, "xor2_1", "tt100") is None           # 'extracted' not in the first cell
-    assert E.misses_row(m, "o22ai_1", "hot150") is None         # hdll, not hd
-    assert E.misses_row(m, "mux2i_1", "tt100")
-    assert E.misses_row(m, "clkbuf_8", "hot150") is None        # not a table row
-    with pytest.raises(J.CheckError):
-        E.misses_row(tmp_path / "none.md", "a21oi_2", "hot150")
+    assert misses_row(m, "a21oi_2", "hot150")
+    assert misses_row(m, "a21oi_2", "tt100") is None          # another corner
+    assert misses_row(m, "xor2_1", "tt100") is None           # 'extracted' not in the first cell
+    assert misses_row(m, "o22ai_1", "hot150") is None         # hdll, not hd
+    assert misses_row(m, "mux2i_1", "tt100")
+    assert misses_row(m, "clkbuf_8", "hot150") is None        # not a table row
+    with pytest.raises(CheckError):
+        misses_row(tmp_path / "none.md", "a21oi_2", "hot150")
 
 
 def _out(lines):
@@ -303,19 +311,19 @@ GOOD = ["SIMCHECK-STATE 1 0 0 0 0.0035 3e-07", "SIMCHECK-STATE 1 1 0 1.8 1.8 1.7
 def test_truth_output_garbled_fails(case, lines, match):
     tags = {1: (P + "xor2_1", ("A", "B"), "X")}
     assert E.parse_truth(_out(GOOD), tags, "plain", 150.0, "made-up")[P + "xor2_1"].out((0, 1)) == "1"
-    with pytest.raises(J.CheckError, match=match):
+    with pytest.raises(CheckError, match=match):
         E.parse_truth(_out(lines), tags, "plain", 150.0, "made-up")
 
 
 def test_extracted_netlist_missing_or_garbled_fails(tmp_path, monkeypatch):
     """A cell whose extracted netlist is missing, or whose subcircuit's ports are not its pins
     (a planted copy with VNB renamed), has no truth table: the cell fails, no ngspice runs."""
-    monkeypatch.setattr(E, "LAYOUT", tmp_path)
+    monkeypatch.setattr(netlists, "LAYOUT", tmp_path)
     cell = P + "clkbuf_8"
     tables = E.Tables(lambda: tmp_path)
-    with pytest.raises(J.CheckError, match="is missing"):
+    with pytest.raises(CheckError, match="is missing"):
         tables.get("extracted", 150.0, cell)
-    src = E.netlist_file("plain", cell)
+    src = netlist_file("plain", cell)
     sub = []
     keep = False
     for line in src.read_text().splitlines():
@@ -328,7 +336,7 @@ def test_extracted_netlist_missing_or_garbled_fails(tmp_path, monkeypatch):
     sub[0] = sub[0].replace(" VNB ", " VSUBS ")
     planted.write(tmp_path / f"{cell}.spice", "\n".join(sub) + "\n", "port VNB renamed VSUBS")
     tables = E.Tables(lambda: tmp_path)
-    with pytest.raises(J.CheckError, match="are not the pins"):
+    with pytest.raises(CheckError, match="are not the pins"):
         tables.get("extracted", 150.0, cell)
     assert not list(tmp_path.glob("*.sp"))
 
@@ -482,7 +490,7 @@ PLANTS = {
 def _plant(name, change, base_path=None):
     base_path = base_path or base()
     text = base_path.read_text()
-    lib = J.parse_liberty(base_path)
+    lib = parse_liberty(base_path)
     new = change(text, lib)
     assert new != text, name
     out = planted_folder() / (re.sub(r"\W+", "_", name) + ".lib")
@@ -531,7 +539,7 @@ def test_equivalent_function_passes(new):
 
 
 def test_garbled_function_fails_naming_file_and_line():
-    lib = J.parse_liberty(base())
+    lib = parse_liberty(base())
     line = _out_pin(lib, "nand3_1").attrs["function"][1]
     path = _plant("nand3_1 function garbled", lambda t, lb: _set_attr(t, _out_pin(lb, "nand3_1"), "function", "(!A) | (!B"))
     v = _judge_copy(path)
@@ -580,7 +588,7 @@ def test_library_missing_fails(tmp_path):
 
 
 def test_wrong_corner_temperature_fails():
-    lib = J.parse_liberty(base())
+    lib = parse_liberty(base())
     oc = lib.sub("operating_conditions")[0]
     path = _plant("operating_conditions temperature 100 in a hot150 library",
                   lambda t, lb: _set_attr(t, lb.sub("operating_conditions")[0], "temperature", "100.00000000"))
@@ -601,7 +609,7 @@ def test_truth_line_missing_from_ngspice_output_fails():
     name = "truth_missing_line"
     where = planted_folder() / f"{name}.sp"
     text = planted.first_line(where, "the echo of state 2 of xor2_1 left out") + "\n" + bad
-    with pytest.raises(J.CheckError, match=r"no line for state\(s\) A=1,B=0"):
+    with pytest.raises(CheckError, match=r"no line for state\(s\) A=1,B=0"):
         E.run_truth("plain", 150.0, [cell], planted_folder(), name=name, deck=(text, tags))
     assert planted.is_planted(where)
 
@@ -628,7 +636,7 @@ def test_entry_types_report_written():
             lines += [f"{lid}: not judged in this session", ""]
     if KIT_RESULT:
         lines.append("The kit's sky130_fd_sc_hd__tt_100C_1v80.lib entries (plain netlist, 100 C):")
-        fake = E.LibVerdict(J.kit_liberty(), "tt_100C_1v80", "plain", 100.0, KIT_RESULT)
+        fake = E.LibVerdict(kit_liberty(), "tt_100C_1v80", "plain", 100.0, KIT_RESULT)
         lines += E.report_lines(fake)[1:]
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")

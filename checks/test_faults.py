@@ -29,11 +29,13 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import faults as F  # noqa: E402
 import judge_g2 as G  # noqa: E402
-import judge_sim as J  # noqa: E402
+from shared import stats  # noqa: E402
+from shared.liberty import parse_liberty  # noqa: E402
+from shared.tools import CheckError, REPORTS, run_folder  # noqa: E402
 from conftest import REPO  # noqa: E402
 
 CORNER, KIND = "hot150", "plain"
-REPORT = J.REPORTS / "faults-def.txt"
+REPORT = REPORTS / "faults-def.txt"
 RESULTS = {}
 
 
@@ -76,16 +78,16 @@ def judge_by_input_edge(lib, sta, sim, true_lib, cell, gidx):
 
 def written_senses(path, cell):
     """The timing_sense of each timing group of `cell`'s output in the written file, in order."""
-    lib = J.parse_liberty(path)
+    lib = parse_liberty(path)
     cg = next((c for c in lib.sub("cell") if c.name().strip('"') == cell), None)
     if cg is None:
-        raise J.CheckError(f"{path}: no cell {cell}")
+        raise CheckError(f"{path}: no cell {cell}")
     out = []
     for pg in cg.sub("pin"):
         for tg in pg.sub("timing"):
             v = tg.attrs.get("timing_sense")
             if v is None:
-                raise J.CheckError(f"{tg.where()}: timing group without timing_sense")
+                raise CheckError(f"{tg.where()}: timing group without timing_sense")
             out.append(v[0].strip().strip('"'))
     return out
 
@@ -96,7 +98,7 @@ def written_as(ref, path, cell):
     senses = written_senses(path, cell)
     c = ref.cells[cell]
     if len(senses) != len(c.groups):
-        raise J.CheckError(f"{path}: {cell} has {len(senses)} timing groups, the main library {len(c.groups)}")
+        raise CheckError(f"{path}: {cell} has {len(senses)} timing groups, the main library {len(c.groups)}")
     groups = [dataclasses.replace(g, sense=s) for g, s in zip(c.groups, senses)]
     return dataclasses.replace(ref, path=Path(path), cells={cell: dataclasses.replace(c, groups=groups)})
 
@@ -106,12 +108,12 @@ def group_index(lib, cell, group):
     for g in lib.cells[cell].groups:
         if (g.related, g.ttype, g.sense) == (related, ttype, sense):
             return g.index
-    raise J.CheckError(f"{lib.path}: {cell} has no group {group}")
+    raise CheckError(f"{lib.path}: {cell} has no group {group}")
 
 
 @pytest.fixture(scope="module")
 def base_folder():
-    return J.run_folder("faults")
+    return run_folder("faults")
 
 
 def fault_run(fault, base):
@@ -148,7 +150,7 @@ def fault_run(fault, base):
         vr = G.judge(ref, G.run_sta(ref, w / "sta-main").values, sim)
         for v, where in ((vb, bad_path), (vr, ref_path)):
             if v.problems:
-                raise J.CheckError(f"{where}: G2 cannot judge it: {v.problems[:3]}")
+                raise CheckError(f"{where}: G2 cannot judge it: {v.problems[:3]}")
         items = [it for it in vb.items if it["cell"] == fault.cell and it["gidx"] == gidx]
         control = [it for it in vr.items if it["cell"] == fault.cell and it["gidx"] == gidx]
     RESULTS[fault.name] = (items, control, w, bad_path, ref_path)
@@ -164,14 +166,14 @@ def rel(p):
 
 
 def worst(items):
-    return J.worst(items, key=lambda it: it["ratio"])
+    return stats.worst(items, key=lambda it: it["ratio"])
 
 
 @pytest.mark.parametrize("fault", F.FAULTS, ids=[f.name for f in F.FAULTS])
 def test_fault_is_caught_by_value_on_its_arc(fault, base_folder):
     try:
         items, control, w, bad_path, ref_path = fault_run(fault, base_folder)
-    except (J.CheckError, F.FaultError) as e:
+    except (CheckError, F.FaultError) as e:
         pytest.fail(f"{fault.name} cannot run: {e}", pytrace=False)
     assert items, f"{fault.name}: no value of the arc judged"
     caught = [it for it in items if it["ratio"] > 1.0]
@@ -190,7 +192,7 @@ def test_fault_is_caught_by_value_on_its_arc(fault, base_folder):
 def test_control_main_library_passes_on_the_same_arc(fault, base_folder):
     try:
         items, control, *_ = fault_run(fault, base_folder)
-    except (J.CheckError, F.FaultError) as e:
+    except (CheckError, F.FaultError) as e:
         pytest.fail(f"{fault.name} cannot run: {e}", pytrace=False)
     assert control
     bad = [it for it in control if it["ratio"] > 1.0]
@@ -232,7 +234,7 @@ def test_report_written(base_folder):
     for f in F.FAULTS:
         try:
             items, control, w, bad_path, ref_path = fault_run(f, base_folder)
-        except (J.CheckError, F.FaultError) as e:
+        except (CheckError, F.FaultError) as e:
             pytest.fail(f"{f.name} cannot run: {e}", pytrace=False)
         caught = [it for it in items if it["ratio"] > 1.0]
         wb, wc = worst(items), worst(control)

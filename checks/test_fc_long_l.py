@@ -25,9 +25,10 @@ from pathlib import Path
 
 import pytest
 
-import judge_sim
 import planted
-from judge_sim import REPORTS  # noqa: E402  (checks/, on the path by conftest.py)
+from shared import decimals, tools
+from shared.liberty import parse_liberty
+from shared.tools import REPORTS  # noqa: E402  (checks/, on the path by conftest.py)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__nand3_1"
@@ -195,13 +196,13 @@ TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1us": 1
 
 def read_table(path, cell, pin, related, table):
     """One table of one arc: (index_1, index_2, values as rows, time unit in seconds), read
-    with the checks' Liberty reader (judge_sim.parse_liberty: file and line in every error, an
-    attribute given twice in a group refused). Fails when the library, cell, pin, arc, table or
-    one of its parts is missing, given twice, or bad."""
+    with the checks' Liberty reader (shared/liberty.py, parse_liberty: file and line in every
+    error, an attribute given twice in a group refused). Fails when the library, cell, pin, arc,
+    table or one of its parts is missing, given twice, or bad."""
     p = Path(path)
     try:
-        lib = judge_sim.parse_liberty(p)
-    except judge_sim.CheckError as e:
+        lib = parse_liberty(p)
+    except tools.CheckError as e:
         raise JudgeError(str(e)) from None
     tu = (lib.attr("time_unit") or "").strip().strip('"')
     if tu not in TIME_UNITS:
@@ -228,10 +229,10 @@ def read_table(path, cell, pin, related, table):
             raise JudgeError(f"{where}: {len(got)} {key} entries")
         parts[key] = got[0][0]
     try:
-        i1 = judge_sim.numbers(",".join(parts["index_1"]), f"{where} index_1")
-        i2 = judge_sim.numbers(",".join(parts["index_2"]), f"{where} index_2")
-        vals = [judge_sim.numbers(r, f"{where} values") for r in parts["values"]]
-    except judge_sim.CheckError as e:
+        i1 = decimals.numbers(",".join(parts["index_1"]), f"{where} index_1")
+        i2 = decimals.numbers(",".join(parts["index_2"]), f"{where} index_2")
+        vals = [decimals.numbers(r, f"{where} values") for r in parts["values"]]
+    except tools.CheckError as e:
         raise JudgeError(str(e)) from None
     if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
         raise JudgeError(f"{where}: values are not {len(i1)} rows of {len(i2)}")
@@ -536,7 +537,7 @@ def run_savt(args, log):
 
 @pytest.fixture(scope="module")
 def fault_run():
-    tmp = judge_sim.run_folder("fc")
+    tmp = tools.run_folder("fc")
     kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     assert kit.is_file(), f"{kit}: missing (PDK_ROOT)"
     copy = planted.write(tmp / "sky130_fd_sc_hd.long_l.spice", plant_long_l(kit.read_text()),

@@ -22,11 +22,15 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_g1 as G  # noqa: E402
-import judge_sim as J  # noqa: E402
+from madeup import KIT_LOADS_PF, KIT_SLEWS_NS  # noqa: E402
+from shared.kit import kit_liberty, pdk_root  # noqa: E402
+from shared.liberty import parse_liberty  # noqa: E402
+from shared.liberty_tables import KINDS  # noqa: E402
+from shared.tools import CheckError, REPO, REPORTS, sha256_file  # noqa: E402
 import planted  # noqa: E402
 from conftest import listed_cells  # noqa: E402
 
-REPORT = J.REPORTS / "g1-kit-median.txt"
+REPORT = REPORTS / "g1-kit-median.txt"
 
 
 # ----------------------------------------------------------------------------- the real libraries
@@ -44,14 +48,14 @@ def g1_run():
              "which the kit writes as scalars 0 (savt writes measured tables; no relative error",
              "against 0). Written by checks/test_g1_kit.py.", ""]
     try:
-        kit_path = J.kit_liberty()
-        kit = J.parse_liberty(kit_path)
+        kit_path = kit_liberty()
+        kit = parse_liberty(kit_path)
         listed = listed_cells()
-    except (J.CheckError, OSError, ValueError) as e:
+    except (CheckError, OSError, ValueError) as e:
         REPORT.write_text("\n".join(lines + [f"G1 cannot run: {e}"]) + "\n")
         pytest.fail(f"G1 cannot run: {e}", pytrace=False)
-    kit_said = "$PDK_ROOT/" + str(Path(kit_path).resolve().relative_to(Path(J.pdk_root()).resolve()))
-    lines.append(f"kit: {kit_said} (sha256 {J.sha256_file(kit_path)[:12]}); cells listed: "
+    kit_said = "$PDK_ROOT/" + str(Path(kit_path).resolve().relative_to(Path(pdk_root()).resolve()))
+    lines.append(f"kit: {kit_said} (sha256 {sha256_file(kit_path)[:12]}); cells listed: "
                  f"{' '.join(listed)}; left-out list {G._rel(G.LEFT_OUT)}")
     res = G.gate(listed, kit)
     lines.append(f"left out: {' '.join(res.left_out) if res.left_out else 'none'}")
@@ -68,7 +72,7 @@ def g1_run():
              if not any(p in v.problems for v in res.libs)]
     lines += [f"FAIL {p}" for p in other]
     REPORT.parent.mkdir(exist_ok=True)
-    REPORT.write_text("\n".join(lines).replace(str(J.REPO) + "/", "") + "\n")
+    REPORT.write_text("\n".join(lines).replace(str(REPO) + "/", "") + "\n")
     return res
 
 
@@ -93,8 +97,8 @@ CELLS = {
     P + "einvp_2": (("A", "TE"), "Z", "(!A)", "(TE')",
                     [("A", COMB, NEG), ("TE", EN, POS), ("TE", DIS, NEG)]),
 }
-SL = J.KIT_SLEWS_NS
-LD = J.KIT_LOADS_PF
+SL = KIT_SLEWS_NS
+LD = KIT_LOADS_PF
 
 
 def grid13(ax):
@@ -110,7 +114,7 @@ def kitval(cell, g, kind, s, c):
     """A made-up kit-like value (ns) at slew s (ns), load c (pF); every group and kind differs."""
     gs = CELLS[cell][4]
     gi = gs.index(g) if g in gs else len(gs)
-    return (0.02 + 0.2 * s + 3.0 * c + 0.001 * gi + 0.002 * J.KINDS.index(kind)
+    return (0.02 + 0.2 * s + 3.0 * c + 0.001 * gi + 0.002 * KINDS.index(kind)
             + 0.0005 * list(CELLS).index(cell))
 
 
@@ -147,7 +151,7 @@ def write_lib(path, cells, value=None, kit=False, temp=100.0, groups=None, name=
             vg = gs[k] if k < len(gs) else g
             L += ["            timing () {", f'                related_pin : "{g[0]}";',
                   f'                timing_sense : "{g[2]}";', f'                timing_type : "{g[1]}";']
-            for kind in J.KINDS:
+            for kind in KINDS:
                 if kit and g[1] == DIS and kind.endswith("_transition"):
                     L += [f'                {kind} ("scalar") {{', '                    values ("0.0000000000");',
                           "                }"]
@@ -187,7 +191,7 @@ def scaled(err):
 def madeup_kit(tmp_path_factory):
     d = tmp_path_factory.mktemp("kit")
     path = write_lib(d / "madeup_kit.lib", list(CELLS), kit=True, name="madeup_kit")
-    return J.parse_liberty(path)
+    return parse_liberty(path)
 
 
 def judge(tmp_path, err, kind="plain", cells=None, name="w.lib", **kw):
@@ -244,7 +248,7 @@ def test_g1_groups_matched_by_pin_type_and_sense(tmp_path, madeup_kit):
     plan = {("A", COMB, POS): 0.01, ("A", COMB, NEG): 0.02, ("B", COMB, POS): 0.03,
             ("B", COMB, NEG): 0.04, ("TE", EN, POS): 0.05, ("TE", DIS, NEG): 0.06}
     p = judge(tmp_path, lambda c, g, k, i, j: plan.get(g, 0.07))
-    lib = J.parse_liberty(p)
+    lib = parse_liberty(p)
     for cell in (P + "xor2_1", P + "einvp_2"):
         r = G.judge_cell(lib, madeup_kit, cell, 0.25)
         assert r.problem is None, r.problem
@@ -266,14 +270,14 @@ def test_g1_sense_swapped_between_groups_fails(tmp_path):
     the cell misses; unswapped it passes."""
     def v(cell, g, kind, s, c):
         return kitval(cell, g, kind, s, c) * (2.0 if g[:3] == ("A", COMB, NEG) else 1.0)
-    kit = J.parse_liberty(write_lib(tmp_path / "k.lib", [P + "xor2_1"], v, kit=True, name="madeup_kit"))
+    kit = parse_liberty(write_lib(tmp_path / "k.lib", [P + "xor2_1"], v, kit=True, name="madeup_kit"))
     good = write_lib(tmp_path / "good.lib", [P + "xor2_1"], v)
-    r = G.judge_cell(J.parse_liberty(good), kit, P + "xor2_1", 0.25)
+    r = G.judge_cell(parse_liberty(good), kit, P + "xor2_1", 0.25)
     assert r.problem is None and r.ok and r.med == 0
     swapped = write_lib(tmp_path / "swapped.lib", [P + "xor2_1"], v,
                         groups={P + "xor2_1": [("A", COMB, NEG), ("A", COMB, POS),
                                                ("B", COMB, POS), ("B", COMB, NEG)]})
-    r = G.judge_cell(J.parse_liberty(swapped), kit, P + "xor2_1", 0.25)
+    r = G.judge_cell(parse_liberty(swapped), kit, P + "xor2_1", 0.25)
     assert r.problem is None and r.ok is False
     per = G.per_group(r.errors)
     assert per["A->X combinational positive_unate"][0] > 0.9       # about 2x the kit's
@@ -296,7 +300,7 @@ def table_span(lines, head, n):
 ], ids=["group removed", "sense flipped", "group added", "group twice"])
 def test_g1_group_structure_differs_fails(tmp_path, madeup_kit, groups, match):
     p = write_lib(tmp_path / "x.lib", [P + "einvp_2"], groups={P + "einvp_2": groups})
-    r = G.judge_cell(J.parse_liberty(p), madeup_kit, P + "einvp_2", 0.25)
+    r = G.judge_cell(parse_liberty(p), madeup_kit, P + "einvp_2", 0.25)
     assert r.problem and match in r.problem, r.problem
 
 
@@ -308,13 +312,13 @@ def test_g1_table_removed_or_scalar_fails(tmp_path, madeup_kit):
     k, e = table_span(lines, "fall_transition (", 2)
     cut = planted.write(tmp_path / "cut.lib", "".join(lines[:k] + lines[e + 1:]),
                         "the three_state_disable fall_transition table removed")
-    r = G.judge_cell(J.parse_liberty(cut), madeup_kit, P + "einvp_2", 0.25)
+    r = G.judge_cell(parse_liberty(cut), madeup_kit, P + "einvp_2", 0.25)
     assert r.problem and "0 fall_transition tables" in r.problem, r.problem
     k, e = table_span(lines, "cell_rise (", 0)
     sc = planted.write(tmp_path / "scalar.lib", "".join(
         lines[:k] + ['                cell_rise ("scalar") {\n', '                    values ("0.1");\n',
                      "                }\n"] + lines[e + 1:]), "A->Z cell_rise written as a scalar")
-    r = G.judge_cell(J.parse_liberty(sc), madeup_kit, P + "einvp_2", 0.25)
+    r = G.judge_cell(parse_liberty(sc), madeup_kit, P + "einvp_2", 0.25)
     assert r.problem and "is a scalar, the kit's a table" in r.problem, r.problem
 
 
@@ -327,13 +331,13 @@ def test_g1_kit_scalar_elsewhere_stops_the_check(tmp_path):
         lines[:k] + ['                rise_transition ("scalar") {\n', '                    values ("0.0000000000");\n',
                      "                }\n"] + lines[e + 1:]), "the enable rise_transition a scalar 0")
     w = write_lib(tmp_path / "w.lib", [P + "einvp_2"])
-    r = G.judge_cell(J.parse_liberty(w), J.parse_liberty(bad), P + "einvp_2", 0.25)
+    r = G.judge_cell(parse_liberty(w), parse_liberty(bad), P + "einvp_2", 0.25)
     assert r.problem and "G1 compares no such table" in r.problem, r.problem
 
 
 def test_g1_compares_only_at_kit_points_of_the_finer_grid(tmp_path, madeup_kit):
     p = judge(tmp_path, 0.03)            # 99 ns between the kit's points
-    lib = J.parse_liberty(p)
+    lib = parse_liberty(p)
     for cell in CELLS:
         r = G.judge_cell(lib, madeup_kit, cell, 0.10)
         assert r.problem is None and r.ok and r.med == pytest.approx(0.03)
@@ -345,7 +349,7 @@ def test_g1_kit_point_missing_from_written_grid_fails(tmp_path, madeup_kit):
     text = p.read_text()
     moved = planted.write(tmp_path / "moved.lib", text.replace("0.6507430000", "0.6600000000", 1),
                           "the kit slew 0.650743 moved off the first written table's grid")
-    r = G.judge_cell(J.parse_liberty(moved), madeup_kit, P + "nand3_1", 0.25)
+    r = G.judge_cell(parse_liberty(moved), madeup_kit, P + "nand3_1", 0.25)
     assert r.problem and "not on the written grid" in r.problem, r.problem
 
 
@@ -356,7 +360,7 @@ def test_g1_per_kind_medians_and_worst_per_group(tmp_path, madeup_kit):
         if g == ("B", COMB, NEG) and k == "cell_fall" and (i, j) == (6, 0):
             return -0.5
         return plan[k]
-    lib = J.parse_liberty(judge(tmp_path, err, cells=[P + "nand3_1"]))
+    lib = parse_liberty(judge(tmp_path, err, cells=[P + "nand3_1"]))
     r = G.judge_cell(lib, madeup_kit, P + "nand3_1", 0.25)
     pk = G.per_kind(r.errors)
     assert pk == {k: pytest.approx(abs(v)) for k, v in plan.items()}
@@ -420,7 +424,7 @@ def test_g1_reads_axes_either_way(tmp_path, madeup_kit):
                     'variable_1 : "total_output_net_capacitance";\n        variable_2 : "input_net_transition";')
     assert t2 != text
     q = planted.write_control(tmp_path / "swapped.lib", t2, "axes swapped, the same values")
-    r = G.judge_cell(J.parse_liberty(q), madeup_kit, P + "nand3_1", 0.10)
+    r = G.judge_cell(parse_liberty(q), madeup_kit, P + "nand3_1", 0.10)
     assert r.problem is None and r.med == pytest.approx(0.02) and max(abs(e["err"]) for e in r.errors) == pytest.approx(0.02)
 
 
@@ -447,24 +451,24 @@ def test_g1_missing_or_garbled_library_fails(tmp_path, madeup_kit):
 def test_g1_missing_or_garbled_kit_fails(tmp_path, monkeypatch):
     w = judge(tmp_path, 0.01, cells=[P + "nand3_1"])
     kit = write_lib(tmp_path / "k.lib", [P + "nand3_1"], kit=True, name="madeup_kit")
-    with pytest.raises(J.CheckError, match="missing"):
-        J.parse_liberty(tmp_path / "none.lib")
+    with pytest.raises(CheckError, match="missing"):
+        parse_liberty(tmp_path / "none.lib")
     bad = planted.write(tmp_path / "kbad.lib", kit.read_text()[: len(kit.read_text()) // 2],
                         "the kit file cut at half its length")
-    with pytest.raises(J.CheckError):
-        J.parse_liberty(bad)
+    with pytest.raises(CheckError):
+        parse_liberty(bad)
     nocell = planted.write(tmp_path / "knocell.lib", kit.read_text().replace("nand3_1", "nand9_1"),
                            "the kit's cell renamed")
-    r = G.judge_cell(J.parse_liberty(w), J.parse_liberty(nocell), P + "nand3_1", 0.25)
+    r = G.judge_cell(parse_liberty(w), parse_liberty(nocell), P + "nand3_1", 0.25)
     assert r.problem and "has no cell" in r.problem
     zero = planted.write(tmp_path / "kzero.lib",
                          re.sub(r'values \("[0-9.]+', 'values ("0.0000000000', kit.read_text(), count=1),
                          "the kit's first value 0")
-    r = G.judge_cell(J.parse_liberty(w), J.parse_liberty(zero), P + "nand3_1", 0.25)
+    r = G.judge_cell(parse_liberty(w), parse_liberty(zero), P + "nand3_1", 0.25)
     assert r.problem and "kit value 0" in r.problem, r.problem
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(J.CheckError, match="PDK_ROOT"):
-        J.kit_liberty()
+    with pytest.raises(CheckError, match="PDK_ROOT"):
+        kit_liberty()
 
 
 # ----------------------------------------------------------------------------- the left-out rules
@@ -613,7 +617,7 @@ def test_g1_misses_agree_rounding():
 
 # ----------------------------------------------------------------------------- the merge leaves them out
 
-MERGE = J.REPO / "scripts" / "merge_liberty.sh"
+MERGE = REPO / "scripts" / "merge_liberty.sh"
 
 
 def merge(out, files, left_out=None):
@@ -661,7 +665,7 @@ def test_merge_file_holding_listed_and_unlisted_cells_fails(tmp_path):
 def test_make_libs_leaves_out_in_both_extracted_corners():
     """make's merge passes the left-out list for the extracted libraries of every corner and
     for no plain one (a dry run)."""
-    p = subprocess.run(["make", "-n", "libs"], cwd=J.REPO, capture_output=True, text=True)
+    p = subprocess.run(["make", "-n", "libs"], cwd=REPO, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     merges = [l for l in p.stdout.splitlines() if "merge_liberty.sh" in l]
     for corner in ("hot150", "tt100"):

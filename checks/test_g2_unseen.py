@@ -34,11 +34,17 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_g2 as G  # noqa: E402
-import judge_sim as J  # noqa: E402
+from madeup import KIT_LOADS_PF, KIT_SLEWS_NS  # noqa: E402
+from shared import libraries, netlists, stats  # noqa: E402
+from shared.liberty import parse_liberty  # noqa: E402
+from shared.liberty_tables import axis_index, lib_units  # noqa: E402
+from shared.libraries import corner_condition_name, library_corner, savt_runs  # noqa: E402
+from shared.ngspice import ngspice_problems  # noqa: E402
+from shared.tools import CheckError, REPORTS, session_folder, sha256_file, tool  # noqa: E402
 import planted  # noqa: E402
 from conftest import CORNERS, KINDS, REPO, listed_cells, merged_libraries  # noqa: E402
 
-REPORT = J.REPORTS / "g2-unseen.txt"
+REPORT = REPORTS / "g2-unseen.txt"
 MISSES = REPO / "MISSES.md"
 P = G.PREFIX
 
@@ -53,12 +59,12 @@ def _corner_kind(path):
 LIBS = [(p,) + _corner_kind(p) for p in merged_libraries()]
 LIB_IDS = [p.name for p, _, _ in LIBS]
 PATHS = {(c, k): p for p, c, k in LIBS}
-COMBOS = [(k, J.CORNERS[c][1]) for _, c, k in LIBS]
+COMBOS = [(k, libraries.CORNERS[c][1]) for _, c, k in LIBS]
 T0 = {}
 
 
 def folder():
-    return J.session_folder("g2")
+    return session_folder("g2")
 
 
 SESSION = G.Session(folder, lambda c, k: PATHS[(c, k)])
@@ -116,7 +122,7 @@ def gate(path, corner, kind):
 def test_g2_gate_on_written_library(path, corner, kind):
     try:
         v, bad, left = gate(path, corner, kind)
-    except J.CheckError as e:
+    except CheckError as e:
         pytest.fail(f"G2 on {_rel(path)} cannot run: {e}", pytrace=False)
     head = f"G2 {_rel(path)}: {len(v.items)} values of {len({it['cell'] for it in v.items})} cells"
     print("\n".join([head] + arc_lines(v)))
@@ -142,7 +148,7 @@ def test_g2_wrong_netlist_kind_is_caught(path, corner, kind):
     try:
         temp = SESSION.library(corner, kind).temp
         v = _control(corner, kind, wrong, temp)
-    except J.CheckError as e:
+    except CheckError as e:
         pytest.fail(f"G2 on {path.name} against the {wrong} netlist cannot run: {e}", pytrace=False)
     got = caught_kinds(v)
     assert got == sorted(G.KINDS), (f"{path.name} against the {wrong} netlist at {temp:g} C fails only "
@@ -153,10 +159,10 @@ def test_g2_wrong_netlist_kind_is_caught(path, corner, kind):
 def test_g2_wrong_temperature_is_caught(path, corner, kind):
     """The library against its own netlist kind's runs at the other corner's temperature fails
     by its values, in both delay table kinds."""
-    wt = J.CORNERS[_other(CORNERS, corner)][1]
+    wt = libraries.CORNERS[_other(CORNERS, corner)][1]
     try:
         v = _control(corner, kind, kind, wt)
-    except J.CheckError as e:
+    except CheckError as e:
         pytest.fail(f"G2 on {path.name} at {wt:g} C cannot run: {e}", pytrace=False)
     got = caught_kinds(v)
     assert {"cell_rise", "cell_fall"} <= set(got), (
@@ -190,7 +196,7 @@ def explain_all():
         try:
             lib = SESSION.library(corner, kind)
             v = SESSION.judge(corner, kind)
-        except J.CheckError:
+        except CheckError:
             continue
         plans, where = G.explain_plans(lib, v.items, kind)
         if plans:
@@ -241,16 +247,16 @@ def test_g2_report_written():
             lines += [""]
             try:
                 lib = SESSION.library(corner, kind)
-            except J.CheckError as e:
+            except CheckError as e:
                 lines.append(f"{corner} {kind}: {_rel(p)}: FAIL, cannot be read: {e}")
                 continue
             net = "Magic's work/layout/<cell>.spice" if kind == "extracted" else "the kit's hd SPICE netlist"
-            lines.append(f"{corner} {kind}: {_rel(p)} (sha256 {J.sha256_file(p)[:12]}, library {lib.name}, "
-                         f"savt run {J.savt_runs(p)})")
+            lines.append(f"{corner} {kind}: {_rel(p)} (sha256 {sha256_file(p)[:12]}, library {lib.name}, "
+                         f"savt run {savt_runs(p)})")
             lines.append(f"  against the {kind} netlist ({net}) at {lib.temp:g} C")
             try:
                 v, bad, left = gate(p, corner, kind)
-            except J.CheckError as e:
+            except CheckError as e:
                 lines.append(f"  FAIL, cannot run: {e}")
                 continue
             sta = SESSION.sta(corner, kind)
@@ -288,20 +294,20 @@ def test_g2_report_written():
         for p, corner, kind in LIBS:
             try:
                 temp = SESSION.library(corner, kind).temp
-            except J.CheckError as e:
+            except CheckError as e:
                 lines.append(f"{p.name}: cannot be read: {e}")
                 continue
             wrong = _other(KINDS, kind)
-            wt = J.CORNERS[_other(CORNERS, corner)][1]
+            wt = libraries.CORNERS[_other(CORNERS, corner)][1]
             for label, sk, st in ((f"against the {wrong} netlist at {temp:g} C", wrong, temp),
                                   (f"against the {kind} netlist at {wt:g} C", kind, wt)):
                 try:
                     v = _control(corner, kind, sk, st)
                     lines.append(f"{p.name} {label}: fails in {', '.join(caught_kinds(v)) or 'no table kind'}")
                     lines += arc_lines(v, "    ")
-                except J.CheckError as e:
+                except CheckError as e:
                     lines.append(f"{p.name} {label}: cannot run: {e}")
-    except J.CheckError as e:
+    except CheckError as e:
         pytest.fail(f"G2 report cannot be written: {e}", pytrace=False)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
@@ -320,8 +326,8 @@ def _with_midpoints(axis):
     return tuple(out)
 
 
-GRID13_SLEWS = _with_midpoints(J.KIT_SLEWS_NS)
-GRID13_LOADS = _with_midpoints(J.KIT_LOADS_PF)
+GRID13_SLEWS = _with_midpoints(KIT_SLEWS_NS)
+GRID13_LOADS = _with_midpoints(KIT_LOADS_PF)
 
 MADEUP_CELLS = {
     P + "nand3_1": dict(inputs=("A", "B", "C"), out="Y", function="(!A) | (!B) | (!C)",
@@ -342,7 +348,7 @@ def _bilinear(ci, gi, ki, s, c):
 
 def write_madeup(path, cells=MADEUP_CELLS, value=_bilinear, temp=150, slews=GRID13_SLEWS, loads=GRID13_LOADS):
     corner = "hot150" if temp == 150 else "tt100"
-    oc = J.corner_condition_name(corner)
+    oc = corner_condition_name(corner)
     fmt = lambda xs: ", ".join(f"{x:.10g}" for x in xs)   # noqa: E731
     L = [f'library ("savt_hd__{oc}") {{', '  delay_model : "table_lookup";', '  time_unit : "1ns";',
          '  voltage_unit : "1V";', '  current_unit : "1mA";', '  pulling_resistance_unit : "1kohm";',
@@ -416,16 +422,16 @@ def _cell(tmp_path):
 def test_point_check_catches_a_point_on_the_grid_outside_or_no_last_interval(tmp_path):
     cell = _cell(tmp_path)
     pts = list(cell.points)
-    for bad in ((J.KIT_SLEWS_NS[3], pts[0][1]), (pts[0][0], J.KIT_LOADS_PF[2]), (GRID13_SLEWS[5], pts[0][1])):
-        with pytest.raises(J.CheckError, match="lies on the written grid"):
+    for bad in ((KIT_SLEWS_NS[3], pts[0][1]), (pts[0][0], KIT_LOADS_PF[2]), (GRID13_SLEWS[5], pts[0][1])):
+        with pytest.raises(CheckError, match="lies on the written grid"):
             G.check_points(cell, pts + [bad])
-    with pytest.raises(J.CheckError, match="outside the grid"):
+    with pytest.raises(CheckError, match="outside the grid"):
         G.check_points(cell, pts + [(1.6, pts[0][1])])
-    with pytest.raises(J.CheckError, match="last slew interval"):
+    with pytest.raises(CheckError, match="last slew interval"):
         G.check_points(cell, [p for p in pts if p[0] < 1.0])
-    with pytest.raises(J.CheckError, match="last load interval"):
+    with pytest.raises(CheckError, match="last load interval"):
         G.check_points(cell, [p for p in pts if p[1] < 0.06])
-    with pytest.raises(J.CheckError, match="last interval of both axes"):
+    with pytest.raises(CheckError, match="last interval of both axes"):
         G.check_points(cell, [p for p in pts if not (p[0] > 1.0 and p[1] > 0.06)])
 
 
@@ -442,7 +448,7 @@ def test_point_near_a_grid_value_is_caught_on_each_side(tmp_path, f, passes, axi
     if passes:
         G.check_points(cell, cell.points + [pt])
     else:
-        with pytest.raises(J.CheckError, match=f"G2 {axis} .* too near"):
+        with pytest.raises(CheckError, match=f"G2 {axis} .* too near"):
             G.check_points(cell, cell.points + [pt])
 
 
@@ -463,7 +469,7 @@ def test_points_follow_each_cells_own_axes(tmp_path):
     assert cell.points[-1][1] > 0.128 * 5
     G.check_points(cell, cell.points)
     base = _cell(tmp_path)
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         G.check_points(cell, base.points)
 
 
@@ -474,8 +480,8 @@ def test_points_follow_each_cells_own_axes(tmp_path):
 def jobs_of(tmp_path, function, inputs, groups, three_state=None):
     spec = {P + "x": dict(inputs=inputs, out="Y", function=function, three_state=three_state, groups=groups)}
     p = write_madeup(tmp_path / "s.lib", cells=spec)
-    lib = J.parse_liberty(p)
-    tu, cu = J.lib_units(lib)
+    lib = parse_liberty(p)
+    tu, cu = lib_units(lib)
     tm = {g.name(): g for g in lib.sub("lu_table_template")}
     cell = G.read_cell(lib.sub("cell")[0], lib, tm, tu, cu)
     return {g.key: G.group_jobs(cell, g) for g in cell.groups}
@@ -533,7 +539,7 @@ def test_states_of_the_three_state_groups(tmp_path):
 def test_a_group_the_function_does_not_sensitise_fails(tmp_path, groups, three_state, match):
     inputs = ("A", "B", "C", "TE") if three_state else ("A", "B", "C")
     func = "(!A&!B)" if not three_state else "(!A)"
-    with pytest.raises(J.CheckError, match=match):
+    with pytest.raises(CheckError, match=match):
         jobs_of(tmp_path, func, inputs, groups, three_state)
 
 
@@ -550,7 +556,7 @@ def test_reference_is_the_greatest_over_the_states_in_both_orders():
     # negative delays (a release before the input's 50 %): still the greatest
     vals = {("c", 0, "A=0", "cell_fall", 0): -4e-11, ("c", 0, "A=1", "cell_fall", 0): -1e-11}
     assert _sim_with(vals).reference("c", 0, "cell_fall", 0)[0] == -1e-11
-    with pytest.raises(J.CheckError, match="no run value"):
+    with pytest.raises(CheckError, match="no run value"):
         _sim_with(vals).reference("c", 0, "cell_rise", 0)
 
 
@@ -621,8 +627,8 @@ def test_ps_term_just_past_each_side(delta_ps, passes):
 
 def test_worst_in_both_orders():
     small, big = dict(ratio=0.3, name="small"), dict(ratio=0.9, name="big")
-    assert J.worst([small, big], key=lambda x: x["ratio"])["name"] == "big"
-    assert J.worst([big, small], key=lambda x: x["ratio"])["name"] == "big"
+    assert stats.worst([small, big], key=lambda x: x["ratio"])["name"] == "big"
+    assert stats.worst([big, small], key=lambda x: x["ratio"])["name"] == "big"
     for first in (True, False):
         v = _verdict_base()
         items = [i for i in v.items if i["arc_kind"] == "combinational negative_unate" and i["kind"] == "cell_rise"]
@@ -644,14 +650,14 @@ def test_verdict_with_a_problem_or_no_item_fails():
 
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         G.read_library(tmp_path / "nothere.lib", "hot150", "plain")
 
 
 def test_garbled_library_fails(tmp_path):
     text = write_madeup(tmp_path / "m.lib").read_text()
     cut = planted.write(tmp_path / "cut.lib", text[: len(text) // 2], "the library cut at half its length")
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         G.read_library(cut, "hot150", "plain")
     bad = planted.write(tmp_path / "bad.lib", text.replace('values ("', 'values ("0.1x, ', 1),
                         "a table value garbled to 0.1x")
@@ -741,7 +747,7 @@ def test_sta_reads_every_group_and_table_kind_of_a_madeup_library_exactly(madeup
 def test_sta_run_of_a_missing_library_fails(tmp_path, madeup_sta):
     lib, _, _ = madeup_sta
     gone = G.Library(tmp_path / "nothere.lib", "hot150", "plain", 150.0, lib.name, lib.cells)
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         G.run_sta(gone, tmp_path / "sta")
 
 
@@ -817,7 +823,7 @@ def test_garbled_sta_output_fails(madeup_sta, how):
     change, match = DCALC_GARBLES[how]
     bad = change(text)
     assert bad != text
-    with pytest.raises(J.CheckError, match=match):
+    with pytest.raises(CheckError, match=match):
         G.parse_dcalc(bad, lib.cells.values(), temp=150, library=lib.name)
 
 
@@ -895,7 +901,7 @@ def test_garbled_or_removed_sim_output_fails(tmp_path):
         "a ramp not the point's slew": re.sub(r"g2slew_r2(\s+)=  \S+", r"g2slew_r2\1=  3.0e-11", good, count=1),
     }
     for what, text in bads.items():
-        with pytest.raises(J.CheckError):
+        with pytest.raises(CheckError):
             G.parse_sim(text, plan, trans)
             pytest.fail(f"read despite {what}")
 
@@ -918,7 +924,7 @@ def test_sim_output_of_an_output_that_did_not_settle_fails(tmp_path, role, q, va
             done.append(1)
             return value
         return x
-    with pytest.raises(J.CheckError, match=match):
+    with pytest.raises(CheckError, match=match):
         G.parse_sim(made_up_output(plan, trans, skew), plan, trans)
 
 
@@ -928,7 +934,7 @@ def test_sim_output_past_its_count_bound_fails(tmp_path):
     good = made_up_output(plan, trans)
     bound = trans[3][1]
     bad = good.replace(f"G2-COUNT {bound // 3}", f"G2-COUNT {bound}", 4)
-    with pytest.raises(J.CheckError, match="at its bound"):
+    with pytest.raises(CheckError, match="at its bound"):
         G.parse_sim(bad, plan, trans)
     G.parse_sim(good.replace(f"G2-COUNT {bound // 3}", f"G2-COUNT {bound - 1}", 4), plan, trans)
 
@@ -948,8 +954,8 @@ def test_a_clean_run_reads_and_its_temperature_is_checked(small_run):
     assert len(res.values) == 3 * 4 * G.POINTS_PER_CELL
     assert all(c <= b for c, b in res.counts.values())
     out, err = (d / "control.out").read_text(), (d / "control.err").read_text()
-    assert not J.ngspice_problems(0, out, err, 150)
-    assert any("TEMP = 150" in p for p in J.ngspice_problems(0, out, err, 100))
+    assert not ngspice_problems(0, out, err, 150)
+    assert any("TEMP = 150" in p for p in ngspice_problems(0, out, err, 100))
 
 
 def test_a_failed_ngspice_run_fails(small_run, tmp_path):
@@ -960,8 +966,8 @@ def test_a_failed_ngspice_run_fails(small_run, tmp_path):
     assert deck.count(f" {P}nand3_1\n") == 3
     bad = deck.replace(f" {P}nand3_1\n", f" {P}nokit_nand3_1\n", 1)
     path = planted.write(tmp_path / "broken.sp", bad, "instance names sky130_fd_sc_hd__nokit_nand3_1")
-    p = G.run_process([J.tool("ngspice"), "-b", path.name], tmp_path, "broken", timeout=120)
-    assert J.ngspice_problems(p.returncode, p.stdout, p.stderr, 150)
+    p = G.run_process([tool("ngspice"), "-b", path.name], tmp_path, "broken", timeout=120)
+    assert ngspice_problems(p.returncode, p.stdout, p.stderr, 150)
 
 
 def test_a_transient_stopped_at_its_count_bound_fails(small_run, tmp_path):
@@ -971,16 +977,16 @@ def test_a_transient_stopped_at_its_count_bound_fails(small_run, tmp_path):
     deck = (d / "control.sp").read_text()
     bad = re.sub(r"stop after \d+", "stop after 100", deck, count=1)
     path = planted.write(tmp_path / "bound.sp", bad, "the first transient's count bound cut to 100")
-    p = G.run_process([J.tool("ngspice"), "-b", path.name], tmp_path, "bound", timeout=120)
-    assert any("interrupted" in x or "stop" in x for x in J.ngspice_problems(p.returncode, p.stdout, p.stderr, 150))
+    p = G.run_process([tool("ngspice"), "-b", path.name], tmp_path, "bound", timeout=120)
+    assert any("interrupted" in x or "stop" in x for x in ngspice_problems(p.returncode, p.stdout, p.stderr, 150))
     _, trans = G.make_deck(plan)
     trans = [(t[0], 100 if i == 0 else t[1], t[2]) for i, t in enumerate(trans)]
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         G.parse_sim(p.stdout, plan, trans)
 
 
 def test_a_session_past_its_time_out_is_stopped(tmp_path):
-    with pytest.raises(J.CheckError, match="time-out"):
+    with pytest.raises(CheckError, match="time-out"):
         G.run_process(["sleep", "5"], tmp_path, "sleep", timeout=0.5)
 
 
@@ -992,7 +998,7 @@ def test_ports_are_connected_by_name(tmp_path, monkeypatch):
     net = tmp_path / f"{P}nand3_1.spice"
     net.write_text(f"* made-up\n.subckt {P}nand3_1 Y VPWR C\n+ B VNB A VGND VPB\n"
                    "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
-    monkeypatch.setattr(G.E, "LAYOUT", tmp_path)
+    monkeypatch.setattr(netlists, "LAYOUT", tmp_path)
     lib = madeup_lib(tmp_path)
     cell = lib.cells[P + "nand3_1"]
     job = G.group_jobs(cell, cell.groups[1])[0]          # B driven, A and C high
@@ -1000,10 +1006,10 @@ def test_ports_are_connected_by_name(tmp_path, monkeypatch):
     assert dict(zip(["Y", "VPWR", "C", "B", "VNB", "A", "VGND", "VPB"], nodes)) == {
         "A": "vpwr", "B": "r0", "C": "vpwr", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "Y": "o0_1"}
     net.write_text(f".subckt {P}nand3_1 A B C VGND VNB VPB VPWR\n.ends\n")
-    with pytest.raises(J.CheckError, match="are not the pins"):
+    with pytest.raises(CheckError, match="are not the pins"):
         G.instance_nodes(cell, job, 0, "0_1", "extracted")
     net.unlink()
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         G.instance_nodes(cell, job, 0, "0_1", "extracted")
 
 
@@ -1038,7 +1044,7 @@ def test_library_corner_catches_a_library_of_another_temperature(tmp_path):
     def check(text, corner="hot150"):
         p = tmp_path / "h.lib"
         p.write_text(text)
-        return J.library_corner(J.parse_liberty(p), corner)
+        return library_corner(parse_liberty(p), corner)
 
     assert check(_header()) == 150.0
     assert check(_header("savt_hd__tt_100C_1v80", "tt_100C_1v80", 100, 1.8, 100, 1.8, "tt_100C_1v80"), "tt100") == 100.0
@@ -1055,12 +1061,12 @@ def test_library_corner_catches_a_library_of_another_temperature(tmp_path):
         "garbled temperature": _header().replace("temperature : 150;", "temperature : 1x50;"),
     }
     for what, text in bads.items():
-        with pytest.raises(J.CheckError, match="h.lib"):
+        with pytest.raises(CheckError, match="h.lib"):
             check(text)
             pytest.fail(f"accepted despite {what}")
-    with pytest.raises(J.CheckError, match="tt100"):
+    with pytest.raises(CheckError, match="tt100"):
         check(_header(), "tt100")
-    with pytest.raises(J.CheckError, match="nokit"):
+    with pytest.raises(CheckError, match="nokit"):
         check(_header(), "nokit")
 
 
@@ -1069,7 +1075,7 @@ def test_written_library_read_as_the_other_corner_fails(path, corner, kind):
     """Each written library named for the other corner: its operating_conditions give it away,
     and the message names the library."""
     other = _other(CORNERS, corner)
-    with pytest.raises(J.CheckError, match=path.name):
+    with pytest.raises(CheckError, match=path.name):
         G.read_library(path, other, kind)
 
 
@@ -1086,7 +1092,7 @@ def test_runs_around_failing_values_share_sessions_where_they_can(tmp_path):
     assert all(len(c.points) == 4 for p in plans for c in p.cells)
     for c in plans[0].cells + plans[1].cells:
         for s, cl in c.points:
-            assert J.axis_index(c.slews, s * 1e-9) is not None and J.axis_index(c.loads, cl * 1e-12) is not None
+            assert axis_index(c.slews, s * 1e-9) is not None and axis_index(c.loads, cl * 1e-12) is not None
     assert [(n, gi) for _, n, gi in where] == [(0, 0), (0, 1), (1, 0)]
     assert G.explain_plans(lib, [dict(v.items[3])], "plain") == ([], [])
 
@@ -1100,7 +1106,7 @@ def test_step_halved_moves_no_value(small_run, tmp_path, monkeypatch):
     fine = G.run_sim(plan, tmp_path, "half_step")
     assert set(fine.values) == set(base.values)
     rel, ab = G.STEP_CHECK
-    worst = J.worst(list(base.values), key=lambda k: abs(fine.values[k] - base.values[k])
+    worst = stats.worst(list(base.values), key=lambda k: abs(fine.values[k] - base.values[k])
                     / max(rel * abs(fine.values[k]), ab))
     d = fine.values[worst] - base.values[worst]
     assert abs(d) <= max(rel * abs(fine.values[worst]), ab), (

@@ -8,12 +8,12 @@ ngspice transient of the whole path at transistor level (checks/decks/g3_path.sp
 the netlist the library was made from (the kit's hd SPICE netlist, or Magic's
 work/layout/<cell>.spice, ports connected by name) at the temperature of the library's
 operating_conditions, checked against its corner name. The ngspice side takes its input
-transition and output load from the same set-up file. Paths (judge_sim.g3_paths):
+transition and output load from the same set-up file. Paths (judge_g3.g3_paths):
   chain  three nand3_1, A driven, B and C high (every library);
   kinds  once the library holds more than one cell kind, one path through every kind it holds,
          in the order nand3_1 A, a21oi_2 A1, o22ai_1 A1, xor2_1 A (B low: positive_unate),
          mux2i_1 A0, einvp_2 A (TE high: enabled), clkbuf_8 A, each side input tied to a
-         sensitising state (judge_sim.G3_KINDS; checked against the library's own functions).
+         sensitising state (judge_g3.G3_KINDS; checked against the library's own functions).
          The CI sample's libraries give a path through five kinds, `make all`'s through seven;
          a library of two to four kinds gets its path through those.
 For a rise and a fall at each path's input: within 10 % each. The library must hold every cell
@@ -35,15 +35,25 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import judge_sim as J  # noqa: E402
+import judge_g3 as J  # noqa: E402
+from madeup import MADEUP_CELLS, write_madeup_cells_lib, write_madeup_lib  # noqa: E402
+from shared.kit import CELL, HD, PINS, kit_netlist  # noqa: E402
+from shared.liberty import parse_liberty  # noqa: E402
+from shared.liberty_tables import KINDS  # noqa: E402
+from shared.libraries import (CORNERS, LIBRARIES, NETLIST_KINDS,  # noqa: E402
+                              corner_condition_name, library_corner, library_path, savt_runs)
+from shared.misses import listed_miss  # noqa: E402
+from shared.netlists import cell_netlist, cell_ports, cell_subckt_ports, subckt_ports  # noqa: E402
+from shared.ngspice import run_ngspice  # noqa: E402
+from shared.tools import CheckError, REPO, REPORTS, session_folder, sha256_file  # noqa: E402
 import planted  # noqa: E402
 from conftest import listed_cells, merged_libraries  # noqa: E402
 
-REPORT = J.REPORTS / "g3-timed-path.txt"
-LIB_IDS = [f"{c}-{k}" for c, k in J.LIBRARIES]
+REPORT = REPORTS / "g3-timed-path.txt"
+LIB_IDS = [f"{c}-{k}" for c, k in LIBRARIES]
 PATHS = ("chain", "kinds")
-SEVEN = [J.HD + c for c in ("nand3_1", "a21oi_2", "o22ai_1", "xor2_1", "mux2i_1", "einvp_2", "clkbuf_8")]
-CI_FIVE = [J.HD + c for c in ("nand3_1", "a21oi_2", "xor2_1", "einvp_2", "clkbuf_8")]
+SEVEN = [HD + c for c in ("nand3_1", "a21oi_2", "o22ai_1", "xor2_1", "mux2i_1", "einvp_2", "clkbuf_8")]
+CI_FIVE = [HD + c for c in ("nand3_1", "a21oi_2", "xor2_1", "einvp_2", "clkbuf_8")]
 
 # ----------------------------------------------------------------------------- this session's runs
 
@@ -53,7 +63,7 @@ _NAMES = {}   # run name -> stages
 
 
 def folder():
-    return J.session_folder("g3")
+    return session_folder("g3")
 
 
 def _run_name(pname, kind, temp, stages):
@@ -70,7 +80,7 @@ def _sim_one(key_name):
     (kind, temp, stages), name = key_name
     try:
         return J.g3_sim(kind, temp, folder(), stages, name)
-    except J.CheckError as e:
+    except CheckError as e:
         return e
 
 
@@ -79,14 +89,14 @@ def _prefetch():
     that reads, each of its paths at its own temperature in both netlist kinds and in its own
     kind at the other corner's temperature."""
     want = []
-    for corner, kind in J.LIBRARIES:
+    for corner, kind in LIBRARIES:
         try:
             s = sta_for(corner, kind)
-        except J.CheckError:
+        except CheckError:
             continue
-        other_t = J.CORNERS[_other(J.CORNERS, corner)][1]
+        other_t = CORNERS[_other(CORNERS, corner)][1]
         for pname, stages in s["paths"].items():
-            for k, t in ((kind, s["temp"]), (_other(J.NETLIST_KINDS, kind), s["temp"]), (kind, other_t)):
+            for k, t in ((kind, s["temp"]), (_other(NETLIST_KINDS, kind), s["temp"]), (kind, other_t)):
                 key = (k, t, stages)
                 if key not in _SIM and key not in [w[0] for w in want]:
                     want.append((key, _run_name(pname, k, t, stages)))
@@ -102,7 +112,7 @@ def sim_for(kind, temp, pname, stages):
         _prefetch()
     if key not in _SIM:
         _SIM[key] = _sim_one((key, _run_name(pname, kind, temp, stages)))
-    if isinstance(_SIM[key], J.CheckError):
+    if isinstance(_SIM[key], CheckError):
         raise _SIM[key]
     return _SIM[key]
 
@@ -111,10 +121,10 @@ def sta_for(corner, kind):
     """The written library of (corner, kind): corner and cells checked, its paths' ties checked
     against its functions, and OpenSTA's path for each."""
     if (corner, kind) not in _STA:
-        path = J.library_path(corner, kind)
+        path = library_path(corner, kind)
         try:
-            lib = J.parse_liberty(path)
-            temp = J.library_corner(lib, corner)
+            lib = parse_liberty(path)
+            temp = library_corner(lib, corner)
             cells = J.g3_library_cells(lib, listed_cells(), kind)
             paths = J.g3_paths(cells)
             for stages in paths.values():
@@ -122,17 +132,17 @@ def sta_for(corner, kind):
             sub = folder() / f"sta-{corner}-{kind}"
             sub.mkdir(exist_ok=True)
             sta = {p: J.g3_sta(path, sub, st, f"g3_{p}") for p, st in paths.items()}
-        except (J.CheckError, FileNotFoundError, ValueError) as e:
-            _STA[(corner, kind)] = J.CheckError(str(e))
+        except (CheckError, FileNotFoundError, ValueError) as e:
+            _STA[(corner, kind)] = CheckError(str(e))
         else:
             _STA[(corner, kind)] = dict(path=path, temp=temp, paths=paths, sta=sta)
-    if isinstance(_STA[(corner, kind)], J.CheckError):
+    if isinstance(_STA[(corner, kind)], CheckError):
         raise _STA[(corner, kind)]
     return _STA[(corner, kind)]
 
 
 def _rel(path):
-    return Path(path).relative_to(J.REPO)
+    return Path(path).relative_to(REPO)
 
 
 def _ps(x):
@@ -177,8 +187,8 @@ def judge(corner, kind, sim_kind, sim_temp):
 def library_header(corner, kind):
     s = sta_for(corner, kind)
     path = s["path"]
-    return (f"{_rel(path)} (sha256 {J.sha256_file(path)[:12]}, savt run {J.savt_runs(path)}), "
-            f"operating conditions {J.corner_condition_name(corner)}")
+    return (f"{_rel(path)} (sha256 {sha256_file(path)[:12]}, savt run {savt_runs(path)}), "
+            f"operating conditions {corner_condition_name(corner)}")
 
 
 def _other(seq, x):
@@ -186,38 +196,38 @@ def _other(seq, x):
 
 
 def test_g3_libraries_are_the_merged_libraries():
-    assert [J.library_path(c, k) for c, k in J.LIBRARIES] == merged_libraries()
+    assert [library_path(c, k) for c, k in LIBRARIES] == merged_libraries()
 
 
-@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+@pytest.mark.parametrize("corner,kind", LIBRARIES, ids=LIB_IDS)
 def test_g3_gate_on_written_library(corner, kind):
-    path = J.library_path(corner, kind)
+    path = library_path(corner, kind)
     try:
         temp = sta_for(corner, kind)["temp"]
         res, ok, w, lines = judge(corner, kind, kind, temp)
-    except J.CheckError as e:
+    except CheckError as e:
         pytest.fail(f"G3 on {_rel(path)} cannot run: {e}", pytrace=False)
     head = f"G3 {_rel(path)} against its {kind} paths at {temp:g} C (run {_rel(folder())}):"
     print("\n".join([head] + lines))
     assert ok, "\n".join([head] + lines)
 
 
-@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+@pytest.mark.parametrize("corner,kind", LIBRARIES, ids=LIB_IDS)
 def test_g3_library_with_several_kinds_has_its_path_through_them(corner, kind):
     """Section 5.4: once the library holds more than one cell kind, G3 times a path through
     more than one (here: through every kind it holds)."""
     try:
         s = sta_for(corner, kind)
-    except J.CheckError as e:
-        pytest.fail(f"G3 on {_rel(J.library_path(corner, kind))} cannot run: {e}", pytrace=False)
+    except CheckError as e:
+        pytest.fail(f"G3 on {_rel(library_path(corner, kind))} cannot run: {e}", pytrace=False)
     held = sorted({st.cell for stages in s["paths"].values() for st in stages})
-    lib_cells = sorted(c.name() for c in J.parse_liberty(s["path"]).sub("cell"))
+    lib_cells = sorted(c.name() for c in parse_liberty(s["path"]).sub("cell"))
     assert held == lib_cells
     if len(lib_cells) > 1:
         assert "kinds" in s["paths"] and sorted(st.cell for st in s["paths"]["kinds"]) == lib_cells
 
 
-@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+@pytest.mark.parametrize("corner,kind", LIBRARIES, ids=LIB_IDS)
 def test_g3_wrong_netlist_kind_is_caught(corner, kind):
     """The library against the paths of the other netlist kind at its own temperature fails
     G3 on both edges of every path. Measured for the chain in run
@@ -228,22 +238,22 @@ def test_g3_wrong_netlist_kind_is_caught(corner, kind):
     libraries' 35-38 % above the plain chain's. The path through the seven kinds moves more:
     782/771 ps extracted against 585/579 ps plain at 100 C (rise/fall at the input, run
     work/checks/g3dev2-20261217-145819-21162)."""
-    wrong = _other(J.NETLIST_KINDS, kind)
+    wrong = _other(NETLIST_KINDS, kind)
     try:
         temp = sta_for(corner, kind)["temp"]
         res, ok, w, lines = judge(corner, kind, wrong, temp)
-    except J.CheckError as e:
-        pytest.fail(f"G3 on {J.library_path(corner, kind).name} against the {wrong} paths cannot "
+    except CheckError as e:
+        pytest.fail(f"G3 on {library_path(corner, kind).name} against the {wrong} paths cannot "
                     f"run: {e}", pytrace=False)
     passed = [(p, e) for p, r in res.items() for e, (_, eok) in r[0].items() if eok]
-    assert not ok and not passed, (f"{J.library_path(corner, kind).name} timed against the {wrong} "
+    assert not ok and not passed, (f"{library_path(corner, kind).name} timed against the {wrong} "
                                    f"paths at {temp:g} C passes G3 on {passed}:\n" + "\n".join(lines))
 
 
 MISSES_ROW = "G3 wrong-temperature control"
 
 
-@pytest.mark.parametrize("corner,kind", J.LIBRARIES, ids=LIB_IDS)
+@pytest.mark.parametrize("corner,kind", LIBRARIES, ids=LIB_IDS)
 def test_g3_wrong_temperature_control(corner, kind):
     """The library against its own netlist kind's paths at the other corner's temperature
     (150 C for a tt100 library, 100 C for a hot150 one) must fail G3, as G2's control does. It
@@ -259,8 +269,8 @@ def test_g3_wrong_temperature_control(corner, kind):
     (test_g2_wrong_temperature_is_caught) and by its operating_conditions (library_corner).
     Either way the control must have run at the other temperature (the ngspice wrapper checks
     every analysis temperature ngspice prints) and timed each path differently."""
-    other = _other(J.CORNERS, corner)
-    wrong_temp = J.CORNERS[other][1]
+    other = _other(CORNERS, corner)
+    wrong_temp = CORNERS[other][1]
     try:
         s = sta_for(corner, kind)
         temp = s["temp"]
@@ -272,14 +282,14 @@ def test_g3_wrong_temperature_control(corner, kind):
                                + [abs(wrong["stages"][k] - right["stages"][k]) / right["stages"][k]
                                   for k in right["stages"]])
         res, ok, w, lines = judge(corner, kind, kind, wrong_temp)
-    except J.CheckError as e:
-        pytest.fail(f"G3 control of {J.library_path(corner, kind).name} at {wrong_temp:g} C cannot "
+    except CheckError as e:
+        pytest.fail(f"G3 control of {library_path(corner, kind).name} at {wrong_temp:g} C cannot "
                     f"run: {e}", pytrace=False)
     print(f"G3 {corner} {kind} against its {kind} paths at {wrong_temp:g} C:\n" + "\n".join(lines))
     assert wrong_temp != temp
     for pname, m in moved.items():
         assert m > 1e-3, f"the {pname} path at {wrong_temp:g} C times as at {temp:g} C (moved {m:.2e})"
-    row = J.listed_miss(MISSES_ROW)
+    row = listed_miss(MISSES_ROW)
     if ok:
         assert row is not None, (
             f"G3 passes {corner} {kind} against its paths at {wrong_temp:g} C (worst {w} "
@@ -292,11 +302,11 @@ def test_listed_miss_reads_the_first_cell(tmp_path):
     m = tmp_path / "MISSES.md"
     m.write_text("| what | measured value | limit | reason |\n|---|---|---|---|\n"
                  "| G3 wrong-temperature control | 6.3 % | 10 % | why |\n")
-    assert J.listed_miss(MISSES_ROW, m).startswith("| G3 wrong-temperature")
+    assert listed_miss(MISSES_ROW, m).startswith("| G3 wrong-temperature")
     m.write_text("| what |\n|---|\n| D3 split C-V | G3 wrong-temperature control | x | y |\n")
-    assert J.listed_miss(MISSES_ROW, m) is None
-    with pytest.raises(J.CheckError):
-        J.listed_miss(MISSES_ROW, tmp_path / "none.md")
+    assert listed_miss(MISSES_ROW, m) is None
+    with pytest.raises(CheckError):
+        listed_miss(MISSES_ROW, tmp_path / "none.md")
 
 
 def test_g3_report_written():
@@ -305,7 +315,7 @@ def test_g3_report_written():
              "written library against one ngspice transient of the whole path of the netlist the",
              "library was made from, at the library's corner temperature; section 7 set-up from",
              "tcl/setup_sec7.tcl (input transition 0.05 ns, output load 0.005 pF, ideal wires). Paths:",
-             f"three {J.CELL} in a chain (A driven, B and C high), and, once a library holds more than",
+             f"three {CELL} in a chain (A driven, B and C high), and, once a library holds more than",
              "one cell kind, a path through every kind it holds, side inputs tied to sensitising states",
              "(where a cell has several, the state of the longest delay for its output's edge: the",
              "simulated path is built twice, one copy timed on the input's rise, one on its fall).",
@@ -315,7 +325,7 @@ def test_g3_report_written():
              "Written by checks/test_g3_path.py."]
     try:
         lines.append(f"ngspice and sta run: {_rel(folder())}")
-        for corner, kind in J.LIBRARIES:
+        for corner, kind in LIBRARIES:
             temp = sta_for(corner, kind)["temp"]
             net = "Magic's work/layout/<cell>.spice" if kind == "extracted" else "the kit's hd SPICE netlist"
             lines += ["", f"{corner} {kind}: {library_header(corner, kind)}",
@@ -325,15 +335,15 @@ def test_g3_report_written():
                   "edges of every path. At the other corner's temperature G3 does not catch the error",
                   "(the paths' delays move by under 0.6 % to about 4 % between 100 and 150 C; G2 catches",
                   "it, in cell_rise and cell_fall):"]
-        for corner, kind in J.LIBRARIES:
+        for corner, kind in LIBRARIES:
             temp = sta_for(corner, kind)["temp"]
-            wrong = _other(J.NETLIST_KINDS, kind)
+            wrong = _other(NETLIST_KINDS, kind)
             lines.append(f"{corner} {kind} against its {wrong} paths at {temp:g} C:")
             lines += judge(corner, kind, wrong, temp)[3]
-            wt = J.CORNERS[_other(J.CORNERS, corner)][1]
+            wt = CORNERS[_other(CORNERS, corner)][1]
             lines.append(f"{corner} {kind} against its {kind} paths at {wt:g} C:")
             lines += judge(corner, kind, kind, wt)[3]
-    except J.CheckError as e:
+    except CheckError as e:
         pytest.fail(f"G3 report cannot be written: {e}", pytrace=False)
     REPORT.parent.mkdir(exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
@@ -344,24 +354,24 @@ def test_g3_report_written():
 
 
 def test_g3_paths_of_each_cell_set():
-    assert J.g3_paths([J.CELL]) == {"chain": J.G3_CHAIN}
-    assert [s.cell for s in J.G3_CHAIN] == [J.CELL] * 3
+    assert J.g3_paths([CELL]) == {"chain": J.G3_CHAIN}
+    assert [s.cell for s in J.G3_CHAIN] == [CELL] * 3
     five = J.g3_paths(CI_FIVE)
     assert [s.cell for s in five["kinds"]] == CI_FIVE
     assert [s.inst for s in five["kinds"]] == ["u1", "u2", "u3", "u4", "u5"]
     seven = J.g3_paths(list(reversed(SEVEN)))
     assert [s.cell for s in seven["kinds"]] == SEVEN
-    two = J.g3_paths([J.HD + "clkbuf_8", J.CELL])
-    assert [s.cell for s in two["kinds"]] == [J.CELL, J.HD + "clkbuf_8"]
+    two = J.g3_paths([HD + "clkbuf_8", CELL])
+    assert [s.cell for s in two["kinds"]] == [CELL, HD + "clkbuf_8"]
     assert seven["chain"] == J.G3_CHAIN
     assert [s.pin for s in seven["kinds"]] == ["A", "A1", "A1", "A", "A0", "A", "A"]
 
 
 def test_g3_path_needs_nand3_1_and_a_place_for_every_cell():
-    with pytest.raises(J.CheckError, match="no sky130_fd_sc_hd__nand3_1"):
-        J.g3_paths([J.HD + "a21oi_2", J.HD + "xor2_1"])
-    with pytest.raises(J.CheckError, match="no place on its path for sky130_fd_sc_hd__nor2_1"):
-        J.g3_paths(CI_FIVE + [J.HD + "nor2_1"])
+    with pytest.raises(CheckError, match="no sky130_fd_sc_hd__nand3_1"):
+        J.g3_paths([HD + "a21oi_2", HD + "xor2_1"])
+    with pytest.raises(CheckError, match="no place on its path for sky130_fd_sc_hd__nor2_1"):
+        J.g3_paths(CI_FIVE + [HD + "nor2_1"])
 
 
 def test_g3_net_edges_follow_the_senses():
@@ -392,20 +402,20 @@ def test_g3_library_cells_against_the_list(tmp_path):
                       "| G1 clkbuf_8 tt100 extracted | not measured | 10 % | no figure |\n")
     assert J.g3_library_cells(_Lib(CI_FIVE), CI_FIVE, "plain", misses) == CI_FIVE
     short = [c for c in CI_FIVE if "xor2" not in c]
-    with pytest.raises(J.CheckError, match="names sky130_fd_sc_hd__xor2_1"):
+    with pytest.raises(CheckError, match="names sky130_fd_sc_hd__xor2_1"):
         J.g3_library_cells(_Lib(short), CI_FIVE, "plain", misses)
     assert J.g3_library_cells(_Lib(short), CI_FIVE, "extracted", misses) == short
     no_einvp = [c for c in CI_FIVE if "einvp" not in c]
-    with pytest.raises(J.CheckError, match="einvp_2"):
+    with pytest.raises(CheckError, match="einvp_2"):
         J.g3_library_cells(_Lib(no_einvp), CI_FIVE, "extracted", misses)
     no_clkbuf = [c for c in CI_FIVE if "clkbuf" not in c]
-    with pytest.raises(J.CheckError, match="clkbuf_8"):
+    with pytest.raises(CheckError, match="clkbuf_8"):
         J.g3_library_cells(_Lib(no_clkbuf), CI_FIVE, "extracted", misses)
-    with pytest.raises(J.CheckError, match="does not name"):
-        J.g3_library_cells(_Lib(CI_FIVE + [J.HD + "o22ai_1"]), CI_FIVE, "plain", misses)
-    with pytest.raises(J.CheckError, match="twice"):
-        J.g3_library_cells(_Lib(CI_FIVE + [J.CELL]), CI_FIVE, "plain", misses)
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="does not name"):
+        J.g3_library_cells(_Lib(CI_FIVE + [HD + "o22ai_1"]), CI_FIVE, "plain", misses)
+    with pytest.raises(CheckError, match="twice"):
+        J.g3_library_cells(_Lib(CI_FIVE + [CELL]), CI_FIVE, "plain", misses)
+    with pytest.raises(CheckError, match="missing"):
         J.g3_library_cells(_Lib(short), CI_FIVE, "extracted", tmp_path / "none.md")
 
 
@@ -424,23 +434,23 @@ def test_liberty_function_reads_the_operators():
             assert f("A | B & 0", v) == a and f("!A&B | A&!B", v) == a ^ b
             assert f("(!A1&!S) | (!A0&S)", {"A1": a, "A0": b, "S": 1}) == 1 - b
     for bad in ("(A&B", "A & & B", "A $ B", "", "A B)", "D&A"):
-        with pytest.raises(J.CheckError):
+        with pytest.raises(CheckError):
             f(bad, {"A": 1, "B": 0})
 
 
 @pytest.fixture(scope="module")
 def madeup_seven(tmp_path_factory):
     d = tmp_path_factory.mktemp("g3seven")
-    return J.write_madeup_cells_lib(d / "seven.lib", _kinds_value)
+    return write_madeup_cells_lib(d / "seven.lib", _kinds_value)
 
 
 def _stage(cell, pin, out, inverting, ties_rise, ties_fall=None):
-    return J.G3Stage("u1", J.HD + cell, pin, out, inverting, ties_rise,
+    return J.G3Stage("u1", HD + cell, pin, out, inverting, ties_rise,
                      ties_rise if ties_fall is None else ties_fall)
 
 
 def test_g3_ties_sensitise_in_the_library(madeup_seven):
-    lib = J.parse_liberty(madeup_seven)
+    lib = parse_liberty(madeup_seven)
     J.g3_check_ties(lib, J.g3_paths(SEVEN)["kinds"])
     J.g3_check_ties(lib, J.G3_CHAIN)
     bad = {
@@ -457,7 +467,7 @@ def test_g3_ties_sensitise_in_the_library(madeup_seven):
         "a cell the library does not hold": (_stage("nor2_1", "A", "Y", True, (("B", 0),)), "0 cell groups"),
     }
     for what, (st, match) in bad.items():
-        with pytest.raises(J.CheckError, match=match):
+        with pytest.raises(CheckError, match=match):
             J.g3_check_ties(lib, (st,))
 
 
@@ -465,10 +475,10 @@ def test_g3_ties_fail_on_a_library_whose_function_is_changed(tmp_path):
     def xnor(cell, text):
         return text.replace('"(A&!B) | (!A&B)"', '"(A&B) | (!A&!B)"') if "xor2_1" in cell else text
     lib = planted.write(tmp_path / "xnor.lib",
-                        J.write_madeup_cells_lib(tmp_path / "x.lib", _kinds_value, cell_text=xnor).read_text(),
+                        write_madeup_cells_lib(tmp_path / "x.lib", _kinds_value, cell_text=xnor).read_text(),
                         "xor2_1's function changed to xnor")
-    with pytest.raises(J.CheckError, match="xor2_1 A -> X is negative_unate"):
-        J.g3_check_ties(J.parse_liberty(lib), J.g3_paths(SEVEN)["kinds"])
+    with pytest.raises(CheckError, match="xor2_1 A -> X is negative_unate"):
+        J.g3_check_ties(parse_liberty(lib), J.g3_paths(SEVEN)["kinds"])
 
 
 # ----------------------------------------------------------------------------- the judge
@@ -548,15 +558,15 @@ def test_g3_library_verdict_takes_the_worst_path_in_both_orders(chain, kinds, wo
 
 
 def test_g3_missing_value_fails():
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.g3_judge({"rise": 1e-10}, {"rise": 1e-10, "fall": 1e-10})
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.g3_judge({"rise": 1e-10, "fall": 1e-10}, {"fall": 1e-10})
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.g3_judge({"rise": 1e-10, "fall": float("nan")}, {"rise": 1e-10, "fall": 1e-10})
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.g3_library_verdict({})
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.g3_library_verdict({"chain": (dict(SIM), dict(SIM)), "kinds": ({"rise": 1e-10}, dict(SIM))})
 
 
@@ -564,19 +574,19 @@ def test_g3_missing_value_fails():
 
 
 def _bilinear(pin, kind, s, c):
-    return 0.01 + (1 + J.PINS.index(pin)) * 0.1 * s + (1 + J.KINDS.index(kind)) * 2.0 * c + 0.3 * s * c
+    return 0.01 + (1 + PINS.index(pin)) * 0.1 * s + (1 + KINDS.index(kind)) * 2.0 * c + 0.3 * s * c
 
 
 def _kinds_value(cell, pin, sense, ttype, kind, s, c):
     """Bilinear in slew and load, different for each cell, pin, sense and table kind."""
-    k = list(J.MADEUP_CELLS).index(cell)
+    k = list(MADEUP_CELLS).index(cell)
     return (0.01 + 0.002 * k + 0.001 * len(pin) + (0.004 if sense == "positive_unate" else 0.0)
             + (0.05 if ttype != "combinational" else 0.0)
-            + (0.2 + 0.01 * k) * s + (2.0 + J.KINDS.index(kind) + 0.1 * k) * c + 0.3 * s * c)
+            + (0.2 + 0.01 * k) * s + (2.0 + KINDS.index(kind) + 0.1 * k) * c + 0.3 * s * c)
 
 
 def _kinds_caps(cell, pin):
-    k = list(J.MADEUP_CELLS).index(cell)
+    k = list(MADEUP_CELLS).index(cell)
     return 0.0021 + 0.0002 * k + 0.0001 * len(pin), 0.0020 + 0.00015 * k + 0.0001 * len(pin)
 
 
@@ -585,7 +595,7 @@ def test_g3_sta_reads_a_madeup_chain_exactly(tmp_path):
     stages, each at the slew the stage before gives and the load of the next pin (its
     rise or fall capacitance) or the output load."""
     caps = {"A": (0.0030, 0.0020), "B": (0.0024, 0.0023), "C": (0.0025, 0.0024)}
-    lib = J.write_madeup_lib(tmp_path / "m.lib", _bilinear, caps=caps)
+    lib = write_madeup_lib(tmp_path / "m.lib", _bilinear, caps=caps)
     got = J.g3_sta(lib, tmp_path)
     for edge in ("rise", "fall"):
         slew, t, y = 0.05, 0.0, edge  # y: the edge at the stage's input
@@ -606,7 +616,7 @@ def test_g3_sta_reads_a_madeup_kinds_path_exactly(tmp_path, cells):
     gives and the load of the next cell's driven pin (its rise or fall capacitance) or the
     output load, through the timing group of the stage's sense with its ties (xor2_1 with B low:
     the positive_unate group, whose made-up values differ from the negative_unate one's)."""
-    lib = J.write_madeup_cells_lib(tmp_path / "m.lib", _kinds_value, cells=cells, caps=_kinds_caps)
+    lib = write_madeup_cells_lib(tmp_path / "m.lib", _kinds_value, cells=cells, caps=_kinds_caps)
     stages = J.g3_paths(cells)["kinds"]
     got = J.g3_sta(lib, tmp_path, stages, "kinds")
     for edge in J.G3_EDGES:
@@ -638,7 +648,7 @@ def test_g3_verilog_ties_the_side_inputs():
 
 def test_g3_setup_file_missing_or_garbled_fails(tmp_path):
     assert J.sec7_values()["output_load"] == 0.005
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         J.sec7_values(tmp_path / "setup_sec7.tcl")
     text = J.SEC7_TCL.read_text()
     control = planted.write_control(tmp_path / "control.tcl", text, "control copy, unchanged but for this line")
@@ -650,35 +660,35 @@ def test_g3_setup_file_missing_or_garbled_fails(tmp_path):
     for n, (bad, what) in enumerate(cases):
         assert bad != text
         p = planted.write(tmp_path / f"s{n}.tcl", bad, what)
-        with pytest.raises(J.CheckError):
+        with pytest.raises(CheckError):
             J.sec7_values(p)
 
 
 def test_g3_missing_library_fails(tmp_path):
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         J.g3_sta(tmp_path / "hd_hot150_plain.lib", tmp_path)
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         J.g3_sta(tmp_path / "hd_hot150_plain.lib", tmp_path, J.g3_paths(CI_FIVE)["kinds"], "kinds")
 
 
 def test_g3_garbled_library_fails(tmp_path):
-    lib = J.write_madeup_lib(tmp_path / "m.lib", _bilinear)
+    lib = write_madeup_lib(tmp_path / "m.lib", _bilinear)
     t = lib.read_text()
     cut = planted.write(tmp_path / "cut.lib", t[: len(t) // 3], "the library cut at a third of its length")
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.g3_sta(cut, tmp_path)
-    seven = J.write_madeup_cells_lib(tmp_path / "s.lib", _kinds_value).read_text()
+    seven = write_madeup_cells_lib(tmp_path / "s.lib", _kinds_value).read_text()
     nomux = planted.write(tmp_path / "nomux.lib", seven.replace('cell ("sky130_fd_sc_hd__mux2i_1")',
                                                                 'cell ("sky130_fd_sc_hd__mux2i_9")'),
                           "mux2i_1 renamed mux2i_9")
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.g3_sta(nomux, tmp_path, J.g3_paths(SEVEN)["kinds"], "kinds")
 
 
 @pytest.fixture(scope="module")
 def madeup_sta_text(tmp_path_factory):
     d = tmp_path_factory.mktemp("g3sta")
-    lib = J.write_madeup_lib(d / "m.lib", _bilinear)
+    lib = write_madeup_lib(d / "m.lib", _bilinear)
     J.g3_sta(lib, d)
     out = (d / "g3_path.log").read_text()
     J.parse_g3_paths(out)
@@ -688,7 +698,7 @@ def madeup_sta_text(tmp_path_factory):
 @pytest.fixture(scope="module")
 def madeup_kinds_text(tmp_path_factory):
     d = tmp_path_factory.mktemp("g3kinds")
-    lib = J.write_madeup_cells_lib(d / "m.lib", _kinds_value, caps=_kinds_caps)
+    lib = write_madeup_cells_lib(d / "m.lib", _kinds_value, caps=_kinds_caps)
     J.g3_sta(lib, d, J.g3_paths(SEVEN)["kinds"], "kinds")
     out = (d / "kinds.log").read_text()
     J.parse_g3_paths(out, stages=J.g3_paths(SEVEN)["kinds"])
@@ -740,7 +750,7 @@ def test_g3_garbled_sta_output_fails(madeup_sta_text, how):
     change, match = STA_GARBLES[how]
     bad = change(madeup_sta_text)
     assert bad != madeup_sta_text
-    with pytest.raises(J.CheckError, match=match):
+    with pytest.raises(CheckError, match=match):
         J.parse_g3_paths(bad)
 
 
@@ -764,12 +774,12 @@ def test_g3_garbled_kinds_sta_output_fails(madeup_kinds_text, how):
     change, match = KINDS_GARBLES[how]
     bad = change(madeup_kinds_text)
     assert bad != madeup_kinds_text
-    with pytest.raises(J.CheckError, match=match):
+    with pytest.raises(CheckError, match=match):
         J.parse_g3_paths(bad, stages=J.g3_paths(SEVEN)["kinds"])
 
 
 def test_g3_chain_report_is_not_the_kinds_path(madeup_sta_text):
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.parse_g3_paths(madeup_sta_text, stages=J.g3_paths(CI_FIVE)["kinds"])
 
 
@@ -829,7 +839,7 @@ def test_g3_ngspice_output_read_and_garbled_fails():
         }
         for what, (text, match) in bads.items():
             assert text != good, what
-            with pytest.raises(J.CheckError, match=match):
+            with pytest.raises(CheckError, match=match):
                 J.parse_g3_sim(text, stages)
 
 
@@ -842,7 +852,7 @@ def test_g3_fastest_edge_is_the_least_in_both_orders():
     for a, b in ((first, last), (last, first)):
         got = J.parse_g3_sim(_path_output(stages, tts={(a, "rise"): 16e-12, (b, "fall"): 90e-12}), stages)
         assert got["fastest"] == pytest.approx(16e-12)
-        with pytest.raises(J.CheckError, match=f"net {a} takes 14.90 ps"):
+        with pytest.raises(CheckError, match=f"net {a} takes 14.90 ps"):
             J.parse_g3_sim(_path_output(stages, tts={(a, "rise"): 14.9e-12, (b, "fall"): 90e-12}), stages)
 
 
@@ -851,9 +861,9 @@ def test_g3_run_at_its_bound_fails():
     deck = J.g3_deck("plain", 100.0, stages)
     bound = int(re.search(r"^stop after (\d+)$", deck, re.M).group(1))
     assert J.parse_g3_sim(_path_output(stages, points=bound - 1), stages, deck=deck)["bound"] == bound
-    with pytest.raises(J.CheckError, match="bound"):
+    with pytest.raises(CheckError, match="bound"):
         J.parse_g3_sim(_path_output(stages, points=bound), stages, deck=deck)
-    with pytest.raises(J.CheckError, match="stop after"):
+    with pytest.raises(CheckError, match="stop after"):
         J.parse_g3_sim(_path_output(stages), stages, deck=deck.replace("stop after", "stop when"))
 
 
@@ -864,8 +874,8 @@ def test_g3_ngspice_run_stopped_by_its_bound_fails(tmp_path):
     bad = re.sub(r"^stop after \d+$", "stop after 1000", deck, flags=re.M)
     assert bad != deck
     bad = planted.first_line(tmp_path / "x.sp", "the bound cut to 1000 time points") + "\n" + bad
-    with pytest.raises(J.CheckError, match="interrupted|failed|out of interval"):
-        J.run_ngspice(bad, tmp_path, "g3_bound", temp_c=100.0)
+    with pytest.raises(CheckError, match="interrupted|failed|out of interval"):
+        run_ngspice(bad, tmp_path, "g3_bound", temp_c=100.0)
 
 
 def _instance_map(deck, name, ports):
@@ -874,12 +884,12 @@ def _instance_map(deck, name, ports):
 
 
 def test_g3_deck_connects_ports_by_name():
-    for kind in J.NETLIST_KINDS:
+    for kind in NETLIST_KINDS:
         try:
             deck = J.g3_deck(kind, 150)
-        except J.CheckError as e:
+        except CheckError as e:
             pytest.fail(f"{kind} chain deck: {e}", pytrace=False)
-        path, ports, _ = J.cell_ports(kind)
+        path, ports, _ = cell_ports(kind)
         assert f'.include "{path}"' in deck
         for copy, _ in J.G3_COPIES:
             for k, (a, y) in enumerate((("in", "n1"), ("n1", "n2"), ("n2", "out")), 1):
@@ -893,7 +903,7 @@ def test_g3_deck_connects_ports_by_name():
 def _reordered_netlists(tmp_path, cells):
     """Each cell's kit subcircuit with its ports in reverse order, one file a cell, as a
     stand-in for Magic's extractions (whose port order differs from the kit's)."""
-    text = J.kit_netlist().read_text()
+    text = kit_netlist().read_text()
     for cell in cells:
         m = re.search(rf"^\.subckt {cell} ([^\n]*)$(.*?)^\.ends", text, re.M | re.S | re.I)
         ports = m.group(1).split()
@@ -905,22 +915,22 @@ def _reordered_netlists(tmp_path, cells):
 def test_g3_kinds_deck_connects_ports_by_name_and_ties_per_edge(tmp_path):
     stages = J.g3_paths(SEVEN)["kinds"]
     lay = _reordered_netlists(tmp_path, SEVEN)
-    for kind in J.NETLIST_KINDS:
+    for kind in NETLIST_KINDS:
         deck = J.g3_deck(kind, 100.0, stages, layout_dir=lay)
         for copy, e in J.G3_COPIES:
             nets = J.g3_copy_nets(stages, copy)
             edges = J.g3_net_edges(stages, e)
             for k, st in enumerate(stages):
-                path = J.cell_netlist(kind, st.cell, lay)
-                ports = J.cell_subckt_ports(path, st.cell)
+                path = cell_netlist(kind, st.cell, lay)
+                ports = cell_subckt_ports(path, st.cell)
                 if kind == "extracted":
-                    assert ports == list(reversed(J.subckt_ports(J.kit_netlist(), st.cell, want=None)[0]))
+                    assert ports == list(reversed(subckt_ports(kit_netlist(), st.cell, want=None)[0]))
                     assert f'.include "{path}"' in deck
                 want = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd",
                         st.pin: nets[k], st.out: nets[k + 1]}
                 want.update({p: "vpwr" if v else "vgnd" for p, v in st.ties(edges[k + 1])})
                 assert _instance_map(deck, f"{copy}_{st.inst}", ports) == want, (kind, copy, st.inst)
-        assert f'.include "{J.kit_netlist()}"' in deck or kind == "extracted"
+        assert f'.include "{kit_netlist()}"' in deck or kind == "extracted"
         assert "option temp=100" in deck and ".temp 100" in deck
     # the two o22ai_1 and mux2i_1 instances differ: each copy takes its edge's state
     deck = J.g3_deck("plain", 100.0, stages)
@@ -944,12 +954,12 @@ def test_g3_deck_step_and_bound():
 def test_g3_deck_fails_on_a_missing_or_wrong_netlist(tmp_path):
     stages = J.g3_paths(CI_FIVE)["kinds"]
     lay = _reordered_netlists(tmp_path, CI_FIVE[:-1])
-    with pytest.raises(J.CheckError, match="clkbuf_8.spice is missing"):
+    with pytest.raises(CheckError, match="clkbuf_8.spice is missing"):
         J.g3_deck("extracted", 100.0, stages, layout_dir=lay)
     _reordered_netlists(tmp_path, CI_FIVE)
-    t = (tmp_path / f"{J.HD}xor2_1.spice").read_text()
-    planted.write(tmp_path / f"{J.HD}xor2_1.spice", t.replace(" X ", " Q ", 1), "xor2_1's port X renamed Q")
-    with pytest.raises(J.CheckError, match="ports"):
+    t = (tmp_path / f"{HD}xor2_1.spice").read_text()
+    planted.write(tmp_path / f"{HD}xor2_1.spice", t.replace(" X ", " Q ", 1), "xor2_1's port X renamed Q")
+    with pytest.raises(CheckError, match="ports"):
         J.g3_deck("extracted", 100.0, stages, layout_dir=lay)
-    with pytest.raises(J.CheckError, match="neither plain nor extracted"):
+    with pytest.raises(CheckError, match="neither plain nor extracted"):
         J.g3_deck("nokit", 100.0, stages)

@@ -2,7 +2,7 @@
 error or warning, and its report_dcalc value at every grid point of every table (cell_rise,
 cell_fall, rise_transition, fall_transition) of every arc equals the written value.
 
-Equality tolerance (checks/judge_sta.py, dcalc_tolerance): |sta - written| <=
+Equality tolerance (checks/judge_g4.py, dcalc_tolerance): |sta - written| <=
 2 * 2^-24 * |written| + 0.5e-15 ns. OpenSTA holds a table value as a 32-bit float, rounded
 once when it reads the decimal and once when it scales it by the time unit (each at most half
 a unit in the last place, 2^-24 relative); report_dcalc prints 15 decimals (half a unit in the
@@ -19,7 +19,7 @@ three_state_disable arc as `TE v -> Z 0Z` (cell_rise, rise_transition) and `TE v
 full (the kit's scalars 0 it prints as "Table value constant"), so every table of every group
 is compared. OpenSTA times a group as its timing_sense says whatever the function, so G4 also
 requires the groups to be those the written function and three_state imply
-(judge_sta.function_group_problems): a flipped sense fails.
+(judge_g4.function_group_problems): a flipped sense fails.
 
 Planted cases run on copies of a base library: the real sample that `make all` writes,
 work/lib/hd_hot150_plain.lib and the made-up test library tests/cases/madeup_nand3_1.lib (made-up
@@ -36,7 +36,9 @@ from pathlib import Path
 
 import pytest
 
-import judge_sta as J
+import judge_g4 as J
+from shared.liberty import LibertyError, parse_liberty_for_tools
+from shared.tools import numbered_run_folder
 import planted
 from conftest import (LIB, MADEUP_LIB, REPO, all_libraries, corner_of, lib_id, require_file)
 
@@ -71,7 +73,7 @@ def g4_results():
              "fall_transition), the disable transitions looked up in savt's full tables.",
              "Written by checks/test_g4_sta.py.", ""]
     for lib in all_libraries():
-        run = J.run_folder("g4_" + lib_id(lib).replace("/", "_")[:50])
+        run = numbered_run_folder("g4_" + lib_id(lib).replace("/", "_")[:50])
         r = {"run": run, "read": None, "dcalc": None, "compared": []}
         if lib.is_file():
             r["read"] = J.g4_read(lib, run)
@@ -86,8 +88,8 @@ def g4_results():
                      f"run {rel_run}): read {'clean' if not r['read'] else 'FAIL'}, "
                      f"{len(r['compared'])} values compared -> {'pass' if ok else 'FAIL'}")
         try:
-            tabs, _ = J.tables(J.parse_liberty(lib), lib)
-        except J.LibertyError:
+            tabs, _ = J.tables(parse_liberty_for_tools(lib), lib)
+        except LibertyError:
             tabs = []
         kinds = {}
         key_t = {(t.cell, t.related, t.pin, t.type, t.sense, t.kind): t for t in tabs}
@@ -122,7 +124,7 @@ def test_g4_dcalc_equals_written(lib, sta_tool, g4_results):
     problems, compared = r["dcalc"], r["compared"]
     assert problems == [], "\n".join(problems[:40])
     # every timing group has all four tables compared, at every grid point
-    tabs, _ = J.tables(J.parse_liberty(lib), lib)
+    tabs, _ = J.tables(parse_liberty_for_tools(lib), lib)
     groups = {}
     for (cell, rel, pin, ty, se, kind, _s, _c), _v, _w, _t in compared:
         groups.setdefault((cell, rel, pin, ty, se), []).append(kind)
@@ -257,7 +259,7 @@ def test_g4_single_table_mismatch_through_sta(base_path, sign, sta_tool, run_dir
     """OpenSTA reads a copy in which one value of one table differs (by 100 times the
     tolerance); judged against the written library, only that value fails."""
     base = require_file(base_path)
-    lib = J.parse_liberty(base)
+    lib = parse_liberty_for_tools(base)
     tabs, _ = J.tables(lib, base)
     t = [x for x in tabs if x.kind == "rise_transition"][-1]
     i, j = len(t.slews) // 2, len(t.loads) - 1
@@ -297,7 +299,7 @@ def base_outputs(request):
         if not lib.is_file():
             out[name] = (lib, None)
             continue
-        run = J.run_folder(f"g4_base_{name}")
+        run = numbered_run_folder(f"g4_base_{name}")
         p, outputs = J.g4_dcalc_run(lib, run)
         out[name] = (lib, outputs if not p else None)
     return out
@@ -344,7 +346,7 @@ def test_g4_tolerance_limit_each_side(base_outputs, name, kind, factor, fails):
     """One table value at one point moved just past (or just inside) the tolerance, above and
     below the written value, while every other value is as OpenSTA printed it."""
     lib, outputs = outputs_for(base_outputs, name)
-    tabs, _ = J.tables(J.parse_liberty(lib), lib)
+    tabs, _ = J.tables(parse_liberty_for_tools(lib), lib)
     t = [x for x in tabs if x.kind == kind][0]
     i, j = len(t.slews) - 1, 1          # last slew, second load
     w = t.values[i][j]
@@ -458,12 +460,12 @@ def test_liberty_reader_names_file_and_line(tmp_path):
     text = MADEUP_LIB.read_text().splitlines()
     text.insert(40, "    this is not liberty ;")
     bad = planted.write(tmp_path / "bad.lib", "\n".join(text) + "\n", "a line that is not Liberty")
-    with pytest.raises(J.LibertyError, match=rf"{re.escape(str(bad))}:42:"):
-        J.parse_liberty(bad)
+    with pytest.raises(LibertyError, match=rf"{re.escape(str(bad))}:42:"):
+        parse_liberty_for_tools(bad)
 
 
 def test_liberty_reader_reads_made_up_tables():
-    lib = J.parse_liberty(MADEUP_LIB)
+    lib = parse_liberty_for_tools(MADEUP_LIB)
     tabs, problems = J.tables(lib, MADEUP_LIB)
     assert problems == []
     assert len(tabs) == 12
@@ -488,7 +490,7 @@ def test_g4_tables_of_one_output_on_two_grids_fail(base_path, tmp_path):
     table2 = table[:m.start(1)] + ", ".join(vals) + table[m.end(1):]
     copy = planted.write(tmp_path / "two_grids.lib", text[:a] + table2 + text[b:],
                          "the last load index of the first fall_transition table moved by 1 %")
-    _, problems = J.tables(J.parse_liberty(copy), copy)
+    _, problems = J.tables(parse_liberty_for_tools(copy), copy)
     assert len(problems) == 1 and "different grids" in problems[0], problems
 
 
@@ -501,7 +503,7 @@ ARC_KINDS = ["negative_unate", "positive_unate",
 
 def real_base(base_outputs):
     lib, outputs = outputs_for(base_outputs, "real")
-    tabs, problems = J.tables(J.parse_liberty(lib), lib)
+    tabs, problems = J.tables(parse_liberty_for_tools(lib), lib)
     assert problems == []
     return lib, outputs, tabs
 
@@ -648,7 +650,7 @@ def test_g4_function_groups_judge():
     """The groups a function implies: nand3_1-like (negative_unate per pin), xor (both senses
     per pin), a buffer (positive_unate), einvp_2's three_state (TE: enable positive_unate and
     disable negative_unate; A: negative_unate)."""
-    from judge_entry import eval_expr, parse_expr
+    from shared.expressions import eval_expr, parse_expr
     def keys(func, ts, ins, pin):
         return J._function_keys(parse_expr(func, ins), parse_expr(ts, ins) if ts else None, ins,
                                 pin, eval_expr)

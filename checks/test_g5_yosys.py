@@ -3,7 +3,7 @@ library, and the mapped netlist is proven equal to the design; a library holding
 cell kind is mapped onto more than one.
 
 ABC's own Liberty mapping cannot map onto savt's libraries (no plain inverter, no NAND2), so the
-route (checks/judge_sta.py, g5_plan) reads the cells a library holds and chooses per generic gate
+route (checks/judge_g5.py, g5_plan) reads the cells a library holds and chooses per generic gate
 type the cell that implements it: NAND onto nand3_1 (A tied high), else a21oi_2, o22ai_1 or
 mux2i_1 with tied inputs; the inverter onto nand3_1 (B, C tied high), else a21oi_2, o22ai_1,
 mux2i_1, xor2_1 or einvp_2 (TE tied high); AOI3 onto a21oi_2, OAI4 onto o22ai_1, XOR onto xor2_1,
@@ -40,14 +40,16 @@ from pathlib import Path
 
 import pytest
 
-import judge_sim as JM
-import judge_sta as J
+import judge_g5 as J
+from shared.liberty import parse_liberty_for_tools
+from shared.libraries import savt_runs
+from shared.tools import REPORTS, numbered_run_folder
 import planted
 from conftest import (CORNERS, KINDS, LIB, MADEUP_LIB, REPO, all_libraries, lib_id,
                       listed_cells, require_file)
 
 P = J.G5_PREFIX
-REPORT = JM.REPORTS / "g5-yosys.txt"
+REPORT = REPORTS / "g5-yosys.txt"
 SAT_LINE = "yosys sat -verify -prove-asserts -enable_undef -set-def-inputs -show-ports g5_miter\n"
 
 
@@ -107,7 +109,7 @@ _RESULTS = {}
 def g5_result(lib: Path):
     """G5 on one real library, run once per session (the test and the report share it)."""
     if lib not in _RESULTS:
-        run = J.run_folder("g5_" + re.sub(r"[^\w-]", "_", lib_id(lib)))
+        run = numbered_run_folder("g5_" + re.sub(r"[^\w-]", "_", lib_id(lib)))
         problems, summary = J.g5(lib, run)
         _RESULTS[lib] = (problems, summary, run)
     return _RESULTS[lib]
@@ -159,7 +161,7 @@ def test_g5_report_written(yosys_tool):
             continue
         problems, summary, run = g5_result(lib)
         verdict = "proven equal" if not problems else f"FAILED ({len(problems)} problems)"
-        runs = JM.savt_runs(lib)
+        runs = savt_runs(lib)
         lines.append(f"{rel} ({runs if runs == 'run not stated' else 'savt run ' + runs}): "
                      f"{verdict}; cells held {len(summary['held'])}, kinds used "
                      f"{len(summary['used'])}: {used_text(summary)}")
@@ -291,7 +293,7 @@ def test_g5_garbled_library_fails(base_path, yosys_tool, run_dir):
     problems, _ = J.g5(copy, run_dir)
     assert problems
     # the same garbled file given to Yosys directly fails there too
-    held, _ = J.g5_cells(J.parse_liberty(base), base)
+    held, _ = J.g5_cells(parse_liberty_for_tools(base), base)
     impl, designs, _ = J.g5_plan(held)
     p, result = J.g5_run(copy, run_dir, designs[0])
     assert p == [] and J.g5_judge(copy, result, designs[0], impl)
@@ -327,7 +329,7 @@ def test_g5_library_with_an_unknown_cell_fails(base_path, yosys_tool, run_dir):
     problems, _ = J.g5(copy, run_dir)
     assert any("madeup_other: G5 has no mapping for it" in p for p in problems), problems
     # and Yosys itself, given the plan for the base library, finds no such cell
-    held, _ = J.g5_cells(J.parse_liberty(base), base)
+    held, _ = J.g5_cells(parse_liberty_for_tools(base), base)
     impl, designs, _ = J.g5_plan(held)
     p, result = J.g5_run(copy, run_dir, designs[0])
     assert p == [] and J.g5_judge(copy, result, designs[0], impl)
@@ -395,7 +397,7 @@ def test_g5_two_kinds_mapped_onto_one_fails(yosys_tool, run_dir):
 
 # ------------------------------------------------------------------ planted techmap and script faults
 def plan_for(base):
-    held, p = J.g5_cells(J.parse_liberty(base), base)
+    held, p = J.g5_cells(parse_liberty_for_tools(base), base)
     assert p == []
     impl, designs, p = J.g5_plan(held)
     assert p == []
@@ -492,7 +494,7 @@ def test_g5_undecided_proof_fails(base_path, how, yosys_tool, run_dir):
 
 @pytest.fixture(scope="module")
 def good_result():
-    run = J.run_folder("g5_good_madeup")
+    run = numbered_run_folder("g5_good_madeup")
     base = require_file(MADEUP_LIB, "made-up test library")
     impl, designs = plan_for(base)
     d = designs[0]

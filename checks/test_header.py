@@ -20,7 +20,9 @@ from pathlib import Path
 
 import pytest
 
-import judge_sta as J
+from shared.liberty import LibertyError, parse_liberty_for_tools
+from shared.sta import sta, tcl_quote
+from shared.tools import numbered_run_folder
 from conftest import (LIB, MADEUP_LIB, REPO, all_libraries, corner_of, lib_id, require_file)
 
 # ------------------------------------------------------------------ expected, from the text
@@ -83,8 +85,8 @@ def header_problems(lib_path, corner) -> list[str]:
     if not lib_path.is_file():
         return [f"{lib_path}: no such library"]
     try:
-        lib = J.parse_liberty(lib_path)
-    except J.LibertyError as e:
+        lib = parse_liberty_for_tools(lib_path)
+    except LibertyError as e:
         return [str(e)]
     p = []
     proc, temp, volt = CORNERS[corner]
@@ -139,9 +141,9 @@ def test_expected_header_is_the_kits():
     require_file(kit, "kit Liberty")
     text = kit.read_text()
     head = text[: text.index("\n    cell (")] + "\n}\n"
-    hdr = Path(J.run_folder("kit_header")) / "kit_header.lib"
+    hdr = Path(numbered_run_folder("kit_header")) / "kit_header.lib"
     hdr.write_text(head)
-    lib = J.parse_liberty(hdr)
+    lib = parse_liberty_for_tools(hdr)
     for k, v in UNITS.items():
         assert lib.attr(k) == v, k
     cu = lib.cplx("capacitive_load_unit")[0][1]
@@ -184,9 +186,9 @@ def test_header_value_just_past_fails(base_path, name, value):
     base = require_file(base_path)
     text = base.read_text()
     if value in ("+1e-6", "-1e-6"):
-        old = J.parse_liberty(base).attr(name)
+        old = parse_liberty_for_tools(base).attr(name)
         value = f"{float(old) + float(value):.10f}"
-    copy = J.run_folder("header_plant") / "planted.lib"
+    copy = numbered_run_folder("header_plant") / "planted.lib"
     copy.write_text(simple_attr_changed(text, name, value))
     problems = header_problems(copy, "hot150")
     assert len(problems) == 1 and name in problems[0], problems
@@ -203,7 +205,7 @@ def test_operating_conditions_just_past_fails(base_path, what, delta):
     rx = re.compile(rf"(\b{what}\s*:\s*)([^;]*);")
     old = float(rx.search(grp).group(2))
     grp2 = rx.sub(lambda k: k.group(1) + f"{old + delta:.10f};", grp, count=1)
-    copy = J.run_folder("header_plant") / "planted.lib"
+    copy = numbered_run_folder("header_plant") / "planted.lib"
     copy.write_text(text[:m.start()] + grp2 + text[m.end():])
     problems = header_problems(copy, "hot150")
     assert len(problems) == 1 and f"operating_conditions {what}" in problems[0], problems
@@ -224,7 +226,7 @@ def test_header_capacitive_unit_fails(base_path):
     changed, n = re.subn(r'capacitive_load_unit\s*\([^)]*\)', 'capacitive_load_unit(1, "ff")',
                          text)
     assert n == 1
-    copy = J.run_folder("header_plant") / "planted.lib"
+    copy = numbered_run_folder("header_plant") / "planted.lib"
     copy.write_text(changed)
     problems = header_problems(copy, "hot150")
     assert len(problems) == 1 and "capacitive_load_unit" in problems[0]
@@ -235,7 +237,7 @@ def test_header_attribute_removed_fails(base_path):
     text = base.read_text()
     changed, n = re.subn(r"^\s*slew_derate_from_library\s*:[^;]*;\s*\n", "", text, flags=re.M)
     assert n == 1
-    copy = J.run_folder("header_plant") / "planted.lib"
+    copy = numbered_run_folder("header_plant") / "planted.lib"
     copy.write_text(changed)
     problems = header_problems(copy, "hot150")
     assert len(problems) == 1 and "slew_derate_from_library" in problems[0]
@@ -324,11 +326,11 @@ def sta_setup(setup_file, run, lib=MADEUP_LIB):
     v = run / "sec7_chain.v"
     v.write_text(CHAIN_V)
     sdc = run / "sec7.sdc"
-    rc, out, err = J.sta([f"read_liberty {J.tcl_quote(lib)}",
-                          f"read_verilog {J.tcl_quote(v)}",
+    rc, out, err = sta([f"read_liberty {tcl_quote(lib)}",
+                          f"read_verilog {tcl_quote(v)}",
                           "link_design sec7_chain",
-                          f"source {J.tcl_quote(setup_file)}",
-                          f"write_sdc -no_timestamp -digits {SDC_DIGITS} {J.tcl_quote(sdc)}",
+                          f"source {tcl_quote(setup_file)}",
+                          f"write_sdc -no_timestamp -digits {SDC_DIGITS} {tcl_quote(sdc)}",
                           'puts "SEC7 end"'], run, "sec7")
     p = []
     if rc != 0:

@@ -1,7 +1,7 @@
 """Independent device check (the specification, sections 3.7 and 5.1).
 
 Every row of savt's work/yfunc.tsv (every device and temperature) against the checks' own
-Y-function chain (judge_sim.y_chain) on the checks' own sweep of the same device as placed
+Y-function chain (judge_device.y_chain) on the checks' own sweep of the same device as placed
 (checks/decks/dev_idvg.sp: tt models, VDS 13 mV, VG 0 to 1.8 V in 5 mV steps, pfets with pfet
 signs, sa/sb/sd where the hdll netlist gives them, -40/25/125/150 C, each analysis temperature
 read back from ngspice's printout and from a `temper` sensor). The chain is the same definition
@@ -26,13 +26,15 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import judge_sim as J  # noqa: E402
+import judge_device as J  # noqa: E402
+from madeup import analytic_curve  # noqa: E402
+from shared.tools import CheckError, REPO, REPORTS, run_folder  # noqa: E402
 
-YFUNC = J.REPO / "work" / "yfunc.tsv"
-SAVT_REPORT = J.REPORTS / "device-report.txt"   # savt's reasons for `undefined`
-REPORT = J.REPORTS / "device-check.txt"         # this check's report
-CASE_PY = J.REPO / "tests" / "cases" / "yfunc_checkcase.py"
-CASE_TSV = J.REPO / "tests" / "cases" / "yfunc_checkcase.tsv"
+YFUNC = REPO / "work" / "yfunc.tsv"
+SAVT_REPORT = REPORTS / "device-report.txt"   # savt's reasons for `undefined`
+REPORT = REPORTS / "device-check.txt"         # this check's report
+CASE_PY = REPO / "tests" / "cases" / "yfunc_checkcase.py"
+CASE_TSV = REPO / "tests" / "cases" / "yfunc_checkcase.tsv"
 
 
 def _fail(e):
@@ -54,7 +56,7 @@ def _sweep_all(folder, devs):
 
 def _rel(p):
     try:
-        return str(Path(p).relative_to(J.REPO))
+        return str(Path(p).relative_to(REPO))
     except ValueError:
         return str(p)
 
@@ -70,7 +72,7 @@ def report_lines(judged, failures, folder, kit):
     out = [f"Independent device check (checks/test_indep_device.py), own run "
            f"{_rel(folder)}: savt's {_rel(YFUNC)} (savt run "
            f"{', '.join(runs) or 'none'}) against the checks' own sweep (checks/decks/dev_idvg.sp) "
-           "and their own Y-function chain (checks/judge_sim.py, y_chain).",
+           "and their own Y-function chain (checks/judge_device.py, y_chain).",
            "Limits (the specification, section 5.1): vth_v and vth2_v within 2 mV; beta, theta1, "
            "theta2, beta2 within 5 % of the magnitude of the check's value.",
            "150 C lies outside the models' -40 to 125 C range: the 150 C rows (marked *) "
@@ -110,11 +112,11 @@ def test_devices_against_savt():
         rows = J.read_yfunc(YFUNC)
         kit = J.kit_cell_devices()
         devs = sorted(set(kit) | {k[:7] for k in rows}, key=J.dev_label)
-        folder = J.run_folder("devices")
+        folder = run_folder("devices")
         curves = _sweep_all(folder, devs)
         own = {d: {t: J.y_chain(*curves[d][t]) for t in J.DEV_TEMPS} for d in devs}
         error = None
-    except J.CheckError as e:
+    except CheckError as e:
         error = e
     if error:
         _fail(f"the device check cannot run: {error}")
@@ -142,7 +144,7 @@ def test_chain_recovers_analytic_curves(vth, beta, t1, t2):
     exponential join below Vth + 50 mV): Vth2 within 0.2 mV and beta2, theta1 within 0.5 %, a
     tenth of the judged limits; theta2 within 0.5 % of theta1's magnitude; the rebuilt ID and gm
     within 0.01 %. Where theta2 = 0 regression 1 recovers Vth and beta too."""
-    r = J.y_chain(*J.analytic_curve(vth, beta, t1, t2))
+    r = J.y_chain(*analytic_curve(vth, beta, t1, t2))
     assert not r["why"], r["why"]
     assert abs(r["vth2"] - vth) < 2e-4
     assert abs(r["beta2"] / beta - 1) < 5e-3
@@ -177,7 +179,7 @@ def test_chain_undefined_where_f_has_no_root(monkeypatch):
         return None if r is None else (r[0] + 1.0, r[1])
 
     monkeypatch.setattr(J._Window, "reg3", shifted)
-    r = J.y_chain(*J.analytic_curve(0.7, 8e-4, 0.45, 0.13))
+    r = J.y_chain(*analytic_curve(0.7, 8e-4, 0.45, 0.13))
     assert r["vth"] is not None
     for q in ("vth2", "beta2", "theta1", "theta2"):
         assert r[q] is None and J.DEV_WHY_NOROOT in r["why"][q]
@@ -387,7 +389,7 @@ GARBLES = {
 def test_garbled_table_fails(tmp_path, why):
     edit, says = GARBLES[why]
     p = _copy(tmp_path, "garbled.tsv", why, edit)
-    with pytest.raises(J.CheckError, match=re.escape(says)):
+    with pytest.raises(CheckError, match=re.escape(says)):
         J.read_yfunc(p)
 
 
@@ -399,12 +401,12 @@ def test_missing_column_fails(tmp_path, col):
         return ["\t".join(f for n, f in enumerate(x.split("\t")) if n != ci) for x in body]
 
     p = _copy(tmp_path, "nocol.tsv", f"column {col} removed", drop)
-    with pytest.raises(J.CheckError, match="header"):
+    with pytest.raises(CheckError, match="header"):
         J.read_yfunc(p)
 
 
 def test_missing_table_fails(tmp_path):
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         J.read_yfunc(tmp_path / "yfunc.tsv")
 
 
@@ -526,14 +528,14 @@ def test_sweep_fault_fails(tmp_path, why):
     f = dict(SWEEP_FAULTS[why])
     read = f.pop("read", f.get("polarity", "n"))
     out = _sweep_files(tmp_path, **f)
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.dev_read_sweep(tmp_path, out, read)
 
 
 def test_sweep_file_missing(tmp_path):
     out = _sweep_files(tmp_path)
     (tmp_path / J.DEV_FILES[125]).unlink()
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         J.dev_read_sweep(tmp_path, out, "n")
 
 
@@ -593,18 +595,18 @@ def test_kit_reader_on_a_small_netlist(tmp_path):
 @pytest.mark.parametrize("extra", [" nf=2", " mult=2", " w=1", " sa"])
 def test_kit_reader_refuses_what_it_cannot_place(tmp_path, extra):
     twins, files = _netlists(tmp_path, extra)
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         J.kit_cell_devices(twins, files)
 
 
 def test_kit_reader_missing_cell_or_file(tmp_path):
     twins, files = _netlists(tmp_path)
     twins.write_text("sky130_fd_sc_hd__inv_1 sky130_fd_sc_hdll__inv_2\n")
-    with pytest.raises(J.CheckError, match="no complete subcircuit"):
+    with pytest.raises(CheckError, match="no complete subcircuit"):
         J.kit_cell_devices(twins, files)
     twins, files = _netlists(tmp_path)
     files["hd"].unlink()
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         J.kit_cell_devices(twins, files)
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         J.kit_cell_devices(tmp_path / "none.txt", files)

@@ -5,7 +5,7 @@ Libraries: conftest's all_libraries() (the merged work/lib/hd_<corner>_<kind>.li
 per-cell work/lib/<corner>/<kind>/<cell>.lib). Every cell a library holds is judged; a cell the
 cell list names (conftest.listed_cells(); for a per-cell library its own cell) missing from it
 fails, except in an extracted library a cell that MISSES.md names on a row whose first cell
-names the hd cell, the corner and 'extracted' (judge_entry.misses_row).
+names the hd cell, the corner and 'extracted' (shared/misses.py, misses_row).
 
 The checks' own figure (checks/judge_pincap.py, checks/decks/pincap.sp), on the netlist the
 library was made from (plain: the kit's hd SPICE netlist; extracted: Magic's
@@ -66,15 +66,18 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import judge_entry as E  # noqa: E402
+from shared import libraries, netlists  # noqa: E402
+from shared.liberty import parse_liberty  # noqa: E402
+from shared.liberty_tables import lib_units  # noqa: E402
+from shared.misses import listed_miss  # noqa: E402
+from shared.tools import CheckError, REPORTS, session_folder  # noqa: E402
 import judge_pincap as P  # noqa: E402
-import judge_sim as J  # noqa: E402
 import planted  # noqa: E402
 from conftest import CORNERS, KINDS, LIB, REPO, all_libraries, lib_id, listed_cells  # noqa: E402
 
-REPORT = J.REPORTS / "pin-capacitance.txt"
+REPORT = REPORTS / "pin-capacitance.txt"
 MISSES = REPO / "MISSES.md"
-TEMPS = {c: J.CORNERS[c][1] for c in CORNERS}
+TEMPS = {c: libraries.CORNERS[c][1] for c in CORNERS}
 MERGED = [(c, k) for c in CORNERS for k in KINDS]
 MERGED_IDS = [f"{c}-{k}" for c, k in MERGED]
 COMBOS = [(k, TEMPS[c]) for c in CORNERS for k in KINDS]
@@ -83,7 +86,7 @@ SWAP_MISS = "Pin capacitance rise/fall swap"
 
 
 def folder():
-    return J.session_folder("pincap")
+    return session_folder("pincap")
 
 
 FIG = P.Figures(folder)
@@ -100,10 +103,10 @@ def where_of(path):
     if len(rel.parts) == 1:
         parts = rel.stem.split("_")
         if len(parts) != 3 or parts[0] != "hd" or parts[1] not in CORNERS or parts[2] not in KINDS:
-            raise J.CheckError(f"{path}: not a merged library name hd_<corner>_<kind>.lib")
+            raise CheckError(f"{path}: not a merged library name hd_<corner>_<kind>.lib")
         return parts[1], parts[2], listed_cells(), None
     if len(rel.parts) != 3 or rel.parts[0] not in CORNERS or rel.parts[1] not in KINDS:
-        raise J.CheckError(f"{path}: not work/lib/<corner>/<kind>/<cell>.lib")
+        raise CheckError(f"{path}: not work/lib/<corner>/<kind>/<cell>.lib")
     return rel.parts[0], rel.parts[1], [rel.stem], rel.stem
 
 
@@ -114,10 +117,10 @@ def _prefetch():
     for corner, kind in MERGED:
         try:
             _, cells, _ = P.read_library(merged_path(corner, kind), corner)
-        except J.CheckError:
+        except CheckError:
             continue
         for w in cells.values():
-            if isinstance(w, J.CheckError):
+            if isinstance(w, CheckError):
                 continue
             for k, t in COMBOS:
                 jobs.append((k, t, w))
@@ -163,9 +166,9 @@ def _other(seq, x):
 def _held(path):
     try:
         _, cells, _ = P.read_library(path, where_of(path)[0])
-    except J.CheckError:
+    except CheckError:
         return set()
-    return {n for n, w in cells.items() if not isinstance(w, J.CheckError)}
+    return {n for n, w in cells.items() if not isinstance(w, CheckError)}
 
 
 def wrong_pairing(corner, kind, against):
@@ -306,8 +309,8 @@ def swap_results(corner, kind):
     _, cells, _ = P.read_library(path, corner)
     out = []
     for c in v.cells:
-        if c.own is None or isinstance(cells.get(c.cell), J.CheckError):
-            raise J.CheckError(f"{path.name} {c.cell}: " + "; ".join(c.problems))
+        if c.own is None or isinstance(cells.get(c.cell), CheckError):
+            raise CheckError(f"{path.name} {c.cell}: " + "; ".join(c.problems))
         w = cells[c.cell]
         own = {p: c.own.states(p) for p in c.own.pins()}
         for pin in w.inputs:
@@ -329,8 +332,8 @@ def test_pincap_swap_on_the_written_libraries(corner, kind):
     caught, the row must go."""
     try:
         res = swap_results(corner, kind)
-        row = J.listed_miss(SWAP_MISS)
-    except J.CheckError as e:
+        row = listed_miss(SWAP_MISS)
+    except CheckError as e:
         pytest.fail(f"swap check of hd_{corner}_{kind}.lib cannot run: {e}", pytrace=False)
     lines = [f"hd_{corner}_{kind}.lib {cell} {pin}: |rise - fall| {gap * 100:.3f} % of the greatest: swap "
              + ("caught" if caught else "passes (not observable within the bound)")
@@ -350,10 +353,10 @@ def test_pincap_swap_row_goes_once_every_swap_is_caught():
     over the four merged libraries together (a swap caught on one library alone does not clear
     it)."""
     try:
-        row = J.listed_miss(SWAP_MISS)
+        row = listed_miss(SWAP_MISS)
         missed = [f"hd_{c}_{k}.lib {cell} {pin}" for c, k in MERGED
                   for cell, pin, _, caught in swap_results(c, k) if not caught]
-    except J.CheckError as e:
+    except CheckError as e:
         pytest.fail(f"swap check cannot run: {e}", pytrace=False)
     if not missed:
         assert row is None, f"every swap is caught; drop the MISSES.md row: {row}"
@@ -402,7 +405,7 @@ def test_pincap_report_written():
             lines += [f"  FAIL {x}" for x in p]
             for o in owns:
                 lines += approach_lines(o)
-    except J.CheckError as e:
+    except CheckError as e:
         pytest.fail(f"pin capacitance report cannot be written: {e}", pytrace=False)
     REPORT.parent.mkdir(exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
@@ -510,15 +513,15 @@ def test_pincap_swap_of_values_within_the_bound_changes_no_verdict(pin, f):
 def test_pincap_missing_pin_fails():
     w = _written()
     del w["C"]
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         P.judge_values("c", w, OWN)
     own = {p: dict(v) for p, v in OWN.items()}
     del own["B"]
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         P.judge_values("c", _written(), own)
     w = _written()
     del w["A"]["capacitance"]
-    with pytest.raises(J.CheckError):
+    with pytest.raises(CheckError):
         P.judge_values("c", w, OWN)
 
 
@@ -566,7 +569,7 @@ def test_states_refuse_what_they_cannot_place():
     einvp_2: TE then moves nothing), is a CheckError naming the place."""
     for w in (_cell(["A", "TE"], "(!A", "(TE')"), _cell(["A", "TE"], "(!A)", "(TE''"),
               _cell(["A", "TE"], "(!A) & Q", "(TE')"), _cell(["A", "TE"], "(!A)")):
-        with pytest.raises(J.CheckError, match="made-up:"):
+        with pytest.raises(CheckError, match="made-up:"):
             P.copies(w)
 
 
@@ -619,13 +622,13 @@ def test_pincap_garbled_output_fails():
                 _deck_output(high=(0.3, 1.43, 0.17)),     # A driven low, 0.3 V off its rail
                 _deck_output(cs=(-1.0, 0.5)),             # negative at 0 V
                 _deck_output(cs=(1.0, -3.0))):            # integral negative
-        with pytest.raises(J.CheckError):
+        with pytest.raises(CheckError):
             P.parse_ac(bad, CPS)
 
 
 def test_pincap_missing_measurement_fails():
     names = ["q1r_at", "q1r0"]
-    with pytest.raises(J.CheckError, match="missing"):
+    with pytest.raises(CheckError, match="missing"):
         P.parse_edges("q1r_at = 1e-3\n", CPS[:1], names)
 
 
@@ -699,7 +702,7 @@ def test_pincap_one_pin_failing_among_passing_on_the_written_library(tmp_path):
     assert v.ok, "\n".join(v.failures())
     c = v.cells[len(v.cells) // 2]
     r = next(r for r in c.rows if r.key == "rise_capacitance" and r.pin == c.own.pins()[-1])
-    _, cunit = J.lib_units(J.parse_liberty(base))
+    _, cunit = lib_units(parse_liberty(base))
     for f, fails in ((1.001, True), (0.999, False)):
         val = r.greatest * (1 + f * P.REL["rise_capacitance"]) / cunit
         p = _plant(tmp_path, base, lambda t: _in_pin(t, c.cell, r.pin, "rise_capacitance", lambda v: f"{val:.10f}"),
@@ -720,7 +723,7 @@ def test_pincap_least_written_fails_on_the_written_library(tmp_path):
         pytest.fail(f"{base.name}: no pin with several states", pytrace=False)
     s, c, pin = max(spread, key=lambda x: x[0])
     print(f"{c.cell} {pin}: states {c.own.states(pin)}, spread {s * 100:.3f} %")
-    _, cunit = J.lib_units(J.parse_liberty(base))
+    _, cunit = lib_units(parse_liberty(base))
     least = min(c.own.states(pin).values()) / cunit
 
     def plant(t):
@@ -788,10 +791,10 @@ def test_pincap_listed_cell_missing_fails(tmp_path):
 
 
 def test_pincap_missing_extracted_netlist_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(E, "LAYOUT", tmp_path)
+    monkeypatch.setattr(netlists, "LAYOUT", tmp_path)
     w = _cell("ABC", "(!A) | (!B) | (!C)")
     w.name = "sky130_fd_sc_hd__nand3_1"
-    with pytest.raises(J.CheckError, match="extracted netlist of sky130_fd_sc_hd__nand3_1: .* is missing"):
+    with pytest.raises(CheckError, match="extracted netlist of sky130_fd_sc_hd__nand3_1: .* is missing"):
         P.measure(tmp_path, "extracted", 150.0, w.name, w.inputs, w.output, P.copies(w))
 
 

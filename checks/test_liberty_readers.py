@@ -1,7 +1,7 @@
-"""The checks' Liberty readers (judge_sim.parse_liberty for G1, G2, G3 and F-c; judge_sta's for
-G4 and G5) refuse an attribute given twice in one group, naming the file and the line, and so
-do the table readers for a table part (index_1, index_2, values) or a unit given twice. A copy
-with each such planted change must fail; the unchanged base must read.
+"""The checks' Liberty readers (shared/liberty.py: parse_liberty for G1, G2, G3 and F-c;
+parse_liberty_for_tools for G4 and G5) refuse an attribute given twice in one group, naming the
+file and the line, and so do the table readers for a table part (index_1, index_2, values) or a
+unit given twice. A copy with each such planted change must fail; the unchanged base must read.
 """
 import re
 import sys
@@ -10,19 +10,23 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import judge_sim as JS  # noqa: E402
-import judge_sta as JT  # noqa: E402
+import judge_g4 as JT  # noqa: E402
+from madeup import write_madeup_lib  # noqa: E402
+from shared.kit import CELL, PINS  # noqa: E402
+from shared.liberty import LibertyError, parse_liberty, parse_liberty_for_tools  # noqa: E402
+from shared.liberty_tables import KINDS, nand3_tables, pin_caps  # noqa: E402
+from shared.tools import CheckError  # noqa: E402
 import planted  # noqa: E402
 import test_fc_long_l as FC  # noqa: E402
 
 
 def _bilinear(pin, kind, s, c):
-    return 0.01 + (1 + JS.PINS.index(pin)) * 0.1 * s + (1 + JS.KINDS.index(kind)) * 2.0 * c + 0.3 * s * c
+    return 0.01 + (1 + PINS.index(pin)) * 0.1 * s + (1 + KINDS.index(kind)) * 2.0 * c + 0.3 * s * c
 
 
 @pytest.fixture(scope="module")
 def base(tmp_path_factory):
-    return JS.write_madeup_lib(tmp_path_factory.mktemp("lib") / "m.lib", _bilinear)
+    return write_madeup_lib(tmp_path_factory.mktemp("lib") / "m.lib", _bilinear)
 
 
 def after_first(text, anchor, line):
@@ -46,9 +50,9 @@ DUPLICATES = {
 
 
 def test_base_reads(base):
-    assert JS.nand3_tables(JS.parse_liberty(base))
-    assert JT.tables(JT.parse_liberty(base), base)[1] == []
-    assert FC.read_table(base, JS.CELL, "Y", "A", "cell_fall")[2]
+    assert nand3_tables(parse_liberty(base))
+    assert JT.tables(parse_liberty_for_tools(base), base)[1] == []
+    assert FC.read_table(base, CELL, "Y", "A", "cell_fall")[2]
 
 
 @pytest.mark.parametrize("what", sorted(DUPLICATES))
@@ -57,12 +61,12 @@ def test_attribute_given_twice_is_refused(base, tmp_path, what):
     text, n = after_first(base.read_text(), anchor, line)
     bad = planted.write(tmp_path / "twice.lib", text, f"{what} given twice")
     n += 1                                    # the planted copy's first line
-    with pytest.raises(JS.CheckError, match=rf"twice\.lib:{n}: .*twice"):
-        JS.parse_liberty(bad)
-    with pytest.raises(JT.LibertyError, match=rf"twice\.lib:{n}: .*twice"):
-        JT.parse_liberty(bad)
+    with pytest.raises(CheckError, match=rf"twice\.lib:{n}: .*twice"):
+        parse_liberty(bad)
+    with pytest.raises(LibertyError, match=rf"twice\.lib:{n}: .*twice"):
+        parse_liberty_for_tools(bad)
     with pytest.raises(FC.JudgeError, match="twice"):
-        FC.read_table(bad, JS.CELL, "Y", "A", "cell_fall")
+        FC.read_table(bad, CELL, "Y", "A", "cell_fall")
 
 
 @pytest.mark.parametrize("part,where", [("index_1", "template"), ("index_2", "template"),
@@ -74,39 +78,39 @@ def test_table_part_given_twice_is_refused(base, tmp_path, part, where):
     assert m
     changed = text[:m.end()] + m.group(1) + "\n" + text[m.end():]
     bad = planted.write(tmp_path / "twice.lib", changed, f"the first {where}'s {part} given twice")
-    with pytest.raises(JS.CheckError, match=f"{part} given twice"):
-        JS.parse_liberty(bad)
-    with pytest.raises(JT.LibertyError, match=f"{part} given twice"):
-        JT.parse_liberty(bad)
+    with pytest.raises(CheckError, match=f"{part} given twice"):
+        parse_liberty(bad)
+    with pytest.raises(LibertyError, match=f"{part} given twice"):
+        parse_liberty_for_tools(bad)
     with pytest.raises(FC.JudgeError, match=f"{part} given twice"):
-        FC.read_table(bad, JS.CELL, "Y", "A", "cell_rise")
+        FC.read_table(bad, CELL, "Y", "A", "cell_rise")
 
 
 def test_repeatable_attribute_with_the_same_first_argument_is_refused(base, tmp_path):
     text, _ = after_first(base.read_text(), 'delay_model : "table_lookup";',
                           "  voltage_map (VPWR, 1.8);\n  voltage_map (VGND, 0.0);")
     ok = planted.write_control(tmp_path / "two_maps.lib", text, "control copy: two voltage maps added")
-    JS.parse_liberty(ok)
-    JT.parse_liberty(ok)
+    parse_liberty(ok)
+    parse_liberty_for_tools(ok)
     text, _ = after_first(text, "voltage_map (VGND, 0.0);", "  voltage_map (VPWR, 1.6);")
     bad = planted.write(tmp_path / "twice.lib", text, "voltage_map of VPWR given twice")
-    with pytest.raises(JS.CheckError, match="voltage_map given twice"):
-        JS.parse_liberty(bad)
-    with pytest.raises(JT.LibertyError, match="voltage_map given twice"):
-        JT.parse_liberty(bad)
+    with pytest.raises(CheckError, match="voltage_map given twice"):
+        parse_liberty(bad)
+    with pytest.raises(LibertyError, match="voltage_map given twice"):
+        parse_liberty_for_tools(bad)
 
 
 def test_unit_given_twice_is_refused(base, tmp_path):
     text, _ = after_first(base.read_text(), "capacitive_load_unit", '  capacitive_load_unit (1.0, "ff");')
     bad = planted.write(tmp_path / "twice.lib", text, "capacitive_load_unit given twice")
-    with pytest.raises(JS.CheckError, match="capacitive_load_unit given twice"):
-        JS.parse_liberty(bad)
-    with pytest.raises(JT.LibertyError, match="capacitive_load_unit given twice"):
-        JT.parse_liberty(bad)
+    with pytest.raises(CheckError, match="capacitive_load_unit given twice"):
+        parse_liberty(bad)
+    with pytest.raises(LibertyError, match="capacitive_load_unit given twice"):
+        parse_liberty_for_tools(bad)
 
 
 def test_the_same_attribute_in_two_groups_reads(base):
     """An attribute is refused only twice in one group: each pin has its own capacitance."""
-    lib = JS.parse_liberty(base)
-    caps = JS.pin_caps(lib)
+    lib = parse_liberty(base)
+    caps = pin_caps(lib)
     assert len(caps) == 3

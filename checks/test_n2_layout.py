@@ -32,7 +32,8 @@ SYMMETRIC = "sky130_fd_sc_hd__a21oi_2"  # Netgen reports `Netlists match with 3 
 
 sys.path.insert(0, str(LAYOUT))
 sys.path.insert(0, str(ROOT / "checks"))
-import judge_sim as J  # noqa: E402  (the checks' ngspice wrapper)
+from shared.ngspice import run_ngspice  # noqa: E402  (the checks' ngspice wrapper)
+from shared.tools import CheckError  # noqa: E402  (the checks' ngspice wrapper)
 import lvs_verdict  # noqa: E402  (layout/lvs_verdict.py)
 import planted  # noqa: E402
 from conftest import listed_cells  # noqa: E402
@@ -781,8 +782,8 @@ def op_of(netlist, workdir):
         assert "{{" + k + "}}" in deck, f"{DECK}: no {{{{{k}}}}}"
         deck = deck.replace("{{" + k + "}}", v)
     assert "{{" not in deck
-    # the checks' ngspice wrapper: any error or warning ngspice writes fails (J.CheckError)
-    out = J.run_ngspice(deck, workdir, "op", temp_c=27)
+    # the checks' ngspice wrapper: any error or warning ngspice writes fails (CheckError)
+    out = run_ngspice(deck, workdir, "op", temp_c=27)
     vals = {}
     for line in out.splitlines():
         m = re.fullmatch(r"\s*v\((y[12])\)\s*=\s*(\S+)\s*", line)
@@ -828,7 +829,7 @@ def test_ngspice_error_on_the_extracted_netlist_fails(tmp_path):
     line = line_of(text, d)
     text = with_line(text, d["line"], line.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_nokit ", 1))
     copy = planted.write(tmp_path / "m.spice", text, "the first nfet names sky130_fd_pr__nfet_01v8_nokit")
-    with pytest.raises(J.CheckError, match="op.sp"):
+    with pytest.raises(CheckError, match="op.sp"):
         op_of(copy, tmp_path)
 
 

@@ -1,7 +1,7 @@
-"""The checks' ngspice wrapper (judge_sim.run_ngspice and judge_sim.ngspice_problems) fails on
+"""The checks' ngspice wrapper (shared/ngspice.py: run_ngspice and ngspice_problems) fails on
 every form of error or warning ngspice writes.
 
-The forms (judge_sim.NGSPICE_FAIL_FORMS) were read from ngspice 45's own output on small broken
+The forms (shared/ngspice.py, NGSPICE_FAIL_FORMS) were read from ngspice 45's own output on small broken
 decks; the decks below are such decks, run here, and each must fail the wrapper with the form
 ngspice writes for it. Each form is also planted, as a line of the form, in the output of a
 clean run, on each stream, and must fail. A clean run passes; a run that exits non-zero,
@@ -14,7 +14,10 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import judge_sim as J  # noqa: E402
+from shared.kit import pdk_root  # noqa: E402
+from shared.ngspice import (NGSPICE_FAIL_FORMS, ngspice_problems, parse_meas,  # noqa: E402
+                            run_ngspice)
+from shared.tools import CheckError  # noqa: E402
 import planted  # noqa: E402
 
 CLEAN_STDOUT = """
@@ -44,7 +47,7 @@ Note: Simulation executed from .control section
 
 
 def test_clean_output_passes():
-    assert J.ngspice_problems(0, CLEAN_STDOUT, "", temp_c=150) == []
+    assert ngspice_problems(0, CLEAN_STDOUT, "", temp_c=150) == []
 
 
 def test_notes_of_a_stepped_operating_point_pass_and_its_failure_fails():
@@ -53,13 +56,13 @@ def test_notes_of_a_stepped_operating_point_pass_and_its_failure_fails():
     notes = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
              "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
              "Note: Starting source stepping\nNote: Source stepping completed\n")
-    assert J.ngspice_problems(0, CLEAN_STDOUT, notes, temp_c=150) == []
+    assert ngspice_problems(0, CLEAN_STDOUT, notes, temp_c=150) == []
     for bad in ("Warning: Dynamic gmin stepping failed", "Note: Starting dynamic gmin stepping again",
                 "Note: Transient op started", "Note: something new"):
-        assert J.ngspice_problems(0, CLEAN_STDOUT, notes + bad + "\n"), bad
+        assert ngspice_problems(0, CLEAN_STDOUT, notes + bad + "\n"), bad
 
 
-@pytest.mark.parametrize("form,example", J.NGSPICE_FAIL_FORMS, ids=[f for f, _ in J.NGSPICE_FAIL_FORMS])
+@pytest.mark.parametrize("form,example", NGSPICE_FAIL_FORMS, ids=[f for f, _ in NGSPICE_FAIL_FORMS])
 @pytest.mark.parametrize("stream", ["stdout", "stderr"])
 @pytest.mark.parametrize("case", ["as written", "upper", "lower"])
 def test_each_form_planted_in_a_clean_output_fails(form, example, stream, case):
@@ -72,33 +75,33 @@ def test_each_form_planted_in_a_clean_output_fails(form, example, stream, case):
         out = out.replace("SIMCHECK-END", line + "\nSIMCHECK-END")
     else:
         err = line + "\n"
-    problems = J.ngspice_problems(0, out, err, temp_c=150)
+    problems = ngspice_problems(0, out, err, temp_c=150)
     assert problems, line
 
 
-@pytest.mark.parametrize("form", [f for f, _ in J.NGSPICE_FAIL_FORMS])
+@pytest.mark.parametrize("form", [f for f, _ in NGSPICE_FAIL_FORMS])
 def test_each_form_alone_in_a_line_fails(form):
     out = CLEAN_STDOUT.replace("SIMCHECK-END", f"x {form} y\nSIMCHECK-END")
-    problems = J.ngspice_problems(0, out, "")
+    problems = ngspice_problems(0, out, "")
     assert problems and f"({form!r})" in problems[0], problems
 
 
 def test_other_run_faults_fail():
-    assert J.ngspice_problems(1, CLEAN_STDOUT, "") == ["exited with 1"]
-    assert J.ngspice_problems(0, CLEAN_STDOUT, "some line\n")[0].startswith("stderr line 1")
-    assert "no SIMCHECK-END" in J.ngspice_problems(0, CLEAN_STDOUT.replace("SIMCHECK-END", ""), "")[0]
-    assert "TEMP = 150.000000, not 100" in J.ngspice_problems(0, CLEAN_STDOUT, "", temp_c=100)[0]
+    assert ngspice_problems(1, CLEAN_STDOUT, "") == ["exited with 1"]
+    assert ngspice_problems(0, CLEAN_STDOUT, "some line\n")[0].startswith("stderr line 1")
+    assert "no SIMCHECK-END" in ngspice_problems(0, CLEAN_STDOUT.replace("SIMCHECK-END", ""), "")[0]
+    assert "TEMP = 150.000000, not 100" in ngspice_problems(0, CLEAN_STDOUT, "", temp_c=100)[0]
     no_temp = CLEAN_STDOUT.replace("Doing analysis at TEMP = 150.000000 and TNOM = 27.000000", "")
-    assert "temperature is not known" in J.ngspice_problems(0, no_temp, "", temp_c=150)[0]
+    assert "temperature is not known" in ngspice_problems(0, no_temp, "", temp_c=150)[0]
     two = CLEAN_STDOUT.replace("Using SPARSE", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
                                                "Using SPARSE")
-    assert any("TEMP = 27.000000" in p for p in J.ngspice_problems(0, two, "", temp_c=150))
+    assert any("TEMP = 27.000000" in p for p in ngspice_problems(0, two, "", temp_c=150))
 
 
 # ----------------------------------------------------------------------------- real broken decks
 
 def _kit_lib():
-    return f"{J.pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice"
+    return f"{pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 # name: (what is wrong, deck body after the title line, the form ngspice writes for it)
@@ -166,13 +169,13 @@ def broken_runs(tmp_path_factory):
     for name, (what, body, _) in BROKEN.items():
         d = tmp_path_factory.mktemp(name.replace(" ", "_"))
         title = planted.first_line(d / "broken.sp", what)
-        for f, _ in J.NGSPICE_FAIL_FORMS:     # the title line alone trips no form
+        for f, _ in NGSPICE_FAIL_FORMS:     # the title line alone trips no form
             assert f not in title.lower(), (f, what)
         temp = 150 if name == "reset temperature" else None
         try:
-            J.run_ngspice(title + "\n" + body.replace("{lib}", _kit_lib()), d, "broken", temp_c=temp)
+            run_ngspice(title + "\n" + body.replace("{lib}", _kit_lib()), d, "broken", temp_c=temp)
             err = None
-        except J.CheckError as e:
+        except CheckError as e:
             err = e
         runs[name] = (err, (d / "broken.out").read_text(), (d / "broken.err").read_text(), temp)
     return runs
@@ -184,15 +187,15 @@ def test_broken_deck_fails_the_wrapper(broken_runs, name):
     assert err is not None and "broken.sp" in str(err), f"the wrapper passed: {BROKEN[name][0]}"
     # what ngspice wrote holds the form expected of this fault
     form = BROKEN[name][2]
-    problems = J.ngspice_problems(0, out, stderr, temp_c=temp)
+    problems = ngspice_problems(0, out, stderr, temp_c=temp)
     assert any(form.lower() in p.lower() for p in problems), problems
 
 
 def test_each_form_example_is_a_line_ngspice_wrote(broken_runs):
-    """The example beside each form in judge_sim.NGSPICE_FAIL_FORMS is part of a line that
+    """The example beside each form in shared/ngspice.py NGSPICE_FAIL_FORMS is part of a line that
     ngspice 45 wrote on one of the broken decks."""
     text = "\n".join(o + "\n" + e for _, o, e, _ in broken_runs.values())
-    missing = [ex for _, ex in J.NGSPICE_FAIL_FORMS if ex not in text]
+    missing = [ex for _, ex in NGSPICE_FAIL_FORMS if ex not in text]
     assert not missing, missing
 
 
@@ -202,12 +205,12 @@ def test_clean_deck_passes_the_wrapper(tmp_path):
     deck = ("* simchecks made-up clean deck\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.control\nset num_threads=1\n"
             "option temp=150\nop\nreset\noption temp=150\ntran 1p 5n\nmeas tran t1 find v(b) at=4n\n"
             "echo SIMCHECK-END\n.endc\n.end\n")
-    out = J.run_ngspice(deck, tmp_path, "clean", temp_c=150)
-    assert J.parse_meas(out, ["t1"])["t1"] == pytest.approx(1.0, abs=1e-3)
+    out = run_ngspice(deck, tmp_path, "clean", temp_c=150)
+    assert parse_meas(out, ["t1"])["t1"] == pytest.approx(1.0, abs=1e-3)
 
 
 def test_model_check_file_fails_the_wrapper(tmp_path):
     (tmp_path / "bsim4v5.out").write_text("Checking parameters for BSIM 4.5 model mn\n")
     deck = "* simchecks made-up clean deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho SIMCHECK-END\n.endc\n.end\n"
-    with pytest.raises(J.CheckError, match="bsim4v5.out"):
-        J.run_ngspice(deck, tmp_path, "clean")
+    with pytest.raises(CheckError, match="bsim4v5.out"):
+        run_ngspice(deck, tmp_path, "clean")

@@ -4,9 +4,9 @@ A table in the column format of savt's work/yfunc.tsv (the data-flow contract of
 `savt extract`), for two devices at the four sweep temperatures. No simulation made it: each
 row's curve is the analytic drain current of the Y-function document ("Extraction des
 paramètres électriques sur les transistors CMOS de technologies avancées", section 2.1,
-equation 1) with the invented parameters of CASES below (judge_sim.analytic_curve: VG 0 to
+equation 1) with the invented parameters of CASES below (checks/madeup.py, analytic_curve: VG 0 to
 1.8 V in 5 mV steps, VD 13 mV, a smooth exponential join below threshold), and each row's
-chain figures are what the checks' own chain (judge_sim.y_chain) gives on that curve. The fit_*
+chain figures are what the checks' own chain (judge_device.y_chain) gives on that curve. The fit_*
 columns hold the invented parameters themselves. The checks' tests run the same curves through
 the same chain, so every row passes until a test plants a fault in a copy.
 
@@ -17,7 +17,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent / "checks"))
-import judge_sim as J  # noqa: E402
+import judge_device as J  # noqa: E402
+from madeup import analytic_curve  # noqa: E402
 
 OUT = HERE / "yfunc_checkcase.tsv"
 RUN = "checkcase-made-up"
@@ -36,7 +37,7 @@ CASES = {
 
 
 def curve(dev, temp):
-    return J.analytic_curve(*CASES[dev][temp])
+    return analytic_curve(*CASES[dev][temp])
 
 
 def own_results():
