@@ -4,7 +4,7 @@
 #   {instance related_pin output_pin input_port output_port slew_ns load_pf key_slew key_load}
 # For each point it sets the input transition of the driving port and the load of the output
 # port, prints a G4POINT line (the grid point's key as written, then the values applied) and
-# the report_dcalc of the arc; checks/judge_sta.py parses every line.
+# the report_dcalc of the arc; checks/judge_g4.py parses every line.
 read_liberty $lib_file
 read_verilog $verilog_file
 link_design $top

@@ -12,7 +12,7 @@
 #   G5_TBUF     that techmap (empty unless G5_TRI is 1)
 #   G5_MODEL    the proof's model of read_liberty's $tribuf (yosys/g5_tribuf_model.v)
 #   G5_RUN      the run folder
-# checks/judge_sta.py chooses these from the library's cells and judges the log and the two
+# checks/judge_g5.py chooses these from the library's cells and judges the log and the two
 # stat files this writes.
 set lib      $::env(G5_LIB)
 set design   $::env(G5_DESIGN)

@@ -1,5 +1,5 @@
 * simchecks device deck: low-VDS transfer curve of one kit device as placed, at -40, 25, 125 and
-* 150 C (the specification, section 3). Filled by checks/judge_sim.py (double-brace fields);
+* 150 C (the specification, section 3). Filled by checks/judge_device.py (double-brace fields);
 * shares nothing with savt's templates/. Source and bulk at 0 V; the gate swept from 0 to
 * {{sign}}1.8 V in 5 mV steps and the drain held at {{sign}}13 mV: an nfet with positive
 * voltages, a pfet with the signs of a pfet (gate and drain negative with respect to source).

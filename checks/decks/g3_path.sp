@@ -1,9 +1,9 @@
 * simchecks G3 deck: a timed path of hd cells at transistor level (the specification, sections
 * 5.4 and 7): the chain of three nand3_1, or the path through every cell kind a library holds.
-* Filled by checks/judge_sim.py (double-brace fields); shares nothing with savt's templates/.
+* Filled by checks/judge_g3.py (double-brace fields); shares nothing with savt's templates/.
 * The netlists are the ones the timed library was made from: the kit's hd SPICE netlist (plain)
 * or Magic's extractions with parasitic C, one file a cell (extracted). Each subcircuit's ports
-* are connected by name: judge_sim.py reads the port order from the included file and writes
+* are connected by name: judge_g3.py reads the port order from the included file and writes
 * each instance's node list. The path is there twice, both copies on the one input: copy r
 * (in -> r_n1 -> ... -> r_out) is timed on the input's rise, copy f on its fall; in each, a
 * cell's side inputs are tied (to vpwr or vgnd) to the sensitising state its output's edge
@@ -30,7 +30,7 @@ vin in 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 set num_threads=1
 option temp={{temp_c}}
 * Bounded by count, not by time: the transient stops after {{bound}} accepted time points, three
-* times what its largest step needs over its length; judge_sim.py fails a run that reaches it.
+* times what its largest step needs over its length; judge_g3.py fails a run that reaches it.
 stop after {{bound}}
 tran {{maxstep_ns}}n {{tstop_ns}}n 0 {{maxstep_ns}}n
 let g3_points = length(time)
