@@ -1,187 +1,29 @@
-"""Judges of the tool gates G4 (OpenSTA) and G5 (Yosys), the specification, section 5.5.
+"""G4, OpenSTA (the specification, section 5.5): OpenSTA reads every written Liberty with no
+error or warning, and its report_dcalc value at every grid point of every table of every arc
+equals the written value; the timing groups are those the written function and three_state
+imply.
 
-G4: OpenSTA reads every written Liberty with no error or warning, and its report_dcalc value
-at every grid point of every table of every arc equals the written value.
-G5: Yosys maps a small design onto the written library (ABC restricted to the generic gate types
-the library's cells implement, then a techmap per gate type onto the cell chosen for it, tied
-inputs where a cell has more pins than the gate), and a SAT miter proves the mapped netlist
-equal to the design, using the cells' functions as the written library states them.
-
-This module shares no code with savt's product code. It reads Liberty with its own small
-parser (below), runs the tools on scripts in tcl/ and yosys/, and parses their output strictly:
-a line it does not recognise is a problem, never ignored. Every judge returns a list of
-problems (strings); an empty list is a pass.
+This module shares no code with savt's product code. It reads Liberty with the checks' tool
+gates' reader (shared/liberty.py, parse_liberty_for_tools) and its tables with its own reader
+(tables, below), runs OpenSTA on scripts in tcl/, and parses its output strictly: a line it does
+not recognise is a problem, never ignored. Every judge returns a list of problems (strings); an
+empty list is a pass.
 """
 from __future__ import annotations
 
-import json
-import os
 import re
-import shutil
-import subprocess
-import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parents[1]
-TCL = REPO / "tcl"
-YOSYS = REPO / "yosys"
+from shared.expressions import ExprError, eval_expr, parse_expr   # the checks' expression reader
+from shared.liberty import LibertyError, ToolGroup, parse_liberty_for_tools
+from shared.sta import sta, tcl_quote
+from shared.tools import TCL
+
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-# --------------------------------------------------------------------------- Liberty reader
-class LibertyError(Exception):
-    pass
-
-
-# Complex attributes that Liberty lets a group hold more than once, each time with another
-# first argument (voltage_map (VPWR, 1.8); voltage_map (VGND, 0); ...). Any other attribute,
-# simple or complex, given twice in one group is refused.
-REPEATABLE = ("define", "define_group", "define_cell_area", "voltage_map", "fanout_length")
-
-
-@dataclass
-class Group:
-    kind: str
-    args: list
-    line: int
-    attrs: dict = field(default_factory=dict)        # simple attributes: name -> (value, line)
-    complex: list = field(default_factory=list)      # (name, [args], line)
-    groups: list = field(default_factory=list)
-
-    def attr(self, name):
-        v = self.attrs.get(name)
-        return None if v is None else v[0]
-
-    def sub(self, kind):
-        return [g for g in self.groups if g.kind == kind]
-
-    def cplx(self, name):
-        return [c for c in self.complex if c[0] == name]
-
-
-_TOKEN = re.compile(r"""
-    (?P<ws>[ \t\r\n]+|\\\r?\n)
-  | (?P<comment>/\*.*?\*/)
-  | (?P<string>"(?:[^"\\\n]|\\.)*")
-  | (?P<punct>[(){}:;,])
-  | (?P<word>[^\s(){}:;,"]+)
-""", re.X | re.S)
-
-
-def _tokens(text, path):
-    pos, line = 0, 1
-    out = []
-    while pos < len(text):
-        m = _TOKEN.match(text, pos)
-        if not m:
-            raise LibertyError(f"{path}:{line}: cannot read {text[pos:pos + 20]!r}")
-        kind = m.lastgroup
-        tok = m.group()
-        if kind == "string":
-            out.append(("str", tok[1:-1], line))
-        elif kind in ("punct", "word"):
-            out.append((kind, tok, line))
-        line += tok.count("\n")
-        pos = m.end()
-    return out
-
-
-def parse_liberty(path) -> Group:
-    """Reads a Liberty file into groups; any construct it does not know is an error naming
-    the file and line."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise LibertyError(f"{path}: cannot read: {e}") from None
-    toks = _tokens(text, path)
-    i = 0
-
-    def peek(k=0):
-        return toks[i + k] if i + k < len(toks) else ("eof", "", toks[-1][2] if toks else 1)
-
-    def expect(kind, val=None):
-        nonlocal i
-        t = peek()
-        if t[0] != kind or (val is not None and t[1] != val):
-            raise LibertyError(f"{path}:{t[2]}: expected {val or kind}, read {t[1]!r}")
-        i += 1
-        return t
-
-    def args_list():
-        nonlocal i
-        expect("punct", "(")
-        args = []
-        while not (peek()[0] == "punct" and peek()[1] == ")"):
-            t = peek()
-            if t[0] in ("str", "word"):
-                args.append(t[1])
-                i += 1
-                if peek()[1] == ",":
-                    i += 1
-                elif not (peek()[0] == "punct" and peek()[1] == ")"):
-                    raise LibertyError(f"{path}:{peek()[2]}: expected , or ) read {peek()[1]!r}")
-            else:
-                raise LibertyError(f"{path}:{t[2]}: unexpected {t[1]!r} in arguments")
-        expect("punct", ")")
-        return args
-
-    def body(group):
-        nonlocal i
-        while True:
-            t = peek()
-            if t[0] == "punct" and t[1] == "}":
-                i += 1
-                return
-            if t[0] == "eof":
-                raise LibertyError(f"{path}:{t[2]}: end of file inside group "
-                                   f"{group.kind} opened on line {group.line}")
-            if t[0] != "word":
-                raise LibertyError(f"{path}:{t[2]}: unexpected {t[1]!r}")
-            name, line = t[1], t[2]
-            i += 1
-            nxt = peek()
-            if nxt[0] == "punct" and nxt[1] == ":":
-                i += 1
-                v = peek()
-                if v[0] not in ("str", "word"):
-                    raise LibertyError(f"{path}:{v[2]}: no value for {name}")
-                i += 1
-                expect("punct", ";")
-                if name in group.attrs:
-                    raise LibertyError(f"{path}:{line}: {name} given twice in {group.kind} "
-                                       f"(first on line {group.attrs[name][1]})")
-                group.attrs[name] = (v[1], line)
-            elif nxt[0] == "punct" and nxt[1] == "(":
-                a = args_list()
-                if peek()[0] == "punct" and peek()[1] == "{":
-                    i += 1
-                    g = Group(name, a, line)
-                    body(g)
-                    group.groups.append(g)
-                else:
-                    expect("punct", ";")
-                    same = [c[2] for c in group.complex if c[0] == name
-                            and (name not in REPEATABLE or c[1][:1] == a[:1])]
-                    if same:
-                        raise LibertyError(f"{path}:{line}: {name} given twice in {group.kind} "
-                                           f"(first on line {same[0]})")
-                    group.complex.append((name, a, line))
-            else:
-                raise LibertyError(f"{path}:{nxt[2]}: expected : or ( after {name}")
-
-    if not toks:
-        raise LibertyError(f"{path}:1: empty file")
-    t = expect("word", "library")
-    top = Group("library", args_list(), t[2])
-    expect("punct", "{")
-    body(top)
-    if peek()[0] != "eof":
-        raise LibertyError(f"{path}:{peek()[2]}: text after the library group")
-    return top
-
-
+# --------------------------------------------------------------------------- G4: the tables
 def numbers(s, path, line):
     out = []
     for x in s.split(","):
@@ -215,7 +57,7 @@ class Table:
         return f"{self.related}->{self.pin} {self.type} {self.sense}"
 
 
-def tables(lib: Group, path) -> tuple[list[Table], list[str]]:
+def tables(lib: ToolGroup, path) -> tuple[list[Table], list[str]]:
     """Every timing table of every cell, with its axes mapped to (slew, load). Returns the
     tables and the problems found reading them (a table without its own index_1/index_2, an
     unknown template, counts that do not match, tables of one cell output on different grids).
@@ -298,61 +140,12 @@ def tables(lib: Group, path) -> tuple[list[Table], list[str]]:
     return out, problems
 
 
-def static_problems(lib: Group, path) -> list[str]:
+def static_problems(lib: ToolGroup, path) -> list[str]:
     """What the Liberty text must say for OpenSTA to time it as written."""
     p = []
     if lib.attr("delay_model") != "table_lookup":
         p.append(f"{path}: delay_model is {lib.attr('delay_model')!r}, not 'table_lookup'")
     return p
-
-
-# --------------------------------------------------------------------------- tool runs
-def run_folder(name: str) -> Path:
-    """A fresh run folder for one check run, under work/checks/ (never committed)."""
-    base = REPO / "work" / "checks"
-    base.mkdir(parents=True, exist_ok=True)
-    stamp = time.strftime("%Y%m%d-%H%M%S")
-    for n in range(1000):
-        d = base / f"{name}-{stamp}-{os.getpid()}-{n}"
-        try:
-            d.mkdir()
-            return d
-        except FileExistsError:
-            continue
-    raise RuntimeError(f"no free run folder for {name} in {base}")
-
-
-def need_tool(name: str) -> str:
-    path = shutil.which(name)
-    if path is None:
-        raise FileNotFoundError(f"'{name}' is not on PATH")
-    return path
-
-
-def run_tool(argv, cwd, env=None):
-    """Runs a tool to its end; returns (returncode, stdout, stderr). There is no limit in
-    seconds: a tool that hangs is ended by CI's own limit, and the check fails."""
-    e = dict(os.environ)
-    e.setdefault("TERM", "xterm")
-    if env:
-        e.update(env)
-    r = subprocess.run(argv, cwd=cwd, env=e, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
-    return r.returncode, r.stdout, r.stderr
-
-
-def tcl_quote(s: str) -> str:
-    return "{" + str(s) + "}"
-
-
-def sta(script_lines, run: Path, name: str):
-    """Writes run/<name>.tcl and runs OpenSTA on it; the output is kept in run/<name>.out."""
-    need_tool("sta")
-    script = run / f"{name}.tcl"
-    script.write_text("\n".join(script_lines) + "\n")
-    rc, out, err = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], run)
-    (run / f"{name}.out").write_text(out + ("\n--- stderr\n" + err if err else ""))
-    return rc, out, err
 
 
 # --------------------------------------------------------------------------- G4: reading
@@ -378,7 +171,7 @@ def g4_read(lib_path, run: Path) -> list[str]:
         else:
             p.append(f"{lib_path}: sta printed: {ln}")
     try:
-        lib = parse_liberty(lib_path)
+        lib = parse_liberty_for_tools(lib_path)
         want = ["G4READ begin", f"G4READ library {lib.args[0]}"] + \
             [f"G4READ cell {lib.args[0]}/{c.args[0]}" for c in lib.sub("cell")] + ["G4READ end"]
     except LibertyError as e:
@@ -421,7 +214,7 @@ def worst(diffs):
     return best
 
 
-def cell_pins(lib: Group, cell: str):
+def cell_pins(lib: ToolGroup, cell: str):
     for c in lib.sub("cell"):
         if c.args and c.args[0] == cell:
             ins = [p.args[0] for p in c.sub("pin") if p.attr("direction") == "input"]
@@ -596,14 +389,13 @@ def _function_keys(func_tree, ts_tree, ins, pin, ev):
     return keys
 
 
-def function_group_problems(lib: Group, path) -> list[str]:
+def function_group_problems(lib: ToolGroup, path) -> list[str]:
     """Each output pin's timing groups against its written function and three_state: every
     (related pin, timing_type, timing_sense) the function implies has a group and no group
     stands where it implies none. OpenSTA times a group as its timing_sense says, whatever the
     function ("Kit and tool facts", OpenSTA 3.1: a positive_unate sense on an inverting arc is
     accepted silently), so a group whose sense is flipped is caught here, by what OpenSTA
     would time against what the cell does by its own written function."""
-    from judge_entry import ExprError, eval_expr, parse_expr   # the checks' expression reader
     p = []
     for cell in lib.sub("cell"):
         cname = cell.args[0] if cell.args else "?"
@@ -646,7 +438,7 @@ def near_f32(a: float, b: float) -> bool:
 
 
 def _read_tables(lib_path):
-    lib = parse_liberty(lib_path)
+    lib = parse_liberty_for_tools(lib_path)
     tabs, problems = tables(lib, lib_path)
     return lib, tabs, static_problems(lib, lib_path) + problems
 
@@ -864,282 +656,3 @@ def g4_dcalc(lib_path, run: Path, corner_temp=None):
     if p:
         return p, []
     return g4_dcalc_judge(lib_path, outputs, corner_temp)
-
-
-# --------------------------------------------------------------------------- G5: Yosys
-# ABC maps onto no library of savt's (no plain inverter, no NAND2), so G5 maps through generic
-# gates: ABC restricted to the gate types the library's cells implement, then one techmap per
-# gate type onto the cell chosen for it (yosys/g5_map/<gate>_<cell>.v).
-G5_PREFIX = "sky130_fd_sc_hd__"
-# The cells G5 knows: input pins and output pin.
-G5_CELLS = {
-    "nand3_1": (("A", "B", "C"), "Y"),
-    "a21oi_2": (("A1", "A2", "B1"), "Y"),
-    "o22ai_1": (("A1", "A2", "B1", "B2"), "Y"),
-    "xor2_1": (("A", "B"), "X"),
-    "mux2i_1": (("A0", "A1", "S"), "Y"),
-    "einvp_2": (("A", "TE"), "Z"),
-    "clkbuf_8": (("A",), "X"),
-}
-# Per generic gate type, the cells that implement it, in order of preference, each with the
-# pins that its techmap drives with a design signal (the others are tied). A cell's own gate type
-# (AOI3 on a21oi_2, ...) drives every pin; nand3_1 takes B and C in a NAND and A in an inverter.
-G5_IMPL = {
-    "$_NAND_": (("nand3_1", ("B", "C")), ("a21oi_2", ("A1", "A2")), ("o22ai_1", ("A1", "B1")),
-                ("mux2i_1", ("S", "A1"))),
-    "$_NOT_": (("nand3_1", ("A",)), ("a21oi_2", ("A1",)), ("o22ai_1", ("A1",)),
-               ("mux2i_1", ("A0",)), ("xor2_1", ("A",)), ("einvp_2", ("A",))),
-    "$_AOI3_": (("a21oi_2", ("A1", "A2", "B1")),),
-    "$_OAI4_": (("o22ai_1", ("A1", "A2", "B1", "B2")),),
-    "$_XOR_": (("xor2_1", ("A", "B")),),
-    "$_NMUX_": (("mux2i_1", ("A0", "A1", "S")),),
-    "$_BUF_": (("clkbuf_8", ("A",)),),
-    "$_TBUF_": (("einvp_2", ("A", "TE")),),
-}
-# The gate types given to `abc -g` when the library implements them (ABC adds the inverter).
-G5_ABC = {"$_NAND_": "NAND", "$_AOI3_": "AOI3", "$_OAI4_": "OAI4", "$_XOR_": "XOR",
-          "$_NMUX_": "NMUX"}
-# The combinational designs, the first whose gate types the library implements is mapped:
-# (top module = file stem, gate types needed, ABC run). Then the three-state design if the
-# library holds a three-state cell.
-G5_DESIGNS = (("g5_alu", ("$_NAND_", "$_NOT_"), True),
-              ("g5_parity", ("$_XOR_", "$_NOT_"), False),
-              ("g5_wires", ("$_BUF_",), False))
-G5_TRISTATE = ("g5_tristate", ("$_TBUF_", "$_NOT_"), False)
-G5_SCRIPT = YOSYS / "g5_map_prove.tcl"
-G5_MODEL = YOSYS / "g5_tribuf_model.v"
-G5_SUCCESS = "SAT proof finished - no model found: SUCCESS!"
-# ABC's own note on every combinational network; it is ABC's, not a Yosys warning.
-G5_ABC_NOTE = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
-
-
-def g5_techmap(gate: str, cell: str) -> Path:
-    return YOSYS / "g5_map" / f"{gate.strip('$_').lower()}_{cell}.v"
-
-
-def g5_cells(lib: Group, path) -> tuple[dict, list[str]]:
-    """{short name: (input pins, output pin, stated function, stated three_state)} of every cell
-    the library holds, and the problems: a cell G5 has no mapping for (its function would go
-    unproven), a known cell with other pins than G5 connects, or no function on its output."""
-    out, p = {}, []
-    for c in lib.sub("cell"):
-        name = c.args[0] if c.args else ""
-        short = name[len(G5_PREFIX):] if name.startswith(G5_PREFIX) else None
-        if short not in G5_CELLS:
-            p.append(f"{path}: cell {name}: G5 has no mapping for it, so its function would go "
-                     f"unproven")
-            continue
-        ins, outp = G5_CELLS[short]
-        pins = {g.args[0]: g for g in c.sub("pin") if g.args}
-        got_in = sorted(k for k, g in pins.items() if g.attr("direction") == "input")
-        got_out = sorted(k for k, g in pins.items() if g.attr("direction") == "output")
-        if got_in != sorted(ins) or got_out != [outp]:
-            p.append(f"{path}: cell {name}: inputs {got_in} and outputs {got_out}, G5 connects "
-                     f"inputs {sorted(ins)} and output {outp}")
-            continue
-        func = pins[outp].attr("function")
-        if not func:
-            p.append(f"{path}: cell {name}: output {outp} states no function")
-            continue
-        out[short] = (ins, outp, func, pins[outp].attr("three_state"))
-    return out, p
-
-
-def g5_plan(held) -> tuple[dict, list[dict], list[str]]:
-    """The route for a library holding the cells `held` (short names): the cell chosen per
-    generic gate type, the designs to map (each a dict of the script's settings) and problems
-    (no design the cells can implement)."""
-    impl = {}
-    for gate, choices in G5_IMPL.items():
-        for cell, pins in choices:
-            if cell in held:
-                impl[gate] = (cell, pins)
-                break
-    designs = []
-    comb = [d for d in G5_DESIGNS if all(g in impl for g in d[1])]
-    for top, _, abc in comb[:1] + ([G5_TRISTATE] if all(g in impl for g in G5_TRISTATE[1]) else []):
-        tri = top == G5_TRISTATE[0]
-        designs.append(dict(
-            top=top, design=YOSYS / f"{top}.v",
-            gates=",".join(G5_ABC[g] for g in G5_ABC if g in impl) if abc else "",
-            techmaps={g: g5_techmap(g, impl[g][0]) for g in impl if g != "$_TBUF_"},
-            buf="$_BUF_" in impl, tri=tri,
-            tbuf=g5_techmap("$_TBUF_", impl["$_TBUF_"][0]) if tri else None))
-    p = []
-    if not designs:
-        p.append(f"no design G5 can map onto the cells {sorted(held) or 'none'}: they make "
-                 f"neither a NAND and an inverter, an XOR and an inverter, a buffer, nor a "
-                 f"three-state buffer")
-    return impl, designs, p
-
-
-def g5_run(lib_path, run: Path, d: dict, script=None):
-    """Runs yosys/g5_map_prove.tcl for one design of the plan in run/<top>/. Returns (problems,
-    result) where result holds rc, stderr, the log text, the two stat files (or None where
-    missing) and the run folder."""
-    lib_path = Path(lib_path)
-    script = Path(script or G5_SCRIPT)
-    files = [(lib_path, "library"), (Path(d["design"]), "design"), (script, "Yosys script"),
-             (G5_MODEL, "proof model")]
-    files += [(Path(f), "techmap") for f in d["techmaps"].values()]
-    if d["tri"]:
-        files.append((Path(d["tbuf"]), "techmap"))
-    for f, what in files:
-        if not f.is_file():
-            return [f"{f}: no such {what}"], None
-    need_tool("yosys")
-    sub = run / d["top"]
-    sub.mkdir(exist_ok=True)
-    tmp = sub / "tmp"
-    tmp.mkdir(exist_ok=True)
-    env = {"TMPDIR": str(tmp), "TERM": os.environ.get("TERM") or "xterm",
-           "G5_LIB": str(lib_path), "G5_DESIGN": str(d["design"]), "G5_TOP": d["top"],
-           "G5_GATES": d["gates"],
-           "G5_TECHMAPS": " ".join(str(f) for f in d["techmaps"].values()),
-           "G5_BUF": "1" if d["buf"] else "0", "G5_TRI": "1" if d["tri"] else "0",
-           "G5_TBUF": str(d["tbuf"] or ""), "G5_MODEL": str(G5_MODEL), "G5_RUN": str(sub)}
-    log = sub / "g5_yosys.log"
-    rc, out, err = run_tool(["yosys", "-q", "-l", str(log), "-c", str(script)], sub, env)
-    (sub / "g5_stdout.txt").write_text(out + ("\n--- stderr\n" + err if err else ""))
-    result = {"rc": rc, "stderr": err, "log": log.read_text() if log.exists() else "",
-              "top": d["top"], "run": sub}
-    for k in ("generic", "mapped"):
-        f = sub / f"g5_{k}_stat.json"
-        try:
-            result[k] = json.loads(f.read_text())
-        except (OSError, ValueError):
-            result[k] = None
-    return [], result
-
-
-def cells_by_type(stat, top):
-    """{cell type: count} of the top module in a `stat -json` file, or None."""
-    if not stat:
-        return None
-    mods = stat.get("modules", {})
-    m = mods.get("\\" + top) or mods.get(top)
-    if m is None:
-        return None
-    return dict(m.get("num_cells_by_type", {}))
-
-
-def g5_judge(lib_path, result, d: dict, impl: dict) -> list[str]:
-    """The verdict on one design's run: Yosys ended well with no error or warning; the generic
-    netlist held only gate types the plan gives a cell (and the placed three-state cells); the
-    mapped netlist holds exactly the cells those gates map onto, in those numbers; and the proof
-    ended in SUCCESS, followed by the script's end marker. Anything else (a failed, undecided or
-    missing proof) fails."""
-    p = []
-    what = f"{lib_path} ({d['top']})"
-    rc, err, log = result["rc"], result["stderr"] or "", result["log"]
-    if rc != 0:
-        p.append(f"{what}: yosys ended with status {rc}")
-    for ln in err.splitlines():
-        if ln.strip():
-            p.append(f"{what}: yosys stderr: {ln}")
-    lines = [ln.strip() for ln in log.splitlines()]
-    for ln in lines:
-        if ln == G5_ABC_NOTE:
-            continue
-        if re.match(r"^(ERROR|Warning)\b", ln) or "warning" in ln.lower() or "FAIL" in ln \
-                or "timeout" in ln.lower() or "interrupted" in ln.lower():
-            p.append(f"{what}: yosys: {ln}")
-    tbuf_cell = G5_PREFIX + impl["$_TBUF_"][0] if d["tri"] else None
-    gen = cells_by_type(result.get("generic"), result["top"])
-    want = {}
-    if gen is None:
-        p.append(f"{what}: no statistics of the generic netlist")
-    else:
-        allowed = set(d["techmaps"]) | ({tbuf_cell} if tbuf_cell else set())
-        if not gen or not set(gen) <= allowed:
-            p.append(f"{what}: generic netlist holds {gen}, not only {sorted(allowed)}")
-        for g, n in gen.items():
-            cell = tbuf_cell if g == tbuf_cell else (G5_PREFIX + impl[g][0] if g in impl else g)
-            want[cell] = want.get(cell, 0) + n
-    mapped = cells_by_type(result.get("mapped"), result["top"])
-    if mapped is None:
-        p.append(f"{what}: no statistics of the mapped netlist")
-    elif not mapped or mapped != want:
-        p.append(f"{what}: mapped netlist holds {mapped}, the generic gates map onto {want}")
-    succ = [i for i, ln in enumerate(lines) if ln == G5_SUCCESS]
-    done = [i for i, ln in enumerate(lines) if ln == "G5 proof_done"]
-    if len(succ) != 1 or len(done) != 1 or not succ[0] < done[0]:
-        p.append(f"{what}: no decided proof (SUCCESS lines {len(succ)}, "
-                 f"end markers {len(done)})")
-    return p
-
-
-def g5_coverage(held, impl, results) -> tuple[dict, list[str]]:
-    """Over the designs' runs: {cell: number used} and the problems: a cell the library holds
-    that no mapping uses, or whose pin no mapping drives with a design signal (its part in the
-    written function goes unproven), and a library of several cell kinds mapped onto one."""
-    used, pins = {}, {}
-    for d, r in results:
-        gen = cells_by_type(r.get("generic"), r["top"]) or {}
-        for g, n in gen.items():
-            if n < 1:
-                continue
-            if g in impl:
-                cell, ps = impl[g]
-            elif d["tri"] and g == G5_PREFIX + impl["$_TBUF_"][0]:
-                cell, ps = impl["$_TBUF_"]
-            else:
-                continue
-            pins.setdefault(cell, set()).update(ps)
-        for c, n in (cells_by_type(r.get("mapped"), r["top"]) or {}).items():
-            short = c[len(G5_PREFIX):] if c.startswith(G5_PREFIX) else c
-            used[short] = used.get(short, 0) + n
-    p = []
-    for cell in sorted(held):
-        if not used.get(cell):
-            p.append(f"cell {G5_PREFIX}{cell} is held but no mapping uses it: its function "
-                     f"is not proven")
-            continue
-        ins = G5_CELLS[cell][0]
-        idle = [x for x in ins if x not in pins.get(cell, set())]
-        if idle:
-            p.append(f"cell {G5_PREFIX}{cell}: no mapping drives pin(s) {idle} with a design "
-                     f"signal, so their part in its function is not proven")
-    if len(held) > 1 and len([c for c in used if used[c]]) < 2:
-        p.append(f"the library holds {len(held)} cell kinds, the mappings use "
-                 f"{sorted(used) or 'none'}: not more than one")
-    return used, p
-
-
-def g5(lib_path, run: Path, script=None, maps=None):
-    """G5 on one library: (problems, summary). The summary holds the cells held with their
-    stated functions, the gate type to cell choices, per design its run folder and mapped
-    cells, and the cells used over all designs. maps: {gate type: techmap file} replacing the
-    plan's (planted techmaps)."""
-    lib_path = Path(lib_path)
-    summary = {"held": {}, "impl": {}, "designs": [], "used": {}}
-    if not lib_path.is_file():
-        return [f"{lib_path}: no such library"], summary
-    try:
-        lib = parse_liberty(lib_path)
-    except LibertyError as e:
-        return [str(e)], summary
-    held, p = g5_cells(lib, lib_path)
-    summary["held"] = {c: (v[2], v[3]) for c, v in held.items()}
-    impl, designs, p2 = g5_plan(held)
-    summary["impl"] = {g: c for g, (c, _) in impl.items()}
-    p += [f"{lib_path}: {x}" for x in p2]
-    if p:
-        return p, summary
-    results = []
-    for d in designs:
-        if maps:
-            d["techmaps"] = {g: Path(maps.get(g, f)) for g, f in d["techmaps"].items()}
-            if d["tri"] and "$_TBUF_" in maps:
-                d["tbuf"] = Path(maps["$_TBUF_"])
-        p2, r = g5_run(lib_path, run, d, script)
-        if p2:
-            return p + p2, summary
-        p += g5_judge(lib_path, r, d, impl)
-        results.append((d, r))
-        summary["designs"].append(dict(top=d["top"], run=r["run"], gates=d["gates"],
-                                       mapped=cells_by_type(r.get("mapped"), r["top"]) or {}))
-    used, p2 = g5_coverage(held, impl, results)
-    summary["used"] = used
-    p += [f"{lib_path}: {x}" for x in p2]
-    return p, summary
