@@ -324,9 +324,11 @@ def test_into_reports_pattern_sees_both_spellings():
 
 
 def test_no_check_writes_into_the_committed_reports():
-    files = sorted((REPO / "checks").glob("*.py"))
+    # Every check's code, the shared package's too.
+    files = sorted((REPO / "checks").rglob("*.py"))
     assert files, "no checks found"
-    hits = [f"{f.name}:{i}: {line.strip()}" for f in files if f.name != Path(__file__).name
+    assert any(f.parent.name == "shared" for f in files), "the shared package of the checks is not read"
+    hits = [f"{f.relative_to(REPO)}:{i}: {line.strip()}" for f in files if f.name != Path(__file__).name
             for i, line in enumerate(f.read_text().splitlines(), 1) if INTO_REPORTS.search(line)]
     assert not hits, "a check builds a path into the committed reports/:\n" + "\n".join(hits)
 
