@@ -45,6 +45,13 @@ which clears `work/reports/`, runs `make test`, and then, only if every step pas
 report committed in `reports/` was not written by the run).
 Each report names the runs that made its figures.
 
+To show that a change of code changed no output, run the main job at both commits and compare
+their work folders: `scripts/same_outputs.py WORK_A WORK_B` compares every library, TSV, cell
+report, device table and report, with run names and cache entries masked. Magic writes an
+extracted cell's capacitors in another order at each run, so the extracted netlists of both
+runs must be the same files (copy `work/layout/` across, or pass `--extracted-dir`) for the
+extracted decks, and so the values, to be comparable.
+
 ## Commands
 
     savt devices --cells lists/twins.txt
@@ -141,6 +148,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | pins | `checks/test_indep_pincap.py` | every input pin of every cell of every written library against the greatest, over the states of the other inputs in which the pin has an arc, of the checks' own AC figure of the steady-state charge (`checks/judge_pincap.py`, `checks/decks/pincap.sp`): rise, fall and their mean within 0.5 % (the rise/fall swap is a listed miss on MISSES.md); writes `work/reports/pin-capacitance.txt` |
 | ngspice, readers | `checks/test_ngspice_wrapper.py`, `checks/test_liberty_readers.py`, `checks/test_planted.py`, `checks/shared/` | the checks' ngspice wrapper fails on every error or warning form ngspice writes; the Liberty readers refuse a duplicate attribute; every planted copy starts with the line saying it is a deliberate test bug |
 | committed files | `checks/test_committed_files.py` | `scripts/clean_tree.sh` and `.ci/run` (with a stand-in `make`) on scratch git repositories: a changed, removed or new file fails; `scripts/refresh_reports.sh` on scratch folders; no check writes into `reports/`; every MISSES.md row has its reason; no work-order words or machine folders in the docs and scripts |
+| same outputs | `checks/test_same_outputs.py` | `scripts/same_outputs.py` on scratch work folders: two runs that differ only in run names and cache entries are the same; a changed value, a file on one side only, or nothing to compare is not |
 
 Each gate has cases just past its limit on each side, and removed or garbled inputs, that must
 fail. A check that cannot run (a missing tool, file or report section, an unparsed line) fails.
