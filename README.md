@@ -47,9 +47,9 @@ Each report names the runs that made its figures.
 
 To show that a change of code changed no output, run the main job at both commits and compare
 their work folders: `scripts/same_outputs.py WORK_A WORK_B` compares every library, TSV, cell
-report, device table and report, with run names and cache entries masked. Magic writes an
-extracted cell's capacitors in another order at each run, so the extracted netlists of both
-runs must be the same files (copy `work/layout/` across, or pass `--extracted-dir`) for the
+report, device table and report, with run names and cache entries masked. Two runs of
+`make layout` on this machine wrote nand3_1's capacitors in different orders and numbering, so
+the extracted netlists of both runs must be the same files (copy `work/layout/` across, or pass `--extracted-dir`) for the
 extracted decks, and so the values, to be comparable.
 
 ## Commands
