@@ -16,16 +16,19 @@ TSV = ("cell\tcorner\tnetlist\trelated_pin\ttiming_type\ttiming_sense\tstate\tta
        "sky130_fd_sc_hd__nand3_1\thot150\tplain\tA\tcombinational\tnegative_unate\tB=1,C=1\tcell_fall\t0.01\t0.0005"
        "\t{value}\tns\t{run}\n")
 LIB = 'library ("savt_hd_tt_150C_1v80") {{\n  /* savt hot, run {run} (ngspice waveforms made by run(s) {run}) */\n}}\n'
-REPORT = "G2, run work/checks/{check} (cache entry work/cache/{entry})\n"
+REPORT = ("G2, run work/checks/{check} (cache entry work/cache/{entry}), library sha256 {digest}\n"
+          "CPU time of this check: ngspice {cpu} s over 8 sessions\n"
+          "worst error 1.16 ps at 0.0230506 ns; pin charge held 1.0486 s\n")
 
 
-def work(root: Path, run: str, check: str, entry: str, value="0.0375", extra=None) -> Path:
+def work(root: Path, run: str, check: str, entry: str, value="0.0375", extra=None, digest="2ae57855cd6c",
+         cpu="104.7") -> Path:
     w = root / "work"
     (w / "lib" / "hot150" / "plain").mkdir(parents=True)
     (w / "reports").mkdir()
     (w / "lib" / "hot150" / "plain" / "sky130_fd_sc_hd__nand3_1.tsv").write_text(TSV.format(value=value, run=run))
     (w / "lib" / "hd_hot150_plain.lib").write_text(LIB.format(run=run))
-    (w / "reports" / "g2-unseen.txt").write_text(REPORT.format(check=check, entry=entry))
+    (w / "reports" / "g2-unseen.txt").write_text(REPORT.format(check=check, entry=entry, digest=digest, cpu=cpu))
     if extra:
         (w / extra).write_text("x\n")
     return w
@@ -43,7 +46,7 @@ ENTRY_A, ENTRY_B = "a" * 64, "0123456789abcdef" * 4
 
 def test_runs_that_differ_only_in_run_names_and_cache_entries_are_the_same(tmp_path):
     a = work(tmp_path / "a", RUN_A, CHECK_A, ENTRY_A)
-    b = work(tmp_path / "b", RUN_B, CHECK_B, ENTRY_B)
+    b = work(tmp_path / "b", RUN_B, CHECK_B, ENTRY_B, digest="7b161d6c23f7", cpu="97.9")
     rc, out = same(a, b)
     assert rc == 0, out
     assert "same_outputs: 3 files, 0 differ" in out, out
@@ -70,7 +73,20 @@ def test_a_file_only_one_side_holds_differs(tmp_path, side):
 def test_a_changed_run_name_in_a_sentence_is_masked_but_a_changed_word_is_not(tmp_path):
     a = work(tmp_path / "a", RUN_A, CHECK_A, ENTRY_A)
     b = work(tmp_path / "b", RUN_B, CHECK_B, ENTRY_B)
-    (b / "reports" / "g2-unseen.txt").write_text(REPORT.format(check=CHECK_B, entry=ENTRY_B).replace("G2", "G3"))
+    (b / "reports" / "g2-unseen.txt").write_text(REPORT.format(check=CHECK_B, entry=ENTRY_B, digest="7b161d6c23f7",
+                                                               cpu="97.9").replace("G2", "G3"))
+    rc, out = same(a, b)
+    assert rc == 1 and "DIFFERS reports/g2-unseen.txt" in out, out
+
+
+@pytest.mark.parametrize("old, new", [("1.16 ps", "1.17 ps"), ("held 1.0486 s", "held 2.0972 s")])
+def test_a_value_on_a_line_without_cpu_or_wall_time_is_not_masked(tmp_path, old, new):
+    # Seconds are masked only on a line that gives CPU or wall time.
+    a = work(tmp_path / "a", RUN_A, CHECK_A, ENTRY_A)
+    b = work(tmp_path / "b", RUN_B, CHECK_B, ENTRY_B)
+    text = (b / "reports" / "g2-unseen.txt").read_text()
+    assert old in text
+    (b / "reports" / "g2-unseen.txt").write_text(text.replace(old, new))
     rc, out = same(a, b)
     assert rc == 1 and "DIFFERS reports/g2-unseen.txt" in out, out
 

@@ -2,8 +2,10 @@
 """Compares what two runs of savt's main job wrote: every library, TSV and cell report under
 work/lib/, the device tables work/devices.tsv and work/yfunc.tsv, and every report in
 work/reports/, of two work folders (say the work/ of a clone at one commit and of a clone at
-another), after masking what names a run: savt's run folders (`hot-tt100-plain-20261217T170641Z-
-20300`), the checks' run folders (`g2-20261217-183628-12301`) and cache entries (64 hex digits).
+another), after masking what names a run or depends on one: savt's run folders
+(`hot-tt100-plain-20261217T170641Z-20300`), the checks' run folders (`g2-20261217-183628-12301`),
+cache entries (64 hex digits), the short digest a report gives of a library (`sha256
+2ae57855cd6c`: a library names its runs), and the seconds a line of CPU or wall time gives.
 
     scripts/same_outputs.py WORK_A WORK_B
 
@@ -23,7 +25,11 @@ MASKS = (
     (re.compile(r"[A-Za-z0-9_.]+(?:-[A-Za-z0-9_.]+)*-\d{8}T\d{6}Z-\d+"), "<savt-run>"),
     (re.compile(r"[A-Za-z0-9_.]+(?:-[A-Za-z0-9_.]+)*-\d{8}-\d{6}-\d+"), "<check-run>"),
     (re.compile(r"\b[0-9a-f]{64}\b"), "<cache-entry>"),
+    (re.compile(r"\bsha256 [0-9a-f]{12}\b"), "sha256 <digest>"),
 )
+# A line that gives CPU or wall time: its seconds are masked.
+TIMED = re.compile(r"\b(CPU|wall)\b")
+SECONDS = re.compile(r"\b\d+(\.\d+)? s\b")
 # The files compared, relative to a work folder.
 PATTERNS = ("lib/**/*.lib", "lib/**/*.tsv", "lib/**/cell-states.txt", "devices.tsv", "yfunc.tsv",
             "reports/*.txt")
@@ -32,7 +38,7 @@ PATTERNS = ("lib/**/*.lib", "lib/**/*.tsv", "lib/**/cell-states.txt", "devices.t
 def masked(text: str) -> list[str]:
     for rx, name in MASKS:
         text = rx.sub(name, text)
-    return text.splitlines()
+    return [SECONDS.sub("<seconds> s", l) if TIMED.search(l) else l for l in text.splitlines()]
 
 
 def files(work: Path) -> set[str]:
