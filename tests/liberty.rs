@@ -24,7 +24,7 @@ fn kit_lib() -> PathBuf {
 
 /// A small cell whose table values all differ: value = 0.1*i + 0.01*j + base. Its pins'
 /// max_transition is `max_transition` (the header's default_max_transition) and the output's
-/// max_capacitance follows from it and the transition tables (`liberty::limits::max_capacitance`).
+/// max_capacitance follows from it and the transition tables (`cells::limits::max_capacitance`).
 fn golden_cell(name: &str, max_transition: f64) -> Cell {
     let s = vec![0.01, 0.1];
     let l = vec![0.0005, 0.01, 0.128184];
