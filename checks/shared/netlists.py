@@ -43,23 +43,7 @@ def subckt_ports(path, cell=CELL, want=CELL_PORTS):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"netlist {path} is missing")
-    found = []
-    cur = None
-    for n, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if raw.startswith("+") and cur is not None:
-            cur[1].extend(raw[1:].split())
-            continue
-        cur = None
-        w = raw.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
-            cur = (n, w[2:])
-            found.append(cur)
-    if not found:
-        raise CheckError(f"{path}: no .subckt {cell}")
-    if len(found) > 1:
-        raise CheckError(f"{path}:{found[1][0]}: second .subckt {cell}")
-    line, ports = found[0]
-    ports = [p for p in ports if "=" not in p]
+    ports, line = port_order(path, cell)
     if want is not None and sorted(p.upper() for p in ports) != sorted(w.upper() for w in want):
         raise CheckError(f"{path}:{line}: {cell} ports {' '.join(ports)} are not {' '.join(want)}")
     if len(set(p.upper() for p in ports)) != len(ports):
