@@ -47,7 +47,7 @@ from pathlib import Path
 from shared import stats
 from shared.decimals import numbers
 from shared.liberty import parse_liberty
-from shared.liberty_tables import KINDS, axis_index, lib_units, read_table
+from shared.liberty_tables import KINDS, axis_index, read_table, table_cell
 from shared.libraries import library_corner, savt_runs
 from shared.stats import median
 from shared.tools import REPO, CheckError, sha256_file
@@ -111,19 +111,14 @@ def cell_groups(lib, cell):
     """The timing groups of every output pin of the cell, in the library's order, each with its
     four tables in seconds and farads (or a Scalar). None if the library holds no such cell.
     A kind of table missing or given twice in a group, or a key given twice, is a CheckError."""
-    tunit, cunit = lib_units(lib)
-    if _unquote(lib.attr("delay_model")) != "table_lookup":
-        raise CheckError(f"{lib.where()}: delay_model is not table_lookup")
-    templates = {g.name(): g for g in lib.sub("lu_table_template")}
-    cells = lib.sub("cell", cell)
-    if not cells:
+    found = table_cell(lib, cell)
+    if found is None:
         return None
-    if len(cells) > 1:
-        raise CheckError(f"{cells[1].where()}: cell {cell} written twice")
+    cg, templates, tunit, cunit = found
     out, seen = [], {}
-    outputs = [p for p in cells[0].sub("pin") if _unquote(p.attr("direction")) == "output"]
+    outputs = [p for p in cg.sub("pin") if _unquote(p.attr("direction")) == "output"]
     if not outputs:
-        raise CheckError(f"{cells[0].where()}: cell {cell} has no output pin")
+        raise CheckError(f"{cg.where()}: cell {cell} has no output pin")
     for p in outputs:
         for t in p.sub("timing"):
             g = TimingGroup(cell, p.name(), _unquote(t.attr("related_pin")),

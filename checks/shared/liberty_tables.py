@@ -81,10 +81,11 @@ def read_table(group, lib, templates, tunit, cunit):
                  [[v * tunit for v in r] for r in vals], where)
 
 
-def nand3_tables(lib, cell=CELL):
-    """{(pin, kind): Table} for the cell's A, B, C -> Y arcs; CheckError if any is missing.
-
-    Returns None if the library holds no such cell."""
+def table_cell(lib, cell):
+    """(the cell's group, the library's table templates by name, its time and capacitance units
+    in seconds and farads) of the one cell named `cell` of a table_lookup library; None if the
+    library holds no such cell. Another delay model, or the cell written twice, is a
+    CheckError."""
     tunit, cunit = lib_units(lib)
     if lib.attr("delay_model") is None or lib.attr("delay_model").strip('"') != "table_lookup":
         raise CheckError(f"{lib.where()}: delay_model is not table_lookup")
@@ -94,9 +95,20 @@ def nand3_tables(lib, cell=CELL):
         return None
     if len(cells) > 1:
         raise CheckError(f"{cells[1].where()}: cell {cell} written twice")
-    ys = cells[0].sub("pin", "Y")
+    return cells[0], templates, tunit, cunit
+
+
+def nand3_tables(lib, cell=CELL):
+    """{(pin, kind): Table} for the cell's A, B, C -> Y arcs; CheckError if any is missing.
+
+    Returns None if the library holds no such cell."""
+    found = table_cell(lib, cell)
+    if found is None:
+        return None
+    cg, templates, tunit, cunit = found
+    ys = cg.sub("pin", "Y")
     if len(ys) != 1:
-        raise CheckError(f"{cells[0].where()}: cell {cell} has {len(ys)} pin Y groups")
+        raise CheckError(f"{cg.where()}: cell {cell} has {len(ys)} pin Y groups")
     out = {}
     for t in ys[0].sub("timing"):
         rp = (t.attr("related_pin") or "").strip('"')
@@ -115,7 +127,7 @@ def nand3_tables(lib, cell=CELL):
     for pin in PINS:
         for kind in KINDS:
             if (pin, kind) not in out:
-                raise CheckError(f"{cells[0].where()}: no {kind} table for {pin} -> Y")
+                raise CheckError(f"{cg.where()}: no {kind} table for {pin} -> Y")
     return out
 
 
