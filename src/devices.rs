@@ -16,8 +16,8 @@ use crate::bail;
 use crate::error::{Result, read_text};
 use crate::kit::Kit;
 use crate::netlist::{self, Device, Netlist, Subckt};
-use crate::runs::outputs::Outputs;
-use crate::runs::runner::Runner;
+use crate::sim::outputs::Outputs;
+use crate::sim::runner::Runner;
 use std::cmp::Ordering;
 use std::path::Path;
 
@@ -478,7 +478,7 @@ pub fn run(kit: &Kit, cells: &Path, work: &Path) -> Result<()> {
     let runner = Runner::new(work, "devices")?;
     let in_run = runner.run_dir.join("devices.tsv");
     let targets = [in_run.clone(), work.join("devices.tsv")];
-    crate::runs::outputs::check_targets(&targets)?;
+    crate::sim::outputs::check_targets(&targets)?;
     let kinds = distinct(kit, cells)?;
     let tsv = to_tsv(&kinds);
     let pairs = read_cell_list(cells)?.len();

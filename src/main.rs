@@ -82,7 +82,7 @@ enum Cmd {
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
-    savt::runs::interrupt::catch_interrupts();
+    savt::sim::interrupt::catch_interrupts();
     let result = (|| {
         let kit = Kit::open(
             cli.pdk_root.as_deref(),
@@ -102,7 +102,7 @@ fn main() -> ExitCode {
             Cmd::Sweep { cells, temps, vds } => {
                 let temps = savt::sweep::parse_temps(temps)?;
                 let vds = savt::sweep::parse_vds(vds)?;
-                savt::runs::runner::workers()?;
+                savt::sim::runner::workers()?;
                 savt::devices::distinct(&kit, cells)?;
                 savt::sweep::run(&kit, cells, &temps, vds, &cli.work)
             }
@@ -110,12 +110,12 @@ fn main() -> ExitCode {
                 savt::extract::check_methods(methods)?;
                 let temps = savt::sweep::parse_temps(temps)?;
                 let vds = savt::sweep::parse_vds(vds)?;
-                savt::runs::runner::workers()?;
+                savt::sim::runner::workers()?;
                 savt::devices::distinct(&kit, cells)?;
                 savt::extract::run(&kit, cells, methods, &temps, vds, &cli.work, out.as_deref())
             }
             Cmd::Hot { corner, out, netlist, extracted_dir, cells } => {
-                savt::runs::runner::workers()?;
+                savt::sim::runner::workers()?;
                 let layout = cli.work.join("layout");
                 let extracted_dir = extracted_dir.as_deref().unwrap_or(&layout);
                 savt::cells::run(&kit, corner, netlist, extracted_dir, cells, out, &cli.work)
@@ -124,11 +124,11 @@ fn main() -> ExitCode {
     })();
     match result {
         Ok(()) => ExitCode::SUCCESS,
-        Err(_) if savt::runs::interrupt::interrupted() => {
+        Err(_) if savt::sim::interrupt::interrupted() => {
             // One line, whatever stage saw the interrupt first.
             eprintln!(
                 "savt: interrupted: {} ngspice run(s) stopped; no cache entry and no output written",
-                savt::runs::interrupt::stopped_runs()
+                savt::sim::interrupt::stopped_runs()
             );
             ExitCode::from(130)
         }

@@ -7,7 +7,7 @@
 //! pfet's signs (VG and VD negative with respect to source and bulk); the curves savt keeps
 //! are magnitudes, and the polarity is stated beside them. Results are written by `wrdata`
 //! into one file, one block per (temperature, VDS) pair, and read back by the nom parser of
-//! `crate::runs::wrdata`, which rejects any line it cannot parse. Each block also carries the
+//! `crate::sim::wrdata`, which rejects any line it cannot parse. Each block also carries the
 //! circuit temperature read by a B-source (`V=temper`) and the drain voltage, and the reader
 //! checks both against what was asked, so a dropped `option temp` or `alter` is an error and
 //! not a curve at the wrong point.
@@ -17,15 +17,15 @@
 //! to the BSIM4 model (they switch on the layout-stress effect), so it is a different deck,
 //! cache entry and curve from the hd device of the same (model, W, L, m).
 //!
-//! Runs go through `crate::runs::runner::Runner` (cache keyed by the deck text and the content of
+//! Runs go through `crate::sim::runner::Runner` (cache keyed by the deck text and the content of
 //! every model file it loads; atomic entries; one folder per worker). The split C-V sweep of
 //! section 2.2 is not built yet (row D3 on MISSES.md).
 use crate::bail;
 use crate::devices::DeviceKind;
 use crate::error::{Error, Result, read_text};
 use crate::kit::Kit;
-use crate::runs::deck::Deck;
-use crate::runs::runner::Runner;
+use crate::sim::deck::Deck;
+use crate::sim::runner::Runner;
 use std::path::{Path, PathBuf};
 
 /// Gate sweep end (magnitude) and step, in volts (the specification, section 3).
@@ -126,7 +126,7 @@ impl SweepDevice {
             }
         }
         let lib = kit.model_lib();
-        let inputs = crate::runs::ngspice::model_files(&lib, "tt")?;
+        let inputs = crate::sim::ngspice::model_files(&lib, "tt")?;
         let mut cells = kind.hd_cells.clone();
         cells.extend(kind.hdll_cells.iter().cloned());
         Ok(SweepDevice {
@@ -400,7 +400,7 @@ fn list(values: impl Iterator<Item = f64>) -> String {
 /// The control script of one device, filled from `templates/idvg.sp`.
 pub fn deck(dev: &SweepDevice, plan: &Plan) -> Result<Deck> {
     let s = dev.polarity.sign();
-    let text = crate::runs::deck::fill_template(
+    let text = crate::sim::deck::fill_template(
         TEMPLATE,
         &[
             (
@@ -453,7 +453,7 @@ pub struct Swept {
 /// voltage that were asked for, the whole VG grid, and a drain current of the device's sign.
 pub fn read_curves(dir: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Vec<Curve>> {
     let path = dir.join(OUTPUT);
-    let blocks = crate::runs::wrdata::read(&path)?;
+    let blocks = crate::sim::wrdata::read(&path)?;
     let want = plan.temps.len() * plan.vds.len();
     let origin = path.display();
     if blocks.len() != want {
@@ -531,7 +531,7 @@ pub fn read_curves(dir: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Vec<Cur
 /// Reads a folder laid out like a cache entry into a `Swept`.
 pub fn load(entry: &Path, dev: &SweepDevice, plan: &Plan) -> Result<Swept> {
     let curves = read_curves(entry, dev, plan)?;
-    let made_by = crate::runs::cache::made_by(entry)?;
+    let made_by = crate::sim::cache::made_by(entry)?;
     Ok(Swept {
         device: dev.clone(),
         entry: entry.to_path_buf(),
@@ -579,7 +579,7 @@ pub fn sweep_cells(
 ) -> Result<(Plan, Vec<Swept>)> {
     let plan = Plan::new(temps, &[vds])?;
     let devs = kit_devices(kit, cells)?;
-    let swept = sweep(runner, &devs, &plan, crate::runs::runner::workers()?)?;
+    let swept = sweep(runner, &devs, &plan, crate::sim::runner::workers()?)?;
     Ok((plan, swept))
 }
 
@@ -592,7 +592,7 @@ pub const SWEEP_TSV_HEADER: &str =
 pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Result<()> {
     let runner = Runner::new(work, "sweep")?;
     let target = runner.run_dir.join("sweep.tsv");
-    crate::runs::outputs::check_targets(std::slice::from_ref(&target))?;
+    crate::sim::outputs::check_targets(std::slice::from_ref(&target))?;
     let (plan, swept) = sweep_cells(kit, cells, temps, vds, &runner)?;
     let mut tsv = format!("{SWEEP_TSV_HEADER}\n");
     for s in &swept {
@@ -631,7 +631,7 @@ pub fn run(kit: &Kit, cells: &Path, temps: &[f64], vds: f64, work: &Path) -> Res
             s.entry.display()
         );
     }
-    let mut outputs = crate::runs::outputs::Outputs::new();
+    let mut outputs = crate::sim::outputs::Outputs::new();
     outputs.add(&target, tsv);
     outputs.commit()?;
     println!(

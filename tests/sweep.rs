@@ -1,7 +1,7 @@
 //! `savt sweep` and `savt extract --methods yfunc` (rows D2 and D11 in part): the deck each
 //! device gets, the cache, and the two commands run whole on the kit's nand3_1 devices.
 //! ngspice must be on PATH and PDK_ROOT set: without them these tests fail.
-use savt::runs::runner::Runner;
+use savt::sim::runner::Runner;
 use savt::sweep::{self, Plan, SweepDevice};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -83,7 +83,7 @@ fn kit_device_deck_loads_the_tt_models_once_and_keys_on_their_files() {
     assert!(d.inputs.iter().any(|p| p.ends_with("corners/tt.spice")));
     assert_eq!(
         d.inputs,
-        savt::runs::ngspice::model_files(&kit.model_lib(), "tt").unwrap()
+        savt::sim::ngspice::model_files(&kit.model_lib(), "tt").unwrap()
     );
 }
 

@@ -11,7 +11,7 @@
 //! it the sweep fails and so does every test here.
 use savt::extract::synthetic::{self, S1Truth};
 use savt::extract::yfunc::{self, YFit};
-use savt::runs::runner::Runner;
+use savt::sim::runner::Runner;
 use savt::sweep::{self, Plan, SweepDevice, Swept};
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;

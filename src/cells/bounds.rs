@@ -8,7 +8,7 @@ use crate::error::Result;
 /// stops with an error naming the run): a deck's `stop after` is `BOUND_FACTOR` times what its
 /// most demanding point needs (stop time over largest step, plus every corner of its sources)
 /// plus `BOUND_EXTRA`. A point that reaches it makes the deck say so and quit
-/// (`runs::ngspice::BOUND_MARK`).
+/// (`sim::ngspice::BOUND_MARK`).
 pub const BOUND_FACTOR: f64 = 4.0;
 pub const BOUND_EXTRA: usize = 1000;
 

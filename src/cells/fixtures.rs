@@ -11,8 +11,8 @@ use crate::kit::Kit;
 use crate::liberty;
 use crate::measure::Thresholds;
 use crate::netlist::{self, Subckt};
-use crate::runs::runner::Runner;
-use crate::runs::wrdata;
+use crate::sim::runner::Runner;
+use crate::sim::wrdata;
 use std::path::{Path, PathBuf};
 
 /// A cell's spec from a made-up Liberty text holding it (pins, function, groups).

@@ -12,9 +12,9 @@ use crate::error::{Error, Result};
 use crate::kit::Kit;
 use crate::measure::Thresholds;
 use crate::netlist::Subckt;
-use crate::runs::deck::Deck;
-use crate::runs::runner::Runner;
-use crate::runs::wrdata;
+use crate::sim::deck::Deck;
+use crate::sim::runner::Runner;
+use crate::sim::wrdata;
 use std::path::PathBuf;
 
 /// One cell at one corner and netlist, and what its runs record.
@@ -127,7 +127,7 @@ impl<'a> Job<'a> {
             .par_iter()
             .map(|d| {
                 let e = self.runner.run(d)?;
-                let made_by = crate::runs::cache::made_by(&e)?;
+                let made_by = crate::sim::cache::made_by(&e)?;
                 let mut o = self.origins.lock().unwrap();
                 if !o.contains(&made_by) {
                     o.push(made_by);
@@ -142,7 +142,7 @@ impl<'a> Job<'a> {
     pub fn run_recorded(&self, decks: &[Deck]) -> Result<Vec<PathBuf>> {
         let entries = self.runner.run_all(decks)?;
         for e in &entries {
-            let made_by = crate::runs::cache::made_by(e)?;
+            let made_by = crate::sim::cache::made_by(e)?;
             let mut o = self.origins.lock().unwrap();
             if !o.contains(&made_by) {
                 o.push(made_by);

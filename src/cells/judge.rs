@@ -16,7 +16,7 @@ use super::transient::DISABLE_STEP;
 use crate::error::{first_few, Error, Result};
 use crate::liberty;
 use crate::measure::{self, Edge, Thresholds};
-use crate::runs::wrdata;
+use crate::sim::wrdata;
 
 /// A point whose step exceeds the faster measured edge / this is run again.
 pub const STEPS_CHECK: f64 = 5.0;

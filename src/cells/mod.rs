@@ -42,9 +42,9 @@ use crate::error::{Error, Result};
 use crate::kit::Kit;
 use crate::liberty::{self, header::Header, write::{Cell, CornerOut, OutputPin, PgPin}};
 use crate::netlist::Subckt;
-use crate::runs::outputs::Outputs;
-use crate::runs::ngspice::model_files;
-use crate::runs::runner::Runner;
+use crate::sim::outputs::Outputs;
+use crate::sim::ngspice::model_files;
+use crate::sim::runner::Runner;
 use corners::{corner, Corner, HEADER_REFERENCE};
 use grid::Grid;
 use instance::{cell_netlist, cell_subckt, connect, deck_subckts};
@@ -75,10 +75,10 @@ pub fn run(
     // Every cell's .lib and .tsv, and their copies in the run folder, are one set of outputs,
     // committed after the last cell; each target is checked before any run.
     let targets = Targets { run_dir: runner.run_dir.clone(), dir: out.join(corner.name).join(netlist_kind) };
-    crate::runs::outputs::check_targets(&targets.all(&inputs.specs))?;
+    crate::sim::outputs::check_targets(&targets.all(&inputs.specs))?;
     let mut outputs = Outputs::new();
     let pool = rayon::ThreadPoolBuilder::new()
-        .num_threads(crate::runs::runner::workers()?)
+        .num_threads(crate::sim::runner::workers()?)
         .build()
         .map_err(|e| Error(format!("cannot start worker threads: {e}")))?;
     let started = std::time::Instant::now();

@@ -48,12 +48,12 @@ use super::spec::{state_text, ArcKind, CellSpec, State};
 use super::transient::R_PULL;
 use super::tsv::Tsv;
 use crate::bail;
-use crate::runs::deck::fill_template;
+use crate::sim::deck::fill_template;
 use crate::error::{first_few, Error, Result};
 use crate::liberty::write::InputPin;
 use crate::measure;
-use crate::runs::deck::Deck;
-use crate::runs::wrdata;
+use crate::sim::deck::Deck;
+use crate::sim::wrdata;
 
 /// Pin charge runs: the first hold after each edge (s), and the most holds run, each twice the
 /// one before (`Job::pin_charges`). One hold of 2^19 x 2 ns (1.05 ms) is run: the floating

@@ -23,7 +23,7 @@ use super::transient::R_PULL;
 use crate::bail;
 use crate::error::{first_few, Result};
 use crate::measure;
-use crate::runs::wrdata;
+use crate::sim::wrdata;
 
 /// Runs of one point at most (the first and the re-runs).
 pub const ATTEMPTS: usize = 3;

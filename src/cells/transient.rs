@@ -17,9 +17,9 @@ use super::grid::{Point, T_DELAY};
 use super::instance::connect;
 use super::job::{sci, Job};
 use super::spec::ArcKind;
-use crate::runs::deck::fill_template;
+use crate::sim::deck::fill_template;
 use crate::error::Result;
-use crate::runs::deck::Deck;
+use crate::sim::deck::Deck;
 
 /// Three-state groups (the specification, section 4.4): the pull on the output, to the rail
 /// opposite the level the enabled output is driven to (ohms). For three_state_enable it holds

@@ -16,13 +16,13 @@
 //! names each, and each stops with the not-built error until it is built.
 //!
 //! The stage imports `crate::error`, `crate::kit`, `crate::sweep`, `crate::devices` and
-//! `crate::runs` (the runner and the output set). Inside it, a file imports only the files
+//! `crate::sim` (the runner and the output set). Inside it, a file imports only the files
 //! listed above it (`curve` first), and nothing imports this one.
 use crate::bail;
 use crate::error::Result;
 use crate::kit::Kit;
-use crate::runs::outputs::Outputs;
-use crate::runs::runner::Runner;
+use crate::sim::outputs::Outputs;
+use crate::sim::runner::Runner;
 use std::path::Path;
 
 pub mod curve;
@@ -101,7 +101,7 @@ pub fn run(
     let report_path = reports.join("device-report.txt");
     let run_tsv = runner.run_dir.join("yfunc.tsv");
     let run_report = runner.run_dir.join("device-report.txt");
-    crate::runs::outputs::check_targets(&[&run_tsv, &tsv_path, &report_path, &run_report])?;
+    crate::sim::outputs::check_targets(&[&run_tsv, &tsv_path, &report_path, &run_report])?;
     let (_plan, swept) = crate::sweep::sweep_cells(kit, cells, temps, vds, &runner)?;
     let rows = crate::error::all_ok(swept.iter().map(|s| Ok((s, yfunc_swept(s)?))), "devices' Y-function chains")?;
     let tsv = tsv_text(&run, &rows);

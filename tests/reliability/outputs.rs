@@ -1,10 +1,10 @@
 //! Rows of the table of bad input and faults: outputs. Each row is (kind, command), and each has
 //! a test below that runs it through `super::check`.
 //!
-//! A command writes its outputs as one set (`src/runs/outputs.rs`): every target is checked before
+//! A command writes its outputs as one set (`src/sim/outputs.rs`): every target is checked before
 //! any run, so a target that can never be written stops the command before its simulations;
 //! one that fails later, when the set is staged, leaves none of the set written. The rows
-//! check both through savt as a user runs it; the unit tests of `src/runs/outputs.rs` cover a
+//! check both through savt as a user runs it; the unit tests of `src/sim/outputs.rs` cover a
 //! rename failing part way through the commit and the stale temporaries of a killed run.
 #[allow(unused_imports)]
 use super::*;

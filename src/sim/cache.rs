@@ -8,9 +8,9 @@
 //! by the next command (`clean_stale`).
 use crate::bail;
 use crate::error::{io, Result};
-use crate::runs::deck::Deck;
-use crate::runs::hash::sha256_hex;
-use crate::runs::interrupt::running;
+use crate::sim::deck::Deck;
+use crate::sim::hash::sha256_hex;
+use crate::sim::interrupt::running;
 use std::collections::HashMap;
 use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};

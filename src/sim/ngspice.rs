@@ -5,7 +5,7 @@
 //! which its cache key covers.
 use crate::bail;
 use crate::error::{io, read_text, Error, Result};
-use crate::runs::interrupt::{interrupt_error, interrupted, STOPPED};
+use crate::sim::interrupt::{interrupt_error, interrupted, STOPPED};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::Ordering;

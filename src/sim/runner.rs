@@ -7,11 +7,11 @@
 //! workers run at once is `workers` (`SAVT_JOBS`).
 use crate::bail;
 use crate::error::{io, Error, Result};
-use crate::runs::cache::{check_entry, clean_stale, entry_files, set_aside, EntryState, TMP_PREFIX};
-use crate::runs::deck::Deck;
-use crate::runs::hash::sha256_hex;
-use crate::runs::interrupt::{interrupt_error, interrupted};
-use crate::runs::ngspice::{ngspice_failure, run_ngspice, BOUND_MARK};
+use crate::sim::cache::{check_entry, clean_stale, entry_files, set_aside, EntryState, TMP_PREFIX};
+use crate::sim::deck::Deck;
+use crate::sim::hash::sha256_hex;
+use crate::sim::interrupt::{interrupt_error, interrupted};
+use crate::sim::ngspice::{ngspice_failure, run_ngspice, BOUND_MARK};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;

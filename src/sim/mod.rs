@@ -1,5 +1,6 @@
-//! Runs of ngspice and their cache: from a filled deck to its results, and a command's outputs
-//! written as one set. One concern a file:
+//! The simulation machinery: runs of ngspice and their cache, from a filled deck to its
+//! results, and a command's outputs written as one set (the run folders themselves are
+//! `work/runs/<command>-<stamp>`). One concern a file:
 //! - `deck`: the deck a runner runs, and the templates decks are filled from;
 //! - `runner`: the runner of one command: each deck run, or taken from the cache; run folder
 //!   names, workers (`SAVT_JOBS`);

@@ -23,7 +23,7 @@
 //! [`check_targets`] runs the checks of step 2 before a command does any work, so that a
 //! target that can never be written stops the command before its simulations.
 use crate::error::{Error, Result};
-use crate::runs::interrupt::{interrupt_error, interrupted, running};
+use crate::sim::interrupt::{interrupt_error, interrupted, running};
 use std::ffi::CString;
 use std::os::unix::ffi::OsStrExt;
 use std::path::{Path, PathBuf};

@@ -74,16 +74,16 @@ imports a room above it.
 |---|---|---|
 | `src/kit.rs` | where the kit's files are (`$PDK_ROOT`, the kit's name) | - |
 | `src/netlist.rs` | the readers of the kit's SPICE and CDL netlists and of Magic's extracted ones; the subcircuit writer | - |
-| `src/devices.rs` | `savt devices`: every distinct device as placed | kit, netlist, runs |
+| `src/devices.rs` | `savt devices`: every distinct device as placed | kit, netlist, sim |
 | `templates/*.sp` | the deck templates every ngspice run is filled from | - |
-| `src/runs/` | filling a deck from its template, running it or taking it from the cache, one ngspice process, interrupts, the `wrdata` reader, a command's outputs as one set (a file each; the folder's `mod.rs` says which imports which) | - |
-| `src/sweep.rs` | `savt sweep`: the low-VDS transfer curves | kit, devices, runs |
-| `src/extract/` | `savt extract`: the curve work every method shares, the Y-function chain, the least-squares fit beside it, the S1 judge, the TSV and device report | kit, devices, sweep, runs |
+| `src/sim/` | filling a deck from its template, running it or taking it from the cache, one ngspice process, interrupts, the `wrdata` reader, a command's outputs as one set (a file each; the folder's `mod.rs` says which imports which) | - |
+| `src/sweep.rs` | `savt sweep`: the low-VDS transfer curves | kit, devices, sim |
+| `src/extract/` | `savt extract`: the curve work every method shares, the Y-function chain, the least-squares fit beside it, the S1 judge, the TSV and device report | kit, devices, sweep, sim |
 | `src/logic.rs` | Liberty boolean functions, parsed and evaluated | - |
 | `src/layoutview.rs` | a cell's area from the kit's Magic view | - |
 | `src/liberty/` | the reader of the kit's Liberty (lexer and parser, header, index axes) and, apart from it, the writer of savt's own | - |
 | `src/measure.rs` | crossings, delay and transition of an edge, a released output's timing, settling, least and greatest | liberty (the thresholds) |
-| `src/cells/` | `savt hot`: corners, the cells taken, each cell's specification from the kit's Liberty, its netlist and ports, the grid, the transient deck, its stages and judge, pin capacitance, tables, TSV, cell report, limits and note (a file each; `mod.rs` lists them in order) | kit, netlist, logic, measure, layoutview, runs, liberty |
+| `src/cells/` | `savt hot`: corners, the cells taken, each cell's specification from the kit's Liberty, its netlist and ports, the grid, the transient deck, its stages and judge, pin capacitance, tables, TSV, cell report, limits and note (a file each; `mod.rs` lists them in order) | kit, netlist, logic, measure, layoutview, sim, liberty |
 | `src/main.rs` | the command line | every command's stage |
 | `mk/`, `scripts/merge_liberty.sh` | `make layout`'s rule per cell; the per-cell libraries merged into one | - |
 | `layout/` | Magic's extraction and Netgen's LVS of a cell (row N2) | - |
@@ -174,7 +174,7 @@ after a clean run, so a killed run leaves none.
 ## Crates
 
 clap, nom (ngspice `wrdata` parser), nalgebra (fits), rayon (one ngspice process per worker
-thread). The cache key is a SHA-256 written in `src/runs/hash.rs`, since no hashing crate is among
+thread). The cache key is a SHA-256 written in `src/sim/hash.rs`, since no hashing crate is among
 the four.
 
 ## Reliability (the specification, section 2.5)
@@ -201,11 +201,11 @@ Accepted ranges (anything else is refused, with the reason, before a run folder 
 - Text inputs (netlists, cell lists, Liberty): UTF-8 with no byte-order mark. A cell list has
   two names a line, an hd cell and its own hdll twin, each cell once.
 
-Each command writes its outputs as one set (`src/runs/outputs.rs`): every target is checked before
+Each command writes its outputs as one set (`src/sim/outputs.rs`): every target is checked before
 any run, and a failure while writing leaves none of the set written and every earlier file as
 it was.
 
-Runs and the cache (`src/runs/`):
+Runs and the cache (`src/sim/`):
 - Every ngspice transient is bounded by count, never by seconds: before each point's `tran`
   the deck sets `stop after N` (`templates/cell_tran.sp`, `templates/cell_pincap.sp`), N being
   four times what the point needs (stop time over its largest step, plus its sources' corners)
