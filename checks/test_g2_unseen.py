@@ -34,6 +34,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_g2 as G  # noqa: E402
+from g2 import deck as g2_deck  # noqa: E402
 from madeup import KIT_LOADS_PF, KIT_SLEWS_NS  # noqa: E402
 from shared import libraries, netlists, stats  # noqa: E402
 from shared.liberty import parse_liberty  # noqa: E402
@@ -1101,8 +1102,8 @@ def test_step_halved_moves_no_value(small_run, tmp_path, monkeypatch):
     """The check's own step is fine enough: nand3_1's session (small_run) again with every
     transient's maximum step halved moves no value by more than judge_g2.STEP_CHECK."""
     _, plan, base = small_run
-    monkeypatch.setattr(G, "STEP_PER_EDGE", 2 * G.STEP_PER_EDGE)
-    monkeypatch.setattr(G, "STEP_FLOOR", G.STEP_FLOOR / 2)
+    monkeypatch.setattr(g2_deck, "STEP_PER_EDGE", 2 * g2_deck.STEP_PER_EDGE)
+    monkeypatch.setattr(g2_deck, "STEP_FLOOR", g2_deck.STEP_FLOOR / 2)
     fine = G.run_sim(plan, tmp_path, "half_step")
     assert set(fine.values) == set(base.values)
     rel, ab = G.STEP_CHECK
