@@ -20,7 +20,7 @@ corner's temperature, must fail. Writes work/reports/g2-unseen.txt (`make report
 reports/): per library, arc kind and table kind the worst error and where, per cell, group and
 table kind the same, the savt runs, the ngspice sessions and the CPU time the check took; where
 values fail, the check's own runs at the four table points around each of the worst three
-(judge_g2.explain_plans), beside the written values there: equal values there put the error in
+(g2.explain.explain_plans), beside the written values there: equal values there put the error in
 the interpolation, unequal ones in the measurement.
 150 C lies outside the models' -40 to 125 C range: the hot150 runs extrapolate the models.
 """
@@ -191,7 +191,7 @@ EXPLAINED = {}
 
 def explain_all():
     """The check's own runs at the table points around each library's worst failing values
-    (judge_g2.explain_plans), all in one pool of two: report lines per library."""
+    (g2.explain.explain_plans), all in one pool of two: report lines per library."""
     todo = []
     for p, corner, kind in LIBS:
         try:
@@ -1100,7 +1100,7 @@ def test_runs_around_failing_values_share_sessions_where_they_can(tmp_path):
 
 def test_step_halved_moves_no_value(small_run, tmp_path, monkeypatch):
     """The check's own step is fine enough: nand3_1's session (small_run) again with every
-    transient's maximum step halved moves no value by more than judge_g2.STEP_CHECK."""
+    transient's maximum step halved moves no value by more than g2.deck.STEP_CHECK."""
     _, plan, base = small_run
     monkeypatch.setattr(g2_deck, "STEP_PER_EDGE", 2 * g2_deck.STEP_PER_EDGE)
     monkeypatch.setattr(g2_deck, "STEP_FLOOR", g2_deck.STEP_FLOOR / 2)

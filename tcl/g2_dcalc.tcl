@@ -1,6 +1,6 @@
 # simchecks G2: OpenSTA's interpolated delay and slew of every timing group of every cell of a
 # written library at the cell's G2 points (the specification, section 5.3). Run by
-# checks/judge_g2.py with
+# checks/g2/sta.py (run_sta) with
 #   SIMCHECK_LIB   the written Liberty (work/lib/hd_<corner>_<kind>.lib)
 #   SIMCHECK_PLAN  a file of one Tcl list per cell: cell output {inputs} {related pins}
 #                  {slew_ns load_pF slew_ns load_pF ...}

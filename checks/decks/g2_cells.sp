@@ -1,8 +1,8 @@
 *** SECTION head
 * simchecks G2 deck (the specification, section 5.3): every cell, timing group and sensitising
 * state of one written library at the library's unseen points, transistor level, in ONE ngspice
-* session (the models load once). Filled by checks/judge_g2.py from the sections below (double
-* brace fields); shares nothing with savt's templates/.
+* session (the models load once). Filled by checks/g2/deck.py (make_deck) from the sections
+* below (double brace fields); shares nothing with savt's templates/.
 *
 * Each cell has one ramp source on node r<cell>; every instance of the cell (one per timing
 * group and sensitising state) has its related pin on that node, the other inputs tied to vpwr
