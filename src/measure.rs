@@ -1,6 +1,6 @@
 //! savt's own measurements on transient waveforms (`wrdata` columns): threshold crossings
 //! interpolated linearly between the simulator's time points, delay and transition of one
-//! edge, the charge a source delivers, the settling of a node, and the least and greatest of a
+//! edge, a three-state driver's release, the charge a source delivers, the settling of a node, and the least and greatest of a
 //! set of values. No `.meas` is used. Imports the error type and the Liberty header's
 //! thresholds.
 use crate::bail;
@@ -151,42 +151,45 @@ pub fn edge_timing(
     Ok(EdgeTiming { delay: t_out - t_in, transition: between / th.slew_derate })
 }
 
-/// A three-state output's release (the input's fall, in `[from, to]`): the delay from the
-/// input's threshold crossing to the output having moved `step` (V) from `held`, the level the
-/// driver held it at, toward `rail`, the level its pull takes it to; the transition is the time
-/// between 20 % and 80 % of its way from `held` to `rail` (the header's slew thresholds of that
-/// direction), divided by the slew derate. A held level within `step` of the rail is an error.
+/// A three-state output's release (the specification, section 4.4): the input falls in
+/// `[from, to]` and `current` is the driving current (the summed magnitude of the drain
+/// currents of the devices that drive the output to its enabled level, the output held near
+/// that level). `before` is its value before the edge (A); the release is the last time in
+/// `[from, to]` at which it falls through `fraction` of `before` (it stays below from then to
+/// `to`: the input ramp's coupling into the stack can dip it earlier, and that dip is not the
+/// release). Returns the delay from the input's threshold crossing to the release (s). A
+/// current of no magnitude before the edge, one still above the level at `to`, or none that
+/// falls through it are errors naming `what`.
 #[allow(clippy::too_many_arguments)]
-pub fn release_timing(
+pub fn release_delay(
     t: &[f64],
     vin: &[f64],
-    vout: &[f64],
+    current: &[f64],
     vdd: f64,
     th: &Thresholds,
-    step: f64,
-    held: f64,
-    rail: f64,
+    before: f64,
+    fraction: f64,
     from: f64,
     to: f64,
     what: &str,
-) -> Result<EdgeTiming> {
-    let span = rail - held;
-    if span.abs() <= step {
-        bail!("{what}: the output was held at {held:.4} V, within {step} V of its pull's rail {rail} V: no release step to measure");
+) -> Result<f64> {
+    if !(before > 0.0) {
+        bail!("{what}: the driving current before the edge is {before:.4e} A: the driver does not conduct, no release to measure");
     }
-    let out_edge = if span > 0.0 { Edge::Rise } else { Edge::Fall };
-    let (lower, upper) = match out_edge {
-        Edge::Rise => (th.slew_lower_rise, th.slew_upper_rise),
-        Edge::Fall => (th.slew_lower_fall, th.slew_upper_fall),
-    };
+    let level = fraction * before;
+    let end = value_at(t, current, to);
+    if end > level {
+        bail!(
+            "{what}: the driving current is {end:.4e} A at the end ({:.1} % of its {before:.4e} A before the edge), above {:.1} %: not released",
+            100.0 * end / before,
+            100.0 * fraction
+        );
+    }
     let t_in = crossing(t, vin, vdd * th.input_fall, Edge::Fall, from, to, &format!("{what}: input"))?;
-    let t_out = crossing(t, vout, held + step * span.signum(), out_edge, from, to, &format!("{what}: output"))?;
-    let t_lo = crossing(t, vout, held + lower * span, out_edge, from, to, &format!("{what}: output"))?;
-    let t_hi = crossing(t, vout, held + upper * span, out_edge, from, to, &format!("{what}: output"))?;
-    if t_hi <= t_lo {
-        bail!("{what}: output slew thresholds crossed in the wrong order");
-    }
-    Ok(EdgeTiming { delay: t_out - t_in, transition: (t_hi - t_lo) / th.slew_derate })
+    let Some(&t_rel) = crossings(t, current, level, Edge::Fall, from, to).last() else {
+        bail!("{what}: the driving current never falls through {:.1} % of its {before:.4e} A before the edge", 100.0 * fraction);
+    };
+    Ok(t_rel - t_in)
 }
 
 /// Whether `v` at time `at` lies within `tol` of `target`.
@@ -352,27 +355,39 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn release_is_the_step_from_the_held_level_toward_the_pull() {
+    fn release_is_the_last_fall_of_the_driving_current_through_its_fraction() {
         let th = hd_thresholds();
-        // Input falls 1.8 -> 0 over [1e-9, 1.2e-9] (50 % at 1.1e-9); the output, held at 1.4 V,
-        // falls linearly to 0 over [1.2e-9, 2.6e-9]: 0.1 V/ns... 1.4 V in 1.4 ns.
+        // Input falls 1.8 -> 0 over [1e-9, 1.2e-9] (50 % at 1.1e-9). The current is 100 uA
+        // before the edge, dips to 5 uA at 1.05e-9 (coupling), comes back to 100 uA, then falls
+        // linearly to 0 over [1.2e-9, 1.4e-9]: 10 % (10 uA) at 1.38e-9.
         let t: Vec<f64> = (0..=400).map(|k| k as f64 * 1e-11).collect();
         let vin: Vec<f64> = t.iter().map(|&x| if x <= 1e-9 { 1.8 } else if x >= 1.2e-9 { 0.0 } else { 1.8 * (1.2e-9 - x) / 2e-10 }).collect();
-        let down = |x: f64| if x <= 1.2e-9 { 1.4 } else if x >= 2.6e-9 { 0.0 } else { 1.4 * (2.6e-9 - x) / 1.4e-9 };
-        let vout: Vec<f64> = t.iter().map(|&x| down(x)).collect();
-        let r = release_timing(&t, &vin, &vout, 1.8, &th, 0.18, 1.4, 0.0, 5e-10, 4e-9, "x").unwrap();
-        // 0.18 V below 1.4 V at 1.2e-9 + 0.18 ns; 20 % and 80 % of the way to 0 at 0.28 / 1.12 ns.
-        assert!((r.delay - (1.2e-9 + 0.18e-9 - 1.1e-9)).abs() < 1e-15, "{r:?}");
-        assert!((r.transition - (1.12e-9 - 0.28e-9)).abs() < 1e-15, "{r:?}");
-        // The mirror: held at 0.4 V, pulled up to 1.8 V.
-        let vup: Vec<f64> = vout.iter().map(|v| 1.8 - v).collect();
-        let r2 = release_timing(&t, &vin, &vup, 1.8, &th, 0.18, 0.4, 1.8, 5e-10, 4e-9, "x").unwrap();
-        assert!((r2.delay - r.delay).abs() < 1e-15 && (r2.transition - r.transition).abs() < 1e-15, "{r2:?}");
-        // Held within the step of the rail: no release to measure.
-        let e = release_timing(&t, &vin, &vout, 1.8, &th, 0.18, 0.1, 0.0, 5e-10, 4e-9, "x").unwrap_err();
-        assert!(e.0.contains("within 0.18 V of its pull's rail"), "{}", e.0);
-        // The output never leaves its level: the crossing is missing.
-        let flat = vec![1.4; t.len()];
-        assert!(release_timing(&t, &vin, &flat, 1.8, &th, 0.18, 1.4, 0.0, 5e-10, 4e-9, "x").is_err());
+        let cur = |x: f64| {
+            if (x - 1.05e-9).abs() < 1e-15 {
+                5e-6
+            } else if x <= 1.2e-9 {
+                1e-4
+            } else if x >= 1.4e-9 {
+                0.0
+            } else {
+                1e-4 * (1.4e-9 - x) / 2e-10
+            }
+        };
+        let i: Vec<f64> = t.iter().map(|&x| cur(x)).collect();
+        let d = release_delay(&t, &vin, &i, 1.8, &th, 1e-4, 0.1, 5e-10, 4e-9, "x").unwrap();
+        assert!((d - (1.38e-9 - 1.1e-9)).abs() < 1e-15, "{d}");
+        // At 50 %: 1.3e-9, an earlier release; the fraction is the one passed.
+        let d5 = release_delay(&t, &vin, &i, 1.8, &th, 1e-4, 0.5, 5e-10, 4e-9, "x").unwrap();
+        assert!((d5 - (1.3e-9 - 1.1e-9)).abs() < 1e-15, "{d5}");
+        // A current that stays on: not released; none before the edge: no release to measure.
+        let on = vec![1e-4; t.len()];
+        let e = release_delay(&t, &vin, &on, 1.8, &th, 1e-4, 0.1, 5e-10, 4e-9, "x").unwrap_err();
+        assert!(e.0.contains("not released"), "{}", e.0);
+        let e = release_delay(&t, &vin, &i, 1.8, &th, 0.0, 0.1, 5e-10, 4e-9, "x").unwrap_err();
+        assert!(e.0.contains("does not conduct"), "{}", e.0);
+        // Already below before the window: no fall through the level inside it.
+        let off = vec![0.0; t.len()];
+        let e = release_delay(&t, &vin, &off, 1.8, &th, 1e-4, 0.1, 5e-10, 4e-9, "x").unwrap_err();
+        assert!(e.0.contains("never falls through"), "{}", e.0);
     }
 }

@@ -80,6 +80,16 @@ impl Device {
     pub fn is_pfet(&self) -> bool {
         self.model.contains("pfet")
     }
+
+    /// The instance name written for ngspice (`to_spice`): as read where it starts with `X`,
+    /// else `X` and the name (a CDL `M` line becomes an instance of the model's subcircuit).
+    pub fn instance_name(&self) -> String {
+        if self.name.starts_with(['X', 'x']) {
+            self.name.clone()
+        } else {
+            format!("X{}", self.name)
+        }
+    }
 }
 
 /// One subcircuit.
@@ -110,11 +120,7 @@ impl Subckt {
         }
         s.push('\n');
         for d in &self.devices {
-            let name = if d.name.starts_with(['X', 'x']) {
-                d.name.clone()
-            } else {
-                format!("X{}", d.name)
-            };
+            let name = d.instance_name();
             s.push_str(&format!(
                 "{} {} {} {} {} {} w={} l={}",
                 name,

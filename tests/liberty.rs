@@ -59,6 +59,7 @@ fn golden_cell(name: &str, max_transition: f64) -> Cell {
             name: "Y".into(),
             function: "!(A&B&C)".into(),
             three_state: None,
+            capacitance: None,
             max_transition,
             max_capacitance: 0.0,
             timings: ["A", "B", "C"]
@@ -313,4 +314,30 @@ fn merge_joins_cells_and_refuses_bad_inputs() {
     let (ok, _) = merge(&out, &[&e]);
     assert!(!ok);
     keep();
+}
+
+#[test]
+fn an_output_capacitance_is_written_as_its_mean_rise_and_fall_after_the_direction() {
+    let mut cell = golden_cell("sky130_fd_sc_hd__nand3_1", header_in().default_max_transition().unwrap());
+    // Unequal rise and fall, in either order: each written under its own name.
+    for (rise, fall) in [(0.0026, 0.0024), (0.0024, 0.0026)] {
+        cell.outputs[0].capacitance = Some((rise, fall));
+        let t = golden_text(std::slice::from_ref(&cell));
+        let want = format!(
+            "            direction : \"output\";\n            capacitance : 0.0025000000;\n            rise_capacitance : {rise:.10};\n            fall_capacitance : {fall:.10};\n            function :"
+        );
+        assert!(t.contains(&want), "{t}");
+    }
+    // None: no capacitance line in the output pin group.
+    cell.outputs[0].capacitance = None;
+    let t = golden_text(std::slice::from_ref(&cell));
+    let out = &t[t.find("direction : \"output\"").unwrap()..];
+    let head = &out[..out.find("timing ()").unwrap()];
+    for n in ["capacitance", "rise_capacitance", "fall_capacitance"] {
+        assert!(!head.contains(&format!(" {n} :")), "{out}");
+    }
+    // Not a positive number: refused, naming the cell and pin.
+    cell.outputs[0].capacitance = Some((0.0, 0.0024));
+    let e = liberty::write::write_library("x", &header_in(), &CornerOut { name: "c".into(), temperature: 150.0, voltage: 1.8 }, &[cell]).unwrap_err();
+    assert!(e.0.contains("sky130_fd_sc_hd__nand3_1 pin Y") && e.0.contains("not a positive number"), "{}", e.0);
 }

@@ -82,7 +82,7 @@ pub fn th() -> Thresholds {
 /// A point whose input ramps take 1e-10 s (20-80 %: 6e-11 s), with a wait of 1e-9 s: each
 /// input makes its one edge over [1e-10, 2e-10]; stop at 1.2e-9.
 pub fn point(tmax: f64) -> Point {
-    Point { slew: 0.06, load: 0.001, s_in: 6e-11, t_rise: 1e-10, t_fall: 1e-10, c: 1e-15, wait: 1e-9, tmax }
+    Point { slew: 0.06, load: 0.001, s_in: 6e-11, t_rise: 1e-10, t_fall: 1e-10, c_rise: 1e-15, c_fall: 1e-15, wait: 1e-9, tmax }
 }
 
 /// Waveforms of nand3_1's six copies (each pin starting low, then high); pin k's output is

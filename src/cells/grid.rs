@@ -35,8 +35,8 @@ pub const STEPS_PER_EDGE: f64 = 10.0;
 /// Delay before the first ramp (s).
 pub const T_DELAY: f64 = 1e-10;
 
-/// A cell's grid: the refined index axes (Liberty units), the header's thresholds and the
-/// scales of its units (seconds and farads per unit).
+/// A cell's grid: the refined index axes (Liberty units), the header's thresholds, the
+/// scales of its units (seconds and farads per unit) and the output's own capacitance.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
     pub slews: Vec<f64>,
@@ -44,6 +44,12 @@ pub struct Grid {
     pub th: Thresholds,
     pub ts: f64,
     pub cs: f64,
+    /// The output pin's own capacitance for a rising and a falling output (F), where savt
+    /// writes one (`with_own_capacitance`), else zero. The load index is
+    /// total_output_net_capacitance and OpenSTA adds the driver pin's own capacitance (for the
+    /// output's edge) to the net, so a point's external load is the index minus it (the
+    /// specification, section 4.4).
+    pub own: (f64, f64),
 }
 
 impl Grid {
@@ -61,7 +67,44 @@ impl Grid {
         let (kit_slews, kit_loads) = liberty::axes::timing_axes(grid_lib, grid_path, &spec.name, &spec.output)?;
         let slews = refine_last(&kit_slews, REFINE, REFINE_LAST_SLEW);
         let loads = refine(&kit_loads, REFINE);
-        Ok(Grid { slews, loads, th, ts, cs })
+        Ok(Grid { slews, loads, th, ts, cs, own: (0.0, 0.0) })
+    }
+
+    /// The grid with the output's own capacitance for a rising and a falling output (F): every
+    /// point's external load is then the index less it. An index at or below the greater of the
+    /// two is a total no net can have (OpenSTA adds the pin's own capacitance to every net it
+    /// drives): no external load realises it, and its column is not run (`run_loads`; the
+    /// tables extrapolate it, `tables::extrapolate_unrun`). Fewer than two columns left to run,
+    /// or a capacitance that is not a non-negative number, stops with an error.
+    pub fn with_own_capacitance(&self, rise: f64, fall: f64, what: &str) -> Result<Grid> {
+        for (edge, c) in [("rise", rise), ("fall", fall)] {
+            if !(c >= 0.0 && c.is_finite()) {
+                bail!("{what}: output {edge} capacitance {c:.4e} F is not a non-negative number");
+            }
+        }
+        let g = Grid { own: (rise, fall), ..self.clone() };
+        if g.run_loads().len() < 2 {
+            bail!(
+                "{what}: output capacitance {:.4e} F (rise) / {:.4e} F (fall) leaves fewer than two load index values with a positive external load (the greatest index {:.4e} F)",
+                rise,
+                fall,
+                self.loads[self.loads.len() - 1] * self.cs
+            );
+        }
+        Ok(g)
+    }
+
+    /// The first load column that is run: the first index above the output's own capacitance
+    /// (the greater of rise and fall), so that every copy's external load is positive; 0 where
+    /// savt writes no output capacitance.
+    pub fn first_run_load(&self) -> usize {
+        let own = self.own.0.max(self.own.1);
+        self.loads.iter().position(|&l| l * self.cs > own).unwrap_or(self.loads.len())
+    }
+
+    /// The load index values that are run (`first_run_load` on).
+    pub fn run_loads(&self) -> &[f64] {
+        &self.loads[self.first_run_load()..]
     }
 
     /// The input's time between slew thresholds for a slew index value (s).
@@ -79,7 +122,8 @@ impl Grid {
             s_in,
             t_rise: ramp_time(s_in, th.slew_lower_rise, th.slew_upper_rise),
             t_fall: ramp_time(s_in, th.slew_lower_fall, th.slew_upper_fall),
-            c: load * self.cs,
+            c_rise: load * self.cs - self.own.0,
+            c_fall: load * self.cs - self.own.1,
             wait,
             tmax,
         }
@@ -131,8 +175,10 @@ pub struct Point {
     pub s_in: f64,
     pub t_rise: f64,
     pub t_fall: f64,
-    /// Load (F).
-    pub c: f64,
+    /// External load (F) of the copies whose output rises and of those whose output falls: the
+    /// index less the output's own capacitance for that edge (`Grid::own`).
+    pub c_rise: f64,
+    pub c_fall: f64,
     /// Wait after the ramp (s).
     pub wait: f64,
     /// Maximum time step (s).
@@ -178,6 +224,32 @@ mod tests {
         let r = refine_last(&[0.01, 0.04, 0.32], 1, 2);
         assert_eq!(r, vec![0.01, 0.02, 0.04, 0.08, 0.16, 0.32]);
         assert_eq!(refine_last(&[0.01, 0.04], 1, 1), refine(&[0.01, 0.04], 1));
+    }
+
+    #[test]
+    fn the_external_load_is_the_index_less_the_own_capacitance_of_the_edge() {
+        let th = crate::measure::tests::hd_thresholds();
+        let g = Grid { slews: vec![0.01, 1.5], loads: vec![0.003, 0.1], th, ts: 1e-9, cs: 1e-12, own: (0.0, 0.0) };
+        let p = g.point(0.01, 0.003, 0.0, 1e-12);
+        assert_eq!((p.c_rise, p.c_fall), (3e-15, 3e-15));
+        // Unequal rise and fall capacitance, in either order: each edge takes its own.
+        let r = g.with_own_capacitance(2.6e-15, 2.4e-15, "x").unwrap().point(0.01, 0.1, 0.0, 1e-12);
+        assert!((r.c_rise - (1e-13 - 2.6e-15)).abs() < 1e-27 && (r.c_fall - (1e-13 - 2.4e-15)).abs() < 1e-27, "{r:?}");
+        let f = g.with_own_capacitance(2.4e-15, 2.6e-15, "x").unwrap().point(0.01, 0.1, 0.0, 1e-12);
+        assert_eq!((f.c_rise, f.c_fall), (r.c_fall, r.c_rise));
+        // Every column is run without an own capacitance; the one at 3 fF is not once the fall
+        // capacitance reaches it (no positive external load), whichever edge has the greater.
+        assert_eq!((g.first_run_load(), g.run_loads()), (0, &[0.003, 0.1][..]));
+        let g3 = Grid { loads: vec![0.003, 0.05, 0.1], ..g.clone() };
+        for (r, f) in [(2.4e-15, 3e-15), (3e-15, 2.4e-15)] {
+            let h = g3.with_own_capacitance(r, f, "x").unwrap();
+            assert_eq!((h.first_run_load(), h.run_loads()), (1, &[0.05, 0.1][..]));
+        }
+        assert_eq!(g3.with_own_capacitance(2.99e-15, 2.4e-15, "x").unwrap().first_run_load(), 0);
+        // Fewer than two columns left: refused; a negative capacitance: refused.
+        let e = g.with_own_capacitance(2.4e-15, 3e-15, "x").unwrap_err();
+        assert!(e.0.contains("fewer than two load index values"), "{}", e.0);
+        assert!(g.with_own_capacitance(-1e-16, 1e-15, "x").is_err());
     }
 
     #[test]

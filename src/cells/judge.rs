@@ -2,17 +2,19 @@
 //! transition, and the judgement of the point's step and settling. cell_rise and
 //! rise_transition come from the copies whose output rises, cell_fall and fall_transition from
 //! those whose output falls; an enable copy's pin rises (its output from high impedance to its
-//! level), a disable copy's falls (its output released, `measure::release_timing`). Delay is
-//! the output's threshold crossing (50 %) minus the input's; transition the time between the
-//! output's slew thresholds divided by the derate. Crossings are measured by `measure` on the
-//! `wrdata` waveforms, interpolated between time points. After every run each point is
-//! checked: the step used must be at most the faster of input and measured output edges over
-//! `STEPS_CHECK`, and the output must have settled within `SETTLE_TOL` of its rail at the end;
-//! else the point is to be run again (`Verdict::Again`). Imports `measure`, the grid's points
-//! and the three-state settings of the deck.
+//! level), a disable copy's falls (its driver released, `measure::release_delay`: a delay and
+//! no transition). Delay is the output's threshold crossing (50 %) minus the input's;
+//! transition the time between the output's slew thresholds divided by the derate. Crossings
+//! are measured by `measure` on the `wrdata` waveforms, interpolated between time points.
+//! After every run each point is checked: the step used must be at most the faster of input
+//! and measured output edges over `STEPS_CHECK`, a driven output must have settled within
+//! `SETTLE_TOL` of its rail at the end and a released driver's current below
+//! `RELEASE_SETTLED` of the release level; else the point is to be run again
+//! (`Verdict::Again`). Imports `measure`, the grid's points and the three-state settings of
+//! the deck.
 use super::grid::{Point, STEPS_PER_EDGE, T_DELAY};
 use super::spec::{state_text, ArcKind, CellSpec};
-use super::transient::DISABLE_STEP;
+use super::transient::DISABLE_FRACTION;
 use crate::error::{first_few, Error, Result};
 use crate::liberty;
 use crate::measure::{self, Edge, Thresholds};
@@ -24,12 +26,22 @@ pub const STEPS_CHECK: f64 = 5.0;
 /// at the end.
 pub const SETTLE_TOL: f64 = 0.002;
 
-/// What one point measured on one copy (in the order of `CellSpec::copies`), in seconds: its
-/// edge, and for a disable copy the level the output was held at before its release (V).
+/// A disable copy's driving current at the end of the run must be below this fraction of the
+/// release level (`DISABLE_FRACTION` of its value before the edge), so that the last crossing
+/// of that level is not one the run ended on; else the wait doubles.
+pub const RELEASE_SETTLED: f64 = 0.5;
+
+/// What one point measured on one copy (in the order of `CellSpec::copies`).
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcResult {
-    pub edge: measure::EdgeTiming,
-    pub held: Option<f64>,
+    /// Delay (s): the output's threshold crossing minus the input's; for a disable copy the
+    /// release of its driver minus the input's crossing.
+    pub delay: f64,
+    /// Time between the output's slew thresholds divided by the slew derate (s); none for a
+    /// disable copy (a released output has no driven edge).
+    pub transition: Option<f64>,
+    /// A disable copy's driving current before the edge (A).
+    pub driver_current: Option<f64>,
 }
 
 /// A point's outcome: measured, or to be run again with new settings (and why).
@@ -42,9 +54,10 @@ pub enum Verdict {
 /// Measures every copy of one point from its waveform block, and judges the step and the
 /// settling. Each copy makes one edge from the operating point: a combinational or enable copy
 /// its output's edge (an enable copy's output from high impedance to its level), a disable copy
-/// its output's release (`measure::release_timing`). The output must start at its rail (a
-/// disable copy's at the level its driver holds against the pull) and, for a combinational or
-/// enable copy, end within `SETTLE_TOL` of the supply of its new rail.
+/// its driver's release (`measure::release_delay` on its driving current `idrv_<tag>`, the
+/// output held near its enabled level). A driven output must start at its rail and end within
+/// `SETTLE_TOL` of the supply of its new rail; a disable copy's driving current must end below
+/// `RELEASE_SETTLED` of its release level.
 pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::Block, origin: &str) -> Result<Verdict> {
     let col = |n: &str| -> Result<&[f64]> {
         b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
@@ -87,33 +100,35 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
                 ));
             }
         }
+        let idrv = if c.kind == ArcKind::Disable {
+            let i = col(&format!("idrv_{}", c.tag))?;
+            let (before, end) = (measure::value_at(t, i, T_DELAY), measure::value_at(t, i, stop));
+            if end > RELEASE_SETTLED * DISABLE_FRACTION * before {
+                unsettled.push(format!(
+                    "{what}: driving current at the end {:.3e} A, not below {} % of its {:.3e} A before the edge",
+                    end,
+                    RELEASE_SETTLED * DISABLE_FRACTION * 100.0,
+                    before
+                ));
+            }
+            Some((i, before))
+        } else {
+            None
+        };
         if !unsettled.is_empty() {
             continue;
         }
-        let r = match c.kind {
-            ArcKind::Disable => {
-                let held = measure::value_at(t, vout, T_DELAY);
-                let edge = measure::release_timing(
-                    t,
-                    vin,
-                    vout,
-                    vdd,
-                    th,
-                    DISABLE_STEP * vdd,
-                    held,
-                    rail(!c.value),
-                    0.0,
-                    stop,
-                    &what,
-                )?;
-                ArcResult { edge, held: Some(held) }
+        let r = match idrv {
+            Some((i, before)) => {
+                let delay = measure::release_delay(t, vin, i, vdd, th, before, DISABLE_FRACTION, 0.0, stop, &what)?;
+                ArcResult { delay, transition: None, driver_current: Some(before) }
             }
-            _ => {
-                let edge = measure::edge_timing(t, vin, vout, vdd, th, c.in_edge(), c.out_edge(), 0.0, stop, &what)?;
-                ArcResult { edge, held: None }
+            None => {
+                let e = measure::edge_timing(t, vin, vout, vdd, th, c.in_edge(), c.out_edge(), 0.0, stop, &what)?;
+                edges.push(e.transition * th.slew_derate);
+                ArcResult { delay: e.delay, transition: Some(e.transition), driver_current: None }
             }
         };
-        edges.push(r.edge.transition * th.slew_derate);
         res.push(r);
     }
     if !unsettled.is_empty() {
@@ -154,12 +169,13 @@ mod tests {
         for (k, pair) in r.chunks(2).enumerate() {
             let d = k as f64 * 1e-11;
             // Starting low: input 50 % at 1.5e-10, output falls, 50 % at 3e-10 + d.
-            let (f, s) = (pair[0].edge, pair[1].edge);
+            let (f, s) = (&pair[0], &pair[1]);
             assert!((f.delay - (1.5e-10 + d)).abs() < 1e-15, "{k} {pair:?}");
-            assert!((f.transition - 1.2e-10).abs() < 1e-15, "{k} {pair:?}");
+            assert!((f.transition.unwrap() - 1.2e-10).abs() < 1e-15, "{k} {pair:?}");
             // Starting high: input 50 % at 1.5e-10, output rises, 50 % at 2e-10 + d.
             assert!((s.delay - (0.5e-10 + d)).abs() < 1e-15, "{k} {pair:?}");
-            assert!((s.transition - 6e-11).abs() < 1e-15, "{k} {pair:?}");
+            assert!((s.transition.unwrap() - 6e-11).abs() < 1e-15, "{k} {pair:?}");
+            assert_eq!((f.driver_current, s.driver_current), (None, None));
         }
         // The copies: each state low then high, the output edge the input's opposite.
         let edges: Vec<(Edge, Edge)> = spec.copies.iter().map(|c| (c.in_edge(), c.out_edge())).collect();

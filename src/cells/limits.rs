@@ -9,13 +9,11 @@ use crate::bail;
 use crate::error::Result;
 use crate::liberty::write::{fmt, Table, Timing};
 
-/// The output's max_capacitance from its own transition tables. The released output's
-/// transitions of a three_state_disable group are the pull's, not the cell's drive: they do
-/// not bound the load.
+/// The output's max_capacitance from every one of its written transition tables, every
+/// timing group's (three_state_enable included; a three_state_disable group writes none).
 pub fn output_max_capacitance(spec: &CellSpec, timings: &[Timing], max_transition: f64) -> Result<f64> {
     let transitions: Vec<(String, &Table)> = timings
         .iter()
-        .filter(|tm| tm.timing_type != "three_state_disable")
         .flat_map(|tm| {
             tm.tables
                 .iter()
@@ -209,6 +207,38 @@ mod tests {
         let t = tab("fall_transition", &[0.5, 1.5], &[0.001, 0.1], &[&[0.2, 0.8]]);
         assert!(max_capacitance(1.5, &[("t", &t)]).unwrap_err().0.contains("shape"));
         assert!(max_capacitance(1.5, &[]).is_err());
+    }
+
+    #[test]
+    fn every_groups_transitions_bound_the_output_three_state_enable_included() {
+        let spec = crate::cells::fixtures::nand3();
+        let (s, l) = ([0.01, 1.5], [0.003, 0.05, 0.14]);
+        let group = |typ: &str, tables: Vec<Table>| Timing {
+            related_pin: "A".into(),
+            timing_sense: "positive_unate".into(),
+            timing_type: typ.into(),
+            tables,
+        };
+        let comb = group("combinational", vec![tab("rise_transition", &s, &l, &[&[0.02, 0.3, 0.9], &[0.3, 0.6, 1.2]])]);
+        // An enable transition just past 1.5 at the middle load: the limit falls to just below
+        // 0.05, where no other table bites; just under 1.5 there: the last load index stands.
+        let enable = |v: f64| group("three_state_enable", vec![tab("fall_transition", &s, &l, &[&[0.02, 0.5, 1.0], &[0.3, v, v]])]);
+        let disable = group("three_state_disable", vec![tab("cell_rise", &s, &l, &[&[9.0, 9.0, 9.0], &[9.0, 9.0, 9.0]])]);
+        for order in [true, false] {
+            let mut t = vec![comb.clone(), enable(1.5 * (1.0 + 1e-6)), disable.clone()];
+            if !order {
+                t.reverse();
+            }
+            let m = output_max_capacitance(&spec, &t, 1.5).unwrap();
+            assert!(m < 0.05 && m > 0.049, "{m}");
+            let mut t = vec![comb.clone(), enable(1.5 * (1.0 - 1e-6)), disable.clone()];
+            if !order {
+                t.reverse();
+            }
+            assert_eq!(output_max_capacitance(&spec, &t, 1.5).unwrap(), 0.14);
+        }
+        // A delay table (the disable group's) never bounds the load, however large.
+        assert_eq!(output_max_capacitance(&spec, &[comb.clone(), disable], 1.5).unwrap(), 0.14);
     }
 
     #[test]

@@ -5,8 +5,9 @@
 //! `instance` (the cell's netlist and its ports by name), `grid` (the points and their
 //! timing), `bounds` (a transient's bound on time points), `job` (what one cell's runs share),
 //! `transient` (the deck), `judge` (measuring one point), `stages` (the three transient
-//! stages and their step), `pincap` (input pin capacitance), `tsv`, `tables`, `report`,
-//! `limits` (section 4.5) and `note`.
+//! stages and their step), `pincap` (pin capacitance), `outcap` (the output's own
+//! capacitance, where the kit writes one), `tsv`, `tables`, `report`, `limits` (section 4.5)
+//! and `note`.
 //!
 //! The stage may import the kit, the netlist reader, the function parser (`logic`), `measure`,
 //! the layout view, the run machinery and the Liberty reader and writer; nothing imports it but
@@ -27,6 +28,7 @@ pub mod judge;
 pub mod limits;
 pub mod names;
 pub mod note;
+pub mod outcap;
 pub mod pincap;
 pub mod report;
 pub mod spec;
@@ -206,12 +208,25 @@ fn characterise(
     let max_transition = header.default_max_transition()?;
     let grid = Grid::new(header, &inputs.grid_lib, &inputs.grid_path, spec)?;
     let job = Job::new(kit, corner, kind, spec, subckts, sub, grid.th, runner, models);
+    let run = runner.run_name();
+    let mut tsv = Tsv::new(spec, corner, kind, &run, header);
+    // The output's own capacitance first, where savt writes one: the tables' external loads are
+    // the index less it.
+    let own = if spec.output_cap_states.is_empty() {
+        None
+    } else {
+        let window = pincap::outcap_window(max_transition, &grid);
+        let (out_point, out_charges) = job.output_charges(&pincap::PinPoint::of(&grid), window)?;
+        outcap::output_capacitance(spec, corner.vdd, &grid, &out_point, &out_charges, &mut tsv)?
+    };
+    let grid = match own {
+        Some((rise, fall)) => grid.with_own_capacitance(rise, fall, &spec.name)?,
+        None => grid,
+    };
     let fastest = job.fastest_slew(&grid)?;
     let slowest = job.slowest_slew(&grid, &fastest)?;
     let between = job.slews_between(&grid, &fastest, &slowest)?;
     let (pin_point, charges) = job.pin_charges(&pincap::PinPoint::of(&grid))?;
-    let run = runner.run_name();
-    let mut tsv = Tsv::new(spec, corner, kind, &run, header);
     let results = Results::new(&[&fastest, &slowest, &between]);
     let (timings, states) = tables::timings(spec, &grid, &results, &mut tsv)?;
     let inputs = pincap::input_pins(spec, corner.vdd, &grid, &pin_point, &charges, max_transition, &mut tsv)?;
@@ -227,11 +242,12 @@ fn characterise(
             name: spec.output.to_string(),
             function: spec.function.to_string(),
             three_state: spec.three_state.clone(),
+            capacitance: own.map(|(r, f)| (r / grid.cs, f / grid.cs)),
             max_transition,
             max_capacitance,
             timings,
         }],
     };
     job.say_bound_use();
-    Ok((cell, tsv.text, report::cell_part(spec, corner, kind, &run, &states)))
+    Ok((cell, tsv.text, report::cell_part(spec, corner, kind, &run, &states, &note::three_state_text(spec, &grid))))
 }

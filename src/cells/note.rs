@@ -1,14 +1,14 @@
 //! The library note of a cell: what was run (savt's run and the runs whose waveforms were
 //! used), at which corner and netlist, on which grid, how delay, transition and pin capacitance
 //! were measured, how the limits and the area were found, and, where they apply, the states,
-//! the three-state pulls and the extrapolation past the models' range. Imports the settings it
-//! states.
+//! the three-state measurements, the output's own capacitance and the extrapolation past the
+//! models' range (`three_state_text`, also in the cell report). Imports the settings it states.
 use super::corners::Corner;
 use super::grid::Grid;
 use super::judge::SETTLE_TOL;
 use super::pincap::PinPoint;
 use super::spec::{ArcKind, CellSpec};
-use super::transient::{DISABLE_STEP, R_PULL};
+use super::transient::{DISABLE_FRACTION, DISABLE_HOLD, R_PULL};
 use crate::liberty;
 
 /// The note of `spec` characterised at `corner` on the `kind` netlist by run `run` (waveforms
@@ -55,22 +55,10 @@ pub fn cell_note(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, origin
              table point holds the greatest value over them (each state's values: the cell's TSV).",
         );
     }
-    if spec.groups.iter().any(|g| g.kind != ArcKind::Combinational) {
-        note.push_str(&format!(
-            "\nthree_state_enable: the output held at the rail opposite its enabled level by {} kohm through a\n\
-             switch that opens before the pin rises; delay to the output's {} % crossing, transition {}-{} %.\n\
-             three_state_disable: the load and a pull of {} kohm to the rail opposite the driven level;\n\
-             delay to the output having moved {} % of the supply from the level it was held at;\n\
-             transition: {}-{} % of its way from that level to the pull's rail (the pull's, not the cell's).",
-            R_PULL / 1e3,
-            th.output_rise * 100.0,
-            th.slew_lower_rise * 100.0,
-            th.slew_upper_rise * 100.0,
-            R_PULL / 1e3,
-            DISABLE_STEP * 100.0,
-            th.slew_lower_rise * 100.0,
-            th.slew_upper_rise * 100.0,
-        ));
+    let three = three_state_text(spec, grid);
+    if !three.is_empty() {
+        note.push('\n');
+        note.push_str(&three);
     }
     if corner.temp > 125.0 {
         note.push_str(&format!(
@@ -79,4 +67,57 @@ pub fn cell_note(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, origin
         ));
     }
     note
+}
+
+/// How the three-state groups and the output's own capacitance were measured (the
+/// specification, section 4.4), as the library note and the cell report state it; empty for a
+/// cell with neither.
+pub fn three_state_text(spec: &CellSpec, grid: &Grid) -> String {
+    let th = &grid.th;
+    let mut s = String::new();
+    if spec.groups.iter().any(|g| g.kind != ArcKind::Combinational) {
+        s.push_str(&format!(
+            "three_state_enable: the output held at the rail opposite its enabled level by {} kohm through a\n\
+             switch that opens before the pin rises; delay to the output's {} % crossing, transition {}-{} %.\n\
+             three_state_disable: the release of the driver. The output is held by an ideal source at {} % of\n\
+             the supply from its enabled level; the driving current is the sum of the magnitudes of the drain\n\
+             currents of the devices on the output that drive that level; delay from the pin's {} % crossing to\n\
+             the last time that current falls through {} % of its value before the edge (flat in load: the\n\
+             held output does not see the load). cell_rise is 0 -> Z, cell_fall 1 -> Z; no transition tables\n\
+             (a released output has no driven edge).",
+            R_PULL / 1e3,
+            th.output_rise * 100.0,
+            th.slew_lower_rise * 100.0,
+            th.slew_upper_rise * 100.0,
+            DISABLE_HOLD * 100.0,
+            th.input_fall * 100.0,
+            DISABLE_FRACTION * 100.0,
+        ));
+    }
+    if grid.own != (0.0, 0.0) {
+        if !s.is_empty() {
+            s.push('\n');
+        }
+        s.push_str(&format!(
+            "Output {}: its own capacitance (rise {}, fall {}) is the charge an outside ramp moves in high\n\
+             impedance from its start to the full swing of a max_transition edge after its end, / VDD, the\n\
+             greatest over those states (the disabled output leaks, so no longer hold is taken); every table\n\
+             was run at an external load of the index (total_output_net_capacitance) less the capacitance\n\
+             of the output's edge.",
+            spec.output,
+            liberty::write::fmt(grid.own.0 / grid.cs),
+            liberty::write::fmt(grid.own.1 / grid.cs),
+        ));
+        let first = grid.first_run_load();
+        if first > 0 {
+            s.push_str(&format!(
+                "\nThe {first} load index value(s) up to {} lie below that capacitance: no net has so small a total\n\
+                 (OpenSTA adds the pin's own capacitance to every net it drives), no external load realises them and\n\
+                 they were not run; their columns hold the straight line in load through the first two run columns\n\
+                 (the cell's TSV marks them `extrapolated`).",
+                liberty::write::fmt(grid.loads[first - 1]),
+            ));
+        }
+    }
+    s
 }

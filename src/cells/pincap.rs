@@ -37,6 +37,18 @@
 //! runs at 0.09-0.15 % per doubling of the time from 2 to 64 ns, so that rule stops at 4 ns with
 //! the falling edge still 0.6-1.1 % short; run work/checks/pincap-20261217-103456-6106.)
 //!
+//! *The output's own capacitance* (einvp_2's Z, where the kit's Liberty writes one; section
+//! 4.4) is measured in a run of its own before the tables (decks `outcap-...`; the tables'
+//! external loads are the index less it): copies whose ramp drives the output itself, in each
+//! state of the inputs that puts it in high impedance (TE low, A at either level), with no load
+//! and no pull (`templates/cell_pincap_output.sp`, `output_copies`; written by `outcap`). The
+//! disabled output leaks, so its charge is taken over a fixed window after each ramp
+//! (`outcap_window`, 2.5 ns), not settled over a long hold: on the kit's einvp_2 at tt, 100 C
+//! (probe), A = 0 moves 3.437 fF, flat within 0.03 % from 0.1 ns to 100 ns after the ramp, and
+//! A = 1 creeps from 2.53 fF (0.1 ns) to 2.72 fF (100 ns) through the stack's middle node, below
+//! A = 0 throughout. Its integrator is shorted by a switch until just before the ramp, so it
+//! does not carry the operating point's leakage.
+//!
 //! Imports the job, the grid's start time, the bounds, the judge's settling rule, the cell's
 //! instances and the TSV.
 use super::bounds::{checked_bound, time_point_bound};
@@ -82,12 +94,12 @@ const PINCAP_RQ: f64 = 1e15;
 
 impl Job<'_> {
     /// The deck of one pin charge run.
-    pub fn pincap_deck(&self, name: &str, p: &PinPoint) -> Result<Deck> {
+    pub fn pincap_deck(&self, name: &str, p: &PinPoint, pcs: &[PinCopy]) -> Result<Deck> {
         let mut copies = String::new();
         let mut vectors = Vec::new();
         let mut corners = 0;
         let vdd = self.corner.vdd;
-        for pc in pin_copies(self.spec)? {
+        for pc in pcs {
             let ties: Vec<String> = pc
                 .state
                 .iter()
@@ -114,6 +126,25 @@ impl Job<'_> {
                     )?,
                     None => String::new(),
                 };
+                if pc.output {
+                    copies.push_str(&fill_template(
+                        "cell_pincap_output.sp",
+                        &[
+                            ("pin", pc.pin.clone()),
+                            ("start", start.to_string()),
+                            ("ties", ties.clone()),
+                            ("copy", copy.clone()),
+                            ("pwl", pwl),
+                            ("nodes", connect(self.sub, self.spec, &pc.pin, &pc.state, &copy)?),
+                            ("cell", self.sub.name.clone()),
+                            ("cq", sci(PINCAP_CQ)),
+                            ("t_open", sci(0.5 * T_DELAY)),
+                            ("t_opened", sci(0.6 * T_DELAY)),
+                        ],
+                    )?);
+                    vectors.push(format!("v(q_{copy})"));
+                    continue;
+                }
                 copies.push_str(&fill_template(
                     "cell_pincap_copy.sp",
                     &[
@@ -165,6 +196,7 @@ impl Job<'_> {
     /// the copy starting low and in the one starting high). If none does, stops naming the pins
     /// and what was left at the longest hold.
     pub fn pin_charges(&self, base: &PinPoint) -> Result<(PinPoint, Vec<PinCharge>)> {
+        let pcs = &pin_copies(self.spec)?;
         let holds: Vec<f64> = (0..PINCAP_HOLDS).map(|k| PINCAP_FIRST_HOLD * 2f64.powi(k as i32)).collect();
         let mut left = Vec::new();
         for round in holds.chunks(self.jobs.max(1)) {
@@ -172,7 +204,7 @@ impl Job<'_> {
             let decks = points
                 .iter()
                 .map(|p| {
-                    self.pincap_deck(&format!("pincap-{}-{}-{}-h{:.0}ps", self.short_name(), self.corner.name, self.kind, p.hold * 1e12), p)
+                    self.pincap_deck(&format!("pincap-{}-{}-{}-h{:.0}ps", self.short_name(), self.corner.name, self.kind, p.hold * 1e12), p, pcs)
                 })
                 .collect::<Result<Vec<_>>>()?;
             let entries = self.run_recorded(&decks)?;
@@ -185,7 +217,7 @@ impl Job<'_> {
                     bail!("{origin}: {} waveform blocks, not 1", blocks.len());
                 }
                 self.record_points(deck, &blocks, &origin)?;
-                results.push((p.clone(), judge_pincap(&pin_copies(self.spec)?, p, &blocks[0], &origin)?));
+                results.push((p.clone(), judge_pincap(pcs, p, &blocks[0], &origin)?));
             }
             match first_settled(&results) {
                 Ok(k) => return Ok(results.swap_remove(k)),
@@ -225,10 +257,65 @@ pub fn pin_copies(spec: &CellSpec) -> Result<Vec<PinCopy>> {
             } else {
                 None
             };
-            out.push(PinCopy { pin: pin.clone(), state: s, tag: format!("{}_{si}", pin.to_ascii_lowercase()), pull });
+            out.push(PinCopy { pin: pin.clone(), state: s, tag: format!("{}_{si}", pin.to_ascii_lowercase()), pull, output: false });
         }
     }
     Ok(out)
+}
+
+/// The output's own capacitance is the charge an outside ramp moves from its start to this
+/// long after its end: the full swing of the slowest output edge the library allows
+/// (`outcap_window`). The disabled output leaks (tens to hundreds of pA at 100-150 C through
+/// its off stack): over the inputs' 1 ms hold that would be most of the charge, over this
+/// window under 0.05 % of it.
+impl Job<'_> {
+    /// The output's charges over one run whose hold after each edge is `window` (s), with no
+    /// settling rule: the window is the measurement (the module documentation).
+    pub fn output_charges(&self, base: &PinPoint, window: f64) -> Result<(PinPoint, Vec<PinCharge>)> {
+        let pcs = output_copies(self.spec);
+        let p = PinPoint { hold: window, ..base.clone() };
+        let deck = self.pincap_deck(
+            &format!("outcap-{}-{}-{}-h{:.0}ps", self.short_name(), self.corner.name, self.kind, p.hold * 1e12),
+            &p,
+            &pcs,
+        )?;
+        let entry = self.run_recorded(std::slice::from_ref(&deck))?.swap_remove(0);
+        let path = entry.join("pincap.dat");
+        let origin = path.display().to_string();
+        let blocks = wrdata::read(&path)?;
+        if blocks.len() != 1 {
+            bail!("{origin}: {} waveform blocks, not 1", blocks.len());
+        }
+        self.record_points(&deck, &blocks, &origin)?;
+        let charges = judge_pincap(&pcs, &p, &blocks[0], &origin)?;
+        Ok((p, charges))
+    }
+}
+
+/// The output's charge window (s): the full swing of a ramp whose time between the slew
+/// thresholds is `max_transition` (Liberty time units; `ts` seconds per unit), times the slew
+/// derate: 1.5 ns / 0.6 = 2.5 ns on this kit.
+pub fn outcap_window(max_transition: f64, grid: &Grid) -> f64 {
+    let th = &grid.th;
+    let span = (th.slew_upper_rise - th.slew_lower_rise).min(th.slew_upper_fall - th.slew_lower_fall);
+    max_transition * grid.ts * th.slew_derate / span
+}
+
+/// The copies of the output's own capacitance run, where savt writes one (the specification,
+/// section 4.4): the output ramped from outside in each state that puts it in high impedance
+/// (`CellSpec::output_cap_states`), two copies each; none for a cell without.
+pub fn output_copies(spec: &CellSpec) -> Vec<PinCopy> {
+    spec.output_cap_states
+        .iter()
+        .enumerate()
+        .map(|(si, s)| PinCopy {
+            pin: spec.output.clone(),
+            state: s.clone(),
+            tag: format!("{}_{si}", spec.output.to_ascii_lowercase()),
+            pull: None,
+            output: true,
+        })
+        .collect()
 }
 
 /// One input pin in one state of the other inputs, in a pin charge run (two copies of the cell:
@@ -240,6 +327,9 @@ pub struct PinCopy {
     pub tag: String,
     /// The pull on the output of a three-state pin's copy: the rail it goes to (true: VPWR).
     pub pull: Option<bool>,
+    /// The ramp drives the output itself (in high impedance in `state`), to measure its own
+    /// capacitance; no load and no pull then.
+    pub output: bool,
 }
 
 /// The settings of one pin charge run (the fastest slew and the smallest load of the grid).
@@ -257,12 +347,16 @@ pub struct PinPoint {
 }
 
 impl PinPoint {
-    /// The pin charge run's point: the fastest slew and the smallest load of the grid, held
-    /// `PINCAP_FIRST_HOLD` after each edge.
+    /// The pin charge run's point: the fastest slew and the smallest load of the grid that is
+    /// run (`Grid::run_loads`), held `PINCAP_FIRST_HOLD` after each edge. The output's load is
+    /// that index less the mean of the output's own capacitance (`Grid::own`; zero where savt
+    /// writes none); the settled charge of an input does not depend on it (it is the pin's
+    /// charge between two steady states).
     pub fn of(grid: &Grid) -> PinPoint {
-        let (s0, l0) = (grid.fastest(), grid.loads[0]);
+        let (s0, l0) = (grid.fastest(), grid.run_loads()[0]);
         let p = grid.point(s0, l0, 0.0, 0.0);
-        PinPoint { slew: s0, load: l0, t_rise: p.t_rise, t_fall: p.t_fall, c: p.c, hold: PINCAP_FIRST_HOLD }
+        let c = l0 * grid.cs - 0.5 * (grid.own.0 + grid.own.1);
+        PinPoint { slew: s0, load: l0, t_rise: p.t_rise, t_fall: p.t_fall, c, hold: PINCAP_FIRST_HOLD }
     }
     /// Start of the first edge.
     pub fn t_first(&self) -> f64 {
@@ -547,7 +641,7 @@ mod tests {
     fn pincap_deck_holds_two_copies_per_pin_each_with_its_integrator() {
         with_nand3_job("pincap-deck", |job| {
             // The pin charge deck: two copies per pin, connected by name, each with its integrator.
-            let d = job.pincap_deck("p", &pin_point(1e-9)).unwrap();
+            let d = job.pincap_deck("p", &pin_point(1e-9), &pin_copies(job.spec).unwrap()).unwrap();
             let t = &d.text;
             assert!(t.contains("set num_threads=1") && t.contains("option temp=150"));
             assert!(t.contains("Xa_0l in_a_0l vpwr vpwr 0 0 vpwr vpwr out_a_0l sky130_fd_sc_hd__nand3_1"));

@@ -1,5 +1,6 @@
 //! The cell report `cell-states.txt` (the specification, section 4.4): per cell, a head line,
-//! and for every table kind of a group run in several states, each state's values, at how many
+//! how its three-state groups and output capacitance were measured (where it has them), and
+//! for every table kind of a group run in several states, each state's values, at how many
 //! points it is the greatest (the value written) and how far the least lies below. Imports the
 //! cell's specification, `measure` and the Liberty number format.
 use super::corners::Corner;
@@ -9,7 +10,7 @@ use crate::measure;
 
 /// One cell's part of the report: its head line and its states sections (`states`, from
 /// `tables::timings`), or a line saying each table comes from one state.
-pub fn cell_part(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, states: &str) -> String {
+pub fn cell_part(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, states: &str, measured: &str) -> String {
     let head = format!(
         "{} at {} ({}, {} C, {:.2} V), {kind} netlist, savt run {run}: {} timing groups, {} copies of the cell (one per group and sensitising state)\n",
         spec.name,
@@ -20,10 +21,11 @@ pub fn cell_part(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, states
         spec.groups.len(),
         spec.copies.len()
     );
+    let measured: String = measured.lines().map(|l| format!("  {l}\n")).collect();
     if states.is_empty() {
-        format!("{head}  each table of every arc comes from one state of the other inputs\n")
+        format!("{head}{measured}  each table of every arc comes from one state of the other inputs\n")
     } else {
-        format!("{head}{states}")
+        format!("{head}{measured}{states}")
     }
 }
 

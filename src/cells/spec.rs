@@ -94,6 +94,10 @@ pub struct CellSpec {
     pub three_state: Option<String>,
     pub groups: Vec<Group>,
     pub copies: Vec<Copy>,
+    /// Where the kit's Liberty writes a capacitance on the output pin (einvp_2's Z), every state
+    /// of the inputs in which the output is in high impedance: the states its own capacitance
+    /// is measured in (the specification, section 4.4); empty where the kit writes none.
+    pub output_cap_states: Vec<State>,
     /// Supply ports: name, Liberty pg_type, node in the deck.
     pub supplies: Vec<(&'static str, &'static str, &'static str)>,
 }
@@ -270,6 +274,26 @@ pub fn cell_spec(lib: &liberty::read::Stmt, path: &Path, name: &str) -> Result<C
             }
         }
     }
+    // The output's own capacitance is measured where the kit writes one (only whether it
+    // writes one is read, never the value), with the output in high impedance.
+    let mut output_cap_states = Vec::new();
+    if liberty::read::simple(opin, "capacitance").is_some() {
+        let Some(e) = &ts else {
+            bail!(
+                "{}: the kit writes a capacitance on output {output} of {name}, which has no three_state: savt measures an output's own capacitance in high impedance only",
+                at("capacitance")
+            );
+        };
+        for m in 0..1usize << inputs.len() {
+            let state: State = inputs.iter().enumerate().map(|(k, q)| (q.clone(), m >> k & 1 == 1)).collect();
+            if e.eval(&|p: &str| level(&state, p))? {
+                output_cap_states.push(state);
+            }
+        }
+        if output_cap_states.is_empty() {
+            bail!("{}: three_state {:?} is never true: the output's own capacitance has no state to be measured in", at("three_state"), three_state);
+        }
+    }
     Ok(CellSpec {
         name: name.to_string(),
         inputs,
@@ -278,6 +302,7 @@ pub fn cell_spec(lib: &liberty::read::Stmt, path: &Path, name: &str) -> Result<C
         three_state,
         groups,
         copies,
+        output_cap_states,
         supplies: SUPPLIES.to_vec(),
     })
 }
@@ -286,7 +311,7 @@ pub fn cell_spec(lib: &liberty::read::Stmt, path: &Path, name: &str) -> Result<C
 mod tests {
     use super::*;
     use crate::cells::fixtures::*;
-    use crate::cells::pincap::pin_copies;
+    use crate::cells::pincap::{output_copies, pin_copies};
 
     #[test]
     fn sensitising_states_come_from_the_function() {
@@ -328,6 +353,21 @@ mod tests {
         // The TE pin's charge copies are pulled to the rail opposite the enabled level; A's not.
         let pc = pin_copies(&s).unwrap();
         assert_eq!(pc.iter().map(|c| (c.pin.as_str(), c.pull)).collect::<Vec<_>>(), vec![("A", None), ("TE", Some(false)), ("TE", Some(true))]);
+        // No capacitance on Z in this made-up library: none measured.
+        assert!(s.output_cap_states.is_empty());
+        // With one (as the kit writes on einvp_2's Z): measured in each state with Z in high
+        // impedance, TE=0 and A at either level, as copies ramping Z itself.
+        let lib = lib_of("e", &["A", "TE"], "Z", "(!A)", Some("(TE')"), &g).replace("direction : \"output\";", "direction : \"output\"; capacitance : 0.0025;");
+        let s = spec_of(&lib, "e").unwrap();
+        assert_eq!(s.output_cap_states.iter().map(state_text).collect::<Vec<_>>(), vec!["A=0,TE=0", "A=1,TE=0"]);
+        let outs: Vec<(String, String, bool, bool)> =
+            output_copies(&s).iter().map(|c| (c.pin.clone(), state_text(&c.state), c.pull.is_none(), c.output)).collect();
+        assert_eq!(outs, vec![("Z".into(), "A=0,TE=0".into(), true, true), ("Z".into(), "A=1,TE=0".into(), true, true)]);
+        assert!(pin_copies(&s).unwrap().iter().all(|c| !c.output));
+        // A capacitance on an output with no three_state: refused, naming the file.
+        let lib = lib_of("b", &["A"], "X", "(A)", None, &[("A", "positive_unate", "combinational")]).replace("direction : \"output\";", "direction : \"output\"; capacitance : 0.0025;");
+        let e = spec_of(&lib, "b").unwrap_err();
+        assert!(e.0.starts_with("m.lib:") && e.0.contains("in high impedance only"), "{}", e.0);
         // clkbuf_8: one positive state.
         let s = spec_of(&lib_of("b", &["A"], "X", "(A)", None, &[("A", "positive_unate", "combinational")]), "b").unwrap();
         assert_eq!((s.copies.len(), s.copies[0].value, state_text(&s.copies[0].ties)), (2, true, "-".to_string()));

@@ -18,8 +18,6 @@
 use super::grid::{Grid, Point, STEPS_PER_EDGE};
 use super::job::Job;
 use super::judge::{judge, ArcResult, Verdict};
-use super::spec::ArcKind;
-use super::transient::R_PULL;
 use crate::bail;
 use crate::error::{first_few, Result};
 use crate::measure;
@@ -40,28 +38,17 @@ const EDGE_GUESS: f64 = 0.7;
 /// Second-stage wait after a ramp: this plus `WAIT_EDGES` measured output edges (s).
 const WAIT_BASE: f64 = 2e-10;
 const WAIT_EDGES: f64 = 6.0;
-/// Second-stage wait after a three-state output's release: this many of its measured release
-/// transitions (20-80 % of its way to the pull's rail, about 1.4 time constants of the pull on
-/// the load): the 80 % point lies 1.6 time constants after the release starts.
-const RELEASE_WAITS: f64 = 2.5;
-
 /// What one stage measured: each point as it was last run, and each copy's result there.
 pub type Measured = Vec<(Point, Vec<ArcResult>)>;
 
 impl Job<'_> {
-    /// Stage 1: the fastest slew at every load; the step is set by the input. A released
-    /// output moves with the pull's time constant on the load: its waits allow four of them.
+    /// Stage 1: the fastest slew at every load; the step is set by the input.
     pub fn fastest_slew(&self, grid: &Grid) -> Result<Measured> {
-        let first_ohms = if self.spec.copies.iter().any(|c| c.kind == ArcKind::Disable) {
-            FIRST_WAIT_OHMS.max(4.0 * R_PULL)
-        } else {
-            FIRST_WAIT_OHMS
-        };
         let s0 = grid.fastest();
         let first: Vec<Point> = grid
-            .loads
+            .run_loads()
             .iter()
-            .map(|&l| grid.point(s0, l, FIRST_WAIT_BASE + first_ohms * l * grid.cs, grid.s_in(s0) / STEPS_PER_EDGE))
+            .map(|&l| grid.point(s0, l, FIRST_WAIT_BASE + FIRST_WAIT_OHMS * l * grid.cs, grid.s_in(s0) / STEPS_PER_EDGE))
             .collect();
         self.run_points("s1", &first)
     }
@@ -71,7 +58,7 @@ impl Job<'_> {
     pub fn slowest_slew(&self, grid: &Grid, fastest: &Measured) -> Result<Measured> {
         let sn = grid.slowest();
         let last: Vec<Point> = grid
-            .loads
+            .run_loads()
             .iter()
             .zip(fastest)
             .map(|(&l, (_, rs))| {
@@ -91,7 +78,7 @@ impl Job<'_> {
         let (s0, sn) = (grid.fastest(), grid.slowest());
         let mut second = Vec::new();
         for &s in &grid.slews[1..grid.slews.len() - 1] {
-            for (j, &l) in grid.loads.iter().enumerate() {
+            for (j, &l) in grid.run_loads().iter().enumerate() {
                 let fast = edge_guess(s, s0, sn, edge_of[j].0, edge_last[j].0);
                 let tmax = measure::least(&[grid.s_in(s), fast]) / STEPS_PER_EDGE;
                 second.push(grid.point(s, l, WAIT_BASE + WAIT_EDGES * edge_of[j].1, tmax));
@@ -102,19 +89,12 @@ impl Job<'_> {
 
     /// A load's faster output edge (time between thresholds), over copies and edges: the step
     /// of the next stage follows it; and the slowest, which the wait after each edge follows
-    /// (over the copies, whose states and kinds differ in speed; a disable copy's released
-    /// output moves with the pull's time constant on the load), so that every copy settles.
+    /// (over the copies, whose states and kinds differ in speed), so that every copy settles.
+    /// A disable copy has no output edge (its output is held; its release is judged by its
+    /// driving current at the end of the run, `judge`).
     fn edges(&self, rs: &[ArcResult]) -> (f64, f64) {
-        let mut fast = Vec::new();
-        let mut wait = Vec::new();
-        for (c, r) in self.spec.copies.iter().zip(rs) {
-            let x = r.edge.transition * self.th.slew_derate;
-            fast.push(x);
-            // A released output need only pass 80 % of its way: `RELEASE_WAITS` of its
-            // transitions, where a driven edge gets `WAIT_EDGES`.
-            wait.push(if c.kind == ArcKind::Disable { x * RELEASE_WAITS / WAIT_EDGES } else { x });
-        }
-        (measure::least(&fast), measure::greatest(&wait))
+        let x: Vec<f64> = rs.iter().filter_map(|r| r.transition).map(|t| t * self.th.slew_derate).collect();
+        (measure::least(&x), measure::greatest(&x))
     }
 
     /// Runs points (split over decks), re-running those that need it, and returns their results
@@ -252,7 +232,8 @@ mod tests {
             s_in: 1e-10,
             t_rise: 1e-10,
             t_fall: 1e-10,
-            c: 1e-15,
+            c_rise: 1e-15,
+            c_fall: 1e-15,
             wait: 1e-9,
             tmax,
         };

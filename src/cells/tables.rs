@@ -36,34 +36,45 @@ impl<'a> Results<'a> {
 /// value goes to the TSV; returns them with the cell report's states sections.
 pub fn timings(spec: &CellSpec, grid: &Grid, results: &Results, tsv: &mut Tsv) -> Result<(Vec<Timing>, String)> {
     let (slews, loads) = (&grid.slews, &grid.loads);
+    // Load columns below the output's own capacitance are not run (`Grid::run_loads`).
+    let first = grid.first_run_load();
     let at = |si: usize, lj: usize| results.at(grid, si, lj);
-    let (tunit, vunit) = (tsv.time_unit.clone(), tsv.voltage_unit.clone());
+    let tunit = tsv.time_unit.clone();
     let mut timings = Vec::new();
     let mut report = String::new();
     for (gi, g) in spec.groups.iter().enumerate() {
         let gid = (g.pin.as_str(), g.timing_type.as_str(), g.sense.as_str());
         let copies: Vec<(usize, &Copy)> = spec.copies.iter().enumerate().filter(|(_, c)| c.group == gi).collect();
         let mut tables = Vec::new();
-        for (kind_name, rising, delay) in [
-            ("cell_rise", true, true),
-            ("cell_fall", false, true),
-            ("rise_transition", true, false),
-            ("fall_transition", false, false),
-        ] {
+        // A disable group has cell_rise and cell_fall only: a released output has no driven
+        // edge, so no transition table (the specification, section 4.4).
+        let kinds: &[(&str, bool, bool)] = match g.kind {
+            ArcKind::Disable => &[("cell_rise", true, true), ("cell_fall", false, true)],
+            _ => &[
+                ("cell_rise", true, true),
+                ("cell_fall", false, true),
+                ("rise_transition", true, false),
+                ("fall_transition", false, false),
+            ],
+        };
+        for &(kind_name, rising, delay) in kinds {
             // The copies that give this table, one per state: combinational, the copy whose
             // output rises (falls); enable, the copy driven to 1 (0) at the pin's rise;
             // disable, the copy driven to 0 (1), released at the pin's fall (0 -> Z is a rise).
-            let pick = |c: &Copy, r: &ArcResult| -> Option<measure::EdgeTiming> {
+            let pick = |c: &Copy, r: &ArcResult| -> Option<f64> {
                 let takes = match c.kind {
                     ArcKind::Disable => c.value != rising,
                     _ => (c.out_edge() == Edge::Rise) == rising,
                 };
-                takes.then_some(r.edge)
+                if !takes {
+                    return None;
+                }
+                if delay { Some(r.delay) } else { r.transition }
             };
             let used: Vec<(usize, &Copy)> = copies
                 .iter()
                 .copied()
-                .filter(|(k, c)| pick(c, &at(0, 0)[*k]).is_some())
+                .filter(|(k, c)| pick(c, &at(0, first)[*k]).is_some())
                 .collect();
             if used.is_empty() {
                 bail!(
@@ -73,20 +84,24 @@ pub fn timings(spec: &CellSpec, grid: &Grid, results: &Results, tsv: &mut Tsv) -
             }
             let mut per_state = vec![vec![vec![0.0; loads.len()]; slews.len()]; used.len()];
             for si in 0..slews.len() {
-                for lj in 0..loads.len() {
+                for lj in first..loads.len() {
                     for (n, (k, c)) in used.iter().enumerate() {
                         let r = &at(si, lj)[*k];
                         let e = pick(c, r).ok_or_else(|| Error(format!("{} {kind_name}: copy {} not measured", spec.name, c.tag)))?;
-                        let x = if delay { e.delay } else { e.transition } / grid.ts;
+                        let x = e / grid.ts;
                         tsv.row(gid, &state_text(&c.ties), kind_name, slews[si], loads[lj], x, &tunit);
                         per_state[n][si][lj] = x;
                     }
                 }
             }
+            for t in per_state.iter_mut() {
+                extrapolate_unrun(t, loads, first);
+            }
             let values = greatest_over_states(&per_state);
             for (si, row) in values.iter().enumerate() {
                 for (lj, v) in row.iter().enumerate() {
-                    tsv.row(gid, "written", kind_name, slews[si], loads[lj], *v, &tunit);
+                    let state = if lj < first { "extrapolated" } else { "written" };
+                    tsv.row(gid, state, kind_name, slews[si], loads[lj], *v, &tunit);
                 }
             }
             if used.len() > 1 {
@@ -95,12 +110,12 @@ pub fn timings(spec: &CellSpec, grid: &Grid, results: &Results, tsv: &mut Tsv) -
             }
             tables.push(Table { kind: kind_name.to_string(), index_1: slews.to_vec(), index_2: loads.to_vec(), values });
         }
-        // The level each disable copy's output was held at before its release.
+        // Each disable copy's driving current before the edge (A).
         for (k, c) in copies.iter().filter(|(_, c)| c.kind == ArcKind::Disable) {
             for (si, &s) in slews.iter().enumerate() {
-                for (lj, &l) in loads.iter().enumerate() {
-                    if let Some(h) = at(si, lj)[*k].held {
-                        tsv.row(gid, &state_text(&c.ties), "held_level", s, l, h, &vunit);
+                for (lj, &l) in loads.iter().enumerate().skip(first) {
+                    if let Some(i) = at(si, lj)[*k].driver_current {
+                        tsv.row(gid, &state_text(&c.ties), "driver_current_before_edge", s, l, i, "A");
                     }
                 }
             }
@@ -113,6 +128,26 @@ pub fn timings(spec: &CellSpec, grid: &Grid, results: &Results, tsv: &mut Tsv) -
         });
     }
     Ok((timings, report))
+}
+
+/// Fills the load columns before `first` of `table` (rows by slew, columns by load), which
+/// were not run, by the straight line in load through the first two columns that were: an
+/// index below the output's own capacitance is a total no net can have (OpenSTA adds the
+/// pin's own capacitance to every net it drives), so the column only serves OpenSTA's
+/// interpolation between it and the first run column, for totals that lie between the own
+/// capacitance and that column; the line is what the run columns say there (the
+/// specification, section 4.4; the cell report and the library note say which columns).
+pub fn extrapolate_unrun(table: &mut [Vec<f64>], loads: &[f64], first: usize) {
+    if first == 0 {
+        return;
+    }
+    let (a, b) = (first, first + 1);
+    for row in table.iter_mut() {
+        let slope = (row[b] - row[a]) / (loads[b] - loads[a]);
+        for j in 0..first {
+            row[j] = row[a] + slope * (loads[j] - loads[a]);
+        }
+    }
 }
 
 /// The table written for a group run in several states (the specification, section 4.4): at
@@ -133,6 +168,19 @@ pub fn greatest_over_states(per_state: &[Vec<Vec<f64>>]) -> Vec<Vec<f64>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn unrun_columns_follow_the_line_through_the_first_two_run_columns() {
+        // Loads 1, 2, 4, 8; columns 0 and 1 not run; rows differ in slope and offset.
+        let loads = [1.0, 2.0, 4.0, 8.0];
+        let mut t = vec![vec![0.0, 0.0, 10.0, 18.0], vec![0.0, 0.0, 5.0, 6.0]];
+        extrapolate_unrun(&mut t, &loads, 2);
+        assert_eq!(t, vec![vec![4.0, 6.0, 10.0, 18.0], vec![4.25, 4.5, 5.0, 6.0]]);
+        // Nothing to fill where every column was run.
+        let mut u = vec![vec![1.0, 2.0, 3.0, 4.0]];
+        extrapolate_unrun(&mut u, &loads, 0);
+        assert_eq!(u, vec![vec![1.0, 2.0, 3.0, 4.0]]);
+    }
 
     #[test]
     fn the_written_table_is_the_greatest_over_the_states_in_either_order() {

@@ -1,37 +1,53 @@
 //! The transient deck of a cell (the specification, section 4.4). One deck
 //! (`templates/cell_tran.sp`) holds a copy of the cell per timing group and sensitising state,
 //! each with its own ramp source and load (`templates/cell_arc.sp`; a three_state_enable copy
-//! also its pull switch, `cell_arc_enable.sp`, a three_state_disable copy its pull,
-//! `cell_arc_disable.sp`), and loops over (slew, load) points inside one ngspice session
-//! (`alter` of the sources and loads, `templates/cell_arc_alter.sp`), since loading the models
-//! costs seconds per process. Every edge starts from the steady state of the DC operating
-//! point: each combinational state has a copy whose pin starts low and rises and one whose pin
-//! starts high and falls, and each point is one transient in which every pin makes that one
-//! edge (an edge measured shortly after the opposite one reads the history of a stack's
-//! internal node, which takes tens of ns to settle). einvp_2's three_state_enable and
-//! three_state_disable groups from TE are measured with a pull on the output (`R_PULL`,
-//! `DISABLE_STEP`). Imports the deck templates, the grid's points, the bounds and the cell's
-//! instances.
+//! also its pull switch, `cell_arc_enable.sp`, a three_state_disable copy the source that holds
+//! its output, `cell_arc_disable.sp`), and loops over (slew, load) points inside one ngspice
+//! session (`alter` of the sources and loads, `templates/cell_arc_alter.sp`), since loading the
+//! models costs seconds per process. Every edge starts from the steady state of the DC
+//! operating point: each combinational state has a copy whose pin starts low and rises and one
+//! whose pin starts high and falls, and each point is one transient in which every pin makes
+//! that one edge (an edge measured shortly after the opposite one reads the history of a
+//! stack's internal node, which takes tens of ns to settle). Each copy's load is the point's
+//! index less the output's own capacitance for the edge its output makes (`Grid::own`).
+//! einvp_2's three_state_enable group is measured with a pull on the output (`R_PULL`), its
+//! three_state_disable group as the release of the driver (`DISABLE_HOLD`,
+//! `DISABLE_FRACTION`). Imports the deck templates, the grid's points, the bounds and the
+//! cell's instances.
 use super::bounds::{checked_bound, time_point_bound};
 use super::grid::{Point, T_DELAY};
-use super::instance::connect;
+use super::instance::{connect, drain_current, drivers};
 use super::job::{sci, Job};
 use super::spec::ArcKind;
+use crate::measure::Edge;
 use crate::sim::deck::fill_template;
 use crate::error::Result;
 use crate::sim::deck::Deck;
 
-/// Three-state groups (the specification, section 4.4): the pull on the output, to the rail
-/// opposite the level the enabled output is driven to (ohms). For three_state_enable it holds
-/// the output there through a switch that opens at T_DELAY / 2, before the related pin starts
-/// to rise (the output then floats there on its load until the cell drives it); for
-/// three_state_disable it is connected throughout, and the output is released when it has moved
-/// `DISABLE_STEP` of the supply from the level it was held at toward the pull's rail. The pull
-/// moves the held level off the rail (the cell's driver against 20 kOhm); each run writes the
-/// held level of every disable point in the cell's TSV (`held_level`), and a held level within
-/// the step of the pull's rail stops the run.
+/// three_state_enable (the specification, section 4.4): the pull on the output, to the rail
+/// opposite the level the enabled output is driven to (ohms), through a switch that opens at
+/// T_DELAY / 2, before the related pin starts to rise (the output then floats there on its load
+/// until the cell drives it). The input pin charge runs pull a three-state pin's output the
+/// same way (`pincap`).
 pub const R_PULL: f64 = 20e3;
-pub const DISABLE_STEP: f64 = 0.1;
+
+/// three_state_disable (the specification, section 4.4): the release of the driver, a property
+/// of the cell and not of the load. The output is held by an ideal source at `DISABLE_HOLD` of
+/// the supply from the level it is enabled to (0.18 V for 0 -> Z, 1.62 V for 1 -> Z at 1.8 V),
+/// so that its drivers (`instance::drivers`: the devices on the output of the polarity that
+/// drives that level) conduct as they do holding it; the driving current is the sum of the
+/// magnitudes of their drain currents, and the release is the last time it falls through
+/// `DISABLE_FRACTION` of its value before the edge (`measure::release_delay`).
+///
+/// Why these: held at a tenth of the supply the drivers stay in their linear region, as when
+/// they hold the rail, and their current (tens of microamperes) stands far above what the
+/// enable pin's ramp couples through the stack's middle node (under a microampere at the
+/// slowest ramp); held at 1 % of the supply that coupled charge moved the release at the
+/// kit's slowest slew by 150-280 ps (probe runs on the kit's einvp_2 at tt, 100 C, holds of
+/// 0.009 to 0.18 V). A tenth of the current before the edge: the driver then conducts a tenth
+/// of what it did enabled, with the output near its level: the stack is released.
+pub const DISABLE_HOLD: f64 = 0.1;
+pub const DISABLE_FRACTION: f64 = 0.1;
 
 /// Corners of one PULSE input source over a point: delay end, ramp ends, high end, fall end.
 const PULSE_CORNERS: usize = 5;
@@ -44,6 +60,8 @@ impl Job<'_> {
         let mut arcs = String::new();
         let mut alters = String::new();
         let mut vectors = Vec::new();
+        let mut saves = Vec::new();
+        let mut currents = String::new();
         let mut corners = 0;
         let vdd = self.corner.vdd;
         for c in &self.spec.copies {
@@ -74,9 +92,21 @@ impl Job<'_> {
             let template = match c.kind {
                 ArcKind::Combinational => "cell_arc.sp",
                 ArcKind::Disable => {
-                    fill.push(("rail", rail_node.to_string()));
-                    fill.push(("rail_name", rail_name.to_string()));
-                    fill.push(("rpull", sci(R_PULL)));
+                    let ds = drivers(self.sub, self.spec, c.value)?;
+                    let hold = if c.value { vdd * (1.0 - DISABLE_HOLD) } else { vdd * DISABLE_HOLD };
+                    let hold_what = format!(
+                        "{} % of the supply from {}, the level it is enabled to",
+                        DISABLE_HOLD * 100.0,
+                        if c.value { "VPWR" } else { "VGND" }
+                    );
+                    let names: Vec<String> = ds.iter().map(|d| d.instance_name()).collect();
+                    fill.push(("hold", format!("{hold}")));
+                    fill.push(("hold_what", hold_what));
+                    fill.push(("drivers", names.join(" ")));
+                    let ids: Vec<String> = ds.iter().map(|d| drain_current(&tag, d)).collect();
+                    let sum = ids.iter().map(|v| format!("abs({v})")).collect::<Vec<_>>().join(" + ");
+                    currents.push_str(&format!("  let idrv_{tag} = {sum}\n"));
+                    saves.extend(ids);
                     "cell_arc_disable.sp"
                 }
                 ArcKind::Enable => {
@@ -99,9 +129,13 @@ impl Job<'_> {
                     ("v2", format!("{v2}")),
                     ("r1", r1.to_string()),
                     ("r2", r2.to_string()),
+                    ("load", if c.out_edge() == Edge::Rise { "pcr" } else { "pcf" }.to_string()),
                 ],
             )?);
             vectors.push(format!("v(in_{tag}) v(out_{tag})"));
+            if c.kind == ArcKind::Disable {
+                vectors.push(format!("idrv_{tag}"));
+            }
         }
         let col = |f: &dyn Fn(&Point) -> f64| points.iter().map(|p| sci(f(p))).collect::<Vec<_>>().join(" ");
         let corners = corners + PULSE_CORNERS * self.spec.copies.len();
@@ -130,7 +164,10 @@ impl Job<'_> {
                 ("thigh", col(&|p| p.t_high())),
                 ("tstop", col(&|p| p.t_stop())),
                 ("tmax", col(&|p| p.tmax)),
-                ("cload", col(&|p| p.c)),
+                ("cloadr", col(&|p| p.c_rise)),
+                ("cloadf", col(&|p| p.c_fall)),
+                ("saves", saves.iter().map(|v| format!(" {v}")).collect::<String>()),
+                ("currents", currents),
                 ("alters", alters),
                 ("vectors", vectors.join(" ")),
                 ("bounds", bounds.iter().map(|b| b.to_string()).collect::<Vec<_>>().join(" ")),
@@ -170,7 +207,10 @@ mod tests {
             assert!(b[0] > b[1] && b[1] > BOUND_EXTRA);
             assert!(t.contains(&format!("compose vbound values {} {} 0\n", b[0], b[1])), "{t}");
             assert_eq!(deck_bounds(t), Some(b));
-            assert!(t.contains("  delete all\n  stop after $&pb\n  tran $&pm $&ps 0 $&pm\n"));
+            assert!(t.contains("  delete all\n  save all\n  stop after $&pb\n  tran $&pm $&ps 0 $&pm\n"));
+            // Each copy's load alters to the point's load of the edge its output makes.
+            assert!(t.contains("compose vloadr values 1.0000000000e-15 1.0000000000e-15 0\n"), "{t}");
+            assert!(t.contains("alter ca_0_0l $&pcf\n") && t.contains("alter ca_0_0h $&pcr\n"), "{t}");
             assert!(t.contains("  if nt ge pb\n"));
         });
     }

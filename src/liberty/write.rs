@@ -51,6 +51,10 @@ pub struct OutputPin {
     pub function: String,
     /// `three_state` (when the output is in high impedance), where the cell has one.
     pub three_state: Option<String>,
+    /// The output pin's own capacitance, rise and fall (Liberty units), where savt measures one
+    /// (the specification, section 4.4): written as `capacitance` (their mean),
+    /// `rise_capacitance` and `fall_capacitance`.
+    pub capacitance: Option<(f64, f64)>,
     pub max_transition: f64,
     pub max_capacitance: f64,
     pub timings: Vec<Timing>,
@@ -238,6 +242,14 @@ fn write_cell(w: &mut String, c: &Cell, h: &Header) -> Result<()> {
     for p in &c.outputs {
         let _ = writeln!(w, "        pin (\"{}\") {{", p.name);
         let _ = writeln!(w, "            direction : \"output\";");
+        if let Some((rise, fall)) = p.capacitance {
+            if !(rise > 0.0 && fall > 0.0 && rise.is_finite() && fall.is_finite()) {
+                bail!("cell {} pin {}: capacitance {rise} / {fall} is not a positive number", c.name, p.name);
+            }
+            let _ = writeln!(w, "            capacitance : {};", fmt(0.5 * (rise + fall)));
+            let _ = writeln!(w, "            rise_capacitance : {};", fmt(rise));
+            let _ = writeln!(w, "            fall_capacitance : {};", fmt(fall));
+        }
         let _ = writeln!(w, "            function : \"{}\";", p.function);
         if let Some(ts) = &p.three_state {
             let _ = writeln!(w, "            three_state : \"{ts}\";");
