@@ -117,8 +117,17 @@ imports a room above it.
    `work/lib/hd_<corner>_<kind>.lib`. What savt knows of each cell (pins, function,
    three_state, the timing groups) is read from the kit's Liberty; the states each arc is run in
    come from the function, and the greatest value over them is written (the specification,
-   section 4.4). einvp_2's three_state_enable and three_state_disable are measured with a pull
-   of 20 kohm on the output (`src/cells/transient.rs`, `R_PULL`). `make reports` copies
+   section 4.4). einvp_2's three_state_enable is measured with a pull of 20 kohm on the output
+   that a switch lets go before TE rises (`R_PULL`); its three_state_disable as the release of
+   the driver: the output held at 10 % of the supply from its enabled level, delay to the last
+   time the summed drain current of the devices that drive it falls through 10 % of its value
+   before the edge; cell_rise (0 -> Z) and cell_fall (1 -> Z) only, no transition tables
+   (`src/cells/transient.rs`, `DISABLE_HOLD`, `DISABLE_FRACTION`). einvp_2's Z, on which the
+   kit writes a capacitance, gets its own: the charge an outside ramp moves with Z in high
+   impedance over the ramp and a 2.5 ns window (`src/cells/outcap.rs`), and every einvp_2 table
+   is run at an external load of the index less it, since OpenSTA adds it back to the net;
+   index values below it (no net has so small a total) are not run and hold the straight line
+   through the first two run columns (the library note and MISSES.md say which). `make reports` copies
    `work/lib/hd_hot150_plain.lib` (all seven cells) onto the committed sample
    `lib/hd_hot150_plain.lib`.
 
