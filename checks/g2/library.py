@@ -1,12 +1,20 @@
 """The written library (Group, Cell, Library, read_cell, read_library, missing_cells): every cell
-G2 judges, its timing groups, tables and points. Imports settings, points, states and the
-shared package.
+G2 judges, its timing groups, tables, output pin capacitance and points. Imports settings,
+points, states and the shared package.
+
+The tables a group must hold follow its kind (settings.group_kinds; the specification, section
+4.4): cell_rise, cell_fall, rise_transition and fall_transition each once, except a
+three_state_disable group, which holds cell_rise and cell_fall only: a transition table there
+is refused, naming its file and line. The output pin's rise_capacitance and fall_capacitance
+(or capacitance for both; none: 0) are what OpenSTA adds to the external load in each lookup
+(points.lookup_load).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from shared.decimals import number
 from shared.expressions import ExprError, parse_expr
 from shared.liberty import parse_liberty
 from shared.liberty_tables import lib_units, read_table
@@ -15,7 +23,7 @@ from shared.misses import misses_row
 from shared.tools import CheckError
 
 from .points import cell_points, check_points
-from .settings import KINDS, TYPES
+from .settings import KINDS, TYPES, group_kinds
 from .states import group_jobs
 
 PREFIX = "sky130_fd_sc_hd__"
@@ -39,6 +47,11 @@ class Group:
     def arc_kind(self):
         return f"{self.ttype} {self.sense}"
 
+    @property
+    def kinds(self):
+        """The table kinds the group holds (settings.group_kinds)."""
+        return group_kinds(self.ttype)
+
 
 @dataclass
 class Cell:
@@ -53,7 +66,9 @@ class Cell:
     slews: tuple         # s, the cell's written slew axis
     loads: tuple         # F
     where: str
-    points: list = None  # [(slew ns, load pF)]
+    points: list = None  # [(slew ns, external load pF)]
+    cap_rise: float = 0.0  # F, the output pin's rise_capacitance as written (0: none written)
+    cap_fall: float = 0.0  # F
 
     @property
     def short(self):
@@ -72,6 +87,7 @@ class Library:
     name: str
     cells: dict                                         # name -> Cell (library order)
     problems: dict = field(default_factory=dict)        # cell name -> why it cannot be judged
+    disable_lines: set = field(default_factory=set)     # lines of its three_state_disable groups
 
 
 def _attr(group, name):
@@ -83,11 +99,33 @@ def _same_axis(a, b):
     return len(a) == len(b) and all(abs(x - y) <= 1e-9 * max(abs(x), abs(y)) for x, y in zip(a, b))
 
 
+def output_caps(op, name, cunit):
+    """(C_rise, C_fall) in F of an output pin group: its rise_capacitance and fall_capacitance
+    (both or neither), else its capacitance for both, else (0, 0). CheckError naming file and
+    line for one of the pair alone, a value that is not a number or is negative."""
+    got = {}
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        v = op.attrs.get(key)
+        if v is not None:
+            got[key] = number(v[0], f"{op.path}:{v[1]}") * cunit
+            if got[key] < 0:
+                raise CheckError(f"{op.path}:{v[1]}: {name} output {key} {v[0]} is negative")
+    if ("rise_capacitance" in got) != ("fall_capacitance" in got):
+        one = "rise_capacitance" if "rise_capacitance" in got else "fall_capacitance"
+        raise CheckError(f"{op.path}:{op.attrs[one][1]}: {name} output writes {one} without its pair")
+    if "rise_capacitance" in got:
+        return got["rise_capacitance"], got["fall_capacitance"]
+    c = got.get("capacitance", 0.0)
+    return c, c
+
+
 def read_cell(cg, lib, templates, tunit, cunit):
     """The Cell of a Liberty cell group; CheckError naming file and line where it cannot be
     judged: not one output, no function, a function or three_state it cannot read, a timing
-    group without related_pin, timing_type or timing_sense, a table kind missing, given twice
-    or not a full 2-D table, two groups of one key, tables on different axes, points off."""
+    group without related_pin, timing_type or timing_sense, a table kind of its group kind
+    missing, given twice or not a full 2-D table, a transition table in a three_state_disable
+    group (section 4.4), two groups of one key, tables on different axes, an output pin
+    capacitance it cannot read, points off."""
     name = cg.name().strip('"')
     ins, outs = [], []
     for p in cg.sub("pin"):
@@ -125,6 +163,13 @@ def read_cell(cg, lib, templates, tunit, cunit):
         tables = {}
         for k in KINDS:
             gs = t.sub(k)
+            if k not in group_kinds(tt):
+                if gs:
+                    raise CheckError(f"{gs[0].where()}: {name} {rp} {tt} {sn} writes a {k} table: a "
+                                     f"three_state_disable group holds cell_rise and cell_fall only "
+                                     f"(the specification, section 4.4: a released output has no "
+                                     f"driven edge)")
+                continue
             if len(gs) != 1:
                 raise CheckError(f"{t.where()}: {name} {rp} {tt} {sn}: {len(gs)} {k} tables, not 1")
             tables[k] = read_table(gs[0], lib, templates, tunit, cunit)
@@ -140,9 +185,10 @@ def read_cell(cg, lib, templates, tunit, cunit):
             if not (_same_axis(tb.slews, first.slews) and _same_axis(tb.loads, first.loads)):
                 raise CheckError(f"{tb.where}: {name} {g.related} {k}: its axes differ from those of "
                                  f"{first.where}; G2 takes one point set per cell")
+    cr, cf = output_caps(op, name, cunit)
     cell = Cell(name, tuple(ins), out, func, ts, ftree, ttree, groups, tuple(first.slews),
-                tuple(first.loads), cg.where())
-    cell.points = cell_points(cell.slews, cell.loads, cg.where())
+                tuple(first.loads), cg.where(), None, cr, cf)
+    cell.points = cell_points(cell.slews, cell.loads, cg.where(), (cr, cf))
     check_points(cell, cell.points)
     for g in groups:
         group_jobs(cell, g)          # a group with no sensitising state cannot be judged
@@ -163,6 +209,8 @@ def read_library(path, corner, kind):
     templates = {g.name(): g for g in lib.sub("lu_table_template")}
     out = Library(path, corner, kind, temp, lib.name().strip('"'), {})
     for cg in lib.sub("cell"):
+        out.disable_lines |= {t.line for p in cg.sub("pin") for t in p.sub("timing")
+                              if _attr(t, "timing_type") == "three_state_disable"}
         name = cg.name().strip('"')
         if name in out.cells or name in out.problems:
             out.problems[name] = f"{cg.where()}: cell {name} written twice"

@@ -9,21 +9,26 @@ from dataclasses import dataclass
 from shared.expressions import eval_expr
 from shared.tools import CheckError
 
-from .settings import KINDS
+from .settings import VDD, group_kinds
+
+HOLD = 0.1             # x VDD: a disable copy's output is held this far from its enabled level
 
 
 @dataclass
 class Job:
     """One copy of a cell in the deck: a timing group at one state of the other inputs.
-    edges: {edge of the related pin ('rise'/'fall'): (output edge, delay kind, transition
-    kind)}, the transients it is measured in; pull: the pull resistor's rail (vpwr/vgnd) of a
-    three-state copy."""
+    edges: {edge of the related pin ('rise'/'fall'): (output edge, delay kind, transition kind
+    or None)}, the transients it is measured in; pull: an enable copy's pull rail (vpwr/vgnd);
+    hold: a disable copy's held output level (V); drive: the polarity of the devices that drive
+    a disable copy's enabled level ('nfet' for a low one, 'pfet' for a high one)."""
     cell: str
     group: int
     role: str            # comb, enable, disable
     state: tuple         # ((pin, 0 or 1), ...) of the other inputs
     edges: dict
     pull: str | None = None
+    hold: float | None = None
+    drive: str | None = None
 
     @property
     def state_label(self):
@@ -51,10 +56,11 @@ def group_jobs(cell, g):
       output from Z to a driven level: level 1 gives cell_rise/rise_transition, 0 cell_fall/
       fall_transition;
     three_state_disable: the pin's edge given by the sense (positive_unate: rising) takes the
-      output from a driven level to Z: level 0 is 0 -> Z, cell_rise/rise_transition (the output
-      moves up to its pull); level 1 is 1 -> Z, cell_fall/fall_transition.
+      output from a driven level to Z: level 0 is 0 -> Z, cell_rise (held at HOLD x VDD, the nfets
+      drive it); level 1 is 1 -> Z, cell_fall (held at (1 - HOLD) x VDD, the pfets drive it); no
+      transition kind (section 4.4).
     CheckError where no state sensitises the group, where the three-state pin's edges do the
-    opposite of the sense, or a three-state group has no state for one of its table kinds."""
+    opposite of the sense, or a group has no state for one of its table kinds."""
     P = g.related
     others = [p for p in cell.inputs if p != P]
     edge = "rise" if g.sense == "positive_unate" else "fall"
@@ -82,8 +88,10 @@ def group_jobs(cell, g):
         else:
             if before != "Z" and after == "Z":
                 out_edge = "rise" if before == 0 else "fall"
-                jobs.append(Job(cell.name, g.index, "disable", state, {edge: _kinds(out_edge)},
-                                "vpwr" if before == 0 else "vgnd"))
+                jobs.append(Job(cell.name, g.index, "disable", state,
+                                {edge: (out_edge, f"cell_{out_edge}", None)},
+                                hold=(HOLD if before == 0 else 1 - HOLD) * VDD,
+                                drive="nfet" if before == 0 else "pfet"))
             elif after != "Z" and before == "Z":
                 opposite += 1
     what = f"{g.where}: {cell.name} {P} {g.ttype} {g.sense}"
@@ -94,7 +102,8 @@ def group_jobs(cell, g):
     if not jobs:
         raise CheckError(f"{what}: no state of the other inputs sensitises it by function "
                          f"{cell.function!r}" + (f" and three_state {cell.three_state!r}" if cell.three_state else ""))
-    kinds = {k for j in jobs for e in j.edges.values() for k in e[1:]}
-    if kinds != set(KINDS):
-        raise CheckError(f"{what}: no state gives {', '.join(k for k in KINDS if k not in kinds)}")
+    kinds = {k for j in jobs for e in j.edges.values() for k in e[1:] if k is not None}
+    want = group_kinds(g.ttype)
+    if kinds != set(want):
+        raise CheckError(f"{what}: no state gives {', '.join(k for k in want if k not in kinds)}")
     return jobs
