@@ -6,15 +6,21 @@
 *
 * Each cell has one ramp source on node r<cell>; every instance of the cell (one per timing
 * group and sensitising state) has its related pin on that node, the other inputs tied to vpwr
-* or vgnd per state, its output on its own node with an ideal load capacitor. Each transient
-* starts from the DC operating point (the steady state) and moves every ramp once, all rising
-* (0 -> VDD) or all falling (VDD -> 0), starting at t1; the ramp takes slew / 0.6 (its 20-80 %
-* time is the slew). Loads and ramps are set per transient with `alter` (no reset: the
+* or vgnd per state, its output on its own node with an ideal load capacitor, the point's
+* external load (OpenSTA is given the same and adds the output pin's capacitance in its lookup;
+* the netlist holds the pin's own capacitance). Each transient starts from the DC operating
+* point (the steady state) and moves every ramp once, all rising (0 -> VDD) or all falling
+* (VDD -> 0), starting at t1; the ramp takes slew / 0.6 (its 20-80 % time is the slew). Loads and ramps are set per transient with `alter` (no reset: the
 * temperature stays the deck's).
 * three_state_enable copies: the output is held at the rail opposite the enabled level by
 * R_PULL through a switch that opens at t_switch, before the enabling edge starts (then the
-* output floats with its load). three_state_disable copies: R_PULL to the rail opposite the
-* driven level is connected throughout.
+* output floats with its load). three_state_disable copies (the specification, section 4.4):
+* the output is held by an ideal source at 10 % of VDD from its enabled level throughout (the
+* load carries no current); the driving current is the sum of |drain current| of the devices
+* of the enabled level's polarity with drain or source on the output net (found from the
+* netlist by checks/g2/devices.py, saved per copy: the `save` sections); the release is the
+* last time it falls through 10 % (RELEASE in checks/g2/deck.py) of its value when the input's
+* ramp starts; the delay runs from the input's 50 % to the release.
 .lib "{{pdk_root}}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp {{temp_c}}
 
@@ -39,10 +45,10 @@ c{{inst}} {{out}} 0 1f
 r{{inst}} {{out}} p{{inst}} {{r_pull}}
 s{{inst}} p{{inst}} {{pull_rail}} g2sw 0 g2_switch
 *** SECTION disable
-* {{label}}: R_PULL to {{pull_rail}} throughout
+* {{label}}: the output held at {{hold_v}} V by an ideal source throughout
 x{{inst}} {{nodes}} {{cell}}
 c{{inst}} {{out}} 0 1f
-r{{inst}} {{out}} {{pull_rail}} {{r_pull}}
+vh{{inst}} {{out}} 0 {{hold_v}}
 *** SECTION control
 .control
 set num_threads=1
@@ -55,9 +61,15 @@ alter @v{{node}}[pulse] = [ {{v1}} {{v2}} {{t1_s}} {{tr_s}} {{tr_s}} 1 2 ]
 alter c{{inst}} = {{load_f}}
 let g2_load = @c{{inst}}[capacitance]
 echo G2-LOAD {{inst}} $&g2_load
+*** SECTION tran_save
+* `delete all` ends the last transient's stop and the save list with it; every vector is saved
+delete all
+save all
+*** SECTION save
+* {{label}}: the drain currents of its driving devices, beside every node voltage
+save {{currents}}
 *** SECTION tran_run
 * bounded by count: ngspice stops the transient after {{bound}} time points (then the run fails)
-delete all
 stop after {{bound}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 let g2_count = length(time)
@@ -72,16 +84,15 @@ meas tran {{m}}_delay trig v({{in}}) val={{v_half}} {{in_edge}}=1 targ v({{out}}
 meas tran {{m}}_trans trig v({{out}}) val={{v_from}} {{out_edge}}=1 targ v({{out}}) val={{v_to}} {{out_edge}}=1
 meas tran {{m}}_end find v({{out}}) at={{tstop_s}}
 *** SECTION meas_release
-* {{label}}: input {{in_edge}} releases the output toward {{pull_rail}} ({{pull_v}} V); delay from
-* the input's 50 % to the output having moved DV from the level held at t1; transition 20-80 % of
-* the way from that level to the pull's rail
-meas tran {{m}}_start find v({{out}}) at={{t1_s}}
-let {{m}}_dv = {{m}}_start + {{dv_signed}}
-let {{m}}_p20 = {{m}}_start + 0.2 * ({{pull_v}} - {{m}}_start)
-let {{m}}_p80 = {{m}}_start + 0.8 * ({{pull_v}} - {{m}}_start)
-meas tran {{m}}_delay trig v({{in}}) val={{v_half}} {{in_edge}}=1 targ v({{out}}) val=$&{{m}}_dv {{out_edge}}=1
-meas tran {{m}}_trans trig v({{out}}) val=$&{{m}}_p20 {{out_edge}}=1 targ v({{out}}) val=$&{{m}}_p80 {{out_edge}}=1
-meas tran {{m}}_end find v({{out}}) at={{tstop_s}}
+* {{label}}: input {{in_edge}} releases v({{out}}), held at {{hold_v}} V ({{out_edge}}: cell_{{out_edge}});
+* the driving current: |id| of the {{drive}}s {{devices}} summed; its value when the input's ramp
+* starts; delay from the input's 50 % to the LAST time the current falls through {{release}} of
+* that value (an earlier dip by the input's coupling is passed over); the current at the end
+let {{m}}_i = {{current}}
+meas tran {{m}}_start find {{m}}_i at={{t1_s}}
+let {{m}}_th = {{release}} * {{m}}_start
+meas tran {{m}}_delay trig v({{in}}) val={{v_half}} {{in_edge}}=1 targ {{m}}_i val=$&{{m}}_th fall=LAST
+meas tran {{m}}_end find {{m}}_i at={{tstop_s}}
 *** SECTION tran_end
 echo G2-TRAN-END {{k}} {{edge}}
 destroy all

@@ -1,6 +1,11 @@
 """What one ngspice session of a library runs and its deck (Plan, make_plan, split_plan,
-make_deck): the copies, ramps, loads, steps and lengths of checks/decks/g2_cells.sp. Imports
-settings, states, library and the shared package.
+make_deck): the copies, ramps, loads, holds, steps and lengths of checks/decks/g2_cells.sp.
+Imports settings, states, library, devices and the shared package.
+
+Each copy's load capacitor is the point's external load (points.py: OpenSTA is given the same
+load and looks the tables up at it plus the output pin's capacitance). A three_state_disable
+copy's output is held by an ideal source (states.HOLD), so its load carries no current there;
+its driving devices are found from the netlist (devices.py) and their drain currents saved.
 """
 from __future__ import annotations
 
@@ -12,6 +17,7 @@ from shared.kit import pdk_root
 from shared.netlists import netlist_file, port_order
 from shared.tools import DECKS, CheckError
 
+from .devices import current_name, driving_devices
 from .library import Library
 from .settings import VDD
 from .states import group_jobs
@@ -19,8 +25,9 @@ from .states import group_jobs
 DECK = DECKS / "g2_cells.sp"
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 
-R_PULL = 20e3          # ohm, three-state copies' pull (the data-flow contract)
-DV = 0.1 * VDD         # V, the disable delay's output step from the held level
+R_PULL = 20e3          # ohm, the enable copies' pull (the data-flow contract)
+RELEASE = 0.1          # a disable copy is released when its driving current last falls through
+                       # this fraction of its value when the input's ramp starts (section 4.4)
 T1 = 0.2e-9            # s, every ramp starts here
 T_SWITCH = 0.1e-9      # s, the enable copies' pull switch opens here (before T1)
 
@@ -32,17 +39,23 @@ T_SWITCH = 0.1e-9      # s, the enable copies' pull switch opens here (before T1
 # slow-input, light-load points: the note "Kit and tool facts"). That the step is fine enough
 # is checked on every test run: with the step halved no value of nand3_1 moves by more than
 # STEP_CHECK (test_g2_unseen.test_step_halved_moves_no_value).
+# A transient that measures a disable copy's release steps at most STEP_RELEASE whatever the
+# load: the held output makes the release a property of the input ramp and the cell's inner
+# nodes, not of the load, so the load's bound says nothing of it (at a load of 0.1 pF that
+# bound is 10 ps). That STEP_RELEASE is fine enough is checked on every test run too: with it
+# halved no release of einvp_2 moves by more than STEP_CHECK
+# (test_g2_three_state.test_release_step_halved_moves_no_value).
 # Length after T1: SETTLE_T + SETTLE_RAMP x ramp + SETTLE_R x C over the cells. SETTLE_R =
-# 60 kOhm: the disable copies' 20 kOhm pull takes 1.6 time constants, 32 kOhm x C, to 80 % of
-# its way; the slowest driven edge in the kit's tt_100C_1v80 tables
-# (o22ai_1 rising, 1.42 ns 20-80 % at 77.8 fF, about 13 kOhm) reaches its last 2 % after about
-# 4 time constants, 52 kOhm x C at 100 C. Each output's level at the end is checked (sim.py,
-# parse_sim: END_TOL, and 80 % of the way for a released one): a transient too short fails,
-# never passes.
+# 60 kOhm: the slowest driven edge in the kit's tt_100C_1v80 tables (o22ai_1 rising, 1.42 ns
+# 20-80 % at 77.8 fF, about 13 kOhm) reaches its last 2 % after about 4 time constants, 52 kOhm
+# x C at 100 C. Each driven output's level at the end is checked (sim.py, parse_sim: END_TOL),
+# and a released copy's driving current at the end (below RELEASE of its value before the
+# edge): a transient too short fails, never passes.
 STEP_FAST_T = 10e-12
 STEP_FAST_R = 1e3
 STEP_PER_EDGE = 12
 STEP_FLOOR = 1e-12
+STEP_RELEASE = 2e-12
 STEP_CHECK = (0.002, 0.1e-12)   # relative, absolute (s): a value's change with the step halved
 SETTLE_T = 1e-9
 SETTLE_RAMP = 1.2
@@ -109,11 +122,14 @@ def split_plan(plan: Plan):
     return out
 
 
-def point_times(plan, k):
-    """(maximum step, stop time) in s of the transients of point k."""
+def point_times(plan, k, edge=None):
+    """(maximum step, stop time) in s of the transients of point k; of its transient with the
+    related pins' edge `edge`, the step at most STEP_RELEASE where a disable copy is measured."""
     loads = [c.points[k][1] * 1e-12 for c in plan.cells]
     ramps = [c.points[k][0] * 1e-9 / 0.6 for c in plan.cells]
     tmax = max(STEP_FLOOR, min(STEP_FAST_T + STEP_FAST_R * C for C in loads) / STEP_PER_EDGE)
+    if any(j.role == "disable" and edge in j.edges for j in plan.jobs):
+        tmax = min(tmax, STEP_RELEASE)
     tstop = T1 + max(SETTLE_T + SETTLE_RAMP * tr + SETTLE_R * C for tr, C in zip(ramps, loads))
     return tmax, tstop
 
@@ -127,6 +143,13 @@ def count_bound(tmax, tstop):
 
 def _netlist(kind, cell):
     return netlist_file(kind, cell)
+
+
+def drive_currents(cell, job, inst, kind):
+    """(ngspice current names, device names) of a disable copy: the drain currents of the
+    devices of polarity job.drive with drain or source on the cell's output net."""
+    devs = driving_devices(_netlist(kind, cell.name), cell.name, cell.output, job.drive)
+    return [current_name(inst, d, m) for d, m in devs], [d for d, _ in devs]
 
 
 def instance_nodes(cell, job, ci, inst, kind):
@@ -173,14 +196,18 @@ def make_deck(plan: Plan):
         inst = f"{ci}_{j}"
         vals = dict(label=job_label(c, job), inst=inst, nodes=instance_nodes(c, job, ci, inst, plan.kind),
                     cell=c.name, out=f"o{inst}")
-        if job.role != "comb":
+        if job.role == "enable":
             vals.update(pull_rail=job.pull, r_pull=f"{R_PULL:g}")
+        elif job.role == "disable":
+            vals.update(hold_v=_f(job.hold))
         parts.append(section(job.role, **vals))
     parts.append(section("control"))
+    drives = {j: drive_currents(cells[cidx[job.cell]], job, f"{cidx[job.cell]}_{j}", plan.kind)
+              for j, job in enumerate(plan.jobs) if job.role == "disable"}
     trans = []
     for k in range(plan.npoints):
-        tmax, tstop = point_times(plan, k)
         for edge in ("rise", "fall"):
+            tmax, tstop = point_times(plan, k, edge)
             parts.append(section("tran_start", k=k, edge=edge))
             for ci, c in enumerate(cells):
                 v1, v2 = (0, VDD) if edge == "rise" else (VDD, 0)
@@ -190,6 +217,10 @@ def make_deck(plan: Plan):
                 ci = cidx[job.cell]
                 parts.append(section("alter_load", inst=f"{ci}_{j}", load_f=_f(cells[ci].points[k][1] * 1e-12)))
             bound = count_bound(tmax, tstop)
+            parts.append(section("tran_save"))
+            for j, (names, _) in drives.items():
+                parts.append(section("save", label=job_label(cells[cidx[plan.jobs[j].cell]], plan.jobs[j]),
+                                     currents=" ".join(names)))
             parts.append(section("tran_run", tmax=_f(tmax), tstop=_f(tstop), bound=bound))
             lo, hi = 0.2 * VDD, 0.8 * VDD
             for ci, c in enumerate(cells):
@@ -206,9 +237,10 @@ def make_deck(plan: Plan):
                               **{"in": f"r{ci}"}, in_edge=edge, out_edge=out_edge, v_half=VDD / 2,
                               t1_s=_f(T1), tstop_s=_f(tstop * 0.999))
                 if job.role == "disable":
-                    pull_v = VDD if job.pull == "vpwr" else 0.0
-                    parts.append(section("meas_release", pull_rail=job.pull, pull_v=pull_v,
-                                         dv_signed=_f(DV if out_edge == "rise" else -DV), **common))
+                    names, devs = drives[j]
+                    parts.append(section("meas_release", hold_v=_f(job.hold), drive=job.drive,
+                                         devices=" ".join(devs), release=_f(RELEASE),
+                                         current=" + ".join(f"abs({n})" for n in names), **common))
                 else:
                     parts.append(section("meas_edge", v_from=_f(lo if out_edge == "rise" else hi),
                                          v_to=_f(hi if out_edge == "rise" else lo), **common))

@@ -12,15 +12,17 @@ from shared.ngspice import ngspice_problems, parse_meas
 from shared.stats import worst
 from shared.tools import CheckError, tool
 
-from .deck import Plan, job_label, make_deck, split_plan
+from .deck import RELEASE, Plan, job_label, make_deck, split_plan
 from .process import run_process
 from .settings import VDD
 
 START_TOL = 0.01       # x VDD: a combinational output at its rail when the edge starts
 FLOAT_TOL = 0.05       # x VDD: an enable copy's floating output at its pull's rail then
-HELD_TOL = 0.3         # x VDD: a disable copy's held level near its driven rail (the pull holds
-                       # it off the rail; the report gives each run's held levels)
 END_TOL = 0.02         # x VDD: a driven output at its new rail at the end of the transient
+DRIVE_MIN = 1e-6       # A: a disable copy's driving current before the edge at least this (its
+                       # devices hold the output 10 % of VDD off their rail: 38 and 95 uA in the
+                       # kit's einvp_2 at 100 C, run work/checks/g2-release-20261218-011833-30487);
+                       # less says the devices found do not drive the output
 NGSPICE_TIMEOUT = 1800.0   # s, one session
 
 
@@ -29,7 +31,8 @@ class SimResult:
     plan: Plan
     decks: list            # the deck of each session
     values: dict           # (cell, group index, state label, table kind, k) -> s
-    levels: dict           # (cell, group index, state label, k, edge) -> (start V, end V)
+    levels: dict           # (cell, group index, state label, k, edge) -> (start V, end V) of a
+                           # driven output; of a disable copy (start A, end A) of its driving current
     counts: dict           # (deck name, k, edge) -> (time points, bound)
     cpu: float             # s, all sessions
     wall: float            # s, summed over the sessions
@@ -50,9 +53,10 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
     """(values, levels, counts) from the deck's output: each transient's block between
     G2-TRAN k edge and G2-TRAN-END k edge, in deck order; its time-point count within its
     bound; each copy's load and each cell's ramp (its 20-80 % time) as they ran equal to the
-    cell's point k; every measurement of every job measured there exactly once; each output at
-    its start level when the edge starts and at its end level at the end (START_TOL,
-    FLOAT_TOL, HELD_TOL, END_TOL)."""
+    cell's point k; every measurement of every job measured there exactly once; each driven
+    output at its start level when the edge starts and at its end level at the end (START_TOL,
+    FLOAT_TOL, END_TOL); each disable copy's driving current at least DRIVE_MIN when the edge
+    starts and below RELEASE of that at the end (released for good)."""
     blocks, cur, order = {}, None, []
     for n, line in enumerate(out.splitlines(), 1):
         w = line.split()
@@ -107,8 +111,10 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
                                  f"not the point's {want:g} F")
         if loads:
             raise CheckError(f"{here}: loads of copies the plan does not hold: {sorted(loads)}")
-        names = ([f"g2slew_r{ci}" for ci in range(len(plan.cells))]
-                 + [f"{m}_{q}" for _, m in measured for q in ("start", "delay", "trans", "end")])
+        names = [f"g2slew_r{ci}" for ci in range(len(plan.cells))]
+        for j, m in measured:
+            qs = ("start", "delay", "end") if plan.jobs[j].role == "disable" else ("start", "delay", "trans", "end")
+            names += [f"{m}_{q}" for q in qs]
         v = parse_meas("\n".join(lines), names, here)
         for ci, c in enumerate(plan.cells):
             want = c.points[k][0] * 1e-9
@@ -123,14 +129,13 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
             lab = job_label(cell, job)
             up = out_edge == "rise"
             if job.role == "disable":
-                driven = 0.0 if up else VDD
-                pull_v = VDD if up else 0.0
-                if abs(start - driven) > HELD_TOL * VDD:
-                    raise CheckError(f"{here}: {lab}: held level {start:.4g} V is not within "
-                                     f"{HELD_TOL * VDD:.3g} V of its driven rail {driven:g} V")
-                if (end - start) / (pull_v - start) < 0.8:
-                    raise CheckError(f"{here}: {lab}: released output at {end:.4g} V at the end, "
-                                     f"not 80 % of the way to {pull_v:g} V")
+                if not start >= DRIVE_MIN:
+                    raise CheckError(f"{here}: {lab}: driving current {start:.4g} A when the edge "
+                                     f"starts, less than {DRIVE_MIN:g} A: the {job.drive}s found on the "
+                                     f"output do not drive it")
+                if not end < RELEASE * start:
+                    raise CheckError(f"{here}: {lab}: driving current {end:.4g} A at the end, not "
+                                     f"below {RELEASE:g} of its {start:.4g} A before the edge: not released")
             else:
                 tol = FLOAT_TOL if job.role == "enable" else START_TOL
                 s0, s1 = (0.0, VDD) if up else (VDD, 0.0)
@@ -141,6 +146,8 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
                     raise CheckError(f"{here}: {lab}: output did not settle: {end:.4g} V at the end, "
                                      f"not within {END_TOL * VDD:.3g} V of {s1:g} V")
             for kind, q in ((dkind, "delay"), (tkind, "trans")):
+                if kind is None:
+                    continue
                 x = v[f"{m}_{q}"]
                 if q == "trans" and not x > 0:
                     raise CheckError(f"{here}: {lab}: {kind} {x:g} s is not positive")
