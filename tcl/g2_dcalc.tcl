@@ -3,11 +3,14 @@
 # checks/g2/sta.py (run_sta) with
 #   SIMCHECK_LIB   the written Liberty (work/lib/hd_<corner>_<kind>.lib)
 #   SIMCHECK_PLAN  a file of one Tcl list per cell: cell output {inputs} {related pins}
-#                  {slew_ns load_pF slew_ns load_pF ...}
+#                  {slew_ns load_pF slew_ns load_pF ...}, each load the point's EXTERNAL load
+#                  (set_load -pin_load): OpenSTA adds the output pin's rise_capacitance (a rising
+#                  output's arc: ^, Z1, 0Z) or fall_capacitance (v, Z0, 1Z) in its lookup
 #   SIMCHECK_DIR   the run folder (this script writes its netlist there)
 # One instance per cell, each input and the output on a port of its own. Per cell and point:
 # "SIMCHECK-POINT cell k slew load", then per related pin "SIMCHECK-FROM cell pin" and the
-# report_dcalc of every arc from that pin to the output (each table kind of each group).
+# report_dcalc of every arc from that pin to the output (each table kind of each group; a
+# three_state_disable arc, which has no transition table, prints its delay and no slew).
 set dir $::env(SIMCHECK_DIR)
 set plan {}
 set f [open $::env(SIMCHECK_PLAN)]

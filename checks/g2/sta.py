@@ -1,5 +1,15 @@
 """OpenSTA's values at the points (tcl/g2_dcalc.tcl: sta_plan_text, parse_dcalc, StaResult,
-run_sta). Imports settings, process, library and the shared package.
+run_sta, disable_warnings). Imports settings, points, process, library and the shared package.
+
+OpenSTA is given each point's external load (set_load -pin_load) and looks every table up at
+that load plus the output pin's capacitance for the arc's output edge (points.lookup_load:
+rise_capacitance for ^, Z1 and 0Z; fall_capacitance for v, Z0 and 1Z); the parser checks each
+lookup's load against that sum. A three_state_disable arc (0Z, 1Z) has no transition table
+(section 4.4): report_dcalc prints its Delay and no Slew, and a Driver waveform slew of 0;
+OpenSTA 3.1 warns on reading such a group (Warning 1210, "missing rise_transition." and
+"missing fall_transition.", at the group's line). That warning, at the line of a
+three_state_disable group of the library read and nowhere else, is the one message run_sta
+lets pass; the report lists it (StaResult.warnings).
 """
 from __future__ import annotations
 
@@ -14,8 +24,9 @@ from shared.sta import same_printed, sta_line
 from shared.tools import CheckError, tool
 
 from .library import Library
+from .points import lookup_load
 from .process import run_process
-from .settings import KINDS, VDD
+from .settings import VDD
 
 TCL = tools.TCL / "g2_dcalc.tcl"
 STA_TIMEOUT = 300.0
@@ -73,8 +84,10 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
     cell does not have fails), from the pin asked for to the output, its input edge the one the
     sense gives and its output edge one the group kind has; the library and temperature (where
     given) and the supply of the lookup, a PVT scale factor of 1, each Delay and Slew the table
-    value above it, looked up at the point's slew and load; every table kind of every group at
-    every point exactly once."""
+    value above it, looked up at the point's slew and at its external load plus the output
+    pin's capacitance for the arc's output edge (points.lookup_load); a three_state_disable arc
+    with a Delay and no Slew, its driver waveform slew 0; every table kind of every group (its
+    kinds: settings.group_kinds) at every point exactly once."""
     cells = list(cells)
     byname = {c.name: c for c in cells}
     due = [(c.name, k) for c in cells for k in range(len(c.points))]
@@ -82,6 +95,7 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
     out = {}
     cell = k = rel = group = None
     arc = stage = tval = scale = None
+    released = False
     looked = set()
     sense = ttype = None
     ended = False
@@ -150,6 +164,7 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
                 if (cell.name, group.index, kd, k) in out:
                     raise CheckError(f"{where}:{n}: arc {line.strip()} printed twice at point {k}")
             stage, tval, scale, looked = "delay", None, None, set()
+            released = ttype == "three_state_disable"
             continue
         if kind == "sep":
             arc = stage = None
@@ -161,8 +176,10 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
             s, c = cell.points[k]
             if g[0] == "input_net_transition" and not same_printed(v, s):
                 raise CheckError(f"{where}:{n}: looked up at slew {v}, not the point's {s}")
-            if g[0] == "total_output_net_capacitance" and not same_printed(v, c):
-                raise CheckError(f"{where}:{n}: looked up at load {v}, not the point's {c}")
+            want = lookup_load(cell, c, arc)
+            if g[0] == "total_output_net_capacitance" and not same_printed(v, want, 2):
+                raise CheckError(f"{where}:{n}: looked up at load {v}, not the point's {c} + the "
+                                 f"output's {arc}_capacitance, {want:.7f}")
             looked.add(g[0])
             continue
         v = [float(x) for x in g if x is not None]
@@ -177,6 +194,9 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
                 raise CheckError(f"{where}:{n}: PVT scale factor {v[0]}, not 1")
             scale = v[0]
         elif kind in ("delay", "slew"):
+            if kind == "slew" and released:
+                raise CheckError(f"{where}:{n}: {line.strip()!r}: a slew of a three_state_disable arc, "
+                                 f"which has no transition table (section 4.4)")
             if stage != kind or tval is None or scale is None:
                 raise CheckError(f"{where}:{n}: {line.strip()!r} out of its place in the arc")
             if looked != {"input_net_transition", "total_output_net_capacitance"}:
@@ -188,19 +208,24 @@ def parse_dcalc(text, cells, where="sta output", temp=None, library=None):
                 raise CheckError(f"{where}:{n}: {line.strip()!r}: a slew not positive")
             kd = f"cell_{arc}" if kind == "delay" else f"{arc}_transition"
             out[(cell.name, group.index, kd, k)] = v[0] * 1e-9
-            stage = "slew" if kind == "delay" else "done"
+            stage = "slew" if kind == "delay" and not released else "done"
             tval = scale = None
             looked = set()
         elif kind == "driver":
-            if stage != "done" or not same_printed(v[0], out[(cell.name, group.index, f"{arc}_transition", k)] * 1e9):
+            if released:
+                if stage != "done" or v[0] != 0.0:
+                    raise CheckError(f"{where}:{n}: {line.strip()!r}: a three_state_disable arc's "
+                                     f"driver waveform slew is not 0 after its delay")
+            elif stage != "done" or not same_printed(v[0], out[(cell.name, group.index, f"{arc}_transition", k)] * 1e9):
                 raise CheckError(f"{where}:{n}: {line.strip()!r} is not the slew above it")
+            stage = "driven"
     if not ended:
         raise CheckError(f"{where}: no SIMCHECK-END line: the script did not finish")
     if len(seen) != len(due):
         raise CheckError(f"{where}: points {due[len(seen):][:3]} not printed")
     for c in cells:
         for gr in c.groups:
-            for kd in KINDS:
+            for kd in gr.kinds:
                 for kk in range(len(c.points)):
                     if (c.name, gr.index, kd, kk) not in out:
                         raise CheckError(f"{where}: sta reported no {kd} of {c.name} {gr.related}->"
@@ -214,11 +239,32 @@ class StaResult:
     log: Path
     cpu: float
     wall: float
+    warnings: tuple = ()  # the Warning 1210 lines let pass (disable_warnings)
+
+
+_MISSING_SLEW = re.compile(r"^Warning 1210: (.+) line (\d+), missing (rise|fall)_transition\.$")
+
+
+def disable_warnings(text, lib: Library):
+    """(text without them, the lines) of OpenSTA's Warning 1210 lines ("missing rise_transition."
+    or "missing fall_transition.") that name the library read (lib.path) at the line of one of
+    its three_state_disable groups (lib.disable_lines): the warning OpenSTA 3.1 gives for the
+    form of section 4.4. Any other line is left in the text (and fails there)."""
+    keep, passed = [], []
+    for line in text.splitlines():
+        m = _MISSING_SLEW.match(line.strip())
+        if (m and Path(m.group(1)).resolve() == Path(lib.path).resolve()
+                and int(m.group(2)) in lib.disable_lines):
+            passed.append(line.strip())
+        else:
+            keep.append(line)
+    return "\n".join(keep) + "\n", tuple(passed)
 
 
 def run_sta(lib: Library, folder, cells=None):
     """OpenSTA's values of the library's cells at their points (tcl/g2_dcalc.tcl). Any Error or
-    Warning line, anything on the error stream, a non-zero exit or no SIMCHECK-END fails."""
+    Warning line but disable_warnings', anything on the error stream, a non-zero exit or no
+    SIMCHECK-END fails."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cells = list(lib.cells.values()) if cells is None else list(cells)
@@ -235,11 +281,12 @@ def run_sta(lib: Library, folder, cells=None):
     where = f"sta run of {TCL.name} in {folder}"
     if p.returncode != 0:
         raise CheckError(f"{where} exited with {p.returncode}: {(p.stdout + p.stderr).strip()[-400:]}")
-    for line in (p.stdout + "\n" + p.stderr).splitlines():
+    stdout, passed = disable_warnings(p.stdout, lib)
+    for line in (stdout + "\n" + p.stderr).splitlines():
         if re.match(r"\s*(Error|Warning)\b", line):
             raise CheckError(f"{where}: {line.strip()}")
     for line in p.stderr.splitlines():
         if line.strip():
             raise CheckError(f"{where}: error stream: {line.strip()}")
-    vals = parse_dcalc(p.stdout, cells, f"sta output {folder / 'g2_dcalc.out'}", lib.temp, lib.name)
-    return StaResult(vals, folder / "g2_dcalc.out", p.cpu, p.wall)
+    vals = parse_dcalc(stdout, cells, f"sta output {folder / 'g2_dcalc.out'}", lib.temp, lib.name)
+    return StaResult(vals, folder / "g2_dcalc.out", p.cpu, p.wall, passed)
