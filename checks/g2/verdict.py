@@ -9,7 +9,7 @@ from shared.stats import worst
 from shared.tools import CheckError
 
 from .library import Library
-from .settings import KINDS, TYPES
+from .settings import TYPES
 from .sim import SimResult
 
 G2_REL = 0.05          # the specification, section 5.3
@@ -59,8 +59,9 @@ def describe(it):
 
 def judge(lib: Library, sta: dict, sim: SimResult):
     """The library's cells (OpenSTA's values sta) against a session's runs (sim): every cell,
-    group, table kind and point. A cell the runs do not hold, a group they do not hold, points
-    that differ or a value missing is a problem (the verdict fails)."""
+    group, table kind of the group (Group.kinds: a three_state_disable group's cell_rise and
+    cell_fall) and point. A cell the runs do not hold, a group they do not hold, points that
+    differ or a value missing is a problem (the verdict fails)."""
     v = Verdict()
     for name, cell in lib.cells.items():
         rc = sim.plan.cell(name)
@@ -75,7 +76,7 @@ def judge(lib: Library, sta: dict, sim: SimResult):
             if rg is None:
                 v.problems.append(f"{g.where}: {name} {g.related} {g.ttype} {g.sense}: no such group in the runs")
                 continue
-            for kind in KINDS:
+            for kind in g.kinds:
                 for k, pt in enumerate(cell.points):
                     key = (name, g.index, kind, k)
                     if key not in sta:
