@@ -8,9 +8,11 @@ name) at the library's temperature (its operating_conditions, checked against th
 hot150 = tt, 150 C, 1.80 V; tt100 = tt, 100 C, 1.80 V), at POINTS_PER_CELL points per cell
 that no table holds, on each cell's own axes, as OpenSTA interpolates the written tables
 (report_dcalc). Per arc kind and table kind, the worst error (never the median) is at most 5 %
-or 2 ps, whichever is larger. checks/judge_g2.py says how (the points, the sensitising states
-from the written function, the measurement of each arc kind, the three-state pulls, the cost
-bounds); checks/decks/g2_cells.sp is the deck and tcl/g2_dcalc.tcl the OpenSTA script. A listed
+or 2 ps, whichever is larger. checks/judge_g2.py says how (the points and their external loads,
+the sensitising states from the written function, the measurement of each arc kind: the
+enable copies' pulls, the disable copies' held output and the release of their driving
+current, the cost bounds); checks/decks/g2_cells.sp is the deck and tcl/g2_dcalc.tcl the
+OpenSTA script; checks/test_g2_three_state.py tests the three-state parts. A listed
 cell (conftest.listed_cells()) missing from a library fails, except a cell of an extracted
 library that MISSES.md names with the corner and 'extracted'.
 
@@ -22,8 +24,15 @@ table kind the same, the savt runs, the ngspice sessions and the CPU time the ch
 values fail, the check's own runs at the four table points around each of the worst three
 (g2.explain.explain_plans), beside the written values there: equal values there put the error in
 the interpolation, unequal ones in the measurement.
+
+Planted cases on copies of the written tt100 plain library in section 4.4's form
+(g2_testlibs.new_form, no change where the library has that form; each copy's first line says
+it is a deliberate test bug): einvp_2's enable and disable timing types swapped on their
+delays, its disable cell_rise and cell_fall swapped, its disable delays doubled. Each fails by
+value in the groups it changes, at points where the control copy passes; the control passes.
 150 C lies outside the models' -40 to 125 C range: the hot150 runs extrapolate the models.
 """
+import dataclasses
 import re
 import resource
 import sys
@@ -36,10 +45,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import judge_g2 as G  # noqa: E402
 from g2 import deck as g2_deck  # noqa: E402
 from madeup import KIT_LOADS_PF, KIT_SLEWS_NS  # noqa: E402
+from g2.settings import group_kinds  # noqa: E402
+import g2_testlibs as TL  # noqa: E402
+from g2_testlibs import GRID13_LOADS, GRID13_SLEWS, MADEUP_CELLS, table_span, write_madeup  # noqa: E402
+from g2_testlibs import bilinear as _bilinear  # noqa: E402
 from shared import libraries, netlists, stats  # noqa: E402
 from shared.liberty import parse_liberty  # noqa: E402
 from shared.liberty_tables import axis_index, lib_units  # noqa: E402
-from shared.libraries import corner_condition_name, library_corner, savt_runs  # noqa: E402
+from shared.libraries import library_corner, savt_runs  # noqa: E402
 from shared.ngspice import ngspice_problems  # noqa: E402
 from shared.tools import CheckError, REPORTS, session_folder, sha256_file, tool  # noqa: E402
 import planted  # noqa: E402
@@ -171,6 +184,107 @@ def test_g2_wrong_temperature_is_caught(path, corner, kind):
         + "\n".join(arc_lines(v)))
 
 
+# --------------------------------------------------------------------------------------------
+# Planted cases on copies of a written library: einvp_2's three-state groups (section 4.4)
+
+PLANT_CORNER, PLANT_KIND = "tt100", "plain"
+PLANTS = {   # name: (change of the copy's text, its first line, the timing types it changes)
+    "enable-disable-swapped": (TL.swap_timing_types, "einvp_2's three_state_enable and three_state_disable "
+                               "timing types swapped on their delays: each group's cell_rise and cell_fall "
+                               "hold the other's values", ("three_state_enable", "three_state_disable")),
+    "disable-rise-fall-swapped": (TL.swap_disable_rise_fall, "einvp_2's three_state_disable cell_rise values "
+                                  "swapped with its cell_fall values", ("three_state_disable",)),
+    "disable-doubled": (lambda t: TL.scale_disable(t, 2.0), "einvp_2's three_state_disable delays doubled",
+                        ("three_state_disable",)),
+}
+PLANTED = {}
+
+
+def _plant_sim(lib):
+    """einvp_2's runs for a copy: the session's (plain, its temperature) runs where their einvp_2
+    points are the copy's, else one ngspice session of einvp_2 alone, made once."""
+    cell = lib.cells[TL.EINVP]
+    s = SESSION.sims.get((PLANT_KIND, lib.temp))
+    if isinstance(s, G.SimResult) and s.plan.cell(TL.EINVP) and s.plan.cell(TL.EINVP).points == cell.points:
+        return s
+    if "sim" not in PLANTED:
+        PLANTED["sim"] = G.run_sims([G.make_plan(lib)], folder(), "g2_planted")[0]
+    if isinstance(PLANTED["sim"], CheckError):
+        raise PLANTED["sim"]
+    return PLANTED["sim"]
+
+
+def _planted_verdict(name):
+    base = PATHS[(PLANT_CORNER, PLANT_KIND)]
+    if not base.is_file():
+        raise CheckError(f"{base}: the written library is missing")
+    text = TL.new_form(base.read_text())
+    d = folder() / "planted"
+    d.mkdir(exist_ok=True)
+    if name is None:
+        path = planted.write_control(d / "control.lib", text, f"control copy of {base.name} in the three-state "
+                                     "form of section 4.4 (g2_testlibs.new_form), its values unchanged")
+    else:
+        change, what, _ = PLANTS[name]
+        bad = change(text)
+        if bad == text:
+            raise CheckError(f"the plant {name} changes nothing in {base.name}")
+        path = planted.write(d / f"{name}.lib", bad, what)
+    lib = G.read_library(path, PLANT_CORNER, PLANT_KIND)
+    if TL.EINVP not in lib.cells:
+        raise CheckError(f"{path}: einvp_2 cannot be judged: {lib.problems.get(TL.EINVP, 'not in the copy')}")
+    one = dataclasses.replace(lib, cells={TL.EINVP: lib.cells[TL.EINVP]})
+    v = G.judge(one, G.run_sta(one, d / f"sta-{name or 'control'}").values, _plant_sim(one))
+    if v.problems:
+        raise CheckError(f"{path}: G2 cannot judge einvp_2: {v.problems[:3]}")
+    return v, one
+
+
+def planted_verdict(name=None):
+    """(verdict, library of einvp_2 alone) of G2 on einvp_2 of a copy of the written tt100 plain
+    library in the form of section 4.4 (g2_testlibs.new_form: unchanged where it is already),
+    changed by the plant `name` (None: the control copy)."""
+    if name not in PLANTED:
+        try:
+            PLANTED[name] = _planted_verdict(name)
+        except CheckError as e:
+            PLANTED[name] = e
+    if isinstance(PLANTED[name], CheckError):
+        pytest.fail(f"G2 on the {name or 'control'} copy cannot run: {PLANTED[name]}", pytrace=False)
+    return PLANTED[name]
+
+
+@pytest.mark.parametrize("name", sorted(PLANTS))
+def test_planted_three_state_case_fails_by_value(name):
+    """Each plant is caught by values beyond G2's tolerance in each group it changes, at points
+    where the control copy passes (no reading, running or judging problem); it changes the delay
+    tables of those groups and no other table of einvp_2."""
+    v, lib = planted_verdict(name)
+    control, clib = planted_verdict(None)
+    _, what, ttypes = PLANTS[name]
+    for g, cg in zip(lib.cells[TL.EINVP].groups, clib.cells[TL.EINVP].groups):
+        for kd in g.kinds:
+            same = g.tables[kd].values == cg.tables[kd].values
+            want = g.ttype in ttypes and kd in ("cell_rise", "cell_fall")      # every plant changes delays only
+            assert same is not want, (name, g.key, kd, "changed" if not same else "unchanged")
+    passing = {(it["gidx"], it["kind"], it["k"]) for it in control.items if it["ratio"] <= 1.0}
+    caught = [it for it in v.items if it["ratio"] > 1.0 and (it["gidx"], it["kind"], it["k"]) in passing]
+    lines = arc_lines(v)
+    for tt in ttypes:
+        assert any(it["group"].split()[1] == tt for it in caught), (f"{what}: not caught in {tt} at a point where the control "
+                                                        f"copy passes:\n" + "\n".join(lines))
+    if name == "disable-rise-fall-swapped":
+        assert {it["kind"] for it in caught} == {"cell_rise", "cell_fall"}, "\n".join(lines)
+    assert all(it["group"].split()[1] in ttypes for it in caught), "\n".join(lines)
+
+
+def test_planted_control_copy_passes():
+    """The control copy (the written library in the form of section 4.4, values unchanged) passes
+    G2 on einvp_2, as the written library does."""
+    v, _ = planted_verdict(None)
+    assert v.ok, "the control copy fails G2 on einvp_2:\n  " + "\n  ".join(v.failures()[:20] + arc_lines(v))
+
+
 def _cpu_lines():
     sims = [s for s in SESSION.sims.values() if isinstance(s, G.SimResult)]
     stas = [s for s in SESSION.stas.values() if isinstance(s, G.StaResult)]
@@ -221,9 +335,22 @@ def test_g2_report_written():
              "Every cell, timing group and table kind; the reference value at a point is the greatest",
              "over the sensitising states the check works out from the written function. Limit: 5 % or",
              "2 ps, whichever is larger, on the worst value (never a median).",
-             "OpenSTA's report_dcalc gives every table kind of every group, three-state ones included",
-             "(three_state_enable: TE ^ -> Z Z1 / Z0; three_state_disable: TE v -> Z 0Z / 1Z, delay and",
-             "slew each): no table is interpolated by the check's own code.",
+             "How each kind is measured (checks/decks/g2_cells.sp): a linear input ramp (20-80 % time = the",
+             "slew) from the DC operating point; combinational: delay 50 % to 50 %, transition 20-80 % of",
+             "VDD, ideal load capacitor; three_state_enable: the output held at the rail opposite its",
+             "enabled level by 20 kohm through a switch that opens before the edge, then as combinational;",
+             "three_state_disable (cell_rise 0->Z, cell_fall 1->Z; no transition table, section 4.4): the",
+             "output held by an ideal source at 10 % of VDD from its enabled level, the driving current the",
+             "sum of |drain current| of the devices of the enabled level's polarity with drain or source on",
+             "the output net (found from the netlist), delay from the input's 50 % to the last time that",
+             "current falls through 10 % of its value when the input's ramp starts (flat in load).",
+             "Loads: each point's load is the external load X, the runs' capacitor and OpenSTA's set_load;",
+             "OpenSTA looks a rising output's table up at X + the pin's rise_capacitance and a falling one's",
+             "at X + fall_capacitance (X alone where the pin writes no capacitance); X is chosen so that",
+             "both lookups lie mid-interval. OpenSTA's report_dcalc gives every table kind of every group,",
+             "three-state ones included (three_state_enable: TE ^ -> Z Z1 / Z0, delay and slew each;",
+             "three_state_disable: TE v -> Z 0Z / 1Z, delay only): no table is interpolated by the check's",
+             "own code.",
              "150 C lies outside the models' -40 to 125 C range: every 150 C run extrapolates the models.",
              "Written by checks/test_g2_unseen.py (checks/judge_g2.py, checks/decks/g2_cells.sp,",
              "tcl/g2_dcalc.tcl)."]
@@ -262,6 +389,8 @@ def test_g2_report_written():
                 continue
             sta = SESSION.sta(corner, kind)
             lines.append(f"  sta: {_rel(sta.log)} (CPU {sta.cpu:.1f} s)")
+            lines += [f"  sta warning let pass (a three_state_disable group's missing transition table, "
+                      f"section 4.4): {w}" for w in sta.warnings]
             lines.append(f"  verdict: {'pass' if not bad else 'FAIL'} ({len(v.items)} values, "
                          f"{sum(1 for it in v.items if it['ratio'] > 1)} past the limit)")
             for n, row in left:
@@ -277,19 +406,25 @@ def test_g2_report_written():
             sim = SESSION.sim(kind, lib.temp)
             for name, cell in lib.cells.items():
                 lines.append(f"    {cell.short}: points " + ", ".join(f"({s} ns, {c} pF)" for s, c in cell.points))
+                if cell.cap_rise or cell.cap_fall:
+                    lines.append(f"      (external loads; {cell.output} writes rise_capacitance "
+                                 f"{cell.cap_rise * 1e12:.7g} pF and fall_capacitance {cell.cap_fall * 1e12:.7g} pF, "
+                                 f"which OpenSTA adds in its lookups)")
                 for g in cell.groups:
                     states = [j.state_label for j in G.group_jobs(cell, g)]
                     lines.append(f"      {g.related}->{cell.output} {g.ttype} {g.sense} "
                                  f"(states {' '.join(states)}):")
-                    for kd in G.KINDS:
+                    for kd in g.kinds:
                         if (name, g.index, kd) in by:
                             w, ok = by[(name, g.index, kd)]
                             lines.append(f"        {kd:16s} {w['rel'] * 100:+7.2f} % ({w['err'] * 1e12:+8.2f} ps) "
                                          f"at point {w['k']}: sim {w['sim'] * 1e12:.2f} ps, sta "
                                          f"{w['sta'] * 1e12:.2f} ps {'pass' if ok else 'FAIL'}")
                     if g.ttype == "three_state_disable":
-                        held = [lv[0] for key, lv in sim.levels.items() if key[0] == name and key[1] == g.index]
-                        lines.append(f"        held levels before the release {min(held):.4f}-{max(held):.4f} V")
+                        cur = [lv for key, lv in sim.levels.items() if key[0] == name and key[1] == g.index]
+                        lines.append(f"        driving current when the input's ramp starts "
+                                     f"{min(a for a, _ in cur) * 1e6:.2f}-{max(a for a, _ in cur) * 1e6:.2f} uA, "
+                                     f"at the end at most {max(b / a for a, b in cur) * 100:.2g} % of it")
         lines += ["", "Controls: against the other netlist kind each library must fail in every table kind;",
                   "against its own kind at the other corner's temperature, in cell_rise and cell_fall:"]
         for p, corner, kind in LIBS:
@@ -317,74 +452,7 @@ def test_g2_report_written():
 
 # --------------------------------------------------------------------------------------------
 # Made-up test input: a library of three cells, each arc kind, tables exact under bilinear
-# interpolation
-
-
-def _with_midpoints(axis):
-    out = [axis[0]]
-    for a, b in zip(axis, axis[1:]):
-        out += [(a * b) ** 0.5, b]
-    return tuple(out)
-
-
-GRID13_SLEWS = _with_midpoints(KIT_SLEWS_NS)
-GRID13_LOADS = _with_midpoints(KIT_LOADS_PF)
-
-MADEUP_CELLS = {
-    P + "nand3_1": dict(inputs=("A", "B", "C"), out="Y", function="(!A) | (!B) | (!C)",
-                        groups=[(p, "combinational", "negative_unate") for p in "ABC"]),
-    P + "xor2_1": dict(inputs=("A", "B"), out="X", function="(A&!B) | (!A&B)",
-                       groups=[(p, "combinational", s) for p in "AB" for s in ("positive_unate", "negative_unate")]),
-    P + "einvp_2": dict(inputs=("A", "TE"), out="Z", function="(!A)", three_state="(TE')",
-                        groups=[("A", "combinational", "negative_unate"), ("TE", "three_state_enable", "positive_unate"),
-                                ("TE", "three_state_disable", "negative_unate")]),
-}
-
-
-def _bilinear(ci, gi, ki, s, c):
-    """A made-up table value (ns), exact under bilinear interpolation, distinct per cell,
-    group and table kind."""
-    return 0.01 + 0.05 * ci + (1 + gi) * 0.1 * s + (1 + ki) * 2.0 * c + 0.3 * s * c
-
-
-def write_madeup(path, cells=MADEUP_CELLS, value=_bilinear, temp=150, slews=GRID13_SLEWS, loads=GRID13_LOADS):
-    corner = "hot150" if temp == 150 else "tt100"
-    oc = corner_condition_name(corner)
-    fmt = lambda xs: ", ".join(f"{x:.10g}" for x in xs)   # noqa: E731
-    L = [f'library ("savt_hd__{oc}") {{', '  delay_model : "table_lookup";', '  time_unit : "1ns";',
-         '  voltage_unit : "1V";', '  current_unit : "1mA";', '  pulling_resistance_unit : "1kohm";',
-         '  leakage_power_unit : "1nW";', '  capacitive_load_unit (1.0, "pf");', "  nom_process : 1.0;",
-         f"  nom_temperature : {temp};", "  nom_voltage : 1.8;",
-         "  input_threshold_pct_rise : 50.0;", "  input_threshold_pct_fall : 50.0;",
-         "  output_threshold_pct_rise : 50.0;", "  output_threshold_pct_fall : 50.0;",
-         "  slew_lower_threshold_pct_rise : 20.0;", "  slew_lower_threshold_pct_fall : 20.0;",
-         "  slew_upper_threshold_pct_rise : 80.0;", "  slew_upper_threshold_pct_fall : 80.0;",
-         "  slew_derate_from_library : 1.0;",
-         f'  operating_conditions ("{oc}") {{', f"    process : 1.0; temperature : {temp}; voltage : 1.8;", "  }",
-         f'  default_operating_conditions : "{oc}";',
-         '  lu_table_template ("g2_tbl") {', '    variable_1 : "input_net_transition";',
-         '    variable_2 : "total_output_net_capacitance";', f'    index_1 ("{fmt(range(1, len(slews) + 1))}");',
-         f'    index_2 ("{fmt(range(1, len(loads) + 1))}");', "  }"]
-    for ci, (name, spec) in enumerate(cells.items()):
-        L += [f'  cell ("{name}") {{', "    area : 5.0;"]
-        for p in spec["inputs"]:
-            L.append(f'    pin ("{p}") {{ direction : "input"; capacitance : 0.002; }}')
-        L += [f'    pin ("{spec["out"]}") {{', '      direction : "output";', f'      function : "{spec["function"]}";']
-        if spec.get("three_state"):
-            L.append(f'      three_state : "{spec["three_state"]}";')
-        for gi, (rp, tt, sn) in enumerate(spec["groups"]):
-            L += ["      timing () {", f'        related_pin : "{rp}";', f'        timing_sense : "{sn}";',
-                  f'        timing_type : "{tt}";']
-            for ki, kind in enumerate(G.KINDS):
-                rows = [[value(ci, gi, ki, s, c) for c in loads] for s in slews]
-                vals = ", \\\n            ".join('"' + fmt(r) + '"' for r in rows)
-                L += [f'        {kind} ("g2_tbl") {{', f'          index_1 ("{fmt(slews)}");',
-                      f'          index_2 ("{fmt(loads)}");', f"          values ({vals});", "        }"]
-            L.append("      }")
-        L += ["    }", "  }"]
-    L.append("}")
-    Path(path).write_text("\n".join(L) + "\n")
-    return Path(path)
+# interpolation (g2_testlibs.write_madeup)
 
 
 def madeup_lib(tmp_path, name="m.lib", **kw):
@@ -397,7 +465,7 @@ def madeup_sta(tmp_path_factory):
     d = tmp_path_factory.mktemp("g2sta")
     lib = G.read_library(write_madeup(d / "m.lib"), "hot150", "plain")
     res = G.run_sta(lib, d / "sta")
-    return lib, res, res.log.read_text()
+    return lib, res, G.disable_warnings(res.log.read_text(), lib)[0]
 
 
 # --------------------------------------------------------------------------------------------
@@ -525,9 +593,11 @@ def test_states_of_the_three_state_groups(tmp_path):
     assert en["A=0"].edges == {"rise": ("rise", "cell_rise", "rise_transition")} and en["A=0"].pull == "vgnd"
     assert en["A=1"].edges == {"rise": ("fall", "cell_fall", "fall_transition")} and en["A=1"].pull == "vpwr"
     dis = {j.state_label: j for j in got[("TE", "three_state_disable", "negative_unate")]}
-    # A=1: driven low, released toward the pull-up: 0 -> Z, cell_rise; A=0: 1 -> Z, cell_fall
-    assert dis["A=1"].edges == {"fall": ("rise", "cell_rise", "rise_transition")} and dis["A=1"].pull == "vpwr"
-    assert dis["A=0"].edges == {"fall": ("fall", "cell_fall", "fall_transition")} and dis["A=0"].pull == "vgnd"
+    # A=1: driven low by the nfets, held at 10 % of VDD: 0 -> Z, cell_rise; A=0: 1 -> Z, cell_fall
+    assert dis["A=1"].edges == {"fall": ("rise", "cell_rise", None)} and dis["A=1"].drive == "nfet"
+    assert dis["A=0"].edges == {"fall": ("fall", "cell_fall", None)} and dis["A=0"].drive == "pfet"
+    assert dis["A=1"].hold == pytest.approx(0.18) and dis["A=0"].hold == pytest.approx(1.62)
+    assert dis["A=1"].pull is None and dis["A=0"].pull is None
 
 
 @pytest.mark.parametrize("groups,three_state,match", [
@@ -536,6 +606,7 @@ def test_states_of_the_three_state_groups(tmp_path):
     ([("TE", "three_state_enable", "negative_unate")], "(TE')", "rising edge does what the group.s sense says its falling"),
     ([("TE", "three_state_disable", "positive_unate")], "(TE')", "falling edge does what the group.s sense says its rising"),
     ([("TE", "three_state_enable", "positive_unate")], "(TE') | A", "no state gives cell_fall, fall_transition"),
+    ([("TE", "three_state_disable", "negative_unate")], "(TE') | A", "no state gives cell_rise$"),
 ])
 def test_a_group_the_function_does_not_sensitise_fails(tmp_path, groups, three_state, match):
     inputs = ("A", "B", "C", "TE") if three_state else ("A", "B", "C")
@@ -572,7 +643,7 @@ def _verdict_base():
     for cell, arcs in (("c1", ("combinational negative_unate", "combinational positive_unate")),
                        ("c2", ("three_state_enable positive_unate", "three_state_disable negative_unate"))):
         for gi, arc in enumerate(arcs):
-            for kind in G.KINDS:
+            for kind in group_kinds(arc.split()[0]):
                 for k in range(G.POINTS_PER_CELL):
                     sim = (10 + 37 * n) * 1e-12
                     n += 1
@@ -589,7 +660,7 @@ def _set(v, pick, sta):
     return it
 
 
-PCT = lambda i: i["sim"] > 1e-9 and i["arc_kind"] == "three_state_disable negative_unate" and i["kind"] == "rise_transition"  # noqa: E731
+PCT = lambda i: i["sim"] > 1e-9 and i["arc_kind"] == "three_state_disable negative_unate" and i["kind"] == "cell_fall"  # noqa: E731
 PS = lambda i: i["sim"] < 20e-12                                                                # noqa: E731
 
 
@@ -607,7 +678,7 @@ def test_percent_term_just_past_each_side_fails_one_arc_and_table_kind(factor, p
     assert v.ok is passes
     by = v.by_arc_kind()
     for key, (w, ok) in by.items():
-        if key == ("three_state_disable negative_unate", "rise_transition"):
+        if key == ("three_state_disable negative_unate", "cell_fall"):
             assert ok is passes
             if not passes:
                 assert w is it
@@ -669,12 +740,11 @@ def test_garbled_library_fails(tmp_path):
 
 def test_one_table_kind_removed_from_one_group_fails_that_cell(tmp_path):
     text = write_madeup(tmp_path / "m.lib").read_text()
-    i = text.index('related_pin : "TE";\n        timing_sense : "negative_unate"')
-    j = text.index("fall_transition (", i)
-    k = text.index("        }\n", j) + len("        }\n")
-    bad = planted.write(tmp_path / "bad.lib", text[:j] + text[k:], "fall_transition of einvp_2's disable group removed")
-    lib = G.read_library(bad, "hot150", "plain")
-    assert list(lib.problems) == [P + "einvp_2"] and "0 fall_transition tables" in lib.problems[P + "einvp_2"]
+    for ttype, kind in (("three_state_disable", "cell_fall"), ("three_state_enable", "fall_transition")):
+        a, b = table_span(text, ttype, kind)
+        bad = planted.write(tmp_path / "bad.lib", text[:a] + text[b:], f"{kind} of einvp_2's {ttype} group removed")
+        lib = G.read_library(bad, "hot150", "plain")
+        assert list(lib.problems) == [P + "einvp_2"] and f"0 {kind} tables" in lib.problems[P + "einvp_2"]
 
 
 def test_tables_of_one_cell_on_two_grids_fail(tmp_path):
@@ -711,8 +781,8 @@ def test_judge_finds_a_cell_or_group_the_runs_do_not_hold(tmp_path):
     for j in plan.jobs:
         for e, (_, dk, tk) in j.edges.items():
             for k in range(G.POINTS_PER_CELL):
-                vals[(j.cell, j.group, j.state_label, dk, k)] = 1e-10
-                vals[(j.cell, j.group, j.state_label, tk, k)] = 1e-10
+                for kd in (dk, tk) if tk else (dk,):
+                    vals[(j.cell, j.group, j.state_label, kd, k)] = 1e-10
     sim = G.SimResult(plan, [Path("x.sp")], vals, {}, {}, 0, 0)
     sta = {(c.name, g.index, kd, k): 1e-10 for c in lib.cells.values() for g in c.groups
            for kd in G.KINDS for k in range(G.POINTS_PER_CELL)}
@@ -738,11 +808,19 @@ def test_sta_reads_every_group_and_table_kind_of_a_madeup_library_exactly(madeup
         ci = names.index(c.name)
         for g in c.groups:
             for ki, kind in enumerate(G.KINDS):
+                if kind not in g.kinds:
+                    assert not any(key[:3] == (c.name, g.index, kind) for key in res.values)
+                    continue
                 for k, (s, cl) in enumerate(c.points):
                     got = res.values[(c.name, g.index, kind, k)]
                     assert abs(got * 1e9 - _bilinear(ci, g.index, ki, s, cl)) < 2e-6, (c.name, g.key, kind, k)
                     n += 1
-    assert n == len(res.values) == (3 + 4 + 3) * 4 * G.POINTS_PER_CELL
+    assert n == len(res.values) == ((3 + 4 + 3) * 4 - 2) * G.POINTS_PER_CELL
+    # OpenSTA 3.1 warns of the disable group's missing transition tables, at its line, and of
+    # nothing else (run_sta let those two lines pass)
+    line = next(g for g in lib.cells[P + "einvp_2"].groups if g.ttype == "three_state_disable").where
+    assert [w.split(":", 1)[1] for w in res.warnings] == [
+        f" {lib.path} line {line.rsplit(':', 1)[1]}, missing {e}_transition." for e in ("rise", "fall")]
 
 
 def test_sta_run_of_a_missing_library_fails(tmp_path, madeup_sta):
@@ -854,10 +932,10 @@ def made_up_output(plan, trans, skew=None):
             job = plan.jobs[j]
             up = job.edges[edge][0] == "rise"
             if job.role == "disable":
-                start, end = (0.1, 1.79) if up else (1.7, 0.01)
+                vals = {"start": 5e-5, "delay": (20 + j + k) * 1e-12, "end": 3e-12}
             else:
                 start, end = (0.0, 1.8) if up else (1.8, 0.0)
-            vals = {"start": start, "delay": (20 + j + k) * 1e-12, "trans": (30 + j) * 1e-12, "end": end}
+                vals = {"start": start, "delay": (20 + j + k) * 1e-12, "trans": (30 + j) * 1e-12, "end": end}
             for q, x in vals.items():
                 if skew:
                     x = skew(job, q, x)
@@ -872,7 +950,7 @@ def test_sim_output_is_read_per_transient(tmp_path):
     _, trans = G.make_deck(plan)
     values, levels, counts = G.parse_sim(made_up_output(plan, trans), plan, trans)
     # every job, table kind and point once
-    assert len(values) == sum(len(j.edges) * 2 for j in plan.jobs) * G.POINTS_PER_CELL
+    assert len(values) == sum(len(j.edges) * (1 if j.role == "disable" else 2) for j in plan.jobs) * G.POINTS_PER_CELL
     assert len(counts) == 2 * G.POINTS_PER_CELL
 
 
@@ -911,8 +989,8 @@ def test_garbled_or_removed_sim_output_fails(tmp_path):
     ("comb", "start", 0.05, "when the edge starts"),
     ("comb", "end", 1.0, "did not settle"),
     ("enable", "end", 0.9, "did not settle"),
-    ("disable", "start", 0.9, "held level"),
-    ("disable", "end", 0.9, "not 80 % of the way"),
+    ("disable", "start", 0.9e-6, "less than 1e-06 A"),
+    ("disable", "end", 0.5e-5, "not released"),
     ("comb", "trans", -1e-12, "not positive"),
 ])
 def test_sim_output_of_an_output_that_did_not_settle_fails(tmp_path, role, q, value, match):
@@ -1104,6 +1182,7 @@ def test_step_halved_moves_no_value(small_run, tmp_path, monkeypatch):
     _, plan, base = small_run
     monkeypatch.setattr(g2_deck, "STEP_PER_EDGE", 2 * g2_deck.STEP_PER_EDGE)
     monkeypatch.setattr(g2_deck, "STEP_FLOOR", g2_deck.STEP_FLOOR / 2)
+    monkeypatch.setattr(g2_deck, "STEP_RELEASE", g2_deck.STEP_RELEASE / 2)
     fine = G.run_sim(plan, tmp_path, "half_step")
     assert set(fine.values) == set(base.values)
     rel, ab = G.STEP_CHECK

@@ -136,7 +136,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | N2 | `checks/test_n2_layout.py` | Magic extraction and Netgen LVS of every listed cell (a match with symmetries resolved by property, pin and net name is a match); changed copies of the extracted netlists must fail |
 | entry types | `checks/test_entry_types.py` | each written cell's `function` and `three_state` against a DC truth table of its netlist over every input state, and each timing group's sense against the direction the output moves there (own deck `checks/decks/truth_dc.sp`, own code `checks/judge_entry.py`); writes `work/reports/entry-types.txt` |
 | G1 | `checks/test_g1_kit.py`, `checks/judge_g1.py` | every cell of the tt100 libraries (merged and per cell) against the kit's `tt_100C_1v80`, each timing group matched by related pin, type and sense: median \|error\| per cell and per library at most 25 % plain, 10 % extracted (einvp_2's three_state_disable transitions, scalars 0 in the kit, not compared); an extracted cell that misses is on `lists/extracted-left-out.txt` (left out of both extracted libraries by `make libs`) and on MISSES.md; writes `work/reports/g1-kit-median.txt` |
-| G2 | `checks/test_g2_unseen.py`, `checks/judge_g2.py` (code in `checks/g2/`) | every cell, timing group and table kind of each library: own ngspice runs (`checks/decks/g2_cells.sp`, sensitising states from the written function, the greatest over them) of the netlist it was made from, at its temperature, at five off-grid (slew, load) points per cell on its own axes, against OpenSTA's `report_dcalc`: worst error at most 5 % or 2 ps per arc kind and table kind; wrong-netlist and wrong-temperature controls; writes `work/reports/g2-unseen.txt` |
+| G2 | `checks/test_g2_unseen.py`, `checks/test_g2_three_state.py`, `checks/judge_g2.py` (code in `checks/g2/`) | every cell, timing group and table kind of each library (a three_state_disable group: cell_rise and cell_fall only; a transition table there fails): own ngspice runs (`checks/decks/g2_cells.sp`, sensitising states from the written function, the greatest over them; a disable copy's output held at 10 % of VDD from its enabled level, its delay to the release of the driving devices found from the netlist) of the netlist it was made from, at its temperature, at five off-grid (slew, external load) points per cell on its own axes, against OpenSTA's `report_dcalc` (its lookups at the external load plus the output pin's rise or fall capacitance): worst error at most 5 % or 2 ps per arc kind and table kind; wrong-netlist and wrong-temperature controls; planted three-state cases on copies of the tt100 plain library; writes `work/reports/g2-unseen.txt` |
 | G3 | `checks/test_g3_path.py`, `checks/judge_g3.py` | three nand3_1 in a chain, and once a library holds more than one cell kind a path through every kind it holds (side inputs tied to sensitising states), OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from (`checks/decks/g3_path.sp`), at its temperature, on all four libraries: at most 10 % on each edge of each path; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
 | G4 | `checks/test_g4_sta.py`, `checks/judge_g4.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point of every table of every timing group (each matched to OpenSTA's arc set of its type and sense; three-state arcs by their `Z1`/`Z0` and `0Z`/`1Z` edges, the disable transitions included); the groups are those the written function and three_state imply; writes `work/reports/g4-sta.txt` |
 | G5 | `checks/test_g5_yosys.py`, `checks/judge_g5.py` | Yosys maps a small design (a 4-bit ALU slice; a three-state design where einvp_2 is held) onto each library, using every cell kind it holds; a SAT miter proves the mapped netlist equal to the design; writes `work/reports/g5-yosys.txt` |
