@@ -11,6 +11,7 @@ empty list is a pass.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +22,20 @@ from shared.sta import sta, tcl_quote
 from shared.tools import TCL
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# The tables a timing group holds by its timing_type (the specification, section 4.4): a
+# three_state_disable group holds cell_rise (0 -> Z) and cell_fall (1 -> Z) only, no transition
+# table (a released output has no driven edge); every other group all four. A table of a kind
+# its group does not hold is a problem, whatever its form (a scalar included).
+GROUP_KINDS = {"three_state_disable": ("cell_rise", "cell_fall")}
+# The output edge a table describes: OpenSTA adds the driver pin's rise_capacitance to the net
+# for a rising output and its fall_capacitance for a falling one (0Z counts as rising, 1Z as
+# falling; report_dcalc's total_output_net_capacitance on einvp_2 shows it, test_g4_sta.py).
+TABLE_EDGE = {"cell_rise": "rise", "rise_transition": "rise",
+              "cell_fall": "fall", "fall_transition": "fall"}
+
+
+def group_kinds(timing_type):
+    return GROUP_KINDS.get(timing_type, TABLE_KINDS)
 
 
 # --------------------------------------------------------------------------- G4: the tables
@@ -84,8 +99,16 @@ def tables(lib: ToolGroup, path) -> tuple[list[Table], list[str]]:
                                     f"{seen[(rel, ttype, sense)]})")
                 seen.setdefault((rel, ttype, sense), tg.line)
                 for kind in TABLE_KINDS:
-                    if len(tg.sub(kind)) != 1:
-                        problems.append(f"{path}:{tg.line}: {gname}: {len(tg.sub(kind))} "
+                    n = len(tg.sub(kind))
+                    if kind not in group_kinds(ttype):
+                        if n:
+                            problems.append(f"{path}:{tg.sub(kind)[0].line}: {gname}: {n} "
+                                            f"{kind} table(s); a {ttype} group holds none "
+                                            f"(the specification, section 4.4: "
+                                            f"{' and '.join(group_kinds(ttype))} only)")
+                        continue
+                    if n != 1:
+                        problems.append(f"{path}:{tg.line}: {gname}: {n} "
                                         f"{kind} tables, not 1")
                     for t in tg.sub(kind):
                         where = f"{path}:{t.line}: {cname} {rel}->{pin.args[0]} {ttype} {sense} {kind}"
@@ -192,7 +215,7 @@ PRINT_HALF = 0.5 * 10.0 ** -DCALC_DIGITS
 # written decimal as a 32-bit float, rounded once when it reads the number and once when it
 # scales it by the library's time unit (each at most half a unit in the last place, 2^-24
 # relative), and report_dcalc prints DCALC_DIGITS decimals (half a unit of the last digit).
-# The lookup falls exactly on the grid point as OpenSTA holds it (g4_dcalc_run's second pass;
+# The lookup falls exactly on the grid point as OpenSTA holds it (g4_dcalc_run's later passes;
 # the judge requires it), where its interpolation weights are exactly 0 and 1 and add no
 # rounding. Off the grid point by a float rounding, the weights would add rounding of their
 # own; that case is a failed check ("looked up off the grid point"), never a wider tolerance.
@@ -253,7 +276,8 @@ _DC_LINES = [
     ("drvslew", re.compile(rf"^Driver waveform slew = {_NUM}$")),
     ("sep", re.compile(r"^\.{10,}$")),
     ("blank", re.compile(r"^$")),
-    ("point", re.compile(rf"^G4POINT (\S+) (\S+) (\S+) {_NUM} {_NUM} {_NUM} {_NUM}$")),
+    ("point", re.compile(rf"^G4POINT (\S+) (\S+) (\S+) (rise|fall|both) {_NUM} {_NUM} {_NUM} "
+                         rf"{_NUM} {_NUM}$")),
     ("end", re.compile(r"^G4END$")),
 ]
 # OpenSTA 3.1's "Arc type:" words for the Liberty timing_type of a group
@@ -263,7 +287,9 @@ STA_ARC_TYPE = {"combinational": "combinational", "three_state_enable": "tristat
 
 def parse_dcalc(out: str):
     """Parses the output of tcl/g4_dcalc.tcl. Returns (records, problems); a record is
-    {point: (related, pin, input port, slew, load), applied: (slew, load), arcsets: [...]},
+    {point: (related, pin, input port, slew, load), edge: the output edge whose tables the
+    applied load serves (rise, fall or both, load_edges), applied: (slew, pin load, wire
+    load), arcsets: [...]},
     each arc set (one per timing group OpenSTA holds from the related pin to the pin, in the
     order it prints them) {library, cell, sense, type, edges: {(in_edge, out_edge): {...}}}.
     An edge holds the delay and slew, and per stage (delay, slew) the lookup point, the axes
@@ -282,8 +308,9 @@ def parse_dcalc(out: str):
             continue
         g = m.groups()
         if kind == "point":
-            cur = {"point": (g[0], g[1], g[2], float(g[3]), float(g[4])),
-                   "applied": (float(g[5]), float(g[6])), "arcsets": [], "lines": n}
+            cur = {"point": (g[0], g[1], g[2], float(g[4]), float(g[5])), "edge": g[3],
+                   "applied": (float(g[6]), float(g[7]), float(g[8])), "arcsets": [],
+                   "lines": n}
             records.append(cur)
             arcset = edge = None
         elif kind == "end":
@@ -319,6 +346,7 @@ def parse_dcalc(out: str):
             edge.setdefault(f"{stage}_axis2", [float(x) for x in g if x is not None])
         elif kind == "row":
             edge.setdefault(f"{stage}_axis1", []).append(float(g[0]))
+            edge.setdefault(f"{stage}_rows", []).append([float(x) for x in g[1:] if x is not None])
         elif kind == "delay":
             edge["delay"] = float(g[0])
             stage = "slew"
@@ -338,12 +366,12 @@ def parse_dcalc(out: str):
 
 
 # (timing_type, timing_sense) of a written group -> {(input edge, output edge) as OpenSTA
-# prints them: (delay table, transition table)}. The three-state edges, read from OpenSTA 3.1's
-# report_dcalc on einvp_2 (tcl/g4_dcalc.tcl): an enable arc prints Z1 (cell_rise,
-# rise_transition) and Z0 (cell_fall, fall_transition); a disable arc prints 0Z (cell_rise,
-# rise_transition: the output leaves 0) and 1Z (cell_fall, fall_transition). OpenSTA looks up
-# the disable group's transition tables too when they are full tables (a scalar prints "Table
-# value constant").
+# prints them: (delay table, transition table or None)}. The three-state edges, read from
+# OpenSTA 3.1's report_dcalc on einvp_2 (tcl/g4_dcalc.tcl): an enable arc prints Z1
+# (cell_rise, rise_transition) and Z0 (cell_fall, fall_transition); a disable arc prints 0Z
+# (cell_rise: the output leaves 0) and 1Z (cell_fall). A disable group holds no transition
+# table (GROUP_KINDS): G4 compares its two delays and asks for no slew (OpenSTA then prints
+# "Driver waveform slew = 0" and no "Slew =" line for the edge).
 EDGE_TABLES = {
     ("combinational", "negative_unate"): {("v", "^"): ("cell_rise", "rise_transition"),
                                           ("^", "v"): ("cell_fall", "fall_transition")},
@@ -353,10 +381,10 @@ EDGE_TABLES = {
                                                ("^", "Z0"): ("cell_fall", "fall_transition")},
     ("three_state_enable", "negative_unate"): {("v", "Z1"): ("cell_rise", "rise_transition"),
                                                ("v", "Z0"): ("cell_fall", "fall_transition")},
-    ("three_state_disable", "negative_unate"): {("v", "0Z"): ("cell_rise", "rise_transition"),
-                                                ("v", "1Z"): ("cell_fall", "fall_transition")},
-    ("three_state_disable", "positive_unate"): {("^", "0Z"): ("cell_rise", "rise_transition"),
-                                                ("^", "1Z"): ("cell_fall", "fall_transition")},
+    ("three_state_disable", "negative_unate"): {("v", "0Z"): ("cell_rise", None),
+                                                ("v", "1Z"): ("cell_fall", None)},
+    ("three_state_disable", "positive_unate"): {("^", "0Z"): ("cell_rise", None),
+                                                ("^", "1Z"): ("cell_fall", None)},
 }
 
 
@@ -457,11 +485,66 @@ def grid_points(tabs, cell):
     return points
 
 
+# ------------------------------------------------------------------ the driver pin's capacitance
+# The index_2 of every table is total_output_net_capacitance, and OpenSTA adds the driver pin's
+# own capacitance to the net (kit and tool facts, "Three-state outputs"; the specification,
+# section 4.4): set_load X looks up at X + C_rf, C_rf the pin's rise_capacitance for the edges
+# where the output rises (^, Z1, 0Z) and its fall_capacitance where it falls (v, Z0, 1Z). G4
+# gives set_load = index - C_rf, so that the lookup lands on the index, and requires that it
+# does (the looked-up load printed by report_dcalc is the grid point as OpenSTA holds it).
+STA_EDGE_RF = {"^": "rise", "Z1": "rise", "0Z": "rise", "v": "fall", "Z0": "fall", "1Z": "fall"}
+
+
+def driver_caps(lib: ToolGroup, cell: str, pin: str) -> dict:
+    """{"rise": C, "fall": C} (the library's capacitance unit) of the cell's output pin: its
+    rise_capacitance (fall_capacitance) where written, else its capacitance, else 0 (an output
+    that carries none). A value that is not a number, or no such pin, is a LibertyError."""
+    for c in lib.sub("cell"):
+        if not (c.args and c.args[0] == cell):
+            continue
+        for p in c.sub("pin"):
+            if not (p.args and p.args[0] == pin):
+                continue
+            out = {}
+            for rf in ("rise", "fall"):
+                name = f"{rf}_capacitance" if p.attr(f"{rf}_capacitance") is not None \
+                    else "capacitance"
+                v = p.attr(name)
+                if v is None:
+                    out[rf] = 0.0
+                    continue
+                try:
+                    out[rf] = float(v)
+                except ValueError:
+                    raise LibertyError(f"{cell} pin {pin}: {name} {v!r} is not a number") \
+                        from None
+            return out
+    raise LibertyError(f"no pin {pin} of cell {cell}")
+
+
+def load_edges(caps) -> tuple:
+    """The loads G4 applies per grid point: one for both output edges where the pin's rise and
+    fall capacitances are equal (0 included), else one for the tables of each edge."""
+    return ("both",) if caps["rise"] == caps["fall"] else ("rise", "fall")
+
+
+def edge_cap(caps, edge) -> float:
+    return caps["rise" if edge == "both" else edge]
+
+
+def record_edge(caps, kind) -> str:
+    """The load edge whose report holds the lookup of a table of this kind."""
+    return "both" if load_edges(caps) == ("both",) else TABLE_EDGE[kind]
+
+
 def _dcalc_script(lib_path, vfile, points, digits):
+    """points: (related, pin, slew, load, edge, slew applied, pin load applied, wire load
+    applied)."""
     lines = [f"set lib_file {tcl_quote(lib_path)}", f"set verilog_file {tcl_quote(vfile)}",
              "set top g4_top", f"set digits {digits}", "set points {"]
-    for rel, pin, s, c, s_apply, c_apply in points:
-        lines.append(f"  {{u1 {rel} {pin} i_{rel} o_{pin} {s_apply!r} {c_apply!r} {s!r} {c!r}}}")
+    for rel, pin, s, c, edge, s_apply, c_apply, w_apply in points:
+        lines.append(f"  {{u1 {rel} {pin} i_{rel} o_{pin} {s_apply!r} {c_apply!r} {s!r} {c!r} "
+                     f"{edge} {w_apply!r}}}")
     return lines + ["}", f"source {tcl_quote(TCL / 'g4_dcalc.tcl')}"]
 
 
@@ -475,30 +558,117 @@ def nearest(values, x):
 
 
 def held_axis_values(out):
-    """From a first-pass output: {(rel, pin, slew, load): (slew, load) as OpenSTA holds the
-    index values}, the printed axis entries nearest the grid point asked for."""
+    """From a first-pass output: {(rel, pin, slew, load, edge): (slew, load) as OpenSTA holds
+    the index values}, the printed axis entries nearest the grid point asked for, read on an
+    output edge of the record's load edge."""
     recs, _ = parse_dcalc(out)
     held = {}
     for r in recs:
         rel, pin = r["point"][0].split("/")[-1], r["point"][1].split("/")[-1]
         s, c = r["point"][3], r["point"][4]
-        for e in (e for a in r["arcsets"] for e in a["edges"].values()):
+        for (_, to), e in ((k, e) for a in r["arcsets"] for k, e in a["edges"].items()):
+            if r["edge"] != "both" and STA_EDGE_RF.get(to) != r["edge"]:
+                continue
             a1, a2 = e.get("delay_axis1", []), e.get("delay_axis2", [])
             if a1 and a2:
                 hs, hc = nearest(a1, s), nearest(a2, c)
                 if near_f32(hs, s) and near_f32(hc, c):
-                    held[(rel, pin, s, c)] = (hs, hc)
+                    held[(rel, pin, s, c, r["edge"])] = (hs, hc)
                 break
     return held
 
 
+# OpenSTA adds the applied load and the pin's capacitance as 32-bit floats (in farads) and
+# prints the sum as a 32-bit float in the library's unit, so a pin load of index - C_rf alone
+# can land a float spacing off the held index, and on some points no pin load lands on it
+# (the sums step over it). Where C_rf is not 0, G4 applies a pin load of index - C_rf less
+# REMAINDER_ULPS float spacings of the index and hands the rest to a wire load (set_load
+# -wire_load; OpenSTA's total_output_net_capacitance is the pin and wire loads together),
+# searched by halving in [0, 2 x REMAINDER_ULPS spacings] until the lookup lands on the held
+# index (lookup_side: printed as it, and interpolating nothing), at most LOOKUP_ROUNDS runs in
+# all. A lookup still off then fails in the judge ("off
+# the grid point it holds"), never widened; the judge also requires the wire load to stay in
+# that interval, so the load applied is index - C_rf to within a few float spacings.
+LOOKUP_ROUNDS = 10
+REMAINDER_ULPS = 4
+
+
+def f32_spacing(x: float) -> float:
+    """The spacing of 32-bit floats at |x| (0 for 0)."""
+    return 2.0 ** (math.floor(math.log2(abs(x))) - 23) if x else 0.0
+
+
+def remainder_bound(c: float, cap: float) -> float:
+    """The largest wire load G4 applies at load index c with a pin capacitance cap."""
+    return 2 * REMAINDER_ULPS * f32_spacing(c) if cap else 0.0
+
+
+def lookup_side(e, stage, hs, hc):
+    """Where the load OpenSTA looked up in the stage ("delay" or "slew") table of edge e lies
+    against the held load index hc at the held slew hs: -1 below, 0 on it (or not to be told:
+    a table flat there), +1 above; None where e prints no such lookup. Read from what OpenSTA
+    printed: the load looked up; where that prints as hc, the table value against OpenSTA's own
+    value at (hs, hc) among the four it prints around the point (a load a float spacing off the
+    index can print as the index and still interpolate), the side given by whether the value
+    moved toward the other load printed or away from it."""
+    li, ax1, ax2 = (e.get(f"{stage}_load_in"), e.get(f"{stage}_axis1", []),
+                    e.get(f"{stage}_axis2", []))
+    rows, val = e.get(f"{stage}_rows", []), e.get(f"{stage}_table")
+    if li is None:
+        return None
+    if li != hc:
+        return -1 if li < hc else 1
+    if val is None or hs not in ax1 or hc not in ax2 or len(rows) != len(ax1) \
+            or any(len(r) != len(ax2) for r in rows):
+        return None
+    i, j = ax1.index(hs), ax2.index(hc)
+    vh = rows[i][j]
+    if val == vh or len(ax2) < 2:
+        return 0
+    o = 1 - j
+    vo = rows[i][o]
+    if vo == vh:             # flat along the load: the load does not move the value
+        return 0
+    toward = (val - vh) / (vo - vh) > 0
+    return 1 if toward == (ax2[o] > hc) else -1
+
+
+def lookup_sides(out, targets):
+    """{(rel, pin, slew, load, edge): -1, 0 or +1} from an output, targets {key: (held slew,
+    held load)}: the side (lookup_side) of every table lookup printed on the output edges of
+    the record's load edge, the first that is not 0 (0 where all are; where two disagree, the
+    key is left out: no side to move to)."""
+    recs, _ = parse_dcalc(out)
+    got = {}
+    for r in recs:
+        rel, pin = r["point"][0].split("/")[-1], r["point"][1].split("/")[-1]
+        key = (rel, pin, r["point"][3], r["point"][4], r["edge"])
+        if key not in targets:
+            continue
+        sides = set()
+        for (_, to), e in ((k, e) for a in r["arcsets"] for k, e in a["edges"].items()):
+            if r["edge"] != "both" and STA_EDGE_RF.get(to) != r["edge"]:
+                continue
+            sides |= {lookup_side(e, st, *targets[key]) for st in ("delay", "slew")}
+        sides -= {None}
+        moved = sides - {0}
+        if len(moved) == 1:
+            got[key] = moved.pop()
+        elif sides and not moved:
+            got[key] = 0
+    return got
+
+
 def g4_dcalc_run(lib_path, run: Path, cells=None):
     """Runs tcl/g4_dcalc.tcl on a one-instance netlist of each cell of the library, at every
-    grid point of its tables, in two passes: the first at the written index values, to read
-    the index values as OpenSTA holds them (32-bit floats, printed with DCALC_DIGITS decimals);
-    the second at those held values, so that the lookup falls exactly on the grid point.
-    Returns (problems, outputs) with outputs {cell: (rc, out, err)} of the second pass.
-    cells: run only these cells (planted copies changed in one cell)."""
+    grid point of its tables (per load edge, load_edges), in passes: the first at the written
+    index values, to read the index values as OpenSTA holds them (32-bit floats, printed with
+    DCALC_DIGITS decimals); the next at those held values, so that the lookup falls exactly on
+    the grid point. The load applied is the index less the output pin's own capacitance of
+    that edge (driver_caps), which OpenSTA adds back (the float rounding of that sum: a wire
+    remainder, LOOKUP_ROUNDS). Returns (problems, outputs) with outputs {cell: (rc, out,
+    err)} of the last pass. cells: run only these cells (planted copies changed in one
+    cell)."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         return [f"{lib_path}: no such library"], {}
@@ -506,28 +676,60 @@ def g4_dcalc_run(lib_path, run: Path, cells=None):
         lib, tabs, _ = _read_tables(lib_path)
     except LibertyError as e:
         return [str(e)], {}
-    outputs = {}
+    problems, outputs = [], {}
     for cell in sorted({t.cell for t in tabs}):
         if cells is not None and cell not in cells:
             continue
         ins, outs = cell_pins(lib, cell)
         vfile = run / f"g4_{cell}.v"
         vfile.write_text(one_instance_verilog(cell, ins, outs))
-        pts = grid_points(tabs, cell)
-        first = sta(_dcalc_script(lib_path, vfile, [(r, p, s, c, s, c) for r, p, s, c in pts],
-                                  DCALC_DIGITS), run, f"g4_dcalc_{cell}_pass1")
+        pts, caps = [], {}
+        try:
+            for rel, pin, s, c in grid_points(tabs, cell):
+                if pin not in caps:
+                    caps[pin] = driver_caps(lib, cell, pin)
+                pts += [(rel, pin, s, c, e) for e in load_edges(caps[pin])]
+        except LibertyError as e:
+            problems.append(f"{lib_path}: {e}")
+            continue
+        first = sta(_dcalc_script(lib_path, vfile, [p + (p[2], p[3] - edge_cap(caps[p[1]], p[4]),
+                                                          0.0) for p in pts], DCALC_DIGITS),
+                    run, f"g4_dcalc_{cell}_pass1")
         held = held_axis_values(first[1])
-        second = [(r, p, s, c) + held.get((r, p, s, c), (s, c)) for r, p, s, c in pts]
-        outputs[cell] = sta(_dcalc_script(lib_path, vfile, second, DCALC_DIGITS), run,
-                            f"g4_dcalc_{cell}")
-    return [], outputs
+        target = {p: held.get(p, (p[2], p[3])) for p in pts}
+        applied, search = {}, {}
+        for p, (hs, hc) in target.items():
+            cap = edge_cap(caps[p[1]], p[4])
+            w = remainder_bound(hc, cap) / 2
+            applied[p] = (hs, hc - cap - w, w)
+            if cap:
+                search[p] = [0.0, 2 * w]
+        low = [p for p in pts if applied[p][1] < 0]
+        if low:
+            problems.append(f"{lib_path}: {cell} {low[0][1]}: load index {low[0][3]} is below "
+                            f"the pin's own {low[0][4]} capacitance and the wire remainder: no "
+                            f"set_load makes OpenSTA look it up ({len(low)} point(s))")
+            continue
+        for k in range(LOOKUP_ROUNDS):
+            outputs[cell] = sta(_dcalc_script(lib_path, vfile, [p + applied[p] for p in pts],
+                                              DCALC_DIGITS), run, f"g4_dcalc_{cell}_{k + 2}")
+            sides = lookup_sides(outputs[cell][1], {p: target[p] for p in search})
+            off = [p for p in search if sides.get(p, 0) != 0]
+            if not off:
+                break
+            for p in off:
+                lo_hi = search[p]
+                lo_hi[0 if sides[p] < 0 else 1] = applied[p][2]
+                applied[p] = applied[p][:2] + ((lo_hi[0] + lo_hi[1]) / 2,)
+    return problems, outputs
 
 
 def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
     """Compares OpenSTA's report_dcalc (outputs of g4_dcalc_run) with the tables written in
     lib_path, at every grid point of every table of every timing group. Each written group is
     matched to the one arc set OpenSTA reports from its related pin to its pin with the same
-    type and sense (STA_ARC_TYPE), and each table to the edge EDGE_TABLES gives; an arc set
+    type and sense (STA_ARC_TYPE), and each table to the edge EDGE_TABLES gives, in the report
+    of the load applied for that table's output edge (record_edge); an arc set
     OpenSTA reports that no written group gives, a group of a type and sense G4 does not know,
     and a group the written function does not imply (function_group_problems) fail too.
     Returns (problems, compared), compared a list of ((cell, related, pin, timing_type,
@@ -556,20 +758,34 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
                 problems.append(f"{lib_path}: sta stderr: {ln}")
         recs, pp = parse_dcalc(out)
         problems += [f"{lib_path}: {x}" for x in pp]
+        ctabs = [t for t in tabs if t.cell == cell]
+        caps = {}
+        for t in ctabs:
+            try:
+                caps.setdefault(t.pin, driver_caps(lib, cell, t.pin))
+            except LibertyError as e:
+                problems.append(f"{lib_path}: {e}")
+                caps.setdefault(t.pin, None)
         byp = {}
         for r in recs:
             inst_rel, inst_pin, _, s, c = r["point"]
-            key = (inst_rel.split("/")[-1], inst_pin.split("/")[-1], s, c)
+            key = (inst_rel.split("/")[-1], inst_pin.split("/")[-1], s, c, r["edge"])
             if key in byp:
                 problems.append(f"{lib_path}: sta reported point {key} twice")
             byp[key] = r
-        ctabs = [t for t in tabs if t.cell == cell]
+            cap = caps.get(key[1])
+            w = r["applied"][2]
+            if cap is not None and r["edge"] in load_edges(cap) \
+                    and not 0.0 <= w <= remainder_bound(c, edge_cap(cap, r["edge"])):
+                problems.append(f"{lib_path}: {cell} {key[0]}->{key[1]} at slew {s} load {c} "
+                                f"({r['edge']}): wire load {w} outside [0, "
+                                f"{remainder_bound(c, edge_cap(cap, r['edge']))}]")
         # the arc sets OpenSTA reports at each point, against the written groups
         groups = {}
         for t in ctabs:
             groups.setdefault((t.related, t.pin), set()).add((t.type, t.sense))
         odd = {}
-        for (rel, pin, s, c), r in byp.items():
+        for (rel, pin, s, c, _), r in byp.items():
             want = {(STA_ARC_TYPE.get(ty, ty), se) for ty, se in groups.get((rel, pin), ())}
             got = [(a.get("type"), a.get("sense")) for a in r["arcsets"]]
             for a in got:
@@ -590,10 +806,13 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
             (edge_key, which), = [(k, v.index(t.kind)) for k, v in emap.items() if t.kind in v]
             stage = ("delay", "slew")[which]
             sta_type = STA_ARC_TYPE[t.type]
+            if caps.get(t.pin) is None:
+                continue
+            redge = record_edge(caps[t.pin], t.kind)
             for i, s in enumerate(t.slews):
                 for j, c in enumerate(t.loads):
                     where = f"{lib_path}:{t.line}: {cell} {t.arc()} {t.kind} at slew {s} load {c}"
-                    r = byp.get((t.related, t.pin, s, c))
+                    r = byp.get((t.related, t.pin, s, c, redge))
                     if r is None:
                         problems.append(f"{where}: no report from sta")
                         continue

@@ -10,22 +10,39 @@ last printed digit). The check runs OpenSTA twice: first at the written index va
 the index values as OpenSTA holds them; then at those, so that the lookup falls exactly on the
 grid point (interpolation weights exactly 0 and 1). A lookup off the held grid point fails.
 
+The load: every table's index_2 is total_output_net_capacitance, and OpenSTA adds the driver
+pin's own capacitance to the net (rise_capacitance where the output rises: ^, Z1, 0Z;
+fall_capacitance where it falls: v, Z0, 1Z). Where the output pin writes one (einvp_2's Z, the
+specification, section 4.4), G4 applies set_load = index - C_rf, once per output edge where the
+two differ, and the float rounding of that sum as a wire load of a few float spacings at most
+(judge_g4.LOOKUP_ROUNDS); the lookup must land on the index (the load report_dcalc prints, and
+no interpolation). test_g4_pin_capacitance_lookup_lands_on_the_index shows it on an einvp_2
+copy with a Z capacitance, and that set_load = index does not land there.
+
 Arc kinds: each written timing group is matched to the arc set OpenSTA reports from its
 related pin to its pin with the same type and sense (two groups per related pin: xor2_1 A and
 B, mux2i_1 S). OpenSTA 3.1 prints a three_state_enable arc as the edges `TE ^ -> Z Z1`
 (cell_rise, rise_transition) and `TE ^ -> Z Z0` (cell_fall, fall_transition), and a
-three_state_disable arc as `TE v -> Z 0Z` (cell_rise, rise_transition) and `TE v -> Z 1Z`
-(cell_fall, fall_transition); it looks up the disable transition tables that savt writes in
-full (the kit's scalars 0 it prints as "Table value constant"), so every table of every group
-is compared. OpenSTA times a group as its timing_sense says whatever the function, so G4 also
-requires the groups to be those the written function and three_state imply
+three_state_disable arc as `TE v -> Z 0Z` (cell_rise) and `TE v -> Z 1Z` (cell_fall). A
+three_state_disable group holds cell_rise and cell_fall only (section 4.4): G4 compares its
+two delays, asks for no slew there, and fails a disable group that writes a transition table
+(a scalar included). OpenSTA times a group as its timing_sense says whatever the function, so
+G4 also requires the groups to be those the written function and three_state imply
 (judge_g4.function_group_problems): a flipped sense fails.
 
+OpenSTA 3.1 warns on a timing group that has cell tables and no transition table ("Warning
+1210: ... missing rise_transition.", and fall_transition), a three_state_disable group too;
+G4's read fails on any warning, so a library in the form of section 4.4 fails G4's read and
+every report_dcalc run on it (test_g4_disable_group_without_transitions_warns).
+
 Planted cases run on copies of a base library: the real sample that `make all` writes,
-work/lib/hd_hot150_plain.lib and the made-up test library tests/cases/madeup_nand3_1.lib (made-up
-input, invented values, whose table corners all differ). The cases per arc kind (negative_unate,
-positive_unate, the two groups of one related pin, three_state_enable, three_state_disable)
-take the first group of that kind in the real base, and fail if it holds none.
+work/lib/hd_hot150_plain.lib, in the three-state form of section 4.4 (checks/three_state_form.py:
+a base written before that form gets a made-up Z capacitance and loses its disable
+transitions; one written in it is used as written), and the made-up test library
+tests/cases/madeup_nand3_1.lib (made-up input, invented values, whose table corners all
+differ). The cases per arc kind (negative_unate, positive_unate, the two groups of one related
+pin, three_state_enable, three_state_disable) take the first group of that kind in the real
+base, and fail if it holds none.
 Writes work/reports/g4-sta.txt (`make reports` copies it into reports/).
 """
 from __future__ import annotations
@@ -40,6 +57,7 @@ import judge_g4 as J
 from shared.liberty import LibertyError, parse_liberty_for_tools
 from shared.tools import numbered_run_folder
 import planted
+import three_state_form as TS
 from conftest import (LIB, MADEUP_LIB, REPO, all_libraries, corner_of, lib_id, require_file)
 
 CORNER_TEMP = {"hot150": 150.0, "tt100": 100.0}   # the specification, section 4.1
@@ -69,8 +87,9 @@ def g4_results():
              "timing group equals the written value (|sta - written| <= 2 * 2^-24 * |written| +",
              "0.5e-15 ns). Three-state arcs as OpenSTA reports them: three_state_enable",
              "`TE ^ -> Z Z1` (cell_rise, rise_transition) and `Z0` (cell_fall, fall_transition);",
-             "three_state_disable `TE v -> Z 0Z` (cell_rise, rise_transition) and `1Z` (cell_fall,",
-             "fall_transition), the disable transitions looked up in savt's full tables.",
+             "three_state_disable `TE v -> Z 0Z` (cell_rise) and `1Z` (cell_fall), no transition",
+             "table. Loads: set_load = index - the output pin's own rise or fall capacitance",
+             "(OpenSTA adds it to the net), the lookup landing on the index.",
              "Written by checks/test_g4_sta.py.", ""]
     for lib in all_libraries():
         run = numbered_run_folder("g4_" + lib_id(lib).replace("/", "_")[:50])
@@ -123,7 +142,8 @@ def test_g4_dcalc_equals_written(lib, sta_tool, g4_results):
     r = g4_results[lib]
     problems, compared = r["dcalc"], r["compared"]
     assert problems == [], "\n".join(problems[:40])
-    # every timing group has all four tables compared, at every grid point
+    # every table of every timing group compared (the two delays of a disable group, all four
+    # of the others: judge_g4.tables fails any other), at every grid point
     tabs, _ = J.tables(parse_liberty_for_tools(lib), lib)
     groups = {}
     for (cell, rel, pin, ty, se, kind, _s, _c), _v, _w, _t in compared:
@@ -141,12 +161,35 @@ def test_g4_dcalc_equals_written(lib, sta_tool, g4_results):
 
 # ------------------------------------------------------------------ base libraries
 BASES = ["real", "madeup"]
+REAL = LIB / "hd_hot150_plain.lib"
+_FORMED = {}
+
+
+def formed_copy(src=REAL, caps=None):
+    """A copy of src in the three-state form of section 4.4 (checks/three_state_form.py; caps:
+    the Z capacitances to write, else those written or the made-up ones), written once per
+    session into a run folder as a control copy; src itself where it is missing (the test
+    then FAILS on it)."""
+    src = Path(src)
+    if not src.is_file():
+        return src
+    key = (src, caps)
+    if key not in _FORMED:
+        try:
+            _FORMED[key] = TS.write_formed(src, numbered_run_folder("g4_formed") / src.name, caps)
+        except TS.FormError as e:
+            pytest.fail(f"{src}: {e}", pytrace=False)
+    return _FORMED[key]
+
+
+def base_of(name):
+    return formed_copy() if name == "real" else MADEUP_LIB
 
 
 @pytest.fixture(params=BASES)
 def base_path(request):
     """The base library's path; each test requires it itself, so a missing one FAILS it."""
-    return LIB / "hd_hot150_plain.lib" if request.param == "real" else MADEUP_LIB
+    return base_of(request.param)
 
 
 def first_table_span(text, kind="cell_rise"):
@@ -295,7 +338,7 @@ def base_outputs(request):
     """One OpenSTA run per base library, shared by the output-patch cases below."""
     out = {}
     for name in BASES:
-        lib = LIB / "hd_hot150_plain.lib" if name == "real" else MADEUP_LIB
+        lib = base_of(name)
         if not lib.is_file():
             out[name] = (lib, None)
             continue
@@ -312,17 +355,19 @@ def outputs_for(base_outputs, name):
     return lib, outputs
 
 
-def patch_output(out, t, s, c, new_value):
-    """The sta output with the value of table t at one point replaced: in the arc set of t's
-    type and sense, on the edge J.EDGE_TABLES gives for t's kind."""
+def patch_output(lib, out, t, s, c, new_value):
+    """The sta output with the value of table t at one point replaced: in the report of the
+    load applied for t's output edge (J.record_edge), in the arc set of t's type and sense, on
+    the edge J.EDGE_TABLES gives for t's kind."""
     (edge,) = [k for k, v in J.EDGE_TABLES[(t.type, t.sense)].items() if t.kind in v]
+    redge = J.record_edge(J.driver_caps(parse_liberty_for_tools(lib), t.cell, t.pin), t.kind)
     word = "Delay = " if t.kind.startswith("cell_") else "Slew = "
     lines = out.splitlines()
     start = None
     for n, ln in enumerate(lines):
-        m = re.match(r"^G4POINT \S+/(\S+) \S+/(\S+) \S+ (\S+) (\S+) \S+ \S+$", ln)
-        if m and m.group(1) == t.related and m.group(2) == t.pin and float(m.group(3)) == s \
-                and float(m.group(4)) == c:
+        m = re.match(r"^G4POINT \S+/(\S+) \S+/(\S+) \S+ (\S+) (\S+) (\S+) \S+ \S+ \S+$", ln)
+        if m and m.group(1) == t.related and m.group(2) == t.pin and m.group(3) == redge \
+                and float(m.group(4)) == s and float(m.group(5)) == c:
             start = n
             break
     assert start is not None
@@ -357,7 +402,7 @@ def test_g4_tolerance_limit_each_side(base_outputs, name, kind, factor, fails):
     new = w + factor * tol
     cell_out = dict(outputs)
     rc, out, err = cell_out[t.cell]
-    cell_out[t.cell] = (rc, patch_output(out, t, t.slews[i], t.loads[j], new), err)
+    cell_out[t.cell] = (rc, patch_output(lib, out, t, t.slews[i], t.loads[j], new), err)
     problems, _ = J.g4_dcalc_judge(lib, cell_out)
     if fails:
         assert len(problems) == 1, problems[:5]
@@ -549,8 +594,12 @@ def run_copy(copy, cell, run_dir, base_out):
     return {**base_out, **out}
 
 
-@pytest.mark.parametrize("kind", J.TABLE_KINDS)
-@pytest.mark.parametrize("ak", ARC_KINDS)
+def kinds_of(ak):
+    """The tables a group of arc kind ak holds (judge_g4.group_kinds)."""
+    return J.group_kinds(ak if ak.startswith("three_state") else "combinational")
+
+
+@pytest.mark.parametrize("ak,kind", [(ak, k) for ak in ARC_KINDS for k in kinds_of(ak)])
 def test_g4_one_value_changed_per_arc_kind(base_outputs, ak, kind, sta_tool, run_dir):
     """One value of one table of one group of one cell changed by 100 tolerances, every other
     value of the library as written: OpenSTA reports the changed value (the copy against its
@@ -601,8 +650,9 @@ def test_g4_sense_flipped_fails(base_outputs, ak, sta_tool, run_dir):
     assert all(t.cell in p or "implies" in p for p in problems), problems[:5]
 
 
-@pytest.mark.parametrize("kind", ["rise_transition", "cell_fall"])
-@pytest.mark.parametrize("ak", ARC_KINDS)
+@pytest.mark.parametrize("ak,kind", [(ak, k) for ak in ARC_KINDS for k in
+                                     (("rise_transition", "cell_fall") if "rise_transition"
+                                      in kinds_of(ak) else ("cell_rise", "cell_fall"))])
 def test_g4_table_removed_fails(base_outputs, ak, kind, sta_tool, run_dir):
     lib, base_out, tabs = real_base(base_outputs)
     t = pick_group(tabs, ak)[kind]
@@ -632,6 +682,8 @@ def test_g4_three_state_edges_as_sta_reports_them(base_outputs, monkeypatch, typ
     g = grp["cell_rise"]
     differ = set()
     for r, f in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        if r not in grp:            # a disable group holds the two delays only
+            continue
         if any(not J.equal_within(x, y) for rr, fr in zip(grp[r].values, grp[f].values)
                for x, y in zip(rr, fr)):
             differ |= {r, f}
@@ -663,3 +715,122 @@ def test_g4_function_groups_judge():
     assert keys("(!A)", "(TE')", ["A", "TE"], "TE") == {(EN, POS), (DIS, NEG)}
     assert keys("(!A)", "(TE')", ["A", "TE"], "A") == {(C, NEG)}
     assert keys("(!A)", "(TE)", ["A", "TE"], "TE") == {(EN, NEG), (DIS, POS)}
+
+
+# ------------------------------------------------------------------ the driver pin's capacitance
+EINVP = "sky130_fd_sc_hd__einvp_2"
+Z_CAPS = (0.0025, 0.0026, 0.0024)   # made-up Z capacitance, rise, fall (pF): rise and fall apart
+WARN_1210 = re.compile(r"Warning 1210: .* missing (rise|fall)_transition\.")
+
+
+def edge_lookups(out, caps):
+    """[(output edge rise/fall, load index, load printed, load axis printed, pin load applied,
+    wire load applied)] of every delay-table lookup that a record's load serves (the edges of
+    the record's own output edge)."""
+    recs, problems = J.parse_dcalc(out)
+    assert recs, problems[:5]
+    got = []
+    for r in recs:
+        for (_, to), e in ((k, e) for a in r["arcsets"] for k, e in a["edges"].items()):
+            rf = J.STA_EDGE_RF[to]
+            if r["edge"] in (rf, "both"):
+                got.append((rf, r["point"][4], e.get("delay_load_in"), e.get("delay_axis2", []),
+                            r["applied"][1], r["applied"][2]))
+    return got
+
+
+def test_g4_pin_capacitance_lookup_lands_on_the_index(sta_tool, run_dir, monkeypatch):
+    """einvp_2 with a Z capacitance (the real base in the form of section 4.4, Z capacitance
+    0.0025, rise 0.0026, fall 0.0024 pF, made up): G4 applies set_load = index - C_rf per
+    output edge, and report_dcalc's own total_output_net_capacitance of every Z delay lookup
+    (A->Z, the enable and the disable arc, both edges, every grid point) is the load index as
+    OpenSTA holds it; the judge finds nothing else but OpenSTA's two warnings 1210 (their own
+    test below). A planted copy of tcl/g4_dcalc.tcl that gives set_load = index (no wire load)
+    makes OpenSTA look up at index + rise_capacitance on the rising edges (^, Z1, 0Z) and
+    index + fall_capacitance on the falling ones (v, Z0, 1Z), and the judge fails every
+    grid point of every Z table."""
+    copy = require_file(formed_copy(caps=Z_CAPS))
+    lib = parse_liberty_for_tools(copy)
+    caps = J.driver_caps(lib, EINVP, "Z")
+    assert caps == {"rise": Z_CAPS[1], "fall": Z_CAPS[2]}
+    tabs = [t for t in J.tables(lib, copy)[0] if t.cell == EINVP]
+    want = sum(len(t.slews) * len(t.loads) for t in tabs if t.kind.startswith("cell_"))
+    p, outputs = J.g4_dcalc_run(copy, run_dir, cells=[EINVP])
+    assert p == [] and set(outputs) == {EINVP}
+    got = edge_lookups(outputs[EINVP][1], caps)
+    assert len(got) == want, (len(got), want)
+    for rf, c, li, ax2, pin_load, wire in got:
+        assert li in ax2 and J.near_f32(li, c), (rf, c, li, ax2)
+        assert 0 <= wire <= J.remainder_bound(c, caps[rf]), (rf, c, wire)
+        assert abs(pin_load + wire - (c - caps[rf])) <= 4 * J.f32_spacing(c), (rf, c, pin_load)
+    problems, compared = J.g4_dcalc_judge(copy, {EINVP: outputs[EINVP]})
+    rest = [x for x in problems if not WARN_1210.search(x) and "no sta output for" not in x]
+    assert rest == [] and sum(bool(WARN_1210.search(x)) for x in problems) == 2, problems[:5]
+    assert len(compared) == sum(len(t.slews) * len(t.loads) for t in tabs)
+    print(f"G4 {EINVP} with Z {caps}: {len(got)} delay lookups on the index, "
+          f"{len(compared)} values compared, run {run_dir}")
+
+    # set_load = index: OpenSTA adds the pin's capacitance of the edge
+    tcl = run_dir / "tcl"
+    tcl.mkdir()
+    text = (J.TCL / "g4_dcalc.tcl").read_text()
+    at_index = text.replace("set_load -pin_load $load ", "set_load -pin_load $key_load ") \
+        .replace("set_load -wire_load $wire ", "set_load -wire_load 0.0 ")
+    assert at_index.count("$key_load [get_ports") == 1 and "-wire_load 0.0" in at_index
+    planted.write(tcl / "g4_dcalc.tcl", at_index,
+                  "set_load of the load index itself, the pin capacitance not subtracted")
+    monkeypatch.setattr(J, "TCL", tcl)
+    run2 = run_dir / "at_index"
+    run2.mkdir()
+    p, outputs = J.g4_dcalc_run(copy, run2, cells=[EINVP])
+    monkeypatch.undo()
+    assert p == [] and set(outputs) == {EINVP}
+    got = edge_lookups(outputs[EINVP][1], caps)
+    assert len(got) == want
+    for rf, c, li, ax2, _, _ in got:
+        assert not J.near_f32(li, c), (rf, c, li)
+        assert abs(li - (c + caps[rf])) <= 4 * J.f32_spacing(c + caps[rf]), (rf, c, li)
+    problems, _ = J.g4_dcalc_judge(copy, {EINVP: outputs[EINVP]})
+    for t in tabs:
+        for s in t.slews:
+            for c in t.loads:
+                head = f"{EINVP} {t.arc()} {t.kind} at slew {s} load {c}: sta looked up slew "
+                assert any(head in x for x in problems), head
+    assert all(EINVP in x or WARN_1210.search(x) or "no sta output for" in x
+               for x in problems), problems[:5]
+
+
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("form", ["table", "scalar"])
+def test_g4_disable_group_with_a_transition_table_fails(kind, form, tmp_path):
+    """Section 4.4: a three_state_disable group holds cell_rise and cell_fall only. The real base
+    in that form with a `kind` table put back into einvp_2's disable group (a copy of its
+    enable group's, or the kit's scalar 0) fails G4's reading of the tables, on that group
+    alone; the base itself passes it."""
+    base = require_file(formed_copy())
+    assert J.tables(parse_liberty_for_tools(base), base)[1] == []
+    copy = planted.write(tmp_path / "disable_transition.lib",
+                         TS.add_disable_transition(base.read_text(), kind, form == "scalar"),
+                         f"einvp_2's three_state_disable group with a {kind} ({form})")
+    _, problems = J.tables(parse_liberty_for_tools(copy), copy)
+    assert len(problems) == 1, problems
+    assert (f"{EINVP} TE->Z three_state_disable negative_unate: 1 {kind} table(s); a "
+            f"three_state_disable group holds none" in problems[0]), problems
+
+
+def test_g4_disable_group_without_transitions_warns(sta_tool, run_dir):
+    """OpenSTA 3.1 warns on a timing group with cell tables and no transition table ("Warning
+    1210: ... missing rise_transition." and fall_transition), a three_state_disable group
+    included: G4's read fails the real base in the form of section 4.4 with exactly those two
+    warnings, and the same copy with both transition tables put back into the disable group
+    reads clean."""
+    base = require_file(formed_copy())
+    read = J.g4_read(base, run_dir)
+    assert len(read) == 2 and all(WARN_1210.search(x) for x in read), read
+    assert {WARN_1210.search(x).group(1) for x in read} == {"rise", "fall"}
+    text = base.read_text()
+    for kind in ("rise_transition", "fall_transition"):
+        text = TS.add_disable_transition(text, kind)
+    back = planted.write(run_dir / "transitions_back.lib", text,
+                         "einvp_2's disable group with its two transition tables put back")
+    assert J.g4_read(back, run_dir) == []
