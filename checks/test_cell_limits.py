@@ -9,31 +9,20 @@ cell names the hd cell, the corner and 'extracted' (shared/misses.py, misses_row
 
 Limits: every pin's max_transition is the header's default_max_transition (the header itself is
 checked against the kit's by test_header.py). An output's max_capacitance is the last load
-index, or, where a written transition of the cell's own drive (rise_transition or
-fall_transition of the output's combinational and three_state_enable groups) at an input slew
-within max_transition exceeds max_transition at a smaller load, the load at which the greatest
-such transition reaches it, interpolated in the written table. The check recomputes it from the
-written tables with its own code: the greatest transition G(load) over every such table and
-every row at a slew index within max_transition, plus the row at max_transition itself where it
-lies between two slew index values (interpolated between them), each row interpolated linearly
-in the load; the first load interval whose end has G above max_transition is searched by
-bisection (a fixed count of halvings) for the load where G reaches it. Tolerance LIMIT_TOL: ten
-units of the tenth decimal savt writes (the recomputation from the written, rounded table
-values moves the crossing by under one unit).
-
-The transitions of a three_state_disable group are left out, as savt leaves them out: they are
-the released output's movement toward the rail of the 20 kOhm pull resistor that holds it in
-the measurement (the data-flow contract: 20-80 % of the way from the held level to the pull's
-rail), so they grow with the pull's R times the load (20-80 % of an RC approach takes
-ln 4 x R x C), not with the cell's drive; a max_capacitance is a limit on what the cell's driver
-can drive, and the pull is no part of the cell. Counted in, they would reach max_transition near
-1.5 ns / (ln 4 x 20 kOhm) = 0.054 pF less the output's own capacitance, whatever the cell:
-test_disable_transitions_would_move_the_limit recomputes einvp_2's limit with them counted in
-(the four libraries of savt runs hot-hot150-plain-20261217T150805Z-7802,
-hot-hot150-extracted-20261217T152844Z-20417, hot-tt100-plain-20261217T151521Z-14553 and
-hot-tt100-extracted-20261217T152136Z-16852: 0.0493-0.0507 pF against the written and recomputed
-0.1435 pF, the last load index; work/reports/cell-limits.txt) and fails a copy whose disable
-group is relabelled so that the check counts it.
+index, or, where a written transition at an input slew within max_transition exceeds
+max_transition at a smaller load, the load at which the greatest such transition reaches it,
+interpolated in the written table. The transitions are EVERY written transition table of the
+output (rise_transition and fall_transition of every timing group, the three-state ones
+included: the combinational and three_state_enable groups; a three_state_disable group holds
+none, section 4.4, and one that writes any fails the library through the checks' table reader,
+judge_g4.tables). No group is left out. The check recomputes the limit from the written tables
+with its own code: the greatest transition G(load) over every such table and every row at a
+slew index within max_transition, plus the row at max_transition itself where it lies between
+two slew index values (interpolated between them), each row interpolated linearly in the load;
+the first load interval whose end has G above max_transition is searched by bisection (a fixed
+count of halvings) for the load where G reaches it. Tolerance LIMIT_TOL: ten units of the tenth
+decimal savt writes (the recomputation from the written, rounded table values moves the
+crossing by under one unit).
 
 Area and cell_footprint against an independent read of the layout: the cell's structure in the
 kit's GDS view (libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds, read with KLayout's Python
@@ -44,6 +33,10 @@ AREA_TOL (ten units of the tenth decimal, square microns); cell_footprint must b
 structure's name without its drive-strength suffix (`_<digits>`). The kit's own Liberty area and
 footprint of the seven cells are compared in one test as a reference only, never as the
 expected value.
+
+The planted cases change copies of work/lib/hd_hot150_plain.lib in the three-state form of
+section 4.4 (checks/three_state_form.py: a base written before that form gets a made-up Z
+capacitance and loses its disable transitions; one written in it is used as written).
 
 Writes work/reports/cell-limits.txt (`make reports` copies it into reports/) (per library and
 cell: the written and recomputed figures, with the savt runs).
@@ -66,6 +59,8 @@ from shared.libraries import savt_runs  # noqa: E402
 from shared.misses import misses_row  # noqa: E402
 from shared.tools import REPORTS  # noqa: E402
 import planted  # noqa: E402
+import three_state_form as TS  # noqa: E402
+from shared.tools import numbered_run_folder  # noqa: E402
 from conftest import LIB, REPO, all_libraries, lib_id, listed_cells, require_file  # noqa: E402
 
 LIMIT_TOL = 1e-9      # Liberty units (ns, pF)
@@ -74,7 +69,6 @@ HALVINGS = 100        # bisection steps for the crossing
 REPORT = REPORTS / "cell-limits.txt"
 MISSES = REPO / "MISSES.md"
 SEVEN = REPO / "lists" / "seven.txt"
-LEFT_OUT_TYPE = "three_state_disable"   # timing groups whose transitions are the pull's
 
 
 class CheckError(Exception):
@@ -180,17 +174,10 @@ def read_cells(path):
     return lib, _num(dmt, f"{path}: default_max_transition"), cells, tabs
 
 
-def disable_lines(pin):
-    """Line numbers of the tables inside the pin's three_state_disable timing groups."""
-    return {t.line for tg in pin.sub("timing") if tg.attr("timing_type") == LEFT_OUT_TYPE
-            for kind in JS.TABLE_KINDS for t in tg.sub(kind)}
-
-
-def pin_figure(path, dmt, cname, pin, tabs, with_disable=False):
+def pin_figure(path, dmt, cname, pin, tabs):
     """(cell, pin, direction, written max_transition, written max_capacitance or None,
-    recomputed max_capacitance or None, transition tables left out) of one pin; CheckError
-    naming the file and line. with_disable: count the three_state_disable tables in (a test of
-    the rule, never the judge)."""
+    recomputed max_capacitance or None, transition tables counted) of one pin; CheckError
+    naming the file and line."""
     pname = pin.args[0] if pin.args else "?"
     where = f"{path}:{pin.line}: {cname} pin {pname}"
     d = pin.attr("direction")
@@ -206,26 +193,25 @@ def pin_figure(path, dmt, cname, pin, tabs, with_disable=False):
     if mc is None:
         raise CheckError(f"{where}: no max_capacitance")
     mc = _num(mc, f"{where} max_capacitance")
-    left = set() if with_disable else disable_lines(pin)
     mine = [t for t in tabs if t.cell == cname and t.pin == pname and t.kind.endswith("_transition")]
-    tr = [dict(slews=t.slews, loads=t.loads, values=t.values) for t in mine if t.line not in left]
+    tr = [dict(slews=t.slews, loads=t.loads, values=t.values) for t in mine]
     if not tr:
-        raise CheckError(f"{where}: no transition table of the cell's own drive")
+        raise CheckError(f"{where}: no transition table")
     try:
         own = own_max_capacitance(tr, dmt)
     except CheckError as e:
         raise CheckError(f"{where}: {e}") from None
-    return (cname, pname, d, mt, mc, own, len(mine) - len(tr))
+    return (cname, pname, d, mt, mc, own, len(tr))
 
 
-def limit_figures(path, with_disable=False):
+def limit_figures(path):
     """(default_max_transition, [pin_figure of every pin of every cell], [problems of the cells
     that could not be read]): a cell that cannot be read fails alone."""
     _, dmt, cells, tabs = read_cells(path)
     out, errors = [], []
     for cname, cell in cells.items():
         try:
-            out += [pin_figure(path, dmt, cname, pin, tabs, with_disable) for pin in cell.sub("pin")]
+            out += [pin_figure(path, dmt, cname, pin, tabs) for pin in cell.sub("pin")]
         except CheckError as e:
             errors.append(str(e))
     return dmt, out, errors
@@ -437,10 +423,9 @@ def test_gds_view_against_the_kit_liberty_as_a_reference(cell):
 
 def test_cell_limits_report_written():
     lines = ["Output limits, area and cell_footprint of every cell of every written library (the",
-             "specification, section 4.5), against the checks' own recomputation from the written",
-             "tables (the transitions of three_state_disable groups left out: the pull's, not the",
-             "cell's drive) and their own reading of the kit's GDS view. Written by",
-             "checks/test_cell_limits.py.", "",
+             "specification, section 4.5), against the checks' own recomputation from every",
+             "written transition table of each output (no group left out) and their own reading",
+             "of the kit's GDS view. Written by checks/test_cell_limits.py.", "",
              "The kit's GDS view (width x height um, area um2) and the kit's Liberty area:"]
     try:
         for cell in seven():
@@ -461,17 +446,15 @@ def test_cell_limits_report_written():
             lines += [f"  FAIL {x}" for x in problems]
             lines += [f"  {n}: left out, MISSES.md: {r.strip()[:120]}" for n, r in left]
             areas = {f[0]: f for f in area_figures(lib)[0]}
-            with_dis = {(f[0], f[1]): f[5] for f in limit_figures(lib, with_disable=True)[1]}
             for cname in read_cells(lib)[2]:
                 ins = [f for f in figs if f[0] == cname and f[2] == "input"]
                 if ins:
                     lines.append(f"  {cname} inputs: " + ", ".join(f"{f[1]} max_transition {f[3]:g}" for f in ins))
-                for _, pname, d, mt, mc, own, nleft in (f for f in figs if f[0] == cname):
+                for _, pname, d, mt, mc, own, ntab in (f for f in figs if f[0] == cname):
                     if d == "output":
-                        extra = (f"; {nleft} three_state_disable transition table(s) left out "
-                                 f"(counted in: {with_dis[(cname, pname)]:.10f} pF)" if nleft else "")
                         lines.append(f"  {cname} {pname}: max_transition {mt:g}, max_capacitance "
-                                     f"{mc:.10f} pF, recomputed {own:.10f} pF{extra}")
+                                     f"{mc:.10f} pF, recomputed {own:.10f} pF over {ntab} "
+                                     f"transition tables")
                 if cname in areas:
                     _, a, own, fp, own_fp = areas[cname]
                     lines.append(f"  {cname}: area {a:.10f}, GDS boundary {own:.10f}; "
@@ -538,7 +521,22 @@ def test_own_footprint():
 
 
 # ------------------------------------------------------------------ planted faults on a copy
-BASE = LIB / "hd_hot150_plain.lib"
+REAL = LIB / "hd_hot150_plain.lib"      # the library the copies stand in for (as_lib)
+_BASE = []
+
+
+def base():
+    """The base of the planted cases: REAL in the three-state form of section 4.4
+    (checks/three_state_form.py), written once per session into a run folder as a control
+    copy; REAL itself where it is missing (the test then FAILS on it)."""
+    if not REAL.is_file():
+        return REAL
+    if not _BASE:
+        try:
+            _BASE.append(TS.write_formed(REAL, numbered_run_folder("limits_formed") / REAL.name))
+        except TS.FormError as e:
+            pytest.fail(f"{REAL}: {e}", pytrace=False)
+    return _BASE[0]
 EINVP = "sky130_fd_sc_hd__einvp_2"
 
 
@@ -575,12 +573,12 @@ def _attr(text, name, fn, nth=0, span=None):
 
 
 def base_cells():
-    return list(read_cells(require_file(BASE))[2])
+    return list(read_cells(require_file(base()))[2])
 
 
-def outputs(path=BASE):
-    """{cell: (output pin, recomputed max_capacitance)} of the library."""
-    return {f[0]: (f[1], f[5]) for f in limit_figures(path)[1] if f[2] == "output"}
+def outputs(path=None):
+    """{cell: (output pin, recomputed max_capacitance)} of the library (the base's)."""
+    return {f[0]: (f[1], f[5]) for f in limit_figures(path or base())[1] if f[2] == "output"}
 
 
 def in_cell(text, cell, name, fn, nth=0, pin=None):
@@ -591,13 +589,13 @@ def in_cell(text, cell, name, fn, nth=0, pin=None):
 
 
 def test_base_library_passes():
-    assert limit_problems(require_file(BASE)) == []
-    assert area_problems(BASE) == []
+    assert limit_problems(require_file(base()), as_lib=REAL) == []
+    assert area_problems(base()) == []
 
 
 def test_base_holds_the_listed_cells():
     """The planted cases below are made on every cell of the base library: it must hold every
-    listed cell (einvp_2, whose three_state_disable rule is planted below, is one)."""
+    listed cell (einvp_2, whose three-state groups are planted below, is one)."""
     assert set(listed_cells()) <= set(base_cells()), (listed_cells(), base_cells())
 
 
@@ -606,10 +604,10 @@ def test_max_capacitance_just_past_each_side(tmp_path, f, fails):
     """Each cell's written value in turn set to the recomputed one plus or minus just over and
     just under the tolerance: that cell alone fails (or none)."""
     for cell, (pin, own) in outputs().items():
-        p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_capacitance",
+        p = _planted(base(), tmp_path, lambda t: in_cell(t, cell, "max_capacitance",
                                                         lambda v: f"{own + f * LIMIT_TOL:.15f}", pin=pin),
                      f"{cell} max_capacitance moved by {f} x LIMIT_TOL")
-        probs = limit_problems(p, as_lib=BASE)
+        probs = limit_problems(p, as_lib=REAL)
         assert bool(probs) is fails, (cell, probs)
         assert all(cell in x for x in probs), probs
 
@@ -620,10 +618,10 @@ def test_one_cell_with_a_wrong_max_capacitance_among_right_ones(tmp_path):
     cells = base_cells()
     cell = cells[len(cells) // 2]
     pin, own = outputs()[cell]
-    p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_capacitance",
+    p = _planted(base(), tmp_path, lambda t: in_cell(t, cell, "max_capacitance",
                                                     lambda v: f"{float(v) * 1.01:.10f}", pin=pin),
                  f"{cell} max_capacitance 1 % high")
-    probs = limit_problems(p, as_lib=BASE)
+    probs = limit_problems(p, as_lib=REAL)
     assert len(probs) == 1 and f"{cell} pin {pin}: max_capacitance" in probs[0], probs
 
 
@@ -632,12 +630,12 @@ def test_one_cell_with_a_wrong_max_capacitance_among_right_ones(tmp_path):
 def test_max_transition_just_past_each_side(tmp_path, which, f, fails):
     """On the first input pin and on the output of every cell in turn."""
     for cell in base_cells():
-        pins = [x for x in limit_figures(BASE)[1] if x[0] == cell and x[2] == which]
+        pins = [x for x in limit_figures(base())[1] if x[0] == cell and x[2] == which]
         pin = pins[0][1]
-        p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_transition",
+        p = _planted(base(), tmp_path, lambda t: in_cell(t, cell, "max_transition",
                                                         lambda v: f"{float(v) + f * LIMIT_TOL:.12f}", pin=pin),
                      f"{cell} pin {pin} max_transition moved by {f} x LIMIT_TOL")
-        probs = limit_problems(p, as_lib=BASE)
+        probs = limit_problems(p, as_lib=REAL)
         assert bool(probs) is fails, (cell, pin, probs)
         assert all(f"{cell} pin {pin}" in x for x in probs), probs
 
@@ -646,17 +644,17 @@ def test_max_capacitance_of_the_last_load_is_caught_where_the_limit_bites(tmp_pa
     """Where the written library's limit bites (a cell's transition reaches 1.5 ns below the
     last load: nand3_1 at least), writing the last load index instead, as savt did before,
     fails on that cell alone."""
-    _, _, cells, tabs = read_cells(BASE)
+    _, _, cells, tabs = read_cells(base())
     bites = []
     for cell, (pin, own) in outputs().items():
         last = next(t.loads[-1] for t in tabs if t.cell == cell and t.pin == pin
                     and t.kind == "fall_transition")
         if own < last - 1e-3:
             bites.append(cell)
-            p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_capacitance",
+            p = _planted(base(), tmp_path, lambda t: in_cell(t, cell, "max_capacitance",
                                                             lambda v: f"{last:.10f}", pin=pin),
                          f"{cell} max_capacitance set to the last load index")
-            probs = limit_problems(p, as_lib=BASE)
+            probs = limit_problems(p, as_lib=REAL)
             assert probs and all(f"{cell} pin {pin}: max_capacitance" in x for x in probs), probs
     assert "sky130_fd_sc_hd__nand3_1" in bites, f"the limit bites only in {bites}"
 
@@ -676,62 +674,75 @@ def test_a_transition_table_changed_moves_the_recomputed_limit(tmp_path):
     """The slowest row of nand3_1's first fall_transition raised by 1 % at every load: the
     recomputed crossing moves and nand3_1's written max_capacitance no longer agrees."""
     cell = "sky130_fd_sc_hd__nand3_1"
-    p = _planted(BASE, tmp_path, lambda t: _raise_last_row(t, *_span(t, "cell", cell)),
+    p = _planted(base(), tmp_path, lambda t: _raise_last_row(t, *_span(t, "cell", cell)),
                  f"{cell} first fall_transition's slowest row 1 % higher")
-    probs = limit_problems(p, as_lib=BASE)
+    probs = limit_problems(p, as_lib=REAL)
     assert probs and all(cell in x and "max_capacitance" in x for x in probs), probs
-
-
-def _disable_group(text):
-    """(start, end) of einvp_2's three_state_disable timing group."""
-    a, b = _span(text, "cell", EINVP)
-    i = text.index('timing_type : "three_state_disable"', a, b)
-    start = text.rindex("timing ()", a, i)
-    s, e = _span(text[start:], "timing", "")
-    return start + s, start + e
 
 
 def _need_einvp():
     if EINVP not in base_cells():
-        pytest.fail(f"{BASE} holds no {EINVP}: the three_state_disable rule cannot be shown", pytrace=False)
+        pytest.fail(f"{base()} holds no {EINVP}: its three-state groups cannot be planted", pytrace=False)
 
 
-def test_disable_transitions_are_left_out(tmp_path):
-    """einvp_2's three_state_disable transitions ten times larger: the recomputed limit does not
-    move (they are left out), so the library still passes."""
+def _set_value(text, t, i, j, new):
+    """The text with table t's value at row i, column j replaced (savt's layout: one row of
+    values per line, from the `values (` line on)."""
+    lines = text.splitlines(keepends=True)
+    k = t.line - 1
+    while "values" not in lines[k]:
+        k += 1
+    q = re.findall(r'"([^"]*)"', lines[k + i])
+    assert len(q) == 1, lines[k + i]
+    nums = [x.strip() for x in q[0].split(",")]
+    assert float(nums[j]) == t.values[i][j]
+    nums[j] = f"{new:.10f}"
+    lines[k + i] = lines[k + i].replace(q[0], ", ".join(nums))
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("side,fails", [(1, True), (-1, False)])
+def test_enable_transition_past_max_transition_moves_the_limit(tmp_path, kind, side, fails):
+    """einvp_2's three_state_enable `kind` is counted like any other transition table: one of
+    its values, in the slowest row within max_transition and at the largest load index below
+    the written max_capacitance, set ten LIMIT_TOL past max_transition makes the recomputed
+    limit fall below the written one, and the copy fails on einvp_2 alone; set ten LIMIT_TOL
+    under it, the limit and the verdict do not move."""
     _need_einvp()
+    _, dmt, _, tabs = read_cells(base())
+    (fig,) = [f for f in limit_figures(base())[1] if f[0] == EINVP and f[2] == "output"]
+    _, pin, _, _, mc, own, _ = fig
+    (t,) = [x for x in tabs if x.cell == EINVP and x.pin == pin and x.kind == kind
+            and x.type == "three_state_enable"]
+    i = max(k for k, s in enumerate(t.slews) if s <= dmt)
+    j = max(k for k, c in enumerate(t.loads) if c < mc - 100 * LIMIT_TOL)
+    assert j >= 1 and t.values[i][j] < dmt - 10 * LIMIT_TOL, (i, j, t.values[i][j])
+    new = dmt + side * 10 * LIMIT_TOL
+    p = _planted(base(), tmp_path, lambda x: _set_value(x, t, i, j, new),
+                 f"{EINVP} three_state_enable {kind} at slew {t.slews[i]}, load {t.loads[j]} "
+                 f"set to {new:.10f}")
+    probs = limit_problems(p, as_lib=REAL)
+    moved = outputs(p)[EINVP][1]
+    print(f"{EINVP} {pin} {kind} {new:.10f} at load {t.loads[j]}: recomputed {moved:.10f} pF, "
+          f"written {mc:.10f} pF")
+    if fails:
+        assert moved < mc - LIMIT_TOL and t.loads[j - 1] <= moved <= t.loads[j], (moved, mc)
+        assert len(probs) == 1 and f"{EINVP} pin {pin}: max_capacitance" in probs[0], probs
+    else:
+        assert moved == own and probs == [], (moved, own, probs)
 
-    def times_ten(t):
-        a, b = _disable_group(t)
-        for kind in ("rise_transition", "fall_transition"):
-            i = t.index(f"{kind} (", a, b)
-            j = t.index("values (", i, b)
-            k = t.index(");", j, b)
-            block = re.sub(r'"([^"]*)"', lambda m: '"' + ", ".join(
-                f"{float(x) * 10:.10f}" for x in m.group(1).split(",")) + '"', t[j:k])
-            t = t[:j] + block + t[k:]
-            b += len(block) - (k - j)
-        return t
-    p = _planted(BASE, tmp_path, times_ten, f"{EINVP} three_state_disable tables x 10")
-    assert limit_problems(p, as_lib=BASE) == []
 
-
-def test_disable_transitions_would_move_the_limit(tmp_path):
-    """Counted in, einvp_2's three_state_disable transitions (the 20 kOhm pull's) would give
-    another max_capacitance than the written one; a copy whose disable group is relabelled
-    three_state_enable (so the check counts its tables) fails on einvp_2 alone."""
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+def test_disable_group_with_a_transition_table_fails(tmp_path, kind):
+    """Section 4.4: a three_state_disable group holds no transition table. The base with a
+    `kind` table (a copy of einvp_2's enable one) put into its disable group fails."""
     _need_einvp()
-    pin, own = outputs()[EINVP]
-    counted = next(f[5] for f in limit_figures(BASE, with_disable=True)[1] if f[0] == EINVP and f[2] == "output")
-    print(f"{EINVP} {pin}: recomputed {own:.10f} pF, with the disable transitions {counted:.10f} pF")
-    assert abs(counted - own) > 100 * LIMIT_TOL
-
-    def relabel(t):
-        a, b = _disable_group(t)
-        return t[:a] + t[a:b].replace('"three_state_disable"', '"three_state_enable"') + t[b:]
-    p = _planted(BASE, tmp_path, relabel, f"{EINVP} three_state_disable group relabelled three_state_enable")
-    probs = limit_problems(p, as_lib=BASE)
-    assert probs and all(EINVP in x and "max_capacitance" in x for x in probs), probs
+    p = _planted(base(), tmp_path, lambda t: TS.add_disable_transition(t, kind),
+                 f"{EINVP} three_state_disable group with a {kind} table")
+    probs = limit_problems(p, as_lib=REAL)
+    assert len(probs) == 1 and f"{EINVP} TE->Z three_state_disable negative_unate: 1 {kind} " \
+        f"table(s); a three_state_disable group holds none" in probs[0], probs
 
 
 @pytest.mark.parametrize("f,fails", [(1.001, True), (-1.001, True), (0.999, False), (-0.999, False)])
@@ -739,7 +750,7 @@ def test_area_just_past_each_side(tmp_path, f, fails):
     """Each cell's area in turn moved by just over and just under the tolerance: that cell alone
     fails (or none)."""
     for cell in base_cells():
-        p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "area",
+        p = _planted(base(), tmp_path, lambda t: in_cell(t, cell, "area",
                                                         lambda v: f"{float(v) + f * AREA_TOL:.12f}"),
                      f"{cell} area moved by {f} x AREA_TOL")
         probs = area_problems(p)
@@ -751,7 +762,7 @@ def test_wrong_footprint_fails(tmp_path):
     """One cell's footprint with its drive-strength suffix: that cell alone fails."""
     cells = base_cells()
     cell = cells[-1]
-    p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "cell_footprint", lambda v: f'"{cell}"'),
+    p = _planted(base(), tmp_path, lambda t: in_cell(t, cell, "cell_footprint", lambda v: f'"{cell}"'),
                  f"{cell} cell_footprint with its drive suffix")
     probs = area_problems(p)
     assert len(probs) == 1 and cell in probs[0] and "cell_footprint" in probs[0], probs
@@ -765,34 +776,34 @@ def test_removed_attribute_fails(tmp_path, name):
     def drop(t):
         a, b = _span(t, "cell", cell)
         return t[:a] + re.sub(rf"\n\s*{name}\s*:[^;]*;", "", t[a:b], count=1) + t[b:]
-    p = _planted(BASE, tmp_path, drop, f"{cell} {name} removed")
-    probs = limit_problems(p, as_lib=BASE) + area_problems(p)
+    p = _planted(base(), tmp_path, drop, f"{cell} {name} removed")
+    probs = limit_problems(p, as_lib=REAL) + area_problems(p)
     assert probs and all(cell in x and name in x for x in probs), probs
 
 
 def test_removed_default_max_transition_fails(tmp_path):
-    p = _planted(BASE, tmp_path, lambda t: re.sub(r"\n\s*default_max_transition\s*:[^;]*;", "", t, count=1),
+    p = _planted(base(), tmp_path, lambda t: re.sub(r"\n\s*default_max_transition\s*:[^;]*;", "", t, count=1),
                  "default_max_transition removed")
-    assert any("default_max_transition" in x for x in limit_problems(p, as_lib=BASE))
+    assert any("default_max_transition" in x for x in limit_problems(p, as_lib=REAL))
 
 
 def test_removed_or_garbled_library_fails(tmp_path):
     assert limit_problems(tmp_path / "gone.lib") and area_problems(tmp_path / "gone.lib")
-    p = _planted(BASE, tmp_path, lambda t: t[: len(t) // 2], "cut in half")
-    assert limit_problems(p, as_lib=BASE) and area_problems(p)
+    p = _planted(base(), tmp_path, lambda t: t[: len(t) // 2], "cut in half")
+    assert limit_problems(p, as_lib=REAL) and area_problems(p)
     cell = base_cells()[-1]
-    p = _planted(BASE, tmp_path, lambda t: in_cell(t, cell, "max_capacitance", lambda v: "0.1x"),
+    p = _planted(base(), tmp_path, lambda t: in_cell(t, cell, "max_capacitance", lambda v: "0.1x"),
                  f"{cell} max_capacitance garbled")
-    probs = limit_problems(p, as_lib=BASE)
+    probs = limit_problems(p, as_lib=REAL)
     assert len(probs) == 1 and "not a number" in probs[0] and cell in probs[0], probs
 
 
 def test_listed_cell_missing_fails(tmp_path):
     """A copy of the base library with one listed cell's group removed fails, naming the cell."""
     cell = base_cells()[1]
-    p = _planted(BASE, tmp_path, lambda t: (lambda a, b: t[:a] + t[b:])(*_span(t, "cell", cell)),
+    p = _planted(base(), tmp_path, lambda t: (lambda a, b: t[:a] + t[b:])(*_span(t, "cell", cell)),
                  f"{cell} removed")
-    probs = limit_problems(p, as_lib=BASE)
+    probs = limit_problems(p, as_lib=REAL)
     assert probs and all(f"listed cell {cell} is missing" in x for x in probs), probs
 
 
@@ -820,9 +831,9 @@ def test_extracted_cell_left_out_only_with_its_misses_row(tmp_path):
 
 
 def test_missing_gds_or_layer_properties_fails(tmp_path, monkeypatch):
-    assert area_problems(BASE, gds=tmp_path / "gone.gds")
+    assert area_problems(base(), gds=tmp_path / "gone.gds")
     monkeypatch.setattr(sys.modules[__name__], "LYP", "libs.tech/klayout/tech/gone.lyp")
     _BOXES.clear()
-    p = area_problems(BASE)
+    p = area_problems(base())
     _BOXES.clear()
     assert any("layer properties missing" in x for x in p), p
