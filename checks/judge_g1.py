@@ -10,11 +10,13 @@ points, the geometric means between the kit's; those are not compared). The erro
 is (written - kit) / |kit|.
 
 Not compared: the kit writes the rise_transition and fall_transition of einvp_2's
-three_state_disable group (TE -> Z) as scalars 0 (template "scalar", one value 0). savt writes
-measured full tables there (the released output's 20-80 % time toward the pull's rail); there
-is no relative error against 0, so those two tables are named in the report as not compared,
-and the written tables must still be there. Any other scalar kit table, or a kit value 0 in a
-full table, stops the check (it would have no relative error).
+three_state_disable group (TE -> Z) as scalars 0 (template "scalar", one value 0). A
+three_state_disable group of savt's holds cell_rise and cell_fall only (the specification,
+section 4.4: a released output has no driven edge), so there is nothing to compare them with;
+they are named in the report as not compared. A written three_state_disable group that holds a
+transition table (a full table or a scalar) fails: the cell cannot be judged. Any other scalar
+kit table, or a kit value 0 in a full table, stops the check (it would have no relative
+error).
 
 Verdicts (bounds: 25 % for the plain netlist, 10 % for the extracted one):
 - per cell: the median |error| over every compared value of the cell is at most the bound;
@@ -53,6 +55,8 @@ from shared.stats import median
 from shared.tools import REPO, CheckError, sha256_file
 
 PREFIX = "sky130_fd_sc_hd__"
+DISABLE = "three_state_disable"
+TRANSITIONS = ("rise_transition", "fall_transition")
 BOUND = {"plain": 0.25, "extracted": 0.10}
 LEFT_OUT = REPO / "lists" / "extracted-left-out.txt"
 MISSES = REPO / "MISSES.md"
@@ -109,8 +113,10 @@ def _scalar(group):
 
 def cell_groups(lib, cell):
     """The timing groups of every output pin of the cell, in the library's order, each with its
-    four tables in seconds and farads (or a Scalar). None if the library holds no such cell.
-    A kind of table missing or given twice in a group, or a key given twice, is a CheckError."""
+    tables in seconds and farads (or a Scalar): all four in a group, but for the transition
+    tables of a three_state_disable group, which may be absent (cell_errors judges them). None
+    if the library holds no such cell. A kind of table missing (where it may not be) or given
+    twice in a group, or a key given twice, is a CheckError."""
     found = table_cell(lib, cell)
     if found is None:
         return None
@@ -133,6 +139,8 @@ def cell_groups(lib, cell):
             seen[g.key] = t.where()
             for kind in KINDS:
                 gs = t.sub(kind)
+                if not gs and g.type == DISABLE and kind in TRANSITIONS:
+                    continue
                 if len(gs) != 1:
                     raise CheckError(f"{t.where()}: {cell} {g.name()}: {len(gs)} {kind} tables")
                 s = _scalar(gs[0])
@@ -152,8 +160,7 @@ def not_compared(kit_group, kind, table):
     """The one kind of kit table G1 does not compare: the scalar 0 transitions of a
     three_state_disable group."""
     return (isinstance(table, Scalar) and table.value == 0.0
-            and kit_group.type == "three_state_disable"
-            and kind in ("rise_transition", "fall_transition"))
+            and kit_group.type == DISABLE and kind in TRANSITIONS)
 
 
 def cell_errors(written, kit, cell):
@@ -175,10 +182,19 @@ def cell_errors(written, kit, cell):
     for key, kg in kk.items():
         wg = wk[key]
         for kind in KINDS:
-            kt, wt = kg.tables[kind], wg.tables[kind]
-            if not_compared(kg, kind, kt):
-                skipped.append((kg.name(), kind, "the kit writes a scalar 0 (savt a measured "
-                                "table): no relative error against 0"))
+            kt, wt = kg.tables.get(kind), wg.tables.get(kind)
+            if wg.type == DISABLE and kind in TRANSITIONS:
+                if wt is not None:
+                    raise CheckError(f"{wt.where}: the written {cell} {wg.name()} holds a "
+                                     f"{kind}: a three_state_disable group holds cell_rise and "
+                                     f"cell_fall only (the specification, section 4.4)")
+                if kt is None:
+                    continue
+                if not not_compared(kg, kind, kt):
+                    raise CheckError(f"{kg.where}: the kit's {kind} of {cell} {kg.name()} is "
+                                     f"not a scalar 0: G1 compares no such table with none")
+                skipped.append((kg.name(), kind, "the kit writes a scalar 0, savt none (a "
+                                "three_state_disable group holds no transition table)"))
                 continue
             if isinstance(kt, Scalar):
                 raise CheckError(f"{kt.where}: the kit's {kind} of {cell} {kg.name()} is a "

@@ -7,8 +7,9 @@ timing group is matched to the kit's group by related_pin, timing_type and timin
 cell_rise, cell_fall, rise_transition and fall_transition are compared at every kit grid point
 (each kit index value must be on the written grid). The kit writes the rise_transition and
 fall_transition of einvp_2's three_state_disable group as scalars 0: those are not compared
-(savt writes measured tables there; there is no relative error against 0), and the report
-says so. An extracted cell that misses 10 % is left out of the extracted libraries by
+(savt's disable group holds cell_rise and cell_fall only, the specification, section 4.4),
+and the report says so; a written disable group that holds a transition table fails. An
+extracted cell that misses 10 % is left out of the extracted libraries by
 lists/extracted-left-out.txt and stands on MISSES.md (checks/judge_g1.py says the rules).
 Writes work/reports/g1-kit-median.txt (`make reports` copies it into reports/).
 """
@@ -45,8 +46,8 @@ def g1_run():
              "timing_type and timing_sense, its four tables compared at every kit grid point; median",
              "|error| per cell and per library at most 25 % (plain) and 10 % (extracted).",
              "Not compared: einvp_2's three_state_disable rise_transition and fall_transition,",
-             "which the kit writes as scalars 0 (savt writes measured tables; no relative error",
-             "against 0). Written by checks/test_g1_kit.py.", ""]
+             "which the kit writes as scalars 0 (savt writes none there, section 4.4; one written",
+             "fails). Written by checks/test_g1_kit.py.", ""]
     try:
         kit_path = kit_liberty()
         kit = parse_liberty(kit_path)
@@ -118,11 +119,15 @@ def kitval(cell, g, kind, s, c):
             + 0.0005 * list(CELLS).index(cell))
 
 
-def write_lib(path, cells, value=None, kit=False, temp=100.0, groups=None, name=None):
+def write_lib(path, cells, value=None, kit=False, temp=100.0, groups=None, name=None,
+              disable_transitions=None):
     """A made-up library in savt's layout. value(cell, group, kind, s, c) -> ns (default kitval);
     kit=True: the kit's 7 x 7 grid and scalar-0 transitions of the three_state_disable group,
-    else the 13-value grid with geometric means between the kit's values. groups: {cell: group
-    list} replacing CELLS' groups (the values still follow the CELLS group)."""
+    else the 13-value grid with geometric means between the kit's values and no transition
+    table in a three_state_disable group (the specification, section 4.4). groups: {cell: group
+    list} replacing CELLS' groups (the values still follow the CELLS group).
+    disable_transitions: "table" or "scalar" writes the disable group's transition tables in
+    that form all the same (a planted fault of a written library)."""
     value = value or kitval
     cname = {100.0: "tt_100C_1v80", 150.0: "tt_150C_1v80"}[temp]
     fmt = lambda xs: ", ".join(f"{x:.10f}" for x in xs)
@@ -152,10 +157,14 @@ def write_lib(path, cells, value=None, kit=False, temp=100.0, groups=None, name=
             L += ["            timing () {", f'                related_pin : "{g[0]}";',
                   f'                timing_sense : "{g[2]}";', f'                timing_type : "{g[1]}";']
             for kind in KINDS:
-                if kit and g[1] == DIS and kind.endswith("_transition"):
-                    L += [f'                {kind} ("scalar") {{', '                    values ("0.0000000000");',
-                          "                }"]
-                    continue
+                if g[1] == DIS and kind.endswith("_transition"):
+                    form = "scalar" if kit else disable_transitions
+                    if form is None:
+                        continue
+                    if form == "scalar":
+                        L += [f'                {kind} ("scalar") {{',
+                              '                    values ("0.0000000000");', "                }"]
+                        continue
                 rows = ", \\\n                        ".join(
                     '"' + fmt(value(cell, vg, kind, s, c) for c in c_ax) + '"' for s in s_ax)
                 L += [f'                {kind} ("madeup_tbl") {{',
@@ -308,10 +317,10 @@ def test_g1_table_removed_or_scalar_fails(tmp_path, madeup_kit):
     p = write_lib(tmp_path / "x.lib", [P + "einvp_2"])
     text = p.read_text()
     lines = text.splitlines(keepends=True)
-    # the first fall_transition of the disable group (the third timing group)
-    k, e = table_span(lines, "fall_transition (", 2)
+    # the fall_transition of the enable group (the second timing group)
+    k, e = table_span(lines, "fall_transition (", 1)
     cut = planted.write(tmp_path / "cut.lib", "".join(lines[:k] + lines[e + 1:]),
-                        "the three_state_disable fall_transition table removed")
+                        "the three_state_enable fall_transition table removed")
     r = G.judge_cell(parse_liberty(cut), madeup_kit, P + "einvp_2", 0.25)
     assert r.problem and "0 fall_transition tables" in r.problem, r.problem
     k, e = table_span(lines, "cell_rise (", 0)
@@ -320,6 +329,21 @@ def test_g1_table_removed_or_scalar_fails(tmp_path, madeup_kit):
                      "                }\n"] + lines[e + 1:]), "A->Z cell_rise written as a scalar")
     r = G.judge_cell(parse_liberty(sc), madeup_kit, P + "einvp_2", 0.25)
     assert r.problem and "is a scalar, the kit's a table" in r.problem, r.problem
+
+
+@pytest.mark.parametrize("form", ["table", "scalar"])
+def test_g1_written_disable_transition_fails(tmp_path, madeup_kit, form):
+    """Section 4.4: a three_state_disable group holds cell_rise and cell_fall only. A written
+    einvp_2 whose disable group holds transition tables (full tables, or the kit's scalar 0)
+    cannot be judged: the cell fails; the same library without them passes."""
+    good = write_lib(tmp_path / "good.lib", [P + "einvp_2"], scaled(0.01))
+    r = G.judge_cell(parse_liberty(good), madeup_kit, P + "einvp_2", 0.25)
+    assert r.problem is None and r.ok, r.problem
+    assert "rise_transition" not in good.read_text().split("three_state_disable")[-1]
+    bad = write_lib(tmp_path / "bad.lib", [P + "einvp_2"], scaled(0.01), disable_transitions=form)
+    r = G.judge_cell(parse_liberty(bad), madeup_kit, P + "einvp_2", 0.25)
+    assert r.problem and "TE->Z three_state_disable negative_unate holds a rise_transition: a " \
+        "three_state_disable group holds cell_rise and cell_fall only" in r.problem, r.problem
 
 
 def test_g1_kit_scalar_elsewhere_stops_the_check(tmp_path):
