@@ -260,6 +260,8 @@ POS, NEG = "positive_unate", "negative_unate"
     # enable active low (Z when B=1): the falling edge enables
     ("einv low", lambda a, b: "Z" if b else "10"[a], [("A", C, NEG), ("B", EN, NEG), ("B", DIS, POS)], True),
     ("einv low, kit senses", lambda a, b: "Z" if b else "10"[a], [("A", C, NEG), ("B", EN, POS), ("B", DIS, NEG)], False),
+    # enable and disable timing_type exchanged, senses kept: each group's sense is then wrong
+    ("einv, types swapped", lambda a, b: "Z" if not b else "10"[a], [("A", C, NEG), ("B", DIS, POS), ("B", EN, NEG)], False),
     ("pin not on the cell", lambda a, b: "01"[a], [("A", C, POS), ("Q", C, POS)], False),
     ("non_unate", lambda a, b: "01"[a ^ b], [("A", C, "non_unate"), ("B", C, POS), ("B", C, NEG)], False),
     ("other type", lambda a, b: "01"[a], [("A", "rising_edge", POS)], False),
@@ -451,6 +453,17 @@ PLANTS = {
     "einvp_2 three_state inverted": (
         "einvp_2", lambda t, lib: _set_attr(t, _out_pin(lib, "einvp_2"), "three_state", "(TE)"),
         r"at A=0,TE=1: the library gives Z .* the netlist 1"),
+    "einvp_2 function inverted": (
+        "einvp_2", lambda t, lib: _set_attr(t, _out_pin(lib, "einvp_2"), "function", "(A)"),
+        r"at A=0,TE=1: the library gives 0 .* the netlist 1"),
+    # timing_type exchanged between the enable and the disable group, senses as written: each
+    # group then says the opposite edge of TE (judged by the truth table); that the tables
+    # themselves are the other group's is judged by value (G2)
+    "einvp_2 enable and disable timing_type swapped": (
+        "einvp_2", lambda t, lib: _set_attr(_set_attr(
+            t, _timing(lib, "einvp_2", "TE", EN, POS), "timing_type", DIS),
+            _timing(lib, "einvp_2", "TE", DIS, NEG), "timing_type", EN),
+        r"TE -> Z three_state_disable positive_unate: no state where TE rising disables Z"),
     "clkbuf_8 A->X positive to negative": (
         "clkbuf_8", _sense_flip("clkbuf_8", "A", C, POS),
         r"A -> X combinational negative_unate: no state where A rising moves X 1->0"),
@@ -528,6 +541,25 @@ def test_planted_fault_fails_on_its_cell_alone(name):
     assert any(re.search(expect, p) for p in verdicts[P + cell].problems), verdicts[P + cell].problems
     others = [f"{c.cell}: {c.problems}" for c in v.cells if c.cell != P + cell and not c.ok]
     assert not others, others
+
+
+def test_enable_disable_types_swapped_fail_by_their_senses():
+    """einvp_2's timing_type exchanged between its enable (TE positive_unate) and disable (TE
+    negative_unate) groups: the truth table fails both groups (no state where TE rising
+    disables Z, none where TE falling enables it) and finds the enable positive_unate and
+    disable negative_unate groups missing; nothing else of the library fails."""
+    name = "einvp_2 enable and disable timing_type swapped"
+    cell, change, _ = PLANTS[name]
+    v = _judge_copy(_plant(name, change))
+    (ev,) = [c for c in v.cells if c.cell == P + cell]
+    want = [r"TE -> Z three_state_disable positive_unate: no state where TE rising disables Z",
+            r"TE -> Z three_state_enable negative_unate: no state where TE falling enables Z",
+            r"no three_state_enable positive_unate group for TE -> Z",
+            r"no three_state_disable negative_unate group for TE -> Z"]
+    assert len(ev.problems) == len(want), ev.problems
+    for w in want:
+        assert any(re.search(w, x) for x in ev.problems), (w, ev.problems)
+    assert not v.problems and all(c.ok for c in v.cells if c.cell != P + cell)
 
 
 @pytest.mark.parametrize("new", ["!(A&B&C)", "A' + B' + C'", "(A B C)'"])
