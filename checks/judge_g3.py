@@ -91,7 +91,11 @@ class G3Stage(NamedTuple):
 #     71.5/93.6: A1 = 1 where Y rises, 0 where it falls.
 # One tie for both edges would leave the simulated path 20 ps (3.5 %) under the library's on one
 # edge. The loads along the path are the next cell's input pins; einvp_2, whose kit load axis
-# starts at 3.04 fF, drives clkbuf_8's input (4 fF) and clkbuf_8 the output load.
+# starts at 3.04 fF, drives clkbuf_8's input (4 fF) and clkbuf_8 the output load. Where Z
+# writes its own capacitance (the specification, section 4.4), OpenSTA adds it to the net:
+# einvp_2 is looked up at clkbuf_8's input plus Z's capacitance (about 2.5 fF), inside the axis
+# all the same, and its tables hold that total (characterised at the index less Z's own), while
+# the simulated path carries Z's capacitance in the netlist itself.
 G3_KINDS = (
     (HD + "nand3_1", "A", "Y", True, (("B", 1), ("C", 1)), (("B", 1), ("C", 1))),
     (HD + "a21oi_2", "A1", "Y", True, (("A2", 1), ("B1", 0)), (("A2", 1), ("B1", 0))),
