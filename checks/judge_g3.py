@@ -93,7 +93,7 @@ class G3Stage(NamedTuple):
 # edge. The loads along the path are the next cell's input pins; einvp_2, whose kit load axis
 # starts at 3.04 fF, drives clkbuf_8's input (4 fF) and clkbuf_8 the output load. Where Z
 # writes its own capacitance (the specification, section 4.4), OpenSTA adds it to the net:
-# einvp_2 is looked up at clkbuf_8's input plus Z's capacitance (about 2.5 fF), inside the axis
+# einvp_2 is looked up at clkbuf_8's input plus Z's (the kit writes 2.54 fF), inside the axis
 # all the same, and its tables hold that total (characterised at the index less Z's own), while
 # the simulated path carries Z's capacitance in the netlist itself.
 G3_KINDS = (
