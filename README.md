@@ -138,10 +138,10 @@ errors). Then pytest runs `checks/`, after the sample run:
 | G1 | `checks/test_g1_kit.py`, `checks/judge_g1.py` | every cell of the tt100 libraries (merged and per cell) against the kit's `tt_100C_1v80`, each timing group matched by related pin, type and sense: median \|error\| per cell and per library at most 25 % plain, 10 % extracted (einvp_2's three_state_disable transitions, scalars 0 in the kit, not compared); an extracted cell that misses is on `lists/extracted-left-out.txt` (left out of both extracted libraries by `make libs`) and on MISSES.md; writes `work/reports/g1-kit-median.txt` |
 | G2 | `checks/test_g2_unseen.py`, `checks/judge_g2.py` (code in `checks/g2/`) | every cell, timing group and table kind of each library: own ngspice runs (`checks/decks/g2_cells.sp`, sensitising states from the written function, the greatest over them) of the netlist it was made from, at its temperature, at five off-grid (slew, load) points per cell on its own axes, against OpenSTA's `report_dcalc`: worst error at most 5 % or 2 ps per arc kind and table kind; wrong-netlist and wrong-temperature controls; writes `work/reports/g2-unseen.txt` |
 | G3 | `checks/test_g3_path.py`, `checks/judge_g3.py` | three nand3_1 in a chain, and once a library holds more than one cell kind a path through every kind it holds (side inputs tied to sensitising states), OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from (`checks/decks/g3_path.sp`), at its temperature, on all four libraries: at most 10 % on each edge of each path; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
-| G4 | `checks/test_g4_sta.py`, `checks/judge_g4.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point of every table of every timing group (each matched to OpenSTA's arc set of its type and sense; three-state arcs by their `Z1`/`Z0` and `0Z`/`1Z` edges, the disable transitions included); the groups are those the written function and three_state imply; writes `work/reports/g4-sta.txt` |
+| G4 | `checks/test_g4_sta.py`, `checks/judge_g4.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point of every table of every timing group (each matched to OpenSTA's arc set of its type and sense; three-state arcs by their `Z1`/`Z0` and `0Z`/`1Z` edges; a three_state_disable group holds cell_rise and cell_fall only, a transition table there fails; set_load is the load index less the output pin's own rise or fall capacitance, which OpenSTA adds to the net, and the lookup must land on the index); the groups are those the written function and three_state imply; writes `work/reports/g4-sta.txt` |
 | G5 | `checks/test_g5_yosys.py`, `checks/judge_g5.py` | Yosys maps a small design (a 4-bit ALU slice; a three-state design where einvp_2 is held) onto each library, using every cell kind it holds; a SAT miter proves the mapped netlist equal to the design; writes `work/reports/g5-yosys.txt` |
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
-| limits, area | `checks/test_cell_limits.py` | every cell of every written library: every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from its written transition tables (own interpolation; three_state_disable transitions, the pull's, left out); area and cell_footprint against the kit's GDS view read with KLayout; writes `work/reports/cell-limits.txt` |
+| limits, area | `checks/test_cell_limits.py` | every cell of every written library: every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from every written transition table of the output, no group left out (own interpolation; a three_state_disable group holds none); area and cell_footprint against the kit's GDS view read with KLayout; writes `work/reports/cell-limits.txt` |
 | F-c | `checks/test_fc_long_l.py` | planted fault: L doubled on one nand3_1 device in a copy of the netlist; beta and the arc's delay must move outside tolerance |
 | F-d, F-e, F-f | `checks/test_faults.py`, `checks/faults.py` | planted faults as patches to a copy of savt's code (built with its own target folder, run with the main run's cache for the one cell each touches): rise and fall swapped on xor2_1's A -> X negative_unate arc, nand3_1's A -> Y cell_fall written in ps under the ns unit, clkbuf_8's arc written negative_unate; each must be caught by a value outside 5 % or 2 ps on its arc against the checks' own runs (gate G2's judge; the sense by input edge), and the main run's library must pass there; writes `work/reports/faults-def.txt` |
 | devices | `checks/test_indep_device.py`, `checks/judge_device.py` | every row of savt's `work/yfunc.tsv` (every device as placed and temperature) against the checks' own sweep and own Y-function chain: Vth, Vth2 within 2 mV; beta, theta1, theta2, beta2 within 5 % |
