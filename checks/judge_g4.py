@@ -1,7 +1,10 @@
 """G4, OpenSTA (the specification, section 5.5): OpenSTA reads every written Liberty with no
 error or warning, and its report_dcalc value at every grid point of every table of every arc
 equals the written value; the timing groups are those the written function and three_state
-imply.
+imply. A three_state_disable group holds cell_rise and cell_fall only (section 4.4,
+GROUP_KINDS). The grid point's load is total_output_net_capacitance: G4 gives OpenSTA the
+index less the output pin's own capacitance of the table's output edge, which OpenSTA adds to
+the net (driver_caps, LOOKUP_ROUNDS), and requires the lookup to land on the index.
 
 This module shares no code with savt's product code. It reads Liberty with the checks' tool
 gates' reader (shared/liberty.py, parse_liberty_for_tools) and its tables with its own reader
