@@ -589,9 +589,9 @@ def held_axis_values(out):
 # -wire_load; OpenSTA's total_output_net_capacitance is the pin and wire loads together),
 # searched by halving in [0, 2 x REMAINDER_ULPS spacings] until the lookup lands on the held
 # index (lookup_side: printed as it, and interpolating nothing), at most LOOKUP_ROUNDS runs in
-# all. A lookup still off then fails in the judge ("off
-# the grid point it holds"), never widened; the judge also requires the wire load to stay in
-# that interval, so the load applied is index - C_rf to within a few float spacings.
+# all. A lookup still off then fails in the judge ("off the grid point it holds"), never
+# widened; the judge also requires the wire load to stay in that interval, so the load applied
+# is index - C_rf to within a few float spacings.
 LOOKUP_ROUNDS = 10
 REMAINDER_ULPS = 4
 
@@ -638,9 +638,9 @@ def lookup_side(e, stage, hs, hc):
 
 def lookup_sides(out, targets):
     """{(rel, pin, slew, load, edge): -1, 0 or +1} from an output, targets {key: (held slew,
-    held load)}: the side (lookup_side) of every table lookup printed on the output edges of
-    the record's load edge, the first that is not 0 (0 where all are; where two disagree, the
-    key is left out: no side to move to)."""
+    held load)}: the side (lookup_side) of the table lookups printed on the output edges of
+    the record's load edge, the one side that is not 0 (0 where all are; where two disagree,
+    the key is left out: no side to move to)."""
     recs, _ = parse_dcalc(out)
     got = {}
     for r in recs:
@@ -851,6 +851,10 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
                     elif si not in ax1 or li not in ax2:
                         problems.append(f"{where}: sta looked up slew {si} load {li}, off the "
                                         f"grid point it holds ({ax1} x {ax2})")
+                    elif lookup_side(e, stage, si, li) not in (0, None):
+                        problems.append(f"{where}: sta looked up slew {si} load {li}, printed "
+                                        f"as the grid point but interpolating off the grid "
+                                        f"point it holds (table value {e.get(stage + '_table')})")
                     # the axes OpenSTA holds around the point must be the written ones
                     if not ax1 or not ax2 \
                             or not any(near_f32(x, s) for x in ax1) \

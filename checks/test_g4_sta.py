@@ -437,7 +437,7 @@ def test_g4_tolerance_printed_digit_term():
 # ------------------------------------------------------------------ strict parsing of sta
 @pytest.mark.parametrize("name", BASES)
 @pytest.mark.parametrize("how", ["junk_line", "no_end", "edge_removed", "other_point",
-                                 "off_grid_hair"])
+                                 "off_grid_hair", "interpolating"])
 def test_g4_output_not_understood_fails(base_outputs, name, how):
     lib, outputs = outputs_for(base_outputs, name)
     cell = sorted(outputs)[0]
@@ -455,10 +455,14 @@ def test_g4_output_not_understood_fails(base_outputs, name, how):
     elif how == "other_point":  # the lookup point printed by sta is not the grid point
         k = next(n for n, ln in enumerate(lines) if ln.startswith("------- input_net_transition"))
         lines[k] = "------- input_net_transition = 0.7777777777"
-    else:  # a lookup a float rounding off the grid point that OpenSTA holds
+    elif how == "off_grid_hair":  # a lookup a float rounding off the grid point OpenSTA holds
         k = next(n for n, ln in enumerate(lines) if ln.startswith("------- input_net_transition"))
         v = float(lines[k].split("= ")[1])
         lines[k] = f"------- input_net_transition = {v * (1 + 2 ** -23):.15f}"
+    else:  # printed on the grid point, but the table value interpolated off OpenSTA's own
+        k = next(n for n, ln in enumerate(lines) if ln.startswith("Table value = "))
+        v = float(lines[k].split("= ")[1])
+        lines[k] = f"Table value = {v + 1e-9:.15f}"
     problems, _ = J.g4_dcalc_judge(lib, {**outputs, cell: (rc, "\n".join(lines) + "\n", err)})
     assert problems, how
     if how == "edge_removed":
@@ -467,6 +471,8 @@ def test_g4_output_not_understood_fails(base_outputs, name, how):
         assert len(problems) == 1 and "sta looked up slew 0.7777777777" in problems[0]
     if how == "off_grid_hair":
         assert len(problems) == 1 and "off the grid point it holds" in problems[0], problems
+    if how == "interpolating":
+        assert len(problems) == 1 and "interpolating off the grid point" in problems[0], problems
 
 
 def test_g4_sta_error_status_fails(base_outputs):
