@@ -215,8 +215,7 @@ fn characterise(
     let own = if spec.output_cap_states.is_empty() {
         None
     } else {
-        let window = pincap::outcap_window(max_transition, &grid);
-        let (out_point, out_charges) = job.output_charges(&pincap::PinPoint::of(&grid), window)?;
+        let (out_point, out_charges) = job.output_charges(&pincap::PinPoint::of(&grid))?;
         outcap::output_capacitance(spec, corner.vdd, &grid, &out_point, &out_charges, &mut tsv)?
     };
     let grid = match own {

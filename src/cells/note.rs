@@ -100,10 +100,9 @@ pub fn three_state_text(spec: &CellSpec, grid: &Grid) -> String {
         }
         s.push_str(&format!(
             "Output {}: its own capacitance (rise {}, fall {}) is the charge an outside ramp moves in high\n\
-             impedance from its start to the full swing of a max_transition edge after its end, / VDD, the\n\
-             greatest over those states (the disabled output leaks, so no longer hold is taken); every table\n\
-             was run at an external load of the index (total_output_net_capacitance) less the capacitance\n\
-             of the output's edge.",
+             impedance over each settled edge, less the output's steady leakage at the new level, / VDD, the\n\
+             greatest over those states; every table was run at an external load of the index\n\
+             (total_output_net_capacitance) less the capacitance of the output's edge.",
             spec.output,
             liberty::write::fmt(grid.own.0 / grid.cs),
             liberty::write::fmt(grid.own.1 / grid.cs),

@@ -42,12 +42,9 @@
 //! external loads are the index less it): copies whose ramp drives the output itself, in each
 //! state of the inputs that puts it in high impedance (TE low, A at either level), with no load
 //! and no pull (`templates/cell_pincap_output.sp`, `output_copies`; written by `outcap`). The
-//! disabled output leaks, so its charge is taken over a fixed window after each ramp
-//! (`outcap_window`, 2.5 ns), not settled over a long hold: on the kit's einvp_2 at tt, 100 C
-//! (probe), A = 0 moves 3.437 fF, flat within 0.03 % from 0.1 ns to 100 ns after the ramp, and
-//! A = 1 creeps from 2.53 fF (0.1 ns) to 2.72 fF (100 ns) through the stack's middle node, below
-//! A = 0 throughout. Its integrator is shorted by a switch until just before the ramp, so it
-//! does not carry the operating point's leakage.
+//! disabled output leaks (tens to hundreds of pA), so its charge is corrected for the steady
+//! leakage (`outcap::judge_outcap`), and its integrator is shorted by a switch until just
+//! before the ramp, so it does not carry the operating point's leakage.
 //!
 //! Imports the job, the grid's start time, the bounds, the judge's settling rule, the cell's
 //! instances and the TSV.
@@ -89,7 +86,7 @@ const PINCAP_STEPS_PER_HOLD: f64 = 100.0;
 /// hold (probe run work/checks/pincap_probe3-20261217-101948-29670); PINCAP_RQ (the DC path
 /// for the operating point; time constant 1000 s) takes under 3e-6 of the charge over the two
 /// holds of a run.
-pub(super) const PINCAP_CQ: f64 = 1e-12;
+pub const PINCAP_CQ: f64 = 1e-12;
 const PINCAP_RQ: f64 = 1e15;
 
 impl Job<'_> {
@@ -261,44 +258,6 @@ pub fn pin_copies(spec: &CellSpec) -> Result<Vec<PinCopy>> {
         }
     }
     Ok(out)
-}
-
-/// The output's own capacitance is the charge an outside ramp moves from its start to this
-/// long after its end: the full swing of the slowest output edge the library allows
-/// (`outcap_window`). The disabled output leaks (tens to hundreds of pA at 100-150 C through
-/// its off stack): over the inputs' 1 ms hold that would be most of the charge, over this
-/// window under 0.05 % of it.
-impl Job<'_> {
-    /// The output's charges over one run whose hold after each edge is `window` (s), with no
-    /// settling rule: the window is the measurement (the module documentation).
-    pub fn output_charges(&self, base: &PinPoint, window: f64) -> Result<(PinPoint, Vec<PinCharge>)> {
-        let pcs = output_copies(self.spec);
-        let p = PinPoint { hold: window, ..base.clone() };
-        let deck = self.pincap_deck(
-            &format!("outcap-{}-{}-{}-h{:.0}ps", self.short_name(), self.corner.name, self.kind, p.hold * 1e12),
-            &p,
-            &pcs,
-        )?;
-        let entry = self.run_recorded(std::slice::from_ref(&deck))?.swap_remove(0);
-        let path = entry.join("pincap.dat");
-        let origin = path.display().to_string();
-        let blocks = wrdata::read(&path)?;
-        if blocks.len() != 1 {
-            bail!("{origin}: {} waveform blocks, not 1", blocks.len());
-        }
-        self.record_points(&deck, &blocks, &origin)?;
-        let charges = judge_pincap(&pcs, &p, &blocks[0], &origin)?;
-        Ok((p, charges))
-    }
-}
-
-/// The output's charge window (s): the full swing of a ramp whose time between the slew
-/// thresholds is `max_transition` (Liberty time units; `ts` seconds per unit), times the slew
-/// derate: 1.5 ns / 0.6 = 2.5 ns on this kit.
-pub fn outcap_window(max_transition: f64, grid: &Grid) -> f64 {
-    let th = &grid.th;
-    let span = (th.slew_upper_rise - th.slew_lower_rise).min(th.slew_upper_fall - th.slew_lower_fall);
-    max_transition * grid.ts * th.slew_derate / span
 }
 
 /// The copies of the output's own capacitance run, where savt writes one (the specification,

@@ -123,8 +123,8 @@ imports a room above it.
    time the summed drain current of the devices that drive it falls through 10 % of its value
    before the edge; cell_rise (0 -> Z) and cell_fall (1 -> Z) only, no transition tables
    (`src/cells/transient.rs`, `DISABLE_HOLD`, `DISABLE_FRACTION`). einvp_2's Z, on which the
-   kit writes a capacitance, gets its own: the charge an outside ramp moves with Z in high
-   impedance over the ramp and a 2.5 ns window (`src/cells/outcap.rs`), and every einvp_2 table
+   kit writes a capacitance, gets its own: the settled charge an outside ramp moves with Z in
+   high impedance, less Z's steady leakage (`src/cells/outcap.rs`), and every einvp_2 table
    is run at an external load of the index less it, since OpenSTA adds it back to the net;
    index values below it (no net has so small a total) are not run and hold the straight line
    through the first two run columns (the library note and MISSES.md say which). `make reports` copies
