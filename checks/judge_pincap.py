@@ -1,7 +1,7 @@
-"""Independent input pin capacitance of every input pin of every written cell (the
-specification, section 4.4): the checks' own figure, their own deck (checks/decks/pincap.sp)
-and their own reading of the written library. Nothing is imported from savt's src/ or
-templates/.
+"""Independent pin capacitance of every input pin of every written cell, and of an output the
+kit gives one (the specification, section 4.4): the checks' own figure, their own deck
+(checks/decks/pincap.sp) and their own reading of the written library. Nothing is imported from
+savt's src/ or templates/.
 
 States. For each input pin P of a cell, the states are the assignments of the other inputs in
 which P has an arc, worked out here from the written `function` and `three_state` of the
@@ -32,8 +32,44 @@ through a rising and a falling edge (the cell's fastest slew index, each edge he
 and reads the charge each source delivered from the edge's start to each window end after it
 (the hold and its halves down to 2 ns).
 
+The output's own capacitance (section 4.4: an output whose kit Liberty writes a pin capacitance,
+einvp_2's Z, gets its own measured one). Whether an output is measured is the kit's word, read
+here with the checks' own kit reader (shared/kit.py, the hd tt_100C_1v80 file: kit_output_cap):
+an output whose kit pin group writes capacitance is measured, and its written library must
+carry capacitance, rise_capacitance and fall_capacitance (one missing fails, naming the pin
+group's file and line); an output whose kit pin group writes none must carry none (one written
+fails, naming its line): presence(). The output's states are the assignments of the inputs in
+which the written three_state is true (the output released; einvp_2 TE=0 with A=0 and A=1); an
+output the kit gives a capacitance but whose three_state releases it in no state cannot be
+measured and fails. What is run for it, in the same ngspice process as the inputs: one copy per
+state with the output on its own source (the input copies' series dc/ac and pwl pair, no load,
+no pull) and every input tied per the state; the same AC sweep of that source from 0 to VDD
+(same adaptive step, C integrated over the voltage over VDD); and the same rising and falling
+edges at the cell's fastest slew, each held HOLD_NS, the charge read at the same windows. The
+ends of the sweep print the source's own current in place of an output voltage: a released
+output draws only leakage, so each end's current must lie within ILEAK (an output still driven
+draws its drive current at the end opposite its level).
+
+A released output conducts: its source carries a steady leakage (hundreds of pA at 150 C), so
+its edges' charge is counted beyond the steady current of the level the output stands at (the
+deck's iq, from the two operating points). That charge then depends on how the cell's internal
+nodes settle through the off devices' currents, not on the two steady states alone as an
+input's does, and the AC integral does not equal it. On einvp_2's Z (run
+work/checks/pincap-20261218-012514-1390) the settled rising edge at A=0 stood +0.38 % and the
+falling one -0.24 % off the AC figure on the plain netlist at 150 C (+0.34 % and -0.23 % at
+100 C), at A=1 -0.20 % and +0.47 %; on the extracted netlist at A=0 -0.04 % and +0.09 % (150 C),
++0.13 % and +0.01 % (100 C): rise and fall of the greatest state differ by 0.6 % (plain) and
+0.13 % (extracted) where the inputs' agree within 0.005 %. The output is therefore judged on its
+settled edges (the charge over each edge from the steady state, settled, over VDD, as savt
+measures an output's capacitance): rise_capacitance against the greatest over the states of the rising edges' charge at
+the hold over VDD, fall_capacitance against that of the falling edges, capacitance against the
+mean of those two; each edge must have settled (settle_problems: within SETTLE from a quarter
+of the hold to the hold). The AC figure stands beside them in the report.
+
 Judged (judge_cell): the written rise_capacitance, fall_capacitance and capacitance of each
-pin against the GREATEST of the pin's state figures, each within REL (0.5 %).
+input pin against the GREATEST of the pin's AC state figures, and the measured output's against
+its settled edges as above, each within REL (0.5 %); the output's presence rules are the cell's
+problems.
 """
 from __future__ import annotations
 
@@ -75,6 +111,16 @@ T1_NS = 0.2            # the rising edge starts here (ns)
 # (the pull moves it off its rail: einvp_2 TE, A=0, plain netlist, 150 C: 1.4323 V in run
 # work/checks/pincap-20261217-154446-25401; each run's levels stand in the report).
 NEAR = 0.1
+# A released output's source current at each end of the sweep (A): at most ILEAK. It draws
+# leakage only (einvp_2's Z: 0.0058 to 0.45 nA over the two netlists, 100 and 150 C, run
+# work/checks/pincap-20261218-012514-1390); a driven output against the other rail draws its
+# drive current (einvp_2 with three_state written as (TE), plain, 150 C: 143 and 287 uA, run
+# work/checks/pincap-20261218-012707-2008).
+ILEAK = 1e-6
+# A released output's settled edge: its charge at a quarter of the hold within SETTLE of its
+# charge at the hold (a tenth of REL; einvp_2's Z moved by at most 0.0044 % there in run
+# work/checks/pincap-20261218-012514-1390).
+SETTLE = 0.0005
 PREFIX = HD
 
 
@@ -92,6 +138,10 @@ class WrittenCell:
     three_state: tuple = None        # (text, file:line) or None
     caps: dict = field(default_factory=dict)   # pin -> {key: farads}
     lines: dict = field(default_factory=dict)  # pin -> {key: file:line}
+    out_where: str = ""                        # file:line of the output's pin group
+    out_caps: dict = field(default_factory=dict)   # the output's written {key: farads}
+    out_lines: dict = field(default_factory=dict)  # ... {key: file:line}
+    kit_cap: tuple = None            # (farads, file:line) the kit writes on the output, or None
 
 
 def _attr(group, name):
@@ -127,19 +177,58 @@ def read_cell(cell_group, cunit):
     f = _attr(og, "function")
     if f is None:
         raise CheckError(f"{og.where()}: {name} output {outs[0]} has no function")
-    w = WrittenCell(name, cell_group.where(), tuple(ins), outs[0], f, _attr(og, "three_state"))
-    for p in ins:
+    w = WrittenCell(name, cell_group.where(), tuple(ins), outs[0], f, _attr(og, "three_state"),
+                    out_where=og.where())
+    for p in ins + outs:
         g = pins[p][0]
-        w.caps[p], w.lines[p] = {}, {}
+        caps, lines = ({}, {}) if p in ins else (w.out_caps, w.out_lines)
         for key in KEYS:
             v = _attr(g, key)
             if v is None:
-                raise CheckError(f"{g.where()}: {name} pin {p} has no {key}")
-            w.caps[p][key] = number(v[0], v[1]) * cunit
-            w.lines[p][key] = v[1]
-            if not w.caps[p][key] > 0:
+                if p in ins:
+                    raise CheckError(f"{g.where()}: {name} pin {p} has no {key}")
+                continue                  # the output's: judged by presence()
+            caps[key] = number(v[0], v[1]) * cunit
+            lines[key] = v[1]
+            if not caps[key] > 0:
                 raise CheckError(f"{v[1]}: {name} pin {p} {key} {v[0]} is not positive")
+        if p in ins:
+            w.caps[p], w.lines[p] = caps, lines
     return w
+
+
+def kit_output_cap(cell, pin):
+    """(farads, file:line) of the capacitance the kit's tt_100C_1v80 Liberty writes on the
+    cell's output pin, or None where it writes none; CheckError where the kit has no such cell
+    or pin, or writes rise or fall capacitance without capacitance."""
+    lib = kit_library()
+    cs = lib.sub("cell", cell)
+    if len(cs) != 1:
+        raise CheckError(f"{kit_liberty()}: {len(cs)} cells named {cell}")
+    ps = [p for p in cs[0].sub("pin") if p.name().strip('"') == pin]
+    if len(ps) != 1:
+        raise CheckError(f"{cs[0].where()}: {len(ps)} pins named {pin} in the kit's {cell}")
+    got = {k: _attr(ps[0], k) for k in KEYS}
+    if got["capacitance"] is None:
+        if any(got.values()):
+            raise CheckError(f"{ps[0].where()}: the kit's {cell} {pin} writes rise or fall "
+                             f"capacitance without capacitance")
+        return None
+    where = got["capacitance"][1]
+    root = str(Path(pdk_root()))
+    if where.startswith(root + "/"):
+        where = "$PDK_ROOT" + where[len(root):]       # no machine's kit path in a report
+    return number(*got["capacitance"]) * lib_units(lib)[1], where
+
+
+def presence(w):
+    """[problem] of the written output's capacitance against the kit's word (w.kit_cap): all
+    three of KEYS where the kit writes a capacitance, none where it writes none."""
+    if w.kit_cap is not None:
+        return [f"{w.out_where}: {w.name} output {w.output} has no {k} (the kit writes capacitance "
+                f"{w.kit_cap[0] * 1e12:g} pF on it, {w.kit_cap[1]})" for k in KEYS if k not in w.out_caps]
+    return [f"{w.out_lines[k]}: {w.name} output {w.output} writes {k}; the kit's "
+            f"{kit_liberty().name} writes no capacitance on it" for k in KEYS if k in w.out_caps]
 
 
 # --------------------------------------------------------------------------------------------
@@ -150,18 +239,23 @@ def read_cell(cell_group, cunit):
 class Copy:
     """One copy of the cell: pin driven, the others tied (state: ((pin, 0 or 1), ...)), the
     output levels the function gives with the pin low and high ('0', '1' or 'Z'), and the rail
-    its output is pulled to (an enable arc) or None."""
+    its output is pulled to (an enable arc) or None. output: the driven pin is the cell's
+    output itself, released ('Z' both ways; the ends' figures are the source's current)."""
     pin: str
     state: tuple
     low: str
     high: str
     pull: str = None
+    output: bool = False
 
     def state_name(self):
         return ",".join(f"{p}={b}" for p, b in self.state) or "-"
 
     def bounds(self, which):
-        """(lowest, highest) voltage the output may stand at with the pin low or high."""
+        """(lowest, highest) voltage the output may stand at with the pin low or high; for an
+        output copy, the source's current (A)."""
+        if self.output:
+            return -ILEAK, ILEAK
         lv = self.low if which == "low" else self.high
         if lv == "Z":
             lv, near = ("1" if self.pull == "vpwr" else "0"), True
@@ -180,8 +274,10 @@ def output_of(w, trees, values):
 
 def copies(w):
     """[Copy] of the cell, pin by pin in written order, states in binary order of the other
-    inputs (first written input the most significant). CheckError where the function or
-    three_state cannot be read, or where a pin has an arc in no state."""
+    inputs (first written input the most significant); then, where the kit writes a capacitance
+    on the output (w.kit_cap), the output's copies, one per assignment of the inputs in which
+    the written three_state releases it. CheckError where the function or three_state cannot
+    be read, where a pin has an arc in no state, or where a measured output is released in none."""
     trees = {}
     for key, got in (("function", w.function), ("three_state", w.three_state)):
         if got is None:
@@ -209,6 +305,18 @@ def copies(w):
             raise CheckError(f"{w.function[1]}: {w.name} pin {pin} has an arc in no state of the "
                              f"other inputs (function {w.function[0]!r}, three_state "
                              f"{w.three_state[0] if w.three_state else None!r})")
+        out += found
+    if w.kit_cap is not None:
+        found = []
+        for bits in itertools.product((0, 1), repeat=len(w.inputs)):
+            vals = {p: bool(b) for p, b in zip(w.inputs, bits)}
+            if output_of(w, trees, vals) == "Z":
+                found.append(Copy(w.output, tuple(zip(w.inputs, bits)), "Z", "Z", None, True))
+        if not found:
+            raise CheckError(f"{w.out_where}: {w.name} output {w.output} has a capacitance in the "
+                             f"kit ({w.kit_cap[1]}) but the written three_state "
+                             f"{w.three_state[0] if w.three_state else None!r} releases it in no "
+                             f"state: it cannot be measured")
         out += found
     return out
 
@@ -292,15 +400,15 @@ def _wrap(text, width=100):
 
 def instance_nodes(path, cell, inputs, output, cp, n):
     """The copy's node list in the subcircuit's port order, connected by name: the driven pin
-    on i<n>, the others per the state, the output on o<n>, VPWR and VPB to vpwr, VGND and VNB
-    to vgnd."""
+    on i<n>, the others per the state, the output on o<n> (an output copy: the output is the
+    driven pin), VPWR and VPB to vpwr, VGND and VNB to vgnd."""
     ports, line = port_order(path, cell)
     want = set(inputs) | {output} | set(POWER)
     if sorted(ports) != sorted(want):
         raise CheckError(f"{path}:{line}: {cell} ports {' '.join(ports)} are not the written pins "
                          f"{' '.join(sorted(want))}")
     by = {p: ("vpwr" if b else "vgnd") for p, b in cp.state}
-    by.update({cp.pin: f"i{n}", output: f"o{n}", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd",
+    by.update({output: f"o{n}", cp.pin: f"i{n}", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd",
                "VNB": "vgnd"})
     return " ".join(by[p] for p in ports)
 
@@ -319,9 +427,10 @@ def deck(kind, temp, cell, inputs, output, cps, hold_ns=HOLD_NS):
     pwl = _wrap(" ".join(f"{x:.12g}n {y:.6g}" for x, y in pwl_points(T1_NS, t2, tstop, ramp)))
     blocks, meas, names = [], [], []
     for n, cp in enumerate(cps, 1):
-        blocks.append(section("copy", n=n, cell=cell, pin=cp.pin, state=cp.state_name(),
-                              output=output, pwl=pwl, load_pf=repr(load_pf),
-                              nodes=instance_nodes(path, cell, inputs, output, cp, n)))
+        kw = dict(n=n, cell=cell, pin=cp.pin, state=cp.state_name(), pwl=pwl,
+                  nodes=instance_nodes(path, cell, inputs, output, cp, n))
+        blocks.append(section("zcopy", **kw) if cp.output else
+                      section("copy", output=output, load_pf=repr(load_pf), **kw))
         if cp.pull:
             blocks.append(section("pull", n=n, rail=cp.pull, rpull=f"{R_PULL:g}"))
         for e, at in (("r", T1_NS), ("f", t2)):
@@ -331,16 +440,28 @@ def deck(kind, temp, cell, inputs, output, cps, hold_ns=HOLD_NS):
                 meas.append(section("meas", name=name, n=n, at_ns=f"{t:.12g}").rstrip("\n"))
                 names.append(name)
     ns = range(1, len(cps) + 1)
+    zs = [n for n, cp in zip(ns, cps) if cp.output]
 
     def each(sec, **kw):
         return "".join(section(sec, n=n, **kw) for n in ns).rstrip("\n")
+
+    def keep(level):
+        if not zs:
+            return ""
+        keeps = "".join(section("zlevel", n=n, level=level) for n in zs).rstrip("\n")
+        return section("zkeep", keeps=keeps).rstrip("\n")
     text = section(
         "deck", pdk_root=pdk_root(), netlist=path, temp_c=f"{temp:g}", vdd=VDD,
-        copies="".join(blocks).rstrip("\n"), outs=" ".join(f"$&v(o{n})" for n in ns),
+        copies="".join(blocks).rstrip("\n"),
+        outs=" ".join(f"$&i(v{n})" if cp.output else f"$&v(o{n})" for n, cp in zip(ns, cps)),
         freq_hz=repr(FREQ), eps=repr(EPS), hmin=repr(HMIN), hmax=repr(HMAX),
         alters=each("alter"), cvalues=each("cvalue", freq_hz=repr(FREQ)), fetch=each("fetch"),
         first=each("first"), errors=each("error", vdd=VDD), keep=each("keep"),
         cprint=" ".join(f"$&cc{n}" for n in ns), resets=each("reset"),
+        lows=keep("lo"), highs=keep("hi"), settle=section("zsettle", offsets="".join(
+            section("zoffset", n=n, t1=f"{T1_NS * 1e-9:.12g}", t1r=f"{(T1_NS + ramp) * 1e-9:.12g}",
+                    t2=f"{t2 * 1e-9:.12g}", t2r=f"{(t2 + ramp) * 1e-9:.12g}") for n in zs).rstrip("\n"))
+        .rstrip("\n") if zs else "",
         maxstep_ns=f"{hold_ns / 200:.6g}", tstop_ns=f"{tstop + 1:.12g}", meas="\n".join(meas),
         t1_ns=repr(T1_NS), slew_ns=repr(slew_ns), hold_ns=f"{hold_ns:g}")
     return text, names
@@ -389,18 +510,24 @@ def parse_ac(out, cps, where="ngspice output"):
     for k in ENDS:
         if k not in ends:
             raise CheckError(f"{where}: the steady outputs or currents at the ends are not printed ({k})")
-    levels = {}
+    levels, off = {}, []
     for k, cp in enumerate(cps):
         lo, hi = ends["SIMCHECK-OUT-LOW"][k], ends["SIMCHECK-OUT-HIGH"][k]
         for which, v in (("low", lo), ("high", hi)):
             a, b = cp.bounds(which)
-            if not a < v < b:
+            if cp.output and not a < v < b:
+                off.append(f"copy {k + 1} (output {cp.pin}, {cp.state_name()}): its source draws "
+                           f"{v:.4g} A at the {which} end, beyond the {ILEAK:g} A a released "
+                           f"output's leakage stays within")
+            elif not a < v < b:
                 lv = cp.low if which == "low" else cp.high
-                raise CheckError(f"{where}: copy {k + 1} ({cp.pin}, {cp.state_name()}): output at "
-                                 f"{v:.4g} V with the pin {which}, not where level {lv}"
-                                 f"{' pulled to ' + cp.pull if cp.pull else ''} stands "
-                                 f"({'above %.3g V' % a if b == math.inf else 'below %.3g V' % b})")
+                off.append(f"copy {k + 1} ({cp.pin}, {cp.state_name()}): output at {v:.4g} V with "
+                           f"the pin {which}, not where level {lv}"
+                           f"{' pulled to ' + cp.pull if cp.pull else ''} stands "
+                           f"({'above %.3g V' % a if b == math.inf else 'below %.3g V' % b})")
         levels[k] = (lo, hi)
+    if off:
+        raise CheckError(f"{where}: " + "; ".join(off))
     caps = {}
     for k, cp in enumerate(cps):
         caps[k] = trapezoid(vin, cs[k]) / VDD
@@ -416,7 +543,8 @@ def trapezoid(xs, ys):
 
 def parse_edges(out, cps, names, hold_ns=HOLD_NS, where="ngspice output"):
     """{copy index: {window ns: (rising-edge charge / VDD, falling-edge charge / VDD)}}: the
-    charge each source delivered from the edge's start to the window's end after its ramp."""
+    charge each source delivered from the edge's start to the window's end after its ramp (an
+    output copy's: beyond the steady current of the level it stands at, the deck's iq)."""
     v = parse_meas(out, names, where)
     q = lambda n, e, k: v[f"q{n}{e}{k}"] * 1e-12   # noqa: E731  (1 pF counters)
     res = {}
@@ -444,23 +572,67 @@ class Own:
     hsmall: float = None            # its smallest step (V)
 
     def states(self, pin):
-        """{state name: farads} of the pin."""
+        """{state name: farads} of the pin (the AC figure)."""
         return {cp.state_name(): self.ac[i] for i, cp in enumerate(self.copies) if cp.pin == pin}
 
     def pins(self):
         return list(dict.fromkeys(cp.pin for cp in self.copies))
 
+    def input_pins(self):
+        return list(dict.fromkeys(cp.pin for cp in self.copies if not cp.output))
+
+    def settled(self, pin, e):
+        """{state name: farads} of the pin's settled edges (e: 0 rising, 1 falling; the
+        charge at the longest window over VDD)."""
+        return {cp.state_name(): self.edges[i][max(self.edges[i])][e]
+                for i, cp in enumerate(self.copies) if cp.pin == pin}
+
+    def figures(self, pin):
+        """The pin's figures to judge: an input's AC states; a released output's KeyStates
+        (its settled edges; capacitance the mean of the greatest rise and greatest fall)."""
+        if not any(cp.output for cp in self.copies if cp.pin == pin):
+            return self.states(pin)
+        r, f = self.settled(pin, 0), self.settled(pin, 1)
+        (sr, gr), (sf, gf) = greatest(r), greatest(f)
+        return KeyStates(rise_capacitance=r, fall_capacitance=f,
+                         capacitance={f"mean of rise {sr} and fall {sf}": (gr + gf) / 2})
+
+
+class KeyStates(dict):
+    """{key of KEYS: {state name: farads}}: a pin whose own figure differs by key."""
+
+
+def settle_problems(cps, edges, where="ngspice output"):
+    """An output copy's edge must have settled: its charge at a quarter of the hold within
+    SETTLE of its charge at the hold, and positive (the offsets' six printed digits, too, would
+    show as a drift here). CheckError naming the copy otherwise."""
+    for i, cp in enumerate(cps):
+        if not cp.output:
+            continue
+        ws = sorted(edges[i])
+        for e, name in ((0, "rising"), (1, "falling")):
+            last, early = edges[i][ws[-1]][e], edges[i][ws[-3]][e]
+            if not last > 0 or abs(early / last - 1) > SETTLE:
+                raise CheckError(f"{where}: copy {i + 1} (output {cp.pin}, {cp.state_name()}): "
+                                 f"{name} edge {early * 1e15:.5f} fF at {ws[-3]:g} ns, {last * 1e15:.5f} fF "
+                                 f"at {ws[-1]:g} ns: not settled within {SETTLE * 100:g} %")
+
 
 def measure(folder, kind, temp, cell, inputs, output, cps, hold_ns=HOLD_NS):
     """Own figures of the cell's copies from one ngspice run in folder."""
     text, names = deck(kind, temp, cell, inputs, output, cps, hold_ns)
-    name = f"pincap_{cell[len(PREFIX):] if cell.startswith(PREFIX) else cell}_{kind}_{temp:g}C"
+    name = stem = f"pincap_{cell[len(PREFIX):] if cell.startswith(PREFIX) else cell}_{kind}_{temp:g}C"
+    for k in itertools.count(2):
+        if not (Path(folder) / f"{name}.sp").exists():
+            break
+        name = f"{stem}-{k}"          # other copies of the cell (a planted library): a run of its own
     out = run_ngspice(text, folder, name, temp_c=temp)
     run = Path(folder) / f"{name}.sp"
     where = f"ngspice run {run}"
     caps, levels, vin = parse_ac(out, cps, where)
     slew, load = kit_grid(cell)
     edges = parse_edges(out, cps, names, hold_ns, where)
+    settle_problems(cps, edges, where)
     steps = [b - a for a, b in zip(vin, vin[1:])]
     return Own(cell, kind, temp, run, list(cps), caps, levels, edges, slew, load, len(vin), min(steps))
 
@@ -548,26 +720,36 @@ def greatest(states):
 
 
 def judge_values(cell, written, own_states, lines=None):
-    """written {pin: {key: F}}, own_states {pin: {state: F}} -> [Row]: each written value
-    against the greatest over the pin's states, within REL. CheckError where the pins differ."""
+    """written {pin: {key: F}}, own_states {pin: {state: F} or KeyStates} -> [Row]: each
+    written value against the greatest over the pin's states (of that key, for KeyStates),
+    within REL. CheckError where the pins differ."""
     if set(written) != set(own_states):
         raise CheckError(f"{cell}: written pins {sorted(written)}, measured pins {sorted(own_states)}")
     out = []
     for pin in written:
-        st, g = greatest(own_states[pin])
-        least = min(own_states[pin].values())
         for key in KEYS:
+            states = own_states[pin][key] if isinstance(own_states[pin], KeyStates) else own_states[pin]
+            st, g = greatest(states)
             if key not in written[pin]:
                 raise CheckError(f"{cell} pin {pin}: no {key}")
             w = written[pin][key]
             rel = (w - g) / g
-            out.append(Row(cell, pin, key, w, g, st, least, len(own_states[pin]), rel, REL[key],
+            out.append(Row(cell, pin, key, w, g, st, min(states.values()), len(states), rel, REL[key],
                            abs(rel) <= REL[key], (lines or {}).get(pin, {}).get(key, "")))
     return out
 
 
 def judge_cell(w, own):
-    return judge_values(w.name, w.caps, {p: own.states(p) for p in own.pins()}, w.lines)
+    """[Row] of the input pins and, where it is measured and carries all three values, the
+    output (one missing is presence()'s problem)."""
+    written, lines = dict(w.caps), dict(w.lines)
+    states = {p: own.figures(p) for p in own.pins()}
+    if w.output in states:
+        if all(k in w.out_caps for k in KEYS):
+            written[w.output], lines[w.output] = w.out_caps, w.out_lines
+        else:
+            del states[w.output]
+    return judge_values(w.name, written, states, lines)
 
 
 @dataclass
@@ -576,6 +758,8 @@ class CellVerdict:
     rows: list = field(default_factory=list)
     own: Own = None
     problems: list = field(default_factory=list)
+    output: str = None
+    kit_cap: tuple = None           # (farads, file:line) the kit writes on the output, or None
 
     @property
     def ok(self):
@@ -618,6 +802,7 @@ def read_library(path, corner):
             continue
         try:
             cells[n] = read_cell(c, cunit)
+            cells[n].kit_cap = kit_output_cap(n, cells[n].output)
         except CheckError as e:
             cells[n] = e
     if not cells:
@@ -664,6 +849,8 @@ def judge_library(path, corner, kind, required, figures, misses, percell=None, a
         if isinstance(w, CheckError):
             cv.problems.append(str(w))
             continue
+        cv.output, cv.kit_cap = w.output, w.kit_cap
+        cv.problems += presence(w)
         try:
             cv.own = figures.get(k, t, w)
             cv.rows = judge_cell(w, cv.own)
@@ -686,6 +873,17 @@ def row_line(r):
             f"(limit {r.lim * 100:.1f} %) -> {'pass' if r.ok else 'FAIL'}")
 
 
+def kit_reference(c):
+    """The report's reference line of a measured output: the own greatest against the kit's
+    tt_100C_1v80 capacitance (not a gate: another measurement, at 100 C)."""
+    if c.kit_cap is None or c.own is None or c.output not in c.own.pins():
+        return []
+    (st, g), = c.own.figures(c.output)["capacitance"].items()
+    return [f"    {c.output} reference (not a gate): own capacitance {g * 1e15:.5f} fF ({st}) against "
+            f"the kit's tt_100C_1v80 capacitance {c.kit_cap[0] * 1e15:.5f} fF ({c.kit_cap[1]}): "
+            f"{(g / c.kit_cap[0] - 1) * 100:+.2f} %"]
+
+
 def report_lines(v):
     out = [f"{_rel(v.path)} ({v.corner}, {v.kind}, "
            f"{'%g C' % v.temp if v.temp is not None else 'temperature not read'}; savt run "
@@ -704,7 +902,7 @@ def report_lines(v):
         if o is not None:
             for pin in o.pins():
                 st = o.states(pin)
-                out.append(f"    {pin} states: " + ", ".join(
+                out.append(f"    {pin} states{' (AC)' if pin == c.output else ''}: " + ", ".join(
                     f"{s} {x * 1e15:.5f} fF" for s, x in st.items())
                     + (f" (spread {(max(st.values()) / min(st.values()) - 1) * 100:.2f} %)"
                        if len(st) > 1 else ""))
@@ -712,6 +910,16 @@ def report_lines(v):
                 for cp, (lo, hi) in pulls:
                     out.append(f"      {cp.state_name()}: output pulled to {cp.pull} by "
                                f"{R_PULL / 1e3:g} kOhm: {lo:.4f} V with {pin} low, {hi:.4f} V high")
+                for i, cp in enumerate(o.copies):
+                    if cp.pin == pin and cp.output:
+                        lo, hi = o.levels[i]
+                        r, f = o.edges[i][max(o.edges[i])]
+                        out.append(f"      {cp.state_name()}: output released (the written three_state), "
+                                   f"driven by its own source, no load: {abs(lo) * 1e9:.4g} nA at 0 V, "
+                                   f"{abs(hi) * 1e9:.4g} nA at {VDD:g} V (limit {ILEAK * 1e9:g} nA); settled "
+                                   f"edges (judged) rise {r * 1e15:.5f} fF ({(r / o.ac[i] - 1) * 100:+.3f} % of AC), "
+                                   f"fall {f * 1e15:.5f} fF ({(f / o.ac[i] - 1) * 100:+.3f} %)")
+            out += kit_reference(c)
         for r in c.rows:
             out.append("    " + row_line(r).split(" ", 1)[1])
     return out
