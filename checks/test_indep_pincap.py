@@ -1,5 +1,6 @@
-"""Independent input pin capacitance (the specification, section 4.4) of every input pin of every
-cell of every written library.
+"""Independent pin capacitance (the specification, section 4.4) of every input pin of every cell
+of every written library, and of every output the kit gives a capacitance (einvp_2's Z; its
+presence rules, states, figure and planted cases: checks/test_indep_pincap_output.py).
 
 Libraries: conftest's all_libraries() (the merged work/lib/hd_<corner>_<kind>.lib and every
 per-cell work/lib/<corner>/<kind>/<cell>.lib). Every cell a library holds is judged; a cell the
@@ -22,7 +23,10 @@ netlist kind and temperature (all the cell's pins and states as copies in it), a
 once. 150 C lies outside the models' -40 to 125 C range: the 150 C figures extrapolate them.
 
 Judged: the written rise_capacitance and fall_capacitance of each pin each equal the GREATEST of
-the pin's state figures within 0.5 %, and capacitance (their mean) the same.
+the pin's state figures within 0.5 %, and capacitance (their mean) the same. A measured output
+(the kit's tt_100C_1v80 writes a capacitance on it) is judged on its settled edges, in every
+state in which the written three_state releases it (checks/judge_pincap.py's docstring); an
+output the kit writes none on must carry none.
 
 Tolerances (judge_pincap.REL) and why: 0.5 % each.
 - Each edge, once the cell has settled, moves the charge between the two steady states that
@@ -181,7 +185,7 @@ def wrong_pairing(corner, kind, against):
     if not both:
         pytest.fail(f"{path.name} and {other.name} hold no cell in common (or cannot be read)", pytrace=False)
     v = verdict(path, against, sorted(both))
-    if v.problems or any(c.problems for c in v.cells):
+    if v.problems or any(c.own is None for c in v.cells):          # no own figure: cannot run
         pytest.fail(f"{path.name} against the {k} netlist at {t:g} C cannot run:\n"
                     + "\n".join(v.failures()), pytrace=False)
     passed = [(c.cell, r.pin) for c in v.cells for r in c.rows if r.key == "rise_capacitance" and r.ok]
@@ -246,13 +250,16 @@ def settles(ws, d, lim):
 
 
 def edge_figures(owns):
-    """[(cell, pin, state, edge, deviations by window, settle window)] of every copy."""
+    """[(cell, pin, state, edge, deviations by window, settle window)] of every copy: an input
+    copy's against its AC figure, a released output's against its own settled edge (the figure
+    judged; judge_pincap's docstring)."""
     out = []
     for o in owns:
         for i, cp in enumerate(o.copies):
             ws = sorted(o.edges[i])
             for e, (name, key) in enumerate((("rising", "rise_capacitance"), ("falling", "fall_capacitance"))):
-                d = [o.edges[i][w][e] / o.ac[i] - 1 for w in ws]
+                ref = o.edges[i][ws[-1]][e] if cp.output else o.ac[i]
+                d = [o.edges[i][w][e] / ref - 1 for w in ws]
                 out.append((o.cell, cp.pin, cp.state_name(), name, ws, d, settles(ws, d, P.REL[key] / 3)))
     return out
 
@@ -312,12 +319,16 @@ def swap_results(corner, kind):
         if c.own is None or isinstance(cells.get(c.cell), CheckError):
             raise CheckError(f"{path.name} {c.cell}: " + "; ".join(c.problems))
         w = cells[c.cell]
-        own = {p: c.own.states(p) for p in c.own.pins()}
-        for pin in w.inputs:
-            g = P.greatest(own[pin])[1]
-            res = P.judge_values(c.cell, swapped(w.caps, pin), own)
+        caps = dict(w.caps)
+        own = {p: c.own.figures(p) for p in c.own.pins()}
+        if w.output in own and all(k in w.out_caps for k in P.KEYS):
+            caps[w.output] = w.out_caps                  # a measured output carrying all three
+        own = {p: own[p] for p in caps}
+        for pin in caps:
+            g = P.greatest(own[pin]["rise_capacitance"] if isinstance(own[pin], P.KeyStates) else own[pin])[1]
+            res = P.judge_values(c.cell, swapped(caps, pin), own)
             caught = not all(r.ok for r in res if r.pin == pin)
-            out.append((c.cell, pin, swap_gap(w.caps[pin], g), caught))
+            out.append((c.cell, pin, swap_gap(caps[pin], g), caught))
     return out
 
 
@@ -366,10 +377,13 @@ def test_pincap_report_written():
     """work/reports/pin-capacitance.txt: every library, cell and pin against its own netlist and
     temperature (with the savt runs and the ngspice run of each cell), the wrong pairings, the
     swap gaps and the edges."""
-    lines = ["Independent input pin capacitance (the specification, section 4.4): savt's written",
+    lines = ["Independent pin capacitance (the specification, section 4.4): savt's written",
              "values of every input pin of every cell against the greatest over the pin's states of",
              "the checks' own AC figure (checks/judge_pincap.py, checks/decks/pincap.sp) of the",
-             "netlist each library was made from, at the library's corner temperature. Limits:",
+             "netlist each library was made from, at the library's corner temperature; an output",
+             "the kit's tt_100C_1v80 gives a capacitance (einvp_2's Z) against the greatest over the",
+             "states that release it of its settled edges (rise, fall; capacitance their mean), its",
+             "AC figure beside them, and the kit's value as a reference line (not a gate). Limits:",
              "rise 0.5 %, fall 0.5 %, capacitance 0.5 %. 150 C lies outside the models' -40 to",
              "125 C range: the 150 C figures extrapolate the models. Written by",
              "checks/test_indep_pincap.py.", f"ngspice runs: {_rel(folder())} (one per cell, netlist kind "
@@ -718,7 +732,7 @@ def test_pincap_least_written_fails_on_the_written_library(tmp_path):
     base = _base()
     v = verdict(base)
     spread = [(max(c.own.states(p).values()) / min(c.own.states(p).values()) - 1, c, p)
-              for c in v.cells if c.own for p in c.own.pins() if len(c.own.states(p)) > 1]
+              for c in v.cells if c.own for p in c.own.input_pins() if len(c.own.states(p)) > 1]
     if not spread:
         pytest.fail(f"{base.name}: no pin with several states", pytrace=False)
     s, c, pin = max(spread, key=lambda x: x[0])
@@ -746,7 +760,7 @@ def test_pincap_garbled_or_removed_pin_value_fails_alone(tmp_path, what):
     base = _base()
     v = verdict(base)
     c = v.cells[0]
-    pin = c.own.pins()[0]
+    pin = c.own.input_pins()[0]
     if what == "garbled":
         fn = lambda t: _in_pin(t, c.cell, pin, "fall_capacitance", lambda x: "0.00x21")  # noqa: E731
     else:
