@@ -145,7 +145,7 @@ errors). Then pytest runs `checks/`, after the sample run:
 | F-c | `checks/test_fc_long_l.py` | planted fault: L doubled on one nand3_1 device in a copy of the netlist; beta and the arc's delay must move outside tolerance |
 | F-d, F-e, F-f | `checks/test_faults.py`, `checks/faults.py` | planted faults as patches to a copy of savt's code (built with its own target folder, run with the main run's cache for the one cell each touches): rise and fall swapped on xor2_1's A -> X negative_unate arc, nand3_1's A -> Y cell_fall written in ps under the ns unit, clkbuf_8's arc written negative_unate; each must be caught by a value outside 5 % or 2 ps on its arc against the checks' own runs (gate G2's judge; the sense by input edge), and the main run's library must pass there; writes `work/reports/faults-def.txt` |
 | devices | `checks/test_indep_device.py`, `checks/judge_device.py` | every row of savt's `work/yfunc.tsv` (every device as placed and temperature) against the checks' own sweep and own Y-function chain: Vth, Vth2 within 2 mV; beta, theta1, theta2, beta2 within 5 % |
-| pins | `checks/test_indep_pincap.py` | every input pin of every cell of every written library against the greatest, over the states of the other inputs in which the pin has an arc, of the checks' own AC figure of the steady-state charge (`checks/judge_pincap.py`, `checks/decks/pincap.sp`): rise, fall and their mean within 0.5 % (the rise/fall swap is a listed miss on MISSES.md); writes `work/reports/pin-capacitance.txt` |
+| pins | `checks/test_indep_pincap.py`, `checks/test_indep_pincap_output.py` | every input pin of every cell of every written library against the greatest, over the states of the other inputs in which the pin has an arc, of the checks' own AC figure of the steady-state charge (`checks/judge_pincap.py`, `checks/decks/pincap.sp`): rise, fall and their mean within 0.5 % (the rise/fall swap is a listed miss on MISSES.md); an output the kit's tt_100C_1v80 gives a capacitance (einvp_2's Z) must carry all three values and is judged against the greatest, over the states its written three_state releases it in, of its own settled edges' charge beyond the steady leakage (the kit's value a reference line); an output the kit gives none must carry none; writes `work/reports/pin-capacitance.txt` |
 | ngspice, readers | `checks/test_ngspice_wrapper.py`, `checks/test_liberty_readers.py`, `checks/test_planted.py`, `checks/shared/` | the checks' ngspice wrapper fails on every error or warning form ngspice writes; the Liberty readers refuse a duplicate attribute; every planted copy starts with the line saying it is a deliberate test bug |
 | committed files | `checks/test_committed_files.py` | `scripts/clean_tree.sh` and `.ci/run` (with a stand-in `make`) on scratch git repositories: a changed, removed or new file fails; `scripts/refresh_reports.sh` on scratch folders; no check writes into `reports/`; every MISSES.md row has its reason; no work-order words or machine folders in the docs and scripts |
 | same outputs | `checks/test_same_outputs.py` | `scripts/same_outputs.py` on scratch work folders: two runs that differ only in run names and cache entries are the same; a changed value, a file on one side only, or nothing to compare is not |
