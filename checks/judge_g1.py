@@ -5,9 +5,21 @@ What is compared. Every timing group of every output pin of a written cell is ma
 kit's group of that cell by (output pin, related_pin, timing_type, timing_sense); a group of
 either side with no partner, or a key given twice, fails. In each matched group the tables
 cell_rise, cell_fall, rise_transition and fall_transition are compared at every grid point of
-the kit's table: each kit index value must be on the written grid (the written grid holds more
-points, the geometric means between the kit's; those are not compared). The error of a value
-is (written - kit) / |kit|.
+the kit's table: each kit slew index value must be on the written grid (the written grid
+holds more points, the geometric means between the kit's; those are not compared). The error of
+a value is (written - kit) / |kit|.
+
+At the same external load. The load index of both is total_output_net_capacitance, to which
+OpenSTA adds the driver pin's own capacitance (rise_capacitance for a rising output,
+fall_capacitance for a falling one, else capacitance); a kit table value at load index L holds
+for an external load of L less the kit's own pin capacitance. Where an output pin carries a
+capacitance (einvp_2's Z: the kit writes 0.002543 pF, savt its own measured value), the written
+value compared is the written table at the same external load, i.e. at L - C_kit + C_written,
+interpolated linearly in load between the written load index values on the kit's slew row (as
+OpenSTA would look it up for that net); where neither writes one the lookup is L itself, on the
+written grid. A lookup outside the written load axis fails. (Compared at the same index
+instead, einvp_2's tables would differ by the difference of the two pin capacitances, about 1
+fF plain and 2.7 fF extracted: an offset of the index, not of the cell.)
 
 Not compared: the kit writes the rise_transition and fall_transition of einvp_2's
 three_state_disable group (TE -> Z) as scalars 0 (template "scalar", one value 0). A
@@ -163,12 +175,63 @@ def not_compared(kit_group, kind, table):
             and kit_group.type == DISABLE and kind in TRANSITIONS)
 
 
-def cell_errors(written, kit, cell):
+def output_pin_caps(lib, cell):
+    """{output pin: (rise, fall)} in farads of the cell's output pins that carry a capacitance
+    (rise_capacitance and fall_capacitance, each falling back on capacitance); pins that carry
+    none are absent. A rise or fall value without capacitance beside it is a CheckError."""
+    found = table_cell(lib, cell)
+    if found is None:
+        return {}
+    cg, _, _, cunit = found
+    out = {}
+    for p in cg.sub("pin"):
+        if _unquote(p.attr("direction")) != "output":
+            continue
+        vals = {}
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            v = p.attrs.get(key)
+            if v is not None:
+                nums = numbers(v[0], f"{p.path}:{v[1]}")
+                if len(nums) != 1:
+                    raise CheckError(f"{p.path}:{v[1]}: {cell} pin {p.name()} {key} is not one number")
+                vals[key] = nums[0] * cunit
+        if not vals:
+            continue
+        if "capacitance" not in vals:
+            raise CheckError(f"{p.where()}: {cell} pin {p.name()} has a rise or fall capacitance "
+                             f"and no capacitance")
+        out[p.name()] = (vals.get("rise_capacitance", vals["capacitance"]),
+                         vals.get("fall_capacitance", vals["capacitance"]))
+    return out
+
+
+def lookup_load(loads, row, x, where):
+    """The row's value at load x, linear between the neighbouring load index values; x must lie
+    on the axis (relative 1e-9 at its ends)."""
+    lo, hi = loads[0], loads[-1]
+    if x < lo * (1 - 1e-9) or x > hi * (1 + 1e-9):
+        raise CheckError(f"{where}: load {x * 1e12:.7g} pF lies outside the written load axis "
+                         f"{lo * 1e12:.7g}-{hi * 1e12:.7g} pF")
+    j = axis_index(loads, x, rel=1e-9)
+    if j is not None:
+        return row[j]
+    k = next(i for i in range(1, len(loads)) if loads[i] >= x)
+    f = (x - loads[k - 1]) / (loads[k] - loads[k - 1])
+    return row[k - 1] + f * (row[k] - row[k - 1])
+
+
+def rising_kind(kind):
+    return kind in ("cell_rise", "rise_transition")
+
+
+def cell_errors(written, kit, cell, caps=({}, {})):
     """Relative errors of every kit grid point of every matched table of one cell.
 
-    written, kit: lists of TimingGroup. Returns (errors, skipped): errors a list of dicts (cell,
-    group key and name, kind, slew, load, kit, written, err); skipped a list of
-    (group name, kind, why) of the kit tables not compared."""
+    written, kit: lists of TimingGroup; caps: (written, kit) output pin capacitances
+    (output_pin_caps). Returns (errors, skipped): errors a list of dicts (cell, group key and
+    name, kind, slew, load (the kit's index), written_load (where the written table was looked
+    up), kit, written, err); skipped a list of (group name, kind, why) of the kit tables not
+    compared."""
     wk = {g.key: g for g in written}
     kk = {g.key: g for g in kit}
     missing = [kk[k].name() for k in kk if k not in wk]
@@ -202,22 +265,27 @@ def cell_errors(written, kit, cell):
             if isinstance(wt, Scalar):
                 raise CheckError(f"{wt.where}: the written {kind} of {cell} {wg.name()} is a "
                                  f"scalar, the kit's a table")
+            edge = 0 if rising_kind(kind) else 1
+            wc = caps[0].get(key[0], (0.0, 0.0))[edge]
+            kc = caps[1].get(key[0], (0.0, 0.0))[edge]
             for i, s in enumerate(kt.slews):
                 wi = axis_index(wt.slews, s)
                 if wi is None:
                     raise CheckError(f"{wt.where}: {cell} {wg.name()} {kind}: kit slew index "
                                      f"{s * 1e9:.7g} ns is not on the written grid")
                 for j, c in enumerate(kt.loads):
-                    wj = axis_index(wt.loads, c)
-                    if wj is None:
+                    at = c - kc + wc
+                    if wc == 0.0 and kc == 0.0 and axis_index(wt.loads, c) is None:
                         raise CheckError(f"{wt.where}: {cell} {wg.name()} {kind}: kit load "
                                          f"index {c * 1e12:.7g} pF is not on the written grid")
-                    kv, wv = kt.at(i, j), wt.at(wi, wj)
+                    kv = kt.at(i, j)
+                    wv = lookup_load(wt.loads, [wt.at(wi, m) for m in range(len(wt.loads))], at,
+                                     f"{wt.where}: {cell} {wg.name()} {kind}")
                     if kv == 0:
                         raise CheckError(f"{kt.where}: kit value 0 at ({i}, {j}): relative "
                                          f"error undefined")
                     errors.append(dict(cell=cell, group=key, gname=kg.name(), kind=kind,
-                                       slew=s, load=c, kit=kv, written=wv,
+                                       slew=s, load=c, written_load=at, kit=kv, written=wv,
                                        err=(wv - kv) / abs(kv)))
     if not errors:
         raise CheckError(f"{cell}: no value compared")
@@ -259,6 +327,7 @@ class CellResult:
     med: float = None
     ok: bool = False
     problem: str = None          # why the cell could not be judged (a failure)
+    caps: tuple = ({}, {})       # output pin capacitances (written, kit), output_pin_caps
 
 
 @dataclass
@@ -289,7 +358,8 @@ def judge_cell(lib, kit_lib, cell, bound):
         written = cell_groups(lib, cell)
         if written is None:
             raise CheckError(f"{lib.path}: no cell {cell}")
-        r.errors, r.skipped = cell_errors(written, kit, cell)
+        r.caps = (output_pin_caps(lib, cell), output_pin_caps(kit_lib, cell))
+        r.errors, r.skipped = cell_errors(written, kit, cell, r.caps)
         r.med, r.ok = verdict(r.errors, bound)
     except CheckError as e:
         r.problem = str(e)
@@ -549,6 +619,12 @@ def report_lines(v: LibResult, detail=True):
         out.append(f"  {c}: median |error| {r.med * 100:.2f} % over {len(r.errors)} values -> "
                    f"{said}; worst {w['err'] * 100:+.1f} % at "
                    f"{w['gname']} {w['kind']} {_pt(w)}")
+        for pin in sorted(set(r.caps[0]) | set(r.caps[1])):
+            (wr, wf), (kr, kf) = r.caps[0].get(pin, (0.0, 0.0)), r.caps[1].get(pin, (0.0, 0.0))
+            out.append(f"    output {pin}: written rise/fall capacitance {wr * 1e12:.7f}/"
+                       f"{wf * 1e12:.7f} pF, the kit's {kr * 1e12:.7f}/{kf * 1e12:.7f} pF: each "
+                       f"written table looked up at the kit's index {(wr - kr) * 1e12:+.7f} "
+                       f"(rise) / {(wf - kf) * 1e12:+.7f} (fall) pF, the same external load")
         if not detail:
             continue
         out.append("    per table kind: " + ", ".join(f"{k} {m * 100:.2f} %"

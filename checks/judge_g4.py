@@ -21,8 +21,8 @@ from pathlib import Path
 
 from shared.expressions import ExprError, eval_expr, parse_expr   # the checks' expression reader
 from shared.liberty import LibertyError, ToolGroup, parse_liberty_for_tools
-from shared.sta import sta, tcl_quote
-from shared.tools import TCL
+from shared.sta import disable_group_lines, let_disable_warnings, sta, tcl_quote
+from shared.tools import TCL, CheckError
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # The tables a timing group holds by its timing_type (the specification, section 4.4): a
@@ -175,15 +175,25 @@ def static_problems(lib: ToolGroup, path) -> list[str]:
 
 
 # --------------------------------------------------------------------------- G4: reading
+READ_PASSED: dict = {}   # library path -> the Warning 1210 lines g4_read let through (report)
+
+
 def g4_read(lib_path, run: Path) -> list[str]:
     """OpenSTA reads the library: every line it prints must be one of the script's own
-    markers; a warning, an error or any other line is a problem."""
+    markers; a warning, an error or any other line is a problem, but the Warning 1210 ("missing
+    rise_transition." / "missing fall_transition.") at the line of one of the library's
+    three_state_disable groups (shared.sta.let_disable_warnings: section 4.4's form, against
+    section 5.5; MISSES.md holds the row), which is let through and kept in READ_PASSED."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         return [f"{lib_path}: no such library"]
     rc, out, err = sta([f"set lib_file {tcl_quote(lib_path)}",
                         f"source {tcl_quote(TCL / 'g4_read.tcl')}"], run, "g4_read")
     p = []
+    try:
+        out, READ_PASSED[str(lib_path)] = let_disable_warnings(out, {lib_path: disable_group_lines(lib_path)})
+    except CheckError as e:
+        p.append(str(e))
     lines = out.splitlines()
     if rc != 0:
         p.append(f"{lib_path}: sta ended with status {rc}")

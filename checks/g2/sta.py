@@ -20,7 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from shared import tools
-from shared.sta import same_printed, sta_line
+from shared.sta import let_disable_warnings, same_printed, sta_line
 from shared.tools import CheckError, tool
 
 from .library import Library
@@ -242,23 +242,12 @@ class StaResult:
     warnings: tuple = ()  # the Warning 1210 lines let pass (disable_warnings)
 
 
-_MISSING_SLEW = re.compile(r"^Warning 1210: (.+) line (\d+), missing (rise|fall)_transition\.$")
-
-
 def disable_warnings(text, lib: Library):
-    """(text without them, the lines) of OpenSTA's Warning 1210 lines ("missing rise_transition."
-    or "missing fall_transition.") that name the library read (lib.path) at the line of one of
-    its three_state_disable groups (lib.disable_lines): the warning OpenSTA 3.1 gives for the
-    form of section 4.4. Any other line is left in the text (and fails there)."""
-    keep, passed = [], []
-    for line in text.splitlines():
-        m = _MISSING_SLEW.match(line.strip())
-        if (m and Path(m.group(1)).resolve() == Path(lib.path).resolve()
-                and int(m.group(2)) in lib.disable_lines):
-            passed.append(line.strip())
-        else:
-            keep.append(line)
-    return "\n".join(keep) + "\n", tuple(passed)
+    """(text without them, the lines) of OpenSTA's Warning 1210 lines at the line of one of the
+    library's three_state_disable groups (lib.disable_lines): shared.sta.let_disable_warnings,
+    the one message section 4.4's form draws from OpenSTA 3.1. Any other line is left in the
+    text (and fails there)."""
+    return let_disable_warnings(text, {lib.path: lib.disable_lines})
 
 
 def run_sta(lib: Library, folder, cells=None):
