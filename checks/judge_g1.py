@@ -15,9 +15,9 @@ fall_capacitance for a falling one, else capacitance); a kit table value at load
 for an external load of L less the kit's own pin capacitance. Where an output pin carries a
 capacitance (einvp_2's Z: the kit writes 0.002543 pF, savt its own measured value), the written
 value compared is the written table at the same external load, i.e. at L - C_kit + C_written,
-interpolated linearly in load between the written load index values on the kit's slew row (as
-OpenSTA would look it up for that net); where neither writes one the lookup is L itself, on the
-written grid. A lookup outside the written load axis fails. (Compared at the same index
+interpolated linearly in load between the written load index values on the kit's slew row, and
+past the written axis's end along its last interval (as OpenSTA would look it up for that
+net); where neither writes one the lookup is L itself, on the written grid. (Compared at the same index
 instead, einvp_2's tables would differ by the difference of the two pin capacitances, about 1
 fF plain and 2.7 fF extracted: an offset of the index, not of the cell.)
 
@@ -206,16 +206,16 @@ def output_pin_caps(lib, cell):
 
 
 def lookup_load(loads, row, x, where):
-    """The row's value at load x, linear between the neighbouring load index values; x must lie
-    on the axis (relative 1e-9 at its ends)."""
-    lo, hi = loads[0], loads[-1]
-    if x < lo * (1 - 1e-9) or x > hi * (1 + 1e-9):
-        raise CheckError(f"{where}: load {x * 1e12:.7g} pF lies outside the written load axis "
-                         f"{lo * 1e12:.7g}-{hi * 1e12:.7g} pF")
+    """The row's value at load x, linear between the neighbouring load index values, and
+    beyond an end of the axis along its end interval, as OpenSTA extrapolates a table (the kit's
+    last index at the same external load lies 0.9-2.8 fF past savt's last one for einvp_2). A
+    row of fewer than two values is a CheckError."""
+    if len(loads) < 2 or len(row) != len(loads):
+        raise CheckError(f"{where}: a load axis of {len(loads)} values and a row of {len(row)}")
     j = axis_index(loads, x, rel=1e-9)
     if j is not None:
         return row[j]
-    k = next(i for i in range(1, len(loads)) if loads[i] >= x)
+    k = next((i for i in range(1, len(loads)) if loads[i] >= x), len(loads) - 1)
     f = (x - loads[k - 1]) / (loads[k] - loads[k - 1])
     return row[k - 1] + f * (row[k] - row[k - 1])
 
