@@ -690,6 +690,17 @@ def g4_dcalc_run(lib_path, run: Path, cells=None):
     except LibertyError as e:
         return [str(e)], {}
     problems, outputs = [], {}
+    try:
+        disable = {lib_path: disable_group_lines(lib_path)}
+    except CheckError as e:
+        return [str(e)], {}
+
+    def sta_lib(script, name):
+        # OpenSTA reads the library in every run: its Warning 1210 at a disable group's line
+        # (section 4.4's form; g4_read says so) is taken out of what the judge reads.
+        rc, out, err = sta(script, run, name)
+        return rc, let_disable_warnings(out, disable)[0], err
+
     for cell in sorted({t.cell for t in tabs}):
         if cells is not None and cell not in cells:
             continue
@@ -705,9 +716,15 @@ def g4_dcalc_run(lib_path, run: Path, cells=None):
         except LibertyError as e:
             problems.append(f"{lib_path}: {e}")
             continue
-        first = sta(_dcalc_script(lib_path, vfile, [p + (p[2], p[3] - edge_cap(caps[p[1]], p[4]),
-                                                          0.0) for p in pts], DCALC_DIGITS),
-                    run, f"g4_dcalc_{cell}_pass1")
+        # A load index below the pin's own capacitance (and the wire remainder) is a total no
+        # net can have: OpenSTA refuses a negative set_load ("Error 572 ... is not a positive
+        # float", and stops the run), so no run looks it up; the judge checks those points by
+        # below_pin_line.
+        pts = [p for p in pts
+               if p[3] - edge_cap(caps[p[1]], p[4]) - remainder_bound(p[3], edge_cap(caps[p[1]], p[4])) >= 0]
+        first = sta_lib(_dcalc_script(lib_path, vfile, [p + (p[2], p[3] - edge_cap(caps[p[1]], p[4]),
+                                                              0.0) for p in pts], DCALC_DIGITS),
+                        f"g4_dcalc_{cell}_pass1")
         held = held_axis_values(first[1])
         target = {p: held.get(p, (p[2], p[3])) for p in pts}
         applied, search = {}, {}
@@ -717,15 +734,9 @@ def g4_dcalc_run(lib_path, run: Path, cells=None):
             applied[p] = (hs, hc - cap - w, w)
             if cap:
                 search[p] = [0.0, 2 * w]
-        low = [p for p in pts if applied[p][1] < 0]
-        if low:
-            problems.append(f"{lib_path}: {cell} {low[0][1]}: load index {low[0][3]} is below "
-                            f"the pin's own {low[0][4]} capacitance and the wire remainder: no "
-                            f"set_load makes OpenSTA look it up ({len(low)} point(s))")
-            continue
         for k in range(LOOKUP_ROUNDS):
-            outputs[cell] = sta(_dcalc_script(lib_path, vfile, [p + applied[p] for p in pts],
-                                              DCALC_DIGITS), run, f"g4_dcalc_{cell}_{k + 2}")
+            outputs[cell] = sta_lib(_dcalc_script(lib_path, vfile, [p + applied[p] for p in pts],
+                                                  DCALC_DIGITS), f"g4_dcalc_{cell}_{k + 2}")
             sides = lookup_sides(outputs[cell][1], {p: target[p] for p in search})
             off = [p for p in search if sides.get(p, 0) != 0]
             if not off:
@@ -826,6 +837,10 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
                 for j, c in enumerate(t.loads):
                     where = f"{lib_path}:{t.line}: {cell} {t.arc()} {t.kind} at slew {s} load {c}"
                     r = byp.get((t.related, t.pin, s, c, redge))
+                    cap_e = edge_cap(caps[t.pin], redge)
+                    if r is None and c - cap_e - remainder_bound(c, cap_e) < 0:
+                        below_pin_line(t, i, j, caps[t.pin], where, problems, compared)
+                        continue
                     if r is None:
                         problems.append(f"{where}: no report from sta")
                         continue
@@ -884,6 +899,47 @@ def g4_dcalc_judge(lib_path, outputs, corner_temp=None):
                         problems.append(f"{where}: sta {val!r} against written {w!r} "
                                         f"(|d| {abs(val - w):.3g} > tolerance {tol:.3g})")
     return problems, compared
+
+
+# The line G4 checks a load index below the pin's own capacitance against: savt writes such a
+# column (no external load realises it; MISSES.md, "load index values below Z's own
+# capacitance") as the straight line in load through the first two columns above the greater
+# of the pin's rise and fall capacitance. Tolerance: the ten decimals the values are written
+# with, half a unit of the last (LINE_HALF) on the value and on each of the two it is drawn
+# through, those two weighted as the line weighs them (an extrapolation magnifies them), and a
+# relative 1e-9.
+LINE_HALF = 0.5e-10
+LINE_REL = 1e-9
+
+
+BELOW_PIN: dict = {}   # library path -> values judged by below_pin_line (the report says so)
+
+
+def below_pin_line(t, i, j, caps, where, problems, compared):
+    """Judges the written value t.values[i][j], at a load index no set_load reaches, against the
+    straight line through the row's first two load index values above max(rise, fall)
+    capacitance of the pin (caps); fewer than two such columns fails. Appends to compared (the
+    line's value in the place of OpenSTA's; counted in BELOW_PIN) and to problems."""
+    top = max(caps["rise"], caps["fall"])
+    above = [k for k, c in enumerate(t.loads) if c > top]
+    if len(above) < 2:
+        problems.append(f"{where}: fewer than two load index values above the pin's own "
+                        f"capacitance {top}: no line to check the value below it against")
+        return
+    a, b = above[0], above[1]
+    row = t.values[i]
+    want = row[a] + (row[b] - row[a]) * (t.loads[j] - t.loads[a]) / (t.loads[b] - t.loads[a])
+    w = row[j]
+    f = (t.loads[j] - t.loads[a]) / (t.loads[b] - t.loads[a])
+    tol = LINE_HALF * (1 + abs(1 - f) + abs(f)) + LINE_REL * abs(want)
+    compared.append(((t.cell, t.related, t.pin, t.type, t.sense, t.kind, t.slews[i], t.loads[j]),
+                     want, w, tol))
+    lib = where.split(":")[0]
+    BELOW_PIN[lib] = BELOW_PIN.get(lib, 0) + 1
+    if abs(w - want) > tol:
+        problems.append(f"{where}: below the pin's own capacitance {top}: written {w!r}, the "
+                        f"line through the load index values {t.loads[a]} and {t.loads[b]} "
+                        f"gives {want!r} (|d| {abs(w - want):.3g} > {tol:.3g})")
 
 
 def g4_dcalc(lib_path, run: Path, corner_temp=None):

@@ -106,6 +106,17 @@ def g4_results():
         lines.append(f"{lib_id(lib)} (sha256 {hashlib.sha256(lib.read_bytes()).hexdigest()[:12]}, "
                      f"run {rel_run}): read {'clean' if not r['read'] else 'FAIL'}, "
                      f"{len(r['compared'])} values compared -> {'pass' if ok else 'FAIL'}")
+        below = J.BELOW_PIN.get(str(lib), 0)
+        if below:
+            lines.append(f"  {below} of them at load index values below the output pin's own "
+                         f"capacitance: no set_load reaches them (OpenSTA refuses a negative "
+                         f"load), so each is compared with the line through the first two load "
+                         f"index values above it (how savt writes them; MISSES.md)")
+        passed = J.READ_PASSED.get(str(lib), ())
+        if passed:
+            lines.append(f"  read: {len(passed)} warning(s) let through (OpenSTA 3.1 on a "
+                         f"three_state_disable group without transition tables, section 4.4 "
+                         f"against 5.5; MISSES.md): " + "; ".join(passed))
         try:
             tabs, _ = J.tables(parse_liberty_for_tools(lib), lib)
         except LibertyError:
@@ -750,8 +761,8 @@ def test_g4_pin_capacitance_lookup_lands_on_the_index(sta_tool, run_dir, monkeyp
     0.0025, rise 0.0026, fall 0.0024 pF, made up): G4 applies set_load = index - C_rf per
     output edge, and report_dcalc's own total_output_net_capacitance of every Z delay lookup
     (A->Z, the enable and the disable arc, both edges, every grid point) is the load index as
-    OpenSTA holds it; the judge finds nothing else but OpenSTA's two warnings 1210 (their own
-    test below). A planted copy of tcl/g4_dcalc.tcl that gives set_load = index (no wire load)
+    OpenSTA holds it, and the judge finds nothing (OpenSTA's two warnings 1210 at the disable
+    group are let through; their own test below). A planted copy of tcl/g4_dcalc.tcl that gives set_load = index (no wire load)
     makes OpenSTA look up at index + rise_capacitance on the rising edges (^, Z1, 0Z) and
     index + fall_capacitance on the falling ones (v, Z0, 1Z), and the judge fails every
     grid point of every Z table."""
@@ -770,8 +781,8 @@ def test_g4_pin_capacitance_lookup_lands_on_the_index(sta_tool, run_dir, monkeyp
         assert 0 <= wire <= J.remainder_bound(c, caps[rf]), (rf, c, wire)
         assert abs(pin_load + wire - (c - caps[rf])) <= 4 * J.f32_spacing(c), (rf, c, pin_load)
     problems, compared = J.g4_dcalc_judge(copy, {EINVP: outputs[EINVP]})
-    rest = [x for x in problems if not WARN_1210.search(x) and "no sta output for" not in x]
-    assert rest == [] and sum(bool(WARN_1210.search(x)) for x in problems) == 2, problems[:5]
+    rest = [x for x in problems if "no sta output for" not in x]
+    assert rest == [], problems[:5]
     assert len(compared) == sum(len(t.slews) * len(t.loads) for t in tabs)
     print(f"G4 {EINVP} with Z {caps}: {len(got)} delay lookups on the index, "
           f"{len(compared)} values compared, run {run_dir}")
@@ -827,16 +838,27 @@ def test_g4_disable_group_with_a_transition_table_fails(kind, form, tmp_path):
 def test_g4_disable_group_without_transitions_warns(sta_tool, run_dir):
     """OpenSTA 3.1 warns on a timing group with cell tables and no transition table ("Warning
     1210: ... missing rise_transition." and fall_transition), a three_state_disable group
-    included: G4's read fails the real base in the form of section 4.4 with exactly those two
-    warnings, and the same copy with both transition tables put back into the disable group
-    reads clean."""
+    included: OpenSTA prints exactly those two warnings on the real base in the form of section
+    4.4, at the line of its disable group, and G4's read lets exactly those through (listed in
+    READ_PASSED; MISSES.md holds the row, section 4.4 against 5.5). The same two lines taken
+    against another line of the file than the disable group's are not let through (they stay
+    and fail the read); the copy with both transition tables put back reads clean and lets
+    nothing through."""
     base = require_file(formed_copy())
-    read = J.g4_read(base, run_dir)
-    assert len(read) == 2 and all(WARN_1210.search(x) for x in read), read
-    assert {WARN_1210.search(x).group(1) for x in read} == {"rise", "fall"}
+    rc, out, _ = J.sta([f"set lib_file {J.tcl_quote(base)}",
+                        f"source {J.tcl_quote(J.TCL / 'g4_read.tcl')}"], run_dir, "raw_read")
+    raw = [ln for ln in out.splitlines() if WARN_1210.search(ln)]
+    assert len(raw) == 2 and {WARN_1210.search(x).group(1) for x in raw} == {"rise", "fall"}, out
+    lines = J.disable_group_lines(base)
+    assert len(lines) == 1 and all(f" line {min(lines)}, " in x for x in raw), (lines, raw)
+    assert J.g4_read(base, run_dir) == []
+    assert len(J.READ_PASSED[str(base)]) == 2
+    # The same two lines said of another line of the file: not let through.
+    moved, n = J.let_disable_warnings("\n".join(raw), {base: {min(lines) + 1}})
+    assert n == () and moved.strip() == "\n".join(raw)
     text = base.read_text()
     for kind in ("rise_transition", "fall_transition"):
         text = TS.add_disable_transition(text, kind)
     back = planted.write(run_dir / "transitions_back.lib", text,
                          "einvp_2's disable group with its two transition tables put back")
-    assert J.g4_read(back, run_dir) == []
+    assert J.g4_read(back, run_dir) == [] and J.READ_PASSED[str(back)] == ()
