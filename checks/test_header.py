@@ -21,8 +21,8 @@ from pathlib import Path
 import pytest
 
 from shared.liberty import LibertyError, parse_liberty_for_tools
-from shared.sta import sta, tcl_quote
-from shared.tools import numbered_run_folder
+from shared.sta import disable_group_lines, let_disable_warnings, sta, tcl_quote
+from shared.tools import CheckError, numbered_run_folder
 from conftest import (LIB, MADEUP_LIB, REPO, all_libraries, corner_of, lib_id, require_file)
 
 # ------------------------------------------------------------------ expected, from the text
@@ -335,6 +335,12 @@ def sta_setup(setup_file, run, lib=MADEUP_LIB):
     p = []
     if rc != 0:
         p.append(f"sta ended with status {rc}")
+    # OpenSTA's Warning 1210 at a three_state_disable group's line (section 4.4's form; MISSES.md
+    # holds the row against section 5.5) is the one line let through.
+    try:
+        out, _ = let_disable_warnings(out, {lib: disable_group_lines(lib)})
+    except CheckError as e:
+        p.append(str(e))
     p += [f"sta printed: {ln}" for ln in (out + err).splitlines() if ln and ln != "SEC7 end"]
     if "SEC7 end" not in out.splitlines():
         p.append("sta did not finish the set-up script")

@@ -53,17 +53,30 @@ def external_load(cell, total_pf):
     return total_pf - 0.5 * (cr + cf) * 1e12
 
 
+def first_reachable(loads, caps):
+    """The index of the first load index value above the output pin's own capacitance (the
+    greater of rise and fall, F): the load intervals from it on are the ones a net can be looked
+    up in (OpenSTA adds the pin's capacitance to every net, and refuses a negative set_load); the
+    ones below hold values savt does not run (MISSES.md, "load index values below Z's own
+    capacitance"), and G2 places no point there."""
+    top = max(caps)
+    return next((k for k, c in enumerate(loads) if c > top), len(loads))
+
+
 def cell_points(slews, loads, where="cell", caps=(0.0, 0.0)):
     """POINT_PICKS on the cell's axes (s, F): each point the geometric middle of its slew
     interval and the external load whose lookups lie around the geometric middle of its load
     interval (that middle less the mean of the output pin's rise and fall capacitance caps, F),
-    in ns and pF to 4 significant digits."""
-    if len(slews) < 3 or len(loads) < 3:
-        raise CheckError(f"{where}: axes of {len(slews)} slews and {len(loads)} loads; G2 needs 3 of each")
+    in ns and pF to 4 significant digits. The load picks are fractions of the intervals a net
+    can be looked up in (first_reachable on)."""
+    j0 = first_reachable(loads, caps)
+    if len(slews) < 3 or len(loads) - j0 < 3:
+        raise CheckError(f"{where}: axes of {len(slews)} slews and {len(loads) - j0} loads above the "
+                         f"output pin's own capacitance; G2 needs 3 of each")
     shift = 0.5 * (caps[0] + caps[1])
     pts = []
     for fs, fc in POINT_PICKS:
-        i, j = _interval(len(slews), fs), _interval(len(loads), fc)
+        i, j = _interval(len(slews), fs), j0 + _interval(len(loads) - j0, fc)
         pts.append((_sig4(math.sqrt(slews[i] * slews[i + 1]) * 1e9),
                     _sig4((math.sqrt(loads[j] * loads[j + 1]) - shift) * 1e12)))
     return pts

@@ -83,18 +83,19 @@ def run_sta(script, env_extra, folder, name):
     where = f"sta run of {path.name} in {folder}"
     if p.returncode != 0:
         raise CheckError(f"{where} exited with {p.returncode}: {out.strip()[-400:]}")
+    stdout = p.stdout
     lib = env_extra.get("SIMCHECK_LIB")
     if lib is not None:
-        out, _ = let_disable_warnings(out, {lib: disable_group_lines(lib)})
-    for line in out.splitlines():
+        stdout, _ = let_disable_warnings(stdout, {lib: disable_group_lines(lib)})
+    for line in (stdout + "\n" + p.stderr).splitlines():
         if re.match(r"\s*(Error|Warning)\b", line):
             raise CheckError(f"{where}: {line.strip()}")
     for line in p.stderr.splitlines():
         if line.strip():
             raise CheckError(f"{where}: error stream: {line.strip()}")
-    if "SIMCHECK-END" not in p.stdout:
+    if "SIMCHECK-END" not in stdout:
         raise CheckError(f"{where} stopped before its end (no SIMCHECK-END line)")
-    return p.stdout
+    return stdout
 
 
 def tcl_quote(s: str) -> str:
