@@ -232,7 +232,7 @@ fn characterise(
     let max_capacitance = limits::output_max_capacitance(spec, &timings, max_transition)?;
     let cell = Cell {
         name: spec.name.to_string(),
-        note: note::cell_note(spec, corner, kind, &run, &job.origins(), &grid, &pin_point),
+        note: note::cell_note(spec, corner, kind, &run, &job.origins(), &grid, &pin_point, sub),
         area: crate::layoutview::area(&kit.hd_mag(&spec.name), &kit.magic_dir())?,
         footprint: limits::cell_footprint(&spec.name)?,
         pg_pins: spec.supplies.iter().map(|(n, t, _)| PgPin { name: n.to_string(), pg_type: t.to_string() }).collect(),
@@ -248,5 +248,5 @@ fn characterise(
         }],
     };
     job.say_bound_use();
-    Ok((cell, tsv.text, report::cell_part(spec, corner, kind, &run, &states, &note::three_state_text(spec, &grid))))
+    Ok((cell, tsv.text, report::cell_part(spec, corner, kind, &run, &states, &note::three_state_text(spec, &grid, sub))))
 }

@@ -5,15 +5,18 @@
 //! models' range (`three_state_text`, also in the cell report). Imports the settings it states.
 use super::corners::Corner;
 use super::grid::Grid;
+use super::instance::drivers;
 use super::judge::SETTLE_TOL;
 use super::pincap::PinPoint;
 use super::spec::{ArcKind, CellSpec};
 use super::transient::{DISABLE_FRACTION, DISABLE_HOLD, R_PULL};
 use crate::liberty;
+use crate::netlist::Subckt;
 
 /// The note of `spec` characterised at `corner` on the `kind` netlist by run `run` (waveforms
 /// made by `origins`).
-pub fn cell_note(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, origins: &str, grid: &Grid, pin_point: &PinPoint) -> String {
+#[allow(clippy::too_many_arguments)]
+pub fn cell_note(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, origins: &str, grid: &Grid, pin_point: &PinPoint, sub: &Subckt) -> String {
     let (th, slews, loads) = (&grid.th, &grid.slews, &grid.loads);
     let netlist_said = match kind {
         "plain" => "plain netlist (the kit's hd SPICE netlist)".to_string(),
@@ -55,7 +58,7 @@ pub fn cell_note(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, origin
              table point holds the greatest value over them (each state's values: the cell's TSV).",
         );
     }
-    let three = three_state_text(spec, grid);
+    let three = three_state_text(spec, grid, sub);
     if !three.is_empty() {
         note.push('\n');
         note.push_str(&three);
@@ -72,7 +75,7 @@ pub fn cell_note(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, origin
 /// How the three-state groups and the output's own capacitance were measured (the
 /// specification, section 4.4), as the library note and the cell report state it; empty for a
 /// cell with neither.
-pub fn three_state_text(spec: &CellSpec, grid: &Grid) -> String {
+pub fn three_state_text(spec: &CellSpec, grid: &Grid, sub: &Subckt) -> String {
     let th = &grid.th;
     let mut s = String::new();
     if spec.groups.iter().any(|g| g.kind != ArcKind::Combinational) {
@@ -84,7 +87,11 @@ pub fn three_state_text(spec: &CellSpec, grid: &Grid) -> String {
              currents of the devices on the output that drive that level; delay from the pin's {} % crossing to\n\
              the last time that current falls through {} % of its value before the edge (flat in load: the\n\
              held output does not see the load). cell_rise is 0 -> Z, cell_fall 1 -> Z; no transition tables\n\
-             (a released output has no driven edge).",
+             (a released output has no driven edge). Why: held at a tenth of the supply the drivers stay in\n\
+             their linear region, as when they hold the rail, and carry tens of uA, far above what the pin's\n\
+             ramp couples through the stack's middle node (held at 1 % of the supply, that coupling moved the\n\
+             release by 150-280 ps at the slowest slew in probe runs); at a tenth of its enabled current the\n\
+             stack is released.",
             R_PULL / 1e3,
             th.output_rise * 100.0,
             th.slew_lower_rise * 100.0,
@@ -92,6 +99,14 @@ pub fn three_state_text(spec: &CellSpec, grid: &Grid) -> String {
             DISABLE_HOLD * 100.0,
             th.input_fall * 100.0,
             DISABLE_FRACTION * 100.0,
+        ));
+        let names = |high: bool| {
+            drivers(sub, spec, high).map(|ds| ds.iter().map(|d| d.instance_name()).collect::<Vec<_>>().join(" ")).unwrap_or_default()
+        };
+        s.push_str(&format!(
+            "\nDrivers in this netlist: {} to VPWR (1 -> Z), {} to VGND (0 -> Z).",
+            names(true),
+            names(false)
         ));
     }
     if grid.own != (0.0, 0.0) {
