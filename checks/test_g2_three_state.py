@@ -134,9 +134,18 @@ def test_an_external_load_not_positive_fails(tmp_path):
     c = _lib(tmp_path).cells[EINVP]
     with pytest.raises(CheckError, match="external load that is not positive"):
         G.check_point(c, (c.points[0][0], -0.0001))
-    big = dataclasses.replace(c, cap_rise=0.02e-12, cap_fall=0.02e-12)
-    with pytest.raises(CheckError, match="not positive"):
-        G.check_points(big, G.cell_points(big.slews, big.loads, big.where, (big.cap_rise, big.cap_fall)))
+    # A pin capacitance above some load index values: the points go to the intervals above it
+    # (no net is looked up below the pin's own capacitance) and pass; one above all but two
+    # index values leaves no three to place them in.
+    above = [x for x in c.loads if x > 0.02e-12]
+    assert 3 <= len(above) < len(c.loads)
+    mid = dataclasses.replace(c, cap_rise=0.02e-12, cap_fall=0.019e-12)
+    pts = G.cell_points(mid.slews, mid.loads, mid.where, (mid.cap_rise, mid.cap_fall))
+    G.check_points(mid, pts)
+    assert all(c_pf * 1e-12 + 0.019e-12 > above[0] for _, c_pf in pts), pts
+    big = dataclasses.replace(c, cap_rise=c.loads[-3], cap_fall=c.loads[-3])
+    with pytest.raises(CheckError, match="G2 needs 3 of each"):
+        G.cell_points(big.slews, big.loads, big.where, (big.cap_rise, big.cap_fall))
 
 
 # --------------------------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 //! the library name. The grid is the index axes of the cell's timing tables in the kit file of
 //! the corner's grid reference (tt_100C_1v80 for both corners); only axes are read. savt adds
 //! the geometric mean between each pair of neighbouring index values (`REFINE`), and two in the
-//! slew axis's last interval (`REFINE_LAST_SLEW`), so a 7x7 kit grid is written as 14x13. How
+//! slew axis's last interval (`REFINE_LAST_SLEW`), so a 7x7 kit grid is written as 15x13. How
 //! close OpenSTA's interpolation of the written grid comes to direct runs between its points is
 //! gate G2's to judge (section 5.3); its report (reports/g2-unseen.txt) gives the figures with
 //! the runs that made them.
@@ -27,9 +27,12 @@ pub const REFINE: usize = 1;
 /// Points inserted in the last interval of the slew axis instead: where the slowest input ramps
 /// make an enabled output move before the input's 50 % crossing, the delay bends most (einvp_2's
 /// three_state_enable cell_fall runs from +21 ps to -39 ps across the kit's last interval at the
-/// lightest loads), and one inserted point left OpenSTA's interpolation 2.2-2.35 ps from the
-/// checks' runs, past gate G2's 2 ps (checks run work/checks/g2-20261217-155251-27334).
-pub const REFINE_LAST_SLEW: usize = 2;
+/// lightest loads). One inserted point left OpenSTA's interpolation 2.2-2.35 ps from the checks'
+/// runs, past gate G2's 2 ps (checks run work/checks/g2-20261217-155251-27334); two left it 2.88
+/// ps (limit 2.37 ps) and 3.86 ps (limit 3.13 ps) off at hot150 once the tables were run at the
+/// index less Z's own capacitance, the loads lighter (checks run
+/// work/checks/g2-20261218-021706-13965); three are inserted.
+pub const REFINE_LAST_SLEW: usize = 3;
 /// Maximum time step = the faster edge / this.
 pub const STEPS_PER_EDGE: f64 = 10.0;
 /// Delay before the first ramp (s).

@@ -144,10 +144,10 @@ errors). Then pytest runs `checks/`, after the sample run:
 | S1 | `tests/synthetic.rs` | four B-source devices (`tests/cases/synth_s1_*.sp`: theta2 = 0; theta2 > 0; a pfet; theta1 < 0 with theta2 > 0) through the same sweep and extraction: the threshold within 2 mV (Vth where theta2 = 0, Vth2 where theta2 > 0), beta (beta2) and theta1 within 5 %; a current doubled or VDS read in mV is caught by value |
 | N2 | `checks/test_n2_layout.py` | Magic extraction and Netgen LVS of every listed cell (a match with symmetries resolved by property, pin and net name is a match); changed copies of the extracted netlists must fail |
 | entry types | `checks/test_entry_types.py` | each written cell's `function` and `three_state` against a DC truth table of its netlist over every input state, and each timing group's sense against the direction the output moves there (own deck `checks/decks/truth_dc.sp`, own code `checks/judge_entry.py`); writes `work/reports/entry-types.txt` |
-| G1 | `checks/test_g1_kit.py`, `checks/judge_g1.py` | every cell of the tt100 libraries (merged and per cell) against the kit's `tt_100C_1v80`, each timing group matched by related pin, type and sense: median \|error\| per cell and per library at most 25 % plain, 10 % extracted (einvp_2's three_state_disable transitions, scalars 0 in the kit, not compared); an extracted cell that misses is on `lists/extracted-left-out.txt` (left out of both extracted libraries by `make libs`) and on MISSES.md; writes `work/reports/g1-kit-median.txt` |
+| G1 | `checks/test_g1_kit.py`, `checks/judge_g1.py` | every cell of the tt100 libraries (merged and per cell) against the kit's `tt_100C_1v80`, each timing group matched by related pin, type and sense: median \|error\| per cell and per library at most 25 % plain, 10 % extracted, each value at the same external load (where an output writes its own capacitance, einvp_2's Z, the written table is looked up at the kit's index less the kit's pin capacitance plus the written one, as OpenSTA would; the kit's three_state_disable transitions, scalars 0, not compared); an extracted cell that misses is on `lists/extracted-left-out.txt` (left out of both extracted libraries by `make libs`) and on MISSES.md; writes `work/reports/g1-kit-median.txt` |
 | G2 | `checks/test_g2_unseen.py`, `checks/test_g2_three_state.py`, `checks/judge_g2.py` (code in `checks/g2/`) | every cell, timing group and table kind of each library (a three_state_disable group: cell_rise and cell_fall only; a transition table there fails): own ngspice runs (`checks/decks/g2_cells.sp`, sensitising states from the written function, the greatest over them; a disable copy's output held at 10 % of VDD from its enabled level, its delay to the release of the driving devices found from the netlist) of the netlist it was made from, at its temperature, at five off-grid (slew, external load) points per cell on its own axes, against OpenSTA's `report_dcalc` (its lookups at the external load plus the output pin's rise or fall capacitance): worst error at most 5 % or 2 ps per arc kind and table kind; wrong-netlist and wrong-temperature controls; planted three-state cases on copies of the tt100 plain library; writes `work/reports/g2-unseen.txt` |
 | G3 | `checks/test_g3_path.py`, `checks/judge_g3.py` | three nand3_1 in a chain, and once a library holds more than one cell kind a path through every kind it holds (side inputs tied to sensitising states), OpenSTA (set-up of section 7, `tcl/setup_sec7.tcl`) against one ngspice transient of the netlist each library was made from (`checks/decks/g3_path.sp`), at its temperature, on all four libraries: at most 10 % on each edge of each path; wrong-netlist and wrong-temperature controls (the latter a listed miss on MISSES.md) |
-| G4 | `checks/test_g4_sta.py`, `checks/judge_g4.py` | OpenSTA reads each library with no message, and `report_dcalc` equals the written value at every grid point of every table of every timing group (each matched to OpenSTA's arc set of its type and sense; three-state arcs by their `Z1`/`Z0` and `0Z`/`1Z` edges; a three_state_disable group holds cell_rise and cell_fall only, a transition table there fails; set_load is the load index less the output pin's own rise or fall capacitance, which OpenSTA adds to the net, and the lookup must land on the index); the groups are those the written function and three_state imply; writes `work/reports/g4-sta.txt` |
+| G4 | `checks/test_g4_sta.py`, `checks/judge_g4.py` | OpenSTA reads each library with no message but its Warning 1210 at a three_state_disable group's line (section 4.4 against 5.5: let through in G2, G3 and G4 and listed; MISSES.md), and `report_dcalc` equals the written value at every grid point of every table of every timing group (each matched to OpenSTA's arc set of its type and sense; three-state arcs by their `Z1`/`Z0` and `0Z`/`1Z` edges; a three_state_disable group holds cell_rise and cell_fall only, a transition table there fails; set_load is the load index less the output pin's own rise or fall capacitance, which OpenSTA adds to the net, and the lookup must land on the index; an index below the pin's own capacitance, which no set_load reaches, is checked against the line through the first two index values above it, as savt writes it); the groups are those the written function and three_state imply; writes `work/reports/g4-sta.txt` |
 | G5 | `checks/test_g5_yosys.py`, `checks/judge_g5.py` | Yosys maps a small design (a 4-bit ALU slice; a three-state design where einvp_2 is held) onto each library, using every cell kind it holds; a SAT miter proves the mapped netlist equal to the design; writes `work/reports/g5-yosys.txt` |
 | header | `checks/test_header.py` | the written header, corner and STA set-up against the specification's values |
 | limits, area | `checks/test_cell_limits.py` | every cell of every written library: every pin's max_transition is the header's default_max_transition; the output's max_capacitance recomputed from every written transition table of the output, no group left out (own interpolation; a three_state_disable group holds none); area and cell_footprint against the kit's GDS view read with KLayout; writes `work/reports/cell-limits.txt` |
