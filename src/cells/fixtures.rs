@@ -133,13 +133,24 @@ pub fn pin_block(p: &PinPoint, q: &[(f64, f64, f64, f64)], stop: f64) -> wrdata:
     wrdata::Block { names, cols }
 }
 
+/// einvp_2's specification as the kit's Liberty has it (made up here: pins, function,
+/// three_state, groups).
+pub fn einvp2() -> CellSpec {
+    let g = [("A", "negative_unate", "combinational"), ("TE", "positive_unate", "three_state_enable"), ("TE", "negative_unate", "three_state_disable")];
+    spec_of(&lib_of("sky130_fd_sc_hd__einvp_2", &["A", "TE"], "Z", "(!A)", Some("(TE')"), &g), "sky130_fd_sc_hd__einvp_2").unwrap()
+}
+
 /// Runs `f` on a job on the kit's nand3_1 at hot150 (plain netlist), with a runner in a scratch
 /// folder `savt-cells-<tag>-<pid>` under the system's temporary folder, removed afterwards.
 pub fn with_nand3_job(tag: &str, f: impl FnOnce(&Job)) {
+    with_kit_job(nand3(), tag, f)
+}
+
+/// As `with_nand3_job`, on the kit's subcircuit of `spec`'s cell.
+pub fn with_kit_job(spec: CellSpec, tag: &str, f: impl FnOnce(&Job)) {
     let kit = Kit::open(None, "sky130A", None, None).expect("the kit ($PDK_ROOT/sky130A) is needed");
     let nl = netlist::read_spice(&kit.hd_netlist).unwrap();
-    let sub = nl.get("sky130_fd_sc_hd__nand3_1").unwrap();
-    let spec = nand3();
+    let sub = nl.get(&spec.name).unwrap();
     let work = std::env::temp_dir().join(format!("savt-cells-{tag}-{}", std::process::id()));
     let runner = Runner::new(&work, "test").unwrap();
     let job = Job {

@@ -6,8 +6,9 @@
 //! its units); the corner's temperature and supply go into `nom_*`, `operating_conditions` and
 //! the library name. The grid is the index axes of the cell's timing tables in the kit file of
 //! the corner's grid reference (tt_100C_1v80 for both corners); only axes are read. savt adds
-//! the geometric mean between each pair of neighbouring index values (`REFINE`), and two in the
-//! slew axis's last interval (`REFINE_LAST_SLEW`), so a 7x7 kit grid is written as 15x13. How
+//! the geometric mean between each pair of neighbouring slew index values (`REFINE`), three in
+//! the slew axis's last interval (`REFINE_LAST_SLEW`) and two between load index values
+//! (`REFINE_LOAD`), so a 7x7 kit grid is written as 15x19. How
 //! close OpenSTA's interpolation of the written grid comes to direct runs between its points is
 //! gate G2's to judge (section 5.3); its report (reports/g2-unseen.txt) gives the figures with
 //! the runs that made them.
@@ -22,8 +23,18 @@ use crate::liberty::{self, header::Header};
 use crate::measure::Thresholds;
 use std::path::Path;
 
-/// Points inserted between neighbouring kit index values (geometrically spaced).
+/// Points inserted between neighbouring kit index values (geometrically spaced): one between
+/// slews, `REFINE_LOAD` between loads.
 pub const REFINE: usize = 1;
+/// Points inserted between neighbouring load index values. A delay that bends with the load
+/// (einvp_2's three_state_enable cell_fall at the slowest slews: the output falls while TE is
+/// still rising, its time growing about as the cube root of the load, 35 ps to 106 ps across one
+/// refined interval at hot150 extracted) left OpenSTA's interpolation 3.49 ps below the checks'
+/// run (limit 2.94 ps) at hot150 extracted and 2.33 ps (limit 2 ps) at tt100 plain with one
+/// inserted point, once the tables were run at the index less Z's own capacitance (checks run
+/// work/checks/g2-20261218-022808-15776: the corner values agreed within 0.23 ps, the bilinear
+/// interpolation did not); two are inserted.
+pub const REFINE_LOAD: usize = 2;
 /// Points inserted in the last interval of the slew axis instead: where the slowest input ramps
 /// make an enabled output move before the input's 50 % crossing, the delay bends most (einvp_2's
 /// three_state_enable cell_fall runs from +21 ps to -39 ps across the kit's last interval at the
@@ -69,7 +80,7 @@ impl Grid {
         }
         let (kit_slews, kit_loads) = liberty::axes::timing_axes(grid_lib, grid_path, &spec.name, &spec.output)?;
         let slews = refine_last(&kit_slews, REFINE, REFINE_LAST_SLEW);
-        let loads = refine(&kit_loads, REFINE);
+        let loads = refine(&kit_loads, REFINE_LOAD);
         Ok(Grid { slews, loads, th, ts, cs, own: (0.0, 0.0) })
     }
 

@@ -100,7 +100,7 @@ impl Job<'_> {
                         if c.value { "VPWR" } else { "VGND" }
                     );
                     let names: Vec<String> = ds.iter().map(|d| d.instance_name()).collect();
-                    fill.push(("hold", format!("{hold}")));
+                    fill.push(("hold", sci(hold)));
                     fill.push(("hold_what", hold_what));
                     fill.push(("drivers", names.join(" ")));
                     let ids: Vec<String> = ds.iter().map(|d| drain_current(&tag, d)).collect();
@@ -212,6 +212,30 @@ mod tests {
             assert!(t.contains("compose vloadr values 1.0000000000e-15 1.0000000000e-15 0\n"), "{t}");
             assert!(t.contains("alter ca_0_0l $&pcf\n") && t.contains("alter ca_0_0h $&pcr\n"), "{t}");
             assert!(t.contains("  if nt ge pb\n"));
+        });
+    }
+
+    #[test]
+    fn a_disable_copy_holds_its_output_and_writes_its_drivers_current() {
+        with_kit_job(einvp2(), "deck-disable", |job| {
+            let d = job.deck("t", &[point(1e-12)]).unwrap();
+            let t = &d.text;
+            // TE's disable copies: A=1 (0 -> Z) held at 10 % of 1.8 V, A=0 (1 -> Z) at 90 %.
+            let dis: Vec<_> = job.spec.copies.iter().filter(|c| c.kind == ArcKind::Disable).collect();
+            assert_eq!(dis.len(), 2);
+            for c in dis {
+                let (hold, ids) = if c.value { ("1.6200000000e0", ["x2", "x6"]) } else { ("1.8000000000e-1", ["x4", "x9"]) };
+                let model = if c.value { "pfet_01v8_hvt" } else { "nfet_01v8" };
+                assert!(t.contains(&format!("Vh{0} out_{0} 0 {hold}\n", c.tag)), "{t}");
+                let v: Vec<String> = ids.iter().map(|x| format!("@m.x{}.{x}.msky130_fd_pr__{model}[id]", c.tag)).collect();
+                assert!(t.contains(&format!("  let idrv_{} = abs({}) + abs({})\n", c.tag, v[0], v[1])), "{t}");
+                assert!(t.contains(&format!(" {} {}", v[0], v[1])) && t.contains("  save all @m."), "{t}");
+                assert!(t.contains(&format!("v(in_{0}) v(out_{0}) idrv_{0}", c.tag)), "{t}");
+            }
+            // The currents are formed after the transient and before they are written.
+            let (l, w) = (t.find("  let idrv_").unwrap(), t.find("  wrdata tran.dat").unwrap());
+            assert!(t.find("  tran $&pm").unwrap() < l && l < w);
+            assert!(!t.contains("{{"));
         });
     }
 }
