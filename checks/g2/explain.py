@@ -29,10 +29,8 @@ def corners(cell, point):
 
 
 def run_points(cell, pts):
-    """The corner points as the runs take them: (slew ns, external load pF), the external load to
-    4 significant digits as every G2 point's (ngspice echoes the load it ran with 6 digits, which
-    the check compares with the point's)."""
-    return [(s, float(f"{external_load(cell, c):.4g}")) for s, c in pts]
+    """The corner points as the runs take them: (slew ns, external load pF)."""
+    return [(s, external_load(cell, c)) for s, c in pts]
 
 
 def explain_plans(lib: Library, items, sim_kind, most=3):

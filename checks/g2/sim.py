@@ -17,6 +17,7 @@ from .process import run_process
 from .settings import VDD
 
 START_TOL = 0.01       # x VDD: a combinational output at its rail when the edge starts
+ECHO_REL = 5e-6        # the relative precision of a load ngspice echoes (6 significant digits)
 FLOAT_TOL = 0.05       # x VDD: an enable copy's floating output at its pull's rail then
 END_TOL = 0.02         # x VDD: a driven output at its new rail at the end of the transient
 DRIVE_MIN = 1e-6       # A: a disable copy's driving current before the edge at least this (its
@@ -106,7 +107,10 @@ def parse_sim(out, plan: Plan, trans, where="ngspice output"):
             ci = cidx[job.cell]
             want = plan.cells[ci].points[k][1] * 1e-12
             got = loads.pop(f"{ci}_{j}", None)
-            if got is None or abs(got - want) > 1e-6 * want:
+            # ngspice echoes the load with 6 significant digits: half a unit of the last is at
+            # most 5e-6 of the value (a point's own load has 4 digits and comes back exact; an
+            # explain run's corner load, a table index less the pin's capacitance, does not)
+            if got is None or abs(got - want) > ECHO_REL * want:
                 raise CheckError(f"{here}: {job_label(plan.cells[ci], job)}: load {got} F as it ran, "
                                  f"not the point's {want:g} F")
         if loads:
