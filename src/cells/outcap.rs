@@ -25,11 +25,11 @@
 use super::grid::Grid;
 use super::job::Job;
 use super::judge::SETTLE_TOL;
-use super::pincap::{output_copies, PinCharge, PinCopy, PinPoint, PINCAP_CQ};
+use super::pincap::{charge_column, charge_times, output_copies, PinCharge, PinCopy, PinPoint, PINCAP_CQ};
 use super::spec::{state_text, CellSpec};
 use super::tsv::Tsv;
 use crate::bail;
-use crate::error::{first_few, Error, Result};
+use crate::error::{first_few, Result};
 use crate::measure;
 use crate::sim::wrdata;
 
@@ -101,18 +101,11 @@ pub fn edge_charge(t: &[f64], q: &[f64], t0: f64, t1: f64) -> (f64, f64) {
 /// `rest_*` fields hold what the second half of each hold moved beyond the leakage (the
 /// settling, `PinCharge::settled`).
 pub fn judge_outcap(copies: &[PinCopy], p: &PinPoint, b: &wrdata::Block, origin: &str) -> Result<Vec<PinCharge>> {
-    let col = |n: &str| -> Result<&[f64]> {
-        b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
-    };
-    let t = col("time")?;
-    let end = *t.last().ok_or_else(|| Error(format!("{origin}: no time point")))?;
-    if (end - p.t_stop()).abs() > 1e-6 * p.t_stop() {
-        bail!("{origin}: the run ends at {end:.6e} s, not at its stop time {:.6e} s", p.t_stop());
-    }
+    let t = charge_times(b, p, origin)?;
     let mut out = Vec::new();
     for pc in copies {
         let q = |copy: &str| -> Result<Vec<f64>> {
-            Ok(col(&format!("v(q_{}{copy})", pc.tag))?.iter().map(|v| v * PINCAP_CQ).collect())
+            Ok(charge_column(b, &format!("v(q_{}{copy})", pc.tag), origin)?.iter().map(|v| v * PINCAP_CQ).collect())
         };
         let (rise, rise_half) = edge_charge(t, &q("l")?, p.t_first(), p.t_second());
         let (fall, fall_half) = edge_charge(t, &q("h")?, p.t_first(), p.t_second());

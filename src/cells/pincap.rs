@@ -123,41 +123,29 @@ impl Job<'_> {
                     )?,
                     None => String::new(),
                 };
-                if pc.output {
-                    copies.push_str(&fill_template(
-                        "cell_pincap_output.sp",
-                        &[
-                            ("pin", pc.pin.clone()),
-                            ("start", start.to_string()),
-                            ("ties", ties.clone()),
-                            ("copy", copy.clone()),
-                            ("pwl", pwl),
-                            ("nodes", connect(self.sub, self.spec, &pc.pin, &pc.state, &copy)?),
-                            ("cell", self.sub.name.clone()),
-                            ("cq", sci(PINCAP_CQ)),
-                            ("t_open", sci(0.5 * T_DELAY)),
-                            ("t_opened", sci(0.6 * T_DELAY)),
-                        ],
-                    )?);
-                    vectors.push(format!("v(q_{copy})"));
-                    continue;
-                }
-                copies.push_str(&fill_template(
-                    "cell_pincap_copy.sp",
-                    &[
-                        ("pull", pull),
-                        ("pin", pc.pin.clone()),
-                        ("start", start.to_string()),
-                        ("ties", ties.clone()),
-                        ("copy", copy.clone()),
-                        ("pwl", pwl),
-                        ("nodes", connect(self.sub, self.spec, &pc.pin, &pc.state, &copy)?),
-                        ("cell", self.sub.name.clone()),
-                        ("cload", sci(p.c)),
-                        ("cq", sci(PINCAP_CQ)),
-                        ("rq", sci(PINCAP_RQ)),
-                    ],
-                )?);
+                let mut fill = vec![
+                    ("pin", pc.pin.clone()),
+                    ("start", start.to_string()),
+                    ("ties", ties.clone()),
+                    ("copy", copy.clone()),
+                    ("pwl", pwl),
+                    ("nodes", connect(self.sub, self.spec, &pc.pin, &pc.state, &copy)?),
+                    ("cell", self.sub.name.clone()),
+                    ("cq", sci(PINCAP_CQ)),
+                ];
+                // The output's own copies (`outcap`): no load, no pull, an integrator that a
+                // switch holds at zero until just before the ramp.
+                let template = if pc.output {
+                    fill.push(("t_open", sci(0.5 * T_DELAY)));
+                    fill.push(("t_opened", sci(0.6 * T_DELAY)));
+                    "cell_pincap_output.sp"
+                } else {
+                    fill.push(("pull", pull));
+                    fill.push(("cload", sci(p.c)));
+                    fill.push(("rq", sci(PINCAP_RQ)));
+                    "cell_pincap_copy.sp"
+                };
+                copies.push_str(&fill_template(template, &fill)?);
                 vectors.push(format!("v(q_{copy})"));
             }
         }
@@ -391,21 +379,29 @@ impl PinCharge {
     }
 }
 
-/// Measures every pin copy of one pin charge run from its waveform block (columns `time` and
-/// `v(q_<tag>l)`, `v(q_<tag>h)`, the integrators of the copies starting low and high).
-pub fn judge_pincap(copies: &[PinCopy], p: &PinPoint, b: &wrdata::Block, origin: &str) -> Result<Vec<PinCharge>> {
-    let col = |n: &str| -> Result<&[f64]> {
-        b.col(n).ok_or_else(|| Error(format!("{origin}: no column '{n}' (columns: {})", b.names.join(" "))))
-    };
-    let t = col("time")?;
+/// A column of a pin charge run's waveform block, or an error naming the file and the columns.
+pub fn charge_column<'a>(b: &'a wrdata::Block, name: &str, origin: &str) -> Result<&'a [f64]> {
+    b.col(name).ok_or_else(|| Error(format!("{origin}: no column '{name}' (columns: {})", b.names.join(" "))))
+}
+
+/// The time column of a pin charge run, which must end at the point's stop time.
+pub fn charge_times<'a>(b: &'a wrdata::Block, p: &PinPoint, origin: &str) -> Result<&'a [f64]> {
+    let t = charge_column(b, "time", origin)?;
     let end = *t.last().ok_or_else(|| Error(format!("{origin}: no time point")))?;
     if (end - p.t_stop()).abs() > 1e-6 * p.t_stop() {
         bail!("{origin}: the run ends at {end:.6e} s, not at its stop time {:.6e} s", p.t_stop());
     }
+    Ok(t)
+}
+
+/// Measures every pin copy of one pin charge run from its waveform block (columns `time` and
+/// `v(q_<tag>l)`, `v(q_<tag>h)`, the integrators of the copies starting low and high).
+pub fn judge_pincap(copies: &[PinCopy], p: &PinPoint, b: &wrdata::Block, origin: &str) -> Result<Vec<PinCharge>> {
+    let t = charge_times(b, p, origin)?;
     let mut out = Vec::new();
     for pc in copies {
         let q = |copy: &str| -> Result<(f64, f64, f64)> {
-            let v = col(&format!("v(q_{}{copy})", pc.tag))?;
+            let v = charge_column(b, &format!("v(q_{}{copy})", pc.tag), origin)?;
             let at = |x: f64| measure::value_at(t, v, x) * PINCAP_CQ;
             Ok((at(p.t_first()), at(p.t_second()), v[v.len() - 1] * PINCAP_CQ))
         };
