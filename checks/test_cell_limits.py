@@ -685,22 +685,6 @@ def _need_einvp():
         pytest.fail(f"{base()} holds no {EINVP}: its three-state groups cannot be planted", pytrace=False)
 
 
-def _set_value(text, t, i, j, new):
-    """The text with table t's value at row i, column j replaced (savt's layout: one row of
-    values per line, from the `values (` line on)."""
-    lines = text.splitlines(keepends=True)
-    k = t.line - 1
-    while "values" not in lines[k]:
-        k += 1
-    q = re.findall(r'"([^"]*)"', lines[k + i])
-    assert len(q) == 1, lines[k + i]
-    nums = [x.strip() for x in q[0].split(",")]
-    assert float(nums[j]) == t.values[i][j]
-    nums[j] = f"{new:.10f}"
-    lines[k + i] = lines[k + i].replace(q[0], ", ".join(nums))
-    return "".join(lines)
-
-
 @pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
 @pytest.mark.parametrize("side,fails", [(1, True), (-1, False)])
 def test_enable_transition_past_max_transition_moves_the_limit(tmp_path, kind, side, fails):
@@ -719,7 +703,7 @@ def test_enable_transition_past_max_transition_moves_the_limit(tmp_path, kind, s
     j = max(k for k, c in enumerate(t.loads) if c < mc - 100 * LIMIT_TOL)
     assert j >= 1 and t.values[i][j] < dmt - 10 * LIMIT_TOL, (i, j, t.values[i][j])
     new = dmt + side * 10 * LIMIT_TOL
-    p = _planted(base(), tmp_path, lambda x: _set_value(x, t, i, j, new),
+    p = _planted(base(), tmp_path, lambda x: TS.replace_table_value(x, t, i, j, new),
                  f"{EINVP} three_state_enable {kind} at slew {t.slews[i]}, load {t.loads[j]} "
                  f"set to {new:.10f}")
     probs = limit_problems(p, as_lib=REAL)

@@ -578,23 +578,6 @@ def pick_group(tabs, ak):
     pytest.fail(f"the base library holds no {ak} group", pytrace=False)
 
 
-def replace_value(text, t, i, j, new):
-    """The text with table t's value at row i, column j replaced (savt's layout: one row of
-    values per line, from the `values (` line on)."""
-    lines = text.splitlines(keepends=True)
-    k = t.line - 1
-    while "values" not in lines[k]:
-        k += 1
-    row = lines[k + i]
-    q = re.findall(r'"([^"]*)"', row)
-    assert len(q) == 1
-    nums = [x.strip() for x in q[0].split(",")]
-    assert float(nums[j]) == t.values[i][j]
-    nums[j] = f"{new:.10f}"
-    lines[k + i] = row.replace(q[0], ", ".join(nums))
-    return "".join(lines)
-
-
 def group_sense_line(text, t):
     """The line index of the timing_sense of table t's group (savt writes it above the tables)."""
     lines = text.splitlines(keepends=True)
@@ -626,7 +609,7 @@ def test_g4_one_value_changed_per_arc_kind(base_outputs, ak, kind, sta_tool, run
     i, j = len(t.slews) // 2, len(t.loads) - 1 - J.TABLE_KINDS.index(kind)
     w = t.values[i][j]
     copy = planted.write(run_dir / "planted.lib",
-                         replace_value(lib.read_text(), t, i, j, w + 100 * J.dcalc_tolerance(w)),
+                         TS.replace_table_value(lib.read_text(), t, i, j, w + 100 * J.dcalc_tolerance(w)),
                          f"one {t.cell} {t.arc()} {kind} value moved by 100 tolerances")
     outputs = run_copy(copy, t.cell, run_dir, base_out)
     assert J.g4_dcalc_judge(copy, outputs)[0] == []

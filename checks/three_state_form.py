@@ -182,3 +182,20 @@ def write_formed(src, dest, caps=None):
             + (f", Z capacitance {caps}" if caps else "")
             + (", as written" if formed == text else ""))
     return planted.write_control(dest, formed, what)
+
+
+def replace_table_value(text, t, i, j, new):
+    """The text with table t's value at row i, column j replaced (savt's layout: one row of
+    values per line, from the `values (` line on)."""
+    lines = text.splitlines(keepends=True)
+    k = t.line - 1
+    while "values" not in lines[k]:
+        k += 1
+    row = lines[k + i]
+    q = re.findall(r'"([^"]*)"', row)
+    assert len(q) == 1, row
+    nums = [x.strip() for x in q[0].split(",")]
+    assert float(nums[j]) == t.values[i][j]
+    nums[j] = f"{new:.10f}"
+    lines[k + i] = row.replace(q[0], ", ".join(nums))
+    return "".join(lines)
