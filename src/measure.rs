@@ -157,9 +157,11 @@ pub fn edge_timing(
 /// that level). `before` is its value before the edge (A); the release is the last time in
 /// `[from, to]` at which it falls through `fraction` of `before` (it stays below from then to
 /// `to`: the input ramp's coupling into the stack can dip it earlier, and that dip is not the
-/// release). Returns the delay from the input's threshold crossing to the release (s). A
-/// current of no magnitude before the edge, one still above the level at `to`, or none that
-/// falls through it are errors naming `what`.
+/// release). Returns the delay from the input's threshold crossing to the release (s), and the
+/// current's own fall time: from the last time it falls through `1 - fraction` of `before` to
+/// the release (s), the edge the run's time step must resolve. A current of no magnitude before
+/// the edge, one still above the level at `to`, or none that falls through it are errors naming
+/// `what`.
 #[allow(clippy::too_many_arguments)]
 pub fn release_delay(
     t: &[f64],
@@ -172,7 +174,7 @@ pub fn release_delay(
     from: f64,
     to: f64,
     what: &str,
-) -> Result<f64> {
+) -> Result<(f64, f64)> {
     if !(before > 0.0) {
         bail!("{what}: the driving current before the edge is {before:.4e} A: the driver does not conduct, no release to measure");
     }
@@ -189,7 +191,11 @@ pub fn release_delay(
     let Some(&t_rel) = crossings(t, current, level, Edge::Fall, from, to).last() else {
         bail!("{what}: the driving current never falls through {:.1} % of its {before:.4e} A before the edge", 100.0 * fraction);
     };
-    Ok(t_rel - t_in)
+    let t_top = crossings(t, current, (1.0 - fraction) * before, Edge::Fall, from, t_rel)
+        .last()
+        .copied()
+        .unwrap_or(from);
+    Ok((t_rel - t_in, t_rel - t_top))
 }
 
 /// Whether `v` at time `at` lies within `tol` of `target`.
@@ -374,10 +380,12 @@ pub(crate) mod tests {
             }
         };
         let i: Vec<f64> = t.iter().map(|&x| cur(x)).collect();
-        let d = release_delay(&t, &vin, &i, 1.8, &th, 1e-4, 0.1, 5e-10, 4e-9, "x").unwrap();
+        let (d, fall) = release_delay(&t, &vin, &i, 1.8, &th, 1e-4, 0.1, 5e-10, 4e-9, "x").unwrap();
         assert!((d - (1.38e-9 - 1.1e-9)).abs() < 1e-15, "{d}");
+        // Its fall: from 90 % (1.22e-9) to 10 % (1.38e-9); the early dip is not it.
+        assert!((fall - 1.6e-10).abs() < 1e-15, "{fall}");
         // At 50 %: 1.3e-9, an earlier release; the fraction is the one passed.
-        let d5 = release_delay(&t, &vin, &i, 1.8, &th, 1e-4, 0.5, 5e-10, 4e-9, "x").unwrap();
+        let (d5, _) = release_delay(&t, &vin, &i, 1.8, &th, 1e-4, 0.5, 5e-10, 4e-9, "x").unwrap();
         assert!((d5 - (1.3e-9 - 1.1e-9)).abs() < 1e-15, "{d5}");
         // A current that stays on: not released; none before the edge: no release to measure.
         let on = vec![1e-4; t.len()];

@@ -7,7 +7,8 @@
 //! transition the time between the output's slew thresholds divided by the derate. Crossings
 //! are measured by `measure` on the `wrdata` waveforms, interpolated between time points.
 //! After every run each point is checked: the step used must be at most the faster of input
-//! and measured output edges over `STEPS_CHECK`, a driven output must have settled within
+//! and measured output edges (a disable copy's: its driving current's fall from 90 % to 10 % of
+//! its value before the edge) over `STEPS_CHECK`, a driven output must have settled within
 //! `SETTLE_TOL` of its rail at the end and a released driver's current below
 //! `RELEASE_SETTLED` of the release level; else the point is to be run again
 //! (`Verdict::Again`). Imports `measure`, the grid's points and the three-state settings of
@@ -42,6 +43,9 @@ pub struct ArcResult {
     pub transition: Option<f64>,
     /// A disable copy's driving current before the edge (A).
     pub driver_current: Option<f64>,
+    /// A disable copy's driving current's fall from 90 % to 10 % of that value (s): the edge its
+    /// time step must resolve.
+    pub release_fall: Option<f64>,
 }
 
 /// A point's outcome: measured, or to be run again with new settings (and why).
@@ -120,13 +124,15 @@ pub fn judge(spec: &CellSpec, vdd: f64, th: &Thresholds, p: &Point, b: &wrdata::
         }
         let r = match idrv {
             Some((i, before)) => {
-                let delay = measure::release_delay(t, vin, i, vdd, th, before, DISABLE_FRACTION, 0.0, stop, &what)?;
-                ArcResult { delay, transition: None, driver_current: Some(before) }
+                let (delay, fall) = measure::release_delay(t, vin, i, vdd, th, before, DISABLE_FRACTION, 0.0, stop, &what)?;
+                // The driving current's own fall is an edge the step must resolve, as an output's.
+                edges.push(fall);
+                ArcResult { delay, transition: None, driver_current: Some(before), release_fall: Some(fall) }
             }
             None => {
                 let e = measure::edge_timing(t, vin, vout, vdd, th, c.in_edge(), c.out_edge(), 0.0, stop, &what)?;
                 edges.push(e.transition * th.slew_derate);
-                ArcResult { delay: e.delay, transition: Some(e.transition), driver_current: None }
+                ArcResult { delay: e.delay, transition: Some(e.transition), driver_current: None, release_fall: None }
             }
         };
         res.push(r);

@@ -90,11 +90,13 @@ impl Job<'_> {
     /// A load's faster output edge (time between thresholds), over copies and edges: the step
     /// of the next stage follows it; and the slowest, which the wait after each edge follows
     /// (over the copies, whose states and kinds differ in speed), so that every copy settles.
-    /// A disable copy has no output edge (its output is held; its release is judged by its
-    /// driving current at the end of the run, `judge`).
+    /// A disable copy has no output edge (its output is held): its driving current's fall
+    /// (`ArcResult::release_fall`) stands for it in the step and takes no part in the wait (its
+    /// settling is judged by the current at the end of the run, `judge`).
     fn edges(&self, rs: &[ArcResult]) -> (f64, f64) {
         let x: Vec<f64> = rs.iter().filter_map(|r| r.transition).map(|t| t * self.th.slew_derate).collect();
-        (measure::least(&x), measure::greatest(&x))
+        let falls: Vec<f64> = rs.iter().filter_map(|r| r.release_fall).collect();
+        (measure::least(&[measure::least(&x), measure::least(&falls)]), measure::greatest(&x))
     }
 
     /// Runs points (split over decks), re-running those that need it, and returns their results
