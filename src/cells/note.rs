@@ -4,7 +4,7 @@
 //! the three-state measurements, the output's own capacitance and the extrapolation past the
 //! models' range (`three_state_text`, also in the cell report). Imports the settings it states.
 use super::corners::Corner;
-use super::grid::Grid;
+use super::grid::{Grid, REFINE, REFINE_LAST_SLEW, REFINE_LOAD};
 use super::instance::drivers;
 use super::judge::SETTLE_TOL;
 use super::pincap::PinPoint;
@@ -25,8 +25,9 @@ pub fn cell_note(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, origin
     let mut note = format!(
         "savt hot, run {run} (ngspice waveforms made by run(s) {}): corner {} = {}, {} C, {:.2} V;\n\
          {netlist_said}.\n\
-         Grid: the index axes of {} in sky130_fd_sc_hd__{}.lib, with the geometric mean\n\
-         inserted between neighbouring values. Delay {}-{} %, transition {}-{} % / {};\n\
+         Grid: the index axes of {} in sky130_fd_sc_hd__{}.lib, with {} geometric point(s) inserted\n\
+         between neighbouring slews ({} in the last interval) and {} between loads. Delay {}-{} %,\n\
+         transition {}-{} % / {};\n\
          pin capacitance: charge from the input ramp source over each edge from the steady state / VDD\n\
          at slew {} and load {}, held {:.4e} s after each edge (less than {} % of each edge's charge\n\
          is left in the cell after a whole cycle); each pin's greatest over the states it has an arc in.\n\
@@ -41,6 +42,9 @@ pub fn cell_note(spec: &CellSpec, corner: &Corner, kind: &str, run: &str, origin
         corner.vdd,
         spec.name,
         corner.grid_reference,
+        REFINE,
+        REFINE_LAST_SLEW,
+        REFINE_LOAD,
         th.input_rise * 100.0,
         th.output_fall * 100.0,
         th.slew_lower_rise * 100.0,
