@@ -6,7 +6,7 @@ kit's group of that cell by (output pin, related_pin, timing_type, timing_sense)
 either side with no partner, or a key given twice, fails. In each matched group the tables
 cell_rise, cell_fall, rise_transition and fall_transition are compared at every grid point of
 the kit's table: each kit slew index value must be on the written grid (the written grid
-holds more points, the geometric means between the kit's; those are not compared). The error of
+holds more points, those savt inserts between the kit's; they are not compared). The error of
 a value is (written - kit) / |kit|.
 
 At the same external load. The load index of both is total_output_net_capacitance, to which
