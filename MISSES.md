@@ -83,6 +83,6 @@ the kit ships a table), not as a row of its own.
 | X2 sshot150 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |
 | X3 ss100 | not built | spec 8.2 | not built yet: phase 2 (spec 8) |
 | G3 wrong-temperature control | G3 passes each library against its chain at the other corner's temperature: worst error 3.24-6.26 % (run work/checks/g3-20261217-111950-18174, reports/g3-timed-path.txt); the path through the cell kinds moves less between 100 and 150 C in ngspice, 0.01-0.55 % (seven kinds, rise/fall at the input: 585.45/587.74 and 579.15/578.40 ps plain, 782.33/782.40 and 770.52/766.31 ps extracted, run work/checks/g3dev2-20261217-145819-21162; the CI sample's five: 422.03/422.10 and 378.78/378.46 ps plain, 563.09/561.54 and 501.99/499.61 ps extracted, run work/checks/g3-20261217-150435-1436), so it does not catch it either | a library judged against the chain at the wrong temperature must fail G3 (limit 10 %), as G2's control does | the chain's path delay moves about 4 % (rising input) and under 0.5 % (falling) between 100 and 150 C, inside G3's 10 %; the wrong temperature is caught by G2's control and by the library's operating_conditions |
-| Pin capacitance rise/fall swap | a swap of rise_capacitance and fall_capacitance passes the check on every input pin of every cell of the four libraries (72 input pins of the seven cells, rise and fall apart by 0.000-0.005 % of the greatest state's figure) and on einvp_2's Z in the two extracted libraries (apart by 0.191 % at hot150, 0.072 % at tt100; on the plain netlist Z's 0.487 % and 0.447 % are caught) (run work/checks/pincap-20261218-035830-27171, reports/pin-capacitance.txt) | a rise/fall swap on any pin must fail the pin-capacitance check (bounds 0.5 %) | once the charge has settled both edges move the same charge between the same two steady states (an output's less its steady leakage), so the swap is inside the bound; a swap where rise and fall differ by more than the bounds is caught (planted cases) |
-| C-hd-einvp_2 load index values below Z's own capacitance | Z's own capacitance (rise/fall, pF) 0.0034807/0.0034651 tt100 plain, 0.0036165/0.0035989 hot150 plain, 0.0052350/0.0052313 tt100 extracted, 0.0053485/0.0053587 hot150 extracted, against the kit's smallest einvp_2 load index 0.0030432 pF: of the 19 written load columns, 2 (tt100 plain; up to 0.0032838 pF), 3 (hot150 plain; up to 0.0035434 pF) and 6 (extracted; up to 0.0050607 pF) lie at or below it (savt runs hot-tt100-plain-20261218T034040Z-27097, hot-hot150-plain-20261218T033933Z-27047, hot-tt100-extracted-20261218T034046Z-27106, hot-hot150-extracted-20261218T034005Z-27072) | spec 4.3 (the kit's index values in the grid) with 4.4 (each table run at an external load of the index less the output's own capacitance) | no external load realises a total below the pin's own capacitance (OpenSTA adds it to every net the pin drives, and refuses a negative set_load), so those columns are not run: they hold the straight line in load through the first two run columns (the cell's TSV marks them `extrapolated`, the library note names them). No lookup OpenSTA makes for a real net falls there; G1 compares at the same external load, G2 puts no point there, G4 checks them against that line |
+| Pin capacitance rise/fall swap | a swap of rise_capacitance and fall_capacitance passes the check on every input pin of every cell of the four libraries (72 input pins of the seven cells, rise and fall apart by 0.000-0.005 % of the greatest state's figure) and on einvp_2's Z in the two extracted libraries (apart by 0.191 % at hot150, 0.072 % at tt100; on the plain netlist Z's 0.487 % and 0.447 % are caught) (run work/checks/pincap-20261218-044012-3943, reports/pin-capacitance.txt) | a rise/fall swap on any pin must fail the pin-capacitance check (bounds 0.5 %) | once the charge has settled both edges move the same charge between the same two steady states (an output's less its steady leakage), so the swap is inside the bound; a swap where rise and fall differ by more than the bounds is caught (planted cases) |
+| C-hd-einvp_2 load index values below Z's own capacitance | Z's own capacitance (rise/fall, pF) 0.0034807/0.0034651 tt100 plain, 0.0036165/0.0035989 hot150 plain, 0.0052350/0.0052313 tt100 extracted, 0.0053485/0.0053587 hot150 extracted, against the kit's smallest einvp_2 load index 0.0030432 pF: of the 19 written load columns, 2 (tt100 plain; up to 0.0032838 pF), 3 (hot150 plain; up to 0.0035434 pF) and 6 (extracted; up to 0.0050607 pF) lie at or below it (savt runs hot-tt100-plain-20261218T042401Z-3854, hot-hot150-plain-20261218T042351Z-3836, hot-tt100-extracted-20261218T042407Z-3864, hot-hot150-extracted-20261218T042356Z-3845) | spec 4.3 (the kit's index values in the grid) with 4.4 (each table run at an external load of the index less the output's own capacitance) | no external load realises a total below the pin's own capacitance (OpenSTA adds it to every net the pin drives, and refuses a negative set_load), so those columns are not run: they hold the straight line in load through the first two run columns (the cell's TSV marks them `extrapolated`, the library note names them). No lookup OpenSTA makes for a real net falls there; G1 compares at the same external load, G2 puts no point there, G4 checks them against that line |
 | G5.5 OpenSTA reads einvp_2's three_state_disable group without a warning | OpenSTA 3.1 prints `Warning 1210: <library> line <N>, missing rise_transition.` and `... missing fall_transition.` at the line of every three_state_disable group savt writes (checks/test_g4_sta.py, test_g4_disable_group_without_transitions_warns) | spec 5.5: OpenSTA reads every Liberty with no error or warning | spec 4.4 writes the disable group with cell_rise and cell_fall only (a released output has no driven edge); OpenSTA 3.1 warns on a timing group without transition tables. G2, G3 and G4 let exactly these two warnings through at the line of a three_state_disable group of the library they read (checks/shared/sta.py, let_disable_warnings), list them, and fail on any other message |
