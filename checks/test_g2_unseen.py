@@ -10,7 +10,7 @@ that no table holds, on each cell's own axes, as OpenSTA interpolates the writte
 (report_dcalc). Per arc kind and table kind, the worst error (never the median) is at most 5 %
 or 2 ps, whichever is larger. checks/judge_g2.py says how (the points and their external loads,
 the sensitising states from the written function, the measurement of each arc kind: the
-enable copies' pulls, the disable copies' held output and the release of their driving
+enable copies' pulls, the disable copies' output held by a source and the release of their driving
 current, the cost bounds); checks/decks/g2_cells.sp is the deck and tcl/g2_dcalc.tcl the
 OpenSTA script; checks/test_g2_three_state.py tests the three-state parts. A listed
 cell (conftest.listed_cells()) missing from a library fails, except a cell of an extracted
@@ -390,7 +390,7 @@ def test_g2_report_written():
             sta = SESSION.sta(corner, kind)
             lines.append(f"  sta: {_rel(sta.log)} (CPU {sta.cpu:.1f} s)")
             lines += [f"  sta warning let pass (a three_state_disable group's missing transition table, "
-                      f"section 4.4): {w}" for w in sta.warnings]
+                      f"section 4.4): {w.replace(str(REPO) + '/', '')}" for w in sta.warnings]
             lines.append(f"  verdict: {'pass' if not bad else 'FAIL'} ({len(v.items)} values, "
                          f"{sum(1 for it in v.items if it['ratio'] > 1)} past the limit)")
             for n, row in left:

@@ -40,7 +40,7 @@ T_SWITCH = 0.1e-9      # s, the enable copies' pull switch opens here (before T1
 # is checked on every test run: with the step halved no value of nand3_1 moves by more than
 # STEP_CHECK (test_g2_unseen.test_step_halved_moves_no_value).
 # A transient that measures a disable copy's release steps at most STEP_RELEASE whatever the
-# load: the held output makes the release a property of the input ramp and the cell's inner
+# load: the output, held by its source, makes the release a property of the input ramp and the cell's inner
 # nodes, not of the load, so the load's bound says nothing of it (at a load of 0.1 pF that
 # bound is 10 ps). That STEP_RELEASE is fine enough is checked on every test run too: with it
 # halved no release of einvp_2 moves by more than STEP_CHECK

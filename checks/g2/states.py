@@ -19,7 +19,7 @@ class Job:
     """One copy of a cell in the deck: a timing group at one state of the other inputs.
     edges: {edge of the related pin ('rise'/'fall'): (output edge, delay kind, transition kind
     or None)}, the transients it is measured in; pull: an enable copy's pull rail (vpwr/vgnd);
-    hold: a disable copy's held output level (V); drive: the polarity of the devices that drive
+    hold: the level a disable copy's output is held at (V); drive: the polarity of the devices that drive
     a disable copy's enabled level ('nfet' for a low one, 'pfet' for a high one)."""
     cell: str
     group: int
